@@ -1,0 +1,68 @@
+"""Runs ngspice decks for the command benches and the model."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corner_files():
+    """Header and cell netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SpiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SpiceError(f"missing {path}")
+    return Path(header), Path(netlist)
+
+
+def run_folder(name):
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def write_spiceinit(folder):
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name="run", limit_s=3600):
+    """Write DECK_TEXT as NAME.sp in FOLDER, run ngspice in batch mode and return its log.
+
+    Any error line, a missing measure or a non-zero exit raises SpiceError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=limit_s)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR)|failed|Fatal|doAnalyses: TRAN:  Timestep too small"
+                        r"|measure .* not found|out of interval", line)]
+    if proc.returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed in {deck} (exit {proc.returncode}): " + " | ".join(bad[:5]))
+    return text
+
+
+def values(log_text):
+    """Figures that a deck echoes as 'name = number'."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.M):
+        found[match.group(1)] = float(match.group(2))
+    return found
