@@ -1,4 +1,6 @@
 # Pipwake build, tests and benches
+VENV     = $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   = signoff/pipwake.toml
@@ -7,7 +9,12 @@ NETLISTS = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 B ?= lock
 C ?= typical
 
-.PHONY: all netlist test pytest signoff bench pending clean
+.PHONY: all setup netlist test pytest signoff bench pending clean
+
+# the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
+setup:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
 
 all: netlist
 	signoff sim $(CONFIG) lock --corner typical

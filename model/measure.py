@@ -1,0 +1,287 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class NotSettled(ValueError):
+    """The error is still outside its band at the end of the record."""
+
+
+# INPUT CHECKS
+
+def _vector(values, name, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} points, has {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _increasing(values, name, minimum=1):
+    array = _vector(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must increase strictly")
+    return array
+
+
+def _pair(t, v, minimum=2):
+    t = _increasing(t, "time", minimum)
+    v = _vector(v, "signal", minimum)
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} points, signal has {v.size}")
+    return t, v
+
+
+def _interpolate(t, v, time):
+    if not t[0] <= time <= t[-1]:
+        raise ValueError(f"time {time} lies outside the record {t[0]}..{t[-1]}")
+    return float(np.interp(time, t, v))
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict of arrays by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no wrdata file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].split():
+        raise ValueError(f"{path} has no header line")
+    names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path} repeats a column name: {names}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number} has {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number} is not numeric: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number} holds NaN or infinity")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path} holds no data rows")
+
+    table = np.array(rows)
+    columns = {name: table[:, index].copy() for index, name in enumerate(names)}
+    if "time" in columns and np.any(np.diff(columns["time"]) <= 0):
+        raise ValueError(f"{path}: time does not increase strictly")
+    return columns
+
+
+# CROSSINGS AND FREQUENCY
+
+def crossings(t, v, level, edge="rise"):
+    """Linearly interpolated times at which v crosses level on the rising, falling or both edges."""
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be rise, fall or both, not {edge!r}")
+    t, v = _pair(t, v)
+    level = float(level)
+    if not math.isfinite(level):
+        raise ValueError("level must be finite")
+
+    # a sample exactly at the level counts as high, so edges alternate
+    high = v >= level
+    change = np.nonzero(high[1:] != high[:-1])[0]
+    if edge == "rise":
+        change = change[high[change + 1]]
+    elif edge == "fall":
+        change = change[~high[change + 1]]
+    fraction = (level - v[change]) / (v[change + 1] - v[change])
+    return t[change] + fraction * (t[change + 1] - t[change])
+
+
+def frequency(t, v, level=0.0, start=None):
+    """Mean frequency from the first to the last rising crossing at or after start."""
+    times = crossings(t, v, level, "rise")
+    if start is not None:
+        times = times[times >= start]
+    if times.size < 3:
+        raise ValueError(f"frequency needs at least 3 rising crossings, found {times.size}")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+# COUNTS AND OFFSETS AGAINST REFERENCE EDGES
+
+def cycles_between(edges, crossing_times):
+    """Number of crossings in [edge k, edge k+1) for each pair of successive edges."""
+    edges = _increasing(edges, "edges", 2)
+    times = np.sort(_vector(crossing_times, "crossing times", 0))
+    return np.diff(np.searchsorted(times, edges, side="left")).astype(int)
+
+
+def count_error(edges, crossing_times, modulus):
+    """Largest |count - modulus| over the intervals between successive edges."""
+    if isinstance(modulus, bool) or int(modulus) != modulus or modulus <= 0:
+        raise ValueError(f"modulus must be a positive integer, not {modulus!r}")
+    counts = cycles_between(edges, crossing_times)
+    return int(np.max(np.abs(counts - int(modulus))))
+
+
+def nearest_offsets(edges, crossing_times):
+    """For each edge, the signed time from the edge to its nearest crossing (later on a tie)."""
+    edges = _vector(edges, "edges", 1)
+    times = np.sort(_vector(crossing_times, "crossing times", 1))
+    after = np.clip(np.searchsorted(times, edges, side="left"), 0, times.size - 1)
+    before = np.clip(after - 1, 0, times.size - 1)
+    late = times[after] - edges
+    early = times[before] - edges
+    return np.where(np.abs(early) < np.abs(late), early, late)
+
+
+# SETTLING AND STEP RESPONSE
+
+def settle_time(t, error, band, start):
+    """Time from start after which |error| stays within band to the end; NotSettled if it never does."""
+    t, error = _pair(t, error)
+    band = float(band)
+    if not band > 0:
+        raise ValueError(f"band must be positive, not {band}")
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start} lies outside the record {t[0]}..{t[-1]}")
+    if abs(error[-1]) > band:
+        raise NotSettled(f"error {error[-1]:.4g} is outside +-{band:.4g} at the end of the record")
+
+    first = int(np.searchsorted(t, start, side="left"))
+    outside = np.nonzero(np.abs(error[first:]) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = first + int(outside[-1])
+
+    # interpolate to the band edge on the side it left from
+    edge = band if error[last] > 0 else -band
+    fraction = (edge - error[last]) / (error[last + 1] - error[last])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
+
+
+def step_metrics(t, phase, step, start):
+    """Settling time to 5 % of step and overshoot in percent of step, for a phase that moves by step."""
+    t, phase = _pair(t, phase, 3)
+    step = float(step)
+    if not math.isfinite(step) or step == 0:
+        raise ValueError(f"step must be finite and non-zero, not {step}")
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start} lies outside the record {t[0]}..{t[-1]}")
+
+    # final value: time-weighted mean over the last tenth of the record after start
+    tail_start = t[-1] - 0.1 * (t[-1] - start)
+    tail = t >= tail_start
+    if np.count_nonzero(tail) < 2:
+        raise ValueError("fewer than 2 samples in the last tenth of the record")
+    tail_t, tail_phase = t[tail], phase[tail]
+    area = np.sum(0.5 * (tail_phase[1:] + tail_phase[:-1]) * np.diff(tail_t))
+    final = area / (tail_t[-1] - tail_t[0])
+
+    initial = _interpolate(t, phase, start)
+    if (final - initial) * step < 0:
+        raise ValueError(f"phase moved by {final - initial:.4g}, against the sign of step {step:.4g}")
+
+    settling = settle_time(t, phase - final, 0.05 * abs(step), start)
+    after = phase[t >= start]
+    excursion = np.max(math.copysign(1.0, step) * (after - final))
+    overshoot = max(0.0, float(excursion)) / abs(step) * 100.0
+    return settling, overshoot
+
+
+# OSCILLATOR BANDS
+
+def _band_curve(band, curve):
+    try:
+        vctrl, f = curve
+    except (TypeError, ValueError):
+        raise ValueError(f"band {band!r}: curve must be a (vctrl, f) pair") from None
+    vctrl = _vector(vctrl, f"band {band!r} vctrl", 2)
+    f = _vector(f, f"band {band!r} frequency", 2)
+    if vctrl.size != f.size:
+        raise ValueError(f"band {band!r}: {vctrl.size} vctrl points, {f.size} frequencies")
+    order = np.argsort(vctrl)
+    vctrl, f = vctrl[order], f[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError(f"band {band!r}: vctrl repeats a value")
+    slopes = np.diff(f)
+    if not (np.all(slopes > 0) or np.all(slopes < 0)):
+        raise ValueError(f"band {band!r}: frequency is not monotonic in vctrl")
+    return vctrl, f
+
+
+def _slope_at(vctrl, f, point):
+    segment = int(np.clip(np.searchsorted(vctrl, point, side="right") - 1, 0, vctrl.size - 2))
+    return float((f[segment + 1] - f[segment]) / (vctrl[segment + 1] - vctrl[segment]))
+
+
+def band_margins(curves, target_hz):
+    """Band with the most room around target_hz: (band, margin_hz, vctrl at target, df/dvctrl there)."""
+    if not curves:
+        raise ValueError("no band curves")
+    target_hz = float(target_hz)
+    if not math.isfinite(target_hz):
+        raise ValueError("target must be finite")
+
+    inside = None
+    nearest = None
+    for band, curve in curves.items():
+        vctrl, f = _band_curve(band, curve)
+        low, high = float(f.min()), float(f.max())
+        if low <= target_hz <= high:
+            margin = min(target_hz - low, high - target_hz)
+            if inside is None or margin > inside[1]:
+                rising = f[-1] > f[0]
+                order = slice(None) if rising else slice(None, None, -1)
+                point = float(np.interp(target_hz, f[order], vctrl[order]))
+                inside = (band, margin, point, _slope_at(vctrl, f, point))
+        else:
+            # missed: report the band end closest to the target
+            end = int(np.argmin(np.abs(f - target_hz)))
+            margin = -float(abs(f[end] - target_hz))
+            if nearest is None or margin > nearest[1]:
+                nearest = (band, margin, float(vctrl[end]), _slope_at(vctrl, f, vctrl[end]))
+    return inside if inside is not None else nearest
+
+
+# PHASE DETECTOR SWEEPS
+
+def dead_zone(offsets, widths, threshold=0.0):
+    """Smallest |offset| on the negative and positive sides where the width exceeds threshold."""
+    offsets = _vector(offsets, "offsets", 2)
+    widths = _vector(widths, "widths", 2)
+    if offsets.size != widths.size:
+        raise ValueError(f"{offsets.size} offsets, {widths.size} widths")
+    if np.any(widths < 0):
+        raise ValueError("widths must not be negative")
+    passed = widths > threshold
+
+    sides = []
+    for name, side in (("negative", offsets < 0), ("positive", offsets > 0)):
+        found = np.abs(offsets[side & passed])
+        if found.size == 0:
+            raise ValueError(f"no {name} offset gives a width above {threshold}")
+        sides.append(float(found.min()))
+    return sides[0], sides[1]
+
+
+# SAMPLED SINE
+
+def fit_sine_phase(phases_rad, values):
+    """Least-squares A*sin(phase - phi) + c through the samples, returned as (A, phi, c) with A >= 0."""
+    phases = _vector(phases_rad, "phases", 3)
+    values = _vector(values, "values", 3)
+    if phases.size != values.size:
+        raise ValueError(f"{phases.size} phases, {values.size} values")
+    basis = np.column_stack([np.sin(phases), np.cos(phases), np.ones_like(phases)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < 3:
+        raise ValueError("phases do not determine a sine (fewer than 3 distinct phases)")
+    sine, cosine, offset = solution
+    amplitude = math.hypot(sine, cosine)
+    return amplitude, math.atan2(-cosine, sine), float(offset)

@@ -1,0 +1,377 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def sine(frequency_hz, periods, points_per_period=97, level=0.0, phase=0.0):
+    # sample grid deliberately not aligned with the crossings
+    t = np.linspace(0.0, periods / frequency_hz, periods * points_per_period + 1)
+    return t, np.sin(2 * np.pi * frequency_hz * t + phase) + level
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# WRDATA FILES
+
+def test_read_rc_case_from_ngspice():
+    data = measure.read_wrdata(CASES / "rc_sine.txt")
+    assert list(data) == ["time", "v(in)", "v(out)"]
+    t, vin, vout = data["time"], data["v(in)"], data["v(out)"]
+    assert t.size > 400 and t[-1] == pytest.approx(50e-9)
+
+    # tau = 1 ns at 100 MHz: gain 0.8467, lag atan(0.6283) = 0.5610 rad = 0.8928 ns
+    assert measure.frequency(t, vin, start=10e-9) == pytest.approx(100e6, rel=1e-4)
+    assert measure.frequency(t, vout, start=10e-9) == pytest.approx(100e6, rel=1e-4)
+    rises_in = measure.crossings(t, vin, 0.0, "rise")
+    rises_out = measure.crossings(t, vout, 0.0, "rise")
+    delays = measure.nearest_offsets(rises_in[rises_in > 10e-9], rises_out)
+    assert delays == pytest.approx(np.full(delays.size, 0.8928e-9), rel=2e-3)
+
+    late = t > 10e-9
+    amplitude, phi, offset = measure.fit_sine_phase(2 * np.pi * 100e6 * t[late], vout[late])
+    assert amplitude == pytest.approx(0.8467, rel=2e-3)
+    assert phi == pytest.approx(0.5610, abs=2e-3)
+    assert offset == pytest.approx(0.0, abs=2e-3)
+
+
+def test_read_small_file(tmp_path):
+    path = write(tmp_path / "ok.txt", " time v(a) i(vdd)\n 0 1 -2\n 1e-9 1.5 -2.5\n\n 2e-9 2 -3\n")
+    data = measure.read_wrdata(path)
+    assert data["time"].tolist() == [0.0, 1e-9, 2e-9]
+    assert data["v(a)"].tolist() == [1.0, 1.5, 2.0]
+    assert data["i(vdd)"].tolist() == [-2.0, -2.5, -3.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0 1\n 1e-9 abc\n",
+    " time v(a)\n 0 1\n 1e-9 nan\n",
+    " time v(a)\n 0 1\n 1e-9 2 3\n",
+    " time v(a)\n 0 1\n 1e-9\n",
+    " time v(a)\n 0 1\n 2e-9 2\n 1e-9 3\n",
+    " time v(a)\n 0 1\n 1e-9 2\n 1e-9 3\n",
+    " time v(a) v(a)\n 0 1 1\n 1e-9 2 2\n",
+], ids=["empty", "header only", "non-numeric", "nan", "long row", "short row",
+        "decreasing time", "repeated time", "repeated name"])
+def test_read_garbled_fails(tmp_path, text):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(write(tmp_path / "bad.txt", text))
+
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# CROSSINGS AND FREQUENCY
+
+def test_crossings_rise_and_fall_of_offset_sine():
+    # sin + 0.5 reaches 1.0 where sin = 0.5: rising at T/12, falling at 5T/12
+    period = 1e-9
+    t, v = sine(1 / period, 4, level=0.5)
+    rises = measure.crossings(t, v, 1.0, "rise")
+    falls = measure.crossings(t, v, 1.0, "fall")
+    expected = np.arange(4) * period
+    assert rises == pytest.approx(expected + period / 12, abs=1e-4 * period)
+    assert falls == pytest.approx(expected + 5 * period / 12, abs=1e-4 * period)
+    both = measure.crossings(t, v, 1.0, "both")
+    assert both == pytest.approx(np.sort(np.concatenate([rises, falls])))
+
+
+def test_crossings_sample_on_level_counts_once():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([-1.0, 0.0, -1.0, 1.0, 3.0])
+    assert measure.crossings(t, v, 0.0, "rise").tolist() == [1.0, 2.5]
+    assert measure.crossings(t, v, 0.0, "fall").tolist() == [1.0]
+    assert measure.crossings(t, v, 2.0, "rise").tolist() == [3.5]
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, -1.0]),
+], ids=["length mismatch", "one point", "nan", "decreasing time"])
+def test_crossings_bad_input_fails(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+
+
+def test_crossings_bad_edge_fails():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, edge="up")
+
+
+def test_frequency_of_known_sine():
+    t, v = sine(7.5e9, 20)
+    assert measure.frequency(t, v) == pytest.approx(7.5e9, rel=1e-6)
+    # a slower start leaves the mean frequency after start unchanged
+    slow = np.where(t < 1e-9, np.sin(2 * np.pi * 3.75e9 * t), v)
+    assert measure.frequency(t, slow, start=1.2e-9) == pytest.approx(7.5e9, rel=1e-6)
+    assert measure.frequency(t, v, level=0.5) == pytest.approx(7.5e9, rel=1e-6)
+
+
+def test_frequency_too_few_crossings_fails():
+    t, v = sine(1e9, 2)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v)
+    t, v = sine(1e9, 10)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, start=8.5e-9)
+
+
+# COUNTS AND OFFSETS
+
+def test_cycles_between_counts_half_open_intervals():
+    edges = [0.0, 10.0, 20.0]
+    times = [0.0, 3.0, 9.9, 10.0, 15.0]
+    assert measure.cycles_between(edges, times).tolist() == [3, 2]
+    assert measure.cycles_between(edges, [-1.0, 20.0, 21.0]).tolist() == [0, 0]
+    assert measure.cycles_between(edges, []).tolist() == [0, 0]
+
+
+def test_count_error_bad_interval_first_and_last():
+    edges = np.arange(5) * 4e-9
+    regular = np.arange(0, 16e-9, 0.125e-9) + 0.01e-9  # 32 a REF cycle
+    short_first = np.delete(regular, [5, 6])            # 30 in the first interval
+    short_last = np.delete(regular, [100, 101])         # 30 in the last interval
+    assert measure.cycles_between(edges, short_first).tolist() == [30, 32, 32, 32]
+    assert measure.cycles_between(edges, short_last).tolist() == [32, 32, 32, 30]
+    assert measure.count_error(edges, regular, 32) == 0
+    assert measure.count_error(edges, short_first, 32) == 2
+    assert measure.count_error(edges, short_last, 32) == 2
+    assert measure.count_error(edges, regular, 31) == 1
+    long_first = np.sort(np.append(regular, 0.5e-9))
+    assert measure.count_error(edges, long_first, 32) == 1
+
+
+@pytest.mark.parametrize("modulus", [0, -32, 31.5, True])
+def test_count_error_bad_modulus_fails(modulus):
+    with pytest.raises(ValueError):
+        measure.count_error([0.0, 1.0], [0.5], modulus)
+
+
+def test_cycles_between_bad_edges_fail():
+    with pytest.raises(ValueError):
+        measure.cycles_between([0.0], [0.5])
+    with pytest.raises(ValueError):
+        measure.cycles_between([0.0, 2.0, 1.0], [0.5])
+
+
+def test_nearest_offsets_signed_both_orders():
+    edges = [10.0, 20.0, 30.0, 40.0]
+    # nearest lies before, after, after, before the edge
+    times = [9.8, 10.5, 18.0, 20.2, 29.0, 30.3, 39.6, 41.0]
+    offsets = measure.nearest_offsets(edges, times)
+    assert offsets == pytest.approx([-0.2, 0.2, 0.3, -0.4])
+    offsets = measure.nearest_offsets(edges, [9.7, 10.5, 19.9, 20.2, 100.0])
+    assert offsets == pytest.approx([-0.3, -0.1, -9.8, -19.8])
+    assert measure.nearest_offsets([5.0], [1.0, 12.0]).tolist() == [-4.0]
+
+
+def test_nearest_offsets_without_crossings_fails():
+    with pytest.raises(ValueError):
+        measure.nearest_offsets([1.0, 2.0], [])
+
+
+# SETTLING
+
+def test_settle_time_of_exponential_both_signs():
+    tau, band, start = 1e-7, 0.01, 2e-7
+    t = np.linspace(0.0, 2e-6, 20001)
+    decay = np.where(t < start, 0.0, np.exp(-(t - start) / tau))
+    expected = tau * math.log(1 / band)
+    assert measure.settle_time(t, decay, band, start) == pytest.approx(expected, rel=1e-4)
+    assert measure.settle_time(t, -decay, band, start) == pytest.approx(expected, rel=1e-4)
+    assert measure.settle_time(t, 0.005 * decay, band, start) == 0.0
+
+
+def test_settle_time_takes_last_excursion_either_side():
+    t = np.linspace(0.0, 10.0, 10001)
+    error = np.zeros_like(t)
+    error[(t > 2) & (t < 3)] = 1.0
+    error[(t > 5) & (t < 6)] = -1.0
+    assert measure.settle_time(t, error, 0.5, 0.0) == pytest.approx(6.0, abs=2e-3)
+    assert measure.settle_time(t, -error, 0.5, 0.0) == pytest.approx(6.0, abs=2e-3)
+    assert measure.settle_time(t, error[::-1], 0.5, 0.0) == pytest.approx(8.0, abs=2e-3)
+    assert measure.settle_time(t, error, 0.5, 4.0) == pytest.approx(2.0, abs=2e-3)
+
+
+def test_settle_time_not_settled_is_distinct():
+    t = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(measure.NotSettled):
+        measure.settle_time(t, t, 0.5, 0.0)
+    assert issubclass(measure.NotSettled, ValueError)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, t, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, 0 * t, 0.5, 2.0)
+
+
+def second_order(zeta, t):
+    # unit step response of wn = 1
+    damped = math.sqrt(1 - zeta**2)
+    return 1 - np.exp(-zeta * t) / damped * np.sin(damped * t + math.acos(zeta))
+
+
+def settle_reference(zeta):
+    # for zeta = 0.5 the first peak is the last excursion past 5 %; bisect on the exact formula
+    damped = math.sqrt(1 - zeta**2)
+    low, high = math.pi / damped, (math.pi + math.pi - math.acos(zeta)) / damped
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if second_order(zeta, np.array([middle]))[0] - 1 > 0.05:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+@pytest.mark.parametrize("step", [10e-12, -10e-12])
+def test_step_metrics_second_order(step):
+    zeta, scale, start = 0.5, 1e-8, 5e-8   # wn = 1e8 rad/s
+    t = np.linspace(0.0, start + 40 * scale, 40001)
+    response = np.where(t < start, 0.0, second_order(zeta, np.maximum(t - start, 0) / scale))
+    phase = 3e-12 + step * response
+    settling, overshoot = measure.step_metrics(t, phase, step, start)
+    assert overshoot == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)),
+                                      rel=1e-4)
+    assert settling == pytest.approx(settle_reference(zeta) * scale, rel=1e-3)
+
+
+def test_step_metrics_first_order_has_no_overshoot():
+    tau, start = 1e-8, 1e-8
+    t = np.linspace(0.0, start + 30 * tau, 30001)
+    phase = np.where(t < start, 0.0, 1.0 - np.exp(-np.maximum(t - start, 0) / tau))
+    settling, overshoot = measure.step_metrics(t, phase, 1.0, start)
+    assert settling == pytest.approx(tau * math.log(20), rel=1e-4)
+    assert overshoot == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_metrics_wrong_sign_or_ringing_fails():
+    t = np.linspace(0.0, 1e-6, 1001)
+    phase = 1.0 - np.exp(-t / 1e-7)
+    with pytest.raises(ValueError):
+        measure.step_metrics(t, phase, -1.0, 0.0)
+    ringing = 1.0 - 0.5 * np.cos(2 * np.pi * t / 1e-7)
+    with pytest.raises(measure.NotSettled):
+        measure.step_metrics(t, ringing, 1.0, 0.0)
+
+
+# OSCILLATOR BANDS
+
+def falling(f_high, f_low, points=11):
+    # K_vco < 0: frequency falls as VCTRL rises over 0.25..0.95 V
+    vctrl = np.linspace(0.25, 0.95, points)
+    return vctrl, f_high + (f_low - f_high) * (vctrl - 0.25) / 0.7
+
+
+def test_band_margins_best_band_first_and_last():
+    curves = {3: falling(7.6e9, 7.0e9), 4: falling(7.9e9, 7.3e9), 5: falling(8.3e9, 7.45e9)}
+    for order in ([3, 4, 5], [5, 4, 3], [4, 3, 5]):
+        band, margin, vctrl, slope = measure.band_margins({b: curves[b] for b in order}, 7.5e9)
+        assert band == 4
+        assert margin == pytest.approx(0.2e9)
+        # 7.5 GHz lies 0.4 GHz down a 0.6 GHz span of 0.7 V
+        assert vctrl == pytest.approx(0.25 + 0.7 * 0.4 / 0.6)
+        assert slope == pytest.approx(-0.6e9 / 0.7)
+
+
+def test_band_margins_rising_curve():
+    vctrl = np.linspace(0.0, 1.0, 5)
+    curves = {"low": (vctrl, 1e9 + 2e9 * vctrl**2), "high": (vctrl, 4e9 + vctrl * 1e9)}
+    band, margin, point, slope = measure.band_margins(curves, 1.5e9)
+    assert band == "low"
+    assert margin == pytest.approx(0.5e9)
+    # piecewise linear between 0.5 V (1.5 GHz) exactly on a sample
+    assert point == pytest.approx(0.5)
+    assert slope == pytest.approx((2.125e9 - 1.5e9) / 0.25)
+
+
+def test_band_margins_target_outside_every_band():
+    curves = {0: falling(7.9e9, 7.3e9), 1: falling(7.95e9, 7.4e9), 2: falling(7.2e9, 6.8e9)}
+    for order in ([0, 1, 2], [2, 1, 0]):
+        band, margin, vctrl, slope = measure.band_margins({b: curves[b] for b in order}, 8.0e9)
+        assert band == 1
+        assert margin == pytest.approx(-0.05e9)
+        assert vctrl == pytest.approx(0.25)
+        assert slope == pytest.approx(-0.55e9 / 0.7)
+    band, margin, vctrl, slope = measure.band_margins(curves, 6.7e9)
+    assert (band, vctrl) == (2, pytest.approx(0.95))
+    assert margin == pytest.approx(-0.1e9)
+
+
+def test_band_margins_bad_curves_fail():
+    vctrl = np.linspace(0.25, 0.95, 5)
+    with pytest.raises(ValueError):
+        measure.band_margins({}, 7.5e9)
+    with pytest.raises(ValueError):
+        measure.band_margins({0: (vctrl, np.array([7.0, 7.2, 7.1, 7.3, 7.4]) * 1e9)}, 7.2e9)
+    with pytest.raises(ValueError):
+        measure.band_margins({0: (vctrl, np.linspace(7e9, 8e9, 4))}, 7.5e9)
+    with pytest.raises(ValueError):
+        measure.band_margins({0: (vctrl, np.full(5, np.nan))}, 7.5e9)
+
+
+# DEAD ZONE
+
+def test_dead_zone_asymmetric_both_orders():
+    offsets = np.arange(-10, 11) * 1e-12
+    widths = np.where((offsets <= -4e-12) | (offsets >= 6e-12), 20e-12, 0.0)
+    assert measure.dead_zone(offsets, widths) == pytest.approx((4e-12, 6e-12))
+    assert measure.dead_zone(-offsets, widths) == pytest.approx((6e-12, 4e-12))
+    shuffled = np.random.default_rng(7).permutation(offsets.size)
+    assert measure.dead_zone(offsets[shuffled], widths[shuffled]) == pytest.approx((4e-12, 6e-12))
+
+
+def test_dead_zone_threshold():
+    offsets = np.array([-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0])
+    widths = np.array([3.0, 2.0, 0.5, 0.0, 0.2, 1.5, 3.0])
+    assert measure.dead_zone(offsets, widths) == (1.0, 1.0)
+    assert measure.dead_zone(offsets, widths, threshold=1.0) == (2.0, 2.0)
+    assert measure.dead_zone(offsets, widths, threshold=1.8) == (2.0, 3.0)
+
+
+def test_dead_zone_bad_input_fails():
+    offsets = np.array([-2.0, -1.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.dead_zone(offsets, np.array([0.0, 0.0, 1.0, 1.0]))
+    with pytest.raises(ValueError):
+        measure.dead_zone(offsets, np.array([1.0, 1.0, 1.0]))
+    with pytest.raises(ValueError):
+        measure.dead_zone(offsets, np.array([1.0, -1.0, 1.0, 1.0]))
+    with pytest.raises(ValueError):
+        measure.dead_zone(offsets, np.array([1.0, np.nan, 1.0, 1.0]))
+
+
+# SAMPLED SINE
+
+@pytest.mark.parametrize("phi", [0.7, -2.3])
+def test_fit_sine_phase_known(phi):
+    phases = np.arange(8) * 2 * np.pi / 8 + 0.1
+    values = 0.3 * np.sin(phases - phi) + 0.05
+    amplitude, fitted, offset = measure.fit_sine_phase(phases, values)
+    assert amplitude == pytest.approx(0.3, rel=1e-9)
+    assert fitted == pytest.approx(phi, abs=1e-9)
+    assert offset == pytest.approx(0.05, abs=1e-9)
+
+
+def test_fit_sine_phase_bad_input_fails():
+    with pytest.raises(ValueError):
+        measure.fit_sine_phase([0.0, 1.0], [0.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.fit_sine_phase([0.0, 1.0, 1.0, 0.0], [0.0, 1.0, 1.0, 0.0])
+    with pytest.raises(ValueError):
+        measure.fit_sine_phase([0.0, 1.0, 2.0], [0.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.fit_sine_phase([0.0, 1.0, 2.0], [0.0, np.nan, 1.0])
