@@ -2,6 +2,7 @@
 
 Prints name = number lines."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,21 +11,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import spice  # noqa: E402
+from model.measure import crossings, dead_zone, read_wrdata  # noqa: E402
 
 T_REF = 4e-9          # 250 MHz
 T0 = 3e-9             # first REF edge, after the supply ramp
 EDGE = 40e-12         # stimulus edges before the kit buffers
-
-
-def crossings(t, v, level, rising=True):
-    above = v > level
-    idx = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
-def load(folder, name, columns):
-    data = np.loadtxt(Path(folder) / f"{name}.txt")
-    return data[:, 0], {c: data[:, 2 * i + 1] for i, c in enumerate(columns)}
+HOT = 125             # standby leakage is judged at 125 C
 
 
 def deck(title, body, header, netlist):
@@ -57,6 +49,15 @@ def pulses(starts, width):
     return pwl(points)
 
 
+def waveforms(folder, name, vectors):
+    """wrdata columns by the names given to the vectors."""
+    columns = read_wrdata(Path(folder) / f"{name}.txt")
+    return columns["time"], {key: columns[vector] for key, vector in vectors.items()}
+
+
+WRDATA = "set wr_singlescale\nset wr_vecnames\n"
+
+
 def pfd_run(header, netlist, folder, offsets, dzsel, name):
     """One cycle a FB offset; FLAG is cleared late in each cycle and read just before."""
     n = len(offsets)
@@ -69,6 +70,8 @@ def pfd_run(header, netlist, folder, offsets, dzsel, name):
             level = "{vdd}" if d else 0
             t = refs[k] - 1.2e-9
             levels += [(t, 0 if d else "{vdd}"), (t + EDGE, level)]
+    vectors = {"ref": "v(ref)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "flag": "v(flag)",
+               "upraw": "v(xdut.upraw)", "dnraw": "v(xdut.dnraw)", "supply": "i(vsupply)"}
     body = f"""
 vdd vdd 0 pwl(0 0 1n {{vdd}})
 vsupply vdd_dut 0 pwl(0 0 1n {{vdd}})
@@ -83,26 +86,30 @@ ven en_source 0 pwl(0 0 1n {{vdd}})
 {stimulus('dzsel', 'dzsel_source')}
 {stimulus('en', 'en_source')}
 xdut ref fb up dn flag clr dzsel en vdd_dut 0 pfd_dz
-* loads: fll_cp switch gates and wire
+* loads: fll_cp logic inputs and wire
 cup up 0 10f
 cdn dn 0 10f
 cflag flag 0 10f
 .control
 set num_threads=1
-tran 10p {T0 + n * T_REF:.4e} 0 20p
-wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(flag) v(clr) v(xdut.upraw) v(xdut.dnraw) i(vsupply)
+{WRDATA}tran 10p {T0 + n * T_REF:.4e} 0 20p
+wrdata {name}.txt {" ".join(vectors.values())}
 .endc"""
     spice.run(deck(f"pfd_dz {name}", body, header, netlist), folder, name)
-    t, s = load(folder, name, ["ref", "fb", "up", "dn", "flag", "clr", "upraw", "dnraw", "supply"])
+    t, s = waveforms(folder, name, vectors)
     return t, s, refs
 
 
+def windows(refs):
+    """Each cycle's window, from 1.5 ns before its REF edge to 1.5 ns before the next."""
+    return [(r - 1.5e-9, r + T_REF - 1.5e-9) for r in refs]
+
+
 def widths(t, v, level, refs):
-    """Time above level in each cycle, counted from 1.5 ns before its REF edge."""
-    rises, falls = crossings(t, v, level), crossings(t, v, level, False)
+    """Time above level in each cycle's window."""
+    rises, falls = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
     out = []
-    for r in refs:
-        a, b = r - 1.5e-9, r + T_REF - 1.5e-9
+    for a, b in windows(refs):
         total = 0.0
         for x in rises[(rises >= a) & (rises < b)]:
             after = falls[falls > x]
@@ -112,40 +119,44 @@ def widths(t, v, level, refs):
 
 
 def edge_times(t, v, level, refs):
-    rises = crossings(t, v, level)
-    return np.array([rises[(rises >= r - 1.5e-9) & (rises < r + T_REF - 1.5e-9)][0] for r in refs])
+    rises = crossings(t, v, level, "rise")
+    out = []
+    for a, b in windows(refs):
+        inside = rises[(rises >= a) & (rises < b)]
+        if inside.size == 0:
+            raise spice.SpiceError("a raw output did not rise in its cycle")
+        out.append(inside[0])
+    return np.array(out)
 
 
-def threshold(x, w):
-    """Smallest |x| on one side with a pulse, as the midpoint to the last point without one."""
-    order = np.argsort(np.abs(x))
-    x, w = x[order], w[order]
-    hit = np.nonzero(w > 0)[0]
-    if hit.size == 0:
-        raise spice.SpiceError("no pulse on one side of the sweep")
-    i = hit[0]
-    return abs(x[i]) if i == 0 else 0.5 * (abs(x[i]) + abs(x[i - 1]))
+def side_thresholds(x, up, dn):
+    """Dead zone on each side: the smallest |offset| at which the correct output pulses."""
+    correct = np.where(x > 0, up, dn)
+    try:
+        dn_side, up_side = dead_zone(x, correct)
+    except ValueError as error:
+        raise spice.SpiceError(f"dead zone not measurable: {error}") from None
+    return up_side, dn_side
 
 
 def pfd(header, netlist, folder, vdd):
     half = vdd / 2
     # balance: the FB offset at which both raw outputs rise together
-    probe = [250e-12] * 3
+    probe = [500e-12] * 3
     t, s, refs = pfd_run(header, netlist, folder, probe, [0] * 3, "pfd_balance")
     skew = edge_times(t, s["upraw"], half, refs) - edge_times(t, s["dnraw"], half, refs)
     balance = probe[-1] + skew[-1]
 
-    # sweep around the balance: fine near DZ_h, 10 ps over the DZ_f range
-    fine = np.arange(-60, 61, 5)
-    outer = np.concatenate([np.arange(100, 401, 10), -np.arange(100, 401, 10)])
-    coarse = np.array([-90, -75, 75, 90])
-    low = np.sort(np.concatenate([fine, outer, coarse])) * 1e-12
-    high = np.sort(np.concatenate([outer, np.array([-60, -30, 0, 30, 60])])) * 1e-12
+    # DZSEL low: 3 ps steps through DZ_h, then large errors; DZSEL high: 8 ps steps through DZ_f
+    fine = np.arange(-60, 61, 3)
+    large = np.array([-1500, -400, -200, -100, 100, 200, 400, 1500])
+    low = np.sort(np.concatenate([fine, large])) * 1e-12
+    band = np.arange(120, 321, 8)
+    high = np.sort(np.concatenate([band, -band, [-60, 0, 60]])) * 1e-12
     x = np.concatenate([low, high])
     t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [0] * low.size + [1] * high.size, "pfd_sweep")
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
-    flag_at = [np.interp(r + 2.8e-9, t, s["flag"]) > half for r in refs]
-    flag = np.array(flag_at, dtype=float)
+    flag = np.array([np.interp(r + 2.8e-9, t, s["flag"]) > half for r in refs], dtype=float)
     raw_up, raw_dn = widths(t, s["upraw"], half, refs), widths(t, s["dnraw"], half, refs)
 
     sel_low, sel_high = np.arange(x.size) < low.size, np.arange(x.size) >= low.size
@@ -153,12 +164,15 @@ def pfd(header, netlist, folder, vdd):
     dz = {}
     for label, sel in (("h", sel_low), ("f", sel_high)):
         xs = x[sel]
-        dz[f"{label}_up"] = threshold(xs[xs > 0], up[sel][xs > 0])
-        dz[f"{label}_dn"] = threshold(xs[xs < 0], dn[sel][xs < 0])
+        dz[f"{label}_up"], dz[f"{label}_dn"] = side_thresholds(xs, up[sel], dn[sel])
         # a pulse on the wrong side is a sign error
         out[f"wrong_sign_{label}"] = int(np.sum(up[sel][xs < 0] > 0) + np.sum(dn[sel][xs > 0] > 0))
-    flag_up = threshold(x[x > 0], flag[x > 0])
-    flag_dn = threshold(x[x < 0], flag[x < 0])
+        # the narrowest pulse that passes: the pump must see a healthy pulse at the threshold
+        passed = np.concatenate([up[sel][xs > 0], dn[sel][xs < 0]])
+        if not np.any(passed > 0):
+            raise spice.SpiceError(f"no pump pulse in the DZ_{label} sweep")
+        out[f"min_pulse_{label}_ps"] = 1e12 * np.min(passed[passed > 0])
+    flag_up, flag_dn = side_thresholds(x, flag, flag)
     out["replica_ps"] = 1e12 * balance
     out["dz_h_up_ps"] = 1e12 * dz["h_up"]
     out["dz_h_dn_ps"] = 1e12 * dz["h_dn"]
@@ -174,31 +188,41 @@ def pfd(header, netlist, folder, vdd):
     out["dz_flag_max_ps"] = 1e12 * max(flag_up, flag_dn)
     zero = np.argmin(np.abs(x[sel_low]))
     out["reset_pulse_ps"] = 1e12 * min(raw_up[zero], raw_dn[zero])
-    span = (t > refs[0]) & (t < refs[-1])
-    out["pfd_power_uw"] = 1e6 * vdd * -np.trapezoid(s["supply"][span], t[span]) / (t[span][-1] - t[span][0])
-    np.savetxt(Path(folder) / "pfd_transfer.txt", np.column_stack([x * 1e12, np.r_[np.zeros(low.size), np.ones(high.size)],
+
+    def power(first, last):
+        span = (t > refs[first] - 1.5e-9) & (t < refs[last] + T_REF - 1.5e-9)
+        return 1e6 * vdd * -np.trapezoid(s["supply"][span], t[span]) / (t[span][-1] - t[span][0])
+
+    # in lock: the cycles within 20 ps of balance (consecutive in the sorted DZSEL-low sweep)
+    near = np.nonzero(sel_low & (np.abs(x) <= 20e-12))[0]
+    out["pfd_power_uw"] = power(near[0], near[-1])
+    out["pfd_power_sweep_uw"] = power(0, len(refs) - 1)
+    np.savetxt(Path(folder) / "pfd_transfer.txt", np.column_stack([x * 1e12, sel_high.astype(float),
                up * 1e12, dn * 1e12, flag]), header="offset_ps dzsel up_ps dn_ps flag", fmt="%.2f")
     return out
 
 
-def main():
-    header, netlist = spice.corner_files()
-    folder = spice.run_folder("pfd")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    figures = pfd(header, netlist, folder, vdd)
-    if os.environ.get("PFD_SKIP_PUMP") is None and "fll_cp" in Path(netlist).read_text().lower():
-        figures.update(pump(header, netlist, folder, vdd))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+def hot_header(header, folder):
+    """The corner's models and supplies at 125 C: the standby leakage limit is set there."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"(?im)^\s*\.temp\s+\S+", f".temp {HOT}", text)
+    if count == 0:
+        text += f"\n.temp {HOT}\n"
+    path = Path(folder) / "header_hot.sp"
+    path.write_text(text)
+    return path
 
 
 def pump(header, netlist, folder, vdd):
-    """Pump currents into the loop filter near 0.6 V, then VCTRL leakage in standby."""
+    """Pump currents with VCTRL forced across the window, dump tracking, preset, standby leakage."""
+    # IB comes from the bench supply: the bias block owns the power of the current it delivers
     common = f"""
+vdd vdd 0 {{vdd}}
 vsupply vdd_dut 0 {{vdd}}
-ibias vdd_dut ib 50u
-vmid_source mid_source 0 0.6
-rmid mid_source vmid 1k
+ibias vdd ib 50u
+vmid_source mid_source 0 {{vdd/2}}
+* VMID as the bias block drives it: about 5 kohm
+rmid mid_source vmid 5k
 cmid vmid 0 1p
 {stimulus('up', 'up_source')}
 {stimulus('dn', 'dn_source')}
@@ -206,56 +230,102 @@ cmid vmid 0 1p
 {stimulus('sleep', 'sleep_source')}
 {stimulus('en', 'en_source')}
 xdut up dn preset vmid vctrl sleep en ib vdd_dut 0 fll_cp"""
+    levels = [0.25, 0.45, 0.6, 0.75, vdd - 0.25]
+    # UP for 10 ns from 20 ns, DN for 10 ns from 45 ns; idle means 10..19 ns, 35..44 ns and 60..69 ns
+    lines = []
+    for k, level in enumerate(levels):
+        lines += [f"alter vforce dc={level}", "tran 50p 70n 0 100p",
+                  f"wrdata pump{k}.txt i(vforce) v(xdut.dump) v(xdut.sense) i(vsupply)"]
     body = f"""
-vdd vdd 0 {{vdd}}
-vup up_source 0 pwl(0 0 20n 0 20.04n {{vdd}} 40n {{vdd}} 40.04n 0)
-vdn dn_source 0 pwl(0 0 60n 0 60.04n {{vdd}} 80n {{vdd}} 80.04n 0)
+vup up_source 0 pwl(0 0 20n 0 20.04n {{vdd}} 30n {{vdd}} 30.04n 0)
+vdn dn_source 0 pwl(0 0 45n 0 45.04n {{vdd}} 55n {{vdd}} 55.04n 0)
 vpreset preset_source 0 0
 vsleep sleep_source 0 0
 ven en_source 0 {{vdd}}
 {common}
-* loop filter: R1 9 kohm, C1 56 pF, C2 1.6 pF
-vsense vctrl filter 0
-xr1 filter zero 0 rppd w=1e-6 l=34e-6 m=1 b=0
-xc1 zero 0 cap_cmim w=193e-6 l=193e-6 m=1
-xc2 filter 0 cap_cmim w=32.7e-6 l=32.7e-6 m=1
-.ic v(filter)=0.6 v(zero)=0.6 v(vctrl)=0.6
+vforce vctrl 0 0.6
 .control
 set num_threads=1
-tran 50p 100n 0 200p
-wrdata pump.txt i(vsense) v(vctrl) i(vsupply) v(xdut.dump)
-.endc"""
-    spice.run(deck("fll_cp into the loop filter", body, header, netlist), folder, "pump")
-    t, s = load(folder, "pump", ["i", "vctrl", "supply", "dump"])
+{WRDATA}""" + "\n".join(lines) + "\n.endc"
+    spice.run(deck("fll_cp across the window", body, header, netlist), folder, "pump")
 
-    def charge(a, b):
-        sel = (t >= a) & (t <= b)
-        return np.trapezoid(s["i"][sel], t[sel])
-
-    idle = charge(5e-9, 18e-9) / 13e-9
     out = {}
-    out["i_up_ua"] = 1e6 * -(charge(19e-9, 44e-9) - idle * 25e-9) / 20e-9
-    out["i_dn_ua"] = 1e6 * (charge(59e-9, 84e-9) - idle * 25e-9) / 20e-9
-    sel = (t > 5e-9) & (t < 18e-9)
-    out["pump_idle_ua"] = 1e6 * idle
-    out["pump_power_uw"] = 1e6 * vdd * -np.mean(s["supply"][sel])
-    late = t > 15e-9
-    out["dump_error_mv"] = 1e3 * np.max(np.abs(s["dump"][late] - s["vctrl"][late]))
+    i_up, i_dn, dump_error, idle_power = [], [], [], []
+    vectors = {"i": "i(vforce)", "dump": "v(xdut.dump)", "sense": "v(xdut.sense)", "supply": "i(vsupply)"}
+    for k, level in enumerate(levels):
+        t, s = waveforms(folder, f"pump{k}", vectors)
 
-    # standby: VCTRL forced at each end of the window, every input state held
+        def mean(a, b, v):
+            sel = (t >= a) & (t <= b)
+            return np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+
+        # i(vforce) flows from VCTRL through the source to ground: negative when the pump sinks
+        idle = mean(10e-9, 19e-9, s["i"])
+        i_up.append(idle - mean(21e-9, 29e-9, s["i"]))
+        i_dn.append(mean(46e-9, 54e-9, s["i"]) - idle)
+        settled = t > 10e-9
+        dump_error.append(np.max(np.abs(s["dump"][settled] - level)))
+        idle_power.append(-vdd * mean(10e-9, 19e-9, s["supply"]))
+        if level == 0.6:
+            out["pump_idle_na"] = 1e9 * idle
+    out["i_up_min_ua"] = 1e6 * min(i_up)
+    out["i_up_max_ua"] = 1e6 * max(i_up)
+    out["i_dn_min_ua"] = 1e6 * min(i_dn)
+    out["i_dn_max_ua"] = 1e6 * max(i_dn)
+    out["dump_error_mv"] = 1e3 * max(dump_error)
+    out["pump_power_uw"] = 1e6 * max(idle_power)
+
+    out.update(preset(common, header, netlist, folder, vdd))
+    out["leak_na"] = leakage(common, header, netlist, folder, vdd, "leak")
+    out["leak_125c_na"] = leakage(common, hot_header(header, folder), netlist, folder, vdd, "leak_hot")
+    return out
+
+
+def preset(common, header, netlist, folder, vdd):
+    """PRESET into the loop filter from each end of the window: settling time to 10 mV of the final
+    value, and the final offset from VMID (the offset of the steering pairs)."""
+    times, offsets = [], []
+    for k, start in enumerate((0.25, vdd - 0.25)):
+        body = f"""
+vup up_source 0 0
+vdn dn_source 0 0
+vpreset preset_source 0 pwl(0 0 10n 0 10.04n {{vdd}})
+vsleep sleep_source 0 0
+ven en_source 0 {{vdd}}
+{common}
+* loop filter: R1 9 kohm, C1 56 pF, C2 1.6 pF
+xr1 vctrl zero 0 rppd w=1e-6 l=34e-6 m=1 b=0
+xc1 zero 0 cap_cmim w=193e-6 l=193e-6 m=1
+xc2 vctrl 0 cap_cmim w=32.7e-6 l=32.7e-6 m=1
+.ic v(vctrl)={start} v(zero)={start}
+.control
+set num_threads=1
+{WRDATA}tran 1n 6u 0 5n
+wrdata preset{k}.txt v(vctrl) v(vmid) v(zero)
+.endc"""
+        spice.run(deck("fll_cp preset", body, header, netlist), folder, f"preset{k}")
+        t, s = waveforms(folder, f"preset{k}", {"vctrl": "v(vctrl)", "vmid": "v(vmid)", "zero": "v(zero)"})
+        # settled: both filter nodes within 10 mV of the final VCTRL, which must hold over the last 0.5 us
+        tail = t > t[-1] - 0.5e-6
+        final = s["vctrl"][-1]
+        if np.ptp(s["vctrl"][tail]) > 2e-3:
+            raise spice.SpiceError(f"preset from {start} V still moves at 6 us")
+        error = np.maximum(np.abs(s["vctrl"] - final), np.abs(s["zero"] - final))
+        outside = np.nonzero(error > 10e-3)[0]
+        times.append(t[outside[-1] + 1] - 10e-9 if outside.size else 0.0)
+        offsets.append(abs(final - s["vmid"][-1]))
+    return {"preset_us": 1e6 * max(times), "preset_error_mv": 1e3 * max(offsets)}
+
+
+def leakage(common, header, netlist, folder, vdd, name):
+    """Standby: VCTRL forced across the window with every input state held; largest |current| in nA."""
     states = [(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1), (1, 1, 1)]
     lines = []
-    for temp in ("",):
-        for vc in (0.3, 0.9):
-            for up, dn, pre in states:
-                lines.append(f"alter vforce dc={vc}")
-                lines.append(f"alter vup dc={up * vdd}")
-                lines.append(f"alter vdn dc={dn * vdd}")
-                lines.append(f"alter vpreset dc={pre * vdd}")
-                lines.append("op")
-                lines.append(f"echo leak {temp or 'corner'} {vc} {up}{dn}{pre} $&i(vforce)")
+    for vc in (0.25, 0.6, vdd - 0.25):
+        for up, dn, pre in states:
+            lines += [f"alter vforce dc={vc}", f"alter vup dc={up * vdd}", f"alter vdn dc={dn * vdd}",
+                      f"alter vpreset dc={pre * vdd}", "op", f"echo leak {vc} {up}{dn}{pre} $&i(vforce)"]
     body = f"""
-vdd vdd 0 {{vdd}}
 vup up_source 0 0
 vdn dn_source 0 0
 vpreset preset_source 0 0
@@ -266,17 +336,32 @@ vforce vctrl 0 0.6
 .control
 set num_threads=1
 """ + "\n".join(lines) + "\n.endc"
-    log = spice.run(deck("fll_cp standby leakage", body, header, netlist), folder, "leak")
-    worst = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 5 and fields[0] == "leak":
-            worst[fields[1]] = max(worst.get(fields[1], 0.0), abs(float(fields[4])))
-    if "corner" not in worst:
-        raise spice.SpiceError("leakage runs printed nothing")
-    out["leak_na"] = 1e9 * worst["corner"]
-    return out
+    log = spice.run(deck("fll_cp standby leakage", body, header, netlist), folder, name)
+    found = [abs(float(f[3])) for f in (line.split() for line in log.splitlines())
+             if len(f) == 4 and f[0] == "leak"]
+    if len(found) != 3 * len(states):
+        raise spice.SpiceError(f"leakage runs printed {len(found)} of {3 * len(states)} currents")
+    return 1e9 * max(found)
+
+
+def main():
+    header, netlist = spice.corner_files()
+    folder = spice.run_folder("pfd")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    figures = {}
+    figures.update(pfd(header, netlist, folder, vdd))
+    figures.update(pump(header, netlist, folder, vdd))
+    figures["pfd_pump_power_uw"] = figures["pfd_power_uw"] + figures["pump_power_uw"]
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise spice.SpiceError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SpiceError, ValueError, IndexError) as error:
+        # stderr must carry no '=': signoff reads figures as name = number
+        print(f"pfd bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)
