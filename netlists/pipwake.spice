@@ -32,13 +32,14 @@ xcoil tp tn VCC VSS coil
 xout tp tn OUTP OUTN vco_en ib_buf VCC VSS cml_buf
 
 * SUB-SAMPLING PATH
-xspd tp tn REF sp sn pul WIN win_clr ss_en ib_spd VCC VDD VSS spd
+* the sampler tracks whenever the oscillator runs, so its load on the tank never steps
+xspd tp tn REF sp sn pul WIN win_clr vco_en ib_spd VCC VDD VSS spd
 xsscp sp sn pul vctrl g0 g1 g2 ss_en sleep ib_sscp VDD VSS sscp
 
 * FREQUENCY-LOCKED HELPER
 xpfd REF fb up dn FLAG flag_clr dz_sel presc_en VDD VSS pfd_dz
 xfll up dn preset vmid vctrl sleep fll_en ib_fll VDD VSS fll_cp
-xdiv tp tn asel div_rstn REF fb presc_en ib_presc VCC VDD VSS divider
+xdiv tp tn asel div_rstn REF fb mc presc_en ib_presc VCC VDD VSS divider
 xdiv4 fb div_rstn FB4 FBCNT0 FBCNT1 VDD VSS div4
 xref4 REF RSTN CLK62 VDD VSS ref4
 
