@@ -10,20 +10,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import spice  # noqa: E402
+from model.measure import crossings, read_wrdata  # noqa: E402
 
 T_REF = 4e-9          # 250 MHz
 N_PROGRAM = 7
 
 
-def crossings(t, v, level, rising=True):
-    above = v > level
-    idx = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
-def load(folder, name, columns):
-    data = np.loadtxt(Path(folder) / f"{name}.txt")
-    return data[:, 0], {c: data[:, 2 * i + 1] for i, c in enumerate(columns)}
+def load(folder, name, labels):
+    """Time and the wrdata columns of NAME.txt, by the labels given in wrdata's order."""
+    columns = read_wrdata(Path(folder) / f"{name}.txt")
+    names = [n for n in columns if n != "time"]
+    if len(names) != len(labels):
+        raise spice.SpiceError(f"{name}.txt has columns {names}, expected {len(labels)}")
+    return columns["time"], {label: columns[n] for label, n in zip(labels, names)}
 
 
 def deck(title, body, header, netlist, extra=()):
@@ -60,6 +59,8 @@ cmc mc 0 10f
 cprstn prstn 0 10f
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 2p 44n 0 5p
 wrdata swallow.txt v(ck) v(fb) v(mc) v(prstn) i(vsupply)
 .endc"""
@@ -68,9 +69,9 @@ wrdata swallow.txt v(ck) v(fb) v(mc) v(prstn) i(vsupply)
     half = vdd / 2
     ck = crossings(t, s["ck"], half)
     fb = crossings(t, s["fb"], half)
-    fb_fall = crossings(t, s["fb"], half, False)
+    fb_fall = crossings(t, s["fb"], half, "fall")
     mc_rise = crossings(t, s["mc"], half)
-    mc_fall = crossings(t, s["mc"], half, False)
+    mc_fall = crossings(t, s["mc"], half, "fall")
     out = {}
     for label, (start, stop) in (("a3", (8e-9, 22.5e-9)), ("a2", (29e-9, 44e-9))):
         edges = fb[(fb > start) & (fb < stop)]
@@ -127,6 +128,8 @@ cs1 s1 0 10f
 cclk62 clk62 0 50f
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 5p 70n 0 20p
 wrdata div4.txt v(fb) v(fb4) v(s0) v(s1) v(ref) v(clk62) i(vsupply)
 .endc"""
@@ -200,25 +203,40 @@ xdut inp inn asel rstn ref fb mc en ib vcc vdd_dut 0 divider
 cfb fb 0 10f
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1p {stop} 0 {t_in / 50}
-wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply)
+wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply) v(mc) v(xdut.prescaler_out)
 .endc"""
     name = f"divider_{rate}"
     spice.run(deck(f"divider at {rate}", body, header, netlist, [ROOT / "netlists" / "divider.spice"]),
               folder, name)
     os.replace(Path(folder) / "divider.txt", Path(folder) / f"{name}.txt")
-    t, s = load(folder, name, ["input", "fb", "ref", "reset", "supply"])
+    t, s = load(folder, name, ["input", "fb", "ref", "reset", "supply", "mc", "ck"])
     half = vdd / 2
     rise_in = crossings(t, s["input"], 0.0)
     fb = crossings(t, s["fb"], half)
-    fb_fall = crossings(t, s["fb"], half, False)
+    fb_fall = crossings(t, s["fb"], half, "fall")
     ref = crossings(t, s["ref"], half)
     released = crossings(t, s["reset"], half)
     if len(released) != 1 or len(fb) < 5:
         raise spice.SpiceError(f"divider {rate}: {len(released)} reset releases, {len(fb)} FB edges")
     out = {}
+    # input phase in cycles, interpolated between its zero crossings (rising at whole cycles).
+    # FB may lie within a picosecond of an input crossing, where counting crossings between FB
+    # edges is ill-conditioned: a phase step inside the latency moves that crossing across the FB
+    # edge and reads 30 then 32 from a divider that counted right. The phase difference between
+    # FB edges is M to within the steps taken during one latency (under 0.45 cycle), so it rounds
+    # to M unless the divider itself slipped.
+    every = np.sort(np.concatenate([rise_in, crossings(t, s["input"], 0.0, "fall")]))
+    first_half = 0.0 if np.any(np.isclose(rise_in, every[0])) else 0.5
+    phase = first_half + 0.5 * np.arange(len(every))
+
+    def cycles(a, b):
+        return int(round(float(np.interp(b, every, phase) - np.interp(a, every, phase))))
+
     # input cycles per FB cycle, over the FB cycles clear of the delay window
-    counts = [int(np.sum((rise_in > a) & (rise_in <= b))) for a, b in zip(fb[:-1], fb[1:])
+    counts = [cycles(a, b) for a, b in zip(fb[:-1], fb[1:])
               if b < window_open or a > window_close + T_REF]
     if len(counts) < 3:
         raise spice.SpiceError(f"divider {rate}: {len(counts)} FB cycles outside the delay window")
@@ -228,6 +246,11 @@ wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply)
     out["restart_latency_cycles"] = (fb[0] - release_edge) * f_in
     highs = [fb_fall[fb_fall > r][0] - r for r in fb[fb < window_open - T_REF]]
     out["fb_duty_pct"] = 100 * np.mean(highs) / T_REF
+    # MC at the presc45 pin after the CK (presc45 OUT) rising edge that launched it, plain cycles
+    ck = crossings(t, s["ck"], half)
+    mc_edges = crossings(t, s["mc"], half, "both")
+    mc_edges = mc_edges[(mc_edges > fb[0]) & (mc_edges < window_open)]
+    out["mc_after_ck_ps"] = 1e12 * max(e - ck[ck < e][-1] for e in mc_edges)
     plain_cycle = (t > fb[1]) & (t < fb[1] + T_REF)
     out["divider_vdd_power_uw"] = -1e6 * vdd * np.trapezoid(s["supply"][plain_cycle], t[plain_cycle]) / T_REF
     # FB edges against the grid of the last plain edge: 0 before the window, steps * STEP after it
@@ -238,7 +261,7 @@ wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply)
     if not inside or abs(shifts[-1] - steps * step) > step / 2:
         raise spice.SpiceError(f"divider {rate}: FB shifts {np.round(shifts * 1e12, 1)} ps do not read")
     edge, shift = inside[0]
-    window_counts = [int(np.sum((rise_in > a) & (rise_in <= b))) for a, b in zip(fb[:-1], fb[1:])
+    window_counts = [cycles(a, b) for a, b in zip(fb[:-1], fb[1:])
                      if window_open - T_REF < b and a < window_close + T_REF]
     # a count slip inside the window is a finding (MC timing against presc45), not a bench error
     out["window_count_slips"] = sum(c != m for c in window_counts)
@@ -247,7 +270,6 @@ wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply)
               file=sys.stderr)
         return out
     k = int(round(shift / step))
-    every = np.sort(np.concatenate([rise_in, crossings(t, s["input"], 0.0, False)]))
     crossing = every[every > window_open - t_in / 4][k]
     out["fb_latency_ps"] = 1e12 * (edge - crossing)
     out["fb_latency_cycles"] = (edge - crossing) * f_in

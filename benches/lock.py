@@ -210,16 +210,12 @@ def equilibrium_phase(data, reference, c1, c2, kvco_sign):
     rises = measure.crossings(data["time"], data["vdiff"], 0.0, "rise")
     charges = cycle_charges(data, reference, ref_edges, c1, c2)
     phases = ref_phase(ref_edges[:-1], rises)
-    amplitude, phi, offset = measure.fit_sine_phase(phases, charges)
+    amplitude, _, offset = measure.fit_sine_phase(phases, charges)
     if amplitude <= 2 * abs(offset):
         raise BenchError(f"pump charge does not follow the REF phase (amplitude {amplitude:.3g} C, "
                          f"offset {offset:.3g} C)")
-    # zeros of A sin(x - phi) + c; the stable one has dq/dx of sign -kvco_sign
-    base = np.arcsin(-offset / amplitude)
-    candidates = [phi + base, phi + np.pi - base]
-    slope_sign = [np.sign(amplitude * np.cos(x - phi)) for x in candidates]
-    stable = [x for x, s in zip(candidates, slope_sign) if s == -kvco_sign][0]
-    return float(np.mod(stable, 2 * np.pi)), amplitude, offset
+    # a later REF edge means a leading oscillator, which the charge must slow: dq/dphase = -sign(K_vco)
+    return measure.stable_zero(phases, charges, -kvco_sign), amplitude, offset
 
 
 def ref_delay_for(data, phase_target, ref_buffer_delay, start):
@@ -255,8 +251,19 @@ def judge_run(data, reference, c1, c2, start):
              + data["ivdd"][window] * float(os.environ.get("SIGNOFF_VDD", "1.2")))
     mean_power = float(np.trapezoid(power, tw) / (tw[-1] - tw[0]))
     offsets = ref_phase(ref_edges, rises)
+    charges = pump_charge(data, reference, c1, c2, ref_edges) - q_start
     return {"count_err": count_err, "charge": float(q_end - q_start), "power_w": mean_power,
-            "phases": offsets, "ref_edges": ref_edges}
+            "phases": offsets, "ref_edges": ref_edges, "charges": charges}
+
+
+def write_cycles(runs, phase_eq, period, path):
+    """Per REF edge of each judged run: time, phase from equilibrium (ps), pump charge so far (fC)."""
+    with open(path, "w") as out:
+        out.write("run,time_ns,phase_ps,charge_fc\n")
+        for name, run in runs.items():
+            for time, phase, q in zip(run["ref_edges"], run["phases"], run["charges"]):
+                error = (phase - phase_eq) * period / (2 * np.pi)
+                out.write(f"{name},{time * 1e9:.4f},{error * 1e12:.4f},{q * 1e15:.5f}\n")
 
 
 def main():
@@ -296,6 +303,7 @@ def main():
         for name, job in jobs.items():
             runs[name] = judge_run(job.result(), reference, c1, c2, PUMP_ON)
 
+    write_cycles(runs, phase_eq, period, folder / "lock_cycles.csv")
     started = {name: (runs[name]["phases"][0] - phase_eq) * period / (2 * np.pi) for name in runs}
     # the correction opposes the error when error * kvco * charge < 0
     sign_ok = int(all(started[name] * kvco_sign * runs[name]["charge"] < 0 for name in runs)

@@ -552,20 +552,8 @@ C {sg13g2_pr/cap_cmim.sym} 6920 -300 0 0 {name=Chold_modulus_bar model=cap_cmim 
 T {absorbs kick-back from the OR bases} 6950 -255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6920 -330 0 1 {name=l327 lab=modulus_bar}
 C {lab_pin.sym} 6920 -270 0 1 {name=l328 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7340 -300 0 0 {name=Mcascode_modulus_bar l=0.45u w=40.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {thick oxide takes the VCC-side drain} 7370 -255 0 0 0.2 0.2 {}
-C {lab_pin.sym} 7360 -330 0 1 {name=l329 lab=modulus_bar}
-C {lab_pin.sym} 7320 -300 0 0 {name=l330 lab=VDD}
-C {lab_pin.sym} 7360 -270 0 1 {name=l331 lab=stack_modulus_bar}
-C {lab_pin.sym} 7360 -300 0 1 {name=l332 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6500 -70 0 0 {name=Mswitch_modulus_bar l=0.13u w=8.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch, low on-resistance} 6530 -25 0 0 0.2 0.2 {}
-C {lab_pin.sym} 6520 -100 0 1 {name=l333 lab=stack_modulus_bar}
-C {lab_pin.sym} 6480 -70 0 0 {name=l334 lab=MC}
-C {lab_pin.sym} 6520 -40 0 1 {name=l335 lab=source_modulus_bar}
-C {lab_pin.sym} 6520 -70 0 1 {name=l336 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6920 -70 0 0 {name=Msink_modulus_bar l=1.0u w=24.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {300 uA, 6 x the diode} 6950 -25 0 0 0.2 0.2 {}
+T {300 uA, 6 x the diode; always on, steered by MC} 6950 -25 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6940 -100 0 1 {name=l337 lab=source_modulus_bar}
 C {lab_pin.sym} 6900 -70 0 0 {name=l338 lab=cmos_bias}
 C {lab_pin.sym} 6940 -40 0 1 {name=l339 lab=VSS}
@@ -596,6 +584,31 @@ C {lab_pin.sym} 6520 360 0 1 {name=l353 lab=source_reset}
 C {lab_pin.sym} 6480 390 0 0 {name=l354 lab=cmos_bias}
 C {lab_pin.sym} 6520 420 0 1 {name=l355 lab=VSS}
 C {lab_pin.sym} 6520 390 0 1 {name=l356 lab=VSS}
+T {MC: pin and local inverse drive an npn pair; the sink current is steered, never switched off} 6440 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 620 0 0 {name=Mmc_invert_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: mc_bar rise; MC fall has a cycle more} 6530 665 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6520 650 0 1 {name=lmc1 lab=mc_bar}
+C {lab_pin.sym} 6480 620 0 0 {name=lmc2 lab=MC}
+C {lab_pin.sym} 6520 590 0 1 {name=lmc3 lab=VDD}
+C {lab_pin.sym} 6520 620 0 1 {name=lmc4 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6920 620 0 0 {name=Mmc_invert_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u: low threshold, mc_bar falls early as MC rises} 6950 665 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6940 590 0 1 {name=lmc5 lab=mc_bar}
+C {lab_pin.sym} 6900 620 0 0 {name=lmc6 lab=MC}
+C {lab_pin.sym} 6940 650 0 1 {name=lmc7 lab=VSS}
+C {lab_pin.sym} 6940 620 0 1 {name=lmc8 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 7340 620 0 0 {name=Qsteer_modulus_bar model=npn13G2 spiceprefix=X Nx=1}
+T {steers as MC crosses mc_bar; V_CE 2.3 V, base driven} 7370 665 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7360 590 0 1 {name=lmc9 lab=modulus_bar}
+C {lab_pin.sym} 7320 620 0 0 {name=lmc10 lab=MC}
+C {lab_pin.sym} 7360 650 0 1 {name=lmc11 lab=source_modulus_bar}
+C {lab_pin.sym} 7360 620 0 1 {name=lmc12 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 6500 850 0 0 {name=Qsteer_dump model=npn13G2 spiceprefix=X Nx=1}
+T {takes the current while MC is low} 6530 895 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6520 820 0 1 {name=lmc13 lab=VCC}
+C {lab_pin.sym} 6480 850 0 0 {name=lmc14 lab=mc_bar}
+C {lab_pin.sym} 6520 880 0 1 {name=lmc15 lab=source_modulus_bar}
+C {lab_pin.sym} 6520 850 0 1 {name=lmc16 lab=VSS}
 T {Q1 BAR TO CMOS OUT} 7740 -520 0 0 0.5 0.5 {}
 C {sg13g2_pr/npn13G2.sym} 7800 -300 0 0 {name=Qshift_true model=npn13G2 spiceprefix=X Nx=1}
 T {follower, 100 uA} 7830 -255 0 0 0.2 0.2 {}

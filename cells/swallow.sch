@@ -367,7 +367,7 @@ C {lab_pin.sym} 1700 3060 0 0 {name=l230 lab=VDD}
 T {0.5u: reset holds Q low; clock is low, no fight} 1720 2985 0 0 0.2 0.2 {}
 T {Swallow counter A = 2|3: MC flop, QB next = NAND(QB2, QB1, QB0 | ASEL), MC = NOT QB} 0 3240 0 0 0.3 0.3 {}
 T {MC flop clocked by CK itself, ahead of the ring (hold: ring moves 150 ps after CK at fast)} 420 3240 0 0 0.3 0.3 {}
-T {so the presc45 modulus settles before its decision: it must not change 480-560 ps after CK} 840 3240 0 0 0.3 0.3 {}
+T {so presc45 takes MC before its decision: MC must reach presc45 within 300 ps of CK at slow} 840 3240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3280 0 0 {name=MPS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 3310 0 0 {name=l231 lab=p4}
 C {lab_pin.sym} 1240 3280 0 0 {name=l232 lab=q2_n}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 860 3970 0 0 {name=l299 lab=MC}
 C {lab_pin.sym} 820 3940 0 0 {name=l300 lab=q4_n}
 C {lab_pin.sym} 860 3910 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 860 3940 0 0 {name=l302 lab=VDD}
-T {2.4u: MC wire and presc45 switch, 12 fF, one stage only} 880 3865 0 0 0.2 0.2 {}
+T {2.4u: MC wire and presc45 input, 9 fF, one stage only} 880 3865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3940 0 0 {name=MN48 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 3910 0 0 {name=l303 lab=MC}
 C {lab_pin.sym} 1240 3940 0 0 {name=l304 lab=q4_n}

@@ -285,3 +285,17 @@ def fit_sine_phase(phases_rad, values):
     sine, cosine, offset = solution
     amplitude = math.hypot(sine, cosine)
     return amplitude, math.atan2(-cosine, sine), float(offset)
+
+
+def stable_zero(phases_rad, values, slope_sign):
+    """Phase in [0, 2 pi) where a fitted A*sin(phase - phi) + c crosses zero with the given slope sign."""
+    if slope_sign not in (-1, 1):
+        raise ValueError(f"slope sign must be -1 or +1, not {slope_sign}")
+    amplitude, phi, offset = fit_sine_phase(phases_rad, values)
+    if amplitude <= abs(offset):
+        raise ValueError(f"the fitted sine (amplitude {amplitude:.3g}, offset {offset:.3g}) never crosses zero")
+    base = math.asin(-offset / amplitude)
+    for zero in (phi + base, phi + math.pi - base):
+        if np.sign(math.cos(zero - phi)) == slope_sign:
+            return float(np.mod(zero, 2 * math.pi))
+    raise ValueError("no zero with that slope")

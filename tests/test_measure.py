@@ -375,3 +375,26 @@ def test_fit_sine_phase_bad_input_fails():
         measure.fit_sine_phase([0.0, 1.0, 2.0], [0.0, 1.0])
     with pytest.raises(ValueError):
         measure.fit_sine_phase([0.0, 1.0, 2.0], [0.0, np.nan, 1.0])
+
+
+# STABLE ZERO OF A SAMPLED S-CURVE
+
+@pytest.mark.parametrize("offset", [-0.4, 0.0, 0.3])
+def test_stable_zero_picks_the_slope_asked(offset):
+    phases = np.linspace(0.2, 2 * np.pi - 0.1, 11)
+    values = 1.5 * np.sin(phases - 1.0) + offset
+    rising = measure.stable_zero(phases, values, +1)
+    falling = measure.stable_zero(phases, values, -1)
+    for zero, sign in ((rising, 1), (falling, -1)):
+        assert abs(1.5 * np.sin(zero - 1.0) + offset) < 1e-9
+        assert np.sign(np.cos(zero - 1.0)) == sign
+    # an offset moves the two zeros towards each other by the same amount
+    assert abs(np.mod(falling - rising, 2 * np.pi) - (np.pi + 2 * np.arcsin(offset / 1.5))) < 1e-9
+
+
+def test_stable_zero_fails_without_a_crossing_or_with_a_bad_sign():
+    phases = np.linspace(0, 6, 9)
+    with pytest.raises(ValueError):
+        measure.stable_zero(phases, 0.5 * np.sin(phases) - 0.8, +1)
+    with pytest.raises(ValueError):
+        measure.stable_zero(phases, np.sin(phases), 0)

@@ -83,8 +83,51 @@ steady 7.15 GHz or 8.15 GHz input at ASEL high, the whole divider counts 31 at e
 - The divider restarts on a REF edge only when the input is coherent with REF, as in lock. With a free
   oscillator, restart_latency moves by up to one input cycle.
 
+## MC margin fix (presc45 MC input) and the window count
+
+Figures after the change (bench divider, schematic, through signoff; 7.75 / 7.50 GHz):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| ratio31, ratio30 | 31, 30 | 31, 30 | 31, 30 |
+| window_count_slips | 0 | 0 | 0 |
+| fb_latency_ps | 491.6 / 491.5 | 685.7 / 686.7 | 374.6 / 374.6 |
+| fb_latency_cycles | 3.81 / 3.69 | 5.31 / 5.15 | 2.90 / 2.81 |
+| restart_latency_ps | 2492 / 2445 | 2923 / 2886 | 2259 / 2208 |
+| mc_after_ck_ps (latest MC edge at the presc45 pin after CK) | 133 | 190 | 97 |
+| divider_vdd_power_uw | 843 / 846 | 710 / 713 | 1009 / 1012 |
+| CPU, one signoff run (five ngspice runs) | 164 s | 154 s | 177 s |
+
+The swallow figures (mc_delay_ps, ck_to_fb_ps, swallow_power_uw) and div4/ref4 are unchanged;
+swallow changed only in two comments.
+
+MC margin at slow, 7.75 GHz, measured by adding delay to MC (kit buffers and load between
+swallow and presc45, scratch netlist only): MC reaches the pin 140 ps (rising) and 197 ps
+(falling) after CK. With +135 ps / +124 ps the divider still counts 31, with the delay window too;
+with +163 ps / +147 ps it counts 30. Before the change +120 ps failed. The early side has more
+room: the previous decision lies 354 ps (rising) and 307 ps (falling) before MC at slow. At fast
+it lies about 120 ps before a falling MC (from presc45's aperture sweep and mc_after_ck_ps); that
+is the smallest margin left.
+
+- **The count slips in the delay window were a bench artefact.** At slow the FB edge fell within
+  2 ps of an input rising crossing. The bench counted input rising crossings between FB edges, and a
+  phase step taken during the latency moved that crossing across the FB edge, so it read 30 then 32
+  while every prescaler period in the window was right (5, 5, 5, 4, 4, 4, 4). The old presc45
+  counted 31 through the window when re-read the new way. Fix: the bench interpolates the input
+  phase between its crossings and rounds the phase difference between FB edges. The steps taken
+  during one latency move it by under 0.45 cycle (0.40 at slow), while a real slip moves it by one.
+- **The MC margin at slow was set by presc45's MC input.** It took 137 ps from MC to the modulus
+  node because its switch waited for MC near 0.95 V. An npn pair steered from MC and a local inverse
+  takes 75 to 80 ps, and the rising aperture moved from 245 ps to 302 ps after OUT (presc45 note).
+- benches/divider.py now takes crossings() and read_wrdata() from model/measure.py (its decks set
+  wr_singlescale and wr_vecnames) and prints mc_after_ck_ps.
+
 ## Open
 
 - The MC timing margin at slow is below about 60 ps of presc45 decision movement. A better fix lies in
   presc45: a shorter MC-to-modulus conversion (its 1.6 kΩ / 40 fF node is about 63 ps τ), or retiming
   MC on an internal phase. This needs to be agreed with presc45.
+  Done with the npn MC input in presc45 (above). Still open: the fast corner keeps about 120 ps
+  before the previous decision on a falling MC, and the slow corner about 135 to 160 ps after it on a
+  rising MC; the corner spread of the OUT and MC delays (CMOS) is what limits both.
+- pfd_dz: fb_latency at slow is now read, 686 ps (7.75 GHz).

@@ -19,11 +19,12 @@ decision for the coming output period is taken.
 The tank drives two npn emitter followers through a capacitive divider (50 fF series, 120 fF to
 VCC), so the follower bases see 0.28 of the tank swing around VCC - 0.35 V. The followers drive
 the clock pairs of all six latches directly. Latches run at 300 µA with 850 Ω loads (255 mV
-swing). MC and RSTN enter through thick-oxide cascoded nMOS switches that pull a CML load from
-VCC. OUT leaves through followers and a second V_BE (gates near 0.7 V), an nMOS differential
-amplifier with a pMOS mirror, and two inverters. Every current is mirrored from the 50 µA at IB
-(npn diode, IB pin at 0.67 to 0.83 V). EN low pulls the mirror line to VSS, so every tail turns
-off and OUT is held high.
+swing). RSTN enters through a thick-oxide cascoded nMOS switch that pulls a CML load from VCC.
+MC and its local inverse drive the bases of an npn pair that steers a 300 µA sink between the
+modulus load and VCC (see "MC input" below). OUT leaves through followers and a second V_BE
+(gates near 0.7 V), an nMOS differential amplifier with a pMOS mirror, and two inverters. Every
+current is mirrored from the 50 µA at IB (npn diode, IB pin at 0.67 to 0.83 V). EN low pulls the
+mirror line to VSS, so every tail turns off and OUT is held high.
 
 | port | direction | level | function |
 |---|---|---|---|
@@ -42,7 +43,9 @@ constant over the division states to first order.
 
 - MC is sampled once per output period. A change of MC must reach the MC pin no later than
   175 ps (slow corner, 9 GHz) or 326 ps (typical, 7.75 GHz) after an OUT rising edge; it then
-  sets the length of the output period that begins at the next OUT rising edge. A swallow counter
+  sets the length of the output period that begins at the next OUT rising edge. With the npn MC
+  input (below) a rising MC may arrive up to 211 ps (slow, 9 GHz) or 302 ps (slow, 7.75 GHz)
+  after OUT, and a falling MC up to 535 ps (slow, 7.75 GHz, after a divide-by-5 period). A swallow counter
   clocked on OUT rising edges therefore sees no extra period of latency.
 - While RSTN is low the state is 000 and OUT is high. The input edge that captures the release
   moves the state to 100 and OUT falls. OUT rises on the third input edge after the capturing one,
@@ -114,11 +117,65 @@ base-driven rule allows. No LV MOS sees more than 1.27 V.
   ratio. The deck clears every measured value before each run, so a failed measure gives a wrong
   figure that fails its row, never the previous run's value.
 
+## MC input (revised for the divider's MC margin)
+
+The divider had too little MC margin at the slow corner (docs/notes/divider.md). Its cause was
+here: MC switched a 300 µA sink on and off through an 8 µm switch under a 40 µm thick-oxide
+cascode. With the switch off, the sink drain sat at VSS and the stack node floated, so the switch
+drew no current until MC was near 0.95 V, and its 8 µm gate slowed MC's own edge (177 ps 10-90 %
+from a sg13g2_buf_1 at slow). MC to the modulus node took 137 ps at slow.
+
+Now MC and a local inverse (1 µm / 2 µm inverter, low threshold so that mc_bar falls early as MC
+rises) drive the bases of an npn pair. The pair steers the same 300 µA sink between the modulus
+load (850 Ω, unchanged) and VCC, so the sink never turns off and the tail waits only for the bases
+to cross. The MC pin now loads about 4 fF. The npn bases are driven from CMOS outputs, so their
+V_CE of up to 2.3 V (fast) is within the base-driven rule; reverse V_BE stays under 0.45 V.
+
+MC aperture, presc45 alone, 7.75 GHz, 0.6 V peak a side, MC from a sg13g2_buf_1 into 5 fF,
+swept in 20 ps steps (scratch deck, schematic). Times are from the OUT rising edge to MC at the
+pin; MC later than this moves the modulus change one output period later:
+
+| | slow, old input | slow, new input | fast, new input |
+|---|---|---|---|
+| MC rising (after a divide-by-4 period) | 245 ps | 302 ps | 445 ps |
+| MC falling (after a divide-by-5 period) | | 535 ps | 622 ps |
+
+At 9 GHz, slow, the rising aperture moved from 165 ps to 211 ps by the same sweep. The sink current
+now flows in both moduli, so VCC draws 0.3 mA more while dividing by 4 than before (0.75 mW);
+the bench's i_vcc_ma (modulus 5) is unchanged, and the block takes 8.3 mW in both moduli.
+
+Figures after the change (bench presc, schematic, through signoff; the run at each corner also
+ran eight mismatch samples, and CPU is the whole signoff run):
+
+| figure | slow | typical | fast |
+|---|---|---|---|
+| ratio4 | 3.99995 | 4.00000 | 4.00000 |
+| ratio5 | 4.99997 | 5.00000 | 5.00000 |
+| first_edge_cycles4, first_edge_cycles5 | 7, 7 | 5, 5 | 5, 5 |
+| i_vcc_ma | 2.77 | 3.11 | 3.21 |
+| mismatch samples, ratio5 | 4.9999 to 5 | 5 | 5 |
+| CPU, nine runs | 511 s | 494 s | 538 s |
+
+## Design failures (MC input)
+
+- A first retry kept nMOS switches: local inverters, a complementary pair of 4 µm switches and npn
+  cascodes. MC to the modulus node became slower, 179 ps at slow. The inverters are weak at ss,
+  125 C, 1.14 V (230 µA/µm nMOS at full gate), the switches opened before they closed, and the
+  emitter of the off cascode floated 0.45 V up and had to be pulled back first. The fix was the
+  npn pair above, driven straight from MC and one inverter.
+- Taking OUT from the master latch (D1 bar) instead of Q1 bar moves the decision half an input
+  cycle later against OUT. At slow it added 43 ps of MC margin, but at fast a falling MC then had
+  only about 80 ps before the decision of the period already running. We kept Q1 bar.
+
 ## Open
 
 - The MC window (175 ps at slow, 9 GHz) must be met by the swallow counter's OUT-to-MC delay,
   including its sg13g2_buf_1. At the real 7.75 GHz it is 326 ps at typical. A faster OUT stage
   would widen it.
+  Now 211 ps at slow, 9 GHz, and 302 ps at slow, 7.75 GHz; the swallow counter's MC arrives
+  140 ps (rising) and 197 ps (falling) after OUT at slow.
+- At fast, the mismatch samples of bench presc put the first OUT edge 4 or 5 input edges after the
+  release (nominal 5). The RSTN input did not change; the reset aperture is still not located.
 - The first-edge count depends on the release phase against the tank, which the loop fixes in
   lock. The reset aperture, where the capturing edge moves by one input cycle, was not located.
 - The block is a schematic. Layout and extraction follow.
