@@ -52,9 +52,11 @@ def run(deck_text, folder, name="run", limit_s=3600):
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT, timeout=limit_s)
     text = log.read_text(errors="replace")
+    # gmin and source stepping report their own failures as warnings and move on
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR)|failed|Fatal|doAnalyses: TRAN:  Timestep too small"
-                        r"|measure .* not found|out of interval", line)]
+           if not re.match(r"\s*(Warning|Note):", line)
+           and re.search(r"^\s*(Error|ERROR)|failed|Fatal|Timestep too small"
+                         r"|measure .* not found|out of interval", line)]
     if proc.returncode != 0 or bad:
         raise SpiceError(f"ngspice failed in {deck} (exit {proc.returncode}): " + " | ".join(bad[:5]))
     return text
