@@ -6,15 +6,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.measure import crossings, fit_sine_phase, read_wrdata  # noqa: E402
 from model.spice import SpiceError, corner_files, run, run_folder  # noqa: E402
 
 F_OSC = 7.75e9
 T_OSC = 1 / F_OSC
 T_REF = 4e-9
-AMPLITUDE = 0.6           # tank peak a side
+AMPLITUDE = 0.29          # tank peak a side (vco bench: 585 mV differential at 7.75 GHz)
 STEPS = 16                # REF delays over one oscillator period
-CYCLES = 2                # REF cycles a step: the pump keeps some memory of the last sample
-START = 3                 # cycles after power-up, before the sweep
+CYCLES = 2                # REF cycles a step: the first shows the memory of the last sample
+START = 4                 # cycles after power-up, before the sweep
 EDGE = 30e-12             # source edge, before the kit buffer
 IB = 50e-6
 
@@ -96,16 +97,12 @@ Vhold hold 0 0.6
 .options method=trap
 .control
 tran 1p {stop:.5e} 0 2p uic
+set wr_vecnames
+set wr_singlescale
 wrdata sampler.dat v(TP) v(TN) i(Vmeterp) i(Vmetern) v(SP) v(SN) v(PUL) v(REF) v(WIN) v(xspd.trk) i(Vpump) v(VCTRL) v(c1) i(Vspd) i(Vsscp) v(xspd.sph) v(WCLR)
 .endc
 .end
 """
-
-
-def crossings(t, y, level, rising=True):
-    s = np.sign(y - level)
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (level - y[idx]) * (t[idx + 1] - t[idx]) / (y[idx + 1] - y[idx])
 
 
 def window_mean(t, y, start, stop):
@@ -124,70 +121,66 @@ def capacitance(t, v, i, start, stop):
     return coef[0]
 
 
-def analyse(data, vdd):
-    t = data[:, 0]
-    col = {name: data[:, 2 * k + 1] for k, name in enumerate(
-        ["tp", "tn", "itp", "itn", "sp", "sn", "pul", "ref", "win", "trk", "ipump", "vctrl", "c1",
-         "ispd", "isscp", "sph", "clear"])}
+def analyse(columns, vdd):
+    col = {name.lower(): values for name, values in columns.items()}
+    t = col["time"]
     half = vdd / 2
-    ref_rise = crossings(t, col["ref"], half)
-    trk_fall = crossings(t, col["trk"], half, rising=False)
-    pul_rise = crossings(t, col["pul"], half)
-    pul_fall = crossings(t, col["pul"], half, rising=False)
-    tank_rise = crossings(t, col["tp"] - col["tn"], 0.0)
-    trk_rise = crossings(t, col["trk"], half)
-    charge = np.concatenate([[0], np.cumsum(np.diff(t) * 0.5 * (col["ipump"][1:] + col["ipump"][:-1]))])
+    ref_rise = crossings(t, col["v(ref)"], half, "rise")
+    trk_fall = crossings(t, col["v(xspd.trk)"], half, "fall")
+    trk_rise = crossings(t, col["v(xspd.trk)"], half, "rise")
+    pul_rise = crossings(t, col["v(pul)"], half, "rise")
+    pul_fall = crossings(t, col["v(pul)"], half, "fall")
+    tank_rise = crossings(t, col["v(tp)"] - col["v(tn)"], 0.0, "rise")
+    current = col["i(vpump)"]
+    charge = np.concatenate([[0], np.cumsum(np.diff(t) * 0.5 * (current[1:] + current[:-1]))])
+    held_v = col["v(sp)"] - col["v(sn)"]
 
-    phase, held, q_cycle, flags, t_sample, widths, c_track, c_hold = [], [], [], [], [], [], [], []
+    def cycle_charge(edge):
+        begin = edge - 0.5e-9
+        return np.interp(begin + T_REF, t, charge) - np.interp(begin, t, charge)
+
+    phase, held, q_cycle, q_first, flags, t_sample, widths, c_track, c_hold = [], [], [], [], [], [], [], [], []
     for step in range(STEPS):
-        values, charges, lags, samples = [], [], [], []
-        for cycle in (measured(step),):
-            nominal = cycle * T_REF + 1e-9 + ref_delay(cycle)
-            edge = ref_rise[np.argmin(abs(ref_rise - nominal))]
-            sample = trk_fall[trk_fall > edge][0]
-            start = pul_rise[pul_rise > sample][0]
-            stop = pul_fall[pul_fall > start][0]
-            widths.append(stop - start)
-            values.append(window_mean(t, col["sp"] - col["sn"], start, stop))
-            begin = edge - 0.5e-9
-            charges.append(np.interp(begin + T_REF, t, charge) - np.interp(begin, t, charge))
-            crossing = tank_rise[np.argmin(abs(tank_rise - sample))]
-            lags.append(sample - crossing)
-            samples.append(sample - edge)
-            open_ = trk_rise[trk_rise < sample][-1]
-            for side in ("p", "n"):
-                v, i = col["t" + side], col["it" + side]
-                c_track.append(capacitance(t, v, i, open_ + 15e-12, sample - 10e-12))
-                span = sample - 25e-12 - open_
-                c_hold.append(capacitance(t, v, i, sample + 1.5e-9, sample + 1.5e-9 + span))
-        phase.append(np.mean(lags))
-        held.append(np.mean(values))
-        q_cycle.append(np.mean(charges))
-        t_sample.append(np.mean(samples))
-        flags.append(np.interp(edge + 3.3e-9, t, col["win"]) > half)
+        cycle = measured(step)
+        nominal = cycle * T_REF + 1e-9 + ref_delay(cycle)
+        edge = ref_rise[np.argmin(abs(ref_rise - nominal))]
+        sample = trk_fall[trk_fall > edge][0]
+        start = pul_rise[pul_rise > sample][0]
+        stop = pul_fall[pul_fall > start][0]
+        widths.append(stop - start)
+        held.append(window_mean(t, held_v, start, stop))
+        q_cycle.append(cycle_charge(edge))
+        q_first.append(cycle_charge(edge - T_REF))
+        phase.append(sample - tank_rise[np.argmin(abs(tank_rise - sample))])
+        t_sample.append(sample - edge)
+        open_ = trk_rise[trk_rise < sample][-1]
+        for side in ("p", "n"):
+            v, i = col[f"v(t{side})"], col[f"i(vmeter{side})"]
+            c_track.append(capacitance(t, v, i, open_ + 15e-12, sample - 10e-12))
+            span = sample - 25e-12 - open_
+            c_hold.append(capacitance(t, v, i, sample + 1.5e-9, sample + 1.5e-9 + span))
+        # the flag takes a sample's decision on the next REF edge; read it before the next clear
+        flags.append(np.interp(edge + T_REF + 1.5e-9, t, col["v(win)"]) > half)
 
-    phase, held, q_cycle = np.array(phase), np.array(held), np.array(q_cycle)
+    phase, held, q_cycle, q_first = map(np.array, (phase, held, q_cycle, q_first))
     theta = 2 * np.pi * phase / T_OSC
-    basis = np.vstack([np.sin(theta), np.cos(theta), np.ones_like(theta)]).T
-    a_v, b_v, c_v = np.linalg.lstsq(basis, held, rcond=None)[0]
-    a_q, b_q, c_q = np.linalg.lstsq(basis, q_cycle, rcond=None)[0]
-    amplitude = np.hypot(a_v, b_v)
-    # stable zero of the charge: Q = R sin(theta + beta) + c, rising
-    r_q, beta = np.hypot(a_q, b_q), np.arctan2(b_q, a_q)
-    theta_zero = np.arcsin(-c_q / r_q) - beta
-    slope = r_q * np.cos(theta_zero + beta)
-    lag_zero = (theta_zero + np.pi) % (2 * np.pi) - np.pi
-    lag_zero *= T_OSC / (2 * np.pi)
+    amplitude, _, _ = fit_sine_phase(theta, held)
+    # stable zero of the charge: Q = R sin(theta - phi) + c, on its rising side
+    r_q, phi_q, c_q = fit_sine_phase(theta, q_cycle)
+    theta_zero = phi_q + np.arcsin(-c_q / r_q)
+    slope = r_q * np.cos(theta_zero - phi_q)
+    lag_zero = ((theta_zero + np.pi) % (2 * np.pi) - np.pi) * T_OSC / (2 * np.pi)
 
-    window = window_mean(t, col["sph"] - col["sp"], START * T_REF, t[-1])
+    window = window_mean(t, col["v(xspd.sph)"] - col["v(sp)"], START * T_REF, t[-1])
     inner = np.abs(held) < amplitude * 0.6
-    gm = np.polyfit(held[inner], q_cycle[inner], 1)[0] / np.mean(widths)
+    q_slope, q_zero = np.polyfit(held[inner], q_cycle[inner], 1)
+    gm = q_slope / np.mean(widths)
     guard = 0.015
     errors = sum(1 for v, f in zip(held, flags) if abs(abs(v) - window) > guard and f != (abs(v) > window))
 
     settled = t >= START * T_REF
-    power_spd = vdd * (-window_mean(t[settled], col["ispd"][settled], t[settled][0], t[-1]) + IB)
-    power_sscp = vdd * (-window_mean(t[settled], col["isscp"][settled], t[settled][0], t[-1]) + IB)
+    power_spd = vdd * (-window_mean(t[settled], col["i(vspd)"][settled], t[settled][0], t[-1]) + IB)
+    power_sscp = vdd * (-window_mean(t[settled], col["i(vsscp)"][settled], t[settled][0], t[-1]) + IB)
     figures = {
         "as_mv": 1e3 * amplitude,
         "kss_ua_per_rad": 1e6 * slope / T_REF,
@@ -195,6 +188,9 @@ def analyse(data, vdd):
         "win_mv": 1e3 * window,
         "win_errors": errors,
         "gm_us": 1e6 * gm,
+        "charge_offset_fc": 1e15 * q_zero,
+        "zero_held_mv": -1e3 * q_zero / q_slope,
+        "memory_fc": 1e15 * np.max(np.abs(q_first - q_cycle)[inner]),
         "offset_ps": 1e12 * (np.mean(t_sample) - lag_zero),
         "sample_delay_ps": 1e12 * np.mean(t_sample),
         "load_change_ff": 1e15 * (np.mean(c_track) - np.mean(c_hold)),
@@ -202,7 +198,7 @@ def analyse(data, vdd):
         "p_spd_mw": 1e3 * power_spd,
         "p_sscp_mw": 1e3 * power_sscp,
     }
-    table = np.vstack([phase * 1e12, held * 1e3, q_cycle * 1e15, flags]).T
+    table = np.vstack([phase * 1e12, held * 1e3, q_cycle * 1e15, q_first * 1e15, flags]).T
     return figures, table
 
 
@@ -214,8 +210,8 @@ def main():
     run(deck(header, netlist, vdd), folder, "sampler")
     used = os.times()
     cpu = (used.children_user - started.children_user) + (used.children_system - started.children_system)
-    figures, table = analyse(np.loadtxt(folder / "sampler.dat"), vdd)
-    np.savetxt(folder / "sweep.txt", table, fmt="%.4g", header="lag_ps held_mv charge_fc win")
+    figures, table = analyse(read_wrdata(folder / "sampler.dat"), vdd)
+    np.savetxt(folder / "sweep.txt", table, fmt="%.4g", header="lag_ps held_mv charge_fc first_cycle_charge_fc win")
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -140,3 +140,149 @@ thin-oxide steering switch faces VCTRL, and the same deck gives 0.1 to 0.5 nA.
   the pMOS legs lose headroom.
 - The sampling edge is about 450 ps after REF through ten gates. The path is only a static offset,
   but its spread over corners moves the static phase.
+
+## Second cut
+
+The sections above describe the first cut; where they differ, this section holds. The first cut missed the loop-gain budget, put an offset charge on VCTRL and carried part of each sample
+into the next cycle. The tank now swings about 0.29 V peak a side (vco note), so the bench drives 0.29 V
+and the sampler couples more of it. Port lists are unchanged.
+
+### What changed in spd
+
+- Coupling: 50 fF (cap_cmim) from each tank node onto a node with no added capacitance. The 10 fF hold
+  cap, the two 5 um switches and the bias resistor make up the rest of that node (about 25 fF). About
+  0.6 of the tank swing reaches the hold cap, and A_s is 0.52 of the differential tank peak once the
+  follower is counted. The tank load is 20 fF a side (was 24 fF).
+- Bias resistor from 20 kohm to 3 kohm, and the hold caps from 20 fF to 10 fF (kT/C 0.64 mV). See the
+  failures below for the reason.
+- PUL starts about 1.1 ns after the sample (was 0.45 ns): the first starved delay has 28 fF instead of
+  7 fF. The pump mirrors settle in that time.
+- T_p comes from an R C (19 kohm rppd discharging the 10 fF cap and the gates on it) and no longer from a
+  starved current. It spreads as R C over the corners, which offsets most of the spread of g_m (about
+  1/R with a 2/g_m part that grows when hot); see the figures.
+- WIN: each StrongARM output now drives a set-reset latch of two kit NAND gates. The latch holds the
+  decision through the precharge. The flag flip-flop is clocked on the next REF edge (REF AND EN,
+  through a buffer), with almost a whole cycle of margin on both sides at every corner. WIN therefore
+  shows a sample one REF edge later. Its meaning is unchanged: it is set by any sample outside the
+  window, is held until WCLR, and low is good. As before, EN low stops the flag clock, so WIN is held.
+
+### What changed in sscp
+
+- Transconductor: a wide input pair (10/0.3 um, near weak inversion) with 41 kohm of rppd between the
+  sources. At typical 1/g_m is 59 kohm, so the pair's 2/g_m (about 11 kohm, raised by body effect) and
+  the mirror losses make up the other 30 %.
+- Mirrors: units of 0.5/0.5 um pMOS and 0.3/0.5 um nMOS, with 20 units on each diode (was 1/1 um with
+  30 um^2 of gate). The output legs are 1/20 of the diode each (code 011 = 10 legs = x1.0, standing
+  current 5 uA). MP3 copies the right side into the nMOS diode MN3. The gate of MN3 is driven by an
+  nMOS follower (MNF, about 2 uA), so that the drain of MN3 sits near 0.6 V, as the legs do at VCTRL
+  = 0.6 V. This also puts MP3 near the drain voltage of MP2. The follower width nulls the charge at
+  zero held voltage.
+- Steering: 0.3/0.13 um nMOS and own-well pMOS switches go straight onto VCTRL, or onto the dump node,
+  which has the same resistance, so the out node does not jump when the current is switched. The
+  thick-oxide transmission gate and its inner node are gone (see the failures). In sleep the pump is
+  off (the enable nMOS opens the tails) and out rests on the dump node. The off switch then has only
+  the buffer's error across it.
+- Dump buffer: tails at 20 uA (were 10 uA). The pairs and loads are as before.
+- The internal nets g0, g1, g2 and sleep were renamed (code0 to code2, and the sleep inverters were
+  removed). SPICE folds case, so those nets were the same nodes as the ports G0, G1, G2 and SLEEP, and
+  each port was driven by its own local inverter pair.
+
+### Bench changes (benches/sampler.py)
+
+The tank is 0.29 V peak a side. START is 4 cycles, since the first measured step of a 3-cycle start
+was not yet settled after the supply ramp. The bench now uses read_wrdata, crossings and
+fit_sine_phase from model/measure.py. WIN is read 1.5 ns after the REF edge that follows the measured
+sample. New figures:
+- charge_offset_fc: charge per cycle at zero held voltage, from a straight-line fit of charge
+  against held voltage over the inner points (abs(v) < 0.6 A_s);
+- zero_held_mv: the held voltage at which that line crosses zero;
+- memory_fc: the largest difference, over the inner points, between the first and second cycle of a
+  step. The held voltage steps by about 120 mV between adjacent steps near the zero crossing, which is
+  about 1 fC of charge.
+
+### Failures, causes and fixes (second cut)
+
+- The sampled value carried about 16 % of the previous sample (18 mV out of a 115 mV step). When the
+  switch closes, the hold cap shares its old charge with the coupling node, and the 20 kohm bias
+  needed about 2 ns to clear it. We now use 3 kohm (tau about 0.2 ns against the 170 ps track window)
+  and a 10 fF hold cap. The carry-over is now 3 to 5 mV. Through the 50 fF, the resistor loads the
+  tank with about 7 kohm a side at 7.75 GHz (14 kohm across the tank), about 2 % of the tank loss.
+- The pump delivered most of its charge after PUL had ended. The tail lasted 3 ns, so part of each
+  cycle's charge fell into the next cycle. The pulse went onto the inner node, which carries the
+  capacitance of the 100 um thick-oxide gate (about 0.5 pF), and that gate, barely on mid-window,
+  passed the charge on to VCTRL only slowly. A 2/4 um thin-oxide bypass did not help. We removed the
+  thick-oxide gate and steer straight onto VCTRL with 0.3 um switches. In sleep (fast, 125 C, scratch
+  deck) the VCTRL pin now carries -37, -8 and +38 pA at 0.25, 0.6 and 0.95 V (was 35, 1.5 and 64 pA
+  with the thick-oxide gate). R6 asks for thick-oxide switches to meet 0.5 nA; the thin 0.3 um switches
+  meet it by a factor of 13, because they have only the buffer's few millivolts across them.
+- The 1 um mirror units (L 1 um) left about a third of the previous sample in the current 1.1 ns
+  later (scratch transient, held voltage stepped by 60 mV). 0.5 um units settle in that time.
+  The cost is a steeper standing imbalance against VCTRL (see open items).
+- Larger steering switches injected more charge: -0.16 fC a cycle at 0.5 um, -0.27 fC at 1 um, and
+  -0.03 fC at 0.3 um with an own-well pMOS. The follower width (1.5 um) trims the remainder to zero.
+- Wide, long (1 um) pairs and loads in the dump buffer moved its mirror pole near 1 GHz. Its output then
+  settled over several nanoseconds, and the tail nodes coupled charge into VCTRL through the gates of
+  the pairs. We went back to 0.5 um devices. A 100 kohm resistor in front of the buffer gates was also
+  tried, and it made the carry-over worse.
+- T_p from a resistor: the first value (33 kohm) gave 711 ps, not 415 ps (and 891 ps at slow), because
+  gate delays and parasitics add to the R C. At slow the long PUL pushed the comparator clock into the
+  reset that follows the falling REF edge, and 9 of 16 flags were wrong. With 19 kohm T_p is 491 ps
+  (614 ps at slow) and the flags are right at every corner. We then set g_m with the degeneration
+  (41 kohm) instead of shortening T_p further, which would make fixed gate delays a larger share of it.
+- Bench: ngspice keeps the case of vector names in the wrdata header, so the analysis now reads the
+  columns in lower case.
+
+### Figures (bench sampler, schematic, code 011, one run a corner through signoff sim)
+
+Tank 0.29 V peak a side through 250 ohm, IB 50 uA from the bench.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| as_mv | 300.9 | 318.7 | 327.3 |
+| kss_ua_per_rad | 0.621 | 0.687 (x1.11) | 0.658 (x1.06) |
+| gm_us | 16.9 | 14.1 | 21.2 |
+| tp_ps | 491 | 614 | 386 |
+| charge_offset_fc | +0.014 | -0.016 | -0.022 |
+| zero_held_mv | -1.7 | +1.8 | +2.8 |
+| memory_fc | 0.14 | 0.34 | 0.13 |
+| win_mv | 76.3 | 82.3 | 73.2 |
+| win_errors | 0 | 0 | 0 |
+| offset_ps | 450 | 629 | 325 |
+| sample_delay_ps | 460 | 648 | 333 |
+| load_change_ff | -0.05 | -0.10 | 0.88 |
+| load_ff (a side) | 20.1 | 20.8 | 19.2 |
+| p_spd_mw | 0.315 | 0.286 | 0.351 |
+| p_sscp_mw | 0.143 | 0.132 | 0.156 |
+| CPU (s) | 260 | 260 | 260 |
+
+K_ss = A_s g_m T_p / T_ref checks against the fitted slope: 0.301 V x 16.9 uS x 491 ps / 4 ns =
+0.62 uA/rad. g_m alone spreads x0.83 to x1.25. T_p (R C) spreads x1.25 to x0.79 the other way, and
+A_s rises 6 to 9 % at both corners. The largest load change, 0.88 fF (fast), is 0.06 % of 1.4 pF.
+
+Scratch decks (not committed benches), sscp alone, typical unless stated:
+- Standing current into VCTRL with PUL high and SP = SN = 0.6 V (DC): -1.07, -0.51, -0.02, +0.40 and
+  +0.62 uA at VCTRL 0.25, 0.45, 0.65, 0.85 and 0.95 V (negative: sourced into VCTRL). Near 0.6 V the
+  charge of the steering switches cancels it, and a cycle nets +0.003 fC. With the held voltage
+  stepped by 60 mV 1.1 ns before PUL, the first cycle after a step gives 0.453 fC and the second
+  0.448 fC (-0.458 and -0.449 fC for the step down).
+- Dump node minus VCTRL (DC, no dump current): +10.0, +4.5, -4.1, -10.5 and -15.6 mV at 0.25, 0.45,
+  0.65, 0.85 and 0.95 V.
+- Sleep, fast process at 125 C: -37, -8 and +38 pA on the VCTRL pin at 0.25, 0.6 and 0.95 V.
+
+### Open (second cut)
+
+- Charge offset against VCTRL: the standing imbalance of the legs (L 0.5 um) moves the zero of the
+  charge by about +45 mV of held voltage at VCTRL = 0.25 V and -35 mV at 0.95 V. That is about 8
+  degrees, or 3 ps of static phase, at the window ends. Longer legs would bring back the memory unless
+  PUL moves later again.
+- The dump buffer is a single-stage follower with a loop gain near 30. It stays within 4.5 mV over 0.45
+  to 0.65 V, but is 10 mV off at 0.25 V and 16 mV off at 0.95 V. It needs a second gain stage.
+- Memory at slow is 0.34 fC against about 1 fC of step (the mirrors are slower hot). Where it stays
+  under a third of the last sample, it costs the loop about 1 degree at a 3 MHz crossover.
+- The bench feeds IB at a fixed 50 uA. The bias block gives 49.3, 59.9 and 46.1 uA (typical, slow,
+  fast; bias note), which moves the 2/g_m part of g_m. T_p no longer depends on IB. This should be run
+  in the loop benches.
+- g_m 17 uS and T_p 0.12 T_ref depart from the plan's 21 uS and 0.1 T_ref; their product is the
+  budgeted one. The oscillator's amplitude spread (566 to 620 mV) adds about +-5 % to A_s in the loop.
+- R6 asked for thick-oxide isolation on VCTRL. The thin-oxide steering switches meet the 0.5 nA number
+  with the margin above, but the lead should accept the change or the review should be amended.
