@@ -112,9 +112,12 @@ Second review
      - sscp joins VCTRL with no standby isolation; its LV steering switch leaks about 5 nA at 125 C,
        fast, drooping VCTRL 87 mV in 1 ms.
      - high
-     - sscp has a SLEEP port and thick-oxide isolation with its inner node held at VCTRL; the leakage
-       bench includes every block on VCTRL.
-     - filter-node leakage bench (pending)
+     - sscp has a SLEEP port that turns its steering off. Its thick-oxide isolation switch was taken
+       out again, because with 1.2 V of gate drive it sat near threshold and stretched the pump's
+       charge into a 3 ns tail; the 0.3 um steering switches alone leak at most 38 pA onto VCTRL at
+       125 C, fast (sampler note). fll_cp keeps thick-oxide devices on VCTRL. The leakage bench
+       must include every block on VCTRL.
+     - filter-node leakage bench (pending); sscp scratch leakage runs in the sampler note
    * - C4
      - The sticky WIN flag's polarity was undefined between the sampler and the logic, so one choice
        ends the boost or accepts lock early and the other never ends hand-over.
