@@ -85,7 +85,8 @@ def load_lines(netlist):
                   "vccspd vccspd 0 {vcc}",
                   "xspd tp tn ref sp sn pul win wclr en ibspd vccspd vdd 0 spd",
                   "xwclr wclr dwclr vdd 0 sg13g2_buf_1", "vdwclr dwclr 0 0",
-                  "xref ref dref vdd 0 sg13g2_buf_1", "vdref dref 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)"]
+                  "* REF held low: the sampler stays in hold, so its load does not step in the record",
+                  "xref ref dref vdd 0 sg13g2_buf_1", "vdref dref 0 0"]
     estimate = sum(share for block, share in LOAD_ESTIMATE.items() if block not in used)
     if estimate > 0:
         lines += ["* estimate for the next stages not yet in the netlist",
