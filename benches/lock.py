@@ -25,7 +25,8 @@ CYCLES = 10                     # REF cycles judged after PUMP_ON
 START_ERROR = 3e-12             # started this far from the equilibrium, each side
 FREQUENCY_TOLERANCE = 0.05e6    # 0.26 ps of drift over the ten cycles
 FREQUENCY_TRIES = 5
-SWEEP_CYCLES = 10               # REF cycles of the phase sweep
+SWEEP_CYCLES = 10               # REF cycles of the phase sweep that are fitted
+ENABLE_CYCLES = 1               # cycles after the pump's enable left out: it injects about 1.5 fC
 SWEEP_STEP = 13e-12             # REF phase advance a cycle in the sweep: ten points an oscillator period
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
 NETLISTS = [ROOT / "netlists" / name for name in ("coil.spice", "divider.spice", "pipwake.spice")]
@@ -199,7 +200,7 @@ def ref_phase(ref_edges, rises):
 
 def sweep_run(header, netlist, folder, band, vctrl):
     """REF phase swept over one oscillator period with the pumps on: SWEEP_STEP later each cycle."""
-    stop = PUMP_ON + (SWEEP_CYCLES + 1) * (T_REF + SWEEP_STEP)
+    stop = PUMP_ON + (ENABLE_CYCLES + SWEEP_CYCLES + 1) * (T_REF + SWEEP_STEP)
     line = ref_source(2e-9, SWEEP_STEP, int(stop / T_REF) + 2)
     return simulate(header, netlist, folder, "sweep", band, vctrl, line, PUMP_ON, stop)
 
@@ -208,8 +209,8 @@ def equilibrium_phase(data, reference, c1, c2, kvco_sign):
     """The stable zero of the pump charge against the REF phase within the oscillator cycle."""
     ref_edges = edges(data, "vref", PUMP_ON + 0.2e-9)
     rises = measure.crossings(data["time"], data["vdiff"], 0.0, "rise")
-    charges = cycle_charges(data, reference, ref_edges, c1, c2)
-    phases = ref_phase(ref_edges[:-1], rises)
+    charges = cycle_charges(data, reference, ref_edges, c1, c2)[ENABLE_CYCLES:]
+    phases = ref_phase(ref_edges[:-1], rises)[ENABLE_CYCLES:]
     amplitude, _, offset = measure.fit_sine_phase(phases, charges)
     if amplitude <= 2 * abs(offset):
         raise BenchError(f"pump charge does not follow the REF phase (amplitude {amplitude:.3g} C, "
@@ -283,7 +284,7 @@ def main():
     buffer_delay = float(np.mean(edges(first, "vref", 1e-9)[:3] - source_edges))
 
     # the pumps-off reference, as long as the longest judged run, beside the phase sweep
-    stop = PUMP_ON + (SWEEP_CYCLES + 2) * (T_REF + SWEEP_STEP)
+    stop = PUMP_ON + (ENABLE_CYCLES + SWEEP_CYCLES + 2) * (T_REF + SWEEP_STEP)
     with ThreadPoolExecutor(max_workers=2) as pool:
         reference_job = pool.submit(simulate, header, netlist, folder, "reference", band, vctrl,
                                     ref_source(2e-9), 10 * PUMP_ON, stop)
@@ -293,8 +294,8 @@ def main():
     period = 1 / f_hz
     runs = {}
     jobs = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for sign, name in ((+1, "plus"), (-1, "minus")):
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        for sign, name in ((0, "equilibrium"), (+1, "plus"), (-1, "minus")):
             # REF later than equilibrium by START_ERROR: the oscillator leads
             target = phase_eq + sign * 2 * np.pi * START_ERROR / period
             delay = ref_delay_for(reference, target, buffer_delay, PUMP_ON)
@@ -305,18 +306,23 @@ def main():
 
     write_cycles(runs, phase_eq, period, folder / "lock_cycles.csv")
     started = {name: (runs[name]["phases"][0] - phase_eq) * period / (2 * np.pi) for name in runs}
-    # the correction opposes the error when error * kvco * charge < 0
-    sign_ok = int(all(started[name] * kvco_sign * runs[name]["charge"] < 0 for name in runs)
+    # The pump's enable injects about 1.5 fC in the first cycle and settles over several, the same in
+    # every run, so the correction is the charge beyond that of the run started at equilibrium. It
+    # opposes the error when error * kvco * correction < 0.
+    correction = {name: runs[name]["charge"] - runs["equilibrium"]["charge"] for name in ("plus", "minus")}
+    sign_ok = int(all(started[name] * kvco_sign * correction[name] < 0 for name in correction)
                   and started["plus"] > 0 > started["minus"])
     figures = {
         "count_err": max(runs[name]["count_err"] for name in runs),
         "sign_ok": sign_ok,
-        "power_mw": runs["plus"]["power_w"] * 1e3,
+        "power_mw": runs["equilibrium"]["power_w"] * 1e3,
         "static_phase_ps": phase_eq / (2 * np.pi) * period * 1e12,
         "start_plus_ps": started["plus"] * 1e12,
         "start_minus_ps": started["minus"] * 1e12,
-        "charge_plus_fc": runs["plus"]["charge"] * 1e15,
-        "charge_minus_fc": runs["minus"]["charge"] * 1e15,
+        "start_equilibrium_ps": started["equilibrium"] * 1e12,
+        "correction_plus_fc": correction["plus"] * 1e15,
+        "correction_minus_fc": correction["minus"] * 1e15,
+        "charge_equilibrium_fc": runs["equilibrium"]["charge"] * 1e15,
         "band": band,
         "vctrl_lock": vctrl,
         "frequency_error_khz": (f_hz - F_TARGET) / 1e3,
