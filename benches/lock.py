@@ -2,7 +2,6 @@
 """Lock bench: the whole transistor loop, ten REF cycles started in lock at +3 ps and at -3 ps."""
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -330,15 +329,8 @@ def main():
         "pump_charge_peak_fc": amplitude * 1e15,
         "pump_charge_offset_fc": offset * 1e15,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"lock bench: ngspice CPU {children.ru_utime + children.ru_stime:.0f} s", file=sys.stderr)
+    spice.print_figures(figures, "lock")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, BenchError, ValueError) as error:
-        print(f"lock bench failed: {error}".replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "lock")

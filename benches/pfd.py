@@ -352,16 +352,8 @@ def main():
     figures.update(pfd(header, netlist, folder, vdd))
     figures.update(pump(header, netlist, folder, vdd))
     figures["pfd_pump_power_uw"] = figures["pfd_power_uw"] + figures["pump_power_uw"]
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise spice.SpiceError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
+    spice.print_figures(figures, "pfd", 4)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, ValueError, IndexError) as error:
-        # stderr must carry no '=': signoff reads figures as name = number
-        print(f"pfd bench failed: {error}".replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "pfd")

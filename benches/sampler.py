@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import crossings, fit_sine_phase, read_wrdata  # noqa: E402
-from model.spice import SpiceError, corner_files, run, run_folder  # noqa: E402
+from model.spice import bench_main, corner_files, print_figures, run, run_folder  # noqa: E402
 
 F_OSC = 7.75e9
 T_OSC = 1 / F_OSC
@@ -213,13 +213,8 @@ def main():
     figures, table = analyse(read_wrdata(folder / "sampler.dat"), vdd)
     np.savetxt(folder / "sweep.txt", table, fmt="%.4g", header="lag_ps held_mv charge_fc first_cycle_charge_fc win")
     figures["cpu_s"] = cpu
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(figures, "sampler", 4)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, IndexError, ValueError) as error:
-        print(f"sampler bench failed: {error}".replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "sampler")

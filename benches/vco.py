@@ -3,7 +3,6 @@
 import csv
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -250,15 +249,8 @@ def main():
     figures["step_mhz"] = float(np.mean([curves[b][0][1] - curves[b + 1][0][1] for b in range(7)])) / 1e6
     figures["range_min_mhz"] = min(points[0][1] - points[-1][1] for points in curves.values()) / 1e6
     figures["real_loads"] = results[0]["real_loads"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"vco bench: ngspice CPU {children.ru_utime + children.ru_stime:.0f} s", file=sys.stderr)
+    spice.print_figures(figures, "vco")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # any failure voids the run
-        print(f"vco bench failed: {error}".replace("=", ":"), file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "vco")

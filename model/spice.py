@@ -68,3 +68,27 @@ def values(log_text):
     for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.M):
         found[match.group(1)] = float(match.group(2))
     return found
+
+
+def print_figures(figures, bench, digits=6):
+    """Figures as 'name = number' on stdout, and the ngspice CPU time on stderr (no '=' there)."""
+    import math
+    import resource
+    import sys
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} is not finite")
+        print(f"{name} = {value:.{digits}g}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{bench} bench: ngspice CPU {children.ru_utime + children.ru_stime:.0f} s", file=sys.stderr)
+
+
+def bench_main(main, bench):
+    """Run a command bench; any failure is one line on stderr and exit status 1."""
+    import sys
+    try:
+        main()
+    except Exception as error:  # any failure voids the run
+        # signoff reads 'name = number' lines as figures, so the message carries no '='
+        print(f"{bench} bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)
