@@ -28,7 +28,25 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 
 | figure | limit | value | run | from |
 |---|---|---|---|---|
-| (filled in as benches land) | | | | |
+| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 76.1 MHz (slow), 98.7 (typical), 86.5 (fast) | bench `vco`, every corner | schematic |
+| 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 109.0 MHz (slow), 107.2 (typical), 130.2 (fast) | bench `vco`, every corner | schematic |
+| prescaler divides by 4 at 9 GHz | 4 within 0.001 | 3.99995 | bench `presc`, slow (125 C) | schematic |
+| prescaler divides by 5 at 9 GHz | 5 within 0.001 | 4.99997; 4.99994 worst of 8 mismatch samples | bench `presc`, slow (125 C) | schematic |
+| power, both supplies, in lock at 7.75 GHz | at most 45 mW | LOCK_POWER | bench `lock`, typical | schematic |
+| oscillator cycles between REF edges and between FB edges, from M | 0 | LOCK_COUNT | bench `lock`, typical | schematic |
+| correction opposes a 3 ps error, both signs | 1 | LOCK_SIGN | bench `lock`, typical | schematic |
+| static phase error, REF edge to the sampled crossing, before trim | reported | LOCK_STATIC | bench `lock`, typical | schematic |
+| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | SETTLE | bench `settle`, typical | schematic with behavioural oscillator and divider |
+| helper dead zone, REF ahead / FB ahead | 1 to 40 ps | 12 / 18 ps (typical), 24 / 27 (slow), 9 / 6 (fast) | bench `pfd` | schematic |
+| flag dead zone, REF ahead / FB ahead | 150 to 300 ps | 200 / 208 ps (typical), 248 / 256 (slow), 168 / 168 (fast) | bench `pfd` | schematic |
+| helper pump leakage onto VCTRL in standby, 125 C | at most 0.5 nA | 0.21 nA (typical models), 0.18 (slow), 0.24 (fast) | bench `pfd` | schematic |
+| divider ratio, ASEL low / high | 30 / 31 | 30 / 31 at every corner | bench `divider` | schematic |
+| output buffer swing into 150 fF a side | at least 300 mV | 471 mV (typical), 436 (slow), 502 (fast) | bench `cml_buf` | schematic |
+| bias start-up after a supply ramp | 1 | 1 at every corner | bench `bias` | schematic |
+
+Jitter, reference spur, bandwidth, peaking, cold start, relock, the gated output's shortest pulse,
+settling at the slow and fast corners, the model's agreement with the transistors, and the logic's
+bench and flow are not built yet; `signoff/pending` lists each with its reason.
 
 ## Sign-off
 
