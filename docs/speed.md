@@ -12,9 +12,15 @@ oscillator cycle at 7.75 GHz), typical corner, schematic netlists.
 | whole loop, start-up and frequency (bench `lock`, runs `frequency0` to `frequency3`) | 13.5 ns each | 117 to 135 s | 6.0 to 6.9 ns |
 
 The sampler's pump on and the REF edges moving add about 20 % to the cost of a step. The lock bench
-as a whole (the oscillator sweep for its band and first control voltage, the secant search for the
-control voltage, the pumps-off reference and the phase sweep side by side, then the +3 ps and -3 ps
-runs side by side) took about 36 minutes of wall time and about 55 CPU minutes at typical.
+as a whole (the oscillator sweep for its band and first control voltage, four secant steps for the
+control voltage, the pumps-off reference and the phase sweep side by side, then the runs started at
+equilibrium, +3 ps and -3 ps side by side) took 36 minutes of wall time at typical on a shared
+8-core machine (`signoff sim signoff/pipwake.toml lock --corner typical`, 23:28 to 00:04), about 60
+CPU minutes by the sum of its runs.
+
+The settling run (bench `settle`, behavioural oscillator and divider, every other block in
+transistors) cost about 18 ms a time step: 0.13 us of simulated time per CPU minute before the
+hand-over and 0.05 us after it, so a 5 us run took about an hour of CPU (settling note).
 
 ## What this means for the step bench
 
