@@ -73,7 +73,8 @@ def measure_divider(header, netlist, folder, modulus):
 
 def measure_track_window(header, netlist, folder):
     """Opening and closing of the spd's track switch after the REF source edge, from a short run
-    of spd alone on a quiet tank. The carrier window is placed on it."""
+    of spd alone on a quiet tank, and the delay of the buffered REF. The carrier window is placed
+    on the first two; the first count end on the last."""
     deck = "\n".join([
         "* spd track window",
         f".include {header}",
@@ -96,7 +97,7 @@ def measure_track_window(header, netlist, folder):
         f"tran 2p {SETTLE['ref_delay'] + 3 * T_REF:.6g} 0 10p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata track.txt v(xspd.trk)",
+        "wrdata track.txt v(xspd.trk) v(ref)",
         ".endc",
         ".end",
         "",
@@ -110,7 +111,11 @@ def measure_track_window(header, netlist, folder):
     opens, closes = opens[opens > edge], closes[closes > edge]
     if opens.size == 0 or closes.size == 0 or closes[0] < opens[0]:
         raise BenchError("spd track switch shows no window in the third REF cycle")
-    return opens[0] - edge, closes[0] - edge
+    buffered = measure.crossings(data["time"], data["v(ref)"], level, "rise")
+    buffered = buffered[buffered > edge - 0.5 * T_REF]
+    if buffered.size == 0:
+        raise BenchError("no buffered REF edge in the third REF cycle")
+    return opens[0] - edge, closes[0] - edge, buffered[0] - edge
 
 
 # FIT
@@ -189,7 +194,8 @@ def oscillator_line(fit, window, theta0=0.0):
             f" vlow={fit.vlow:.6g} vhigh={fit.vhigh:.6g} amplitude={fit.amplitude:.4g}"
             f" rtank={fit.rtank:.4g} theta0={theta0:.10g} tref={T_REF:.10g}"
             f" tedge={window['edge']:.6g} topen={window['open']:.6g}"
-            f" tclose={window['close']:.6g} tramp={window['ramp']:.6g} ton={window['on']:.6g}")
+            f" tclose={window['close']:.6g} rampopen={window['ramp_open']:.6g}"
+            f" rampclose={window['ramp_close']:.6g} ton={window['on']:.6g}")
 
 
 def divider_line(fit):
@@ -203,38 +209,41 @@ def divider_line(fit):
 # SETTLING RUN
 
 SETTLE = {
-    "stop": 5.0e-6,
+    "stop": 2.8e-6,
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
     "preset_end": 60e-9,
-    "handover": 1.5e-6,       # bench-timed until the logic drives the hand-over
-    "carrier_lead": 100e-9,   # carrier on this long before the sampler
-    "fb_offset": 150e-12,     # first FB edge after the REF source edge
+    "handover": 1.2e-6,       # bench-timed until the logic drives the hand-over
+    "carrier_lead": 20e-9,    # carrier on this long before the sampler
+    "fb_offset": 150e-12,     # first count end after the buffered REF edge (FB off its rest)
     "tmax": 200e-12,
     "band_ps": 2.0,
     "helper_band_ps": 40.0,   # DZ_h
     "tail_cycles": 50,
 }
 
-# Carrier window after each REF source edge: the measured track window with this margin each
-# side, and tanh ramps that bring the carrier within 1 % of full amplitude over 0.1 ns.
-WINDOW = {"margin": 0.15e-9, "ramp": 0.04e-9}
+# Carrier window after each REF source edge: the measured track window, opened this lead early
+# on a slow ramp and closed this lag late on a fast one. The spd's coupling high-pass (about
+# 0.2 ns) remembers the carrier's onset; 0.4 ns of lead lets that fade before the hold instant.
+# What follows the hold instant only has to decay before the next window.
+WINDOW = {"lead": 0.4e-9, "ramp_open": 0.04e-9, "lag": 0.04e-9, "ramp_close": 0.01e-9}
 
 
 def carrier_window(track, window=WINDOW):
-    opens, closes = track
-    return {"open": opens - window["margin"], "close": closes + window["margin"],
-            "ramp": window["ramp"]}
+    opens, closes = track[:2]
+    return {"open": opens - window["lead"], "close": closes + window["lag"],
+            "ramp_open": window["ramp_open"], "ramp_close": window["ramp_close"]}
 
 
-def settle_deck(header, netlist, fit, window, settings=SETTLE):
+def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
     s = settings
     ref_mid = s["ref_delay"] + s["ref_edge"] / 2
     window = dict(window, edge=ref_mid, on=s["handover"] - s["carrier_lead"])
 
-    # the count ends a latency before the first FB edge, fb_offset after the first REF source edge
+    # pfd_dz compares FB with REF through a replica of the divider's latency, so the helper rests
+    # where a count ends on the buffered REF edge; the first count ends fb_offset after it
     f_start = float(fit.frequency(fit.vcentre))
-    count_end = ref_mid + s["fb_offset"] - fit.latency
+    count_end = ref_mid + ref_buffer + s["fb_offset"]
     theta0 = -2 * math.pi * ((f_start * count_end) % fit.modulus)
 
     return "\n".join([
@@ -273,11 +282,18 @@ def sampler_phase(t, theta, f_nom, edges):
     return -wrapped / (2 * np.pi * f_nom)
 
 
-def settle_series(data, fit):
-    """REF edges, sampler phase (s) and VCTRL at each edge; FB edges."""
+def settle_series(data, fit, settings=SETTLE):
+    """REF edges, sampler phase (s) and VCTRL at each edge; FB edges.
+
+    The buffered REF edge follows its source edge by a fixed delay, but its crossing, interpolated
+    between time steps of 10-30 ps, scatters by about 3 ps peak to peak. The edges are therefore
+    the source edges plus the mean of that delay over the run."""
     vdd = corner_vdd()
     t = data["time"]
-    edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    crossed = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    source = settings["ref_delay"] + settings["ref_edge"] / 2 + T_REF * np.round(
+        (crossed - settings["ref_delay"]) / T_REF)
+    edges = source + float(np.mean(crossed - source))
     edges = edges[edges < t[-1] - 0.1e-9]
     return {
         "edges": edges,
@@ -321,10 +337,11 @@ def settle():
     header, netlist = spice.corner_files()
     folder = spice.run_folder("settle")
     fit = measure_and_fit(header, netlist, folder, 31)
-    window = carrier_window(measure_track_window(header, netlist, folder / "track"))
+    track = measure_track_window(header, netlist, folder / "track")
 
     # the loop run is bounded by its simulated time; signoff's minutes bound the bench
-    log = spice.run(settle_deck(header, netlist, fit, window), folder, "settle", limit_s=None)
+    log = spice.run(settle_deck(header, netlist, fit, carrier_window(track), track[2]), folder,
+                    "settle", limit_s=None)
     series = settle_series(measure.read_wrdata(folder / "settle_raw.txt"), fit)
     table = np.column_stack([series["edges"], series["phase"] * 1e12, series["vctrl"]])
     np.savetxt(folder.parent / "settle.csv", table, delimiter=",",

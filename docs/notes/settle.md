@@ -125,3 +125,105 @@ a 5 us run with the hand-over at 1.5 us needs about an hour of CPU, three times 
   at the fundamental instead of the second harmonic, ending the run once the phase has held for a
   fixed number of REF cycles, and a hand-over from FLAG once the logic exists.
 - Only typical was run.
+
+## Second cut: reworked spd and sscp, pfd_dz with its latency replica (typical)
+
+### Changes
+
+- The pacing RC follows the windowed carrier itself, not its second harmonic. Inside the window
+  the step is about 12 ps (10 a carrier cycle) instead of 6 ps.
+- The carrier window has separate ramps. It opens 0.4 ns before the spd's track switch turns on,
+  on a 40 ps ramp, and closes 40 ps after the switch turns off, on a 10 ps ramp. The spd's track
+  window is still `xspd.trk` and now runs from 351 to 525 ps after the REF source edge (spd alone,
+  typical).
+- The carrier comes on 20 ns before the sampler instead of 100 ns.
+- The hand-over is at 1.2 us (was 1.5 us). The run ends at 2.8 us (was 5 us).
+- pfd_dz now compares FB with REF through a replica of the divider's latency, so the helper
+  rests where a count ends on the buffered REF edge. The first count now ends 150 ps after the
+  buffered REF edge (its delay is measured in the track-window run, 66 ps). Before this, FB's
+  first edge came 150 ps after the REF source edge, which put it 340 ps off the helper's rest point.
+- REF edges for the sampler phase are the source edges plus the mean delay of the buffered REF's
+  crossing over the run (see failures).
+
+### Checks of the carrier window (scratch runs, typical)
+
+Oscillator on a fixed VCTRL (0.62 V, 25 MHz above 7.75 GHz, so the sampling phase sweeps), spd and
+sscp on from 40 ns, 25 samples. We compare the held SP - SN at the start of PUL against a run with the
+carrier present all the time. The held slope is about 15 mV/ps.
+
+| carrier window | pacing | held SP - SN against continuous, rms | CPU for 0.14 us |
+|---|---|---|---|
+| continuous | fundamental | (reference) | 199 s |
+| 150 ps either side, 40 ps ramps (first cut) | second harmonic | 37 mV, a 3-4 ps shift of the zero | 158 s |
+| 150 ps either side, 40 ps ramps | fundamental | 14 mV | 124 s |
+| 80 ps either side, 20 ps ramps | fundamental | 19 mV | 124 s |
+| 50 ps either side, 15 ps ramps | fundamental | 35 mV | 123 s |
+| 0.4 ns lead on 40 ps, 40 ps lag on 10 ps (now) | fundamental | 5.5 mV (0.4 ps), no pattern | 124 s |
+| as now, no pacing RC | none | 69 mV | 106 s |
+
+In the same runs `trtol` = 5 gave 25 mV (1.7 ps) and saved 17 % of CPU, so we kept 3. `chgtol` =
+1e-13 saved 17 % but failed with "timestep too small" in a buffer when run without the pacing RC,
+and 1e-12 failed outright, so we kept the default.
+
+### Result: the 2.8 us run with the hand-over at 1.0 us does not lock
+
+Typical, schematic; fit: band 2, f(0.6 V) = 7.795 GHz, K_vco = -460 MHz/V, A = 0.290 V a side,
+divider latency 492 ps. Hand-over at 1.0 us, first FB edge 150 ps after the REF source edge, stop
+2.8 us. The bench exits with "sampler phase spans 124 ps over the last 50 REF cycles".
+CPU: 2863 s for the whole bench (about 4.5 min of block measurements, 0.087 us of loop a CPU minute
+before the hand-over and 0.06 us/min after it). `docs/plots/settle.png` is this run.
+
+What happened (VCTRL and v(FREQ) at REF edges, scratch analysis of the run's waveforms):
+- Between 0.7 and 1.0 us the helper was still moving the frequency from 7.744 to 7.750 GHz. FB sat
+  556-563 ps after REF, 62-69 ps from the replica's 494 ps, which is outside DZ_h, so the helper pump
+  was still sourcing on average (VCTRL rose about 1.5 mV a cycle).
+- At the hand-over the helper pump stopped, and the drop across R1 that its current had held went
+  with it. VCTRL fell 20 mV in 12 REF cycles, from 0.697 to 0.675 V, which is +9 MHz. That
+  is about 2 uA times R1 = 9 kohm.
+- From +8 MHz the sampler cannot pull in. The phase slips once every 0.12 us or so. VCTRL beats by
+  +-3 mV around 0.679 V, and the frequency stays between 7.7556 and 7.7607 GHz up to 2.8 us.
+
+A scratch run with ammeters on the VCTRL pins of sscp and fll_cp, with the hand-over at 0.2 us
+(helper still slewing), showed the same mechanism more strongly. fll_cp was sourcing 97 fC a cycle
+before the hand-over. After EN fell it still delivered 10, 5, 4, 3 fC and so on in the next cycles,
+about 30 fC in all (a tail of about 60 ns). Meanwhile VCTRL fell by the helper's I R1 (0.2 V) within
+about 20 ns.
+
+The cause is the bench's sequence: it hands over before the helper has settled. The first FB
+edge was placed for a pfd without a latency replica, so the helper started 340 ps off its rest point,
+not 150 ps, and was still pumping at 1.0 us. The fix (above) starts FB 150 ps off the rest point and
+hands over at 1.2 us. The run must be repeated. The logic's hand-over condition (FLAG clear for 32
+CLK62 cycles) would have waited for the helper.
+
+### Failures, causes and fixes (second cut)
+
+- The carrier window shifted the sampled zero by 3-4 ps (37 mV rms on the held value against a
+  continuous carrier). The spd's coupling capacitor and bias resistor form a high-pass of about 0.2 ns.
+  It remembers the carrier's onset, and a 150 ps lead on a 40 ps ramp left that transient at the hold
+  instant. A narrower window made it worse: 19 mV at 80 ps, 35 mV at 50 ps. The window now opens
+  0.4 ns early on a 40 ps ramp and closes 40 ps after the hold on a 10 ps ramp: 5.5 mV rms.
+- The buffered REF crossing, interpolated between steps of 10-30 ps, scattered by 2-3 ps peak to
+  peak (4 ns modulo, 750 edges of the first-cut run). That alone nearly fills the +-2 ps band. The
+  phase is now taken from the source edges plus the mean buffered delay.
+- After the hand-over, FB edges from the behavioural divider were crossed in 20-70 ps steps in some
+  cycles (up to 43 ps between two runs that differ only in the carrier window). Nothing after the
+  hand-over uses FB, except pfd_dz's FLAG, which this bench does not act on, so we left it.
+- The first FB edge was placed 150 ps after the REF source edge. With pfd_dz's new 494 ps replica,
+  that put FB 340 ps off the helper's rest point. The helper had not settled by the 1.0 us hand-over,
+  and the loop slipped (above). FB is now placed 150 ps off the rest point.
+
+### Open (second cut)
+
+- settle_us at typical is not known yet: the run with the fixed start and the hand-over at 1.2 us has
+  to be completed.
+- CPU: the whole bench took 48 min for 2.8 us against a target of 25 min. The loop costs about
+  21 ms an accepted step (4.4 Newton iterations a step tried, a quarter of the steps rejected).
+  Apart from the carrier window, the circuit itself limits the step: about 115 steps a REF cycle
+  with the sampler off and 180 with it on. A 25 min bench allows about 1.5 us of loop. That needs
+  either a hand-over from a measured helper state at about 0.8 us (the logic's condition) and an
+  earlier stop, or a decision on trtol 5 (1.7 ps rms on the held value).
+- VCTRL is 0.49 V at the end of preset (60 ns), not VMID = vdd/2. Either VMID or the preset has
+  not settled in 60 ns (the reset state allows 1 us for the bias). The bench's preset may be too
+  short, or VMID is low; not checked yet.
+- The FLAG path back to the helper is still not modelled. With it, a slip like the one above would
+  return the loop to the helper, not leave it slipping.
