@@ -31,3 +31,10 @@ that equilibrium, 3 ps after it and 3 ps before it.
   that a 3 ps error gives. The same transient also moved the equilibrium fitted from the sweep by
   2.6 ps. The sweep now leaves out the first cycle after the enable, and the sign test takes the
   charge beyond that of a third run started at the equilibrium.
+- At the slow corner (CI run of bench lock) the corrections had the right signs (+3.67 fC for the
+  +3 ps start, -3.63 fC for -3 ps) but sign_ok and count_err failed. The equilibrium there lies
+  1.3 ps after a rising crossing, so the -3 ps start fell in the previous oscillator cycle. The bench
+  measures the REF phase from the preceding rise, in 0 to 2 pi, so it read that start as +126 ps.
+  The count of rising crossings between REF edges also flips when an edge sits on a crossing. Fix,
+  not yet run: wrap the phase error into half a period either side, and count the crossings of the
+  sense that lies farther from the REF edge. The rows stay pending until that run.
