@@ -38,3 +38,9 @@ options, none built yet:
   oscillator's phase.
 
 The choice is recorded with the `step` bench, which stays pending.
+
+## CI
+
+The whole sign-off (`.ci/run` on a fresh clone) took 3299 s of wall time on 8 cores, led by the lock
+bench run at all three corners side by side (its rows lock_count and lock_sign hold at every corner).
+That is over the 30 minutes that CI aims at.
