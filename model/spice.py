@@ -1,7 +1,10 @@
 """Runs ngspice decks for the command benches and the model."""
+import math
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,9 +75,6 @@ def values(log_text):
 
 def print_figures(figures, bench, digits=6):
     """Figures as 'name = number' on stdout, and the ngspice CPU time on stderr (no '=' there)."""
-    import math
-    import resource
-    import sys
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SpiceError(f"{name} is not finite")
@@ -85,7 +85,6 @@ def print_figures(figures, bench, digits=6):
 
 def bench_main(main, bench):
     """Run a command bench; any failure is one line on stderr and exit status 1."""
-    import sys
     try:
         main()
     except Exception as error:  # any failure voids the run

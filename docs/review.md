@@ -8,7 +8,7 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R1 dead zone shorter than the PFD reset pulse | bench `pfd`: offset swept through zero with DZSEL low and high; rows `dead_zone_helper_*`, `dead_zone_flag_*` | handled at every corner: DZ_h 12/18 ps (typical), DZ_f 200/208 ps; reset pulse not seen by the pump |
 | R2 one dead zone for release and guard | bench `settle` from a 150 ps FB offset; two thresholds in pfd_dz; replica of the divider latency (494 ps at typical against the divider's 493) | first part handled (settling run at typical); offsets swept over one oscillator period and the logic case are pending |
 | R3 band search one band off | logic bench | pending: logic not written |
-| R4 K_vco against band coverage | bench `vco`: K_vco at each band's lock point, every corner | bands hold both rates at every corner; K_vco at the 7.75 GHz lock point is -482 MHz/V at typical, 0.4 % past the +20 % bound; model rows pending |
+| R4 K_vco against band coverage | bench `vco`: K_vco at each band's lock point, every corner | bands hold both rates at every corner; K_vco at the 7.75 GHz lock point is -474 MHz/V at typical (bench vco, schematic), inside the +-20 % bound by 1 %, and -482 MHz/V in the oscillator helper's earlier run; model rows pending |
 | R5 relock budget | bench `relock` | pending: standby and model not built |
 | R6 standby leakage | bench `pfd` (`leak_125c_na`), sampler note (sscp in SLEEP) | fll_cp 0.24 nA at 125 C fast, sscp under 0.1 nA; the whole filter-node leakage bench is pending |
 | R7 loss of REF | ref4 of static kit flip-flops; logic bench | ref4 built; watchdog pending |
