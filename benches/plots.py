@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the main job: the lock transient of bench lock at typical, into docs/plots/."""
+"""Plots of the main job: the lock transient of bench lock at typical, into doc/plots/."""
 import csv
 import sys
 from pathlib import Path

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before and during the first transistor work, by reading and hand
 calculation. Each row gives the failing case, its severity, the fix taken into the design (or the
-reason for none) and the run or test that covers it. Status is kept in ``docs/review.md``.
+reason for none) and the run or test that covers it. Status is kept in ``doc/review.md``.
 
 First review
 ------------
@@ -78,7 +78,7 @@ First review
      - high
      - Separate settle, lock and step benches; carrier only where the sampler tracks; loop speed
        measured first.
-     - benches ``settle`` and ``lock`` (CPU time recorded in ``docs/speed.md``)
+     - benches ``settle`` and ``lock`` (CPU time recorded in ``doc/speed.md``)
 
 Second review
 -------------

@@ -36,7 +36,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 | bench `lock`, typical | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 (corrections +3.08 fC and -3.19 fC beyond the equilibrium run) | bench `lock`, typical | schematic |
 | static phase error, REF edge to the sampled crossing, before trim | reported | 55.8 ps | bench `lock`, typical | schematic |
-| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | not met: the run is built but does not lock yet (see `docs/notes/settle.md`) | bench `settle`, typical | schematic with behavioural oscillator and divider |
+| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | not met: the run is built but does not lock yet (see `doc/notes/settle.md`) | bench `settle`, typical | schematic with behavioural oscillator and divider |
 | helper dead zone, REF ahead / FB ahead | 1 to 40 ps | 12 / 18 ps (typical), 24 / 27 (slow), 9 / 6 (fast) | bench `pfd` | schematic |
 | flag dead zone, REF ahead / FB ahead | 150 to 300 ps | 200 / 208 ps (typical), 248 / 256 (slow), 168 / 168 (fast) | bench `pfd` | schematic |
 | helper pump leakage onto VCTRL in standby, 125 C | at most 0.5 nA | 0.21 nA (typical models), 0.18 (slow), 0.24 (fast) | bench `pfd` | schematic |
@@ -77,6 +77,5 @@ One bench at one corner while designing: `make bench B=vco C=slow`.
 | `benches/` | ngspice decks and command benches |
 | `model/` | measurement code, the ngspice runner, the corner fit and settling run |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `docs/` | review status, speed of the transistor loop, design notes, plots |
-| `doc/` | design review table |
+| `doc/` | design review table, review status, speed of the transistor loop, design notes, plots |
 | `tests/` | pytest tests, their cases and planted faults |

@@ -63,7 +63,7 @@ equilibrium. helper_us is the time until FB stays within +-40 ps (DZ_h) of where
 last 10 cycles before the hand-over. The bench also prints equilibrium_ps, vctrl_final, cpu_s (the
 script and all its simulations) and steps_per_us (accepted time points a microsecond of the loop
 run). `$SIGNOFF_DIR/settle.csv` holds time, phase and VCTRL at each REF edge, and
-`python3 model/corner.py plot TABLE.csv docs/plots/settle.png` draws it.
+`python3 model/corner.py plot TABLE.csv doc/plots/settle.png` draws it.
 
 ## Results
 
@@ -86,7 +86,7 @@ an accepted step, PSP loading 90 % of it). Before the hand-over the carrier is o
 takes about 63 steps. After it the carrier window and the spd's own edges bring that to about 175.
 That is 0.13 us of simulated time per CPU minute before the hand-over and 0.05 us after it, so
 a 5 us run with the hand-over at 1.5 us needs about an hour of CPU, three times the budget.
-`docs/plots/settle.png` is the 3 us run.
+`doc/plots/settle.png` is the 3 us run.
 
 ## Failures, causes and fixes
 
@@ -171,7 +171,7 @@ Typical, schematic; fit: band 2, f(0.6 V) = 7.795 GHz, K_vco = -460 MHz/V, A = 0
 divider latency 492 ps. Hand-over at 1.0 us, first FB edge 150 ps after the REF source edge, stop
 2.8 us. The bench exits with "sampler phase spans 124 ps over the last 50 REF cycles".
 CPU: 2863 s for the whole bench (about 4.5 min of block measurements, 0.087 us of loop a CPU minute
-before the hand-over and 0.06 us/min after it). `docs/plots/settle.png` is this run.
+before the hand-over and 0.06 us/min after it). `doc/plots/settle.png` is this run.
 
 What happened (VCTRL and v(FREQ) at REF edges, scratch analysis of the run's waveforms):
 - Between 0.7 and 1.0 us the helper was still moving the frequency from 7.744 to 7.750 GHz. FB sat

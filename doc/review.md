@@ -14,4 +14,4 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R7 loss of REF | ref4 of static kit flip-flops; logic bench | ref4 built; watchdog pending |
 | R8 lock observability | bench `lock`: equilibrium found by the run, ten cycles from +3 ps and -3 ps; WIN in spd | see the README's results |
 | R9 spur bench blind to tank load | bench `sampler` (`load_change_ff`), dummy sampler in antiphase | load change 0.03 fF at typical; spur bench pending |
-| R10 loop bench CPU time | `docs/speed.md` | measured; the step bench does not fit 30 minutes a corner on transistors |
+| R10 loop bench CPU time | `doc/speed.md` | measured; the step bench does not fit 30 minutes a corner on transistors |

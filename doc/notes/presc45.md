@@ -119,7 +119,7 @@ base-driven rule allows. No LV MOS sees more than 1.27 V.
 
 ## MC input (revised for the divider's MC margin)
 
-The divider had too little MC margin at the slow corner (docs/notes/divider.md). Its cause was
+The divider had too little MC margin at the slow corner (doc/notes/divider.md). Its cause was
 here: MC switched a 300 µA sink on and off through an 8 µm switch under a 40 µm thick-oxide
 cascode. With the switch off, the sink drain sat at VSS and the stack node floated, so the switch
 drew no current until MC was near 0.95 V, and its 8 µm gate slowed MC's own edge (177 ps 10-90 %
