@@ -132,3 +132,90 @@ Second review
      - One reset-default g_m code (011) at every corner and mismatch run; the spread is budgeted
        without trimming.
      - model bandwidth rows at every corner (pending)
+
+Review of the first transistor loop
+-----------------------------------
+
+Held on the first landed loop (schematics, netlists, benches and notes), with short DC and transient
+runs of the reviewers' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A divider restart's first FB comes 1.9 to 2.2 ns after the releasing REF edge while the
+       replica is 0.36 to 0.71 ns, so a hand-over with a restart never finishes and a wake with the
+       helper on pumps about 140 fC a cycle.
+     - high
+     - No restart at hand-over. At wake the restart is preloaded so the first FB lands within about
+       one oscillator cycle of the replica, and the logic pulses SLIP with the helper pump off.
+     - bench ``settle`` (no restart in the sequence); bench ``lock`` records FB - REF; the preload,
+       SLIP and the relock bench are pending (standby)
+   * - R12
+     - The hand-over came while FB sat 62 to 69 ps from the replica, outside DZ_h and inside DZ_f,
+       so the helper pumped 2.4 uA on average unseen by FLAG; switching it off moved VCTRL 20 mV
+       (+9 MHz), beyond the sampler's lock-in range, and the run slipped.
+     - high
+     - Sticky HACT beyond DZ_h; the helper state ends after HACT and FLAG stay clear for 64 REF
+       cycles; make before break (sampler with g_m 111, then DZSEL high); helper kept at DZ_f in lock.
+     - bench ``settle`` (the sequence and the moment each condition was met); bench ``pfd`` (HACT)
+   * - R13
+     - pfd_dz ran from the prescaler's enable; through a restart UP stayed high 6.3 ns, about 410 fC
+       and a 0.59 V kick before any real comparison.
+     - high
+     - pfd_dz has its own enable (``pfd_en``) and stays in reset until the first FB edge after it
+       rises.
+     - bench ``pfd`` (no pulse before the first FB); relock bench pending
+   * - R14
+     - The tank amplitude followed the constant-g_m bias (0.22 to 0.41 V a side from -40 to 125 C),
+       so K_ss·K_vco spread x0.75 to x1.6 against the x0.75 to x1.4 budget; benches fed an ideal
+       50 uA and could not show it.
+     - high
+     - Benches take their currents from the bias cell; the tail reference sums the beta multiplier's
+       current and a V_BE/R current.
+     - corner work (pending): vco and sampler benches from the bias cell at both temperature ends
+   * - R15
+     - At ss, -40 C, 1.14 V the held common mode leaves the window source 0.19 V, the window shrinks
+       to 42 mV against 24 to 47 mV of held offset, and WIN reads outside in a settled loop.
+     - high
+     - Lower held common mode, 0.25 V on the window source, window from a replica.
+     - corner work (pending): sampler bench at the slow-cold crossing
+   * - R16
+     - The pump's standing current is +1.24/+0.19/-0.50 uA at VCTRL 0.25/0.6/0.89 V (ss, 125 C):
+       0.64 fC a cycle against a 2.76 fC S-curve peak.
+     - high
+     - Cascoded pump legs, offset within 0.2 fC a cycle over the window.
+     - corner work (pending): sampler bench at each rate's lock VCTRL, every corner
+   * - R17
+     - PUL's end and the comparator's precharge hang on REF's falling edge; at 43 % duty 9 of 16
+       flags were wrong.
+     - medium
+     - Both timed from the sampling edge.
+     - corner work (pending): sampler bench with 40 % and 60 % duty at slow
+   * - R18
+     - The prescaler, divider and buffer benches drove 0.5 to 0.6 V a side from 250 ohm where the
+       tank gives 0.28 to 0.31 V from about 115 ohm.
+     - high
+     - Drive these benches at the corner's smallest tank swing through the tank's resistance.
+     - corner work (pending): bench ``presc`` at slow, 125 C
+   * - R19
+     - With PRESET high VCTRL sat at 0.488 V against VMID 0.616 V, so the helper started about
+       96 MHz off rather than 45 MHz.
+     - medium
+     - The cause is found and fixed in fll_cp; VCTRL within 10 mV of VMID at every corner.
+     - bench ``pfd`` (``preset_error_mv``, VMID from the bias cell); bench ``settle`` prints it
+   * - R20
+     - The settling run departed from the product (sampler enabled with the pump, no varactor on
+       VCTRL, light REF and FB wires) and cost 42 to 48 CPU minutes; pfd_dz held 328 of its 753 MOS
+       devices; CI took 55 minutes.
+     - high
+     - The settle deck is ``pipwake.spice`` with only the oscillator and dividers behavioural; it
+       stops once the phase has held 2 ps for 50 REF cycles; a lighter pfd_dz; fewer lock-bench runs.
+     - bench ``settle`` (its deck and ``cpu_s``); bench ``lock`` (``cpu_s``); CI's printed wall time
+       and CPU minutes; ``doc/speed.md``
