@@ -59,19 +59,17 @@ WRDATA = "set wr_singlescale\nset wr_vecnames\n"
 
 
 def pfd_run(header, netlist, folder, offsets, dzsel, name):
-    """One cycle a FB offset; FLAG is cleared late in each cycle and read just before."""
+    """One cycle a FB offset; FLAG and HACT are cleared late in each cycle, read just before and after."""
     n = len(offsets)
     refs = [T0 + k * T_REF for k in range(n)]
     fbs = [r + o for r, o in zip(refs, offsets)]
-    clears = [r + 2.9e-9 for r in refs]
+    clears = [r + CLEAR for r in refs]
     levels = [(0, 0)]
     for k, d in enumerate(dzsel):
         if k == 0 or d != dzsel[k - 1]:
             level = "{vdd}" if d else 0
             t = refs[k] - 1.2e-9
             levels += [(t, 0 if d else "{vdd}"), (t + EDGE, level)]
-    vectors = {"ref": "v(ref)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "flag": "v(flag)",
-               "upraw": "v(xdut.upraw)", "dnraw": "v(xdut.dnraw)", "supply": "i(vsupply)"}
     body = f"""
 vdd vdd 0 pwl(0 0 1n {{vdd}})
 vsupply vdd_dut 0 pwl(0 0 1n {{vdd}})
@@ -80,24 +78,30 @@ vfb fb_source 0 pwl({clock(fbs)})
 vclr clr_source 0 pwl({pulses(clears, 0.4e-9)})
 vdzsel dzsel_source 0 pwl({pwl(levels)})
 ven en_source 0 pwl(0 0 1n {{vdd}})
-{stimulus('ref', 'ref_source')}
-{stimulus('fb', 'fb_source')}
-{stimulus('clr', 'clr_source')}
-{stimulus('dzsel', 'dzsel_source')}
-{stimulus('en', 'en_source')}
-xdut ref fb up dn flag clr dzsel en vdd_dut 0 pfd_dz
-* loads: fll_cp logic inputs and wire
-cup up 0 10f
-cdn dn 0 10f
-cflag flag 0 10f
+{dut_lines()}
 .control
 set num_threads=1
 {WRDATA}tran 10p {T0 + n * T_REF:.4e} 0 20p
-wrdata {name}.txt {" ".join(vectors.values())}
+wrdata {name}.txt {" ".join(PFD_VECTORS.values())}
 .endc"""
     spice.run(deck(f"pfd_dz {name}", body, header, netlist), folder, name)
-    t, s = waveforms(folder, name, vectors)
+    t, s = waveforms(folder, name, PFD_VECTORS)
     return t, s, refs
+
+
+PFD_VECTORS = {"ref": "v(ref)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "flag": "v(flag)",
+               "hact": "v(hact)", "upraw": "v(xdut.upraw)", "dnraw": "v(xdut.dnraw)",
+               "supply": "i(vsupply)"}
+CLEAR = 2.9e-9        # CLR pulse within each cycle, after the comparison and before the next
+
+
+def dut_lines():
+    """pfd_dz with every input through a kit buffer, and the logic and pump loads on its outputs."""
+    lines = [stimulus(node, f"{node}_source") for node in ("ref", "fb", "clr", "dzsel", "en")]
+    lines += ["xdut ref fb up dn flag hact clr dzsel en vdd_dut 0 pfd_dz",
+              "* loads: fll_cp logic inputs, the logic's flag inputs and wire",
+              "cup up 0 10f", "cdn dn 0 10f", "cflag flag 0 10f", "chact hact 0 10f"]
+    return "\n".join(lines)
 
 
 def windows(refs):
@@ -156,7 +160,11 @@ def pfd(header, netlist, folder, vdd):
     x = np.concatenate([low, high])
     t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [0] * low.size + [1] * high.size, "pfd_sweep")
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
-    flag = np.array([np.interp(r + 2.8e-9, t, s["flag"]) > half for r in refs], dtype=float)
+    flag = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["flag"]) > half for r in refs], dtype=float)
+    hact = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["hact"]) > half for r in refs], dtype=float)
+    # read after the CLR pulse and its buffers, before the next REF edge
+    after = [r + CLEAR + 0.7e-9 for r in refs]
+    held = [np.interp(a, t, s["flag"]) > half or np.interp(a, t, s["hact"]) > half for a in after]
     raw_up, raw_dn = widths(t, s["upraw"], half, refs), widths(t, s["dnraw"], half, refs)
 
     sel_low, sel_high = np.arange(x.size) < low.size, np.arange(x.size) >= low.size
@@ -173,6 +181,7 @@ def pfd(header, netlist, folder, vdd):
             raise spice.SpiceError(f"no pump pulse in the DZ_{label} sweep")
         out[f"min_pulse_{label}_ps"] = 1e12 * np.min(passed[passed > 0])
     flag_up, flag_dn = side_thresholds(x, flag, flag)
+    hact_up, hact_dn = side_thresholds(x[sel_low], hact[sel_low], hact[sel_low])
     out["replica_ps"] = 1e12 * balance
     out["dz_h_up_ps"] = 1e12 * dz["h_up"]
     out["dz_h_dn_ps"] = 1e12 * dz["h_dn"]
@@ -186,6 +195,11 @@ def pfd(header, netlist, folder, vdd):
     out["dz_flag_dn_ps"] = 1e12 * flag_dn
     out["dz_flag_ps"] = 1e12 * min(flag_up, flag_dn)
     out["dz_flag_max_ps"] = 1e12 * max(flag_up, flag_dn)
+    out["dz_hact_up_ps"] = 1e12 * hact_up
+    out["dz_hact_dn_ps"] = 1e12 * hact_dn
+    # HACT must follow the pump's DZ_h, within one 3 ps step of the sweep
+    out["hact_dz_h_mismatch_ps"] = 1e12 * max(abs(hact_up - dz["h_up"]), abs(hact_dn - dz["h_dn"]))
+    out["flags_left_after_clear"] = int(np.sum(held))
     zero = np.argmin(np.abs(x[sel_low]))
     out["reset_pulse_ps"] = 1e12 * min(raw_up[zero], raw_dn[zero])
 
@@ -200,6 +214,54 @@ def pfd(header, netlist, folder, vdd):
     np.savetxt(Path(folder) / "pfd_transfer.txt", np.column_stack([x * 1e12, sel_high.astype(float),
                up * 1e12, dn * 1e12, flag]), header="offset_ps dzsel up_ps dn_ps flag", fmt="%.2f")
     return out
+
+
+def startup(header, netlist, folder, vdd, balance):
+    """EN rising with REF edges ahead of the first FB edge, twice: from power-up and at a restart.
+
+    Between EN rising and the first FB edge no UP, DN, FLAG or HACT may rise. FB lags its REF by
+    LAG, beyond DZ_f, so the first comparison after each release must be a full UP pulse and no DN."""
+    half = vdd / 2
+    lag = 300e-12
+    refs = [T0 + k * T_REF for k in range(9)]
+    # first release: EN at 2 ns, FB from the third REF edge; restart: EN low from the fifth REF
+    # edge to just after the sixth, FB back from the seventh; the flags are cleared while EN is low
+    enables = [(2e-9, T0 + 4 * T_REF + 1e-9), (T0 + 5 * T_REF + 1e-9, refs[-1] + T_REF)]
+    first_fb = [2, 6]
+    fbs = [refs[k] + balance + lag for k in (2, 3, 4, 6, 7, 8)]
+    en = [(0, 0)]
+    for rise, fall in enables:
+        en += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
+    body = f"""
+vdd vdd 0 pwl(0 0 1n {{vdd}})
+vsupply vdd_dut 0 pwl(0 0 1n {{vdd}})
+vref ref_source 0 pwl({clock(refs)})
+vfb fb_source 0 pwl({clock(fbs)})
+vclr clr_source 0 pwl({pulses([1.2e-9, refs[5]], 0.4e-9)})
+vdzsel dzsel_source 0 0
+ven en_source 0 pwl({pwl(en[:-2])})
+{dut_lines()}
+.control
+set num_threads=1
+{WRDATA}tran 10p {refs[-1] + T_REF:.4e} 0 20p
+wrdata startup.txt {" ".join(PFD_VECTORS.values())}
+.endc"""
+    spice.run(deck("pfd_dz release on the first FB edge", body, header, netlist), folder, "startup")
+    t, s = waveforms(folder, "startup", PFD_VECTORS)
+    fb_rises = crossings(t, s["fb"], half, "rise")
+
+    early, missing, wrong = 0, 0, 0
+    for (rise, _), k in zip(enables, first_fb):
+        release = fb_rises[fb_rises > refs[k]][0]
+        quiet = (t >= rise) & (t <= release)
+        for name in ("up", "dn", "flag", "hact"):
+            early += int(np.any(s[name][quiet] > half))
+        # the first comparison: REF k + 1 against FB k + 1
+        span = (t > release + 0.2e-9) & (t < refs[k + 1] + T_REF - 1.5e-9)
+        up = np.any(s["up"][span] > half)
+        missing += int(not up)
+        wrong += int(np.any(s["dn"][span] > half))
+    return {"pulses_before_fb": early, "first_compare_errors": missing + wrong}
 
 
 def hot_header(header, folder):
@@ -350,6 +412,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     figures = {}
     figures.update(pfd(header, netlist, folder, vdd))
+    figures.update(startup(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
     figures.update(pump(header, netlist, folder, vdd))
     figures["pfd_pump_power_uw"] = figures["pfd_power_uw"] + figures["pump_power_uw"]
     spice.print_figures(figures, "pfd", 4)

@@ -9,11 +9,12 @@ C {ipin.sym} -400 -570 0 0 {name=p2 lab=FB}
 C {opin.sym} -400 -540 0 0 {name=p3 lab=UP}
 C {opin.sym} -400 -510 0 0 {name=p4 lab=DN}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=FLAG}
-C {ipin.sym} -400 -450 0 0 {name=p6 lab=CLR}
-C {ipin.sym} -400 -420 0 0 {name=p7 lab=DZSEL}
-C {ipin.sym} -400 -390 0 0 {name=p8 lab=EN}
-C {iopin.sym} -400 -360 0 0 {name=p9 lab=VDD}
-C {iopin.sym} -400 -330 0 0 {name=p10 lab=VSS}
+C {opin.sym} -400 -450 0 0 {name=p6 lab=HACT}
+C {ipin.sym} -400 -420 0 0 {name=p7 lab=CLR}
+C {ipin.sym} -400 -390 0 0 {name=p8 lab=DZSEL}
+C {ipin.sym} -400 -360 0 0 {name=p9 lab=EN}
+C {iopin.sym} -400 -330 0 0 {name=p10 lab=VDD}
+C {iopin.sym} -400 -300 0 0 {name=p11 lab=VSS}
 T {REPLICA OF THE DIVIDER LATENCY} -400 -760 0 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 0 -700 0 0 {name=xrefin VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 -700 0 0 {name=l11 lab=REF}
@@ -61,9 +62,16 @@ C {lab_pin.sym} 840 -400 0 0 {name=l35 lab=BOTHND}
 T {reset delay: both flops set fully} 740 -355 0 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 1000 -400 0 0 {name=xenable VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 940 -420 0 0 {name=l36 lab=BOTHND}
-C {lab_pin.sym} 940 -380 0 0 {name=l37 lab=EN}
+C {lab_pin.sym} 940 -380 0 0 {name=l37 lab=ARMED}
 C {lab_pin.sym} 1060 -400 0 0 {name=l38 lab=RESETB}
-T {EN low holds every flop clear} 940 -355 0 0 0 0.2 0.2 {}
+T {held clear until ARMED} 940 -355 0 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1300 -400 0 0 {name=xarm VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1210 -420 0 0 {name=l200 lab=FBB}
+C {lab_pin.sym} 1210 -400 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 1210 -380 0 0 {name=l202 lab=EN}
+C {lab_pin.sym} 1390 -420 0 0 {name=l203 lab=ARMED}
+C {lab_pin.sym} 1390 -400 0 0 {name=l204 lab=ARMEDN}
+T {EN low clears it; the first FB edge after EN sets it, so a restart starts from FB} 1240 -355 0 0 0 0.2 0.2 {}
 T {QUALIFIERS (UP): DOES UPRAW LEAD DNRAW BY MORE THAN DZ?} 0 -260 0 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -200 0 0 {name=xhclockup VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 -200 0 0 {name=l39 lab=UPRAWN}
@@ -193,3 +201,20 @@ C {capa.sym} 700 600 0 0 {name=Cwflag m=1 value=5f footprint=1206 device="cerami
 C {lab_pin.sym} 700 570 0 0 {name=l111 lab=FLAG}
 C {lab_pin.sym} 700 630 0 0 {name=l112 lab=VSS}
 T {wire estimate} 730 580 0 0 0 0.2 0.2 {}
+T {HACT: ANY ERROR BEYOND DZ_H, HELD UNTIL CLR} -400 740 0 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 800 0 0 {name=xhactclock VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -60 780 0 0 {name=l205 lab=UPH}
+C {lab_pin.sym} -60 820 0 0 {name=l206 lab=DNH}
+C {lab_pin.sym} 60 800 0 0 {name=l207 lab=HACTCK}
+T {smallest kit cell: logic timing only} -60 845 0 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 450 800 0 0 {name=xhact VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 360 780 0 0 {name=l208 lab=HACTCK}
+C {lab_pin.sym} 360 800 0 0 {name=l209 lab=VDD}
+C {lab_pin.sym} 360 820 0 0 {name=l210 lab=CLRN}
+C {lab_pin.sym} 540 780 0 0 {name=l211 lab=HACT}
+C {lab_pin.sym} 540 800 0 0 {name=l212 lab=HACTN}
+T {sticky until CLR} 390 845 0 0 0 0.2 0.2 {}
+C {capa.sym} 700 800 0 0 {name=Cwhact m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 700 770 0 0 {name=l213 lab=HACT}
+C {lab_pin.sym} 700 830 0 0 {name=l214 lab=VSS}
+T {wire estimate} 730 780 0 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 * Pipwake loop: every analog block in transistors, the logic's ports as the subcircuit's ports
 .subckt pipwake REF RSTN OUTP OUTN
-+ B0 B1 B2 G0 G1 G2 ASEL VCO_EN PRESC_EN DIV_RSTN FLL_EN SS_EN DZ_SEL PRESET FLAG_CLR WIN_CLR SLEEP
-+ CLK62 FB4 FBCNT0 FBCNT1 FLAG WIN
++ B0 B1 B2 G0 G1 G2 ASEL VCO_EN PRESC_EN DIV_RSTN PFD_EN FLL_EN SS_EN DZ_SEL PRESET FLAG_CLR WIN_CLR SLEEP
++ CLK62 FB4 FBCNT0 FBCNT1 FLAG HACT WIN
 + VCC VDD VSS
 
 * LOGIC INPUTS THROUGH KIT BUFFERS
@@ -15,6 +15,7 @@ xbuf_asel asel ASEL VDD VSS sg13g2_buf_1
 xbuf_vco vco_en VCO_EN VDD VSS sg13g2_buf_1
 xbuf_presc presc_en PRESC_EN VDD VSS sg13g2_buf_1
 xbuf_div div_rstn DIV_RSTN VDD VSS sg13g2_buf_1
+xbuf_pfd pfd_en PFD_EN VDD VSS sg13g2_buf_1
 xbuf_fll fll_en FLL_EN VDD VSS sg13g2_buf_1
 xbuf_ss ss_en SS_EN VDD VSS sg13g2_buf_1
 xbuf_dz dz_sel DZ_SEL VDD VSS sg13g2_buf_1
@@ -37,7 +38,7 @@ xspd tp tn REF sp sn pul WIN win_clr vco_en ib_spd VCC VDD VSS spd
 xsscp sp sn pul vctrl g0 g1 g2 ss_en sleep ib_sscp VDD VSS sscp
 
 * FREQUENCY-LOCKED HELPER
-xpfd REF fb up dn FLAG flag_clr dz_sel presc_en VDD VSS pfd_dz
+xpfd REF fb up dn FLAG HACT flag_clr dz_sel pfd_en VDD VSS pfd_dz
 xfll up dn preset vmid vctrl sleep fll_en ib_fll VDD VSS fll_cp
 xdiv tp tn asel div_rstn REF fb mc presc_en ib_presc VCC VDD VSS divider
 xdiv4 fb div_rstn FB4 FBCNT0 FBCNT1 VDD VSS div4

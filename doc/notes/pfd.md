@@ -3,8 +3,14 @@
 ## pfd_dz
 
 The phase detector is a tri-state PFD of two kit flip-flops (`sg13g2_dfrbp_1`, D tied high). Its reset
-is NAND of both outputs, delayed by one `buf_1` and gated with EN, so EN low holds every flop clear and
-forces UP, DN and FLAG low.
+is NAND of both outputs, delayed by one `buf_1` and gated with ARMED. ARMED is a flop that EN low clears
+and the first FB edge after EN sets, so EN low holds every flop clear and forces UP and DN low, and after
+EN rises the PFD stays in reset until the first FB edge. The first comparison is the next REF edge
+against the next FB edge. FB must therefore land after its REF edge at a restart, so that the logic's
+SLIP (FB one oscillator cycle earlier) walks it in. A FB that leads at the release is seen wrapped, as
+UP for nearly a full reference period, and sets FLAG. HACT is a flop like FLAG, clocked by OR of the two
+DZ_h qualifiers and cleared by CLR, so its threshold is DZ_h itself. EN comes from the logic's
+`pfd_en`, not from the prescaler's enable.
 
 REF reaches its flop through an input `buf_1`, a `dlygate4sd3_1`, two `buf_1` and a small MIM trim
 (`Creplica`). FB passes through one matching `buf_1`. The chain replicates the divider's latency from the
