@@ -14,15 +14,17 @@ from model import spice  # noqa: E402
 from model.measure import crossings, dead_zone, read_wrdata  # noqa: E402
 
 T_REF = 4e-9          # 250 MHz
-T0 = 3e-9             # first REF edge, after the supply ramp
+T0 = 6e-9             # first REF edge, after the supply ramp and the arming FB edge
+ARM = 1.5e-9          # a FB edge before the sweep: pfd_dz stays in reset until the first FB edge
 EDGE = 40e-12         # stimulus edges before the kit buffers
 HOT = 125             # standby leakage is judged at 125 C
 
 
-def deck(title, body, header, netlist):
-    # the supply ramps from zero, so the operating point is trivial and the flops start cleared
-    options = ".option rshunt=1e10"
-    return "\n".join([title, f".include {header}", f".include {netlist}", options, body, ".end", ""])
+def deck(title, body, header, netlist, shunt=True):
+    # the supply ramps from zero, so the operating point is trivial and the flops start cleared; the
+    # leakage deck has no shunt, since 10 Gohm on the forced node is of the order of what it measures
+    options = [".option rshunt=1e10"] if shunt else []
+    return "\n".join([title, f".include {header}", f".include {netlist}", *options, body, ".end", ""])
 
 
 def stimulus(node, source):
@@ -62,7 +64,7 @@ def pfd_run(header, netlist, folder, offsets, dzsel, name):
     """One cycle a FB offset; FLAG and HACT are cleared late in each cycle, read just before and after."""
     n = len(offsets)
     refs = [T0 + k * T_REF for k in range(n)]
-    fbs = [r + o for r, o in zip(refs, offsets)]
+    fbs = [ARM] + [r + o for r, o in zip(refs, offsets)]
     clears = [r + CLEAR for r in refs]
     levels = [(0, 0)]
     for k, d in enumerate(dzsel):
@@ -250,18 +252,37 @@ wrdata startup.txt {" ".join(PFD_VECTORS.values())}
     t, s = waveforms(folder, "startup", PFD_VECTORS)
     fb_rises = crossings(t, s["fb"], half, "rise")
 
-    early, missing, wrong = 0, 0, 0
+    early, errors = 0, 0
     for (rise, _), k in zip(enables, first_fb):
         release = fb_rises[fb_rises > refs[k]][0]
-        quiet = (t >= rise) & (t <= release)
-        for name in ("up", "dn", "flag", "hact"):
-            early += int(np.any(s[name][quiet] > half))
+        early += sum(high_between(t, s[name], half, rise, release) for name in ("up", "dn", "flag", "hact"))
         # the first comparison: REF k + 1 against FB k + 1
-        span = (t > release + 0.2e-9) & (t < refs[k + 1] + T_REF - 1.5e-9)
-        up = np.any(s["up"][span] > half)
-        missing += int(not up)
-        wrong += int(np.any(s["dn"][span] > half))
-    return {"pulses_before_fb": early, "first_compare_errors": missing + wrong}
+        start, stop = release + 0.2e-9, refs[k + 1] + T_REF - 1.5e-9
+        errors += int(not high_between(t, s["up"], half, start, stop))
+        errors += int(high_between(t, s["dn"], half, start, stop))
+    return {"pulses_before_fb": early, "first_compare_errors": errors}
+
+
+def high_between(t, v, level, start, stop):
+    """Whether v is above level anywhere from start to stop; the span must hold samples."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size != v.size:
+        raise ValueError(f"{t.size} times, {v.size} values")
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample from {start:.3e} to {stop:.3e} s")
+    return bool(np.any(v[inside] > level))
+
+
+def settled_offset(t, vctrl, vmid, span):
+    """Largest |vctrl - vmid| over the last span seconds of the record."""
+    t, vctrl, vmid = (np.asarray(x, dtype=float) for x in (t, vctrl, vmid))
+    if not t.size == vctrl.size == vmid.size or t.size < 2:
+        raise ValueError("preset record is empty or its vectors differ in length")
+    if span <= 0 or span >= t[-1] - t[0]:
+        raise ValueError(f"span {span:.3e} s does not fit a {t[-1] - t[0]:.3e} s record")
+    tail = t > t[-1] - span
+    return float(np.max(np.abs(vctrl[tail] - vmid[tail])))
 
 
 def hot_header(header, folder):
@@ -337,35 +358,51 @@ set num_threads=1
     out["dump_error_mv"] = 1e3 * max(dump_error)
     out["pump_power_uw"] = 1e6 * max(idle_power)
 
-    out.update(preset(common, header, netlist, folder, vdd))
+    out.update(preset(header, netlist, folder, vdd))
     out["leak_na"] = leakage(common, header, netlist, folder, vdd, "leak")
     out["leak_125c_na"] = leakage(common, hot_header(header, folder), netlist, folder, vdd, "leak_hot")
     return out
 
 
-def preset(common, header, netlist, folder, vdd):
-    """PRESET into the loop filter from each end of the window: settling time to 10 mV of the final
-    value, and the final offset from VMID (the offset of the steering pairs)."""
-    times, offsets = [], []
-    for k, start in enumerate((0.25, vdd - 0.25)):
+def preset(header, netlist, folder, vdd):
+    """PRESET into the loop filter cell from each end of the window, VMID and IB from the bias cell as
+    in the product: settling time to 10 mV of the final value, and |VCTRL - VMID| once settled. The
+    first run has the pump's EN low, as in band search; the second has it high."""
+    times, errors, vmids = [], [], []
+    for k, (start, enable) in enumerate(((0.25, 0), (vdd - 0.25, 1))):
         body = f"""
+vdd vdd 0 {{vdd}}
+vcc vcc 0 {{vcc}}
+vsupply vdd_dut 0 {{vdd}}
 vup up_source 0 0
 vdn dn_source 0 0
 vpreset preset_source 0 pwl(0 0 10n 0 10.04n {{vdd}})
 vsleep sleep_source 0 0
-ven en_source 0 {{vdd}}
-{common}
-* loop filter: R1 9 kohm, C1 56 pF, C2 1.6 pF
-xr1 vctrl zero 0 rppd w=1e-6 l=34e-6 m=1 b=0
-xc1 zero 0 cap_cmim w=193e-6 l=193e-6 m=1
-xc2 vctrl 0 cap_cmim w=32.7e-6 l=32.7e-6 m=1
+ven en_source 0 {enable * vdd}
+vbias_en bias_en_source 0 {{vdd}}
+{stimulus('up', 'up_source')}
+{stimulus('dn', 'dn_source')}
+{stimulus('preset', 'preset_source')}
+{stimulus('sleep', 'sleep_source')}
+{stimulus('en', 'en_source')}
+{stimulus('bias_en', 'bias_en_source')}
+xbias ibvco ibbuf ibpre ibspd ibss ib vmid bias_en vcc vdd 0 bias
+xdut up dn preset vmid vctrl sleep en ib vdd_dut 0 fll_cp
+xlpf vctrl zero 0 lpf
+* the other bias outputs into the input devices of their blocks
+xqvco ibvco ibvco 0 0 npn13G2 Nx=1
+xqbuf ibbuf ibbuf 0 0 npn13G2 Nx=1
+xqpre ibpre ibpre 0 0 npn13G2 Nx=1
+xmspd ibspd ibspd 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xmss ibss ibss 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 .ic v(vctrl)={start} v(zero)={start}
 .control
 set num_threads=1
 {WRDATA}tran 1n 6u 0 5n
 wrdata preset{k}.txt v(vctrl) v(vmid) v(zero)
 .endc"""
-        spice.run(deck("fll_cp preset", body, header, netlist), folder, f"preset{k}")
+        spice.run(deck("fll_cp preset from the bias cell into the loop filter", body, header, netlist),
+                  folder, f"preset{k}")
         t, s = waveforms(folder, f"preset{k}", {"vctrl": "v(vctrl)", "vmid": "v(vmid)", "zero": "v(zero)"})
         # settled: both filter nodes within 10 mV of the final VCTRL, which must hold over the last 0.5 us
         tail = t > t[-1] - 0.5e-6
@@ -375,8 +412,9 @@ wrdata preset{k}.txt v(vctrl) v(vmid) v(zero)
         error = np.maximum(np.abs(s["vctrl"] - final), np.abs(s["zero"] - final))
         outside = np.nonzero(error > 10e-3)[0]
         times.append(t[outside[-1] + 1] - 10e-9 if outside.size else 0.0)
-        offsets.append(abs(final - s["vmid"][-1]))
-    return {"preset_us": 1e6 * max(times), "preset_error_mv": 1e3 * max(offsets)}
+        errors.append(settled_offset(t, s["vctrl"], s["vmid"], 0.5e-6))
+        vmids.append(np.mean(s["vmid"][tail]))
+    return {"preset_us": 1e6 * max(times), "preset_error_mv": 1e3 * max(errors), "preset_vmid_v": min(vmids)}
 
 
 def leakage(common, header, netlist, folder, vdd, name):
@@ -398,7 +436,7 @@ vforce vctrl 0 0.6
 .control
 set num_threads=1
 """ + "\n".join(lines) + "\n.endc"
-    log = spice.run(deck("fll_cp standby leakage", body, header, netlist), folder, name)
+    log = spice.run(deck("fll_cp standby leakage", body, header, netlist, shunt=False), folder, name)
     found = [abs(float(f[3])) for f in (line.split() for line in log.splitlines())
              if len(f) == 4 and f[0] == "leak"]
     if len(found) != 3 * len(states):

@@ -80,15 +80,16 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -400 0 0 {name=xawake VDD=VDD VSS=VSS pre
 C {lab_pin.sym} -40 -400 0 0 {name=l51 lab=SLEEP}
 C {lab_pin.sym} 40 -400 0 0 {name=l52 lab=AWAKE}
 T {gates of the thick-oxide switches} -60 -355 0 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 -400 0 0 {name=xenn VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 160 -400 0 0 {name=l53 lab=EN}
-C {lab_pin.sym} 240 -400 0 0 {name=l54 lab=ENN}
-T {smallest kit cell: logic timing only} 140 -355 0 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 200 -400 0 0 {name=xenn VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 140 -420 0 0 {name=l53 lab=EN}
+C {lab_pin.sym} 140 -380 0 0 {name=l224 lab=PRESET}
+C {lab_pin.sym} 260 -400 0 0 {name=l54 lab=ENN}
+T {PRESET wakes the mirrors on its own: band search presets VCTRL with the pump's EN low} 140 -355 0 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 -400 0 0 {name=xenable VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 340 -420 0 0 {name=l55 lab=ENN}
 C {lab_pin.sym} 340 -380 0 0 {name=l56 lab=SLEEP}
 C {lab_pin.sym} 460 -400 0 0 {name=l57 lab=ENABLE}
-T {EN and not SLEEP} 340 -355 0 0 0 0.2 0.2 {}
+T {EN or PRESET, and not SLEEP} 340 -355 0 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 -400 0 0 {name=xenablen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 560 -400 0 0 {name=l58 lab=ENABLE}
 C {lab_pin.sym} 640 -400 0 0 {name=l59 lab=ENABLEN}
@@ -236,13 +237,13 @@ C {lab_pin.sym} 1270 180 0 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 1270 150 0 0 {name=l147 lab=VSS}
 T {standby: source of Mcasdn to VSS, the same for the p side} 1290 100 0 0 0 0.2 0.2 {}
 T {PRESET: TWO PAIRS STEER THE PUMP CURRENTS BY VCTRL - VMID, A TRANSCONDUCTOR INTO THE FILTER} -400 260 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mpresetsinkplus l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mpresetsinkplus l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 0 {name=l148 lab=PRESETSINKPLUS}
 C {lab_pin.sym} -20 340 0 0 {name=l149 lab=SENSE}
 C {lab_pin.sym} 20 370 0 0 {name=l150 lab=SINKTOP}
 C {lab_pin.sym} 20 340 0 0 {name=l151 lab=VSS}
-T {VCTRL above VMID: sink to VCTRL} 40 290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 340 0 0 {name=Mpresetsinkminus l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VCTRL above VMID: sink to VCTRL; wide, near weak inversion, so the sink-source mismatch gives the least offset} 40 290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 340 0 0 {name=Mpresetsinkminus l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 310 0 0 {name=l152 lab=PRESETSINKMINUS}
 C {lab_pin.sym} 230 340 0 0 {name=l153 lab=VMID}
 C {lab_pin.sym} 270 370 0 0 {name=l154 lab=SINKTOP}
@@ -260,13 +261,13 @@ C {lab_pin.sym} 730 340 0 0 {name=l161 lab=PRESETON}
 C {lab_pin.sym} 770 370 0 0 {name=l162 lab=PRESETSINKMINUS}
 C {lab_pin.sym} 770 340 0 0 {name=l163 lab=VSS}
 T {matches Mpresetsinkon} 790 290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 340 0 0 {name=Mpresetsourceplus l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 340 0 0 {name=Mpresetsourceplus l=0.13u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l164 lab=PRESETSOURCEPLUS}
 C {lab_pin.sym} 980 340 0 0 {name=l165 lab=SENSE}
 C {lab_pin.sym} 1020 310 0 0 {name=l166 lab=SOURCETOP}
 C {lab_pin.sym} 1020 340 0 0 {name=l167 lab=SOURCETOP}
-T {VCTRL below VMID: source to VCTRL} 1040 290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 340 0 0 {name=Mpresetsourceminus l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VCTRL below VMID: source to VCTRL; wide for the same reason} 1040 290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 340 0 0 {name=Mpresetsourceminus l=0.13u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 370 0 0 {name=l168 lab=PRESETSOURCEMINUS}
 C {lab_pin.sym} 1230 340 0 0 {name=l169 lab=VMID}
 C {lab_pin.sym} 1270 310 0 0 {name=l170 lab=SOURCETOP}

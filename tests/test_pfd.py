@@ -1,0 +1,40 @@
+import numpy as np
+import pytest
+
+from benches import pfd
+
+
+def test_high_between_sees_a_pulse_only_inside_the_span():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where((t > 4e-9) & (t < 4.1e-9), 1.2, 0.0)
+    assert pfd.high_between(t, v, 0.6, 3e-9, 5e-9)
+    assert not pfd.high_between(t, v, 0.6, 5e-9, 9e-9)
+    assert not pfd.high_between(t, v, 0.6, 0, 3.9e-9)
+
+
+def test_high_between_without_samples_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        pfd.high_between(t, np.zeros(11), 0.6, 2e-9, 3e-9)
+    with pytest.raises(ValueError):
+        pfd.high_between(t, np.zeros(10), 0.6, 0, 1e-9)
+
+
+def test_settled_offset_reads_the_tail_with_its_sign_dropped():
+    t = np.linspace(0, 6e-6, 6001)
+    vmid = np.full_like(t, 0.616)
+    # settles 8 mV below VMID; the start, 0.3 V away, lies outside the tail
+    vctrl = 0.608 + (0.25 - 0.608) * np.exp(-t / 0.4e-6)
+    assert pfd.settled_offset(t, vctrl, vmid, 0.5e-6) == pytest.approx(8e-3, abs=1e-4)
+    assert pfd.settled_offset(t, 2 * vmid - vctrl, vmid, 0.5e-6) == pytest.approx(8e-3, abs=1e-4)
+    # a 4 mV ripple in the tail counts at its peak
+    ripple = vctrl + 4e-3 * np.sin(2 * np.pi * t / 0.1e-6)
+    assert pfd.settled_offset(t, ripple, vmid, 0.5e-6) == pytest.approx(12e-3, abs=2e-4)
+
+
+def test_settled_offset_rejects_a_short_or_garbled_record():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        pfd.settled_offset(t, np.zeros(101), np.zeros(100), 0.5e-6)
+    with pytest.raises(ValueError):
+        pfd.settled_offset(t, np.zeros(101), np.zeros(101), 2e-6)
