@@ -2,36 +2,60 @@
 
 ## pfd_dz
 
-The phase detector is a tri-state PFD of two kit flip-flops (`sg13g2_dfrbp_1`, D tied high). Its reset
-is NAND of both outputs, delayed by one `buf_1` and gated with ARMED. ARMED is a flop that EN low clears
-and the first FB edge after EN sets, so EN low holds every flop clear and forces UP and DN low, and after
-EN rises the PFD stays in reset until the first FB edge. The first comparison is the next REF edge
-against the next FB edge. FB must therefore land after its REF edge at a restart, so that the logic's
-SLIP (FB one oscillator cycle earlier) walks it in. A FB that leads at the release is seen wrapped, as
-UP for nearly a full reference period, and sets FLAG. HACT is a flop like FLAG, clocked by OR of the two
-DZ_h qualifiers and cleared by CLR, so its threshold is DZ_h itself. EN comes from the logic's
-`pfd_en`, not from the prescaler's enable.
+The cell is a tri-state PFD with dead-zone qualifiers, built from 139 hand-drawn `sg13_lv` devices and
+two kit `buf_1` at the inputs: 147 MOS devices in all. The cell it replaces had 328 (seven
+`sg13g2_dfrbp_1`, a `dlygate4sd3_1`, two `mux2_1` and twelve smaller kit cells), and 402 once HACT and
+the enable flop were added to it as kit flops. The settling run spends much of its time in this cell, so
+the count matters beyond its area.
 
-REF reaches its flop through an input `buf_1`, a `dlygate4sd3_1`, two `buf_1` and a small MIM trim
-(`Creplica`). FB passes through one matching `buf_1`. The chain replicates the divider's latency from the
-tank crossing to FB. The gates track the divider's CMOS part over the corners. The length sits in the
-bus range of `xreplica` and the `Creplica` value.
+| port | direction | function |
+|---|---|---|
+| REF, FB | in | reference and divider output, each through a kit `buf_1` |
+| UP, DN | out | to fll_cp: the phase error beyond DZ_h, or beyond DZ_f with DZSEL high |
+| FLAG | out | sticky: an error beyond DZ_f since the last CLR, whatever DZSEL |
+| HACT | out | sticky: an error beyond DZ_h since the last CLR, whatever DZSEL |
+| CLR | in | clears FLAG and HACT |
+| DZSEL | in | high: the pump acts beyond DZ_f only |
+| EN | in | from the logic's `pfd_en`; low holds the PFD in reset |
+| VDD, VSS | supply | |
 
-The dead zones act on the phase error, never on the reset pulse both raw outputs carry. Each side has
-two qualifier flops, cleared by the PFD reset:
+### Normal operation
 
-- DZ_h: the UP qualifier is clocked by UPRAW's edge, taken as `inv_1` of UPRAWN with a 6.6 fF MIM on
-  the clock (`Cclockup`). It samples DNRAWN. It sets only when DN has not yet arrived, that is when REF
-  leads by more than DZ_h.
-- DZ_f: the UP qualifier is clocked by UPRAW through an RC. An `inv_1` drives a 21 kohm rppd into a
-  3.8 fF MIM, and one `inv_1` sets the threshold. It samples UPERR = NOR(UPRAWN, DNRAW), not DNRAWN.
-  Once the reset is over DNRAWN is high again, and the slow clock could still catch it. UPERR stays low
-  through the reset because Q_N leads Q.
+- **Replica.** REF passes an inverter into a 28 um rppd and a 3 um MIM, a threshold inverter loaded by a
+  2.3 um MIM, and two more inverters that drive the UP flop's clock as the kit buffer drives FB. About
+  40 % of the delay is in the RC, so that the replica spreads over corners like the divider's latency
+  (tank crossing to FB) rather than like bare gates: 495/674/363 ps against the divider's 492/686/375.
+- **Flops.** UP and DN are true single-phase flops with D high and a reset: X is armed while the clock
+  is low, Y evaluates on the rising edge and Q holds through the low phase on a weak keeper. The reset
+  disarms X, lifts Y and clears Q, so a reset while the clock is still high holds until the next edge.
+- **Reset.** An AOI21 gives RSTB = not(UP and DN, or not ARMED), with a weak pull-up and a 1 um MIM, so
+  the pulse lasts until both flops are clear (248 ps at typical).
+- **Qualifiers.** Each side has two latches on an nMOS stack: the DZ_h latch pulls its node Z low when
+  its own Q rises while the other side's Q_N is still high; the DZ_f latch does the same with a clock
+  that is Q delayed through an inverter, a 31 um rppd and a 1.6 um MIM, and has its own Q in the stack
+  too, so the end of a reset cannot set it. Q_N lags its Q by one inverter, so the DZ_h stack must
+  discharge Z, with its 2.2 um MIM, before the other Q_N cuts it: that time is DZ_h. A keeper nMOS
+  regenerates once Z crosses, and RSTB cuts the keeper, so the reset always clears the latch. A
+  qualifier that sets stays set until the PFD reset, so the pump gets the error less DZ plus the reset
+  delay. The dead zones therefore act on the phase error, never on the reset pulse both flops carry.
+- **Outputs.** Transmission gates pick the DZ_h or DZ_f latch output by DZSEL, and two inverters drive
+  the pump's input. The gates hang on the latches' restored outputs, not on Z, so no charge reaches the
+  latch nodes.
+- **FLAG and HACT.** Each is a latch set by nMOS from the two qualifier outputs and cleared by CLR
+  through a pMOS. The HACT set devices are 0.42 um wide, so HACT sets even on a qualifier output that has
+  not settled, and its threshold lies a few ps inside DZ_h (15 against 21 ps at typical). HACT clear
+  therefore means that the pump did not act. The FLAG set devices are 0.15 um, so FLAG matches the pump's
+  DZ_f within one 8 ps step of the sweep.
 
-A qualifier that sets stays high until the reset. The pump therefore gets a pulse of the error less
-DZ, plus the reset delay, and nothing below the threshold. The narrowest pulse at the threshold was
-96 ps (typical), so no later gate can swallow it. A `mux2_1` picks DZ_h or DZ_f for UP by DZSEL. FLAG is a third flop,
-clocked by OR of the two DZ_f qualifiers and cleared by CLR, so its threshold is DZ_f itself.
+### Enable and restart
+
+EN low clears ARMED, a third flop of the same kind clocked by FB, and ARMED low holds the reset. After
+EN rises, the first FB edge sets ARMED and releases the PFD, so no pulse or flag can come from REF edges
+that arrive first. The first comparison is the next REF edge against the next FB edge. At a restart FB
+must therefore land after its REF edge, so that the logic's SLIP (FB one oscillator cycle earlier)
+walks it in. A FB that leads at the release is compared with the following FB edge and seen wrapped, as
+UP for nearly a reference period, and sets FLAG. FLAG and HACT are cleared by CLR only, so the logic
+must pulse CLR after a restart.
 
 ## fll_cp
 
@@ -56,42 +80,89 @@ clocked by OR of the two DZ_f qualifiers and cleared by CLR, so its threshold is
   may sit on VCTRL.
 - **Preset.** PRESET turns the pump into a transconductor. Two pairs, gated from SENSE and VMID, steer
   the sink and source currents between VCTRL and the dump. The preset then settles at the filter's own
-  R1·C1.
+  R1·C1. PRESET wakes the mirrors by itself (the enable is EN or PRESET, and not SLEEP), because band
+  search presets VCTRL with the pump's EN low. Its offset is the sink-source mismatch over the sum of
+  the two pairs' g_m, (I_source − I_sink)/(g_m,n + g_m,p). The pairs are 48 um (nMOS) and 96 um (pMOS) of
+  2 um fingers, close to weak inversion, where g_m per ampere is largest.
 
 ## Figures (bench pfd, schematic)
 
-| figure | typical | slow | fast | target |
+From `signoff sim signoff/pipwake.toml pfd --corner C`, the three corners run side by side. The dead
+zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 120 to 320 ps).
+
+| figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| replica_ps | 494.3 | 711.8 | 355.8 | 492 at typical (divider fb_latency_ps) |
-| dz_h_up_ps / dz_h_dn_ps | 12 / 18 | 24 / 27 | 9 / 6 | 0 < DZ_h <= 40 |
-| dz_f_up_ps / dz_f_dn_ps | 200 / 208 | 248 / 256 | 168 / 168 | 150 to 300 |
-| dz_flag_up_ps / dz_flag_dn_ps | 200 / 208 | 248 / 256 | 168 / 168 | 150 to 300 |
+| replica_ps | 495.1 | 673.7 | 362.6 | divider fb_latency 492 / 686 / 375 |
+| dz_h_up_ps / dz_h_dn_ps | 21 / 21 | 30 / 30 | 15 / 12 | 5 to 40 |
+| dz_hact_up_ps / dz_hact_dn_ps | 15 / 15 | 24 / 24 | 12 / 9 | 5 to 40 |
+| dz_f_up_ps / dz_f_dn_ps | 216 / 216 | 280 / 288 | 168 / 160 | 150 to 300 |
+| dz_flag_up_ps / dz_flag_dn_ps | 200 / 208 | 280 / 280 | 160 / 160 | 150 to 300 |
 | wrong_sign_h, wrong_sign_f | 0, 0 | 0, 0 | 0, 0 | 0 |
-| min_pulse_h_ps / min_pulse_f_ps | 96 / 169 | 150 / 190 | 128 / 133 | |
-| reset_pulse_ps | 522 | 733 | 383 | |
-| pfd_power_uw (in lock, within 20 ps of balance) | 169 | 145 | 200 | |
-| i_up_min_ua .. i_up_max_ua | 61.8 .. 68.7 | 61.2 .. 65.8 | 62.6 .. 73.5 | 50 to 100 |
-| i_dn_min_ua .. i_dn_max_ua | 63.0 .. 67.6 | 55.6 .. 63.3 | 69.2 .. 73.6 | 50 to 100 |
-| pump_idle_na (into VCTRL at 0.6 V, idle) | -0.46 | 0.35 | -0.46 | |
-| dump_error_mv (largest, pulses included) | 54 | 88 | 74 | |
+| flags_left_after_clear | 0 | 0 | 0 | 0 |
+| pulses_before_fb | 0 | 0 | 0 | 0 |
+| first_compare_errors | 0 | 0 | 0 | 0 |
+| min_pulse_h_ps / min_pulse_f_ps | 113 / 108 | 73 / 40 | 81 / 60 | |
+| reset_pulse_ps | 248 | 345 | 180 | |
+| pfd_power_uw (in lock, within 20 ps of balance) | 116 | 99 | 137 | |
+| i_up_min_ua .. i_up_max_ua | 61.5 .. 68.6 | 61.0 .. 65.7 | 62.4 .. 73.5 | 50 to 100 |
+| i_dn_min_ua .. i_dn_max_ua | 62.9 .. 67.3 | 55.5 .. 63.1 | 69.1 .. 73.4 | 50 to 100 |
+| pump_idle_na (into VCTRL at 0.6 V, idle) | -0.43 | 0.37 | -0.39 | |
+| dump_error_mv (largest, pulses included) | 56 | 88 | 74 | |
 | pump_power_uw (IB excluded: bias budget) | 113 | 102 | 129 | |
-| pfd_pump_power_uw | 282 | 246 | 328 | 300 at typical |
-| preset_us (to 10 mV of final) / preset_error_mv | 2.22 / 3.0 | 2.72 / 2.0 | 1.86 / 10.4 | |
-| leak_na (corner temperature) | 0.095 | 0.18 | 0.10 | |
-| leak_125c_na (corner models at 125 C) | 0.21 | 0.18 | 0.24 | <= 0.5 at 125 C, fast |
+| pfd_pump_power_uw | 229 | 201 | 266 | 300 at typical |
+| preset_us (to 10 mV of final) | 2.17 | 2.61 | 1.85 | |
+| preset_error_mv (\|VCTRL − VMID\|, settled) | 3.6 | 2.4 | 5.6 | at most 10 |
+| preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 | |
+| leak_na (corner temperature) | 0.00002 | 0.21 | 0.000005 | |
+| leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
 
-The pump currents hold over the window from 0.25 V to vdd − 0.25 V. The dump error there is steady
-(idle) at +40, 0, −10, −18 and −50 mV at VCTRL 0.25, 0.45, 0.6, 0.75 and 0.95 V (typical). It is
-largest at the window ends, where one input pair is off. A run at one corner took 161 s of CPU under
-`signoff sim` (typical) and 167-179 s with the three corners run side by side: the pfd part about
-150 s, the pump part 14 s. The bench feeds IB from its own supply, not the cell's: the bias block's
-budget carries the currents it delivers.
+The sweep holds one REF cycle a FB offset, with CLR late in each cycle, and reads FLAG and HACT just
+before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
+power-up and again at a restart with FB 300 ps behind its REF edge. The preset runs take VMID and IB
+from the bias cell and put the lpf cell on VCTRL, one from 0.25 V with the pump's EN low (band search),
+one from vdd − 0.25 V with EN high. The leakage deck has no shunt on the forced node.
 
-The replica is set to the divider helper's `fb_latency_ps` of 492 ps at typical, the tank crossing to
-FB. That figure came from the divider helper's working runs; the divider has no note yet. Its slow and
-fast latency are not known yet.
+The bench took 115, 119 and 109 s of ngspice CPU at typical, slow and fast. With the 328-device cell it
+took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 115 s, the
+sweeps take about 85 s, the start-up run 8 s and the pump part 20 s.
 
 ## Failures
+
+### Third cut (HACT, own enable, fewer devices, preset)
+
+- **Preset with the pump off (R19).** The enable of the mirrors and of the preset pairs was EN and not
+  SLEEP, so PRESET did nothing while the pump's EN was low, as it is in band search and in the settling
+  run's preset. With EN low the old cell left VCTRL where it started (0.250 V against VMID 0.616 V,
+  typical, bench pfd, schematic). PRESET now enables the mirrors by itself. The settling run's 60 ns
+  preset is also far shorter than the 1.8-2.6 us that R1·C1 allows.
+- **Preset offset with the bias cell's VMID.** With VMID and IB from the bias cell the offset was
+  −4.0/−9.9/+9.3 mV (typical/slow/fast), because the sink-source mismatch changes sign over corners and
+  4 um pairs gave too little g_m. Pairs 12 times wider give 3.6/2.4/5.6 mV. Longer pairs (0.26 um) made
+  the slow corner worse (7.9 mV).
+- **The leakage shunt.** The 10 Gohm `rshunt` across the forced node added 25-95 pA. Without it the
+  figure is 0.23/0.21/0.27 nA at 125 C.
+- **The bench and the release.** Once the PFD waits for the first FB edge, the first cycle of each
+  sweep had no raw output and the balance run failed. The sweep now starts with one FB edge before the
+  first REF window.
+- **A keeper stronger than the reset.** The first hand-drawn latches had a keeper nMOS that the 0.84 um
+  reset pMOS could not overcome once the pump's load on the latch output slowed it: Z rose only to 0.5
+  V and DN stayed high for the rest of the sweep. RSTB now cuts the keeper.
+- **Charge sharing on the latch node.** With the DZSEL gates on Z, the gate's far side held Z at
+  0.35 V at slow and the pump saw runts. The gates moved to the restored outputs.
+- **A late qualifier reset.** Delaying the qualifiers' reset behind the flops', to widen the smallest
+  pulse, let the end of the PFD reset set a qualifier: pulses on both sides at zero error (wrong_sign_h
+  2-5). The qualifiers are reset with the flops again, and a keeper nMOS of 0.42 um (from 0.15 um)
+  regenerates fast enough to widen the pulses at the threshold (min_pulse_f 22 to 108 ps, typical).
+- **Flags set by runts.** HACT and FLAG set by pMOS gated from Z responded to a partial dip of Z: HACT's
+  threshold was 3 ps at slow against a DZ_h of 21 ps. They are now set by nMOS from the restored
+  outputs. With 0.84 um set devices FLAG still set at 144 ps at fast (pump 160 ps), with 0.15 um of
+  0.5 um length only at 400 ps at slow. 0.15 um of minimum length puts FLAG within one step of the pump.
+- **Replica of bare gates.** Four inverters into MIMs spread 1.58/0.65 of typical against the divider's
+  1.39/0.76 (776/318 ps at slow/fast). Putting 40 % of the delay in an RC gives 1.36/0.73.
+- **DZ_h below zero.** Once the latch was fast, it decided before the other side's Q_N fell and both
+  sides pulsed at zero error. A 2.2 um MIM on each DZ_h latch node sets the threshold.
+- **An AOI21 on the latch nodes.** Driving UP straight from ZH, ZF and DZSEL saved ten devices but the
+  pump then saw every partial dip (4 ps pulses at fast) and the DN side failed at slow. Dropped.
 
 ### First cut
 
@@ -162,14 +233,16 @@ fast latency are not known yet.
 
 ## Open
 
-- **Dump error.** The dump node follows VCTRL within about 50 mV at the window ends (typical) and 88 mV
-  at slow, pulses included. The single-stage buffer loses gm where one pair is off. The cascodes keep
-  this off the pump currents; more tail current costs power we do not have.
-- **Power.** pfd_dz and fll_cp take 282 uW at typical, 328 uW at fast.
-- **Preset.** Preset takes 1.9-2.7 us, set by R1·C1. The preset offset is 10 mV at fast, from the
-  sink-source mismatch. Band search must allow for both.
-- **Standby hold.** The architecture says the inner nodes are held at VCTRL by the buffer in standby.
-  They are parked at the rails instead, because a hold needs a gate on VCTRL in standby.
-- **Replica.** It matches the divider's latency at typical only. The divider's latency at slow and
-  fast is not known yet.
-- **Mismatch.** No mismatch run yet, for DZ_h (within 12 ps of zero at fast) or for the preset offset.
+- **DZ_f spread.** DZ_f runs from 160 (fast) to 288 ps (slow) against 150-300. About half of it is gate
+  delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
+  would need a faster threshold stage.
+- **Mismatch.** No mismatch run yet: DZ_h at fast is 12 ps and HACT 9 ps from a 5 ps floor, and the
+  preset offset is 5.6 mV at fast.
+- **Restart.** The first comparison after a release is correct only with FB behind its REF edge. The
+  logic's preload must place it there.
+- **Replica.** 12 ps short at slow and at fast.
+- **Dump error.** The dump node follows VCTRL within about 56 mV at the window ends (typical) and 88 mV
+  at slow, pulses included. The cascodes keep this off the pump currents.
+- **Standby hold.** The architecture says the pump's inner nodes are held at VCTRL by the buffer in
+  standby. They are parked at the rails, because a hold needs a gate on VCTRL in standby.
+- **FLAG in standby.** FLAG and HACT keep their state until CLR, through standby too.
