@@ -17,6 +17,7 @@ T_REF = 4e-9          # 250 MHz
 T0 = 6e-9             # first REF edge, after the supply ramp and the arming FB edge
 ARM = 1.5e-9          # a FB edge before the sweep: pfd_dz stays in reset until the first FB edge
 EDGE = 40e-12         # stimulus edges before the kit buffers
+FB_HIGH = 1.6e-9      # the divider's FB is high 39-40 % of the cycle
 HOT = 125             # standby leakage is judged at 125 C
 
 
@@ -36,11 +37,11 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def clock(edges):
-    """Rising edges at the given times, 2 ns high."""
+def clock(edges, high=T_REF / 2):
+    """Rising edges at the given times, each held high for the given time."""
     points = [(0, 0)]
     for t in edges:
-        points += [(t, 0), (t + EDGE, "{vdd}"), (t + T_REF / 2, "{vdd}"), (t + T_REF / 2 + EDGE, 0)]
+        points += [(t, 0), (t + EDGE, "{vdd}"), (t + high, "{vdd}"), (t + high + EDGE, 0)]
     return pwl(points)
 
 
@@ -76,7 +77,7 @@ def pfd_run(header, netlist, folder, offsets, dzsel, name):
 vdd vdd 0 pwl(0 0 1n {{vdd}})
 vsupply vdd_dut 0 pwl(0 0 1n {{vdd}})
 vref ref_source 0 pwl({clock(refs)})
-vfb fb_source 0 pwl({clock(fbs)})
+vfb fb_source 0 pwl({clock(fbs, FB_HIGH)})
 vclr clr_source 0 pwl({pulses(clears, 0.4e-9)})
 vdzsel dzsel_source 0 pwl({pwl(levels)})
 ven en_source 0 pwl(0 0 1n {{vdd}})
@@ -238,7 +239,7 @@ def startup(header, netlist, folder, vdd, balance):
 vdd vdd 0 pwl(0 0 1n {{vdd}})
 vsupply vdd_dut 0 pwl(0 0 1n {{vdd}})
 vref ref_source 0 pwl({clock(refs)})
-vfb fb_source 0 pwl({clock(fbs)})
+vfb fb_source 0 pwl({clock(fbs, FB_HIGH)})
 vclr clr_source 0 pwl({pulses([1.2e-9, refs[5]], 0.4e-9)})
 vdzsel dzsel_source 0 0
 ven en_source 0 pwl({pwl(en[:-2])})

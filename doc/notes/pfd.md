@@ -109,22 +109,23 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | pump_idle_na (into VCTRL at 0.6 V, idle) | -0.43 | 0.37 | -0.39 | |
 | dump_error_mv (largest, pulses included) | 56 | 88 | 74 | |
 | pump_power_uw (IB excluded: bias budget) | 113 | 102 | 129 | |
-| pfd_pump_power_uw | 229 | 201 | 266 | 300 at typical |
+| pfd_pump_power_uw | 229 | 200 | 266 | 300 at typical |
 | preset_us (to 10 mV of final) | 2.17 | 2.61 | 1.85 | |
 | preset_error_mv (\|VCTRL − VMID\|, settled) | 3.6 | 2.4 | 5.6 | at most 10 |
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 | |
 | leak_na (corner temperature) | 0.00002 | 0.21 | 0.000005 | |
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
 
-The sweep holds one REF cycle a FB offset, with CLR late in each cycle, and reads FLAG and HACT just
+The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
+late in each cycle, and reads FLAG and HACT just
 before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
 power-up and again at a restart with FB 300 ps behind its REF edge. The preset runs take VMID and IB
 from the bias cell and put the lpf cell on VCTRL, one from 0.25 V with the pump's EN low (band search),
 one from vdd − 0.25 V with EN high. The leakage deck has no shunt on the forced node.
 
-The bench took 115, 119 and 109 s of ngspice CPU at typical, slow and fast. With the 328-device cell it
-took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 115 s, the
-sweeps take about 85 s, the start-up run 8 s and the pump part 20 s.
+The bench took 102, 96 and 96 s of ngspice CPU at typical, slow and fast. With the 328-device cell it
+took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 102 s, the
+sweeps take about 75 s, the start-up run 8 s and the pump part 20 s.
 
 ## Failures
 
