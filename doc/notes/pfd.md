@@ -237,8 +237,11 @@ sweeps take about 75 s, the start-up run 8 s and the pump part 20 s.
 - **DZ_f spread.** DZ_f runs from 160 (fast) to 288 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
-- **Mismatch.** No mismatch run yet: DZ_h at fast is 12 ps and HACT 9 ps from a 5 ps floor, and the
-  preset offset is 5.6 mV at fast.
+- **Mismatch.** Eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
+  schematic) gave DZ_h 15-24 ps, HACT 9-18 ps, DZ_f 208-224 ps, FLAG 200-224 ps and the replica
+  474-496 ps, with no wrong-sign pulse. The preset offset ran from 0.8 to 7.3 mV (3.6 mV without
+  mismatch), so at fast, 5.6 mV without mismatch, a sample could pass 10 mV. The corners were not run
+  with mismatch, and DZ_h at fast (12 ps) and HACT (9 ps) lie close to the 5 ps floor.
 - **Restart.** The first comparison after a release is correct only with FB behind its REF edge. The
   logic's preload must place it there.
 - **Replica.** 12 ps short at slow and at fast.
