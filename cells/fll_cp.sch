@@ -33,12 +33,12 @@ C {lab_pin.sym} 480 -600 0 0 {name=l20 lab=ENABLEN}
 C {lab_pin.sym} 520 -570 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 520 -600 0 0 {name=l22 lab=VSS}
 T {mirror gate low when off} 540 -650 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -600 0 0 {name=Msink l=1u w=54u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -600 0 0 {name=Msink l=1u w=52u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -630 0 0 {name=l23 lab=SINKTOP}
 C {lab_pin.sym} 730 -600 0 0 {name=l24 lab=NGATE}
 C {lab_pin.sym} 770 -570 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 770 -600 0 0 {name=l26 lab=VSS}
-T {x1.35: I_fll 68 uA; falls to about 62 uA at VCTRL 0.25 V, where its drain is lowest} 790 -650 0 0 0 0.2 0.2 {}
+T {x1.3: I_fll 66 uA, one finger below the source's match so that the preset offset centres over corners; about 60 uA at VCTRL 0.25 V} 790 -650 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=Mpref l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 0 {name=l27 lab=PGATE}
 C {lab_pin.sym} 980 -600 0 0 {name=l28 lab=NGATE}
@@ -237,13 +237,13 @@ C {lab_pin.sym} 1270 180 0 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 1270 150 0 0 {name=l147 lab=VSS}
 T {standby: source of Mcasdn to VSS, the same for the p side} 1290 100 0 0 0 0.2 0.2 {}
 T {PRESET: TWO PAIRS STEER THE PUMP CURRENTS BY VCTRL - VMID, A TRANSCONDUCTOR INTO THE FILTER} -400 260 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mpresetsinkplus l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=Mpresetsinkplus l=0.26u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 0 {name=l148 lab=PRESETSINKPLUS}
 C {lab_pin.sym} -20 340 0 0 {name=l149 lab=SENSE}
 C {lab_pin.sym} 20 370 0 0 {name=l150 lab=SINKTOP}
 C {lab_pin.sym} 20 340 0 0 {name=l151 lab=VSS}
-T {VCTRL above VMID: sink to VCTRL; wide, near weak inversion, so the sink-source mismatch gives the least offset} 40 290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 340 0 0 {name=Mpresetsinkminus l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VCTRL above VMID: sink to VCTRL; wide, near weak inversion, so the sink-source mismatch gives the least offset; 0.26 um long for matching} 40 290 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 340 0 0 {name=Mpresetsinkminus l=0.26u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 310 0 0 {name=l152 lab=PRESETSINKMINUS}
 C {lab_pin.sym} 230 340 0 0 {name=l153 lab=VMID}
 C {lab_pin.sym} 270 370 0 0 {name=l154 lab=SINKTOP}
@@ -261,13 +261,13 @@ C {lab_pin.sym} 730 340 0 0 {name=l161 lab=PRESETON}
 C {lab_pin.sym} 770 370 0 0 {name=l162 lab=PRESETSINKMINUS}
 C {lab_pin.sym} 770 340 0 0 {name=l163 lab=VSS}
 T {matches Mpresetsinkon} 790 290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 340 0 0 {name=Mpresetsourceplus l=0.13u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 340 0 0 {name=Mpresetsourceplus l=0.26u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l164 lab=PRESETSOURCEPLUS}
 C {lab_pin.sym} 980 340 0 0 {name=l165 lab=SENSE}
 C {lab_pin.sym} 1020 310 0 0 {name=l166 lab=SOURCETOP}
 C {lab_pin.sym} 1020 340 0 0 {name=l167 lab=SOURCETOP}
 T {VCTRL below VMID: source to VCTRL; wide for the same reason} 1040 290 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 340 0 0 {name=Mpresetsourceminus l=0.13u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 340 0 0 {name=Mpresetsourceminus l=0.26u w=192u ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 370 0 0 {name=l168 lab=PRESETSOURCEMINUS}
 C {lab_pin.sym} 1230 340 0 0 {name=l169 lab=VMID}
 C {lab_pin.sym} 1270 310 0 0 {name=l170 lab=SOURCETOP}

@@ -60,8 +60,9 @@ must pulse CLR after a restart.
 ## fll_cp
 
 - **Currents.** IB (50 uA) feeds a twenty-finger nMOS diode. Every mirror uses the same 2 um by 1 um
-  finger, because the kit's models change the current a finger with the finger width. The sink is 27
-  fingers (68 uA at mid window). The source is 23 pMOS fingers on a two-finger 5 uA pMOS diode. By
+  finger, because the kit's models change the current a finger with the finger width. The sink is 26
+  fingers (66 uA at mid window), one below the source's match, so that the preset offset centres over
+  the corners. The source is 23 pMOS fingers on a two-finger 5 uA pMOS diode. By
   ratio that is 58 uA; 63-68 uA was measured.
 - **Three paths a current.** Each current goes to VCTRL (UP or DN), to the dump node (idle), or to a
   rail when only the other pump is on. In idle the two currents meet in the dump node and cancel. During
@@ -82,8 +83,9 @@ must pulse CLR after a restart.
   the sink and source currents between VCTRL and the dump. The preset then settles at the filter's own
   R1·C1. PRESET wakes the mirrors by itself (the enable is EN or PRESET, and not SLEEP), because band
   search presets VCTRL with the pump's EN low. Its offset is the sink-source mismatch over the sum of
-  the two pairs' g_m, (I_source − I_sink)/(g_m,n + g_m,p). The pairs are 48 um (nMOS) and 96 um (pMOS) of
-  2 um fingers, close to weak inversion, where g_m per ampere is largest.
+  the two pairs' g_m, (I_source − I_sink)/(g_m,n + g_m,p), plus the pairs' own mismatch. The pairs are
+  96 um (nMOS) and 192 um (pMOS) of 2 um fingers, 0.26 um long: close to weak inversion, where g_m per
+  ampere is largest, and long enough to match.
 
 ## Figures (bench pfd, schematic)
 
@@ -104,14 +106,14 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | min_pulse_h_ps / min_pulse_f_ps | 113 / 108 | 73 / 40 | 81 / 60 | |
 | reset_pulse_ps | 248 | 345 | 180 | |
 | pfd_power_uw (in lock, within 20 ps of balance) | 116 | 99 | 137 | |
-| i_up_min_ua .. i_up_max_ua | 61.5 .. 68.6 | 61.0 .. 65.7 | 62.4 .. 73.5 | 50 to 100 |
-| i_dn_min_ua .. i_dn_max_ua | 62.9 .. 67.3 | 55.5 .. 63.1 | 69.1 .. 73.4 | 50 to 100 |
-| pump_idle_na (into VCTRL at 0.6 V, idle) | -0.43 | 0.37 | -0.39 | |
-| dump_error_mv (largest, pulses included) | 56 | 88 | 74 | |
-| pump_power_uw (IB excluded: bias budget) | 113 | 102 | 129 | |
-| pfd_pump_power_uw | 229 | 200 | 266 | 300 at typical |
-| preset_us (to 10 mV of final) | 2.17 | 2.61 | 1.85 | |
-| preset_error_mv (\|VCTRL − VMID\|, settled) | 3.6 | 2.4 | 5.6 | at most 10 |
+| i_up_min_ua .. i_up_max_ua | 58.5 .. 66.8 | 58.4 .. 63.7 | 59.2 .. 71.8 | 50 to 100 |
+| i_dn_min_ua .. i_dn_max_ua | 62.4 .. 67.2 | 54.9 .. 63.1 | 68.4 .. 73.2 | 50 to 100 |
+| pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 | |
+| dump_error_mv (largest, pulses included) | 68 | 71 | 87 | |
+| pump_power_uw (IB excluded: bias budget) | 112 | 101 | 127 | |
+| pfd_pump_power_uw | 228 | 199 | 265 | 300 at typical |
+| preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 | |
+| preset_error_mv (\|VCTRL − VMID\|, settled) | 2.5 | 2.8 | 3.9 | at most 10 |
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 | |
 | leak_na (corner temperature) | 0.00002 | 0.21 | 0.000005 | |
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
@@ -123,9 +125,9 @@ power-up and again at a restart with FB 300 ps behind its REF edge. The preset r
 from the bias cell and put the lpf cell on VCTRL, one from 0.25 V with the pump's EN low (band search),
 one from vdd − 0.25 V with EN high. The leakage deck has no shunt on the forced node.
 
-The bench took 102, 96 and 96 s of ngspice CPU at typical, slow and fast. With the 328-device cell it
-took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 102 s, the
-sweeps take about 75 s, the start-up run 8 s and the pump part 20 s.
+The bench took 95, 95 and 93 s of ngspice CPU at typical, slow and fast. With the 328-device cell it
+took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 95 s, the
+sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
 
 ## Failures
 
@@ -138,8 +140,11 @@ sweeps take about 75 s, the start-up run 8 s and the pump part 20 s.
   preset is also far shorter than the 1.8-2.6 us that R1·C1 allows.
 - **Preset offset with the bias cell's VMID.** With VMID and IB from the bias cell the offset was
   −4.0/−9.9/+9.3 mV (typical/slow/fast), because the sink-source mismatch changes sign over corners and
-  4 um pairs gave too little g_m. Pairs 12 times wider give 3.6/2.4/5.6 mV. Longer pairs (0.26 um) made
-  the slow corner worse (7.9 mV).
+  4 um pairs gave too little g_m. Pairs 12 times wider (0.13 um long) gave 3.6/2.4/5.6 mV, but eight
+  mismatch samples at typical reached 7.3 mV. Pairs of 0.26 um and four times the area cut the
+  mismatch part (5.3 to 1.6 mV in one sample) but left −6.5 mV at slow. One sink finger fewer centres
+  it: 2.5/2.8/3.9 mV, and 1.1-5.3 mV over six samples at typical. A pMOS reference pair twice as
+  large changed nothing, so the pairs, not the mirrors, set the random part.
 - **The leakage shunt.** The 10 Gohm `rshunt` across the forced node added 25-95 pA. Without it the
   figure is 0.23/0.21/0.27 nA at 125 C.
 - **The bench and the release.** Once the PFD waits for the first FB edge, the first cycle of each
@@ -238,15 +243,15 @@ sweeps take about 75 s, the start-up run 8 s and the pump part 20 s.
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
 - **Mismatch.** Eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
-  schematic) gave DZ_h 15-24 ps, HACT 9-18 ps, DZ_f 208-224 ps, FLAG 200-224 ps and the replica
-  474-496 ps, with no wrong-sign pulse. The preset offset ran from 0.8 to 7.3 mV (3.6 mV without
-  mismatch), so at fast, 5.6 mV without mismatch, a sample could pass 10 mV. The corners were not run
-  with mismatch, and DZ_h at fast (12 ps) and HACT (9 ps) lie close to the 5 ps floor.
+  schematic, before the last preset change) gave DZ_h 15-24 ps, HACT 9-18 ps, DZ_f 208-224 ps, FLAG
+  200-224 ps and the replica 474-496 ps, with no wrong-sign pulse. The present preset gave 1.1-5.3 mV
+  over six samples at typical (the bench's preset runs on the same seeds, outside signoff). The corners
+  were not run with mismatch, and DZ_h at fast (12 ps) and HACT (9 ps) lie close to the 5 ps floor.
 - **Restart.** The first comparison after a release is correct only with FB behind its REF edge. The
   logic's preload must place it there.
 - **Replica.** 12 ps short at slow and at fast.
-- **Dump error.** The dump node follows VCTRL within about 56 mV at the window ends (typical) and 88 mV
-  at slow, pulses included. The cascodes keep this off the pump currents.
+- **Dump error.** The dump node follows VCTRL within 68 mV (typical) and 87 mV (fast), pulses included.
+  The wider preset pairs load SINKTOP and SOURCETOP and added about 12 mV at typical. The cascodes keep this off the pump currents.
 - **Standby hold.** The architecture says the pump's inner nodes are held at VCTRL by the buffer in
   standby. They are parked at the rails, because a hold needs a gate on VCTRL in standby.
 - **FLAG in standby.** FLAG and HACT keep their state until CLR, through standby too.
