@@ -200,7 +200,7 @@ def pfd(header, netlist, folder, vdd):
     out["dz_flag_max_ps"] = 1e12 * max(flag_up, flag_dn)
     out["dz_hact_up_ps"] = 1e12 * hact_up
     out["dz_hact_dn_ps"] = 1e12 * hact_dn
-    # HACT must follow the pump's DZ_h, within one 3 ps step of the sweep
+    # HACT sets on any pump pulse, so its threshold lies at or just inside DZ_h
     out["hact_dz_h_mismatch_ps"] = 1e12 * max(abs(hact_up - dz["h_up"]), abs(hact_dn - dz["h_dn"]))
     out["flags_left_after_clear"] = int(np.sum(held))
     zero = np.argmin(np.abs(x[sel_low]))
@@ -223,7 +223,7 @@ def startup(header, netlist, folder, vdd, balance):
     """EN rising with REF edges ahead of the first FB edge, twice: from power-up and at a restart.
 
     Between EN rising and the first FB edge no UP, DN, FLAG or HACT may rise. FB lags its REF by
-    LAG, beyond DZ_f, so the first comparison after each release must be a full UP pulse and no DN."""
+    300 ps, beyond DZ_f, so the first comparison after each release must be an UP pulse and no DN."""
     half = vdd / 2
     lag = 300e-12
     refs = [T0 + k * T_REF for k in range(9)]

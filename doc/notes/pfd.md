@@ -251,7 +251,8 @@ sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
   logic's preload must place it there.
 - **Replica.** 12 ps short at slow and at fast.
 - **Dump error.** The dump node follows VCTRL within 68 mV (typical) and 87 mV (fast), pulses included.
-  The wider preset pairs load SINKTOP and SOURCETOP and added about 12 mV at typical. The cascodes keep this off the pump currents.
+  It rose from 56 mV at typical with the last preset change (longer pairs on SINKTOP and SOURCETOP,
+  one sink finger fewer). The cascodes keep this off the pump currents.
 - **Standby hold.** The architecture says the pump's inner nodes are held at VCTRL by the buffer in
   standby. They are parked at the rails, because a hold needs a gate on VCTRL in standby.
 - **FLAG in standby.** FLAG and HACT keep their state until CLR, through standby too.
