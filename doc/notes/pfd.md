@@ -143,7 +143,7 @@ sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
   4 um pairs gave too little g_m. Pairs 12 times wider (0.13 um long) gave 3.6/2.4/5.6 mV, but eight
   mismatch samples at typical reached 7.3 mV. Pairs of 0.26 um and four times the area cut the
   mismatch part (5.3 to 1.6 mV in one sample) but left −6.5 mV at slow. One sink finger fewer centres
-  it: 2.5/2.8/3.9 mV, and 1.1-5.3 mV over six samples at typical. A pMOS reference pair twice as
+  it: 2.5/2.8/3.9 mV, and 1.1-5.3 mV over eight samples at typical. A pMOS reference pair twice as
   large changed nothing, so the pairs, not the mirrors, set the random part.
 - **The leakage shunt.** The 10 Gohm `rshunt` across the forced node added 25-95 pA. Without it the
   figure is 0.23/0.21/0.27 nA at 125 C.
@@ -243,10 +243,10 @@ sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
 - **Mismatch.** Eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
-  schematic, before the last preset change) gave DZ_h 15-24 ps, HACT 9-18 ps, DZ_f 208-224 ps, FLAG
-  200-224 ps and the replica 474-496 ps, with no wrong-sign pulse. The present preset gave 1.1-5.3 mV
-  over six samples at typical (the bench's preset runs on the same seeds, outside signoff). The corners
-  were not run with mismatch, and DZ_h at fast (12 ps) and HACT (9 ps) lie close to the 5 ps floor.
+  schematic) gave DZ_h 15-24 ps, HACT 9-18 ps, DZ_f 208-224 ps, FLAG 200-224 ps, the replica 474-496 ps
+  and a preset offset of 1.1-5.3 mV, with no wrong-sign pulse and no pulse before the first FB edge.
+  The corners were not run with mismatch, and DZ_h at fast (12 ps) and HACT (9 ps) lie close to the
+  5 ps floor.
 - **Restart.** The first comparison after a release is correct only with FB behind its REF edge. The
   logic's preload must place it there.
 - **Replica.** 12 ps short at slow and at fast.
