@@ -4,7 +4,7 @@
 
 The cell is a tri-state PFD with dead-zone qualifiers, built from 139 hand-drawn `sg13_lv` devices and
 two kit `buf_1` at the inputs: 147 MOS devices in all. The cell it replaces had 328 (seven
-`sg13g2_dfrbp_1`, a `dlygate4sd3_1`, two `mux2_1` and twelve smaller kit cells), and 402 once HACT and
+`sg13g2_dfrbp_1`, a `dlygate4sd3_1`, two `mux2_1` and seventeen smaller kit cells), and 402 once HACT and
 the enable flop were added to it as kit flops. The settling run spends much of its time in this cell, so
 the count matters beyond its area.
 
@@ -62,8 +62,8 @@ must pulse CLR after a restart.
 - **Currents.** IB (50 uA) feeds a twenty-finger nMOS diode. Every mirror uses the same 2 um by 1 um
   finger, because the kit's models change the current a finger with the finger width. The sink is 26
   fingers (66 uA at mid window), one below the source's match, so that the preset offset centres over
-  the corners. The source is 23 pMOS fingers on a two-finger 5 uA pMOS diode. By
-  ratio that is 58 uA; 63-68 uA was measured.
+  the corners. The source is 23 pMOS fingers on a two-finger 5 uA pMOS diode. By ratio that is 58 uA;
+  55-73 uA was measured over the window and the corners.
 - **Three paths a current.** Each current goes to VCTRL (UP or DN), to the dump node (idle), or to a
   rail when only the other pump is on. In idle the two currents meet in the dump node and cancel. During
   a pulse the unused current goes to VDD or VSS instead of the dump, so the buffer carries only their
@@ -115,12 +115,11 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 | |
 | preset_error_mv (\|VCTRL − VMID\|, settled) | 2.5 | 2.8 | 3.9 | at most 10 |
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 | |
-| leak_na (corner temperature) | 0.00002 | 0.21 | 0.000005 | |
+| leak_na (corner temperature) | < 0.001 | 0.21 | < 0.001 | |
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
 
 The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
-late in each cycle, and reads FLAG and HACT just
-before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
+late in each cycle, and reads FLAG and HACT just before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
 power-up and again at a restart with FB 300 ps behind its REF edge. The preset runs take VMID and IB
 from the bias cell and put the lpf cell on VCTRL, one from 0.25 V with the pump's EN low (band search),
 one from vdd − 0.25 V with EN high. The leakage deck has no shunt on the forced node.
@@ -130,45 +129,6 @@ took about 200 s at typical (measured here with `time make bench B=pfd C=typical
 sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
 
 ## Failures
-
-### Third cut (HACT, own enable, fewer devices, preset)
-
-- **Preset with the pump off (R19).** The enable of the mirrors and of the preset pairs was EN and not
-  SLEEP, so PRESET did nothing while the pump's EN was low, as it is in band search and in the settling
-  run's preset. With EN low the old cell left VCTRL where it started (0.250 V against VMID 0.616 V,
-  typical, bench pfd, schematic). PRESET now enables the mirrors by itself. The settling run's 60 ns
-  preset is also far shorter than the 1.8-2.6 us that R1·C1 allows.
-- **Preset offset with the bias cell's VMID.** With VMID and IB from the bias cell the offset was
-  −4.0/−9.9/+9.3 mV (typical/slow/fast), because the sink-source mismatch changes sign over corners and
-  4 um pairs gave too little g_m. Pairs 12 times wider (0.13 um long) gave 3.6/2.4/5.6 mV, but eight
-  mismatch samples at typical reached 7.3 mV. Pairs of 0.26 um and four times the area cut the
-  mismatch part (5.3 to 1.6 mV in one sample) but left −6.5 mV at slow. One sink finger fewer centres
-  it: 2.5/2.8/3.9 mV, and 1.1-5.3 mV over eight samples at typical. A pMOS reference pair twice as
-  large changed nothing, so the pairs, not the mirrors, set the random part.
-- **The leakage shunt.** The 10 Gohm `rshunt` across the forced node added 25-95 pA. Without it the
-  figure is 0.23/0.21/0.27 nA at 125 C.
-- **The bench and the release.** Once the PFD waits for the first FB edge, the first cycle of each
-  sweep had no raw output and the balance run failed. The sweep now starts with one FB edge before the
-  first REF window.
-- **A keeper stronger than the reset.** The first hand-drawn latches had a keeper nMOS that the 0.84 um
-  reset pMOS could not overcome once the pump's load on the latch output slowed it: Z rose only to 0.5
-  V and DN stayed high for the rest of the sweep. RSTB now cuts the keeper.
-- **Charge sharing on the latch node.** With the DZSEL gates on Z, the gate's far side held Z at
-  0.35 V at slow and the pump saw runts. The gates moved to the restored outputs.
-- **A late qualifier reset.** Delaying the qualifiers' reset behind the flops', to widen the smallest
-  pulse, let the end of the PFD reset set a qualifier: pulses on both sides at zero error (wrong_sign_h
-  2-5). The qualifiers are reset with the flops again, and a keeper nMOS of 0.42 um (from 0.15 um)
-  regenerates fast enough to widen the pulses at the threshold (min_pulse_f 22 to 108 ps, typical).
-- **Flags set by runts.** HACT and FLAG set by pMOS gated from Z responded to a partial dip of Z: HACT's
-  threshold was 3 ps at slow against a DZ_h of 21 ps. They are now set by nMOS from the restored
-  outputs. With 0.84 um set devices FLAG still set at 144 ps at fast (pump 160 ps), with 0.15 um of
-  0.5 um length only at 400 ps at slow. 0.15 um of minimum length puts FLAG within one step of the pump.
-- **Replica of bare gates.** Four inverters into MIMs spread 1.58/0.65 of typical against the divider's
-  1.39/0.76 (776/318 ps at slow/fast). Putting 40 % of the delay in an RC gives 1.36/0.73.
-- **DZ_h below zero.** Once the latch was fast, it decided before the other side's Q_N fell and both
-  sides pulsed at zero error. A 2.2 um MIM on each DZ_h latch node sets the threshold.
-- **An AOI21 on the latch nodes.** Driving UP straight from ZH, ZF and DZSEL saved ten devices but the
-  pump then saw every partial dip (4 ps pulses at fast) and the DN side failed at slow. Dropped.
 
 ### First cut
 
@@ -236,6 +196,45 @@ sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
   than about ln(35)·R1·C1 = 1.8 us to 10 mV from a window end. Ours takes 1.9-2.7 us.
 - **The bench's leakage parser.** The parser expected five fields where the deck printed four, so the
   first leakage run printed nothing. The bench now fails when a leakage value is missing.
+
+### Third cut (HACT, own enable, fewer devices, preset)
+
+- **Preset with the pump off (R19).** The enable of the mirrors and of the preset pairs was EN and not
+  SLEEP, so PRESET did nothing while the pump's EN was low, as it is in band search and in the settling
+  run's preset. With EN low the old cell left VCTRL where it started (0.250 V against VMID 0.616 V,
+  typical, bench pfd, schematic). PRESET now enables the mirrors by itself. The settling run's 60 ns
+  preset is also far shorter than the 1.8-2.6 us that R1·C1 allows.
+- **Preset offset with the bias cell's VMID.** With VMID and IB from the bias cell the offset was
+  −4.0/−9.9/+9.3 mV (typical/slow/fast), because the sink-source mismatch changes sign over corners and
+  4 um pairs gave too little g_m. Pairs 12 times wider (0.13 um long) gave 3.6/2.4/5.6 mV, but eight
+  mismatch samples at typical reached 7.3 mV. Pairs of 0.26 um and four times the area cut the
+  mismatch part (5.3 to 1.6 mV in one sample) but left −6.5 mV at slow. One sink finger fewer centres
+  it: 2.5/2.8/3.9 mV, and 1.1-5.3 mV over eight samples at typical. A pMOS reference pair twice as
+  large changed nothing, so the pairs, not the mirrors, set the random part.
+- **The leakage shunt.** The 10 Gohm `rshunt` across the forced node added 25-95 pA. Without it the
+  figure is 0.23/0.21/0.27 nA at 125 C.
+- **The bench and the release.** Once the PFD waits for the first FB edge, the first cycle of each
+  sweep had no raw output and the balance run failed. The sweep now starts with one FB edge before the
+  first REF window.
+- **A keeper stronger than the reset.** The first hand-drawn latches had a keeper nMOS that the 0.84 um
+  reset pMOS could not overcome once the pump's load on the latch output slowed it: Z rose only to 0.5
+  V and DN stayed high for the rest of the sweep. RSTB now cuts the keeper.
+- **Charge sharing on the latch node.** With the DZSEL gates on Z, the gate's far side held Z at
+  0.35 V at slow and the pump saw runts. The gates moved to the restored outputs.
+- **A late qualifier reset.** Delaying the qualifiers' reset behind the flops', to widen the smallest
+  pulse, let the end of the PFD reset set a qualifier: pulses on both sides at zero error (wrong_sign_h
+  2-3). The qualifiers are reset with the flops again, and a keeper nMOS of 0.42 um (from 0.15 um)
+  regenerates fast enough to widen the pulses at the threshold (min_pulse_f from 73 to 115 ps at typical).
+- **Flags set by runts.** HACT and FLAG set by pMOS gated from Z responded to a partial dip of Z: HACT's
+  threshold was 3 ps at slow against a DZ_h of 21 ps. They are now set by nMOS from the restored
+  outputs. With 0.84 um set devices FLAG still set at 144 ps at fast (pump 160 ps), with 0.15 um of
+  0.5 um length only at 400 ps at slow. 0.15 um of minimum length puts FLAG within one step of the pump.
+- **Replica of bare gates.** Four inverters into MIMs spread 1.58/0.65 of typical against the divider's
+  1.39/0.76 (776/318 ps at slow/fast). Putting 40 % of the delay in an RC gives 1.36/0.73.
+- **DZ_h below zero.** Once the latch was fast, it decided before the other side's Q_N fell and both
+  sides pulsed at zero error. A 2.2 um MIM on each DZ_h latch node sets the threshold.
+- **An AOI21 on the latch nodes.** Driving UP straight from ZH, ZF and DZSEL saved ten devices but the
+  pump then saw every partial dip (4 ps pulses at fast) and the DN side failed at slow. Dropped.
 
 ## Open
 
