@@ -14,15 +14,18 @@ from model import spice  # noqa: E402
 from model.measure import crossings, dead_zone, read_wrdata  # noqa: E402
 
 T_REF = 4e-9          # 250 MHz
-T0 = 3e-9             # first REF edge, after the supply ramp
+T0 = 6e-9             # first REF edge, after the supply ramp and the arming FB edge
+ARM = 1.5e-9          # a FB edge before the sweep: pfd_dz stays in reset until the first FB edge
 EDGE = 40e-12         # stimulus edges before the kit buffers
+FB_HIGH = 1.6e-9      # the divider's FB is high 39-40 % of the cycle
 HOT = 125             # standby leakage is judged at 125 C
 
 
-def deck(title, body, header, netlist):
-    # the supply ramps from zero, so the operating point is trivial and the flops start cleared
-    options = ".option rshunt=1e10"
-    return "\n".join([title, f".include {header}", f".include {netlist}", options, body, ".end", ""])
+def deck(title, body, header, netlist, shunt=True):
+    # the supply ramps from zero, so the operating point is trivial and the flops start cleared; the
+    # leakage deck has no shunt, since 10 Gohm on the forced node is of the order of what it measures
+    options = [".option rshunt=1e10"] if shunt else []
+    return "\n".join([title, f".include {header}", f".include {netlist}", *options, body, ".end", ""])
 
 
 def stimulus(node, source):
@@ -34,11 +37,11 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def clock(edges):
-    """Rising edges at the given times, 2 ns high."""
+def clock(edges, high=T_REF / 2):
+    """Rising edges at the given times, each held high for the given time."""
     points = [(0, 0)]
     for t in edges:
-        points += [(t, 0), (t + EDGE, "{vdd}"), (t + T_REF / 2, "{vdd}"), (t + T_REF / 2 + EDGE, 0)]
+        points += [(t, 0), (t + EDGE, "{vdd}"), (t + high, "{vdd}"), (t + high + EDGE, 0)]
     return pwl(points)
 
 
@@ -59,45 +62,49 @@ WRDATA = "set wr_singlescale\nset wr_vecnames\n"
 
 
 def pfd_run(header, netlist, folder, offsets, dzsel, name):
-    """One cycle a FB offset; FLAG is cleared late in each cycle and read just before."""
+    """One cycle a FB offset; FLAG and HACT are cleared late in each cycle, read just before and after."""
     n = len(offsets)
     refs = [T0 + k * T_REF for k in range(n)]
-    fbs = [r + o for r, o in zip(refs, offsets)]
-    clears = [r + 2.9e-9 for r in refs]
+    fbs = [ARM] + [r + o for r, o in zip(refs, offsets)]
+    clears = [r + CLEAR for r in refs]
     levels = [(0, 0)]
     for k, d in enumerate(dzsel):
         if k == 0 or d != dzsel[k - 1]:
             level = "{vdd}" if d else 0
             t = refs[k] - 1.2e-9
             levels += [(t, 0 if d else "{vdd}"), (t + EDGE, level)]
-    vectors = {"ref": "v(ref)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "flag": "v(flag)",
-               "upraw": "v(xdut.upraw)", "dnraw": "v(xdut.dnraw)", "supply": "i(vsupply)"}
     body = f"""
 vdd vdd 0 pwl(0 0 1n {{vdd}})
 vsupply vdd_dut 0 pwl(0 0 1n {{vdd}})
 vref ref_source 0 pwl({clock(refs)})
-vfb fb_source 0 pwl({clock(fbs)})
+vfb fb_source 0 pwl({clock(fbs, FB_HIGH)})
 vclr clr_source 0 pwl({pulses(clears, 0.4e-9)})
 vdzsel dzsel_source 0 pwl({pwl(levels)})
 ven en_source 0 pwl(0 0 1n {{vdd}})
-{stimulus('ref', 'ref_source')}
-{stimulus('fb', 'fb_source')}
-{stimulus('clr', 'clr_source')}
-{stimulus('dzsel', 'dzsel_source')}
-{stimulus('en', 'en_source')}
-xdut ref fb up dn flag clr dzsel en vdd_dut 0 pfd_dz
-* loads: fll_cp logic inputs and wire
-cup up 0 10f
-cdn dn 0 10f
-cflag flag 0 10f
+{dut_lines()}
 .control
 set num_threads=1
 {WRDATA}tran 10p {T0 + n * T_REF:.4e} 0 20p
-wrdata {name}.txt {" ".join(vectors.values())}
+wrdata {name}.txt {" ".join(PFD_VECTORS.values())}
 .endc"""
     spice.run(deck(f"pfd_dz {name}", body, header, netlist), folder, name)
-    t, s = waveforms(folder, name, vectors)
+    t, s = waveforms(folder, name, PFD_VECTORS)
     return t, s, refs
+
+
+PFD_VECTORS = {"ref": "v(ref)", "fb": "v(fb)", "up": "v(up)", "dn": "v(dn)", "flag": "v(flag)",
+               "hact": "v(hact)", "upraw": "v(xdut.upraw)", "dnraw": "v(xdut.dnraw)",
+               "supply": "i(vsupply)"}
+CLEAR = 2.9e-9        # CLR pulse within each cycle, after the comparison and before the next
+
+
+def dut_lines():
+    """pfd_dz with every input through a kit buffer, and the logic and pump loads on its outputs."""
+    lines = [stimulus(node, f"{node}_source") for node in ("ref", "fb", "clr", "dzsel", "en")]
+    lines += ["xdut ref fb up dn flag hact clr dzsel en vdd_dut 0 pfd_dz",
+              "* loads: fll_cp logic inputs, the logic's flag inputs and wire",
+              "cup up 0 10f", "cdn dn 0 10f", "cflag flag 0 10f", "chact hact 0 10f"]
+    return "\n".join(lines)
 
 
 def windows(refs):
@@ -156,7 +163,11 @@ def pfd(header, netlist, folder, vdd):
     x = np.concatenate([low, high])
     t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [0] * low.size + [1] * high.size, "pfd_sweep")
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
-    flag = np.array([np.interp(r + 2.8e-9, t, s["flag"]) > half for r in refs], dtype=float)
+    flag = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["flag"]) > half for r in refs], dtype=float)
+    hact = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["hact"]) > half for r in refs], dtype=float)
+    # read after the CLR pulse and its buffers, before the next REF edge
+    after = [r + CLEAR + 0.7e-9 for r in refs]
+    held = [np.interp(a, t, s["flag"]) > half or np.interp(a, t, s["hact"]) > half for a in after]
     raw_up, raw_dn = widths(t, s["upraw"], half, refs), widths(t, s["dnraw"], half, refs)
 
     sel_low, sel_high = np.arange(x.size) < low.size, np.arange(x.size) >= low.size
@@ -173,6 +184,7 @@ def pfd(header, netlist, folder, vdd):
             raise spice.SpiceError(f"no pump pulse in the DZ_{label} sweep")
         out[f"min_pulse_{label}_ps"] = 1e12 * np.min(passed[passed > 0])
     flag_up, flag_dn = side_thresholds(x, flag, flag)
+    hact_up, hact_dn = side_thresholds(x[sel_low], hact[sel_low], hact[sel_low])
     out["replica_ps"] = 1e12 * balance
     out["dz_h_up_ps"] = 1e12 * dz["h_up"]
     out["dz_h_dn_ps"] = 1e12 * dz["h_dn"]
@@ -186,6 +198,11 @@ def pfd(header, netlist, folder, vdd):
     out["dz_flag_dn_ps"] = 1e12 * flag_dn
     out["dz_flag_ps"] = 1e12 * min(flag_up, flag_dn)
     out["dz_flag_max_ps"] = 1e12 * max(flag_up, flag_dn)
+    out["dz_hact_up_ps"] = 1e12 * hact_up
+    out["dz_hact_dn_ps"] = 1e12 * hact_dn
+    # HACT sets on any pump pulse, so its threshold lies at or just inside DZ_h
+    out["hact_dz_h_mismatch_ps"] = 1e12 * max(abs(hact_up - dz["h_up"]), abs(hact_dn - dz["h_dn"]))
+    out["flags_left_after_clear"] = int(np.sum(held))
     zero = np.argmin(np.abs(x[sel_low]))
     out["reset_pulse_ps"] = 1e12 * min(raw_up[zero], raw_dn[zero])
 
@@ -200,6 +217,73 @@ def pfd(header, netlist, folder, vdd):
     np.savetxt(Path(folder) / "pfd_transfer.txt", np.column_stack([x * 1e12, sel_high.astype(float),
                up * 1e12, dn * 1e12, flag]), header="offset_ps dzsel up_ps dn_ps flag", fmt="%.2f")
     return out
+
+
+def startup(header, netlist, folder, vdd, balance):
+    """EN rising with REF edges ahead of the first FB edge, twice: from power-up and at a restart.
+
+    Between EN rising and the first FB edge no UP, DN, FLAG or HACT may rise. FB lags its REF by
+    300 ps, beyond DZ_f, so the first comparison after each release must be an UP pulse and no DN."""
+    half = vdd / 2
+    lag = 300e-12
+    refs = [T0 + k * T_REF for k in range(9)]
+    # first release: EN at 2 ns, FB from the third REF edge; restart: EN low from the fifth REF
+    # edge to just after the sixth, FB back from the seventh; the flags are cleared while EN is low
+    enables = [(2e-9, T0 + 4 * T_REF + 1e-9), (T0 + 5 * T_REF + 1e-9, refs[-1] + T_REF)]
+    first_fb = [2, 6]
+    fbs = [refs[k] + balance + lag for k in (2, 3, 4, 6, 7, 8)]
+    en = [(0, 0)]
+    for rise, fall in enables:
+        en += [(rise, 0), (rise + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
+    body = f"""
+vdd vdd 0 pwl(0 0 1n {{vdd}})
+vsupply vdd_dut 0 pwl(0 0 1n {{vdd}})
+vref ref_source 0 pwl({clock(refs)})
+vfb fb_source 0 pwl({clock(fbs, FB_HIGH)})
+vclr clr_source 0 pwl({pulses([1.2e-9, refs[5]], 0.4e-9)})
+vdzsel dzsel_source 0 0
+ven en_source 0 pwl({pwl(en[:-2])})
+{dut_lines()}
+.control
+set num_threads=1
+{WRDATA}tran 10p {refs[-1] + T_REF:.4e} 0 20p
+wrdata startup.txt {" ".join(PFD_VECTORS.values())}
+.endc"""
+    spice.run(deck("pfd_dz release on the first FB edge", body, header, netlist), folder, "startup")
+    t, s = waveforms(folder, "startup", PFD_VECTORS)
+    fb_rises = crossings(t, s["fb"], half, "rise")
+
+    early, errors = 0, 0
+    for (rise, _), k in zip(enables, first_fb):
+        release = fb_rises[fb_rises > refs[k]][0]
+        early += sum(high_between(t, s[name], half, rise, release) for name in ("up", "dn", "flag", "hact"))
+        # the first comparison: REF k + 1 against FB k + 1
+        start, stop = release + 0.2e-9, refs[k + 1] + T_REF - 1.5e-9
+        errors += int(not high_between(t, s["up"], half, start, stop))
+        errors += int(high_between(t, s["dn"], half, start, stop))
+    return {"pulses_before_fb": early, "first_compare_errors": errors}
+
+
+def high_between(t, v, level, start, stop):
+    """Whether v is above level anywhere from start to stop; the span must hold samples."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size != v.size:
+        raise ValueError(f"{t.size} times, {v.size} values")
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no sample from {start:.3e} to {stop:.3e} s")
+    return bool(np.any(v[inside] > level))
+
+
+def settled_offset(t, vctrl, vmid, span):
+    """Largest |vctrl - vmid| over the last span seconds of the record."""
+    t, vctrl, vmid = (np.asarray(x, dtype=float) for x in (t, vctrl, vmid))
+    if not t.size == vctrl.size == vmid.size or t.size < 2:
+        raise ValueError("preset record is empty or its vectors differ in length")
+    if span <= 0 or span >= t[-1] - t[0]:
+        raise ValueError(f"span {span:.3e} s does not fit a {t[-1] - t[0]:.3e} s record")
+    tail = t > t[-1] - span
+    return float(np.max(np.abs(vctrl[tail] - vmid[tail])))
 
 
 def hot_header(header, folder):
@@ -275,35 +359,51 @@ set num_threads=1
     out["dump_error_mv"] = 1e3 * max(dump_error)
     out["pump_power_uw"] = 1e6 * max(idle_power)
 
-    out.update(preset(common, header, netlist, folder, vdd))
+    out.update(preset(header, netlist, folder, vdd))
     out["leak_na"] = leakage(common, header, netlist, folder, vdd, "leak")
     out["leak_125c_na"] = leakage(common, hot_header(header, folder), netlist, folder, vdd, "leak_hot")
     return out
 
 
-def preset(common, header, netlist, folder, vdd):
-    """PRESET into the loop filter from each end of the window: settling time to 10 mV of the final
-    value, and the final offset from VMID (the offset of the steering pairs)."""
-    times, offsets = [], []
-    for k, start in enumerate((0.25, vdd - 0.25)):
+def preset(header, netlist, folder, vdd):
+    """PRESET into the loop filter cell from each end of the window, VMID and IB from the bias cell as
+    in the product: settling time to 10 mV of the final value, and |VCTRL - VMID| once settled. The
+    first run has the pump's EN low, as in band search; the second has it high."""
+    times, errors, vmids = [], [], []
+    for k, (start, enable) in enumerate(((0.25, 0), (vdd - 0.25, 1))):
         body = f"""
+vdd vdd 0 {{vdd}}
+vcc vcc 0 {{vcc}}
+vsupply vdd_dut 0 {{vdd}}
 vup up_source 0 0
 vdn dn_source 0 0
 vpreset preset_source 0 pwl(0 0 10n 0 10.04n {{vdd}})
 vsleep sleep_source 0 0
-ven en_source 0 {{vdd}}
-{common}
-* loop filter: R1 9 kohm, C1 56 pF, C2 1.6 pF
-xr1 vctrl zero 0 rppd w=1e-6 l=34e-6 m=1 b=0
-xc1 zero 0 cap_cmim w=193e-6 l=193e-6 m=1
-xc2 vctrl 0 cap_cmim w=32.7e-6 l=32.7e-6 m=1
+ven en_source 0 {enable * vdd}
+vbias_en bias_en_source 0 {{vdd}}
+{stimulus('up', 'up_source')}
+{stimulus('dn', 'dn_source')}
+{stimulus('preset', 'preset_source')}
+{stimulus('sleep', 'sleep_source')}
+{stimulus('en', 'en_source')}
+{stimulus('bias_en', 'bias_en_source')}
+xbias ibvco ibbuf ibpre ibspd ibss ib vmid bias_en vcc vdd 0 bias
+xdut up dn preset vmid vctrl sleep en ib vdd_dut 0 fll_cp
+xlpf vctrl zero 0 lpf
+* the other bias outputs into the input devices of their blocks
+xqvco ibvco ibvco 0 0 npn13G2 Nx=1
+xqbuf ibbuf ibbuf 0 0 npn13G2 Nx=1
+xqpre ibpre ibpre 0 0 npn13G2 Nx=1
+xmspd ibspd ibspd 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xmss ibss ibss 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 .ic v(vctrl)={start} v(zero)={start}
 .control
 set num_threads=1
 {WRDATA}tran 1n 6u 0 5n
 wrdata preset{k}.txt v(vctrl) v(vmid) v(zero)
 .endc"""
-        spice.run(deck("fll_cp preset", body, header, netlist), folder, f"preset{k}")
+        spice.run(deck("fll_cp preset from the bias cell into the loop filter", body, header, netlist),
+                  folder, f"preset{k}")
         t, s = waveforms(folder, f"preset{k}", {"vctrl": "v(vctrl)", "vmid": "v(vmid)", "zero": "v(zero)"})
         # settled: both filter nodes within 10 mV of the final VCTRL, which must hold over the last 0.5 us
         tail = t > t[-1] - 0.5e-6
@@ -313,8 +413,9 @@ wrdata preset{k}.txt v(vctrl) v(vmid) v(zero)
         error = np.maximum(np.abs(s["vctrl"] - final), np.abs(s["zero"] - final))
         outside = np.nonzero(error > 10e-3)[0]
         times.append(t[outside[-1] + 1] - 10e-9 if outside.size else 0.0)
-        offsets.append(abs(final - s["vmid"][-1]))
-    return {"preset_us": 1e6 * max(times), "preset_error_mv": 1e3 * max(offsets)}
+        errors.append(settled_offset(t, s["vctrl"], s["vmid"], 0.5e-6))
+        vmids.append(np.mean(s["vmid"][tail]))
+    return {"preset_us": 1e6 * max(times), "preset_error_mv": 1e3 * max(errors), "preset_vmid_v": min(vmids)}
 
 
 def leakage(common, header, netlist, folder, vdd, name):
@@ -336,7 +437,7 @@ vforce vctrl 0 0.6
 .control
 set num_threads=1
 """ + "\n".join(lines) + "\n.endc"
-    log = spice.run(deck("fll_cp standby leakage", body, header, netlist), folder, name)
+    log = spice.run(deck("fll_cp standby leakage", body, header, netlist, shunt=False), folder, name)
     found = [abs(float(f[3])) for f in (line.split() for line in log.splitlines())
              if len(f) == 4 and f[0] == "leak"]
     if len(found) != 3 * len(states):
@@ -350,6 +451,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     figures = {}
     figures.update(pfd(header, netlist, folder, vdd))
+    figures.update(startup(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
     figures.update(pump(header, netlist, folder, vdd))
     figures["pfd_pump_power_uw"] = figures["pfd_power_uw"] + figures["pump_power_uw"]
     spice.print_figures(figures, "pfd", 4)
