@@ -15,3 +15,13 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R8 lock observability | bench `lock`: equilibrium found by the run, ten cycles from +3 ps and -3 ps; WIN in spd | see the README's results |
 | R9 spur bench blind to tank load | bench `sampler` (`load_change_ff`), dummy sampler in antiphase | load change 0.03 fF at typical; spur bench pending |
 | R10 loop bench CPU time | `doc/speed.md` | measured; the step bench does not fit 30 minutes a corner on transistors |
+| R11 divider restart far from the PFD's balance point | bench `settle` (no restart in the hand-over); bench `lock` (FB - REF in the ten cycles) | hand-over without a restart built; the preload, SLIP and relock are pending (standby) |
+| R12 hand-over before the helper settled | bench `settle` (hand-over after HACT and FLAG clear for 64 REF cycles, make before break, helper kept at DZ_f); bench `pfd` (HACT thresholds) | HACT built (15/15 ps at typical); the settling run does not reach the hand-over yet, see the settling note |
+| R13 PFD on the prescaler's enable | bench `pfd` (`pulses_before_fb`, release runs) | own enable and release on the first FB built, 0 pulses before the first FB at every corner |
+| R14 tank amplitude follows the bias | vco and sampler benches from the bias cell | pending: corner work |
+| R15 window flag collapses at slow and cold | sampler bench at the slow-cold crossing | pending: corner work |
+| R16 pump offset at one control voltage | sampler bench over the control window | pending: corner work |
+| R17 pulse timed from REF's falling edge | sampler bench at 40 % and 60 % duty | pending: corner work |
+| R18 tank loads qualified at twice the swing | presc, divider and cml_buf benches at the tank's swing | pending: corner work |
+| R19 preset short of VMID | bench `pfd` (`preset_error_mv`, VMID from the bias cell); bench `settle` prints it | the preset now works with the pump's enable low: 2.5 / 2.8 / 3.9 mV (typical / slow / fast) |
+| R20 settling run apart from the product, over its CPU | bench `settle` (deck built from `pipwake.spice`), `cpu_s` of benches `settle` and `lock`, CI's wall time and CPU minutes | see `doc/speed.md` |
