@@ -3,15 +3,15 @@
 * v(FREQ) is the oscillator frequency in GHz. The tuning curve of the selected band is a cubic in
 * (VCTRL - vcentre), continued along its end slopes outside [vlow, vhigh].
 *
-* The carrier is present only in a window after each REF edge (topen to tclose after the bench's
-* REF source edge at tedge, tanh ramps of rampopen and rampclose), which covers the sampler's
-* tracking window with margin, and only from ton, shortly before the sampler is enabled.
-* Elsewhere the tank rests at VCC and the time step grows to the deck's tmax. The phase, and so
-* the divider, runs all the time. Nothing but the sampler reads the tank in this run.
+* The carrier is present only in a window after each REF edge, which covers the sampler's track
+* window with margin, and only while the gate source vgate is 1 (the bench raises it with alter).
+* The window is a pulse source, so its corners are breakpoints. Elsewhere the tank rests at VCC
+* and the time step grows to the deck's tmax. The phase, and so the divider, runs all the time.
+* Nothing but the sampler reads the tank in this run.
 .subckt osc_behavioural TP TN VCTRL PHASE FREQ VCC VSS
 + fnom=7.75e9 vcentre=0.6 c0=7.75e9 c1=-400e6 c2=0 c3=0 vlow=0.25 vhigh=0.95
-+ amplitude=0.3 rtank=110 theta0=0 tref=4e-9 tedge=1e-9 topen=0.25e-9 tclose=0.65e-9
-+ rampopen=0.04e-9 rampclose=0.01e-9 ton=0
++ amplitude=0.3 rtank=115 theta0=0 tref=4e-9 tedge=1e-9 topen=-0.05e-9 tclose=0.55e-9
++ rampopen=0.04e-9 rampclose=0.01e-9
 
 * tuning curve
 Bclamp vclamp VSS V = min(max(v(VCTRL), vlow), vhigh)
@@ -26,22 +26,21 @@ Ctheta PHASE VSS 1
 Rtheta PHASE phase_start 1meg
 Vtheta phase_start VSS {theta0}
 
-* carrier window after each REF edge
-Bwindow window VSS V = 0.5*(tanh((time - tedge - tref*floor((time - tedge)/tref + 0.5) - topen)/rampopen)
-+ - tanh((time - tedge - tref*floor((time - tedge)/tref + 0.5) - tclose)/rampclose))
-+ * 0.5*(1 + tanh((time - ton)/rampopen))
-Rwindow window VSS 1meg
+* carrier window after each REF edge, fully open from topen to tclose
+Vwindow window VSS pulse(0 1 {tedge + topen - rampopen} {rampopen} {rampclose}
++ {tclose - topen} {tref})
+Vgate gate VSS 0
 
 * tank, antiphase sides, each through the tank's source resistance
-Bpositive tank_p VSS V = v(VCC) + amplitude*v(window)*sin(2*pi*fnom*time + v(PHASE))
-Bnegative tank_n VSS V = v(VCC) - amplitude*v(window)*sin(2*pi*fnom*time + v(PHASE))
+Bpositive tank_p VSS V = v(VCC) + amplitude*v(gate)*v(window)*sin(2*pi*fnom*time + v(PHASE))
+Bnegative tank_n VSS V = v(VCC) - amplitude*v(gate)*v(window)*sin(2*pi*fnom*time + v(PHASE))
 Rpositive tank_p TP {rtank}
 Rnegative tank_n TN {rtank}
 
 * A source alone sets no time step. This RC (2 ps), loading only its own source, follows the
 * windowed carrier; its charge is large against chgtol, so its truncation error sets the step
 * inside the window and lets it grow outside.
-Bpace pace_source VSS V = v(window)*sin(2*pi*fnom*time + v(PHASE))
+Bpace pace_source VSS V = v(gate)*v(window)*sin(2*pi*fnom*time + v(PHASE))
 Rpace pace_source pace 0.2
 Cpace pace VSS 10p
 .ends

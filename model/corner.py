@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import math
 import os
 import re
@@ -19,7 +20,8 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 RATES = {31: 7.75e9, 30: 7.50e9}
 BEHAVIOURAL = ROOT / "model" / "behavioural.spice"
-LOOP = ROOT / "benches" / "settle_loop.spice"
+JOBS = 1                     # ngspice runs side by side in the block measurements
+PRODUCT = ROOT / "netlists" / "pipwake.spice"
 
 
 class BenchError(RuntimeError):
@@ -38,7 +40,7 @@ def measure_oscillator(header, netlist, folder, target_hz):
     def run(task):
         return vco.point(header, netlist, folder, *task)
 
-    with ThreadPoolExecutor(max_workers=vco.JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         ends = list(pool.map(run, [(band, v) for band in vco.BANDS for v in (low, high)]))
     band, margin, _, _ = measure.band_margins(
         {b: tuple(np.array(points).T) for b, points in vco.curves_of(ends).items()}, target_hz)
@@ -46,7 +48,7 @@ def measure_oscillator(header, netlist, folder, target_hz):
         raise BenchError(f"{target_hz / 1e9:.3f} GHz lies in no band (nearest band {band})")
 
     inner = [float(v) for v in np.linspace(low, high, vco.POINTS)[1:-1]]
-    with ThreadPoolExecutor(max_workers=vco.JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = [r for r in ends if r["band"] == band] + list(pool.map(run, [(band, v) for v in inner]))
     results.sort(key=lambda r: r["vctrl"])
     return {
@@ -73,8 +75,9 @@ def measure_divider(header, netlist, folder, modulus):
 
 def measure_track_window(header, netlist, folder):
     """Opening and closing of the spd's track switch after the REF source edge, from a short run
-    of spd alone on a quiet tank, and the delay of the buffered REF. The carrier window is placed
-    on the first two; the first count end on the last."""
+    of spd alone on a quiet tank, and the delay of the buffered REF. REF carries the product's
+    loads that stay in transistors (pfd_dz's input buffer, ref4 and the wire). The carrier window
+    is placed on the first two; the first count end on the last."""
     deck = "\n".join([
         "* spd track window",
         f".include {header}",
@@ -86,13 +89,18 @@ def measure_track_window(header, netlist, folder):
         "rref ref_source ref_in 50",
         "xref ref ref_in vdd 0 sg13g2_buf_4",
         "ven en_source 0 {vdd}",
-        "xen en en_source vdd 0 sg13g2_buf_1",
+        "ren en_source en_in 100",
+        "xen en en_in vdd 0 sg13g2_buf_1",
         "vwclr wclr_source 0 0",
-        "xwclr wclr wclr_source vdd 0 sg13g2_buf_1",
+        "rwclr wclr_source wclr_in 100",
+        "xwclr wclr wclr_in vdd 0 sg13g2_buf_1",
         "ibias vdd ibspd 50u",
-        f"rtp vcc tp {110:.4g}",
-        f"rtn vcc tn {110:.4g}",
+        f"rtp vcc tp {115:.4g}",
+        f"rtn vcc tn {115:.4g}",
         "xspd tp tn ref sp sn pul win wclr en ibspd vcc vdd 0 spd",
+        "xpfd_input pfd_ref ref vdd 0 sg13g2_buf_1",
+        "xref4 ref en clk62 vdd 0 ref4",
+        "cw_ref ref 0 20f",
         ".control",
         f"tran 2p {SETTLE['ref_delay'] + 3 * T_REF:.6g} 0 10p",
         "set wr_singlescale",
@@ -187,39 +195,202 @@ def corner_vdd():
     return corner_supply(os.environ["SIGNOFF_HEADER"], "vdd")
 
 
-def oscillator_line(fit, window, theta0=0.0):
+# PRODUCT DECK WITH BEHAVIOURAL OSCILLATOR AND DIVIDERS
+
+BEHAVIOURAL_INSTANCES = ("xvco", "xcoil", "xout", "xdiv", "xdiv4")
+
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined; comments and blank lines kept as they are."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text, name):
+    """Port names of .subckt NAME in a netlist text."""
+    for line in logical_lines(text):
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == name.lower():
+            return [t for t in tokens[2:] if "=" not in t]
+    raise BenchError(f"no .subckt {name} in the netlist")
+
+
+def subckt_body(text, name):
+    """Logical lines between .subckt NAME and its .ends."""
+    body, inside = [], False
+    for line in logical_lines(text):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name.lower():
+            inside = True
+        elif inside and tokens[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(line)
+    raise BenchError(f"no .subckt {name} in the netlist")
+
+
+def device_nodes(line):
+    """Name, nodes, model and parameters of a subcircuit instance line (X name n1 .. nk model p=v ..)."""
+    tokens = line.split()
+    plain = [i for i, t in enumerate(tokens) if "=" not in t]
+    model_at = plain[-1]
+    return tokens[0], tokens[1:model_at], tokens[model_at], tokens[model_at + 1:]
+
+
+def instance_nets(line, ports):
+    """Pin name (upper case) to net, for an instance of a subcircuit with these ports."""
+    _, nodes, _, _ = device_nodes(line)
+    if len(nodes) != len(ports):
+        raise BenchError(f"{line.split()[0]} has {len(nodes)} nodes, its cell {len(ports)} ports")
+    return {port.upper(): net for port, net in zip(ports, nodes)}
+
+
+def cell_devices(cell_text, cell, seed):
+    """Devices of a cell reached from the devices that seed() picks, through the cell's internal
+    nodes only (never through a port)."""
+    ports = {p.upper() for p in subckt_ports(cell_text, cell)}
+    devices = [device_nodes(line) for line in subckt_body(cell_text, cell)
+               if line.split()[0][0] in "xX"]
+    chosen = [d for d in devices if seed(d)]
+    frontier = {n.upper() for d in chosen for n in d[1]} - ports
+    seen = set(frontier)
+    while frontier:
+        node = frontier.pop()
+        for d in devices:
+            if d not in chosen and node in {n.upper() for n in d[1]}:
+                chosen.append(d)
+                new = {n.upper() for n in d[1]} - ports - seen
+                seen |= new
+                frontier |= new
+    return chosen
+
+
+def copy_devices(devices, prefix, nets):
+    """Device lines with the cell's ports mapped through nets and its internal nodes prefixed."""
+    lines = []
+    for name, nodes, model, parameters in devices:
+        mapped = [nets.get(n.upper(), f"{prefix}_{n}") for n in nodes]
+        lines.append(" ".join([f"x{prefix}_{name[1:]}", *mapped, model, *parameters]))
+    return lines
+
+
+def bias_diode(cell_text, cell, nets, prefix, pin="IB"):
+    """The diode a cell presents on its bias input (devices with two terminals on it)."""
+    devices = cell_devices(cell_text, cell,
+                           lambda d: sum(n.upper() == pin for n in d[1]) >= 2)
+    if not devices:
+        raise BenchError(f"{cell} has no diode on {pin}")
+    return copy_devices(devices, prefix, nets)
+
+
+def varactor_load(cell_text, nets):
+    """The vco cell's varactors with their coupling caps and bias network. Their tank side goes
+    to VCC, the tank's AC ground, because the behavioural tank's source resistance would
+    otherwise carry their current and shift the sampled phase."""
+    devices = cell_devices(cell_text, "vco", lambda d: "VCTRL" in {n.upper() for n in d[1]})
+    gates = [d for d in devices if any(n.upper() == "VCTRL" for n in d[1])]
+    if len(gates) != 6:
+        raise BenchError(f"vco cell has {len(gates)} devices on VCTRL, not the six varactors")
+    tank = dict(nets, TP=nets["VCC"], TN=nets["VCC"])
+    return copy_devices(devices, "vco", tank)
+
+
+def oscillator_lines(fit, window, theta0, nets, cell_text):
     c0, c1, c2, c3 = fit.coefficients
-    return (f"xoscillator tp tn vctrl phase freq vcc 0 osc_behavioural fnom={fit.f_target:.10g}"
-            f" vcentre={fit.vcentre:.6g} c0={c0:.10g} c1={c1:.10g} c2={c2:.10g} c3={c3:.10g}"
-            f" vlow={fit.vlow:.6g} vhigh={fit.vhigh:.6g} amplitude={fit.amplitude:.4g}"
-            f" rtank={fit.rtank:.4g} theta0={theta0:.10g} tref={T_REF:.10g}"
-            f" tedge={window['edge']:.6g} topen={window['open']:.6g}"
-            f" tclose={window['close']:.6g} rampopen={window['ramp_open']:.6g}"
-            f" rampclose={window['ramp_close']:.6g} ton={window['on']:.6g}")
+    return [
+        "* behavioural oscillator and tank, the vco's varactors on VCTRL, its bias diode",
+        f"xvco {nets['TP']} {nets['TN']} {nets['VCTRL']} osc_phase osc_freq {nets['VCC']} {nets['VSS']}"
+        f" osc_behavioural fnom={fit.f_target:.10g} vcentre={fit.vcentre:.6g} c0={c0:.10g}"
+        f" c1={c1:.10g} c2={c2:.10g} c3={c3:.10g} vlow={fit.vlow:.6g} vhigh={fit.vhigh:.6g}"
+        f" amplitude={fit.amplitude:.4g} rtank={fit.rtank:.4g} theta0={theta0:.10g}"
+        f" tref={T_REF:.10g} tedge={window['edge']:.6g} topen={window['open']:.6g}"
+        f" tclose={window['close']:.6g} rampopen={window['ramp_open']:.6g}"
+        f" rampclose={window['ramp_close']:.6g}",
+        *varactor_load(cell_text, nets),
+        *bias_diode(cell_text, "vco", nets, "vco"),
+    ]
 
 
-def divider_line(fit):
+def divider_lines(fit, nets, cell_text):
     # count boundaries on the tank crossing that ends the transistor divider's count
     offset_cycles = 0.0 if fit.trigger_rising else 0.5 / fit.modulus
-    return (f"xdivider fb phase freq vdd 0 div_behavioural fnom={fit.f_target:.10g}"
-            f" modulus={fit.modulus} latency={fit.latency:.6g} offset={offset_cycles:.10g}"
-            f" trise=40e-12 rout=200")
+    return [
+        "* behavioural divider from the oscillator's phase, presc45's bias diode",
+        f"xdiv {nets['FB']} osc_phase osc_freq {nets['VDD']} {nets['VSS']} div_behavioural"
+        f" fnom={fit.f_target:.10g} modulus={fit.modulus} latency={fit.latency:.6g}"
+        f" offset={offset_cycles:.10g} trise=40e-12 rout=200",
+        *bias_diode(cell_text, "presc45", nets, "div"),
+    ]
+
+
+def substitute(product_text, replacements):
+    """The product netlist with exactly the named instance lines replaced; each must be there once."""
+    found = {name: 0 for name in replacements}
+    out = []
+    for line in logical_lines(product_text):
+        tokens = line.split()
+        name = tokens[0].lower() if tokens else ""
+        if name in replacements:
+            found[name] += 1
+            out.extend(replacements[name])
+        else:
+            out.append(line)
+    wrong = {name: count for name, count in found.items() if count != 1}
+    if wrong:
+        raise BenchError("product netlist instances not found exactly once: "
+                         + ", ".join(f"{name} ({count})" for name, count in wrong.items()))
+    return "\n".join(out) + "\n"
+
+
+def product_instances(product_text):
+    """Each instance line of the pipwake subcircuit, by lower-case name."""
+    return {line.split()[0].lower(): line for line in subckt_body(product_text, "pipwake")
+            if line.split()[0][0] in "xX"}
+
+
+def behavioural_product(product_text, cells_text, divider_text, coil_text, fit, window, theta0):
+    lines = product_instances(product_text)
+    missing = [name for name in BEHAVIOURAL_INSTANCES if name not in lines]
+    if missing:
+        raise BenchError(f"product netlist has no {', '.join(missing)}")
+    vco = instance_nets(lines["xvco"], subckt_ports(cells_text, "vco"))
+    out = instance_nets(lines["xout"], subckt_ports(cells_text, "cml_buf"))
+    divider = instance_nets(lines["xdiv"], subckt_ports(divider_text, "divider"))
+    div4 = instance_nets(lines["xdiv4"], subckt_ports(cells_text, "div4"))
+    instance_nets(lines["xcoil"], subckt_ports(coil_text, "coil"))
+    presc = dict(IB=divider["IB"], VCC=divider["VCC"], VDD=divider["VDD"], VSS=divider["VSS"])
+    return substitute(product_text, {
+        "xvco": oscillator_lines(fit, window, theta0, vco, cells_text),
+        "xcoil": ["* coil: part of the behavioural tank"],
+        "xout": ["* output buffer's bias diode", *bias_diode(cells_text, "cml_buf", out, "out")],
+        "xdiv": divider_lines(fit, dict(divider, **presc), cells_text),
+        "xdiv4": ["* div4 behavioural and stopped: its outputs held low into the logic's buffers",
+                  *[f"rdiv4_{pin.lower()} {div4[pin]} {div4['VSS']} 10k" for pin in ("Q", "S0", "S1")]],
+    })
 
 
 # SETTLING RUN
 
 SETTLE = {
-    "stop": 2.8e-6,
+    "stop": 4.0e-6,           # longest run; the sequence stops it once the phase holds
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
     "preset_end": 60e-9,
-    "handover": 1.2e-6,       # bench-timed until the logic drives the hand-over
-    "carrier_lead": 20e-9,    # carrier on this long before the sampler
     "fb_offset": 150e-12,     # first count end after the buffered REF edge (FB off its rest)
     "tmax": 200e-12,
     "band_ps": 2.0,
-    "helper_band_ps": 40.0,   # DZ_h
     "tail_cycles": 50,
+    "helper_cycles": 64,      # HACT and FLAG clear this many REF cycles before the hand-over
+    "win_cycles": 32,         # CLK62 cycles of WIN and FLAG clear before g_m goes back
+    "check_cycles": 2,        # CLK62 cycles between checks of the held phase in lock
+    "held_margin_ps": 0.2,    # the run's own check of the held phase, inside band_ps
 }
 
 # Carrier window after each REF source edge: the measured track window, opened this lead early
@@ -228,6 +399,16 @@ SETTLE = {
 # What follows the hold instant only has to decay before the next window.
 WINDOW = {"lead": 0.4e-9, "ramp_open": 0.04e-9, "lag": 0.04e-9, "ramp_close": 0.01e-9}
 
+CLK62 = 4 * T_REF
+GRID_OFFSET = 2e-9            # checks 2 ns after a REF source edge, between carrier windows
+CLEAR_WIDTH = 1e-9
+
+# logic levels at the start: preset codes, helper running once PRESET falls
+LEVELS = {"G0": 1, "G1": 1, "G2": 0, "VCO_EN": 1, "PRESC_EN": 1, "PFD_EN": 1, "DIV_RSTN": 1,
+          "SS_EN": 0, "DZ_SEL": 0, "FLAG_CLR": 0, "WIN_CLR": 0, "SLEEP": 0, "RSTN": 1}
+TIMED = ("PRESET", "FLL_EN")
+OUTPUTS = ("CLK62", "FB4", "FBCNT0", "FBCNT1", "FLAG", "HACT", "WIN")
+
 
 def carrier_window(track, window=WINDOW):
     opens, closes = track[:2]
@@ -235,10 +416,219 @@ def carrier_window(track, window=WINDOW):
             "ramp_open": window["ramp_open"], "ramp_close": window["ramp_close"]}
 
 
+def first_grid(settings=SETTLE):
+    """First check: GRID_OFFSET after the first REF source edge a CLK62 cycle past the preset."""
+    ref_mid = settings["ref_delay"] + settings["ref_edge"] / 2
+    cycles = math.ceil((settings["preset_end"] - ref_mid) / T_REF)
+    cycles += -cycles % 4
+    return ref_mid + cycles * T_REF + GRID_OFFSET
+
+
+def bench_lines(ports, fit, vdd, settings=SETTLE):
+    """Sources, REF buffer and loads around the pipwake instance, a net per port."""
+    s = settings
+    band = {f"B{i}": (fit.band >> i) & 1 for i in range(3)}
+    levels = dict(LEVELS, ASEL=int(fit.modulus == 31), **band)
+    lines = ["* REFERENCE",
+             f"vref ref_source 0 pulse(0 {vdd} {s['ref_delay']:.6g} {s['ref_edge']:.6g}"
+             f" {s['ref_edge']:.6g} {T_REF / 2 - s['ref_edge']:.6g} {T_REF:.6g})",
+             "rref ref_source ref_in 50",
+             "xref ref ref_in vdd 0 sg13g2_buf_4",
+             "", "* LOGIC LEVELS, each from the logic through 100 ohm"]
+    nets = []
+    for port in ports:
+        name, net = port.upper(), port.lower()
+        if name in ("VCC", "VDD"):
+            nets.append(net)
+        elif name == "VSS":
+            nets.append("0")
+        elif name == "REF":
+            nets.append("ref")
+        elif name in ("OUTP", "OUTN"):
+            nets.append(net)
+            lines.append(f"r{net} {net} vcc 1k")
+        elif name in OUTPUTS:
+            nets.append(net)
+            lines.append(f"xload_{net} {net}_logic {net} vdd 0 sg13g2_buf_1")
+        elif name in levels or name in TIMED:
+            nets.append(net)
+            if name == "PRESET":
+                value = (f"pwl(0 {vdd} {s['preset_end']:.6g} {vdd} {s['preset_end'] + 100e-12:.6g} 0)")
+            elif name == "FLL_EN":
+                value = f"pwl(0 0 {s['preset_end']:.6g} 0 {s['preset_end'] + 100e-12:.6g} {vdd})"
+            else:
+                value = f"{vdd * levels[name]:.4g}"
+            lines += [f"vlogic_{net} {net}_source 0 {value}", f"rlogic_{net} {net}_source {net} 100"]
+        else:
+            raise BenchError(f"pipwake port {port} has no place in the settling bench")
+    lines += ["", "* LOOP", f"xpipwake {' '.join(nets)} pipwake"]
+    return lines
+
+
+def control_lines(vdd, hact, f_nom, settings=SETTLE):
+    """The sequence the logic will run, as a stop-and-resume loop on the CLK62 grid: each check
+    reads the flags over the window since their clear and alters the logic levels. Events are
+    echoed as 'event NAME TIME'."""
+    s = settings
+    limit = (s["band_ps"] - s["held_margin_ps"]) * 1e-12 * 2 * math.pi * f_nom
+
+    def set_level(port, level):
+        return f"alter vlogic_{port} dc = {vdd * level:.4g}"
+
+    def clear(*ports):
+        return [set_level(p, 1) for p in ports] + ["let clear_end = tnow + {:.6g}".format(CLEAR_WIDTH),
+                                                   "let clear_pending = 1", "let window = j"]
+
+    def read(name, vector, start):
+        return [f"meas tran {name} max {vector} from=$&{start} to=$&tnow"]
+
+    helper_flags = (read("hact_up", "v(xpipwake.up)", "window_from")
+                    + read("hact_dn", "v(xpipwake.dn)", "window_from")
+                    + ["let hact_max = hact_up", "if hact_dn > hact_max", "  let hact_max = hact_dn",
+                       "end"]) if not hact else (
+                    read("hact_max", "v(hact)", "window_from"))
+    back_to_helper = [set_level("ss_en", 0), set_level("dz_sel", 0), set_level("g2", 0),
+                      "echo event flag_set $&tnow", *clear("flag_clr"), "let state = 1"]
+
+    body = [
+        f"let vhalf = {vdd / 2:.6g}",
+        f"let grid0 = {first_grid(s):.10g}",
+        f"let clk62 = {CLK62:.10g}",
+        f"let tstop = {s['stop']:.6g}",
+        f"let held_limit = {limit:.6g}",
+        f"let tail = {s['tail_cycles'] * T_REF:.6g}",
+        "let j = 0",
+        "let tgrid = grid0",
+        "let state = 0",
+        "let window = 0",
+        "let clear_pending = 0",
+        "let clear_end = 0",
+        "let running = 1",
+        "let tlock = 0",
+        "let thandover = 0",
+        "stop when time > $&tgrid",
+        f"tran 10p {s['stop']:.6g} 0 {s['tmax']:.6g}",
+        "while running > 0",
+        "  let tnow = time[length(time) - 1]",
+        "  if tnow > tstop - 1e-12",
+        "    let running = 0",
+        "    break",
+        "  end",
+        "  if clear_pending > 0",
+        "    if tnow > clear_end - 1e-12",
+        "      " + set_level("flag_clr", 0),
+        "      " + set_level("win_clr", 0),
+        "      let clear_pending = 0",
+        "    end",
+        "  end",
+        "  if tnow > tgrid - 1e-12",
+        "    let window_from = grid0 + window*clk62 + {:.6g}".format(CLEAR_WIDTH + 0.1e-9),
+        "    if state eq 0",
+        *["      " + x for x in clear("flag_clr")],
+        "      let state = 1",
+        "    else",
+        "    if state eq 1",
+        *["      " + x for x in helper_flags + read("flag_max", "v(flag)", "window_from")],
+        "      let busy = 0",
+        "      if hact_max > vhalf",
+        "        let busy = 1",
+        "      end",
+        "      if flag_max > vhalf",
+        "        let busy = 1",
+        "      end",
+        "      if busy > 0",
+        *["        " + x for x in clear("flag_clr")],
+        "      else",
+        f"        if j - window >= {s['helper_cycles'] // 4}",
+        "          alter v.xpipwake.xvco.vgate dc = 1",
+        "          echo event helper_quiet $&tnow",
+        "          echo event window_start $&window_from",
+        "          let state = 2",
+        "        end",
+        "      end",
+        "    else",
+        "    if state eq 2",
+        "      " + set_level("ss_en", 1),
+        "      " + set_level("g2", 1),
+        "      echo event handover $&tnow",
+        "      let thandover = tnow",
+        "      let state = 3",
+        "    else",
+        "    if state eq 3",
+        "      " + set_level("dz_sel", 1),
+        "      echo event dzsel $&tnow",
+        *["      " + x for x in clear("flag_clr", "win_clr")],
+        "      let state = 4",
+        "    else",
+        "    if state eq 4",
+        *["      " + x for x in read("win_max", "v(win)", "window_from")
+          + read("flag_max", "v(flag)", "window_from")],
+        "      if flag_max > vhalf",
+        *["        " + x for x in back_to_helper],
+        "      else",
+        "        if win_max > vhalf",
+        *["          " + x for x in clear("flag_clr", "win_clr")],
+        "        else",
+        f"          if j - window >= {s['win_cycles']}",
+        "            " + set_level("g2", 0),
+        "            echo event win_held $&tnow",
+        "            echo event gm_back $&tnow",
+        "            let tlock = tnow",
+        "            let window = j",
+        "            let state = 5",
+        "          end",
+        "        end",
+        "      end",
+        "    else",
+        f"      if j - window >= {s['check_cycles']}",
+        "        let window = j",
+        *["        " + x for x in read("flag_max", "v(flag)", "tlock")],
+        "        if flag_max > vhalf",
+        *["          " + x for x in back_to_helper],
+        "        else",
+        "          let tail_from = tnow - tail",
+        "          if tail_from < thandover",
+        "            let tail_from = thandover",
+        "          end",
+        "          meas tran phase_max max v(xpipwake.osc_phase) from=$&tail_from to=$&tnow",
+        "          meas tran phase_min min v(xpipwake.osc_phase) from=$&tail_from to=$&tnow",
+        "          meas tran phase_mean avg v(xpipwake.osc_phase) from=$&tail_from to=$&tnow",
+        "          if phase_max - phase_mean < held_limit",
+        "            if phase_mean - phase_min < held_limit",
+        "              echo event held $&tnow",
+        "              let running = 0",
+        "              break",
+        "            end",
+        "          end",
+        "        end",
+        "      end",
+        "    end",
+        "    end",
+        "    end",
+        "    end",
+        "    end",
+        "    let j = j + 1",
+        "    let tgrid = grid0 + j*clk62",
+        "  end",
+        "  let next = tgrid",
+        "  if clear_pending > 0",
+        "    if clear_end < tgrid",
+        "      let next = clear_end",
+        "    end",
+        "  end",
+        "  delete all",
+        "  stop when time > $&next",
+        "  resume",
+        "end",
+    ]
+    return body
+
+
 def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
     s = settings
     ref_mid = s["ref_delay"] + s["ref_edge"] / 2
-    window = dict(window, edge=ref_mid, on=s["handover"] - s["carrier_lead"])
+    window = dict(window, edge=ref_mid)
+    vdd = corner_vdd()
 
     # pfd_dz compares FB with REF through a replica of the divider's latency, so the helper rests
     # where a count ends on the buffered REF edge; the first count ends fb_offset after it
@@ -246,32 +636,56 @@ def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
     count_end = ref_mid + ref_buffer + s["fb_offset"]
     theta0 = -2 * math.pi * ((f_start * count_end) % fit.modulus)
 
+    product_text = PRODUCT.read_text()
+    cells_text = Path(netlist).read_text()
+    product = behavioural_product(product_text, cells_text, (ROOT / "netlists" / "divider.spice").read_text(),
+                                  (ROOT / "netlists" / "coil.spice").read_text(), fit, window, theta0)
+    ports = subckt_ports(product_text, "pipwake")
+    hact = "HACT" in {p.upper() for p in ports}
+    saved = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.vctrl)",
+             "v(xpipwake.vmid)", "v(xpipwake.fb)", "v(xpipwake.up)", "v(xpipwake.dn)", "v(flag)",
+             "v(win)", "v(ss_en)", "v(dz_sel)", "v(g2)"]
+    saved += ["v(hact)"] if hact else []
+
     return "\n".join([
-        f"* settling run at {fit.f_target / 1e9:.2f} GHz: behavioural oscillator and divider,"
-        " other blocks transistors",
+        f"* settling run at {fit.f_target / 1e9:.2f} GHz: the product loop, its oscillator and"
+        " dividers behavioural",
         f".include {header}",
         f".include {netlist}",
         f".include {BEHAVIOURAL}",
-        f".param ref_delay={s['ref_delay']:.6g} ref_edge={s['ref_edge']:.6g}"
-        f" preset_end={s['preset_end']:.6g} handover={s['handover']:.6g}",
-        f".include {LOOP}",
-        oscillator_line(fit, window, theta0),
-        divider_line(fit),
+        "",
+        product,
+        "* SUPPLIES",
+        "vvdd vdd 0 {vdd}",
+        "vvcc vcc 0 {vcc}",
+        "",
+        *bench_lines(ports, fit, vdd, s),
         "",
         ".option method=trap trtol=3 gminsteps=0",
         ".control",
-        "save v(ref) v(fb) v(phase) v(freq) v(vctrl) v(tp) v(tn)",
-        f"tran 10p {s['stop']:.6g} 0 {s['tmax']:.6g}",
+        "save " + " ".join(saved),
+        *control_lines(vdd, hact, fit.f_target, s),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata settle_raw.txt v(ref) v(fb) v(phase) v(freq) v(vctrl) v(tp) v(tn)",
+        "wrdata settle_raw.txt " + " ".join(saved),
         "let points = length(time)",
         "echo settle_points $&points",
         ".endc",
         ".end",
         "",
     ])
+
+
+def events(log):
+    """Moments the sequence echoed, in seconds: the first of each name, and every flag_set."""
+    found = {}
+    for name, value in re.findall(r"^event (\w+) ([-+0-9.eE]+)\s*$", log, re.M):
+        if name == "flag_set":
+            found.setdefault(name, []).append(float(value))
+        else:
+            found.setdefault(name, float(value))
+    return found
 
 
 def sampler_phase(t, theta, f_nom, edges):
@@ -282,8 +696,15 @@ def sampler_phase(t, theta, f_nom, edges):
     return -wrapped / (2 * np.pi * f_nom)
 
 
+def strictly_increasing(data):
+    """The record without the repeated time points a stop and resume can leave."""
+    t = data["time"]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return {name: values[keep] for name, values in data.items()}
+
+
 def settle_series(data, fit, settings=SETTLE):
-    """REF edges, sampler phase (s) and VCTRL at each edge; FB edges.
+    """REF edges, sampler phase (s) and VCTRL at each edge.
 
     The buffered REF edge follows its source edge by a fixed delay, but its crossing, interpolated
     between time steps of 10-30 ps, scatters by about 3 ps peak to peak. The edges are therefore
@@ -297,37 +718,86 @@ def settle_series(data, fit, settings=SETTLE):
     edges = edges[edges < t[-1] - 0.1e-9]
     return {
         "edges": edges,
-        "phase": sampler_phase(t, data["v(phase)"], fit.f_target, edges),
-        "vctrl": np.interp(edges, t, data["v(vctrl)"]),
-        "fb_edges": measure.crossings(t, data["v(fb)"], vdd / 2, "rise"),
+        "phase": sampler_phase(t, data["v(xpipwake.osc_phase)"], fit.f_target, edges),
+        "vctrl": np.interp(edges, t, data["v(xpipwake.vctrl)"]),
     }
 
 
-def settle_figures(series, settings=SETTLE):
-    s = settings
-    edges, phase = series["edges"], series["phase"]
-    if edges.size < 2 * s["tail_cycles"]:
+def held_tail(edges, phase, band, cycles):
+    """Equilibrium as the mean of the last cycles edges; NotSettled unless all of them lie within
+    band of it."""
+    edges, phase = np.asarray(edges, float), np.asarray(phase, float)
+    if edges.size != phase.size:
+        raise ValueError(f"{edges.size} edges, {phase.size} phases")
+    if edges.size < 2 * cycles:
         raise BenchError(f"only {edges.size} REF edges in the record")
-
-    # equilibrium the run reaches; a loop that still slips has none
-    tail = phase[-s["tail_cycles"]:]
+    tail = phase[-cycles:]
     equilibrium = float(np.mean(tail))
-    if np.ptp(tail) > 2 * s["band_ps"] * 1e-12:
-        raise measure.NotSettled(f"sampler phase spans {np.ptp(tail) * 1e12:.1f} ps over the last"
-                                 f" {s['tail_cycles']} REF cycles")
-    settle_s = measure.settle_time(edges, phase - equilibrium, s["band_ps"] * 1e-12, edges[0])
-    settle_s += edges[0]
+    spread = float(np.max(np.abs(tail - equilibrium)))
+    if spread > band:
+        raise measure.NotSettled(f"sampler phase strays {spread * 1e12:.1f} ps from its mean over"
+                                 f" the last {cycles} REF cycles")
+    return equilibrium
 
-    # helper: FB against REF until it stays within DZ_h of where it rests at the hand-over
-    before = edges[edges < s["handover"]]
-    fb_offset = measure.nearest_offsets(before, series["fb_edges"])
-    fb_rest = float(np.mean(fb_offset[-10:]))
-    helper_s = measure.settle_time(before, fb_offset - fb_rest, s["helper_band_ps"] * 1e-12,
-                                   before[0]) + before[0]
 
+def pulses(t, v, level, start):
+    """Rising crossings of level at or after start."""
+    times = measure.crossings(t, v, level, "rise")
+    return int(np.count_nonzero(times >= start))
+
+
+def quiet_before(t, signals, level, start, end, edges, cycles):
+    """True if every signal stays below level from start to end and that span holds at least
+    cycles REF edges."""
+    if not start < end:
+        raise ValueError(f"window {start}..{end} is empty")
+    inside = (t >= start) & (t <= end)
+    if not np.any(inside):
+        raise ValueError("no time point in the window")
+    held = all(float(np.max(np.asarray(v)[inside])) < level for v in signals)
+    count = int(np.count_nonzero((np.asarray(edges) > start) & (np.asarray(edges) < end)))
+    return held and count >= cycles
+
+
+def settle_figures(series, data, moments, settings=SETTLE):
+    s = settings
+    vdd = corner_vdd()
+    t = data["time"]
+    for name in ("helper_quiet", "window_start", "handover", "dzsel", "win_held", "gm_back", "held"):
+        if name not in moments:
+            raise measure.NotSettled(f"the sequence never reached {name}"
+                                     f" (run ended at {t[-1] * 1e6:.3f} us)")
+    if "flag_set" in moments:
+        raise BenchError(f"FLAG set after the hand-over at {moments['flag_set'][0] * 1e6:.3f} us")
+
+    # the hand-over must follow a whole window of quiet helper flags
+    helper = [data["v(hact)"]] if "v(hact)" in data else [data["v(xpipwake.up)"], data["v(xpipwake.dn)"]]
+    edges = series["edges"]
+    if not quiet_before(t, helper + [data["v(flag)"]], vdd / 2, moments["window_start"],
+                        moments["helper_quiet"], edges, s["helper_cycles"]):
+        raise BenchError(f"hand-over at {moments['handover'] * 1e6:.3f} us before HACT and FLAG"
+                         f" were clear for {s['helper_cycles']} REF cycles")
+    ss_on = measure.crossings(t, data["v(ss_en)"], vdd / 2, "rise")
+    if ss_on.size != 1 or ss_on[0] < moments["helper_quiet"]:
+        raise BenchError("the sampler pump came on other than once after the helper went quiet")
+
+    equilibrium = held_tail(edges, series["phase"], s["band_ps"] * 1e-12, s["tail_cycles"])
+    settle_s = measure.settle_time(edges, series["phase"] - equilibrium, s["band_ps"] * 1e-12,
+                                   edges[0]) + edges[0]
+    preset_end = s["preset_end"]
+    preset_error = np.interp(preset_end, t, data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"])
+    helper_pulses = sum(pulses(t, data[v], vdd / 2, moments["win_held"])
+                        for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
     return {
         "settle_us": settle_s * 1e6,
-        "helper_us": helper_s * 1e6,
+        "helper_quiet_us": moments["helper_quiet"] * 1e6,
+        "handover_us": moments["handover"] * 1e6,
+        "dzsel_us": moments["dzsel"] * 1e6,
+        "win_held_us": moments["win_held"] * 1e6,
+        "gm_back_us": moments["gm_back"] * 1e6,
+        "stop_us": moments["held"] * 1e6,
+        "helper_pulses": helper_pulses,
+        "preset_error_mv": float(preset_error) * 1e3,
         "equilibrium_ps": equilibrium * 1e12,
         "vctrl_final": float(series["vctrl"][-1]),
     }
@@ -338,19 +808,22 @@ def settle():
     folder = spice.run_folder("settle")
     fit = measure_and_fit(header, netlist, folder, 31)
     track = measure_track_window(header, netlist, folder / "track")
+    record = dict(vars(fit), track_open=track[0], track_close=track[1], ref_buffer=track[2])
+    (folder / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # the loop run is bounded by its simulated time; signoff's minutes bound the bench
     log = spice.run(settle_deck(header, netlist, fit, carrier_window(track), track[2]), folder,
                     "settle", limit_s=None)
-    series = settle_series(measure.read_wrdata(folder / "settle_raw.txt"), fit)
+    data = strictly_increasing(measure.read_wrdata(folder / "settle_raw.txt"))
+    series = settle_series(data, fit)
     table = np.column_stack([series["edges"], series["phase"] * 1e12, series["vctrl"]])
     np.savetxt(folder.parent / "settle.csv", table, delimiter=",",
                header="time_s,phase_ps,vctrl_v", comments="")
 
-    figures = settle_figures(series)
+    figures = settle_figures(series, data, events(log))
     points = int(re.search(r"settle_points\s+(\d+)", log).group(1))
     figures["cpu_s"] = cpu_seconds()
-    figures["steps_per_us"] = points / (SETTLE["stop"] * 1e6)
+    figures["steps_per_us"] = points / (data["time"][-1] * 1e6)
     return figures
 
 
