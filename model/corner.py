@@ -503,13 +503,21 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
         "let window = 0",
         "let clear_pending = 0",
         "let clear_end = 0",
-        "let running = 1",
+        "let running = 0",
+        "let tlast = -1",
         "let tlock = 0",
         "let thandover = 0",
         "stop when time > $&tgrid",
         f"tran 10p {s['stop']:.6g} 0 {s['tmax']:.6g}",
+        "* a transient that never started, or a resume that made no progress, ends the loop",
+        "let running = length(time)",
         "while running > 0",
         "  let tnow = time[length(time) - 1]",
+        "  if tnow < tlast + 1e-13",
+        "    echo event stalled $&tnow",
+        "    break",
+        "  end",
+        "  let tlast = tnow",
         "  if tnow > tstop - 1e-12",
         "    let running = 0",
         "    break",
@@ -661,7 +669,7 @@ def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
         "",
         *bench_lines(ports, fit, vdd, s),
         "",
-        ".option method=trap trtol=3 gminsteps=0",
+        ".option method=trap trtol=3",
         ".control",
         "save " + " ".join(saved),
         *control_lines(vdd, hact, fit.f_target, s),
@@ -767,6 +775,8 @@ def settle_figures(series, data, moments, settings=SETTLE):
         if name not in moments:
             raise measure.NotSettled(f"the sequence never reached {name}"
                                      f" (run ended at {t[-1] * 1e6:.3f} us)")
+    if "stalled" in moments:
+        raise BenchError(f"the transient stalled at {moments['stalled'] * 1e6:.3f} us")
     if "flag_set" in moments:
         raise BenchError(f"FLAG set after the hand-over at {moments['flag_set'][0] * 1e6:.3f} us")
 
