@@ -830,7 +830,13 @@ def settle():
     np.savetxt(folder.parent / "settle.csv", table, delimiter=",",
                header="time_s,phase_ps,vctrl_v", comments="")
 
-    figures = settle_figures(series, data, events(log))
+    # the preset error goes into the message of a failed run too
+    preset_error = np.interp(SETTLE["preset_end"], data["time"],
+                             data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"]) * 1e3
+    try:
+        figures = settle_figures(series, data, events(log))
+    except (BenchError, measure.NotSettled) as error:
+        raise type(error)(f"{error}; preset error {preset_error:.1f} mV") from error
     points = int(re.search(r"settle_points\s+(\d+)", log).group(1))
     figures["cpu_s"] = cpu_seconds()
     figures["steps_per_us"] = points / (data["time"][-1] * 1e6)
