@@ -42,7 +42,9 @@ The oscillator integrates its excess phase against f_nom = 31 x 250 MHz on a 1 F
 Each tank node is VCC +- A sin(2 pi f_nom t + theta) behind the tank resistance. The divider makes
 FB, a 1.2 V edge of 40 ps (10-90 %) behind 200 ohm, once every 31 cycles of the same total phase,
 one measured latency after the crossing that ends the count. The first count ends 150 ps after
-the buffered REF edge, which is 150 ps off the replica's rest point.
+the buffered REF edge, 150 ps off the rest point that pfd_dz's replica is meant to give. The
+oscillator starts at f(VMID), 35 MHz above the target at typical, so FB moves by about 18 ps a
+cycle during the 60 ns preset.
 
 The varactors hang on VCTRL by their gates as in the vco cell, with their source and drain biased
 through the cell's rppd network. Their tank side goes to VCC, the tank's AC ground, and not to TP
@@ -105,10 +107,124 @@ phase, so the edge-by-edge check after the run has margin.
 From the record the script also checks what the logic saw: the hand-over came after a span of at
 least 64 REF edges over which HACT and FLAG stayed below vdd/2, and SS_EN rose once, after that.
 helper_pulses counts the rising edges of pfd_dz's UP and DN (the helper pump's inputs) from the
-moment WIN holds to the end of the run. preset_error_mv is VCTRL - VMID at the end of preset. The
-bench also prints equilibrium_ps, vctrl_final, cpu_s (the script and all its simulations) and
-steps_per_us (accepted time points a microsecond of loop). `$SIGNOFF_DIR/settle.csv` holds time,
+moment WIN holds to the end of the run. preset_error_mv is VCTRL - VMID at the end of preset, and a
+run that fails later states it in its message. The bench also prints equilibrium_ps, vctrl_final,
+cpu_s (the script and all its simulations) and steps_per_us (accepted time points a microsecond of
+loop). `$SIGNOFF_DIR/settle.csv` holds time,
 phase and VCTRL at each REF edge, and `python3 model/corner.py plot TABLE.csv doc/plots/settle.png`
 draws it.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below is from the schematic (cells as merged from branch `pfd` at the time of the run)
+with the behavioural oscillator and divider fitted at the corner. The typical fit was band 2,
+f(0.6 V) = 7.795 GHz, K_vco = -464 MHz/V at the lock point (VCTRL 0.696 V), A = 0.290 V a side,
+divider latency 492 ps with the count ending on a rising crossing, track window 389 to 563 ps
+after the REF source edge and the buffered REF 91 ps after it.
+
+| run | corner | pfd_dz and fll_cp | loop | result | CPU |
+|---|---|---|---|---|---|
+| settle (signoff sim) | typical | 328 MOS devices, fll_cp before its preset fix | stopped by signoff's 30-minute limit at 0.94 us | helper state throughout; FLAG clear from 0.88 us, HACT set in every CLK62 cycle; VCTRL 0.400 V at the end of preset against VMID 0.616 V (same deck, scratch run) | about 33 min, 33-37 ns of loop a CPU minute |
+| settle (signoff sim), twice | slow | as above | first no operating point, then stopped at 0.52 us to move to the lighter cell | the operating point failed without gmin stepping (fixed); after the fix, helper state at the stop | about 20 min |
+| settle (signoff sim) | typical | 147 MOS devices (lighter cell), reworked preset | the full 4 us | helper state to the end: a DN pulse in every REF cycle from 0.1 us (250 a microsecond, no UP), HACT set in every CLK62 cycle, FLAG clear after 1 us; phase parked at -4.0 ps (0.15 ps span over the last 50 cycles) at 7.749995 GHz, VCTRL 0.6961 V; preset_error +3.4 mV; the bench fails with "the sequence never reached helper_quiet" | about 68 min (63 in the loop, 63 ns of loop a CPU minute, 38.5 k steps/us) |
+| settle (signoff sim) | slow | lighter cell, reworked preset | stopped at 1.2 us to free the core for the scratch runs below | helper state throughout; FLAG clear from 0.48 us, HACT set in every CLK62 cycle | about 21 min |
+| scratch, helper only, no sequence | typical | lighter cell | 0.8 us | see below | 13 min |
+| scratch, pump idle (PFD_EN low) and pump off | typical | lighter cell | 0.22 us each | standing current into the filter 4 nA (pump enabled, idle) and 5-17 nA (pump off), preset VCTRL - VMID = +3.4 mV | 4 min each |
+
+settle_us has no value at any corner yet: the loop never leaves the helper state, so the bench fails
+with "the sequence never reached helper_quiet". The slow run on the lighter cell was stopped at
+1.2 us in the same state, and the fast corner was not run, for lack of time.
+
+### Why the helper does not go quiet (typical, lighter pfd_dz)
+
+The helper-only scratch run (the settling deck without the sequence, 0.8 us, waveforms of UP, DN,
+FB, REF and VCTRL) shows:
+
+- From 0.1 us on, pfd_dz sends a DN pulse in every REF cycle and no UP pulse (191 DN, 0 UP from
+  0.1 to 0.8 us). HACT, which is set by any pulse beyond DZ_h, is therefore set in every cycle.
+- The DN width follows FB - REF (buffered REF to FB) as about 710 ps - 1.07 (FB - REF): 522 ps at
+  183 ps, 258 ps at 447 ps, 191 ps at 484 ps.
+- From 0.75 us the loop stands still with those pulses: FB - REF holds at 483-484 ps, the sampler
+  phase at -12 ps (within 0.5 ps), the frequency at 7.7500 GHz and VCTRL at 0.6955 V, changing by
+  about 2 uV a cycle. A 191 ps pulse of the 65 uA pump would put 12 fC, 0.2 mV a cycle, on the
+  filter, so the pump's net charge from each DN pulse is close to zero.
+
+The helper therefore rests where a DN pulse of about 190 ps gives no net charge, not inside its
+dead zone, and HACT can never stay clear for 64 cycles. By the width law above the DN pulse would
+only fall to the 96 ps threshold pulse near FB - REF = 570 ps, some 80 ps from the pfd bench's 494 ps
+replica, and the loop never goes there.
+
+The 4 us typical settling run showed the same picture to its end: 250 DN pulses and no UP pulse a
+microsecond, HACT set in every CLK62 cycle, and the phase parked at -4.0 ps. The idle and off runs rule out a standing leak on VCTRL (4-17 nA), so the lost
+charge of a ~190 ps DN pulse comes from the pump's switching. A likely cause is the dump error
+(54 mV at typical in the pfd note), which the switch nodes carry onto VCTRL at every pulse; we did
+not check it. Both the rest point and the lost charge belong to pfd_dz and fll_cp. Once the helper
+rests inside its dead zone, the sequence in this bench runs on unchanged.
+
+### Cost
+
+With the 328-device pfd_dz the product deck has 3595 equations and about 870 MOS devices (about
+690 with the lighter cell). An accepted step then costs about 35 ms, at about 5.4 Newton iterations,
+and a REF cycle takes about 155 accepted steps with the carrier off (44 ns scratch runs). The old cell gave 33-37 ns of loop a CPU minute.
+The lighter cell gives 63 ns a CPU minute (4 us typical run, all in the helper state). The block measurements take
+about 5 minutes (one ngspice at a time). A settling run that hands over near 1 us and holds by
+about 2.4 us would need about 40 CPU minutes at typical, twice the budget of 20. The carrier
+window's breakpoints cost about 13 % more accepted steps while the carrier is off (same scratch
+runs: 1703 against 1500 with a tanh window), which the run pays to save rejected steps after the
+hand-over. We kept them but did not measure the saving.
+
+## Failures, causes and fixes
+
+Earlier settling decks (a hand-made loop around the same blocks, the sequence timed by the bench):
+
+- FB edges came out quantised by up to 100 ps, and the carrier was stepped at about 60 ps. A
+  behavioural source has no truncation error of its own. The private pacing RCs fix it.
+- With ngspice's default trtol of 7, FB edges scattered by 7 ps rms against the exact count
+  boundary. trtol = 3 gives 0.12 ps, and the deck keeps it.
+- A 1e15 ohm hold resistor left the phase node nearly floating at the operating point. 1 Mohm (a
+  time constant of 1e6 s) does the same job.
+- The carrier window shifted the sampled zero by 3-4 ps (37 mV rms on the held value against a
+  continuous carrier), because the spd's coupling high-pass remembers the carrier's onset. The
+  window now opens 0.4 ns early on a 40 ps ramp and closes 40 ps after the hold on a 10 ps ramp
+  (5.5 mV rms). Narrower windows were worse.
+- The buffered REF crossing scattered by 2-3 ps peak to peak between steps. The phase is taken
+  from the source edges plus the mean buffered delay.
+- FB's first edge was placed for a PFD without its latency replica, 340 ps off the helper's rest
+  point. It is now placed 150 ps off that rest point.
+- The bench handed over at a fixed time while the helper was still pumping (FB 62-69 ps from the
+  replica, inside DZ_f, so FLAG stayed clear). Switching the helper pump off dropped VCTRL by its
+  I R1 (20 mV, about +9 MHz), beyond the sampler's lock-in range, and the loop slipped every
+  0.12 us. The sequence now waits for HACT and FLAG to stay clear for 64 REF cycles, and the
+  helper stays enabled at DZ_f.
+
+This deck:
+
+- At the slow corner (125 C) the operating point failed: source stepping alone did not converge,
+  nor did the transient operating point. The deck had skipped gmin stepping because an older
+  runner took its failure message for an error. The runner now passes stepping warnings, so the
+  deck allows gmin stepping again, and the slow operating point converges by dynamic gmin
+  stepping in 17 s.
+- When that operating point failed, every `resume` started a new transient ("run starting")
+  and the stop loop never ended. The loop now starts only if the transient produced a time
+  vector, and it ends with an `event stalled` (a bench failure) if a resume makes no progress.
+- The first product-deck run at typical (pfd_dz of 328 MOS devices, fll_cp before its preset fix)
+  was stopped by signoff's 30-minute limit at 0.94 us of loop, still in the helper state: FLAG had
+  cleared at 0.88 us but HACT had not. It ran 33-37 ns of loop a CPU minute (35 ms an accepted
+  step, 3595 equations, about 155 steps a REF cycle with the carrier off). Its preset left VCTRL at
+  0.400 V against VMID 0.616 V (-217 mV), so the helper started about 140 MHz off. The bench's
+  minutes were raised to fit the run, and the run was repeated on the lighter pfd_dz and the
+  reworked fll_cp preset from branch `pfd`.
+
+## Open
+
+- The settling run cannot finish until the helper rests inside its dead zone (above). The sequence,
+  the stop and the measurements have been exercised only in scratch runs with the flag thresholds
+  forced, which took the deck through every state and out at the stop.
+- CPU: at 60-75 ns of loop a CPU minute in the helper state the run needs about 40 CPU minutes at
+  typical against a budget of 20. signoff's minutes for the bench are 120 to fit it.
+- The slow and fast corners have not been run on the lighter pfd_dz to the end.
+- In `netlists/pipwake.spice` each logic-input buffer's output net differs from its input port only
+  in case (for example `xbuf_fll fll_en FLL_EN`). SPICE folds case, so every one of these kit
+  buffers drives its own input, and the logic levels reach the blocks unbuffered. This bench keeps
+  the product netlist as it is. The fix (distinct names for the buffered nets) belongs to that
+  netlist.
