@@ -220,7 +220,7 @@ This deck:
 - The settling run cannot finish until the helper rests inside its dead zone (above). The sequence,
   the stop and the measurements have been exercised only in scratch runs with the flag thresholds
   forced, which took the deck through every state and out at the stop.
-- CPU: at 60-75 ns of loop a CPU minute in the helper state the run needs about 40 CPU minutes at
+- CPU: at 63 ns of loop a CPU minute the run would need about 40 CPU minutes at
   typical against a budget of 20. signoff's minutes for the bench are 120 to fit it.
 - The slow and fast corners have not been run on the lighter pfd_dz to the end.
 - In `netlists/pipwake.spice` each logic-input buffer's output net differs from its input port only
