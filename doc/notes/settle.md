@@ -116,8 +116,10 @@ draws it.
 
 ## Results
 
-Every figure below is from the schematic (cells as merged from branch `pfd` at the time of the run)
-with the behavioural oscillator and divider fitted at the corner. The typical fit was band 2,
+Every figure below is from the schematic with the behavioural oscillator and divider fitted at the
+corner. The runs on the lighter cell used pfd_dz and fll_cp of branch `pfd` at 351bdc5. The later
+fll_cp change there (longer preset pairs, one sink finger fewer) is merged but has not been run
+here. The typical fit was band 2,
 f(0.6 V) = 7.795 GHz, K_vco = -464 MHz/V at the lock point (VCTRL 0.696 V), A = 0.290 V a side,
 divider latency 492 ps with the count ending on a rising crossing, track window 389 to 563 ps
 after the REF source edge and the buffered REF 91 ps after it.
@@ -129,6 +131,7 @@ after the REF source edge and the buffered REF 91 ps after it.
 | settle (signoff sim) | typical | 147 MOS devices (lighter cell), reworked preset | the full 4 us | helper state to the end: a DN pulse in every REF cycle from 0.1 us (250 a microsecond, no UP), HACT set in every CLK62 cycle, FLAG clear after 1 us; phase parked at -4.0 ps (0.15 ps span over the last 50 cycles) at 7.749995 GHz, VCTRL 0.6961 V; preset_error +3.4 mV; the bench fails with "the sequence never reached helper_quiet" | about 68 min (63 in the loop, 63 ns of loop a CPU minute, 38.5 k steps/us) |
 | settle (signoff sim) | slow | lighter cell, reworked preset | stopped at 1.2 us to free the core for the scratch runs below | helper state throughout; FLAG clear from 0.48 us, HACT set in every CLK62 cycle | about 21 min |
 | scratch, helper only, no sequence | typical | lighter cell | 0.8 us | see below | 13 min |
+| scratch, helper only, FB high 40 % of the cycle | typical | lighter cell | 0.8 us | same DN pulses and rest point as with 50 % | 13 min |
 | scratch, pump idle (PFD_EN low) and pump off | typical | lighter cell | 0.22 us each | standing current into the filter 4 nA (pump enabled, idle) and 5-17 nA (pump off), preset VCTRL - VMID = +3.4 mV | 4 min each |
 
 settle_us has no value at any corner yet: the loop never leaves the helper state, so the bench fails
@@ -153,6 +156,11 @@ The helper therefore rests where a DN pulse of about 190 ps gives no net charge,
 dead zone, and HACT can never stay clear for 64 cycles. By the width law above the DN pulse would
 only fall to the 96 ps threshold pulse near FB - REF = 570 ps, some 80 ps from the pfd bench's 494 ps
 replica, and the loop never goes there.
+
+The behavioural FB is high for half its cycle, the transistor divider's for 39-40 % (pfd note). A
+second helper-only scratch run with FB high for 1.59 ns of 4 ns gave the same DN pulses (190 ps in
+every cycle) and the same rest point (FB - REF = 483.5 ps, 7.7502 GHz), so FB's duty is not the
+cause.
 
 The 4 us typical settling run showed the same picture to its end: 250 DN pulses and no UP pulse a
 microsecond, HACT set in every CLK62 cycle, and the phase parked at -4.0 ps. The idle and off runs rule out a standing leak on VCTRL (4-17 nA), so the lost
@@ -223,6 +231,8 @@ This deck:
 - CPU: at 63 ns of loop a CPU minute the run would need about 40 CPU minutes at
   typical against a budget of 20. signoff's minutes for the bench are 120 to fit it.
 - The slow and fast corners have not been run on the lighter pfd_dz to the end.
+- The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
+  difference to the helper (above), but the behavioural divider could copy the measured duty.
 - In `netlists/pipwake.spice` each logic-input buffer's output net differs from its input port only
   in case (for example `xbuf_fll fll_en FLL_EN`). SPICE folds case, so every one of these kit
   buffers drives its own input, and the logic levels reach the blocks unbuffered. This bench keeps
