@@ -171,15 +171,15 @@ rests inside its dead zone, the sequence in this bench runs on unchanged.
 
 ### Cost
 
-With the 328-device pfd_dz the product deck has 3595 equations and about 870 MOS devices (about
-690 with the lighter cell). An accepted step then costs about 35 ms, at about 5.4 Newton iterations,
-and a REF cycle takes about 155 accepted steps with the carrier off (44 ns scratch runs). The old cell gave 33-37 ns of loop a CPU minute.
-The lighter cell gives 63 ns a CPU minute (4 us typical run, all in the helper state). The block measurements take
-about 5 minutes (one ngspice at a time). A settling run that hands over near 1 us and holds by
-about 2.4 us would need about 40 CPU minutes at typical, twice the budget of 20. The carrier
-window's breakpoints cost about 13 % more accepted steps while the carrier is off (same scratch
-runs: 1703 against 1500 with a tanh window), which the run pays to save rejected steps after the
-hand-over. We kept them but did not measure the saving.
+With the 328-device pfd_dz the product deck has 3595 equations and about 870 MOS devices (about 690
+with the lighter cell). An accepted step then costs about 35 ms, at about 5.4 Newton iterations, and
+a REF cycle takes about 155 accepted steps with the carrier off (44 ns scratch runs). The old cell
+gave 33-37 ns of loop a CPU minute. The lighter cell gives 63 ns a CPU minute (4 us typical run, all
+in the helper state). The block measurements take about 5 minutes (one ngspice at a time). A
+settling run that hands over near 1 us and holds by about 2.4 us would need about 40 CPU minutes at
+typical, twice the budget of 20. The carrier window's breakpoints cost about 13 % more accepted
+steps while the carrier is off (same scratch runs: 1703 against 1500 with a tanh window), which the
+run pays to save rejected steps after the hand-over. We kept them but did not measure the saving.
 
 ## Failures, causes and fixes
 
@@ -228,8 +228,8 @@ This deck:
 - The settling run cannot finish until the helper rests inside its dead zone (above). The sequence,
   the stop and the measurements have been exercised only in scratch runs with the flag thresholds
   forced, which took the deck through every state and out at the stop.
-- CPU: at 63 ns of loop a CPU minute the run would need about 40 CPU minutes at
-  typical against a budget of 20. signoff's minutes for the bench are 120 to fit it.
+- CPU: at 63 ns of loop a CPU minute the run would need about 40 CPU minutes at typical against a
+  budget of 20. signoff's minutes for the bench are 120 to fit it.
 - The slow and fast corners have not been run on the lighter pfd_dz to the end.
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
   difference to the helper (above), but the behavioural divider could copy the measured duty.
