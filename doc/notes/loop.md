@@ -38,3 +38,9 @@ that equilibrium, 3 ps after it and 3 ps before it.
   The count of rising crossings between REF edges also flips when an edge sits on a crossing. Fix,
   not yet run: wrap the phase error into half a period either side, and count the crossings of the
   sense that lies farther from the REF edge. The rows stay pending until that run.
+- Every kit buffer on a logic input of `netlists/pipwake.spice` had its output net named as its
+  input port in lower case (`xbuf_fll fll_en FLL_EN`). ngspice folds case, so each buffer drove its
+  own input and the blocks saw the bench's logic sources directly, through whatever resistance the
+  bench put in series. The buffered nets now carry the suffix `_buf`. A scan of every cell's netlist
+  for nets that differ only in case found one more pair, in pfd_dz (pfd note). Lock-bench figures
+  recorded before this change come from the loop with the buffers shorted.

@@ -235,6 +235,12 @@ sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
   sides pulsed at zero error. A 2.2 um MIM on each DZ_h latch node sets the threshold.
 - **An AOI21 on the latch nodes.** Driving UP straight from ZH, ZF and DZSEL saved ten devices but the
   pump then saw every partial dip (4 ps pulses at fast) and the DN side failed at slow. Dropped.
+- **Case-folded nets.** The UP and DN flops' stack nodes were labelled `upF` and `dnF`, and the DZ_f
+  qualifier outputs `UPF` and `DNF`. xschem keeps them apart, but ngspice folds case, so each flop's
+  stack node was tied to the DZ_f output of its own side, and every figure of the third cut was taken
+  on that circuit. The stack nodes are now `upS` and `dnS`. Bench pfd at typical then gave DZ_h 21/24 ps,
+  HACT 18/18 ps, DZ_f 232/232 ps and FLAG 224/224 ps (schematic), every row still met; the pulse at the
+  DZ_f threshold narrowed to 39 ps.
 
 ## Open
 
