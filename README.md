@@ -37,10 +37,10 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | correction opposes a 3 ps error, both signs | 1 | 1 (corrections +3.08 fC and -3.19 fC beyond the equilibrium run) | bench `lock`, typical | schematic |
 | static phase error, REF edge to the sampled crossing, before trim | reported | 55.8 ps | bench `lock`, typical | schematic |
 | settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | not met: the run is built but does not lock yet (see `doc/notes/settle.md`) | bench `settle`, typical | schematic with behavioural oscillator and divider |
-| helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 21 ps (typical), 30 / 30 (slow), 15 / 12 (fast) | bench `pfd` | schematic |
-| HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 15 / 15 ps (typical), 24 / 24 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
-| helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 216 / 216 ps (typical), 280 / 288 (slow), 168 / 160 (fast) | bench `pfd` | schematic |
-| FLAG threshold, REF ahead / FB ahead | 150 to 300 ps | 200 / 208 ps (typical), 280 / 280 (slow), 160 / 160 (fast) | bench `pfd` | schematic |
+| helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
+| HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 18 / 18 ps (typical), 27 / 27 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
+| helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 208 / 216 ps (typical), 280 / 280 (slow), 160 / 160 (fast) | bench `pfd` | schematic |
+| FLAG threshold, REF ahead / FB ahead | 150 to 300 ps | 200 / 200 ps (typical), 264 / 272 (slow), 160 / 160 (fast) | bench `pfd` | schematic |
 | helper pulses or flags between pfd_en rising and the first FB edge | 0 | 0 at every corner | bench `pfd` | schematic |
 | VCTRL against VMID with PRESET high (VMID from the bias cell) | at most 10 mV | 2.5 mV (typical), 2.8 (slow), 3.9 (fast) | bench `pfd` | schematic |
 | helper pump leakage onto VCTRL in standby, 125 C, no shunt | at most 0.5 nA | 0.23 nA (typical models), 0.21 (slow), 0.27 (fast) | bench `pfd` | schematic |

@@ -89,33 +89,34 @@ must pulse CLR after a restart.
 
 ## Figures (bench pfd, schematic)
 
-From `signoff sim signoff/pipwake.toml pfd --corner C`, the three corners run side by side. The dead
+From `signoff sim signoff/pipwake.toml pfd --corner C`, the three corners run side by side, on the
+cell with its case-folded nets repaired and the 26 um DZ_f resistors (failures below). The dead
 zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 120 to 320 ps).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| replica_ps | 495.1 | 673.7 | 362.6 | divider fb_latency 492 / 686 / 375 |
-| dz_h_up_ps / dz_h_dn_ps | 21 / 21 | 30 / 30 | 15 / 12 | 5 to 40 |
-| dz_hact_up_ps / dz_hact_dn_ps | 15 / 15 | 24 / 24 | 12 / 9 | 5 to 40 |
-| dz_f_up_ps / dz_f_dn_ps | 216 / 216 | 280 / 288 | 168 / 160 | 150 to 300 |
-| dz_flag_up_ps / dz_flag_dn_ps | 200 / 208 | 280 / 280 | 160 / 160 | 150 to 300 |
+| replica_ps | 495.9 | 674 | 363.2 | divider fb_latency 492 / 686 / 375 |
+| dz_h_up_ps / dz_h_dn_ps | 21 / 24 | 33 / 33 | 15 / 15 | 5 to 40 |
+| dz_hact_up_ps / dz_hact_dn_ps | 18 / 18 | 27 / 27 | 12 / 9 | 5 to 40 |
+| dz_f_up_ps / dz_f_dn_ps | 208 / 216 | 280 / 280 | 160 / 160 | 150 to 300 |
+| dz_flag_up_ps / dz_flag_dn_ps | 200 / 200 | 264 / 272 | 160 / 160 | 150 to 300 |
 | wrong_sign_h, wrong_sign_f | 0, 0 | 0, 0 | 0, 0 | 0 |
 | flags_left_after_clear | 0 | 0 | 0 | 0 |
 | pulses_before_fb | 0 | 0 | 0 | 0 |
 | first_compare_errors | 0 | 0 | 0 | 0 |
-| min_pulse_h_ps / min_pulse_f_ps | 113 / 108 | 73 / 40 | 81 / 60 | |
-| reset_pulse_ps | 248 | 345 | 180 | |
-| pfd_power_uw (in lock, within 20 ps of balance) | 116 | 99 | 137 | |
+| min_pulse_h_ps / min_pulse_f_ps | 79 / 54 | 98 / 74 | 35 / 56 |  |
+| reset_pulse_ps | 233 | 325 | 172 |  |
+| pfd_power_uw (in lock, within 20 ps of balance) | 99 | 86 | 118 |  |
 | i_up_min_ua .. i_up_max_ua | 58.5 .. 66.8 | 58.4 .. 63.7 | 59.2 .. 71.8 | 50 to 100 |
 | i_dn_min_ua .. i_dn_max_ua | 62.4 .. 67.2 | 54.9 .. 63.1 | 68.4 .. 73.2 | 50 to 100 |
-| pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 | |
-| dump_error_mv (largest, pulses included) | 68 | 71 | 87 | |
-| pump_power_uw (IB excluded: bias budget) | 112 | 101 | 127 | |
-| pfd_pump_power_uw | 228 | 199 | 265 | 300 at typical |
-| preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 | |
+| pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 |  |
+| dump_error_mv (largest, pulses included) | 68 | 71 | 87 |  |
+| pump_power_uw (IB excluded: bias budget) | 112 | 100 | 127 |  |
+| pfd_pump_power_uw | 210 | 186 | 246 | 300 at typical |
+| preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 |  |
 | preset_error_mv (\|VCTRL − VMID\|, settled) | 2.5 | 2.8 | 3.9 | at most 10 |
-| preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 | |
-| leak_na (corner temperature) | < 0.001 | 0.21 | < 0.001 | |
+| preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 |  |
+| leak_na (corner temperature) | < 0.001 | 0.21 | < 0.001 |  |
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
 
 The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
@@ -239,8 +240,8 @@ sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
   qualifier outputs `UPF` and `DNF`. xschem keeps them apart, but ngspice folds case, so each flop's
   stack node was tied to the DZ_f output of its own side, and every figure of the third cut was taken
   on that circuit. The stack nodes are now `upS` and `dnS`. Bench pfd at typical then gave DZ_h 21/24 ps,
-  HACT 18/18 ps, DZ_f 232/232 ps and FLAG 224/224 ps (schematic), every row still met; the pulse at the
-  DZ_f threshold narrowed to 39 ps.
+  HACT 18/18 ps, DZ_f 232/232 ps and FLAG 224/224 ps (schematic), and at slow DZ_f 304 ps, beyond 300.
+  The DZ_f resistors went from 31 to 26 um: 208/216, 280/280 and 160/160 ps (typical, slow, fast).
 
 ## Open
 
