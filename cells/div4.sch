@@ -243,3 +243,22 @@ C {lab_pin.sym} 2080 1740 0 0 {name=l150 lab=S1}
 C {lab_pin.sym} 2120 1770 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 2120 1740 0 0 {name=l152 lab=VSS}
 T {1u} 2140 1665 0 0 0.2 0.2 {}
+T {Reset pulls: the stack nodes that a held divider leaves without a DC path} 0 1860 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1960 0 0 {name=MNR0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1930 0 0 {name=l300 lab=mA}
+C {lab_pin.sym} -20 1960 0 0 {name=l301 lab=reset}
+C {lab_pin.sym} 20 1990 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 20 1960 0 0 {name=l303 lab=VSS}
+T {0.15u: mA between two off nMOS in reset} 40 1885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1960 0 0 {name=MNR1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1930 0 0 {name=l304 lab=pA}
+C {lab_pin.sym} 400 1960 0 0 {name=l305 lab=reset}
+C {lab_pin.sym} 440 1990 0 0 {name=l306 lab=VSS}
+C {lab_pin.sym} 440 1960 0 0 {name=l307 lab=VSS}
+T {0.15u: pA, data pMOS off in reset} 460 1885 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1960 0 0 {name=MPR2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1930 0 0 {name=l308 lab=VDD}
+C {lab_pin.sym} 820 1960 0 0 {name=l309 lab=RSTN}
+C {lab_pin.sym} 860 1990 0 0 {name=l310 lab=gate_mid}
+C {lab_pin.sym} 860 1960 0 0 {name=l311 lab=VDD}
+T {0.15u: clock gate stack, FB low} 880 1885 0 0 0.2 0.2 {}

@@ -519,3 +519,34 @@ C {lab_pin.sym} -20 4380 0 0 {name=l328 lab=fb_b}
 C {lab_pin.sym} 20 4410 0 0 {name=l329 lab=VSS}
 C {lab_pin.sym} 20 4380 0 0 {name=l330 lab=VSS}
 T {2.5u} 40 4305 0 0 0.2 0.2 {}
+T {Reset pulls: the stack nodes that a held divider leaves without a DC path} 0 4500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=MNR0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4570 0 0 {name=l900 lab=m02}
+C {lab_pin.sym} -20 4600 0 0 {name=l901 lab=reset}
+C {lab_pin.sym} 20 4630 0 0 {name=l902 lab=VSS}
+C {lab_pin.sym} 20 4600 0 0 {name=l903 lab=VSS}
+T {0.15u: m02 between two off nMOS in reset} 40 4525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4600 0 0 {name=MNR1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4570 0 0 {name=l904 lab=p0}
+C {lab_pin.sym} 400 4600 0 0 {name=l905 lab=reset}
+C {lab_pin.sym} 440 4630 0 0 {name=l906 lab=VSS}
+C {lab_pin.sym} 440 4600 0 0 {name=l907 lab=VSS}
+T {0.15u: p0, stage 0 data pMOS off in reset} 460 4525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4600 0 0 {name=MNR2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4570 0 0 {name=l908 lab=p4}
+C {lab_pin.sym} 820 4600 0 0 {name=l909 lab=reset}
+C {lab_pin.sym} 860 4630 0 0 {name=l910 lab=VSS}
+C {lab_pin.sym} 860 4600 0 0 {name=l911 lab=VSS}
+T {0.15u: p4, swallow data pMOS off in reset} 880 4525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4600 0 0 {name=MPR3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 4570 0 0 {name=l912 lab=VDD}
+C {lab_pin.sym} 1240 4600 0 0 {name=l913 lab=PRSTN}
+C {lab_pin.sym} 1280 4630 0 0 {name=l914 lab=p5}
+C {lab_pin.sym} 1280 4600 0 0 {name=l915 lab=VDD}
+T {0.15u: p5, ASEL pMOS off at 31} 1300 4525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 4600 0 0 {name=MPR4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 4570 0 0 {name=l916 lab=VDD}
+C {lab_pin.sym} 1660 4600 0 0 {name=l917 lab=PRSTN}
+C {lab_pin.sym} 1700 4630 0 0 {name=l918 lab=gate_mid}
+C {lab_pin.sym} 1700 4600 0 0 {name=l919 lab=VDD}
+T {0.15u: clock gate stack, CK low} 1720 4525 0 0 0.2 0.2 {}
