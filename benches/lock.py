@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Lock bench: the whole transistor loop, ten REF cycles started in lock at +3 ps and at -3 ps."""
+"""Lock bench: the whole transistor loop, ten REF cycles started at its equilibrium, 3 ps after it and 3 ps before it."""
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,14 +20,31 @@ T_REF = 1 / F_REF
 MODULUS = 31                    # rate 1: 7.75 GHz, ASEL high
 F_TARGET = MODULUS * F_REF
 STEP = 2.5e-12                  # trap step, about 50 an oscillator cycle
-PUMP_ON = 12e-9                 # amplitude and bias settled, pumps enabled here
-CYCLES = 10                     # REF cycles judged after PUMP_ON
+JOBS = 3                        # ngspice runs side by side
+
+# REF stimulus: one early pulse clocks the divider's first synchroniser, so the divider restarts on
+# the first periodic edge (E1). The pumps come on just before E1, E1 to E2 is the enable cycle
+# (the enable injects about 1.5 fC), and the ten judged cycles run from E2.
+DIVIDER_RELEASE = 0.3e-9
+EARLY_PULSE = 0.8e-9
+FIRST_EDGE = 1.6e-9             # earliest E1 at the source
+PUMP_LEAD = 0.4e-9              # ss_en rises this long before E1
+CYCLES = 10
 START_ERROR = 3e-12             # started this far from the equilibrium, each side
-FREQUENCY_TOLERANCE = 0.05e6    # 0.26 ps of drift over the ten cycles
-FREQUENCY_TRIES = 5
-SWEEP_CYCLES = 10               # REF cycles of the phase sweep that are fitted
-ENABLE_CYCLES = 1               # cycles after the pump's enable left out: it injects about 1.5 fC
-SWEEP_STEP = 13e-12             # REF phase advance a cycle in the sweep: ten points an oscillator period
+HOLD_LIMIT = 1e-12              # the run started at equilibrium must stay this close to its start
+
+# phase sweep: E1 fixed, REF later each cycle from E3, six samples over a period
+SWEEP_DELAY = 3.0e-9
+SWEEP_POINTS = 6
+DIP_WINDOW = (1.4e-9, 2.5e-9)   # pumps off, tank settled: VCTRL's start-up dip is read here
+
+# oscillator alone (the oscillator bench's deck): band from the window ends, then the curve near
+# the target. The whole loop runs about 30 MHz below it (wire loads, bias cell, divider).
+BAND_START = 3
+CURVE_OFFSETS = (0.0, 35e6, 70e6)
+LOOP_OFFSET = -30e6             # loop frequency less the oscillator's alone, first guess
+CALIBRATION_CYCLES = 3          # locked cycles from E2 that set the final VCTRL
+
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
 NETLISTS = [ROOT / "netlists" / name for name in ("coil.spice", "divider.spice", "pipwake.spice")]
 SAVED = ["vdiff", "vref", "vfb", "vctrl", "vnz", "ivcc", "ivdd"]
@@ -35,6 +53,8 @@ SAVED = ["vdiff", "vref", "vfb", "vctrl", "vnz", "ivcc", "ivdd"]
 class BenchError(RuntimeError):
     pass
 
+
+# FILTER
 
 def filter_capacitors(netlist):
     """C1 and C2 of the lpf cell from its cap_cmim instances (nominal plate capacitance)."""
@@ -63,46 +83,64 @@ def to_number(text):
     return float(match.group(1)) * scale.get(suffix, 1.0)
 
 
-def ref_source(delay, sweep_step=0.0, cycles=None):
-    """REF stimulus: rising edges at delay + k*(T_REF + sweep_step), 60 ps edges, half duty."""
-    count = cycles or int(np.ceil((PUMP_ON + (CYCLES + 2) * T_REF) / T_REF)) + 1
-    points = ["0 0"]
-    for k in range(count):
-        rise = delay + k * (T_REF + sweep_step)
+# DECKS
+
+def ref_edges_at_source(delay, count, sweep_step=0.0):
+    """Rising edges of the periodic REF at the source: E1 = delay, later by sweep_step each cycle from E3."""
+    k = np.arange(count)
+    return delay + k * T_REF + np.maximum(k - 1, 0) * sweep_step
+
+
+def ref_source(delay, count, sweep_step=0.0):
+    """REF stimulus: the early pulse, then 60 ps edges at half duty."""
+    points = ["0 0", f"{EARLY_PULSE:.6e} 0", f"{EARLY_PULSE + 60e-12:.6e} {{vdd}}",
+              f"{EARLY_PULSE + 0.4e-9:.6e} {{vdd}}", f"{EARLY_PULSE + 0.46e-9:.6e} 0"]
+    for rise in ref_edges_at_source(delay, count, sweep_step):
         points += [f"{rise:.6e} 0", f"{rise + 60e-12:.6e} {{vdd}}",
                    f"{rise + T_REF / 2:.6e} {{vdd}}", f"{rise + T_REF / 2 + 60e-12:.6e} 0"]
     return "vrefsrc refsrc 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, band, vctrl, ref_line, pump_on, stop):
-    """One run of the whole loop: codes held, VCTRL and the tank set at t = 0, pumps on at pump_on."""
+def pipwake_ports():
+    """Port list of the loop subcircuit, read from netlists/pipwake.spice."""
+    text = (ROOT / "netlists" / "pipwake.spice").read_text()
+    header = re.search(r"^\.subckt\s+pipwake\s+(.*?)^(?!\+)", text, re.M | re.S | re.I)
+    if not header:
+        raise BenchError("no pipwake subcircuit")
+    return [name.lower() for name in header.group(1).replace("+", " ").split()]
+
+
+def deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop):
+    """One run of the whole loop: codes held, the filter preset at t = 0, pumps on just before E1.
+
+    VCTRL starts dip above NZ: the varactor takes that much from C2 as the tank starts, so VCTRL
+    then sits at NZ and does not relax through R1 during the judged cycles."""
     bits = [(band >> k) & 1 for k in range(3)]
     level = {1: "{vdd}", 0: "0"}
     logic = {"b0": bits[0], "b1": bits[1], "b2": bits[2], "g0": 1, "g1": 1, "g2": 0, "asel": 1,
-             "vco_en": 1, "presc_en": 1, "fll_en": 0, "dz_sel": 0, "preset": 0, "flag_clr": 0,
-             "win_clr": 0, "sleep": 0, "rstn": 1}
+             "vco_en": 1, "presc_en": 1, "pfd_en": 1, "fll_en": 0, "dz_sel": 0, "preset": 0,
+             "flag_clr": 0, "win_clr": 0, "sleep": 0, "rstn": 1}
+    ports = pipwake_ports()
+    pump_on = delay - PUMP_LEAD
     lines = [f"* pipwake lock run, band {band}, vctrl {vctrl:.5f}",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in NETLISTS]
     lines += ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
               "* bench drivers on a supply of their own",
               "vvddb vddb 0 {vdd}",
-              ref_line,
+              ref_source(delay, count, sweep_step),
               "xrefdrv ref refsrc vddb 0 sg13g2_buf_4"]
-    for name, value in logic.items():
-        lines.append(f"v{name} {name} 0 {level[value]}")
-    lines += ["* divider reset released before the first REF edge",
-              "vdiv_rstn div_rstn 0 pwl(0 0 0.5n 0 0.56n {vdd})",
+    lines += [f"v{name} {name} 0 {level[value]}" for name, value in logic.items() if name in ports]
+    lines += [f"vdiv_rstn div_rstn 0 pwl(0 0 {DIVIDER_RELEASE:.4e} 0 {DIVIDER_RELEASE + 60e-12:.4e} {{vdd}})",
               f"vss_en ss_en 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 50e-12:.6e} {{vdd}})",
-              "xpll ref rstn outp outn b0 b1 b2 g0 g1 g2 asel vco_en presc_en div_rstn fll_en ss_en",
-              "+ dz_sel preset flag_clr win_clr sleep clk62 fb4 fbcnt0 fbcnt1 flag win vcc vdd 0 pipwake",
-              "* next stage of the output buffer",
-              "coutp outp 0 150f", "coutn outn 0 150f",
-              "* filter preset and a tank kick for an immediate start",
-              f".ic v(xpll.vctrl)={vctrl:.6f} v(xpll.nz)={vctrl:.6f} v(xpll.tp)={{vcc+0.1}} v(xpll.tn)={{vcc-0.1}}",
-              "* a 1 Gohm shunt on every node lets the operating point converge: a node of the divider",
-              "* floats at DC. It leaks 0.7 nA from VCTRL, under 0.03 fC over the judged cycles.",
-              ".options method=trap rshunt=1e9",
+              "xpll " + " ".join("0" if port == "vss" else port for port in ports) + " pipwake",
+              "* next stages: the output buffer's, and a kit buffer input on each flag"]
+    lines += ["coutp outp 0 150f", "coutn outn 0 150f"]
+    lines += [f"x{flag}load {flag}_load {flag} vddb 0 sg13g2_buf_1"
+              for flag in ("flag", "hact") if flag in ports]
+    lines += [f".ic v(xpll.vctrl)={vctrl + dip:.6f} v(xpll.nz)={vctrl:.6f} "
+              "v(xpll.tp)={vcc+0.1} v(xpll.tn)={vcc-0.1}",
+              ".options method=trap klu",
               f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let vdiff = v(xpll.tp) - v(xpll.tn)", "let vref = v(ref)", "let vfb = v(xpll.fb)",
@@ -112,43 +150,82 @@ def deck(header, netlist, band, vctrl, ref_line, pump_on, stop):
     return "\n".join(lines) + "\n"
 
 
-def simulate(header, netlist, folder, name, band, vctrl, ref_line, pump_on, stop):
+def simulate(header, netlist, folder, name, band, vctrl, dip, delay, count, sweep_step, stop):
     run_folder = Path(folder) / name
-    spice.run(deck(header, netlist, band, vctrl, ref_line, pump_on, stop), run_folder, "lock")
+    spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
     return measure.read_wrdata(run_folder / "wave.txt")
 
 
-def oscillator_frequency(data, start, stop):
-    t, v = data["time"], data["vdiff"]
-    window = (t >= start) & (t <= stop)
-    return measure.frequency(t[window], v[window], 0.0)
+# OSCILLATOR ALONE
+
+def oscillator_curve(header, netlist, folder, pool):
+    """Band with the most room around the target and the oscillator's curve near it, alone.
+
+    Returns band, margin (Hz) and a quadratic f(vctrl) through three points about the target."""
+    low, high = vco.window(header)
+    ends = {}
+
+    def measure_bands(bands):
+        tasks = [(band, v) for band in bands if band not in ends for v in (low, high)]
+        results = list(pool.map(lambda task: vco.point(header, netlist, folder / "oscillator", *task),
+                                tasks))
+        for band in {task[0] for task in tasks}:
+            ends[band] = {r["vctrl"]: r["f_hz"] for r in results if r["band"] == band}
+
+    def room(band):
+        f = list(ends[band].values())
+        return min(F_TARGET - min(f), max(f) - F_TARGET)
+
+    band = BAND_START
+    for _ in range(8):
+        measure_bands([band])
+        f_low, f_high = min(ends[band].values()), max(ends[band].values())
+        if f_low <= F_TARGET <= f_high:
+            break
+        # a larger code adds capacitance: lower frequency
+        band += 1 if F_TARGET < f_low else -1
+        if band not in range(8):
+            raise BenchError(f"{F_TARGET / 1e9:.2f} GHz lies in no band: {ends}")
+    else:
+        raise BenchError(f"band search did not settle: {ends}")
+    neighbour = band - 1 if max(ends[band].values()) - F_TARGET < F_TARGET - min(ends[band].values()) else band + 1
+    if neighbour in range(8):
+        measure_bands([neighbour])
+        if room(neighbour) > room(band):
+            band = neighbour
+    margin = room(band)
+
+    # three points near the target, placed on the line through the band's ends
+    (v1, f1), (v2, f2) = sorted(ends[band].items())
+    slope = (f2 - f1) / (v2 - v1)
+    controls = [float(np.clip(v1 + (F_TARGET + offset - f1) / slope, low, high)) for offset in CURVE_OFFSETS]
+    points = list(pool.map(lambda v: vco.point(header, netlist, folder / "oscillator", band, v), controls))
+    v = np.array([p["vctrl"] for p in points])
+    f = np.array([p["f_hz"] for p in points])
+    return band, margin, np.polyfit(v, f, 2)
 
 
-def lock_point(header, netlist, folder, band, guess, slope):
-    """Control voltage at which the loaded oscillator runs at M*f_ref, pumps off (secant steps).
-
-    The last run, within tolerance, is returned for its REF buffer delay."""
-    stop = PUMP_ON + 1.5e-9
-    tried = []
-    vctrl = guess
-    for attempt in range(FREQUENCY_TRIES):
-        data = simulate(header, netlist, folder, f"frequency{attempt}", band, vctrl,
-                        ref_source(2e-9), 10 * PUMP_ON, stop)
-        f_hz = oscillator_frequency(data, 4e-9, stop)
-        tried.append((vctrl, f_hz))
-        if abs(f_hz - F_TARGET) < FREQUENCY_TOLERANCE:
-            return vctrl, f_hz, tried, data
-        if len(tried) >= 2:
-            (v1, f1), (v2, f2) = tried[-2], tried[-1]
-            if f2 != f1:
-                slope = (f2 - f1) / (v2 - v1)
-        vctrl = vctrl + (F_TARGET - f_hz) / slope
-    raise BenchError(f"no control voltage within {FREQUENCY_TOLERANCE / 1e6:.2f} MHz of "
-                     f"{F_TARGET / 1e9:.2f} GHz after {FREQUENCY_TRIES} tries: {tried}")
+def control_for(curve, f_hz, near):
+    """Control voltage at which the quadratic curve gives f_hz, the root nearest near."""
+    roots = np.roots(curve - np.array([0.0, 0.0, f_hz]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise BenchError(f"the oscillator's curve does not reach {f_hz / 1e9:.4f} GHz")
+    return float(roots[np.argmin(np.abs(roots - near))])
 
 
-def charge(data, c1, c2):
-    return c1 * data["vnz"] + c2 * data["vctrl"]
+# PHASE SWEEP
+
+def edges(data, name, start=None, stop=None):
+    t = data["time"]
+    times = measure.crossings(t, data[name], 0.5 * (data[name].min() + data[name].max()), "rise")
+    if start is not None:
+        times = times[times >= start]
+    return times if stop is None else times[times <= stop]
+
+
+def rises(data):
+    return measure.crossings(data["time"], data["vdiff"], 0.0, "rise")
 
 
 def charge_before(data, c1, c2, times):
@@ -157,7 +234,7 @@ def charge_before(data, c1, c2, times):
     VCTRL carries a few mV of ripple at the oscillator's harmonics through the varactor, so a
     single sample of C2's charge is off by several fC."""
     t = data["time"]
-    q = charge(data, c1, c2)
+    q = c1 * data["vnz"] + c2 * data["vctrl"]
     width = 2 / F_TARGET
     values = []
     for time in np.atleast_1d(times):
@@ -166,170 +243,231 @@ def charge_before(data, c1, c2, times):
     return np.array(values)
 
 
-def pump_charge(data, reference, c1, c2, times):
-    """Charge the pumps moved onto the filter by each time, less the pumps-off reference run.
-
-    The reference run shares the start and every code, so what it does alone (the varactor's
-    charge settling after start-up, leakage) cancels."""
-    return charge_before(data, c1, c2, times) - charge_before(reference, c1, c2, times)
-
-
-def edges(data, name, start, stop=None):
+def mean_between(data, name, starts, stops):
     t = data["time"]
-    times = measure.crossings(t, data[name], float(np.mean([data[name].min(), data[name].max()])), "rise")
-    times = times[times >= start]
-    return times if stop is None else times[times <= stop]
+    values = []
+    for start, stop in zip(starts, stops):
+        window = (t >= start) & (t < stop)
+        values.append(float(np.trapezoid(data[name][window], t[window]) / (t[window][-1] - t[window][0])))
+    return np.array(values)
 
 
-def cycle_charges(data, reference, ref_edges, c1, c2):
-    """Pump charge of each REF cycle: from just before one edge to just before the next."""
-    return np.diff(pump_charge(data, reference, c1, c2, ref_edges))
+def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
+    """Equilibrium phase, frequency there and VCTRL's start-up dip from one phase sweep.
 
-
-def ref_phase(ref_edges, rises):
-    """Phase of each REF edge within the oscillator cycle that contains it, radians from a rise."""
-    phases = []
-    for edge in ref_edges:
-        k = np.searchsorted(rises, edge) - 1
-        if k < 0 or k + 1 >= rises.size:
-            raise BenchError("a REF edge lies outside the oscillator record")
-        phases.append(2 * np.pi * (edge - rises[k]) / (rises[k + 1] - rises[k]))
-    return np.array(phases)
-
-
-def sweep_run(header, netlist, folder, band, vctrl):
-    """REF phase swept over one oscillator period with the pumps on: SWEEP_STEP later each cycle."""
-    stop = PUMP_ON + (ENABLE_CYCLES + SWEEP_CYCLES + 1) * (T_REF + SWEEP_STEP)
-    line = ref_source(2e-9, SWEEP_STEP, int(stop / T_REF) + 2)
-    return simulate(header, netlist, folder, "sweep", band, vctrl, line, PUMP_ON, stop)
-
-
-def equilibrium_phase(data, reference, c1, c2, kvco_sign):
-    """The stable zero of the pump charge against the REF phase within the oscillator cycle."""
-    ref_edges = edges(data, "vref", PUMP_ON + 0.2e-9)
-    rises = measure.crossings(data["time"], data["vdiff"], 0.0, "rise")
-    charges = cycle_charges(data, reference, ref_edges, c1, c2)[ENABLE_CYCLES:]
-    phases = ref_phase(ref_edges[:-1], rises)[ENABLE_CYCLES:]
-    amplitude, _, offset = measure.fit_sine_phase(phases, charges)
+    Each cycle from E2 gives its REF phase, the pump charge it moved onto the filter, and the
+    oscillator's mean frequency over it, which is referred back to the preset VCTRL through the
+    oscillator's slope. The frequency depends on the REF phase as well (the sampler loads the tank
+    while it tracks), so it is fitted as a sine of the phase and read at the equilibrium."""
+    ref = edges(data, "vref", SWEEP_DELAY - 0.2e-9)
+    if ref.size < SWEEP_POINTS + 2:
+        raise BenchError(f"sweep: {ref.size} REF edges, expected {SWEEP_POINTS + 2}")
+    ref = ref[1:SWEEP_POINTS + 2]            # E2 .. E(N+2)
+    crossings = rises(data)
+    phase = measure.oscillator_phase(ref, crossings)
+    angles = 2 * np.pi * np.mod(phase[:-1], 1.0)
+    charges = np.diff(charge_before(data, c1, c2, ref))
+    amplitude, charge_phase, offset = measure.fit_sine_phase(angles, charges)
     if amplitude <= 2 * abs(offset):
         raise BenchError(f"pump charge does not follow the REF phase (amplitude {amplitude:.3g} C, "
                          f"offset {offset:.3g} C)")
     # a later REF edge means a leading oscillator, which the charge must slow: dq/dphase = -sign(K_vco)
-    return measure.stable_zero(phases, charges, -kvco_sign), amplitude, offset
+    equilibrium = measure.stable_zero(angles, charges, -kvco_sign)
 
+    cycle_f = np.diff(phase) / np.diff(ref)
+    cycle_vctrl = mean_between(data, "vctrl", ref[:-1], ref[1:])
+    referred = cycle_f - slope * (cycle_vctrl - vctrl)
+    f_amplitude, f_phase, f_mean = measure.fit_sine_phase(angles, referred)
+    f_equilibrium = f_mean + f_amplitude * np.sin(equilibrium - f_phase)
 
-def ref_delay_for(data, phase_target, ref_buffer_delay, start):
-    """Source delay that puts the first REF edge after start at phase_target in its oscillator cycle.
-
-    The oscillator's crossings come from the reference run, which the pumps never touched and which
-    the judged runs follow until their pumps come on."""
-    rises = measure.crossings(data["time"], data["vdiff"], 0.0, "rise")
-    rises = rises[rises >= start + 1e-9]
-    period = float(np.mean(np.diff(rises[:8])))
-    wanted = rises[0] + phase_target / (2 * np.pi) * period
-    delay = float(np.mod(wanted - ref_buffer_delay, T_REF))
-    # the divider reset is released at 0.56 ns, before the first REF edge
-    return delay + T_REF if delay < 1e-9 else delay
-
-
-def judge_run(data, reference, c1, c2, start):
-    """Counts, charge and power over CYCLES REF cycles from the first REF edge after start."""
-    ref_edges = edges(data, "vref", start)[:CYCLES + 1]
-    if ref_edges.size < CYCLES + 1:
-        raise BenchError(f"only {ref_edges.size} REF edges after the pumps came on")
-    fb_edges = edges(data, "vfb", ref_edges[0] - T_REF / 2, ref_edges[-1] + T_REF / 2)
-    rises = measure.crossings(data["time"], data["vdiff"], 0.0, "rise")
-    if fb_edges.size < 3:
-        raise BenchError(f"only {fb_edges.size} FB edges in the judged cycles")
-    count_err = max(measure.count_error(ref_edges, rises, MODULUS),
-                    measure.count_error(fb_edges, rises, MODULUS))
-    q_start, q_end = pump_charge(data, reference, c1, c2, ref_edges[[0, -1]])
     t = data["time"]
-    window = (t >= ref_edges[0]) & (t <= ref_edges[-1])
-    tw = t[window]
+    window = (t >= DIP_WINDOW[0]) & (t <= DIP_WINDOW[1])
+    dip = float(np.mean(data["vnz"][window] - data["vctrl"][window]))
+    # charge a cycle per radian of REF phase at the equilibrium
+    gain = float(amplitude * np.cos(equilibrium - charge_phase))
+    return {"equilibrium": equilibrium, "f_equilibrium": float(f_equilibrium), "dip": dip, "gain": gain,
+            "amplitude": amplitude, "offset": offset, "f_ripple": f_amplitude,
+            "buffer_delay": float(ref[0] - ref_edges_at_source(SWEEP_DELAY, 2)[1]),
+            "data": data}
+
+
+def sweep_step(offset):
+    """REF step a cycle that moves the sampling phase by a sixth of a period in the whole loop.
+
+    offset is the oscillator's frequency alone less the target at the sweep's VCTRL. The loop's
+    own frequency error slides the phase too: 15 MHz is 0.06 of a period a REF cycle."""
+    error = offset + LOOP_OFFSET
+    return (1 / SWEEP_POINTS - error * T_REF) / F_TARGET
+
+
+def calibration_frequency(data, vctrl, slope):
+    """Mean frequency over the locked cycles E2 to E(2 + CALIBRATION_CYCLES), referred to vctrl.
+
+    The run sits at the equilibrium with the pumps on, as the judged runs do. The sweep's frequency
+    misses that by up to a MHz: the sampler's memory of the previous sample depends on the step."""
+    ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)[1:CALIBRATION_CYCLES + 2]
+    if ref.size < CALIBRATION_CYCLES + 1:
+        raise BenchError(f"calibration: {ref.size} REF edges, expected {CALIBRATION_CYCLES + 1}")
+    phase = measure.oscillator_phase(ref, rises(data))
+    measured = (phase[-1] - phase[0]) / (ref[-1] - ref[0])
+    drift = float(np.mean(mean_between(data, "vctrl", ref[:-1], ref[1:])) - vctrl)
+    return float(measured - slope * drift)
+
+
+# JUDGED RUNS
+
+def placement(sweep, curve, vctrl, dip, phase_target):
+    """Source delay of E1 that puts E2 at phase_target (cycles) within its oscillator cycle.
+
+    The sweep's oscillator is free until its pumps come on. Up to then the judged run differs only
+    by its preset VCTRL, which moves its phase in proportion; from there on it runs at the target."""
+    data = sweep["data"]
+    anchor = SWEEP_DELAY - PUMP_LEAD - 0.1e-9
+    phase = float(measure.oscillator_phase([anchor], rises(data))[0])
+    slope = np.polyval(np.polyder(curve), vctrl)
+    phase += slope * (vctrl + dip - sweep["vctrl"]) * anchor
+    # phase at time t after the anchor: phase + F_TARGET (t - anchor)
+    earliest = FIRST_EDGE + T_REF + sweep["buffer_delay"]
+    at_earliest = phase + F_TARGET * (earliest - anchor)
+    wait = np.mod(phase_target - at_earliest, 1.0) / F_TARGET
+    return float(earliest + wait - T_REF - sweep["buffer_delay"])
+
+
+def judge_run(data, c1, c2, equilibrium, period, cycles=CYCLES):
+    """Phase error, counts, FB - REF, charge and power over the cycles from E2."""
+    ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)
+    if ref.size < cycles + 2:
+        raise BenchError(f"only {ref.size} REF edges in the run")
+    judged = ref[1:cycles + 2]                # E2 .. E(2 + cycles)
+    crossings = rises(data)
+    fb = edges(data, "vfb", judged[0] - T_REF / 2, min(judged[-1] + T_REF / 2, crossings[-1]))
+    if fb.size < 3:
+        raise BenchError(f"only {fb.size} FB edges in the judged cycles")
+    count_err = max(measure.interpolated_count_error(judged, crossings, MODULUS),
+                    measure.interpolated_count_error(fb, crossings, MODULUS))
+    phase = np.mod(measure.oscillator_phase(judged, crossings), 1.0)
+    error = measure.wrap_phase((phase - equilibrium) * period, period)
+    q = charge_before(data, c1, c2, judged)
+    t = data["time"]
+    window = (t >= judged[0]) & (t <= judged[-1])
     power = (data["ivcc"][window] * float(os.environ.get("SIGNOFF_VCC", "2.5"))
              + data["ivdd"][window] * float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    mean_power = float(np.trapezoid(power, tw) / (tw[-1] - tw[0]))
-    offsets = ref_phase(ref_edges, rises)
-    charges = pump_charge(data, reference, c1, c2, ref_edges) - q_start
-    return {"count_err": count_err, "charge": float(q_end - q_start), "power_w": mean_power,
-            "phases": offsets, "ref_edges": ref_edges, "charges": charges}
+    mean_power = float(np.trapezoid(power, t[window]) / (t[window][-1] - t[window][0]))
+    fb_ref = measure.nearest_offsets(judged, fb)
+    return {"count_err": count_err, "error": error, "charge": float(q[-1] - q[0]),
+            "charges": q - q[0], "ref_edges": judged, "power_w": mean_power, "fb_ref": fb_ref}
 
 
-def write_cycles(runs, phase_eq, period, path):
-    """Per REF edge of each judged run: time, phase from equilibrium (ps), pump charge so far (fC)."""
+def write_cycles(runs, path):
+    """Per judged REF edge of each run: time, phase error from equilibrium (ps), filter charge so far (fC)."""
     with open(path, "w") as out:
         out.write("run,time_ns,phase_ps,charge_fc\n")
         for name, run in runs.items():
-            for time, phase, q in zip(run["ref_edges"], run["phases"], run["charges"]):
-                error = (phase - phase_eq) * period / (2 * np.pi)
+            for time, error, q in zip(run["ref_edges"], run["error"], run["charges"]):
                 out.write(f"{name},{time * 1e9:.4f},{error * 1e12:.4f},{q * 1e15:.5f}\n")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
     header, netlist = spice.corner_files()
-    folder = Path(os.environ.get("SIGNOFF_DIR", spice.run_folder("lock")))
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else spice.run_folder("lock")
     c1, c2 = filter_capacitors(netlist)
 
-    # band and first control voltage from the oscillator bench's own sweep
-    curves = vco.tuning_curves(header, netlist, folder / "vco")
-    band, margin, guess, slope = vco.margins(curves, F_TARGET)
-    if margin <= 0:
-        raise BenchError(f"{F_TARGET / 1e9:.2f} GHz lies in no band")
-    kvco_sign = int(np.sign(slope))
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        # band and the curve near the target, oscillator alone
+        band, margin, curve = oscillator_curve(header, netlist, folder, pool)
+        v_guess = control_for(curve, F_TARGET, np.mean(vco.window(header)))
+        kvco_sign = int(np.sign(np.polyval(np.polyder(curve), v_guess)))
 
-    vctrl, f_hz, tried, first = lock_point(header, netlist, folder, band, guess, slope)
-    source_edges = 2e-9 + np.arange(3) * T_REF
-    buffer_delay = float(np.mean(edges(first, "vref", 1e-9)[:3] - source_edges))
+        # one phase sweep on the whole loop, where it should reach the target
+        offset = -LOOP_OFFSET
+        v_sweep = control_for(curve, F_TARGET + offset, v_guess)
+        step = sweep_step(offset)
+        stop = SWEEP_DELAY + (SWEEP_POINTS + 1) * T_REF + SWEEP_POINTS * step + 0.3e-9
+        data = simulate(header, netlist, folder, "sweep", band, v_sweep, 0.0, SWEEP_DELAY,
+                        SWEEP_POINTS + 3, step, stop)
+        slope = float(np.polyval(np.polyder(curve), v_sweep))
+        sweep = sweep_fit(data, v_sweep, slope, c1, c2, kvco_sign)
+        sweep["vctrl"] = v_sweep
+        equilibrium, dip = sweep["equilibrium"], sweep["dip"]
+        period = 1 / F_TARGET
 
-    # the pumps-off reference, as long as the longest judged run, beside the phase sweep
-    stop = PUMP_ON + (ENABLE_CYCLES + SWEEP_CYCLES + 2) * (T_REF + SWEEP_STEP)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        reference_job = pool.submit(simulate, header, netlist, folder, "reference", band, vctrl,
-                                    ref_source(2e-9), 10 * PUMP_ON, stop)
-        sweep_job = pool.submit(sweep_run, header, netlist, folder, band, vctrl)
-        reference, sweep = reference_job.result(), sweep_job.result()
-    phase_eq, amplitude, offset = equilibrium_phase(sweep, reference, c1, c2, kvco_sign)
-    period = 1 / f_hz
-    runs = {}
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=3) as pool:
+        # one run locked at the equilibrium sets the final VCTRL
+        v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
+        delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi))
+        stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
+        data = simulate(header, netlist, folder, "calibration", band, v_first, dip, delay,
+                        CALIBRATION_CYCLES + 3, 0.0, stop)
+        f_first = calibration_frequency(data, v_first, slope)
+        vctrl = v_first + (F_TARGET - f_first) / slope
+        locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
+        placed = float(locked["error"][0])
+        # one Newton step on the equilibrium from the charge of the locked cycles after the first,
+        # which still carries the tail of the enable
+        cycle_charge = np.diff(locked["charges"])[1:]
+        error = locked["error"][1:-1]
+        shift = float(np.mean(error) - np.mean(cycle_charge) / sweep["gain"] / (2 * np.pi) * period)
+        equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
+        placed -= shift
+
+        # the judged runs: at equilibrium, REF 3 ps later (the oscillator leads) and 3 ps earlier.
+        # The calibration run's own placement error is taken out of theirs.
+        jobs = {}
         for sign, name in ((0, "equilibrium"), (+1, "plus"), (-1, "minus")):
-            # REF later than equilibrium by START_ERROR: the oscillator leads
-            target = phase_eq + sign * 2 * np.pi * START_ERROR / period
-            delay = ref_delay_for(reference, target, buffer_delay, PUMP_ON)
-            jobs[name] = pool.submit(simulate, header, netlist, folder, name, band, vctrl,
-                                     ref_source(delay), PUMP_ON, PUMP_ON + (CYCLES + 2) * T_REF)
-        for name, job in jobs.items():
-            runs[name] = judge_run(job.result(), reference, c1, c2, PUMP_ON)
+            target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
+            delay = placement(sweep, curve, vctrl, dip, target)
+            stop = delay + sweep["buffer_delay"] + CYCLES * T_REF + T_REF + 0.3e-9
+            jobs[name] = pool.submit(simulate, header, netlist, folder, name, band, vctrl, dip,
+                                     delay, CYCLES + 3, 0.0, stop)
+        runs = {name: judge_run(job.result(), c1, c2, equilibrium / (2 * np.pi), period)
+                for name, job in jobs.items()}
 
-    write_cycles(runs, phase_eq, period, folder / "lock_cycles.csv")
-    started = {name: (runs[name]["phases"][0] - phase_eq) * period / (2 * np.pi) for name in runs}
-    # The pump's enable injects about 1.5 fC in the first cycle and settles over several, the same in
-    # every run, so the correction is the charge beyond that of the run started at equilibrium. It
-    # opposes the error when error * kvco * correction < 0.
+    write_cycles(runs, folder / "lock_cycles.csv")
+    started = {name: float(run["error"][0]) for name, run in runs.items()}
+    hold = float(np.max(np.abs(runs["equilibrium"]["error"] - started["equilibrium"])))
+    # The enable injects the same charge in every run, so the correction is the charge beyond that
+    # of the run started at equilibrium. It opposes the error when error * kvco * correction < 0.
     correction = {name: runs[name]["charge"] - runs["equilibrium"]["charge"] for name in ("plus", "minus")}
     sign_ok = int(all(started[name] * kvco_sign * correction[name] < 0 for name in correction)
                   and started["plus"] > 0 > started["minus"])
+    fb_ref = runs["equilibrium"]["fb_ref"]
     figures = {
-        "count_err": max(runs[name]["count_err"] for name in runs),
+        "count_err": max(run["count_err"] for run in runs.values()),
         "sign_ok": sign_ok,
         "power_mw": runs["equilibrium"]["power_w"] * 1e3,
-        "static_phase_ps": phase_eq / (2 * np.pi) * period * 1e12,
+        "static_phase_ps": equilibrium / (2 * np.pi) * period * 1e12,
         "start_plus_ps": started["plus"] * 1e12,
         "start_minus_ps": started["minus"] * 1e12,
         "start_equilibrium_ps": started["equilibrium"] * 1e12,
+        "hold_equilibrium_ps": hold * 1e12,
         "correction_plus_fc": correction["plus"] * 1e15,
         "correction_minus_fc": correction["minus"] * 1e15,
         "charge_equilibrium_fc": runs["equilibrium"]["charge"] * 1e15,
+        "fb_ref_first_ps": fb_ref[0] * 1e12,
+        "fb_ref_mean_ps": float(np.mean(fb_ref)) * 1e12,
+        "fb_ref_spread_ps": float(np.ptp(fb_ref)) * 1e12,
         "band": band,
+        "band_margin_mhz": margin / 1e6,
         "vctrl_lock": vctrl,
-        "frequency_error_khz": (f_hz - F_TARGET) / 1e3,
-        "frequency_tries": len(tried),
-        "pump_charge_peak_fc": amplitude * 1e15,
-        "pump_charge_offset_fc": offset * 1e15,
+        "vctrl_dip_mv": dip * 1e3,
+        "loop_offset_mhz": (sweep["f_equilibrium"] - np.polyval(curve, v_sweep)) / 1e6,
+        "sweep_miss_mhz": (f_first - F_TARGET) / 1e6,
+        "calibration_start_ps": (placed + shift) * 1e12,
+        "equilibrium_shift_ps": shift * 1e12,
+        "pump_charge_peak_fc": sweep["amplitude"] * 1e15,
+        "pump_charge_offset_fc": sweep["offset"] * 1e15,
+        "sampler_frequency_ripple_mhz": sweep["f_ripple"] / 1e6,
+        "cpu_s": cpu_seconds(),
     }
     spice.print_figures(figures, "lock")
+    if hold > HOLD_LIMIT:
+        print(f"lock bench: the run started at equilibrium moved {hold * 1e12:.2f} ps in ten cycles",
+              file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -140,6 +140,48 @@ def nearest_offsets(edges, crossing_times):
     return np.where(np.abs(early) < np.abs(late), early, late)
 
 
+# PHASE AGAINST AN OSCILLATOR
+
+def wrap_phase(error, period):
+    """Time error folded into [-period/2, period/2), so that an edge just before a crossing reads negative."""
+    period = float(period)
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period must be positive and finite, not {period}")
+    error = _vector(np.atleast_1d(error), "error")
+    return np.mod(error + period / 2, period) - period / 2
+
+
+def oscillator_phase(times, crossing_times):
+    """Unwrapped oscillator phase in cycles at each time, from the crossings either side of it.
+
+    Cycle k runs from crossing k to crossing k+1; within it the phase is interpolated linearly."""
+    times = _vector(np.atleast_1d(times), "times")
+    crossing_times = _increasing(crossing_times, "crossing times", 2)
+    if times.min() < crossing_times[0] or times.max() >= crossing_times[-1]:
+        raise ValueError(f"times {times.min():.4g}..{times.max():.4g} leave the crossings "
+                         f"{crossing_times[0]:.4g}..{crossing_times[-1]:.4g}")
+    index = np.searchsorted(crossing_times, times, side="right") - 1
+    fraction = (times - crossing_times[index]) / (crossing_times[index + 1] - crossing_times[index])
+    return index + fraction
+
+
+def interpolated_counts(edges, crossing_times):
+    """Whole oscillator cycles between successive edges, rounded from the interpolated phase.
+
+    An edge that sits on a crossing moves the phase by a fraction of a cycle, never by a whole one,
+    so the count cannot flip there as a count of crossings can."""
+    edges = _increasing(edges, "edges", 2)
+    return np.rint(np.diff(oscillator_phase(edges, crossing_times))).astype(int)
+
+
+def interpolated_count_error(edges, crossing_times, modulus):
+    """Largest |count - modulus| over the intervals between successive edges, counts from the phase."""
+    if isinstance(modulus, bool) or int(modulus) != modulus or modulus <= 0:
+        raise ValueError(f"modulus must be a positive integer, not {modulus!r}")
+    counts = interpolated_counts(edges, crossing_times)
+    return int(np.max(np.abs(counts - int(modulus))))
+
+
 # SETTLING AND STEP RESPONSE
 
 def settle_time(t, error, band, start):
