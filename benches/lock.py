@@ -413,10 +413,9 @@ def main():
         error = locked["error"][1:-1]
         shift = float(np.mean(error) - np.mean(cycle_charge) / sweep["gain"] / (2 * np.pi) * period)
         equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
-        placed -= shift
 
         # the judged runs: at equilibrium, REF 3 ps later (the oscillator leads) and 3 ps earlier.
-        # The calibration run's own placement error is taken out of theirs.
+        # The calibration run landed placed off its aim, which is taken out of theirs.
         jobs = {}
         for sign, name in ((0, "equilibrium"), (+1, "plus"), (-1, "minus")):
             target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
@@ -457,7 +456,7 @@ def main():
         "vctrl_dip_mv": dip * 1e3,
         "loop_offset_mhz": (sweep["f_equilibrium"] - np.polyval(curve, v_sweep)) / 1e6,
         "sweep_miss_mhz": (f_first - F_TARGET) / 1e6,
-        "calibration_start_ps": (placed + shift) * 1e12,
+        "calibration_start_ps": placed * 1e12,
         "equilibrium_shift_ps": shift * 1e12,
         "pump_charge_peak_fc": sweep["amplitude"] * 1e15,
         "pump_charge_offset_fc": sweep["offset"] * 1e15,
