@@ -7,16 +7,31 @@ oscillator cycle at 7.75 GHz), typical corner, schematic netlists.
 
 | run | simulated | CPU | simulated time per CPU minute |
 |---|---|---|---|
-| whole loop, pumps off (bench `lock`, run `reference`) | 60.2 ns | 491 s | 7.4 ns |
-| whole loop, sampler pump on, REF phase swept (bench `lock`, run `sweep`) | 56.1 ns | 565 s | 6.0 ns |
-| whole loop, start-up and frequency (bench `lock`, runs `frequency0` to `frequency3`) | 13.5 ns each | 117 to 135 s | 6.0 to 6.9 ns |
+| whole loop, pumps off, sparse solver, 1 Gohm shunt (scratch run, band 2, 0.761 V) | 52.0 ns | 682 s | 4.6 ns |
+| whole loop, pump on from 3 ns, 1 Gohm shunt, sparse solver (scratch run) | 8.0 ns | 121 s | 4.0 ns |
+| the same run with KLU | 8.0 ns | 85 s | 5.6 ns |
+| whole loop, KLU, sampler pump on, REF phase swept (bench `lock`, run `sweep`) | 31.4 ns | 381 s | 4.9 ns |
+| whole loop, KLU, locked at the equilibrium (bench `lock`, run `equilibrium`) | 46.1 ns | 558 s | 5.0 ns |
+| whole loop, KLU, the same 3 ps either side (runs `plus`, `minus`, side by side) | 46.1 ns each | 587 and 588 s | 4.7 ns |
 
-The sampler's pump on and the REF edges moving add about 20 % to the cost of a step. The lock bench
-as a whole (the oscillator sweep for its band and first control voltage, four secant steps for the
-control voltage, the pumps-off reference and the phase sweep side by side, then the runs started at
-equilibrium, +3 ps and -3 ps side by side) took 36 minutes of wall time at typical on a shared
-8-core machine (`signoff sim signoff/pipwake.toml lock --corner typical`, 23:28 to 00:04), about 60
-CPU minutes by the sum of its runs.
+The CPU times are the wall times of single runs, each alone on a core of the shared 8-core machine
+(three to five other ngspice runs beside them). The loop ran at 6 to 7 ns a CPU minute on this machine
+earlier; the same decks now run at 4 to 5.6, so the figures below depend on the load. KLU gives the
+same waveforms as the sparse solver (crossings within 1e-18 s over 8 ns) and saves 30 % of the CPU.
+
+The lock bench a corner (bench `lock`, `signoff sim signoff/pipwake.toml lock --corner C`) runs the
+oscillator alone for its band and curve (about 20 runs of 2.5 ns, three side by side), one phase
+sweep on the whole loop, one run locked at the equilibrium for three cycles, then the three judged
+runs side by side. Its CPU (`cpu_s`: the script and all its ngspice children) and wall time:
+
+| corner | CPU | wall |
+|---|---|---|
+LOCK_TABLE
+
+That is over the 35 CPU minutes and 12 minutes of wall that the plan allows a corner. The three
+judged runs alone (about 46 ns each) take 27 to 33 CPU minutes and 9 to 11 minutes of wall at 4.3 to
+5.1 ns a CPU minute. The sweep and the locked run add about 11 minutes of wall in series, because
+each needs the one before it. The bench's `minutes` is set to 35.
 
 The settling run (bench `settle`, behavioural oscillator and divider, every other block in
 transistors) cost about 18 ms a time step: 0.13 us of simulated time per CPU minute before the

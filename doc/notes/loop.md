@@ -1,40 +1,108 @@
 # Whole transistor loop: design notes
 
 The loop netlist (`netlists/pipwake.spice`) holds every analog block in transistors, the coil model,
-and a kit buffer on every logic input. The bench `lock` runs it at typical: it finds the control
-voltage for 7.75 GHz with the pumps off, sweeps the REF phase over one oscillator period with the
-sampler's pump on to find the stable zero of the pump charge, and then runs ten REF cycles started at
-that equilibrium, 3 ps after it and 3 ps before it.
+and a kit buffer on every logic input. The bench `lock` runs it at each corner with the sampler's pump
+on, the PFD enabled (PFD_EN high) and the helper pump off (FLL_EN low). FLAG and HACT each drive a kit
+buffer input.
+
+## How the bench finds the equilibrium
+
+1. The oscillator alone (the oscillator bench's deck, 2.5 ns runs) gives the band, from the ends of
+   the control window, and a quadratic of f(VCTRL) from three points near 7.75 GHz.
+2. One phase sweep on the whole loop, at the VCTRL where the loop should reach 7.75 GHz (the loop
+   runs about 30 MHz below the oscillator alone). REF moves later by a sixth of a period each cycle,
+   with the step corrected for the expected frequency error. The stable zero of the pump charge
+   against the REF phase is the equilibrium. The pumps stay off until 2.6 ns, so the same run gives
+   the start-up dip of VCTRL and the free oscillator's phase for placing REF.
+3. One run locked at that equilibrium for three cycles measures the frequency as the judged runs
+   will see it. Its error sets the final VCTRL through the oscillator's slope, and its pump charge
+   moves the equilibrium by one Newton step on the sweep's S-curve.
+4. Three judged runs side by side, each ten REF cycles: at the equilibrium, REF 3 ps later and REF
+   3 ps earlier. The phase error is wrapped into half an oscillator period either side, and counts
+   come from the oscillator's interpolated phase at each edge.
+
+Every run starts with the divider held in reset at the operating point. An early REF pulse at 0.8 ns
+clocks the divider's first synchroniser, so the divider restarts on the first periodic REF edge (E1).
+The pumps come on 0.4 ns before E1. E1 to E2 is the enable cycle, and the ten judged cycles run from
+E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank has started.
 
 ## Failures, causes and fixes
 
-- The operating point of the whole loop failed in gmin and source stepping, although each block's own
-  bench converged. A node in the divider floats at DC while REF is low. The lock bench now sets a
-  1 Gohm shunt on every node (`rshunt`), which converged at once. It leaks 0.7 nA from VCTRL, under
-  0.03 fC over the judged cycles. Finding the floating node and giving it a DC path is still open.
+- The operating point of the whole loop failed in gmin and source stepping without a 1 Gohm shunt on
+  every node. Several nodes are defined only by leakage while the loop is held at t = 0. In the
+  divider these are the TSPC stack nodes between two off devices while it is held in reset (swallow:
+  m02, p0, p4, p5 and the clock gate's stack node; div4: mA, pA and the clock gate's stack node). Each
+  now has a minimum-size reset pull in its cell. The divider bench at slow still gives 30 and 31
+  (MC delay 198.9 ps against 199.2 ps before). With the default sparse solver the operating point
+  still failed, since fll_cp's and sscp's inner nodes (pumps off) and the kit flip-flops' inner node
+  (while REF is low, in pfd_dz and ref4) stay leakage-defined. KLU converges at every corner, with or
+  without the pulls, so the lock bench now runs KLU with no shunt. KLU also runs the loop 30 % faster,
+  with the same waveforms (crossings within 1e-18 s over 8 ns, typical).
+- The run started at equilibrium drifted 2.8 ps in ten cycles (first bench, typical). Three causes:
+  - As the tank starts, the varactor takes charge from C2 and VCTRL falls 2 to 3 mV below NZ. It then
+    relaxes through R1 with a time constant of about 25 ns, which at -430 MHz/V moves the frequency
+    by about 1.3 MHz through the judged cycles. VCTRL is now preset above NZ by the dip, read in the
+    sweep while the pumps are off.
+  - The pumps-off frequency was read over a record that was not a whole number of REF cycles, while
+    the sampler loads the tank as it tracks. The frequency also depends on the REF phase by 0.1 to
+    0.3 MHz, and the pumps-off record slides through every phase. The frequency is now read at the
+    REF edges, over whole cycles.
+  - With the two measurements above, a first cut read the frequency at the equilibrium from the
+    phase sweep. The locked run then ran 0.9 MHz fast (hold 3.45 ps, typical): the sweep's
+    frequency misses the locked frequency by up to a MHz, since the sampler remembers the previous
+    sample, which the step changes. A short run locked at the equilibrium now sets the final VCTRL.
+- A sweep at 15 MHz below the target covered only half a period, because the loop's own frequency
+  error slid REF against the step, and its zero was 4 ps early. The step now makes up for the
+  expected error.
+- The equilibrium moves with VCTRL: sweeps at 0.598 and 0.668 V put it 8 ps apart (typical). The
+  sweep now runs at the expected lock VCTRL, and the locked run's charge corrects the rest.
+- At the slow corner (CI run of the first bench) sign_ok and count_err failed with the corrections
+  of the right signs (+3.67 fC for +3 ps, -3.63 fC for -3 ps). The equilibrium lies 1.3 ps after a
+  rising crossing, and the bench read the REF phase from the preceding rise, in 0 to 2 pi, so the
+  -3 ps start read as +126 ps. Its count of rising crossings between REF edges also flipped when an
+  edge sat on a crossing. The phase error is now wrapped into half a period either side, and counts
+  are whole cycles of the interpolated oscillator phase between edges, which an edge on a crossing
+  cannot flip.
 - The filter charge read at one instant wandered by several fC from cycle to cycle. VCTRL carries a
   few mV of ripple at the oscillator's harmonics through the varactor gates, so C2's charge at an
-  instant is off by up to 8 fC. The bench now averages the charge over two oscillator periods.
-- After start-up the filter charge drifted by about 0.2 uA for tens of ns with the pumps off. The
-  varactor's average charge changes as the tank amplitude builds, and C2 re-settles through R1 with
-  a 20 ns time constant. Each judged run now subtracts the same quantity from a pumps-off reference
-  run that shares its start.
+  instant is off by up to 8 fC. The bench averages the charge over two oscillator periods.
 - With the first sampler cut, the pump charge never crossed zero over the REF phase in the loop
   (peak 0.34 fC against an offset of -0.43 fC). The sampler had been designed for 0.6 V a side on the
-  tank, and the oscillator gives 0.29 V. The sampler was reworked for the real swing (sampler note);
-  the loop then showed a clean S-curve of 2.1 fC peak with an offset of -0.09 fC.
+  tank, and the oscillator gives 0.29 V. The sampler was reworked for the real swing (sampler note).
 - The oscillator bench failed with the reworked sampler on the tank: the frequency moved 5 MHz
-  between the two halves of its short record, because the sampler tracked inside the record. The
-  bench now holds REF low, so the sampler stays in hold and its load is constant.
+  between the two halves of its short record, because the sampler tracked inside the record. That
+  bench holds REF low, so its sampler stays in hold.
 - The first sign test failed (both runs gave positive charge). The pump's enable injects about
-  1.5 fC in the first cycle and about 0.5 fC a cycle for several more, larger than the 0.3 fC a cycle
-  that a 3 ps error gives. The same transient also moved the equilibrium fitted from the sweep by
-  2.6 ps. The sweep now leaves out the first cycle after the enable, and the sign test takes the
-  charge beyond that of a third run started at the equilibrium.
-- At the slow corner (CI run of bench lock) the corrections had the right signs (+3.67 fC for the
-  +3 ps start, -3.63 fC for -3 ps) but sign_ok and count_err failed. The equilibrium there lies
-  1.3 ps after a rising crossing, so the -3 ps start fell in the previous oscillator cycle. The bench
-  measures the REF phase from the preceding rise, in 0 to 2 pi, so it read that start as +126 ps.
-  The count of rising crossings between REF edges also flips when an edge sits on a crossing. Fix,
-  not yet run: wrap the phase error into half a period either side, and count the crossings of the
-  sense that lies farther from the REF edge. The rows stay pending until that run.
+  1.5 fC in the first cycle, larger than the 0.3 fC a cycle that a 3 ps error gives. The enable cycle
+  is left out of the judged cycles and of the sweep, and the sign test takes each run's charge
+  beyond that of the run started at equilibrium.
+
+## Results
+
+Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`. Phase errors
+are the REF edge's distance from the equilibrium, wrapped into half an oscillator period; FB - REF is
+the nearest FB edge to each judged REF edge.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| count_err (cycles, REF and FB, from the interpolated phase) | 0 | SLOW | FAST |
+| sign_ok | 1 | SLOW | FAST |
+| power_mw | 29.02 | SLOW | FAST |
+| start_equilibrium_ps | -0.16 | SLOW | FAST |
+| start_plus_ps / start_minus_ps | +2.83 / -3.17 | SLOW | FAST |
+| hold_equilibrium_ps (largest move from its start in ten cycles) | 0.25 | SLOW | FAST |
+| correction_plus_fc / correction_minus_fc | +3.27 / -3.11 | SLOW | FAST |
+| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.2 | SLOW | FAST |
+| fb_ref_mean_ps (spread) | -1488 (3.6) | SLOW | FAST |
+| band, band_margin_mhz | 2, 107 | SLOW | FAST |
+| vctrl_lock (V), vctrl_dip_mv | 0.636, 2.99 | SLOW | FAST |
+| loop_offset_mhz (loop less the oscillator alone) | -29.0 | SLOW | FAST |
+| sweep_miss_mhz (locked run's frequency error at the sweep's VCTRL) | +0.43 | SLOW | FAST |
+| equilibrium_shift_ps (Newton step from the locked run) | -3.17 | SLOW | FAST |
+| pump_charge_peak_fc / offset | 2.12 / 0.02 | SLOW | FAST |
+| cpu_s | 2348 | SLOW | FAST |
+
+FB sits about 1.49 ns ahead of REF in every judged cycle (typical). That is the divider's restart
+offset of the design review's R11: the bench restarts the divider on E1, and nothing aligns FB until
+the wake work gives the divider a preload. With FB that far off, the PFD sets FLAG and HACT in every
+cycle; the helper pump is off, so they move no charge.
