@@ -54,8 +54,12 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
 - A sweep at 15 MHz below the target covered only half a period, because the loop's own frequency
   error slid REF against the step, and its zero was 4 ps early. The step now makes up for the
   expected error.
-- The equilibrium moves with VCTRL: sweeps at 0.598 and 0.668 V put it 8 ps apart (typical). The
-  sweep now runs at the expected lock VCTRL, and the locked run's charge corrects the rest.
+- The sweep's zero is not the locked loop's. Two sweeps at 0.598 and 0.668 V, whose REF advanced
+  0.23 and 0.11 of a period a cycle, put it 8 ps apart, and a sweep at the lock VCTRL put it 3.2 ps
+  after the zero of the locked run's charge (typical). The sampler's memory of the previous sample
+  biases a stepped sweep, as it biases its frequency. The sweep now runs at the expected lock VCTRL,
+  and the locked run's charge (cycles 2 and 3, the first carries the enable's tail of -0.4 fC)
+  moves the zero by one Newton step on the sweep's S-curve.
 - At the slow corner (CI run of the first bench) sign_ok and count_err failed with the corrections
   of the right signs (+3.67 fC for +3 ps, -3.63 fC for -3 ps). The equilibrium lies 1.3 ps after a
   rising crossing, and the bench read the REF phase from the preceding rise, in 0 to 2 pi, so the
@@ -104,5 +108,4 @@ the nearest FB edge to each judged REF edge.
 
 FB sits about 1.49 ns ahead of REF in every judged cycle (typical). That is the divider's restart
 offset of the design review's R11: the bench restarts the divider on E1, and nothing aligns FB until
-the wake work gives the divider a preload. With FB that far off, the PFD sets FLAG and HACT in every
-cycle; the helper pump is off, so they move no charge.
+the wake work gives the divider a preload. The helper pump is off, so the PFD's pulses move no charge.
