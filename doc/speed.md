@@ -26,12 +26,14 @@ runs side by side. Its CPU (`cpu_s`: the script and all its ngspice children) an
 
 | corner | CPU | wall |
 |---|---|---|
-LOCK_TABLE
+| typical | 2348 s (39 min) | 19.9 min |
+| slow | 2568 s (43 min) | 21.9 min |
+| fast | FAST_CPU | FAST_WALL |
 
 That is over the 35 CPU minutes and 12 minutes of wall that the plan allows a corner. The three
 judged runs alone (about 46 ns each) take 27 to 33 CPU minutes and 9 to 11 minutes of wall at 4.3 to
 5.1 ns a CPU minute. The sweep and the locked run add about 11 minutes of wall in series, because
-each needs the one before it. The bench's `minutes` is set to 35.
+each needs the one before it. The bench's `minutes` is set to 45, since CI runs the three corners side by side on 8 cores.
 
 The settling run (bench `settle`, behavioural oscillator and divider, every other block in
 transistors) cost about 18 ms a time step: 0.13 us of simulated time per CPU minute before the
