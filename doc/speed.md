@@ -20,7 +20,7 @@ earlier; the same decks now run at 4 to 5.6, so the figures below depend on the 
 same waveforms as the sparse solver (crossings within 1e-18 s over 8 ns) and saves 30 % of the CPU.
 
 The lock bench a corner (bench `lock`, `signoff sim signoff/pipwake.toml lock --corner C`) runs the
-oscillator alone for its band and curve (about 20 runs of 2.5 ns, three side by side), one phase
+oscillator alone for its band and curve (7 to 11 runs of 2.5 ns, three side by side), one phase
 sweep on the whole loop, one run locked at the equilibrium for three cycles, then the three judged
 runs side by side. Its CPU (`cpu_s`: the script and all its ngspice children) and wall time:
 
@@ -28,12 +28,13 @@ runs side by side. Its CPU (`cpu_s`: the script and all its ngspice children) an
 |---|---|---|
 | typical | 2348 s (39 min) | 19.9 min |
 | slow | 2568 s (43 min) | 21.9 min |
-| fast | FAST_CPU | FAST_WALL |
+| fast | 2992 s (50 min) | 26.2 min |
 
 That is over the 35 CPU minutes and 12 minutes of wall that the plan allows a corner. The three
-judged runs alone (about 46 ns each) take 27 to 33 CPU minutes and 9 to 11 minutes of wall at 4.3 to
-5.1 ns a CPU minute. The sweep and the locked run add about 11 minutes of wall in series, because
-each needs the one before it. The bench's `minutes` is set to 45, since CI runs the three corners side by side on 8 cores.
+judged runs alone (about 46 ns each) take 28 to 35 CPU minutes and 10 to 12 minutes of wall at 4 to
+5 ns a CPU minute. The sweep and the locked run add 10 to 13 minutes of wall in series, because
+each needs the one before it. The bench's `minutes` is set to 45, since CI runs the three corners
+side by side on 8 cores.
 
 The settling run (bench `settle`, behavioural oscillator and divider, every other block in
 transistors) cost about 18 ms a time step: 0.13 us of simulated time per CPU minute before the

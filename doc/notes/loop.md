@@ -89,28 +89,28 @@ the nearest FB edge to each judged REF edge.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| count_err (cycles, REF and FB, from the interpolated phase) | 0 | 0 | FAST |
-| sign_ok | 1 | 1 | FAST |
-| power_mw | 29.02 | 29.94 | FAST |
-| start_equilibrium_ps | -0.16 | -0.16 | FAST |
-| start_plus_ps / start_minus_ps | +2.83 / -3.17 | +2.86 / -3.18 | FAST |
-| hold_equilibrium_ps (largest move from its start in ten cycles) | 0.25 | 0.95 | FAST |
-| correction_plus_fc / correction_minus_fc | +3.27 / -3.11 | +3.66 / -3.43 | FAST |
-| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.2 | 126.0 | FAST |
-| fb_ref_mean_ps (spread) | -1488 (3.6) | -1125 (4.0) | FAST |
-| band, band_margin_mhz | 2, 107 | 0, 109 | FAST |
-| vctrl_lock (V), vctrl_dip_mv | 0.636, 2.99 | 0.493, 3.02 | FAST |
-| loop_offset_mhz (loop less the oscillator alone) | -29.0 | -23.3 | FAST |
-| sweep_miss_mhz (locked run's frequency error at the sweep's VCTRL) | +0.43 | +0.36 | FAST |
-| equilibrium_shift_ps (Newton step from the locked run) | -3.17 | -3.55 | FAST |
-| pump_charge_peak_fc / offset | 2.12 / 0.02 | 1.95 / 0.22 | FAST |
-| cpu_s | 2348 | 2568 | FAST |
+| count_err (cycles, REF and FB, from the interpolated phase) | 0 | 0 | 0 |
+| sign_ok | 1 | 1 | 1 |
+| power_mw | 29.02 | 29.94 | 30.95 |
+| start_equilibrium_ps | -0.16 | -0.16 | -0.15 |
+| start_plus_ps / start_minus_ps | +2.83 / -3.17 | +2.86 / -3.18 | +2.79 / -3.12 |
+| hold_equilibrium_ps (largest move from its start in ten cycles) | 0.25 | 0.95 | 0.66 |
+| correction_plus_fc / correction_minus_fc | +3.27 / -3.11 | +3.66 / -3.43 | +3.66 / -3.45 |
+| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.2 | 126.0 | 54.1 |
+| fb_ref_mean_ps (spread) | -1488 (3.6) | -1125 (4.0) | -1735 (2.9) |
+| band, band_margin_mhz | 2, 107 | 0, 109 | 5, 130 |
+| vctrl_lock (V), vctrl_dip_mv | 0.636, 2.99 | 0.493, 3.02 | 0.620, 3.07 |
+| loop_offset_mhz (loop less the oscillator alone) | -29.0 | -23.3 | -28.9 |
+| sweep_miss_mhz (locked run's frequency error at the sweep's VCTRL) | +0.43 | +0.36 | +0.38 |
+| equilibrium_shift_ps (Newton step from the locked run) | -3.17 | -3.55 | -0.45 |
+| pump_charge_peak_fc / offset | 2.12 / 0.02 | 1.95 / 0.22 | 2.37 / 0.05 |
+| cpu_s | 2348 | 2568 | 2992 |
 
 At slow the run started at equilibrium moved 0.95 ps, near the 1 ps it is allowed. Its charge ran at
 -0.2 fC a cycle with the phase error near zero, so the zero lies about 1.5 ps later than the Newton
 step put it: the S-curve is 30 % steeper at its zero than the sweep's fitted sine (0.136 against
 0.095 fC/ps). A second locked run, or the locked run's own slope, would take that out.
 
-FB sits about 1.49 ns ahead of REF in every judged cycle (typical). That is the divider's restart
+FB sits 1.49, 1.12 and 1.74 ns ahead of REF in every judged cycle (typical, slow, fast). That is the divider's restart
 offset of the design review's R11: the bench restarts the divider on E1, and nothing aligns FB until
 the wake work gives the divider a preload. The helper pump is off, so the PFD's pulses move no charge.
