@@ -83,7 +83,10 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
 
 ## Results
 
-Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`. Phase errors
+Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`, run with the
+pfd_dz that first had HACT and its own enable (kit flip-flops). The pfd_dz of MOS devices and the
+reworked fll_cp preset came in after these runs; with them the loop's operating point converges at
+every corner (KLU, no shunt), and the three corners have not been run again. Phase errors
 are the REF edge's distance from the equilibrium, wrapped into half an oscillator period; FB - REF is
 the nearest FB edge to each judged REF edge.
 
