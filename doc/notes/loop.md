@@ -86,7 +86,9 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
 Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`, run with the
 pfd_dz that first had HACT and its own enable (kit flip-flops). The pfd_dz of MOS devices and the
 reworked fll_cp preset came in after these runs; with them the loop's operating point converges at
-every corner (KLU, no shunt), and the three corners have not been run again. Phase errors
+every corner (KLU, no shunt). Typical was run again with them: every row holds, with power 28.93 mW,
+starts -0.15, +2.83 and -3.17 ps, hold 0.26 ps, corrections +3.26 and -3.10 fC, and 1657 s of CPU
+in 19.6 minutes of wall (a less loaded machine). Slow and fast have not been run again. Phase errors
 are the REF edge's distance from the equilibrium, wrapped into half an oscillator period; FB - REF is
 the nearest FB edge to each judged REF edge.
 
