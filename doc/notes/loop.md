@@ -88,7 +88,7 @@ pfd_dz that first had HACT and its own enable (kit flip-flops). The pfd_dz of MO
 reworked fll_cp preset came in after these runs; with them the loop's operating point converges at
 every corner (KLU, no shunt). Typical was run again with them: every row holds, with power 28.93 mW,
 starts -0.15, +2.83 and -3.17 ps, hold 0.26 ps, corrections +3.26 and -3.10 fC, and 1657 s of CPU
-in 19.6 minutes of wall (a less loaded machine). Slow and fast have not been run again. Phase errors
+in 14.2 minutes of wall (a less loaded machine). Slow and fast have not been run again. Phase errors
 are the REF edge's distance from the equilibrium, wrapped into half an oscillator period; FB - REF is
 the nearest FB edge to each judged REF edge.
 
