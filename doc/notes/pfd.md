@@ -243,6 +243,32 @@ sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
   HACT 18/18 ps, DZ_f 232/232 ps and FLAG 224/224 ps (schematic), and at slow DZ_f 304 ps, beyond 300.
   The DZ_f resistors went from 31 to 26 um: 208/216, 280/280 and 160/160 ps (typical, slow, fast).
 
+## Helper at the edge of its dead zone
+
+The settling run (settling note) never left the helper state: pfd_dz sent a DN pulse in every REF
+cycle and HACT never stayed clear. Two scratch decks, run on the cell before its case-folded nets
+were repaired, found the cause in the pump:
+
+- fll_cp alone (bias cell, lpf at 0.69 V, DN through a kit `buf_1`, four pulses a width, typical)
+  moved 0.1, 3.7, 9.1 and 13.0 fC for 100, 150, 200 and 250 ps pulses, against 6.5, 9.8, 13.0 and
+  16.2 fC of I_fll times the width; UP the same with the other sign. The pump moves nothing below
+  about 110 ps (typical), 145 ps (slow) and 90 ps (fast).
+- pfd_dz's first pulse past DZ_h is 113/73/81 ps (typical, slow, fast). Driving fll_cp from pfd_dz,
+  it moved 0.2 to 0.9 fC, and 0.34 fC of the wrong sign on DN at fast.
+- With REF and FB driven as in the loop (REF from a kit `buf_4` through 50 ohm with ref4, spd and
+  20 fF; FB through 200 ohm with a 40 ps edge and 20 fF), the zero-error point is 505 ps pin to pin,
+  10 ps from the bench's replica, so the loop of the settling run sat on the edge of DZ_h.
+
+So the helper creeps to the edge of its dead zone, where its pulses do almost nothing, and pulses
+every cycle. A remedy was built and measured on that unrepaired cell: once UP or DN rises, two
+stacked nMOS hold the output stage's input until a delayed copy of the output (an inverter, a 12 um
+rppd into a 1.6 um MIM, two inverters) releases them, so the shortest pulse into the pump is
+297/420/215 ps, beyond the pump's own dead zone. It adds 16 MOS devices, and bench rows on the charge
+of the first pulse past DZ_h (at least a quarter of I_fll times its width). It is kept in the
+project's history (merged without its changes) and is not in the cell yet, because it has not been
+measured on the repaired netlist nor in the settling run, and because near the dead zone it turns
+the helper's correction into fixed kicks of 9 to 15 fC, which the settling run must judge.
+
 ## Open
 
 - **DZ_f spread.** DZ_f runs from 160 (fast) to 288 ps (slow) against 150-300. About half of it is gate

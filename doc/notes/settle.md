@@ -152,10 +152,15 @@ FB, REF and VCTRL) shows:
   about 2 uV a cycle. A 191 ps pulse of the 65 uA pump would put 12 fC, 0.2 mV a cycle, on the
   filter, so the pump's net charge from each DN pulse is close to zero.
 
-The helper therefore rests where a DN pulse of about 190 ps gives no net charge, not inside its
-dead zone, and HACT can never stay clear for 64 cycles. By the width law above the DN pulse would
-only fall to the 96 ps threshold pulse near FB - REF = 570 ps, some 80 ps from the pfd bench's 494 ps
-replica, and the loop never goes there.
+A later reading of the same record and of two pfd benches (pfd note, "Helper at the edge of its
+dead zone") corrects two of these conclusions. Each DN pulse does move charge: the integrating node
+NZ rises about 0.1 mV (6 fC) a pulse while VCTRL stands 14.6 mV above it, so VCTRL holds only because
+the phase holds the frequency while C1 catches up. And pfd_dz's zero-error point with the loop's REF
+and FB drive lies at 505 ps, 10 ps from the bench's replica, not 80, so at 484 ps the loop sits on the
+edge of DZ_h (21 ps). The cause is the pump: fll_cp delivers almost no charge for pulses under about
+110 ps (typical), while pfd_dz's first pulse past DZ_h is shorter than that, so the helper creeps to
+the edge of its dead zone and stays there, pulsing every cycle with little effect, and HACT never
+stays clear for 64 cycles.
 
 The behavioural FB is high for half its cycle, the transistor divider's for 39-40 % (pfd note). A
 second helper-only scratch run with FB high for 1.59 ns of 4 ns gave the same DN pulses (190 ps in
@@ -163,10 +168,7 @@ every cycle) and the same rest point (FB - REF = 483.5 ps, 7.7502 GHz), so FB's 
 cause.
 
 The 4 us typical settling run showed the same picture to its end: 250 DN pulses and no UP pulse a
-microsecond, HACT set in every CLK62 cycle, and the phase parked at -4.0 ps. The idle and off runs rule out a standing leak on VCTRL (4-17 nA), so the lost
-charge of a ~190 ps DN pulse comes from the pump's switching. A likely cause is the dump error
-(54 mV at typical in the pfd note), which the switch nodes carry onto VCTRL at every pulse; we did
-not check it. Both the rest point and the lost charge belong to pfd_dz and fll_cp. Once the helper
+microsecond, HACT set in every CLK62 cycle, and the phase parked at -4.0 ps. The idle and off runs rule out a standing leak on VCTRL (4-17 nA). Once the helper
 rests inside its dead zone, the sequence in this bench runs on unchanged.
 
 ### Cost
