@@ -2,8 +2,8 @@
 
 ## pfd_dz
 
-The cell is a tri-state PFD with dead-zone qualifiers, built from 139 hand-drawn `sg13_lv` devices and
-two kit `buf_1` at the inputs: 147 MOS devices in all. The cell it replaces had 328 (seven
+The cell is a tri-state PFD with dead-zone qualifiers and a held shortest pulse, built from 155
+hand-drawn `sg13_lv` devices and two kit `buf_1` at the inputs: 163 MOS devices in all. The cell it replaces had 328 (seven
 `sg13g2_dfrbp_1`, a `dlygate4sd3_1`, two `mux2_1` and seventeen smaller kit cells), and 402 once HACT and
 the enable flop were added to it as kit flops. The settling run spends much of its time in this cell, so
 the count matters beyond its area.
@@ -41,6 +41,10 @@ the count matters beyond its area.
 - **Outputs.** Transmission gates pick the DZ_h or DZ_f latch output by DZSEL, and two inverters drive
   the pump's input. The gates hang on the latches' restored outputs, not on Z, so no charge reaches the
   latch nodes.
+- **Shortest pulse.** Once UP or DN rises, a stacked nMOS pair holds the output stage's input low until
+  a copy of the output, delayed through an RC, releases it. Every pulse into the pump is then at least
+  about 300 ps long at typical, beyond the pump's own dead zone, so the first pulse past DZ_h moves
+  charge of its sign.
 - **FLAG and HACT.** Each is a latch set by nMOS from the two qualifier outputs and cleared by CLR
   through a pMOS. The HACT set devices are 0.42 um wide, so HACT sets even on a qualifier output that has
   not settled, and its threshold lies a few ps inside DZ_h (15 against 21 ps at typical). HACT clear
@@ -95,23 +99,23 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
 | replica_ps | 495.1 | 673.7 | 362.6 | divider fb_latency 492 / 686 / 375 |
-| dz_h_up_ps / dz_h_dn_ps | 21 / 21 | 30 / 30 | 15 / 12 | 5 to 40 |
+| dz_h_up_ps / dz_h_dn_ps | 21 / 21 | 33 / 33 | 15 / 12 | 5 to 40 |
 | dz_hact_up_ps / dz_hact_dn_ps | 15 / 15 | 24 / 24 | 12 / 9 | 5 to 40 |
-| dz_f_up_ps / dz_f_dn_ps | 216 / 216 | 280 / 288 | 168 / 160 | 150 to 300 |
+| dz_f_up_ps / dz_f_dn_ps | 216 / 216 | 288 / 288 | 168 / 168 | 150 to 300 |
 | dz_flag_up_ps / dz_flag_dn_ps | 200 / 208 | 280 / 280 | 160 / 160 | 150 to 300 |
 | wrong_sign_h, wrong_sign_f | 0, 0 | 0, 0 | 0, 0 | 0 |
 | flags_left_after_clear | 0 | 0 | 0 | 0 |
 | pulses_before_fb | 0 | 0 | 0 | 0 |
 | first_compare_errors | 0 | 0 | 0 | 0 |
-| min_pulse_h_ps / min_pulse_f_ps | 113 / 108 | 73 / 40 | 81 / 60 | |
+| min_pulse_h_ps / min_pulse_f_ps | 75 / 26 | 95 / 46 | 58 / 212 | |
 | reset_pulse_ps | 248 | 345 | 180 | |
-| pfd_power_uw (in lock, within 20 ps of balance) | 116 | 99 | 137 | |
+| pfd_power_uw (in lock, within 20 ps of balance) | 116 | 99 | 142 | |
 | i_up_min_ua .. i_up_max_ua | 58.5 .. 66.8 | 58.4 .. 63.7 | 59.2 .. 71.8 | 50 to 100 |
 | i_dn_min_ua .. i_dn_max_ua | 62.4 .. 67.2 | 54.9 .. 63.1 | 68.4 .. 73.2 | 50 to 100 |
 | pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 | |
 | dump_error_mv (largest, pulses included) | 68 | 71 | 87 | |
 | pump_power_uw (IB excluded: bias budget) | 112 | 101 | 127 | |
-| pfd_pump_power_uw | 228 | 199 | 265 | 300 at typical |
+| pfd_pump_power_uw | 228 | 199 | 269 | 300 at typical |
 | preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 | |
 | preset_error_mv (\|VCTRL − VMID\|, settled) | 2.5 | 2.8 | 3.9 | at most 10 |
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 | |
@@ -119,9 +123,9 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
 | replica_loop_ps (REF and FB driven as in the loop, pin to pin) | 505.0 | 693.3 | 369.2 | |
 | replica_loop_shift_ps (against replica_ps) | 9.9 | 19.5 | 6.6 | |
-| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 45 / 53 | 144 / 135 | 4 / 25 | |
-| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 0.19 / 0.58 | 0.39 / 0.93 | 0.48 / −0.34 | |
-| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.07 / 0.18 | 0.05 / 0.13 | 2.2 / −0.20 | intended: at least 0.25 |
+| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 292 / 290 | 8 / 406 | 208 / 209 | |
+| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 11.2 / 13.0 | 0.39 / 14.9 | 9.4 / 9.7 | |
+| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.66 / 0.72 | 0.81 / 0.67 | 0.76 / 0.67 | at least 0.25 |
 
 The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
 late in each cycle, and reads FLAG and HACT just before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
@@ -137,7 +141,7 @@ on each side after 30 idle cycles (the pump's idle current settles for about 100
 and integrates the current into the filter over each REF cycle, less the two idle cycles before that
 side. Its resolution is about 0.5 fC, so a runt of a few ps (UP at fast) gives a ratio without meaning.
 
-The bench took 139, 141 and 136 s of ngspice CPU at typical, slow and fast, of which the loop-drive and
+The bench took 158, 159 and 159 s of ngspice CPU at typical, slow and fast, of which the loop-drive and
 threshold-charge runs take about 40 s. Before them it took 95, 95 and 93 s. With the 328-device cell it
 took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 95 s, the
 sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
@@ -284,21 +288,29 @@ UPN and DNN up through a 32 or 60 um rppd, with and without a 2.5 um MIM) widene
 90-260 ps but not the pulses at the threshold. There the qualifier's output is short, so the buffer's
 nMOS only partly discharges the RC node. UP then peaked at 0.97 V with a slow tail, and in bench
 pfd's new deck (60 um, typical) a 227 ps DN pulse at the threshold still moved nothing. The stretch
-also moved DZ_f at slow to 296 ps and HACT at fast to 6 ps. The cell stays as it was.
+also moved DZ_f at slow to 296 ps and HACT at fast to 6 ps, and was withdrawn.
 
-The remedy we intend is a minimum width that does not depend on the qualifier's pulse: a stage that
-regenerates once UP or DN has crossed and holds the output for about 150 ps (200 ps at slow) from
-that crossing, with a squared edge into the pump. The pulse at the threshold then carries I_fll
-times 40-50 ps or more beyond the pump's own dead zone, of the right sign. The bench's
-threshold-charge figures are the gate for it.
+**Fix: a held shortest pulse.** Once UP (DN) rises, two stacked 1.68 um nMOS hold UPN (DNN) low until a
+copy of the output, delayed by an inverter, a 12 um rppd into a 1.6 um MIM and two inverters, releases
+them. The hold is stronger than the buffer's pMOS, so a short qualifier output regenerates into a full
+pulse. In a scratch sweep with the bench's drive every pulse into the pump is at least 297/420/215 ps
+(typical/slow/fast), against the pump's own dead zone of 110/145/90 ps, and the width follows the error
+again beyond about 70 ps (typical). The dead zones and flags did not move (bench pfd, three corners).
+The first pulse past DZ_h now moves 11-15 fC of the right sign (0.66-0.81 of I_fll times its width),
+where the old cell's moved 0.2-0.9 fC (0.05-0.18, and a wrong-sign 0.34 fC on DN at fast). A few-ps
+runt can still come right at the threshold (UP at slow, 8 ps, with the next 3 ps step a full
+pulse), which is why min_pulse_h_ps fell to 75/95/58 ps. The rows threshold_charge_up and
+threshold_charge_dn (at least 0.25) now gate it. The cell has 155 hand-drawn MOS devices and two kit
+`buf_1`.
+
+The settling run has not been repeated with the new cell.
 
 ## Open
 
-- **Helper rest point.** The pulse at DZ_h moves almost no charge at any corner (q_threshold figures above),
-  so the helper can rest on its dead zone's edge, pulsing every cycle, and the settling run's
-  hand-over cannot come. The minimum-width stage above is not built. The rows that would gate it
-  (q_threshold_up_ratio and q_threshold_dn_ratio at least 0.25) are not in the configuration yet,
-  because a gate must come with the part it guards.
+- **Helper rest point.** The settling run has not been repeated with the held shortest pulse, so
+  whether HACT now stays clear for 64 cycles there is not known. The pulse's bang-bang range (the
+  held width exceeds the natural one for errors up to about 70 ps at typical and 150 ps at slow) gives
+  fixed kicks of 11-15 fC near the dead zone, which the loop note should judge.
 - **DZ_f spread.** DZ_f runs from 160 (fast) to 288 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
