@@ -295,8 +295,9 @@ copy of the output, delayed by an inverter, a 12 um rppd into a 1.6 um MIM and t
 them. The hold is stronger than the buffer's pMOS, so a short qualifier output regenerates into a full
 pulse. In a scratch sweep with the bench's drive every pulse into the pump is at least 297/420/215 ps
 (typical/slow/fast), against the pump's own dead zone of 110/145/90 ps, and the width follows the error
-again beyond about 70 ps (typical). The dead zones and flags did not move (bench pfd, three corners).
-The first pulse past DZ_h now moves 11-15 fC of the right sign (0.66-0.81 of I_fll times its width),
+again beyond about 70 ps (typical). The dead zones and flags moved by one sweep step at most (DZ_h 30 to 33 ps at slow, DZ_f on DN
+160 to 168 ps at fast; bench pfd, three corners). The first pulse past DZ_h now moves 9.4-14.9 fC of
+the right sign (0.66-0.81 of I_fll times its width),
 where the old cell's moved 0.2-0.9 fC (0.05-0.18, and a wrong-sign 0.34 fC on DN at fast). A few-ps
 runt can still come right at the threshold (UP at slow, 8 ps, with the next 3 ps step a full
 pulse), which is why min_pulse_h_ps fell to 75/95/58 ps. The rows threshold_charge_up and
@@ -311,7 +312,7 @@ The settling run has not been repeated with the new cell.
   whether HACT now stays clear for 64 cycles there is not known. The pulse's bang-bang range (the
   held width exceeds the natural one for errors up to about 70 ps at typical and 150 ps at slow) gives
   fixed kicks of 11-15 fC near the dead zone, which the loop note should judge.
-- **DZ_f spread.** DZ_f runs from 160 (fast) to 288 ps (slow) against 150-300. About half of it is gate
+- **DZ_f spread.** DZ_f runs from 168 (fast) to 288 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
 - **Mismatch.** Eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
