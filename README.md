@@ -32,11 +32,11 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 109.0 MHz (slow), 107.2 (typical), 130.2 (fast) | bench `vco`, every corner | schematic |
 | prescaler divides by 4 at 9 GHz | 4 within 0.001 | 3.99995 | bench `presc`, slow (125 C) | schematic |
 | prescaler divides by 5 at 9 GHz | 5 within 0.001 | 4.99997; 4.99994 worst of 8 mismatch samples | bench `presc`, slow (125 C) | schematic |
-| power, both supplies, in lock at 7.75 GHz | at most 45 mW | 29.0 mW | bench `lock`, typical | schematic |
-| oscillator cycles between REF edges and between FB edges, from M | 0 | 0 | bench `lock`, typical | schematic |
-| correction opposes a 3 ps error, both signs | 1 | 1 (corrections +3.08 fC and -3.19 fC beyond the equilibrium run) | bench `lock`, typical | schematic |
-| static phase error, REF edge to the sampled crossing, before trim | reported | 55.8 ps | bench `lock`, typical | schematic |
-| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | not met: the run is built but does not lock yet (see `doc/notes/settle.md`) | bench `settle`, typical | schematic with behavioural oscillator and divider |
+| power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of this landing) | schematic |
+| oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run) | schematic |
+| correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run) | schematic |
+| static phase error, REF edge to the sampled crossing, before trim | reported | 53.1 ps | bench `lock`, typical (CI run) | schematic |
+| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | not met: the run is built from the product netlist with the hand-over driven by the flags, but the helper never goes quiet, so no hand-over (see `doc/notes/settle.md`) | bench `settle`, typical | schematic with behavioural oscillator and divider |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 18 / 18 ps (typical), 27 / 27 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
 | helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 208 / 216 ps (typical), 280 / 280 (slow), 160 / 160 (fast) | bench `pfd` | schematic |

@@ -59,6 +59,7 @@ The choice is recorded with the `step` bench, which stays pending.
 
 ## CI
 
-The whole sign-off (`.ci/run` on a fresh clone) took 3299 s of wall time on 8 cores, led by the lock
-bench run at all three corners side by side (its rows lock_count and lock_sign hold at every corner).
-That is over the 30 minutes that CI aims at.
+`.ci/run` on a fresh clone of this landing took 3918 s of wall time and 316.7 CPU minutes on 8 cores,
+led by the settling run at three corners side by side (each runs to its 4 us cap, since the helper
+never goes quiet), with the lock bench at 20 to 26 minutes of wall a corner. That is over the 30
+minutes that CI aims at; the settling run's cost (about 68 CPU minutes at typical) is the first to cut.
