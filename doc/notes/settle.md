@@ -240,3 +240,9 @@ This deck:
   buffers drives its own input, and the logic levels reach the blocks unbuffered. This bench keeps
   the product netlist as it is. The fix (distinct names for the buffered nets) belongs to that
   netlist.
+
+### CI run of this landing
+
+Typical and slow ran to the 4 us cap without reaching the hand-over (preset error 2.4 and -2.8 mV).
+At fast ngspice stopped at 3.93 us with a time step too small at node `win` (the spd's sticky
+flag), still in the helper state; its cause has not been studied yet.
