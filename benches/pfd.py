@@ -264,6 +264,135 @@ wrdata startup.txt {" ".join(PFD_VECTORS.values())}
     return {"pulses_before_fb": early, "first_compare_errors": errors}
 
 
+def loop_drive(header, netlist, folder, vdd, balance):
+    """Balance with REF and FB driven as the loop drives them, pin to pin.
+
+    REF comes from a kit buf_4 behind 50 ohm and carries the loop's other REF inputs (ref4, the
+    spd's NAND) and 20 fF of wire; FB comes through 200 ohm with a 40 ps tanh edge and 20 fF."""
+    half = vdd / 2
+    refs = [T0 + k * T_REF for k in range(3)]
+    fbs = [ARM] + [r + balance for r in refs]
+    grid = np.array([-90, -60, -45, -35, -25, -18, -12, -6, 0, 6, 12, 18, 25, 35, 45, 60, 90]) * 1e-12
+    rise = 0.5 * (1 + np.tanh(2.197 * grid / EDGE))
+    points = [(0, 0)]
+    for t in fbs:
+        points += [(t + g, f"{{vdd*{r:.5f}}}") for g, r in zip(grid, rise)]
+        points += [(t + FB_HIGH + g, f"{{vdd*{1 - r:.5f}}}") for g, r in zip(grid, rise)]
+    body = f"""
+vdd vdd 0 pwl(0 0 1n {{vdd}})
+vref ref_source 0 pwl({clock([r - 25e-12 for r in refs])})
+rref ref_source ref_in 50
+xref ref ref_in vdd 0 sg13g2_buf_4
+cw_ref ref 0 20f
+xref4 ref en clk62 vdd 0 ref4
+xspd_input refn ref en vdd 0 sg13g2_nand2_1
+vfb fb_source 0 pwl({pwl(points)})
+rfb fb_source fb 200
+cw_fb fb 0 20f
+{stimulus("en", "en_source")}
+ven en_source 0 pwl(0 0 1n {{vdd}})
+vclr clr 0 0
+vdzsel dzsel 0 0
+xdut ref fb up dn flag hact clr dzsel en vdd 0 pfd_dz
+cup up 0 10f
+cdn dn 0 10f
+.control
+set num_threads=1
+{WRDATA}tran 10p {T0 + 3 * T_REF:.4e} 0 20p
+wrdata loop_drive.txt v(ref) v(fb) v(xdut.upraw) v(xdut.dnraw)
+.endc"""
+    spice.run(deck("pfd_dz driven as in the loop", body, header, netlist), folder, "loop_drive")
+    vectors = {"ref": "v(ref)", "fb": "v(fb)", "upraw": "v(xdut.upraw)", "dnraw": "v(xdut.dnraw)"}
+    t, s = waveforms(folder, "loop_drive", vectors)
+    pins = edge_times(t, s["fb"], half, refs) - edge_times(t, s["ref"], half, refs)
+    skew = edge_times(t, s["upraw"], half, refs) - edge_times(t, s["dnraw"], half, refs)
+    return {"replica_loop_ps": 1e12 * (pins[-1] + skew[-1]),
+            "replica_loop_shift_ps": 1e12 * (pins[-1] + skew[-1] - balance)}
+
+
+def cycle_charges(t, current, refs):
+    """Charge into the filter in each REF window."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    if t.size != current.size or t.size < 2:
+        raise ValueError("charge record is empty or its vectors differ in length")
+    out = []
+    for a, b in windows(refs):
+        inside = (t >= a) & (t <= b)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"no samples from {a:.3e} to {b:.3e} s")
+        out.append(np.trapezoid(current[inside], t[inside]))
+    return np.array(out)
+
+
+def threshold_charge(errors, charges, widths, sign):
+    """Charge and width of the pulse at the smallest |error| on one side that pulses.
+
+    sign is +1 for the side whose pulses must add charge to the filter (DN), -1 for UP."""
+    errors, charges, widths = (np.asarray(x, dtype=float) for x in (errors, charges, widths))
+    if not errors.size == charges.size == widths.size:
+        raise ValueError("errors, charges and widths differ in length")
+    pulsing = np.nonzero(widths > 0)[0]
+    if pulsing.size == 0:
+        raise ValueError("no pulse on this side")
+    first = pulsing[np.argmin(np.abs(errors[pulsing]))]
+    return sign * charges[first], widths[first]
+
+
+def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn):
+    """pfd_dz driving fll_cp into the loop filter, the error stepped through DZ_h on each side.
+
+    Gives the net charge of the first pulse past each threshold, with its sign taken so that the
+    right sign is positive, and that charge over I_fll times the pulse's width at the pump input."""
+    half = vdd / 2
+    steps = np.arange(6, 46, 3) * 1e-12
+    # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
+    # first; the two cycles before each side are its idle reference
+    errors = np.concatenate([np.zeros(30), steps, [0.0, 0.0], -steps])
+    refs = [T0 + k * T_REF for k in range(errors.size)]
+    fbs = [ARM] + [r + balance + e for r, e in zip(refs, errors)]
+    body = f"""
+vdd vdd 0 pwl(0 0 1n {{vdd}})
+vref ref_source 0 pwl({clock(refs)})
+vfb fb_source 0 pwl({clock(fbs, FB_HIGH)})
+ven en_source 0 pwl(0 0 1n {{vdd}})
+{stimulus("ref", "ref_source")}
+{stimulus("fb", "fb_source")}
+{stimulus("en", "en_source")}
+vclr clr 0 0
+vdzsel dzsel 0 0
+xdut ref fb up dn flag hact clr dzsel en vdd 0 pfd_dz
+cw_up up 0 3f
+cw_dn dn 0 3f
+ibias vdd ib 50u
+vmid_source mid_source 0 {{vdd/2}}
+rmid mid_source vmid 5k
+cmid vmid 0 1p
+vpreset preset 0 0
+vsleep sleep 0 0
+xpump up dn preset vmid pump sleep en ib vdd 0 fll_cp
+cw_vctrl pump 0 15f
+vmeasure pump vctrl 0
+xlpf vctrl zero 0 lpf
+.ic v(vctrl)=0.6 v(zero)=0.6 v(pump)=0.6
+.control
+set num_threads=1
+{WRDATA}tran 10p {T0 + errors.size * T_REF:.4e} 0 20p
+wrdata pfd_pump.txt v(up) v(dn) i(vmeasure)
+.endc"""
+    spice.run(deck("pfd_dz into fll_cp through DZ_h", body, header, netlist), folder, "pfd_pump")
+    t, s = waveforms(folder, "pfd_pump", {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)"})
+    charge = cycle_charges(t, s["i"], refs)
+    up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
+    positive, negative = errors > 0, errors < 0
+    charge_up = charge - np.mean(charge[28:30])
+    charge_dn = charge - np.mean(charge[steps.size + 30:steps.size + 32])
+    q_up, w_up = threshold_charge(errors[positive], charge_up[positive], up[positive], -1)
+    q_dn, w_dn = threshold_charge(errors[negative], charge_dn[negative], dn[negative], +1)
+    return {"q_threshold_up_fc": 1e15 * q_up, "q_threshold_dn_fc": 1e15 * q_dn,
+            "w_threshold_up_ps": 1e12 * w_up, "w_threshold_dn_ps": 1e12 * w_dn,
+            "q_threshold_up_ratio": q_up / (i_up * w_up), "q_threshold_dn_ratio": q_dn / (i_dn * w_dn)}
+
+
 def high_between(t, v, level, start, stop):
     """Whether v is above level anywhere from start to stop; the span must hold samples."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
@@ -453,6 +582,9 @@ def main():
     figures.update(pfd(header, netlist, folder, vdd))
     figures.update(startup(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
     figures.update(pump(header, netlist, folder, vdd))
+    figures.update(loop_drive(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
+    figures.update(pfd_pump(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"],
+                            1e-6 * figures["i_up_min_ua"], 1e-6 * figures["i_dn_min_ua"]))
     figures["pfd_pump_power_uw"] = figures["pfd_power_uw"] + figures["pump_power_uw"]
     spice.print_figures(figures, "pfd", 4)
 

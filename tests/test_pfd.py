@@ -38,3 +38,39 @@ def test_settled_offset_rejects_a_short_or_garbled_record():
         pfd.settled_offset(t, np.zeros(101), np.zeros(100), 0.5e-6)
     with pytest.raises(ValueError):
         pfd.settled_offset(t, np.zeros(101), np.zeros(101), 2e-6)
+
+
+def test_cycle_charges_integrate_each_window():
+    refs = [6e-9, 10e-9]
+    t = np.linspace(0, 14e-9, 14001)
+    # 65 uA for 200 ps in the first window, -65 uA for 100 ps in the second
+    i = np.where((t > 6e-9) & (t < 6.2e-9), 65e-6, 0.0) - np.where((t > 10e-9) & (t < 10.1e-9), 65e-6, 0.0)
+    q = pfd.cycle_charges(t, i, refs)
+    assert q[0] == pytest.approx(13e-15, rel=0.02)
+    assert q[1] == pytest.approx(-6.5e-15, rel=0.02)
+
+
+def test_cycle_charges_reject_a_garbled_record():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        pfd.cycle_charges(t, np.zeros(10), [6e-9])
+    with pytest.raises(ValueError):
+        pfd.cycle_charges(t, np.zeros(11), [6e-9])
+
+
+def test_threshold_charge_takes_the_smallest_error_that_pulses_with_its_sign():
+    errors = np.array([6, 9, 12, 15, 18]) * 1e-12
+    widths = np.array([0, 0, 150, 180, 210]) * 1e-12
+    charges = np.array([0, 0, -4, -6, -8]) * 1e-15
+    q, w = pfd.threshold_charge(errors, charges, widths, -1)
+    assert q == pytest.approx(4e-15) and w == pytest.approx(150e-12)
+    # the same record in the other order, and a pulse of the wrong sign counts negative
+    q, w = pfd.threshold_charge(errors[::-1], -charges[::-1], widths[::-1], -1)
+    assert q == pytest.approx(-4e-15) and w == pytest.approx(150e-12)
+
+
+def test_threshold_charge_without_a_pulse_fails():
+    with pytest.raises(ValueError):
+        pfd.threshold_charge([1e-12, 2e-12], [0.0, 0.0], [0.0, 0.0], 1)
+    with pytest.raises(ValueError):
+        pfd.threshold_charge([1e-12, 2e-12], [0.0], [0.0, 1e-12], 1)

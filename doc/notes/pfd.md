@@ -118,6 +118,11 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 |  |
 | leak_na (corner temperature) | < 0.001 | 0.21 | < 0.001 |  |
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
+| replica_loop_ps (REF and FB driven as in the loop, pin to pin) | 505.0 | 693.3 | 369.2 | |
+| replica_loop_shift_ps (against replica_ps) | 9.9 | 19.5 | 6.6 | |
+| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 45 / 53 | 144 / 135 | 4 / 25 | |
+| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 0.19 / 0.58 | 0.39 / 0.93 | 0.48 / −0.34 | |
+| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.07 / 0.18 | 0.05 / 0.13 | 2.2 / −0.20 | intended: at least 0.25 |
 
 The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
 late in each cycle, and reads FLAG and HACT just before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
@@ -125,7 +130,16 @@ power-up and again at a restart with FB 300 ps behind its REF edge. The preset r
 from the bias cell and put the lpf cell on VCTRL, one from 0.25 V with the pump's EN low (band search),
 one from vdd − 0.25 V with EN high. The leakage deck has no shunt on the forced node.
 
-The bench took 95, 95 and 93 s of ngspice CPU at typical, slow and fast. With the 328-device cell it
+The loop-drive run repeats the balance probe with REF from a kit `buf_4` behind 50 ohm, loaded by ref4,
+a NAND input for the spd and 20 fF, and FB through 200 ohm with a 40 ps tanh edge and 20 fF, and takes
+the offset between the REF and FB pins. The threshold-charge run drives fll_cp (bench IB, lpf on VCTRL
+at 0.6 V) from pfd_dz with the product's 3 fF on UP and DN, steps the error through DZ_h in 3 ps steps
+on each side after 30 idle cycles (the pump's idle current settles for about 100 ns after power-up),
+and integrates the current into the filter over each REF cycle, less the two idle cycles before that
+side. Its resolution is about 0.5 fC, so a runt of a few ps (UP at fast) gives a ratio without meaning.
+
+The bench took 139, 141 and 136 s of ngspice CPU at typical, slow and fast, of which the loop-drive and
+threshold-charge runs take about 40 s. Before them it took 95, 95 and 93 s. With the 328-device cell it
 took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 95 s, the
 sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
 
@@ -269,8 +283,55 @@ project's history (merged without its changes) and is not in the cell yet, becau
 measured on the repaired netlist nor in the settling run, and because near the dead zone it turns
 the helper's correction into fixed kicks of 9 to 15 fC, which the settling run must judge.
 
+### Fourth cut: the helper that never goes quiet
+
+In the settling run (typical, behavioural oscillator and divider, helper pump on with DZSEL low)
+pfd_dz sent a DN pulse of about 190 ps in every REF cycle from 0.1 us on, with FB − REF at 484 ps,
+so HACT was set in every cycle. Two causes were suspected: a pump with a dead zone in charge wider
+than pfd_dz's in time, and a zero-error point moved in the loop by about 95 ps. Scratch decks
+(schematic, typical unless named) gave:
+
+- **The zero-error point has not moved.** pfd_dz with REF from a kit `buf_4` behind 50 ohm, loaded
+  by ref4, the spd's NAND input and 20 fF, and FB through 200 ohm with a 40 ps tanh edge and 20 fF,
+  balances at 505 ps pin to pin, against 495.5 ps with the bench's drive. The DN width in that deck
+  (168 ps at 478 ps, 227 ps at 458 ps, 300 ps at 393 ps) follows the settling run's law. At 484 ps the
+  loop therefore sat 21 ps from balance, exactly on DZ_h, not 80 ps outside it.
+- **The pulses were not lost charge.** In the settling run's record each DN pulse lifts the filter's
+  integrating node NZ by about 0.1 mV (about 6 fC on C1), with VCTRL held 14.6 mV above NZ. VCTRL
+  stands still because the phase holds the frequency, while C1 catches up with a time constant
+  near R1·C1. The pulses shrink as it does.
+- **The pump delivers no charge for the pulse at DZ_h.** fll_cp alone (bias cell, lpf at 0.69 V,
+  pulses from a kit `buf_1`, four a width) gives a net charge a DN pulse of 0.1 fC at 100 ps,
+  3.7 fC at 150 ps, 9.1 fC at 200 ps and 13.0 fC at 250 ps, against I_fll times the width of 6.5,
+  9.8, 13.0 and 16.2 fC. UP is alike (−0.1, −4.5, −8.1, −11.0 fC). The dead zone in width is about
+  110 ps at typical, 145 ps at slow (0.5 fC at 150 ps) and 90 ps at fast (1.0 fC at 100 ps). pfd_dz's
+  pulse at the threshold is 113/73/81 ps (typical/slow/fast), so the first pulses past DZ_h move
+  nothing. Once C1 has caught up, the loop can stay on the edge of DZ_h and pulse every cycle for no
+  charge, and HACT never stays clear.
+
+So the fault is the first suspect. The second accounts for 10 ps at typical (bench pfd,
+replica_loop_shift_ps), about half of DZ_h.
+
+**Fix tried and withdrawn.** A falling-edge stretch after the DZSEL gates (the buffer's pMOS pulling
+UPN and DNN up through a 32 or 60 um rppd, with and without a 2.5 um MIM) widened full pulses by
+90-260 ps but not the pulses at the threshold. There the qualifier's output is short, so the buffer's
+nMOS only partly discharges the RC node. UP then peaked at 0.97 V with a slow tail, and in bench
+pfd's new deck (60 um, typical) a 227 ps DN pulse at the threshold still moved nothing. The stretch
+also moved DZ_f at slow to 296 ps and HACT at fast to 6 ps. The cell stays as it was.
+
+The remedy we intend is a minimum width that does not depend on the qualifier's pulse: a stage that
+regenerates once UP or DN has crossed and holds the output for about 150 ps (200 ps at slow) from
+that crossing, with a squared edge into the pump. The pulse at the threshold then carries I_fll
+times 40-50 ps or more beyond the pump's own dead zone, of the right sign. The bench's
+threshold-charge figures are the gate for it.
+
 ## Open
 
+- **Helper rest point.** The pulse at DZ_h moves almost no charge at any corner (q_threshold figures above),
+  so the helper can rest on its dead zone's edge, pulsing every cycle, and the settling run's
+  hand-over cannot come. The minimum-width stage above is not built. The rows that would gate it
+  (q_threshold_up_ratio and q_threshold_dn_ratio at least 0.25) are not in the configuration yet,
+  because a gate must come with the part it guards.
 - **DZ_f spread.** DZ_f runs from 160 (fast) to 288 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
