@@ -319,20 +319,29 @@ nMOS only partly discharges the RC node. UP then peaked at 0.97 V with a slow ta
 pfd's new deck (60 um, typical) a 227 ps DN pulse at the threshold still moved nothing. The stretch
 also moved DZ_f at slow to 296 ps and HACT at fast to 6 ps. The cell stays as it was.
 
-The remedy we intend is a minimum width that does not depend on the qualifier's pulse: a stage that
-regenerates once UP or DN has crossed and holds the output for about 150 ps (200 ps at slow) from
-that crossing, with a squared edge into the pump. The pulse at the threshold then carries I_fll
-times 40-50 ps or more beyond the pump's own dead zone, of the right sign. The bench's
-threshold-charge figures are the gate for it.
+**Fix: a held shortest pulse.** Once UP (DN) rises, two stacked 1.68 um nMOS hold UPN (DNN) low until a
+copy of the output, delayed by an inverter, a 12 um rppd into a 1.6 um MIM and two inverters, releases
+them. The hold is stronger than the buffer's pMOS, so a short qualifier output regenerates into a full
+pulse. In a scratch sweep with the bench's drive every pulse into the pump is at least 297/420/215 ps
+(typical/slow/fast), against the pump's own dead zone of 110/145/90 ps, and the width follows the error
+again beyond about 70 ps (typical). The dead zones and flags moved by one sweep step at most (DZ_h 30 to 33 ps at slow, DZ_f on DN
+160 to 168 ps at fast; bench pfd, three corners). The first pulse past DZ_h now moves 9.4-14.9 fC of
+the right sign (0.66-0.81 of I_fll times its width),
+where the old cell's moved 0.2-0.9 fC (0.05-0.18, and a wrong-sign 0.34 fC on DN at fast). A few-ps
+runt can still come right at the threshold (UP at slow, 8 ps, with the next 3 ps step a full
+pulse), which is why min_pulse_h_ps fell to 75/95/58 ps. The rows threshold_charge_up and
+threshold_charge_dn (at least 0.25) now gate it. The cell has 155 hand-drawn MOS devices and two kit
+`buf_1`.
+
+The settling run has not been repeated with the new cell.
 
 ## Open
 
-- **Helper rest point.** The pulse at DZ_h moves almost no charge at any corner (q_threshold figures above),
-  so the helper can rest on its dead zone's edge, pulsing every cycle, and the settling run's
-  hand-over cannot come. The minimum-width stage above is not built. The rows that would gate it
-  (q_threshold_up_ratio and q_threshold_dn_ratio at least 0.25) are not in the configuration yet,
-  because a gate must come with the part it guards.
-- **DZ_f spread.** DZ_f runs from 160 (fast) to 288 ps (slow) against 150-300. About half of it is gate
+- **Helper rest point.** The settling run has not been repeated with the held shortest pulse, so
+  whether HACT now stays clear for 64 cycles there is not known. The pulse's bang-bang range (the
+  held width exceeds the natural one for errors up to about 70 ps at typical and 150 ps at slow) gives
+  fixed kicks of 11-15 fC near the dead zone, which the loop note should judge.
+- **DZ_f spread.** DZ_f runs from 168 (fast) to 288 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
 - **Mismatch.** Eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
