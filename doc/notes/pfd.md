@@ -96,17 +96,17 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
 | replica_ps | 495.9 | 674 | 363.2 | divider fb_latency 492 / 686 / 375 |
-| dz_h_up_ps / dz_h_dn_ps | 21 / 24 | 33 / 33 | 15 / 15 | 5 to 40 |
+| dz_h_up_ps / dz_h_dn_ps | 24 / 24 | 36 / 36 | 18 / 15 | 5 to 40 |
 | dz_hact_up_ps / dz_hact_dn_ps | 18 / 18 | 27 / 27 | 12 / 9 | 5 to 40 |
-| dz_f_up_ps / dz_f_dn_ps | 208 / 216 | 280 / 280 | 160 / 160 | 150 to 300 |
-| dz_flag_up_ps / dz_flag_dn_ps | 200 / 200 | 264 / 272 | 160 / 160 | 150 to 300 |
+| dz_f_up_ps / dz_f_dn_ps | 216 / 224 | 288 / 288 | 168 / 168 | 150 to 300 |
+| dz_flag_up_ps / dz_flag_dn_ps | 200 / 200 | 264 / 272 | 160 / 152 | 150 to 300 |
 | wrong_sign_h, wrong_sign_f | 0, 0 | 0, 0 | 0, 0 | 0 |
 | flags_left_after_clear | 0 | 0 | 0 | 0 |
 | pulses_before_fb | 0 | 0 | 0 | 0 |
 | first_compare_errors | 0 | 0 | 0 | 0 |
-| min_pulse_h_ps / min_pulse_f_ps | 79 / 54 | 98 / 74 | 35 / 56 |  |
+| min_pulse_h_ps / min_pulse_f_ps | 389 / 393 | 547 / 561 | 280 / 278 |  |
 | reset_pulse_ps | 233 | 325 | 172 |  |
-| pfd_power_uw (in lock, within 20 ps of balance) | 99 | 86 | 118 |  |
+| pfd_power_uw (in lock, within 20 ps of balance) | 99 | 86 | 122 |  |
 | i_up_min_ua .. i_up_max_ua | 58.5 .. 66.8 | 58.4 .. 63.7 | 59.2 .. 71.8 | 50 to 100 |
 | i_dn_min_ua .. i_dn_max_ua | 62.4 .. 67.2 | 54.9 .. 63.1 | 68.4 .. 73.2 | 50 to 100 |
 | pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 |  |
@@ -118,11 +118,11 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 |  |
 | leak_na (corner temperature) | < 0.001 | 0.21 | < 0.001 |  |
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
-| replica_loop_ps (REF and FB driven as in the loop, pin to pin) | 505.0 | 693.3 | 369.2 | |
-| replica_loop_shift_ps (against replica_ps) | 9.9 | 19.5 | 6.6 | |
-| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 45 / 53 | 144 / 135 | 4 / 25 | |
-| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 0.19 / 0.58 | 0.39 / 0.93 | 0.48 / −0.34 | |
-| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.07 / 0.18 | 0.05 / 0.13 | 2.2 / −0.20 | intended: at least 0.25 |
+| replica_loop_ps (REF and FB driven as in the loop, pin to pin) | 506.2 | 693.4 | 368.8 | |
+| replica_loop_shift_ps (against replica_ps) | 10.3 | 19.4 | 5.6 | |
+| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 428 / 391 | 600 / 549 | 279 / 280 | |
+| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 17.0 / 18.9 | 21.6 / 22.0 | 13.7 / 14.8 | |
+| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.68 / 0.78 | 0.62 / 0.73 | 0.83 / 0.77 | at least 0.25 (rows threshold_charge_up, threshold_charge_dn) |
 
 The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
 late in each cycle, and reads FLAG and HACT just before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
@@ -319,19 +319,24 @@ nMOS only partly discharges the RC node. UP then peaked at 0.97 V with a slow ta
 pfd's new deck (60 um, typical) a 227 ps DN pulse at the threshold still moved nothing. The stretch
 also moved DZ_f at slow to 296 ps and HACT at fast to 6 ps. The cell stays as it was.
 
-**Fix: a held shortest pulse.** Once UP (DN) rises, two stacked 1.68 um nMOS hold UPN (DNN) low until a
-copy of the output, delayed by an inverter, a 12 um rppd into a 1.6 um MIM and two inverters, releases
-them. The hold is stronger than the buffer's pMOS, so a short qualifier output regenerates into a full
-pulse. In a scratch sweep with the bench's drive every pulse into the pump is at least 297/420/215 ps
-(typical/slow/fast), against the pump's own dead zone of 110/145/90 ps, and the width follows the error
-again beyond about 70 ps (typical). The dead zones and flags moved by one sweep step at most (DZ_h 30 to 33 ps at slow, DZ_f on DN
-160 to 168 ps at fast; bench pfd, three corners). The first pulse past DZ_h now moves 9.4-14.9 fC of
-the right sign (0.66-0.81 of I_fll times its width),
-where the old cell's moved 0.2-0.9 fC (0.05-0.18, and a wrong-sign 0.34 fC on DN at fast). A few-ps
-runt can still come right at the threshold (UP at slow, 8 ps, with the next 3 ps step a full
-pulse), which is why min_pulse_h_ps fell to 75/95/58 ps. The rows threshold_charge_up and
-threshold_charge_dn (at least 0.25) now gate it. The cell has 155 hand-drawn MOS devices and two kit
-`buf_1`.
+**Fix: a held shortest pulse, as a complementary gate.** Once UP (DN) rises, two stacked 1.68 um nMOS
+hold UPN (DNN) low until a copy of the output, delayed by an inverter, a 12 um rppd into a 1.6 um MIM
+and two inverters, releases them. Two 1.68 um pMOS in series with the buffer's pMOS (one gated by the
+output, one by the delayed copy) cut the buffer's pull-up while the hold is on, so the gate is
+UPN = NOT(UPSEL + UP and not delayed UP) in complementary CMOS.
+
+A first version without those pMOS (the hold only stronger than the buffer's pMOS, branch `pfd2`
+applied to the repaired netlist) left runts at the threshold: bench pfd gave a 65 ps UP pulse of
+0.22 fC at typical (ratio 0.06) and a ratio of 0.07 at slow, so rows threshold_charge_up missed at
+typical and slow. Cause: with the pull-up still on, a partly risen UP fought the buffer's pMOS and
+the latch barely regenerated. Fix: the series pMOS above.
+
+With them (bench pfd, three corners side by side, this cell) every pulse into the pump is at least
+389/547/280 ps (typical/slow/fast), against the pump's own dead zone of 110/145/90 ps. The first
+pulse past DZ_h moves 13.7-22.0 fC of the right sign (0.62-0.83 of I_fll times its width), where the
+cell without a hold moved 0.2-0.9 fC. DZ_h moved by one 3 ps sweep step (21 to 24 ps at typical on
+UP, 33 to 36 at slow, 15 to 18 on UP at fast), DZ_f by one 8 ps step. Rows threshold_charge_up and
+threshold_charge_dn (at least 0.25) gate it. The cell has 159 MOS devices (netlist count).
 
 The settling run has not been repeated with the new cell.
 
