@@ -90,7 +90,8 @@ must pulse CLR after a restart.
 ## Figures (bench pfd, schematic)
 
 From `signoff sim signoff/pipwake.toml pfd --corner C`, the three corners run side by side, on the
-cell with its case-folded nets repaired and the 26 um DZ_f resistors (failures below). The dead
+cell with its case-folded nets repaired, the 26 um DZ_f resistors and the held shortest pulse as a
+complementary gate (failures below). The dead
 zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 120 to 320 ps).
 
 | figure | typical | slow | fast | limit |
@@ -112,7 +113,7 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 |  |
 | dump_error_mv (largest, pulses included) | 68 | 71 | 87 |  |
 | pump_power_uw (IB excluded: bias budget) | 112 | 100 | 127 |  |
-| pfd_pump_power_uw | 210 | 186 | 246 | 300 at typical |
+| pfd_pump_power_uw | 210 | 186 | 249 | 300 at typical |
 | preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 |  |
 | preset_error_mv (\|VCTRL − VMID\|, settled) | 2.5 | 2.8 | 3.9 | at most 10 |
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 |  |
@@ -138,7 +139,8 @@ on each side after 30 idle cycles (the pump's idle current settles for about 100
 and integrates the current into the filter over each REF cycle, less the two idle cycles before that
 side. Its resolution is about 0.5 fC, so a runt of a few ps (UP at fast) gives a ratio without meaning.
 
-The bench took 139, 141 and 136 s of ngspice CPU at typical, slow and fast, of which the loop-drive and
+The bench took 180, 181 and 174 s of ngspice CPU at typical, slow and fast with the held-pulse cell, three
+runs side by side (139, 141 and 136 s before it), of which the loop-drive and
 threshold-charge runs take about 40 s. Before them it took 95, 95 and 93 s. With the 328-device cell it
 took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 95 s, the
 sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
@@ -343,13 +345,13 @@ The settling run has not been repeated with the new cell.
 ## Open
 
 - **Helper rest point.** The settling run has not been repeated with the held shortest pulse, so
-  whether HACT now stays clear for 64 cycles there is not known. The pulse's bang-bang range (the
-  held width exceeds the natural one for errors up to about 70 ps at typical and 150 ps at slow) gives
-  fixed kicks of 11-15 fC near the dead zone, which the loop note should judge.
+  whether HACT now stays clear for 64 cycles there is not known. Near the dead zone the held width (at least
+  389/547/280 ps) exceeds the natural one, so the helper gives
+  fixed kicks of 14-22 fC near the dead zone (bench pfd, three corners), which the loop note should judge.
 - **DZ_f spread.** DZ_f runs from 168 (fast) to 288 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
-- **Mismatch.** Eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
+- **Mismatch.** On the cell before the held pulse, eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
   schematic) gave DZ_h 15-24 ps, HACT 9-18 ps, DZ_f 208-224 ps, FLAG 200-224 ps, the replica 474-496 ps
   and a preset offset of 1.1-5.3 mV, with no wrong-sign pulse and no pulse before the first FB edge.
   The corners were not run with mismatch, and DZ_h at fast (12 ps) and HACT (9 ps) lie close to the
