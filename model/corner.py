@@ -482,6 +482,9 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
     def read(name, vector, start):
         return [f"meas tran {name} max {vector} from=$&{start} to=$&tnow"]
 
+    def round_up(name):
+        return [f"let digit = 10^(floor(log10({name})) - 5)", f"let {name} = ceil({name}/digit)*digit"]
+
     helper_flags = (read("hact_up", "v(xpipwake.up)", "window_from")
                     + read("hact_dn", "v(xpipwake.dn)", "window_from")
                     + ["let hact_max = hact_up", "if hact_dn > hact_max", "  let hact_max = hact_dn",
@@ -507,7 +510,11 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
         "let tlast = -1",
         "let tlock = 0",
         "let thandover = 0",
-        "stop when time > $&tgrid",
+        "* ngspice prints a vector in $& with six digits, so every stop time is first rounded up",
+        "* to six digits: a stop rounded down would come before its target and never move on",
+        "let next = tgrid",
+        *round_up("next"),
+        "stop when time > $&next",
         f"tran 10p {s['stop']:.6g} 0 {s['tmax']:.6g}",
         "* a transient that never started, or a resume that made no progress, ends the loop",
         "let running = length(time)",
@@ -624,6 +631,7 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
         "      let next = clear_end",
         "    end",
         "  end",
+        *["  " + x for x in round_up("next")],
         "  delete all",
         "  stop when time > $&next",
         "  resume",

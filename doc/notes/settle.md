@@ -225,6 +225,13 @@ This deck:
   minutes were raised to fit the run, and the run was repeated on the lighter pfd_dz and the
   reworked fll_cp preset from branch `pfd`.
 
+- At slow (CI run of 94cfb57) the sequence stopped with `event stalled` at 1.508 us, ngspice
+  having warned that a stop "would set breakpoint in the past". Cause: `$&` prints a vector with
+  six digits (1.50803E-06 for 1.508034 us), so a stop time could round down below its target;
+  the check then found the target not yet reached, asked for the same stop again, and the
+  resume made no progress. Fix: every stop time is rounded up to six digits before it is set,
+  so the stop comes at or after its target. Not yet rerun at slow.
+
 ## Open
 
 - The settling run cannot finish until the helper rests inside its dead zone (above). The sequence,
