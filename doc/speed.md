@@ -59,7 +59,10 @@ The choice is recorded with the `step` bench, which stays pending.
 
 ## CI
 
-`.ci/run` on a fresh clone of this landing took 3918 s of wall time and 316.7 CPU minutes on 8 cores,
-led by the settling run at three corners side by side (each runs to its 4 us cap, since the helper
-never goes quiet), with the lock bench at 20 to 26 minutes of wall a corner. That is over the 30
-minutes that CI aims at; the settling run's cost (about 68 CPU minutes at typical) is the first to cut.
+`.ci/run` on a fresh clone of 94cfb57 took 4323 s of wall time and 346.0 CPU minutes on 8 cores. The
+settling run led it at about 62 CPU minutes a corner (typical and fast ran through the hand-over to
+the held stop at 3.78 and 3.46 us of loop; slow stalled at 1.5 us on a stop-time rounding, since
+fixed), and the lock bench took 2115, 2141 and 2556 s of CPU (35, 36 and 43 minutes) at typical, slow
+and fast. The run before it (b954070) took 3918 s and 316.7 CPU minutes. Both are over the 30
+minutes that CI aims at and the 20 CPU minutes a corner that the settling run is allowed; the
+helper's 2.3 to 2.6 us before it goes quiet is most of the settling run's cost, and the first to cut.

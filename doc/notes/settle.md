@@ -248,7 +248,19 @@ This deck:
   the product netlist as it is. The fix (distinct names for the buffered nets) belongs to that
   netlist.
 
-### CI run of this landing
+### CI run of 94cfb57 (pfd_dz with the held shortest pulse)
+
+| corner | helper quiet | hand-over | WIN held | held (stop) | settle_us | helper_pulses | preset error | CPU |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.835 us | 2.851 us | 3.747 us | 3.779 us | 3.198 | 0 | 2.4 mV | 3704 s (62 min) |
+| fast | 2.579 us | 2.595 us | 3.427 us | 3.459 us | 2.813 | 0 | 3.8 mV | 3759 s (63 min) |
+| slow | never: event stalled at 1.508 us (stop-time rounding, fixed since) | | | | | | -2.8 mV | |
+
+The helper now goes quiet and the whole sequence runs: row lock_settle_typical is met (3.20 us
+against at most 5). The helper takes most of the run (2.3 to 2.6 us before HACT and FLAG stay clear
+for 64 cycles), and the run costs three times its 20 CPU minutes a corner.
+
+### CI run of b954070 (before the held pulse)
 
 Typical and slow ran to the 4 us cap without reaching the hand-over (preset error 2.4 and -2.8 mV).
 At fast ngspice stopped at 3.93 us with a time step too small at node `win` (the spd's sticky
