@@ -59,6 +59,10 @@ The choice is recorded with the `step` bench, which stays pending.
 
 ## CI
 
+`.ci/run` on a fresh clone of 2c6d4e9 took 3804 s of wall time and 286.0 CPU minutes on 8 cores, led
+by the settling run (3373 and 3038 s of CPU at typical and slow, both run to the held stop; fast
+stopped at 1.9 us on a time step too small).
+
 `.ci/run` on a fresh clone of 94cfb57 took 4323 s of wall time and 346.0 CPU minutes on 8 cores. The
 settling run led it at about 62 CPU minutes a corner (typical and fast ran through the hand-over to
 the held stop at 3.78 and 3.46 us of loop; slow stalled at 1.5 us on a stop-time rounding, since

@@ -248,6 +248,20 @@ This deck:
   the product netlist as it is. The fix (distinct names for the buffered nets) belongs to that
   netlist.
 
+### CI run of 2c6d4e9 (stop times rounded up)
+
+| corner | helper quiet | held (stop) | settle_us | helper_pulses | preset error | CPU |
+|---|---|---|---|---|---|---|
+| typical | 2.803 us | 3.763 us | 3.173 | 0 | 2.4 mV | 3373 s (56 min) |
+| slow | 2.867 us | 3.523 us | 3.074 | 0 | -2.8 mV | 3038 s (51 min) |
+| fast | never: ngspice stopped at 1.947 us, time step too small at node g2 | | | | | |
+
+Slow now runs through (the stall at 1.508 us is gone). At fast (-40 C) the transient failed with a
+time step of 2.5e-22 s at node g2, in the helper state, with no logic level changed at that moment
+other than the FLAG_CLR pulses of the helper state. g2 is only the 100 ohm between its source and
+the G2 port, so the named node is not the cause. The run of b954070 failed the same way at fast at
+3.93 us (node win). The cause has not been studied; lock_settle stays pending for it.
+
 ### CI run of 94cfb57 (pfd_dz with the held shortest pulse)
 
 | corner | helper quiet | hand-over | WIN held | held (stop) | settle_us | helper_pulses | preset error | CPU |
