@@ -36,7 +36,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run) | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run) | schematic |
 | static phase error, REF edge to the sampled crossing, before trim | reported | 53.1 ps | bench `lock`, typical (CI run) | schematic |
-| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | met at typical, 3.17 us (slow 3.07 us; fast stopped on a time step too small, not studied); see `doc/notes/settle.md` | bench `settle`, CI run of 2c6d4e9 | schematic with behavioural oscillator and divider |
+| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.14 us (typical), 2.93 us (fast) with `signoff sim` at 8d9c52e; 3.07 us (slow) in the CI run of 2c6d4e9, whose fast run stopped on a time step too small that the same deck did not repeat; see `doc/notes/settle.md` | bench `settle` | schematic with behavioural oscillator and divider |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 18 / 18 ps (typical), 27 / 27 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
 | helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 208 / 216 ps (typical), 280 / 280 (slow), 160 / 160 (fast) | bench `pfd` | schematic |

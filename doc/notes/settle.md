@@ -116,72 +116,80 @@ draws it.
 
 ## Results
 
-Every figure below is from the schematic with the behavioural oscillator and divider fitted at the
-corner. The runs on the lighter cell used pfd_dz and fll_cp of branch `pfd` at 351bdc5. The later
-fll_cp change there (longer preset pairs, one sink finger fewer) is merged but has not been run
-here. The typical fit was band 2,
-f(0.6 V) = 7.795 GHz, K_vco = -464 MHz/V at the lock point (VCTRL 0.696 V), A = 0.290 V a side,
-divider latency 492 ps with the count ending on a rising crossing, track window 389 to 563 ps
-after the REF source edge and the buffered REF 91 ps after it.
+Every figure below is from the schematic, with the behavioural oscillator and divider fitted at
+the corner, and every other block of `netlists/pipwake.spice` in transistors.
 
-| run | corner | pfd_dz and fll_cp | loop | result | CPU |
-|---|---|---|---|---|---|
-| settle (signoff sim) | typical | 328 MOS devices, fll_cp before its preset fix | stopped by signoff's 30-minute limit at 0.94 us | helper state throughout; FLAG clear from 0.88 us, HACT set in every CLK62 cycle; VCTRL 0.400 V at the end of preset against VMID 0.616 V (same deck, scratch run) | about 33 min, 33-37 ns of loop a CPU minute |
-| settle (signoff sim), twice | slow | as above | first no operating point, then stopped at 0.52 us to move to the lighter cell | the operating point failed without gmin stepping (fixed); after the fix, helper state at the stop | about 20 min |
-| settle (signoff sim) | typical | 147 MOS devices (lighter cell), reworked preset | the full 4 us | helper state to the end: a DN pulse in every REF cycle from 0.1 us (250 a microsecond, no UP), HACT set in every CLK62 cycle, FLAG clear after 1 us; phase parked at -4.0 ps (0.15 ps span over the last 50 cycles) at 7.749995 GHz, VCTRL 0.6961 V; preset_error +3.4 mV; the bench fails with "the sequence never reached helper_quiet" | about 68 min (63 in the loop, 63 ns of loop a CPU minute, 38.5 k steps/us) |
-| settle (signoff sim) | slow | lighter cell, reworked preset | stopped at 1.2 us to free the core for the scratch runs below | helper state throughout; FLAG clear from 0.48 us, HACT set in every CLK62 cycle | about 21 min |
-| scratch, helper only, no sequence | typical | lighter cell | 0.8 us | see below | 13 min |
-| scratch, helper only, FB high 40 % of the cycle | typical | lighter cell | 0.8 us | same DN pulses and rest point as with 50 % | 13 min |
-| scratch, pump idle (PFD_EN low) and pump off | typical | lighter cell | 0.22 us each | standing current into the filter 4 nA (pump enabled, idle) and 5-17 nA (pump off), preset VCTRL - VMID = +3.4 mV | 4 min each |
+| corner | run | helper quiet | hand-over | WIN held | stop | settle_us | helper pulses | preset error | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | `signoff sim ... settle --corner typical` at 8d9c52e | 2.771 us | 2.787 us | 3.683 us | 3.715 us | 3.141 | 0 | 2.4 mV | 3640 s |
+| fast | `signoff sim ... settle --corner fast` at 8d9c52e | 2.691 us | 2.707 us | 3.555 us | 3.587 us | 2.927 | 0 | 3.8 mV | 3856 s |
+| typical | CI run of 2c6d4e9 | 2.803 us | | | 3.763 us | 3.173 | 0 | 2.4 mV | 3373 s |
+| slow | CI run of 2c6d4e9 | 2.867 us | | | 3.523 us | 3.074 | 0 | -2.8 mV | 3038 s |
+| fast | CI run of 2c6d4e9 | time step too small at 1.947 us (below) | | | | | | | |
 
-settle_us has no value at any corner yet: the loop never leaves the helper state, so the bench fails
-with "the sequence never reached helper_quiet". The slow run on the lighter cell was stopped at
-1.2 us in the same state, and the fast corner was not run, for lack of time.
+The typical fit of the 8d9c52e run: band 2, K_vco = -460 MHz/V at the lock point (VCTRL 0.696 V),
+A = 0.290 V a side, and a start 36 MHz above the target. Fast: band 5, K_vco = -441 MHz/V, lock at
+0.684 V, start 24 MHz above. Each run holds at 7.75 GHz with the helper quiet in lock.
 
-### Why the helper does not go quiet (typical, lighter pfd_dz)
+### Where the run's time goes
 
-The helper-only scratch run (the settling deck without the sequence, 0.8 us, waveforms of UP, DN,
-FB, REF and VCTRL) shows:
+Record of the typical run at 8d9c52e (`settle_raw.txt`), FB - REF and the pump's inputs at each REF
+edge:
 
-- From 0.1 us on, pfd_dz sends a DN pulse in every REF cycle and no UP pulse (191 DN, 0 UP from
-  0.1 to 0.8 us). HACT, which is set by any pulse beyond DZ_h, is therefore set in every cycle.
-- The DN width follows FB - REF (buffered REF to FB) as about 710 ps - 1.07 (FB - REF): 522 ps at
-  183 ps, 258 ps at 447 ps, 191 ps at 484 ps.
-- From 0.75 us the loop stands still with those pulses: FB - REF holds at 483-484 ps, the sampler
-  phase at -12 ps (within 0.5 ps), the frequency at 7.7500 GHz and VCTRL at 0.6955 V, changing by
-  about 2 uV a cycle. A 191 ps pulse of the 65 uA pump would put 12 fC, 0.2 mV a cycle, on the
-  filter, so the pump's net charge from each DN pulse is close to zero.
+- **Linear pull-in, 0.06 to 0.58 us.** The helper pulls FB from 647 ps to 490 ps behind REF and
+  the oscillator from 7.786 GHz to the target, with a DN pulse in every cycle. This is the helper
+  loop of the plan (I_fll 66 uA, R1 9 kohm, C1 56 pF, K_vco -460 MHz/V, M = 31): natural frequency
+  about 0.66 MHz, damping about 1.05, so about 1/omega_n = 0.24 us a time constant.
+- **Tail at the dead zone's edge, 0.58 to 2.49 us.** The phase sits at 488-497 ps, just outside
+  DZ_h on the DN side. Full DN pulses (the held shortest pulse, 389 ps) come in bursts and then
+  singly, further and further apart: 64, 76, 84, 100, 140, 180 and 272 ns between the last eight
+  (at 1.577 to 2.493 us). Between them, 269 runt DN pulses (0.05 to 0.45 V) set HACT without
+  reaching the pump. The helper goes quiet only once the gap exceeds 64 REF cycles (256 ns).
+- **Hand-over and WIN, 2.79 to 3.72 us.** The sampler moves FB from 498 to 437 ps (61 ps; 43 ps at
+  fast), so WIN stays set for about 0.35 us, and g_m goes back 32 CLK62 cycles (0.51 us) after
+  its last clear.
 
-A later reading of the same record and of two pfd benches (pfd note, "Helper at the edge of its
-dead zone") corrects two of these conclusions. Each DN pulse does move charge: the integrating node
-NZ rises about 0.1 mV (6 fC) a pulse while VCTRL stands 14.6 mV above it, so VCTRL holds only because
-the phase holds the frequency while C1 catches up. And pfd_dz's zero-error point with the loop's REF
-and FB drive lies at 505 ps, 10 ps from the bench's replica, not 80, so at 484 ps the loop sits on the
-edge of DZ_h (21 ps). The cause is the pump: fll_cp delivers almost no charge for pulses under about
-110 ps (typical), while pfd_dz's first pulse past DZ_h is shorter than that, so the helper creeps to
-the edge of its dead zone and stays there, pulsing every cycle with little effect, and HACT never
-stays clear for 64 cycles.
+The tail is a bang-bang loop. Each held pulse moves the phase back by its proportional part
+(I_fll x t_p x R1 x K_vco, 0.105 oscillator cycles, 13.6 ps at FB) and the frequency by its
+integral part (I_fll x t_p x K_vco / C1, 0.21 MHz). The phase then drifts back to the edge at the
+remaining frequency error, so the gap between pulses is (proportional step) / (drift), and the
+time to take the error from d0 to d1 is about (proportional / integral) x ln(d0/d1) REF cycles.
+That ratio is R1 x C1 / T_ref = 126 cycles, independent of I_fll and of the pulse width, and the
+helper entered the dead zone about 4 MHz off (2 ps a cycle), so the tail takes about
+126 x ln(4) cycles plus the runts and the final 64 cycles: near 2 us, as seen. A faster helper needs
+less proportional charge a pulse against the integral one (part of I_fll into NZ, or a smaller R1
+while the helper runs), which the plan's fll_cp and lpf do not have; or a shorter gap at the
+hand-over (the replica aligned with the sampler's lock point, which would save the 0.35 us of pull
+after it). Neither is built.
 
-The behavioural FB is high for half its cycle, the transistor divider's for 39-40 % (pfd note). A
-second helper-only scratch run with FB high for 1.59 ns of 4 ns gave the same DN pulses (190 ps in
-every cycle) and the same rest point (FB - REF = 483.5 ps, 7.7502 GHz), so FB's duty is not the
-cause.
+### Cost and three attempts at the budget
 
-The 4 us typical settling run showed the same picture to its end: 250 DN pulses and no UP pulse a
-microsecond, HACT set in every CLK62 cycle, and the phase parked at -4.0 ps. The idle and off runs rule out a standing leak on VCTRL (4-17 nA). Once the helper
-rests inside its dead zone, the sequence in this bench runs on unchanged.
+The budget is 20 CPU minutes a corner; the runs above take 51 to 64. Steps in the 8d9c52e typical
+record: 150 a REF cycle with the carrier off and 185 with it on; the helper phase (0.06 to
+2.787 us) holds 102 k of the 147 k accepted steps. A scratch copy of that deck, stopped at 0.16 us
+(`rusage all`), spent 86 % of its time loading devices (139 of 161 s), with 4.2 Newton iterations a
+time point and 21 % of the time points rejected (6120 accepted, 1616 rejected, 3101 equations).
 
-### Cost
+1. **A lighter pfd_dz** (328 MOS devices down to 159; pfd note): 33-37 ns of loop a CPU minute
+   became 63 (4 us typical run in the helper state).
+2. **The earlier stop and the carrier's breakpoints**: the run stops once the phase has held for 50
+   REF cycles, and the carrier window is a pulse source. Runs still took 51 to 64 CPU minutes,
+   because the helper takes 2.5 us before it goes quiet (above).
+3. **Solver and step settings**, each a scratch copy of the typical deck run for 0.16 us:
 
-With the 328-device pfd_dz the product deck has 3595 equations and about 870 MOS devices (about 690
-with the lighter cell). An accepted step then costs about 35 ms, at about 5.4 Newton iterations, and
-a REF cycle takes about 155 accepted steps with the carrier off (44 ns scratch runs). The old cell
-gave 33-37 ns of loop a CPU minute. The lighter cell gives 63 ns a CPU minute (4 us typical run, all
-in the helper state). The block measurements take about 5 minutes (one ngspice at a time). A
-settling run that hands over near 1 us and holds by about 2.4 us would need about 40 CPU minutes at
-typical, twice the budget of 20. The carrier window's breakpoints cost about 13 % more accepted
-steps while the carrier is off (same scratch runs: 1703 against 1500 with a tanh window), which the
-run pays to save rejected steps after the hand-over. We kept them but did not measure the saving.
+   | change | accepted steps | CPU | kept |
+   |---|---|---|---|
+   | none (trap, trtol 3, tmax 200 ps) | 6120 | 133 s | |
+   | KLU | | about 1.5 times slower (0.13 against 0.20 us of loop in the same 3 minutes) | no |
+   | trtol 7 (ngspice's default) | 4380 | 105 s | no: DN pulse widths moved by up to 42 ps and FB edges by 12 ps against trtol 3 |
+   | tmax 1 ns | 6090 | 138 s | no gain: tmax does not bind |
+   | window source at 0 (no breakpoints while the carrier is off) | 5362 | 124 s | no: ngspice 45 did not apply an `alter` of a pulse source's vector in a paused run (small deck), so the breakpoints cannot be switched on at the hand-over |
+   | carrier on from the start | 7660 | 186 s | (the cost after the hand-over) |
+
+These three attempts and the analysis above show the budget out of reach with this helper: the run
+needs the helper's 2.5 us at about 150 steps a REF cycle, and each step loads about 690 MOS
+devices. The row stays in the pending list with its best figure (3373 s at typical, CI run of
+2c6d4e9).
 
 ## Failures, causes and fixes
 
@@ -230,52 +238,21 @@ This deck:
   six digits (1.50803E-06 for 1.508034 us), so a stop time could round down below its target;
   the check then found the target not yet reached, asked for the same stop again, and the
   resume made no progress. Fix: every stop time is rounded up to six digits before it is set,
-  so the stop comes at or after its target. Not yet rerun at slow.
+  so the stop comes at or after its target. The slow runs since go through.
+- At fast (-40 C) the transient of the CI run of 2c6d4e9 stopped with a time step too small
+  (2.5e-22 s, "trouble with node g2") at 1.947 us, in the helper state, and that of b954070 at
+  3.93 us (node `win`). The same code, run again with `signoff sim` (below), went through to the
+  held stop. The cell netlists that CI's empty HOME gives differ from ours only in their path
+  comment, so the two runs had the same deck. The failure is therefore not a fixed point of the
+  deck, and its cause is not found. A suspect, not tested: each `alter` steps a source with no
+  breakpoint, so the trapezoidal step runs on across a discontinuity into the 100 ohm and gate
+  nets the bench drives (g2 is one, with a time constant under a picosecond), where it rings. Open.
 
 ## Open
 
-- The settling run cannot finish until the helper rests inside its dead zone (above). The sequence,
-  the stop and the measurements have been exercised only in scratch runs with the flag thresholds
-  forced, which took the deck through every state and out at the stop.
-- CPU: at 63 ns of loop a CPU minute the run would need about 40 CPU minutes at typical against a
-  budget of 20. signoff's minutes for the bench are 120 to fit it.
-- The slow and fast corners have not been run on the lighter pfd_dz to the end.
+- The fast corner's time-step failure (above) has no cause yet.
+- CPU: 51-64 CPU minutes a corner against the budget of 20 (above). signoff's minutes for the bench
+  are 120.
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
-  difference to the helper (above), but the behavioural divider could copy the measured duty.
-- In `netlists/pipwake.spice` each logic-input buffer's output net differs from its input port only
-  in case (for example `xbuf_fll fll_en FLL_EN`). SPICE folds case, so every one of these kit
-  buffers drives its own input, and the logic levels reach the blocks unbuffered. This bench keeps
-  the product netlist as it is. The fix (distinct names for the buffered nets) belongs to that
-  netlist.
-
-### CI run of 2c6d4e9 (stop times rounded up)
-
-| corner | helper quiet | held (stop) | settle_us | helper_pulses | preset error | CPU |
-|---|---|---|---|---|---|---|
-| typical | 2.803 us | 3.763 us | 3.173 | 0 | 2.4 mV | 3373 s (56 min) |
-| slow | 2.867 us | 3.523 us | 3.074 | 0 | -2.8 mV | 3038 s (51 min) |
-| fast | never: ngspice stopped at 1.947 us, time step too small at node g2 | | | | | |
-
-Slow now runs through (the stall at 1.508 us is gone). At fast (-40 C) the transient failed with a
-time step of 2.5e-22 s at node g2, in the helper state, with no logic level changed at that moment
-other than the FLAG_CLR pulses of the helper state. g2 is only the 100 ohm between its source and
-the G2 port, so the named node is not the cause. The run of b954070 failed the same way at fast at
-3.93 us (node win). The cause has not been studied; lock_settle stays pending for it.
-
-### CI run of 94cfb57 (pfd_dz with the held shortest pulse)
-
-| corner | helper quiet | hand-over | WIN held | held (stop) | settle_us | helper_pulses | preset error | CPU |
-|---|---|---|---|---|---|---|---|---|
-| typical | 2.835 us | 2.851 us | 3.747 us | 3.779 us | 3.198 | 0 | 2.4 mV | 3704 s (62 min) |
-| fast | 2.579 us | 2.595 us | 3.427 us | 3.459 us | 2.813 | 0 | 3.8 mV | 3759 s (63 min) |
-| slow | never: event stalled at 1.508 us (stop-time rounding, fixed since) | | | | | | -2.8 mV | |
-
-The helper now goes quiet and the whole sequence runs: row lock_settle_typical is met (3.20 us
-against at most 5). The helper takes most of the run (2.3 to 2.6 us before HACT and FLAG stay clear
-for 64 cycles), and the run costs three times its 20 CPU minutes a corner.
-
-### CI run of b954070 (before the held pulse)
-
-Typical and slow ran to the 4 us cap without reaching the hand-over (preset error 2.4 and -2.8 mV).
-At fast ngspice stopped at 3.93 us with a time step too small at node `win` (the spd's sticky
-flag), still in the helper state; its cause has not been studied yet.
+  difference to the helper (helper-only scratch runs with 40 %), but the behavioural divider could
+  copy the measured duty.
