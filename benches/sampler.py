@@ -10,9 +10,9 @@ from model.measure import crossings, fit_sine_phase, read_wrdata  # noqa: E402
 from model.spice import bench_main, corner_files, print_figures, run, run_folder  # noqa: E402
 
 F_OSC = 7.75e9
-T_OSC = 1 / F_OSC
 T_REF = 4e-9
 AMPLITUDE = 0.29          # tank peak a side (vco bench: 585 mV differential at 7.75 GHz)
+RTANK = 250.0             # tank source resistance a side
 STEPS = 16                # REF delays over one oscillator period
 CYCLES = 2                # REF cycles a step: the first shows the memory of the last sample
 START = 4                 # cycles after power-up, before the sweep
@@ -20,33 +20,34 @@ EDGE = 30e-12             # source edge, before the kit buffer
 IB = 50e-6
 
 
-def ref_delay(cycle):
-    return min(max(cycle - START, 0) // CYCLES, STEPS - 1) * T_OSC / STEPS
+def ref_delay(cycle, f_osc=F_OSC):
+    return min(max(cycle - START, 0) // CYCLES, STEPS - 1) / (f_osc * STEPS)
 
 
 def measured(step):
     return START + step * CYCLES + CYCLES - 1
 
 
-def pwl_ref(cycles, vdd):
+def pwl_ref(cycles, vdd, f_osc=F_OSC):
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
-        rise = cycle * T_REF + 1e-9 + ref_delay(cycle)
+        rise = cycle * T_REF + 1e-9 + ref_delay(cycle, f_osc)
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + EDGE, 0.0)]
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def pwl_clear(cycles, vdd):
+def pwl_clear(cycles, vdd, f_osc=F_OSC):
     """WCLR pulse 0.6 ns ahead of each measured REF edge, after the previous flag clock."""
     points = [(0.0, 0.0)]
     for step in range(STEPS):
         cycle = measured(step)
-        start = cycle * T_REF + ref_delay(cycle) + 0.4e-9
+        start = cycle * T_REF + ref_delay(cycle, f_osc) + 0.4e-9
         points += [(start, 0.0), (start + EDGE, vdd), (start + 0.3e-9, vdd), (start + 0.3e-9 + EDGE, 0.0)]
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, f_osc=F_OSC, amplitude=AMPLITUDE, rtank=RTANK):
+    """The sampler on a sine tank of f_osc and amplitude (peak a side) behind rtank a side."""
     cycles = START + STEPS * CYCLES + 1
     stop = cycles * T_REF + 0.5e-9
     return f"""* sampler bench
@@ -61,18 +62,18 @@ Vvcc vcc 0 PWL(0 0 1n {{vcc}})
 Ispd vdd_drive ib_spd {IB}
 Isscp vdd_drive ib_sscp {IB}
 
-* TANK: 250 ohm a side
-Vtankp tank_p vcc SIN(0 {AMPLITUDE} {F_OSC} 0 0 0)
-Vtankn tank_n vcc SIN(0 {AMPLITUDE} {F_OSC} 0 0 180)
-Rtankp tank_p meter_p 250
-Rtankn tank_n meter_n 250
+* TANK: {rtank:g} ohm a side
+Vtankp tank_p vcc SIN(0 {amplitude:.6g} {f_osc:.10g} 0 0 0)
+Vtankn tank_n vcc SIN(0 {amplitude:.6g} {f_osc:.10g} 0 0 180)
+Rtankp tank_p meter_p {rtank:g}
+Rtankn tank_n meter_n {rtank:g}
 Vmeterp meter_p TP 0
 Vmetern meter_n TN 0
 
 * REF AND CONTROLS THROUGH KIT BUFFERS
-Vref ref_source 0 PWL({pwl_ref(cycles, vdd)})
+Vref ref_source 0 PWL({pwl_ref(cycles, vdd, f_osc)})
 Xref REF ref_source vdd_drive 0 sg13g2_buf_1
-Vclear clear_source 0 PWL({pwl_clear(cycles, vdd)})
+Vclear clear_source 0 PWL({pwl_clear(cycles, vdd, f_osc)})
 Xclear WCLR clear_source vdd_drive 0 sg13g2_buf_1
 Xen EN vdd_drive vdd_drive 0 sg13g2_buf_1
 Xg0 G0 vdd_drive vdd_drive 0 sg13g2_buf_1
@@ -121,7 +122,8 @@ def capacitance(t, v, i, start, stop):
     return coef[0]
 
 
-def analyse(columns, vdd):
+def analyse(columns, vdd, f_osc=F_OSC):
+    t_osc = 1 / f_osc
     col = {name.lower(): values for name, values in columns.items()}
     t = col["time"]
     half = vdd / 2
@@ -142,7 +144,7 @@ def analyse(columns, vdd):
     phase, held, q_cycle, q_first, flags, t_sample, widths, c_track, c_hold = [], [], [], [], [], [], [], [], []
     for step in range(STEPS):
         cycle = measured(step)
-        nominal = cycle * T_REF + 1e-9 + ref_delay(cycle)
+        nominal = cycle * T_REF + 1e-9 + ref_delay(cycle, f_osc)
         edge = ref_rise[np.argmin(abs(ref_rise - nominal))]
         sample = trk_fall[trk_fall > edge][0]
         start = pul_rise[pul_rise > sample][0]
@@ -163,13 +165,13 @@ def analyse(columns, vdd):
         flags.append(np.interp(edge + T_REF + 1.5e-9, t, col["v(win)"]) > half)
 
     phase, held, q_cycle, q_first = map(np.array, (phase, held, q_cycle, q_first))
-    theta = 2 * np.pi * phase / T_OSC
+    theta = 2 * np.pi * phase / t_osc
     amplitude, _, _ = fit_sine_phase(theta, held)
     # stable zero of the charge: Q = R sin(theta - phi) + c, on its rising side
     r_q, phi_q, c_q = fit_sine_phase(theta, q_cycle)
     theta_zero = phi_q + np.arcsin(-c_q / r_q)
     slope = r_q * np.cos(theta_zero - phi_q)
-    lag_zero = ((theta_zero + np.pi) % (2 * np.pi) - np.pi) * T_OSC / (2 * np.pi)
+    lag_zero = ((theta_zero + np.pi) % (2 * np.pi) - np.pi) * t_osc / (2 * np.pi)
 
     window = window_mean(t, col["v(xspd.sph)"] - col["v(sp)"], START * T_REF, t[-1])
     inner = np.abs(held) < amplitude * 0.6

@@ -30,25 +30,36 @@ class BenchError(RuntimeError):
 
 # BLOCK MEASUREMENTS AT THIS CORNER
 
-def measure_oscillator(header, netlist, folder, target_hz):
-    """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench.
-
-    Each band's window ends pick the band (curves are monotonic); only that band is swept in full."""
+def band_ends(header, netlist, folder, jobs=JOBS):
+    """Every band at the two ends of the control window (vco bench points)."""
     from benches import vco
     low, high = vco.window(header)
 
     def run(task):
         return vco.point(header, netlist, folder, *task)
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        ends = list(pool.map(run, [(band, v) for band in vco.BANDS for v in (low, high)]))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(run, [(band, v) for band in vco.BANDS for v in (low, high)]))
+
+
+def measure_oscillator(header, netlist, folder, target_hz, ends=None, jobs=JOBS):
+    """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench.
+
+    Each band's window ends pick the band (curves are monotonic); only that band is swept in full."""
+    from benches import vco
+    low, high = vco.window(header)
+    ends = band_ends(header, netlist, folder, jobs) if ends is None else ends
+
+    def run(task):
+        return vco.point(header, netlist, folder, *task)
+
     band, margin, _, _ = measure.band_margins(
         {b: tuple(np.array(points).T) for b, points in vco.curves_of(ends).items()}, target_hz)
     if margin <= 0:
         raise BenchError(f"{target_hz / 1e9:.3f} GHz lies in no band (nearest band {band})")
 
     inner = [float(v) for v in np.linspace(low, high, vco.POINTS)[1:-1]]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = [r for r in ends if r["band"] == band] + list(pool.map(run, [(band, v) for v in inner]))
     results.sort(key=lambda r: r["vctrl"])
     return {
@@ -858,6 +869,141 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+# LOOP MODEL AT THIS CORNER
+
+MODEL_JOBS = 4                # ngspice runs side by side in the model's block measurements
+FILTER_GRID = np.logspace(3, 9, 61)       # AC points of the filter measurement, 1 kHz to 1 GHz
+FILTER_FIT_TOLERANCE = 0.05               # fitted R1, C1, C2 against the measured impedance
+
+
+def oscillators(header, netlist, folder, targets, jobs=MODEL_JOBS):
+    """measure_oscillator for several targets, the band ends and each band's sweep run once."""
+    from benches import vco
+    low, high = vco.window(header)
+    ends = band_ends(header, netlist, folder, jobs)
+    curves = {b: tuple(np.array(points).T) for b, points in vco.curves_of(ends).items()}
+    bands = {}
+    for target in targets:
+        band, margin, _, _ = measure.band_margins(curves, target)
+        if margin <= 0:
+            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
+        bands[target] = band
+    inner = [float(v) for v in np.linspace(low, high, vco.POINTS)[1:-1]]
+    tasks = [(band, v) for band in sorted(set(bands.values())) for v in inner]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        swept = list(pool.map(lambda task: vco.point(header, netlist, folder, *task), tasks))
+    found = {}
+    for target, band in bands.items():
+        results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])
+        found[target] = {
+            "band": band,
+            "vctrl": np.array([r["vctrl"] for r in results]),
+            "frequency": np.array([r["f_hz"] for r in results]),
+            "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
+            "rtank": vco.TANK_RESISTANCE,
+        }
+    return found
+
+
+def measure_filter(header, netlist, folder, vctrl):
+    """VCTRL's impedance to ground at the corner: the lpf cell and the vco cell's six varactors
+    with their coupling caps and bias network, biased at vctrl, their tank side at VCC."""
+    cells_text = Path(netlist).read_text()
+    ports = subckt_ports(cells_text, "vco")
+    nets = {p.upper(): {"VCTRL": "vctrl", "VSS": "0", "VDD": "vdd"}.get(p.upper(), "vcc") for p in ports}
+    deck = "\n".join([
+        "* VCTRL impedance: loop filter and varactor load",
+        f".include {header}",
+        f".include {netlist}",
+        "vvdd vdd 0 {vdd}",
+        "vvcc vcc 0 {vcc}",
+        "xlpf vctrl nz 0 lpf",
+        *varactor_load(cells_text, nets),
+        "* 1 A into VCTRL, so v(vctrl) is the impedance; a 1 Tohm path holds the bias point",
+        "iac 0 vctrl dc 0 ac 1",
+        f"vbias bias 0 {vctrl:.6g}",
+        "rbias bias vctrl 1e12",
+        ".nodeset v(vctrl)=" + f"{vctrl:.6g}" + " v(nz)=" + f"{vctrl:.6g}",
+        ".control",
+        f"ac dec 10 {FILTER_GRID[0]:.6g} {FILTER_GRID[-1]:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        "wrdata filter.txt real(v(vctrl)) imag(v(vctrl))",
+        ".endc",
+        ".end",
+        "",
+    ])
+    spice.run(deck, folder, "filter")
+    data = np.loadtxt(Path(folder) / "filter.txt", skiprows=1)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def measure_kss(header, netlist, folder, f_osc, amplitude):
+    """Sampler gain K_ss [A/rad of oscillator phase] from the sampler bench's deck on a sine tank
+    of the corner's frequency and amplitude, behind the tank's resistance."""
+    from benches import sampler, vco
+    vdd = corner_vdd()
+    spice.run(sampler.deck(header, netlist, vdd, f_osc, amplitude, vco.TANK_RESISTANCE), folder, "sampler")
+    figures, _ = sampler.analyse(measure.read_wrdata(Path(folder) / "sampler.dat"), vdd, f_osc)
+    return figures
+
+
+def model():
+    """Bandwidth and peaking of the linear loop model at each output rate, every parameter
+    measured at this corner: K_vco and the tank amplitude from the vco cell, K_ss from the sampler
+    on that amplitude, R1, C1 and C2 from the filter with the varactors on VCTRL."""
+    from model import loop
+    header, netlist = spice.corner_files()
+    folder = spice.run_folder("model")
+    targets = {modulus: RATES[modulus] for modulus in sorted(RATES)}
+    found = oscillators(header, netlist, folder / "vco", list(targets.values()))
+    # the linear model needs no divider: its latency is left out of these fits
+    fits = {m: fit(found[f], {"latency": float("nan"), "trigger_rising": True}, m, corner_vdd() / 2)
+            for m, f in targets.items()}
+
+    def block_runs(modulus):
+        f = fits[modulus]
+        rate = f"{f.f_target / 1e9:.2f}".replace(".", "g")
+        f_z, z = measure_filter(header, netlist, folder / f"filter_{rate}", f.vctrl_lock)
+        sampler_figures = measure_kss(header, netlist, folder / f"sampler_{rate}", f.f_target, f.amplitude)
+        return rate, f_z, z, sampler_figures
+
+    with ThreadPoolExecutor(max_workers=len(fits)) as pool:
+        runs = dict(zip(fits, pool.map(block_runs, fits)))
+
+    figures = []
+    for modulus, f in fits.items():
+        rate, f_z, z, sampler_figures = runs[modulus]
+        lpf = loop.fit_filter(f_z, z)
+        band = (f_z >= 1e4) & (f_z <= 1e8)
+        misfit = float(np.max(np.abs(lpf.impedance(2j * np.pi * f_z[band]) / z[band] - 1)))
+        if misfit > FILTER_FIT_TOLERANCE:
+            raise BenchError(f"R1, C1, C2 miss the measured filter by {misfit:.1%} at {rate}")
+        kss = sampler_figures["kss_ua_per_rad"] * 1e-6
+        fitted = loop.Loop(kss=abs(kss), kvco=abs(f.kvco), filter=lpf)
+        f_c, margin = loop.crossover(fitted)
+        figures += [
+            (f"band_{rate}", f.band),
+            (f"vctrl_lock_{rate}_v", f.vctrl_lock),
+            (f"kvco_{rate}_mhz_per_v", f.kvco / 1e6),
+            (f"amplitude_{rate}_mv", f.amplitude * 1e3),
+            (f"kss_{rate}_ua_per_rad", kss * 1e6),
+            (f"tp_{rate}_ps", sampler_figures["tp_ps"]),
+            (f"gm_{rate}_us", sampler_figures["gm_us"]),
+            (f"r1_{rate}_kohm", lpf.r1 / 1e3),
+            (f"c1_{rate}_pf", lpf.c1 * 1e12),
+            (f"c2_{rate}_pf", lpf.c2 * 1e12),
+            (f"filter_misfit_{rate}_pct", misfit * 100),
+            (f"crossover_{rate}_mhz", f_c / 1e6),
+            (f"phase_margin_{rate}_deg", margin),
+            ("bw_mhz", loop.bandwidth(fitted) / 1e6),
+            ("peaking_db", loop.peaking(fitted)),
+        ]
+    figures.append(("cpu_s", cpu_seconds()))
+    return figures
+
+
 # PLOTS
 
 def plot_settle(table, png):
@@ -881,7 +1027,7 @@ def plot_settle(table, png):
 
 # STAGES
 
-STAGES = {"settle": settle}
+STAGES = {"settle": settle, "model": model}
 
 
 def main(argv):
@@ -896,7 +1042,7 @@ def main(argv):
     except Exception as error:  # signoff reads stderr: one line, no '='
         sys.stderr.write(f"{argv[1]}: {type(error).__name__}: {error}\n".replace("=", " is "))
         return 1
-    for name, value in figures.items():
+    for name, value in (figures.items() if isinstance(figures, dict) else figures):
         print(f"{name} = {value:.6g}")
     return 0
 

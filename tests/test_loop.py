@@ -1,0 +1,31 @@
+import numpy as np
+import pytest
+
+from model import loop
+
+# the plan's loop budget at nominal: crossover 2.15 MHz, phase margin 71 degrees,
+# closed-loop bandwidth 3.0 MHz, peaking 0.9 dB
+NOMINAL = loop.Loop(kss=0.62e-6, kvco=400e6, filter=loop.Filter(r1=9e3, c1=56e-12, c2=1.6e-12))
+
+
+def test_nominal_loop_matches_the_plan():
+    f_c, margin = loop.crossover(NOMINAL)
+    assert f_c / 1e6 == pytest.approx(2.15, abs=0.05)
+    assert margin == pytest.approx(71, abs=1.5)
+    assert loop.bandwidth(NOMINAL) / 1e6 == pytest.approx(3.0, abs=0.1)
+    assert loop.peaking(NOMINAL) == pytest.approx(0.9, abs=0.1)
+
+
+def test_filter_fit_recovers_its_elements():
+    f = np.logspace(3, 9, 61)
+    z = NOMINAL.filter.impedance(2j * np.pi * f)
+    fitted = loop.fit_filter(f, z)
+    assert fitted.r1 == pytest.approx(9e3, rel=1e-3)
+    assert fitted.c1 == pytest.approx(56e-12, rel=1e-3)
+    assert fitted.c2 == pytest.approx(1.6e-12, rel=1e-3)
+
+
+def test_bandwidth_needs_a_fall_through_3_db():
+    flat = loop.Loop(kss=1.0, kvco=1e12, filter=loop.Filter(r1=9e3, c1=56e-12, c2=1.6e-12))
+    with pytest.raises(ValueError):
+        loop.bandwidth(flat)

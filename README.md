@@ -36,6 +36,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run) | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run) | schematic |
 | static phase error, REF edge to the sampled crossing, before trim | reported | 53.1 ps | bench `lock`, typical (CI run) | schematic |
+| closed-loop bandwidth, both rates | 2 to 5 MHz | 3.16 / 3.68 MHz (typical, 7.50 / 7.75 GHz), 3.69 / 4.42 (slow), 2.96 / 3.42 (fast) | bench `model`, every corner; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
+| jitter-transfer peaking, both rates | at most 1.5 dB | 0.91 / 0.82 dB (typical), 0.71 / 0.64 (slow), 1.12 / 1.01 (fast) | bench `model`, every corner | linear model, every parameter from the schematic at the corner |
 | settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.14 us (typical), 2.93 us (fast) with `signoff sim` at 8d9c52e; 3.07 us (slow) in the CI run of 2c6d4e9, whose fast run stopped on a time step too small that the same deck did not repeat; see `doc/notes/settle.md` | bench `settle` | schematic with behavioural oscillator and divider |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 18 / 18 ps (typical), 27 / 27 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
@@ -48,9 +50,10 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | output buffer swing into 150 fF a side | at least 300 mV | 471 mV (typical), 436 (slow), 502 (fast) | bench `cml_buf` | schematic |
 | bias start-up after a supply ramp | 1 | 1 at every corner | bench `bias` | schematic |
 
-Jitter, reference spur, bandwidth, peaking, cold start, relock, the gated output's shortest pulse,
-settling at the slow and fast corners, the model's agreement with the transistors, and the logic's
-bench and flow are not built yet; `signoff/pending` lists each with its reason.
+Jitter, reference spur, cold start, relock, the gated output's shortest pulse, the time-domain
+model and its agreement with the transistors, and the logic's bench and flow are not built yet;
+the settling run misses its CPU budget and CI its 30 minutes. `signoff/pending` lists each with its
+reason.
 
 ## Sign-off
 
@@ -79,7 +82,7 @@ One bench at one corner while designing: `make bench B=vco C=slow`.
 | `cells/` | one xschem schematic a block, netlisted into `build/cells/` |
 | `netlists/` | hand-written SPICE above the cells: coil, divider, the loop |
 | `benches/` | ngspice decks and command benches |
-| `model/` | measurement code, the ngspice runner, the corner fit and settling run |
+| `model/` | measurement code, the ngspice runner, the linear loop model, the corner fit, the model bench and the settling run |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, review status, speed of the transistor loop, design notes, plots |
 | `tests/` | pytest tests, their cases and planted faults |

@@ -1,0 +1,50 @@
+# Loop model
+
+## What is built
+
+Bench `model` (`python3 model/corner.py model`) measures, at the corner it is given and at each
+output rate, every parameter of the plan's loop budget, and reads bandwidth and peaking off the
+linear phase model in `model/loop.py`:
+
+    G(s) = K_ss Z(s) 2 pi K_vco / s,   H(s) = G / (1 + G)
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+
+| parameter | measured by | run |
+|---|---|---|
+| band, K_vco at the lock point, tank amplitude a side | vco bench points: all eight bands at the window's ends, then the bands that hold 7.50 and 7.75 GHz at six control voltages, a cubic through them | `vco/` |
+| K_ss, T_p, g_m | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side | `sampler_7g50/`, `sampler_7g75/` |
+| R1, C1, C2 | AC run of VCTRL's impedance: the lpf cell and the vco cell's six varactors with their coupling caps and bias network, biased at the lock point; C1 + C2 from 1 kHz, C2 from the top decade (so it holds the varactors), R1 from the decade either side of the zero; the bench fails if the fit misses the measured impedance by more than 5 % from 10 kHz to 100 MHz | `filter_7g50/`, `filter_7g75/` |
+
+The model is continuous. Sampling once a REF cycle adds about 2 degrees of lag at a 3 MHz
+crossover, which it leaves out. `tests/test_loop.py` checks the equations against the plan's
+nominal figures (crossover 2.15 MHz, phase margin 71 degrees, bandwidth 3.0 MHz, peaking 0.9 dB).
+
+Not built yet: the time-domain model (OpenVAF oscillator, behavioural sampler, helper PFD and pump,
+the logic through Verilator), the noise budget, cold start and relock, and the `step` bench that
+sets the model against the transistors.
+
+## Results
+
+Schematic netlists, `signoff sim signoff/pipwake.toml model --corner C` at the commit that added the
+bench. K_vco is negative (the frequency falls as VCTRL rises); the model takes its magnitude.
+
+| figure | typical 7.50 / 7.75 GHz | slow 7.50 / 7.75 | fast 7.50 / 7.75 |
+|---|---|---|---|
+| band | 4 / 2 | 2 / 0 | 7 / 5 |
+| VCTRL at lock (V) | 0.696 / 0.696 | 0.485 / 0.548 | 0.771 / 0.684 |
+| K_vco (MHz/V) | -424 / -464 | -389 / -450 | -400 / -441 |
+| tank amplitude a side (mV) | 277 / 290 | 266 / 279 | 291 / 308 |
+| K_ss (uA/rad) | 0.606 / 0.639 | 0.671 / 0.688 | 0.683 / 0.710 |
+| T_p (ps), g_m (uS) | 491, 16.9 | 614, 14.0 | 386, 21.1 |
+| R1 (kohm), C1 (pF), C2 (pF) | 9.01, 56.4, 1.86 | 10.11, 62.0, 2.01 | 8.03, 50.8, 1.70 |
+| crossover (MHz), phase margin | 2.21, 69.3 / 2.52, 68.5 | 2.46, 67.2 / 2.87, 65.4 | 2.13, 69.6 / 2.42, 69.4 |
+| bandwidth (MHz), limits 2 to 5 | 3.16 / 3.68 | 3.69 / 4.42 | 2.96 / 3.42 |
+| peaking (dB), at most 1.5 | 0.91 / 0.82 | 0.71 / 0.64 | 1.12 / 1.01 |
+| CPU | 1028 s | 1036 s | 1089 s |
+
+The slow corner's higher K_ss (a longer pulse T_p against a lower g_m) and larger filter capacitors
+leave the widest bandwidth, 4.42 MHz at 7.75 GHz, 0.58 MHz inside the limit. The fast corner's
+smaller R1 and C1 give the most peaking, 1.12 dB at 7.50 GHz.
+
+The bench takes about 17 CPU minutes a corner against the plan's 10: the two sampler runs (about
+6 minutes each, side by side) and the 26 vco points.
