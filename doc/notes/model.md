@@ -48,3 +48,13 @@ smaller R1 and C1 give the most peaking, 1.12 dB at 7.50 GHz.
 
 The bench takes about 17 CPU minutes a corner against the plan's 10: the two sampler runs (about
 6 minutes each, side by side) and the 26 vco points.
+
+## Planted fault
+
+`tests/faults/sscp_fixed_leg_ratio.patch`, a `[[fault]]` that signoff plants in a copy of the
+project: the fixed leg of sscp's output mirror (MO0P and MO0N) entered with 17 units instead of 7,
+so code 011 drives 20 output units against the input's 20 rather than 10. It doubles K_ss (1.34 and
+1.40 uA/rad at fast, against 0.68 and 0.71), and bench `model` gives 6.07 and 7.01 MHz at fast
+(row bandwidth_max, at most 5), run by hand on a patched copy with `signoff sim` before the entry
+was added. The sampler bench's row sampler_gain (0.47 to 0.87 uA/rad) would catch the same slip
+at the block; the entry names bandwidth_max, the row of the loop.
