@@ -265,7 +265,8 @@ def instance_nets(line, ports):
 
 def cell_devices(cell_text, cell, seed):
     """Devices of a cell reached from the devices that seed() picks, through the cell's internal
-    nodes only (never through a port)."""
+    nodes only (never through a port), in the cell's own order. The order fixes the deck's
+    matrix, so it must not follow the order in which the search met them."""
     ports = {p.upper() for p in subckt_ports(cell_text, cell)}
     devices = [device_nodes(line) for line in subckt_body(cell_text, cell)
                if line.split()[0][0] in "xX"]
@@ -280,7 +281,7 @@ def cell_devices(cell_text, cell, seed):
                 new = {n.upper() for n in d[1]} - ports - seen
                 seen |= new
                 frontier |= new
-    return chosen
+    return [d for d in devices if d in chosen]
 
 
 def copy_devices(devices, prefix, nets):

@@ -54,6 +54,25 @@ def test_varactor_load_takes_the_six_gates_and_their_bias_network():
     assert not any(" tp " in f" {line} " or " tn " in f" {line} " for line in lines)
 
 
+def test_varactor_load_in_the_cells_order_whatever_the_hash_seed():
+    # the device order sets the deck's matrix; a set's order changed it from run to run
+    import subprocess
+    import sys
+    root = __import__("pathlib").Path(__file__).resolve().parents[1]
+    script = ("import sys; from model import corner; "
+              f"cell = open({str(CASES / 'vco_cell.spice')!r}).read(); "
+              "nets = {'TP': 'vcc', 'TN': 'vcc', 'VCTRL': 'vctrl', 'VCC': 'vcc', 'VDD': 'vdd', 'VSS': '0'}; "
+              "print(chr(10).join(corner.varactor_load(cell, nets)))")
+    decks = {subprocess.run([sys.executable, "-c", script], cwd=root, capture_output=True, text=True,
+                            env={"PYTHONHASHSEED": seed, "PATH": "/usr/bin:/bin"}, check=True).stdout
+             for seed in ("1", "2", "3", "4")}
+    assert len(decks) == 1
+    cell = (CASES / "vco_cell.spice").read_text()
+    order = [line.split()[0].lower() for line in corner.subckt_body(cell, "vco")]
+    names = [line.split()[0].lower().replace("xvco_", "x", 1) for line in decks.pop().splitlines()]
+    assert names == [n for n in order if n in names]
+
+
 def test_varactor_load_needs_six_gates():
     cell = "\n".join(line for line in (CASES / "vco_cell.spice").read_text().splitlines()
                      if not line.startswith("XM12"))

@@ -24,4 +24,4 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R17 pulse timed from REF's falling edge | sampler bench at 40 % and 60 % duty | pending: corner work |
 | R18 tank loads qualified at twice the swing | presc, divider and cml_buf benches at the tank's swing | pending: corner work |
 | R19 preset short of VMID | bench `pfd` (`preset_error_mv`, VMID from the bias cell); bench `settle` prints it | the preset now works with the pump's enable low: 2.5 / 2.8 / 3.9 mV (typical / slow / fast) |
-| R20 settling run apart from the product, over its CPU | bench `settle` (deck built from `pipwake.spice`), `cpu_s` of benches `settle` and `lock`, CI's wall time and CPU minutes | see `doc/speed.md` |
+| R20 settling run apart from the product, over its CPU | bench `settle` (deck built from `pipwake.spice`), `cpu_s` of benches `settle` and `lock`, CI's wall time and CPU minutes | deck built from the product; the run takes 51 to 64 CPU minutes a corner against 20, led by the helper's 2.5 us before it goes quiet (settling note: cause and four attempts; `doc/speed.md`); pending |

@@ -41,7 +41,7 @@ transistors) takes about 22 ms an accepted step, 150 steps a REF cycle before th
 after it, about 0.07 us of loop a CPU minute. A run to the held stop near 3.7 us therefore takes 51
 to 64 CPU minutes with its block measurements (typical 3640 s and fast 3856 s with `signoff sim` at
 8d9c52e), against the plan's 20. The helper takes 2.5 us of it before it goes quiet; the settling
-note gives the cause (a bang-bang tail at the dead zone's edge, about R1 C1 ln(4) long) and three
+note gives the cause (a bang-bang tail at the dead zone's edge, about R1 C1 ln(4) long) and four
 attempts at the budget, and the row stays in the pending list.
 
 ## What this means for the step bench

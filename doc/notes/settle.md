@@ -160,9 +160,9 @@ helper entered the dead zone about 4 MHz off (2 ps a cycle), so the tail takes a
 less proportional charge a pulse against the integral one (part of I_fll into NZ, or a smaller R1
 while the helper runs), which the plan's fll_cp and lpf do not have; or a shorter gap at the
 hand-over (the replica aligned with the sampler's lock point, which would save the 0.35 us of pull
-after it). Neither is built.
+after it). Neither is built; attempt 4 below tried the first in a scratch deck.
 
-### Cost and three attempts at the budget
+### Cost and four attempts at the budget
 
 The budget is 20 CPU minutes a corner; the runs above take 51 to 64. Steps in the 8d9c52e typical
 record: 150 a REF cycle with the carrier off and 185 with it on; the helper phase (0.06 to
@@ -186,7 +186,16 @@ time point and 21 % of the time points rejected (6120 accepted, 1616 rejected, 3
    | window source at 0 (no breakpoints while the carrier is off) | 5362 | 124 s | no: ngspice 45 did not apply an `alter` of a pulse source's vector in a paused run (small deck), so the breakpoints cannot be switched on at the hand-over |
    | carrier on from the start | 7660 | 186 s | (the cost after the hand-over) |
 
-These three attempts and the analysis above show the budget out of reach with this helper: the run
+4. **A smaller proportional step (scratch, not in the product)**: the typical deck with a second
+   rppd equal to R1 across it, so R1 is halved for the whole run, stopped at the helper's quiet
+   moment. The helper loop's damping falls to about 0.5: FB - REF swings from 647 ps to 27 ps and
+   back past the balance, enters the dead zone on the UP side at 0.70 us (0.58 us with R1), and the
+   tail's single pulses come 36 to 304 ns apart (64 to 272 ns with R1), the last at 1.753 us. HACT
+   and FLAG stay clear from then on and the helper goes quiet at 2.035 us, against 2.771 us with
+   R1: 0.74 us less, about 10 CPU minutes. The tail halves as the analysis says, and the slower,
+   ringing pull-in gives part of it back.
+
+These attempts and the analysis above show the budget out of reach with this helper: the run
 needs the helper's 2.5 us at about 150 steps a REF cycle, and each step loads about 690 MOS
 devices. The row stays in the pending list with its best figure (3373 s at typical, CI run of
 2c6d4e9).
@@ -241,16 +250,20 @@ This deck:
   so the stop comes at or after its target. The slow runs since go through.
 - At fast (-40 C) the transient of the CI run of 2c6d4e9 stopped with a time step too small
   (2.5e-22 s, "trouble with node g2") at 1.947 us, in the helper state, and that of b954070 at
-  3.93 us (node `win`). The same code, run again with `signoff sim` (below), went through to the
-  held stop. The cell netlists that CI's empty HOME gives differ from ours only in their path
-  comment, so the two runs had the same deck. The failure is therefore not a fixed point of the
-  deck, and its cause is not found. A suspect, not tested: each `alter` steps a source with no
-  breakpoint, so the trapezoidal step runs on across a discontinuity into the 100 ohm and gate
-  nets the bench drives (g2 is one, with a time constant under a picosecond), where it rings. Open.
+  3.93 us (node `win`). The same code, run again with `signoff sim`, went through to the held stop,
+  and a later CI run of the same code handed over at fast at 1.76 us instead of 2.71 us. Cause of
+  the difference: the script collected the varactor load and the bias diodes by a search over a
+  Python set, whose order follows the interpreter's per-process string hash, so every run wrote
+  those devices in another order. The matrix and its rounding changed with it, and the helper's
+  bang-bang tail, which turns on single pulses at the dead zone's edge, carries such differences to
+  other moments. Fix: the devices go into the deck in the cell's own order, and a test builds the
+  load under four hash seeds and requires one text. Whether the time-step failure comes back on the
+  one deck that is now written has not been run yet.
 
 ## Open
 
-- The fast corner's time-step failure (above) has no cause yet.
+- The fast corner's time-step failure (above): the decks differed from run to run (fixed); the
+  deck that is now written has not been run at fast yet.
 - CPU: 51-64 CPU minutes a corner against the budget of 20 (above). signoff's minutes for the bench
   are 120.
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
