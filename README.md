@@ -38,7 +38,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | static phase error, REF edge to the sampled crossing, before trim | reported | 53.1 ps | bench `lock`, typical (CI run) | schematic |
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 3.16 / 3.68 MHz (typical, 7.50 / 7.75 GHz), 3.69 / 4.42 (slow), 2.96 / 3.42 (fast) | bench `model`, every corner; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 0.91 / 0.82 dB (typical), 0.71 / 0.64 (slow), 1.12 / 1.01 (fast) | bench `model`, every corner | linear model, every parameter from the schematic at the corner |
-| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.14 us (typical), 2.93 us (fast) with `signoff sim` at 8d9c52e; 3.07 us (slow) in the CI run of 2c6d4e9, whose fast run stopped on a time step too small; the decks then changed their device order from run to run (fixed); see `doc/notes/settle.md` | bench `settle` | schematic with behavioural oscillator and divider |
+| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.24 us (typical), 2.66 (slow), 2.76 (fast); the helper pump quiet in lock at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of 2f2d004 | schematic with behavioural oscillator and divider |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 18 / 18 ps (typical), 27 / 27 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
 | helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 208 / 216 ps (typical), 280 / 280 (slow), 160 / 160 (fast) | bench `pfd` | schematic |
@@ -52,7 +52,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 
 Jitter, reference spur, cold start, relock, the gated output's shortest pulse, the time-domain
 model and its agreement with the transistors, and the logic's bench and flow are not built yet;
-the settling run misses its CPU budget and CI its 30 minutes. `signoff/pending` lists each with its
+the settling run misses its CPU budget (52 to 63 CPU minutes a corner against 20) and CI its 30
+minutes (82 minutes, CI run of 2f2d004). `signoff/pending` lists each with its
 reason.
 
 ## Sign-off

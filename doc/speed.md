@@ -63,6 +63,13 @@ The choice is recorded with the `step` bench, which stays pending.
 
 ## CI
 
+`.ci/run` on a fresh clone of 2f2d004 took 4899 s of wall time and 426.5 CPU minutes on 8 cores. It
+added bench `model` (856 to 891 s of CPU a corner) and its planted fault (three more model runs,
+399 s of wall), and it was led by the settling run (3659, 3097 and 3751 s of CPU at typical, slow and
+fast, all run to the held stop). The lock bench took 1766, 1791 and 2270 s of CPU. That run ended
+SIGNOFF FAIL only because the pending list still held lock_settle and settle_helper_quiet, which it
+met at every corner; the rows were taken out after it.
+
 `.ci/run` on a fresh clone of 2c6d4e9 took 3804 s of wall time and 286.0 CPU minutes on 8 cores, led
 by the settling run (3373 and 3038 s of CPU at typical and slow, both run to the held stop; fast
 stopped at 1.9 us on a time step too small).

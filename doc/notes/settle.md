@@ -121,6 +121,9 @@ the corner, and every other block of `netlists/pipwake.spice` in transistors.
 
 | corner | run | helper quiet | hand-over | WIN held | stop | settle_us | helper pulses | preset error | CPU |
 |---|---|---|---|---|---|---|---|---|---|
+| typical | CI run of 2f2d004 (decks in the cells' order) | 2.867 us | 2.883 us | 3.779 us | 3.811 us | 3.235 | 0 | 2.4 mV | 3659 s |
+| slow | CI run of 2f2d004 | 2.435 us | 2.451 us | 3.091 us | 3.123 us | 2.658 | 0 | -2.8 mV | 3097 s |
+| fast | CI run of 2f2d004 | 2.531 us | 2.547 us | 3.395 us | 3.427 us | 2.764 | 0 | 3.8 mV | 3751 s |
 | typical | `signoff sim ... settle --corner typical` at 8d9c52e | 2.771 us | 2.787 us | 3.683 us | 3.715 us | 3.141 | 0 | 2.4 mV | 3640 s |
 | fast | `signoff sim ... settle --corner fast` at 8d9c52e | 2.691 us | 2.707 us | 3.555 us | 3.587 us | 2.927 | 0 | 3.8 mV | 3856 s |
 | typical | CI run of 2c6d4e9 | 2.803 us | | | 3.763 us | 3.173 | 0 | 2.4 mV | 3373 s |
@@ -257,13 +260,13 @@ This deck:
   those devices in another order. The matrix and its rounding changed with it, and the helper's
   bang-bang tail, which turns on single pulses at the dead zone's edge, carries such differences to
   other moments. Fix: the devices go into the deck in the cell's own order, and a test builds the
-  load under four hash seeds and requires one text. Whether the time-step failure comes back on the
-  one deck that is now written has not been run yet.
+  load under four hash seeds and requires one text. The CI run of 2f2d004, on the deck now
+  written, ran through at every corner (table above).
 
 ## Open
 
-- The fast corner's time-step failure (above): the decks differed from run to run (fixed); the
-  deck that is now written has not been run at fast yet.
+- The fast corner's time-step failure (above) came on a deck whose device order changed from run
+  to run; the one deck now written runs through at fast, but the failure's own cause was not found.
 - CPU: 51-64 CPU minutes a corner against the budget of 20 (above). signoff's minutes for the bench
   are 120.
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
