@@ -42,33 +42,39 @@ def band_ends(header, netlist, folder, jobs=JOBS):
         return list(pool.map(run, [(band, v) for band in vco.BANDS for v in (low, high)]))
 
 
-def measure_oscillator(header, netlist, folder, target_hz, ends=None, jobs=JOBS):
-    """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench.
-
-    Each band's window ends pick the band (curves are monotonic); only that band is swept in full."""
+def oscillators(header, netlist, folder, targets, jobs=JOBS):
+    """Tuning curve and tank amplitude of the band that holds each target. Each band's window ends
+    pick the band (curves are monotonic); each chosen band is swept in full once."""
     from benches import vco
     low, high = vco.window(header)
-    ends = band_ends(header, netlist, folder, jobs) if ends is None else ends
-
-    def run(task):
-        return vco.point(header, netlist, folder, *task)
-
-    band, margin, _, _ = measure.band_margins(
-        {b: tuple(np.array(points).T) for b, points in vco.curves_of(ends).items()}, target_hz)
-    if margin <= 0:
-        raise BenchError(f"{target_hz / 1e9:.3f} GHz lies in no band (nearest band {band})")
-
+    ends = band_ends(header, netlist, folder, jobs)
+    curves = {b: tuple(np.array(points).T) for b, points in vco.curves_of(ends).items()}
+    bands = {}
+    for target in targets:
+        band, margin, _, _ = measure.band_margins(curves, target)
+        if margin <= 0:
+            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
+        bands[target] = band
     inner = [float(v) for v in np.linspace(low, high, vco.POINTS)[1:-1]]
+    tasks = [(band, v) for band in sorted(set(bands.values())) for v in inner]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = [r for r in ends if r["band"] == band] + list(pool.map(run, [(band, v) for v in inner]))
-    results.sort(key=lambda r: r["vctrl"])
-    return {
-        "band": band,
-        "vctrl": np.array([r["vctrl"] for r in results]),
-        "frequency": np.array([r["f_hz"] for r in results]),
-        "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
-        "rtank": vco.TANK_RESISTANCE,
-    }
+        swept = list(pool.map(lambda task: vco.point(header, netlist, folder, *task), tasks))
+    found = {}
+    for target, band in bands.items():
+        results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])
+        found[target] = {
+            "band": band,
+            "vctrl": np.array([r["vctrl"] for r in results]),
+            "frequency": np.array([r["f_hz"] for r in results]),
+            "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
+            "rtank": vco.TANK_RESISTANCE,
+        }
+    return found
+
+
+def measure_oscillator(header, netlist, folder, target_hz, jobs=JOBS):
+    """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench."""
+    return oscillators(header, netlist, folder, [target_hz], jobs)[target_hz]
 
 
 def measure_divider(header, netlist, folder, modulus):
@@ -164,7 +170,9 @@ class Fit:
 
 
 def fit(oscillator, divider, modulus, vcentre):
-    """Cubic through the band's tuning curve about vcentre, and the lock point on it."""
+    """Cubic through the band's tuning curve about vcentre, and the lock point on it. Without a
+    divider (the linear model needs none) its latency is NaN."""
+    divider = divider or {"latency": float("nan"), "trigger_rising": True}
     vctrl, f = np.asarray(oscillator["vctrl"], float), np.asarray(oscillator["frequency"], float)
     if vctrl.size < 5:
         raise BenchError(f"tuning curve of band {oscillator['band']} has {vctrl.size} points, needs 5")
@@ -877,35 +885,6 @@ FILTER_GRID = np.logspace(3, 9, 61)       # AC points of the filter measurement,
 FILTER_FIT_TOLERANCE = 0.05               # fitted R1, C1, C2 against the measured impedance
 
 
-def oscillators(header, netlist, folder, targets, jobs=MODEL_JOBS):
-    """measure_oscillator for several targets, the band ends and each band's sweep run once."""
-    from benches import vco
-    low, high = vco.window(header)
-    ends = band_ends(header, netlist, folder, jobs)
-    curves = {b: tuple(np.array(points).T) for b, points in vco.curves_of(ends).items()}
-    bands = {}
-    for target in targets:
-        band, margin, _, _ = measure.band_margins(curves, target)
-        if margin <= 0:
-            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
-        bands[target] = band
-    inner = [float(v) for v in np.linspace(low, high, vco.POINTS)[1:-1]]
-    tasks = [(band, v) for band in sorted(set(bands.values())) for v in inner]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        swept = list(pool.map(lambda task: vco.point(header, netlist, folder, *task), tasks))
-    found = {}
-    for target, band in bands.items():
-        results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])
-        found[target] = {
-            "band": band,
-            "vctrl": np.array([r["vctrl"] for r in results]),
-            "frequency": np.array([r["f_hz"] for r in results]),
-            "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
-            "rtank": vco.TANK_RESISTANCE,
-        }
-    return found
-
-
 def measure_filter(header, netlist, folder, vctrl):
     """VCTRL's impedance to ground at the corner: the lpf cell and the vco cell's six varactors
     with their coupling caps and bias network, biased at vctrl, their tank side at VCC."""
@@ -958,10 +937,8 @@ def model():
     header, netlist = spice.corner_files()
     folder = spice.run_folder("model")
     targets = {modulus: RATES[modulus] for modulus in sorted(RATES)}
-    found = oscillators(header, netlist, folder / "vco", list(targets.values()))
-    # the linear model needs no divider: its latency is left out of these fits
-    fits = {m: fit(found[f], {"latency": float("nan"), "trigger_rising": True}, m, corner_vdd() / 2)
-            for m, f in targets.items()}
+    found = oscillators(header, netlist, folder / "vco", list(targets.values()), MODEL_JOBS)
+    fits = {m: fit(found[f], None, m, corner_vdd() / 2) for m, f in targets.items()}
 
     def block_runs(modulus):
         f = fits[modulus]

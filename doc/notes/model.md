@@ -46,8 +46,10 @@ The slow corner's higher K_ss (a longer pulse T_p against a lower g_m) and large
 leave the widest bandwidth, 4.42 MHz at 7.75 GHz, 0.58 MHz inside the limit. The fast corner's
 smaller R1 and C1 give the most peaking, 1.12 dB at 7.50 GHz.
 
-The bench takes about 17 CPU minutes a corner against the plan's 10: the two sampler runs (about
-6 minutes each, side by side) and the 26 vco points.
+The bench takes 14 to 15 CPU minutes a corner in the CI run of 2f2d004 (856, 861 and 891 s; 17 to
+18 with `signoff sim` on a busier machine) against the plan's 10: the two sampler runs (about 6
+minutes each, side by side) and the 26 vco points. The miss is in the pending list (`model_cpu`);
+a sampler sweep of fewer REF delays for the model is the first cut to try.
 
 ## Planted fault
 
