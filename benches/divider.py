@@ -9,8 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
-from model.measure import crossings, read_wrdata  # noqa: E402
+from sim import spice  # noqa: E402
+from sim.measure import crossings, read_wrdata  # noqa: E402
 
 T_REF = 4e-9          # 250 MHz
 N_PROGRAM = 7
@@ -276,6 +276,18 @@ wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply) v(
     out["count_ends_on_rising"] = int(k % 2 == 0)
     out["latency_read_error_ps"] = 1e12 * abs(shift - k * step)
     return out
+
+
+def latency(header, netlist, folder, modulus):
+    """Latency from the tank crossing that ends a count to the FB edge, and that crossing's sense."""
+    rate = {31: "7g75", 30: "7g50"}[modulus]
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = whole_divider(header, netlist, folder, spice.corner_supply(header, "vdd"),
+                            spice.corner_supply(header, "vcc"), rate)
+    if figures[f"ratio{modulus}"] != modulus:
+        raise spice.BenchError(f"transistor divider counts {figures[f'ratio{modulus}']}, not {modulus}")
+    return {"latency": figures["fb_latency_ps"] * 1e-12,
+            "trigger_rising": bool(figures["count_ends_on_rising"])}
 
 
 def main():

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import vco  # noqa: E402
-from model import measure, spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF

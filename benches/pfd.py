@@ -10,8 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
-from model.measure import crossings, dead_zone, read_wrdata  # noqa: E402
+from sim import spice  # noqa: E402
+from sim.measure import crossings, dead_zone, read_wrdata  # noqa: E402
 
 T_REF = 4e-9          # 250 MHz
 T0 = 6e-9             # first REF edge, after the supply ramp and the arming FB edge

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import crossings, fit_sine_phase, read_wrdata  # noqa: E402
-from model.spice import bench_main, corner_files, print_figures, run, run_folder  # noqa: E402
+from sim.measure import crossings, fit_sine_phase, read_wrdata  # noqa: E402
+from sim.spice import bench_main, corner_files, corner_vdd, print_figures, run, run_folder  # noqa: E402
 
 F_OSC = 7.75e9
 T_REF = 4e-9
@@ -202,6 +202,15 @@ def analyse(columns, vdd, f_osc=F_OSC):
     }
     table = np.vstack([phase * 1e12, held * 1e3, q_cycle * 1e15, q_first * 1e15, flags]).T
     return figures, table
+
+
+def kss(header, netlist, folder, f_osc, amplitude, rtank):
+    """Sampler gain K_ss [A/rad of oscillator phase] from the sampler bench's deck on a sine tank
+    of the corner's frequency and amplitude, behind the tank's resistance."""
+    vdd = corner_vdd()
+    run(deck(header, netlist, vdd, f_osc, amplitude, rtank), folder, "sampler")
+    figures, _ = analyse(read_wrdata(Path(folder) / "sampler.dat"), vdd, f_osc)
+    return figures
 
 
 def main():

@@ -12,12 +12,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
+from sim.spice import BenchError  # noqa: E402
 
 COIL = ROOT / "netlists" / "coil.spice"
 RATES = {"7g50": 7.50e9, "7g75": 7.75e9}
 BANDS = range(8)
-POINTS = 6                  # control voltages a band, evenly over the window (model/corner.py fits a cubic)
+POINTS = 6                  # control voltages a band, evenly over the window (the model's fit takes a cubic)
 WINDOW_EDGE = 0.25          # control window: 0.25 V to vdd - 0.25 V
 STEP = 2.5e-12              # trap step: 50 a cycle at 8 GHz, 57 at 7 GHz
 SETTLE = 1.5e-9             # amplitude and coupling nodes settle (about 11 cycles)
@@ -29,10 +30,6 @@ JOBS = 4                    # ngspice runs side by side, one thread each
 # Tank resistance a side at resonance, for the behavioural oscillator's source resistance: from the
 # typical run, R_side = pi * A_diff / (4 * I_tail) with A_diff = 0.597 V and I_tail = 4.08 mA.
 TANK_RESISTANCE = 115.0
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def corner_vdd(header):
@@ -214,6 +211,53 @@ def at_lock(results, band, vctrl, key):
     rows = sorted((r["vctrl"], r[key]) for r in results if r["band"] == band)
     x, y = np.array(rows).T
     return float(np.interp(vctrl, x, y))
+
+
+# FOR THE LOOP MODEL AND THE SETTLING RUN
+
+def band_ends(header, netlist, folder, jobs=JOBS):
+    """Every band at the two ends of the control window (vco bench points)."""
+    low, high = window(header)
+
+    def run(task):
+        return point(header, netlist, folder, *task)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(run, [(band, v) for band in BANDS for v in (low, high)]))
+
+
+def oscillators(header, netlist, folder, targets, jobs=JOBS):
+    """Tuning curve and tank amplitude of the band that holds each target. Each band's window ends
+    pick the band (curves are monotonic); each chosen band is swept in full once."""
+    low, high = window(header)
+    ends = band_ends(header, netlist, folder, jobs)
+    curves = {b: tuple(np.array(points).T) for b, points in curves_of(ends).items()}
+    bands = {}
+    for target in targets:
+        band, margin, _, _ = measure.band_margins(curves, target)
+        if margin <= 0:
+            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
+        bands[target] = band
+    inner = [float(v) for v in np.linspace(low, high, POINTS)[1:-1]]
+    tasks = [(band, v) for band in sorted(set(bands.values())) for v in inner]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        swept = list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
+    found = {}
+    for target, band in bands.items():
+        results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])
+        found[target] = {
+            "band": band,
+            "vctrl": np.array([r["vctrl"] for r in results]),
+            "frequency": np.array([r["f_hz"] for r in results]),
+            "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
+            "rtank": TANK_RESISTANCE,
+        }
+    return found
+
+
+def oscillator(header, netlist, folder, target_hz, jobs=JOBS):
+    """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench."""
+    return oscillators(header, netlist, folder, [target_hz], jobs)[target_hz]
 
 
 def write_csv(results, path):

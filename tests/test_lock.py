@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import lock
-from model import measure
+from sim import measure
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
+from sim import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model import spice
+from sim import spice
 
 
 def test_print_figures_prints_each_and_refuses_nan(capsys):

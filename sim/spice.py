@@ -15,6 +15,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+class BenchError(RuntimeError):
+    """A bench whose run ended but whose result cannot be judged."""
+
+
 def corner_files():
     """Header and cell netlist that signoff hands a command bench."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -91,3 +95,22 @@ def bench_main(main, bench):
         # signoff reads 'name = number' lines as figures, so the message carries no '='
         print(f"{bench} bench failed: {error}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)
+
+
+def corner_supply(header, name):
+    """A supply the corner header sets as .param NAME=value."""
+    found = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise BenchError(f"{header} sets no .param {name}")
+    return float(found.group(1))
+
+
+def corner_vdd():
+    return corner_supply(os.environ["SIGNOFF_HEADER"], "vdd")
+
+
+def cpu_seconds():
+    """CPU time of this script and every simulation it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -82,8 +82,9 @@ One bench at one corner while designing: `make bench B=vco C=slow`.
 |---|---|
 | `cells/` | one xschem schematic a block, netlisted into `build/cells/` |
 | `netlists/` | hand-written SPICE above the cells: coil, divider, the loop |
-| `benches/` | ngspice decks and command benches |
-| `model/` | measurement code, the ngspice runner, the linear loop model, the corner fit, the model bench and the settling run |
+| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance) and `settle.py` holds the settling run |
+| `sim/` | the ngspice runner, waveform measurements and netlist reading, imported by benches and model alike |
+| `model/` | the loop model and its fit: `loop.py` (linear), `fit.py` (parameters from the block runs), `corner.py` (the one script a corner: stages `model` and `settle`) |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, review status, speed of the transistor loop, design notes, plots |
 | `tests/` | pytest tests, their cases and planted faults |

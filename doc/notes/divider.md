@@ -119,7 +119,7 @@ is the smallest margin left.
 - **The MC margin at slow was set by presc45's MC input.** It took 137 ps from MC to the modulus
   node because its switch waited for MC near 0.95 V. An npn pair steered from MC and a local inverse
   takes 75 to 80 ps, and the rising aperture moved from 245 ps to 302 ps after OUT (presc45 note).
-- benches/divider.py now takes crossings() and read_wrdata() from model/measure.py (its decks set
+- benches/divider.py now takes crossings() and read_wrdata() from sim/measure.py (its decks set
   wr_singlescale and wr_vecnames) and prints mc_after_ck_ps.
 
 ## Open

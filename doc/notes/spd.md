@@ -191,7 +191,7 @@ and the sampler couples more of it. Port lists are unchanged.
 
 The tank is 0.29 V peak a side. START is 4 cycles, since the first measured step of a 3-cycle start
 was not yet settled after the supply ramp. The bench now uses read_wrdata, crossings and
-fit_sine_phase from model/measure.py. WIN is read 1.5 ns after the REF edge that follows the measured
+fit_sine_phase from sim/measure.py. WIN is read 1.5 ns after the REF edge that follows the measured
 sample. New figures:
 - charge_offset_fc: charge per cycle at zero held voltage, from a straight-line fit of charge
   against held voltage over the inner points (abs(v) < 0.6 A_s);
