@@ -59,3 +59,24 @@ def fit(oscillator, divider, modulus, vcentre):
                rtank=float(oscillator["rtank"]), latency=float(divider["latency"]),
                trigger_rising=bool(divider["trigger_rising"]), vctrl_lock=float(grid[index]),
                kvco=float(slope))
+
+
+@dataclass
+class Parameters:
+    """The time-domain model at one corner and rate. Times in s, charges in C, currents in A."""
+    modulus: int             # M: the oscillator runs at M * f_ref
+    band: int                # band selected at the start
+    tuning: dict             # band -> (vcentre, c0, c1, c2, c3, vlow, vhigh): f = cubic in VCTRL - vcentre, Hz
+    c_varactor: float        # the varactors' load on VCTRL at the lock point
+    r1: float                # lpf cell alone
+    c1: float
+    c2: float
+    kss: float               # sampler and pump gain with g_m code 011, A/rad of oscillator phase, magnitude
+    gm_ratio: tuple          # g_m of codes 0..7 over that of code 011
+    t_p: float               # the pump's pulse
+    q_offset: float          # charge into VCTRL a REF cycle with zero held voltage
+    i_fll: float             # helper pump
+    dz_h: float              # helper's dead zone, DZSEL low
+    dz_f: float              # with DZSEL high, and FLAG's threshold
+    helper_offset: float     # oscillator phase (as time) where the helper rests, less the sampler's, within half a period
+    f_ref: float = F_REF
