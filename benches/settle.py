@@ -291,8 +291,8 @@ def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
 
     product_text = product.PRODUCT.read_text()
     cells_text = Path(netlist).read_text()
-    product = product.behavioural_product(product_text, cells_text, product.DIVIDER.read_text(),
-                                  product.COIL.read_text(), fit, window, theta0)
+    loop = product.behavioural_product(product_text, cells_text, product.DIVIDER.read_text(),
+                                       product.COIL.read_text(), fit, window, theta0)
     ports = subckt_ports(product_text, "pipwake")
     hact = "HACT" in {p.upper() for p in ports}
     saved = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.vctrl)",
@@ -307,7 +307,7 @@ def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
         f".include {netlist}",
         f".include {product.BEHAVIOURAL}",
         "",
-        product,
+        loop,
         "* SUPPLIES",
         "vvdd vdd 0 {vdd}",
         "vvcc vcc 0 {vcc}",
