@@ -1,0 +1,367 @@
+"""Time-domain loop model: the Verilog-A oscillator and filter with the sampler, the helper PFD and
+their pumps as ngspice behavioural elements, on a time step of the reference cycle's scale."""
+import math
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from sim import measure, spice
+from sim.spice import BenchError, SpiceError
+
+HERE = Path(__file__).resolve().parent
+SOURCES = {"oscillator": HERE / "oscillator.va", "filter": HERE / "filter.va"}
+VDD = 1.2
+CONTROLS = ("ss_en", "fll_en", "dzsel", "g0", "g1", "g2", "b0", "b1", "b2", "clr", "vco_en")
+OUTPUT_STEPS = 4              # output points a REF cycle, one of them on the edge
+
+# cycle timing about each REF edge, where the aperture ends and the pump's pulse starts
+STEP_RISE = 20e-12
+APERTURE = 0.2e-9
+HOLD_C = 1e-12
+SETTLING = 20                 # time constants of a hold in its window
+
+
+@dataclass
+class Record:
+    """Every quantity at each REF edge; phase and error in seconds of oscillator phase."""
+    edges: np.ndarray
+    phase: np.ndarray         # excess phase against M f_ref
+    error: np.ndarray         # phase less the reference's phase, as the sampler sees it
+    vctrl: np.ndarray
+    frequency: np.ndarray     # Hz
+    hact: np.ndarray          # bool, once that edge has been judged
+    flag: np.ndarray
+    cpu_s: float
+
+
+# OPERATING POINT
+
+def frequency(params, band, vctrl):
+    """Tuning curve of one band, continued along its end slopes, as in oscillator.va."""
+    vcentre, c0, c1, c2, c3, vlow, vhigh = params.tuning[band]
+    clamped = np.clip(vctrl, vlow, vhigh)
+    x = clamped - vcentre
+    return c0 + c1 * x + c2 * x**2 + c3 * x**3 + (c1 + 2 * c2 * x + 3 * c3 * x**2) * (vctrl - clamped)
+
+
+def lock_point(params, band=None):
+    """VCTRL at which the band runs at M f_ref, and the tuning slope there."""
+    band = params.band if band is None else band
+    target = params.modulus * params.f_ref
+    grid = np.linspace(-2.0, 4.0, 6001)
+    offset = frequency(params, band, grid) - target
+    exact = np.nonzero(offset == 0)[0]
+    crossing = np.nonzero(offset[1:] * offset[:-1] < 0)[0]
+    if exact.size + crossing.size != 1:
+        raise BenchError(f"band {band} meets {target / 1e9:.4g} GHz {exact.size + crossing.size} times "
+                         f"on -2..4 V")
+    if exact.size:
+        vctrl = grid[exact[0]]
+    else:
+        i = int(crossing[0])
+        vctrl = brentq(lambda v: frequency(params, band, v) - target, grid[i], grid[i + 1], xtol=1e-12)
+    slope = (frequency(params, band, vctrl + 1e-6) - frequency(params, band, vctrl - 1e-6)) / 2e-6
+    if slope == 0:
+        raise BenchError(f"band {band} has no slope at its lock point")
+    return float(vctrl), float(slope)
+
+
+def phase_radians(params, seconds):
+    return 2 * math.pi * params.modulus * params.f_ref * seconds
+
+
+# DECK
+
+def _level(bit, vdd):
+    return vdd if bit else 0.0
+
+
+def default_controls(params, vdd=VDD):
+    """Sampler and helper on, DZ_h, g_m code 011, the start band, no clear."""
+    controls = {"ss_en": vdd, "fll_en": vdd, "dzsel": 0.0, "clr": 0.0, "vco_en": vdd,
+                "g0": vdd, "g1": vdd, "g2": 0.0}
+    for bit in range(3):
+        controls[f"b{bit}"] = _level(params.band >> bit & 1, vdd)
+    return controls
+
+
+def _source(name, value):
+    """A DC level, a PWL from (time, volts) pairs, or None for a node that the caller drives."""
+    if value is None:
+        return None
+    if isinstance(value, bool):
+        raise ValueError(f"{name}: give a level in volts, not {value}")
+    if isinstance(value, (int, float)):
+        return f"V{name} {name} 0 {float(value):.6g}"
+    points = [(float(t), float(v)) for t, v in value]
+    if not points or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError(f"{name}: PWL times must increase strictly")
+    return f"V{name} {name} 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def _tuning_parameters(params):
+    lines = []
+    for band in range(8):
+        if band not in params.tuning:
+            raise BenchError(f"no tuning curve for band {band}")
+        values = params.tuning[band]
+        if len(values) != 7:
+            raise BenchError(f"band {band} has {len(values)} tuning values, needs 7")
+        names = ("vcentre", "c0", "c1", "c2", "c3", "vlow", "vhigh")
+        lines.append("+ " + " ".join(f"{n}_{band}={float(v):.10g}" for n, v in zip(names, values)))
+    return "\n".join(lines)
+
+
+def _gm_ratio_expression(params, threshold):
+    if len(params.gm_ratio) != 8:
+        raise BenchError(f"gm_ratio has {len(params.gm_ratio)} codes, needs 8")
+    bits = [f"u(v(g{b})-{threshold:.6g})" for b in range(3)]
+    terms = []
+    for code, ratio in enumerate(params.gm_ratio):
+        factors = [bits[b] if code >> b & 1 else f"(1-{bits[b]})" for b in range(3)]
+        terms.append(f"{float(ratio):.6g}*" + "*".join(factors))
+    return "(" + " + ".join(terms) + ")"
+
+
+def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=None, phase_step=None,
+         vdd=VDD, extra=""):
+    """The model's deck, loading oscillator.osdi and filter.osdi from its own folder.
+
+    initial_phase is the oscillator's excess phase at the start (s); VCTRL and the filter's inner
+    node start at vctrl0 and inner0 (both default to the start band's lock point). controls maps
+    the names in CONTROLS to a level, PWL pairs or None (driven by lines in extra); unnamed ones
+    take default_controls. phase_step is (time, size in s) added to the reference's phase."""
+    t_ref = 1 / params.f_ref
+    if not 0 < params.t_p < t_ref - APERTURE:
+        raise BenchError(f"T_p {params.t_p:.3g} s does not fit the model's cycle")
+    if not 0 < params.dz_h < params.dz_f < t_ref:
+        raise BenchError(f"dead zones {params.dz_h:.3g}, {params.dz_f:.3g} s out of order")
+    lock, slope = lock_point(params)
+    vctrl0 = lock if vctrl0 is None else float(vctrl0)
+    inner0 = vctrl0 if inner0 is None else float(inner0)
+
+    levels = default_controls(params, vdd)
+    for name, value in (controls or {}).items():
+        if name not in CONTROLS:
+            raise ValueError(f"unknown control {name}; known: {', '.join(CONTROLS)}")
+        levels[name] = value
+    sources = [line for line in (_source(n, levels[n]) for n in CONTROLS) if line]
+
+    # oscillator ahead must lower the frequency
+    polarity = -1.0 if slope > 0 else 1.0
+    threshold = vdd / 2
+    radians_to_ns = 1e9 / phase_radians(params, 1.0)
+    t_ns = t_ref * 1e9
+    theta0 = phase_radians(params, initial_phase)
+    error0 = initial_phase * 1e9 - params.helper_offset * 1e9
+    k0 = float(math.trunc(error0 / t_ns))
+
+    if phase_step is None:
+        reference = "Vreference refphase 0 0"
+    else:
+        t_step, size = phase_step
+        reference = (f"Vreference refphase 0 pwl(0 0 {t_step:.9g} 0 {t_step + STEP_RISE:.9g} "
+                     f"{phase_radians(params, size):.9g})")
+
+    # triangles whose area is their base, repeated each REF cycle: three breakpoints each
+    def window(name, start, base, delay):
+        corners = [(0, 0), (start, 0), (start + base / 2, 2), (start + base, 0), (t_ref, 0)]
+        corners = sorted(set(corners))
+        points = " ".join(f"{t:.9g} {v:g}" for t, v in corners)
+        return f"V{name} {name} 0 pwl({points}) r=0 td={delay:.9g}"
+
+    areas = {"aperture": APERTURE, "pump": params.t_p}
+
+    def hold(name, target, gate, start):
+        conductance = SETTLING * HOLD_C / areas[gate]
+        return (f"B{name} 0 {name} I = {conductance:.6g}*v({gate})*(({target}) - v({name}))\n"
+                f"C{name} {name} 0 {HOLD_C:g}\n"
+                f"R{name} {name} 0 1e12"), (name, start)
+
+    ss_on = f"u(v(ss_en)-{threshold:.6g})"
+    fll_on = f"u(v(fll_en)-{threshold:.6g})"
+    cleared = f"(1-u(v(clr)-{threshold:.6g}))"
+    dead_zone = (f"({params.dz_h * 1e9:.9g} + u(v(dzsel)-{threshold:.6g})*"
+                 f"{(params.dz_f - params.dz_h) * 1e9:.9g})")
+    sampler_gain = polarity * params.kss * t_ref / params.t_p
+    helper_gain = polarity * params.i_fll * 1e-9 / params.t_p     # A per ns of error over T_p
+
+    holds = [
+        hold("held_sine", "sin(v(error))", "aperture", math.sin(theta0)),
+        hold("held_time", f"v(error)*{radians_to_ns:.12g}", "aperture", initial_phase * 1e9),
+        hold("master_k", f"v(slave_k) + u(v(wrap)-{t_ns:.9g}) - u(-{t_ns:.9g}-v(wrap))", "pump", k0),
+        hold("slave_k", "v(master_k)", "aperture", k0),
+        hold("master_hact", f"{cleared}*max(v(slave_hact), u(abs(v(folded))-{params.dz_h * 1e9:.9g}))",
+             "pump", 0.0),
+        hold("slave_hact", "v(master_hact)", "aperture", 0.0),
+        hold("master_flag", f"{cleared}*max(v(slave_flag), u(abs(v(folded))-{params.dz_f * 1e9:.9g}))",
+             "pump", 0.0),
+        hold("slave_flag", "v(master_flag)", "aperture", 0.0),
+    ]
+    starts = {"vctrl": vctrl0, "inner": inner0, "phase": theta0}
+    starts.update(start for _, start in holds)
+    initial = " ".join(f"v({node})={value:.12g}" for node, value in starts.items())
+
+    output_step = t_ref / OUTPUT_STEPS
+    text = f"""Pipwake time-domain loop model
+
+* OSCILLATOR AND FILTER
+Nosc vctrl b0 b1 b2 vco_en phase freq 0 oscillator
+.model oscillator pipwake_oscillator modulus={params.modulus} fref={params.f_ref:.10g} vdd={vdd:.6g}
++ c_varactor={params.c_varactor:.6g}
+{_tuning_parameters(params)}
+Nlpf vctrl inner 0 lpf
+.model lpf pipwake_filter r1={params.r1:.6g} c1={params.c1:.6g} c2={params.c2:.6g}
+
+* CONTROLS
+{chr(10).join(sources)}
+
+* REFERENCE PHASE AND ERROR, RAD
+{reference}
+Berror error 0 V = v(phase) - v(refphase)
+
+* CYCLE WINDOWS
+* The aperture closes on each REF edge at k T_ref and the pump's pulse starts there. The helper's
+* registers load their masters in the pump's pulse and their slaves in the aperture, so these
+* two windows set every breakpoint.
+{window("aperture", t_ref - APERTURE, APERTURE, 0)}
+{window("pump", 0, params.t_p, t_ref)}
+
+* SAMPLE AND HOLD
+{holds[0][0]}
+{holds[1][0]}
+
+* SAMPLER PUMP
+* K_ss T_ref sin(theta) a cycle at code 011, and the charge offset, both spread over T_p
+Bratio ratio 0 V = {_gm_ratio_expression(params, threshold)}
+Bsampler 0 vctrl I = {ss_on}*v(pump)*({sampler_gain:.9g}*v(ratio)*v(held_sine) + {params.q_offset / params.t_p:.9g})
+
+* HELPER PFD, NS
+* The wrap count k is a master-slave register. The error leaves (-T_ref, T_ref) only through a
+* frequency offset, and then k moves by one so that the pump keeps its sign, as a tri-state PFD does.
+Bwrap wrap 0 V = v(held_time) - {params.helper_offset * 1e9:.9g} - {t_ns:.9g}*v(slave_k)
+Bfolded folded 0 V = v(wrap) - {t_ns:.9g}*u(v(wrap)-{t_ns:.9g}) + {t_ns:.9g}*u(-{t_ns:.9g}-v(wrap))
+{chr(10).join(h[0] for h in holds[2:])}
+
+* HELPER PUMP
+* I_fll for the error beyond the dead zone, as its charge spread over T_p
+Bhelper 0 vctrl I = {fll_on}*v(pump)*{helper_gain:.9g}*(max(v(folded)-{dead_zone}, 0)
++ - max(-v(folded)-{dead_zone}, 0))
+
+* OUTPUTS
+Bhact hact 0 V = {vdd:.6g}*v(master_hact)
+Bflag flag 0 V = {vdd:.6g}*v(master_flag)
+{extra}
+.ic {initial}
+.options interp method=trap reltol=1e-4
+
+.control
+pre_osdi oscillator.osdi
+pre_osdi filter.osdi
+tran {output_step:.9g} {stop:.9g} 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata model.txt v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag)
+.endc
+.end
+"""
+    return text
+
+
+# RUN
+
+def compile_models(folder):
+    """Both Verilog-A files into FOLDER, afresh for every run."""
+    if shutil.which("openvaf") is None:
+        raise SpiceError("openvaf is not on PATH")
+    for name, source in SOURCES.items():
+        target = Path(folder) / f"{name}.osdi"
+        target.unlink(missing_ok=True)
+        proc = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+        if proc.returncode != 0 or not target.is_file():
+            raise SpiceError(f"openvaf failed on {source.name}: {(proc.stdout + proc.stderr).strip()[-300:]}")
+
+
+def read_edges(path, params, stop):
+    """Every column at each REF edge from the deck's wrdata file, which holds OUTPUT_STEPS points a
+    cycle. HACT and FLAG are read half a cycle after their edge, once it has been judged. Any
+    missing, extra or unparsed row raises."""
+    try:
+        columns = measure.read_wrdata(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    wanted = ("time", "v(phase)", "v(refphase)", "v(vctrl)", "v(freq)", "v(hact)", "v(flag)")
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    t_ref = 1 / params.f_ref
+    time = columns["time"]
+    expected = int(round(stop / t_ref * OUTPUT_STEPS)) + 1
+    if time.size != expected or abs(time[-1] - stop) > 1e-15 + 1e-9 * stop:
+        raise BenchError(f"{path} has {time.size} rows to {time[-1]:.6g} s, expected {expected} to {stop:.6g} s")
+    index = np.arange(OUTPUT_STEPS, time.size - OUTPUT_STEPS // 2, OUTPUT_STEPS)
+    judged = index + OUTPUT_STEPS // 2
+    edges = np.arange(1, index.size + 1) * t_ref
+    if np.max(np.abs(time[index] - edges)) > 1e-15:
+        raise BenchError(f"{path}: output times miss the REF edges")
+
+    to_seconds = 1 / phase_radians(params, 1.0)
+    phase = columns["v(phase)"][index] * to_seconds
+    return dict(edges=edges, phase=phase,
+                error=phase - columns["v(refphase)"][index] * to_seconds,
+                vctrl=columns["v(vctrl)"][index], frequency=columns["v(freq)"][index] * 1e9,
+                hact=columns["v(hact)"][judged], flag=columns["v(flag)"][judged])
+
+
+def _logic(values, vdd, name):
+    """Output levels at the edges as booleans; anything between the rails raises."""
+    low, high = values < 0.1 * vdd, values > 0.9 * vdd
+    if not np.all(low | high):
+        raise BenchError(f"{name} sits between logic levels at {np.count_nonzero(~(low | high))} edges")
+    return high
+
+
+def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=None, phase_step=None,
+        vdd=VDD, extra="", limit_s=600):
+    """Run the model to STOP (s) in FOLDER and return its Record at every REF edge."""
+    t_ref = 1 / params.f_ref
+    if stop < 2 * t_ref or abs(stop / t_ref - round(stop / t_ref)) > 1e-6:
+        raise ValueError(f"stop must be a whole number of REF cycles, at least 2, not {stop}")
+    stop = round(stop / t_ref) * t_ref
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / "model.txt"
+    output.unlink(missing_ok=True)
+    text = deck(params, stop, initial_phase, vctrl0, inner0, controls, phase_step, vdd, extra)
+    compile_models(folder)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(text, folder, "model", limit_s)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    found = read_edges(output, params, stop)
+    found["hact"] = _logic(found["hact"], vdd, "HACT")
+    found["flag"] = _logic(found["flag"], vdd, "FLAG")
+    for name in ("phase", "error", "vctrl", "frequency"):
+        if not np.all(np.isfinite(found[name])):
+            raise BenchError(f"{name} is not finite")
+    return Record(cpu_s=cpu, **found)
+
+
+def step(params, folder, size=10e-12, t_step=None, stop=None, initial_error=0.0, controls=None):
+    """Settling time (s, to 5 % of the step, from the step) and overshoot (%) of the oscillator
+    phase at REF edges after a REF phase step of SIZE seconds, with the sampler alone in lock
+    unless controls say otherwise."""
+    t_ref = 1 / params.f_ref
+    t_step = 50.5 * t_ref if t_step is None else t_step
+    stop = math.ceil((t_step + 1.2e-6) / t_ref) * t_ref if stop is None else stop
+    record = run(params, folder, stop, initial_phase=initial_error, controls={"fll_en": 0.0, **(controls or {})},
+                 phase_step=(t_step, size))
+    return measure.step_metrics(record.edges, record.phase, size, t_step)

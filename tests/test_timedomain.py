@@ -1,0 +1,188 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from model import loop, timedomain
+from model.fit import Parameters
+from sim import measure
+from sim.spice import BenchError, SpiceError
+
+VDD = timedomain.VDD
+T_REF = 4e-9
+TARGET = 7.75e9
+DZ_H, DZ_F, OFFSET = 20e-12, 200e-12, 10e-12
+
+# The sampled loop differs from the continuous one by less than an extra delay of T_ref/2 would
+# make it (0.4 % on settling, 0.23 points of overshoot at nominal), and reading the settling at
+# REF edges quantizes it by 4 ns (0.7 %). A gain error of 10 % moves the settling by 9 %.
+SETTLING_TOLERANCE = 0.03
+OVERSHOOT_TOLERANCE = 0.5
+
+
+def nominal(**changes):
+    line = (0.6, TARGET, -400e6, 0.0, 0.0, 0.25, 0.95)
+    values = dict(modulus=31, band=3, tuning={band: line for band in range(8)}, c_varactor=0.0,
+                  r1=9e3, c1=56e-12, c2=1.6e-12, kss=0.62e-6,
+                  gm_ratio=(0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.5), t_p=0.4e-9, q_offset=0.0,
+                  i_fll=75e-6, dz_h=DZ_H, dz_f=DZ_F, helper_offset=OFFSET)
+    values.update(changes)
+    return Parameters(**values)
+
+
+def pulse(start, width):
+    return [(0, 0), (start, 0), (start + 1e-12, VDD), (start + width, VDD), (start + width + 1e-12, 0)]
+
+
+def rising(start):
+    return [(0, 0), (start, 0), (start + 1e-12, VDD)]
+
+
+# LINEAR MODEL
+
+def linear_step(params, size, t_step, edges):
+    """Oscillator phase at the edges after a step, from H = G / (1 + G) of model/loop.py."""
+    lpf = loop.Filter(r1=params.r1, c1=params.c1, c2=params.c2)
+    kvco = abs(params.tuning[params.band][2])
+    gain = params.kss * 2 * math.pi * kvco
+    c_total = params.c1 + params.c2
+    c_series = params.c1 * params.c2 / c_total
+    numerator = [gain * params.r1 * params.c1, gain]
+    denominator = [c_total * params.r1 * c_series, c_total, gain * params.r1 * params.c1, gain]
+
+    # the polynomials against loop.py, so that both describe one loop
+    f = np.array([1e5, 1e6, 3e6, 3e7])
+    _, response = signal.freqs(numerator, denominator, 2 * np.pi * f)
+    expected = loop.Loop(kss=params.kss, kvco=kvco, filter=lpf).closed_loop(f)
+    assert np.allclose(response, expected, rtol=1e-9)
+
+    grid = np.linspace(0, edges[-1] - t_step, 200001)
+    _, phase = signal.step((numerator, denominator), T=grid)
+    return size * np.interp(edges - t_step, grid, phase, left=0.0)
+
+
+# a step at 0.2 us read to 1.4 us, on the edges that the model reports
+T_STEP = 50.5 * T_REF
+STOP = 350 * T_REF
+EDGES = np.arange(1, 350) * T_REF
+
+
+def test_step_agrees_with_the_linear_model(tmp_path):
+    params = nominal()
+    settling, overshoot = timedomain.step(params, tmp_path, size=10e-12, t_step=T_STEP, stop=STOP)
+    expected = measure.step_metrics(EDGES, linear_step(params, 10e-12, T_STEP, EDGES), 10e-12, T_STEP)
+    assert settling == pytest.approx(expected[0], rel=SETTLING_TOLERANCE)
+    assert overshoot == pytest.approx(expected[1], abs=OVERSHOOT_TOLERANCE)
+
+
+def test_gm_code_scales_the_sampler(tmp_path):
+    params = nominal()
+    settling, overshoot = timedomain.step(params, tmp_path, t_step=T_STEP, stop=STOP, controls={"g2": VDD})
+    boosted = nominal(kss=params.kss * params.gm_ratio[7])
+    expected = measure.step_metrics(EDGES, linear_step(boosted, 10e-12, T_STEP, EDGES), 10e-12, T_STEP)
+    assert settling == pytest.approx(expected[0], rel=SETTLING_TOLERANCE)
+    assert overshoot == pytest.approx(expected[1], abs=OVERSHOOT_TOLERANCE)
+
+
+# HELPER
+
+def test_helper_pulls_in_and_hands_over_quietly(tmp_path):
+    params = nominal()
+    lock, slope = timedomain.lock_point(params)
+    on, clear = 3e-6, 4e-6
+    record = timedomain.run(params, tmp_path, 5e-6, vctrl0=lock - 3e6 / slope,
+                            controls={"ss_en": rising(on), "clr": pulse(clear, 20e-9)})
+    assert record.frequency[0] - TARGET == pytest.approx(-3e6, rel=1e-3)
+
+    # helper alone: frequency in, phase at the dead zone's edge
+    before = record.edges < on
+    assert abs(record.frequency[before][-1] - TARGET) < 20e3
+    assert abs(record.error[before][-1] - OFFSET) < DZ_H + 0.5e-12
+    assert record.hact[before][-1] and not record.flag.any()
+
+    # sampler on: locked on the nearest oscillator cycle, and the helper stays inside DZ_h
+    assert np.all(np.abs(record.error[-50:]) < 0.2e-12)
+    after = record.edges > clear + 30e-9
+    assert not record.hact[after].any()
+
+
+def test_frequency_detector_keeps_pumping_through_wraps(tmp_path):
+    # A weaker pump lets the error pass several FB periods before the frequency comes in. Inside
+    # DZ_h the helper leaves the frequency within 2 DZ_h f_vco / (64 T_ref) of its target.
+    params = nominal(i_fll=40e-6)
+    lock, slope = timedomain.lock_point(params)
+    record = timedomain.run(params, tmp_path, 4e-6, vctrl0=lock - 300e6 / slope,
+                            controls={"ss_en": 0.0})
+    assert np.max(np.abs(record.error)) > 3 * T_REF
+    assert abs(record.frequency[-1] - TARGET) < 2 * DZ_H * TARGET / (64 * T_REF)
+    folded = np.mod(record.error[-1] - OFFSET + T_REF / 2, T_REF) - T_REF / 2
+    assert abs(folded) < DZ_H + 0.5e-12
+
+
+def test_flags_set_and_clear(tmp_path):
+    params = nominal()
+    clear = 2.5e-6
+    record = timedomain.run(params, tmp_path / "far", 3e-6, initial_phase=300e-12,
+                            controls={"ss_en": rising(1.5e-6), "clr": pulse(clear, 20e-9)})
+    assert record.hact[0] and record.flag[0]
+    assert record.hact[record.edges < clear].all() and record.flag[record.edges < clear].all()
+    after = record.edges > clear
+    assert not record.hact[after].any() and not record.flag[after].any()
+
+
+def test_dzsel_widens_the_dead_zone_and_hact_is_sticky(tmp_path):
+    params = nominal()
+    clear = 0.4e-6
+    record = timedomain.run(params, tmp_path, 0.6e-6, initial_phase=OFFSET + 50e-12,
+                            controls={"ss_en": 0.0, "dzsel": VDD, "clr": pulse(clear, 20e-9)})
+    assert np.ptp(record.vctrl) < 1e-9
+    assert not record.flag.any()
+    during = (record.edges > clear) & (record.edges < clear + 20e-9)
+    assert during.any() and not record.hact[during].any()
+    assert record.hact[~during].all()
+
+
+def test_band_pins_select_the_curve(tmp_path):
+    tuning = {band: (0.6, TARGET + (band - 3) * 115e6, -400e6, 0.0, 0.0, 0.25, 0.95) for band in range(8)}
+    params = nominal(tuning=tuning)
+    record = timedomain.run(params, tmp_path, 0.1e-6, vctrl0=0.6,
+                            controls={"b0": VDD, "b1": 0.0, "b2": VDD, "ss_en": 0.0, "fll_en": 0.0})
+    assert np.allclose(record.frequency, TARGET + 2 * 115e6, rtol=1e-9)
+
+
+# FAILURES
+
+def test_missing_openvaf_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError):
+        timedomain.compile_models(tmp_path)
+
+
+def edge_file(path, rows, garble=None):
+    lines = [" time v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag)"]
+    for i in range(rows):
+        lines.append(f" {i * T_REF / timedomain.OUTPUT_STEPS:.9e} 0 0 0.6 7.75 0 0")
+    if garble is not None:
+        lines[garble] = lines[garble].replace("0.6", "0.6x")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_reader_refuses_missing_garbled_and_short_output(tmp_path):
+    params = nominal()
+    stop = 10 * T_REF
+    rows = 10 * timedomain.OUTPUT_STEPS + 1
+    record = timedomain.read_edges(edge_file(tmp_path / "good.txt", rows), params, stop)
+    assert record["edges"].size == 9
+    with pytest.raises(BenchError):
+        timedomain.read_edges(tmp_path / "absent.txt", params, stop)
+    with pytest.raises(BenchError):
+        timedomain.read_edges(edge_file(tmp_path / "garbled.txt", rows, garble=7), params, stop)
+    with pytest.raises(BenchError):
+        timedomain.read_edges(edge_file(tmp_path / "short.txt", rows - 3), params, stop)
+
+
+def test_logic_between_levels_fails():
+    with pytest.raises(BenchError):
+        timedomain._logic(np.array([0.0, 0.6, 1.2]), VDD, "HACT")
