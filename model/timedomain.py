@@ -1,5 +1,3 @@
-"""Time-domain loop model: the Verilog-A oscillator and filter with the sampler, the helper PFD and
-their pumps as ngspice behavioural elements, on a time step of the reference cycle's scale."""
 import math
 import re
 import resource
@@ -78,16 +76,12 @@ def phase_radians(params, seconds):
 
 # DECK
 
-def _level(bit, vdd):
-    return vdd if bit else 0.0
-
-
 def default_controls(params, vdd=VDD):
     """Sampler and helper on, DZ_h, g_m code 011, the start band, no clear."""
     controls = {"ss_en": vdd, "fll_en": vdd, "dzsel": 0.0, "clr": 0.0, "vco_en": vdd,
                 "g0": vdd, "g1": vdd, "g2": 0.0}
     for bit in range(3):
-        controls[f"b{bit}"] = _level(params.band >> bit & 1, vdd)
+        controls[f"b{bit}"] = vdd if params.band >> bit & 1 else 0.0
     return controls
 
 
@@ -143,6 +137,8 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     if not 0 < params.dz_h < params.dz_f < t_ref:
         raise BenchError(f"dead zones {params.dz_h:.3g}, {params.dz_f:.3g} s out of order")
     lock, slope = lock_point(params)
+    if any(params.tuning[band][2] * slope <= 0 for band in params.tuning):
+        raise BenchError("the bands' tuning slopes differ in sign, so no one pump sign fits them all")
     vctrl0 = lock if vctrl0 is None else float(vctrl0)
     inner0 = vctrl0 if inner0 is None else float(inner0)
 
@@ -159,7 +155,10 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     radians_to_ns = 1e9 / phase_radians(params, 1.0)
     t_ns = t_ref * 1e9
     theta0 = phase_radians(params, initial_phase)
-    error0 = initial_phase * 1e9 - params.helper_offset * 1e9
+    # helper_offset is a crossing delay, as model/fit.py measures it: positive when the oscillator
+    # lags at the helper's rest, where its phase is then -helper_offset
+    rest_ns = -params.helper_offset * 1e9
+    error0 = initial_phase * 1e9 - rest_ns
     k0 = float(math.trunc(error0 / t_ns))
 
     if phase_step is None:
@@ -245,7 +244,7 @@ Bsampler 0 vctrl I = {ss_on}*v(pump)*({sampler_gain:.9g}*v(ratio)*v(held_sine) +
 * HELPER PFD, NS
 * The wrap count k is a master-slave register. The error leaves (-T_ref, T_ref) only through a
 * frequency offset, and then k moves by one so that the pump keeps its sign, as a tri-state PFD does.
-Bwrap wrap 0 V = v(held_time) - {params.helper_offset * 1e9:.9g} - {t_ns:.9g}*v(slave_k)
+Bwrap wrap 0 V = v(held_time) - ({rest_ns:.9g}) - {t_ns:.9g}*v(slave_k)
 Bfolded folded 0 V = v(wrap) - {t_ns:.9g}*u(v(wrap)-{t_ns:.9g}) + {t_ns:.9g}*u(-{t_ns:.9g}-v(wrap))
 {chr(10).join(h[0] for h in holds[2:])}
 
@@ -342,9 +341,15 @@ def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, contr
     compile_models(folder)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(text, folder, "model", limit_s)
+    log = spice.run(text, folder, "model", limit_s)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    # a warning here means a dropped .ic or a model default in use, so it voids the run
+    warnings = [line.strip() for line in log.splitlines()
+                if re.match(r"\s*Warning", line) and "Interpolated raw file data" not in line]
+    if warnings:
+        raise SpiceError(f"ngspice warned in {folder / 'model.log'}: " + " | ".join(warnings[:3]))
 
     found = read_edges(output, params, stop)
     found["hact"] = _logic(found["hact"], vdd, "HACT")

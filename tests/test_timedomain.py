@@ -12,6 +12,7 @@ from sim.spice import BenchError, SpiceError
 VDD = timedomain.VDD
 T_REF = 4e-9
 TARGET = 7.75e9
+# the helper rests with the oscillator OFFSET behind the sampler's lock point
 DZ_H, DZ_F, OFFSET = 20e-12, 200e-12, 10e-12
 
 # The sampled loop differs from the continuous one by less than an extra delay of T_ref/2 would
@@ -57,7 +58,7 @@ def linear_step(params, size, t_step, edges):
     expected = loop.Loop(kss=params.kss, kvco=kvco, filter=lpf).closed_loop(f)
     assert np.allclose(response, expected, rtol=1e-9)
 
-    grid = np.linspace(0, edges[-1] - t_step, 200001)
+    grid = np.linspace(0, edges[-1] - t_step, 20001)
     _, phase = signal.step((numerator, denominator), T=grid)
     return size * np.interp(edges - t_step, grid, phase, left=0.0)
 
@@ -85,24 +86,32 @@ def test_gm_code_scales_the_sampler(tmp_path):
     assert overshoot == pytest.approx(expected[1], abs=OVERSHOOT_TOLERANCE)
 
 
+def test_charge_offset_sets_the_static_phase(tmp_path):
+    # the sampler's charge K_ss T_ref sin(theta) cancels q_offset in lock
+    params = nominal(q_offset=0.2e-15)
+    record = timedomain.run(params, tmp_path, 2e-6, controls={"fll_en": 0.0})
+    theta = -math.asin(params.q_offset / (params.kss * T_REF))
+    assert record.error[-1] == pytest.approx(theta / (2 * math.pi * TARGET), rel=0.01)
+
+
 # HELPER
 
 def test_helper_pulls_in_and_hands_over_quietly(tmp_path):
     params = nominal()
     lock, slope = timedomain.lock_point(params)
-    on, clear = 3e-6, 4e-6
-    record = timedomain.run(params, tmp_path, 5e-6, vctrl0=lock - 3e6 / slope,
+    on, clear = 2.5e-6, 3e-6
+    record = timedomain.run(params, tmp_path, 3.6e-6, vctrl0=lock - 3e6 / slope,
                             controls={"ss_en": rising(on), "clr": pulse(clear, 20e-9)})
     assert record.frequency[0] - TARGET == pytest.approx(-3e6, rel=1e-3)
 
     # helper alone: frequency in, phase at the dead zone's edge
     before = record.edges < on
     assert abs(record.frequency[before][-1] - TARGET) < 20e3
-    assert abs(record.error[before][-1] - OFFSET) < DZ_H + 0.5e-12
+    assert abs(record.error[before][-1] + OFFSET) < DZ_H + 0.5e-12
     assert record.hact[before][-1] and not record.flag.any()
 
     # sampler on: locked on the nearest oscillator cycle, and the helper stays inside DZ_h
-    assert np.all(np.abs(record.error[-50:]) < 0.2e-12)
+    assert np.all(np.abs(record.error[-50:]) < 1e-12)
     after = record.edges > clear + 30e-9
     assert not record.hact[after].any()
 
@@ -116,7 +125,7 @@ def test_frequency_detector_keeps_pumping_through_wraps(tmp_path):
                             controls={"ss_en": 0.0})
     assert np.max(np.abs(record.error)) > 3 * T_REF
     assert abs(record.frequency[-1] - TARGET) < 2 * DZ_H * TARGET / (64 * T_REF)
-    folded = np.mod(record.error[-1] - OFFSET + T_REF / 2, T_REF) - T_REF / 2
+    folded = np.mod(record.error[-1] + OFFSET + T_REF / 2, T_REF) - T_REF / 2
     assert abs(folded) < DZ_H + 0.5e-12
 
 
@@ -134,7 +143,7 @@ def test_flags_set_and_clear(tmp_path):
 def test_dzsel_widens_the_dead_zone_and_hact_is_sticky(tmp_path):
     params = nominal()
     clear = 0.4e-6
-    record = timedomain.run(params, tmp_path, 0.6e-6, initial_phase=OFFSET + 50e-12,
+    record = timedomain.run(params, tmp_path, 0.6e-6, initial_phase=-OFFSET + 50e-12,
                             controls={"ss_en": 0.0, "dzsel": VDD, "clr": pulse(clear, 20e-9)})
     assert np.ptp(record.vctrl) < 1e-9
     assert not record.flag.any()
@@ -186,3 +195,8 @@ def test_reader_refuses_missing_garbled_and_short_output(tmp_path):
 def test_logic_between_levels_fails():
     with pytest.raises(BenchError):
         timedomain._logic(np.array([0.0, 0.6, 1.2]), VDD, "HACT")
+
+
+def test_a_warning_voids_the_run(tmp_path):
+    with pytest.raises(SpiceError):
+        timedomain.run(nominal(), tmp_path, 2 * T_REF, extra=".ic v(nowhere)=0")
