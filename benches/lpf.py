@@ -10,20 +10,24 @@ from sim.netlist import subckt_ports
 GRID = np.logspace(3, 9, 61)       # AC points, 1 kHz to 1 GHz, ten a decade
 
 
-def impedance(header, netlist, folder, vctrl):
-    """VCTRL's impedance to ground at the corner: the lpf cell and the vco cell's six varactors
-    with their coupling caps and bias network, biased at vctrl, their tank side at VCC."""
-    cells_text = Path(netlist).read_text()
-    ports = subckt_ports(cells_text, "vco")
-    nets = {p.upper(): {"VCTRL": "vctrl", "VSS": "0", "VDD": "vdd"}.get(p.upper(), "vcc") for p in ports}
+def impedance(header, netlist, folder, vctrl, varactors=True):
+    """VCTRL's impedance to ground at the corner: the lpf cell and, unless varactors is false, the
+    vco cell's six varactors with their coupling caps and bias network, biased at vctrl, their tank
+    side at VCC."""
+    load = []
+    if varactors:
+        cells_text = Path(netlist).read_text()
+        ports = subckt_ports(cells_text, "vco")
+        nets = {p.upper(): {"VCTRL": "vctrl", "VSS": "0", "VDD": "vdd"}.get(p.upper(), "vcc") for p in ports}
+        load = varactor_load(cells_text, nets)
     deck = "\n".join([
-        "* VCTRL impedance: loop filter and varactor load",
+        "* VCTRL impedance: loop filter" + (" and varactor load" if varactors else " alone"),
         f".include {header}",
         f".include {netlist}",
         "vvdd vdd 0 {vdd}",
         "vvcc vcc 0 {vcc}",
         "xlpf vctrl nz 0 lpf",
-        *varactor_load(cells_text, nets),
+        *load,
         "* 1 A into VCTRL, so v(vctrl) is the impedance; a 1 Tohm path holds the bias point",
         "iac 0 vctrl dc 0 ac 1",
         f"vbias bias 0 {vctrl:.6g}",

@@ -146,13 +146,17 @@ def side_thresholds(x, up, dn):
     return up_side, dn_side
 
 
-def pfd(header, netlist, folder, vdd):
-    half = vdd / 2
-    # balance: the FB offset at which both raw outputs rise together
+def balance_offset(header, netlist, folder, vdd):
+    """The FB offset at which both raw outputs rise together."""
     probe = [500e-12] * 3
     t, s, refs = pfd_run(header, netlist, folder, probe, [0] * 3, "pfd_balance")
-    skew = edge_times(t, s["upraw"], half, refs) - edge_times(t, s["dnraw"], half, refs)
-    balance = probe[-1] + skew[-1]
+    skew = edge_times(t, s["upraw"], vdd / 2, refs) - edge_times(t, s["dnraw"], vdd / 2, refs)
+    return probe[-1] + skew[-1]
+
+
+def pfd(header, netlist, folder, vdd):
+    half = vdd / 2
+    balance = balance_offset(header, netlist, folder, vdd)
 
     # DZSEL low: 3 ps steps through DZ_h, then large errors; DZSEL high: 8 ps steps through DZ_f
     fine = np.arange(-60, 61, 3)
@@ -426,10 +430,9 @@ def hot_header(header, folder):
     return path
 
 
-def pump(header, netlist, folder, vdd):
-    """Pump currents with VCTRL forced across the window, dump tracking, preset, standby leakage."""
+def pump_common(vdd):
     # IB comes from the bench supply: the bias block owns the power of the current it delivers
-    common = f"""
+    return f"""
 vdd vdd 0 {{vdd}}
 vsupply vdd_dut 0 {{vdd}}
 ibias vdd ib 50u
@@ -443,7 +446,10 @@ cmid vmid 0 1p
 {stimulus('sleep', 'sleep_source')}
 {stimulus('en', 'en_source')}
 xdut up dn preset vmid vctrl sleep en ib vdd_dut 0 fll_cp"""
-    levels = [0.25, 0.45, 0.6, 0.75, vdd - 0.25]
+
+
+def forced(header, netlist, folder, vdd, levels, common):
+    """UP and DN currents, dump error and idle power with VCTRL forced at each level."""
     # UP for 10 ns from 20 ns, DN for 10 ns from 45 ns; idle means 10..19 ns, 35..44 ns and 60..69 ns
     lines = []
     for k, level in enumerate(levels):
@@ -462,8 +468,7 @@ set num_threads=1
 {WRDATA}""" + "\n".join(lines) + "\n.endc"
     spice.run(deck("fll_cp across the window", body, header, netlist), folder, "pump")
 
-    out = {}
-    i_up, i_dn, dump_error, idle_power = [], [], [], []
+    found = []
     vectors = {"i": "i(vforce)", "dump": "v(xdut.dump)", "sense": "v(xdut.sense)", "supply": "i(vsupply)"}
     for k, level in enumerate(levels):
         t, s = waveforms(folder, f"pump{k}", vectors)
@@ -474,13 +479,24 @@ set num_threads=1
 
         # i(vforce) flows from VCTRL through the source to ground: negative when the pump sinks
         idle = mean(10e-9, 19e-9, s["i"])
-        i_up.append(idle - mean(21e-9, 29e-9, s["i"]))
-        i_dn.append(mean(46e-9, 54e-9, s["i"]) - idle)
         settled = t > 10e-9
-        dump_error.append(np.max(np.abs(s["dump"][settled] - level)))
-        idle_power.append(-vdd * mean(10e-9, 19e-9, s["supply"]))
-        if level == 0.6:
-            out["pump_idle_na"] = 1e9 * idle
+        found.append({"level": level, "idle": idle, "i_up": idle - mean(21e-9, 29e-9, s["i"]),
+                      "i_dn": mean(46e-9, 54e-9, s["i"]) - idle,
+                      "dump_error": np.max(np.abs(s["dump"][settled] - level)),
+                      "idle_power": -vdd * mean(10e-9, 19e-9, s["supply"])})
+    return found
+
+
+def pump(header, netlist, folder, vdd):
+    """Pump currents with VCTRL forced across the window, dump tracking, preset, standby leakage."""
+    common = pump_common(vdd)
+    found = forced(header, netlist, folder, vdd, [0.25, 0.45, 0.6, 0.75, vdd - 0.25], common)
+    out = {}
+    i_up, i_dn = [f["i_up"] for f in found], [f["i_dn"] for f in found]
+    dump_error, idle_power = [f["dump_error"] for f in found], [f["idle_power"] for f in found]
+    for f in found:
+        if f["level"] == 0.6:
+            out["pump_idle_na"] = 1e9 * f["idle"]
     out["i_up_min_ua"] = 1e6 * min(i_up)
     out["i_up_max_ua"] = 1e6 * max(i_up)
     out["i_dn_min_ua"] = 1e6 * min(i_dn)
@@ -572,6 +588,39 @@ set num_threads=1
     if len(found) != 3 * len(states):
         raise spice.SpiceError(f"leakage runs printed {len(found)} of {3 * len(states)} currents")
     return 1e9 * max(found)
+
+
+# FOR THE LOOP MODEL
+
+MODEL_LOW = np.arange(3, 49, 3)          # ps either side of balance through DZ_h, DZSEL low
+MODEL_HIGH = np.arange(128, 321, 8)      # through DZ_f, DZSEL high
+
+
+def helper(header, netlist, folder, vdd, levels):
+    """The helper at this corner for the time-domain model: the replica delay with REF and FB
+    driven as in the loop, the dead zones on each side with DZSEL low and high, and fll_cp's UP
+    and DN currents with VCTRL forced at each of levels. The sweep is the pfd bench's, cut to the
+    offsets near the two thresholds."""
+    half = vdd / 2
+    balance = balance_offset(header, netlist, folder, vdd)
+    low = np.concatenate([-MODEL_LOW[::-1], MODEL_LOW]) * 1e-12
+    high = np.concatenate([-MODEL_HIGH[::-1], MODEL_HIGH]) * 1e-12
+    x = np.concatenate([low, high])
+    t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [0] * low.size + [1] * high.size,
+                         "pfd_zones")
+    up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
+    out = {}
+    for label, sel in (("h", np.arange(x.size) < low.size), ("f", np.arange(x.size) >= low.size)):
+        xs = x[sel]
+        wrong = int(np.sum(up[sel][xs < 0] > 0) + np.sum(dn[sel][xs > 0] > 0))
+        if wrong:
+            raise spice.BenchError(f"{wrong} pump pulses of the wrong sign in the DZ_{label} sweep")
+        out[f"dz_{label}_up"], out[f"dz_{label}_dn"] = side_thresholds(xs, up[sel], dn[sel])
+    out["replica"] = 1e-12 * loop_drive(header, netlist, folder, vdd, balance)["replica_loop_ps"]
+    currents = forced(header, netlist, folder, vdd, levels, pump_common(vdd))
+    out["i_up"] = [f["i_up"] for f in currents]
+    out["i_dn"] = [f["i_dn"] for f in currents]
+    return out
 
 
 def main():

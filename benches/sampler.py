@@ -7,49 +7,55 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sim.measure import crossings, fit_sine_phase, read_wrdata  # noqa: E402
-from sim.spice import bench_main, corner_files, corner_vdd, print_figures, run, run_folder  # noqa: E402
+from sim.spice import BenchError, bench_main, corner_files, corner_vdd, print_figures, run, run_folder  # noqa: E402
 
 F_OSC = 7.75e9
 T_REF = 4e-9
 AMPLITUDE = 0.29          # tank peak a side (vco bench: 585 mV differential at 7.75 GHz)
 RTANK = 250.0             # tank source resistance a side
 STEPS = 16                # REF delays over one oscillator period
+TMAX = 2e-12              # largest time step
+MODEL_STEPS = 8           # the model's sweep: enough for the sine fit of charge and its stable zero
+MODEL_TMAX = 4e-12
 CYCLES = 2                # REF cycles a step: the first shows the memory of the last sample
 START = 4                 # cycles after power-up, before the sweep
 EDGE = 30e-12             # source edge, before the kit buffer
 IB = 50e-6
 
 
-def ref_delay(cycle, f_osc=F_OSC):
-    return min(max(cycle - START, 0) // CYCLES, STEPS - 1) / (f_osc * STEPS)
+def ref_delay(cycle, f_osc=F_OSC, steps=STEPS):
+    return min(max(cycle - START, 0) // CYCLES, steps - 1) / (f_osc * steps)
 
 
 def measured(step):
     return START + step * CYCLES + CYCLES - 1
 
 
-def pwl_ref(cycles, vdd, f_osc=F_OSC):
+def pwl_ref(cycles, vdd, f_osc=F_OSC, steps=STEPS):
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
-        rise = cycle * T_REF + 1e-9 + ref_delay(cycle, f_osc)
+        rise = cycle * T_REF + 1e-9 + ref_delay(cycle, f_osc, steps)
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + EDGE, 0.0)]
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def pwl_clear(cycles, vdd, f_osc=F_OSC):
+def pwl_clear(cycles, vdd, f_osc=F_OSC, steps=STEPS):
     """WCLR pulse 0.6 ns ahead of each measured REF edge, after the previous flag clock."""
     points = [(0.0, 0.0)]
-    for step in range(STEPS):
+    for step in range(steps):
         cycle = measured(step)
-        start = cycle * T_REF + ref_delay(cycle, f_osc) + 0.4e-9
+        start = cycle * T_REF + ref_delay(cycle, f_osc, steps) + 0.4e-9
         points += [(start, 0.0), (start + EDGE, vdd), (start + 0.3e-9, vdd), (start + 0.3e-9 + EDGE, 0.0)]
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def deck(header, netlist, vdd, f_osc=F_OSC, amplitude=AMPLITUDE, rtank=RTANK):
-    """The sampler on a sine tank of f_osc and amplitude (peak a side) behind rtank a side."""
-    cycles = START + STEPS * CYCLES + 1
+def deck(header, netlist, vdd, f_osc=F_OSC, amplitude=AMPLITUDE, rtank=RTANK, steps=STEPS, tmax=TMAX, digits=None):
+    """The sampler on a sine tank of f_osc and amplitude (peak a side) behind rtank a side, REF
+    delayed in steps over one oscillator period."""
+    cycles = START + steps * CYCLES + 1
     stop = cycles * T_REF + 0.5e-9
+    # wrdata's default six digits repeat time points beyond 10 ns once the step is a few ps
+    precision = f"option numdgt={digits}\n" if digits else ""
     return f"""* sampler bench
 .include {header}
 .include {netlist}
@@ -71,9 +77,9 @@ Vmeterp meter_p TP 0
 Vmetern meter_n TN 0
 
 * REF AND CONTROLS THROUGH KIT BUFFERS
-Vref ref_source 0 PWL({pwl_ref(cycles, vdd, f_osc)})
+Vref ref_source 0 PWL({pwl_ref(cycles, vdd, f_osc, steps)})
 Xref REF ref_source vdd_drive 0 sg13g2_buf_1
-Vclear clear_source 0 PWL({pwl_clear(cycles, vdd, f_osc)})
+Vclear clear_source 0 PWL({pwl_clear(cycles, vdd, f_osc, steps)})
 Xclear WCLR clear_source vdd_drive 0 sg13g2_buf_1
 Xen EN vdd_drive vdd_drive 0 sg13g2_buf_1
 Xg0 G0 vdd_drive vdd_drive 0 sg13g2_buf_1
@@ -97,10 +103,10 @@ Vhold hold 0 0.6
 * no DC point: with REF low the hold nodes float, and the DC solution failed at some corners
 .options method=trap
 .control
-tran 1p {stop:.5e} 0 2p uic
+tran {tmax / 2 * 1e12:g}p {stop:.5e} 0 {tmax * 1e12:g}p uic
 set wr_vecnames
 set wr_singlescale
-wrdata sampler.dat v(TP) v(TN) i(Vmeterp) i(Vmetern) v(SP) v(SN) v(PUL) v(REF) v(WIN) v(xspd.trk) i(Vpump) v(VCTRL) v(c1) i(Vspd) i(Vsscp) v(xspd.sph) v(WCLR)
+{precision}wrdata sampler.dat v(TP) v(TN) i(Vmeterp) i(Vmetern) v(SP) v(SN) v(PUL) v(REF) v(WIN) v(xspd.trk) i(Vpump) v(VCTRL) v(c1) i(Vspd) i(Vsscp) v(xspd.sph) v(WCLR)
 .endc
 .end
 """
@@ -122,7 +128,7 @@ def capacitance(t, v, i, start, stop):
     return coef[0]
 
 
-def analyse(columns, vdd, f_osc=F_OSC):
+def analyse(columns, vdd, f_osc=F_OSC, steps=STEPS):
     t_osc = 1 / f_osc
     col = {name.lower(): values for name, values in columns.items()}
     t = col["time"]
@@ -142,9 +148,9 @@ def analyse(columns, vdd, f_osc=F_OSC):
         return np.interp(begin + T_REF, t, charge) - np.interp(begin, t, charge)
 
     phase, held, q_cycle, q_first, flags, t_sample, widths, c_track, c_hold = [], [], [], [], [], [], [], [], []
-    for step in range(STEPS):
+    for step in range(steps):
         cycle = measured(step)
-        nominal = cycle * T_REF + 1e-9 + ref_delay(cycle, f_osc)
+        nominal = cycle * T_REF + 1e-9 + ref_delay(cycle, f_osc, steps)
         edge = ref_rise[np.argmin(abs(ref_rise - nominal))]
         sample = trk_fall[trk_fall > edge][0]
         start = pul_rise[pul_rise > sample][0]
@@ -204,13 +210,80 @@ def analyse(columns, vdd, f_osc=F_OSC):
     return figures, table
 
 
-def kss(header, netlist, folder, f_osc, amplitude, rtank):
+def single_times(path):
+    """A copy of a wrdata file with each time point once: at a 4 ps step ngspice writes a few
+    breakpoints twice, with the same time to 12 digits."""
+    lines = Path(path).read_text().splitlines()
+    kept, last = lines[:1], -np.inf
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and float(fields[0]) <= last:
+            continue
+        kept.append(line)
+        last = float(fields[0]) if fields else last
+    single = Path(path).with_suffix(".single.dat")
+    single.write_text("\n".join(kept) + "\n")
+    return single
+
+
+def kss(header, netlist, folder, f_osc, amplitude, rtank, steps=MODEL_STEPS, tmax=MODEL_TMAX):
     """Sampler gain K_ss [A/rad of oscillator phase] from the sampler bench's deck on a sine tank
-    of the corner's frequency and amplitude, behind the tank's resistance."""
+    of the corner's frequency and amplitude, behind the tank's resistance, and the held common
+    mode (V) for the g_m codes."""
     vdd = corner_vdd()
-    run(deck(header, netlist, vdd, f_osc, amplitude, rtank), folder, "sampler")
-    figures, _ = analyse(read_wrdata(Path(folder) / "sampler.dat"), vdd, f_osc)
+    run(deck(header, netlist, vdd, f_osc, amplitude, rtank, steps, tmax, digits=12), folder, "sampler")
+    columns = read_wrdata(single_times(Path(folder) / "sampler.dat"))
+    figures, _ = analyse(columns, vdd, f_osc, steps)
+    col = {name.lower(): values for name, values in columns.items()}
+    settled = col["time"] >= START * T_REF
+    figures["common_mode_v"] = float(np.mean(col["v(sp)"][settled] + col["v(sn)"][settled]) / 2)
     return figures
+
+
+CODE_STEP = 0.02           # SP - SN either side of zero for the g_m codes
+
+
+def gm_codes(header, netlist, folder, common_mode, vctrl):
+    """sscp's g_m [S] for codes 0..7 at DC: SP - SN at +-CODE_STEP about common_mode, PUL high,
+    VCTRL forced at vctrl; the difference of the two output currents cancels the pump's offset."""
+    vdd = corner_vdd()
+    lines = []
+    for code in range(8):
+        for bit in range(3):
+            lines.append(f"alter vg{bit} dc={vdd if code >> bit & 1 else 0}")
+        for sign in (1, -1):
+            lines += [f"alter vsp dc={sign * CODE_STEP / 2:.6g}", f"alter vsn dc={-sign * CODE_STEP / 2:.6g}",
+                      "op", f"echo gm {code} {sign} $&i(vforce)"]
+    text = f"""* sscp g_m by code
+.include {header}
+.include {netlist}
+vvdd vdd 0 {vdd}
+isscp vdd ib_sscp {IB}
+vcm cm 0 {common_mode:.6g}
+vsp SP cm 0
+vsn SN cm 0
+vforce VCTRL 0 {vctrl:.6g}
+vg0 g0_source 0 0
+vg1 g1_source 0 0
+vg2 g2_source 0 0
+xg0 G0 g0_source vdd 0 sg13g2_buf_1
+xg1 G1 g1_source vdd 0 sg13g2_buf_1
+xg2 G2 g2_source vdd 0 sg13g2_buf_1
+xpul PUL vdd vdd 0 sg13g2_buf_1
+xen EN vdd vdd 0 sg13g2_buf_1
+xsleep SLEEP 0 vdd 0 sg13g2_buf_1
+Xsscp SP SN PUL VCTRL G0 G1 G2 EN SLEEP ib_sscp vdd 0 sscp
+.control
+""" + "\n".join(lines) + "\n.endc\n.end\n"
+    log = run(text, folder, "gm_codes")
+    currents = {}
+    for fields in (line.split() for line in log.splitlines()):
+        if len(fields) == 4 and fields[0] == "gm":
+            currents[int(fields[1]), int(fields[2])] = float(fields[3])
+    if len(currents) != 16:
+        raise BenchError(f"g_m run printed {len(currents)} of 16 currents")
+    # i(vforce) is the current the pump drives into VCTRL
+    return [(currents[code, 1] - currents[code, -1]) / (2 * CODE_STEP) for code in range(8)]
 
 
 def main():
