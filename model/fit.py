@@ -80,3 +80,136 @@ class Parameters:
     dz_f: float              # with DZSEL high, and FLAG's threshold
     helper_offset: float     # oscillator phase (as time) where the helper rests, less the sampler's, within half a period
     f_ref: float = F_REF
+
+
+# FILLING THE PARAMETERS
+
+MEASURED = ("r1", "c1", "c2", "c2_loaded", "kss", "t_p", "q_offset", "sampler_offset", "i_up", "i_dn",
+            "dz_h_up", "dz_h_dn", "dz_f_up", "dz_f_dn", "replica")
+POSITIVE = ("r1", "c1", "c2", "c2_loaded", "t_p", "i_up", "i_dn", "dz_h_up", "dz_h_dn", "dz_f_up", "dz_f_dn",
+            "replica")
+
+
+def wrap(time, period):
+    """time wrapped into [-period / 2, period / 2)."""
+    return (time + period / 2) % period - period / 2
+
+
+def helper_offset(replica, latency, trigger_rising, sampler_offset, f_osc):
+    """Where the helper rests, less where the sampler rests, as the time of the oscillator's rising
+    crossing after the REF edge, wrapped into half an oscillator period either side.
+
+    The helper rests where FB rises `replica` after REF at pfd_dz's pins (balance, as the loop
+    drives REF and FB). FB rises `latency` after the tank crossing that ends the count, so that
+    crossing lies replica - latency after REF. When the count ends on a falling crossing, the
+    rising one lies half a period away:
+
+        t_helper = replica - latency (+ T / 2 when the count ends on a falling crossing)
+
+    The sampler rests where its charge a cycle is zero on the stable side, with the rising
+    crossing `sampler_offset` after REF (the sampler analysis' offset_ps: the sampling instant
+    after REF less the sampling instant after the crossing at the stable zero):
+
+        t_sampler = sampler_offset
+
+    Both are read from the REF pin crossing at vdd / 2 and the tank's differential crossing at
+    the block pins. The sampler's characteristic repeats every oscillator period T, so the
+    offset is t_helper - t_sampler wrapped into [-T / 2, T / 2). A positive offset means the
+    crossings come later with the helper at balance than in lock, and the sampler then advances
+    the oscillator by that much after the hand-over. The helper rests anywhere within its dead
+    zone of balance, so the step at the hand-over is this offset give or take DZ_h."""
+    replica, latency = finite("replica", replica), finite("latency", latency)
+    sampler_offset, f_osc = finite("sampler_offset", sampler_offset), finite("f_osc", f_osc)
+    if f_osc <= 0 or latency <= 0:
+        raise BenchError(f"helper offset: f_osc {f_osc!r} and latency {latency!r} must be positive")
+    period = 1 / f_osc
+    t_helper = replica - latency + (0 if trigger_rising else period / 2)
+    return float(wrap(t_helper - sampler_offset, period))
+
+
+def finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise BenchError(f"measurement {name} is not a number ({value!r})") from None
+    if not np.isfinite(number):
+        raise BenchError(f"measurement {name} is not finite ({number})")
+    return number
+
+
+def parameters(fitted, measured):
+    """The time-domain model's Parameters at one rate, from this corner's fit of the oscillator
+    (a Fit with its divider latency) and the block measurements in SI units: the lpf cell alone
+    (r1, c1, c2) and C2 with the varactors on (c2_loaded), the sampler (kss, t_p, q_offset,
+    sampler_offset), g_m of codes 0..7 (gm), fll_cp at the lock point (i_up, i_dn), pfd_dz's dead
+    zones either side (dz_h_up, dz_h_dn, dz_f_up, dz_f_dn) and its replica delay (replica).
+    The dead zones are taken as the mean of their two sides."""
+    missing = [name for name in MEASURED + ("gm",) if name not in measured]
+    if missing:
+        raise BenchError(f"measurements missing: {', '.join(missing)}")
+    values = {name: finite(name, measured[name]) for name in MEASURED}
+    for name in POSITIVE:
+        if values[name] <= 0:
+            raise BenchError(f"measurement {name} is {values[name]:.4g}, must be positive")
+    if values["kss"] == 0:
+        raise BenchError("sampler gain is zero")
+    c_varactor = values["c2_loaded"] - values["c2"]
+    if c_varactor <= 0:
+        raise BenchError(f"C2 with the varactors ({values['c2_loaded']:.4g} F) is not above the lpf"
+                         f" cell's own ({values['c2']:.4g} F)")
+
+    gm = measured["gm"]
+    if isinstance(gm, str) or not hasattr(gm, "__len__") or len(gm) != 8:
+        raise BenchError(f"g_m needs 8 codes, got {gm!r}")
+    gm = np.array([finite(f"gm code {code}", g) for code, g in enumerate(gm)])
+    if gm[3] == 0 or np.any(np.sign(gm) != np.sign(gm[3])):
+        raise BenchError(f"g_m codes differ in sign or code 011 is zero: {gm}")
+
+    if not np.isfinite(fitted.latency):
+        raise BenchError("the oscillator fit holds no divider latency")
+    return Parameters(
+        modulus=fitted.modulus,
+        band=fitted.band,
+        tuning={fitted.band: (fitted.vcentre, *fitted.coefficients, fitted.vlow, fitted.vhigh)},
+        c_varactor=c_varactor,
+        r1=values["r1"],
+        c1=values["c1"],
+        c2=values["c2"],
+        kss=abs(values["kss"]),
+        gm_ratio=tuple(float(g) for g in gm / gm[3]),
+        t_p=values["t_p"],
+        q_offset=values["q_offset"],
+        i_fll=(values["i_up"] + values["i_dn"]) / 2,
+        dz_h=(values["dz_h_up"] + values["dz_h_dn"]) / 2,
+        dz_f=(values["dz_f_up"] + values["dz_f_dn"]) / 2,
+        helper_offset=helper_offset(values["replica"], fitted.latency, fitted.trigger_rising,
+                                    values["sampler_offset"], fitted.f_target),
+    )
+
+
+def figures(p, rate):
+    """Every parameter as (name, value) in the units of its name, suffixed with the rate."""
+    vcentre, c0, c1, c2, c3, vlow, vhigh = p.tuning[p.band]
+    rows = [
+        ("band", p.band),
+        ("vcentre", vcentre, "v"),
+        ("tuning_c0", c0 / 1e9, "ghz"),
+        ("tuning_c1", c1 / 1e6, "mhz_per_v"),
+        ("tuning_c2", c2 / 1e6, "mhz_per_v2"),
+        ("tuning_c3", c3 / 1e6, "mhz_per_v3"),
+        ("vlow", vlow, "v"),
+        ("vhigh", vhigh, "v"),
+        ("c_varactor", p.c_varactor * 1e12, "pf"),
+        ("lpf_r1", p.r1 / 1e3, "kohm"),
+        ("lpf_c1", p.c1 * 1e12, "pf"),
+        ("lpf_c2", p.c2 * 1e12, "pf"),
+        ("kss", p.kss * 1e6, "ua_per_rad"),
+        ("tp", p.t_p * 1e12, "ps"),
+        ("q_offset", p.q_offset * 1e15, "fc"),
+        *[(f"gm_ratio{code}", ratio) for code, ratio in enumerate(p.gm_ratio)],
+        ("i_fll", p.i_fll * 1e6, "ua"),
+        ("dz_h", p.dz_h * 1e12, "ps"),
+        ("dz_f", p.dz_f * 1e12, "ps"),
+        ("helper_offset", p.helper_offset * 1e12, "ps"),
+    ]
+    return [("_".join([row[0], rate] + list(row[2:])), float(row[1])) for row in rows]
