@@ -2,6 +2,7 @@
 """One script for every corner: measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 fits the loop model and runs it (stage model), or runs the settling run on the fitted oscillator
 and divider (stage settle)."""
+import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,14 +12,70 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, lpf, sampler, settle as settling, vco  # noqa: E402
+from benches import divider, lpf, pfd, sampler, settle as settling, vco  # noqa: E402
 from model import fit as fitting, loop  # noqa: E402
 from model.fit import RATES  # noqa: E402
-from sim import spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 from sim.spice import BenchError, corner_vdd, cpu_seconds  # noqa: E402
 
-MODEL_JOBS = 4                # ngspice runs side by side in the model's block measurements
+MODEL_JOBS = 3                # ngspice runs side by side in the model's block measurements
 FILTER_FIT_TOLERANCE = 0.05   # fitted R1, C1, C2 against the measured impedance
+FIRST_BANDS = [3, 4]          # the band search starts mid-bank, where the rates lie at typical
+
+
+def next_bands(ranges, targets, bands=vco.BANDS):
+    """Bands whose window ends are to be measured next, given band -> (lowest, highest frequency)
+    of the bands measured so far: the neighbours of the measured run that may still hold a target.
+    Every band falls in frequency as its code rises; should the measured ones not, every band not
+    yet measured is asked for."""
+    measured = sorted(ranges)
+    ordered = measured == list(range(measured[0], measured[-1] + 1)) and all(
+        ranges[b + 1][0] < ranges[b][0] and ranges[b + 1][1] < ranges[b][1] for b in measured[:-1])
+    if not ordered:
+        return [b for b in bands if b not in ranges]
+    first, last = measured[0], measured[-1]
+    wanted = []
+    if first > min(bands) and any(t >= ranges[first][0] for t in targets):
+        wanted.append(first - 1)
+    if last < max(bands) and any(t <= ranges[last][1] for t in targets):
+        wanted.append(last + 1)
+    return wanted
+
+
+def oscillators(header, netlist, folder, targets, jobs):
+    """As vco.oscillators, but only the bands that may hold a target have their window ends
+    measured, outwards from the middle of the bank; the band with the most room is then the one
+    that the ends of all eight would pick."""
+    low, high = vco.window(header)
+
+    def points(tasks):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return list(pool.map(lambda task: vco.point(header, netlist, folder, *task), tasks))
+
+    ends, wanted = [], FIRST_BANDS
+    while wanted:
+        ends += points([(band, v) for band in wanted for v in (low, high)])
+        curves = {b: tuple(np.array(p).T) for b, p in sorted(vco.curves_of(ends).items())}
+        wanted = next_bands({b: (f.min(), f.max()) for b, (_, f) in curves.items()}, targets)
+    bands = {}
+    for target in targets:
+        band, margin, _, _ = measure.band_margins(curves, target)
+        if margin <= 0:
+            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
+        bands[target] = band
+    inner = [float(v) for v in np.linspace(low, high, vco.POINTS)[1:-1]]
+    swept = points([(band, v) for band in sorted(set(bands.values())) for v in inner])
+    found = {}
+    for target, band in bands.items():
+        results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])
+        found[target] = {
+            "band": band,
+            "vctrl": np.array([r["vctrl"] for r in results]),
+            "frequency": np.array([r["f_hz"] for r in results]),
+            "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
+            "rtank": vco.TANK_RESISTANCE,
+        }
+    return found
 
 
 def measure_and_fit(header, netlist, folder, modulus):
@@ -38,49 +95,77 @@ def settle():
 
 
 def model():
-    """Bandwidth and peaking of the linear loop model at each output rate, every parameter
-    measured at this corner: K_vco and the tank amplitude from the vco cell, K_ss from the sampler
-    on that amplitude, R1, C1 and C2 from the filter with the varactors on VCTRL."""
+    """Bandwidth and peaking of the linear loop model at each output rate, and the time-domain
+    model's parameters, every one measured at this corner: K_vco, the tuning cubic and the tank
+    amplitude from the vco cell; K_ss, T_p and the charge offset from the sampler on that
+    amplitude; g_m of each code from sscp alone; R1, C1, C2 from the filter with the varactors on
+    VCTRL and from the lpf cell alone; the divider's latency; pfd_dz's replica delay and dead
+    zones, and fll_cp's current at the lock point."""
     header, netlist = spice.corner_files()
     folder = spice.run_folder("model")
+    vdd = corner_vdd()
     targets = {modulus: RATES[modulus] for modulus in sorted(RATES)}
-    found = vco.oscillators(header, netlist, folder / "vco", list(targets.values()), MODEL_JOBS)
-    fits = {m: fitting.fit(found[f], None, m, corner_vdd() / 2) for m, f in targets.items()}
+    found = oscillators(header, netlist, folder / "vco", list(targets.values()), MODEL_JOBS)
+    fits = {m: fitting.fit(found[f], None, m, vdd / 2) for m, f in targets.items()}
+    rates = {m: f"{f.f_target / 1e9:.2f}".replace(".", "g") for m, f in fits.items()}
+    locks = [fits[m].vctrl_lock for m in fits]
 
-    def block_runs(modulus):
-        f = fits[modulus]
-        rate = f"{f.f_target / 1e9:.2f}".replace(".", "g")
-        f_z, z = lpf.impedance(header, netlist, folder / f"filter_{rate}", f.vctrl_lock)
-        sampler_figures = sampler.kss(header, netlist, folder / f"sampler_{rate}", f.f_target, f.amplitude,
-                                      f.rtank)
-        return rate, f_z, z, sampler_figures
+    # longest runs first
+    with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
+        samplers = {m: pool.submit(sampler.kss, header, netlist, folder / f"sampler_{rates[m]}", f.f_target,
+                                   f.amplitude, f.rtank) for m, f in fits.items()}
+        helper = pool.submit(pfd.helper, header, netlist, folder / "helper", vdd, locks)
+        latencies = {m: pool.submit(divider.latency, header, netlist, folder / f"divider_{rates[m]}", m)
+                     for m in fits}
+        loaded = {m: pool.submit(lpf.impedance, header, netlist, folder / f"filter_{rates[m]}", f.vctrl_lock)
+                  for m, f in fits.items()}
+        alone = {m: pool.submit(lpf.impedance, header, netlist, folder / f"lpf_{rates[m]}", f.vctrl_lock,
+                                varactors=False) for m, f in fits.items()}
+        samplers = {m: job.result() for m, job in samplers.items()}
+        gm = {m: pool.submit(sampler.gm_codes, header, netlist, folder / f"gm_{rates[m]}",
+                             samplers[m]["common_mode_v"], f.vctrl_lock) for m, f in fits.items()}
+        helper, latencies = helper.result(), {m: job.result() for m, job in latencies.items()}
+        loaded, alone = {m: job.result() for m, job in loaded.items()}, {m: job.result() for m, job in alone.items()}
+        gm = {m: job.result() for m, job in gm.items()}
 
-    with ThreadPoolExecutor(max_workers=len(fits)) as pool:
-        runs = dict(zip(fits, pool.map(block_runs, fits)))
-
-    figures = []
-    for modulus, f in fits.items():
-        rate, f_z, z, sampler_figures = runs[modulus]
-        lpf = loop.fit_filter(f_z, z)
+    figures = [("replica_ps", helper["replica"] * 1e12)]
+    for index, (modulus, f) in enumerate(fits.items()):
+        rate = rates[modulus]
+        f_z, z = loaded[modulus]
+        filter_loaded = loop.fit_filter(f_z, z)
         band = (f_z >= 1e4) & (f_z <= 1e8)
-        misfit = float(np.max(np.abs(lpf.impedance(2j * np.pi * f_z[band]) / z[band] - 1)))
+        misfit = float(np.max(np.abs(filter_loaded.impedance(2j * np.pi * f_z[band]) / z[band] - 1)))
         if misfit > FILTER_FIT_TOLERANCE:
             raise BenchError(f"R1, C1, C2 miss the measured filter by {misfit:.1%} at {rate}")
-        kss = sampler_figures["kss_ua_per_rad"] * 1e-6
-        fitted = loop.Loop(kss=abs(kss), kvco=abs(f.kvco), filter=lpf)
+        filter_alone = loop.fit_filter(*alone[modulus])
+        s = samplers[modulus]
+        kss = s["kss_ua_per_rad"] * 1e-6
+        fitted = loop.Loop(kss=abs(kss), kvco=abs(f.kvco), filter=filter_loaded)
         f_c, margin = loop.crossover(fitted)
+
+        f = dataclasses.replace(f, latency=latencies[modulus]["latency"],
+                                trigger_rising=latencies[modulus]["trigger_rising"])
+        parameters = fitting.parameters(f, {
+            "r1": filter_alone.r1, "c1": filter_alone.c1, "c2": filter_alone.c2,
+            "c2_loaded": filter_loaded.c2,
+            "kss": kss, "t_p": s["tp_ps"] * 1e-12, "q_offset": s["charge_offset_fc"] * 1e-15,
+            "sampler_offset": s["offset_ps"] * 1e-12, "gm": gm[modulus],
+            "i_up": helper["i_up"][index], "i_dn": helper["i_dn"][index],
+            "dz_h_up": helper["dz_h_up"], "dz_h_dn": helper["dz_h_dn"],
+            "dz_f_up": helper["dz_f_up"], "dz_f_dn": helper["dz_f_dn"], "replica": helper["replica"]})
         figures += [
-            (f"band_{rate}", f.band),
             (f"vctrl_lock_{rate}_v", f.vctrl_lock),
             (f"kvco_{rate}_mhz_per_v", f.kvco / 1e6),
             (f"amplitude_{rate}_mv", f.amplitude * 1e3),
-            (f"kss_{rate}_ua_per_rad", kss * 1e6),
-            (f"tp_{rate}_ps", sampler_figures["tp_ps"]),
-            (f"gm_{rate}_us", sampler_figures["gm_us"]),
-            (f"r1_{rate}_kohm", lpf.r1 / 1e3),
-            (f"c1_{rate}_pf", lpf.c1 * 1e12),
-            (f"c2_{rate}_pf", lpf.c2 * 1e12),
+            (f"gm_{rate}_us", s["gm_us"]),
+            (f"r1_{rate}_kohm", filter_loaded.r1 / 1e3),
+            (f"c1_{rate}_pf", filter_loaded.c1 * 1e12),
+            (f"c2_{rate}_pf", filter_loaded.c2 * 1e12),
             (f"filter_misfit_{rate}_pct", misfit * 100),
+            (f"latency_{rate}_ps", f.latency * 1e12),
+            (f"count_ends_rising_{rate}", int(f.trigger_rising)),
+            (f"sampler_offset_{rate}_ps", s["offset_ps"]),
+            *fitting.figures(parameters, rate),
             (f"crossover_{rate}_mhz", f_c / 1e6),
             (f"phase_margin_{rate}_deg", margin),
             ("bw_mhz", loop.bandwidth(fitted) / 1e6),
