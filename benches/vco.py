@@ -26,6 +26,7 @@ RECORD = 1.0e-9             # frequency from the crossings in this last part (ab
 # a side, 40 fF in all, for each next stage while it is not in the netlist
 LOAD_ESTIMATE = {"cml_buf": 15e-15, "presc45": 15e-15, "spd": 10e-15}
 JOBS = 4                    # ngspice runs side by side, one thread each
+FIRST_BANDS = [3, 4]        # the model's band search starts mid-bank, where the rates lie at typical
 
 # Tank resistance a side at resonance, for the behavioural oscillator's source resistance: from the
 # typical run, R_side = pi * A_diff / (4 * I_tail) with A_diff = 0.597 V and I_tail = 4.08 mA.
@@ -215,23 +216,41 @@ def at_lock(results, band, vctrl, key):
 
 # FOR THE LOOP MODEL AND THE SETTLING RUN
 
-def band_ends(header, netlist, folder, jobs=JOBS):
-    """Every band at the two ends of the control window (vco bench points)."""
-    low, high = window(header)
-
-    def run(task):
-        return point(header, netlist, folder, *task)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(run, [(band, v) for band in BANDS for v in (low, high)]))
+def next_bands(ranges, targets, bands=BANDS):
+    """Bands whose window ends are to be measured next, given band -> (lowest, highest frequency)
+    of the bands measured so far: the neighbours of the measured run that may still hold a target.
+    Every band falls in frequency as its code rises; should the measured ones not, every band not
+    yet measured is asked for."""
+    measured = sorted(ranges)
+    ordered = measured == list(range(measured[0], measured[-1] + 1)) and all(
+        ranges[b + 1][0] < ranges[b][0] and ranges[b + 1][1] < ranges[b][1] for b in measured[:-1])
+    if not ordered:
+        return [b for b in bands if b not in ranges]
+    first, last = measured[0], measured[-1]
+    wanted = []
+    if first > min(bands) and any(t >= ranges[first][0] for t in targets):
+        wanted.append(first - 1)
+    if last < max(bands) and any(t <= ranges[last][1] for t in targets):
+        wanted.append(last + 1)
+    return wanted
 
 
 def oscillators(header, netlist, folder, targets, jobs=JOBS):
-    """Tuning curve and tank amplitude of the band that holds each target. Each band's window ends
-    pick the band (curves are monotonic); each chosen band is swept in full once."""
+    """Tuning curve and tank amplitude of the band that holds each target. Only the bands that may
+    hold a target have their window ends measured, outwards from the middle of the bank, so the
+    band with the most room is the one the ends of all eight would pick; each chosen band is then
+    swept in full once."""
     low, high = window(header)
-    ends = band_ends(header, netlist, folder, jobs)
-    curves = {b: tuple(np.array(points).T) for b, points in curves_of(ends).items()}
+
+    def points(tasks):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
+
+    ends, wanted = [], FIRST_BANDS
+    while wanted:
+        ends += points([(band, v) for band in wanted for v in (low, high)])
+        curves = {b: tuple(np.array(p).T) for b, p in sorted(curves_of(ends).items())}
+        wanted = next_bands({b: (f.min(), f.max()) for b, (_, f) in curves.items()}, targets)
     bands = {}
     for target in targets:
         band, margin, _, _ = measure.band_margins(curves, target)
@@ -239,9 +258,7 @@ def oscillators(header, netlist, folder, targets, jobs=JOBS):
             raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
         bands[target] = band
     inner = [float(v) for v in np.linspace(low, high, POINTS)[1:-1]]
-    tasks = [(band, v) for band in sorted(set(bands.values())) for v in inner]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        swept = list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
+    swept = points([(band, v) for band in sorted(set(bands.values())) for v in inner])
     found = {}
     for target, band in bands.items():
         results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])

@@ -15,67 +15,11 @@ sys.path.insert(0, str(ROOT))
 from benches import divider, lpf, pfd, sampler, settle as settling, vco  # noqa: E402
 from model import fit as fitting, loop  # noqa: E402
 from model.fit import RATES  # noqa: E402
-from sim import measure, spice  # noqa: E402
+from sim import spice  # noqa: E402
 from sim.spice import BenchError, corner_vdd, cpu_seconds  # noqa: E402
 
 MODEL_JOBS = 3                # ngspice runs side by side in the model's block measurements
 FILTER_FIT_TOLERANCE = 0.05   # fitted R1, C1, C2 against the measured impedance
-FIRST_BANDS = [3, 4]          # the band search starts mid-bank, where the rates lie at typical
-
-
-def next_bands(ranges, targets, bands=vco.BANDS):
-    """Bands whose window ends are to be measured next, given band -> (lowest, highest frequency)
-    of the bands measured so far: the neighbours of the measured run that may still hold a target.
-    Every band falls in frequency as its code rises; should the measured ones not, every band not
-    yet measured is asked for."""
-    measured = sorted(ranges)
-    ordered = measured == list(range(measured[0], measured[-1] + 1)) and all(
-        ranges[b + 1][0] < ranges[b][0] and ranges[b + 1][1] < ranges[b][1] for b in measured[:-1])
-    if not ordered:
-        return [b for b in bands if b not in ranges]
-    first, last = measured[0], measured[-1]
-    wanted = []
-    if first > min(bands) and any(t >= ranges[first][0] for t in targets):
-        wanted.append(first - 1)
-    if last < max(bands) and any(t <= ranges[last][1] for t in targets):
-        wanted.append(last + 1)
-    return wanted
-
-
-def oscillators(header, netlist, folder, targets, jobs):
-    """As vco.oscillators, but only the bands that may hold a target have their window ends
-    measured, outwards from the middle of the bank; the band with the most room is then the one
-    that the ends of all eight would pick."""
-    low, high = vco.window(header)
-
-    def points(tasks):
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            return list(pool.map(lambda task: vco.point(header, netlist, folder, *task), tasks))
-
-    ends, wanted = [], FIRST_BANDS
-    while wanted:
-        ends += points([(band, v) for band in wanted for v in (low, high)])
-        curves = {b: tuple(np.array(p).T) for b, p in sorted(vco.curves_of(ends).items())}
-        wanted = next_bands({b: (f.min(), f.max()) for b, (_, f) in curves.items()}, targets)
-    bands = {}
-    for target in targets:
-        band, margin, _, _ = measure.band_margins(curves, target)
-        if margin <= 0:
-            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
-        bands[target] = band
-    inner = [float(v) for v in np.linspace(low, high, vco.POINTS)[1:-1]]
-    swept = points([(band, v) for band in sorted(set(bands.values())) for v in inner])
-    found = {}
-    for target, band in bands.items():
-        results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])
-        found[target] = {
-            "band": band,
-            "vctrl": np.array([r["vctrl"] for r in results]),
-            "frequency": np.array([r["f_hz"] for r in results]),
-            "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
-            "rtank": vco.TANK_RESISTANCE,
-        }
-    return found
 
 
 def measure_and_fit(header, netlist, folder, modulus):
@@ -105,7 +49,7 @@ def model():
     folder = spice.run_folder("model")
     vdd = corner_vdd()
     targets = {modulus: RATES[modulus] for modulus in sorted(RATES)}
-    found = oscillators(header, netlist, folder / "vco", list(targets.values()), MODEL_JOBS)
+    found = vco.oscillators(header, netlist, folder / "vco", list(targets.values()), MODEL_JOBS)
     fits = {m: fitting.fit(found[f], None, m, vdd / 2) for m, f in targets.items()}
     rates = {m: f"{f.f_target / 1e9:.2f}".replace(".", "g") for m, f in fits.items()}
     locks = [fits[m].vctrl_lock for m in fits]

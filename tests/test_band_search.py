@@ -1,4 +1,4 @@
-from model import corner
+from benches import vco
 
 # band -> (lowest, highest frequency) over the window: 115 MHz steps, 225 MHz a band
 BANK = {b: (7.98e9 - 115e6 * b - 225e6, 7.98e9 - 115e6 * b) for b in range(8)}
@@ -7,10 +7,10 @@ BANK = {b: (7.98e9 - 115e6 * b - 225e6, 7.98e9 - 115e6 * b) for b in range(8)}
 def search(targets, ranges=BANK, first=(3, 4)):
     """The bands whose ends the model measures, and the band each target then gets."""
     measured = {b: ranges[b] for b in first}
-    wanted = corner.next_bands(measured, targets)
+    wanted = vco.next_bands(measured, targets)
     while wanted:
         measured.update({b: ranges[b] for b in wanted})
-        wanted = corner.next_bands(measured, targets)
+        wanted = vco.next_bands(measured, targets)
     return sorted(measured)
 
 
@@ -38,5 +38,5 @@ def test_search_reaches_the_end_of_the_bank():
 def test_bands_out_of_order_ask_for_every_band():
     swapped = dict(BANK)
     swapped[3], swapped[4] = BANK[4], BANK[3]
-    assert corner.next_bands({3: swapped[3], 4: swapped[4]}, [7.5e9]) == [0, 1, 2, 5, 6, 7]
-    assert corner.next_bands({2: BANK[2], 4: BANK[4]}, [7.5e9]) == [0, 1, 3, 5, 6, 7]
+    assert vco.next_bands({3: swapped[3], 4: swapped[4]}, [7.5e9]) == [0, 1, 2, 5, 6, 7]
+    assert vco.next_bands({2: BANK[2], 4: BANK[4]}, [7.5e9]) == [0, 1, 3, 5, 6, 7]
