@@ -13,13 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import divider, lpf, pfd, sampler, settle as settling, vco  # noqa: E402
-from model import fit as fitting, loop  # noqa: E402
+from model import fit as fitting, loop, timedomain  # noqa: E402
 from model.fit import RATES  # noqa: E402
 from sim import spice  # noqa: E402
 from sim.spice import BenchError, corner_vdd, cpu_seconds  # noqa: E402
 
 MODEL_JOBS = 3                # ngspice runs side by side in the model's block measurements
 FILTER_FIT_TOLERANCE = 0.05   # fitted R1, C1, C2 against the measured impedance
+STEP_SIZE = 10e-12            # REF phase step of the model and the transistor loop
 
 
 def measure_and_fit(header, netlist, folder, modulus):
@@ -38,17 +39,14 @@ def settle():
     return figures
 
 
-def model():
-    """Bandwidth and peaking of the linear loop model at each output rate, and the time-domain
-    model's parameters, every one measured at this corner: K_vco, the tuning cubic and the tank
-    amplitude from the vco cell; K_ss, T_p and the charge offset from the sampler on that
-    amplitude; g_m of each code from sscp alone; R1, C1, C2 from the filter with the varactors on
-    VCTRL and from the lpf cell alone; the divider's latency; pfd_dz's replica delay and dead
-    zones, and fll_cp's current at the lock point."""
-    header, netlist = spice.corner_files()
-    folder = spice.run_folder("model")
+def measure_model(header, netlist, folder, moduli):
+    """Every parameter of the linear and time-domain models at this corner, for each modulus:
+    K_vco, the tuning cubic and the tank amplitude from the vco cell; K_ss, T_p and the charge
+    offset from the sampler on that amplitude; g_m of each code from sscp alone; R1, C1, C2 from
+    the filter with the varactors on VCTRL and from the lpf cell alone; the divider's latency;
+    pfd_dz's replica delay and dead zones, and fll_cp's current at the lock point."""
     vdd = corner_vdd()
-    targets = {modulus: RATES[modulus] for modulus in sorted(RATES)}
+    targets = {modulus: RATES[modulus] for modulus in sorted(moduli)}
     found = vco.oscillators(header, netlist, folder / "vco", list(targets.values()), MODEL_JOBS)
     fits = {m: fitting.fit(found[f], None, m, vdd / 2) for m, f in targets.items()}
     rates = {m: f"{f.f_target / 1e9:.2f}".replace(".", "g") for m, f in fits.items()}
@@ -72,7 +70,7 @@ def model():
         loaded, alone = {m: job.result() for m, job in loaded.items()}, {m: job.result() for m, job in alone.items()}
         gm = {m: job.result() for m, job in gm.items()}
 
-    figures = [("replica_ps", helper["replica"] * 1e12)]
+    measured = {}
     for index, (modulus, f) in enumerate(fits.items()):
         rate = rates[modulus]
         f_z, z = loaded[modulus]
@@ -84,8 +82,8 @@ def model():
         filter_alone = loop.fit_filter(*alone[modulus])
         s = samplers[modulus]
         kss = s["kss_ua_per_rad"] * 1e-6
-        fitted = loop.Loop(kss=abs(kss), kvco=abs(f.kvco), filter=filter_loaded)
-        f_c, margin = loop.crossover(fitted)
+        linear = loop.Loop(kss=abs(kss), kvco=abs(f.kvco), filter=filter_loaded)
+        f_c, margin = loop.crossover(linear)
 
         f = dataclasses.replace(f, latency=latencies[modulus]["latency"],
                                 trigger_rising=latencies[modulus]["trigger_rising"])
@@ -97,7 +95,7 @@ def model():
             "i_up": helper["i_up"][index], "i_dn": helper["i_dn"][index],
             "dz_h_up": helper["dz_h_up"], "dz_h_dn": helper["dz_h_dn"],
             "dz_f_up": helper["dz_f_up"], "dz_f_dn": helper["dz_f_dn"], "replica": helper["replica"]})
-        figures += [
+        figures = [
             (f"vctrl_lock_{rate}_v", f.vctrl_lock),
             (f"kvco_{rate}_mhz_per_v", f.kvco / 1e6),
             (f"amplitude_{rate}_mv", f.amplitude * 1e3),
@@ -112,9 +110,33 @@ def model():
             *fitting.figures(parameters, rate),
             (f"crossover_{rate}_mhz", f_c / 1e6),
             (f"phase_margin_{rate}_deg", margin),
-            ("bw_mhz", loop.bandwidth(fitted) / 1e6),
-            ("peaking_db", loop.peaking(fitted)),
         ]
+        measured[modulus] = {"rate": rate, "fit": f, "parameters": parameters, "linear": linear,
+                             "figures": figures}
+    return measured, [("replica_ps", helper["replica"] * 1e12)]
+
+
+def model():
+    """Bandwidth and peaking at each output rate from the fitted model's phase transfer, and the
+    time-domain model's 10 ps step, every parameter measured at this corner."""
+    header, netlist = spice.corner_files()
+    folder = spice.run_folder("model")
+    measured, figures = measure_model(header, netlist, folder, RATES)
+    transfer = [loop.GRID]
+    for modulus, m in measured.items():
+        rate = m["rate"]
+        settling_s, overshoot = timedomain.step(m["parameters"], folder / f"timedomain_{rate}",
+                                                size=STEP_SIZE)
+        figures += m["figures"] + [
+            (f"model_settle_{rate}_us", settling_s * 1e6),
+            (f"model_overshoot_{rate}_pct", overshoot),
+            ("bw_mhz", loop.bandwidth(m["linear"]) / 1e6),
+            ("peaking_db", loop.peaking(m["linear"])),
+        ]
+        transfer.append(20 * np.log10(np.abs(m["linear"].closed_loop(loop.GRID))))
+    np.savetxt(folder.parent / "transfer.csv", np.column_stack(transfer)[::10], delimiter=",",
+               header="frequency_hz," + ",".join(f"h_{m['rate']}_db" for m in measured.values()),
+               comments="", fmt="%.6g")
     figures.append(("cpu_s", cpu_seconds()))
     return figures
 
