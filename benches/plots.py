@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "pipwake.sim.lock" / "spec" / "lock" / "typical"
 
 
-def lock_plot(run=RUN, out=ROOT / "docs" / "plots" / "lock.png"):
+def lock_plot(run=RUN, out=ROOT / "doc" / "plots" / "lock.png"):
     path = run / "lock_cycles.csv"
     if not path.is_file():
         raise SystemExit(f"no {path}: run 'make' (bench lock at typical) first")

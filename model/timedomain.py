@@ -99,11 +99,29 @@ def _source(name, value):
     return f"V{name} {name} 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def _tuning_parameters(params):
+def _selected_bands(levels, vdd):
+    """Every band that the B controls select during the run; None when a caller drives them."""
+    values = []
+    for bit in range(3):
+        level = levels[f"b{bit}"]
+        if level is None:
+            return None
+        values.append({float(level)} if isinstance(level, (int, float)) else {float(v) for _, v in level})
+    if any(abs(v - vdd / 2) < 0.1 * vdd for bit in values for v in bit):
+        raise BenchError("a band control sits between logic levels")
+    bits = [sorted({int(v > vdd / 2) for v in bit}) for bit in values]
+    return {b0 + 2 * b1 + 4 * b2 for b0 in bits[0] for b1 in bits[1] for b2 in bits[2]}
+
+
+def _tuning_parameters(params, selected):
+    """Each measured band's curve. A band without one keeps oscillator.va's defaults, so it may
+    never be selected: the run is refused if a control could select it."""
+    missing = [band for band in range(8) if band not in params.tuning]
+    if missing and (selected is None or selected & set(missing)):
+        raise BenchError(f"no tuning curve for band {', '.join(map(str, missing))}, which the"
+                         " run may select")
     lines = []
-    for band in range(8):
-        if band not in params.tuning:
-            raise BenchError(f"no tuning curve for band {band}")
+    for band in sorted(params.tuning):
         values = params.tuning[band]
         if len(values) != 7:
             raise BenchError(f"band {band} has {len(values)} tuning values, needs 7")
@@ -214,7 +232,7 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
 Nosc vctrl b0 b1 b2 vco_en phase freq 0 oscillator
 .model oscillator pipwake_oscillator modulus={params.modulus} fref={params.f_ref:.10g} vdd={vdd:.6g}
 + c_varactor={params.c_varactor:.6g}
-{_tuning_parameters(params)}
+{_tuning_parameters(params, _selected_bands(levels, vdd))}
 Nlpf vctrl inner 0 lpf
 .model lpf pipwake_filter r1={params.r1:.6g} c1={params.c1:.6g} c2={params.c2:.6g}
 

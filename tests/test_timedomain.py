@@ -200,3 +200,18 @@ def test_logic_between_levels_fails():
 def test_a_warning_voids_the_run(tmp_path):
     with pytest.raises(SpiceError):
         timedomain.run(nominal(), tmp_path, 2 * T_REF, extra=".ic v(nowhere)=0")
+
+
+# BANDS WITHOUT A CURVE
+
+def test_a_band_without_a_curve_is_refused_only_when_the_run_can_select_it():
+    line = (0.6, TARGET, -400e6, 0.0, 0.0, 0.25, 0.95)
+    params = nominal(tuning={3: line})
+    assert "c0_3=" in timedomain.deck(params, 1e-6)
+    assert "c0_2=" not in timedomain.deck(params, 1e-6)
+    with pytest.raises(BenchError, match="band 0, 1, 2, 4, 5, 6, 7"):
+        timedomain.deck(params, 1e-6, controls={"b0": [(0, VDD), (1e-7, VDD), (1.01e-7, 0)]})
+    with pytest.raises(BenchError, match="which the run may select"):
+        timedomain.deck(params, 1e-6, controls={"b2": None})
+    with pytest.raises(BenchError, match="between logic levels"):
+        timedomain.deck(params, 1e-6, controls={"b1": VDD / 2})
