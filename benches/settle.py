@@ -61,14 +61,18 @@ def first_grid(settings=SETTLE):
     return ref_mid + cycles * T_REF + GRID_OFFSET
 
 
-def bench_lines(ports, fit, vdd, settings=SETTLE):
-    """Sources, REF buffer and loads around the pipwake instance, a net per port."""
+def bench_lines(ports, fit, vdd, settings=SETTLE, levels=LEVELS, timed=TIMED, reference=None,
+                sources=None):
+    """Sources, REF buffer and loads around the pipwake instance, a net per port. The REF source
+    lines can be replaced (they drive net ref_source), and so can a logic source's value, by port."""
     s = settings
     band = {f"B{i}": (fit.band >> i) & 1 for i in range(3)}
-    levels = dict(LEVELS, ASEL=int(fit.modulus == 31), **band)
+    levels = dict(levels, ASEL=int(fit.modulus == 31), **band)
+    reference = reference or [
+        f"vref ref_source 0 pulse(0 {vdd} {s['ref_delay']:.6g} {s['ref_edge']:.6g}"
+        f" {s['ref_edge']:.6g} {T_REF / 2 - s['ref_edge']:.6g} {T_REF:.6g})"]
     lines = ["* REFERENCE",
-             f"vref ref_source 0 pulse(0 {vdd} {s['ref_delay']:.6g} {s['ref_edge']:.6g}"
-             f" {s['ref_edge']:.6g} {T_REF / 2 - s['ref_edge']:.6g} {T_REF:.6g})",
+             *reference,
              "rref ref_source ref_in 50",
              "xref ref ref_in vdd 0 sg13g2_buf_4",
              "", "* LOGIC LEVELS, each from the logic through 100 ohm"]
@@ -87,11 +91,13 @@ def bench_lines(ports, fit, vdd, settings=SETTLE):
         elif name in OUTPUTS:
             nets.append(net)
             lines.append(f"xload_{net} {net}_logic {net} vdd 0 sg13g2_buf_1")
-        elif name in levels or name in TIMED:
+        elif name in levels or name in timed:
             nets.append(net)
-            if name == "PRESET":
+            if sources and name in sources:
+                value = sources[name]
+            elif name in timed and name == "PRESET":
                 value = (f"pwl(0 {vdd} {s['preset_end']:.6g} {vdd} {s['preset_end'] + 100e-12:.6g} 0)")
-            elif name == "FLL_EN":
+            elif name in timed and name == "FLL_EN":
                 value = f"pwl(0 0 {s['preset_end']:.6g} 0 {s['preset_end'] + 100e-12:.6g} {vdd})"
             else:
                 value = f"{vdd * levels[name]:.4g}"

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """One script for every corner: measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-fits the loop model and runs it (stage model), or runs the settling run on the fitted oscillator
-and divider (stage settle)."""
+fits the loop model and runs it (stage model), runs the settling run on the fitted oscillator
+and divider (stage settle), or puts the model and the transistor loop through the same REF phase
+step (stage step)."""
 import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,15 +13,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, lpf, pfd, sampler, settle as settling, vco  # noqa: E402
+from benches import divider, lpf, pfd, sampler, settle as settling, step as stepping, vco  # noqa: E402
 from model import fit as fitting, loop, timedomain  # noqa: E402
 from model.fit import RATES  # noqa: E402
-from sim import spice  # noqa: E402
+from sim import measure, spice  # noqa: E402
 from sim.spice import BenchError, corner_vdd, cpu_seconds  # noqa: E402
 
 MODEL_JOBS = 3                # ngspice runs side by side in the model's block measurements
 FILTER_FIT_TOLERANCE = 0.05   # fitted R1, C1, C2 against the measured impedance
 STEP_SIZE = 10e-12            # REF phase step of the model and the transistor loop
+STEP_MODULUS = 31             # the step runs at 7.75 GHz, the settling run's rate
+MODEL_REST_US = 2.0           # model run without a step that finds its own rest phase
 
 
 def measure_and_fit(header, netlist, folder, modulus):
@@ -141,15 +144,90 @@ def model():
     return figures
 
 
-STAGES = {"settle": settle, "model": model}
+def model_step(params, folder, before, after, start_error):
+    """The model through the transistor run's experiment: BEFORE REF cycles in lock from a phase
+    START_ERROR (s) off the model's own rest phase, the step between edges BEFORE and BEFORE + 1,
+    AFTER (s) after it; the helper a guard at DZ_f and the sampler at code 011, as in the
+    transistor deck. Returns the settling time (s), overshoot (%), the record and the step's edge."""
+    t_ref = 1 / params.f_ref
+    vdd = timedomain.VDD
+    controls = {"fll_en": vdd, "dzsel": vdd}
+    rest = timedomain.run(params, folder / "rest", round(MODEL_REST_US * 1e-6 / t_ref) * t_ref,
+                          controls=controls)
+    start = (before + 1) * t_ref
+    stop = start + round(after / t_ref) * t_ref
+    record = timedomain.run(params, folder / "step", stop, initial_phase=float(rest.phase[-1]) + start_error,
+                            controls=controls, phase_step=((before + 0.5) * t_ref, STEP_SIZE))
+    settling_s, overshoot = measure.step_metrics(record.edges, record.phase, STEP_SIZE, start)
+    return settling_s, overshoot, record, start, rest.cpu_s + record.cpu_s
+
+
+def step():
+    """A 10 ps REF phase step on the locked loop at 7.75 GHz, in transistors (the settling run's
+    deck: every block in transistors but the oscillator and dividers, behavioural and fitted at
+    this corner) and in the time-domain model fitted from this corner's block benches, with the
+    same start and the same step; settling time and overshoot compared."""
+    header, netlist = spice.corner_files()
+    folder = spice.run_folder("step")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        track = pool.submit(settling.track_window, header, netlist, folder / "track")
+        measured, _ = measure_model(header, netlist, folder / "blocks", [STEP_MODULUS])
+        track = track.result()
+    m = measured[STEP_MODULUS]
+    s = stepping.STEP
+    transistors, found = stepping.run(header, netlist, folder / "transistors", m["fit"], track,
+                                      size=STEP_SIZE)
+    model_s, model_overshoot, record, start, model_cpu = model_step(
+        m["parameters"], folder / "timedomain", s["before"], s["after"],
+        transistors["start_error_ps"] * 1e-12)
+
+    # both phases in steps from the edge before the step, on the transistor run's edges
+    before = s["before"]
+    t = found["edges"] - found["edges"][before]
+    measured_steps = (found["output"] - found["output"][before - 1]) / STEP_SIZE
+    model_steps = (record.phase - record.phase[before - 1]) / STEP_SIZE
+    modelled = np.interp(t, record.edges - start, model_steps)
+    keep = t <= record.edges[-1] - start
+    np.savetxt(folder.parent / "step.csv", np.column_stack([t * 1e6, measured_steps, modelled])[keep],
+               delimiter=",", header="time_us,transistor_steps,model_steps", comments="", fmt="%.6g")
+
+    transistor_s = transistors["settle_ns"] * 1e-9
+    figures = [
+        *m["figures"],
+        ("transistor_settle_us", transistor_s * 1e6),
+        ("transistor_overshoot_pct", transistors["overshoot_pct"]),
+        ("model_settle_us", model_s * 1e6),
+        ("model_overshoot_pct", model_overshoot),
+        ("agree_settle_pct", abs(model_s - transistor_s) / transistor_s * 100),
+        ("agree_overshoot_pct", abs(model_overshoot - transistors["overshoot_pct"])
+         / transistors["overshoot_pct"] * 100),
+        ("rest_ps", transistors["rest_ps"]),
+        ("start_error_ps", transistors["start_error_ps"]),
+        ("initial_error_ps", transistors["initial_error_ps"]),
+        ("helper_pulses", transistors["helper_pulses"]),
+        ("win_sets", transistors["win_sets"]),
+        ("transistor_cpu_s", transistors["cpu_s"] + transistors["rest_cpu_s"]),
+        ("model_cpu_s", model_cpu),
+        ("cpu_s", cpu_seconds()),
+    ]
+    return figures
+
+
+STAGES = {"settle": settle, "model": model, "step": step}
+PLOTS = ("settle", "transfer", "step")
 
 
 def main(argv):
-    if len(argv) == 4 and argv[1] == "plot" and argv[2].endswith(".csv"):
-        settling.plot(argv[2], argv[3])
+    if len(argv) == 6 and argv[1] == "plot" and argv[2] in PLOTS:
+        if argv[2] == "settle":
+            settling.plot(argv[3], argv[4])
+        else:
+            from model import plots
+            getattr(plots, argv[2])(argv[3], argv[4], argv[5])
         return 0
     if len(argv) != 2 or argv[1] not in STAGES:
-        sys.stderr.write(f"usage: corner.py {{{'|'.join(STAGES)}}}, or corner.py plot TABLE.csv PLOT.png\n")
+        sys.stderr.write(f"usage: corner.py {{{'|'.join(STAGES)}}}, or corner.py plot"
+                         f" {{{'|'.join(PLOTS)}}} TABLE.csv PLOT.png TITLE\n")
         return 2
     try:
         figures = STAGES[argv[1]]()

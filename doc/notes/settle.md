@@ -111,7 +111,7 @@ moment WIN holds to the end of the run. preset_error_mv is VCTRL - VMID at the e
 run that fails later states it in its message. The bench also prints equilibrium_ps, vctrl_final,
 cpu_s (the script and all its simulations) and steps_per_us (accepted time points a microsecond of
 loop). `$SIGNOFF_DIR/settle.csv` holds time,
-phase and VCTRL at each REF edge, and `python3 model/corner.py plot TABLE.csv doc/plots/settle.png`
+phase and VCTRL at each REF edge, and `python3 model/corner.py plot settle TABLE.csv doc/plots/settle.png TITLE`
 draws it.
 
 ## Results
