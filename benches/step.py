@@ -2,6 +2,7 @@
 phase step."""
 import math
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +37,6 @@ SS_EN_RISE = (0.1e-9, 0.2e-9)
 SAVED = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.vctrl)",
          "v(xpipwake.nz)", "v(xpipwake.fb)", "v(xpipwake.up)", "v(xpipwake.dn)", "v(flag)",
          "v(win)"]
-HELD = ["v(xpipwake.sp)", "v(xpipwake.sn)", "v(xpipwake.pul)"]
 
 
 # START OF THE LOCKED RUN
@@ -158,13 +158,15 @@ def deck(header, netlist, fit, window, theta0, vctrl, levels, reference, stop, s
     ])
 
 
-def step_deck(header, netlist, fit, window, ref_buffer, rest, size, settings=STEP, helper_rest=0.0):
-    """The locked loop through a REF step of size at the REF edge settings['before']."""
+def step_deck(header, netlist, fit, window, ref_buffer, rest, size, settings=STEP, helper_rest=0.0,
+              widen=None):
+    """The locked loop through a REF step of size at the REF edge settings['before']. The carrier
+    window's close follows REF's edge, so it is widened by a late step (by widen if given, so that
+    a run without the step can keep the same window)."""
     s = settings
     edge = s["ref_delay"] + s["ref_edge"] / 2 + ref_buffer
     theta0 = start_phase(fit, edge, rest, helper_rest)
-    # the window's close follows REF's edge, so it is widened by a late step
-    window = dict(window, close=window["close"] + max(size, 0.0))
+    window = dict(window, close=window["close"] + (max(size, 0.0) if widen is None else widen))
     stop = s["ref_delay"] + s["before"] * T_REF + s["after"]
     reference = reference_lines(corner_vdd(), s, size, s["before"])
     title = (f"* step run at {fit.f_target / 1e9:.2f} GHz: the product loop in lock, its oscillator"
@@ -187,38 +189,28 @@ def slide_deck(header, netlist, fit, window, ref_buffer, guess, settings=STEP, h
     stop = s["ref_delay"] + s["slide_cycles"] * T_REF
     title = (f"* rest point of the sampler at {fit.f_target / 1e9:.2f} GHz: the locked deck, the"
              f" oscillator {s['slide_mhz']:g} MHz off")
-    return deck(header, netlist, fit, window, theta0, vctrl, LOCKED, None, stop, s,
-                SAVED + HELD, title)
+    return deck(header, netlist, fit, window, theta0, vctrl, LOCKED, None, stop, s, SAVED, title)
 
 
-def held_samples(data, edges):
-    """Mean of SP - SN while PUL is high after each edge: what the pump integrates."""
+def pumped_charge(data, edges, c1, c2):
+    """Charge that the pumps put on the filter between each REF edge and the next: C1 on the inner
+    node NZ and C2 (with the varactors) on VCTRL. Every pump's charge is in it, the sampler's
+    offset and its switches' injection too, so its zero is where the loop truly rests."""
     t = data["time"]
-    level = corner_vdd() / 2
-    rises = measure.crossings(t, data["v(xpipwake.pul)"], level, "rise")
-    falls = measure.crossings(t, data["v(xpipwake.pul)"], level, "fall")
-    held = data["v(xpipwake.sp)"] - data["v(xpipwake.sn)"]
-    values = []
-    for edge in edges:
-        start = rises[(rises > edge) & (rises < edge + T_REF)]
-        if start.size == 0:
-            raise BenchError(f"no PUL after the REF edge at {edge * 1e9:.3f} ns")
-        stop = falls[falls > start[0]]
-        if stop.size == 0:
-            raise BenchError(f"PUL after {edge * 1e9:.3f} ns never falls")
-        inside = (t >= start[0]) & (t <= stop[0])
-        if np.count_nonzero(inside) < 2:
-            raise BenchError(f"fewer than 2 time points in PUL after {edge * 1e9:.3f} ns")
-        values.append(np.trapezoid(held[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    return np.array(values)
+    inner = np.interp(edges, t, data["v(xpipwake.nz)"])
+    vctrl = np.interp(edges, t, data["v(xpipwake.vctrl)"])
+    return c1 * np.diff(inner) + c2 * np.diff(vctrl)
 
 
 def rest_point(phase, held, f_nom, kvco):
-    """Sampler phase (s, within half a period) where the held voltage crosses zero on the side the
-    loop holds: a late crossing must pull the frequency up, so the held voltage falls with the
-    phase when K_vco is negative (pump current into VCTRL while SP > SN). The held voltage is far
-    from a sine, so the zero comes from a cubic through the two samples either side of it."""
+    """Sampler phase (s, within half a period) where the charge a cycle (or the held voltage, its
+    sign the same) crosses zero on the side the loop holds: a late crossing must pull the
+    frequency up, so the charge into VCTRL falls with the phase when K_vco is negative. The
+    curve is far from a sine, so the zero comes from a cubic through the two samples either side
+    of it. The phase may slide either way."""
     phase, held = np.asarray(phase, float), np.asarray(held, float)
+    if phase.size > 1 and phase[-1] < phase[0]:
+        phase, held = phase[::-1], held[::-1]
     if phase.size != held.size or np.any(np.diff(phase) <= 0):
         raise BenchError("the rest-point run's phase does not slide one way")
     slope = 1 if kvco > 0 else -1
@@ -239,10 +231,13 @@ def rest_point(phase, held, f_nom, kvco):
     return float((roots[0] + period / 2) % period - period / 2)
 
 
-def series(data, fit, settings, size, cycles):
+def series(data, fit, settings, size, cycles, delay=None):
     """REF edges, sampler phase and output phase (s) at each edge, and VCTRL there. The sampler
     phase is unwrapped along the run. The output phase is the crossing against the REF grid
-    before the step, so it moves by size."""
+    before the step, so it moves by size. The edges lie a fixed delay after the REF source's:
+    the one given, or the run's mean from the buffered REF crossings. A crossing read between
+    time points some 12 ps apart on a 40 ps edge is off by up to a picosecond, so runs whose phases
+    are compared share one delay."""
     t = data["time"]
     vdd = corner_vdd()
     source = source_edges(settings, size, cycles, t[-1] - 0.1e-9)
@@ -250,9 +245,10 @@ def series(data, fit, settings, size, cycles):
     if crossed.size < source.size - 1:
         raise BenchError(f"{crossed.size} buffered REF edges against {source.size} source edges")
     # each buffered crossing against the source edge before it
-    index = np.searchsorted(source, crossed) - 1
-    valid = index >= 0
-    delay = float(np.mean(crossed[valid] - source[index[valid]]))
+    if delay is None:
+        index = np.searchsorted(source, crossed) - 1
+        valid = index >= 0
+        delay = float(np.mean(crossed[valid] - source[index[valid]]))
     edges = source + delay
     edges = edges[edges < t[-1] - 0.1e-9]
     period = 1 / fit.f_target
@@ -264,9 +260,9 @@ def series(data, fit, settings, size, cycles):
             "vctrl": np.interp(edges, t, data["v(xpipwake.vctrl)"]), "delay": delay}
 
 
-def step_figures(found, data, cycles, size, stop, settings=STEP):
-    """Settling and overshoot of the output phase from the step's edge, the error at that edge
-    against the run's own equilibrium, and the helper's pulses."""
+def step_figures(found, data, cycles, size, stop, settings=STEP, judged=True):
+    """Settling and overshoot of the output phase from the step's edge (judged runs only), the
+    error at that edge against the run's own equilibrium, and the helper's pulses."""
     t = data["time"]
     if t[-1] < stop - 1e-12:
         raise BenchError(f"run ended at {t[-1] * 1e6:.4f} us, before {stop * 1e6:.4f} us")
@@ -274,7 +270,7 @@ def step_figures(found, data, cycles, size, stop, settings=STEP):
     if edges.size <= cycles + 2:
         raise BenchError(f"only {edges.size} REF edges, the step is at edge {cycles}")
     start = float(edges[cycles])
-    settling, overshoot = measure.step_metrics(edges, output, size, start)
+    settling, overshoot = measure.step_metrics(edges, output, size, start) if judged else (math.nan, math.nan)
 
     tail = edges >= edges[-1] - 0.1 * (edges[-1] - start)
     final = float(np.trapezoid(output[tail], edges[tail]) / (edges[tail][-1] - edges[tail][0]))
@@ -305,36 +301,66 @@ def cpu_run(deck_text, folder, name):
     return log, cpu
 
 
-def measure_rest(header, netlist, folder, fit, track, settings=STEP):
-    """The sampler's rest phase at this corner, from a run whose phase slides across a period."""
+def measure_rest(header, netlist, folder, fit, track, capacitors, settings=STEP):
+    """The loop's rest phase at this corner, from a run whose phase slides across a period: where
+    the charge a cycle on the filter's capacitors (C1, C2 with the varactors) crosses zero."""
     s = settings
     window = settle.carrier_window(track)
     # the hold instant, less the buffered REF's delay, as the guess
     guess = track[1] - track[2]
     log, cpu = cpu_run(slide_deck(header, netlist, fit, window, track[2], guess, s), folder, "slide")
     data = settle.strictly_increasing(measure.read_wrdata(Path(folder) / "step_raw.txt"))
-    found = series(data, fit, s, 0.0, 0)
+    found = series(data, fit, s, 0.0, 0, delay=track[2])
     edges = found["edges"][s["slide_skip"]:]
     phase = found["phase"][s["slide_skip"]:]
-    held = held_samples(data, edges)
-    return rest_point(phase, held, fit.f_target, fit.kvco), cpu
+    charge = pumped_charge(data, edges, *capacitors)
+    return rest_point(phase[:-1], charge, fit.f_target, fit.kvco), cpu
 
 
-def run(header, netlist, folder, fit, track, size=10e-12, rest=None, settings=STEP):
-    """The step on the locked loop. rest is the sampler's rest phase (s); without it a short run
-    measures it. Returns the figures and the series."""
+def run(header, netlist, folder, fit, track, capacitors, size=10e-12, rest=None, settings=STEP):
+    """The step on the locked loop: the run with the step less a run without it from the same
+    start, side by side. The difference is the loop's response to the step alone, free of the
+    start's error against the true rest and of any slow drift of the deck, as long as the loop
+    stays near linear. rest is the loop's rest phase (s); without it a short run measures it from
+    the charge on the filter's capacitors (C1, C2). Returns the figures and the step run's series,
+    its output phase replaced by the response."""
     folder = Path(folder)
     s = settings
     rest_cpu = 0.0
     if rest is None:
-        rest, rest_cpu = measure_rest(header, netlist, folder / "rest", fit, track, s)
+        rest, rest_cpu = measure_rest(header, netlist, folder / "rest", fit, track, capacitors, s)
 
     window = settle.carrier_window(track)
     stop = s["ref_delay"] + s["before"] * T_REF + s["after"]
-    log, cpu = cpu_run(step_deck(header, netlist, fit, window, track[2], rest, size, s), folder, "step")
-    data = settle.strictly_increasing(measure.read_wrdata(folder / "step_raw.txt"))
-    found = series(data, fit, s, size, s["before"])
-    figures = step_figures(found, data, s["before"], size, stop, s)
+    widen = max(size, 0.0)
+    decks = {"step": step_deck(header, netlist, fit, window, track[2], rest, size, s, widen=widen),
+             "baseline": step_deck(header, netlist, fit, window, track[2], rest, 0.0, s, widen=widen)}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(spice.run, text, folder / name, "step", limit_s=None)
+                for name, text in decks.items()}
+        for job in jobs.values():
+            job.result()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    data = {name: settle.strictly_increasing(measure.read_wrdata(folder / name / "step_raw.txt"))
+            for name in decks}
+    # one delay for both runs, the one the start was placed with
+    found = series(data["step"], fit, s, size, s["before"], delay=track[2])
+    base = series(data["baseline"], fit, s, 0.0, s["before"], delay=track[2])
+    count = min(found["edges"].size, base["edges"].size)
+    found = {name: value[:count] if isinstance(value, np.ndarray) else value for name, value in found.items()}
+    drift = base["output"][:count] - base["output"][0]
+    found["output"] = found["output"] - drift
+
+    figures = step_figures(found, data["step"], s["before"], size, stop, s)
+    quiet = step_figures(base, data["baseline"], s["before"], 0.0, stop, s, judged=False)
     figures.update(rest_ps=rest * 1e12, cpu_s=cpu, rest_cpu_s=rest_cpu,
-                   cpu_s_per_us=cpu / (data["time"][-1] * 1e6))
+                   cpu_s_per_us=cpu / 2 / (data["step"]["time"][-1] * 1e6),
+                   baseline_drift_ps=float(drift[-1]) * 1e12,
+                   baseline_start_error_ps=quiet["start_error_ps"],
+                   helper_pulses=figures["helper_pulses"] + quiet["helper_pulses"],
+                   flag_max_v=max(figures["flag_max_v"], quiet["flag_max_v"]),
+                   win_sets=figures["win_sets"] + quiet["win_sets"])
     return figures, found

@@ -145,10 +145,11 @@ def model():
 
 
 def model_step(params, folder, before, after, start_error):
-    """The model through the transistor run's experiment: BEFORE REF cycles in lock from a phase
+    """The model through the transistor runs' experiment: BEFORE REF cycles in lock from a phase
     START_ERROR (s) off the model's own rest phase, the step between edges BEFORE and BEFORE + 1,
-    AFTER (s) after it; the helper a guard at DZ_f and the sampler at code 011, as in the
-    transistor deck. Returns the settling time (s), overshoot (%), the record and the step's edge."""
+    AFTER (s) after it, less the same run without the step; the helper a guard at DZ_f and the
+    sampler at code 011, as in the transistor decks. Returns the settling time (s), overshoot (%),
+    the edges and response (s), the step's edge and the CPU seconds."""
     t_ref = 1 / params.f_ref
     vdd = timedomain.VDD
     controls = {"fll_en": vdd, "dzsel": vdd}
@@ -156,10 +157,13 @@ def model_step(params, folder, before, after, start_error):
                           controls=controls)
     start = (before + 1) * t_ref
     stop = start + round(after / t_ref) * t_ref
-    record = timedomain.run(params, folder / "step", stop, initial_phase=float(rest.phase[-1]) + start_error,
-                            controls=controls, phase_step=((before + 0.5) * t_ref, STEP_SIZE))
-    settling_s, overshoot = measure.step_metrics(record.edges, record.phase, STEP_SIZE, start)
-    return settling_s, overshoot, record, start, rest.cpu_s + record.cpu_s
+    initial = float(rest.phase[-1]) + start_error
+    stepped = timedomain.run(params, folder / "step", stop, initial_phase=initial, controls=controls,
+                             phase_step=((before + 0.5) * t_ref, STEP_SIZE))
+    quiet = timedomain.run(params, folder / "baseline", stop, initial_phase=initial, controls=controls)
+    response = stepped.phase - (quiet.phase - quiet.phase[0])
+    settling_s, overshoot = measure.step_metrics(stepped.edges, response, STEP_SIZE, start)
+    return settling_s, overshoot, stepped.edges, response, start, rest.cpu_s + stepped.cpu_s + quiet.cpu_s
 
 
 def step():
@@ -175,19 +179,20 @@ def step():
         track = track.result()
     m = measured[STEP_MODULUS]
     s = stepping.STEP
+    loaded = m["linear"].filter
     transistors, found = stepping.run(header, netlist, folder / "transistors", m["fit"], track,
-                                      size=STEP_SIZE)
-    model_s, model_overshoot, record, start, model_cpu = model_step(
+                                      (loaded.c1, loaded.c2), size=STEP_SIZE)
+    model_s, model_overshoot, edges, response, start, model_cpu = model_step(
         m["parameters"], folder / "timedomain", s["before"], s["after"],
-        transistors["start_error_ps"] * 1e-12)
+        transistors["baseline_start_error_ps"] * 1e-12)
 
-    # both phases in steps from the edge before the step, on the transistor run's edges
+    # both responses in steps from the edge before the step, on the transistor run's edges
     before = s["before"]
     t = found["edges"] - found["edges"][before]
     measured_steps = (found["output"] - found["output"][before - 1]) / STEP_SIZE
-    model_steps = (record.phase - record.phase[before - 1]) / STEP_SIZE
-    modelled = np.interp(t, record.edges - start, model_steps)
-    keep = t <= record.edges[-1] - start
+    model_steps = (response - response[before - 1]) / STEP_SIZE
+    modelled = np.interp(t, edges - start, model_steps)
+    keep = t <= edges[-1] - start
     np.savetxt(folder.parent / "step.csv", np.column_stack([t * 1e6, measured_steps, modelled])[keep],
                delimiter=",", header="time_us,transistor_steps,model_steps", comments="", fmt="%.6g")
 
@@ -202,8 +207,8 @@ def step():
         ("agree_overshoot_pct", abs(model_overshoot - transistors["overshoot_pct"])
          / transistors["overshoot_pct"] * 100),
         ("rest_ps", transistors["rest_ps"]),
-        ("start_error_ps", transistors["start_error_ps"]),
-        ("initial_error_ps", transistors["initial_error_ps"]),
+        ("start_error_ps", transistors["baseline_start_error_ps"]),
+        ("baseline_drift_ps", transistors["baseline_drift_ps"]),
         ("helper_pulses", transistors["helper_pulses"]),
         ("win_sets", transistors["win_sets"]),
         ("transistor_cpu_s", transistors["cpu_s"] + transistors["rest_cpu_s"]),

@@ -163,7 +163,7 @@ def test_slide_deck_is_off_frequency_with_the_same_levels(corner):
     text = step.slide_deck(header, cells, FIT, WINDOW, TRACK[2], TRACK[1] - TRACK[2])
     v = step.lock_voltage(FIT, FIT.f_target + step.STEP["slide_mhz"] * 1e6)
     assert f".ic v(xpipwake.vctrl)={v:.6g} v(xpipwake.nz)={v:.6g}" in text.splitlines()
-    assert "vref_step" not in text and "save " in text and "v(xpipwake.pul)" in text
+    assert "vref_step" not in text and "save " in text and "v(xpipwake.nz)" in text
     assert "vlogic_fll_en fll_en_source 0 1.2" in text
 
 
@@ -269,6 +269,17 @@ def test_rest_point_on_the_side_the_loop_holds(kvco):
     assert step.rest_point(phase, held, f, kvco) == pytest.approx(rest, abs=0.1e-12)
 
 
+def test_pumped_charge_from_both_capacitors():
+    t = np.linspace(0, 12e-9, 1201)
+    edges = np.array([1e-9, 5e-9, 9e-9])
+    # 1 mV on NZ and 2 mV on VCTRL in the first cycle, none in the second
+    nz = np.where(t < 3e-9, 0.600, 0.601)
+    vctrl = np.where(t < 3e-9, 0.600, 0.602)
+    charge = step.pumped_charge({"time": t, "v(xpipwake.nz)": nz, "v(xpipwake.vctrl)": vctrl},
+                                edges, 56e-12, 2e-12)
+    assert charge == pytest.approx([56e-15 + 4e-15, 0.0], abs=1e-20)
+
+
 def test_rest_point_wraps_into_half_a_period():
     f = FIT.f_target
     phase = np.linspace(0, 130e-12, 25)
@@ -285,6 +296,10 @@ def test_rest_point_needs_a_crossing_inside_the_run():
     held = -0.3 * np.sin(2 * np.pi * f * (phase - 1e-12))
     with pytest.raises(spice.BenchError):
         step.rest_point(phase, held, f, -1)
+    # the same curve read from a run that slides the other way
+    held = -0.3 * np.sin(2 * np.pi * f * (phase - 30e-12))
+    assert step.rest_point(phase[::-1], held[::-1], f, -1) == pytest.approx(
+        step.rest_point(phase, held, f, -1), abs=1e-18)
     with pytest.raises(spice.BenchError):
         step.rest_point(phase[::-1], held, f, -1)
 

@@ -19,9 +19,63 @@ The model is continuous. Sampling once a REF cycle adds about 2 degrees of lag a
 crossover, which it leaves out. `tests/test_loop.py` checks the equations against the plan's
 nominal figures (crossover 2.15 MHz, phase margin 71 degrees, bandwidth 3.0 MHz, peaking 0.9 dB).
 
-Not built yet: the time-domain model (OpenVAF oscillator, behavioural sampler, helper PFD and pump,
-the logic through Verilator), the noise budget, cold start and relock, and the `step` bench that
-sets the model against the transistors.
+## Time-domain model
+
+`model/timedomain.py` writes an ngspice deck on a reference-cycle scale and runs it; its two
+Verilog-A files are compiled by OpenVAF into the run's folder on every run and loaded with
+`pre_osdi`:
+
+- `model/oscillator.va`: the excess phase against M f_ref, `d(phase)/dt = 2 pi (f(B, VCTRL) -
+  M f_ref)`, with f a cubic per band from the vco points (its end slopes outside the fitted range)
+  and the varactors' load on VCTRL (c_varactor). OpenVAF takes no parameter arrays, so each of the
+  eight bands has its own seven parameters.
+- `model/filter.va`: R1 in series with C1, C2 across, at the lpf cell's fitted values.
+- ngspice behavioural elements for what holds a sample or an event: the sampler holds sin(theta) at
+  each REF edge and pumps `K_ss T_ref sin(theta) g_m(code)/g_m(011)` plus the measured charge
+  offset, spread over T_p; the helper PFD holds the edge's time error, less helper_offset, folds it
+  into one REF period with a master-slave wrap count (a tri-state PFD keeps its sign through a
+  frequency offset), and pumps I_fll for the error beyond DZ_h, or DZ_f with DZSEL high; HACT and
+  FLAG are sticky and cleared by CLR.
+
+20 us of loop takes about 4 CPU seconds. `tests/test_timedomain.py` checks the model against the
+linear model (at nominal it settles a 10 ps step in 0.558 us with 8.79 % overshoot, the linear
+model 0.556 us and 8.78 %), the dead zones, the sticky flags and the wrap.
+
+Every parameter is measured at the corner by bench `model` (and bench `step` at 7.75 GHz), one
+function for both, `measure_model` in `model/corner.py`, and printed. At typical (`signoff sim
+signoff/pipwake.toml model --corner typical`, schematic, at 36750cc; 7.50 / 7.75 GHz):
+
+| parameter | value | from |
+|---|---|---|
+| band | 4 / 2 | vco points, searched outwards from mid-bank |
+| c0, c1 of the band's cubic | 7.5405 / 7.7946 GHz, -421.5 / -459.7 MHz/V | vco points |
+| c_varactor | 0.2487 pF | filter AC run with and without the varactors |
+| R1, C1, C2 (lpf cell alone) | 9.013 kohm, 56.38 pF, 1.608 pF | lpf AC run |
+| K_ss | 0.6028 / 0.6350 uA/rad | sampler deck, 8 REF delays 4 ps apart |
+| T_p | 490.7 ps | sampler deck |
+| charge offset | 0.0197 / 0.0111 fC | sampler deck |
+| g_m by code 0 to 7, against 011 | 0.708, 0.806, 0.903, 1, 1.188, 1.284, 1.380, 1.475 | sscp alone at the sampler's common mode |
+| I_fll | 66.15 uA | pfd_dz and fll_cp at the lock point |
+| DZ_h, DZ_f | 24, 220 ps | pfd_dz swept |
+| replica | 506.2 ps | pfd_dz |
+| divider latency | 491.5 / 491.6 ps, count ends on a rising crossing | divider deck |
+| helper_offset | -35.2 / -48.4 ps | below |
+| bandwidth, peaking | 3.138 / 3.652 MHz, 0.916 / 0.827 dB | linear model |
+| model step, 10 ps | 0.537 / 0.467 us, 8.82 / 8.33 % overshoot | time-domain model |
+
+helper_offset is where the helper balances less where the sampler rests, as the time of the
+oscillator's rising crossing after REF. The helper balances with the crossing replica - latency
+after REF, 506.2 - 491.5 = 14.7 ps; the sampler rests with it 449.9 ps after REF (the sampler deck's
+offset); 14.7 - 449.9 = -435.2 ps, which is -35.2 ps once wrapped into half a period of 133.3 ps
+(-48.4 ps at 7.75 GHz, period 129.0 ps). The helper's balance thus lies 0.26 and 0.38 of a period
+from the sampler's stable zero, and the sampler's unstable zero, half a period from the stable one,
+lies 31.5 and 16.1 ps from the helper's balance: it is not inside DZ_h (24 ps) at 7.50 GHz, and is
+at 7.75 GHz. A loop left at the helper's balance at 7.75 GHz can therefore hand over to a sampler
+sitting on its unstable zero, and relies on the sampler's own drift off it.
+
+The bench took 525 CPU s at typical in that run (it was 1028 s with two sampler runs of 6 minutes;
+the sweep of 8 REF delays 4 ps apart took it to 505 s). Still open: the logic through Verilator, and
+the noise budget.
 
 ## Results
 
