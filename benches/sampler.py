@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +22,7 @@ CYCLES = 2                # REF cycles a step: the first shows the memory of the
 START = 4                 # cycles after power-up, before the sweep
 EDGE = 30e-12             # source edge, before the kit buffer
 IB = 50e-6
+VMID = 0.6                 # the filter's hold voltage in the sampler bench
 
 
 def ref_delay(cycle, f_osc=F_OSC, steps=STEPS):
@@ -49,10 +51,14 @@ def pwl_clear(cycles, vdd, f_osc=F_OSC, steps=STEPS):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def deck(header, netlist, vdd, f_osc=F_OSC, amplitude=AMPLITUDE, rtank=RTANK, steps=STEPS, tmax=TMAX, digits=None):
+def deck(header, netlist, vdd, f_osc=F_OSC, amplitude=AMPLITUDE, rtank=RTANK, steps=STEPS, tmax=TMAX, digits=None,
+         vctrl=VMID, ib=(IB, IB)):
     """The sampler on a sine tank of f_osc and amplitude (peak a side) behind rtank a side, REF
-    delayed in steps over one oscillator period."""
+    delayed in steps over one oscillator period, the filter held at vctrl, spd and sscp biased
+    with the currents ib."""
     cycles = START + steps * CYCLES + 1
+    bias = f"""Ispd vdd_drive ib_spd {ib[0]:.6g}
+Isscp vdd_drive ib_sscp {ib[1]:.6g}"""
     stop = cycles * T_REF + 0.5e-9
     # wrdata's default six digits repeat time points beyond 10 ns once the step is a few ps
     precision = f"option numdgt={digits}\n" if digits else ""
@@ -65,8 +71,7 @@ Vspd vdd_spd 0 PWL(0 0 1n {{vdd}})
 Vsscp vdd_sscp 0 PWL(0 0 1n {{vdd}})
 Vdrive vdd_drive 0 PWL(0 0 1n {{vdd}})
 Vvcc vcc 0 PWL(0 0 1n {{vcc}})
-Ispd vdd_drive ib_spd {IB}
-Isscp vdd_drive ib_sscp {IB}
+{bias}
 
 * TANK: {rtank:g} ohm a side
 Vtankp tank_p vcc SIN(0 {amplitude:.6g} {f_osc:.10g} 0 0 0)
@@ -97,8 +102,8 @@ XR1 VCTRL c1 0 rppd w=1e-6 l=34.3e-6 m=1 b=0
 XC1 c1 0 cap_cmim w=193.2e-6 l=193.2e-6 m=1
 XC2 VCTRL 0 cap_cmim w=32.66e-6 l=32.66e-6 m=1
 Rhold c1 hold 10k
-Vhold hold 0 0.6
-.ic v(VCTRL)=0.6 v(c1)=0.6 v(xc1.1)=0.6 v(xc2.1)=0.6
+Vhold hold 0 {vctrl:.6g}
+.ic v(VCTRL)={vctrl:.6g} v(c1)={vctrl:.6g} v(xc1.1)={vctrl:.6g} v(xc2.1)={vctrl:.6g}
 
 * no DC point: with REF low the hold nodes float, and the DC solution failed at some corners
 .options method=trap
@@ -226,12 +231,49 @@ def single_times(path):
     return single
 
 
-def kss(header, netlist, folder, f_osc, amplitude, rtank, steps=MODEL_STEPS, tmax=MODEL_TMAX):
+def bias_currents(header, netlist, folder):
+    """The bias cell's currents for spd and sscp at this corner (A), each into an input device
+    like the blocks', the cell's other outputs loaded the same way."""
+    text = f"""* bias cell outputs into their blocks' input devices
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vcc vcc 0 {{vcc}}
+xbias ibvco ibbuf ibpre ibspd ibss ibcp vmid vdd vcc vdd 0 bias
+xqvco ibvco ibvco 0 0 npn13G2 Nx=1
+xqbuf ibbuf ibbuf 0 0 npn13G2 Nx=1
+xqpre ibpre ibpre 0 0 npn13G2 Nx=1
+vmspd ibspd ibspd_in 0
+xmspd ibspd_in ibspd_in 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vmss ibss ibss_in 0
+xmss ibss_in ibss_in 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xmcp ibcp ibcp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+.control
+op
+echo bias_currents $&i(vmspd) $&i(vmss)
+.endc
+.end
+"""
+    log = run(text, folder, "bias")
+    found = re.search(r"^bias_currents\s+(\S+)\s+(\S+)", log, re.M)
+    if not found:
+        raise BenchError("the bias cell's operating point printed no currents")
+    currents = (float(found.group(1)), float(found.group(2)))
+    if not all(10e-6 < i < 200e-6 for i in currents):
+        raise BenchError(f"bias currents {currents} out of any sense")
+    return currents
+
+
+def kss(header, netlist, folder, f_osc, amplitude, rtank, vctrl, steps=MODEL_STEPS, tmax=MODEL_TMAX):
     """Sampler gain K_ss [A/rad of oscillator phase] from the sampler bench's deck on a sine tank
-    of the corner's frequency and amplitude, behind the tank's resistance, and the held common
-    mode (V) for the g_m codes."""
+    of the corner's frequency and amplitude, behind the tank's resistance, at the loop's operating
+    point: the filter at the lock point's vctrl, spd and sscp fed the bias cell's currents at this
+    corner. Also the held common mode (V) for the g_m codes. (The bias cell itself does not start
+    in this deck's ramp from power-up: its run stopped on a time step too small at 35 ns.)"""
     vdd = corner_vdd()
-    run(deck(header, netlist, vdd, f_osc, amplitude, rtank, steps, tmax, digits=12), folder, "sampler")
+    ib = bias_currents(header, netlist, Path(folder) / "bias")
+    run(deck(header, netlist, vdd, f_osc, amplitude, rtank, steps, tmax, digits=12, vctrl=vctrl, ib=ib),
+        folder, "sampler")
     columns = read_wrdata(single_times(Path(folder) / "sampler.dat"))
     figures, _ = analyse(columns, vdd, f_osc, steps)
     col = {name.lower(): values for name, values in columns.items()}

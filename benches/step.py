@@ -290,6 +290,37 @@ def step_figures(found, data, cycles, size, stop, settings=STEP, judged=True):
     }
 
 
+def pin_step(stepped, quiet):
+    """The step as it arrives at the REF pin: each buffered REF crossing of the step run less the
+    same crossing of the run without the step, edge by edge (s). The pin's load is not constant
+    (the sampler's switches and the PFD's gates see the tank and FB), so this is not quite the
+    source's step."""
+    level = corner_vdd() / 2
+    a = refined_crossings(stepped["time"], stepped["v(ref)"], level)
+    b = refined_crossings(quiet["time"], quiet["v(ref)"], level)
+    count = min(a.size, b.size)
+    return a[:count] - b[:count]
+
+
+def refined_crossings(t, v, level):
+    """Rising crossings of level, each from a cubic through the two time points either side of it:
+    read by a straight line between points some 12 ps apart on a 40 ps edge, a crossing is off by
+    up to a picosecond, and by a few hundredths with the cubic."""
+    rough = measure.crossings(t, v, level, "rise")
+    refined = []
+    for crossing in rough:
+        i = int(np.searchsorted(t, crossing))
+        near = slice(max(i - 2, 0), min(i + 2, t.size))
+        x, y = (t[near] - crossing) * 1e12, v[near] - level
+        if x.size < 4:
+            refined.append(crossing)
+            continue
+        roots = np.polynomial.polynomial.polyroots(np.polynomial.polynomial.polyfit(x, y, 3))
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and x[1] <= r.real <= x[2]]
+        refined.append(crossing + (inside[0] * 1e-12 if len(inside) == 1 else 0.0))
+    return np.array(refined)
+
+
 # RUNS
 
 def cpu_run(deck_text, folder, name):
@@ -349,16 +380,20 @@ def run(header, netlist, folder, fit, track, capacitors, size=10e-12, rest=None,
     # one delay for both runs, the one the start was placed with
     found = series(data["step"], fit, s, size, s["before"], delay=track[2])
     base = series(data["baseline"], fit, s, 0.0, s["before"], delay=track[2])
-    count = min(found["edges"].size, base["edges"].size)
+    pin = pin_step(data["step"], data["baseline"])
+    count = min(found["edges"].size, base["edges"].size, pin.size)
     found = {name: value[:count] if isinstance(value, np.ndarray) else value for name, value in found.items()}
     drift = base["output"][:count] - base["output"][0]
     found["output"] = found["output"] - drift
+    found["pin"] = pin[:count]
 
     figures = step_figures(found, data["step"], s["before"], size, stop, s)
     quiet = step_figures(base, data["baseline"], s["before"], 0.0, stop, s, judged=False)
     figures.update(rest_ps=rest * 1e12, cpu_s=cpu, rest_cpu_s=rest_cpu,
                    cpu_s_per_us=cpu / 2 / (data["step"]["time"][-1] * 1e6),
                    baseline_drift_ps=float(drift[-1]) * 1e12,
+                   pin_step_ps=float(np.mean(pin[s["before"]:s["before"] + 10])) * 1e12,
+                   pin_final_ps=float(np.mean(pin[count - count // 10:count])) * 1e12,
                    baseline_start_error_ps=quiet["start_error_ps"],
                    helper_pulses=figures["helper_pulses"] + quiet["helper_pulses"],
                    flag_max_v=max(figures["flag_max_v"], quiet["flag_max_v"]),

@@ -58,7 +58,7 @@ def measure_model(header, netlist, folder, moduli):
     # longest runs first
     with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
         samplers = {m: pool.submit(sampler.kss, header, netlist, folder / f"sampler_{rates[m]}", f.f_target,
-                                   f.amplitude, f.rtank) for m, f in fits.items()}
+                                   f.amplitude, f.rtank, f.vctrl_lock) for m, f in fits.items()}
         helper = pool.submit(pfd.helper, header, netlist, folder / "helper", vdd, locks)
         latencies = {m: pool.submit(divider.latency, header, netlist, folder / f"divider_{rates[m]}", m)
                      for m in fits}
@@ -144,12 +144,14 @@ def model():
     return figures
 
 
-def model_step(params, folder, before, after, start_error):
+def model_step(params, folder, before, after, start_error, pin=None):
     """The model through the transistor runs' experiment: BEFORE REF cycles in lock from a phase
     START_ERROR (s) off the model's own rest phase, the step between edges BEFORE and BEFORE + 1,
     AFTER (s) after it, less the same run without the step; the helper a guard at DZ_f and the
-    sampler at code 011, as in the transistor decks. Returns the settling time (s), overshoot (%),
-    the edges and response (s), the step's edge and the CPU seconds."""
+    sampler at code 011, as in the transistor decks. The step is STEP_SIZE, or as PIN gives it
+    edge by edge (s, from the first edge of the transistor run, which is the model's edge at
+    t_ref). Returns the settling time (s), overshoot (%), the edges and response (s), the step's
+    edge and the CPU seconds."""
     t_ref = 1 / params.f_ref
     vdd = timedomain.VDD
     controls = {"fll_en": vdd, "dzsel": vdd}
@@ -158,8 +160,15 @@ def model_step(params, folder, before, after, start_error):
     start = (before + 1) * t_ref
     stop = start + round(after / t_ref) * t_ref
     initial = float(rest.phase[-1]) + start_error
+    if pin is None:
+        steps = ((before + 0.5) * t_ref, STEP_SIZE)
+    else:
+        # each edge's change, half a cycle ahead of the edge, up to the run's stop
+        changes = np.diff(np.concatenate([[0.0], np.asarray(pin, float)]))
+        steps = [((i + 0.5) * t_ref, float(d)) for i, d in enumerate(changes)
+                 if d != 0 and (i + 1) * t_ref < stop]
     stepped = timedomain.run(params, folder / "step", stop, initial_phase=initial, controls=controls,
-                             phase_step=((before + 0.5) * t_ref, STEP_SIZE))
+                             phase_step=steps)
     quiet = timedomain.run(params, folder / "baseline", stop, initial_phase=initial, controls=controls)
     response = stepped.phase - (quiet.phase - quiet.phase[0])
     settling_s, overshoot = measure.step_metrics(stepped.edges, response, STEP_SIZE, start)
@@ -184,7 +193,7 @@ def step():
                                       (loaded.c1, loaded.c2), size=STEP_SIZE)
     model_s, model_overshoot, edges, response, start, model_cpu = model_step(
         m["parameters"], folder / "timedomain", s["before"], s["after"],
-        transistors["baseline_start_error_ps"] * 1e-12)
+        transistors["baseline_start_error_ps"] * 1e-12, found["pin"])
 
     # both responses in steps from the edge before the step, on the transistor run's edges
     before = s["before"]
@@ -209,6 +218,8 @@ def step():
         ("rest_ps", transistors["rest_ps"]),
         ("start_error_ps", transistors["baseline_start_error_ps"]),
         ("baseline_drift_ps", transistors["baseline_drift_ps"]),
+        ("pin_step_ps", transistors["pin_step_ps"]),
+        ("pin_final_ps", transistors["pin_final_ps"]),
         ("helper_pulses", transistors["helper_pulses"]),
         ("win_sets", transistors["win_sets"]),
         ("transistor_cpu_s", transistors["cpu_s"] + transistors["rest_cpu_s"]),

@@ -148,7 +148,8 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     initial_phase is the oscillator's excess phase at the start (s); VCTRL and the filter's inner
     node start at vctrl0 and inner0 (both default to the start band's lock point). controls maps
     the names in CONTROLS to a level, PWL pairs or None (driven by lines in extra); unnamed ones
-    take default_controls. phase_step is (time, size in s) added to the reference's phase."""
+    take default_controls. phase_step is (time, size in s) added to the reference's phase, or a
+    list of such steps, each added at its time to those before it."""
     t_ref = 1 / params.f_ref
     if not 0 < params.t_p < t_ref - APERTURE:
         raise BenchError(f"T_p {params.t_p:.3g} s does not fit the model's cycle")
@@ -182,9 +183,17 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     if phase_step is None:
         reference = "Vreference refphase 0 0"
     else:
-        t_step, size = phase_step
-        reference = (f"Vreference refphase 0 pwl(0 0 {t_step:.9g} 0 {t_step + STEP_RISE:.9g} "
-                     f"{phase_radians(params, size):.9g})")
+        steps = [phase_step] if np.ndim(phase_step) == 1 else list(phase_step)
+        times = [t for t, _ in steps]
+        if any(b - a <= STEP_RISE for a, b in zip(times, times[1:])) or times[0] <= 0:
+            raise ValueError("phase steps must come after 0 in time order, each more than STEP_RISE apart")
+        points, level = ["0 0"], 0.0
+        for t_step, size in steps:
+            points.append(f"{t_step:.9g} {phase_radians(params, level):.9g}")
+            level += size
+            points.append(f"{t_step + STEP_RISE:.9g} {phase_radians(params, level):.9g}")
+        lines = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+        reference = "Vreference refphase 0 pwl(" + "\n+ ".join(lines) + ")"
 
     # triangles whose area is their base, repeated each REF cycle: three breakpoints each
     def window(name, start, base, delay):

@@ -62,6 +62,8 @@ The project needs the sign-off tool `signoff`, which is installed on the build m
 part of this repository. `signoff run signoff/pipwake.toml` runs every bench at the typical, slow
 and fast corners and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+It also needs ngspice, xschem and OpenVAF (which compiles the loop model's Verilog-A at each run),
+all on the build machine's PATH.
 
 ## Use
 
@@ -82,9 +84,9 @@ One bench at one corner while designing: `make bench B=vco C=slow`.
 |---|---|
 | `cells/` | one xschem schematic a block, netlisted into `build/cells/` |
 | `netlists/` | hand-written SPICE above the cells: coil, divider, the loop |
-| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance) and `settle.py` holds the settling run |
+| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance) `settle.py` holds the settling run and `step.py` the transistor side of the step bench |
 | `sim/` | the ngspice runner, waveform measurements and netlist reading, imported by benches and model alike |
-| `model/` | the loop model and its fit: `loop.py` (linear), `fit.py` (parameters from the block runs), `corner.py` (the one script a corner: stages `model` and `settle`) |
+| `model/` | the loop model and its fit: `loop.py` (linear), `timedomain.py` with `oscillator.va` and `filter.va` (the time-domain model, compiled by OpenVAF at each run), `fit.py` (parameters from the block runs), `corner.py` (the one script a corner: stages `model`, `settle` and `step`), `plots.py` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, review status, speed of the transistor loop, design notes, plots |
 | `tests/` | pytest tests, their cases and planted faults |

@@ -14,7 +14,7 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R7 loss of REF | ref4 of static kit flip-flops; logic bench | ref4 built; watchdog pending |
 | R8 lock observability | bench `lock`: equilibrium found by the run, ten cycles from +3 ps and -3 ps; WIN in spd | see the README's results |
 | R9 spur bench blind to tank load | bench `sampler` (`load_change_ff`), dummy sampler in antiphase | load change 0.03 fF at typical; spur bench pending |
-| R10 loop bench CPU time | `doc/speed.md` | measured; the step bench does not fit 30 minutes a corner on transistors |
+| R10 loop bench CPU time | `doc/speed.md`; bench `step` | measured; the whole transistor loop does not fit the step bench's budget, so bench `step` runs the settling run's deck (behavioural oscillator and dividers) and still takes about 50 CPU minutes a corner against 20 (pending `step_cpu`) |
 | R11 divider restart far from the PFD's balance point | bench `settle` (no restart in the hand-over); bench `lock` (FB - REF in the ten cycles) | hand-over without a restart built; the preload, SLIP and relock are pending (standby) |
 | R12 hand-over before the helper settled | bench `settle` (hand-over after HACT and FLAG clear for 64 REF cycles, make before break, helper kept at DZ_f); bench `pfd` (HACT thresholds) | HACT built (18/18 ps at typical, bench pfd); the settling run hands over at 2.88 / 2.45 / 2.55 us and holds by 3.81 / 3.12 / 3.43 us (typical / slow / fast), settle_us 3.24 / 2.66 / 2.76 us (CI run of 2f2d004), see the settling note |
 | R13 PFD on the prescaler's enable | bench `pfd` (`pulses_before_fb`, release runs) | own enable and release on the first FB built, 0 pulses before the first FB at every corner |

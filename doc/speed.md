@@ -44,22 +44,17 @@ to 64 CPU minutes with its block measurements (typical 3640 s and fast 3856 s wi
 note gives the cause (a bang-bang tail at the dead zone's edge, about R1 C1 ln(4) long) and four
 attempts at the budget, and the row stays in the pending list.
 
-## What this means for the step bench
+## The step bench
 
 The `step` bench asks for the whole transistor loop in lock through a 10 ps REF phase step for
-1.2 us. At 6 to 7 ns a CPU minute that is 170 to 200 CPU minutes a corner, against the 30 minutes a
-corner that the check allows and the 20 minutes it aims at, so the bench cannot run as planned. The
-options, none built yet:
-
-- Run the step on transistors only for the first part of the response (about 0.2 us, 30 to 35 CPU
-  minutes), where the overshoot is, and judge settling on the model alone.
-- Replace the carrier by a behavioural one only where the sampler tracks (as the settling run does),
-  keeping every other block in transistors; the oscillator then stops being the transistor one.
-- Split the 1.2 us into segments run in parallel from saved states. ngspice cannot restart a
-  transient from a saved state of every node, so this needs `.ic` of each node and loses the
-  oscillator's phase.
-
-The choice is recorded with the `step` bench, which stays pending.
+1.2 us. At 4 to 7 ns a CPU minute that is 170 to 300 CPU minutes a corner, against the 20 that the
+issue allows, so the transistor side is the settling run's deck (the oscillator and dividers
+behavioural and fitted at the corner, every other block in transistors), as the plan's loop budget
+allows and the row says. That deck takes about 22 ms an accepted step and 46 steps a REF cycle in
+lock, about 17 CPU minutes a microsecond (57264 points for 1.241 us in the first step run at
+typical). The bench runs it twice side by side (with and without the step; the step note gives the
+reason), plus a 112 ns sliding run and the fit's block runs: about 50 CPU minutes and 30 minutes of
+wall a corner, in the pending list as `step_cpu`.
 
 ## CI
 

@@ -1,0 +1,79 @@
+# Step: the model against the transistors
+
+## What is built
+
+Bench `step` (`python3 model/corner.py step`) puts a 10 ps REF phase step on the locked loop at
+7.75 GHz, in transistors and in the time-domain model fitted at the same corner, and compares
+settling time (to 5 % of the step, from the step) and overshoot (rows agree_settle and
+agree_overshoot, at most 20 % apart).
+
+- The transistor side is the settling run's deck (`benches/step.py`): every block of
+  `pipwake.spice` in transistors but the oscillator and dividers, which are behavioural and fitted
+  at the corner. The whole transistor deck runs 4 to 7 ns a CPU minute (speed note), so 1.2 us of
+  it would take 3 hours a corner. The deck starts in lock: SS_EN, DZSEL, FLL_EN and PFD_EN high,
+  g_m code 011, PRESET low, the carrier on, VCTRL and the filter's inner node at the lock voltage
+  and the oscillator's phase at the loop's rest phase. Ten REF cycles in lock come before the step
+  and 1.2 us after it.
+- The rest phase comes from a run of 28 REF cycles with the oscillator 10 MHz off, so that its
+  phase slides across a period: the phase where the charge the pumps put on the filter's
+  capacitors in a cycle (C1 on the inner node, C2 with the varactors on VCTRL) crosses zero on the
+  side the loop holds.
+- The model side (`model_step` in `model/corner.py`) runs the same experiment on parameters that
+  `measure_model` measures at the corner (the model note lists them): the same ten cycles before
+  the step, the same start error, the helper a guard at DZ_f and the sampler at code 011.
+
+## Failures met, their causes and fixes
+
+**The start's error swamped the step.** The first run (typical) started 1.6 ps from the loop's
+true rest. A type-2 loop takes an error with VCTRL at lock through a slow tail of about R1 C1
+(0.5 us), so the tail still moved at the end of the run, the final value (the mean of the last
+tenth) was 1.4 ps short, and the response never came within 5 % of the step it was judged
+against: transistors 0.383 us and 9.8 %, the model given the same start 0.410 us and 7.1 %, the
+model from its rest 0.467 us and 8.4 %. Cause: a rest phase read from the sampler's held voltage
+in a run sliding at 10 MHz is 1 to 2 ps off the rest of the loop (the lag of the hold behind the
+sliding phase and the pumps' own charge), and nothing short of microseconds of lock removes the
+tail. Fix: the response is the step run less a run without the step from the same start, side by
+side on two cores; the difference holds the loop's response to the step alone, free of the start's
+error and of any slow drift of the deck. The model does the same (its response from 1 ps either
+side of its rest moves by under 0.001 us and 0.01 %).
+
+**The step at the REF pin is not the source's step.** With the difference in place the transistor
+response settled at 0.86 of the step. The buffered REF crossing at the IP's pin moved by 8.9 to
+9.1 ps at the step, not 10, and drifted to about 8.7 ps over the microsecond after it, while the
+run without the step held its REF delay to 0.05 ps. The pin's load (the sampler's switches and the
+PFD's gates, which see the tank and FB) changes with where the edge falls against them, so the kit
+buffer that drives the pin through 50 ohm changes its delay. Opening the carrier window 0.4 ns
+earlier did not change it (0.9 ps at the step). Fix: the model is fed the step as it arrives at
+the pin, edge by edge: each REF crossing of the step run less the same crossing of the run without
+the step. The bench prints it (`pin_step_ps` over the ten edges after the step, `pin_final_ps`
+over the last tenth).
+
+**A crossing read by a straight line was a picosecond off.** The deck's time points fall some
+12 ps apart on REF's 40 ps edge, so a crossing read by linear interpolation moved by up to 1 ps
+from one run to the next (the mean REF delay was 91.6 ps in the sliding run and 90.4 ps in the
+step run). Fix: every run whose phases are compared shares one REF delay, the one the start was
+placed with, and the pin's crossings are read from a cubic through the two points either side
+(0.05 ps scatter over 300 edges of the run without the step, 0.06 ps by straight line).
+
+**K_ss was measured away from the loop's operating point.** With the pin's step fed in, the
+model settled in 0.421 us with 7.2 % overshoot against the transistors' 0.373 us and 9.3 %
+(overshoot 22 % apart). The sampler's charge a cycle in the sliding runs falls through zero at
+0.13 to 0.14 fC/ps, K_ss of 0.69 to 0.74 uA/rad, against the 0.635 uA/rad of the fit. The fit's
+sampler deck held the filter at VMID (0.6 V), not the lock voltage (0.696 V at 7.75 GHz,
+typical), and fed spd and sscp an ideal 50 uA. At the lock voltage the same deck gives
+0.670 uA/rad (g_m 19.7 against 18.2 uS, charge offset -0.149 against 0.011 fC); the bias cell
+gives 49.3 uA at typical. Fix: `sampler.kss` holds the filter at the lock voltage and takes the
+bias cell's currents at the corner from an operating point of the bias cell into input devices
+like the blocks'. The bias cell itself in the sampler deck, which starts from power-up, stopped on
+a time step too small at 35 ns, so the deck keeps current sources at the cell's values; the
+sampler bench's own deck is unchanged.
+
+## Results
+
+RESULTS
+
+## CPU
+
+The two transistor runs take about 23 CPU minutes each, side by side; the sliding run 2, the
+block measurements for the fit about 5. That is about 50 CPU minutes a corner against the plan's
+20, and 30 minutes of wall; the miss is in the pending list (`step_cpu`).
