@@ -202,8 +202,9 @@ def step():
     model_steps = (response - response[before - 1]) / STEP_SIZE
     modelled = np.interp(t, edges - start, model_steps)
     keep = t <= edges[-1] - start
-    np.savetxt(folder.parent / "step.csv", np.column_stack([t * 1e6, measured_steps, modelled])[keep],
-               delimiter=",", header="time_us,transistor_steps,model_steps", comments="", fmt="%.6g")
+    pin_steps = found["pin"] / STEP_SIZE
+    np.savetxt(folder.parent / "step.csv", np.column_stack([t * 1e6, measured_steps, modelled, pin_steps])[keep],
+               delimiter=",", header="time_us,transistor_steps,model_steps,pin_steps", comments="", fmt="%.6g")
 
     transistor_s = transistors["settle_ns"] * 1e-9
     figures = [

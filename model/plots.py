@@ -35,8 +35,8 @@ def step(path, png, title):
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     axis.plot(data[:, 0], data[:, 1], ".", markersize=3, label="transistors (behavioural oscillator and dividers)")
     axis.plot(data[:, 0], data[:, 2], "-", lw=1, label="time-domain model")
-    for level in (0.95, 1.05):
-        axis.axhline(level, color="grey", lw=0.5, ls="--")
+    if data.shape[1] > 3:
+        axis.plot(data[:, 0], data[:, 3], "-", color="grey", lw=0.5, label="step at the REF pin")
     axis.set_xlabel("time from the step (us)")
     axis.set_ylabel("phase, in steps")
     axis.set_title(title, fontsize=9)

@@ -39,6 +39,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 3.16 / 3.68 MHz (typical, 7.50 / 7.75 GHz), 3.69 / 4.42 (slow), 2.96 / 3.42 (fast) | bench `model`, every corner; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 0.91 / 0.82 dB (typical), 0.71 / 0.64 (slow), 1.12 / 1.01 (fast) | bench `model`, every corner | linear model, every parameter from the schematic at the corner |
 | settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.24 us (typical), 2.66 (slow), 2.76 (fast); the helper pump quiet in lock at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of 2f2d004 | schematic with behavioural oscillator and divider |
+| model against transistors after a 10 ps REF step at 7.75 GHz, settling time to 5 % | at most 20 % apart | 5.9 % (typical: 0.373 us transistors, 0.395 us model), 1.3 % (slow); see `doc/notes/step.md` | bench `step`, signoff sim with the code of 48f5824 | schematic with behavioural oscillator and dividers, against the time-domain model |
+| the same, overshoot | at most 20 % apart | missed: 23.3 % (typical: 9.33 % transistors, 7.15 % model), 35.8 % (slow); pending | bench `step`, signoff sim with the code of 48f5824 | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 18 / 18 ps (typical), 27 / 27 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
 | helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 208 / 216 ps (typical), 280 / 280 (slow), 160 / 160 (fast) | bench `pfd` | schematic |
@@ -50,8 +52,9 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | output buffer swing into 150 fF a side | at least 300 mV | 471 mV (typical), 436 (slow), 502 (fast) | bench `cml_buf` | schematic |
 | bias start-up after a supply ramp | 1 | 1 at every corner | bench `bias` | schematic |
 
-Jitter, reference spur, cold start, relock, the gated output's shortest pulse, the time-domain
-model and its agreement with the transistors, and the logic's bench and flow are not built yet;
+Jitter, reference spur, cold start, relock, the gated output's shortest pulse, the noise budget
+and the logic's bench and flow are not built yet; the model's overshoot after a phase step misses
+the transistors' by more than 20 %, and the step bench its CPU budget;
 the settling run misses its CPU budget (52 to 63 CPU minutes a corner against 20) and CI its 30
 minutes (82 minutes, CI run of 2f2d004). `signoff/pending` lists each with its
 reason.

@@ -12,7 +12,7 @@ linear phase model in `model/loop.py`:
 | parameter | measured by | run |
 |---|---|---|
 | band, K_vco at the lock point, tank amplitude a side | vco bench points: all eight bands at the window's ends, then the bands that hold 7.50 and 7.75 GHz at six control voltages, a cubic through them | `vco/` |
-| K_ss, T_p, g_m | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side | `sampler_7g50/`, `sampler_7g75/` |
+| K_ss, T_p, g_m | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side; since 48f5824 with the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner (step note) | `sampler_7g50/`, `sampler_7g75/` |
 | R1, C1, C2 | AC run of VCTRL's impedance: the lpf cell and the vco cell's six varactors with their coupling caps and bias network, biased at the lock point; C1 + C2 from 1 kHz, C2 from the top decade (so it holds the varactors), R1 from the decade either side of the zero; the bench fails if the fit misses the measured impedance by more than 5 % from 10 kHz to 100 MHz | `filter_7g50/`, `filter_7g75/` |
 
 The model is continuous. Sampling once a REF cycle adds about 2 degrees of lag at a 3 MHz
@@ -62,6 +62,11 @@ signoff/pipwake.toml model --corner typical`, schematic, at 36750cc; 7.50 / 7.75
 | helper_offset | -35.2 / -48.4 ps | below |
 | bandwidth, peaking | 3.138 / 3.652 MHz, 0.916 / 0.827 dB | linear model |
 | model step, 10 ps | 0.537 / 0.467 us, 8.82 / 8.33 % overshoot | time-domain model |
+
+Since 48f5824 the sampler's run for the fit holds the filter at the lock voltage, not VMID, and
+feeds spd and sscp the bias cell's currents (49.3 uA at typical, not 50): K_ss at 7.75 GHz is
+0.669 uA/rad at typical (bench step), against 0.635 in the table, and the charge offset -0.149 fC.
+The step note gives the failure that found it.
 
 helper_offset is where the helper balances less where the sampler rests, as the time of the
 oscillator's rising crossing after REF. The helper balances with the crossing replica - latency

@@ -70,7 +70,46 @@ sampler bench's own deck is unchanged.
 
 ## Results
 
-RESULTS
+Schematic netlists, `signoff sim signoff/pipwake.toml step --corner C` with the code of 48f5824
+(typical and slow; the sampler's time step for the fit was 4 ps then, 3 ps since). Settling to
+5 % of the 10 ps step, overshoot in % of it; the transistor side is the settling run's deck
+(behavioural oscillator and dividers, every other block in transistors), the model side the
+time-domain model fitted at the corner and fed the pin's step.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| K_ss at the lock voltage (uA/rad) | 0.669 | 0.679 | FASTKSS |
+| step at the REF pin, first ten edges / last tenth (ps) | 8.98 / 8.66 | 9.70 / 9.72 | FASTPIN |
+| transistors: settling (us), overshoot (%) | 0.373, 9.33 | 0.400, 10.67 | FASTT |
+| model: settling (us), overshoot (%) | 0.395, 7.15 | 0.405, 6.85 | FASTM |
+| agree_settle (%, at most 20) | 5.9 | 1.3 | FASTAS |
+| agree_overshoot (%, at most 20) | 23.3 | 35.8 | FASTAO |
+| CPU of the bench (s) | 2576 | 2674 | FASTCPU |
+
+The step plot (`doc/plots/step_typical.png`, from the typical run) shows both responses and the
+pin's step. The two responses stay within 0.025 of the step of each other all through; the
+transistors peak a little higher (0.955 against 0.948 of the step) and end lower (0.860 against
+0.876 over the last tenth), and the overshoot is read against that end.
+
+## Attempts at agree_overshoot
+
+The model's overshoot is 23 % (typical) and 36 % (slow) below the transistors'. Changes tried on
+the model side, each on the stored typical transistor runs (the transistor side does not depend on
+the model):
+
+1. The bench as built: the model fed the pin's step, K_ss at the lock voltage: 7.15 % against
+   9.33 % (23.3 % apart; 35.8 % at slow). Before K_ss was moved to the lock voltage it was 7.25 %
+   (22 % apart).
+2. The transistor loop's later pump pulse (the sampler holds about 460 ps after REF and pumps
+   after that), as a pump window delayed by 0.5, 1 and 2 ns: 7.19, 7.30 and 7.51 %; not the
+   cause.
+3. K_ss raised to the in-loop slope that the sliding runs show (0.70 to 0.80 uA/rad): overshoot
+   7.06 to 7.10 %, settling 0.369 to 0.286 us; not the cause either.
+
+Not yet tried: the sampler's memory of its previous sample (memory_fc of the sampler bench, 0.14
+fC at typical and 0.34 at slow, where the miss is largest), which acts as a pole in the sampled
+path. The row stays pending.
+
 
 ## CPU
 
