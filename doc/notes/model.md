@@ -101,6 +101,13 @@ bench. K_vco is negative (the frequency falls as VCTRL rises); the model takes i
 | peaking (dB), at most 1.5 | 0.91 / 0.82 | 0.71 / 0.64 | 1.12 / 1.01 |
 | CPU | 1028 s | 1036 s | 1089 s |
 
+With K_ss at the lock voltage and the bias cell's currents (`signoff sim` with the code of
+72152fd at typical and fast, 48f5824 at slow), bandwidth is 3.32 / 3.86 MHz (typical), 3.57 / 4.36
+(slow), 3.11 / 3.46 (fast), and peaking 0.88 / 0.80, 0.73 / 0.64, 1.08 / 1.00 dB; K_ss at
+7.50 / 7.75 GHz is 0.635 / 0.669 uA/rad (typical), 0.650 / 0.679 (slow), 0.716 / 0.719 (fast). The
+bench took 583 s of CPU at typical and 609 s at fast in those runs, with other runs beside them.
+The table above is from the earlier runs.
+
 The slow corner's higher K_ss (a longer pulse T_p against a lower g_m) and larger filter capacitors
 leave the widest bandwidth, 4.42 MHz at 7.75 GHz, 0.58 MHz inside the limit. The fast corner's
 smaller R1 and C1 give the most peaking, 1.12 dB at 7.50 GHz.

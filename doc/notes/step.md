@@ -71,20 +71,20 @@ sampler bench's own deck is unchanged.
 ## Results
 
 Schematic netlists, `signoff sim signoff/pipwake.toml step --corner C` with the code of 48f5824
-(typical and slow; the sampler's time step for the fit was 4 ps then, 3 ps since). Settling to
+(typical and slow; the sampler's time step for the fit was 4 ps then) and of 72152fd (fast, 3 ps). Settling to
 5 % of the 10 ps step, overshoot in % of it; the transistor side is the settling run's deck
 (behavioural oscillator and dividers, every other block in transistors), the model side the
 time-domain model fitted at the corner and fed the pin's step.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| K_ss at the lock voltage (uA/rad) | 0.669 | 0.679 | FASTKSS |
-| step at the REF pin, first ten edges / last tenth (ps) | 8.98 / 8.66 | 9.70 / 9.72 | FASTPIN |
-| transistors: settling (us), overshoot (%) | 0.373, 9.33 | 0.400, 10.67 | FASTT |
-| model: settling (us), overshoot (%) | 0.395, 7.15 | 0.405, 6.85 | FASTM |
-| agree_settle (%, at most 20) | 5.9 | 1.3 | FASTAS |
-| agree_overshoot (%, at most 20) | 23.3 | 35.8 | FASTAO |
-| CPU of the bench (s) | 2576 | 2674 | FASTCPU |
+| K_ss at the lock voltage (uA/rad) | 0.669 | 0.679 | 0.719 |
+| step at the REF pin, first ten edges / last tenth (ps) | 8.98 / 8.66 | 9.70 / 9.72 | 10.59 / 10.21 |
+| transistors: settling (us), overshoot (%) | 0.373, 9.33 | 0.400, 10.67 | 0.262, 9.63 |
+| model: settling (us), overshoot (%) | 0.395, 7.15 | 0.405, 6.85 | 0.461, 10.71 |
+| agree_settle (%, at most 20) | 5.9 | 1.3 | 75.9 |
+| agree_overshoot (%, at most 20) | 23.3 | 35.8 | 11.2 |
+| CPU of the bench (s) | 2576 | 2674 | 3401 |
 
 The step plot (`doc/plots/step_typical.png`, from the typical run) shows both responses and the
 pin's step. The two responses stay within 0.025 of the step of each other all through; the
@@ -105,6 +105,11 @@ the model):
    cause.
 3. K_ss raised to the in-loop slope that the sliding runs show (0.70 to 0.80 uA/rad): overshoot
    7.06 to 7.10 %, settling 0.369 to 0.286 us; not the cause either.
+
+At fast the overshoot agrees (11 %) and the settling time does not (76 %): with about 10 %
+overshoot the response rings about the edge of the 5 % band, so the settling time jumps by a
+ringing half-period between two responses that differ by a tenth of a picosecond. The settling
+row therefore misses at fast, and stays pending with the overshoot row.
 
 Not yet tried: the sampler's memory of its previous sample (memory_fc of the sampler bench, 0.14
 fC at typical and 0.34 at slow, where the miss is largest), which acts as a pole in the sampled
