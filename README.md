@@ -38,7 +38,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | static phase error, REF edge to the sampled crossing, before trim | reported | 53.1 ps | bench `lock`, typical (CI run) | schematic |
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 3.32 / 3.86 MHz (typical, 7.50 / 7.75 GHz), 3.57 / 4.36 (slow), 3.11 / 3.46 (fast) | bench `model`, every corner, signoff sim with the code of 72152fd (slow: 48f5824); see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 0.88 / 0.80 dB (typical), 0.73 / 0.64 (slow), 1.08 / 1.00 (fast) | bench `model`, every corner, the same runs | linear model, every parameter from the schematic at the corner |
-| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.24 us (typical), 2.66 (slow), 2.76 (fast); the helper pump quiet in lock at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of 2f2d004 | schematic with behavioural oscillator and divider |
+| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.24 us (typical), 2.66 (slow), 2.76 (fast); the helper pump quiet in lock at every corner; see `doc/notes/settle.md` | bench `settle`, CI runs of 2f2d004 and ae846fd | schematic with behavioural oscillator and divider |
 | model against transistors after a 10 ps REF step at 7.75 GHz, settling time to 5 % | at most 20 % apart | 5.9 % (typical: 0.373 us transistors, 0.395 us model), 1.3 % (slow); missed at fast, 75.9 % (0.262 against 0.461 us); pending; see `doc/notes/step.md` | bench `step`, signoff sim with the code of 48f5824 (fast: 72152fd) | schematic with behavioural oscillator and dividers, against the time-domain model |
 | the same, overshoot | at most 20 % apart | missed: 23.3 % (typical: 9.33 % transistors, 7.15 % model), 35.8 % (slow); 11.2 % at fast; pending | bench `step`, signoff sim with the code of 48f5824 (fast: 72152fd) | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
@@ -55,8 +55,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 Jitter, reference spur, cold start, relock, the gated output's shortest pulse, the noise budget
 and the logic's bench and flow are not built yet; the model's overshoot after a phase step misses
 the transistors' by more than 20 %, and the step bench its CPU budget;
-the settling run misses its CPU budget (52 to 63 CPU minutes a corner against 20) and CI its 30
-minutes (82 minutes, CI run of 2f2d004). `signoff/pending` lists each with its
+the settling run misses its CPU budget (54 to 65 CPU minutes a corner against 20), bench step
+its own (58 to 60 against 20) and CI its 30 minutes (94 minutes, CI run of ae846fd). `signoff/pending` lists each with its
 reason.
 
 ## Sign-off

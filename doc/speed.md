@@ -53,10 +53,16 @@ behavioural and fitted at the corner, every other block in transistors), as the 
 allows and the row says. That deck takes about 22 ms an accepted step and 46 steps a REF cycle in
 lock, about 17 CPU minutes a microsecond (57264 points for 1.241 us in the first step run at
 typical). The bench runs it twice side by side (with and without the step; the step note gives the
-reason), plus a 112 ns sliding run and the fit's block runs: about 50 CPU minutes and 30 minutes of
-wall a corner, in the pending list as `step_cpu`.
+reason), plus a 112 ns sliding run and the fit's block runs: 3482 to 3599 s of CPU (58 to 60
+minutes) and about 48 minutes of wall a corner in the CI run of ae846fd, in the pending list as
+`step_cpu`.
 
 ## CI
+
+`.ci/run` on a fresh clone of ae846fd took 5632 s of wall time and 615.0 CPU minutes on 8 cores.
+It added bench `step` (3482 to 3599 s of CPU a corner). The settling run took 3887, 3231 and 3800 s,
+the lock bench 1963, 1998 and 2503 s and bench `model` 833, 817 and 855 s at typical, slow and fast.
+It ended SIGNOFF OPEN.
 
 `.ci/run` on a fresh clone of 2f2d004 took 4899 s of wall time and 426.5 CPU minutes on 8 cores. It
 added bench `model` (856 to 891 s of CPU a corner) and its planted fault (three more model runs,

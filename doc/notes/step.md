@@ -111,13 +111,22 @@ overshoot the response rings about the edge of the 5 % band, so the settling tim
 ringing half-period between two responses that differ by a tenth of a picosecond. The settling
 row therefore misses at fast, and stays pending with the overshoot row.
 
-Not yet tried: the sampler's memory of its previous sample (memory_fc of the sampler bench, 0.14
-fC at typical and 0.34 at slow, where the miss is largest), which acts as a pole in the sampled
-path. The row stays pending.
+4. The sampler's memory of its previous sample (memory_fc of the sampler bench, 0.14 fC at
+   typical and 0.34 at slow, where the miss is largest), as a held value that keeps 15, 30 and
+   50 % of the previous sample (a scratch change to the model's deck, not kept): 7.24, 7.48 and
+   8.14 % against the transistors' 9.33 %; it moves the right way but does not close the gap at
+   any plausible memory.
+
+Not yet tried: the sampler's nonlinearity over a 10 ps error (the model holds sin(theta); the
+transistors' charge a cycle is far from a sine), and the transistors' late drift, which sets the
+final value the overshoot is read against. The row stays pending.
 
 
 ## CPU
 
-The two transistor runs take about 23 CPU minutes each, side by side; the sliding run 2, the
-block measurements for the fit about 5. That is about 50 CPU minutes a corner against the plan's
-20, and 30 minutes of wall; the miss is in the pending list (`step_cpu`).
+In the CI run of ae846fd (`.ci/run`, 8 cores shared with every other bench) the bench took 3482,
+3549 and 3599 s of CPU at typical, slow and fast, about 58 to 60 minutes a corner: the two
+transistor runs of 1.24 us side by side (about 23 to 25 minutes each), the 28-cycle sliding run
+and the fit's block runs. That is three times the issue's 20 minutes; the miss is in the pending
+list (`step_cpu`). Each run took about 48 minutes of wall in that CI run, inside the bench's
+90-minute time-out.
