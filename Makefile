@@ -9,6 +9,9 @@ NETLISTS = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 B ?= lock
 C ?= typical
 
+# the main job: the loop at typical and its lock plot
+.DEFAULT_GOAL := all
+
 .PHONY: all setup netlist test pytest signoff bench pending clean
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
