@@ -12,7 +12,7 @@ C ?= typical
 # the main job: the loop at typical and its lock plot
 .DEFAULT_GOAL := all
 
-.PHONY: all setup netlist test pytest signoff bench pending clean
+.PHONY: all setup netlist test pytest signoff bench acquire pending clean
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
 setup:
@@ -42,6 +42,10 @@ test: netlist pytest signoff pending
 
 bench: netlist
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# the helper's own acquisition from the preset: over an hour a corner, so outside CI
+acquire: netlist
+	signoff sim benches/acquire.toml acquire --corner $(C)
 
 pending:
 	@echo "---- signoff/pending ----"

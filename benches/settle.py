@@ -1,5 +1,6 @@
-"""The settling run: the product loop with its oscillator and dividers behavioural, driven through
-the hand-over sequence that the logic will run, until the sampler's phase holds."""
+"""The product loop with its oscillator and dividers behavioural, driven through the hand-over
+sequence that the logic will run: from the state the helper leaves (the settling run), or from the
+preset through the helper's own acquisition (the acquisition run, make acquire)."""
 import json
 import math
 import re
@@ -16,19 +17,20 @@ T_REF = product.T_REF
 
 
 SETTLE = {
-    "stop": 4.0e-6,           # longest run; the sequence stops it once the phase holds
+    "stop": 2.0e-6,           # longest run; the sequence ends it span after the hand-over
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
-    "preset_end": 60e-9,
-    "fb_offset": 150e-12,     # first count end after the buffered REF edge (FB off its rest)
+    "preset_end": 0.0,        # no preset: the run starts where the helper left the loop
     "tmax": 200e-12,
     "band_ps": 2.0,
-    "tail_cycles": 50,
     "helper_cycles": 64,      # HACT and FLAG clear this many REF cycles before the hand-over
     "win_cycles": 32,         # CLK62 cycles of WIN and FLAG clear before g_m goes back
-    "check_cycles": 2,        # CLK62 cycles between checks of the held phase in lock
-    "held_margin_ps": 0.2,    # the run's own check of the held phase, inside band_ps
+    "span": 1.25e-6,          # loop after the hand-over, for the tail fit
+    "count_cycles": 100,      # REF cycles after the g_m return in which helper pulses are counted
 }
+ACQUIRE = dict(SETTLE, stop=6.0e-6, preset_end=60e-9,
+               fb_offset=150e-12)   # first count end after the buffered REF edge (FB off its rest)
+RESOLUTION = 0.01e-12         # phase read from the behavioural oscillator, for the tail fit's floor
 
 # Carrier window after each REF source edge: the measured track window, opened this lead early
 # on a slow ramp and closed this lag late on a fast one. The spd's coupling high-pass (about
@@ -44,6 +46,8 @@ CLEAR_WIDTH = 1e-9
 LEVELS = {"G0": 1, "G1": 1, "G2": 0, "VCO_EN": 1, "PRESC_EN": 1, "PFD_EN": 1, "DIV_RSTN": 1,
           "SS_EN": 0, "DZ_SEL": 0, "FLAG_CLR": 0, "WIN_CLR": 0, "SLEEP": 0, "RSTN": 1}
 TIMED = ("PRESET", "FLL_EN")
+# the state the helper leaves: helper on at DZ_h, sampler off with g_m 011, no preset
+HANDOVER = dict(LEVELS, PRESET=0, FLL_EN=1)
 OUTPUTS = ("CLK62", "FB4", "FBCNT0", "FBCNT1", "FLAG", "HACT", "WIN")
 
 
@@ -56,7 +60,7 @@ def carrier_window(track, window=WINDOW):
 def first_grid(settings=SETTLE):
     """First check: GRID_OFFSET after the first REF source edge a CLK62 cycle past the preset."""
     ref_mid = settings["ref_delay"] + settings["ref_edge"] / 2
-    cycles = math.ceil((settings["preset_end"] - ref_mid) / T_REF)
+    cycles = max(math.ceil((settings["preset_end"] - ref_mid) / T_REF), 0)
     cycles += -cycles % 4
     return ref_mid + cycles * T_REF + GRID_OFFSET
 
@@ -108,12 +112,16 @@ def bench_lines(ports, fit, vdd, settings=SETTLE, levels=LEVELS, timed=TIMED, re
     return lines
 
 
-def control_lines(vdd, hact, f_nom, settings=SETTLE):
+def control_lines(vdd, hact, settings=SETTLE, start="handover"):
     """The sequence the logic will run, as a stop-and-resume loop on the CLK62 grid: each check
-    reads the flags over the window since their clear and alters the logic levels. Events are
-    echoed as 'event NAME TIME'."""
+    reads the flags over the window since their clear and alters the logic levels. From the
+    preset the helper runs until HACT and FLAG stay clear; from the hand-over the first check
+    clears the flags and the next hands over. The run ends span after the hand-over, and no
+    sooner than count_cycles REF cycles after the g_m return. Events are echoed as
+    'event NAME TIME'."""
     s = settings
-    limit = (s["band_ps"] - s["held_margin_ps"]) * 1e-12 * 2 * math.pi * f_nom
+    if start not in ("preset", "handover"):
+        raise ValueError(f"start is preset or handover, not {start!r}")
 
     def set_level(port, level):
         return f"alter vlogic_{port} dc = {vdd * level:.4g}"
@@ -141,8 +149,9 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
         f"let grid0 = {first_grid(s):.10g}",
         f"let clk62 = {CLK62:.10g}",
         f"let tstop = {s['stop']:.6g}",
-        f"let held_limit = {limit:.6g}",
-        f"let tail = {s['tail_cycles'] * T_REF:.6g}",
+        f"let span = {s['span']:.6g}",
+        f"let counted = {s['count_cycles'] * T_REF:.6g}",
+        "let tend = tstop",
         "let j = 0",
         "let tgrid = grid0",
         "let state = 0",
@@ -182,8 +191,8 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
         "  if tnow > tgrid - 1e-12",
         "    let window_from = grid0 + window*clk62 + {:.6g}".format(CLEAR_WIDTH + 0.1e-9),
         "    if state eq 0",
-        *["      " + x for x in clear("flag_clr")],
-        "      let state = 1",
+        *(["      " + x for x in clear("flag_clr")] + ["      let state = 1"] if start == "preset" else
+          ["      " + x for x in clear("flag_clr", "win_clr")] + ["      let state = 2"]),
         "    else",
         "    if state eq 1",
         *["      " + x for x in helper_flags + read("flag_max", "v(flag)", "window_from")],
@@ -232,32 +241,24 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
         "            echo event win_held $&tnow",
         "            echo event gm_back $&tnow",
         "            let tlock = tnow",
+        "            let tend = thandover + span",
+        "            if tend < tnow + counted",
+        "              let tend = tnow + counted",
+        "            end",
         "            let window = j",
         "            let state = 5",
         "          end",
         "        end",
         "      end",
         "    else",
-        f"      if j - window >= {s['check_cycles']}",
-        "        let window = j",
-        *["        " + x for x in read("flag_max", "v(flag)", "tlock")],
-        "        if flag_max > vhalf",
-        *["          " + x for x in back_to_helper],
-        "        else",
-        "          let tail_from = tnow - tail",
-        "          if tail_from < thandover",
-        "            let tail_from = thandover",
-        "          end",
-        "          meas tran phase_max max v(xpipwake.osc_phase) from=$&tail_from to=$&tnow",
-        "          meas tran phase_min min v(xpipwake.osc_phase) from=$&tail_from to=$&tnow",
-        "          meas tran phase_mean avg v(xpipwake.osc_phase) from=$&tail_from to=$&tnow",
-        "          if phase_max - phase_mean < held_limit",
-        "            if phase_mean - phase_min < held_limit",
-        "              echo event held $&tnow",
-        "              let running = 0",
-        "              break",
-        "            end",
-        "          end",
+        *["      " + x for x in read("flag_max", "v(flag)", "tlock")],
+        "      if flag_max > vhalf",
+        *["        " + x for x in back_to_helper],
+        "      else",
+        "        if tnow > tend - 1e-12",
+        "          echo event end $&tnow",
+        "          let running = 0",
+        "          break",
         "        end",
         "      end",
         "    end",
@@ -283,32 +284,75 @@ def control_lines(vdd, hact, f_nom, settings=SETTLE):
     return body
 
 
-def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
-    s = settings
-    ref_mid = s["ref_delay"] + s["ref_edge"] / 2
+# START STATES
+
+def lock_voltage(fit, target=None):
+    """VCTRL at which the behavioural oscillator's cubic gives exactly target, by Newton's method
+    from the fit's grid point."""
+    target = fit.f_target if target is None else target
+    c0, c1, c2, c3 = fit.coefficients
+    v = fit.vctrl_lock
+    for _ in range(20):
+        slope = float(c1 + 2 * c2 * (v - fit.vcentre) + 3 * c3 * (v - fit.vcentre) ** 2)
+        if slope == 0:
+            raise BenchError(f"tuning curve flat at {v:.4f} V")
+        v -= (float(fit.frequency(v)) - target) / slope
+    if abs(float(fit.frequency(v)) - target) > 1.0:
+        raise BenchError(f"no VCTRL gives {target / 1e9:.4f} GHz near {fit.vctrl_lock:.4f} V")
+    return v
+
+
+def handover_phase(fit, edge, helper_rest):
+    """theta0 that ends a count helper_rest after the buffered REF edge at edge. FB then reaches
+    pfd_dz together with the replica's REF, where the helper rests."""
+    end = 0.0 if fit.trigger_rising else 0.5
+    return 2 * math.pi * ((end - fit.f_target * (edge + helper_rest)) % fit.modulus)
+
+
+def count_end(fit, theta0, edge):
+    """Time from the buffered REF edge to the nearest count end, for an oscillator at f_target."""
+    f = fit.f_target
+    end = 0.0 if fit.trigger_rising else 0.5
+    cycles = f * edge + theta0 / (2 * math.pi) - end
+    return -(cycles - fit.modulus * round(cycles / fit.modulus)) / f
+
+
+def handover_offset(dz_h, helper_offset, f_vco, settings=SETTLE):
+    """The largest frequency error (Hz) that leaves HACT clear for helper_cycles REF cycles, the
+    phase moving at most 2 DZ_h in that time. Its sign drives the phase further from the
+    sampler's rest: a positive helper_offset (crossings late at the helper's rest) gets a slow
+    oscillator."""
+    if not dz_h > 0:
+        raise BenchError(f"DZ_h {dz_h!r} must be positive")
+    size = 2 * dz_h * f_vco / (settings["helper_cycles"] * T_REF)
+    return -math.copysign(size, helper_offset)
+
+
+# DECKS
+
+SAVED = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.vctrl)",
+         "v(xpipwake.nz)", "v(xpipwake.vmid)", "v(xpipwake.fb)", "v(xpipwake.up)",
+         "v(xpipwake.dn)", "v(flag)", "v(win)", "v(ss_en)", "v(dz_sel)", "v(g2)"]
+
+
+def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, vctrl=None, title=""):
+    ref_mid = settings["ref_delay"] + settings["ref_edge"] / 2
     window = dict(window, edge=ref_mid)
     vdd = corner_vdd()
-
-    # pfd_dz compares FB with REF through a replica of the divider's latency, so the helper rests
-    # where a count ends on the buffered REF edge; the first count ends fb_offset after it
-    f_start = float(fit.frequency(fit.vcentre))
-    count_end = ref_mid + ref_buffer + s["fb_offset"]
-    theta0 = -2 * math.pi * ((f_start * count_end) % fit.modulus)
-
     product_text = product.PRODUCT.read_text()
-    cells_text = Path(netlist).read_text()
-    loop = product.behavioural_product(product_text, cells_text, product.DIVIDER.read_text(),
-                                       product.COIL.read_text(), fit, window, theta0)
+    loop = product.behavioural_product(product_text, Path(netlist).read_text(),
+                                       product.DIVIDER.read_text(), product.COIL.read_text(),
+                                       fit, window, theta0)
     ports = subckt_ports(product_text, "pipwake")
     hact = "HACT" in {p.upper() for p in ports}
-    saved = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.vctrl)",
-             "v(xpipwake.vmid)", "v(xpipwake.fb)", "v(xpipwake.up)", "v(xpipwake.dn)", "v(flag)",
-             "v(win)", "v(ss_en)", "v(dz_sel)", "v(g2)"]
-    saved += ["v(hact)"] if hact else []
-
+    saved = SAVED + (["v(hact)"] if hact else [])
+    initial = [] if vctrl is None else [
+        "* filter off the lock voltage by the helper's largest frequency error",
+        f".ic v(xpipwake.vctrl)={vctrl:.6g} v(xpipwake.nz)={vctrl:.6g}", ""]
+    # from the hand-over the sampler tracks at once, so the carrier runs from the start
+    carrier = ["alter v.xpipwake.xvco.vgate dc = 1"] if start == "handover" else []
     return "\n".join([
-        f"* settling run at {fit.f_target / 1e9:.2f} GHz: the product loop, its oscillator and"
-        " dividers behavioural",
+        title,
         f".include {header}",
         f".include {netlist}",
         f".include {product.BEHAVIOURAL}",
@@ -318,12 +362,14 @@ def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
         "vvdd vdd 0 {vdd}",
         "vvcc vcc 0 {vcc}",
         "",
-        *bench_lines(ports, fit, vdd, s),
+        *bench_lines(ports, fit, vdd, settings, levels=levels, timed=timed),
         "",
+        *initial,
         ".option method=trap trtol=3",
         ".control",
         "save " + " ".join(saved),
-        *control_lines(vdd, hact, fit.f_target, s),
+        *carrier,
+        *control_lines(vdd, hact, settings, start),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -334,6 +380,31 @@ def settle_deck(header, netlist, fit, window, ref_buffer, settings=SETTLE):
         ".end",
         "",
     ])
+
+
+def settle_deck(header, netlist, fit, window, ref_buffer, helper_rest, offset_hz, settings=SETTLE):
+    """The settling run: FB at the helper's rest (a count ending helper_rest after the buffered
+    REF edge), VCTRL and the filter's inner node offset_hz off the lock voltage, then the
+    hand-over."""
+    edge = settings["ref_delay"] + settings["ref_edge"] / 2 + ref_buffer
+    theta0 = handover_phase(fit, edge, helper_rest)
+    vctrl = lock_voltage(fit, fit.f_target + offset_hz)
+    title = (f"* settling run at {fit.f_target / 1e9:.2f} GHz from the hand-over: the product loop,"
+             " its oscillator and dividers behavioural")
+    return deck(header, netlist, fit, window, theta0, settings, HANDOVER, (), "handover", vctrl, title)
+
+
+def acquire_deck(header, netlist, fit, window, ref_buffer, settings=ACQUIRE):
+    """The acquisition run: VCTRL preset to VMID, the first count fb_offset after the buffered REF
+    edge, then the helper and the hand-over."""
+    s = settings
+    ref_mid = s["ref_delay"] + s["ref_edge"] / 2
+    f_start = float(fit.frequency(fit.vcentre))
+    count_end_time = ref_mid + ref_buffer + s["fb_offset"]
+    theta0 = -2 * math.pi * ((f_start * count_end_time) % fit.modulus)
+    title = (f"* acquisition run at {fit.f_target / 1e9:.2f} GHz from the preset: the product loop,"
+             " its oscillator and dividers behavioural")
+    return deck(header, netlist, fit, window, theta0, s, LEVELS, TIMED, "preset", title=title)
 
 
 def events(log):
@@ -371,6 +442,8 @@ def settle_series(data, fit, settings=SETTLE):
     vdd = corner_vdd()
     t = data["time"]
     crossed = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    if crossed.size < 3:
+        raise BenchError(f"{crossed.size} buffered REF edges in the record")
     source = settings["ref_delay"] + settings["ref_edge"] / 2 + T_REF * np.round(
         (crossed - settings["ref_delay"]) / T_REF)
     edges = source + float(np.mean(crossed - source))
@@ -379,24 +452,8 @@ def settle_series(data, fit, settings=SETTLE):
         "edges": edges,
         "phase": sampler_phase(t, data["v(xpipwake.osc_phase)"], fit.f_target, edges),
         "vctrl": np.interp(edges, t, data["v(xpipwake.vctrl)"]),
+        "period": 1 / fit.f_target,
     }
-
-
-def held_tail(edges, phase, band, cycles):
-    """Equilibrium as the mean of the last cycles edges; NotSettled unless all of them lie within
-    band of it."""
-    edges, phase = np.asarray(edges, float), np.asarray(phase, float)
-    if edges.size != phase.size:
-        raise ValueError(f"{edges.size} edges, {phase.size} phases")
-    if edges.size < 2 * cycles:
-        raise BenchError(f"only {edges.size} REF edges in the record")
-    tail = phase[-cycles:]
-    equilibrium = float(np.mean(tail))
-    spread = float(np.max(np.abs(tail - equilibrium)))
-    if spread > band:
-        raise measure.NotSettled(f"sampler phase strays {spread * 1e12:.1f} ps from its mean over"
-                                 f" the last {cycles} REF cycles")
-    return equilibrium
 
 
 def pulses(t, v, level, start):
@@ -418,11 +475,31 @@ def quiet_before(t, signals, level, start, end, edges, cycles):
     return held and count >= cycles
 
 
-def settle_figures(series, data, moments, settings=SETTLE):
+def after_handover(series, start):
+    """Edges from the first one after start, and the sampler phase there unwrapped along the run
+    and brought within half a period of zero at its end."""
+    edges, phase = series["edges"], series["phase"]
+    keep = edges > start
+    if np.count_nonzero(keep) < 3:
+        raise BenchError(f"only {np.count_nonzero(keep)} REF edges after {start * 1e6:.4f} us")
+    period = series["period"]
+    unwrapped = np.unwrap(phase[keep] * 2 * np.pi / period) * period / (2 * np.pi)
+    unwrapped -= period * np.round(unwrapped[-1] / period)
+    return edges[keep], unwrapped
+
+
+REQUIRED = ("handover", "dzsel", "win_held", "gm_back", "end")
+
+
+def settle_figures(series, data, moments, tau, settings=SETTLE):
+    """The hand-over's response, read on its tail fit (tau: the linear loop's slow time
+    constant), and the helper's pulses after the g_m return."""
     s = settings
     vdd = corner_vdd()
     t = data["time"]
-    for name in ("helper_quiet", "window_start", "handover", "dzsel", "win_held", "gm_back", "held"):
+    required = REQUIRED + (("helper_quiet", "window_start") if "helper_quiet" in moments
+                           or s.get("preset_end", 0) > 0 else ())
+    for name in required:
         if name not in moments:
             raise measure.NotSettled(f"the sequence never reached {name}"
                                      f" (run ended at {t[-1] * 1e6:.3f} us)")
@@ -430,39 +507,52 @@ def settle_figures(series, data, moments, settings=SETTLE):
         raise BenchError(f"the transient stalled at {moments['stalled'] * 1e6:.3f} us")
     if "flag_set" in moments:
         raise BenchError(f"FLAG set after the hand-over at {moments['flag_set'][0] * 1e6:.3f} us")
-
-    # the hand-over must follow a whole window of quiet helper flags
-    helper = [data["v(hact)"]] if "v(hact)" in data else [data["v(xpipwake.up)"], data["v(xpipwake.dn)"]]
     edges = series["edges"]
-    if not quiet_before(t, helper + [data["v(flag)"]], vdd / 2, moments["window_start"],
-                        moments["helper_quiet"], edges, s["helper_cycles"]):
-        raise BenchError(f"hand-over at {moments['handover'] * 1e6:.3f} us before HACT and FLAG"
-                         f" were clear for {s['helper_cycles']} REF cycles")
-    ss_on = measure.crossings(t, data["v(ss_en)"], vdd / 2, "rise")
-    if ss_on.size != 1 or ss_on[0] < moments["helper_quiet"]:
-        raise BenchError("the sampler pump came on other than once after the helper went quiet")
 
-    equilibrium = held_tail(edges, series["phase"], s["band_ps"] * 1e-12, s["tail_cycles"])
-    settle_s = measure.settle_time(edges, series["phase"] - equilibrium, s["band_ps"] * 1e-12,
-                                   edges[0]) + edges[0]
-    preset_end = s["preset_end"]
-    preset_error = np.interp(preset_end, t, data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"])
-    helper_pulses = sum(pulses(t, data[v], vdd / 2, moments["win_held"])
+    # from the preset, the hand-over must follow a whole window of quiet helper flags
+    if "helper_quiet" in moments:
+        helper = [data["v(hact)"]] if "v(hact)" in data else [data["v(xpipwake.up)"], data["v(xpipwake.dn)"]]
+        if not quiet_before(t, helper + [data["v(flag)"]], vdd / 2, moments["window_start"],
+                            moments["helper_quiet"], edges, s["helper_cycles"]):
+            raise BenchError(f"hand-over at {moments['handover'] * 1e6:.3f} us before HACT and FLAG"
+                             f" were clear for {s['helper_cycles']} REF cycles")
+    ss_on = measure.crossings(t, data["v(ss_en)"], vdd / 2, "rise")
+    if ss_on.size != 1 or abs(ss_on[0] - moments["handover"]) > CLEAR_WIDTH:
+        raise BenchError("the sampler pump came on other than once, at the hand-over")
+
+    after, phase = after_handover(series, moments["handover"])
+    read = measure.response(after, phase, after[0], tau, band=s["band_ps"] * 1e-12,
+                            resolution=RESOLUTION)
+    fit = read["fit"]
+
+    # helper pulses from the g_m return to the end, over count_cycles REF cycles at least
+    counted = int(np.count_nonzero((edges > moments["gm_back"]) & (edges <= t[-1])))
+    if counted < s["count_cycles"]:
+        raise BenchError(f"{counted} REF cycles after the g_m return, {s['count_cycles']} needed")
+    helper_pulses = sum(pulses(t, data[v], vdd / 2, moments["gm_back"])
                         for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
-    return {
-        "settle_us": settle_s * 1e6,
-        "helper_quiet_us": moments["helper_quiet"] * 1e6,
+    figures = {
+        "settle_us": (after[0] + read["settle_band"]) * 1e6,
+        "settle_5pct_us": read["settle_5pct"] * 1e6,
+        "overshoot_pct": read["overshoot_pct"],
+        "step_ps": read["step"] * 1e12,
+        "final_ps": read["final"] * 1e12,
+        "peak_us": read["peak_time"] * 1e6,
+        "tail_tau_us": fit.tau * 1e6,
+        "tail_from_us": (fit.start - after[0]) * 1e6,
+        "tail_residual_ps": fit.residual * 1e12,
+        "tail_floor_ps": fit.floor * 1e12,
         "handover_us": moments["handover"] * 1e6,
         "dzsel_us": moments["dzsel"] * 1e6,
-        "win_held_us": moments["win_held"] * 1e6,
         "gm_back_us": moments["gm_back"] * 1e6,
-        "stop_us": moments["held"] * 1e6,
+        "end_us": moments["end"] * 1e6,
         "helper_pulses": helper_pulses,
-        "preset_error_mv": float(preset_error) * 1e3,
-        "equilibrium_ps": equilibrium * 1e12,
+        "counted_cycles": counted,
         "vctrl_final": float(series["vctrl"][-1]),
     }
-
+    if "helper_quiet" in moments:
+        figures["helper_quiet_us"] = moments["helper_quiet"] * 1e6
+    return figures
 
 
 def track_window(header, netlist, folder):
@@ -518,31 +608,54 @@ def track_window(header, netlist, folder):
     return opens[0] - edge, closes[0] - edge, buffered[0] - edge
 
 
-def run(header, netlist, folder, fit):
-    """The settling run on a fit of this corner's oscillator and divider: its figures."""
-    track = track_window(header, netlist, folder / "track")
-    record = dict(vars(fit), track_open=track[0], track_close=track[1], ref_buffer=track[2])
-    (folder / "fit.json").write_text(json.dumps(record, indent=1) + "\n")
-
+def record(deck_text, folder, fit, settings, tau):
+    """Run a settling or acquisition deck and read it: its figures and its series."""
     # the loop run is bounded by its simulated time; signoff's minutes bound the bench
-    log = spice.run(settle_deck(header, netlist, fit, carrier_window(track), track[2]), folder,
-                    "settle", limit_s=None)
+    log = spice.run(deck_text, folder, "settle", limit_s=None)
     data = strictly_increasing(measure.read_wrdata(folder / "settle_raw.txt"))
-    series = settle_series(data, fit)
-    table = np.column_stack([series["edges"], series["phase"] * 1e12, series["vctrl"]])
-    np.savetxt(folder.parent / "settle.csv", table, delimiter=",",
-               header="time_s,phase_ps,vctrl_v", comments="")
-
-    # the preset error goes into the message of a failed run too
-    preset_error = np.interp(SETTLE["preset_end"], data["time"],
-                             data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"]) * 1e3
-    try:
-        figures = settle_figures(series, data, events(log))
-    except (BenchError, measure.NotSettled) as error:
-        raise type(error)(f"{error}; preset error {preset_error:.1f} mV") from error
+    series = settle_series(data, fit, settings)
+    moments = events(log)
+    figures = settle_figures(series, data, moments, tau, settings)
     points = int(re.search(r"settle_points\s+(\d+)", log).group(1))
     figures["steps_per_us"] = points / (data["time"][-1] * 1e6)
-    return figures
+    return figures, series, moments
+
+
+def save_fit(folder, fit, track, **more):
+    values = dict(vars(fit), track_open=track[0], track_close=track[1], ref_buffer=track[2], **more)
+    (folder / "fit.json").write_text(json.dumps(values, indent=1) + "\n")
+
+
+def run_settle(header, netlist, folder, fit, track, helper_rest, offset_hz, tau):
+    """The settling run from the hand-over on a fit of this corner's oscillator and divider."""
+    folder.mkdir(parents=True, exist_ok=True)
+    save_fit(folder, fit, track, helper_rest=helper_rest, offset_hz=offset_hz, tau=tau)
+    text = settle_deck(header, netlist, fit, carrier_window(track), track[2], helper_rest, offset_hz)
+    return record(text, folder, fit, SETTLE, tau)
+
+
+def run_acquire(header, netlist, folder, fit, track, tau):
+    """The acquisition run from the preset: its figures, series and events. The preset error goes
+    into the message of a failed run too."""
+    folder.mkdir(parents=True, exist_ok=True)
+    save_fit(folder, fit, track, tau=tau)
+    text = acquire_deck(header, netlist, fit, carrier_window(track), track[2])
+    try:
+        figures, series, moments = record(text, folder, fit, ACQUIRE, tau)
+    except (BenchError, measure.NotSettled) as error:
+        data = measure.read_wrdata(folder / "settle_raw.txt")
+        preset = np.interp(ACQUIRE["preset_end"], data["time"],
+                           data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"]) * 1e3
+        raise type(error)(f"{error}; preset error {preset:.1f} mV") from error
+    data = measure.read_wrdata(folder / "settle_raw.txt")
+    figures["preset_error_mv"] = float(np.interp(ACQUIRE["preset_end"], data["time"],
+                                                 data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"]) * 1e3)
+    return figures, series, moments
+
+
+def write_table(path, series):
+    table = np.column_stack([series["edges"], series["phase"] * 1e12, series["vctrl"]])
+    np.savetxt(path, table, delimiter=",", header="time_s,phase_ps,vctrl_v", comments="")
 
 
 def plot(table, png):

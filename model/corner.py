@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """One script for every corner: measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-fits the loop model and runs it (stage model), runs the settling run on the fitted oscillator
-and divider (stage settle), or puts the model and the transistor loop through the same REF phase
-step (stage step)."""
+fits the loop model and runs it (stage model), runs the settling run from the hand-over with the
+model beside it (stage settle), or the acquisition from the preset (stage acquire, make acquire)."""
 import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, lpf, pfd, sampler, settle as settling, step as stepping, vco  # noqa: E402
+from benches import divider, lpf, pfd, sampler, settle as settling, vco  # noqa: E402
 from model import fit as fitting, loop, timedomain  # noqa: E402
 from model.fit import RATES  # noqa: E402
 from sim import measure, spice  # noqa: E402
@@ -21,25 +20,9 @@ from sim.spice import BenchError, corner_vdd, cpu_seconds  # noqa: E402
 
 MODEL_JOBS = 3                # ngspice runs side by side in the model's block measurements
 FILTER_FIT_TOLERANCE = 0.05   # fitted R1, C1, C2 against the measured impedance
-STEP_SIZE = 10e-12            # REF phase step of the model and the transistor loop
-STEP_MODULUS = 31             # the step runs at 7.75 GHz, the settling run's rate
-MODEL_REST_US = 2.0           # model run without a step that finds its own rest phase
-
-
-def measure_and_fit(header, netlist, folder, modulus):
-    """The oscillator and divider at this corner, one run at a time, and their fit."""
-    oscillator = vco.oscillator(header, netlist, folder / "vco", RATES[modulus], jobs=1)
-    latency = divider.latency(header, netlist, folder / "divider", modulus)
-    return fitting.fit(oscillator, latency, modulus, vcentre=corner_vdd() / 2)
-
-
-def settle():
-    """The settling run at 7.75 GHz on this corner's fit."""
-    header, netlist = spice.corner_files()
-    folder = spice.run_folder("settle")
-    figures = settling.run(header, netlist, folder, measure_and_fit(header, netlist, folder, 31))
-    figures["cpu_s"] = cpu_seconds()
-    return figures
+STEP_SIZE = 10e-12            # REF phase step of the model bench's time-domain run
+SETTLE_MODULUS = 31           # the settling run is at 7.75 GHz
+CONTROL_EDGE = 20e-12         # a control's edge in the model
 
 
 def measure_model(header, netlist, folder, moduli):
@@ -144,99 +127,116 @@ def model():
     return figures
 
 
-def model_step(params, folder, before, after, start_error, pin=None):
-    """The model through the transistor runs' experiment: BEFORE REF cycles in lock from a phase
-    START_ERROR (s) off the model's own rest phase, the step between edges BEFORE and BEFORE + 1,
-    AFTER (s) after it, less the same run without the step; the helper a guard at DZ_f and the
-    sampler at code 011, as in the transistor decks. The step is STEP_SIZE, or as PIN gives it
-    edge by edge (s, from the first edge of the transistor run, which is the model's edge at
-    t_ref). Returns the settling time (s), overshoot (%), the edges and response (s), the step's
-    edge and the CPU seconds."""
+def model_controls(moments, shift, vdd=timedomain.VDD):
+    """The settling run's control events as the model's PWL controls, each moved by shift into
+    the model's time: the sampler on and g_m 111 at the hand-over, DZSEL at its event, g_m back
+    to 011 at the g_m return."""
+    def rising(t):
+        return [(0.0, 0.0), (t, 0.0), (t + CONTROL_EDGE, vdd)]
+
+    handover, dzsel, back = (moments[name] + shift for name in ("handover", "dzsel", "gm_back"))
+    return {"ss_en": rising(handover), "dzsel": rising(dzsel), "fll_en": vdd, "clr": 0.0,
+            "g0": vdd, "g1": vdd,
+            "g2": rising(handover) + [(back, vdd), (back + CONTROL_EDGE, 0.0)]}
+
+
+def model_replay(params, folder, moments, offset_hz, end, tau):
+    """The model from the settling run's start: at its helper's rest, VCTRL and the inner node
+    offset_hz off the lock point, through the same control events. The transistor run's source
+    edge k is the model's edge k + 1. Returns the model's reading of the response and its FLAG."""
+    s = settling.SETTLE
     t_ref = 1 / params.f_ref
-    vdd = timedomain.VDD
-    controls = {"fll_en": vdd, "dzsel": vdd}
-    rest = timedomain.run(params, folder / "rest", round(MODEL_REST_US * 1e-6 / t_ref) * t_ref,
-                          controls=controls)
-    start = (before + 1) * t_ref
-    stop = start + round(after / t_ref) * t_ref
-    initial = float(rest.phase[-1]) + start_error
-    if pin is None:
-        steps = ((before + 0.5) * t_ref, STEP_SIZE)
-    else:
-        # each edge's change, half a cycle ahead of the edge, up to the run's stop
-        changes = np.diff(np.concatenate([[0.0], np.asarray(pin, float)]))
-        steps = [((i + 0.5) * t_ref, float(d)) for i, d in enumerate(changes)
-                 if d != 0 and (i + 1) * t_ref < stop]
-    stepped = timedomain.run(params, folder / "step", stop, initial_phase=initial, controls=controls,
-                             phase_step=steps)
-    quiet = timedomain.run(params, folder / "baseline", stop, initial_phase=initial, controls=controls)
-    response = stepped.phase - (quiet.phase - quiet.phase[0])
-    settling_s, overshoot = measure.step_metrics(stepped.edges, response, STEP_SIZE, start)
-    return settling_s, overshoot, stepped.edges, response, start, rest.cpu_s + stepped.cpu_s + quiet.cpu_s
+    shift = t_ref - (s["ref_delay"] + s["ref_edge"] / 2)
+    stop = np.ceil((end + shift) / t_ref) * t_ref
+    vctrl = timedomain.lock_point(params, target=params.modulus * params.f_ref + offset_hz)[0]
+    record = timedomain.run(params, folder, stop, initial_phase=-params.helper_offset, vctrl0=vctrl,
+                            inner0=vctrl, controls=model_controls(moments, shift))
+    start = moments["handover"] + shift
+    keep = record.edges > start
+    read = measure.response(record.edges[keep], record.error[keep], record.edges[keep][0], tau,
+                            band=s["band_ps"] * 1e-12, resolution=settling.RESOLUTION)
+    dzsel = moments["dzsel"] + shift
+    return read, int(np.count_nonzero(record.flag[record.edges > dzsel + t_ref])), record, shift
 
 
-def step():
-    """A 10 ps REF phase step on the locked loop at 7.75 GHz, in transistors (the settling run's
-    deck: every block in transistors but the oscillator and dividers, behavioural and fitted at
-    this corner) and in the time-domain model fitted from this corner's block benches, with the
-    same start and the same step; settling time and overshoot compared."""
+def settle():
+    """The settling run at 7.75 GHz from the hand-over, every block in transistors but the
+    oscillator and dividers (behavioural, fitted at this corner), and the time-domain model fitted
+    from this corner's block benches through the same start and control events; settling time
+    and overshoot compared, each read on its own tail fit."""
     header, netlist = spice.corner_files()
-    folder = spice.run_folder("step")
+    folder = spice.run_folder("settle")
     with ThreadPoolExecutor(max_workers=1) as pool:
         track = pool.submit(settling.track_window, header, netlist, folder / "track")
-        measured, _ = measure_model(header, netlist, folder / "blocks", [STEP_MODULUS])
+        measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
         track = track.result()
-    m = measured[STEP_MODULUS]
-    s = stepping.STEP
-    loaded = m["linear"].filter
-    transistors, found = stepping.run(header, netlist, folder / "transistors", m["fit"], track,
-                                      (loaded.c1, loaded.c2), size=STEP_SIZE)
-    model_s, model_overshoot, edges, response, start, model_cpu = model_step(
-        m["parameters"], folder / "timedomain", s["before"], s["after"],
-        transistors["baseline_start_error_ps"] * 1e-12, found["pin"])
+    m = measured[SETTLE_MODULUS]
+    fit, params = m["fit"], m["parameters"]
+    tau = m["linear"].slow_time_constant()
+    helper_rest = dict(replica)["replica_ps"] * 1e-12 - fit.latency
+    offset_hz = settling.handover_offset(params.dz_h, params.helper_offset, fit.f_target)
 
-    # both responses in steps from the edge before the step, on the transistor run's edges
-    before = s["before"]
-    t = found["edges"] - found["edges"][before]
-    measured_steps = (found["output"] - found["output"][before - 1]) / STEP_SIZE
-    model_steps = (response - response[before - 1]) / STEP_SIZE
-    modelled = np.interp(t, edges - start, model_steps)
-    keep = t <= edges[-1] - start
-    pin_steps = found["pin"] / STEP_SIZE
-    np.savetxt(folder.parent / "step.csv", np.column_stack([t * 1e6, measured_steps, modelled, pin_steps])[keep],
-               delimiter=",", header="time_us,transistor_steps,model_steps,pin_steps", comments="", fmt="%.6g")
+    transistors, series, moments = settling.run_settle(header, netlist, folder / "transistors", fit, track,
+                                                       helper_rest, offset_hz, tau)
+    model_read, model_flags, record, shift = model_replay(params, folder / "timedomain", moments, offset_hz,
+                                                          series["edges"][-1], tau)
 
-    transistor_s = transistors["settle_ns"] * 1e-9
-    figures = [
+    # both responses in steps of their own, from the hand-over, for the plot
+    after, phase = settling.after_handover(series, moments["handover"])
+    keep = record.edges > moments["handover"] + shift
+    model_t = record.edges[keep] - shift
+    model_steps = (record.error[keep] - model_read["final"]) / -model_read["step"] + 1
+    transistor_steps = (phase - transistors["final_ps"] * 1e-12) / (-transistors["step_ps"] * 1e-12) + 1
+    np.savetxt(folder.parent / "settle.csv",
+               np.column_stack([after * 1e6, transistor_steps, np.interp(after, model_t, model_steps)]),
+               delimiter=",", header="time_us,transistor_steps,model_steps", comments="", fmt="%.6g")
+
+    transistor_settle = transistors["settle_5pct_us"] * 1e-6
+    return [
         *m["figures"],
-        ("transistor_settle_us", transistor_s * 1e6),
-        ("transistor_overshoot_pct", transistors["overshoot_pct"]),
-        ("model_settle_us", model_s * 1e6),
-        ("model_overshoot_pct", model_overshoot),
-        ("agree_settle_pct", abs(model_s - transistor_s) / transistor_s * 100),
-        ("agree_overshoot_pct", abs(model_overshoot - transistors["overshoot_pct"])
+        *replica,
+        ("helper_rest_ps", helper_rest * 1e12),
+        ("start_offset_mhz", offset_hz / 1e6),
+        ("slow_pole_tau_us", tau * 1e6),
+        *transistors.items(),
+        ("model_settle_5pct_us", model_read["settle_5pct"] * 1e6),
+        ("model_overshoot_pct", model_read["overshoot_pct"]),
+        ("model_step_ps", model_read["step"] * 1e12),
+        ("model_tail_tau_us", model_read["fit"].tau * 1e6),
+        ("model_tail_residual_ps", model_read["fit"].residual * 1e12),
+        ("model_flag_cycles", model_flags),
+        ("agree_settle_pct", abs(model_read["settle_5pct"] - transistor_settle) / transistor_settle * 100),
+        ("agree_overshoot_pct", abs(model_read["overshoot_pct"] - transistors["overshoot_pct"])
          / transistors["overshoot_pct"] * 100),
-        ("rest_ps", transistors["rest_ps"]),
-        ("start_error_ps", transistors["baseline_start_error_ps"]),
-        ("baseline_drift_ps", transistors["baseline_drift_ps"]),
-        ("pin_step_ps", transistors["pin_step_ps"]),
-        ("pin_final_ps", transistors["pin_final_ps"]),
-        ("helper_pulses", transistors["helper_pulses"]),
-        ("win_sets", transistors["win_sets"]),
-        ("transistor_cpu_s", transistors["cpu_s"] + transistors["rest_cpu_s"]),
-        ("model_cpu_s", model_cpu),
+        ("model_cpu_s", record.cpu_s),
         ("cpu_s", cpu_seconds()),
     ]
-    return figures
 
 
-STAGES = {"settle": settle, "model": model, "step": step}
-PLOTS = ("settle", "transfer", "step")
+def acquire():
+    """The acquisition at 7.75 GHz from the preset (VMID, FB 150 ps off the replica): helper,
+    hand-over and lock, read as the settling run."""
+    header, netlist = spice.corner_files()
+    folder = spice.run_folder("acquire")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        track = pool.submit(settling.track_window, header, netlist, folder / "track")
+        measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
+        track = track.result()
+    m = measured[SETTLE_MODULUS]
+    tau = m["linear"].slow_time_constant()
+    figures, series, _ = settling.run_acquire(header, netlist, folder / "transistors", m["fit"], track, tau)
+    settling.write_table(folder.parent / "acquire.csv", series)
+    return [*m["figures"], *replica, ("slow_pole_tau_us", tau * 1e6), *figures.items(),
+            ("cpu_s", cpu_seconds())]
+
+
+STAGES = {"settle": settle, "model": model, "acquire": acquire}
+PLOTS = ("acquire", "transfer", "settle")
 
 
 def main(argv):
     if len(argv) == 6 and argv[1] == "plot" and argv[2] in PLOTS:
-        if argv[2] == "settle":
+        if argv[2] == "acquire":
             settling.plot(argv[3], argv[4])
         else:
             from model import plots

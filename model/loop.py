@@ -47,6 +47,24 @@ class Loop:
         return g / (1 + g)
 
 
+    def poles(self):
+        """Closed-loop poles (rad/s): the roots of
+        (C1 + C2) tau2 s^3 + (C1 + C2) s^2 + K R1 C1 s + K, K = 2 pi K_ss K_vco."""
+        f = self.filter
+        c_total = f.c1 + f.c2
+        tau2 = f.r1 * f.c1 * f.c2 / c_total
+        k = 2 * np.pi * self.kss * self.kvco
+        return np.roots([c_total * tau2, c_total, k * f.r1 * f.c1, k])
+
+    def slow_time_constant(self):
+        """1 / |p| of the real pole nearest the origin, the tail a settling record ends on."""
+        poles = self.poles()
+        real = poles[np.abs(poles.imag) <= 1e-9 * np.abs(poles)].real
+        if real.size == 0 or np.any(real >= 0):
+            raise ValueError(f"closed loop has no stable real pole: {poles}")
+        return float(1 / np.min(np.abs(real)))
+
+
 GRID = np.logspace(3, 9, 6001)     # 1 kHz to 1 GHz, 1000 points a decade
 
 

@@ -1,4 +1,4 @@
-"""Plots of the loop model's runs, from the tables that bench model and bench step write."""
+"""Plots of the loop model's runs, from the tables that bench model and bench settle write."""
 import matplotlib
 
 matplotlib.use("Agg")
@@ -30,15 +30,13 @@ def transfer(path, png, title):
     figure.savefig(png)
 
 
-def step(path, png, title):
+def settle(path, png, title):
     names, data = table(path)
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     axis.plot(data[:, 0], data[:, 1], ".", markersize=3, label="transistors (behavioural oscillator and dividers)")
     axis.plot(data[:, 0], data[:, 2], "-", lw=1, label="time-domain model")
-    if data.shape[1] > 3:
-        axis.plot(data[:, 0], data[:, 3], "-", color="grey", lw=0.5, label="step at the REF pin")
-    axis.set_xlabel("time from the step (us)")
-    axis.set_ylabel("phase, in steps")
+    axis.set_xlabel("time from the start (us)")
+    axis.set_ylabel("phase, in steps from the hand-over")
     axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)

@@ -48,10 +48,10 @@ def frequency(params, band, vctrl):
     return c0 + c1 * x + c2 * x**2 + c3 * x**3 + (c1 + 2 * c2 * x + 3 * c3 * x**2) * (vctrl - clamped)
 
 
-def lock_point(params, band=None):
-    """VCTRL at which the band runs at M f_ref, and the tuning slope there."""
+def lock_point(params, band=None, target=None):
+    """VCTRL at which the band runs at M f_ref (or at target, Hz), and the tuning slope there."""
     band = params.band if band is None else band
-    target = params.modulus * params.f_ref
+    target = params.modulus * params.f_ref if target is None else target
     grid = np.linspace(-2.0, 4.0, 6001)
     offset = frequency(params, band, grid) - target
     exact = np.nonzero(offset == 0)[0]

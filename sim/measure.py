@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -234,6 +235,109 @@ def step_metrics(t, phase, step, start):
     excursion = np.max(math.copysign(1.0, step) * (after - final))
     overshoot = max(0.0, float(excursion)) / abs(step) * 100.0
     return settling, overshoot
+
+
+@dataclass
+class TailFit:
+    final: float             # a of a + b exp(-(t - start) / tau)
+    amplitude: float         # b
+    tau: float
+    start: float             # first time of the fitted tail
+    residual: float          # rms of the fit's residual
+    floor: float             # the record's own white noise, rms
+
+
+FLOOR_FACTOR = 2.0            # the residual may stand this far above the noise floor
+TAU_TOLERANCE = 0.3           # tau against the linear loop's slow real pole
+TAIL_POINTS = 20
+
+
+def noise_floor(values):
+    """White noise of a record, rms, from its second differences: a smooth tail adds next to
+    nothing to them, and white noise of rms s gives them rms s * sqrt(6)."""
+    values = _vector(values, "record", 3)
+    return float(np.sqrt(np.mean(np.diff(values, 2) ** 2) / 6))
+
+
+def tail_fit(t, v, start, tau_expected, resolution=0.0):
+    """a + b exp(-(t - start) / tau) by least squares on t >= start: a and b linear for each tau,
+    tau by a bounded search within TAU_TOLERANCE of tau_expected and a step beyond it either side.
+    NotSettled unless tau lies within TAU_TOLERANCE of tau_expected and the residual within
+    FLOOR_FACTOR of the record's noise floor, taken as no less than the record's resolution (a
+    noiseless record has a floor of rounding alone)."""
+    t, v = _pair(t, v, 3)
+    tau_expected = float(tau_expected)
+    if not (math.isfinite(tau_expected) and tau_expected > 0):
+        raise ValueError(f"expected tau must be positive, not {tau_expected}")
+    tail = t >= start
+    if np.count_nonzero(tail) < TAIL_POINTS:
+        raise NotSettled(f"{np.count_nonzero(tail)} points after {start:.4g}, the tail fit needs"
+                         f" {TAIL_POINTS}")
+    x, y = t[tail] - start, v[tail]
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(x), np.exp(-x / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        return coefficients, float(np.sqrt(np.mean((basis @ coefficients - y) ** 2)))
+
+    # golden section on log tau over twice the accepted span, so an edge minimum shows as a miss
+    low, high = math.log(tau_expected * (1 - 2 * TAU_TOLERANCE)), math.log(tau_expected * (1 + 2 * TAU_TOLERANCE))
+    ratio = (math.sqrt(5) - 1) / 2
+    a, b = high - ratio * (high - low), low + ratio * (high - low)
+    fa, fb = solve(math.exp(a))[1], solve(math.exp(b))[1]
+    for _ in range(60):
+        if fa < fb:
+            high, b, fb = b, a, fa
+            a = high - ratio * (high - low)
+            fa = solve(math.exp(a))[1]
+        else:
+            low, a, fa = a, b, fb
+            b = low + ratio * (high - low)
+            fb = solve(math.exp(b))[1]
+    tau = math.exp((low + high) / 2)
+    (final, amplitude), residual = solve(tau)
+    fit = TailFit(final=float(final), amplitude=float(amplitude), tau=tau, start=float(start),
+                  residual=residual, floor=max(noise_floor(y), float(resolution)))
+    if abs(tau / tau_expected - 1) > TAU_TOLERANCE:
+        raise NotSettled(f"tail tau {tau:.4g} s lies over {TAU_TOLERANCE:.0%} from the loop's"
+                         f" slow pole, {tau_expected:.4g} s")
+    if fit.residual > FLOOR_FACTOR * fit.floor:
+        raise NotSettled(f"tail fit residual {fit.residual:.3g} over {FLOOR_FACTOR:g} times the"
+                         f" noise floor {fit.floor:.3g}")
+    return fit
+
+
+def response(t, v, start, tau_expected, band=None, resolution=0.0):
+    """A settling record read on its tail fit. The record moves from its value at start toward
+    the fitted final value; the peak is its largest excursion that way, and the fit runs from
+    twice the peak's time after start to the end. Returns a dict: final, step (final less the
+    value at start), peak_time, overshoot_pct (largest excursion past the final value over the
+    step), settle_5pct (time from start to stay within 5 % of the step), settle_band (the same
+    within band, if given) and the fit."""
+    t, v = _pair(t, v, 3)
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start} lies outside the record {t[0]}..{t[-1]}")
+    initial = _interpolate(t, v, start)
+    after = t >= start
+    late = v[after][-max(TAIL_POINTS, np.count_nonzero(after) // 10):]
+    direction = math.copysign(1.0, float(np.mean(late)) - initial)
+    travel = direction * (v[after] - initial)
+    peak = int(np.argmax(travel))
+    if peak >= travel.size - TAIL_POINTS:
+        # no overshoot: the rise to 95 % of the travel stands in for the peak
+        peak = int(np.nonzero(travel >= 0.95 * travel[peak])[0][0])
+    peak_time = float(t[after][peak] - start)
+    fit = tail_fit(t, v, start + 2 * peak_time, tau_expected, resolution)
+    step = fit.final - initial
+    if step * direction <= 0:
+        raise NotSettled(f"the tail's final value {fit.final:.4g} lies behind the start {initial:.4g}")
+    past = float(np.max(direction * (v[after] - fit.final)))
+    found = {"final": fit.final, "step": step, "peak_time": peak_time,
+             "overshoot_pct": max(0.0, past) / abs(step) * 100,
+             "settle_5pct": settle_time(t, v - fit.final, 0.05 * abs(step), start), "fit": fit}
+    if band is not None:
+        found["settle_band"] = settle_time(t, v - fit.final, band, start)
+    return found
 
 
 # OSCILLATOR BANDS
