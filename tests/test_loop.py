@@ -29,3 +29,14 @@ def test_bandwidth_needs_a_fall_through_3_db():
     flat = loop.Loop(kss=1.0, kvco=1e12, filter=loop.Filter(r1=9e3, c1=56e-12, c2=1.6e-12))
     with pytest.raises(ValueError):
         loop.bandwidth(flat)
+
+
+def test_slow_pole_of_the_typical_loop():
+    # third design review's typical loop: a real pole near -0.36 MHz, tau about 0.44 us
+    linear = loop.Loop(kss=0.669e-6, kvco=462e6, filter=loop.Filter(9.01e3, 56.4e-12, 1.86e-12))
+    assert linear.slow_time_constant() == pytest.approx(0.443e-6, rel=0.01)
+    poles = linear.poles()
+    assert poles.size == 3 and np.all(poles.real < 0)
+    # more gain pulls the slow pole towards the zero at 1 / (R1 C1)
+    boosted = loop.Loop(kss=3 * 0.669e-6, kvco=462e6, filter=linear.filter)
+    assert linear.slow_time_constant() < boosted.slow_time_constant() < 9.01e3 * 56.4e-12

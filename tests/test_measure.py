@@ -398,3 +398,69 @@ def test_stable_zero_fails_without_a_crossing_or_with_a_bad_sign():
         measure.stable_zero(phases, 0.5 * np.sin(phases) - 0.8, +1)
     with pytest.raises(ValueError):
         measure.stable_zero(phases, np.sin(phases), 0)
+
+
+# TAIL FIT
+
+def third_order(step, t):
+    """A step's error through the plan's loop at typical: a complex pair and a slow real pole."""
+    from scipy import signal
+    from model import loop
+    linear = loop.Loop(kss=0.669e-6, kvco=462e6, filter=loop.Filter(9.01e3, 56.4e-12, 1.86e-12))
+    f = linear.filter
+    c_total = f.c1 + f.c2
+    tau2 = f.r1 * f.c1 * f.c2 / c_total
+    denominator = np.real(np.poly(linear.poles())) * c_total * tau2
+    _, error = signal.step(signal.lti([c_total * tau2, c_total, 0, 0], denominator), T=t)
+    return step * error, linear.slow_time_constant()
+
+
+@pytest.mark.parametrize("step", [40e-12, -25e-12])
+def test_response_reads_the_tail_not_a_window(step):
+    t = np.arange(0, 1.6e-6, 4e-9)
+    error, tau = third_order(step, t)
+    noise = np.random.default_rng(7).normal(0, 0.1e-12, t.size)
+    found = measure.response(t, 5e-12 + error + noise, 0.0, tau, band=2e-12, resolution=0.01e-12)
+    assert found["final"] == pytest.approx(5e-12, abs=0.1e-12)
+    assert found["step"] == pytest.approx(-step, rel=0.01)
+    # the linear loop's own figures: 9.5 % overshoot, 0.55 us to 5 %
+    assert found["overshoot_pct"] == pytest.approx(9.5, abs=1.0)
+    assert found["settle_5pct"] == pytest.approx(0.55e-6, rel=0.1)
+    assert found["fit"].tau == pytest.approx(tau, rel=0.1)
+    assert found["fit"].start == pytest.approx(2 * found["peak_time"])
+
+
+def test_window_mean_would_read_the_slow_tail():
+    # the last tenth's mean still sits on the tail: the fitted final value does not
+    t = np.arange(0, 1.2e-6, 4e-9)
+    error, tau = third_order(40e-12, t)
+    found = measure.response(t, error, 0.0, tau, resolution=0.01e-12)
+    mean = float(np.mean(error[t >= 1.08e-6]))
+    assert abs(found["final"]) < 0.05e-12 < abs(mean)
+
+
+def test_tail_fit_refuses_a_wrong_pole_a_rough_tail_or_a_short_record():
+    t = np.arange(0, 2e-6, 4e-9)
+    tail = 3e-12 * np.exp(-t / 0.44e-6)
+    assert measure.tail_fit(t, tail, 0.0, 0.44e-6, 0.01e-12).tau == pytest.approx(0.44e-6, rel=1e-3)
+    # a tail twice as fast is not the loop's slow pole, nor one twice as slow
+    for tau in (0.22e-6, 0.88e-6):
+        with pytest.raises(measure.NotSettled, match="slow pole"):
+            measure.tail_fit(t, 3e-12 * np.exp(-t / tau), 0.0, 0.44e-6, 0.01e-12)
+    ringing = tail + 0.5e-12 * np.sin(2 * np.pi * 3e6 * t)
+    with pytest.raises(measure.NotSettled):
+        measure.tail_fit(t, ringing, 0.0, 0.44e-6, 0.01e-12)
+    with pytest.raises(measure.NotSettled, match="points"):
+        measure.tail_fit(t, tail, 1.95e-6, 0.44e-6)
+    with pytest.raises(ValueError):
+        measure.tail_fit(t, tail, 0.0, -0.44e-6)
+    with pytest.raises(ValueError):
+        measure.tail_fit(t, np.where(t > 1e-6, np.nan, tail), 0.0, 0.44e-6)
+
+
+def test_noise_floor_of_white_noise_and_a_smooth_tail():
+    values = np.random.default_rng(3).normal(0, 0.2, 5000)
+    assert measure.noise_floor(values) == pytest.approx(0.2, rel=0.05)
+    assert measure.noise_floor(np.exp(-np.arange(500) / 100.0)) < 1e-4
+    with pytest.raises(ValueError):
+        measure.noise_floor([1.0, 2.0])

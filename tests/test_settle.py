@@ -1,12 +1,28 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
 from benches import product, settle
+from model.fit import Fit
 from sim import measure, netlist, spice
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+# the cells the behavioural deck copies devices from, cut to those devices
+CELLS = """
+.subckt cml_buf INP INN OUTP OUTN EN IB VCC VSS
+XMD IB IB VSS VSS sg13_hv_nmos w=10e-6 l=0.5e-6 ng=1 m=1
+XMOFF VSS EN IB IB sg13_lv_pmos w=20e-6 l=0.13e-6 ng=4 m=1
+.ends cml_buf
+.subckt presc45 INP INN MC RSTN OUT EN IB VCC VDD VSS
+XQdiode IB IB emitter_diode VSS npn13G2 nx=1
+XRdiode emitter_diode VSS VSS rppd w=0.5e-6 l=1.67e-6 m=1 b=0
+.ends presc45
+.subckt div4 CK RSTN Q S0 S1 VDD VSS
+.ends div4
+"""
 
 PRODUCT = """.subckt pipwake REF FB
 + VCC VSS
@@ -124,20 +140,6 @@ def test_pulses_counted_after_the_start_only():
         settle.pulses(t[::-1], v, 0.6, 0.0)
 
 
-def test_held_tail_mean_and_its_band():
-    edges = 4e-9 * np.arange(120)
-    phase = 26e-12 + 1.5e-12 * np.cos(np.arange(120))
-    assert settle.held_tail(edges, phase, 2e-12, 50) == pytest.approx(26e-12, abs=0.3e-12)
-    # 2.5 ps away from the mean on either side fails
-    for sign in (1, -1):
-        strayed = phase.copy()
-        strayed[-7] = 26e-12 + sign * 2.6e-12
-        with pytest.raises(measure.NotSettled):
-            settle.held_tail(edges, strayed, 2e-12, 50)
-    with pytest.raises(spice.BenchError):
-        settle.held_tail(edges[:60], phase[:60], 2e-12, 50)
-
-
 def test_sampler_phase_sign_and_size():
     f = 7.75e9
     edges = 1e-9 + 4e-9 * np.arange(3)
@@ -154,9 +156,190 @@ def test_repeated_time_points_dropped():
 
 
 def test_first_check_falls_between_ref_edges_after_the_preset():
-    grid = settle.first_grid()
-    ref_mid = settle.SETTLE["ref_delay"] + settle.SETTLE["ref_edge"] / 2
+    grid = settle.first_grid(settle.ACQUIRE)
+    ref_mid = settle.ACQUIRE["ref_delay"] + settle.ACQUIRE["ref_edge"] / 2
     cycles = (grid - settle.GRID_OFFSET - ref_mid) / settle.T_REF
     assert cycles == pytest.approx(round(cycles)) and round(cycles) % 4 == 0
-    assert grid > settle.SETTLE["preset_end"]
+    assert grid > settle.ACQUIRE["preset_end"]
     assert math.isclose(grid - settle.GRID_OFFSET, ref_mid + 16 * settle.T_REF)
+    # from the hand-over the first check comes on the first REF cycle
+    assert math.isclose(settle.first_grid(settle.SETTLE), ref_mid + settle.GRID_OFFSET)
+
+
+# START STATE
+
+FIT = Fit(modulus=31, f_target=7.75e9, band=2, vcentre=0.6,
+          coefficients=(7794580474.0, -459708801.9, -86736077.5, 458769715.6), vlow=0.25,
+          vhigh=0.95, amplitude=0.29, rtank=115.0, latency=491.6e-12, trigger_rising=True,
+          vctrl_lock=0.69625, kvco=-463.7e6)
+WINDOW = {"open": -0.0107e-9, "close": 0.6029e-9, "ramp_open": 0.04e-9, "ramp_close": 0.01e-9}
+
+
+def test_lock_voltage_gives_exactly_the_target():
+    v = settle.lock_voltage(FIT)
+    assert abs(float(FIT.frequency(v)) - FIT.f_target) < 1.0
+    assert abs(v - FIT.vctrl_lock) < 1e-3
+    slow = settle.lock_voltage(FIT, FIT.f_target - 1.3e6)
+    assert float(FIT.frequency(slow)) == pytest.approx(FIT.f_target - 1.3e6, abs=1.0)
+    assert slow > v    # K_vco is negative
+
+
+@pytest.mark.parametrize("rest", [-40e-12, 1e-12, 4.3e-12, 61e-12])
+@pytest.mark.parametrize("rising", [True, False])
+def test_handover_phase_ends_a_count_at_the_helper_rest(rest, rising):
+    fit = Fit(**dict(vars(FIT), trigger_rising=rising))
+    edge = 1.025e-9 + 91.3e-12
+    theta0 = settle.handover_phase(fit, edge, rest)
+    assert settle.count_end(fit, theta0, edge) == pytest.approx(rest, abs=1e-16)
+    # a falling count end puts the rising crossing half a period away
+    edges = edge + 4e-9 * np.arange(3)
+    phase = settle.sampler_phase(np.array([0.0, 1e-6]), np.full(2, theta0), fit.f_target, edges)
+    shift = 0.0 if rising else 0.5 / fit.f_target
+    wrapped = (rest + shift + 0.5 / fit.f_target) % (1 / fit.f_target) - 0.5 / fit.f_target
+    assert phase == pytest.approx([wrapped] * 3, abs=1e-15)
+
+
+def test_handover_offset_size_and_sign():
+    # 2 DZ_h of phase over 64 REF cycles: 21 ps at 7.75 GHz is 1.27 MHz
+    size = 2 * 21e-12 * 7.75e9 / (64 * 4e-9)
+    assert settle.handover_offset(21e-12, 45e-12, 7.75e9) == pytest.approx(-size, rel=1e-12)
+    assert settle.handover_offset(21e-12, -45e-12, 7.75e9) == pytest.approx(size, rel=1e-12)
+    assert settle.handover_offset(42e-12, 45e-12, 7.75e9) == pytest.approx(-2 * size, rel=1e-12)
+    with pytest.raises(spice.BenchError):
+        settle.handover_offset(0.0, 45e-12, 7.75e9)
+
+
+def test_settle_deck_starts_at_the_handover(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.param vdd=1.2\n.param vcc=2.5\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "vco_cell.spice").read_text() + CELLS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = settle.settle_deck(header, cells, FIT, WINDOW, 91.3e-12, 4.4e-12, -1.27e6)
+    lines = text.splitlines()
+    levels = {m.group(1): m.group(2) for m in
+              (re.match(r"vlogic_(\w+) \w+ 0 (.*)$", x) for x in lines) if m}
+    expected = {"g0": "1.2", "g1": "1.2", "g2": "0", "dz_sel": "0", "ss_en": "0", "pfd_en": "1.2",
+                "preset": "0", "fll_en": "1.2", "sleep": "0", "flag_clr": "0", "win_clr": "0"}
+    for port, value in expected.items():
+        assert levels[port] == value, port
+    v = settle.lock_voltage(FIT, FIT.f_target - 1.27e6)
+    assert f".ic v(xpipwake.vctrl)={v:.6g} v(xpipwake.nz)={v:.6g}" in lines
+    # carrier on before the transient, and the hand-over sequence from state 0 to 2
+    gate = lines.index("alter v.xpipwake.xvco.vgate dc = 1")
+    assert lines.index("let state = 0") > gate
+    first = lines.index("    if state eq 0")
+    branch = [x.strip() for x in lines[first + 1:lines.index("    else", first)]]
+    assert "let state = 2" in branch and "alter vlogic_win_clr dc = 1.2" in branch
+    assert "let span = 1.25e-06" in lines and "let counted = 4e-07" in lines
+    osc = next(x for x in lines if x.startswith("xvco "))
+    theta0 = float(re.search(r"theta0=(\S+)", osc).group(1))
+    assert settle.count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(4.4e-12, abs=1e-16)
+
+
+def test_acquire_deck_runs_the_helper_from_the_preset(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.param vdd=1.2\n.param vcc=2.5\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "vco_cell.spice").read_text() + CELLS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    lines = settle.acquire_deck(header, cells, FIT, WINDOW, 91.3e-12).splitlines()
+    assert not any(x.startswith(".ic") for x in lines)
+    assert "alter v.xpipwake.xvco.vgate dc = 1" in [x.strip() for x in lines]
+    assert not lines[lines.index(".control") + 2].startswith("alter")
+    first = lines.index("    if state eq 0")
+    branch = [x.strip() for x in lines[first + 1:lines.index("    else", first)]]
+    assert "let state = 1" in branch and "alter vlogic_win_clr dc = 1.2" not in branch
+    assert any(x.startswith("vlogic_preset preset_source 0 pwl(") for x in lines)
+
+
+def test_control_start_must_be_known():
+    with pytest.raises(ValueError):
+        settle.control_lines(1.2, True, settle.SETTLE, "cold")
+
+
+# READING THE RESPONSE
+
+def synthetic(handover=20e-9, gm_back=0.6e-6, end=1.3e-6, pulse_at=None, wrap=False):
+    """A settling record: the sampler phase from 40 ps to 5 ps as the linear loop would, and a
+    helper pulse if asked."""
+    f = FIT.f_target
+    t = np.arange(0, end, 25e-12)
+    x = np.clip(t - handover, 0, None)
+    tau, wn = 0.44e-6, 2 * np.pi * 4.7e6
+    error = 35e-12 * np.exp(-x * wn) * (1 + wn * x * 0.2) * np.cos(x * wn * 0.4) + 1.5e-12 * np.exp(-x / tau)
+    phase = 5e-12 + np.where(t < handover, 36.5e-12, error)
+    edges = 1.025e-9 + 91e-12 + 4e-9 * np.arange(int(end / 4e-9))
+    theta = -2 * np.pi * f * (np.interp(t, edges, np.interp(edges, t, phase), left=phase[0])) - 2 * np.pi * f * t
+    if wrap:
+        theta = theta - 2 * np.pi * 3
+    ref = np.zeros_like(t)
+    for e in edges:
+        ref += np.interp(t, [e - 25e-12, e + 25e-12, e + 2e-9, e + 2.05e-9], [0, 1.2, 1.2, 0], left=0, right=0)
+    up = np.zeros_like(t)
+    if pulse_at is not None:
+        up = np.where((t > pulse_at) & (t < pulse_at + 0.4e-9), 1.2, 0.0)
+    ss = np.where(t > handover, 1.2, 0.0)
+    data = {"time": t, "v(ref)": ref, "v(xpipwake.osc_phase)": theta,
+            "v(xpipwake.vctrl)": np.full_like(t, 0.7), "v(xpipwake.up)": up,
+            "v(xpipwake.dn)": np.zeros_like(t), "v(flag)": np.zeros_like(t), "v(ss_en)": ss,
+            "v(hact)": np.zeros_like(t)}
+    moments = {"handover": handover, "dzsel": handover + 16e-9, "win_held": gm_back,
+               "gm_back": gm_back, "end": end - 1e-9}
+    return data, moments
+
+
+@pytest.fixture
+def typical(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.param vdd=1.2\n.param vcc=2.5\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+
+
+def test_settle_figures_from_the_tail_fit(typical):
+    data, moments = synthetic()
+    series = settle.settle_series(data, FIT)
+    figures = settle.settle_figures(series, data, moments, 0.44e-6)
+    # from 41.5 ps to the final 5 ps, less the first edge's share of the decay
+    assert figures["final_ps"] == pytest.approx(5.0, abs=0.1)
+    assert figures["step_ps"] == pytest.approx(-36.5, abs=1.5)
+    assert figures["tail_tau_us"] == pytest.approx(0.44, rel=0.2)
+    assert figures["helper_pulses"] == 0 and figures["counted_cycles"] >= 100
+    assert 0 < figures["settle_us"] < 1.3
+
+
+def test_settle_figures_count_a_helper_pulse_after_the_gm_return(typical):
+    data, moments = synthetic(pulse_at=0.9e-6)
+    series = settle.settle_series(data, FIT)
+    assert settle.settle_figures(series, data, moments, 0.44e-6)["helper_pulses"] == 1
+    data, moments = synthetic(pulse_at=0.3e-6)
+    series = settle.settle_series(data, FIT)
+    assert settle.settle_figures(series, data, moments, 0.44e-6)["helper_pulses"] == 0
+
+
+def test_settle_figures_fail_on_a_short_count_a_missing_event_or_flag(typical):
+    data, moments = synthetic(gm_back=1.0e-6)
+    series = settle.settle_series(data, FIT)
+    with pytest.raises(spice.BenchError, match="REF cycles after the g_m return"):
+        settle.settle_figures(series, data, moments, 0.44e-6)
+    data, moments = synthetic()
+    del moments["end"]
+    with pytest.raises(measure.NotSettled):
+        settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
+    data, moments = synthetic()
+    moments["flag_set"] = [0.8e-6]
+    with pytest.raises(spice.BenchError, match="FLAG"):
+        settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
+    # a tail that is not the loop's slow pole
+    data, moments = synthetic()
+    with pytest.raises(measure.NotSettled):
+        settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.15e-6)
+
+
+def test_after_handover_unwraps_through_whole_periods(typical):
+    data, moments = synthetic(wrap=True)
+    series = settle.settle_series(data, FIT)
+    edges, phase = settle.after_handover(series, moments["handover"])
+    assert edges[0] > moments["handover"]
+    assert abs(phase[-1]) < 0.5 / FIT.f_target
+    assert np.max(np.abs(np.diff(phase))) < 10e-12
