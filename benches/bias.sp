@@ -126,5 +126,6 @@ meas tran off_vdd find i(vvdd) at=49u
 meas tran off_vcc find i(vvcc) at=49u
 let ioff = -(off_vdd + off_vcc)*1e6
 echo "i_off_ua = $&ioff"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -77,5 +77,6 @@ alter ven dc=0
 op
 let ioff = -i(vvcc)*1e6
 echo "i_vcc_off_ua = $&ioff"
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -308,6 +308,7 @@ def main():
     for rate in ("7g75", "7g50"):
         for name, value in whole_divider(header, netlist, folder, vdd, vcc, rate).items():
             print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {spice.cpu_seconds():.6g}")
 
 
 if __name__ == "__main__":

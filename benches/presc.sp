@@ -66,5 +66,6 @@ foreach mode 1 0
     echo "first_edge_cycles4 = $&first"
   end
 end
+shell python3 $ROOT/benches/ngspice_cpu.py
 .endc
 .end

@@ -78,7 +78,10 @@ def values(log_text):
 
 
 def print_figures(figures, bench, digits=6):
-    """Figures as 'name = number' on stdout, and the ngspice CPU time on stderr (no '=' there)."""
+    """Figures as 'name = number' on stdout, cpu_s last unless given, and the ngspice CPU time on
+    stderr (no '=' there)."""
+    figures = dict(figures)
+    figures.setdefault("cpu_s", cpu_seconds())
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SpiceError(f"{name} is not finite")
