@@ -8,8 +8,12 @@ from sim import spice
 def test_print_figures_prints_each_and_refuses_nan(capsys):
     spice.print_figures({"count_err": 0, "power_mw": 29.0278}, "lock")
     out, err = capsys.readouterr()
-    assert out.splitlines() == ["count_err = 0", "power_mw = 29.0278"]
+    lines = out.splitlines()
+    assert lines[:2] == ["count_err = 0", "power_mw = 29.0278"]
+    assert len(lines) == 3 and lines[2].startswith("cpu_s = ") and float(lines[2].split()[-1]) > 0
     assert "=" not in err
+    spice.print_figures({"cpu_s": 12.5}, "lock")
+    assert capsys.readouterr()[0].splitlines() == ["cpu_s = 12.5"]
     with pytest.raises(spice.SpiceError):
         spice.print_figures({"power_mw": math.nan}, "lock")
 
