@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor work, by reading and hand
-calculation. Each row gives the failing case, its severity, the fix taken into the design (or the
+The plan was reviewed before and during the first transistor work, and again once the model, the
+step bench and the settling run had landed, by reading and hand calculation. Each row gives the failing case, its severity, the fix taken into the design (or the
 reason for none) and the run or test that covers it. Status is kept in ``doc/review.md``.
 
 First review
@@ -219,3 +219,75 @@ runs of the reviewers' own.
        stops once the phase has held 2 ps for 50 REF cycles; a lighter pfd_dz; fewer lock-bench runs.
      - bench ``settle`` (its deck and ``cpu_s``); bench ``lock`` (``cpu_s``); CI's printed wall time
        and CPU minutes; ``doc/speed.md``
+
+Third and fourth reviews
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The model's helper pumps I_fll times the error beyond DZ_h (0.2 fC at DZ_h + 3 ps) where the
+       cell holds its first pulse to about 400 ps (14 to 22 fC), and trips HACT and FLAG exactly at
+       the dead zones; the model's helper parks at DZ_h with HACT set and never hands over. Its
+       sampler pulls 21 to 39 % harder than the measured S-curve.
+     - high
+     - Each model block by its measured law: the helper's held charge past DZ_h, HACT and FLAG at
+       their measured thresholds, the sampler's charge-against-phase curve, C2 as everything on
+       VCTRL.
+     - pending (the model's laws); ``make acquire`` records the transistor acquisition it must meet
+   * - R22
+     - The step bench read overshoot and settling against the mean of its last tenth, still on the
+       loop's slow real pole (about 0.44 us at typical): 9.5 % overshoot read as 8.2 %.
+     - high
+     - Both sides read against a final value fitted as a + b·exp(-t/tau) on the tail alone; bench
+       ``step`` removed.
+     - bench ``settle`` (``agree_settle_pct``, ``agree_overshoot_pct``); ``tests/test_measure.py``
+       (a third-order response read on its tail, and the window mean that misses it)
+   * - R23
+     - The settling run stopped once a window's mean held 2 ps, 2 ps from the true equilibrium, so
+       settle_us read 0.21 us after the hand-over against a true 0.52 us; the helper's pulses were
+       counted over 8 REF cycles.
+     - high
+     - settle_us read against the tail fit; the run lasts 1.25 us after the hand-over and at least
+       100 REF cycles after the g_m return, over which the helper's pulses are counted.
+     - bench ``settle`` (``settle_us``, ``helper_pulses``, ``counted_cycles``)
+   * - R24
+     - CI took 81 minutes of wall and 526 CPU minutes, led by the settling run's 3.5 us of
+       acquisition at 17 CPU minutes a microsecond, the step bench and the lock bench.
+     - high
+     - The settling run in CI starts at the hand-over and serves the settling and agreement rows in
+       one transistor run; the acquisition is ``make acquire``; every bench prints ``cpu_s``.
+     - ``.ci/run`` (wall time and CPU minutes); ``doc/speed.md``
+   * - R25
+     - A tail fit started before the overshoot takes the trough for the final value (overshoot read
+       under 1 %).
+     - high
+     - The fit runs from twice the peak's time to the end and is accepted only with tau within 30 %
+       of the linear loop's slow pole and its residual within twice the record's noise floor.
+     - ``tests/test_measure.py`` (a wrong pole, a ringing tail and a short record refused); bench
+       ``settle``
+   * - R26
+     - The budgets could not hold: the plan's own lines summed over its total, the mismatch rows and
+       the fault reruns were left out, and a lock run with the helper at DZ_f would pump 120 fC a
+       cycle with FB 1.1 to 1.7 ns off.
+     - medium
+     - Budgets from measured figures (about 400 CPU minutes and 60 minutes of wall on 8 cores); the
+       lock bench keeps the helper off; the specification's 30 minutes recorded as out of reach.
+     - ``doc/speed.md``; ``signoff/pending`` (``ci_wall``); bench ``lock`` (``cpu_s``)
+   * - R27
+     - A settling run started at the sampler's own rest never reads HACT or WIN, so two met rows
+       could no longer fail; at fast one held helper pulse from DZ_h lands only 1 to 3 ps inside
+       HACT's threshold.
+     - high
+     - The settling run starts in the state the helper leaves (HACT and FLAG clear, FB at the
+       helper's rest, the largest frequency error the 64-cycle rule admits, g_m 111 at the
+       hand-over) and runs make-before-break, the WIN hold and the g_m return on transistors; a pfd
+       row holds HACT's threshold 3 ps inside where one held pulse lands.
+     - bench ``settle``; bench ``pfd`` (``hact_margin_*``)

@@ -1,0 +1,35 @@
+import pytest
+
+from model import corner, timedomain
+
+VDD = timedomain.VDD
+
+
+def level(points, t):
+    """A PWL control's level at t, from its (time, volts) pairs."""
+    times, volts = zip(*points)
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1
+    return volts[-1] if t > times[-1] else volts[0]
+
+
+def test_model_controls_replay_the_events_shifted():
+    moments = {"handover": 19.027e-9, "dzsel": 35.027e-9, "gm_back": 0.61e-6, "end": 1.27e-6}
+    shift = 4e-9 - 1.025e-9
+    controls = corner.model_controls(moments, shift)
+    handover, dzsel, back = (moments[n] + shift for n in ("handover", "dzsel", "gm_back"))
+    assert level(controls["ss_en"], handover - 1e-12) == 0 and level(controls["ss_en"], handover + 0.1e-9) == VDD
+    assert level(controls["dzsel"], dzsel - 1e-12) == 0 and level(controls["dzsel"], dzsel + 0.1e-9) == VDD
+    # g_m 111 from the hand-over to the g_m return, 011 before and after
+    g2 = controls["g2"]
+    assert [level(g2, t) for t in (handover - 1e-12, handover + 1e-9, back - 1e-12, back + 1e-9)] == \
+        [0, VDD, VDD, 0]
+    assert controls["g0"] == controls["g1"] == controls["fll_en"] == VDD and controls["clr"] == 0.0
+    # the grid check lies midway between two of the model's REF edges
+    assert (handover % 4e-9) == pytest.approx(2e-9, abs=0.1e-9)
+
+
+def test_model_controls_need_every_event():
+    with pytest.raises(KeyError):
+        corner.model_controls({"handover": 1e-8, "dzsel": 3e-8}, 0.0)
