@@ -25,12 +25,14 @@ SETTLE = {
     "band_ps": 2.0,
     "helper_cycles": 64,      # HACT and FLAG clear this many REF cycles before the hand-over
     "win_cycles": 32,         # CLK62 cycles of WIN and FLAG clear before g_m goes back
-    "span": 1.25e-6,          # loop after the hand-over, for the tail fit
+    "span": 1.45e-6,          # loop after the hand-over: the tail after the g_m return for its fit
     "count_cycles": 100,      # REF cycles after the g_m return in which helper pulses are counted
 }
 ACQUIRE = dict(SETTLE, stop=6.0e-6, preset_end=60e-9,
                fb_offset=150e-12)   # first count end after the buffered REF edge (FB off its rest)
-RESOLUTION = 0.01e-12         # phase read from the behavioural oscillator, for the tail fit's floor
+# The sampler phase is read at REF crossings interpolated between time points, which scatter by
+# about 0.05 ps from edge to edge, so the tail fit's floor is no lower.
+RESOLUTION = 0.05e-12
 
 # Carrier window after each REF source edge: the measured track window, opened this lead early
 # on a slow ramp and closed this lag late on a fast one. The spd's coupling high-pass (about
@@ -520,15 +522,15 @@ def settle_figures(series, data, moments, tau, settings=SETTLE):
     if ss_on.size != 1 or abs(ss_on[0] - moments["handover"]) > CLEAR_WIDTH:
         raise BenchError("the sampler pump came on other than once, at the hand-over")
 
-    after, phase = after_handover(series, moments["handover"])
-    read = measure.response(after, phase, after[0], tau, band=s["band_ps"] * 1e-12,
-                            resolution=RESOLUTION)
-    fit = read["fit"]
-
     # helper pulses from the g_m return to the end, over count_cycles REF cycles at least
     counted = int(np.count_nonzero((edges > moments["gm_back"]) & (edges <= t[-1])))
     if counted < s["count_cycles"]:
         raise BenchError(f"{counted} REF cycles after the g_m return, {s['count_cycles']} needed")
+
+    after, phase = after_handover(series, moments["handover"])
+    read = measure.response(after, phase, after[0], tau, band=s["band_ps"] * 1e-12,
+                            resolution=RESOLUTION, restart=moments["gm_back"])
+    fit = read["fit"]
     helper_pulses = sum(pulses(t, data[v], vdd / 2, moments["gm_back"])
                         for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
     figures = {
@@ -542,6 +544,7 @@ def settle_figures(series, data, moments, tau, settings=SETTLE):
         "tail_from_us": (fit.start - after[0]) * 1e6,
         "tail_residual_ps": fit.residual * 1e12,
         "tail_floor_ps": fit.floor * 1e12,
+        "tail_resolved": int(fit.resolved),
         "handover_us": moments["handover"] * 1e6,
         "dzsel_us": moments["dzsel"] * 1e6,
         "gm_back_us": moments["gm_back"] * 1e6,

@@ -3,6 +3,7 @@
 fits the loop model and runs it (stage model), runs the settling run from the hand-over with the
 model beside it (stage settle), or the acquisition from the preset (stage acquire, make acquire)."""
 import dataclasses
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,6 +24,7 @@ FILTER_FIT_TOLERANCE = 0.05   # fitted R1, C1, C2 against the measured impedance
 STEP_SIZE = 10e-12            # REF phase step of the model bench's time-domain run
 SETTLE_MODULUS = 31           # the settling run is at 7.75 GHz
 CONTROL_EDGE = 20e-12         # a control's edge in the model
+MODEL_RESOLUTION = 0.01e-12   # the model's phase, for its tail fit's floor
 
 
 def measure_model(header, netlist, folder, moduli):
@@ -154,7 +156,8 @@ def model_replay(params, folder, moments, offset_hz, end, tau):
     start = moments["handover"] + shift
     keep = record.edges > start
     read = measure.response(record.edges[keep], record.error[keep], record.edges[keep][0], tau,
-                            band=s["band_ps"] * 1e-12, resolution=settling.RESOLUTION)
+                            band=s["band_ps"] * 1e-12, resolution=MODEL_RESOLUTION,
+                            restart=moments["gm_back"] + shift)
     dzsel = moments["dzsel"] + shift
     return read, int(np.count_nonzero(record.flag[record.edges > dzsel + t_ref])), record, shift
 
@@ -173,6 +176,7 @@ def settle():
     m = measured[SETTLE_MODULUS]
     fit, params = m["fit"], m["parameters"]
     tau = m["linear"].slow_time_constant()
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
     helper_rest = dict(replica)["replica_ps"] * 1e-12 - fit.latency
     offset_hz = settling.handover_offset(params.dz_h, params.helper_offset, fit.f_target)
 
@@ -204,6 +208,7 @@ def settle():
         ("model_step_ps", model_read["step"] * 1e12),
         ("model_tail_tau_us", model_read["fit"].tau * 1e6),
         ("model_tail_residual_ps", model_read["fit"].residual * 1e12),
+        ("model_tail_resolved", int(model_read["fit"].resolved)),
         ("model_flag_cycles", model_flags),
         ("agree_settle_pct", abs(model_read["settle_5pct"] - transistor_settle) / transistor_settle * 100),
         ("agree_overshoot_pct", abs(model_read["overshoot_pct"] - transistors["overshoot_pct"])

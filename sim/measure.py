@@ -244,27 +244,46 @@ class TailFit:
     tau: float
     start: float             # first time of the fitted tail
     residual: float          # rms of the fit's residual
-    floor: float             # the record's own white noise, rms
+    floor: float             # the record's own scatter, rms, or its resolution if larger
+    resolved: bool           # the tail stands clear of the floor, so tau was fitted and judged
 
 
 FLOOR_FACTOR = 2.0            # the residual may stand this far above the noise floor
 TAU_TOLERANCE = 0.3           # tau against the linear loop's slow real pole
+RESOLVED = 10.0               # a tail this many floors high has a tau of its own
 TAIL_POINTS = 20
 
 
-def noise_floor(values):
-    """White noise of a record, rms, from its second differences: a smooth tail adds next to
-    nothing to them, and white noise of rms s gives them rms s * sqrt(6)."""
+FLOOR_WINDOW = 25             # points of each straight piece the noise floor is read against
+
+
+def noise_floor(values, window=FLOOR_WINDOW):
+    """The record's own scatter, rms: its residual from a straight line over each run of window
+    points, scaled by window / (window - 2) for the line's two fitted values. A tail much slower
+    than window points adds next to nothing; scatter and ripple faster than it count in full."""
     values = _vector(values, "record", 3)
-    return float(np.sqrt(np.mean(np.diff(values, 2) ** 2) / 6))
+    window = int(window)
+    if window < 3:
+        raise ValueError(f"window must hold at least 3 points, not {window}")
+    squares, count = 0.0, 0
+    for first in range(0, values.size, window):
+        piece = values[first:first + window]
+        if piece.size < 3:
+            continue
+        x = np.arange(piece.size, dtype=float)
+        residual = piece - np.polyval(np.polyfit(x, piece, 1), x)
+        squares += float(np.sum(residual ** 2)) * piece.size / (piece.size - 2)
+        count += piece.size
+    return float(np.sqrt(squares / count))
 
 
 def tail_fit(t, v, start, tau_expected, resolution=0.0):
     """a + b exp(-(t - start) / tau) by least squares on t >= start: a and b linear for each tau,
-    tau by a bounded search within TAU_TOLERANCE of tau_expected and a step beyond it either side.
-    NotSettled unless tau lies within TAU_TOLERANCE of tau_expected and the residual within
-    FLOOR_FACTOR of the record's noise floor, taken as no less than the record's resolution (a
-    noiseless record has a floor of rounding alone)."""
+    tau by a bounded search within twice TAU_TOLERANCE of tau_expected. The floor is the record's
+    own scatter (noise_floor) or its resolution, whichever is larger. A tail RESOLVED floors high
+    must show a tau within TAU_TOLERANCE of tau_expected; a smaller one cannot show its tau, so
+    it is fitted at tau_expected, which moves a by no more than the floor. NotSettled unless the
+    residual lies within FLOOR_FACTOR floors."""
     t, v = _pair(t, v, 3)
     tau_expected = float(tau_expected)
     if not (math.isfinite(tau_expected) and tau_expected > 0):
@@ -281,7 +300,8 @@ def tail_fit(t, v, start, tau_expected, resolution=0.0):
         return coefficients, float(np.sqrt(np.mean((basis @ coefficients - y) ** 2)))
 
     # golden section on log tau over twice the accepted span, so an edge minimum shows as a miss
-    low, high = math.log(tau_expected * (1 - 2 * TAU_TOLERANCE)), math.log(tau_expected * (1 + 2 * TAU_TOLERANCE))
+    low = math.log(tau_expected * (1 - 2 * TAU_TOLERANCE))
+    high = math.log(tau_expected * (1 + 2 * TAU_TOLERANCE))
     ratio = (math.sqrt(5) - 1) / 2
     a, b = high - ratio * (high - low), low + ratio * (high - low)
     fa, fb = solve(math.exp(a))[1], solve(math.exp(b))[1]
@@ -296,24 +316,32 @@ def tail_fit(t, v, start, tau_expected, resolution=0.0):
             fb = solve(math.exp(b))[1]
     tau = math.exp((low + high) / 2)
     (final, amplitude), residual = solve(tau)
-    fit = TailFit(final=float(final), amplitude=float(amplitude), tau=tau, start=float(start),
-                  residual=residual, floor=max(noise_floor(y), float(resolution)))
-    if abs(tau / tau_expected - 1) > TAU_TOLERANCE:
+    floor = max(noise_floor(y), float(resolution))
+    resolved = abs(amplitude) >= RESOLVED * floor
+    if resolved and abs(tau / tau_expected - 1) > TAU_TOLERANCE:
         raise NotSettled(f"tail tau {tau:.4g} s lies over {TAU_TOLERANCE:.0%} from the loop's"
                          f" slow pole, {tau_expected:.4g} s")
+    if not resolved:
+        tau = tau_expected
+        (final, amplitude), residual = solve(tau)
+    fit = TailFit(final=float(final), amplitude=float(amplitude), tau=tau, start=float(start),
+                  residual=residual, floor=floor, resolved=resolved)
     if fit.residual > FLOOR_FACTOR * fit.floor:
         raise NotSettled(f"tail fit residual {fit.residual:.3g} over {FLOOR_FACTOR:g} times the"
                          f" noise floor {fit.floor:.3g}")
     return fit
 
 
-def response(t, v, start, tau_expected, band=None, resolution=0.0):
+def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None):
     """A settling record read on its tail fit. The record moves from its value at start toward
     the fitted final value; the peak is its largest excursion that way, and the fit runs from
-    twice the peak's time after start to the end. Returns a dict: final, step (final less the
-    value at start), peak_time, overshoot_pct (largest excursion past the final value over the
-    step), settle_5pct (time from start to stay within 5 % of the step), settle_band (the same
-    within band, if given) and the fit."""
+    twice the peak's time after start to the end. A restart (a later moment at which the loop's
+    gain steps, such as the g_m return) disturbs the record again: the fit then starts no sooner
+    than twice the time of that disturbance's own extreme after it, sought within half of
+    tau_expected. Returns a dict: final, step (final less the value at start), peak_time,
+    overshoot_pct (largest excursion past the final value over the step), settle_5pct (time from
+    start to stay within 5 % of the step), settle_band (the same within band, if given) and the
+    fit."""
     t, v = _pair(t, v, 3)
     if not t[0] <= start < t[-1]:
         raise ValueError(f"start {start} lies outside the record {t[0]}..{t[-1]}")
@@ -327,7 +355,17 @@ def response(t, v, start, tau_expected, band=None, resolution=0.0):
         # no overshoot: the rise to 95 % of the travel stands in for the peak
         peak = int(np.nonzero(travel >= 0.95 * travel[peak])[0][0])
     peak_time = float(t[after][peak] - start)
-    fit = tail_fit(t, v, start + 2 * peak_time, tau_expected, resolution)
+    fit_start = start + 2 * peak_time
+    if restart is not None:
+        if not start <= restart < t[-1]:
+            raise ValueError(f"restart {restart} lies outside {start}..{t[-1]}")
+        near = (t >= restart) & (t <= restart + tau_expected / 2)
+        kick = np.abs(v[near] - _interpolate(t, v, restart))
+        fit_start = max(fit_start, restart + 2 * float(t[near][int(np.argmax(kick))] - restart))
+    if t[-1] - fit_start < tau_expected / 2:
+        raise NotSettled(f"the tail from {fit_start:.4g} to {t[-1]:.4g} is shorter than half the"
+                         f" slow pole's time constant, {tau_expected:.4g}")
+    fit = tail_fit(t, v, fit_start, tau_expected, resolution)
     step = fit.final - initial
     if step * direction <= 0:
         raise NotSettled(f"the tail's final value {fit.final:.4g} lies behind the start {initial:.4g}")

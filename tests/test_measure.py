@@ -458,9 +458,38 @@ def test_tail_fit_refuses_a_wrong_pole_a_rough_tail_or_a_short_record():
         measure.tail_fit(t, np.where(t > 1e-6, np.nan, tail), 0.0, 0.44e-6)
 
 
-def test_noise_floor_of_white_noise_and_a_smooth_tail():
+def test_noise_floor_of_white_noise_a_ripple_and_a_smooth_tail():
     values = np.random.default_rng(3).normal(0, 0.2, 5000)
     assert measure.noise_floor(values) == pytest.approx(0.2, rel=0.05)
-    assert measure.noise_floor(np.exp(-np.arange(500) / 100.0)) < 1e-4
+    # a slow tail adds next to nothing, a ripple within a window counts
+    tail = np.exp(-np.arange(500) / 100.0)
+    assert measure.noise_floor(tail) < 2e-3
+    ripple = 0.1 * np.sin(2 * np.pi * np.arange(500) / 10)
+    assert measure.noise_floor(tail + ripple) == pytest.approx(0.1 / np.sqrt(2), rel=0.1)
     with pytest.raises(ValueError):
         measure.noise_floor([1.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.noise_floor(values, window=2)
+
+
+def test_small_tail_fitted_at_the_expected_tau():
+    # a tail under RESOLVED floors cannot show its tau: it is fitted at the expected one
+    t = np.arange(0, 1e-6, 4e-9)
+    tail = -57e-12 + 0.3e-12 * np.exp(-t / 0.25e-6)
+    fit = measure.tail_fit(t, tail, 0.0, 0.44e-6, 0.05e-12)
+    assert not fit.resolved and fit.tau == 0.44e-6
+    assert fit.final == pytest.approx(-57e-12, abs=0.05e-12)
+    # the same tail ten times higher must show the loop's own tau
+    with pytest.raises(measure.NotSettled, match="slow pole"):
+        measure.tail_fit(t, 10 * (tail + 57e-12), 0.0, 0.44e-6, 0.05e-12)
+
+
+def test_restart_moves_the_fit_past_its_own_disturbance():
+    t = np.arange(0, 1.6e-6, 4e-9)
+    error, tau = third_order(40e-12, t)
+    kick = np.where(t > 0.7e-6, -0.5e-12 * np.exp(-(t - 0.7e-6) / 0.3e-6) * np.sin(
+        np.pi * np.clip(t - 0.7e-6, 0, 0.1e-6) / 0.2e-6), 0.0)
+    found = measure.response(t, error + kick, 0.0, tau, resolution=0.01e-12, restart=0.7e-6)
+    assert found["fit"].start >= 0.7e-6 + 2 * 0.09e-6
+    with pytest.raises(ValueError):
+        measure.response(t, error, 0.0, tau, restart=2e-6)

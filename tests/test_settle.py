@@ -231,7 +231,7 @@ def test_settle_deck_starts_at_the_handover(tmp_path, monkeypatch):
     first = lines.index("    if state eq 0")
     branch = [x.strip() for x in lines[first + 1:lines.index("    else", first)]]
     assert "let state = 2" in branch and "alter vlogic_win_clr dc = 1.2" in branch
-    assert "let span = 1.25e-06" in lines and "let counted = 4e-07" in lines
+    assert "let span = 1.45e-06" in lines and "let counted = 4e-07" in lines
     osc = next(x for x in lines if x.startswith("xvco "))
     theta0 = float(re.search(r"theta0=(\S+)", osc).group(1))
     assert settle.count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(4.4e-12, abs=1e-16)
@@ -261,14 +261,14 @@ def test_control_start_must_be_known():
 # READING THE RESPONSE
 
 def synthetic(handover=20e-9, gm_back=0.6e-6, end=1.3e-6, pulse_at=None, wrap=False):
-    """A settling record: the sampler phase from 40 ps to 5 ps as the linear loop would, and a
+    """A settling record: the sampler phase from 46 ps to 5 ps as the linear loop would, and a
     helper pulse if asked."""
     f = FIT.f_target
     t = np.arange(0, end, 25e-12)
     x = np.clip(t - handover, 0, None)
     tau, wn = 0.44e-6, 2 * np.pi * 4.7e6
-    error = 35e-12 * np.exp(-x * wn) * (1 + wn * x * 0.2) * np.cos(x * wn * 0.4) + 1.5e-12 * np.exp(-x / tau)
-    phase = 5e-12 + np.where(t < handover, 36.5e-12, error)
+    error = 35e-12 * np.exp(-x * wn) * (1 + wn * x * 0.2) * np.cos(x * wn * 0.4) + 6e-12 * np.exp(-x / tau)
+    phase = 5e-12 + np.where(t < handover, 41e-12, error)
     edges = 1.025e-9 + 91e-12 + 4e-9 * np.arange(int(end / 4e-9))
     theta = -2 * np.pi * f * (np.interp(t, edges, np.interp(edges, t, phase), left=phase[0])) - 2 * np.pi * f * t
     if wrap:
@@ -300,9 +300,9 @@ def test_settle_figures_from_the_tail_fit(typical):
     data, moments = synthetic()
     series = settle.settle_series(data, FIT)
     figures = settle.settle_figures(series, data, moments, 0.44e-6)
-    # from 41.5 ps to the final 5 ps, less the first edge's share of the decay
+    # from 46 ps to the final 5 ps, less the first edge's share of the decay
     assert figures["final_ps"] == pytest.approx(5.0, abs=0.1)
-    assert figures["step_ps"] == pytest.approx(-36.5, abs=1.5)
+    assert figures["step_ps"] == pytest.approx(-41, abs=1.5)
     assert figures["tail_tau_us"] == pytest.approx(0.44, rel=0.2)
     assert figures["helper_pulses"] == 0 and figures["counted_cycles"] >= 100
     assert 0 < figures["settle_us"] < 1.3
