@@ -45,7 +45,7 @@ bench: netlist
 
 # the helper's own acquisition from the preset: over an hour a corner, so outside CI
 acquire: netlist
-	signoff sim benches/acquire.toml acquire --corner $(C)
+	signoff sim benches/acquire.toml acquire --corner $(C) --out build/signoff/acquire_$(C)
 
 pending:
 	@echo "---- signoff/pending ----"

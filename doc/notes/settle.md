@@ -3,9 +3,10 @@
 ## Design
 
 The settling run (bench `settle`, `python3 model/corner.py settle`) is the product loop of
-`netlists/pipwake.spice` at 7.75 GHz (M = 31), started from preset codes and taken through the
-logic's hand-over until the sampler phase holds. The script reads the product netlist and replaces
-exactly five instance lines. It fails if any of them is missing or appears twice, so the deck
+`netlists/pipwake.spice` at 7.75 GHz (M = 31), started in the state the helper leaves and taken
+through the logic's hand-over into lock. The acquisition run (`make acquire C=corner`) is the same
+deck started from the preset, through the helper's own pull-in. Both read the product netlist and
+replace exactly five instance lines. It fails if any of them is missing or appears twice, so the deck
 differs from the product only there:
 
 | instance | in the settling deck |
@@ -37,14 +38,12 @@ is cached, and each run measures again.
 | tank resistance a side | `vco.TANK_RESISTANCE` (115 ohm) | source resistance of each tank node |
 | divider latency and the sense of the crossing that ends a count | `benches/divider.py` (`whole_divider`) | FB delay, count boundary |
 | spd track window after the REF source edge, and the buffered REF delay | a 13 ns run of spd alone, REF loaded as in the product (pfd_dz's input buffer, ref4, 20 fF) | carrier window, first count end |
+| pfd_dz's replica and dead zones, K_ss, R1, C1, C2 and the rest of the model's parameters | `measure_model` in `model/corner.py`, the model bench's measurements at 7.75 GHz | the helper's rest, the start's frequency error, the slow pole, the model beside the run |
 
 The oscillator integrates its excess phase against f_nom = 31 x 250 MHz on a 1 F capacitor.
 Each tank node is VCC +- A sin(2 pi f_nom t + theta) behind the tank resistance. The divider makes
 FB, a 1.2 V edge of 40 ps (10-90 %) behind 200 ohm, once every 31 cycles of the same total phase,
-one measured latency after the crossing that ends the count. The first count ends 150 ps after
-the buffered REF edge, 150 ps off the rest point that pfd_dz's replica is meant to give. The
-oscillator starts at f(VMID), 35 MHz above the target at typical, so FB moves by about 18 ps a
-cycle during the 60 ns preset.
+one measured latency after the crossing that ends the count.
 
 The varactors hang on VCTRL by their gates as in the vco cell, with their source and drain biased
 through the cell's rppd network. Their tank side goes to VCC, the tank's AC ground, and not to TP
@@ -61,13 +60,31 @@ the tank rests at VCC and the step grows to tmax = 200 ps. A private 0.2 ohm, 10
 the windowed carrier and another follows the FB edge. Their truncation error sets the step where
 the carrier or the edge is present, because a behavioural source alone sets none.
 
-Before the hand-over the carrier is off (its gate source is 0). The spd samples and compares from
-the start as in the product, but nothing reads what it holds: the sscp is disabled until SS_EN,
-and WIN is not looked at before the WIN_CLR that follows the hand-over. The spd therefore holds
-zero while the helper runs, and we save the carrier's steps over the whole helper phase. The
-sequence raises the gate one CLK62 cycle (four REF cycles) before SS_EN, when the helper has gone
-quiet. The spd's coupling high-pass (about 0.2 ns) and its hold capacitor forget the quiet tank
-within one REF cycle, so the first held value the pump sees is a real one.
+In the settling run the carrier runs from the start. In the acquisition run it is off while the
+helper runs (its gate source is 0). The spd samples and compares from the start as in the product,
+but nothing reads what it holds: the sscp is disabled until SS_EN, and WIN is not looked at before
+the WIN_CLR that follows the hand-over. The spd therefore holds zero while the helper runs, and we
+save the carrier's steps over the whole helper phase. The sequence raises the gate one CLK62 cycle
+(four REF cycles) before SS_EN, when the helper has gone quiet. The spd's coupling high-pass (about
+0.2 ns) and its hold capacitor forget the quiet tank within one REF cycle, so the first held value
+the pump sees is a real one.
+
+## The start
+
+The settling run starts where the helper state ends in the product, as the logic leaves it:
+
+- band and ASEL preset, PRESET low, the helper pump enabled at DZ_h (DZSEL low), SS_EN low, g_m code
+  011, HACT and FLAG cleared at the first check;
+- FB at the helper's balance: the oscillator's phase ends a count `replica - latency` after the
+  buffered REF edge (pfd_dz's replica and the divider's latency, both measured at the corner), so
+  FB reaches pfd_dz together with the replica's REF;
+- VCTRL and the filter's inner node (`.ic`) at the voltage that puts the oscillator off by the
+  largest frequency error that the 64-cycle rule admits, `2 DZ_h f_vco / (64 T_ref)` (1.45 MHz at
+  typical with DZ_h of the corner), with the sign that drives the phase further from the sampler's
+  rest (a slow oscillator when the helper rests with the crossings late).
+
+The phase error at the hand-over is then the helper's balance less the sampler's rest at that
+corner, whatever it is. The run reads it as the step.
 
 ## Sequence
 
@@ -80,44 +97,82 @@ to the log as `event NAME TIME`.
 
 | state | runs | moves on when | action at that moment | recorded |
 |---|---|---|---|---|
-| preset | PRESET high (VCTRL at VMID), pfd_dz enabled, fll_cp off, code 011 | 60 ns (timed) | PRESET low, FLL_EN high | `preset_error_mv` |
-| helper | fll_cp with DZSEL low (pump beyond DZ_h); FLAG_CLR at the start of the count | HACT and FLAG both clear for 16 CLK62 cycles (64 REF cycles) since the last clear; a set flag clears both and restarts the count | carrier gate on | `helper_quiet_us` |
+| start (settling run) | the helper's state, as above | first check | FLAG_CLR and WIN_CLR | |
+| preset (acquisition) | PRESET high (VCTRL at VMID), pfd_dz enabled, fll_cp off, code 011 | 60 ns (timed) | PRESET low, FLL_EN high | `preset_error_mv` |
+| helper (acquisition) | fll_cp with DZSEL low (pump beyond DZ_h); FLAG_CLR at the start of the count | HACT and FLAG both clear for 16 CLK62 cycles (64 REF cycles) since the last clear; a set flag clears both and restarts the count | carrier gate on | `helper_quiet_us` |
 | make | as helper | next CLK62 cycle | SS_EN high, g_m code 111 | `handover_us` |
 | before break | sampler and helper at DZ_h | next CLK62 cycle | DZSEL high; FLAG_CLR and WIN_CLR | `dzsel_us` |
-| hand-over | sampler with code 111, helper enabled at DZ_f | WIN and FLAG clear for 32 CLK62 cycles since the last clear; WIN set clears both and restarts; FLAG set goes back to helper | g_m code 011 | `win_held_us`, `gm_back_us` |
-| locked | sampler with code 011, helper at DZ_f as a guard | every 2 CLK62 cycles: FLAG since the lock goes back to helper; the excess phase within +-1.8 ps of its mean over the last 50 REF cycles stops the run | run stops | `stop_us` |
+| hand-over | sampler with code 111, helper enabled at DZ_f | WIN and FLAG clear for 32 CLK62 cycles since the last clear; WIN set clears both and restarts; FLAG set goes back to helper | g_m code 011 | `gm_back_us` |
+| locked | sampler with code 011, helper at DZ_f as a guard | FLAG since the g_m return goes back to helper; the run ends 1.45 us after the hand-over, and no sooner than 100 REF cycles after the g_m return | run ends | `end_us` |
 
 The helper stays enabled throughout and the divider is never restarted. Going back to helper
 lowers SS_EN and DZSEL and sets code 011. The bench fails if it ever happens in the run, because
-a slip in a settling run is a failure to settle.
+a slip in a settling run is a failure to settle. The settling run ends at 2 us of loop at the
+latest, the acquisition at 6 us (limits by count, not by seconds); signoff's minutes bound the
+bench.
 
-The run ends at 4 us of loop at the latest (a limit by count, not by seconds); signoff's minutes
-bound the bench.
-
-## Measurement
+## Reading the response
 
 At each REF edge the sampler phase is the time from the edge to the nearest rising crossing of the
 tank, from the behavioural phase. The edges are the REF source edges plus the mean delay of the
 buffered REF's crossing over the run, because that crossing, interpolated between steps of 10-30 ps,
-scatters by 2-3 ps. The equilibrium is the mean over the last 50 REF cycles, and the run fails
-unless all 50 lie within +-2 ps of it. settle_us is the time from the start after which the phase
-stays within +-2 ps of that equilibrium. The run's own stop uses +-1.8 ps on the continuous excess
-phase, so the edge-by-edge check after the run has margin.
+scatters by 2-3 ps. From the first edge after the hand-over the phase is unwrapped along the run.
 
-From the record the script also checks what the logic saw: the hand-over came after a span of at
-least 64 REF edges over which HACT and FLAG stayed below vdd/2, and SS_EN rose once, after that.
-helper_pulses counts the rising edges of pfd_dz's UP and DN (the helper pump's inputs) from the
-moment WIN holds to the end of the run. preset_error_mv is VCTRL - VMID at the end of preset, and a
-run that fails later states it in its message. The bench also prints equilibrium_ps, vctrl_final,
-cpu_s (the script and all its simulations) and steps_per_us (accepted time points a microsecond of
-loop). `$SIGNOFF_DIR/settle.csv` holds time,
-phase and VCTRL at each REF edge, and `python3 model/corner.py plot settle TABLE.csv doc/plots/settle.png TITLE`
-draws it.
+The final value is a fit `a + b exp(-t/tau)` on the tail alone, never a window's mean, which would
+still sit on the loop's slow real pole (about 0.44 us at typical):
 
-## Results
+- The response moves from its value at the first edge after the hand-over towards the final one.
+  Its peak is its largest excursion that way. The fit starts at twice the peak's time.
+- The g_m return steps the loop's gain and the pump's charge offset, so the phase moves again by
+  about half a picosecond. The fit starts no sooner than twice the time of that disturbance's own
+  extreme after the g_m return.
+- The fit is accepted only with its residual within twice the record's floor. The floor is the
+  record's scatter about straight pieces of 25 REF cycles, or the phase's reading resolution if that
+  is larger (0.05 ps for the transistor deck, whose REF crossings scatter by that much from edge to
+  edge; 0.01 ps for the model).
+- A tail ten floors high or more must show a tau within 30 % of the linear loop's slow pole, fitted
+  at the corner with code 011. A smaller tail cannot show its tau. It is fitted at the slow pole's
+  tau, which moves `a` by less than the floor.
 
-Every figure below is from the schematic, with the behavioural oscillator and divider fitted at
-the corner, and every other block of `netlists/pipwake.spice` in transistors.
+From that final value:
+
+| figure | meaning |
+|---|---|
+| `settle_us` | from the start of the run until the phase stays within +-2 ps of the final value (row lock_settle) |
+| `settle_5pct_us` | from the first edge after the hand-over until the phase stays within 5 % of the step |
+| `overshoot_pct` | the largest excursion past the final value, over the step |
+| `step_ps` | the final value less the phase at the first edge after the hand-over |
+| `helper_pulses` | rising edges of pfd_dz's UP and DN from the g_m return to the end, over at least 100 REF cycles (row settle_helper_quiet) |
+
+The time-domain model, fitted by the same `measure_model` at the corner, runs from the same start:
+its helper's rest (`-helper_offset`), VCTRL and the inner node at the same frequency error, and the
+same control events as PWL sources (SS_EN and g_m 111 at the hand-over, DZSEL, g_m 011 at the g_m
+return), each in the same place against its REF edges. Its error is read the same way, and
+`agree_settle_pct` and `agree_overshoot_pct` compare settling to 5 % and overshoot.
+`$SIGNOFF_DIR/settle.csv` holds both responses in steps of their own, and `python3
+model/corner.py plot settle TABLE.csv PNG TITLE` draws them.
+
+RESULTS_HANDOVER
+
+## The acquisition run
+
+`make acquire C=corner` runs `python3 model/corner.py acquire` through `benches/acquire.toml`,
+a configuration outside `signoff/` that takes the corners from the locked limits, so CI never runs
+it. The deck starts from the preset: VCTRL at VMID, the oscillator at f(VMID), about 35 MHz above
+the target at typical, and the first count 150 ps after the buffered REF edge, 150 ps off the
+helper's rest. FB moves by about 18 ps a cycle during the 60 ns preset. The helper then pulls in
+until HACT and FLAG stay clear for 64 REF cycles, and the sequence goes on as in the settling run.
+The run is read the same way. It also checks that the hand-over followed at least 64 REF edges over
+which HACT and FLAG stayed below vdd/2, and prints `helper_quiet_us` and `preset_error_mv`.
+`$SIGNOFF_DIR/acquire.csv` holds time, phase and VCTRL at each REF edge, and `python3
+model/corner.py plot acquire TABLE.csv PNG TITLE` draws it.
+
+RESULTS_ACQUIRE
+### Earlier acquisition runs
+
+These ran as bench `settle` before it started at the hand-over, and stopped once the phase had held
++-1.8 ps of a window's mean over 50 REF cycles; settle_us was read against that mean (schematic,
+behavioural oscillator and divider fitted at the corner).
 
 | corner | run | helper quiet | hand-over | WIN held | stop | settle_us | helper pulses | preset error | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -157,15 +212,19 @@ The tail is a bang-bang loop. Each held pulse moves the phase back by its propor
 integral part (I_fll x t_p x K_vco / C1, 0.21 MHz). The phase then drifts back to the edge at the
 remaining frequency error, so the gap between pulses is (proportional step) / (drift), and the
 time to take the error from d0 to d1 is about (proportional / integral) x ln(d0/d1) REF cycles.
-That ratio is R1 x C1 / T_ref = 126 cycles, independent of I_fll and of the pulse width, and the
-helper entered the dead zone about 4 MHz off (2 ps a cycle), so the tail takes about
-126 x ln(4) cycles plus the runts and the final 64 cycles: near 2 us, as seen. A faster helper needs
+That ratio is R1 x C1 / T_ref = 126 cycles, independent of I_fll and of the pulse width. The
+helper entered the dead zone about 4 MHz off (2 ps a cycle), and the gap passes 64 REF cycles once
+the error is under 0.105 / (64 T_ref) = 0.41 MHz, so the pulses take 126 x ln(4 / 0.41) = 287
+cycles (1.15 us), and the final quiet 64 cycles 0.26 us more: 1.4 us against the 1.9 us seen.
+An earlier version of this note gave 126 x ln(4) cycles and called it near 2 us; that product is
+0.70 us. The remaining 0.5 us goes to runt DN pulses that set HACT without reaching the pump, each
+of which restarts the 64-cycle count. A faster helper needs
 less proportional charge a pulse against the integral one (part of I_fll into NZ, or a smaller R1
 while the helper runs), which the plan's fll_cp and lpf do not have; or a shorter gap at the
 hand-over (the replica aligned with the sampler's lock point, which would save the 0.35 us of pull
 after it). Neither is built; attempt 4 below tried the first in a scratch deck.
 
-### Cost and four attempts at the budget
+### Cost of the acquisition, and four attempts at a 20-minute budget
 
 The budget is 20 CPU minutes a corner; the runs above take 51 to 64. Steps in the 8d9c52e typical
 record: 150 a REF cycle with the carrier off and 185 with it on; the helper phase (0.06 to
@@ -202,6 +261,22 @@ These attempts and the analysis above show the budget out of reach with this hel
 needs the helper's 2.5 us at about 150 steps a REF cycle, and each step loads about 690 MOS
 devices. The row stays in the pending list with its best figure (3373 s at typical, CI run of
 2c6d4e9).
+
+
+## Kept from the step bench
+
+A step bench once put a 10 ps REF step on a locked deck of the same kind, in transistors and in the
+model. It went with the settling run from the hand-over, which serves the same rows from one run.
+What it found still holds:
+
+- The IP's load on REF (the sampler's switches and the PFD's gates) moves the delay of the kit
+  buffer that drives the pin by about 1 ps with where the edge falls against the loop, so a 10 ps
+  source step arrived as 9.0 falling to 8.7 ps at typical. An input buffer inside the IP that
+  isolates the pin is not built (pending `ref_input_load`).
+- REF crossings read by a straight line between time points some 12 ps apart move by up to 1 ps from
+  run to run; a cubic through the two points either side gives 0.05 ps.
+- K_ss must be measured with the filter at the lock voltage and spd and sscp fed the bias cell's
+  currents (0.669 against 0.635 uA/rad at typical at VMID with an ideal 50 uA).
 
 ## Failures, causes and fixes
 
@@ -263,12 +338,26 @@ This deck:
   load under four hash seeds and requires one text. The CI run of 2f2d004, on the deck now
   written, ran through at every corner (table above).
 
+
+The settling run from the hand-over:
+
+- The first tail fit ran from twice the peak's time (0.4 us at typical) across the g_m return at
+  0.67 us. The return moves the phase by about 0.5 ps towards a new rest (the pump's charge offset
+  differs between codes 111 and 011), so no single exponential fits: residual 0.12 ps. The fit now
+  starts past that disturbance, and the run lasts 1.45 us after the hand-over (1.25 before) so that
+  the tail after it is at least half the slow pole's time constant.
+- Its floor, taken from second differences, was 0.0003 ps, while the transistor tail carries smooth
+  wiggles of about 0.1 ps over 100 ns (VCTRL moves by 10-20 uV, the deck's own charge tolerance).
+  The floor is now read about straight pieces of 25 REF cycles, and no lower than the 0.05 ps the
+  REF crossings scatter by. On a tail of 0.3-0.5 ps, tau cannot be told from those wiggles (fits
+  from 0.80 to 0.95 us gave 0.41 to 0.13 us), so a tail under ten floors is fitted at the slow pole's
+  tau.
+
 ## Open
 
-- The fast corner's time-step failure (above) came on a deck whose device order changed from run
-  to run; the one deck now written runs through at fast, but the failure's own cause was not found.
-- CPU: 51-64 CPU minutes a corner against the budget of 20 (above). signoff's minutes for the bench
-  are 120.
+- The fast corner's time-step failure of an earlier acquisition deck came on a deck whose device
+  order changed from run to run; the one deck now written runs through at fast, but the failure's own
+  cause was not found.
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
   difference to the helper (helper-only scratch runs with 40 %), but the behavioural divider could
   copy the measured duty.
