@@ -30,9 +30,9 @@ SETTLE = {
 }
 ACQUIRE = dict(SETTLE, stop=6.0e-6, preset_end=60e-9,
                fb_offset=150e-12)   # first count end after the buffered REF edge (FB off its rest)
-# The sampler phase is read at REF crossings interpolated between time points, which scatter by
-# about 0.05 ps from edge to edge, so the tail fit's floor is no lower.
-RESOLUTION = 0.05e-12
+# The settled sampler phase wanders by 0.1 to 0.2 ps over a few hundred ns (VCTRL moves by 10 to
+# 20 uV within the deck's charge tolerance), so the tail fit's floor is no lower than 0.1 ps.
+RESOLUTION = 0.1e-12
 
 # Carrier window after each REF source edge: the measured track window, opened this lead early
 # on a slow ramp and closed this lag late on a fast one. The spd's coupling high-pass (about
@@ -50,6 +50,7 @@ LEVELS = {"G0": 1, "G1": 1, "G2": 0, "VCO_EN": 1, "PRESC_EN": 1, "PFD_EN": 1, "D
 TIMED = ("PRESET", "FLL_EN")
 # the state the helper leaves: helper on at DZ_h, sampler off with g_m 011, no preset
 HANDOVER = dict(LEVELS, PRESET=0, FLL_EN=1)
+PFD_EN_RISE = (0.1e-9, 0.2e-9)
 OUTPUTS = ("CLK62", "FB4", "FBCNT0", "FBCNT1", "FLAG", "HACT", "WIN")
 
 
@@ -337,7 +338,8 @@ SAVED = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.
          "v(xpipwake.dn)", "v(flag)", "v(win)", "v(ss_en)", "v(dz_sel)", "v(g2)"]
 
 
-def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, vctrl=None, title=""):
+def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, vctrl=None, title="",
+         sources=None):
     ref_mid = settings["ref_delay"] + settings["ref_edge"] / 2
     window = dict(window, edge=ref_mid)
     vdd = corner_vdd()
@@ -364,7 +366,7 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, v
         "vvdd vdd 0 {vdd}",
         "vvcc vcc 0 {vcc}",
         "",
-        *bench_lines(ports, fit, vdd, settings, levels=levels, timed=timed),
+        *bench_lines(ports, fit, vdd, settings, levels=levels, timed=timed, sources=sources),
         "",
         *initial,
         ".option method=trap trtol=3",
@@ -393,7 +395,13 @@ def settle_deck(header, netlist, fit, window, ref_buffer, helper_rest, offset_hz
     vctrl = lock_voltage(fit, fit.f_target + offset_hz)
     title = (f"* settling run at {fit.f_target / 1e9:.2f} GHz from the hand-over: the product loop,"
              " its oscillator and dividers behavioural")
-    return deck(header, netlist, fit, window, theta0, settings, HANDOVER, (), "handover", vctrl, title)
+    # pfd_dz's flops come out of the operating point with DN high, which pumped 165 fC before the
+    # first FB edge; its enable therefore rises just after the operating point, and the PFD waits
+    # for the first FB edge as it does at every enable
+    vdd = corner_vdd()
+    enable = {"PFD_EN": f"pwl(0 0 {PFD_EN_RISE[0]:.6g} 0 {PFD_EN_RISE[1]:.6g} {vdd})"}
+    return deck(header, netlist, fit, window, theta0, settings, HANDOVER, (), "handover", vctrl, title,
+                sources=enable)
 
 
 def acquire_deck(header, netlist, fit, window, ref_buffer, settings=ACQUIRE):

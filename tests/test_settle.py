@@ -219,7 +219,8 @@ def test_settle_deck_starts_at_the_handover(tmp_path, monkeypatch):
     lines = text.splitlines()
     levels = {m.group(1): m.group(2) for m in
               (re.match(r"vlogic_(\w+) \w+ 0 (.*)$", x) for x in lines) if m}
-    expected = {"g0": "1.2", "g1": "1.2", "g2": "0", "dz_sel": "0", "ss_en": "0", "pfd_en": "1.2",
+    assert levels["pfd_en"] == "pwl(0 0 1e-10 0 2e-10 1.2)"
+    expected = {"g0": "1.2", "g1": "1.2", "g2": "0", "dz_sel": "0", "ss_en": "0",
                 "preset": "0", "fll_en": "1.2", "sleep": "0", "flag_clr": "0", "win_clr": "0"}
     for port, value in expected.items():
         assert levels[port] == value, port

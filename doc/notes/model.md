@@ -12,7 +12,7 @@ linear phase model in `model/loop.py`:
 | parameter | measured by | run |
 |---|---|---|
 | band, K_vco at the lock point, tank amplitude a side | vco bench points: all eight bands at the window's ends, then the bands that hold 7.50 and 7.75 GHz at six control voltages, a cubic through them | `vco/` |
-| K_ss, T_p, g_m | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side; since 48f5824 with the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner (step note) | `sampler_7g50/`, `sampler_7g75/` |
+| K_ss, T_p, g_m | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side; since 48f5824 with the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner (settling note) | `sampler_7g50/`, `sampler_7g75/` |
 | R1, C1, C2 | AC run of VCTRL's impedance: the lpf cell and the vco cell's six varactors with their coupling caps and bias network, biased at the lock point; C1 + C2 from 1 kHz, C2 from the top decade (so it holds the varactors), R1 from the decade either side of the zero; the bench fails if the fit misses the measured impedance by more than 5 % from 10 kHz to 100 MHz | `filter_7g50/`, `filter_7g75/` |
 
 The model is continuous. Sampling once a REF cycle adds about 2 degrees of lag at a 3 MHz
@@ -41,8 +41,8 @@ Verilog-A files are compiled by OpenVAF into the run's folder on every run and l
 linear model (at nominal it settles a 10 ps step in 0.558 us with 8.79 % overshoot, the linear
 model 0.556 us and 8.78 %), the dead zones, the sticky flags and the wrap.
 
-Every parameter is measured at the corner by bench `model` (and bench `step` at 7.75 GHz), one
-function for both, `measure_model` in `model/corner.py`, and printed. At typical (`signoff sim
+Every parameter is measured at the corner by bench `model` (and at 7.75 GHz by bench `settle` and
+`make acquire`), one function for all, `measure_model` in `model/corner.py`, and printed. At typical (`signoff sim
 signoff/pipwake.toml model --corner typical`, schematic, at 36750cc; 7.50 / 7.75 GHz):
 
 | parameter | value | from |
@@ -65,8 +65,8 @@ signoff/pipwake.toml model --corner typical`, schematic, at 36750cc; 7.50 / 7.75
 
 Since 48f5824 the sampler's run for the fit holds the filter at the lock voltage, not VMID, and
 feeds spd and sscp the bias cell's currents (49.3 uA at typical, not 50): K_ss at 7.75 GHz is
-0.669 uA/rad at typical (bench step), against 0.635 in the table, and the charge offset -0.149 fC.
-The step note gives the failure that found it.
+0.669 uA/rad at typical (the step bench of 48f5824, since removed), against 0.635 in the table, and
+the charge offset -0.149 fC. The settling note keeps what that bench found.
 
 helper_offset is where the helper balances less where the sampler rests, as the time of the
 oscillator's rising crossing after REF. The helper balances with the crossing replica - latency
