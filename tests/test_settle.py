@@ -261,15 +261,15 @@ def test_control_start_must_be_known():
 
 # READING THE RESPONSE
 
-def synthetic(handover=20e-9, gm_back=0.6e-6, end=1.3e-6, pulse_at=None, wrap=False):
+def synthetic(handover=20e-9, gm_back=0.6e-6, end=1.3e-6, pulse_at=None, wrap=False, slow=6e-12):
     """A settling record: the sampler phase from 46 ps to 5 ps as the linear loop would, and a
     helper pulse if asked."""
     f = FIT.f_target
     t = np.arange(0, end, 25e-12)
     x = np.clip(t - handover, 0, None)
     tau, wn = 0.44e-6, 2 * np.pi * 4.7e6
-    error = 35e-12 * np.exp(-x * wn) * (1 + wn * x * 0.2) * np.cos(x * wn * 0.4) + 6e-12 * np.exp(-x / tau)
-    phase = 5e-12 + np.where(t < handover, 41e-12, error)
+    error = 35e-12 * np.exp(-x * wn) * (1 + wn * x * 0.2) * np.cos(x * wn * 0.4) + slow * np.exp(-x / tau)
+    phase = 5e-12 + np.where(t < handover, 35e-12 + slow, error)
     edges = 1.025e-9 + 91e-12 + 4e-9 * np.arange(int(end / 4e-9))
     theta = -2 * np.pi * f * (np.interp(t, edges, np.interp(edges, t, phase), left=phase[0])) - 2 * np.pi * f * t
     if wrap:
@@ -332,7 +332,7 @@ def test_settle_figures_fail_on_a_short_count_a_missing_event_or_flag(typical):
     with pytest.raises(spice.BenchError, match="FLAG"):
         settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
     # a tail that is not the loop's slow pole
-    data, moments = synthetic()
+    data, moments = synthetic(slow=20e-12)
     with pytest.raises(measure.NotSettled):
         settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.15e-6)
 
