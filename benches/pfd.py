@@ -10,6 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import vco  # noqa: E402
+from model import fit as fitting  # noqa: E402
 from sim import spice  # noqa: E402
 from sim.measure import crossings, dead_zone, read_wrdata  # noqa: E402
 
@@ -19,6 +21,8 @@ ARM = 1.5e-9          # a FB edge before the sweep: pfd_dz stays in reset until 
 EDGE = 40e-12         # stimulus edges before the kit buffers
 FB_HIGH = 1.6e-9      # the divider's FB is high 39-40 % of the cycle
 HOT = 125             # standby leakage is judged at 125 C
+MODULUS = 31          # the oscillator's phase per pulse is judged at 7.75 GHz
+IDLE_GAP = 24         # idle cycles between the two sides of the threshold-charge run
 
 
 def deck(title, body, header, netlist, shunt=True):
@@ -335,23 +339,68 @@ def threshold_charge(errors, charges, widths, sign):
     errors, charges, widths = (np.asarray(x, dtype=float) for x in (errors, charges, widths))
     if not errors.size == charges.size == widths.size:
         raise ValueError("errors, charges and widths differ in length")
-    pulsing = np.nonzero(widths > 0)[0]
-    if pulsing.size == 0:
-        raise ValueError("no pulse on this side")
-    first = pulsing[np.argmin(np.abs(errors[pulsing]))]
+    first = first_pulse(errors, widths)
     return sign * charges[first], widths[first]
 
 
-def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn):
+def first_pulse(errors, widths):
+    """Index of the smallest |error| on one side whose pulse has a width."""
+    errors, widths = np.asarray(errors, dtype=float), np.asarray(widths, dtype=float)
+    if errors.size != widths.size:
+        raise ValueError("errors and widths differ in length")
+    pulsing = np.nonzero(widths > 0)[0]
+    if pulsing.size == 0:
+        raise ValueError("no pulse on this side")
+    return int(pulsing[np.argmin(np.abs(errors[pulsing]))])
+
+
+def pulse_phase(t, vctrl, idle, span, kvco, f_vco, sign):
+    """Oscillator phase in seconds that one pulse moves by the next comparison: K_vco times the
+    integral over span of VCTRL less its idle line, over f_vco. The idle line is fitted to VCTRL
+    over idle, before the pulse, and carried across span. sign as in threshold_charge (+1 for DN,
+    whose charge raises VCTRL), so that a pulse that pulls the error back reads positive."""
+    t, vctrl = np.asarray(t, dtype=float), np.asarray(vctrl, dtype=float)
+    if t.size != vctrl.size:
+        raise ValueError(f"{t.size} times, {vctrl.size} VCTRL values")
+    if not (np.isfinite(kvco) and kvco != 0 and np.isfinite(f_vco) and f_vco > 0):
+        raise ValueError(f"K_vco {kvco} Hz/V and f_vco {f_vco} Hz cannot give a phase")
+    if not idle[1] <= span[0] < span[1]:
+        raise ValueError("the idle span must end before the pulse's span, which must have a length")
+    before = (t >= idle[0]) & (t <= idle[1])
+    inside = (t >= span[0]) & (t <= span[1])
+    if np.count_nonzero(before) < 2 or np.count_nonzero(inside) < 2:
+        raise ValueError(f"too few VCTRL samples before {span[0]:.3e} s or from there to {span[1]:.3e} s")
+    slope, level = np.polyfit(t[before], vctrl[before], 1)
+    excess = vctrl[inside] - (level + slope * t[inside])
+    return -sign * kvco * np.trapezoid(excess, t[inside]) / f_vco
+
+
+def hact_margin(dz_h, dz_hact, phase):
+    """How far inside HACT's threshold the error lands after one pulse from DZ_h."""
+    return dz_hact - (dz_h - phase)
+
+
+def kvco_at_lock(header, netlist, folder, vdd):
+    """K_vco and VCTRL at the 7.75 GHz lock point, as the loop model fits them: the band that holds
+    the rate from the vco cell with its next stages, a cubic through its tuning curve."""
+    target = fitting.RATES[MODULUS]
+    oscillator = vco.oscillator(header, netlist, Path(folder) / "vco", target, jobs=1)
+    found = fitting.fit(oscillator, None, MODULUS, vcentre=vdd / 2)
+    return found.kvco, found.vctrl_lock, target
+
+
+def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco):
     """pfd_dz driving fll_cp into the loop filter, the error stepped through DZ_h on each side.
 
     Gives the net charge of the first pulse past each threshold, with its sign taken so that the
-    right sign is positive, and that charge over I_fll times the pulse's width at the pump input."""
+    right sign is positive, that charge over I_fll times the pulse's width at the pump input, and
+    the oscillator phase that pulse moves by the next REF edge, with K_vco at the lock point."""
     half = vdd / 2
     steps = np.arange(6, 46, 3) * 1e-12
     # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
-    # first; the two cycles before each side are its idle reference
-    errors = np.concatenate([np.zeros(30), steps, [0.0, 0.0], -steps])
+    # first; the two cycles before each side are its idle reference. The UP side's pulses leave
+    # VCTRL above C1 with R1 C2 of about 15 ns, so the DN side waits IDLE_GAP cycles for it.
+    errors = np.concatenate([np.zeros(30), steps, np.zeros(IDLE_GAP), -steps])
     refs = [T0 + k * T_REF for k in range(errors.size)]
     fbs = [ARM] + [r + balance + e for r, e in zip(refs, errors)]
     body = f"""
@@ -381,20 +430,35 @@ xlpf vctrl zero 0 lpf
 .control
 set num_threads=1
 {WRDATA}tran 10p {T0 + errors.size * T_REF:.4e} 0 20p
-wrdata pfd_pump.txt v(up) v(dn) i(vmeasure)
+wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl)
 .endc"""
     spice.run(deck("pfd_dz into fll_cp through DZ_h", body, header, netlist), folder, "pfd_pump")
-    t, s = waveforms(folder, "pfd_pump", {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)"})
+    vectors = {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)", "vctrl": "v(vctrl)"}
+    t, s = waveforms(folder, "pfd_pump", vectors)
     charge = cycle_charges(t, s["i"], refs)
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
     positive, negative = errors > 0, errors < 0
+    dn_start = 30 + steps.size + IDLE_GAP
     charge_up = charge - np.mean(charge[28:30])
-    charge_dn = charge - np.mean(charge[steps.size + 30:steps.size + 32])
+    charge_dn = charge - np.mean(charge[dn_start - 2:dn_start])
     q_up, w_up = threshold_charge(errors[positive], charge_up[positive], up[positive], -1)
     q_dn, w_dn = threshold_charge(errors[negative], charge_dn[negative], dn[negative], +1)
-    return {"q_threshold_up_fc": 1e15 * q_up, "q_threshold_dn_fc": 1e15 * q_dn,
-            "w_threshold_up_ps": 1e12 * w_up, "w_threshold_dn_ps": 1e12 * w_dn,
-            "q_threshold_up_ratio": q_up / (i_up * w_up), "q_threshold_dn_ratio": q_dn / (i_dn * w_dn)}
+    out = {"q_threshold_up_fc": 1e15 * q_up, "q_threshold_dn_fc": 1e15 * q_dn,
+           "w_threshold_up_ps": 1e12 * w_up, "w_threshold_dn_ps": 1e12 * w_dn,
+           "q_threshold_up_ratio": q_up / (i_up * w_up), "q_threshold_dn_ratio": q_dn / (i_dn * w_dn)}
+
+    # the first pulse past each threshold, from its rising edge to the next REF edge
+    for side, sel, output, sign in (("up", positive, up, -1), ("dn", negative, dn, +1)):
+        cycle = np.nonzero(sel)[0][first_pulse(errors[sel], output[sel])]
+        start, stop = windows(refs)[cycle]
+        rises = crossings(t, s[side], half, "rise")
+        rises = rises[(rises >= start) & (rises < stop)]
+        if rises.size == 0:
+            raise spice.SpiceError(f"the first {side.upper()} pulse past DZ_h has no rising edge")
+        idle = (refs[cycle] - T_REF + 0.5e-9, rises[0] - 50e-12)
+        phase = pulse_phase(t, s["vctrl"], idle, (rises[0], refs[cycle] + T_REF), kvco, f_vco, sign)
+        out[f"pulse_phase_{side}_ps"] = 1e12 * phase
+    return out
 
 
 def high_between(t, v, level, start, stop):
@@ -632,9 +696,16 @@ def main():
     figures.update(startup(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
     figures.update(pump(header, netlist, folder, vdd))
     figures.update(loop_drive(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
+    kvco, vctrl_lock, f_vco = kvco_at_lock(header, netlist, folder, vdd)
+    figures["kvco_7g75_mhz_per_v"] = kvco / 1e6
+    figures["vctrl_7g75_v"] = vctrl_lock
     figures.update(pfd_pump(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"],
-                            1e-6 * figures["i_up_min_ua"], 1e-6 * figures["i_dn_min_ua"]))
+                            1e-6 * figures["i_up_min_ua"], 1e-6 * figures["i_dn_min_ua"], kvco, f_vco))
+    for side in ("up", "dn"):
+        figures[f"hact_margin_{side}_ps"] = hact_margin(figures[f"dz_h_{side}_ps"], figures[f"dz_hact_{side}_ps"],
+                                                        figures[f"pulse_phase_{side}_ps"])
     figures["pfd_pump_power_uw"] = figures["pfd_power_uw"] + figures["pump_power_uw"]
+    figures["cpu_s"] = spice.cpu_seconds()
     spice.print_figures(figures, "pfd", 4)
 
 

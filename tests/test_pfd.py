@@ -74,3 +74,61 @@ def test_threshold_charge_without_a_pulse_fails():
         pfd.threshold_charge([1e-12, 2e-12], [0.0, 0.0], [0.0, 0.0], 1)
     with pytest.raises(ValueError):
         pfd.threshold_charge([1e-12, 2e-12], [0.0], [0.0, 1e-12], 1)
+
+
+def excursion_record(height):
+    """VCTRL on a 1 mV/ns idle ramp, with a flat excursion of height from 7 to 9 ns."""
+    t = np.linspace(0, 12e-9, 12001)
+    idle = 0.6 + 1e6 * t
+    return t, idle + np.where((t >= 7e-9) & (t <= 9e-9), height, 0.0)
+
+
+def test_pulse_phase_is_kvco_times_the_area_over_f_vco():
+    t, vctrl = excursion_record(10e-3)
+    # 10 mV for 2 ns at -450 MHz/V and 7.75 GHz: 1.161 ps, a DN pulse pulling FB back
+    phase = pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 10e-9), -450e6, 7.75e9, +1)
+    assert phase == pytest.approx(1.161e-12, rel=0.01)
+    # an UP pulse must lower VCTRL; the same rise from an UP pulse is a pulse of the wrong sign
+    assert pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 10e-9), -450e6, 7.75e9, -1) == \
+        pytest.approx(-1.161e-12, rel=0.01)
+    t, vctrl = excursion_record(-10e-3)
+    assert pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 10e-9), -450e6, 7.75e9, -1) == \
+        pytest.approx(1.161e-12, rel=0.01)
+
+
+def test_pulse_phase_ends_at_the_span():
+    t, vctrl = excursion_record(10e-3)
+    # half the excursion lies before the next REF edge at 8 ns
+    phase = pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 8e-9), -450e6, 7.75e9, +1)
+    assert phase == pytest.approx(0.5805e-12, rel=0.01)
+
+
+def test_pulse_phase_rejects_a_missing_or_garbled_record():
+    t, vctrl = excursion_record(10e-3)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, vctrl[:-1], (3e-9, 6.9e-9), (7e-9, 10e-9), -450e6, 7.75e9, 1)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, vctrl, (13e-9, 14e-9), (14e-9, 15e-9), -450e6, 7.75e9, 1)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, vctrl, (3e-9, 8e-9), (7e-9, 10e-9), -450e6, 7.75e9, 1)
+    for kvco, f_vco in ((0.0, 7.75e9), (float("nan"), 7.75e9), (-450e6, 0.0)):
+        with pytest.raises(ValueError):
+            pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (7e-9, 10e-9), kvco, f_vco, 1)
+
+
+def test_hact_margin_is_how_far_inside_hact_the_error_lands():
+    # the review's case at fast: 6.8 ps from DZ_h = 15 ps lands 0.8 ps inside HACT at 9 ps
+    assert pfd.hact_margin(15e-12, 9e-12, 6.8e-12) == pytest.approx(0.8e-12)
+    assert pfd.hact_margin(15e-12, 9e-12, 2e-12) == pytest.approx(-4e-12)
+    assert pfd.hact_margin(18e-12, 12e-12, 10e-12) == pytest.approx(4e-12)
+
+
+def test_first_pulse_takes_the_smallest_error_that_pulses_in_either_order():
+    errors = np.array([-6, -9, -12, -15]) * 1e-12
+    widths = np.array([0, 0, 280, 300]) * 1e-12
+    assert pfd.first_pulse(errors, widths) == 2
+    assert pfd.first_pulse(errors[::-1], widths[::-1]) == 1
+    with pytest.raises(ValueError):
+        pfd.first_pulse(errors, widths[:-1])
+    with pytest.raises(ValueError):
+        pfd.first_pulse(errors, np.zeros(4))
