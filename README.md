@@ -41,10 +41,11 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.24 us (typical), 2.66 (slow), 2.76 (fast); the helper pump quiet in lock at every corner; see `doc/notes/settle.md` | bench `settle`, CI runs of 2f2d004 and ae846fd | schematic with behavioural oscillator and divider |
 | model against transistors after a 10 ps REF step at 7.75 GHz, settling time to 5 % | at most 20 % apart | 5.9 % (typical: 0.373 us transistors, 0.395 us model), 1.3 % (slow); missed at fast, 75.9 % (0.262 against 0.461 us); pending; see `doc/notes/step.md` | bench `step`, signoff sim with the code of 48f5824 (fast: 72152fd) | schematic with behavioural oscillator and dividers, against the time-domain model |
 | the same, overshoot | at most 20 % apart | missed: 23.3 % (typical: 9.33 % transistors, 7.15 % model), 35.8 % (slow); 11.2 % at fast; pending | bench `step`, signoff sim with the code of 48f5824 (fast: 72152fd) | schematic with behavioural oscillator and dividers, against the time-domain model |
-| helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 21 / 24 ps (typical), 33 / 33 (slow), 15 / 15 (fast) | bench `pfd` | schematic |
-| HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 18 / 18 ps (typical), 27 / 27 (slow), 12 / 9 (fast) | bench `pfd` | schematic |
-| helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 208 / 216 ps (typical), 280 / 280 (slow), 160 / 160 (fast) | bench `pfd` | schematic |
-| FLAG threshold, REF ahead / FB ahead | 150 to 300 ps | 200 / 200 ps (typical), 264 / 272 (slow), 160 / 160 (fast) | bench `pfd` | schematic |
+| helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
+| HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
+| one held helper pulse from DZ_h: how far inside HACT's threshold the error lands by the next REF edge, REF ahead / FB ahead | at least 3 ps | 4.7 / 4.7 ps (typical), 3.5 / 3.6 (slow), 4.9 / 4.8 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz | schematic |
+| helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 216 / 224 ps (typical), 288 / 296 (slow), 168 / 168 (fast) | bench `pfd` | schematic |
+| FLAG threshold, REF ahead / FB ahead | 150 to 300 ps | 200 / 200 ps (typical), 264 / 272 (slow), 160 / 152 (fast) | bench `pfd` | schematic |
 | helper pulses or flags between pfd_en rising and the first FB edge | 0 | 0 at every corner | bench `pfd` | schematic |
 | VCTRL against VMID with PRESET high (VMID from the bias cell) | at most 10 mV | 2.5 mV (typical), 2.8 (slow), 3.9 (fast) | bench `pfd` | schematic |
 | helper pump leakage onto VCTRL in standby, 125 C, no shunt | at most 0.5 nA | 0.23 nA (typical models), 0.21 (slow), 0.27 (fast) | bench `pfd` | schematic |

@@ -41,11 +41,17 @@ the count matters beyond its area.
 - **Outputs.** Transmission gates pick the DZ_h or DZ_f latch output by DZSEL, and two inverters drive
   the pump's input. The gates hang on the latches' restored outputs, not on Z, so no charge reaches the
   latch nodes.
-- **FLAG and HACT.** Each is a latch set by nMOS from the two qualifier outputs and cleared by CLR
-  through a pMOS. The HACT set devices are 0.42 um wide, so HACT sets even on a qualifier output that has
-  not settled, and its threshold lies a few ps inside DZ_h (15 against 21 ps at typical). HACT clear
-  therefore means that the pump did not act. The FLAG set devices are 0.15 um, so FLAG matches the pump's
-  DZ_f within one 8 ps step of the sweep.
+- **Held shortest pulse.** Once UP (DN) rises, a stacked nMOS pair holds the output stage's input low
+  until a copy of UP, delayed by an inverter, a 48 um rppd into a 5 um MIM and two inverters, releases
+  it; two series pMOS cut the buffer's pull-up meanwhile. Every pulse into the pump lasts at least
+  1.20/1.07/0.95 ns (typical/slow/fast). That is long for a PFD, and it is set by HACT: one pulse from
+  DZ_h must move the oscillator at least 3 ps by the next REF edge (fifth cut, below).
+- **FLAG and HACT.** Each is a latch cleared by CLR through a pMOS. FLAG is set by 0.15 um nMOS from the
+  two DZ_f qualifier outputs, so it sits within one or two 8 ps steps inside the pump's DZ_f. HACT is set
+  by 0.42 um nMOS from UP and DN themselves, so with DZSEL low its threshold is the pump's, on every
+  corner and every mismatch sample: HACT clear means that the pump did not act. With DZSEL high, UP and
+  DN answer DZ_f only, so two weak nMOS (0.15 by 0.5 um) from the DZ_h qualifier outputs set HACT; they
+  need a settled output, so a runt inside DZ_h does not set it.
 
 ### Enable and restart
 
@@ -89,31 +95,30 @@ must pulse CLR after a restart.
 
 ## Figures (bench pfd, schematic)
 
-From `signoff sim signoff/pipwake.toml pfd --corner C`, the three corners run side by side, on the
-cell with its case-folded nets repaired, the 26 um DZ_f resistors and the held shortest pulse as a
-complementary gate (failures below). The dead
-zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 120 to 320 ps).
+From `signoff sim signoff/pipwake.toml pfd --corner C` (schematic), typical and slow side by side,
+then fast, on the cell with HACT set by UP and DN and the 1 ns hold (fifth cut, below). The dead zones
+are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 120 to 320 ps).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
 | replica_ps | 495.9 | 674 | 363.2 | divider fb_latency 492 / 686 / 375 |
 | dz_h_up_ps / dz_h_dn_ps | 24 / 24 | 36 / 36 | 18 / 15 | 5 to 40 |
-| dz_hact_up_ps / dz_hact_dn_ps | 18 / 18 | 27 / 27 | 12 / 9 | 5 to 40 |
-| dz_f_up_ps / dz_f_dn_ps | 216 / 224 | 288 / 288 | 168 / 168 | 150 to 300 |
+| dz_hact_up_ps / dz_hact_dn_ps | 24 / 24 | 36 / 36 | 18 / 15 | 5 to 40 |
+| dz_f_up_ps / dz_f_dn_ps | 216 / 224 | 288 / 296 | 168 / 168 | 150 to 300 |
 | dz_flag_up_ps / dz_flag_dn_ps | 200 / 200 | 264 / 272 | 160 / 152 | 150 to 300 |
 | wrong_sign_h, wrong_sign_f | 0, 0 | 0, 0 | 0, 0 | 0 |
 | flags_left_after_clear | 0 | 0 | 0 | 0 |
 | pulses_before_fb | 0 | 0 | 0 | 0 |
 | first_compare_errors | 0 | 0 | 0 | 0 |
-| min_pulse_h_ps / min_pulse_f_ps | 389 / 393 | 547 / 561 | 280 / 278 |  |
+| min_pulse_h_ps / min_pulse_f_ps | 1200 / 1200 | 1071 / 858 | 950 / 950 |  |
 | reset_pulse_ps | 233 | 325 | 172 |  |
-| pfd_power_uw (in lock, within 20 ps of balance) | 99 | 86 | 122 |  |
+| pfd_power_uw (in lock, within 20 ps of balance) | 97 | 86 | 121 |  |
 | i_up_min_ua .. i_up_max_ua | 58.5 .. 66.8 | 58.4 .. 63.7 | 59.2 .. 71.8 | 50 to 100 |
 | i_dn_min_ua .. i_dn_max_ua | 62.4 .. 67.2 | 54.9 .. 63.1 | 68.4 .. 73.2 | 50 to 100 |
 | pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 |  |
 | dump_error_mv (largest, pulses included) | 68 | 71 | 87 |  |
 | pump_power_uw (IB excluded: bias budget) | 112 | 100 | 127 |  |
-| pfd_pump_power_uw | 210 | 186 | 249 | 300 at typical |
+| pfd_pump_power_uw | 209 | 186 | 248 | 300 at typical |
 | preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 |  |
 | preset_error_mv (\|VCTRL − VMID\|, settled) | 2.5 | 2.8 | 3.9 | at most 10 |
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 |  |
@@ -121,9 +126,13 @@ zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps f
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
 | replica_loop_ps (REF and FB driven as in the loop, pin to pin) | 506.2 | 693.4 | 368.8 | |
 | replica_loop_shift_ps (against replica_ps) | 10.3 | 19.4 | 5.6 | |
-| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 428 / 391 | 600 / 549 | 279 / 280 | |
-| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 17.0 / 18.9 | 21.6 / 22.0 | 13.7 / 14.8 | |
-| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.68 / 0.78 | 0.62 / 0.73 | 0.83 / 0.77 | at least 0.25 (rows threshold_charge_up, threshold_charge_dn) |
+| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 1316 / 1267 | 1024 / 1113 | 966 / 966 | |
+| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 61.8 / 62.2 | 31.1 / 34.2 | 55.0 / 54.9 | |
+| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.80 / 0.79 | 0.52 / 0.56 | 0.96 / 0.83 | at least 0.25 (rows threshold_charge_up, threshold_charge_dn) |
+| kvco_7g75_mhz_per_v / vctrl_7g75_v (vco cell, 7.75 GHz lock point) | −463.7 / 0.696 | −450.2 / 0.548 | −441.1 / 0.684 | |
+| pulse_phase_up_ps / pulse_phase_dn_ps (that pulse's oscillator phase by the next REF edge) | 4.68 / 4.70 | 3.48 / 3.60 | 4.86 / 4.80 | |
+| hact_margin_up_ps / hact_margin_dn_ps (HACT threshold less where the error lands) | 4.68 / 4.70 | 3.48 / 3.60 | 4.86 / 4.80 | at least 3 (rows hact_margin_up, hact_margin_dn) |
+| cpu_s (the script and its ngspice runs) | 269 | 290 | 299 | |
 
 The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
 late in each cycle, and reads FLAG and HACT just before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
@@ -137,10 +146,27 @@ the offset between the REF and FB pins. The threshold-charge run drives fll_cp (
 at 0.6 V) from pfd_dz with the product's 3 fF on UP and DN, steps the error through DZ_h in 3 ps steps
 on each side after 30 idle cycles (the pump's idle current settles for about 100 ns after power-up),
 and integrates the current into the filter over each REF cycle, less the two idle cycles before that
-side. Its resolution is about 0.5 fC, so a runt of a few ps (UP at fast) gives a ratio without meaning.
+side. Its resolution is about 0.5 fC, so a runt of a few ps would give a ratio without meaning. The
+two sides are 24 idle cycles apart, because the UP side's pulses leave VCTRL above C1's voltage for a
+few times R1·C2 (about 15 ns).
 
-The bench took 180, 181 and 174 s of ngspice CPU at typical, slow and fast with the held-pulse cell, three
-runs side by side (139, 141 and 136 s before it), of which the loop-drive and
+The same run gives the phase of the first pulse past DZ_h. From the pulse's rising edge to the next REF
+edge we integrate VCTRL less its idle line (fitted over the cycle before the pulse), times K_vco, over
+7.75 GHz. The next REF edge is where it ends because the next FB edge carries the oscillator's phase at
+about that time (the replica stands for the divider's latency). K_vco is the slope of the cubic through
+the vco cell's tuning curve at the 7.75 GHz lock point, as the loop model fits it: the band search of
+the vco bench, one run at a time, with cml_buf, presc45 and spd on the tank (12 to 14 points). The HACT
+margin is dz_hact − (dz_h − pulse phase) on each side.
+
+By the next REF edge only about a sixth of K_vco·R1·Q/f_vco has happened: the R1 step decays through
+R1·C2, about 15 ns, and the pulse starts 0.7 to 1.5 ns after its REF edge. For the old cell's 17 fC at
+typical the formula gives 9.2 ps, the bench 1.4 ps.
+
+The bench prints cpu_s: 269, 290 and 299 s at typical, slow and fast with this cell. K_vco and the
+longer threshold-charge run added about 113 s at typical against the 156 s of the same bench before
+them (user time of `signoff sim`); by the vco note's 4.4 s a point, the 12 to 14 vco points are
+about 55 to 60 s of it. Before, the bench took 180, 181 and 174 s of ngspice CPU at typical, slow
+and fast with the held-pulse cell, three runs side by side (139, 141 and 136 s before it), of which the loop-drive and
 threshold-charge runs take about 40 s. Before them it took 95, 95 and 93 s. With the 328-device cell it
 took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 95 s, the
 sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
@@ -342,20 +368,60 @@ threshold_charge_dn (at least 0.25) gate it. The cell has 159 MOS devices (netli
 
 The settling run has not been repeated with the new cell.
 
+### Fifth cut: HACT after one held pulse
+
+HACT is sticky, and the helper can leave its state only once HACT stays clear for 64 REF cycles. One
+held pulse from DZ_h must therefore bring the error inside HACT's threshold, with room: rows
+hact_margin_up and hact_margin_dn ask for 3 ps at every corner. The cell of the fourth cut missed
+both rows at every corner (bench pfd, three corners, schematic):
+
+| | typical | slow | fast |
+|---|---|---|---|
+| dz_h_up / dz_h_dn (ps) | 24 / 24 | 36 / 36 | 18 / 15 |
+| dz_hact_up / dz_hact_dn (ps) | 18 / 18 | 27 / 27 | 12 / 9 |
+| pulse_phase_up / pulse_phase_dn (ps) | 1.41 / 1.53 | 1.34 / 1.41 | 1.29 / 1.40 |
+| hact_margin_up / hact_margin_dn (ps) | −4.59 / −4.47 | −7.66 / −7.60 | −4.71 / −4.60 |
+
+Two things miss. HACT set on runts of the DZ_h qualifier output 6 to 9 ps inside the pump's
+threshold, and one pulse of 14 to 22 fC moves only 1.3 to 1.5 ps by the next REF edge. A HACT
+threshold further inside DZ_h makes it worse: the error must land inside HACT, so HACT belongs at
+DZ_h, and the pulse must move at least 3 ps.
+
+- **Scratch, narrower HACT set and a longer hold.** HACT set devices of 0.15 um (from 0.42 um) and
+  the hold's RC at 48 um into a 5 um MIM (from 12 um into 1.6 um), on the bench's sweep and
+  threshold-charge run alone at typical and fast. HACT moved one 3 ps step at most (typical 18/18
+  ps, fast 12/12 against DZ_h 21/24 and 18/15): a 0.15 um device still sets on a runt. The 1 ns hold
+  gave 4.7 to 4.9 ps a pulse, margins 1.9/−1.3 ps (typical) and −1.2/1.8 ps (fast). Kept the hold.
+- **Attempt 1 (this cell): HACT set by UP and DN.** 0.42 um nMOS from UP and DN set HACT, and the
+  DZ_h qualifier set devices became weak (0.15 by 0.5 um) for DZSEL high. With DZSEL low HACT now
+  trips on the pump's own held pulse, so its threshold equals DZ_h at every corner and the margin is
+  the pulse's phase: 4.68/4.70 (typical), 3.48/3.60 (slow), 4.86/4.80 ps (fast). Every pfd row is met
+  at every corner. In the DZSEL-high sweep HACT is set at ±60 ps and clear at 0 at every corner.
+  The cell has 161 MOS devices.
+
+Slow has the least room (0.5 ps): its pulse starts 1.4 ns after its REF edge, and the pump moves
+only 0.52 to 0.56 of I_fll times the width there. DZ_f on DN at slow moved one 8 ps step, to 296 ps
+against the limit of 300.
+
 ## Open
 
-- **Helper rest point.** The settling run has not been repeated with the held shortest pulse, so
-  whether HACT now stays clear for 64 cycles there is not known. Near the dead zone the held width (at least
-  389/547/280 ps) exceeds the natural one, so the helper gives
-  fixed kicks of 14-22 fC near the dead zone (bench pfd, three corners), which the loop note should judge.
+- **Helper rest point.** The settling run and `make acquire` have not been run with this cell, so
+  whether HACT now stays clear for 64 cycles there is not known. Near the dead zone the helper gives
+  fixed kicks of 31 to 62 fC (bench pfd, three corners). In the long run one kick moves the phase by
+  about K_vco·R1·Q/f_vco: 33 ps at typical and 28 ps at fast, against dead bands of 48 and 33 ps
+  (DZ_h up plus down). At fast a kick from one edge lands about 5 ps inside the other, so the helper
+  may bounce between the two edges there; the acquisition run must judge it.
+- **HACT with DZSEL high.** Only the sweep's ±60 ps and zero points read it; its threshold through
+  the weak set devices is not measured.
 - **DZ_f spread.** DZ_f runs from 168 (fast) to 288 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
 - **Mismatch.** On the cell before the held pulse, eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
   schematic) gave DZ_h 15-24 ps, HACT 9-18 ps, DZ_f 208-224 ps, FLAG 200-224 ps, the replica 474-496 ps
   and a preset offset of 1.1-5.3 mV, with no wrong-sign pulse and no pulse before the first FB edge.
-  The corners were not run with mismatch, and DZ_h at fast (12 ps) and HACT (9 ps) lie close to the
-  5 ps floor.
+  The corners were not run with mismatch, and DZ_h at fast (12 ps) lay close to the 5 ps floor. With
+  HACT set by UP and DN its threshold now follows DZ_h in every sample by construction; the
+  mismatch run has not been repeated.
 - **Restart.** The first comparison after a release is correct only with FB behind its REF edge. The
   logic's preload must place it there.
 - **Replica.** 12 ps short at slow and at fast.
