@@ -22,7 +22,7 @@ EDGE = 40e-12         # stimulus edges before the kit buffers
 FB_HIGH = 1.6e-9      # the divider's FB is high 39-40 % of the cycle
 HOT = 125             # standby leakage is judged at 125 C
 MODULUS = 31          # the oscillator's phase per pulse is judged at 7.75 GHz
-IDLE_GAP = 24         # idle cycles between the two sides of the threshold-charge run
+SETTLE = 20           # idle cycles after each step of the threshold-charge run, over 5 R1 C2
 
 
 def deck(title, body, header, netlist, shunt=True):
@@ -354,24 +354,35 @@ def first_pulse(errors, widths):
     return int(pulsing[np.argmin(np.abs(errors[pulsing]))])
 
 
-def pulse_phase(t, vctrl, idle, span, kvco, f_vco, sign):
-    """Oscillator phase in seconds that one pulse moves by the next comparison: K_vco times the
-    integral over span of VCTRL less its idle line, over f_vco. The idle line is fitted to VCTRL
-    over idle, before the pulse, and carried across span. sign as in threshold_charge (+1 for DN,
-    whose charge raises VCTRL), so that a pulse that pulls the error back reads positive."""
-    t, vctrl = np.asarray(t, dtype=float), np.asarray(vctrl, dtype=float)
-    if t.size != vctrl.size:
-        raise ValueError(f"{t.size} times, {vctrl.size} VCTRL values")
+def pulse_phase(t, across, idle, span, kvco, f_vco, sign):
+    """Oscillator phase in seconds of one pulse's proportional kick: K_vco times the integral over
+    span of the voltage across R1 (VCTRL - NZ) less its mean over idle, before the pulse, over f_vco.
+    span must outlast the kick's decay. sign as in threshold_charge (+1 for DN, whose charge raises
+    VCTRL), so that a pulse that pulls the error back reads positive."""
+    t, across = np.asarray(t, dtype=float), np.asarray(across, dtype=float)
+    if t.size != across.size:
+        raise ValueError(f"{t.size} times, {across.size} values across R1")
+    if not np.all(np.isfinite(across)):
+        raise ValueError("the voltage across R1 holds values that are not numbers")
     if not (np.isfinite(kvco) and kvco != 0 and np.isfinite(f_vco) and f_vco > 0):
         raise ValueError(f"K_vco {kvco} Hz/V and f_vco {f_vco} Hz cannot give a phase")
-    if not idle[1] <= span[0] < span[1]:
-        raise ValueError("the idle span must end before the pulse's span, which must have a length")
+    if not idle[0] < idle[1] <= span[0] < span[1]:
+        raise ValueError("the idle span must end before the pulse's span, and both must have a length")
     before = (t >= idle[0]) & (t <= idle[1])
     inside = (t >= span[0]) & (t <= span[1])
     if np.count_nonzero(before) < 2 or np.count_nonzero(inside) < 2:
-        raise ValueError(f"too few VCTRL samples before {span[0]:.3e} s or from there to {span[1]:.3e} s")
-    slope, level = np.polyfit(t[before], vctrl[before], 1)
-    excess = vctrl[inside] - (level + slope * t[inside])
+        raise ValueError(f"too few samples before {span[0]:.3e} s or from there to {span[1]:.3e} s")
+    level = np.trapezoid(across[before], t[before]) / (t[before][-1] - t[before][0])
+    excess = across[inside] - level
+
+    # the kick must have decayed by the end of the span
+    tail = t[inside] >= span[1] - (idle[1] - idle[0])
+    if np.count_nonzero(tail) < 2:
+        raise ValueError("too few samples at the end of the span")
+    residue = abs(np.mean(excess[tail]))
+    peak = np.max(np.abs(excess))
+    if not residue <= 0.05 * peak:
+        raise ValueError(f"the kick has not decayed by {span[1]:.3e} s: {residue:.3e} V of a {peak:.3e} V peak")
     return -sign * kvco * np.trapezoid(excess, t[inside]) / f_vco
 
 
@@ -394,13 +405,14 @@ def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco):
 
     Gives the net charge of the first pulse past each threshold, with its sign taken so that the
     right sign is positive, that charge over I_fll times the pulse's width at the pump input, and
-    the oscillator phase that pulse moves by the next REF edge, with K_vco at the lock point."""
+    the oscillator phase of that pulse's whole proportional kick, with K_vco at the lock point."""
     half = vdd / 2
     steps = np.arange(6, 46, 3) * 1e-12
     # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
-    # first; the two cycles before each side are its idle reference. The UP side's pulses leave
-    # VCTRL above C1 with R1 C2 of about 15 ns, so the DN side waits IDLE_GAP cycles for it.
-    errors = np.concatenate([np.zeros(30), steps, np.zeros(IDLE_GAP), -steps])
+    # first. Each step is followed by SETTLE idle cycles, so that its kick across R1 (R1 C2 of about
+    # 15 ns) has died before the next step; the two cycles before a step are its idle reference.
+    sweep = [np.concatenate([[e], np.zeros(SETTLE)]) for e in np.concatenate([steps, -steps])]
+    errors = np.concatenate([np.zeros(30), *sweep])
     refs = [T0 + k * T_REF for k in range(errors.size)]
     fbs = [ARM] + [r + balance + e for r, e in zip(refs, errors)]
     body = f"""
@@ -430,24 +442,24 @@ xlpf vctrl zero 0 lpf
 .control
 set num_threads=1
 {WRDATA}tran 10p {T0 + errors.size * T_REF:.4e} 0 20p
-wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl)
+wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl) v(zero)
 .endc"""
     spice.run(deck("pfd_dz into fll_cp through DZ_h", body, header, netlist), folder, "pfd_pump")
-    vectors = {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)", "vctrl": "v(vctrl)"}
+    vectors = {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)", "vctrl": "v(vctrl)", "nz": "v(zero)"}
     t, s = waveforms(folder, "pfd_pump", vectors)
     charge = cycle_charges(t, s["i"], refs)
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
     positive, negative = errors > 0, errors < 0
-    dn_start = 30 + steps.size + IDLE_GAP
-    charge_up = charge - np.mean(charge[28:30])
-    charge_dn = charge - np.mean(charge[dn_start - 2:dn_start])
-    q_up, w_up = threshold_charge(errors[positive], charge_up[positive], up[positive], -1)
-    q_dn, w_dn = threshold_charge(errors[negative], charge_dn[negative], dn[negative], +1)
+    net = charge.copy()
+    net[2:] -= (charge[:-2] + charge[1:-1]) / 2
+    q_up, w_up = threshold_charge(errors[positive], net[positive], up[positive], -1)
+    q_dn, w_dn = threshold_charge(errors[negative], net[negative], dn[negative], +1)
     out = {"q_threshold_up_fc": 1e15 * q_up, "q_threshold_dn_fc": 1e15 * q_dn,
            "w_threshold_up_ps": 1e12 * w_up, "w_threshold_dn_ps": 1e12 * w_dn,
            "q_threshold_up_ratio": q_up / (i_up * w_up), "q_threshold_dn_ratio": q_dn / (i_dn * w_dn)}
 
-    # the first pulse past each threshold, from its rising edge to the next REF edge
+    # the first pulse past each threshold, from its rising edge until its kick has died
+    across = s["vctrl"] - s["nz"]
     for side, sel, output, sign in (("up", positive, up, -1), ("dn", negative, dn, +1)):
         cycle = np.nonzero(sel)[0][first_pulse(errors[sel], output[sel])]
         start, stop = windows(refs)[cycle]
@@ -455,8 +467,12 @@ wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl)
         rises = rises[(rises >= start) & (rises < stop)]
         if rises.size == 0:
             raise spice.SpiceError(f"the first {side.upper()} pulse past DZ_h has no rising edge")
-        idle = (refs[cycle] - T_REF + 0.5e-9, rises[0] - 50e-12)
-        phase = pulse_phase(t, s["vctrl"], idle, (rises[0], refs[cycle] + T_REF), kvco, f_vco, sign)
+        idle = (rises[0] - 50e-12 - 2 * T_REF, rises[0] - 50e-12)
+        span = (rises[0], rises[0] + SETTLE * T_REF)
+        later = np.concatenate([crossings(t, s[name], half, "rise") for name in ("up", "dn")])
+        if np.any((later > rises[0]) & (later <= span[1])):
+            raise spice.SpiceError(f"another pulse falls within the kick of the first {side.upper()} pulse")
+        phase = pulse_phase(t, across, idle, span, kvco, f_vco, sign)
         out[f"pulse_phase_{side}_ps"] = 1e12 * phase
     return out
 

@@ -76,44 +76,54 @@ def test_threshold_charge_without_a_pulse_fails():
         pfd.threshold_charge([1e-12, 2e-12], [0.0], [0.0, 1e-12], 1)
 
 
-def excursion_record(height):
-    """VCTRL on a 1 mV/ns idle ramp, with a flat excursion of height from 7 to 9 ns."""
-    t = np.linspace(0, 12e-9, 12001)
-    idle = 0.6 + 1e6 * t
-    return t, idle + np.where((t >= 7e-9) & (t <= 9e-9), height, 0.0)
+def kick_record(height, level=3e-3, tau=14e-9):
+    """VCTRL - NZ at an idle level, with a kick of height at 10 ns decaying with tau."""
+    t = np.linspace(0, 100e-9, 100001)
+    return t, level + np.where(t >= 10e-9, height * np.exp(-(t - 10e-9) / tau), 0.0)
 
 
-def test_pulse_phase_is_kvco_times_the_area_over_f_vco():
-    t, vctrl = excursion_record(10e-3)
-    # 10 mV for 2 ns at -450 MHz/V and 7.75 GHz: 1.161 ps, a DN pulse pulling FB back
-    phase = pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 10e-9), -450e6, 7.75e9, +1)
-    assert phase == pytest.approx(1.161e-12, rel=0.01)
-    # an UP pulse must lower VCTRL; the same rise from an UP pulse is a pulse of the wrong sign
-    assert pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 10e-9), -450e6, 7.75e9, -1) == \
-        pytest.approx(-1.161e-12, rel=0.01)
-    t, vctrl = excursion_record(-10e-3)
-    assert pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 10e-9), -450e6, 7.75e9, -1) == \
-        pytest.approx(1.161e-12, rel=0.01)
+IDLE = (2e-9, 9.95e-9)
+SPAN = (10e-9, 90e-9)
 
 
-def test_pulse_phase_ends_at_the_span():
-    t, vctrl = excursion_record(10e-3)
-    # half the excursion lies before the next REF edge at 8 ns
-    phase = pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (6.95e-9, 8e-9), -450e6, 7.75e9, +1)
-    assert phase == pytest.approx(0.5805e-12, rel=0.01)
+def test_pulse_phase_is_kvco_times_the_kick_area_over_f_vco():
+    # 10 mV decaying over 14 ns is 0.14 ns V; at -450 MHz/V and 7.75 GHz, 8.129 ps
+    t, across = kick_record(10e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, +1) == pytest.approx(8.129e-12, rel=0.005)
+    t, across = kick_record(20e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, +1) == pytest.approx(16.26e-12, rel=0.005)
+
+
+def test_pulse_phase_sign_follows_the_side():
+    # a DN pulse raises VCTRL; the same rise read as an UP pulse is a kick of the wrong sign
+    t, across = kick_record(10e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, -1) == pytest.approx(-8.129e-12, rel=0.005)
+    t, across = kick_record(-10e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, -1) == pytest.approx(8.129e-12, rel=0.005)
+
+
+def test_pulse_phase_rejects_a_kick_that_has_not_died():
+    t, across = kick_record(10e-3)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across, IDLE, (10e-9, 30e-9), -450e6, 7.75e9, +1)
+    t, across = kick_record(10e-3, tau=40e-9)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, +1)
 
 
 def test_pulse_phase_rejects_a_missing_or_garbled_record():
-    t, vctrl = excursion_record(10e-3)
+    t, across = kick_record(10e-3)
     with pytest.raises(ValueError):
-        pfd.pulse_phase(t, vctrl[:-1], (3e-9, 6.9e-9), (7e-9, 10e-9), -450e6, 7.75e9, 1)
+        pfd.pulse_phase(t, across[:-1], IDLE, SPAN, -450e6, 7.75e9, 1)
     with pytest.raises(ValueError):
-        pfd.pulse_phase(t, vctrl, (13e-9, 14e-9), (14e-9, 15e-9), -450e6, 7.75e9, 1)
+        pfd.pulse_phase(t, np.where(t > 50e-9, np.nan, across), IDLE, SPAN, -450e6, 7.75e9, 1)
     with pytest.raises(ValueError):
-        pfd.pulse_phase(t, vctrl, (3e-9, 8e-9), (7e-9, 10e-9), -450e6, 7.75e9, 1)
+        pfd.pulse_phase(t, across, (110e-9, 120e-9), (120e-9, 200e-9), -450e6, 7.75e9, 1)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across, (2e-9, 12e-9), SPAN, -450e6, 7.75e9, 1)
     for kvco, f_vco in ((0.0, 7.75e9), (float("nan"), 7.75e9), (-450e6, 0.0)):
         with pytest.raises(ValueError):
-            pfd.pulse_phase(t, vctrl, (3e-9, 6.9e-9), (7e-9, 10e-9), kvco, f_vco, 1)
+            pfd.pulse_phase(t, across, IDLE, SPAN, kvco, f_vco, 1)
 
 
 def test_hact_margin_is_how_far_inside_hact_the_error_lands():
