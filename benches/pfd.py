@@ -400,18 +400,28 @@ def kvco_at_lock(header, netlist, folder, vdd):
     return found.kvco, found.vctrl_lock, target
 
 
-def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco):
+def steps_around(dz_h):
+    """Errors of the 3 ps grid from 12 ps inside dz_h to 6 ps beyond it."""
+    grid = np.arange(6, 46, 3) * 1e-12
+    near = grid[(grid >= dz_h - 12.5e-12) & (grid <= dz_h + 6.5e-12)]
+    if not np.isfinite(dz_h) or near.size < 2:
+        raise ValueError(f"no sweep around a dead zone of {dz_h:.3e} s")
+    return near
+
+
+def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco, dz_h_up, dz_h_dn):
     """pfd_dz driving fll_cp into the loop filter, the error stepped through DZ_h on each side.
 
     Gives the net charge of the first pulse past each threshold, with its sign taken so that the
     right sign is positive, that charge over I_fll times the pulse's width at the pump input, and
     the oscillator phase of that pulse's whole proportional kick, with K_vco at the lock point."""
     half = vdd / 2
-    steps = np.arange(6, 46, 3) * 1e-12
     # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
     # first. Each step is followed by SETTLE idle cycles, so that its kick across R1 (R1 C2 of about
     # 15 ns) has died before the next step; the two cycles before a step are its idle reference.
-    sweep = [np.concatenate([[e], np.zeros(SETTLE)]) for e in np.concatenate([steps, -steps])]
+    # The steps lie around the offset sweep's DZ_h, since the idle cycles make each one costly.
+    sides = np.concatenate([steps_around(dz_h_up), -steps_around(dz_h_dn)])
+    sweep = [np.concatenate([[e], np.zeros(SETTLE)]) for e in sides]
     errors = np.concatenate([np.zeros(30), *sweep])
     refs = [T0 + k * T_REF for k in range(errors.size)]
     fbs = [ARM] + [r + balance + e for r, e in zip(refs, errors)]
@@ -450,6 +460,9 @@ wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl) v(zero)
     charge = cycle_charges(t, s["i"], refs)
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
     positive, negative = errors > 0, errors < 0
+    for side, sel, output in (("UP", positive, up), ("DN", negative, dn)):
+        if output[np.nonzero(sel)[0][0]] > 0:
+            raise spice.SpiceError(f"the {side} side's smallest step already pulses: DZ_h lies below the sweep")
     net = charge.copy()
     net[2:] -= (charge[:-2] + charge[1:-1]) / 2
     q_up, w_up = threshold_charge(errors[positive], net[positive], up[positive], -1)
@@ -458,7 +471,9 @@ wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl) v(zero)
            "w_threshold_up_ps": 1e12 * w_up, "w_threshold_dn_ps": 1e12 * w_dn,
            "q_threshold_up_ratio": q_up / (i_up * w_up), "q_threshold_dn_ratio": q_dn / (i_dn * w_dn)}
 
-    # the first pulse past each threshold, from its rising edge until its kick has died
+    # the first pulse past each threshold, from its rising edge until its kick has died. This reads
+    # 7-32 % above K_vco R1 Q C1/(C1+C2)/f_vco with q_threshold as Q, because fll_cp goes on sending
+    # 1-7 fC of the pulse's sign for some 40 ns after the REF window that q_threshold counts.
     across = s["vctrl"] - s["nz"]
     for side, sel, output, sign in (("up", positive, up, -1), ("dn", negative, dn, +1)):
         cycle = np.nonzero(sel)[0][first_pulse(errors[sel], output[sel])]
@@ -716,7 +731,8 @@ def main():
     figures["kvco_7g75_mhz_per_v"] = kvco / 1e6
     figures["vctrl_7g75_v"] = vctrl_lock
     figures.update(pfd_pump(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"],
-                            1e-6 * figures["i_up_min_ua"], 1e-6 * figures["i_dn_min_ua"], kvco, f_vco))
+                            1e-6 * figures["i_up_min_ua"], 1e-6 * figures["i_dn_min_ua"], kvco, f_vco,
+                            1e-12 * figures["dz_h_up_ps"], 1e-12 * figures["dz_h_dn_ps"]))
     for side in ("up", "dn"):
         figures[f"hact_margin_{side}_ps"] = hact_margin(figures[f"dz_h_{side}_ps"], figures[f"dz_hact_{side}_ps"],
                                                         figures[f"pulse_phase_{side}_ps"])
