@@ -43,7 +43,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | the same, overshoot | at most 20 % apart | missed: 23.3 % (typical: 9.33 % transistors, 7.15 % model), 35.8 % (slow); 11.2 % at fast; pending | bench `step`, signoff sim with the code of 48f5824 (fast: 72152fd) | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
-| one held helper pulse from DZ_h: how far inside HACT's threshold the error lands by the next REF edge, REF ahead / FB ahead | at least 3 ps | 4.7 / 4.7 ps (typical), 3.5 / 3.6 (slow), 4.9 / 4.8 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz | schematic |
+| one held helper pulse from DZ_h: how far inside HACT's threshold the error lands once the pulse's proportional kick is complete, REF ahead / FB ahead | at least 3 ps | 10.4 / 12.1 ps (typical), 15.2 / 15.6 (slow), 6.3 / 8.3 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz | schematic |
 | helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 216 / 224 ps (typical), 288 / 296 (slow), 168 / 168 (fast) | bench `pfd` | schematic |
 | FLAG threshold, REF ahead / FB ahead | 150 to 300 ps | 200 / 200 ps (typical), 264 / 272 (slow), 160 / 152 (fast) | bench `pfd` | schematic |
 | helper pulses or flags between pfd_en rising and the first FB edge | 0 | 0 at every corner | bench `pfd` | schematic |

@@ -42,10 +42,11 @@ the count matters beyond its area.
   the pump's input. The gates hang on the latches' restored outputs, not on Z, so no charge reaches the
   latch nodes.
 - **Held shortest pulse.** Once UP (DN) rises, a stacked nMOS pair holds the output stage's input low
-  until a copy of UP, delayed by an inverter, a 48 um rppd into a 5 um MIM and two inverters, releases
-  it; two series pMOS cut the buffer's pull-up meanwhile. Every pulse into the pump lasts at least
-  1.20/1.07/0.95 ns (typical/slow/fast). That is long for a PFD, and it is set by HACT: one pulse from
-  DZ_h must move the oscillator at least 3 ps by the next REF edge (fifth cut, below).
+  until a copy of UP, delayed by an inverter, a 12 um rppd into a 1.6 um MIM (the DZ_f RC) and two
+  inverters, releases it; two series pMOS cut the buffer's pull-up meanwhile. Every pulse into the pump
+  lasts at least 392/551/283 ps (typical/slow/fast), beyond fll_cp's own dead zone in width, and the
+  first one past DZ_h moves 13 to 21 fC in its REF window. Its whole kick moves the oscillator 6.3 to
+  15.6 ps (fifth cut, below).
 - **FLAG and HACT.** Each is a latch cleared by CLR through a pMOS. FLAG is set by 0.15 um nMOS from the
   two DZ_f qualifier outputs, so it sits within one or two 8 ps steps inside the pump's DZ_f. HACT is set
   by 0.42 um nMOS from UP and DN themselves, so with DZSEL low its threshold is the pump's, on every
@@ -96,8 +97,9 @@ must pulse CLR after a restart.
 ## Figures (bench pfd, schematic)
 
 From `signoff sim signoff/pipwake.toml pfd --corner C` (schematic), typical and slow side by side,
-then fast, on the cell with HACT set by UP and DN and the 1 ns hold (fifth cut, below). The dead zones
-are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 120 to 320 ps).
+then fast, on the cell with HACT set by UP and DN and the held pulse of the fourth cut (fifth cut,
+below). The dead zones are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from
+120 to 320 ps).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
@@ -110,15 +112,15 @@ are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 12
 | flags_left_after_clear | 0 | 0 | 0 | 0 |
 | pulses_before_fb | 0 | 0 | 0 | 0 |
 | first_compare_errors | 0 | 0 | 0 | 0 |
-| min_pulse_h_ps / min_pulse_f_ps | 1200 / 1200 | 1071 / 858 | 950 / 950 |  |
+| min_pulse_h_ps / min_pulse_f_ps | 392 / 396 | 551 / 566 | 283 / 281 |  |
 | reset_pulse_ps | 233 | 325 | 172 |  |
-| pfd_power_uw (in lock, within 20 ps of balance) | 97 | 86 | 121 |  |
+| pfd_power_uw (in lock, within 20 ps of balance) | 97 | 86 | 119 |  |
 | i_up_min_ua .. i_up_max_ua | 58.5 .. 66.8 | 58.4 .. 63.7 | 59.2 .. 71.8 | 50 to 100 |
 | i_dn_min_ua .. i_dn_max_ua | 62.4 .. 67.2 | 54.9 .. 63.1 | 68.4 .. 73.2 | 50 to 100 |
 | pump_idle_na (into VCTRL at 0.6 V, idle) | -0.40 | 0.38 | -0.31 |  |
 | dump_error_mv (largest, pulses included) | 68 | 71 | 87 |  |
 | pump_power_uw (IB excluded: bias budget) | 112 | 100 | 127 |  |
-| pfd_pump_power_uw | 209 | 186 | 248 | 300 at typical |
+| pfd_pump_power_uw | 209 | 186 | 246 | 300 at typical |
 | preset_us (to 10 mV of final) | 2.13 | 2.81 | 1.80 |  |
 | preset_error_mv (\|VCTRL − VMID\|, settled) | 2.5 | 2.8 | 3.9 | at most 10 |
 | preset_vmid_v (bias cell) | 0.616 | 0.587 | 0.643 |  |
@@ -126,13 +128,13 @@ are the smallest swept offset that passes (3 ps steps through DZ_h, 8 ps from 12
 | leak_125c_na (corner models at 125 C) | 0.23 | 0.21 | 0.27 | at most 0.5 |
 | replica_loop_ps (REF and FB driven as in the loop, pin to pin) | 506.2 | 693.4 | 368.8 | |
 | replica_loop_shift_ps (against replica_ps) | 10.3 | 19.4 | 5.6 | |
-| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 1316 / 1267 | 1024 / 1113 | 966 / 966 | |
-| q_threshold_up_fc / q_threshold_dn_fc (its net charge, right sign positive) | 61.8 / 62.2 | 31.1 / 34.2 | 55.0 / 54.9 | |
-| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.80 / 0.79 | 0.52 / 0.56 | 0.96 / 0.83 | at least 0.25 (rows threshold_charge_up, threshold_charge_dn) |
+| w_threshold_up_ps / w_threshold_dn_ps (first pulse past DZ_h, into fll_cp) | 443 / 395 | 614 / 555 | 282 / 282 | |
+| q_threshold_up_fc / q_threshold_dn_fc (its net charge in its REF window, right sign positive) | 16.8 / 18.4 | 21.2 / 21.2 | 13.2 / 14.6 | |
+| q_threshold_up_ratio / q_threshold_dn_ratio (over I_fll times the width) | 0.65 / 0.75 | 0.59 / 0.69 | 0.79 / 0.76 | at least 0.25 (rows threshold_charge_up, threshold_charge_dn) |
 | kvco_7g75_mhz_per_v / vctrl_7g75_v (vco cell, 7.75 GHz lock point) | −463.7 / 0.696 | −450.2 / 0.548 | −441.1 / 0.684 | |
-| pulse_phase_up_ps / pulse_phase_dn_ps (that pulse's oscillator phase by the next REF edge) | 4.68 / 4.70 | 3.48 / 3.60 | 4.86 / 4.80 | |
-| hact_margin_up_ps / hact_margin_dn_ps (HACT threshold less where the error lands) | 4.68 / 4.70 | 3.48 / 3.60 | 4.86 / 4.80 | at least 3 (rows hact_margin_up, hact_margin_dn) |
-| cpu_s (the script and its ngspice runs) | 269 | 290 | 299 | |
+| pulse_phase_up_ps / pulse_phase_dn_ps (that pulse's whole proportional kick, in oscillator phase) | 10.36 / 12.12 | 15.20 / 15.60 | 6.35 / 8.30 | |
+| hact_margin_up_ps / hact_margin_dn_ps (HACT threshold less where the error lands) | 10.36 / 12.12 | 15.20 / 15.60 | 6.35 / 8.30 | at least 3 (rows hact_margin_up, hact_margin_dn) |
+| cpu_s (the script and its ngspice runs) | 479 | 517 | 499 | |
 
 The sweep holds one REF cycle a FB offset, FB high for 1.6 ns of the 4 ns as the divider's is, with CLR
 late in each cycle, and reads FLAG and HACT just before and just after it. The start-up run raises EN with REF edges ahead of the first FB edge, from
@@ -143,33 +145,47 @@ one from vdd − 0.25 V with EN high. The leakage deck has no shunt on the force
 The loop-drive run repeats the balance probe with REF from a kit `buf_4` behind 50 ohm, loaded by ref4,
 a NAND input for the spd and 20 fF, and FB through 200 ohm with a 40 ps tanh edge and 20 fF, and takes
 the offset between the REF and FB pins. The threshold-charge run drives fll_cp (bench IB, lpf on VCTRL
-at 0.6 V) from pfd_dz with the product's 3 fF on UP and DN, steps the error through DZ_h in 3 ps steps
-on each side after 30 idle cycles (the pump's idle current settles for about 100 ns after power-up),
-and integrates the current into the filter over each REF cycle, less the two idle cycles before that
-side. Its resolution is about 0.5 fC, so a runt of a few ps would give a ratio without meaning. The
-two sides are 24 idle cycles apart, because the UP side's pulses leave VCTRL above C1's voltage for a
-few times R1·C2 (about 15 ns).
+at 0.6 V) from pfd_dz with the product's 3 fF on UP and DN. After 30 idle cycles (the pump's idle
+current settles for about 100 ns after power-up) it steps the error on each side in 3 ps steps from 12
+ps inside the offset sweep's DZ_h to 6 ps beyond it, with 20 idle cycles after each step, and
+integrates the current into the filter over each REF cycle, less the two cycles before it. The bench
+fails if the smallest step already pulses. Its resolution is about 0.5 fC, so a runt of a few ps would
+give a ratio without meaning. The 20 idle cycles (80 ns) are more than five times the kick's decay
+across R1, about 15 ns, so no pulse falls within the kick of the one before.
 
-The same run gives the phase of the first pulse past DZ_h. From the pulse's rising edge to the next REF
-edge we integrate VCTRL less its idle line (fitted over the cycle before the pulse), times K_vco, over
-7.75 GHz. The next REF edge is where it ends because the next FB edge carries the oscillator's phase at
-about that time (the replica stands for the divider's latency). K_vco is the slope of the cubic through
-the vco cell's tuning curve at the 7.75 GHz lock point, as the loop model fits it: the band search of
-the vco bench, one run at a time, with cml_buf, presc45 and spd on the tank (12 to 14 points). The HACT
-margin is dz_hact − (dz_h − pulse phase) on each side.
+The same run gives the phase of the first pulse past DZ_h, as its whole proportional kick. From the
+pulse's rising edge over 20 REF cycles we integrate the voltage across R1, VCTRL − V(NZ), less its mean
+over the two cycles before the pulse, times K_vco, over 7.75 GHz. That is where the error lands once the
+pulse's effect is complete; the charge left on C1 changes the frequency, which the next comparisons
+meet. The bench fails if the mean over the last two cycles is still above 5 % of the kick's peak, or
+if another UP or DN pulse rises within the span. K_vco is the slope of the cubic through the vco cell's
+tuning curve at the 7.75 GHz lock point, as the loop model fits it: the band search of the vco bench,
+one run at a time, with cml_buf, presc45 and spd on the tank (12 to 14 points). The HACT margin is
+dz_hact − (dz_h − pulse phase) on each side.
 
-By the next REF edge only about a sixth of K_vco·R1·Q/f_vco has happened: the R1 step decays through
-R1·C2, about 15 ns, and the pulse starts 0.7 to 1.5 ns after its REF edge. For the old cell's 17 fC at
-typical the formula gives 9.2 ps, the bench 1.4 ps.
+The integral across R1 is R1 times the charge that reaches C1, so the figure should be
+K_vco·R1·Q·C1/(C1+C2)/f_vco. With q_threshold as Q the bench reads 7 to 32 % more than that:
+10.36/12.12 ps against 8.83/9.68 ps at typical (R1 9.03 kohm at 260 ohm/sq), 15.2/15.6 against
+11.9/11.9 ps at slow (9.93 kohm), 6.35/8.30 against 5.95/6.56 ps at fast (8.12 kohm). fll_cp goes on
+sending charge of the pulse's sign for some 40 ns after the REF window that q_threshold counts.
+Integrated over the whole 80 ns (a scratch read of the bench's record, not a bench figure), the current
+gives 19.8/23.4 fC at typical, 27.0/27.8 fC at slow and 14.4/18.9 fC at fast, 1.1 to 6.6 fC more than
+q_threshold; with that charge the formula and the bench agree within 2.5 % at every corner. So
+q_threshold, and the ratio rows built on it, count 76 to 92 % of what a pulse delivers. The tail is
+larger on DN and at slow; we have not traced it to a device.
 
-The bench prints cpu_s: 269, 290 and 299 s at typical, slow and fast with this cell. K_vco and the
-longer threshold-charge run added about 113 s at typical against the 156 s of the same bench before
-them (user time of `signoff sim`); by the vco note's 4.4 s a point, the 12 to 14 vco points are
-about 55 to 60 s of it. Before, the bench took 180, 181 and 174 s of ngspice CPU at typical, slow
-and fast with the held-pulse cell, three runs side by side (139, 141 and 136 s before it), of which the loop-drive and
-threshold-charge runs take about 40 s. Before them it took 95, 95 and 93 s. With the 328-device cell it
-took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the 95 s, the
-sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
+The bench prints cpu_s: 479, 517 and 499 s at typical, slow and fast with this cell and measure. The 20
+idle cycles after each step make the threshold-charge run 303 to 324 REF cycles long, against 82
+before. Over the whole 6 to 45 ps grid on each side it was 618 cycles and took 718 and 741 s at typical
+and fast, with the same figures within 0.15 ps (10.22/12.12 and 6.35/8.29 ps), so the steps now lie
+around DZ_h. With the 1 ns hold and the phase read by the next REF edge it took 269, 290 and 299 s;
+K_vco and the longer threshold-charge run had added about 113 s at typical to the 156 s before them
+(user time of `signoff sim`), of which the 12 to 14 vco points are about 55 to 60 s by the vco note's
+4.4 s a point. Before, the bench took 180, 181 and 174 s of ngspice CPU at typical, slow and fast with
+the held-pulse cell, three runs side by side (139, 141 and 136 s before it), of which the loop-drive
+and threshold-charge runs take about 40 s. Before them it took 95, 95 and 93 s. With the 328-device
+cell it took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the
+95 s, the sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
 
 ## Failures
 
@@ -372,48 +388,63 @@ The settling run has not been repeated with the new cell.
 
 HACT is sticky, and the helper can leave its state only once HACT stays clear for 64 REF cycles. One
 held pulse from DZ_h must therefore bring the error inside HACT's threshold, with room: rows
-hact_margin_up and hact_margin_dn ask for 3 ps at every corner. The cell of the fourth cut missed
-both rows at every corner (bench pfd, three corners, schematic):
+hact_margin_up and hact_margin_dn ask for 3 ps at every corner. The first version of those rows read
+the pulse's phase only up to the next REF edge. By that measure the cell of the fourth cut missed both
+rows at every corner (bench pfd, three corners, schematic):
 
 | | typical | slow | fast |
 |---|---|---|---|
 | dz_h_up / dz_h_dn (ps) | 24 / 24 | 36 / 36 | 18 / 15 |
 | dz_hact_up / dz_hact_dn (ps) | 18 / 18 | 27 / 27 | 12 / 9 |
-| pulse_phase_up / pulse_phase_dn (ps) | 1.41 / 1.53 | 1.34 / 1.41 | 1.29 / 1.40 |
+| pulse_phase_up / pulse_phase_dn, by the next REF edge (ps) | 1.41 / 1.53 | 1.34 / 1.41 | 1.29 / 1.40 |
 | hact_margin_up / hact_margin_dn (ps) | −4.59 / −4.47 | −7.66 / −7.60 | −4.71 / −4.60 |
 
-Two things miss. HACT set on runts of the DZ_h qualifier output 6 to 9 ps inside the pump's
-threshold, and one pulse of 14 to 22 fC moves only 1.3 to 1.5 ps by the next REF edge. A HACT
-threshold further inside DZ_h makes it worse: the error must land inside HACT, so HACT belongs at
-DZ_h, and the pulse must move at least 3 ps.
+Two things missed. HACT set on runts of the DZ_h qualifier output 6 to 9 ps inside the pump's
+threshold, and the phase read by the next REF edge was 1.3 to 1.5 ps. A HACT threshold inside DZ_h
+makes the margin worse by the whole gap: the error must land inside HACT, so HACT belongs at DZ_h.
 
 - **Scratch, narrower HACT set and a longer hold.** HACT set devices of 0.15 um (from 0.42 um) and
   the hold's RC at 48 um into a 5 um MIM (from 12 um into 1.6 um), on the bench's sweep and
   threshold-charge run alone at typical and fast. HACT moved one 3 ps step at most (typical 18/18
   ps, fast 12/12 against DZ_h 21/24 and 18/15): a 0.15 um device still sets on a runt. The 1 ns hold
-  gave 4.7 to 4.9 ps a pulse, margins 1.9/−1.3 ps (typical) and −1.2/1.8 ps (fast). Kept the hold.
-- **Attempt 1 (this cell): HACT set by UP and DN.** 0.42 um nMOS from UP and DN set HACT, and the
-  DZ_h qualifier set devices became weak (0.15 by 0.5 um) for DZSEL high. With DZSEL low HACT now
+  gave 4.7 to 4.9 ps a pulse by the next REF edge.
+- **Attempt 1: HACT set by UP and DN, and the 1 ns hold.** 0.42 um nMOS from UP and DN set HACT, and
+  the DZ_h qualifier set devices became weak (0.15 by 0.5 um) for DZSEL high. With DZSEL low HACT
   trips on the pump's own held pulse, so its threshold equals DZ_h at every corner and the margin is
-  the pulse's phase: 4.68/4.70 (typical), 3.48/3.60 (slow), 4.86/4.80 ps (fast). Every pfd row is met
-  at every corner. In the DZSEL-high sweep HACT is set at ±60 ps and clear at 0 at every corner.
-  The cell has 161 MOS devices.
+  the pulse's phase. With the hold at 48 um into 5 um (0.95 to 1.2 ns, 31 to 62 fC a pulse) and the
+  phase read by the next REF edge, the margins were 4.68/4.70 (typical), 3.48/3.60 (slow) and
+  4.86/4.80 ps (fast). In the DZSEL-high sweep HACT was set at ±60 ps and clear at 0 at every corner.
+- **Why the 1 ns hold was put back.** Read by the next REF edge, the phase holds only about a sixth of
+  the pulse's effect: the kick across R1 decays with about R1·C2 = 15 ns, and the pulse starts 0.7 to
+  1.5 ns after its REF edge. What decides whether HACT stays clear is where the error lands once the
+  kick is complete, K_vco·R1·Q·C1/(C1+C2)/f_vco. For the 1 ns hold's 31 to 62 fC that is 17 to 32 ps
+  without the pump's tail (below), 25 ps at fast against a dead band of 33 ps (DZ_h 18 + 15): one pulse
+  from one edge of the dead zone lands near the other, and the helper can bounce between them. The
+  loop model's minimum held charge (14 to 22 fC) and the acquisition runs were also built on the
+  ~0.4 ns hold. The hold is back at 12 um into 1.6 um, as in the fourth cut.
+- **This cell: HACT set by UP and DN, the fourth cut's hold, the whole kick.** The bench now reads the
+  pulse's phase as its whole proportional kick, K_vco times the integral of VCTRL − V(NZ) over 80 ns
+  (figures, above). Margins: 10.36/12.12 (typical), 15.20/15.60 (slow), 6.35/8.30 ps (fast), each
+  equal to the pulse's phase since HACT's threshold is DZ_h. The first pulse moves 16.8/18.4 fC at
+  typical, 21.2/21.2 fC at slow and 13.2/14.6 fC at fast in its REF window (ratios 0.65/0.75,
+  0.59/0.69, 0.79/0.76). Every pfd row is met at every corner. The cell has 161 MOS devices.
 
-Slow has the least room (0.5 ps): its pulse starts 1.4 ns after its REF edge, and the pump moves
-only 0.52 to 0.56 of I_fll times the width there. DZ_f on DN at slow moved one 8 ps step, to 296 ps
-against the limit of 300.
+Fast has the least room, 6.35 ps on UP: its pulse is the shortest and its R1 the smallest. Slow has
+the largest kick, 15.6 ps against a dead band of 72 ps. DZ_f on DN at slow is 296 ps against the
+limit of 300 (288 ps in the fourth cut, with the same hold), one 8 ps step of room. In the DZSEL-high
+sweep HACT is set at ±60 ps and clear at 0 at every corner (a scratch read of the sweep's record).
 
 ## Open
 
 - **Helper rest point.** The settling run and `make acquire` have not been run with this cell, so
   whether HACT now stays clear for 64 cycles there is not known. Near the dead zone the helper gives
-  fixed kicks of 31 to 62 fC (bench pfd, three corners). In the long run one kick moves the phase by
-  about K_vco·R1·Q/f_vco: 33 ps at typical and 28 ps at fast, against dead bands of 48 and 33 ps
-  (DZ_h up plus down). At fast a kick from one edge lands about 5 ps inside the other, so the helper
-  may bounce between the two edges there; the acquisition run must judge it.
+  fixed kicks of 13 to 21 fC in the pulse's REF window and 14 to 28 fC with the pump's tail (bench
+  pfd, three corners). One kick moves the phase by 6.3 to 15.6 ps once it is complete, against dead
+  bands of 48, 72 and 33 ps (DZ_h up plus down, typical, slow, fast), so a kick from one edge lands
+  well short of the other.
 - **HACT with DZSEL high.** Only the sweep's ±60 ps and zero points read it; its threshold through
   the weak set devices is not measured.
-- **DZ_f spread.** DZ_f runs from 168 (fast) to 288 ps (slow) against 150-300. About half of it is gate
+- **DZ_f spread.** DZ_f runs from 168 (fast) to 296 ps (slow) against 150-300. About half of it is gate
   delay (drive, threshold inverter, latch), which spreads 1.8 to 1 over the corners. A larger RC share
   would need a faster threshold stage.
 - **Mismatch.** On the cell before the held pulse, eight mismatch samples at typical (`signoff sim signoff/pipwake.toml pfd --samples 8`,
