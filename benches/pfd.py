@@ -10,6 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import vco  # noqa: E402
+from model import fit as fitting  # noqa: E402
 from sim import spice  # noqa: E402
 from sim.measure import crossings, dead_zone, read_wrdata  # noqa: E402
 
@@ -19,6 +21,8 @@ ARM = 1.5e-9          # a FB edge before the sweep: pfd_dz stays in reset until 
 EDGE = 40e-12         # stimulus edges before the kit buffers
 FB_HIGH = 1.6e-9      # the divider's FB is high 39-40 % of the cycle
 HOT = 125             # standby leakage is judged at 125 C
+MODULUS = 31          # the oscillator's phase per pulse is judged at 7.75 GHz
+SETTLE = 20           # idle cycles after each step of the threshold-charge run, over 5 R1 C2
 
 
 def deck(title, body, header, netlist, shunt=True):
@@ -335,23 +339,90 @@ def threshold_charge(errors, charges, widths, sign):
     errors, charges, widths = (np.asarray(x, dtype=float) for x in (errors, charges, widths))
     if not errors.size == charges.size == widths.size:
         raise ValueError("errors, charges and widths differ in length")
-    pulsing = np.nonzero(widths > 0)[0]
-    if pulsing.size == 0:
-        raise ValueError("no pulse on this side")
-    first = pulsing[np.argmin(np.abs(errors[pulsing]))]
+    first = first_pulse(errors, widths)
     return sign * charges[first], widths[first]
 
 
-def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn):
+def first_pulse(errors, widths):
+    """Index of the smallest |error| on one side whose pulse has a width."""
+    errors, widths = np.asarray(errors, dtype=float), np.asarray(widths, dtype=float)
+    if errors.size != widths.size:
+        raise ValueError("errors and widths differ in length")
+    pulsing = np.nonzero(widths > 0)[0]
+    if pulsing.size == 0:
+        raise ValueError("no pulse on this side")
+    return int(pulsing[np.argmin(np.abs(errors[pulsing]))])
+
+
+def pulse_phase(t, across, idle, span, kvco, f_vco, sign):
+    """Oscillator phase in seconds of one pulse's proportional kick: K_vco times the integral over
+    span of the voltage across R1 (VCTRL - NZ) less its mean over idle, before the pulse, over f_vco.
+    span must outlast the kick's decay. sign as in threshold_charge (+1 for DN, whose charge raises
+    VCTRL), so that a pulse that pulls the error back reads positive."""
+    t, across = np.asarray(t, dtype=float), np.asarray(across, dtype=float)
+    if t.size != across.size:
+        raise ValueError(f"{t.size} times, {across.size} values across R1")
+    if not np.all(np.isfinite(across)):
+        raise ValueError("the voltage across R1 holds values that are not numbers")
+    if not (np.isfinite(kvco) and kvco != 0 and np.isfinite(f_vco) and f_vco > 0):
+        raise ValueError(f"K_vco {kvco} Hz/V and f_vco {f_vco} Hz cannot give a phase")
+    if not idle[0] < idle[1] <= span[0] < span[1]:
+        raise ValueError("the idle span must end before the pulse's span, and both must have a length")
+    before = (t >= idle[0]) & (t <= idle[1])
+    inside = (t >= span[0]) & (t <= span[1])
+    if np.count_nonzero(before) < 2 or np.count_nonzero(inside) < 2:
+        raise ValueError(f"too few samples before {span[0]:.3e} s or from there to {span[1]:.3e} s")
+    level = np.trapezoid(across[before], t[before]) / (t[before][-1] - t[before][0])
+    excess = across[inside] - level
+
+    # the kick must have decayed by the end of the span
+    tail = t[inside] >= span[1] - (idle[1] - idle[0])
+    if np.count_nonzero(tail) < 2:
+        raise ValueError("too few samples at the end of the span")
+    residue = abs(np.mean(excess[tail]))
+    peak = np.max(np.abs(excess))
+    if not residue <= 0.05 * peak:
+        raise ValueError(f"the kick has not decayed by {span[1]:.3e} s: {residue:.3e} V of a {peak:.3e} V peak")
+    return -sign * kvco * np.trapezoid(excess, t[inside]) / f_vco
+
+
+def hact_margin(dz_h, dz_hact, phase):
+    """How far inside HACT's threshold the error lands after one pulse from DZ_h."""
+    return dz_hact - (dz_h - phase)
+
+
+def kvco_at_lock(header, netlist, folder, vdd):
+    """K_vco and VCTRL at the 7.75 GHz lock point, as the loop model fits them: the band that holds
+    the rate from the vco cell with its next stages, a cubic through its tuning curve."""
+    target = fitting.RATES[MODULUS]
+    oscillator = vco.oscillator(header, netlist, Path(folder) / "vco", target, jobs=1)
+    found = fitting.fit(oscillator, None, MODULUS, vcentre=vdd / 2)
+    return found.kvco, found.vctrl_lock, target
+
+
+def steps_around(dz_h):
+    """Errors of the 3 ps grid from 12 ps inside dz_h to 6 ps beyond it."""
+    grid = np.arange(6, 46, 3) * 1e-12
+    near = grid[(grid >= dz_h - 12.5e-12) & (grid <= dz_h + 6.5e-12)]
+    if not np.isfinite(dz_h) or near.size < 2:
+        raise ValueError(f"no sweep around a dead zone of {dz_h:.3e} s")
+    return near
+
+
+def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco, dz_h_up, dz_h_dn):
     """pfd_dz driving fll_cp into the loop filter, the error stepped through DZ_h on each side.
 
     Gives the net charge of the first pulse past each threshold, with its sign taken so that the
-    right sign is positive, and that charge over I_fll times the pulse's width at the pump input."""
+    right sign is positive, that charge over I_fll times the pulse's width at the pump input, and
+    the oscillator phase of that pulse's whole proportional kick, with K_vco at the lock point."""
     half = vdd / 2
-    steps = np.arange(6, 46, 3) * 1e-12
     # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
-    # first; the two cycles before each side are its idle reference
-    errors = np.concatenate([np.zeros(30), steps, [0.0, 0.0], -steps])
+    # first. Each step is followed by SETTLE idle cycles, so that its kick across R1 (R1 C2 of about
+    # 15 ns) has died before the next step; the two cycles before a step are its idle reference.
+    # The steps lie around the offset sweep's DZ_h, since the idle cycles make each one costly.
+    sides = np.concatenate([steps_around(dz_h_up), -steps_around(dz_h_dn)])
+    sweep = [np.concatenate([[e], np.zeros(SETTLE)]) for e in sides]
+    errors = np.concatenate([np.zeros(30), *sweep])
     refs = [T0 + k * T_REF for k in range(errors.size)]
     fbs = [ARM] + [r + balance + e for r, e in zip(refs, errors)]
     body = f"""
@@ -381,20 +452,44 @@ xlpf vctrl zero 0 lpf
 .control
 set num_threads=1
 {WRDATA}tran 10p {T0 + errors.size * T_REF:.4e} 0 20p
-wrdata pfd_pump.txt v(up) v(dn) i(vmeasure)
+wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl) v(zero)
 .endc"""
     spice.run(deck("pfd_dz into fll_cp through DZ_h", body, header, netlist), folder, "pfd_pump")
-    t, s = waveforms(folder, "pfd_pump", {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)"})
+    vectors = {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)", "vctrl": "v(vctrl)", "nz": "v(zero)"}
+    t, s = waveforms(folder, "pfd_pump", vectors)
     charge = cycle_charges(t, s["i"], refs)
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
     positive, negative = errors > 0, errors < 0
-    charge_up = charge - np.mean(charge[28:30])
-    charge_dn = charge - np.mean(charge[steps.size + 30:steps.size + 32])
-    q_up, w_up = threshold_charge(errors[positive], charge_up[positive], up[positive], -1)
-    q_dn, w_dn = threshold_charge(errors[negative], charge_dn[negative], dn[negative], +1)
-    return {"q_threshold_up_fc": 1e15 * q_up, "q_threshold_dn_fc": 1e15 * q_dn,
-            "w_threshold_up_ps": 1e12 * w_up, "w_threshold_dn_ps": 1e12 * w_dn,
-            "q_threshold_up_ratio": q_up / (i_up * w_up), "q_threshold_dn_ratio": q_dn / (i_dn * w_dn)}
+    for side, sel, output in (("UP", positive, up), ("DN", negative, dn)):
+        if output[np.nonzero(sel)[0][0]] > 0:
+            raise spice.SpiceError(f"the {side} side's smallest step already pulses: DZ_h lies below the sweep")
+    net = charge.copy()
+    net[2:] -= (charge[:-2] + charge[1:-1]) / 2
+    q_up, w_up = threshold_charge(errors[positive], net[positive], up[positive], -1)
+    q_dn, w_dn = threshold_charge(errors[negative], net[negative], dn[negative], +1)
+    out = {"q_threshold_up_fc": 1e15 * q_up, "q_threshold_dn_fc": 1e15 * q_dn,
+           "w_threshold_up_ps": 1e12 * w_up, "w_threshold_dn_ps": 1e12 * w_dn,
+           "q_threshold_up_ratio": q_up / (i_up * w_up), "q_threshold_dn_ratio": q_dn / (i_dn * w_dn)}
+
+    # the first pulse past each threshold, from its rising edge until its kick has died. This reads
+    # 7-32 % above K_vco R1 Q C1/(C1+C2)/f_vco with q_threshold as Q, because fll_cp goes on sending
+    # 1-7 fC of the pulse's sign for some 40 ns after the REF window that q_threshold counts.
+    across = s["vctrl"] - s["nz"]
+    for side, sel, output, sign in (("up", positive, up, -1), ("dn", negative, dn, +1)):
+        cycle = np.nonzero(sel)[0][first_pulse(errors[sel], output[sel])]
+        start, stop = windows(refs)[cycle]
+        rises = crossings(t, s[side], half, "rise")
+        rises = rises[(rises >= start) & (rises < stop)]
+        if rises.size == 0:
+            raise spice.SpiceError(f"the first {side.upper()} pulse past DZ_h has no rising edge")
+        idle = (rises[0] - 50e-12 - 2 * T_REF, rises[0] - 50e-12)
+        span = (rises[0], rises[0] + SETTLE * T_REF)
+        later = np.concatenate([crossings(t, s[name], half, "rise") for name in ("up", "dn")])
+        if np.any((later > rises[0]) & (later <= span[1])):
+            raise spice.SpiceError(f"another pulse falls within the kick of the first {side.upper()} pulse")
+        phase = pulse_phase(t, across, idle, span, kvco, f_vco, sign)
+        out[f"pulse_phase_{side}_ps"] = 1e12 * phase
+    return out
 
 
 def high_between(t, v, level, start, stop):
@@ -632,9 +727,17 @@ def main():
     figures.update(startup(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
     figures.update(pump(header, netlist, folder, vdd))
     figures.update(loop_drive(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"]))
+    kvco, vctrl_lock, f_vco = kvco_at_lock(header, netlist, folder, vdd)
+    figures["kvco_7g75_mhz_per_v"] = kvco / 1e6
+    figures["vctrl_7g75_v"] = vctrl_lock
     figures.update(pfd_pump(header, netlist, folder, vdd, 1e-12 * figures["replica_ps"],
-                            1e-6 * figures["i_up_min_ua"], 1e-6 * figures["i_dn_min_ua"]))
+                            1e-6 * figures["i_up_min_ua"], 1e-6 * figures["i_dn_min_ua"], kvco, f_vco,
+                            1e-12 * figures["dz_h_up_ps"], 1e-12 * figures["dz_h_dn_ps"]))
+    for side in ("up", "dn"):
+        figures[f"hact_margin_{side}_ps"] = hact_margin(figures[f"dz_h_{side}_ps"], figures[f"dz_hact_{side}_ps"],
+                                                        figures[f"pulse_phase_{side}_ps"])
     figures["pfd_pump_power_uw"] = figures["pfd_power_uw"] + figures["pump_power_uw"]
+    figures["cpu_s"] = spice.cpu_seconds()
     spice.print_figures(figures, "pfd", 4)
 
 

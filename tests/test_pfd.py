@@ -74,3 +74,82 @@ def test_threshold_charge_without_a_pulse_fails():
         pfd.threshold_charge([1e-12, 2e-12], [0.0, 0.0], [0.0, 0.0], 1)
     with pytest.raises(ValueError):
         pfd.threshold_charge([1e-12, 2e-12], [0.0], [0.0, 1e-12], 1)
+
+
+def kick_record(height, level=3e-3, tau=14e-9):
+    """VCTRL - NZ at an idle level, with a kick of height at 10 ns decaying with tau."""
+    t = np.linspace(0, 100e-9, 100001)
+    return t, level + np.where(t >= 10e-9, height * np.exp(-(t - 10e-9) / tau), 0.0)
+
+
+IDLE = (2e-9, 9.95e-9)
+SPAN = (10e-9, 90e-9)
+
+
+def test_pulse_phase_is_kvco_times_the_kick_area_over_f_vco():
+    # 10 mV decaying over 14 ns is 0.14 ns V; at -450 MHz/V and 7.75 GHz, 8.129 ps
+    t, across = kick_record(10e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, +1) == pytest.approx(8.129e-12, rel=0.005)
+    t, across = kick_record(20e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, +1) == pytest.approx(16.26e-12, rel=0.005)
+
+
+def test_pulse_phase_sign_follows_the_side():
+    # a DN pulse raises VCTRL; the same rise read as an UP pulse is a kick of the wrong sign
+    t, across = kick_record(10e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, -1) == pytest.approx(-8.129e-12, rel=0.005)
+    t, across = kick_record(-10e-3)
+    assert pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, -1) == pytest.approx(8.129e-12, rel=0.005)
+
+
+def test_pulse_phase_rejects_a_kick_that_has_not_died():
+    t, across = kick_record(10e-3)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across, IDLE, (10e-9, 30e-9), -450e6, 7.75e9, +1)
+    t, across = kick_record(10e-3, tau=40e-9)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across, IDLE, SPAN, -450e6, 7.75e9, +1)
+
+
+def test_pulse_phase_rejects_a_missing_or_garbled_record():
+    t, across = kick_record(10e-3)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across[:-1], IDLE, SPAN, -450e6, 7.75e9, 1)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, np.where(t > 50e-9, np.nan, across), IDLE, SPAN, -450e6, 7.75e9, 1)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across, (110e-9, 120e-9), (120e-9, 200e-9), -450e6, 7.75e9, 1)
+    with pytest.raises(ValueError):
+        pfd.pulse_phase(t, across, (2e-9, 12e-9), SPAN, -450e6, 7.75e9, 1)
+    for kvco, f_vco in ((0.0, 7.75e9), (float("nan"), 7.75e9), (-450e6, 0.0)):
+        with pytest.raises(ValueError):
+            pfd.pulse_phase(t, across, IDLE, SPAN, kvco, f_vco, 1)
+
+
+def test_hact_margin_is_how_far_inside_hact_the_error_lands():
+    # the review's case at fast: 6.8 ps from DZ_h = 15 ps lands 0.8 ps inside HACT at 9 ps
+    assert pfd.hact_margin(15e-12, 9e-12, 6.8e-12) == pytest.approx(0.8e-12)
+    assert pfd.hact_margin(15e-12, 9e-12, 2e-12) == pytest.approx(-4e-12)
+    assert pfd.hact_margin(18e-12, 12e-12, 10e-12) == pytest.approx(4e-12)
+
+
+def test_first_pulse_takes_the_smallest_error_that_pulses_in_either_order():
+    errors = np.array([-6, -9, -12, -15]) * 1e-12
+    widths = np.array([0, 0, 280, 300]) * 1e-12
+    assert pfd.first_pulse(errors, widths) == 2
+    assert pfd.first_pulse(errors[::-1], widths[::-1]) == 1
+    with pytest.raises(ValueError):
+        pfd.first_pulse(errors, widths[:-1])
+    with pytest.raises(ValueError):
+        pfd.first_pulse(errors, np.zeros(4))
+
+
+def test_steps_around_span_the_dead_zone_on_the_grid():
+    steps = pfd.steps_around(24e-12)
+    assert steps[0] == pytest.approx(12e-12) and steps[-1] == pytest.approx(30e-12)
+    assert np.allclose(np.diff(steps), 3e-12)
+    assert pfd.steps_around(15e-12)[0] == pytest.approx(6e-12)
+    assert pfd.steps_around(36e-12)[-1] == pytest.approx(42e-12)
+    for bad in (float("nan"), 80e-12):
+        with pytest.raises(ValueError):
+            pfd.steps_around(bad)
