@@ -25,7 +25,8 @@ SETTLE = {
     "band_ps": 2.0,
     "helper_cycles": 64,      # HACT and FLAG clear this many REF cycles before the hand-over
     "win_cycles": 32,         # CLK62 cycles of WIN and FLAG clear before g_m goes back
-    "span": 1.45e-6,          # loop after the hand-over: the tail after the g_m return for its fit
+    "span": 1.2e-6,           # loop after the hand-over at least
+    "after_gm": 0.7e-6,       # and after the g_m return, for the tail fit past its disturbance
     "count_cycles": 100,      # REF cycles after the g_m return in which helper pulses are counted
 }
 ACQUIRE = dict(SETTLE, stop=6.0e-6, preset_end=60e-9,
@@ -120,7 +121,7 @@ def control_lines(vdd, hact, settings=SETTLE, start="handover"):
     reads the flags over the window since their clear and alters the logic levels. From the
     preset the helper runs until HACT and FLAG stay clear; from the hand-over the first check
     clears the flags and the next hands over. The run ends span after the hand-over, and no
-    sooner than count_cycles REF cycles after the g_m return. Events are echoed as
+    sooner than after_gm (and count_cycles REF cycles) after the g_m return. Events are echoed as
     'event NAME TIME'."""
     s = settings
     if start not in ("preset", "handover"):
@@ -153,7 +154,7 @@ def control_lines(vdd, hact, settings=SETTLE, start="handover"):
         f"let clk62 = {CLK62:.10g}",
         f"let tstop = {s['stop']:.6g}",
         f"let span = {s['span']:.6g}",
-        f"let counted = {s['count_cycles'] * T_REF:.6g}",
+        f"let counted = {max(s['count_cycles'] * T_REF, s['after_gm']):.6g}",
         "let tend = tstop",
         "let j = 0",
         "let tgrid = grid0",

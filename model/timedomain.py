@@ -234,6 +234,8 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     starts.update(start for _, start in holds)
     initial = " ".join(f"v({node})={value:.12g}" for node, value in starts.items())
 
+    # the run goes a REF cycle past stop, since ngspice's interpolated output can drop the row at
+    # its own stop time; read_edges keeps the rows up to stop
     output_step = t_ref / OUTPUT_STEPS
     text = f"""Pipwake time-domain loop model
 
@@ -290,7 +292,7 @@ Bflag flag 0 V = {vdd:.6g}*v(master_flag)
 .control
 pre_osdi oscillator.osdi
 pre_osdi filter.osdi
-tran {output_step:.9g} {stop:.9g} 0 1n
+tran {output_step:.9g} {stop + t_ref:.9g} 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata model.txt v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag)
@@ -327,6 +329,8 @@ def read_edges(path, params, stop):
     if missing:
         raise BenchError(f"{path} lacks {', '.join(missing)}")
     t_ref = 1 / params.f_ref
+    kept = columns["time"] <= stop + 1e-9 * t_ref
+    columns = {name: values[kept] for name, values in columns.items()}
     time = columns["time"]
     expected = int(round(stop / t_ref * OUTPUT_STEPS)) + 1
     if time.size != expected or abs(time[-1] - stop) > 1e-15 + 1e-9 * stop:

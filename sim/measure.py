@@ -349,16 +349,18 @@ def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None)
     after = t >= start
     late = v[after][-max(TAIL_POINTS, np.count_nonzero(after) // 10):]
     direction = math.copysign(1.0, float(np.mean(late)) - initial)
-    travel = direction * (v[after] - initial)
+    if restart is not None and not start <= restart < t[-1]:
+        raise ValueError(f"restart {restart} lies outside {start}..{t[-1]}")
+    # the peak is sought before the restart, whose own disturbance comes later
+    before = after & (t <= (t[-1] if restart is None else restart))
+    travel = direction * (v[before] - initial)
     peak = int(np.argmax(travel))
     if peak >= travel.size - TAIL_POINTS:
         # no overshoot: the rise to 95 % of the travel stands in for the peak
         peak = int(np.nonzero(travel >= 0.95 * travel[peak])[0][0])
-    peak_time = float(t[after][peak] - start)
+    peak_time = float(t[before][peak] - start)
     fit_start = start + 2 * peak_time
     if restart is not None:
-        if not start <= restart < t[-1]:
-            raise ValueError(f"restart {restart} lies outside {start}..{t[-1]}")
         near = (t >= restart) & (t <= restart + tau_expected / 2)
         kick = np.abs(v[near] - _interpolate(t, v, restart))
         fit_start = max(fit_start, restart + 2 * float(t[near][int(np.argmax(kick))] - restart))
