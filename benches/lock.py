@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Lock bench: the whole transistor loop, ten REF cycles started at its equilibrium, 3 ps after it and 3 ps before it."""
+"""Lock bench: the whole transistor loop, ten REF cycles started 3 ps after its equilibrium and ten started 3 ps before it."""
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,7 +30,7 @@ FIRST_EDGE = 1.6e-9             # earliest E1 at the source
 PUMP_LEAD = 0.4e-9              # ss_en rises this long before E1
 CYCLES = 10
 START_ERROR = 3e-12             # started this far from the equilibrium, each side
-HOLD_LIMIT = 1e-12              # the run started at equilibrium must stay this close to its start
+TAIL_CYCLES = 1                 # judged cycles that still carry the enable's tail
 
 # phase sweep: E1 fixed, REF later each cycle from E3, six samples over a period
 SWEEP_DELAY = 3.0e-9
@@ -146,14 +145,26 @@ def deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop):
               "let vdiff = v(xpll.tp) - v(xpll.tn)", "let vref = v(ref)", "let vfb = v(xpll.fb)",
               "let vctrl = v(xpll.vctrl)", "let vnz = v(xpll.nz)",
               "let ivcc = -i(vvcc)", "let ivdd = -i(vvdd)",
-              "wrdata wave.txt " + " ".join(SAVED), ".endc", ".end"]
+              "wrdata wave.txt " + " ".join(SAVED), "rusage time accept", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def simulate(header, netlist, folder, name, band, vctrl, dip, delay, count, sweep_step, stop):
     run_folder = Path(folder) / name
-    spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
+    log = spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
+    cost = run_cost(log)
+    print(f"lock bench: run {name}, {stop * 1e9:.1f} ns, {cost['cpu_s']:.0f} s, {cost['steps']} steps",
+          file=sys.stderr)
     return measure.read_wrdata(run_folder / "wave.txt")
+
+
+def run_cost(log):
+    """ngspice's analysis time (s) and accepted time points, from its rusage lines."""
+    cpu = re.search(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
+    steps = re.search(r"^Accepted timepoints = ([0-9]+)", log, re.M)
+    if not cpu or not steps:
+        raise BenchError("the run's log gives no analysis time or time points")
+    return {"cpu_s": float(cpu.group(1)), "steps": int(steps.group(1))}
 
 
 # OSCILLATOR ALONE
@@ -358,6 +369,30 @@ def judge_run(data, c1, c2, equilibrium, period, cycles=CYCLES):
             "charges": q - q[0], "ref_edges": judged, "power_w": mean_power, "fb_ref": fb_ref}
 
 
+def s_curve_point(run, skip=TAIL_CYCLES):
+    """Mean phase error (s) at the REF edges that start the judged cycles from skip on, and the mean
+    pump charge a cycle (C) that those cycles move."""
+    error = np.asarray(run["error"], dtype=float)
+    charges = np.asarray(run["charges"], dtype=float)
+    if error.size != charges.size or error.size < skip + 2:
+        raise BenchError(f"{error.size} phase errors and {charges.size} charges: too few or unmatched")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(charges))):
+        raise BenchError("phase error or charge not finite")
+    return float(np.mean(error[skip:-1])), float(np.mean(np.diff(charges)[skip:]))
+
+
+def zero_between(points):
+    """Phase error at which the line through two (phase error, charge a cycle) points moves no charge."""
+    (e1, q1), (e2, q2) = points
+    if not all(np.isfinite([e1, q1, e2, q2])):
+        raise BenchError(f"S-curve points not finite: {points}")
+    if abs(e1 - e2) < 0.1e-12:
+        raise BenchError(f"the runs sat at the same phase ({e1 * 1e12:.3f} and {e2 * 1e12:.3f} ps)")
+    if q1 == q2:
+        raise BenchError("the pump charge does not change with the phase: no equilibrium")
+    return float(e1 - q1 * (e2 - e1) / (q2 - q1))
+
+
 def write_cycles(runs, path):
     """Per judged REF edge of each run: time, phase error from equilibrium (ps), filter charge so far (fC)."""
     with open(path, "w") as out:
@@ -365,12 +400,6 @@ def write_cycles(runs, path):
         for name, run in runs.items():
             for time, error, q in zip(run["ref_edges"], run["error"], run["charges"]):
                 out.write(f"{name},{time * 1e9:.4f},{error * 1e12:.4f},{q * 1e15:.5f}\n")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -414,10 +443,10 @@ def main():
         shift = float(np.mean(error) - np.mean(cycle_charge) / sweep["gain"] / (2 * np.pi) * period)
         equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
 
-        # the judged runs: at equilibrium, REF 3 ps later (the oscillator leads) and 3 ps earlier.
-        # The calibration run landed placed off its aim, which is taken out of theirs.
+        # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than the
+        # equilibrium. The calibration run landed placed off its aim, which is taken out of theirs.
         jobs = {}
-        for sign, name in ((0, "equilibrium"), (+1, "plus"), (-1, "minus")):
+        for sign, name in ((+1, "plus"), (-1, "minus")):
             target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
             delay = placement(sweep, curve, vctrl, dip, target)
             stop = delay + sweep["buffer_delay"] + CYCLES * T_REF + T_REF + 0.3e-9
@@ -426,28 +455,33 @@ def main():
         runs = {name: judge_run(job.result(), c1, c2, equilibrium / (2 * np.pi), period)
                 for name, job in jobs.items()}
 
-    write_cycles(runs, folder / "lock_cycles.csv")
-    started = {name: float(run["error"][0]) for name, run in runs.items()}
-    hold = float(np.max(np.abs(runs["equilibrium"]["error"] - started["equilibrium"])))
-    # The enable injects the same charge in every run, so the correction is the charge beyond that
-    # of the run started at equilibrium. It opposes the error when error * kvco * correction < 0.
-    correction = {name: runs[name]["charge"] - runs["equilibrium"]["charge"] for name in ("plus", "minus")}
-    sign_ok = int(all(started[name] * kvco_sign * correction[name] < 0 for name in correction)
+    # equilibrium of the runs themselves, then the sign test against it
+    points = {name: s_curve_point(run) for name, run in runs.items()}
+    zero = zero_between([points["plus"], points["minus"]])
+    started = {name: float(run["error"][0]) - zero for name, run in runs.items()}
+    correction = {name: float(run["charges"][-1] - run["charges"][TAIL_CYCLES]) for name, run in runs.items()}
+    # a correction opposes its start when error * kvco * charge < 0
+    sign_ok = int(all(started[name] * kvco_sign * correction[name] < 0 for name in runs)
                   and started["plus"] > 0 > started["minus"])
-    fb_ref = runs["equilibrium"]["fb_ref"]
+    for run in runs.values():
+        run["error"] = run["error"] - zero
+    write_cycles(runs, folder / "lock_cycles.csv")
+
+    fb_ref = np.concatenate([run["fb_ref"] for run in runs.values()])
+    slope_fc_per_ps = (points["plus"][1] - points["minus"][1]) / (points["plus"][0] - points["minus"][0]) * 1e3
     figures = {
         "count_err": max(run["count_err"] for run in runs.values()),
         "sign_ok": sign_ok,
-        "power_mw": runs["equilibrium"]["power_w"] * 1e3,
-        "static_phase_ps": equilibrium / (2 * np.pi) * period * 1e12,
+        "power_mw": float(np.mean([run["power_w"] for run in runs.values()])) * 1e3,
+        "static_phase_ps": float(np.mod(equilibrium / (2 * np.pi) * period + zero, period)) * 1e12,
         "start_plus_ps": started["plus"] * 1e12,
         "start_minus_ps": started["minus"] * 1e12,
-        "start_equilibrium_ps": started["equilibrium"] * 1e12,
-        "hold_equilibrium_ps": hold * 1e12,
         "correction_plus_fc": correction["plus"] * 1e15,
         "correction_minus_fc": correction["minus"] * 1e15,
-        "charge_equilibrium_fc": runs["equilibrium"]["charge"] * 1e15,
-        "fb_ref_first_ps": fb_ref[0] * 1e12,
+        "equilibrium_miss_ps": zero * 1e12,
+        "charge_slope_fc_per_ps": slope_fc_per_ps,
+        "power_spread_uw": abs(runs["plus"]["power_w"] - runs["minus"]["power_w"]) * 1e6,
+        "fb_ref_first_ps": float(runs["plus"]["fb_ref"][0]) * 1e12,
         "fb_ref_mean_ps": float(np.mean(fb_ref)) * 1e12,
         "fb_ref_spread_ps": float(np.ptp(fb_ref)) * 1e12,
         "band": band,
@@ -461,12 +495,9 @@ def main():
         "pump_charge_peak_fc": sweep["amplitude"] * 1e15,
         "pump_charge_offset_fc": sweep["offset"] * 1e15,
         "sampler_frequency_ripple_mhz": sweep["f_ripple"] / 1e6,
-        "cpu_s": cpu_seconds(),
+        "cpu_s": spice.cpu_seconds(),
     }
     spice.print_figures(figures, "lock")
-    if hold > HOLD_LIMIT:
-        print(f"lock bench: the run started at equilibrium moved {hold * 1e12:.2f} ps in ten cycles",
-              file=sys.stderr)
 
 
 if __name__ == "__main__":

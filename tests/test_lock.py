@@ -130,3 +130,63 @@ def test_interpolated_count_bad_modulus_fails():
 def test_sweep_step_makes_up_for_the_loop_error(offset, fraction):
     # a loop 15 MHz slow slides REF 0.06 of a period later each cycle, so the step is that much longer
     assert lock.sweep_step(offset) * lock.F_TARGET == pytest.approx(fraction)
+
+
+# EQUILIBRIUM OF THE JUDGED RUNS
+
+def judged_run(start, slope, zero, tail, cycles=10, decay=0.95):
+    """Phase errors at the judged edges and the filter charge so far, for a linear S-curve."""
+    error = start * decay ** np.arange(cycles + 1)
+    moved = slope * (error[:-1] - zero)
+    moved[0] += tail
+    return {"error": error, "charges": np.concatenate([[0.0], np.cumsum(moved)])}
+
+
+def test_s_curve_point_leaves_out_the_tail():
+    run = judged_run(3e-12, -0.11e-15 / 1e-12, 0.0, tail=-0.4e-15)
+    error, charge = lock.s_curve_point(run)
+    assert error == pytest.approx(np.mean(run["error"][1:-1]))
+    assert charge == pytest.approx(-0.11e-15 / 1e-12 * error)
+    with_tail_error, with_tail = lock.s_curve_point(run, skip=0)
+    assert with_tail < charge - 0.03e-15
+
+
+def test_zero_between_finds_the_equilibrium():
+    # S-curve -0.11 fC/ps with its zero 1.2 ps after the bench's aim; runs started at +3 and -3 ps
+    slope, zero = -0.11e-15 / 1e-12, 1.2e-12
+    runs = [judged_run(start, slope, zero, tail=-0.4e-15) for start in (3e-12, -3e-12)]
+    found = lock.zero_between([lock.s_curve_point(run) for run in runs])
+    assert found == pytest.approx(zero, abs=1e-15)
+    # the order of the points does not matter, a swapped sign of the charge moves the zero
+    assert lock.zero_between([lock.s_curve_point(run) for run in runs[::-1]]) == pytest.approx(found)
+    flipped = [(e, -q) for e, q in (lock.s_curve_point(run) for run in runs)]
+    assert lock.zero_between(flipped) == pytest.approx(zero, abs=1e-15)
+    shifted = [(e, q + 0.22e-15) for e, q in (lock.s_curve_point(run) for run in runs)]
+    assert lock.zero_between(shifted) == pytest.approx(zero + 2e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("points", [
+    [(1e-12, 0.1e-15), (1e-12, -0.1e-15)],          # both runs at one phase
+    [(3e-12, 0.1e-15), (-3e-12, 0.1e-15)],          # no charge against phase
+    [(3e-12, np.nan), (-3e-12, 0.1e-15)],           # garbled charge
+])
+def test_zero_between_garbled_fails(points):
+    with pytest.raises(lock.BenchError):
+        lock.zero_between(points)
+
+
+@pytest.mark.parametrize("run", [
+    {"error": np.zeros(11), "charges": np.zeros(10)},               # unmatched
+    {"error": np.zeros(2), "charges": np.zeros(2)},                 # too short
+    {"error": np.full(11, np.nan), "charges": np.zeros(11)},        # garbled
+])
+def test_s_curve_point_garbled_fails(run):
+    with pytest.raises(lock.BenchError):
+        lock.s_curve_point(run)
+
+
+def test_run_cost_from_the_log():
+    log = "No. of Data Rows : 18841\nTotal analysis time (seconds) = 381.25\nAccepted timepoints = 18840\n"
+    assert lock.run_cost(log) == {"cpu_s": 381.25, "steps": 18840}
+    with pytest.raises(lock.BenchError):
+        lock.run_cost("Total analysis time (seconds) = 381.25\n")
