@@ -483,7 +483,7 @@ def main():
         "power_spread_uw": abs(runs["plus"]["power_w"] - runs["minus"]["power_w"]) * 1e6,
         "fb_ref_first_ps": float(runs["plus"]["fb_ref"][0]) * 1e12,
         "fb_ref_mean_ps": float(np.mean(fb_ref)) * 1e12,
-        "fb_ref_spread_ps": float(np.ptp(fb_ref)) * 1e12,
+        "fb_ref_spread_ps": max(float(np.ptp(run["fb_ref"])) for run in runs.values()) * 1e12,
         "band": band,
         "band_margin_mhz": margin / 1e6,
         "vctrl_lock": vctrl,
