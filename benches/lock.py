@@ -42,7 +42,7 @@ DIP_WINDOW = (1.4e-9, 2.5e-9)   # pumps off, tank settled: VCTRL's start-up dip 
 BAND_START = 3
 CURVE_OFFSETS = (0.0, 35e6, 70e6)
 LOOP_OFFSET = -30e6             # loop frequency less the oscillator's alone, first guess
-CALIBRATION_CYCLES = 3          # locked cycles from E2 that set the final VCTRL
+CALIBRATION_CYCLES = 2          # locked cycles from E2 that set the final VCTRL and the equilibrium
 
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
 NETLISTS = [ROOT / "netlists" / name for name in ("coil.spice", "divider.spice", "pipwake.spice")]
@@ -278,7 +278,7 @@ def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
     phase = measure.oscillator_phase(ref, crossings)
     angles = 2 * np.pi * np.mod(phase[:-1], 1.0)
     charges = np.diff(charge_before(data, c1, c2, ref))
-    amplitude, charge_phase, offset = measure.fit_sine_phase(angles, charges)
+    amplitude, _, offset = measure.fit_sine_phase(angles, charges)
     if amplitude <= 2 * abs(offset):
         raise BenchError(f"pump charge does not follow the REF phase (amplitude {amplitude:.3g} C, "
                          f"offset {offset:.3g} C)")
@@ -294,9 +294,7 @@ def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
     t = data["time"]
     window = (t >= DIP_WINDOW[0]) & (t <= DIP_WINDOW[1])
     dip = float(np.mean(data["vnz"][window] - data["vctrl"][window]))
-    # charge a cycle per radian of REF phase at the equilibrium
-    gain = float(amplitude * np.cos(equilibrium - charge_phase))
-    return {"equilibrium": equilibrium, "f_equilibrium": float(f_equilibrium), "dip": dip, "gain": gain,
+    return {"equilibrium": equilibrium, "f_equilibrium": float(f_equilibrium), "dip": dip,
             "amplitude": amplitude, "offset": offset, "f_ripple": f_amplitude,
             "buffer_delay": float(ref[0] - ref_edges_at_source(SWEEP_DELAY, 2)[1]),
             "data": data}
@@ -314,8 +312,9 @@ def sweep_step(offset):
 def calibration_frequency(data, vctrl, slope):
     """Mean frequency over the locked cycles E2 to E(2 + CALIBRATION_CYCLES), referred to vctrl.
 
-    The run sits at the equilibrium with the pumps on, as the judged runs do. The sweep's frequency
-    misses that by up to a MHz: the sampler's memory of the previous sample depends on the step."""
+    The run sits near the equilibrium with the pumps on and REF periodic, as the judged runs do. The
+    sweep's frequency misses that by up to a MHz: the sampler's memory of the previous sample depends
+    on the step."""
     ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)[1:CALIBRATION_CYCLES + 2]
     if ref.size < CALIBRATION_CYCLES + 1:
         raise BenchError(f"calibration: {ref.size} REF edges, expected {CALIBRATION_CYCLES + 1}")
@@ -426,25 +425,31 @@ def main():
         equilibrium, dip = sweep["equilibrium"], sweep["dip"]
         period = 1 / F_TARGET
 
-        # one run locked at the equilibrium sets the final VCTRL
+        # two runs locked either side of that equilibrium, side by side, set the final VCTRL from
+        # their mean frequency and move the equilibrium to the zero of the line through their charge
         v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
-        delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi))
-        stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
-        data = simulate(header, netlist, folder, "calibration", band, v_first, dip, delay,
-                        CALIBRATION_CYCLES + 3, 0.0, stop)
-        f_first = calibration_frequency(data, v_first, slope)
+        jobs = {}
+        for sign, name in ((+1, "calibration_plus"), (-1, "calibration_minus")):
+            aim = sign * START_ERROR
+            delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi) + aim / period)
+            stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
+            jobs[name] = (aim, pool.submit(simulate, header, netlist, folder, name, band, v_first, dip,
+                                           delay, CALIBRATION_CYCLES + 3, 0.0, stop))
+        frequencies, misses, points = [], [], []
+        for aim, job in jobs.values():
+            data = job.result()
+            frequencies.append(calibration_frequency(data, v_first, slope))
+            locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
+            misses.append(float(locked["error"][0]) - aim)
+            points.append(s_curve_point(locked))
+        f_first = float(np.mean(frequencies))
         vctrl = v_first + (F_TARGET - f_first) / slope
-        locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
-        placed = float(locked["error"][0])
-        # one Newton step on the equilibrium from the charge of the locked cycles after the first,
-        # which still carries the tail of the enable
-        cycle_charge = np.diff(locked["charges"])[1:]
-        error = locked["error"][1:-1]
-        shift = float(np.mean(error) - np.mean(cycle_charge) / sweep["gain"] / (2 * np.pi) * period)
+        placed = float(np.mean(misses))
+        shift = zero_between(points)
         equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
 
         # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than the
-        # equilibrium. The calibration run landed placed off its aim, which is taken out of theirs.
+        # equilibrium. The calibration runs landed placed off their aims, which is taken out of theirs.
         jobs = {}
         for sign, name in ((+1, "plus"), (-1, "minus")):
             target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
@@ -467,7 +472,6 @@ def main():
         run["error"] = run["error"] - zero
     write_cycles(runs, folder / "lock_cycles.csv")
 
-    fb_ref = np.concatenate([run["fb_ref"] for run in runs.values()])
     slope_fc_per_ps = (points["plus"][1] - points["minus"][1]) / (points["plus"][0] - points["minus"][0]) * 1e3
     figures = {
         "count_err": max(run["count_err"] for run in runs.values()),
@@ -481,8 +485,8 @@ def main():
         "equilibrium_miss_ps": zero * 1e12,
         "charge_slope_fc_per_ps": slope_fc_per_ps,
         "power_spread_uw": abs(runs["plus"]["power_w"] - runs["minus"]["power_w"]) * 1e6,
-        "fb_ref_first_ps": float(runs["plus"]["fb_ref"][0]) * 1e12,
-        "fb_ref_mean_ps": float(np.mean(fb_ref)) * 1e12,
+        "fb_ref_plus_ps": float(np.mean(runs["plus"]["fb_ref"])) * 1e12,
+        "fb_ref_minus_ps": float(np.mean(runs["minus"]["fb_ref"])) * 1e12,
         "fb_ref_spread_ps": max(float(np.ptp(run["fb_ref"])) for run in runs.values()) * 1e12,
         "band": band,
         "band_margin_mhz": margin / 1e6,

@@ -14,12 +14,20 @@ buffer input.
    with the step corrected for the expected frequency error. The stable zero of the pump charge
    against the REF phase is the equilibrium. The pumps stay off until 2.6 ns, so the same run gives
    the start-up dip of VCTRL and the free oscillator's phase for placing REF.
-3. One run locked at that equilibrium for three cycles measures the frequency as the judged runs
-   will see it. Its error sets the final VCTRL through the oscillator's slope, and its pump charge
-   moves the equilibrium by one Newton step on the sweep's S-curve.
-4. Three judged runs side by side, each ten REF cycles: at the equilibrium, REF 3 ps later and REF
-   3 ps earlier. The phase error is wrapped into half an oscillator period either side, and counts
-   come from the oscillator's interpolated phase at each edge.
+3. Two runs locked 3 ps either side of that equilibrium, side by side, two cycles each, measure the
+   frequency as the judged runs will see it; their mean sets the final VCTRL through the
+   oscillator's slope. Each gives one point of the S-curve from its second cycle (the first carries
+   the enable's tail), and the equilibrium moves to the zero of the line through the two.
+4. Two judged runs side by side, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
+   that equilibrium. Counts come from the oscillator's interpolated phase at each REF and FB edge.
+5. The runs then find their own equilibrium. Each gives one point of the S-curve: the mean phase
+   error at the edges that start its last nine cycles, and the mean charge a cycle that those
+   cycles move (the first judged cycle still carries the enable's tail). The equilibrium is where the
+   line through the two points moves no charge. Phase errors are read from it and wrapped into half
+   an oscillator period either side; static_phase_ps is its place after a rising crossing. A run's
+   correction is the charge of its last nine cycles, which at the equilibrium would be none, and
+   sign_ok needs the +3 ps run to start after the equilibrium, the -3 ps run before it, and each
+   correction to oppose its start.
 
 Every run starts with the divider held in reset at the operating point. An early REF pulse at 0.8 ns
 clocks the divider's first synchroniser, so the divider restarts on the first periodic REF edge (E1).
@@ -50,7 +58,7 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   - With the two measurements above, a first cut read the frequency at the equilibrium from the
     phase sweep. The locked run then ran 0.9 MHz fast (hold 3.45 ps, typical): the sweep's
     frequency misses the locked frequency by up to a MHz, since the sampler remembers the previous
-    sample, which the step changes. A short run locked at the equilibrium now sets the final VCTRL.
+    sample, which the step changes. Short runs locked near the equilibrium now set the final VCTRL.
 - A sweep at 15 MHz below the target covered only half a period, because the loop's own frequency
   error slid REF against the step, and its zero was 4 ps early. The step now makes up for the
   expected error.
@@ -58,8 +66,9 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   0.23 and 0.11 of a period a cycle, put it 8 ps apart, and a sweep at the lock VCTRL put it 3.2 ps
   after the zero of the locked run's charge (typical). The sampler's memory of the previous sample
   biases a stepped sweep, as it biases its frequency. The sweep now runs at the expected lock VCTRL,
-  and the locked run's charge (cycles 2 and 3, the first carries the enable's tail of -0.4 fC)
-  moves the zero by one Newton step on the sweep's S-curve.
+  and the charge of runs locked near it (the first locked cycle carries the enable's tail of
+  -0.4 fC) moves the zero; first by one Newton step on the sweep's S-curve, now by two locked runs
+  (bench cost, below).
 - At the slow corner (CI run of the first bench) sign_ok and count_err failed with the corrections
   of the right signs (+3.67 fC for +3 ps, -3.63 fC for -3 ps). The equilibrium lies 1.3 ps after a
   rising crossing, and the bench read the REF phase from the preceding rise, in 0 to 2 pi, so the
@@ -78,14 +87,42 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   bench holds REF low, so its sampler stays in hold.
 - The first sign test failed (both runs gave positive charge). The pump's enable injects about
   1.5 fC in the first cycle, larger than the 0.3 fC a cycle that a 3 ps error gives. The enable cycle
-  is left out of the judged cycles and of the sweep, and the sign test takes each run's charge
-  beyond that of the run started at equilibrium.
+  is left out of the judged cycles and of the sweep. The sign test then took each run's charge
+  beyond that of a third run started at equilibrium; it now reads both runs against the equilibrium
+  they find (bench cost, below).
 - Every kit buffer on a logic input of `netlists/pipwake.spice` had its output net named as its
   input port in lower case (`xbuf_fll fll_en FLL_EN`). ngspice folds case, so each buffer drove its
   own input and the blocks saw the bench's logic sources directly, through whatever resistance the
   bench put in series. The buffered nets now carry the suffix `_buf`. A scan of every cell's netlist
   for nets that differ only in case found one more pair, in pfd_dz (pfd note). Lock-bench figures
   recorded before this change come from the loop with the buffers shorted.
+
+## Bench cost
+
+Bench `lock` took 1963, 1998 and 2503 CPU seconds at typical, slow and fast in the CI run of ae846fd,
+against the 25 CPU minutes a corner of its budget. Each run now gives ngspice's analysis time and
+accepted steps on the bench's stderr. The bench of 9d0e16a at typical on this machine: the oscillator
+alone 7 runs of about 8 s, the sweep 224 s (31.4 ns, 12790 steps), the locked run 131 s (18.1 ns),
+each of the three judged runs about 314 s (46.1 ns); 1349 s in all, 17.5 ms a step, nearly every step
+at the 2.5 ps limit.
+
+- The run at equilibrium is gone. It served only as the sign test's baseline (the enable's tail,
+  -0.45 fC in the first judged cycle) and for power. In that run at typical the cycles after the
+  first moved -0.03 to -0.09 fC each, and its S-curve point (-0.10 ps, -0.051 fC a cycle) lies
+  0.07 ps from the line through the points of the two other runs, whose zero sits 0.22 ps after the
+  Newton step's. The two runs find the equilibrium to a tenth of a picosecond without it. Counts,
+  signs, power (28.925 mW; the two runs within 2 uW of each other) and FB - REF stay as they were;
+  static_phase_ps moves from 53.10 to 53.32 ps, the runs' own zero in place of the Newton step's.
+  This takes a third of the judged runs' CPU away: 1117 s at typical.
+- A 3.5 ps limit on the trap step: the sweep took 11685 steps against 12790, and 223 s against
+  224 s. Trap's own error control holds the step near 2.6 ps (median; 12 % of the steps reach the
+  limit), so a longer limit buys nothing. The step stays at 2.5 ps.
+- A 4 ps limit with trtol raised from 7 to 20: the sweep stopped on a time step too small at
+  0.2 ns, in the oscillator's transistor as the tank starts. Not pursued.
+- Left as they are: the oscillator alone (about 8 s a run, a few percent of the bench), the sweep's
+  six points and the locked run's three cycles, which place the judged runs within a few tenths of
+  a picosecond of the equilibrium they find (equilibrium_miss_ps), and the 6 ns before the judged
+  cycles (the tank's start, the divider's restart on E1 and the enable cycle).
 
 ## Results
 
