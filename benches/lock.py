@@ -153,8 +153,8 @@ def simulate(header, netlist, folder, name, band, vctrl, dip, delay, count, swee
     run_folder = Path(folder) / name
     log = spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
     cost = run_cost(log)
-    print(f"lock bench: run {name}, {stop * 1e9:.1f} ns, {cost['cpu_s']:.0f} s, {cost['steps']} steps",
-          file=sys.stderr)
+    # one write a line: the runs side by side report from their own threads
+    sys.stderr.write(f"lock bench: run {name}, {stop * 1e9:.1f} ns, {cost['cpu_s']:.0f} s, {cost['steps']} steps\n")
     return measure.read_wrdata(run_folder / "wave.txt")
 
 
