@@ -139,6 +139,8 @@ def deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop):
               for flag in ("flag", "hact") if flag in ports]
     lines += [f".ic v(xpll.vctrl)={vctrl + dip:.6f} v(xpll.nz)={vctrl:.6f} "
               "v(xpll.tp)={vcc+0.1} v(xpll.tn)={vcc-0.1}",
+              # only what the bench reads: the same waveforms in a quarter of the memory
+              ".save v(xpll.tp) v(xpll.tn) v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.nz) i(vvcc) i(vvdd)",
               ".options method=trap klu",
               f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",

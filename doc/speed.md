@@ -19,22 +19,29 @@ The CPU times are the wall times of single runs, each alone on a core of the sha
 earlier; the same decks now run at 4 to 5.6, so the figures below depend on the load. KLU gives the
 same waveforms as the sparse solver (crossings within 1e-18 s over 8 ns) and saves 30 % of the CPU.
 
-The lock bench a corner (bench `lock`, `signoff sim signoff/pipwake.toml lock --corner C`) runs the
-oscillator alone for its band and curve (7 to 11 runs of 2.5 ns, three side by side), one phase
-sweep on the whole loop, one run locked at the equilibrium for three cycles, then the three judged
-runs side by side. Its CPU (`cpu_s`: the script and all its ngspice children) and wall time:
+The lock bench a corner (bench `lock`, `signoff sim signoff/pipwake.toml lock --corner C`, schematic
+netlists) runs the oscillator alone for its band and curve (7 to 13 runs of 2.5 ns, three side by
+side), one phase sweep on the whole loop, two runs locked 3 ps either side of the sweep's equilibrium
+(two cycles each, side by side), then the two judged runs side by side (+3 ps and -3 ps, ten REF
+cycles each). Its CPU (`cpu_s`: the script and all its ngspice children) and wall time, on this
+shared 8-core machine with four to eight other ngspice runs beside it; the analysis time of each
+run is ngspice's own, from the bench's stderr:
 
-| corner | CPU | wall |
-|---|---|---|
-| typical | 2348 s (39 min) | 19.9 min |
-| slow | 2568 s (43 min) | 21.9 min |
-| fast | 2992 s (50 min) | 26.2 min |
+| corner | commit | oscillator alone | sweep | locked runs | judged runs | cpu_s | wall |
+|---|---|---|---|---|---|---|---|
+| typical | 58ef814 | 7 runs | 31.4 ns, 256 s | 14.1 ns, 113 and 113 s | 46.1 ns, 355 and 358 s | 1267 s (21.1 min) | 12.7 min |
+| slow | SLOW_COMMIT | SLOW_OSC | SLOW_SWEEP | SLOW_LOCKED | SLOW_JUDGED | SLOW_CPU | SLOW_WALL |
+| fast | FAST_COMMIT | FAST_OSC | FAST_SWEEP | FAST_LOCKED | FAST_JUDGED | FAST_CPU | FAST_WALL |
 
-That is over the 35 CPU minutes and 12 minutes of wall that the plan allows a corner. The three
-judged runs alone (about 46 ns each) take 28 to 35 CPU minutes and 10 to 12 minutes of wall at 4 to
-5 ns a CPU minute. The sweep and the locked run add 10 to 13 minutes of wall in series, because
-each needs the one before it. The bench's `minutes` is set to 45, since CI runs the three corners
-side by side on 8 cores.
+Before, at 9d0e16a (one locked run of three cycles and three judged runs, the third at the
+equilibrium), the same command at typical took 1349 s of CPU (22.5 min) and 11.6 minutes of wall
+on this machine with fewer runs beside it: the oscillator alone about 8 s a run, the sweep 224 s,
+the locked run 131 s (18.1 ns) and each judged run about 314 s. The CI run of ae846fd gave 1963,
+1998 and 2503 s at typical, slow and fast. The same deck's CPU moves by 10 to 15 % with the
+machine's load here (17.5 to 19.9 ms an accepted step), and CI, with every bench side by side on 8
+cores, ran the bench about 1.45 times slower than this machine at typical; the judged figures do not
+move with it. The loop note (bench cost) gives what was cut and what was tried. The bench's
+`minutes` stays at 45, since CI runs the three corners side by side.
 
 The settling run (bench `settle`, behavioural oscillator and divider, every other block in
 transistors) takes about 22 ms an accepted step, 150 steps a REF cycle before the hand-over and 185

@@ -104,25 +104,34 @@ against the 25 CPU minutes a corner of its budget. Each run now gives ngspice's 
 accepted steps on the bench's stderr. The bench of 9d0e16a at typical on this machine: the oscillator
 alone 7 runs of about 8 s, the sweep 224 s (31.4 ns, 12790 steps), the locked run 131 s (18.1 ns),
 each of the three judged runs about 314 s (46.1 ns); 1349 s in all, 17.5 ms a step, nearly every step
-at the 2.5 ps limit.
+at the 2.5 ps limit. The judged runs were two thirds of it.
 
-- The run at equilibrium is gone. It served only as the sign test's baseline (the enable's tail,
-  -0.45 fC in the first judged cycle) and for power. In that run at typical the cycles after the
-  first moved -0.03 to -0.09 fC each, and its S-curve point (-0.10 ps, -0.051 fC a cycle) lies
-  0.07 ps from the line through the points of the two other runs, whose zero sits 0.22 ps after the
-  Newton step's. The two runs find the equilibrium to a tenth of a picosecond without it. Counts,
-  signs, power (28.925 mW; the two runs within 2 uW of each other) and FB - REF stay as they were;
-  static_phase_ps moves from 53.10 to 53.32 ps, the runs' own zero in place of the Newton step's.
-  This takes a third of the judged runs' CPU away: 1117 s at typical.
+- The run at equilibrium is gone. It served as the sign test's baseline (the enable's tail, -0.45 fC
+  in the first judged cycle) and for power. In that run at typical the cycles after the first moved
+  -0.03 to -0.09 fC each, and its S-curve point (-0.10 ps, -0.051 fC a cycle) lies 0.07 ps from the
+  line through the points of the two other runs. The two runs find the equilibrium to a tenth of a
+  picosecond without it. On the same waveforms, counts, signs, power (28.925 mW; the two runs within
+  2 uW of each other) and FB - REF stay as they were, and static_phase_ps moves from 53.10 to 53.32
+  ps, the runs' own zero in place of the Newton step's. At typical that bench took 1117 s.
+- That bench failed sign_ok at slow, and the fault was the placement's, not the loop's. The runs'
+  own zero lay 2.38 ps after the Newton step's aim, so the +3 ps run started 0.49 ps after the zero,
+  crossed it, and its nine cycles moved -0.19 fC. The sweep's fitted sine has a slope of 0.092 fC/ps
+  at its zero against the locked loop's 0.13 to 0.14, so the Newton step (-6.2 ps) overshot. The old sign
+  test read each run against the run at equilibrium wherever that run sat, which hid a start 2.4 ps
+  off. Two runs locked 3 ps either side of the sweep's zero, two cycles each and side by side, now
+  take the slope where the loop is locked. They cost 14 ns each against the single run's 18. The
+  judged runs' own zero then lies within 0.1 ps of the aim (equilibrium_miss_ps 0.07 at typical,
+  0.09 at slow), and they start at +2.84 and -3.16 ps (typical), +2.76 and -3.28 ps (slow).
 - A 3.5 ps limit on the trap step: the sweep took 11685 steps against 12790, and 223 s against
   224 s. Trap's own error control holds the step near 2.6 ps (median; 12 % of the steps reach the
   limit), so a longer limit buys nothing. The step stays at 2.5 ps.
 - A 4 ps limit with trtol raised from 7 to 20: the sweep stopped on a time step too small at
-  0.2 ns, in the oscillator's transistor as the tank starts. Not pursued.
+  0.2 ns, in one of the oscillator's bipolar transistors as the tank starts. Not pursued.
+- Saving only the eight vectors the bench reads (`.save`) took the locked run from 357 to 96 MB and
+  its CPU from 148 to 146 s, within the load's noise. Not kept.
 - Left as they are: the oscillator alone (about 8 s a run, a few percent of the bench), the sweep's
-  six points and the locked run's three cycles, which place the judged runs within a few tenths of
-  a picosecond of the equilibrium they find (equilibrium_miss_ps), and the 6 ns before the judged
-  cycles (the tank's start, the divider's restart on E1 and the enable cycle).
+  six points, and the 6 ns before the judged cycles (the tank's start, the divider's restart on E1
+  and the enable cycle).
 
 ## Results
 
