@@ -20,7 +20,7 @@ earlier; the same decks now run at 4 to 5.6, so the figures below depend on the 
 same waveforms as the sparse solver (crossings within 1e-18 s over 8 ns) and saves 30 % of the CPU.
 
 The lock bench a corner (bench `lock`, `signoff sim signoff/pipwake.toml lock --corner C`, schematic
-netlists) runs the oscillator alone for its band and curve (7 to 13 runs of 2.5 ns, three side by
+netlists) runs the oscillator alone for its band and curve (7 to 11 runs of 2.5 ns, three side by
 side), one phase sweep on the whole loop, two runs locked 3 ps either side of the sweep's equilibrium
 (two cycles each, side by side), then the two judged runs side by side (+3 ps and -3 ps, ten REF
 cycles each). Its CPU (`cpu_s`: the script and all its ngspice children) and wall time, on this
@@ -29,9 +29,15 @@ run is ngspice's own, from the bench's stderr:
 
 | corner | commit | oscillator alone | sweep | locked runs | judged runs | cpu_s | wall |
 |---|---|---|---|---|---|---|---|
-| typical | 58ef814 | 7 runs | 31.4 ns, 256 s | 14.1 ns, 113 and 113 s | 46.1 ns, 355 and 358 s | 1267 s (21.1 min) | 12.7 min |
-| slow | SLOW_COMMIT | SLOW_OSC | SLOW_SWEEP | SLOW_LOCKED | SLOW_JUDGED | SLOW_CPU | SLOW_WALL |
-| fast | FAST_COMMIT | FAST_OSC | FAST_SWEEP | FAST_LOCKED | FAST_JUDGED | FAST_CPU | FAST_WALL |
+| typical | 58ef814 | 7 runs, 63 s | 31.4 ns, 256 s | 14.1 ns, 113 and 113 s | 46.1 ns, 355 and 358 s | 1267 s (21.1 min) | 12.7 min |
+| slow | 58ef814 | 11 runs, 104 s | 31.4 ns, 249 s | 14.2 ns, 113 and 115 s | 46.2 ns, 362 and 368 s | 1317 s (22.0 min) | 13.1 min |
+| fast | a53b3f9 | 9 runs, 85 s | 31.4 ns, 308 s | 14.1 ns, 126 and 132 s | 46.1 ns, 459 and 459 s | 1580 s (26.3 min) | 15.7 min |
+
+The slow run was made from the tree of 58ef814 just before it was committed, when FB - REF still
+printed as one figure over both runs; a53b3f9 changes only how a run's cost line is written. Typical
+and slow meet the 25 CPU minutes; fast misses them by 80 s. At fast an accepted step costs 24.5 ms
+against 19 at typical over the same number of steps, so each judged run costs 100 s more; CI saw
+the same ratio between the corners.
 
 Before, at 9d0e16a (one locked run of three cycles and three judged runs, the third at the
 equilibrium), the same command at typical took 1349 s of CPU (22.5 min) and 11.6 minutes of wall

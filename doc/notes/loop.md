@@ -127,47 +127,55 @@ at the 2.5 ps limit. The judged runs were two thirds of it.
   limit), so a longer limit buys nothing. The step stays at 2.5 ps.
 - A 4 ps limit with trtol raised from 7 to 20: the sweep stopped on a time step too small at
   0.2 ns, in one of the oscillator's bipolar transistors as the tank starts. Not pursued.
-- Saving only the eight vectors the bench reads (`.save`) took the locked run from 357 to 96 MB and
-  its CPU from 148 to 146 s, within the load's noise. Not kept.
+- Saving only the eight vectors the bench reads (`.save`) gives the same waveform file, byte for
+  byte, and took the locked run from 357 to 96 MB of memory; its CPU went from 148 to 146 s, within
+  the load's noise. Kept for the memory, since CI runs many decks side by side.
 - Left as they are: the oscillator alone (about 8 s a run, a few percent of the bench), the sweep's
   six points, and the 6 ns before the judged cycles (the tank's start, the divider's restart on E1
   and the enable cycle).
 
+With these the bench took 1267, 1317 and 1580 CPU seconds at typical, slow and fast (speed note).
+Fast misses the 25 minutes by 80 s: its steps cost 24.5 ms against 19 at typical over the same
+count, and CI saw the same ratio. Three attempts in all: the run at equilibrium dropped (the judged
+runs at fast still take 918 s), a longer trap step (no fewer steps) and a looser trap tolerance (the
+run stops at start-up). Not yet run: a sweep of five points (about 4 ns, 40 s at fast), and the
+oscillator-alone search started from the band that the previous corner's figures predict. The row
+`lock_cpu` stays in the pending list until fast is under.
+
 ## Results
 
-Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`, run with the
-pfd_dz that first had HACT and its own enable (kit flip-flops). The pfd_dz of MOS devices and the
-reworked fll_cp preset came in after these runs; with them the loop's operating point converges at
-every corner (KLU, no shunt). Typical was run again with them: every row holds, with power 28.93 mW,
-starts -0.15, +2.83 and -3.17 ps, hold 0.26 ps, corrections +3.26 and -3.10 fC, and 1657 s of CPU
-in 14.2 minutes of wall (a less loaded machine). Slow and fast have not been run again. Phase errors
-are the REF edge's distance from the equilibrium, wrapped into half an oscillator period; FB - REF is
-the nearest FB edge to each judged REF edge.
+Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`: typical and
+slow at 58ef814, fast at a53b3f9 (the same bench; the speed note gives the CPU of each run). Phase
+errors are the REF edge's distance from the equilibrium the two judged runs find, wrapped into half
+an oscillator period; FB - REF is the nearest FB edge to each judged REF edge, averaged over a run.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | count_err (cycles, REF and FB, from the interpolated phase) | 0 | 0 | 0 |
 | sign_ok | 1 | 1 | 1 |
-| power_mw | 29.02 | 29.94 | 30.95 |
-| start_equilibrium_ps | -0.16 | -0.16 | -0.15 |
-| start_plus_ps / start_minus_ps | +2.83 / -3.17 | +2.86 / -3.18 | +2.79 / -3.12 |
-| hold_equilibrium_ps (largest move from its start in ten cycles) | 0.25 | 0.95 | 0.66 |
-| correction_plus_fc / correction_minus_fc | +3.27 / -3.11 | +3.66 / -3.43 | +3.66 / -3.45 |
-| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.2 | 126.0 | 54.1 |
-| fb_ref_mean_ps (spread) | -1488 (3.6) | -1125 (4.0) | -1735 (2.9) |
+| power_mw (mean of the two runs) | 28.93 | 29.86 | 30.85 |
+| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.32 | 126.64 | 53.66 |
+| start_plus_ps / start_minus_ps | +2.84 / -3.15 | +2.76 / -3.28 | +2.54 / -3.41 |
+| correction_plus_fc / correction_minus_fc (last nine cycles) | +2.65 / -3.37 | +1.83 / -4.42 | +2.30 / -4.46 |
+| charge_slope_fc_per_ps (line through the two runs) | 0.132 | 0.141 | 0.147 |
+| equilibrium_miss_ps (runs' zero less the aim) | 0.07 | 0.09 | 0.38 |
+| fb_ref_plus_ps / fb_ref_minus_ps (largest spread in a run) | -1490 / -1485 (4.0) | -998 / -1122 (3.8) | -1737 / -1731 (2.8) |
 | band, band_margin_mhz | 2, 107 | 0, 109 | 5, 130 |
-| vctrl_lock (V), vctrl_dip_mv | 0.636, 2.99 | 0.493, 3.02 | 0.620, 3.07 |
-| loop_offset_mhz (loop less the oscillator alone) | -29.0 | -23.3 | -28.9 |
-| sweep_miss_mhz (locked run's frequency error at the sweep's VCTRL) | +0.43 | +0.36 | +0.38 |
-| equilibrium_shift_ps (Newton step from the locked run) | -3.17 | -3.55 | -0.45 |
-| pump_charge_peak_fc / offset | 2.12 / 0.02 | 1.95 / 0.22 | 2.37 / 0.05 |
-| cpu_s | 2348 | 2568 | 2992 |
+| vctrl_lock (V), vctrl_dip_mv | 0.620, 3.03 | 0.479, 2.92 | 0.597, 3.09 |
+| loop_offset_mhz (loop less the oscillator alone) | -35.9 | -29.5 | -37.5 |
+| sweep_miss_mhz (locked runs' frequency error at the sweep's VCTRL) | +0.22 | +0.34 | +0.04 |
+| equilibrium_shift_ps (locked runs' zero less the sweep's) | -1.62 | -4.03 | +3.29 |
+| pump_charge_peak_fc / offset (sweep) | 2.23 / 0.11 | 1.90 / 0.13 | 2.33 / 0.18 |
+| cpu_s | 1267 | 1317 | 1580 |
 
-At slow the run started at equilibrium moved 0.95 ps, near the 1 ps it is allowed. Its charge ran at
--0.2 fC a cycle with the phase error near zero, so the zero lies about 1.5 ps later than the Newton
-step put it: the S-curve is 30 % steeper at its zero than the sweep's fitted sine (0.136 against
-0.095 fC/ps). A second locked run, or the locked run's own slope, would take that out.
+Both runs drift the same way beyond their correction, by -0.05 to -0.1 ps a cycle late in the run
+at slow, where the +3 ps run crosses the zero before its last judged edge; the run at equilibrium of the
+earlier bench drifted in the same direction (0.95 ps in ten cycles at slow). The corrections still
+oppose their starts at every corner.
 
-FB sits 1.49, 1.12 and 1.74 ns ahead of REF in every judged cycle (typical, slow, fast). That is the divider's restart
-offset of the design review's R11: the bench restarts the divider on E1, and nothing aligns FB until
-the wake work gives the divider a preload. The helper pump is off, so the PFD's pulses move no charge.
+FB sits 1.49, 1.00 to 1.12 and 1.73 ns ahead of REF in every judged cycle (typical, slow, fast).
+That is the divider's restart offset of the design review's R11: the bench restarts the divider on
+E1, and nothing aligns FB until the wake work gives the divider a preload. At slow the equilibrium
+lies 2.4 ps before a rising crossing, so E1 falls on either side of that crossing in the two runs,
+and the divider starts one oscillator cycle later in the +3 ps run; counts are unaffected. The helper
+pump is off, so the PFD's pulses move no charge.
