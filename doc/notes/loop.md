@@ -136,10 +136,11 @@ at the 2.5 ps limit. The judged runs were two thirds of it.
 
 With these the bench took 1267, 1317 and 1580 CPU seconds at typical, slow and fast (speed note).
 Fast misses the 25 minutes by 80 s: its steps cost 24.5 ms against 19 at typical over the same
-count, and CI saw the same ratio. Three attempts in all: the run at equilibrium dropped (the judged
-runs at fast still take 918 s), a longer trap step (no fewer steps) and a looser trap tolerance (the
-run stops at start-up). Not yet run: a sweep of five points (about 4 ns, 40 s at fast), and the
-oscillator-alone search started from the band that the previous corner's figures predict. The row
+count, and CI saw the same ratio. The attempts at fast: the run at equilibrium dropped (the judged
+runs still take 918 s), a longer trap step (no fewer steps), a looser trap tolerance (the run stops
+at start-up) and a leaner deck (no CPU saved). Not yet run: a sweep of five points (4 ns, about 40 s
+at fast), and one locked run in place of two with the slope read from the sweep's points next to its
+zero (about 130 s at fast), should that slope hold the locked loop's to a few percent. The row
 `lock_cpu` stays in the pending list until fast is under.
 
 ## Results
