@@ -138,10 +138,12 @@ With these the bench took 1267, 1317 and 1580 CPU seconds at typical, slow and f
 Fast misses the 25 minutes by 80 s: its steps cost 24.5 ms against 19 at typical over the same
 count, and CI saw the same ratio. The attempts at fast: the run at equilibrium dropped (the judged
 runs still take 918 s), a longer trap step (no fewer steps), a looser trap tolerance (the run stops
-at start-up) and a leaner deck (no CPU saved). Not yet run: a sweep of five points (4 ns, about 40 s
-at fast), and one locked run in place of two with the slope read from the sweep's points next to its
-zero (about 130 s at fast), should that slope hold the locked loop's to a few percent. The row
-`lock_cpu` stays in the pending list until fast is under.
+at start-up) and a leaner deck (no CPU saved). One locked run in place of two (about 130 s at
+fast) would need the locked loop's slope from the sweep: the secant through the sweep's two points
+either side of its zero gives 0.078, 0.093 and 0.092 fC/ps at typical, slow and fast against the
+locked 0.132, 0.141 and 0.147 (read again from the recorded sweeps), no better than the sine. Not
+yet run: a sweep of five points (4 ns, about 40 s at fast). The row `lock_cpu` stays in the pending
+list until fast is under.
 
 ## Results
 
