@@ -32,10 +32,12 @@ run is ngspice's own, from the bench's stderr:
 | typical | 58ef814 | 7 runs, 63 s | 31.4 ns, 256 s | 14.1 ns, 113 and 113 s | 46.1 ns, 355 and 358 s | 1267 s (21.1 min) | 12.7 min |
 | slow | 58ef814 | 11 runs, 104 s | 31.4 ns, 249 s | 14.2 ns, 113 and 115 s | 46.2 ns, 362 and 368 s | 1317 s (22.0 min) | 13.1 min |
 | fast | a53b3f9 | 9 runs, 85 s | 31.4 ns, 308 s | 14.1 ns, 126 and 132 s | 46.1 ns, 459 and 459 s | 1580 s (26.3 min) | 15.7 min |
+| fast | aea9c62 | 9 runs, 94 s | 31.4 ns, 293 s | 14.1 ns, 141 and 152 s | 46.1 ns, 417 and 424 s | 1533 s (25.5 min) | 15.4 min |
 
 The slow run was made from the tree of 58ef814 just before it was committed, when FB - REF still
-printed as one figure over both runs; a53b3f9 changes only how a run's cost line is written. Typical
-and slow meet the 25 CPU minutes; fast misses them by 80 s. At fast an accepted step costs 24.5 ms
+printed as one figure over both runs; a53b3f9 changes only how a run's cost line is written, and
+aea9c62 saves only the vectors the bench reads (the same figures, to the last digit, at fast). Typical
+and slow meet the 25 CPU minutes; fast misses them by 33 to 80 s. At fast an accepted step costs 24.5 ms
 against 19 at typical over the same number of steps, so each judged run costs 100 s more; CI saw
 the same ratio between the corners.
 

@@ -134,9 +134,9 @@ at the 2.5 ps limit. The judged runs were two thirds of it.
   six points, and the 6 ns before the judged cycles (the tank's start, the divider's restart on E1
   and the enable cycle).
 
-With these the bench took 1267, 1317 and 1580 CPU seconds at typical, slow and fast (speed note).
-Fast misses the 25 minutes by 80 s: its steps cost 24.5 ms against 19 at typical over the same
-count, and CI saw the same ratio. The attempts at fast: the run at equilibrium dropped (the judged
+With these the bench took 1267, 1317 and 1580 CPU seconds at typical, slow and fast, and 1533 s at
+fast again with the leaner deck (speed note). Fast misses the 25 minutes by 33 to 80 s: its steps
+cost 22 to 24.5 ms against 19 at typical over the same count, and CI saw the same ratio. The attempts at fast: the run at equilibrium dropped (the judged
 runs still take 918 s), a longer trap step (no fewer steps), a looser trap tolerance (the run stops
 at start-up) and a leaner deck (no CPU saved). One locked run in place of two (about 130 s at
 fast) would need the locked loop's slope from the sweep: the secant through the sweep's two points
