@@ -149,9 +149,9 @@ list until fast is under.
 
 Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`: typical and
 slow at 58ef814, fast at a53b3f9 and again at aea9c62 with the same figures (the speed note gives
-the CPU of each run). Phase
-errors are the REF edge's distance from the equilibrium the two judged runs find, wrapped into half
-an oscillator period; FB - REF is the nearest FB edge to each judged REF edge, averaged over a run.
+the CPU of each run). Phase errors are the REF edge's distance from the equilibrium the two judged
+runs find, wrapped into half an oscillator period; FB - REF is the nearest FB edge to each judged REF
+edge, averaged over a run.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
