@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Lock bench: the whole transistor loop, ten REF cycles started at its equilibrium, 3 ps after it and 3 ps before it."""
+"""Lock bench: the whole transistor loop, ten REF cycles started 3 ps after its equilibrium and ten started 3 ps before it."""
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,7 +30,7 @@ FIRST_EDGE = 1.6e-9             # earliest E1 at the source
 PUMP_LEAD = 0.4e-9              # ss_en rises this long before E1
 CYCLES = 10
 START_ERROR = 3e-12             # started this far from the equilibrium, each side
-HOLD_LIMIT = 1e-12              # the run started at equilibrium must stay this close to its start
+TAIL_CYCLES = 1                 # judged cycles that still carry the enable's tail
 
 # phase sweep: E1 fixed, REF later each cycle from E3, six samples over a period
 SWEEP_DELAY = 3.0e-9
@@ -43,7 +42,7 @@ DIP_WINDOW = (1.4e-9, 2.5e-9)   # pumps off, tank settled: VCTRL's start-up dip 
 BAND_START = 3
 CURVE_OFFSETS = (0.0, 35e6, 70e6)
 LOOP_OFFSET = -30e6             # loop frequency less the oscillator's alone, first guess
-CALIBRATION_CYCLES = 3          # locked cycles from E2 that set the final VCTRL
+CALIBRATION_CYCLES = 2          # locked cycles from E2 that set the final VCTRL and the equilibrium
 
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
 NETLISTS = [ROOT / "netlists" / name for name in ("coil.spice", "divider.spice", "pipwake.spice")]
@@ -140,20 +139,34 @@ def deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop):
               for flag in ("flag", "hact") if flag in ports]
     lines += [f".ic v(xpll.vctrl)={vctrl + dip:.6f} v(xpll.nz)={vctrl:.6f} "
               "v(xpll.tp)={vcc+0.1} v(xpll.tn)={vcc-0.1}",
+              # only what the bench reads: the same waveforms in a quarter of the memory
+              ".save v(xpll.tp) v(xpll.tn) v(ref) v(xpll.fb) v(xpll.vctrl) v(xpll.nz) i(vvcc) i(vvdd)",
               ".options method=trap klu",
               f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let vdiff = v(xpll.tp) - v(xpll.tn)", "let vref = v(ref)", "let vfb = v(xpll.fb)",
               "let vctrl = v(xpll.vctrl)", "let vnz = v(xpll.nz)",
               "let ivcc = -i(vvcc)", "let ivdd = -i(vvdd)",
-              "wrdata wave.txt " + " ".join(SAVED), ".endc", ".end"]
+              "wrdata wave.txt " + " ".join(SAVED), "rusage time accept", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def simulate(header, netlist, folder, name, band, vctrl, dip, delay, count, sweep_step, stop):
     run_folder = Path(folder) / name
-    spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
+    log = spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
+    cost = run_cost(log)
+    # one write a line: the runs side by side report from their own threads
+    sys.stderr.write(f"lock bench: run {name}, {stop * 1e9:.1f} ns, {cost['cpu_s']:.0f} s, {cost['steps']} steps\n")
     return measure.read_wrdata(run_folder / "wave.txt")
+
+
+def run_cost(log):
+    """ngspice's analysis time (s) and accepted time points, from its rusage lines."""
+    cpu = re.search(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
+    steps = re.search(r"^Accepted timepoints = ([0-9]+)", log, re.M)
+    if not cpu or not steps:
+        raise BenchError("the run's log gives no analysis time or time points")
+    return {"cpu_s": float(cpu.group(1)), "steps": int(steps.group(1))}
 
 
 # OSCILLATOR ALONE
@@ -267,7 +280,7 @@ def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
     phase = measure.oscillator_phase(ref, crossings)
     angles = 2 * np.pi * np.mod(phase[:-1], 1.0)
     charges = np.diff(charge_before(data, c1, c2, ref))
-    amplitude, charge_phase, offset = measure.fit_sine_phase(angles, charges)
+    amplitude, _, offset = measure.fit_sine_phase(angles, charges)
     if amplitude <= 2 * abs(offset):
         raise BenchError(f"pump charge does not follow the REF phase (amplitude {amplitude:.3g} C, "
                          f"offset {offset:.3g} C)")
@@ -283,9 +296,7 @@ def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
     t = data["time"]
     window = (t >= DIP_WINDOW[0]) & (t <= DIP_WINDOW[1])
     dip = float(np.mean(data["vnz"][window] - data["vctrl"][window]))
-    # charge a cycle per radian of REF phase at the equilibrium
-    gain = float(amplitude * np.cos(equilibrium - charge_phase))
-    return {"equilibrium": equilibrium, "f_equilibrium": float(f_equilibrium), "dip": dip, "gain": gain,
+    return {"equilibrium": equilibrium, "f_equilibrium": float(f_equilibrium), "dip": dip,
             "amplitude": amplitude, "offset": offset, "f_ripple": f_amplitude,
             "buffer_delay": float(ref[0] - ref_edges_at_source(SWEEP_DELAY, 2)[1]),
             "data": data}
@@ -303,8 +314,9 @@ def sweep_step(offset):
 def calibration_frequency(data, vctrl, slope):
     """Mean frequency over the locked cycles E2 to E(2 + CALIBRATION_CYCLES), referred to vctrl.
 
-    The run sits at the equilibrium with the pumps on, as the judged runs do. The sweep's frequency
-    misses that by up to a MHz: the sampler's memory of the previous sample depends on the step."""
+    The run sits near the equilibrium with the pumps on and REF periodic, as the judged runs do. The
+    sweep's frequency misses that by up to a MHz: the sampler's memory of the previous sample depends
+    on the step."""
     ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)[1:CALIBRATION_CYCLES + 2]
     if ref.size < CALIBRATION_CYCLES + 1:
         raise BenchError(f"calibration: {ref.size} REF edges, expected {CALIBRATION_CYCLES + 1}")
@@ -358,6 +370,30 @@ def judge_run(data, c1, c2, equilibrium, period, cycles=CYCLES):
             "charges": q - q[0], "ref_edges": judged, "power_w": mean_power, "fb_ref": fb_ref}
 
 
+def s_curve_point(run, skip=TAIL_CYCLES):
+    """Mean phase error (s) at the REF edges that start the judged cycles from skip on, and the mean
+    pump charge a cycle (C) that those cycles move."""
+    error = np.asarray(run["error"], dtype=float)
+    charges = np.asarray(run["charges"], dtype=float)
+    if error.size != charges.size or error.size < skip + 2:
+        raise BenchError(f"{error.size} phase errors and {charges.size} charges: too few or unmatched")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(charges))):
+        raise BenchError("phase error or charge not finite")
+    return float(np.mean(error[skip:-1])), float(np.mean(np.diff(charges)[skip:]))
+
+
+def zero_between(points):
+    """Phase error at which the line through two (phase error, charge a cycle) points moves no charge."""
+    (e1, q1), (e2, q2) = points
+    if not all(np.isfinite([e1, q1, e2, q2])):
+        raise BenchError(f"S-curve points not finite: {points}")
+    if abs(e1 - e2) < 0.1e-12:
+        raise BenchError(f"the runs sat at the same phase ({e1 * 1e12:.3f} and {e2 * 1e12:.3f} ps)")
+    if q1 == q2:
+        raise BenchError("the pump charge does not change with the phase: no equilibrium")
+    return float(e1 - q1 * (e2 - e1) / (q2 - q1))
+
+
 def write_cycles(runs, path):
     """Per judged REF edge of each run: time, phase error from equilibrium (ps), filter charge so far (fC)."""
     with open(path, "w") as out:
@@ -365,12 +401,6 @@ def write_cycles(runs, path):
         for name, run in runs.items():
             for time, error, q in zip(run["ref_edges"], run["error"], run["charges"]):
                 out.write(f"{name},{time * 1e9:.4f},{error * 1e12:.4f},{q * 1e15:.5f}\n")
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -397,27 +427,33 @@ def main():
         equilibrium, dip = sweep["equilibrium"], sweep["dip"]
         period = 1 / F_TARGET
 
-        # one run locked at the equilibrium sets the final VCTRL
+        # two runs locked either side of that equilibrium, side by side, set the final VCTRL from
+        # their mean frequency and move the equilibrium to the zero of the line through their charge
         v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
-        delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi))
-        stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
-        data = simulate(header, netlist, folder, "calibration", band, v_first, dip, delay,
-                        CALIBRATION_CYCLES + 3, 0.0, stop)
-        f_first = calibration_frequency(data, v_first, slope)
+        jobs = {}
+        for sign, name in ((+1, "calibration_plus"), (-1, "calibration_minus")):
+            aim = sign * START_ERROR
+            delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi) + aim / period)
+            stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
+            jobs[name] = (aim, pool.submit(simulate, header, netlist, folder, name, band, v_first, dip,
+                                           delay, CALIBRATION_CYCLES + 3, 0.0, stop))
+        frequencies, misses, points = [], [], []
+        for aim, job in jobs.values():
+            data = job.result()
+            frequencies.append(calibration_frequency(data, v_first, slope))
+            locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
+            misses.append(float(locked["error"][0]) - aim)
+            points.append(s_curve_point(locked))
+        f_first = float(np.mean(frequencies))
         vctrl = v_first + (F_TARGET - f_first) / slope
-        locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
-        placed = float(locked["error"][0])
-        # one Newton step on the equilibrium from the charge of the locked cycles after the first,
-        # which still carries the tail of the enable
-        cycle_charge = np.diff(locked["charges"])[1:]
-        error = locked["error"][1:-1]
-        shift = float(np.mean(error) - np.mean(cycle_charge) / sweep["gain"] / (2 * np.pi) * period)
+        placed = float(np.mean(misses))
+        shift = zero_between(points)
         equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
 
-        # the judged runs: at equilibrium, REF 3 ps later (the oscillator leads) and 3 ps earlier.
-        # The calibration run landed placed off its aim, which is taken out of theirs.
+        # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than the
+        # equilibrium. The calibration runs landed placed off their aims, which is taken out of theirs.
         jobs = {}
-        for sign, name in ((0, "equilibrium"), (+1, "plus"), (-1, "minus")):
+        for sign, name in ((+1, "plus"), (-1, "minus")):
             target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
             delay = placement(sweep, curve, vctrl, dip, target)
             stop = delay + sweep["buffer_delay"] + CYCLES * T_REF + T_REF + 0.3e-9
@@ -426,30 +462,34 @@ def main():
         runs = {name: judge_run(job.result(), c1, c2, equilibrium / (2 * np.pi), period)
                 for name, job in jobs.items()}
 
-    write_cycles(runs, folder / "lock_cycles.csv")
-    started = {name: float(run["error"][0]) for name, run in runs.items()}
-    hold = float(np.max(np.abs(runs["equilibrium"]["error"] - started["equilibrium"])))
-    # The enable injects the same charge in every run, so the correction is the charge beyond that
-    # of the run started at equilibrium. It opposes the error when error * kvco * correction < 0.
-    correction = {name: runs[name]["charge"] - runs["equilibrium"]["charge"] for name in ("plus", "minus")}
-    sign_ok = int(all(started[name] * kvco_sign * correction[name] < 0 for name in correction)
+    # equilibrium of the runs themselves, then the sign test against it
+    points = {name: s_curve_point(run) for name, run in runs.items()}
+    zero = zero_between([points["plus"], points["minus"]])
+    started = {name: float(run["error"][0]) - zero for name, run in runs.items()}
+    correction = {name: float(run["charges"][-1] - run["charges"][TAIL_CYCLES]) for name, run in runs.items()}
+    # a correction opposes its start when error * kvco * charge < 0
+    sign_ok = int(all(started[name] * kvco_sign * correction[name] < 0 for name in runs)
                   and started["plus"] > 0 > started["minus"])
-    fb_ref = runs["equilibrium"]["fb_ref"]
+    for run in runs.values():
+        run["error"] = run["error"] - zero
+    write_cycles(runs, folder / "lock_cycles.csv")
+
+    slope_fc_per_ps = (points["plus"][1] - points["minus"][1]) / (points["plus"][0] - points["minus"][0]) * 1e3
     figures = {
         "count_err": max(run["count_err"] for run in runs.values()),
         "sign_ok": sign_ok,
-        "power_mw": runs["equilibrium"]["power_w"] * 1e3,
-        "static_phase_ps": equilibrium / (2 * np.pi) * period * 1e12,
+        "power_mw": float(np.mean([run["power_w"] for run in runs.values()])) * 1e3,
+        "static_phase_ps": float(np.mod(equilibrium / (2 * np.pi) * period + zero, period)) * 1e12,
         "start_plus_ps": started["plus"] * 1e12,
         "start_minus_ps": started["minus"] * 1e12,
-        "start_equilibrium_ps": started["equilibrium"] * 1e12,
-        "hold_equilibrium_ps": hold * 1e12,
         "correction_plus_fc": correction["plus"] * 1e15,
         "correction_minus_fc": correction["minus"] * 1e15,
-        "charge_equilibrium_fc": runs["equilibrium"]["charge"] * 1e15,
-        "fb_ref_first_ps": fb_ref[0] * 1e12,
-        "fb_ref_mean_ps": float(np.mean(fb_ref)) * 1e12,
-        "fb_ref_spread_ps": float(np.ptp(fb_ref)) * 1e12,
+        "equilibrium_miss_ps": zero * 1e12,
+        "charge_slope_fc_per_ps": slope_fc_per_ps,
+        "power_spread_uw": abs(runs["plus"]["power_w"] - runs["minus"]["power_w"]) * 1e6,
+        "fb_ref_plus_ps": float(np.mean(runs["plus"]["fb_ref"])) * 1e12,
+        "fb_ref_minus_ps": float(np.mean(runs["minus"]["fb_ref"])) * 1e12,
+        "fb_ref_spread_ps": max(float(np.ptp(run["fb_ref"])) for run in runs.values()) * 1e12,
         "band": band,
         "band_margin_mhz": margin / 1e6,
         "vctrl_lock": vctrl,
@@ -461,12 +501,9 @@ def main():
         "pump_charge_peak_fc": sweep["amplitude"] * 1e15,
         "pump_charge_offset_fc": sweep["offset"] * 1e15,
         "sampler_frequency_ripple_mhz": sweep["f_ripple"] / 1e6,
-        "cpu_s": cpu_seconds(),
+        "cpu_s": spice.cpu_seconds(),
     }
     spice.print_figures(figures, "lock")
-    if hold > HOLD_LIMIT:
-        print(f"lock bench: the run started at equilibrium moved {hold * 1e12:.2f} ps in ten cycles",
-              file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -14,12 +14,20 @@ buffer input.
    with the step corrected for the expected frequency error. The stable zero of the pump charge
    against the REF phase is the equilibrium. The pumps stay off until 2.6 ns, so the same run gives
    the start-up dip of VCTRL and the free oscillator's phase for placing REF.
-3. One run locked at that equilibrium for three cycles measures the frequency as the judged runs
-   will see it. Its error sets the final VCTRL through the oscillator's slope, and its pump charge
-   moves the equilibrium by one Newton step on the sweep's S-curve.
-4. Three judged runs side by side, each ten REF cycles: at the equilibrium, REF 3 ps later and REF
-   3 ps earlier. The phase error is wrapped into half an oscillator period either side, and counts
-   come from the oscillator's interpolated phase at each edge.
+3. Two runs locked 3 ps either side of that equilibrium, side by side, two cycles each, measure the
+   frequency as the judged runs will see it; their mean sets the final VCTRL through the
+   oscillator's slope. Each gives one point of the S-curve from its second cycle (the first carries
+   the enable's tail), and the equilibrium moves to the zero of the line through the two.
+4. Two judged runs side by side, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
+   that equilibrium. Counts come from the oscillator's interpolated phase at each REF and FB edge.
+5. The runs then find their own equilibrium. Each gives one point of the S-curve: the mean phase
+   error at the edges that start its last nine cycles, and the mean charge a cycle that those
+   cycles move (the first judged cycle still carries the enable's tail). The equilibrium is where the
+   line through the two points moves no charge. Phase errors are read from it and wrapped into half
+   an oscillator period either side; static_phase_ps is its place after a rising crossing. A run's
+   correction is the charge of its last nine cycles, which at the equilibrium would be none, and
+   sign_ok needs the +3 ps run to start after the equilibrium, the -3 ps run before it, and each
+   correction to oppose its start.
 
 Every run starts with the divider held in reset at the operating point. An early REF pulse at 0.8 ns
 clocks the divider's first synchroniser, so the divider restarts on the first periodic REF edge (E1).
@@ -50,7 +58,7 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   - With the two measurements above, a first cut read the frequency at the equilibrium from the
     phase sweep. The locked run then ran 0.9 MHz fast (hold 3.45 ps, typical): the sweep's
     frequency misses the locked frequency by up to a MHz, since the sampler remembers the previous
-    sample, which the step changes. A short run locked at the equilibrium now sets the final VCTRL.
+    sample, which the step changes. Short runs locked near the equilibrium now set the final VCTRL.
 - A sweep at 15 MHz below the target covered only half a period, because the loop's own frequency
   error slid REF against the step, and its zero was 4 ps early. The step now makes up for the
   expected error.
@@ -58,8 +66,9 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   0.23 and 0.11 of a period a cycle, put it 8 ps apart, and a sweep at the lock VCTRL put it 3.2 ps
   after the zero of the locked run's charge (typical). The sampler's memory of the previous sample
   biases a stepped sweep, as it biases its frequency. The sweep now runs at the expected lock VCTRL,
-  and the locked run's charge (cycles 2 and 3, the first carries the enable's tail of -0.4 fC)
-  moves the zero by one Newton step on the sweep's S-curve.
+  and the charge of runs locked near it (the first locked cycle carries the enable's tail of
+  -0.4 fC) moves the zero; first by one Newton step on the sweep's S-curve, now by two locked runs
+  (bench cost, below).
 - At the slow corner (CI run of the first bench) sign_ok and count_err failed with the corrections
   of the right signs (+3.67 fC for +3 ps, -3.63 fC for -3 ps). The equilibrium lies 1.3 ps after a
   rising crossing, and the bench read the REF phase from the preceding rise, in 0 to 2 pi, so the
@@ -78,8 +87,9 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   bench holds REF low, so its sampler stays in hold.
 - The first sign test failed (both runs gave positive charge). The pump's enable injects about
   1.5 fC in the first cycle, larger than the 0.3 fC a cycle that a 3 ps error gives. The enable cycle
-  is left out of the judged cycles and of the sweep, and the sign test takes each run's charge
-  beyond that of the run started at equilibrium.
+  is left out of the judged cycles and of the sweep. The sign test then took each run's charge
+  beyond that of a third run started at equilibrium; it now reads both runs against the equilibrium
+  they find (bench cost, below).
 - Every kit buffer on a logic input of `netlists/pipwake.spice` had its output net named as its
   input port in lower case (`xbuf_fll fll_en FLL_EN`). ngspice folds case, so each buffer drove its
   own input and the blocks saw the bench's logic sources directly, through whatever resistance the
@@ -87,41 +97,89 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   for nets that differ only in case found one more pair, in pfd_dz (pfd note). Lock-bench figures
   recorded before this change come from the loop with the buffers shorted.
 
+## Bench cost
+
+Bench `lock` took 1963, 1998 and 2503 CPU seconds at typical, slow and fast in the CI run of ae846fd,
+against the 25 CPU minutes a corner of its budget. Each run now gives ngspice's analysis time and
+accepted steps on the bench's stderr. The bench of 9d0e16a at typical on this machine: the oscillator
+alone 7 runs of about 8 s, the sweep 224 s (31.4 ns, 12790 steps), the locked run 131 s (18.1 ns),
+each of the three judged runs about 314 s (46.1 ns); 1349 s in all, 17.5 ms a step, nearly every step
+at the 2.5 ps limit. The judged runs were two thirds of it.
+
+- The run at equilibrium is gone. It served as the sign test's baseline (the enable's tail, -0.45 fC
+  in the first judged cycle) and for power. In that run at typical the cycles after the first moved
+  -0.03 to -0.09 fC each, and its S-curve point (-0.10 ps, -0.051 fC a cycle) lies 0.07 ps from the
+  line through the points of the two other runs. The two runs find the equilibrium to a tenth of a
+  picosecond without it. On the same waveforms, counts, signs, power (28.925 mW; the two runs within
+  2 uW of each other) and FB - REF stay as they were, and static_phase_ps moves from 53.10 to 53.32
+  ps, the runs' own zero in place of the Newton step's. At typical that bench took 1117 s.
+- That bench failed sign_ok at slow, and the fault was the placement's, not the loop's. The runs'
+  own zero lay 2.38 ps after the Newton step's aim, so the +3 ps run started 0.49 ps after the zero,
+  crossed it, and its nine cycles moved -0.19 fC. The sweep's fitted sine has a slope of 0.092 fC/ps
+  at its zero against the locked loop's 0.13 to 0.14, so the Newton step (-6.2 ps) overshot. The old sign
+  test read each run against the run at equilibrium wherever that run sat, which hid a start 2.4 ps
+  off. Two runs locked 3 ps either side of the sweep's zero, two cycles each and side by side, now
+  take the slope where the loop is locked. They cost 14 ns each against the single run's 18. The
+  judged runs' own zero then lies within 0.1 ps of the aim (equilibrium_miss_ps 0.07 at typical,
+  0.09 at slow), and they start at +2.84 and -3.16 ps (typical), +2.76 and -3.28 ps (slow).
+- A 3.5 ps limit on the trap step: the sweep took 11685 steps against 12790, and 223 s against
+  224 s. Trap's own error control holds the step near 2.6 ps (median; 12 % of the steps reach the
+  limit), so a longer limit buys nothing. The step stays at 2.5 ps.
+- A 4 ps limit with trtol raised from 7 to 20: the sweep stopped on a time step too small at
+  0.2 ns, in one of the oscillator's bipolar transistors as the tank starts. Not pursued.
+- Saving only the eight vectors the bench reads (`.save`) gives the same waveform file, byte for
+  byte, and took the locked run from 357 to 96 MB of memory; its CPU went from 148 to 146 s, within
+  the load's noise. Kept for the memory, since CI runs many decks side by side.
+- Left as they are: the oscillator alone (about 8 s a run, a few percent of the bench), the sweep's
+  six points, and the 6 ns before the judged cycles (the tank's start, the divider's restart on E1
+  and the enable cycle).
+
+With these the bench took 1267, 1317 and 1580 CPU seconds at typical, slow and fast, and 1533 s at
+fast again with the leaner deck (speed note). Fast misses the 25 minutes by 33 to 80 s: its steps
+cost 22 to 24.5 ms against 19 at typical over the same count, and CI saw the same ratio. The attempts at fast: the run at equilibrium dropped (the judged
+runs still take 918 s), a longer trap step (no fewer steps), a looser trap tolerance (the run stops
+at start-up) and a leaner deck (no CPU saved). One locked run in place of two (about 130 s at
+fast) would need the locked loop's slope from the sweep: the secant through the sweep's two points
+either side of its zero gives 0.078, 0.093 and 0.092 fC/ps at typical, slow and fast against the
+locked 0.132, 0.141 and 0.147 (read again from the recorded sweeps), no better than the sine. Not
+yet run: a sweep of five points (4 ns, about 40 s at fast). The row `lock_cpu` stays in the pending
+list until fast is under.
+
 ## Results
 
-Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`, run with the
-pfd_dz that first had HACT and its own enable (kit flip-flops). The pfd_dz of MOS devices and the
-reworked fll_cp preset came in after these runs; with them the loop's operating point converges at
-every corner (KLU, no shunt). Typical was run again with them: every row holds, with power 28.93 mW,
-starts -0.15, +2.83 and -3.17 ps, hold 0.26 ps, corrections +3.26 and -3.10 fC, and 1657 s of CPU
-in 14.2 minutes of wall (a less loaded machine). Slow and fast have not been run again. Phase errors
-are the REF edge's distance from the equilibrium, wrapped into half an oscillator period; FB - REF is
-the nearest FB edge to each judged REF edge.
+Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`: typical and
+slow at 58ef814, fast at a53b3f9 and again at aea9c62 with the same figures (the speed note gives
+the CPU of each run). Phase errors are the REF edge's distance from the equilibrium the two judged
+runs find, wrapped into half an oscillator period; FB - REF is the nearest FB edge to each judged REF
+edge, averaged over a run.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | count_err (cycles, REF and FB, from the interpolated phase) | 0 | 0 | 0 |
 | sign_ok | 1 | 1 | 1 |
-| power_mw | 29.02 | 29.94 | 30.95 |
-| start_equilibrium_ps | -0.16 | -0.16 | -0.15 |
-| start_plus_ps / start_minus_ps | +2.83 / -3.17 | +2.86 / -3.18 | +2.79 / -3.12 |
-| hold_equilibrium_ps (largest move from its start in ten cycles) | 0.25 | 0.95 | 0.66 |
-| correction_plus_fc / correction_minus_fc | +3.27 / -3.11 | +3.66 / -3.43 | +3.66 / -3.45 |
-| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.2 | 126.0 | 54.1 |
-| fb_ref_mean_ps (spread) | -1488 (3.6) | -1125 (4.0) | -1735 (2.9) |
+| power_mw (mean of the two runs) | 28.93 | 29.86 | 30.85 |
+| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.32 | 126.64 | 53.66 |
+| start_plus_ps / start_minus_ps | +2.84 / -3.15 | +2.76 / -3.28 | +2.54 / -3.41 |
+| correction_plus_fc / correction_minus_fc (last nine cycles) | +2.65 / -3.37 | +1.83 / -4.42 | +2.30 / -4.46 |
+| charge_slope_fc_per_ps (line through the two runs) | 0.132 | 0.141 | 0.147 |
+| equilibrium_miss_ps (runs' zero less the aim) | 0.07 | 0.09 | 0.38 |
+| fb_ref_plus_ps / fb_ref_minus_ps (largest spread in a run) | -1490 / -1485 (4.0) | -998 / -1122 (3.8) | -1737 / -1731 (2.8) |
 | band, band_margin_mhz | 2, 107 | 0, 109 | 5, 130 |
-| vctrl_lock (V), vctrl_dip_mv | 0.636, 2.99 | 0.493, 3.02 | 0.620, 3.07 |
-| loop_offset_mhz (loop less the oscillator alone) | -29.0 | -23.3 | -28.9 |
-| sweep_miss_mhz (locked run's frequency error at the sweep's VCTRL) | +0.43 | +0.36 | +0.38 |
-| equilibrium_shift_ps (Newton step from the locked run) | -3.17 | -3.55 | -0.45 |
-| pump_charge_peak_fc / offset | 2.12 / 0.02 | 1.95 / 0.22 | 2.37 / 0.05 |
-| cpu_s | 2348 | 2568 | 2992 |
+| vctrl_lock (V), vctrl_dip_mv | 0.620, 3.03 | 0.479, 2.92 | 0.597, 3.09 |
+| loop_offset_mhz (loop less the oscillator alone) | -35.9 | -29.5 | -37.5 |
+| sweep_miss_mhz (locked runs' frequency error at the sweep's VCTRL) | +0.22 | +0.34 | +0.04 |
+| equilibrium_shift_ps (locked runs' zero less the sweep's) | -1.62 | -4.03 | +3.29 |
+| pump_charge_peak_fc / offset (sweep) | 2.23 / 0.11 | 1.90 / 0.13 | 2.33 / 0.18 |
+| cpu_s | 1267 | 1317 | 1580 |
 
-At slow the run started at equilibrium moved 0.95 ps, near the 1 ps it is allowed. Its charge ran at
--0.2 fC a cycle with the phase error near zero, so the zero lies about 1.5 ps later than the Newton
-step put it: the S-curve is 30 % steeper at its zero than the sweep's fitted sine (0.136 against
-0.095 fC/ps). A second locked run, or the locked run's own slope, would take that out.
+Both runs drift the same way beyond their correction, by -0.05 to -0.1 ps a cycle late in the run
+at slow, where the +3 ps run crosses the zero before its last judged edge; the run at equilibrium of the
+earlier bench drifted in the same direction (0.95 ps in ten cycles at slow). The corrections still
+oppose their starts at every corner.
 
-FB sits 1.49, 1.12 and 1.74 ns ahead of REF in every judged cycle (typical, slow, fast). That is the divider's restart
-offset of the design review's R11: the bench restarts the divider on E1, and nothing aligns FB until
-the wake work gives the divider a preload. The helper pump is off, so the PFD's pulses move no charge.
+FB sits 1.49, 1.00 to 1.12 and 1.73 ns ahead of REF in every judged cycle (typical, slow, fast).
+That is the divider's restart offset of the design review's R11: the bench restarts the divider on
+E1, and nothing aligns FB until the wake work gives the divider a preload. At slow the equilibrium
+lies 2.4 ps before a rising crossing, so E1 falls on either side of that crossing in the two runs,
+and the divider starts one oscillator cycle later in the +3 ps run; counts are unaffected. The helper
+pump is off, so the PFD's pulses move no charge.
