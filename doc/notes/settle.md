@@ -167,7 +167,31 @@ which HACT and FLAG stayed below vdd/2, and prints `helper_quiet_us` and `preset
 `$SIGNOFF_DIR/acquire.csv` holds time, phase and VCTRL at each REF edge, and `python3
 model/corner.py plot acquire TABLE.csv PNG TITLE` draws it.
 
-RESULTS_ACQUIRE
+### Results of `make acquire`
+
+Schematic, behavioural oscillator and divider fitted at the corner, every other block in
+transistors, pfd_dz with HACT set by UP and DN (pfd note), `make acquire C=corner` with the scripts of 7d073cd and the pfd_dz of 1a6cd54. Each
+run was read by the tail fit above; the typical and slow runs stopped in their own reading on a
+first version of the fit, and the table gives the same records read again offline with the code
+that CI runs (`settle_figures` on the stored `settle_raw.txt`). The plot is
+`doc/plots/acquire.png` (typical).
+
+| corner | helper quiet | hand-over | g_m return | settle_us | step at the hand-over | overshoot | helper pulses after the g_m return | preset error | CPU, wall |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 2.467 us | 2.483 us | 3.379 us | 2.874 | -50.1 ps | 13.8 % | 0 in 140 cycles | 2.4 mV | wall 62 min |
+| slow | 2.339 us | 2.355 us | 2.995 us | 2.573 | -39.9 ps | 9.2 % | 0 in 204 cycles | -2.8 mV | wall 59 min |
+| fast | 2.003 us | 2.019 us | 2.899 us | 2.243 | -36.0 ps | 11.2 % | 0 in 144 cycles | 3.8 mV | 3568 CPU s, wall 60 min |
+
+The three runs went side by side with five to eight other ngspice runs on the 8 cores, so their
+wall time is about their CPU time. The helper goes quiet 0.40 us sooner at typical than with the
+cell before (2.867 us in the CI run of 2f2d004, and 2.867 us again in a run of this code with the
+old cell): HACT now trips only when the pump acts, so the runts in the dead zone's edge no longer
+restart the 64-cycle count. The helper rests with the sampler phase near -7 ps at typical, and the
+sampler then pulls 50 ps to its rest at -57 ps, inside the 35 to 61 ps the plan expects.
+
+The model's run from the same preset beside these (the plan's R21 comparison) is not built yet:
+the model's helper does not go quiet under the product's rule until its pulses follow the pfd
+bench's law.
 ### Earlier acquisition runs
 
 These ran as bench `settle` before it started at the hand-over, and stopped once the phase had held
