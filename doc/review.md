@@ -14,9 +14,9 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R7 loss of REF | ref4 of static kit flip-flops; logic bench | ref4 built; watchdog pending |
 | R8 lock observability | bench `lock`: equilibrium found by the run, ten cycles from +3 ps and -3 ps; WIN in spd | see the README's results |
 | R9 spur bench blind to tank load | bench `sampler` (`load_change_ff`), dummy sampler in antiphase | load change 0.03 fF at typical; spur bench pending |
-| R10 loop bench CPU time | `doc/speed.md`; bench `step` | measured; the whole transistor loop does not fit the step bench's budget, so bench `step` runs the settling run's deck (behavioural oscillator and dividers) and still takes about 50 CPU minutes a corner against 20 (pending `step_cpu`) |
+| R10 loop bench CPU time | `doc/speed.md`; every bench's `cpu_s`; CI's wall time and CPU minutes | measured; the whole transistor loop runs 4 to 7 ns a CPU minute, so the settling run keeps the oscillator and dividers behavioural and starts at the hand-over; the step bench is gone (R22, R24) |
 | R11 divider restart far from the PFD's balance point | bench `settle` (no restart in the hand-over); bench `lock` (FB - REF in the ten cycles) | hand-over without a restart built; the preload, SLIP and relock are pending (standby) |
-| R12 hand-over before the helper settled | bench `settle` (hand-over after HACT and FLAG clear for 64 REF cycles, make before break, helper kept at DZ_f); bench `pfd` (HACT thresholds) | HACT built (18/18 ps at typical, bench pfd); the settling run hands over at 2.88 / 2.45 / 2.55 us and holds by 3.81 / 3.12 / 3.43 us (typical / slow / fast), settle_us 3.24 / 2.66 / 2.76 us (CI run of 2f2d004), see the settling note |
+| R12 hand-over before the helper settled | `make acquire` (hand-over after HACT and FLAG clear for 64 REF cycles, make before break, helper kept at DZ_f); bench `settle` (make before break, WIN hold and g_m return on transistors); bench `pfd` (HACT thresholds and margin) | HACT now set by UP and DN, so its threshold is the pump's; the acquisition hands over at 2.48 / 2.36 / 2.02 us (typical / slow / fast) with no helper pulse after the g_m return (settling note) |
 | R13 PFD on the prescaler's enable | bench `pfd` (`pulses_before_fb`, release runs) | own enable and release on the first FB built, 0 pulses before the first FB at every corner |
 | R14 tank amplitude follows the bias | vco and sampler benches from the bias cell | pending: corner work |
 | R15 window flag collapses at slow and cold | sampler bench at the slow-cold crossing | pending: corner work |
@@ -24,4 +24,11 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R17 pulse timed from REF's falling edge | sampler bench at 40 % and 60 % duty | pending: corner work |
 | R18 tank loads qualified at twice the swing | presc, divider and cml_buf benches at the tank's swing | pending: corner work |
 | R19 preset short of VMID | bench `pfd` (`preset_error_mv`, VMID from the bias cell); bench `settle` prints it | the preset now works with the pump's enable low: 2.5 / 2.8 / 3.9 mV (typical / slow / fast) |
-| R20 settling run apart from the product, over its CPU | bench `settle` (deck built from `pipwake.spice`), `cpu_s` of benches `settle` and `lock`, CI's wall time and CPU minutes | deck built from the product; the run takes 51 to 64 CPU minutes a corner against 20, led by the helper's 2.5 us before it goes quiet (settling note: cause and four attempts; `doc/speed.md`); pending |
+| R20 settling run apart from the product, over its CPU | bench `settle` (deck built from `pipwake.spice`), `cpu_s` of every bench, CI's wall time and CPU minutes | deck built from the product; the run in CI now starts at the hand-over (R24); its CPU against the plan's 35 minutes is in the speed note and the pending list |
+| R21 model's helper never goes quiet; sampler too strong | the model's blocks by their measured laws (pending); `make acquire` records the transistor acquisition they must meet | open: the model's helper law, sampler curve and C2 are not built; the acquisition's figures are in the settling note |
+| R22 step read against a window on the slow tail | bench `settle` (tail fit for both sides); `tests/test_measure.py` | built: the step bench is gone; final values are tail fits |
+| R23 settling run stopped on a moving phase, helper counted over 8 cycles | bench `settle` (`settle_us` on the tail fit, `helper_pulses` over at least 100 REF cycles after the g_m return) | built |
+| R24 CI too costly | the settling run from the hand-over; `make acquire` out of CI; `cpu_s` of every bench | built; CI's figures in the speed note |
+| R25 tail fit across the overshoot | `measure.response` (fit from twice the peak and past the g_m return's disturbance; tau and residual judged); `tests/test_measure.py` | built |
+| R26 budgets that could not hold | the speed note's table from one CI run; pending `ci_wall`, `settle_cpu`, `lock_cpu`, `model_cpu` | recorded |
+| R27 a start at the sampler's rest hides the hand-over; HACT's margin at fast | bench `settle` from the helper's state; bench `pfd` rows `hact_margin_up`, `hact_margin_dn` | built; margins 10.4 / 12.1, 15.2 / 15.6, 6.4 / 8.3 ps (typical, slow, fast; pfd note) |
