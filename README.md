@@ -80,7 +80,8 @@ Run the tests (netlists from the xschem sources, pytest, the whole sign-off, the
 
     make test
 
-One bench at one corner while designing: `make bench B=vco C=slow`.
+One bench at one corner while designing: `make bench B=vco C=slow`. The helper's own acquisition
+from the preset, about an hour of CPU a corner and so outside CI: `make acquire C=typical`.
 
 ## Layout of the repository
 
@@ -88,9 +89,9 @@ One bench at one corner while designing: `make bench B=vco C=slow`.
 |---|---|
 | `cells/` | one xschem schematic a block, netlisted into `build/cells/` |
 | `netlists/` | hand-written SPICE above the cells: coil, divider, the loop |
-| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance) `settle.py` holds the settling run and `step.py` the transistor side of the step bench |
+| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance); `settle.py` holds the settling and acquisition decks and their reading; `acquire.toml` is the configuration of `make acquire`; `ngspice_cpu.py` prints a deck bench's CPU |
 | `sim/` | the ngspice runner, waveform measurements and netlist reading, imported by benches and model alike |
-| `model/` | the loop model and its fit: `loop.py` (linear), `timedomain.py` with `oscillator.va` and `filter.va` (the time-domain model, compiled by OpenVAF at each run), `fit.py` (parameters from the block runs), `corner.py` (the one script a corner: stages `model`, `settle` and `step`), `plots.py` |
+| `model/` | the loop model and its fit: `loop.py` (linear), `timedomain.py` with `oscillator.va` and `filter.va` (the time-domain model, compiled by OpenVAF at each run), `fit.py` (parameters from the block runs), `corner.py` (the one script a corner: stages `model`, `settle` and `acquire`), `plots.py` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, review status, speed of the transistor loop, design notes, plots |
 | `tests/` | pytest tests, their cases and planted faults |
