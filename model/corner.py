@@ -162,6 +162,16 @@ def model_replay(params, folder, moments, offset_hz, end, tau):
     return read, int(np.count_nonzero(record.flag[record.edges > dzsel + t_ref])), record, shift
 
 
+def settling_blocks(header, netlist, folder):
+    """What the settling and acquisition runs need at 7.75 GHz: the model's measurements, pfd_dz's
+    replica and the spd's track window, the window's short run beside the block runs."""
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        track = pool.submit(settling.track_window, header, netlist, folder / "track")
+        measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
+        track = track.result()
+    return measured[SETTLE_MODULUS], replica, track
+
+
 def settle():
     """The settling run at 7.75 GHz from the hand-over, every block in transistors but the
     oscillator and dividers (behavioural, fitted at this corner), and the time-domain model fitted
@@ -169,11 +179,7 @@ def settle():
     and overshoot compared, each read on its own tail fit."""
     header, netlist = spice.corner_files()
     folder = spice.run_folder("settle")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        track = pool.submit(settling.track_window, header, netlist, folder / "track")
-        measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
-        track = track.result()
-    m = measured[SETTLE_MODULUS]
+    m, replica, track = settling_blocks(header, netlist, folder)
     fit, params = m["fit"], m["parameters"]
     tau = m["linear"].slow_time_constant()
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
@@ -223,11 +229,7 @@ def acquire():
     hand-over and lock, read as the settling run."""
     header, netlist = spice.corner_files()
     folder = spice.run_folder("acquire")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        track = pool.submit(settling.track_window, header, netlist, folder / "track")
-        measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
-        track = track.result()
-    m = measured[SETTLE_MODULUS]
+    m, replica, track = settling_blocks(header, netlist, folder)
     tau = m["linear"].slow_time_constant()
     figures, series, _ = settling.run_acquire(header, netlist, folder / "transistors", m["fit"], track, tau)
     settling.write_table(folder.parent / "acquire.csv", series)

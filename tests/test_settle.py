@@ -209,12 +209,18 @@ def test_handover_offset_size_and_sign():
         settle.handover_offset(0.0, 45e-12, 7.75e9)
 
 
-def test_settle_deck_starts_at_the_handover(tmp_path, monkeypatch):
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* typical\n.param vdd=1.2\n.param vcc=2.5\n")
     cells = tmp_path / "cells.spice"
     cells.write_text((CASES / "vco_cell.spice").read_text() + CELLS)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    return header, cells
+
+
+def test_settle_deck_starts_at_the_handover(corner):
+    header, cells = corner
     text = settle.settle_deck(header, cells, FIT, WINDOW, 91.3e-12, 4.4e-12, -1.27e6)
     lines = text.splitlines()
     levels = {m.group(1): m.group(2) for m in
@@ -238,12 +244,8 @@ def test_settle_deck_starts_at_the_handover(tmp_path, monkeypatch):
     assert settle.count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(4.4e-12, abs=1e-16)
 
 
-def test_acquire_deck_runs_the_helper_from_the_preset(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* typical\n.param vdd=1.2\n.param vcc=2.5\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text((CASES / "vco_cell.spice").read_text() + CELLS)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+def test_acquire_deck_runs_the_helper_from_the_preset(corner):
+    header, cells = corner
     lines = settle.acquire_deck(header, cells, FIT, WINDOW, 91.3e-12).splitlines()
     assert not any(x.startswith(".ic") for x in lines)
     assert "alter v.xpipwake.xvco.vgate dc = 1" in [x.strip() for x in lines]
