@@ -17,7 +17,7 @@ T_REF = product.T_REF
 
 
 SETTLE = {
-    "stop": 2.0e-6,           # longest run; the sequence ends it span after the hand-over
+    "stop": 2.6e-6,           # longest run; the sequence ends it once the tail is long enough
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
     "preset_end": 0.0,        # no preset: the run starts where the helper left the loop

@@ -107,7 +107,7 @@ to the log as `event NAME TIME`.
 
 The helper stays enabled throughout and the divider is never restarted. Going back to helper
 lowers SS_EN and DZSEL and sets code 011. The bench fails if it ever happens in the run, because
-a slip in a settling run is a failure to settle. The settling run ends at 2 us of loop at the
+a slip in a settling run is a failure to settle. The settling run ends at 2.6 us of loop at the
 latest, the acquisition at 6 us (limits by count, not by seconds); signoff's minutes bound the
 bench.
 
