@@ -26,7 +26,7 @@ SETTLE = {
     "helper_cycles": 64,      # HACT and FLAG clear this many REF cycles before the hand-over
     "win_cycles": 32,         # CLK62 cycles of WIN and FLAG clear before g_m goes back
     "span": 1.2e-6,           # loop after the hand-over at least
-    "after_gm": 0.7e-6,       # and after the g_m return, for the tail fit past its disturbance
+    "after_gm": 0.8e-6,       # and after the g_m return, for the tail fit past its disturbance
     "count_cycles": 100,      # REF cycles after the g_m return in which helper pulses are counted
 }
 ACQUIRE = dict(SETTLE, stop=6.0e-6, preset_end=60e-9,
@@ -537,8 +537,10 @@ def settle_figures(series, data, moments, tau, settings=SETTLE):
         raise BenchError(f"{counted} REF cycles after the g_m return, {s['count_cycles']} needed")
 
     after, phase = after_handover(series, moments["handover"])
+    # a tail whose tau misses the slow pole is read at the slow pole's tau for settle_us, and
+    # tail_tau_missed says so; the comparison with the model takes only an accepted fit
     read = measure.response(after, phase, after[0], tau, band=s["band_ps"] * 1e-12,
-                            resolution=RESOLUTION, restart=moments["gm_back"])
+                            resolution=RESOLUTION, restart=moments["gm_back"], judge_tau=False)
     fit = read["fit"]
     helper_pulses = sum(pulses(t, data[v], vdd / 2, moments["gm_back"])
                         for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
@@ -554,6 +556,8 @@ def settle_figures(series, data, moments, tau, settings=SETTLE):
         "tail_residual_ps": fit.residual * 1e12,
         "tail_floor_ps": fit.floor * 1e12,
         "tail_resolved": int(fit.resolved),
+        "tail_free_tau_us": fit.free_tau * 1e6,
+        "tail_tau_missed": int(fit.tau_missed),
         "handover_us": moments["handover"] * 1e6,
         "dzsel_us": moments["dzsel"] * 1e6,
         "gm_back_us": moments["gm_back"] * 1e6,

@@ -157,7 +157,7 @@ def model_replay(params, folder, moments, offset_hz, end, tau):
     keep = record.edges > start
     read = measure.response(record.edges[keep], record.error[keep], record.edges[keep][0], tau,
                             band=s["band_ps"] * 1e-12, resolution=MODEL_RESOLUTION,
-                            restart=moments["gm_back"] + shift)
+                            restart=moments["gm_back"] + shift, judge_tau=False)
     dzsel = moments["dzsel"] + shift
     return read, int(np.count_nonzero(record.flag[record.edges > dzsel + t_ref])), record, shift
 
@@ -201,6 +201,7 @@ def settle():
                np.column_stack([after * 1e6, transistor_steps, np.interp(after, model_t, model_steps)]),
                delimiter=",", header="time_us,transistor_steps,model_steps", comments="", fmt="%.6g")
 
+    # the agreement rows only on a transistor tail fit whose tau was accepted
     transistor_settle = transistors["settle_5pct_us"] * 1e-6
     return [
         *m["figures"],
@@ -216,9 +217,13 @@ def settle():
         ("model_tail_residual_ps", model_read["fit"].residual * 1e12),
         ("model_tail_resolved", int(model_read["fit"].resolved)),
         ("model_flag_cycles", model_flags),
-        ("agree_settle_pct", abs(model_read["settle_5pct"] - transistor_settle) / transistor_settle * 100),
-        ("agree_overshoot_pct", abs(model_read["overshoot_pct"] - transistors["overshoot_pct"])
-         / transistors["overshoot_pct"] * 100),
+        ("model_tail_tau_missed", int(model_read["fit"].tau_missed)),
+        *([] if transistors["tail_tau_missed"] or model_read["fit"].tau_missed
+          or not np.isfinite(transistor_settle)
+          or not np.isfinite(model_read["settle_5pct"]) else [
+            ("agree_settle_pct", abs(model_read["settle_5pct"] - transistor_settle) / transistor_settle * 100),
+            ("agree_overshoot_pct", abs(model_read["overshoot_pct"] - transistors["overshoot_pct"])
+             / transistors["overshoot_pct"] * 100)]),
         ("model_cpu_s", record.cpu_s),
         ("cpu_s", cpu_seconds()),
     ]
@@ -259,7 +264,10 @@ def main(argv):
         sys.stderr.write(f"{argv[1]}: {type(error).__name__}: {error}\n".replace("=", " is "))
         return 1
     for name, value in (figures.items() if isinstance(figures, dict) else figures):
-        print(f"{name} = {value:.6g}")
+        # a figure with no value (a 5 % settling time never reached) is left out, and its row,
+        # if it has one, then fails as unmeasured
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
     return 0
 
 

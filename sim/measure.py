@@ -246,6 +246,8 @@ class TailFit:
     residual: float          # rms of the fit's residual
     floor: float             # the record's own scatter, rms, or its resolution if larger
     resolved: bool           # the tail stands clear of the floor, so tau was fitted and judged
+    free_tau: float = math.nan    # tau of the unconstrained fit
+    tau_missed: bool = False      # resolved, but its tau missed the slow pole's
 
 
 FLOOR_FACTOR = 2.0            # the residual may stand this far above the noise floor
@@ -277,13 +279,14 @@ def noise_floor(values, window=FLOOR_WINDOW):
     return float(np.sqrt(squares / count))
 
 
-def tail_fit(t, v, start, tau_expected, resolution=0.0):
+def tail_fit(t, v, start, tau_expected, resolution=0.0, judge_tau=True):
     """a + b exp(-(t - start) / tau) by least squares on t >= start: a and b linear for each tau,
     tau by a bounded search within twice TAU_TOLERANCE of tau_expected. The floor is the record's
     own scatter (noise_floor) or its resolution, whichever is larger. A tail RESOLVED floors high
     must show a tau within TAU_TOLERANCE of tau_expected; a smaller one cannot show its tau, so
     it is fitted at tau_expected, which moves a by no more than the floor. NotSettled unless the
-    residual lies within FLOOR_FACTOR floors."""
+    residual lies within FLOOR_FACTOR floors. With judge_tau false a resolved tail whose tau misses
+    is fitted at tau_expected too, and the fit says so (tau_missed)."""
     t, v = _pair(t, v, 3)
     tau_expected = float(tau_expected)
     if not (math.isfinite(tau_expected) and tau_expected > 0):
@@ -318,27 +321,30 @@ def tail_fit(t, v, start, tau_expected, resolution=0.0):
     (final, amplitude), residual = solve(tau)
     floor = max(noise_floor(y), float(resolution))
     resolved = abs(amplitude) >= RESOLVED * floor
-    if resolved and abs(tau / tau_expected - 1) > TAU_TOLERANCE:
+    missed = resolved and abs(tau / tau_expected - 1) > TAU_TOLERANCE
+    free_tau = tau
+    if missed and judge_tau:
         raise NotSettled(f"tail tau {tau:.4g} s lies over {TAU_TOLERANCE:.0%} from the loop's"
                          f" slow pole, {tau_expected:.4g} s")
-    if not resolved:
+    if missed or not resolved:
         tau = tau_expected
         (final, amplitude), residual = solve(tau)
     fit = TailFit(final=float(final), amplitude=float(amplitude), tau=tau, start=float(start),
-                  residual=residual, floor=floor, resolved=resolved)
+                  residual=residual, floor=floor, resolved=resolved, free_tau=free_tau,
+                  tau_missed=missed)
     if fit.residual > FLOOR_FACTOR * fit.floor:
         raise NotSettled(f"tail fit residual {fit.residual:.3g} over {FLOOR_FACTOR:g} times the"
                          f" noise floor {fit.floor:.3g}")
     return fit
 
 
-def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None):
+def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None, judge_tau=True):
     """A settling record read on its tail fit. The record moves from its value at start toward
     the fitted final value; the peak is its largest excursion that way, and the fit runs from
     twice the peak's time after start to the end. A restart (a later moment at which the loop's
     gain steps, such as the g_m return) disturbs the record again: the fit then starts no sooner
-    than twice the time of that disturbance's own extreme after it, sought within half of
-    tau_expected. Returns a dict: final, step (final less the value at start), peak_time,
+    than twice the time of that disturbance's own extreme after it, sought within the first
+    peak's time (the loop's fast poles set both). Returns a dict: final, step (final less the value at start), peak_time,
     overshoot_pct (largest excursion past the final value over the step), settle_5pct (time from
     start to stay within 5 % of the step), settle_band (the same within band, if given) and the
     fit."""
@@ -356,25 +362,30 @@ def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None)
     travel = direction * (v[before] - initial)
     peak = int(np.argmax(travel))
     if peak >= travel.size - TAIL_POINTS:
-        # no overshoot: the rise to 95 % of the travel stands in for the peak
-        peak = int(np.nonzero(travel >= 0.95 * travel[peak])[0][0])
+        # no overshoot: the rise to 1 - 1/e of the travel stands in for the peak
+        peak = int(np.nonzero(travel >= (1 - math.exp(-1)) * travel[peak])[0][0])
     peak_time = float(t[before][peak] - start)
     fit_start = start + 2 * peak_time
     if restart is not None:
-        near = (t >= restart) & (t <= restart + tau_expected / 2)
+        near = (t >= restart) & (t <= restart + max(peak_time, t[1] - t[0]))
         kick = np.abs(v[near] - _interpolate(t, v, restart))
         fit_start = max(fit_start, restart + 2 * float(t[near][int(np.argmax(kick))] - restart))
     if t[-1] - fit_start < tau_expected / 2:
         raise NotSettled(f"the tail from {fit_start:.4g} to {t[-1]:.4g} is shorter than half the"
                          f" slow pole's time constant, {tau_expected:.4g}")
-    fit = tail_fit(t, v, fit_start, tau_expected, resolution)
+    fit = tail_fit(t, v, fit_start, tau_expected, resolution, judge_tau)
     step = fit.final - initial
     if step * direction <= 0:
         raise NotSettled(f"the tail's final value {fit.final:.4g} lies behind the start {initial:.4g}")
     past = float(np.max(direction * (v[after] - fit.final)))
+    # a record still outside 5 % of its step at the end has no 5 % settling time (NaN)
+    try:
+        settle_5pct = settle_time(t, v - fit.final, 0.05 * abs(step), start)
+    except NotSettled:
+        settle_5pct = math.nan
     found = {"final": fit.final, "step": step, "peak_time": peak_time,
              "overshoot_pct": max(0.0, past) / abs(step) * 100,
-             "settle_5pct": settle_time(t, v - fit.final, 0.05 * abs(step), start), "fit": fit}
+             "settle_5pct": settle_5pct, "fit": fit}
     if band is not None:
         found["settle_band"] = settle_time(t, v - fit.final, band, start)
     return found
