@@ -493,3 +493,24 @@ def test_restart_moves_the_fit_past_its_own_disturbance():
     assert found["fit"].start >= 0.7e-6 + 2 * 0.09e-6
     with pytest.raises(ValueError):
         measure.response(t, error, 0.0, tau, restart=2e-6)
+
+
+def test_missed_tau_refused_or_read_at_the_slow_pole_and_said():
+    t = np.arange(0, 1e-6, 4e-9)
+    fast = -4e-12 + 1.2e-12 * np.exp(-t / 0.3e-6)
+    with pytest.raises(measure.NotSettled, match="slow pole"):
+        measure.tail_fit(t, fast, 0.0, 0.57e-6, 0.1e-12)
+    fit = measure.tail_fit(t, fast, 0.0, 0.57e-6, 0.1e-12, judge_tau=False)
+    assert fit.tau_missed and fit.tau == 0.57e-6
+    assert fit.free_tau == pytest.approx(0.3e-6, rel=0.1)
+    accepted = measure.tail_fit(t, -4e-12 + 3e-12 * np.exp(-t / 0.57e-6), 0.0, 0.57e-6, 0.1e-12, judge_tau=False)
+    assert not accepted.tau_missed and accepted.free_tau == pytest.approx(0.57e-6, rel=0.01)
+
+
+def test_no_five_percent_settling_is_nan_not_a_number_read_off_the_end():
+    # a record whose last point stands outside 5 % of its step
+    t = np.arange(0, 1.6e-6, 4e-9)
+    error, tau = third_order(3e-12, t)
+    ramp = np.where(t > 1.58e-6, 0.5e-12, 0.0)
+    found = measure.response(t, error + ramp, 0.0, tau, resolution=0.1e-12, judge_tau=False)
+    assert math.isnan(found["settle_5pct"])
