@@ -103,7 +103,7 @@ to the log as `event NAME TIME`.
 | make | as helper | next CLK62 cycle | SS_EN high, g_m code 111 | `handover_us` |
 | before break | sampler and helper at DZ_h | next CLK62 cycle | DZSEL high; FLAG_CLR and WIN_CLR | `dzsel_us` |
 | hand-over | sampler with code 111, helper enabled at DZ_f | WIN and FLAG clear for 32 CLK62 cycles since the last clear; WIN set clears both and restarts; FLAG set goes back to helper | g_m code 011 | `gm_back_us` |
-| locked | sampler with code 011, helper at DZ_f as a guard | FLAG since the g_m return goes back to helper; the run ends 1.45 us after the hand-over, and no sooner than 100 REF cycles after the g_m return | run ends | `end_us` |
+| locked | sampler with code 011, helper at DZ_f as a guard | FLAG since the g_m return goes back to helper; the run ends 1.2 us after the hand-over, and no sooner than 0.8 us (and 100 REF cycles) after the g_m return | run ends | `end_us` |
 
 The helper stays enabled throughout and the divider is never restarted. Going back to helper
 lowers SS_EN and DZSEL and sets code 011. The bench fails if it ever happens in the run, because
@@ -119,27 +119,34 @@ buffered REF's crossing over the run, because that crossing, interpolated betwee
 scatters by 2-3 ps. From the first edge after the hand-over the phase is unwrapped along the run.
 
 The final value is a fit `a + b exp(-t/tau)` on the tail alone, never a window's mean, which would
-still sit on the loop's slow real pole (about 0.44 us at typical):
+still sit on the loop's slow real pole (about 0.44 us at typical, 0.57 at slow, 0.33 at fast):
 
 - The response moves from its value at the first edge after the hand-over towards the final one.
-  Its peak is its largest excursion that way. The fit starts at twice the peak's time.
+  Its peak is its largest excursion that way before the g_m return; a response with no overshoot
+  takes the time it reaches 1 - 1/e of its travel instead. The fit starts at twice the peak's time.
 - The g_m return steps the loop's gain and the pump's charge offset, so the phase moves again by
-  about half a picosecond. The fit starts no sooner than twice the time of that disturbance's own
-  extreme after the g_m return.
+  half a picosecond or more. The fit starts no sooner than twice the time of that disturbance's
+  own extreme, sought within the first peak's time after the g_m return, and the run goes on 0.8 us
+  past the g_m return so that this tail is at least half the slow pole's time constant.
 - The fit is accepted only with its residual within twice the record's floor. The floor is the
-  record's scatter about straight pieces of 25 REF cycles, or the phase's reading resolution if that
-  is larger (0.05 ps for the transistor deck, whose REF crossings scatter by that much from edge to
-  edge; 0.01 ps for the model).
+  record's scatter about straight pieces of 25 REF cycles, or the phase's resolution if that is
+  larger: 0.1 ps for the transistor deck, whose settled phase wanders by that much over a few
+  hundred ns (VCTRL moves by 10 to 20 uV within the deck's charge tolerance), and 0.01 ps for the
+  model.
 - A tail ten floors high or more must show a tau within 30 % of the linear loop's slow pole, fitted
-  at the corner with code 011. A smaller tail cannot show its tau. It is fitted at the slow pole's
+  at the corner with code 011. A smaller tail cannot show its tau, and is fitted at the slow pole's
   tau, which moves `a` by less than the floor.
+- A tail that stands clear of the floor and still misses the slow pole's tau is read at the slow
+  pole's tau for settle_us, and `tail_tau_missed` (or `model_tail_tau_missed`) says so. The
+  agreement rows are then not printed, so they fail as unmeasured. They are also left out when
+  either side never stays within 5 % of its step.
 
 From that final value:
 
 | figure | meaning |
 |---|---|
 | `settle_us` | from the start of the run until the phase stays within +-2 ps of the final value (row lock_settle) |
-| `settle_5pct_us` | from the first edge after the hand-over until the phase stays within 5 % of the step |
+| `settle_5pct_us` | from the first edge after the hand-over until the phase stays within 5 % of the step (left out if it never does) |
 | `overshoot_pct` | the largest excursion past the final value, over the step |
 | `step_ps` | the final value less the phase at the first edge after the hand-over |
 | `helper_pulses` | rising edges of pfd_dz's UP and DN from the g_m return to the end, over at least 100 REF cycles (row settle_helper_quiet) |
@@ -365,17 +372,29 @@ This deck:
 
 The settling run from the hand-over:
 
+- pfd_dz's flops came out of the operating point with DN high, which pumped about 165 fC onto
+  VCTRL in the first 2.5 ns. The oscillator then ran 30 MHz slow and the phase had moved 45 ps by
+  the hand-over, so the run no longer started at the helper's rest. pfd_dz's enable now rises at
+  0.1 ns, and the PFD waits for the first FB edge as at every enable.
 - The first tail fit ran from twice the peak's time (0.4 us at typical) across the g_m return at
   0.67 us. The return moves the phase by about 0.5 ps towards a new rest (the pump's charge offset
   differs between codes 111 and 011), so no single exponential fits: residual 0.12 ps. The fit now
-  starts past that disturbance, and the run lasts 1.45 us after the hand-over (1.25 before) so that
-  the tail after it is at least half the slow pole's time constant.
-- Its floor, taken from second differences, was 0.0003 ps, while the transistor tail carries smooth
-  wiggles of about 0.1 ps over 100 ns (VCTRL moves by 10-20 uV, the deck's own charge tolerance).
-  The floor is now read about straight pieces of 25 REF cycles, and no lower than the 0.05 ps the
-  REF crossings scatter by. On a tail of 0.3-0.5 ps, tau cannot be told from those wiggles (fits
-  from 0.80 to 0.95 us gave 0.41 to 0.13 us), so a tail under ten floors is fitted at the slow pole's
-  tau.
+  starts past that disturbance, and the run goes on 0.8 us past the g_m return.
+- A fixed span after the hand-over (1.25, then 1.45 us) left too short a tail wherever WIN held
+  late. At typical the hand-over lands a few ps from the sampler's unstable point, the phase falls
+  to the far stable point, WIN stays set to 0.79 us and g_m returns at 1.30 us; at slow it returns
+  at 1.03 us. The run's end now follows the g_m return, and its longest run is 2.6 us (a run at
+  2.0 us stopped short at typical in the first CI run of this bench).
+- The floor, taken from second differences, was 0.0003 ps, while the transistor tail carries smooth
+  wiggles of about 0.1 ps over 100 ns, and at slow steps of up to 1 ps over 0.1 us. The floor is now
+  read about straight pieces of 25 REF cycles, and no lower than 0.1 ps. On a tail of 0.3-0.5 ps, tau
+  cannot be told from those wiggles (fits from 0.80 to 0.95 us at typical gave 0.41 to 0.13 us), so
+  a tail under ten floors is fitted at the slow pole's tau.
+- At slow the transistor tail after the g_m return is 1.5 ps high and its free tau comes out at
+  0.23 us against the slow pole's 0.57 us, because of those steps. The fit was refused, and with it
+  the whole bench, which took lock_settle and settle_helper_quiet down with the agreement. settle_us
+  is now read at the slow pole's tau when that happens, with `tail_tau_missed` printed, and only
+  the agreement rows are withheld.
 
 ## Open
 
