@@ -32,15 +32,16 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 109.0 MHz (slow), 107.2 (typical), 130.2 (fast) | bench `vco`, every corner | schematic |
 | prescaler divides by 4 at 9 GHz | 4 within 0.001 | 3.99995 | bench `presc`, slow (125 C) | schematic |
 | prescaler divides by 5 at 9 GHz | 5 within 0.001 | 4.99997; 4.99994 worst of 8 mismatch samples | bench `presc`, slow (125 C) | schematic |
-| power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of this landing) | schematic |
+| power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of e8a9199) | schematic |
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run) | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run) | schematic |
-| static phase error, REF edge to the sampled crossing, before trim | reported | 53.1 ps | bench `lock`, typical (CI run) | schematic |
+| static phase error, REF edge to the sampled crossing, before trim | reported | 53.3 ps | bench `lock`, typical (CI run of e8a9199) | schematic |
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 3.32 / 3.86 MHz (typical, 7.50 / 7.75 GHz), 3.57 / 4.36 (slow), 3.11 / 3.46 (fast) | bench `model`, every corner, signoff sim with the code of 72152fd (slow: 48f5824); see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 0.88 / 0.80 dB (typical), 0.73 / 0.64 (slow), 1.08 / 1.00 (fast) | bench `model`, every corner, the same runs | linear model, every parameter from the schematic at the corner |
-| settling from preset codes, FB 150 ps off REF, to 2 ps | at most 5 us | 3.24 us (typical), 2.66 (slow), 2.76 (fast); the helper pump quiet in lock at every corner; see `doc/notes/settle.md` | bench `settle`, CI runs of 2f2d004 and ae846fd | schematic with behavioural oscillator and divider |
-| model against transistors after a 10 ps REF step at 7.75 GHz, settling time to 5 % | at most 20 % apart | 5.9 % (typical: 0.373 us transistors, 0.395 us model), 1.3 % (slow); missed at fast, 75.9 % (0.262 against 0.461 us); pending; see `doc/notes/step.md` | bench `step`, signoff sim with the code of 48f5824 (fast: 72152fd) | schematic with behavioural oscillator and dividers, against the time-domain model |
-| the same, overshoot | at most 20 % apart | missed: 23.3 % (typical: 9.33 % transistors, 7.15 % model), 35.8 % (slow); 11.2 % at fast; pending | bench `step`, signoff sim with the code of 48f5824 (fast: 72152fd) | schematic with behavioural oscillator and dividers, against the time-domain model |
+| settling to 2 ps of the tail-fitted final value, from the state the helper leaves (FB at the helper's rest, the largest frequency error the 64-cycle rule admits) through make-before-break, the WIN hold and the g_m return | at most 5 us | 0.784 us (typical), 1.256 (slow), 0.207 (fast); the helper pump quiet for 200 REF cycles after the g_m return at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of e8a9199 | schematic with behavioural oscillator and dividers |
+| acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps | not a row | helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.874 / 2.573 / 2.243 us (typical / slow / fast) | `make acquire`, every corner | schematic with behavioural oscillator and dividers |
+| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | missed: 63.7 % (typical), 360 % (fast), not printed at slow; the two start at different distances from the sampler's unstable point; pending | bench `settle`, CI run of e8a9199 | schematic with behavioural oscillator and dividers, against the time-domain model |
+| the same, overshoot | at most 20 % apart | missed: 97.9 % (typical: 19.4 % transistors, 0.4 % model), 330 % (fast), not printed at slow; pending | bench `settle`, CI run of e8a9199 | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | one held helper pulse from DZ_h: how far inside HACT's threshold the error lands once the pulse's proportional kick is complete, REF ahead / FB ahead | at least 3 ps | 10.4 / 12.1 ps (typical), 15.2 / 15.6 (slow), 6.3 / 8.3 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz | schematic |
@@ -54,11 +55,11 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | bias start-up after a supply ramp | 1 | 1 at every corner | bench `bias` | schematic |
 
 Jitter, reference spur, cold start, relock, the gated output's shortest pulse, the noise budget
-and the logic's bench and flow are not built yet; the model's overshoot after a phase step misses
-the transistors' by more than 20 %, and the step bench its CPU budget;
-the settling run misses its CPU budget (54 to 65 CPU minutes a corner against 20), bench step
-its own (58 to 60 against 20) and CI its 30 minutes (94 minutes, CI run of ae846fd). `signoff/pending` lists each with its
-reason.
+and the logic's bench and flow are not built yet. The model misses the transistors' settling and
+overshoot through the settling run by more than 20 %, because the two start at different
+distances from the sampler's unstable point. The settling run misses its CPU budget (36 to 42 CPU
+minutes a corner against 35), the lock bench its own at fast, and CI the specification's 30 minutes.
+`signoff/pending` lists each with its reason.
 
 ## Sign-off
 

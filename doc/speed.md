@@ -51,26 +51,20 @@ cores, ran the bench about 1.45 times slower than this machine at typical; the j
 move with it. The loop note (bench cost) gives what was cut and what was tried. The bench's
 `minutes` stays at 45, since CI runs the three corners side by side.
 
-The settling run (bench `settle`, behavioural oscillator and divider, every other block in
-transistors) takes about 22 ms an accepted step, 150 steps a REF cycle before the hand-over and 185
-after it, about 0.07 us of loop a CPU minute. A run to the held stop near 3.7 us therefore takes 51
-to 64 CPU minutes with its block measurements (typical 3640 s and fast 3856 s with `signoff sim` at
-8d9c52e), against the plan's 20. The helper takes 2.5 us of it before it goes quiet; the settling
-note gives the cause (a bang-bang tail at the dead zone's edge, about R1 C1 ln(4) long) and four
-attempts at the budget, and the row stays in the pending list.
+## The settling and acquisition runs
 
-## The step bench
+The settling deck (the oscillator and dividers behavioural and fitted at the corner, every other
+block in transistors) takes about 22 ms an accepted step, about 150 steps a REF cycle with the
+carrier off and 185 with it on, so about 17 CPU minutes a microsecond of loop. An earlier version of
+this note gave 46 steps a REF cycle for the locked deck; its own figure of 57264 points in 1.241 us
+is 46 steps a nanosecond, 185 a REF cycle.
 
-The `step` bench asks for the whole transistor loop in lock through a 10 ps REF phase step for
-1.2 us. At 4 to 7 ns a CPU minute that is 170 to 300 CPU minutes a corner, against the 20 that the
-issue allows, so the transistor side is the settling run's deck (the oscillator and dividers
-behavioural and fitted at the corner, every other block in transistors), as the plan's loop budget
-allows and the row says. That deck takes about 22 ms an accepted step and 46 steps a REF cycle in
-lock, about 17 CPU minutes a microsecond (57264 points for 1.241 us in the first step run at
-typical). The bench runs it twice side by side (with and without the step; the step note gives the
-reason), plus a 112 ns sliding run and the fit's block runs: 3482 to 3599 s of CPU (58 to 60
-minutes) and about 48 minutes of wall a corner in the CI run of ae846fd, in the pending list as
-`step_cpu`.
+Bench `settle` now starts at the hand-over and runs 0.8 us past the g_m return, 1.4 to 2.1 us of
+loop, plus the model's block measurements at 7.75 GHz (5 to 7 CPU minutes) and the model's own run
+(under a CPU second). The acquisition from the preset (`make acquire`) runs about 3.5 to 4 us of
+loop, about an hour of CPU a corner (3568 s at fast), and stays out of CI; the settling note has its
+results. The helper's 2.0 to 2.5 us before it goes quiet is most of that; the settling note gives
+the cause and four attempts at a shorter acquisition.
 
 ## CI
 

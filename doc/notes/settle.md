@@ -159,7 +159,35 @@ return), each in the same place against its REF edges. Its error is read the sam
 `$SIGNOFF_DIR/settle.csv` holds both responses in steps of their own, and `python3
 model/corner.py plot settle TABLE.csv PNG TITLE` draws them.
 
-RESULTS_HANDOVER
+### Results of bench settle
+
+Schematic, behavioural oscillator and divider fitted at the corner, every other block in
+transistors; the model fitted by the same block runs. From the CI run of e8a9199 (`.ci/run` on a
+fresh clone, 8 cores shared by every bench).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| helper's rest (replica - latency), start's frequency error | 14.6 ps, +1.45 MHz | 7.7 ps, -2.18 MHz | -5.8 ps, -1.00 MHz |
+| step at the hand-over (transistors / model) | -67.3 / -50.3 ps | -19.3 / +29.8 ps | -51.8 / -67.4 ps |
+| g_m return, end | 1.299, 2.099 us | 1.027, 1.827 us | 0.723, 1.523 us |
+| settle_us (row lock_settle, at most 5) | 0.784 | 1.256 | 0.207 |
+| helper pulses after the g_m return (row settle_helper_quiet) | 0 in 200 cycles | 0 in 200 | 0 in 200 |
+| transistors: to 5 %, overshoot | 0.639 us, 19.4 % | 1.569 us, 0 % | 0.183 us, 3.2 % |
+| model: to 5 %, overshoot | 0.232 us, 0.4 % | 1.317 us, 0 % | 0.840 us, 13.7 % |
+| transistor tail: resolved, free tau against the slow pole | no, 0.34 / 0.44 us | yes, 0.23 / 0.57 us (missed) | no, 0.38 / 0.33 us |
+| agree_settle, agree_overshoot (at most 20 %) | 63.7 %, 97.9 % | not printed (tail missed) | 360 %, 330 % |
+| cpu_s | 2503 s | 2293 s | 2152 s |
+
+The rows lock_settle and settle_helper_quiet hold at every corner. The agreement rows miss, and the
+cause is the start, not the loop's dynamics: at typical the transistor loop starts 67 ps from the
+sampler's rest, 2.8 ps from its unstable point, and falls to the far stable point with a slow
+start, while the model's helper rests 47 ps from the sampler's rest (its helper_offset, from the
+sampler bench's rest point and the replica) and settles from there in 0.23 us. At fast it is the
+other way round. The acquisition runs above hand over with the sampler 36 to 50 ps from its rest,
+so the helper in the loop rests some 15 to 20 ps from `replica - latency`, on the side it comes
+from. Starting both sides at the helper's measured rest, and the model's sampler by its
+charge-against-phase curve, are the open fixes; no attempt at the agreement has been made on this
+bench yet.
 
 ## The acquisition run
 
