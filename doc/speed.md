@@ -68,6 +68,38 @@ the cause and four attempts at a shorter acquisition.
 
 ## CI
 
+`.ci/run` on a fresh clone of e8a9199 with an empty HOME took 3307 s of wall time and 357.9 CPU
+minutes on 8 cores, and ended SIGNOFF OPEN. Each bench's `cpu_s` in that run (the script and its
+ngspice children; the deck benches through ngspice's own CPU):
+
+| bench | typical | slow | fast | plan's budget a corner |
+|---|---|---|---|---|
+| bias | 1.2 s | 1.2 s | 1.1 s | block benches 15 min in all |
+| cml_buf | 5.9 s | 5.8 s | 6.4 s | |
+| presc (slow only, and 8 mismatch samples) | | 64.6 s | | |
+| vco | 593 s | 625 s | 692 s | |
+| divider | 170 s | 160 s | 184 s | |
+| sampler | 336 s | 288 s | 280 s | |
+| pfd | 575 s | 590 s | 559 s | |
+| model | 776 s | 749 s | 813 s | 10 min |
+| lock | 1452 s | 1483 s | 1869 s | 25 min |
+| settle | 2503 s | 2293 s | 2152 s | 35 min |
+| the planted fault (bench model again at three corners) | | | | 279 s of wall |
+
+The block benches sum to 28 to 31 CPU minutes a corner against the plan's 15 (vco and pfd lead;
+pfd now measures K_vco for its HACT margin rows). The settling run misses its 35 minutes at every
+corner (42, 38 and 36), the lock bench its 25 at fast (31), and bench model its 10 everywhere.
+The settling run on one thread sets the wall time: it started about 12 minutes in, after the block
+runs, and ran about 42 minutes. The whole is 358 CPU minutes and 55 minutes of wall, against the
+about 400 and 60 that the plan allows with every part in, but this landing still lacks the logic,
+spur, gate, relock, flow and layout runs. The specification's aim of 30 minutes is out of reach
+with these transistor runs on 8 cores (pending `ci_wall`).
+
+The CI run before it (the clone of 6ced6ff, stopped by hand once its settling runs had ended) had
+the same per-bench CPU within 10 %, and its settling run at typical stopped at its 2.0 us limit
+before the tail it needed (settling note).
+
+
 `.ci/run` on a fresh clone of ae846fd took 5632 s of wall time and 615.0 CPU minutes on 8 cores.
 It added bench `step` (3482 to 3599 s of CPU a corner). The settling run took 3887, 3231 and 3800 s,
 the lock bench 1963, 1998 and 2503 s and bench `model` 833, 817 and 855 s at typical, slow and fast.
