@@ -313,14 +313,6 @@ def handover_phase(fit, edge, helper_rest):
     return 2 * math.pi * ((end - fit.f_target * (edge + helper_rest)) % fit.modulus)
 
 
-def count_end(fit, theta0, edge):
-    """Time from the buffered REF edge to the nearest count end, for an oscillator at f_target."""
-    f = fit.f_target
-    end = 0.0 if fit.trigger_rising else 0.5
-    cycles = f * edge + theta0 / (2 * math.pi) - end
-    return -(cycles - fit.modulus * round(cycles / fit.modulus)) / f
-
-
 def handover_offset(dz_h, helper_offset, f_vco, settings=SETTLE):
     """The largest frequency error (Hz) that leaves HACT clear for helper_cycles REF cycles, the
     phase moving at most 2 DZ_h in that time. Its sign drives the phase further from the
@@ -659,14 +651,16 @@ def run_acquire(header, netlist, folder, fit, track, tau):
     try:
         figures, series, moments = record(text, folder, fit, ACQUIRE, tau)
     except (BenchError, measure.NotSettled) as error:
-        data = measure.read_wrdata(folder / "settle_raw.txt")
-        preset = np.interp(ACQUIRE["preset_end"], data["time"],
-                           data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"]) * 1e3
-        raise type(error)(f"{error}; preset error {preset:.1f} mV") from error
-    data = measure.read_wrdata(folder / "settle_raw.txt")
-    figures["preset_error_mv"] = float(np.interp(ACQUIRE["preset_end"], data["time"],
-                                                 data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"]) * 1e3)
+        raise type(error)(f"{error}; preset error {preset_error(folder):.1f} mV") from error
+    figures["preset_error_mv"] = preset_error(folder)
     return figures, series, moments
+
+
+def preset_error(folder):
+    """VCTRL - VMID (mV) at the end of the preset, from the run's record."""
+    data = measure.read_wrdata(folder / "settle_raw.txt")
+    return float(np.interp(ACQUIRE["preset_end"], data["time"],
+                           data["v(xpipwake.vctrl)"] - data["v(xpipwake.vmid)"])) * 1e3
 
 
 def write_table(path, series):

@@ -175,6 +175,14 @@ FIT = Fit(modulus=31, f_target=7.75e9, band=2, vcentre=0.6,
 WINDOW = {"open": -0.0107e-9, "close": 0.6029e-9, "ramp_open": 0.04e-9, "ramp_close": 0.01e-9}
 
 
+def count_end(fit, theta0, edge):
+    """Time from the buffered REF edge to the nearest count end, for an oscillator at f_target."""
+    f = fit.f_target
+    end = 0.0 if fit.trigger_rising else 0.5
+    cycles = f * edge + theta0 / (2 * math.pi) - end
+    return -(cycles - fit.modulus * round(cycles / fit.modulus)) / f
+
+
 def test_lock_voltage_gives_exactly_the_target():
     v = settle.lock_voltage(FIT)
     assert abs(float(FIT.frequency(v)) - FIT.f_target) < 1.0
@@ -190,7 +198,7 @@ def test_handover_phase_ends_a_count_at_the_helper_rest(rest, rising):
     fit = Fit(**dict(vars(FIT), trigger_rising=rising))
     edge = 1.025e-9 + 91.3e-12
     theta0 = settle.handover_phase(fit, edge, rest)
-    assert settle.count_end(fit, theta0, edge) == pytest.approx(rest, abs=1e-16)
+    assert count_end(fit, theta0, edge) == pytest.approx(rest, abs=1e-16)
     # a falling count end puts the rising crossing half a period away
     edges = edge + 4e-9 * np.arange(3)
     phase = settle.sampler_phase(np.array([0.0, 1e-6]), np.full(2, theta0), fit.f_target, edges)
@@ -241,7 +249,7 @@ def test_settle_deck_starts_at_the_handover(corner):
     assert "let span = 1.2e-06" in lines and "let counted = 8e-07" in lines
     osc = next(x for x in lines if x.startswith("xvco "))
     theta0 = float(re.search(r"theta0=(\S+)", osc).group(1))
-    assert settle.count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(4.4e-12, abs=1e-16)
+    assert count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(4.4e-12, abs=1e-16)
 
 
 def test_acquire_deck_runs_the_helper_from_the_preset(corner):
