@@ -142,16 +142,29 @@ def model_controls(moments, shift, vdd=timedomain.VDD):
             "g2": rising(handover) + [(back, vdd), (back + CONTROL_EDGE, 0.0)]}
 
 
-def model_replay(params, folder, moments, offset_hz, end, tau):
-    """The model from the settling run's start: at its helper's rest, VCTRL and the inner node
-    offset_hz off the lock point, through the same control events. The transistor run's source
-    edge k is the model's edge k + 1. Returns the model's reading of the response and its FLAG."""
+def same_step_start(initial, model_step, transistor_step):
+    """The model's starting phase (s) that gives it the transistor run's step, from a first run
+    that started at initial and stepped by model_step. The two read phase in opposite senses: the
+    transistor phase is a crossing's delay after REF, the model's error the oscillator's lead, so
+    the same move is model_step = -transistor_step, and the start moves by their difference."""
+    values = (initial, model_step, transistor_step)
+    if not all(np.isfinite(v) for v in values):
+        raise BenchError(f"no same-step start from {values}")
+    return initial + model_step + transistor_step
+
+
+def model_replay(params, folder, moments, offset_hz, end, tau, initial=None):
+    """The model from the settling run's start: at initial (s of oscillator phase; its helper's
+    rest when None), VCTRL and the inner node offset_hz off the lock point, through the same
+    control events. The transistor run's source edge k is the model's edge k + 1. Returns the
+    model's reading of the response and its FLAG."""
     s = settling.SETTLE
     t_ref = 1 / params.f_ref
     shift = t_ref - (s["ref_delay"] + s["ref_edge"] / 2)
     stop = np.ceil((end + shift) / t_ref) * t_ref
     vctrl = timedomain.lock_point(params, target=params.modulus * params.f_ref + offset_hz)[0]
-    record = timedomain.run(params, folder, stop, initial_phase=-params.helper_offset, vctrl0=vctrl,
+    initial = -params.helper_offset if initial is None else initial
+    record = timedomain.run(params, folder, stop, initial_phase=initial, vctrl0=vctrl,
                             inner0=vctrl, controls=model_controls(moments, shift))
     start = moments["handover"] + shift
     keep = record.edges > start
@@ -188,8 +201,14 @@ def settle():
 
     transistors, series, moments = settling.run_settle(header, netlist, folder / "transistors", fit, track,
                                                        helper_rest, offset_hz, tau)
+    # the model from its own helper's rest, then from the start that gives it the transistors'
+    # step: the two loops' rests lie apart by some picoseconds, and the rows compare the response
+    # to one step, not where each loop rests
+    end = series["edges"][-1]
+    rest_read, _, _, _ = model_replay(params, folder / "timedomain_rest", moments, offset_hz, end, tau)
+    initial = same_step_start(-params.helper_offset, rest_read["step"], transistors["step_ps"] * 1e-12)
     model_read, model_flags, record, shift = model_replay(params, folder / "timedomain", moments, offset_hz,
-                                                          series["edges"][-1], tau)
+                                                          end, tau, initial)
 
     # both responses in steps of their own, from the hand-over, for the plot
     after, phase = settling.after_handover(series, moments["handover"])
@@ -210,6 +229,10 @@ def settle():
         ("start_offset_mhz", offset_hz / 1e6),
         ("slow_pole_tau_us", tau * 1e6),
         *transistors.items(),
+        ("model_rest_step_ps", rest_read["step"] * 1e12),
+        ("model_rest_settle_5pct_us", rest_read["settle_5pct"] * 1e6),
+        ("model_rest_overshoot_pct", rest_read["overshoot_pct"]),
+        ("model_start_ps", initial * 1e12),
         ("model_settle_5pct_us", model_read["settle_5pct"] * 1e6),
         ("model_overshoot_pct", model_read["overshoot_pct"]),
         ("model_step_ps", model_read["step"] * 1e12),

@@ -33,3 +33,19 @@ def test_model_controls_replay_the_events_shifted():
 def test_model_controls_need_every_event():
     with pytest.raises(KeyError):
         corner.model_controls({"handover": 1e-8, "dzsel": 3e-8}, 0.0)
+
+
+def test_same_step_start_gives_the_transistor_step_in_the_model_sense():
+    # a first model run from +47 ps stepped -50 ps (its error is the oscillator's lead); the
+    # transistors' crossing moved 67 ps earlier (-67 ps of delay), which is +67 ps of model lead
+    start = corner.same_step_start(47e-12, -50e-12, -67e-12)
+    assert start == pytest.approx(-70e-12)
+    # the first run's start error (47 - 3 ps of drift before the hand-over is the same in both)
+    # plus the move gives a step of +67 ps to the same rest
+    final = 47e-12 - 3e-12 - 50e-12
+    assert final - (start - 3e-12) == pytest.approx(67e-12)
+
+
+def test_same_step_start_refuses_an_unread_step():
+    with pytest.raises(corner.BenchError):
+        corner.same_step_start(47e-12, float("nan"), -67e-12)
