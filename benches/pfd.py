@@ -23,6 +23,7 @@ FB_HIGH = 1.6e-9      # the divider's FB is high 39-40 % of the cycle
 HOT = 125             # standby leakage is judged at 125 C
 MODULUS = 31          # the oscillator's phase per pulse is judged at 7.75 GHz
 SETTLE = 20           # idle cycles after each step of the threshold-charge run, over 5 R1 C2
+HELD_IDLE = 12        # idle cycles after each step of the model's held-charge run: fll_cp's tail lasts 40 ns
 
 
 def deck(title, body, header, netlist, shunt=True):
@@ -409,20 +410,9 @@ def steps_around(dz_h):
     return near
 
 
-def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco, dz_h_up, dz_h_dn):
-    """pfd_dz driving fll_cp into the loop filter, the error stepped through DZ_h on each side.
-
-    Gives the net charge of the first pulse past each threshold, with its sign taken so that the
-    right sign is positive, that charge over I_fll times the pulse's width at the pump input, and
-    the oscillator phase of that pulse's whole proportional kick, with K_vco at the lock point."""
-    half = vdd / 2
-    # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
-    # first. Each step is followed by SETTLE idle cycles, so that its kick across R1 (R1 C2 of about
-    # 15 ns) has died before the next step; the two cycles before a step are its idle reference.
-    # The steps lie around the offset sweep's DZ_h, since the idle cycles make each one costly.
-    sides = np.concatenate([steps_around(dz_h_up), -steps_around(dz_h_dn)])
-    sweep = [np.concatenate([[e], np.zeros(SETTLE)]) for e in sides]
-    errors = np.concatenate([np.zeros(30), *sweep])
+def pump_run(header, netlist, folder, balance, errors, name):
+    """pfd_dz driving fll_cp into the loop filter, FB errors (s) against balance, one a REF cycle.
+    Returns the time, the waveforms (up, dn, the pump's current i, vctrl, nz) and the REF edges."""
     refs = [T0 + k * T_REF for k in range(errors.size)]
     fbs = [ARM] + [r + balance + e for r, e in zip(refs, errors)]
     body = f"""
@@ -452,11 +442,29 @@ xlpf vctrl zero 0 lpf
 .control
 set num_threads=1
 {WRDATA}tran 10p {T0 + errors.size * T_REF:.4e} 0 20p
-wrdata pfd_pump.txt v(up) v(dn) i(vmeasure) v(vctrl) v(zero)
+wrdata {name}.txt v(up) v(dn) i(vmeasure) v(vctrl) v(zero)
 .endc"""
-    spice.run(deck("pfd_dz into fll_cp through DZ_h", body, header, netlist), folder, "pfd_pump")
+    spice.run(deck("pfd_dz into fll_cp", body, header, netlist), folder, name)
     vectors = {"up": "v(up)", "dn": "v(dn)", "i": "i(vmeasure)", "vctrl": "v(vctrl)", "nz": "v(zero)"}
-    t, s = waveforms(folder, "pfd_pump", vectors)
+    t, s = waveforms(folder, name, vectors)
+    return t, s, refs
+
+
+def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco, dz_h_up, dz_h_dn):
+    """pfd_dz driving fll_cp into the loop filter, the error stepped through DZ_h on each side.
+
+    Gives the net charge of the first pulse past each threshold, with its sign taken so that the
+    right sign is positive, that charge over I_fll times the pulse's width at the pump input, and
+    the oscillator phase of that pulse's whole proportional kick, with K_vco at the lock point."""
+    half = vdd / 2
+    # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
+    # first. Each step is followed by SETTLE idle cycles, so that its kick across R1 (R1 C2 of about
+    # 15 ns) has died before the next step; the two cycles before a step are its idle reference.
+    # The steps lie around the offset sweep's DZ_h, since the idle cycles make each one costly.
+    sides = np.concatenate([steps_around(dz_h_up), -steps_around(dz_h_dn)])
+    sweep = [np.concatenate([[e], np.zeros(SETTLE)]) for e in sides]
+    errors = np.concatenate([np.zeros(30), *sweep])
+    t, s, refs = pump_run(header, netlist, folder, balance, errors, "pfd_pump")
     charge = cycle_charges(t, s["i"], refs)
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
     positive, negative = errors > 0, errors < 0
@@ -691,11 +699,34 @@ MODEL_LOW = np.arange(3, 49, 3)          # ps either side of balance through DZ_
 MODEL_HIGH = np.arange(128, 321, 8)      # through DZ_f, DZSEL high
 
 
+def held_charge(header, netlist, folder, vdd, balance, dz_h_up, dz_h_dn):
+    """The charge of the first pulse past DZ_h on each side, pfd_dz into fll_cp and the filter:
+    the error at the offset sweep's DZ_h and one grid step beyond, each followed by HELD_IDLE idle
+    cycles, the first that pulses read as in the pfd bench. Charges in C, each side's correcting
+    sign positive."""
+    steps = {"up": np.array([dz_h_up, dz_h_up + 3e-12]), "dn": -np.array([dz_h_dn, dz_h_dn + 3e-12])}
+    sweep = [np.concatenate([[e], np.zeros(HELD_IDLE)]) for side in ("up", "dn") for e in steps[side]]
+    errors = np.concatenate([np.zeros(30), *sweep])
+    t, s, refs = pump_run(header, netlist, folder, balance, errors, "pfd_held")
+    charge = cycle_charges(t, s["i"], refs)
+    net = charge.copy()
+    net[2:] -= (charge[:-2] + charge[1:-1]) / 2
+    half = vdd / 2
+    up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
+    positive, negative = errors > 0, errors < 0
+    q_up, _ = threshold_charge(errors[positive], net[positive], up[positive], -1)
+    q_dn, _ = threshold_charge(errors[negative], net[negative], dn[negative], +1)
+    if not (q_up > 0 and q_dn > 0):
+        raise spice.BenchError(f"held charges {q_up:.3g}, {q_dn:.3g} C do not correct the error")
+    return {"q_held_up": q_up, "q_held_dn": q_dn}
+
+
 def helper(header, netlist, folder, vdd, levels):
     """The helper at this corner for the time-domain model: the replica delay with REF and FB
-    driven as in the loop, the dead zones on each side with DZSEL low and high, and fll_cp's UP
-    and DN currents with VCTRL forced at each of levels. The sweep is the pfd bench's, cut to the
-    offsets near the two thresholds."""
+    driven as in the loop, the dead zones on each side with DZSEL low and high, HACT's and FLAG's
+    own thresholds, the charge of the first pulse past DZ_h, and fll_cp's UP and DN currents with
+    VCTRL forced at each of levels. The sweep is the pfd bench's, cut to the offsets near the
+    thresholds."""
     half = vdd / 2
     balance = balance_offset(header, netlist, folder, vdd)
     low = np.concatenate([-MODEL_LOW[::-1], MODEL_LOW]) * 1e-12
@@ -704,14 +735,21 @@ def helper(header, netlist, folder, vdd, levels):
     t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [0] * low.size + [1] * high.size,
                          "pfd_zones")
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
+    flag = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["flag"]) > half for r in refs], dtype=float)
+    hact = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["hact"]) > half for r in refs], dtype=float)
     out = {}
-    for label, sel in (("h", np.arange(x.size) < low.size), ("f", np.arange(x.size) >= low.size)):
+    sel_low = np.arange(x.size) < low.size
+    for label, sel in (("h", sel_low), ("f", ~sel_low)):
         xs = x[sel]
         wrong = int(np.sum(up[sel][xs < 0] > 0) + np.sum(dn[sel][xs > 0] > 0))
         if wrong:
             raise spice.BenchError(f"{wrong} pump pulses of the wrong sign in the DZ_{label} sweep")
         out[f"dz_{label}_up"], out[f"dz_{label}_dn"] = side_thresholds(xs, up[sel], dn[sel])
+    out["hact_up"], out["hact_dn"] = side_thresholds(x[sel_low], hact[sel_low], hact[sel_low])
+    out["flag_up"], out["flag_dn"] = side_thresholds(x, flag, flag)
     out["replica"] = 1e-12 * loop_drive(header, netlist, folder, vdd, balance)["replica_loop_ps"]
+    held = held_charge(header, netlist, folder, vdd, balance, out["dz_h_up"], out["dz_h_dn"])
+    out["q_held_up"], out["q_held_dn"] = held["q_held_up"], held["q_held_dn"]
     currents = forced(header, netlist, folder, vdd, levels, pump_common(vdd))
     out["i_up"] = [f["i_up"] for f in currents]
     out["i_dn"] = [f["i_dn"] for f in currents]

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from sim.measure import crossings, fit_sine_phase, read_wrdata  # noqa: E402
+from sim.measure import (crossings, fit_sine_phase, fourier_fit, fourier_shift, fourier_slope,  # noqa: E402
+                         fourier_value, read_wrdata, rising_zero)
 from sim.spice import BenchError, bench_main, corner_files, corner_vdd, print_figures, run, run_folder  # noqa: E402
 
 F_OSC = 7.75e9
@@ -16,13 +17,14 @@ AMPLITUDE = 0.29          # tank peak a side (vco bench: 585 mV differential at 
 RTANK = 250.0             # tank source resistance a side
 STEPS = 16                # REF delays over one oscillator period
 TMAX = 2e-12              # largest time step
-MODEL_STEPS = 8           # the model's sweep: enough for the sine fit of charge and its stable zero
+MODEL_STEPS = 12          # the model's sweep: the charge curve's three harmonics with five points to spare
 MODEL_TMAX = 3e-12          # the model's runs at the lock voltage: 4 ps stopped on a time step too small at fast
 CYCLES = 2                # REF cycles a step: the first shows the memory of the last sample
 START = 4                 # cycles after power-up, before the sweep
 EDGE = 30e-12             # source edge, before the kit buffer
 IB = 50e-6
 VMID = 0.6                 # the filter's hold voltage in the sampler bench
+HARMONICS = 3             # of the charge against phase: the curve is flatter at its peaks than a sine
 
 
 def ref_delay(cycle, f_osc=F_OSC, steps=STEPS):
@@ -178,11 +180,12 @@ def analyse(columns, vdd, f_osc=F_OSC, steps=STEPS):
     phase, held, q_cycle, q_first = map(np.array, (phase, held, q_cycle, q_first))
     theta = 2 * np.pi * phase / t_osc
     amplitude, _, _ = fit_sine_phase(theta, held)
-    # stable zero of the charge: Q = R sin(theta - phi) + c, on its rising side
-    r_q, phi_q, c_q = fit_sine_phase(theta, q_cycle)
-    theta_zero = phi_q + np.arcsin(-c_q / r_q)
-    slope = r_q * np.cos(theta_zero - phi_q)
+    # stable zero of the charge, on its rising side, and the slope there
+    curve = fourier_fit(theta, q_cycle, min(HARMONICS, (steps - 2) // 2))
+    theta_zero = rising_zero(curve)
+    slope = float(fourier_slope(curve, theta_zero))
     lag_zero = ((theta_zero + np.pi) % (2 * np.pi) - np.pi) * t_osc / (2 * np.pi)
+    swing = fourier_value(curve, np.linspace(0, 2 * np.pi, 720, endpoint=False))
 
     window = window_mean(t, col["v(xspd.sph)"] - col["v(sp)"], START * T_REF, t[-1])
     inner = np.abs(held) < amplitude * 0.6
@@ -202,6 +205,8 @@ def analyse(columns, vdd, f_osc=F_OSC, steps=STEPS):
         "win_errors": errors,
         "gm_us": 1e6 * gm,
         "charge_offset_fc": 1e15 * q_zero,
+        "charge_peak_fc": 1e15 * float(swing.max()),
+        "charge_trough_fc": 1e15 * float(swing.min()),
         "zero_held_mv": -1e3 * q_zero / q_slope,
         "memory_fc": 1e15 * np.max(np.abs(q_first - q_cycle)[inner]),
         "offset_ps": 1e12 * (np.mean(t_sample) - lag_zero),
@@ -212,7 +217,7 @@ def analyse(columns, vdd, f_osc=F_OSC, steps=STEPS):
         "p_sscp_mw": 1e3 * power_sscp,
     }
     table = np.vstack([phase * 1e12, held * 1e3, q_cycle * 1e15, q_first * 1e15, flags]).T
-    return figures, table
+    return figures, table, fourier_shift(curve, theta_zero)
 
 
 def single_times(path):
@@ -275,7 +280,8 @@ def kss(header, netlist, folder, f_osc, amplitude, rtank, vctrl, steps=MODEL_STE
     run(deck(header, netlist, vdd, f_osc, amplitude, rtank, steps, tmax, digits=12, vctrl=vctrl, ib=ib),
         folder, "sampler")
     columns = read_wrdata(single_times(Path(folder) / "sampler.dat"))
-    figures, _ = analyse(columns, vdd, f_osc, steps)
+    figures, _, curve = analyse(columns, vdd, f_osc, steps)
+    figures["curve"] = curve
     col = {name.lower(): values for name, values in columns.items()}
     settled = col["time"] >= START * T_REF
     figures["common_mode_v"] = float(np.mean(col["v(sp)"][settled] + col["v(sn)"][settled]) / 2)
@@ -336,7 +342,7 @@ def main():
     run(deck(header, netlist, vdd), folder, "sampler")
     used = os.times()
     cpu = (used.children_user - started.children_user) + (used.children_system - started.children_system)
-    figures, table = analyse(read_wrdata(folder / "sampler.dat"), vdd)
+    figures, table, _ = analyse(read_wrdata(folder / "sampler.dat"), vdd)
     np.savetxt(folder / "sweep.txt", table, fmt="%.4g", header="lag_ps held_mv charge_fc first_cycle_charge_fc win")
     figures["cpu_s"] = cpu
     print_figures(figures, "sampler", 4)

@@ -31,7 +31,7 @@ def measure_model(header, netlist, folder, moduli):
     """Every parameter of the linear and time-domain models at this corner, for each modulus:
     K_vco, the tuning cubic and the tank amplitude from the vco cell; K_ss, T_p and the charge
     offset from the sampler on that amplitude; g_m of each code from sscp alone; R1, C1, C2 from
-    the filter with the varactors on VCTRL and from the lpf cell alone; the divider's latency;
+    everything on VCTRL (varactors, both pumps idle, wire) and from the lpf cell alone; the divider's latency;
     pfd_dz's replica delay and dead zones, and fll_cp's current at the lock point."""
     vdd = corner_vdd()
     targets = {modulus: RATES[modulus] for modulus in sorted(moduli)}
@@ -47,13 +47,13 @@ def measure_model(header, netlist, folder, moduli):
         helper = pool.submit(pfd.helper, header, netlist, folder / "helper", vdd, locks)
         latencies = {m: pool.submit(divider.latency, header, netlist, folder / f"divider_{rates[m]}", m)
                      for m in fits}
-        loaded = {m: pool.submit(lpf.impedance, header, netlist, folder / f"filter_{rates[m]}", f.vctrl_lock)
-                  for m, f in fits.items()}
         alone = {m: pool.submit(lpf.impedance, header, netlist, folder / f"lpf_{rates[m]}", f.vctrl_lock,
                                 varactors=False) for m, f in fits.items()}
         samplers = {m: job.result() for m, job in samplers.items()}
         gm = {m: pool.submit(sampler.gm_codes, header, netlist, folder / f"gm_{rates[m]}",
                              samplers[m]["common_mode_v"], f.vctrl_lock) for m, f in fits.items()}
+        loaded = {m: pool.submit(lpf.impedance, header, netlist, folder / f"filter_{rates[m]}", f.vctrl_lock,
+                                 common_mode=samplers[m]["common_mode_v"]) for m, f in fits.items()}
         helper, latencies = helper.result(), {m: job.result() for m, job in latencies.items()}
         loaded, alone = {m: job.result() for m, job in loaded.items()}, {m: job.result() for m, job in alone.items()}
         gm = {m: job.result() for m, job in gm.items()}
@@ -78,11 +78,14 @@ def measure_model(header, netlist, folder, moduli):
         parameters = fitting.parameters(f, {
             "r1": filter_alone.r1, "c1": filter_alone.c1, "c2": filter_alone.c2,
             "c2_loaded": filter_loaded.c2,
-            "kss": kss, "t_p": s["tp_ps"] * 1e-12, "q_offset": s["charge_offset_fc"] * 1e-15,
+            "kss": kss, "sampler_curve": s["curve"], "t_p": s["tp_ps"] * 1e-12,
+            "q_offset": s["charge_offset_fc"] * 1e-15,
             "sampler_offset": s["offset_ps"] * 1e-12, "gm": gm[modulus],
             "i_up": helper["i_up"][index], "i_dn": helper["i_dn"][index],
             "dz_h_up": helper["dz_h_up"], "dz_h_dn": helper["dz_h_dn"],
-            "dz_f_up": helper["dz_f_up"], "dz_f_dn": helper["dz_f_dn"], "replica": helper["replica"]})
+            "dz_f_up": helper["dz_f_up"], "dz_f_dn": helper["dz_f_dn"], "replica": helper["replica"],
+            **{f"{name}_{side}": helper[f"{name}_{side}"] for name in ("q_held", "hact", "flag")
+               for side in ("up", "dn")}})
         figures = [
             (f"vctrl_lock_{rate}_v", f.vctrl_lock),
             (f"kvco_{rate}_mhz_per_v", f.kvco / 1e6),
@@ -175,6 +178,70 @@ def model_replay(params, folder, moments, offset_hz, end, tau, initial=None):
     return read, int(np.count_nonzero(record.flag[record.edges > dzsel + t_ref])), record, shift
 
 
+def helper_events(params, record):
+    """At each REF edge, whether pfd_dz sets HACT or FLAG in that cycle: the error about the
+    helper's rest beyond either flag's own threshold on its side (lead: FB early)."""
+    t_ref = 1 / params.f_ref
+    about = fitting.wrap(record.error + params.helper_offset, t_ref)
+    hact = params.hact_threshold or (params.dz_h, params.dz_h)
+    flag = params.flag_threshold or (params.dz_f, params.dz_f)
+    return (about > min(hact[0], flag[0])) | (about < -min(hact[1], flag[1]))
+
+
+def quiet_moment(edges, events, start, cycles, grid):
+    """The first check on the CLK62 grid (times k grid + grid / 2) after start at which the last
+    cycles REF edges held no event; NaN if the record never gets there."""
+    edges, events = np.asarray(edges), np.asarray(events, dtype=bool)
+    for check in np.arange(np.ceil(start / grid) * grid + grid / 2, edges[-1], grid):
+        window = (edges <= check) & (edges > start)
+        if np.count_nonzero(window) >= cycles and not events[window][-cycles:].any():
+            return float(check)
+    return float("nan")
+
+
+def model_acquire(params, fit, folder, moments, helper_rest, tau):
+    """The model from the acquisition run's preset: VCTRL and the inner node at VMID, FB where the
+    transistor run starts it, the helper from the preset's end, and the hand-over when its own
+    HACT and FLAG have stayed clear for helper_cycles REF cycles; the g_m return follows the
+    hand-over as it did in the transistor run, since the model has no WIN. Times in the
+    transistor run's frame."""
+    s = settling.ACQUIRE
+    t_ref, grid = 1 / params.f_ref, settling.CLK62
+    shift = t_ref - (s["ref_delay"] + s["ref_edge"] / 2)
+    f_start = float(fit.frequency(fit.vcentre))
+    # the first count ends fb_offset after the buffered REF edge, helper_rest at balance; the
+    # model's first edge comes one REF cycle after its start
+    lead = -params.helper_offset - (s["fb_offset"] - helper_rest)
+    initial = lead - (f_start - params.modulus * params.f_ref) / (params.modulus * params.f_ref) * t_ref
+    start = s["preset_end"] + shift
+    helper = {"ss_en": 0.0, "dzsel": 0.0, "fll_en": [(0.0, 0.0), (start, 0.0), (start + CONTROL_EDGE, timedomain.VDD)]}
+    stop = np.ceil((s["stop"] + shift) / t_ref) * t_ref
+    alone = timedomain.run(params, folder / "helper", stop, initial_phase=initial, vctrl0=fit.vcentre,
+                           inner0=fit.vcentre, controls=helper)
+    quiet = quiet_moment(alone.edges, helper_events(params, alone), start, s["helper_cycles"], grid)
+    if not np.isfinite(quiet):
+        return {"model_helper_quiet_us": float("nan")}
+    handover = quiet + grid
+    events = {"handover": handover, "dzsel": handover + grid,
+              "gm_back": handover + moments["gm_back"] - moments["handover"]}
+    end = events["gm_back"] + max(s["after_gm"], s["count_cycles"] * t_ref)
+    stop = np.ceil(end / t_ref) * t_ref
+    controls = dict(model_controls(events, 0.0), fll_en=helper["fll_en"])
+    record = timedomain.run(params, folder / "handover", stop, initial_phase=initial, vctrl0=fit.vcentre,
+                            inner0=fit.vcentre, controls=controls)
+    keep = record.edges > handover
+    read = measure.response(record.edges[keep], record.error[keep], record.edges[keep][0], tau,
+                            band=s["band_ps"] * 1e-12, resolution=MODEL_RESOLUTION,
+                            restart=events["gm_back"], judge_tau=False)
+    return {"model_helper_quiet_us": (quiet - shift) * 1e6,
+            "model_handover_us": (handover - shift) * 1e6,
+            "model_settle_us": (record.edges[keep][0] + read["settle_band"] - shift) * 1e6,
+            "model_step_ps": read["step"] * 1e12,
+            "model_overshoot_pct": read["overshoot_pct"],
+            "model_flag_cycles": int(np.count_nonzero(record.flag[record.edges > events["dzsel"] + t_ref])),
+            "model_cpu_s": alone.cpu_s + record.cpu_s}
+
+
 def settling_blocks(header, netlist, folder):
     """What the settling and acquisition runs need at 7.75 GHz: the model's measurements, pfd_dz's
     replica and the spd's track window, the window's short run beside the block runs."""
@@ -259,9 +326,11 @@ def acquire():
     folder = spice.run_folder("acquire")
     m, replica, track = settling_blocks(header, netlist, folder)
     tau = m["linear"].slow_time_constant()
-    figures, series, _ = settling.run_acquire(header, netlist, folder / "transistors", m["fit"], track, tau)
+    figures, series, moments = settling.run_acquire(header, netlist, folder / "transistors", m["fit"], track, tau)
     settling.write_table(folder.parent / "acquire.csv", series)
-    return [*m["figures"], *replica, ("slow_pole_tau_us", tau * 1e6), *figures.items(),
+    helper_rest = dict(replica)["replica_ps"] * 1e-12 - m["fit"].latency
+    beside = model_acquire(m["parameters"], m["fit"], folder / "timedomain", moments, helper_rest, tau)
+    return [*m["figures"], *replica, ("slow_pole_tau_us", tau * 1e6), *figures.items(), *beside.items(),
             ("cpu_s", cpu_seconds())]
 
 

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from sim.measure import fourier_value
 from sim.spice import BenchError
 
 F_REF = 250e6
@@ -67,7 +68,7 @@ class Parameters:
     modulus: int             # M: the oscillator runs at M * f_ref
     band: int                # band selected at the start
     tuning: dict             # band -> (vcentre, c0, c1, c2, c3, vlow, vhigh): f = cubic in VCTRL - vcentre, Hz
-    c_varactor: float        # the varactors' load on VCTRL at the lock point
+    c_load: float            # everything on VCTRL but the lpf cell: varactors, both pumps, wire
     r1: float                # lpf cell alone
     c1: float
     c2: float
@@ -80,6 +81,12 @@ class Parameters:
     dz_f: float              # with DZSEL high, and FLAG's threshold
     helper_offset: float     # oscillator phase (as time) where the helper rests, less the sampler's, within half a period
     f_ref: float = F_REF
+    sampler_curve: tuple = ()  # charge a cycle with code 011 against the oscillator's lead from the rest (rad):
+                               # c0, a1, b1, ... of c0 + sum a_k sin kx + b_k cos kx, C; () is the sine of kss
+    # the helper's law on the lead side (FB early, DN) and the lag side (UP)
+    q_held: tuple = ()       # charge of the first pulse past the dead zone, C; () for none
+    hact_threshold: tuple = ()   # error beyond the helper's rest that sets HACT, s; () for dz_h
+    flag_threshold: tuple = ()   # the same for FLAG; () for dz_f
 
 
 # FILLING THE PARAMETERS
@@ -153,9 +160,9 @@ def parameters(fitted, measured):
             raise BenchError(f"measurement {name} is {values[name]:.4g}, must be positive")
     if values["kss"] == 0:
         raise BenchError("sampler gain is zero")
-    c_varactor = values["c2_loaded"] - values["c2"]
-    if c_varactor <= 0:
-        raise BenchError(f"C2 with the varactors ({values['c2_loaded']:.4g} F) is not above the lpf"
+    c_load = values["c2_loaded"] - values["c2"]
+    if c_load <= 0:
+        raise BenchError(f"C2 with its loads ({values['c2_loaded']:.4g} F) is not above the lpf"
                          f" cell's own ({values['c2']:.4g} F)")
 
     gm = measured["gm"]
@@ -167,11 +174,21 @@ def parameters(fitted, measured):
 
     if not np.isfinite(fitted.latency):
         raise BenchError("the oscillator fit holds no divider latency")
+    law = {}
+    for name, field in (("q_held", "q_held"), ("hact", "hact_threshold"), ("flag", "flag_threshold")):
+        if f"{name}_up" in measured or f"{name}_dn" in measured:
+            lead, lag = finite(f"{name}_dn", measured.get(f"{name}_dn")), finite(f"{name}_up", measured.get(f"{name}_up"))
+            if not (lead > 0 and lag > 0):
+                raise BenchError(f"{name} must be positive on both sides, not {lead:.4g} and {lag:.4g}")
+            law[field] = (lead, lag)
+    curve = tuple(finite("sampler curve", c) for c in measured.get("sampler_curve", ()))
+    if curve and (len(curve) < 3 or len(curve) % 2 == 0):
+        raise BenchError(f"the sampler's curve needs c0 and pairs of harmonics, not {len(curve)} values")
     return Parameters(
         modulus=fitted.modulus,
         band=fitted.band,
         tuning={fitted.band: (fitted.vcentre, *fitted.coefficients, fitted.vlow, fitted.vhigh)},
-        c_varactor=c_varactor,
+        c_load=c_load,
         r1=values["r1"],
         c1=values["c1"],
         c2=values["c2"],
@@ -184,7 +201,17 @@ def parameters(fitted, measured):
         dz_f=(values["dz_f_up"] + values["dz_f_dn"]) / 2,
         helper_offset=helper_offset(values["replica"], fitted.latency, fitted.trigger_rising,
                                     values["sampler_offset"], fitted.f_target),
+        sampler_curve=curve,
+        **law,
     )
+
+
+def sampler_swing(p):
+    """The sampler's largest charge a cycle either way with code 011, from its curve."""
+    if not p.sampler_curve:
+        return []
+    swing = fourier_value(p.sampler_curve, np.linspace(0, 2 * np.pi, 720, endpoint=False))
+    return [("sampler_peak", float(swing.max()) * 1e15, "fc"), ("sampler_trough", float(swing.min()) * 1e15, "fc")]
 
 
 def figures(p, rate):
@@ -199,17 +226,21 @@ def figures(p, rate):
         ("tuning_c3", c3 / 1e6, "mhz_per_v3"),
         ("vlow", vlow, "v"),
         ("vhigh", vhigh, "v"),
-        ("c_varactor", p.c_varactor * 1e12, "pf"),
+        ("c_load", p.c_load * 1e12, "pf"),
         ("lpf_r1", p.r1 / 1e3, "kohm"),
         ("lpf_c1", p.c1 * 1e12, "pf"),
         ("lpf_c2", p.c2 * 1e12, "pf"),
         ("kss", p.kss * 1e6, "ua_per_rad"),
         ("tp", p.t_p * 1e12, "ps"),
         ("q_offset", p.q_offset * 1e15, "fc"),
+        *sampler_swing(p),
         *[(f"gm_ratio{code}", ratio) for code, ratio in enumerate(p.gm_ratio)],
         ("i_fll", p.i_fll * 1e6, "ua"),
         ("dz_h", p.dz_h * 1e12, "ps"),
         ("dz_f", p.dz_f * 1e12, "ps"),
         ("helper_offset", p.helper_offset * 1e12, "ps"),
+        *[(f"{name}_{side}", value * scale, unit) for name, values, scale, unit in (
+            ("q_held", p.q_held, 1e15, "fc"), ("hact", p.hact_threshold, 1e12, "ps"),
+            ("flag", p.flag_threshold, 1e12, "ps")) for side, value in zip(("dn", "up"), values)],
     ]
     return [("_".join([row[0], rate] + list(row[2:])), float(row[1])) for row in rows]

@@ -15,6 +15,7 @@ crossover, which it leaves out.
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 
 
 @dataclass
@@ -92,11 +93,13 @@ def crossover(loop, grid=GRID):
     return grid[i], 180 + np.degrees(np.angle(g[i]))
 
 
-def fit_filter(f, z):
+def fit_filter(f, z, band=(1e4, 1e8)):
     """R1, C1, C2 from a measured VCTRL impedance Z(f) on a grid from well below the filter's zero
-    to well above its pole: C1 + C2 from the lowest frequency, where Z is the total capacitance;
-    C2 from the top decade, where the C1 branch is R1 alone; R1 from Y - s C2 = s C1 / (1 + s R1 C1),
-    whose inverse is R1 + 1 / (s C1), over the decade either side of the zero."""
+    to well above its pole. A first guess: C1 + C2 from the lowest frequency, where Z is the total
+    capacitance; C2 from the top decade, where the C1 branch is R1 alone; R1 from
+    Y - s C2 = s C1 / (1 + s R1 C1), whose inverse is R1 + 1 / (s C1), over the decade either side
+    of the zero. Then the three are fitted to log Z over band by least squares, because the pumps'
+    internal nodes add capacitance behind resistance that the top decade no longer sees."""
     f, z = np.asarray(f, float), np.asarray(z, complex)
     omega = 2 * np.pi * f
     y = 1 / z
@@ -107,4 +110,15 @@ def fit_filter(f, z):
     zero = 1 / (2 * np.pi * 9e3 * c1)            # first guess of the zero, from a nominal R1
     near = (f > zero / 10) & (f < zero * 10)
     r1 = float(np.median((1 / (y[near] - 1j * omega[near] * c2)).real))
-    return Filter(r1=r1, c1=c1, c2=c2)
+
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 6:
+        raise ValueError(f"{np.count_nonzero(inside)} points in the fit's band, 6 needed")
+
+    def misfit(scale):
+        guess = Filter(r1=r1 * scale[0], c1=c1 * scale[1], c2=c2 * scale[2])
+        error = np.log(guess.impedance(1j * omega[inside]) / z[inside])
+        return np.concatenate([error.real, error.imag])
+
+    scale = least_squares(misfit, [1.0, 1.0, 1.0], bounds=(0.2, 5.0)).x
+    return Filter(r1=float(r1 * scale[0]), c1=float(c1 * scale[1]), c2=float(c2 * scale[2]))

@@ -8,7 +8,7 @@ module pipwake_oscillator(VCTRL, B0, B1, B2, EN, PHASE, FREQ, VSS);
     parameter integer modulus = 31 from [1:inf);
     parameter real fref = 250e6 from (0:inf);
     parameter real vdd = 1.2 from (0:inf);
-    parameter real c_varactor = 0 from [0:inf);
+    parameter real c_load = 0 from [0:inf);
 
     // TUNING CURVE OF EACH BAND
     // OpenVAF takes no parameter arrays, so each band has its own seven.
@@ -86,7 +86,7 @@ module pipwake_oscillator(VCTRL, B0, B1, B2, EN, PHASE, FREQ, VSS);
 
         V(FREQ, VSS) <+ f * 1e-9;
 
-        // varactor load
-        I(VCTRL, VSS) <+ ddt(c_varactor * V(VCTRL, VSS));
+        // load on VCTRL besides the filter
+        I(VCTRL, VSS) <+ ddt(c_load * V(VCTRL, VSS));
     end
 endmodule

@@ -215,19 +215,39 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     cleared = f"(1-u(v(clr)-{threshold:.6g}))"
     dead_zone = (f"({params.dz_h * 1e9:.9g} + u(v(dzsel)-{threshold:.6g})*"
                  f"{(params.dz_f - params.dz_h) * 1e9:.9g})")
-    sampler_gain = polarity * params.kss * t_ref / params.t_p
+    # charge a cycle against the lead from the rest, fC: the measured curve, or K_ss T_ref sin x
+    # about the charge offset
+    curve = params.sampler_curve or (params.q_offset, params.kss * t_ref, 0.0)
+    curve_fc = [c * 1e15 for c in curve]
+    terms = [f"{curve_fc[0]:.9g}"]
+    for k in range(1, len(curve_fc) // 2 + 1):
+        a, b = curve_fc[2 * k - 1], curve_fc[2 * k]
+        terms.append(f"{a:+.9g}*sin({k}*v(error)) {b:+.9g}*cos({k}*v(error))")
+    held_charge = " ".join(terms)
+    start_charge = float(measure.fourier_value(curve_fc, theta0))
+    offset_fc = params.q_offset * 1e15
     helper_gain = polarity * params.i_fll * 1e-9 / params.t_p     # A per ns of error over T_p
 
+    # the helper's law, lead side (FB early) first: the first pulse past the dead zone holds
+    # q_held, as I_fll times an equivalent width, and HACT and FLAG set at their own thresholds
+    def sides(values, default):
+        lead, lag = values or (default, default)
+        return lead * 1e9, lag * 1e9
+
+    held_lead, held_lag = (q / params.i_fll for q in sides(params.q_held, 0.0))
+    hact_lead, hact_lag = sides(params.hact_threshold, params.dz_h)
+    flag_lead, flag_lag = sides(params.flag_threshold, params.dz_f)
+
     holds = [
-        hold("held_sine", "sin(v(error))", "aperture", math.sin(theta0)),
+        hold("held_charge", held_charge, "aperture", start_charge),
         hold("held_time", f"v(error)*{radians_to_ns:.12g}", "aperture", initial_phase * 1e9),
         hold("master_k", f"v(slave_k) + u(v(wrap)-{t_ns:.9g}) - u(-{t_ns:.9g}-v(wrap))", "pump", k0),
         hold("slave_k", "v(master_k)", "aperture", k0),
-        hold("master_hact", f"{cleared}*max(v(slave_hact), u(abs(v(folded))-{params.dz_h * 1e9:.9g}))",
-             "pump", 0.0),
+        hold("master_hact", f"{cleared}*max(v(slave_hact), max(u(v(folded)-{hact_lead:.9g}),"
+                            f" u(-v(folded)-{hact_lag:.9g})))", "pump", 0.0),
         hold("slave_hact", "v(master_hact)", "aperture", 0.0),
-        hold("master_flag", f"{cleared}*max(v(slave_flag), u(abs(v(folded))-{params.dz_f * 1e9:.9g}))",
-             "pump", 0.0),
+        hold("master_flag", f"{cleared}*max(v(slave_flag), max(u(v(folded)-{flag_lead:.9g}),"
+                            f" u(-v(folded)-{flag_lag:.9g})))", "pump", 0.0),
         hold("slave_flag", "v(master_flag)", "aperture", 0.0),
     ]
     starts = {"vctrl": vctrl0, "inner": inner0, "phase": theta0}
@@ -242,7 +262,7 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
 * OSCILLATOR AND FILTER
 Nosc vctrl b0 b1 b2 vco_en phase freq 0 oscillator
 .model oscillator pipwake_oscillator modulus={params.modulus} fref={params.f_ref:.10g} vdd={vdd:.6g}
-+ c_varactor={params.c_varactor:.6g}
++ c_load={params.c_load:.6g}
 {_tuning_parameters(params, _selected_bands(levels, vdd))}
 Nlpf vctrl inner 0 lpf
 .model lpf pipwake_filter r1={params.r1:.6g} c1={params.c1:.6g} c2={params.c2:.6g}
@@ -266,9 +286,10 @@ Berror error 0 V = v(phase) - v(refphase)
 {holds[1][0]}
 
 * SAMPLER PUMP
-* K_ss T_ref sin(theta) a cycle at code 011, and the charge offset, both spread over T_p
+* the held charge scales with g_m about the pump's own offset, spread over T_p
 Bratio ratio 0 V = {_gm_ratio_expression(params, threshold)}
-Bsampler 0 vctrl I = {ss_on}*v(pump)*({sampler_gain:.9g}*v(ratio)*v(held_sine) + {params.q_offset / params.t_p:.9g})
+Bsampler 0 vctrl I = {ss_on}*v(pump)*{1e-15 / params.t_p:.9g}*({polarity:g}*v(ratio)*(v(held_charge) - {offset_fc:.9g})
++ + {offset_fc:.9g})
 
 * HELPER PFD, NS
 * The wrap count k is a master-slave register. The error leaves (-T_ref, T_ref) only through a
@@ -278,9 +299,9 @@ Bfolded folded 0 V = v(wrap) - {t_ns:.9g}*u(v(wrap)-{t_ns:.9g}) + {t_ns:.9g}*u(-
 {chr(10).join(h[0] for h in holds[2:])}
 
 * HELPER PUMP
-* I_fll for the error beyond the dead zone, as its charge spread over T_p
-Bhelper 0 vctrl I = {fll_on}*v(pump)*{helper_gain:.9g}*(max(v(folded)-{dead_zone}, 0)
-+ - max(-v(folded)-{dead_zone}, 0))
+* past the dead zone, the held charge and then I_fll for the error beyond, spread over T_p
+Bhelper 0 vctrl I = {fll_on}*v(pump)*{helper_gain:.9g}*(u(v(folded)-{dead_zone})*(v(folded)-{dead_zone}+{held_lead:.9g})
++ - u(-v(folded)-{dead_zone})*(-v(folded)-{dead_zone}+{held_lag:.9g}))
 
 * OUTPUTS
 Bhact hact 0 V = {vdd:.6g}*v(master_hact)

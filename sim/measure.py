@@ -496,3 +496,79 @@ def stable_zero(phases_rad, values, slope_sign):
         if np.sign(math.cos(zero - phi)) == slope_sign:
             return float(np.mod(zero, 2 * math.pi))
     raise ValueError("no zero with that slope")
+
+
+# CHARGE AGAINST PHASE
+
+def fourier_fit(phases_rad, values, harmonics):
+    """Least-squares c0 + sum over k of (a_k sin kx + b_k cos kx), k = 1..harmonics, returned as
+    (c0, a1, b1, a2, b2, ...). Needs more distinct phases than coefficients."""
+    phases = _vector(phases_rad, "phases", 3)
+    values = _vector(values, "values", 3)
+    if phases.size != values.size:
+        raise ValueError(f"{phases.size} phases, {values.size} values")
+    if not isinstance(harmonics, int) or harmonics < 1:
+        raise ValueError(f"harmonics must be a whole number from 1, not {harmonics!r}")
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.sin(k * phases), np.cos(k * phases)]
+    basis = np.column_stack(columns)
+    distinct = np.unique(np.round(np.mod(phases, 2 * np.pi), 9)).size
+    if distinct <= basis.shape[1]:
+        raise ValueError(f"{distinct} distinct phases cannot fix {basis.shape[1]} coefficients")
+    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("the phases do not determine the series")
+    return tuple(float(c) for c in solution)
+
+
+def _harmonics(coefficients):
+    c = np.asarray(coefficients, dtype=float)
+    if c.ndim != 1 or c.size < 3 or c.size % 2 == 0 or not np.all(np.isfinite(c)):
+        raise ValueError(f"a series needs c0 and pairs (a_k, b_k), not {coefficients!r}")
+    return c[0], c[1::2], c[2::2]
+
+
+def fourier_value(coefficients, x):
+    c0, a, b = _harmonics(coefficients)
+    k = np.arange(1, a.size + 1)
+    x = np.asarray(x, dtype=float)
+    return c0 + np.sum(a * np.sin(np.multiply.outer(x, k)) + b * np.cos(np.multiply.outer(x, k)), axis=-1)
+
+
+def fourier_slope(coefficients, x):
+    _, a, b = _harmonics(coefficients)
+    k = np.arange(1, a.size + 1)
+    x = np.asarray(x, dtype=float)
+    return np.sum(k * (a * np.cos(np.multiply.outer(x, k)) - b * np.sin(np.multiply.outer(x, k))), axis=-1)
+
+
+def fourier_shift(coefficients, x0):
+    """The coefficients of f(x0 + x) for the series f."""
+    c0, a, b = _harmonics(coefficients)
+    k = np.arange(1, a.size + 1)
+    cos, sin = np.cos(k * x0), np.sin(k * x0)
+    shifted = [c0]
+    for ak, bk, ck, sk in zip(a, b, cos, sin):
+        shifted += [ak * ck - bk * sk, ak * sk + bk * ck]
+    return tuple(float(v) for v in shifted)
+
+
+def rising_zero(coefficients, points=4096):
+    """The phase in [0, 2 pi) where the series crosses zero upwards. A series with no such crossing,
+    or with more than one, is refused: a sampler's charge must have one stable zero a period."""
+    grid = np.linspace(0.0, 2 * np.pi, points, endpoint=False)
+    values = fourier_value(coefficients, grid)
+    after = np.roll(values, -1)
+    up = np.nonzero((values < 0) & (after >= 0))[0]
+    if up.size != 1:
+        raise ValueError(f"the series crosses zero upwards {up.size} times a period")
+    i = int(up[0])
+    low, high = grid[i], grid[i] + 2 * np.pi / points
+    for _ in range(60):
+        middle = (low + high) / 2
+        if fourier_value(coefficients, middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return float(np.mod((low + high) / 2, 2 * np.pi))

@@ -1,8 +1,19 @@
+import numpy as np
 import pytest
 
 from model import corner, timedomain
+from model.fit import Parameters
 
 VDD = timedomain.VDD
+
+
+def timedomain_params(**changes):
+    line = (0.6, 7.75e9, -400e6, 0.0, 0.0, 0.25, 0.95)
+    values = dict(modulus=31, band=3, tuning={3: line}, c_load=0.0, r1=9e3, c1=56e-12, c2=1.6e-12,
+                  kss=0.62e-6, gm_ratio=(1.0,) * 8, t_p=0.4e-9, q_offset=0.0, i_fll=75e-6,
+                  dz_h=20e-12, dz_f=200e-12, helper_offset=10e-12)
+    values.update(changes)
+    return Parameters(**values)
 
 
 def level(points, t):
@@ -49,3 +60,27 @@ def test_same_step_start_gives_the_transistor_step_in_the_model_sense():
 def test_same_step_start_refuses_an_unread_step():
     with pytest.raises(corner.BenchError):
         corner.same_step_start(47e-12, float("nan"), -67e-12)
+
+
+def test_quiet_moment_waits_for_a_whole_window_on_the_clk62_grid():
+    t_ref, grid = 4e-9, 16e-9
+    edges = np.arange(1, 400) * t_ref
+    events = np.zeros(edges.size, dtype=bool)
+    events[edges <= 100 * t_ref] = True
+    quiet = corner.quiet_moment(edges, events, 60e-9, 64, grid)
+    # 64 clear edges after the event at 400 ns end at 656 ns; the next check is 664 ns
+    assert quiet == pytest.approx(664e-9)
+    steps = (quiet - grid / 2) / grid
+    assert steps == pytest.approx(round(steps), abs=1e-9)
+
+
+def test_quiet_moment_is_nan_when_the_helper_never_settles():
+    edges = np.arange(1, 100) * 4e-9
+    assert np.isnan(corner.quiet_moment(edges, np.ones(edges.size, dtype=bool), 0.0, 64, 16e-9))
+
+
+def test_helper_events_read_each_side_at_its_own_threshold():
+    params = timedomain_params(hact_threshold=(14e-12, 17e-12), flag_threshold=(150e-12, 180e-12))
+    rest = -params.helper_offset
+    record = type("Record", (), {"error": np.array([rest + 13e-12, rest + 15e-12, rest - 16e-12, rest - 18e-12])})
+    assert list(corner.helper_events(params, record)) == [False, True, False, True]

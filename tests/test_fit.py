@@ -55,7 +55,7 @@ def test_parameters_from_made_up_measurements():
     p = fit.parameters(made_up_fit(), made_up_measurements())
     assert p.modulus == 31 and p.band == 2 and p.f_ref == fit.F_REF
     assert p.tuning == {2: (0.6, 7.79e9, -460e6, -87e6, 459e6, 0.25, 0.95)}
-    assert p.c_varactor == pytest.approx(0.25e-12)
+    assert p.c_load == pytest.approx(0.25e-12)
     assert (p.r1, p.c1, p.c2) == (9.01e3, 56.4e-12, 1.61e-12)
     assert p.kss == pytest.approx(0.635e-6)
     assert p.gm_ratio[3] == 1.0
@@ -80,7 +80,7 @@ def test_figures_print_each_parameter_once_with_its_rate():
     assert all("_7g75" in name for name in names)
     values = dict(rows)
     assert values["helper_offset_7g75_ps"] == pytest.approx(-48.40, abs=0.01)
-    assert values["c_varactor_7g75_pf"] == pytest.approx(0.25)
+    assert values["c_load_7g75_pf"] == pytest.approx(0.25)
     assert values["gm_ratio3_7g75"] == 1.0
 
 

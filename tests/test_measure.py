@@ -514,3 +514,39 @@ def test_no_five_percent_settling_is_nan_not_a_number_read_off_the_end():
     ramp = np.where(t > 1.58e-6, 0.5e-12, 0.0)
     found = measure.response(t, error + ramp, 0.0, tau, resolution=0.1e-12, judge_tau=False)
     assert math.isnan(found["settle_5pct"])
+
+
+# CHARGE AGAINST PHASE
+
+def test_fourier_fit_recovers_a_known_series():
+    known = (0.1, 2.0, -0.3, 0.0, 0.05, -0.2, 0.1)
+    phases = np.linspace(0, 2 * np.pi, 12, endpoint=False) + 0.1
+    values = measure.fourier_value(known, phases)
+    assert np.allclose(measure.fourier_fit(phases, values, 3), known, atol=1e-12)
+
+
+def test_fourier_fit_needs_more_phases_than_coefficients():
+    phases = np.linspace(0, 2 * np.pi, 7, endpoint=False)
+    with pytest.raises(ValueError):
+        measure.fourier_fit(phases, np.sin(phases), 3)
+    with pytest.raises(ValueError):
+        measure.fourier_fit(np.zeros(12), np.ones(12), 1)
+
+
+def test_rising_zero_slope_and_shift():
+    series = (0.5, 1.0, 0.0, 0.0, 0.0, -0.2, 0.0)
+    zero = measure.rising_zero(series)
+    assert measure.fourier_value(series, zero) == pytest.approx(0.0, abs=1e-12)
+    assert measure.fourier_slope(series, zero) > 0
+    shifted = measure.fourier_shift(series, zero)
+    x = np.linspace(-1, 1, 5)
+    assert np.allclose(measure.fourier_value(shifted, x), measure.fourier_value(series, zero + x))
+    slope = (measure.fourier_value(series, zero + 1e-6) - measure.fourier_value(series, zero - 1e-6)) / 2e-6
+    assert measure.fourier_slope(series, zero) == pytest.approx(slope, rel=1e-6)
+
+
+def test_rising_zero_refuses_a_series_without_exactly_one():
+    with pytest.raises(ValueError):
+        measure.rising_zero((2.0, 1.0, 0.0))
+    with pytest.raises(ValueError):
+        measure.rising_zero((0.0, 0.0, 0.0, 1.0, 0.0))

@@ -24,7 +24,7 @@ OVERSHOOT_TOLERANCE = 0.5
 
 def nominal(**changes):
     line = (0.6, TARGET, -400e6, 0.0, 0.0, 0.25, 0.95)
-    values = dict(modulus=31, band=3, tuning={band: line for band in range(8)}, c_varactor=0.0,
+    values = dict(modulus=31, band=3, tuning={band: line for band in range(8)}, c_load=0.0,
                   r1=9e3, c1=56e-12, c2=1.6e-12, kss=0.62e-6,
                   gm_ratio=(0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.5), t_p=0.4e-9, q_offset=0.0,
                   i_fll=75e-6, dz_h=DZ_H, dz_f=DZ_F, helper_offset=OFFSET)
@@ -215,3 +215,64 @@ def test_a_band_without_a_curve_is_refused_only_when_the_run_can_select_it():
         timedomain.deck(params, 1e-6, controls={"b2": None})
     with pytest.raises(BenchError, match="between logic levels"):
         timedomain.deck(params, 1e-6, controls={"b1": VDD / 2})
+
+
+def test_sampler_curve_sets_the_static_phase(tmp_path):
+    # with code 011 the pump's charge is the measured curve itself, so the loop rests at its
+    # rising zero, and a third harmonic moves that zero where a sine would not
+    swing = 0.62e-6 * T_REF
+    curve = (0.3e-15, swing, 0.0, 0.0, 0.0, -0.2 * swing, 0.1 * swing)
+    params = nominal(sampler_curve=curve, q_offset=0.1e-15)
+    record = timedomain.run(params, tmp_path, 2e-6, controls={"fll_en": 0.0})
+    zero = measure.rising_zero(curve)
+    zero = (zero + math.pi) % (2 * math.pi) - math.pi
+    assert record.error[-1] == pytest.approx(zero / (2 * math.pi * TARGET), abs=0.02e-12)
+    sine = -math.asin(0.3e-15 / swing)
+    assert abs(zero - sine) > 0.01
+
+
+def test_default_curve_is_the_sine_of_kss(tmp_path):
+    swing = 0.62e-6 * T_REF
+    plain = timedomain.run(nominal(q_offset=0.2e-15), tmp_path / "plain", 0.4e-6, initial_phase=20e-12,
+                           controls={"fll_en": 0.0})
+    curve = timedomain.run(nominal(q_offset=0.2e-15, sampler_curve=(0.2e-15, swing, 0.0)), tmp_path / "curve",
+                           0.4e-6, initial_phase=20e-12, controls={"fll_en": 0.0})
+    assert np.allclose(plain.error, curve.error, rtol=0, atol=1e-16)
+
+
+# HELPER LAW
+
+def charge_a_cycle(params, folder, error):
+    """Charge into VCTRL a REF cycle with the error held: an oscillator of almost no gain keeps
+    the phase where it starts, so every cycle pumps the same, and VCTRL at the edges climbs by
+    that charge over the whole capacitance."""
+    record = timedomain.run(params, folder, 0.2e-6, initial_phase=-OFFSET + error,
+                            controls={"ss_en": 0.0})
+    c_total = params.c1 + params.c2 + params.c_load
+    cycles = np.arange(20, record.edges.size)
+    slope = np.polyfit(cycles, record.vctrl[cycles], 1)[0]
+    return slope * c_total
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_helper_pumps_its_measured_law(tmp_path, side):
+    # lead side (FB early) holds 8 fC, lag side 5 fC, then I_fll for the error beyond DZ_h
+    flat = {band: (0.6, TARGET, -1.0, 0.0, 0.0, 0.25, 0.95) for band in range(8)}
+    params = nominal(tuning=flat, q_held=(8e-15, 5e-15))
+    beyond = 10e-12
+    law = (8e-15 if side > 0 else -5e-15) + side * params.i_fll * beyond
+    measured = charge_a_cycle(params, tmp_path, side * (DZ_H + beyond))
+    # 3 %: the held charge or I_fll off by a factor of two misses by a third or more
+    assert measured == pytest.approx(law, rel=0.03)
+    # inside the dead zone it pumps nothing
+    assert abs(charge_a_cycle(params, tmp_path / "inside", side * (DZ_H - 2e-12))) < 0.01e-15
+
+
+def test_hact_and_flag_set_at_their_own_thresholds(tmp_path):
+    flat = {band: (0.6, TARGET, -1.0, 0.0, 0.0, 0.25, 0.95) for band in range(8)}
+    params = nominal(tuning=flat, hact_threshold=(14e-12, 17e-12), flag_threshold=(150e-12, 180e-12))
+    for error, hact, flag in ((15e-12, True, False), (-16e-12, False, False), (-18e-12, True, False),
+                              (160e-12, True, True), (-170e-12, True, False)):
+        record = timedomain.run(params, tmp_path / f"e{error * 1e12:+.0f}", 0.1e-6, initial_phase=-OFFSET + error,
+                                controls={"ss_en": 0.0, "fll_en": 0.0})
+        assert (record.hact[-1], record.flag[-1]) == (hact, flag), error
