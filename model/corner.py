@@ -226,7 +226,11 @@ def model_acquire(params, fit, folder, moments, helper_rest, tau):
               "gm_back": handover + moments["gm_back"] - moments["handover"]}
     end = events["gm_back"] + max(s["after_gm"], s["count_cycles"] * t_ref)
     stop = np.ceil(end / t_ref) * t_ref
-    controls = dict(model_controls(events, 0.0), fll_en=helper["fll_en"])
+    # the logic clears FLAG and HACT with DZSEL, as in the transistor run
+    clear = [(0.0, 0.0), (events["dzsel"], 0.0), (events["dzsel"] + CONTROL_EDGE, timedomain.VDD),
+             (events["dzsel"] + settling.CLEAR_WIDTH, timedomain.VDD),
+             (events["dzsel"] + settling.CLEAR_WIDTH + CONTROL_EDGE, 0.0)]
+    controls = dict(model_controls(events, 0.0), fll_en=helper["fll_en"], clr=clear)
     record = timedomain.run(params, folder / "handover", stop, initial_phase=initial, vctrl0=fit.vcentre,
                             inner0=fit.vcentre, controls=controls)
     keep = record.edges > handover
