@@ -241,7 +241,9 @@ Third and fourth reviews
      - Each model block by its measured law: the helper's held charge past DZ_h, HACT and FLAG at
        their measured thresholds, the sampler's charge-against-phase curve, C2 as everything on
        VCTRL.
-     - pending (the model's laws); ``make acquire`` records the transistor acquisition it must meet
+     - ``tests/test_timedomain.py`` (the helper's law, both signs; HACT and FLAG at their own
+       thresholds; the sampler's curve); bench ``model`` and ``settle`` (the laws measured at the
+       corner); ``make acquire`` (the model's helper-quiet time beside the transistors')
    * - R22
      - The step bench read overshoot and settling against the mean of its last tenth, still on the
        loop's slow real pole (about 0.44 us at typical): 9.5 % overshoot read as 8.2 %.
@@ -291,3 +293,12 @@ Third and fourth reviews
        hand-over) and runs make-before-break, the WIN hold and the g_m return on transistors; a pfd
        row holds HACT's threshold 3 ps inside where one held pulse lands.
      - bench ``settle``; bench ``pfd`` (``hact_margin_*``)
+   * - R28
+     - The vco bench's curve is not the product's: the whole loop runs 23 to 29 MHz below the
+       oscillator alone, so the band rows, the model's K_vco and lock voltage and the settling
+       deck's oscillator start from the wrong curve.
+     - high
+     - The vco bench biases and loads the tank as the product does (bias cell, REF running, the
+       prescaler dividing, wire loads), long enough for the amplitude to settle; its curve within
+       5 MHz of the whole loop's.
+     - pending (the vco bench as the product loads it)

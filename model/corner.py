@@ -62,7 +62,7 @@ def measure_model(header, netlist, folder, moduli):
     for index, (modulus, f) in enumerate(fits.items()):
         rate = rates[modulus]
         f_z, z = loaded[modulus]
-        filter_loaded = loop.fit_filter(f_z, z)
+        filter_loaded = loop.fit_filter(f_z, z, branch=True)
         band = (f_z >= 1e4) & (f_z <= 1e8)
         misfit = float(np.max(np.abs(filter_loaded.impedance(2j * np.pi * f_z[band]) / z[band] - 1)))
         if misfit > FILTER_FIT_TOLERANCE:
@@ -77,7 +77,7 @@ def measure_model(header, netlist, folder, moduli):
                                 trigger_rising=latencies[modulus]["trigger_rising"])
         parameters = fitting.parameters(f, {
             "r1": filter_alone.r1, "c1": filter_alone.c1, "c2": filter_alone.c2,
-            "c2_loaded": filter_loaded.c2,
+            "c2_loaded": filter_loaded.c2, "r_branch": filter_loaded.r3, "c_branch": filter_loaded.c3,
             "kss": kss, "sampler_curve": s["curve"], "t_p": s["tp_ps"] * 1e-12,
             "q_offset": s["charge_offset_fc"] * 1e-15,
             "sampler_offset": s["offset_ps"] * 1e-12, "gm": gm[modulus],
@@ -94,6 +94,8 @@ def measure_model(header, netlist, folder, moduli):
             (f"r1_{rate}_kohm", filter_loaded.r1 / 1e3),
             (f"c1_{rate}_pf", filter_loaded.c1 * 1e12),
             (f"c2_{rate}_pf", filter_loaded.c2 * 1e12),
+            (f"r3_{rate}_kohm", filter_loaded.r3 / 1e3),
+            (f"c3_{rate}_pf", filter_loaded.c3 * 1e12),
             (f"filter_misfit_{rate}_pct", misfit * 100),
             (f"latency_{rate}_ps", f.latency * 1e12),
             (f"count_ends_rising_{rate}", int(f.trigger_rising)),

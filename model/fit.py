@@ -68,7 +68,7 @@ class Parameters:
     modulus: int             # M: the oscillator runs at M * f_ref
     band: int                # band selected at the start
     tuning: dict             # band -> (vcentre, c0, c1, c2, c3, vlow, vhigh): f = cubic in VCTRL - vcentre, Hz
-    c_load: float            # everything on VCTRL but the lpf cell: varactors, both pumps, wire
+    c_load: float            # the pure capacitance on VCTRL besides the lpf cell: varactors, both pumps, wire
     r1: float                # lpf cell alone
     c1: float
     c2: float
@@ -84,6 +84,8 @@ class Parameters:
     sampler_curve: tuple = ()  # charge a cycle with code 011 against the oscillator's lead from the rest (rad):
                                # c0, a1, b1, ... of c0 + sum a_k sin kx + b_k cos kx, C; () is the sine of kss
     # the helper's law on the lead side (FB early, DN) and the lag side (UP)
+    r_branch: float = 0.0    # the loads' capacitance behind resistance on VCTRL, ohm and F; none if 0
+    c_branch: float = 0.0
     q_held: tuple = ()       # charge of the first pulse past the dead zone, C; () for none
     hact_threshold: tuple = ()   # error beyond the helper's rest that sets HACT, s; () for dz_h
     flag_threshold: tuple = ()   # the same for FLAG; () for dz_f
@@ -202,6 +204,8 @@ def parameters(fitted, measured):
         helper_offset=helper_offset(values["replica"], fitted.latency, fitted.trigger_rising,
                                     values["sampler_offset"], fitted.f_target),
         sampler_curve=curve,
+        r_branch=finite("r_branch", measured.get("r_branch", 0.0)),
+        c_branch=finite("c_branch", measured.get("c_branch", 0.0)),
         **law,
     )
 
@@ -227,6 +231,8 @@ def figures(p, rate):
         ("vlow", vlow, "v"),
         ("vhigh", vhigh, "v"),
         ("c_load", p.c_load * 1e12, "pf"),
+        ("r_branch", p.r_branch / 1e3, "kohm"),
+        ("c_branch", p.c_branch * 1e12, "pf"),
         ("lpf_r1", p.r1 / 1e3, "kohm"),
         ("lpf_c1", p.c1 * 1e12, "pf"),
         ("lpf_c2", p.c2 * 1e12, "pf"),

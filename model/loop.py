@@ -22,15 +22,18 @@ from scipy.optimize import least_squares
 class Filter:
     r1: float       # ohm
     c1: float       # F
-    c2: float       # F, with everything else that loads VCTRL
-
-    def impedance(self, s):
-        c_total = self.c1 + self.c2
-        c_series = self.c1 * self.c2 / c_total
-        return (1 + s * self.r1 * self.c1) / (s * c_total * (1 + s * self.r1 * c_series))
+    c2: float       # F, with every pure capacitance that loads VCTRL
+    r3: float = 0.0     # ohm, and
+    c3: float = 0.0     # F: the loads' capacitance behind resistance (varactor bias, pump nodes); none if 0
 
     def admittance(self, s):
-        return s * self.c2 + s * self.c1 / (1 + s * self.r1 * self.c1)
+        y = s * self.c2 + s * self.c1 / (1 + s * self.r1 * self.c1)
+        if self.c3 > 0:
+            y = y + s * self.c3 / (1 + s * self.r3 * self.c3)
+        return y
+
+    def impedance(self, s):
+        return 1 / self.admittance(s)
 
 
 @dataclass
@@ -49,13 +52,19 @@ class Loop:
 
 
     def poles(self):
-        """Closed-loop poles (rad/s): the roots of
-        (C1 + C2) tau2 s^3 + (C1 + C2) s^2 + K R1 C1 s + K, K = 2 pi K_ss K_vco."""
+        """Closed-loop poles (rad/s): the roots of s Y(s) + K = 0, K = 2 pi K_ss K_vco, cleared of
+        the branches' denominators (1 + s R1 C1) and (1 + s R3 C3)."""
         f = self.filter
-        c_total = f.c1 + f.c2
-        tau2 = f.r1 * f.c1 * f.c2 / c_total
+        P = np.polynomial.polynomial
+        one = P.polyadd([1.0], [0.0])
+        tau1, tau3 = f.r1 * f.c1, f.r3 * f.c3
+        d1, d3 = [1.0, tau1], ([1.0, tau3] if f.c3 > 0 else one)
+        # s * (s C2 d1 d3 + s C1 d3 + s C3 d1) + K d1 d3
+        inner = P.polyadd(P.polyadd(P.polymul([0, f.c2], P.polymul(d1, d3)), P.polymul([0, f.c1], d3)),
+                          P.polymul([0, f.c3], d1) if f.c3 > 0 else [0.0])
         k = 2 * np.pi * self.kss * self.kvco
-        return np.roots([c_total * tau2, c_total, k * f.r1 * f.c1, k])
+        characteristic = P.polyadd(P.polymul([0, 1.0], inner), P.polymul([k], P.polymul(d1, d3)))
+        return P.polyroots(characteristic)
 
     def slow_time_constant(self):
         """1 / |p| of the real pole nearest the origin, the tail a settling record ends on."""
@@ -93,13 +102,15 @@ def crossover(loop, grid=GRID):
     return grid[i], 180 + np.degrees(np.angle(g[i]))
 
 
-def fit_filter(f, z, band=(1e4, 1e8)):
+def fit_filter(f, z, band=(1e4, 1e8), branch=False):
     """R1, C1, C2 from a measured VCTRL impedance Z(f) on a grid from well below the filter's zero
     to well above its pole. A first guess: C1 + C2 from the lowest frequency, where Z is the total
     capacitance; C2 from the top decade, where the C1 branch is R1 alone; R1 from
     Y - s C2 = s C1 / (1 + s R1 C1), whose inverse is R1 + 1 / (s C1), over the decade either side
-    of the zero. Then the three are fitted to log Z over band by least squares, because the pumps'
-    internal nodes add capacitance behind resistance that the top decade no longer sees."""
+    of the zero. Then they are fitted to log Z over band by least squares. With branch, a fourth
+    and fifth element are fitted too, C3 behind R3: the loads on VCTRL hold capacitance behind
+    resistance (the varactors' bias network, the pumps' internal nodes) that shows as a C2
+    falling with frequency."""
     f, z = np.asarray(f, float), np.asarray(z, complex)
     omega = 2 * np.pi * f
     y = 1 / z
@@ -112,13 +123,15 @@ def fit_filter(f, z, band=(1e4, 1e8)):
     r1 = float(np.median((1 / (y[near] - 1j * omega[near] * c2)).real))
 
     inside = (f >= band[0]) & (f <= band[1])
-    if np.count_nonzero(inside) < 6:
-        raise ValueError(f"{np.count_nonzero(inside)} points in the fit's band, 6 needed")
+    if np.count_nonzero(inside) < 8:
+        raise ValueError(f"{np.count_nonzero(inside)} points in the fit's band, 8 needed")
+    # the branch starts as a fifth of C2 behind 20 kohm, a corner near 40 MHz
+    guess = [r1, c1, c2] + ([20e3, 0.2 * c2] if branch else [])
 
-    def misfit(scale):
-        guess = Filter(r1=r1 * scale[0], c1=c1 * scale[1], c2=c2 * scale[2])
-        error = np.log(guess.impedance(1j * omega[inside]) / z[inside])
+    def misfit(logs):
+        error = np.log(Filter(*np.exp(logs)).impedance(1j * omega[inside]) / z[inside])
         return np.concatenate([error.real, error.imag])
 
-    scale = least_squares(misfit, [1.0, 1.0, 1.0], bounds=(0.2, 5.0)).x
-    return Filter(r1=float(r1 * scale[0]), c1=float(c1 * scale[1]), c2=float(c2 * scale[2]))
+    logs = np.log(guess)
+    found = np.exp(least_squares(misfit, logs, bounds=(logs - np.log(100), logs + np.log(100))).x)
+    return Filter(*(float(v) for v in found))

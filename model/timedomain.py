@@ -251,6 +251,13 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
         hold("slave_flag", "v(master_flag)", "aperture", 0.0),
     ]
     starts = {"vctrl": vctrl0, "inner": inner0, "phase": theta0}
+    branch = ""
+    if params.c_branch > 0:
+        if not params.r_branch > 0:
+            raise BenchError(f"the loads' branch has {params.c_branch:.3g} F behind {params.r_branch:.3g} ohm")
+        branch = (f"* the loads' capacitance behind resistance\n"
+                  f"Rbranch vctrl branch {params.r_branch:.6g}\nCbranch branch 0 {params.c_branch:.6g}\n")
+        starts["branch"] = vctrl0
     starts.update(start for _, start in holds)
     initial = " ".join(f"v({node})={value:.12g}" for node, value in starts.items())
 
@@ -266,7 +273,7 @@ Nosc vctrl b0 b1 b2 vco_en phase freq 0 oscillator
 {_tuning_parameters(params, _selected_bands(levels, vdd))}
 Nlpf vctrl inner 0 lpf
 .model lpf pipwake_filter r1={params.r1:.6g} c1={params.c1:.6g} c2={params.c2:.6g}
-
+{branch}
 * CONTROLS
 {chr(10).join(sources)}
 

@@ -40,3 +40,23 @@ def test_slow_pole_of_the_typical_loop():
     # more gain pulls the slow pole towards the zero at 1 / (R1 C1)
     boosted = loop.Loop(kss=3 * 0.669e-6, kvco=462e6, filter=linear.filter)
     assert linear.slow_time_constant() < boosted.slow_time_constant() < 9.01e3 * 56.4e-12
+
+
+BRANCHED = loop.Filter(r1=10.1e3, c1=62e-12, c2=2.26e-12, r3=23.5e3, c3=0.68e-12)
+
+
+def test_filter_fit_recovers_the_loads_branch():
+    f = np.logspace(3, 9, 61)
+    fitted = loop.fit_filter(f, BRANCHED.impedance(2j * np.pi * f), branch=True)
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        assert getattr(fitted, name) == pytest.approx(getattr(BRANCHED, name), rel=1e-3), name
+
+
+def test_poles_with_the_branch_are_those_of_the_closed_loop():
+    linear = loop.Loop(kss=0.78e-6, kvco=450e6, filter=BRANCHED)
+    poles = linear.poles()
+    assert poles.size == 4 and np.all(poles.real < 0)
+    # each pole makes 1 + G vanish, G = K_ss Z 2 pi K_vco / s
+    for p in poles:
+        g = linear.kss * BRANCHED.impedance(p) * 2 * np.pi * linear.kvco / p
+        assert abs(1 + g) < 1e-6 * abs(g)

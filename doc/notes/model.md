@@ -12,8 +12,9 @@ linear phase model in `model/loop.py`:
 | parameter | measured by | run |
 |---|---|---|
 | band, K_vco at the lock point, tank amplitude a side | vco bench points: all eight bands at the window's ends, then the bands that hold 7.50 and 7.75 GHz at six control voltages, a cubic through them | `vco/` |
-| K_ss, T_p, g_m | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side; since 48f5824 with the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner (settling note) | `sampler_7g50/`, `sampler_7g75/` |
-| R1, C1, C2 | AC run of VCTRL's impedance: the lpf cell and the vco cell's six varactors with their coupling caps and bias network, biased at the lock point; C1 + C2 from 1 kHz, C2 from the top decade (so it holds the varactors), R1 from the decade either side of the zero; the bench fails if the fit misses the measured impedance by more than 5 % from 10 kHz to 100 MHz | `filter_7g50/`, `filter_7g75/` |
+| K_ss, T_p, g_m, the sampler's curve | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side, the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner, REF stepped through 12 delays over one oscillator period; the charge a cycle against phase is fitted with three harmonics, and K_ss is its slope at the stable zero over T_ref | `sampler_7g50/`, `sampler_7g75/` |
+| the helper's law | pfd_dz swept through DZ_h and DZ_f (dead zones, and HACT's and FLAG's own thresholds, each side); pfd_dz into fll_cp and the lpf cell with the error at DZ_h and one 3 ps step beyond on each side, the charge of the first pulse that passes (its REF window, less the idle charge of the two cycles before) | `helper/` |
+| R1, C1, C2 | AC run of VCTRL's impedance with everything that loads it: the lpf cell, the vco cell's six varactors with their coupling caps and bias network, sscp and fll_cp idle (enabled, no pulse, sscp's inputs at the held common mode, both fed by the bias cell) and the product's 15 fF wire estimate, biased at the lock point through a 1 GH choke; a first guess as before (C1 + C2 from 1 kHz, C2 from the top decade, R1 about the zero), then R1, C1 and C2 fitted to log Z from 10 kHz to 100 MHz by least squares; the bench fails if the fit misses the measured impedance by more than 5 % there | `filter_7g50/`, `filter_7g75/` |
 
 The model is continuous. Sampling once a REF cycle adds about 2 degrees of lag at a 3 MHz
 crossover, which it leaves out. `tests/test_loop.py` checks the equations against the plan's
@@ -27,56 +28,65 @@ Verilog-A files are compiled by OpenVAF into the run's folder on every run and l
 
 - `model/oscillator.va`: the excess phase against M f_ref, `d(phase)/dt = 2 pi (f(B, VCTRL) -
   M f_ref)`, with f a cubic per band from the vco points (its end slopes outside the fitted range)
-  and the varactors' load on VCTRL (c_varactor). OpenVAF takes no parameter arrays, so each of the
+  and the load on VCTRL besides the filter (c_load: varactors, both pumps, wire). OpenVAF takes no parameter arrays, so each of the
   eight bands has its own seven parameters.
 - `model/filter.va`: R1 in series with C1, C2 across, at the lpf cell's fitted values.
-- ngspice behavioural elements for what holds a sample or an event: the sampler holds sin(theta) at
-  each REF edge and pumps `K_ss T_ref sin(theta) g_m(code)/g_m(011)` plus the measured charge
-  offset, spread over T_p; the helper PFD holds the edge's time error, less helper_offset, folds it
-  into one REF period with a master-slave wrap count (a tri-state PFD keeps its sign through a
-  frequency offset), and pumps I_fll for the error beyond DZ_h, or DZ_f with DZSEL high; HACT and
-  FLAG are sticky and cleared by CLR.
+- ngspice behavioural elements for what holds a sample or an event. The sampler holds, at each
+  REF edge, the measured charge a cycle at the oscillator's lead from the rest, and pumps that
+  charge scaled by g_m(code)/g_m(011) about the pump's own charge offset, spread over T_p. The
+  helper PFD holds the edge's time error, less helper_offset, and folds it into one REF period
+  with a master-slave wrap count (a tri-state PFD keeps its sign through a frequency offset).
+  Past the dead zone (DZ_h, or DZ_f with DZSEL high) it pumps the measured held charge of that
+  side plus I_fll for the error beyond, as the pfd bench finds the cell does: its shortest pulse
+  is held to about 400 ps, so the first pulse past DZ_h moves 17 to 19 fC and not I_fll times
+  the few picoseconds of error. HACT and FLAG set at their own measured thresholds on each side,
+  are sticky, and are cleared by CLR.
+- A parameter set without a measured curve or law (the tests' synthetic loops) falls back to
+  K_ss T_ref sin(theta), no held charge, and HACT and FLAG at DZ_h and DZ_f.
 
 20 us of loop takes about 4 CPU seconds. `tests/test_timedomain.py` checks the model against the
 linear model (at nominal it settles a 10 ps step in 0.558 us with 8.79 % overshoot, the linear
 model 0.556 us and 8.78 %), the dead zones, the sticky flags and the wrap.
 
 Every parameter is measured at the corner by bench `model` (and at 7.75 GHz by bench `settle` and
-`make acquire`), one function for all, `measure_model` in `model/corner.py`, and printed. At typical (`signoff sim
-signoff/pipwake.toml model --corner typical`, schematic, at 36750cc; 7.50 / 7.75 GHz):
+`make acquire`), one function for all, `measure_model` in `model/corner.py`, and printed. At typical
+and 7.75 GHz (`settling_blocks` of `model/corner.py` at 7482a0f, run by hand on signoff's typical
+header and cells, schematic):
 
 | parameter | value | from |
 |---|---|---|
-| band | 4 / 2 | vco points, searched outwards from mid-bank |
-| c0, c1 of the band's cubic | 7.5405 / 7.7946 GHz, -421.5 / -459.7 MHz/V | vco points |
-| c_varactor | 0.2487 pF | filter AC run with and without the varactors |
-| R1, C1, C2 (lpf cell alone) | 9.013 kohm, 56.38 pF, 1.608 pF | lpf AC run |
-| K_ss | 0.6028 / 0.6350 uA/rad | sampler deck, 8 REF delays 4 ps apart |
-| T_p | 490.7 ps | sampler deck |
-| charge offset | 0.0197 / 0.0111 fC | sampler deck |
+| band, VCTRL at lock, K_vco | 2, 0.696 V, -463.7 MHz/V | vco points |
+| c_load | 0.616 pF (the varactors alone 0.38 pF) | filter AC runs with and without the loads |
+| R1, C1, C2 (lpf cell alone) | 9.013 kohm, 56.38 pF, 1.607 pF | lpf AC run |
+| R1, C1, C2 (everything on VCTRL, for the linear model) | 8.628 kohm, 56.65 pF, 2.224 pF, misfit 3.2 % | loaded AC run |
+| K_ss | 0.784 uA/rad (a sine through the same points gives 0.67) | sampler deck, 12 REF delays |
+| the sampler's charge a cycle, largest either way | +2.48 / -2.65 fC | sampler deck |
+| T_p, charge offset | 490.9 ps, -0.150 fC | sampler deck |
 | g_m by code 0 to 7, against 011 | 0.708, 0.806, 0.903, 1, 1.188, 1.284, 1.380, 1.475 | sscp alone at the sampler's common mode |
 | I_fll | 66.15 uA | pfd_dz and fll_cp at the lock point |
-| DZ_h, DZ_f | 24, 220 ps | pfd_dz swept |
-| replica | 506.2 ps | pfd_dz |
-| divider latency | 491.5 / 491.6 ps, count ends on a rising crossing | divider deck |
-| helper_offset | -35.2 / -48.4 ps | below |
-| bandwidth, peaking | 3.138 / 3.652 MHz, 0.916 / 0.827 dB | linear model |
-| model step, 10 ps | 0.537 / 0.467 us, 8.82 / 8.33 % overshoot | time-domain model |
+| DZ_h, DZ_f (mean of the sides) | 24, 220 ps | pfd_dz swept |
+| HACT's threshold (lead / lag), FLAG's | 24 / 24 ps, 208 / 200 ps | pfd_dz swept |
+| held charge of the first pulse past DZ_h (lead, DN / lag, UP) | 18.55 / 16.87 fC | pfd_dz into fll_cp and the filter |
+| replica, divider latency | 506.2 ps, 491.6 ps | pfd_dz, divider deck |
+| helper_offset | -47.2 ps | below |
+| crossover, phase margin | 2.88 MHz, 65.1 degrees | linear model |
 
-Since 48f5824 the sampler's run for the fit holds the filter at the lock voltage, not VMID, and
-feeds spd and sscp the bias cell's currents (49.3 uA at typical, not 50): K_ss at 7.75 GHz is
-0.669 uA/rad at typical (the step bench of 48f5824, since removed), against 0.635 in the table, and
-the charge offset -0.149 fC. The settling note keeps what that bench found.
+The sine fit of the sampler's charge, which the model used before, read K_ss 15 to 18 % low at
+the rest point and the peaks 5 to 10 % high: the measured curve is steeper at its zero and flatter
+at its peaks (three harmonics leave 0.04 fC of residual on the sampler bench's 16 points, a sine
+0.23 fC). The loaded filter's C2 at the loop's frequencies holds 0.17 pF more than the varactors
+alone give, half of it behind the pumps' internal resistances, so C2 from the top decade alone
+read 2.17 pF and missed the impedance by 5.8 % near 10 MHz; the least-squares fit reads 2.22 pF.
 
 helper_offset is where the helper balances less where the sampler rests, as the time of the
 oscillator's rising crossing after REF. The helper balances with the crossing replica - latency
-after REF, 506.2 - 491.5 = 14.7 ps; the sampler rests with it 449.9 ps after REF (the sampler deck's
-offset); 14.7 - 449.9 = -435.2 ps, which is -35.2 ps once wrapped into half a period of 133.3 ps
-(-48.4 ps at 7.75 GHz, period 129.0 ps). The helper's balance thus lies 0.26 and 0.38 of a period
-from the sampler's stable zero, and the sampler's unstable zero, half a period from the stable one,
-lies 31.5 and 16.1 ps from the helper's balance: it is not inside DZ_h (24 ps) at 7.50 GHz, and is
-at 7.75 GHz. A loop left at the helper's balance at 7.75 GHz can therefore hand over to a sampler
-sitting on its unstable zero, and relies on the sampler's own drift off it.
+after REF, 506.2 - 491.6 = 14.6 ps; the sampler rests with it 448.9 ps after REF (the sampler deck's
+offset, at the curve's rising zero); 14.6 - 448.9 = -434.3 ps, which is -47.2 ps once wrapped into
+half a period (129.0 ps at 7.75 GHz). The sampler's unstable zero, about half a period from the
+stable one, then lies some 17 ps from the helper's balance, inside DZ_h (24 ps). A loop left at the
+helper's balance at 7.75 GHz can therefore hand over to a sampler sitting near its unstable zero,
+and relies on the sampler's own drift off it. The whole transistor loop puts the two 15 to 20 ps
+further apart still (settling note).
 
 The bench took 525 CPU s at typical in that run (it was 1028 s with two sampler runs of 6 minutes;
 the sweep of 8 REF delays 4 ps apart took it to 505 s). Still open: the logic through Verilator, and

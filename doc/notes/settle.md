@@ -224,9 +224,27 @@ old cell): HACT now trips only when the pump acts, so the runts in the dead zone
 restart the 64-cycle count. The helper rests with the sampler phase near -7 ps at typical, and the
 sampler then pulls 50 ps to its rest at -57 ps, inside the 35 to 61 ps the plan expects.
 
-The model's run from the same preset beside these (the plan's R21 comparison) is not built yet:
-the model's helper does not go quiet under the product's rule until its pulses follow the pfd
-bench's law.
+### The model beside the acquisition
+
+`make acquire` also runs the time-domain model, fitted by the same block runs, from the same
+preset: VCTRL and the inner node at VMID, FB where the transistor run puts it (its first count
+150 ps after the buffered REF edge, so 135 ps at typical from the helper's balance, as the
+model's own helper_offset places that balance), and the helper enabled at the preset's end. The
+model decides its own hand-over by the product's rule: at each CLK62 check it looks back over 64
+REF edges for an error beyond HACT's or FLAG's own threshold on either side, as pfd_dz would set
+them. SS_EN and g_m 111 follow one CLK62 cycle after the quiet check, DZSEL (with FLAG and HACT
+cleared) one more; the model has no WIN, so its g_m return follows its hand-over by the time the
+transistor run's did. It prints `model_helper_quiet_us`, `model_handover_us`, `model_settle_us`
+(to 2 ps of its own tail fit) and its step and overshoot beside the transistors' figures.
+
+Before the helper's law (R21) the model could not do this: its pump gave I_fll times the error past
+DZ_h, 0.2 fC at DZ_h + 3 ps, so it parked at the dead zone's edge with HACT set every few cycles
+and never went quiet (the same preset at typical, parameters of 7482a0f without the held charge:
+no quiet moment in 6 us). With the held charge of 17 to 19 fC the model goes quiet at 2.709 us
+against the transistors' 2.467 us at typical (10 % late), hands over with a 58.5 ps step, and
+settles to 2 ps at 3.250 us against 2.874 (offline run of `model_acquire` at 7482a0f on the block
+runs of that commit, the transistors' figures from the table above, their g_m return delay of
+0.896 us).
 ### Earlier acquisition runs
 
 These ran as bench `settle` before it started at the hand-over, and stopped once the phase had held
