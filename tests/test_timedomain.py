@@ -276,3 +276,13 @@ def test_hact_and_flag_set_at_their_own_thresholds(tmp_path):
         record = timedomain.run(params, tmp_path / f"e{error * 1e12:+.0f}", 0.1e-6, initial_phase=-OFFSET + error,
                                 controls={"ss_en": 0.0, "fll_en": 0.0})
         assert (record.hact[-1], record.flag[-1]) == (hact, flag), error
+
+
+def test_the_loads_branch_holds_no_charge_at_rest(tmp_path):
+    # the branch starts at VCTRL, so a loop at rest stays there
+    plain = timedomain.run(nominal(), tmp_path / "plain", 0.2e-6, controls={"fll_en": 0.0})
+    branched = timedomain.run(nominal(r_branch=23.5e3, c_branch=0.68e-12), tmp_path / "branch", 0.2e-6,
+                              controls={"fll_en": 0.0})
+    assert np.allclose(plain.vctrl, branched.vctrl, rtol=0, atol=1e-9)
+    with pytest.raises(BenchError):
+        timedomain.deck(nominal(r_branch=0.0, c_branch=0.68e-12), 1e-6)
