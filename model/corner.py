@@ -275,12 +275,14 @@ def settle():
     transistors, series, moments = settling.run_settle(header, netlist, folder / "transistors", fit, track,
                                                        helper_rest, offset_hz, tau)
     # the model from its own helper's rest, then from the start that gives it the transistors'
-    # step: the two loops' rests lie apart by some picoseconds, and the rows compare the response
-    # to one step, not where each loop rests
+    # step, with its helper balanced there as the transistors' is: the model's helper and sampler
+    # rest some 20 ps further apart than the whole loop's, and the rows compare the response to
+    # one start, not where each loop rests
     end = series["edges"][-1]
     rest_read, _, _, _ = model_replay(params, folder / "timedomain_rest", moments, offset_hz, end, tau)
     initial = same_step_start(-params.helper_offset, rest_read["step"], transistors["step_ps"] * 1e-12)
-    model_read, model_flags, record, shift = model_replay(params, folder / "timedomain", moments, offset_hz,
+    replayed = dataclasses.replace(params, helper_offset=-initial)
+    model_read, model_flags, record, shift = model_replay(replayed, folder / "timedomain", moments, offset_hz,
                                                           end, tau, initial)
 
     # both responses in steps of their own, from the hand-over, for the plot
@@ -306,6 +308,7 @@ def settle():
         ("model_rest_settle_5pct_us", rest_read["settle_5pct"] * 1e6),
         ("model_rest_overshoot_pct", rest_read["overshoot_pct"]),
         ("model_start_ps", initial * 1e12),
+        ("model_helper_offset_ps", params.helper_offset * 1e12),
         ("model_settle_5pct_us", model_read["settle_5pct"] * 1e6),
         ("model_overshoot_pct", model_read["overshoot_pct"]),
         ("model_step_ps", model_read["step"] * 1e12),
