@@ -37,11 +37,10 @@ SWEEP_DELAY = 3.0e-9
 SWEEP_POINTS = 6
 DIP_WINDOW = (1.4e-9, 2.5e-9)   # pumps off, tank settled: VCTRL's start-up dip is read here
 
-# oscillator alone (the oscillator bench's deck): band from the window ends, then the curve near
-# the target. The whole loop runs about 30 MHz below it (wire loads, bias cell, divider).
-BAND_START = 3
-CURVE_OFFSETS = (0.0, 35e6, 70e6)
-LOOP_OFFSET = -30e6             # loop frequency less the oscillator's alone, first guess
+# the oscillator bench's tank with the product's loads: band from its band search, then the curve
+# near the target. The whole loop runs within a few MHz of it.
+CURVE_OFFSETS = (-35e6, 0.0, 35e6)
+LOOP_OFFSET = 0.0               # loop frequency less the oscillator bench's, first guess
 CALIBRATION_CYCLES = 2          # locked cycles from E2 that set the final VCTRL and the equilibrium
 
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
@@ -169,49 +168,23 @@ def run_cost(log):
     return {"cpu_s": float(cpu.group(1)), "steps": int(steps.group(1))}
 
 
-# OSCILLATOR ALONE
+# OSCILLATOR BENCH
 
 def oscillator_curve(header, netlist, folder, pool):
-    """Band with the most room around the target and the oscillator's curve near it, alone.
+    """Band with the most room around the target and the oscillator bench's curve near it.
 
     Returns band, margin (Hz) and a quadratic f(vctrl) through three points about the target."""
     low, high = vco.window(header)
-    ends = {}
-
-    def measure_bands(bands):
-        tasks = [(band, v) for band in bands if band not in ends for v in (low, high)]
-        results = list(pool.map(lambda task: vco.point(header, netlist, folder / "oscillator", *task),
-                                tasks))
-        for band in {task[0] for task in tasks}:
-            ends[band] = {r["vctrl"]: r["f_hz"] for r in results if r["band"] == band}
-
-    def room(band):
-        f = list(ends[band].values())
-        return min(F_TARGET - min(f), max(f) - F_TARGET)
-
-    band = BAND_START
-    for _ in range(8):
-        measure_bands([band])
-        f_low, f_high = min(ends[band].values()), max(ends[band].values())
-        if f_low <= F_TARGET <= f_high:
-            break
-        # a larger code adds capacitance: lower frequency
-        band += 1 if F_TARGET < f_low else -1
-        if band not in range(8):
-            raise BenchError(f"{F_TARGET / 1e9:.2f} GHz lies in no band: {ends}")
-    else:
-        raise BenchError(f"band search did not settle: {ends}")
-    neighbour = band - 1 if max(ends[band].values()) - F_TARGET < F_TARGET - min(ends[band].values()) else band + 1
-    if neighbour in range(8):
-        measure_bands([neighbour])
-        if room(neighbour) > room(band):
-            band = neighbour
-    margin = room(band)
+    chosen, results = vco.band_points(header, netlist, folder / "oscillator", [F_TARGET], JOBS)
+    band = chosen[F_TARGET]
+    v, f = vco.curve(results, band)
+    margin = min(F_TARGET - f.min(), f.max() - F_TARGET)
+    if margin < 0:
+        raise BenchError(f"{F_TARGET / 1e9:.2f} GHz lies in no band (nearest band {band})")
 
     # three points near the target, placed on the line through the band's ends
-    (v1, f1), (v2, f2) = sorted(ends[band].items())
-    slope = (f2 - f1) / (v2 - v1)
-    controls = [float(np.clip(v1 + (F_TARGET + offset - f1) / slope, low, high)) for offset in CURVE_OFFSETS]
+    slope = (f[-1] - f[0]) / (v[-1] - v[0])
+    controls = [float(np.clip(v[0] + (F_TARGET + offset - f[0]) / slope, low, high)) for offset in CURVE_OFFSETS]
     points = list(pool.map(lambda v: vco.point(header, netlist, folder / "oscillator", band, v), controls))
     v = np.array([p["vctrl"] for p in points])
     f = np.array([p["f_hz"] for p in points])
@@ -409,7 +382,7 @@ def main():
     c1, c2 = filter_capacitors(netlist)
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        # band and the curve near the target, oscillator alone
+        # band and the curve near the target, from the oscillator bench
         band, margin, curve = oscillator_curve(header, netlist, folder, pool)
         v_guess = control_for(curve, F_TARGET, np.mean(vco.window(header)))
         kvco_sign = int(np.sign(np.polyval(np.polyder(curve), v_guess)))

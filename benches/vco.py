@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: transistor vco on the coil model, each band swept over the control window."""
+"""Oscillator bench: the product's tank with the product's loads, read over whole REF cycles."""
 import csv
 import os
 import re
@@ -12,261 +12,369 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.product import bias_diode  # noqa: E402
 from sim import measure, spice  # noqa: E402
+from sim.netlist import device_nodes, instance_nets, logical_lines, subckt_ports, substitute  # noqa: E402
 from sim.spice import BenchError  # noqa: E402
 
+PRODUCT = ROOT / "netlists" / "pipwake.spice"
 COIL = ROOT / "netlists" / "coil.spice"
+DIVIDER = ROOT / "netlists" / "divider.spice"
 RATES = {"7g50": 7.50e9, "7g75": 7.75e9}
 BANDS = range(8)
-POINTS = 6                  # control voltages a band, evenly over the window (the model's fit takes a cubic)
+POINTS = 5                  # control voltages of a band that holds a rate (the model's fit takes a cubic)
 WINDOW_EDGE = 0.25          # control window: 0.25 V to vdd - 0.25 V
-STEP = 2.5e-12              # trap step: 50 a cycle at 8 GHz, 57 at 7 GHz
-SETTLE = 1.5e-9             # amplitude and coupling nodes settle (about 11 cycles)
-RECORD = 1.0e-9             # frequency from the crossings in this last part (about 7 cycles)
-# a side, 40 fF in all, for each next stage while it is not in the netlist
-LOAD_ESTIMATE = {"cml_buf": 15e-15, "presc45": 15e-15, "spd": 10e-15}
-JOBS = 4                    # ngspice runs side by side, one thread each
-FIRST_BANDS = [3, 4]        # the model's band search starts mid-bank, where the rates lie at typical
+STEP = 2.5e-12              # trap step, as the lock bench: the trap's own frequency error is then the same
+JOBS = 3                    # ngspice runs side by side, one thread each
+START_BAND = 2              # its window centre places the first rate's band
+BAND_STEP = 125e6           # the plan's band step, for that placing only
+STEP_TOLERANCE = 20e6       # the band step varies this much from band to band
+LOCK_NEAR = 25e6            # a point this close to 7.75 GHz serves as the lock point
 
-# Tank resistance a side at resonance, for the behavioural oscillator's source resistance: from the
-# typical run, R_side = pi * A_diff / (4 * I_tail) with A_diff = 0.597 V and I_tail = 4.08 mA.
-TANK_RESISTANCE = 115.0
+# REF and the divider's start: the reset is released, one REF pulse clocks the divider's synchroniser
+# and the next restarts it, so the prescaler is dividing by the time the read cycle starts
+T_REF = 4e-9
+DIVIDER_RELEASE = 0.1e-9
+CAPTURE_EDGE = 0.3e-9
+RESTART_EDGE = 0.6e-9
+FIRST_EDGE = 1.6e-9         # E1 at the source: the amplitude has settled by then
+REF_RISE = 60e-12
+STOP_AFTER = 0.3e-9         # past E2 at the source, which reaches spd about 0.12 ns later
+KICK = 0.1                  # V a side at t = 0, so that the tank starts at once
+
+# checks on each run
+DRIFT_LIMIT = 1e6           # Hz between the cycle's second quarter and its last
+DRIFT_SPAN = 1.0e-9
+KICK_CLEAR = 0.7e-9         # the sampler's track window and its kick are over this long after E1
+PRESCALER_EDGES = 6         # at least, in the read cycle (about 7 at M = 31)
+
+# the product's blocks that never reach the tank: each leaves only its bias diode on the bias cell,
+# and the filter gives way to the bench's control voltage
+OFF_TANK = {"xsscp": "sscp", "xfll": "fll_cp", "xpfd": None, "xdiv4": None, "xref4": None}
+CONTROL = "xlpf"
+LOGIC = {"asel": 1, "vco_en": 1, "presc_en": 1, "win_clr": 0, "rstn": 1}
+
+# Tank resistance a side at resonance, for the behavioural oscillator's source resistance:
+# R_side = pi * A_diff / (4 * I_tail), with A_diff = 0.580 V and I_tail = 3.93 mA through the coil's
+# centre tap at typical in this bench (tank_resistance_ohm).
+TANK_RESISTANCE = 116.0
 
 
-def corner_vdd(header):
-    text = Path(header).read_text(errors="replace")
-    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
-    if found:
-        return float(found.group(1))
-    return float(os.environ.get("SIGNOFF_VDD", "1.2"))
-
+# DECK
 
 def window(header):
-    vdd = corner_vdd(header)
+    vdd = spice.corner_supply(header, "vdd")
     return WINDOW_EDGE, vdd - WINDOW_EDGE
 
 
-def defined_cells(netlist, depth=3):
-    """Subcircuit names in the netlist and the files that it includes."""
-    text = Path(netlist).read_text(errors="replace")
-    cells = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-    if depth > 0:
-        for name in re.findall(r"^\s*\.include\s+['\"]?([^'\"\s]+)", text, re.M | re.I):
-            path = Path(netlist).parent / name
-            if path.is_file():
-                cells |= defined_cells(path, depth - 1)
-    return cells
+def nets_of(line):
+    """Nets of an instance or a two-terminal element line."""
+    if line.split()[0][0] in "xX":
+        return device_nodes(line)[1]
+    return line.split()[1:3]
 
 
-def load_lines(netlist):
-    """The tank's next stages: each block that the netlist holds, else its share of the estimate.
-    Each block draws from supplies of its own, so that i(vvcc) is the oscillator's."""
-    cells = defined_cells(netlist)
-    used, lines = [], ["* next stages on the tank"]
-    if "cml_buf" in cells:
-        used.append("cml_buf")
-        lines += ["vibbuf vccbuf 0 {vcc}", "ibbuf vccbuf ibbuf 50u",
-                  "xbuf tp tn bufp bufn en ibbuf vccbuf 0 cml_buf",
-                  "* cml_gate's input, as cml_buf's budget states",
-                  "cbufp bufp 0 150f", "cbufn bufn 0 150f"]
-    if "presc45" in cells:
-        used.append("presc45")
-        lines += ["vibpre vccpre 0 {vcc}", "ibpre vccpre ibpre 50u",
-                  "xpre tp tn mc rstn preout en ibpre vccpre vdd 0 presc45",
-                  "xpreload 0 preout vdd 0 sg13g2_buf_1",
-                  "xmc mc dmc vdd 0 sg13g2_buf_1", "vdmc dmc 0 0",
-                  "xrstn rstn drstn vdd 0 sg13g2_buf_1", "vdrstn drstn 0 {vdd}"]
-    if "spd" in cells:
-        used.append("spd")
-        lines += ["vibspd vddspd 0 {vdd}", "ibspd vddspd ibspd 50u",
-                  "vccspd vccspd 0 {vcc}",
-                  "xspd tp tn ref sp sn pul win wclr en ibspd vccspd vdd 0 spd",
-                  "xwclr wclr dwclr vdd 0 sg13g2_buf_1", "vdwclr dwclr 0 0",
-                  "* REF held low: the sampler stays in hold, so its load does not step in the record",
-                  "xref ref dref vdd 0 sg13g2_buf_1", "vdref dref 0 0"]
-    estimate = sum(share for block, share in LOAD_ESTIMATE.items() if block not in used)
-    if estimate > 0:
-        lines += ["* estimate for the next stages not yet in the netlist",
-                  f"cloadp tp 0 {estimate:.4g}", f"cloadn tn 0 {estimate:.4g}"]
-    return used, lines
+def prune(body, ports):
+    """The body less each kit buffer and each capacitor left driving or loading nothing else,
+    repeated until none is left."""
+    body = list(body)
+    while True:
+        uses = {}
+        for index, line in enumerate(body):
+            for net in nets_of(line):
+                uses.setdefault(net.lower(), set()).add(index)
+        dangling = []
+        for index, line in enumerate(body):
+            name = line.split()[0].lower()
+            if name.startswith("c"):
+                loose = [n for n in nets_of(line) if n.lower() != "vss"]
+            elif line.split()[-1].lower() == "sg13g2_buf_1":
+                loose = [nets_of(line)[0]]
+            else:
+                continue
+            if all(uses[n.lower()] == {index} for n in loose):
+                dangling.append(index)
+        if not dangling:
+            return body
+        body = [line for index, line in enumerate(body) if index not in dangling]
+
+
+def loaded_product(product_text, cells_text):
+    """The product netlist with the blocks off the tank left out, renamed pipwake_tank, and the
+    ports that now reach nothing."""
+    lines = {line.split()[0].lower(): line for line in logical_lines(product_text)
+             if line.split() and line.split()[0][0] in "xX"}
+    replacements = {}
+    for name, cell in OFF_TANK.items():
+        if name not in lines:
+            raise BenchError(f"product netlist has no {name}")
+        if cell is None:
+            replacements[name] = []
+        else:
+            nets = instance_nets(lines[name], subckt_ports(cells_text, cell))
+            replacements[name] = [f"* {cell}'s bias diode", *bias_diode(cells_text, cell, nets, name[1:])]
+    if CONTROL not in lines:
+        raise BenchError(f"product netlist has no {CONTROL}")
+    control = instance_nets(lines[CONTROL], subckt_ports(cells_text, "lpf"))
+    replacements[CONTROL] = [f"vcontrol {control['VCTRL']} {control['VSS']} {{control}}"]
+    text = substitute(product_text, replacements)
+
+    out, body, ports, inside = [], [], [], False
+    for line in logical_lines(text):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt" and tokens[1].lower() == "pipwake":
+            ports = tokens[2:]
+            inside = True
+        elif inside and tokens and tokens[0].lower() == ".ends":
+            kept = prune(body, ports)
+            used = {net.lower() for line in kept for net in nets_of(line)}
+            out += [".subckt pipwake_tank " + " ".join(ports), *kept, ".ends pipwake_tank"]
+            return "\n".join(out) + "\n", ports, used
+        elif inside and tokens and not tokens[0].startswith("*"):
+            body.append(line)
+        elif not inside:
+            out.append(line)
+    raise BenchError("product netlist has no pipwake subcircuit")
+
+
+def ref_source():
+    """REF at the source: the divider's two start pulses, then E1 and E2 one period apart."""
+    points = ["0 0"]
+    for rise, width in ((CAPTURE_EDGE, 0.15e-9), (RESTART_EDGE, 0.15e-9),
+                        (FIRST_EDGE, T_REF / 2), (FIRST_EDGE + T_REF, T_REF / 2)):
+        points += [f"{rise:.6e} 0", f"{rise + REF_RISE:.6e} {{vdd}}",
+                   f"{rise + width:.6e} {{vdd}}", f"{rise + width + REF_RISE:.6e} 0"]
+    return "vrefsrc refsrc 0 pwl(" + " ".join(points) + ")"
 
 
 def deck(header, netlist, band, vctrl):
-    """One run: band code and control voltage held, tank kicked at t = 0, trap at a fixed step."""
-    bits = [(band >> k) & 1 for k in range(3)]
-    real_loads, loads = load_lines(netlist)
-    stop = SETTLE + RECORD
+    """One run: band code and control voltage held, the tank kicked at t = 0, trap at a fixed step.
+    Returns the deck and the product's blocks that load the tank in it."""
+    cells_text = Path(netlist).read_text(errors="replace")
+    tank, ports, used = loaded_product(PRODUCT.read_text(), cells_text)
+    levels = dict(LOGIC, b0=band & 1, b1=(band >> 1) & 1, b2=(band >> 2) & 1)
+    level = {1: "{vdd}", 0: "0"}
+    stop = FIRST_EDGE + T_REF + STOP_AFTER
+    pins = [p.lower() for p in ports]
     lines = [
-        f"* vco band {band} vctrl {vctrl:.4f}",
+        f"* vco band {band} vctrl {vctrl:.4f}: the product's tank and its loads",
         f".include {header}",
         f".include {netlist}",
         f".include {COIL}",
+        f".include {DIVIDER}",
+        tank,
+        f".param control={vctrl:.6g}",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        "* bias current into IB from its own supply, so that i(vvcc) is the oscillator's",
-        "vibsupply vccib 0 {vcc}",
-        "iib vccib ib 50u",
-        "* control voltage through the loop filter's resistor and its shunt capacitor",
-        f"vctl vctlsrc 0 {vctrl:.6g}",
-        "rctl vctlsrc vctrl 9k",
-        "cctl vctrl 0 1.6p",
-        "* codes and enable through kit buffers",
-        "xbufen en den vdd 0 sg13g2_buf_1",
-        "vden den 0 {vdd}",
+        "* bench drivers on a supply of their own",
+        "vvddb vddb 0 {vdd}",
+        ref_source(),
+        "xrefdrv ref refsrc vddb 0 sg13g2_buf_4",
+        f"vdiv_rstn div_rstn 0 pwl(0 0 {DIVIDER_RELEASE:.4e} 0 {DIVIDER_RELEASE + REF_RISE:.4e} {{vdd}})",
     ]
-    for k, bit in enumerate(bits):
-        lines += [f"xbufb{k} b{k} db{k} vdd 0 sg13g2_buf_1",
-                  f"vdb{k} db{k} 0 {'{vdd}' if bit else '0'}"]
-    lines += [
-        "xcoil tp tn vcc 0 coil",
-        "xdut tp tn vctrl b0 b1 b2 en ib vcc vdd 0 vco",
-        *loads,
-        "* kick: 60 fC across the tank at t = 0 (about 0.1 V), so it starts at once",
-        "ikick tp tn pulse(0 2m 0 10p 10p 30p 1)",
-        ".options method=trap",
-        f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let vdiff = v(tp) - v(tn)",
-        "let ivcc = -i(vvcc)",
-        "let vce = v(tp) - v(xdut.emitter)",
-        "let vbc = v(xdut.base_p) - v(tp)",
-        "let ve = v(xdut.emitter)",
-        "let vib = v(ib)",
-        "wrdata wave.txt vdiff ivcc vce vbc ve vib",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", real_loads
+    lines += [f"v{name} {name} 0 {level[value]}" for name, value in levels.items() if name in used]
+    wired = {"vcc", "vdd", "ref", "div_rstn", "outp", "outn", "win", *levels}
+    # ports left reaching nothing, and VSS, go to ground
+    lines += ["xpll " + " ".join(pin if pin in used and pin in wired else "0" for pin in pins) + " pipwake_tank",
+              "* cml_gate's input, as cml_buf's budget states",
+              "coutp outp 0 150f", "coutn outn 0 150f",
+              f".ic v(xpll.tp)={{vcc+{KICK}}} v(xpll.tn)={{vcc-{KICK}}}",
+              ".save v(xpll.tp) v(xpll.tn) v(ref) v(xpll.xdiv.prescaler_out) l.xpll.xcoil.l1#branch"
+              " l.xpll.xcoil.l2#branch v(xpll.xvco.emitter) v(xpll.xvco.base_p) v(xpll.ib_vco)",
+              ".options method=trap klu",
+              f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "let vdiff = v(xpll.tp) - v(xpll.tn)",
+              "let vref = v(ref)",
+              "let vpre = v(xpll.xdiv.prescaler_out)",
+              "* the tail current, through the coil's centre tap",
+              "let itank = l.xpll.xcoil.l2#branch - l.xpll.xcoil.l1#branch",
+              "let vce = v(xpll.tp) - v(xpll.xvco.emitter)",
+              "let vbc = v(xpll.xvco.base_p) - v(xpll.tp)",
+              "let ve = v(xpll.xvco.emitter)",
+              "let vib = v(xpll.ib_vco)",
+              "wrdata wave.txt vdiff vref vpre itank vce vbc ve vib",
+              ".endc",
+              ".end"]
+    loads = sorted(name for name, line in
+                   ((line.split()[0], line) for line in logical_lines(tank) if line[:1] in "xX")
+                   if {"tp", "tn"} & {n.lower() for n in nets_of(line)} and name.lower() not in ("xvco", "xcoil"))
+    return "\n".join(lines) + "\n", loads
+
+
+# ONE POINT
+
+def read_cycle(t, vdiff, vref, vpre):
+    """Frequency over the read REF cycle (E1 to E2, the last two REF edges at spd), its drift from
+    the cycle's second quarter to its last, and the prescaler's rising edges within it."""
+    ref = measure.crossings(t, vref, 0.5 * (vref.min() + vref.max()), "rise")
+    if ref.size < 2:
+        raise BenchError(f"{ref.size} REF edges in the run")
+    first, last = ref[-2:]
+    if abs(last - first - T_REF) > 5e-12:
+        raise BenchError(f"the read cycle is {(last - first) * 1e9:.4f} ns, not a REF period")
+    rises = measure.crossings(t, vdiff, 0.0, "rise")
+    f_hz = measure.frequency_between(first, last, rises)
+    early = measure.window_frequency(rises, first + KICK_CLEAR, first + KICK_CLEAR + DRIFT_SPAN)
+    late = measure.window_frequency(rises, last - DRIFT_SPAN, last)
+    prescaler = measure.crossings(t, vpre, 0.5 * (vpre.min() + vpre.max()), "rise")
+    dividing = int(np.count_nonzero((prescaler >= first) & (prescaler <= last)))
+    return {"f_hz": f_hz, "drift_hz": late - early, "prescaler_edges": dividing,
+            "first": float(first), "last": float(last)}
 
 
 def point(header, netlist, folder, band, vctrl):
-    """Frequency, differential peak, supply current and largest V_CE at one band and control voltage."""
+    """Frequency over one REF cycle, differential peak, tail current and largest V_CE at one band
+    and control voltage."""
     folder = Path(folder) / f"b{band}_v{vctrl:.4f}"
-    text, real_loads = deck(header, netlist, band, vctrl)
+    text, loads = deck(header, netlist, band, vctrl)
     spice.run(text, folder, "vco")
     data = measure.read_wrdata(folder / "wave.txt")
     t, vdiff = data["time"], data["vdiff"]
-    start = SETTLE
-    rises = measure.crossings(t, vdiff, 0.0, "rise")
-    rises = rises[rises >= start]
-    if rises.size < 5:
-        raise BenchError(f"band {band}, vctrl {vctrl:.3f}: {rises.size} cycles in the record, no oscillation")
-    f_hz = (rises.size - 1) / (rises[-1] - rises[0])
-    # settled: the two halves of the record agree
-    half = rises.size // 2
-    f_first = half / (rises[half] - rises[0])
-    f_last = (rises.size - 1 - half) / (rises[-1] - rises[half])
-    if abs(f_first - f_last) > 2e6:
-        raise BenchError(f"band {band}, vctrl {vctrl:.3f}: frequency still moving "
-                         f"({f_first / 1e9:.4f} then {f_last / 1e9:.4f} GHz)")
-    late = (t >= rises[0]) & (t <= rises[-1])
-    peak = 0.5 * (vdiff[late].max() - vdiff[late].min())
-    steps = np.diff(t[late])
-    current = float(np.sum(0.5 * (data["ivcc"][late][1:] + data["ivcc"][late][:-1]) * steps)
-                    / (t[late][-1] - t[late][0]))
-    return {"band": band, "vctrl": vctrl, "f_hz": f_hz, "amplitude_v": peak,
+    cycle = read_cycle(t, vdiff, data["vref"], data["vpre"])
+    where = f"band {band}, vctrl {vctrl:.3f}"
+    if abs(cycle["drift_hz"]) > DRIFT_LIMIT:
+        raise BenchError(f"{where}: frequency still moving ({cycle['drift_hz'] / 1e6:+.2f} MHz in the cycle)")
+    if cycle["prescaler_edges"] < PRESCALER_EDGES:
+        raise BenchError(f"{where}: the prescaler gave {cycle['prescaler_edges']} edges in the cycle")
+    late = (t >= cycle["first"]) & (t <= cycle["last"])
+    current = float(np.trapezoid(data["itank"][late], t[late]) / (t[late][-1] - t[late][0]))
+    return {"band": band, "vctrl": vctrl, "f_hz": cycle["f_hz"],
+            "amplitude_v": 0.5 * float(vdiff[late].max() - vdiff[late].min()),
             "i_vcc_a": current, "vce_max_v": float(data["vce"][late].max()),
             "vbc_max_v": float(data["vbc"][late].max()), "ve_max_v": float(data["ve"][late].max()),
-            "ib_v": float(data["vib"][late].max()),
-            "real_loads": len(real_loads)}
+            "ib_v": float(data["vib"][late].max()), "drift_hz": cycle["drift_hz"],
+            "real_loads": len(loads)}
 
 
-def sweep(header, netlist, folder, jobs=JOBS):
-    """Every band at POINTS control voltages over the window: a list of point() results."""
+# BAND SEARCH
+
+def choose_bands(frequencies, targets, start, bands=BANDS, tolerance=STEP_TOLERANCE):
+    """Band that holds each target with the most room, from as few points as it can.
+
+    frequencies(pairs) gives the frequency of each (band, position), position 0 at the window's low
+    control voltage, 1 at its high one and 0.5 at its centre. Every band falls in frequency as its
+    code rises. The first target's band is placed from the start band's centre and the plan's band
+    step, each later one from the band chosen before it; a band that misses its target leads to the
+    next by half its range. The neighbour on a target's short side is checked only where the room
+    above and below differ by more than the band step, measured between the chosen bands, less
+    tolerance. Returns target -> band and (band, position) -> frequency."""
+    measured = {}
+
+    def get(pairs):
+        wanted = [p for p in dict.fromkeys(pairs) if p not in measured]
+        if wanted:
+            measured.update(zip(wanted, frequencies(wanted)))
+        return [measured[p] for p in pairs]
+
+    def edges(band):
+        return tuple(sorted(get([(band, 0), (band, 1)])))
+
+    def top_end():
+        band = next(b for b in bands if (b, 0) in measured and (b, 1) in measured)
+        return 0 if measured[(band, 0)] > measured[(band, 1)] else 1
+
+    chosen = {}
+    for target in targets:
+        if chosen:
+            near = list(chosen.values())[-1]
+            bottom, top = edges(near)
+            band = near + round(((bottom + top) / 2 - target) / ((top - bottom) / 2))
+        else:
+            band = start + round((get([(start, 0.5)])[0] - target) / BAND_STEP)
+        band = min(max(band, bands[0]), bands[-1])
+        seen = set()
+        while True:
+            seen.add(band)
+            bottom, top = edges(band)
+            if bottom <= target <= top:
+                break
+            # a higher code runs lower
+            jump = round(((bottom + top) / 2 - target) / ((top - bottom) / 2))
+            jump = jump or (1 if target < bottom else -1)
+            following = min(max(band + jump, bands[0]), bands[-1])
+            if following in seen:
+                following = min(max(band + (1 if jump > 0 else -1), bands[0]), bands[-1])
+            if following in seen:
+                break
+            band = following
+        chosen[target] = band
+
+    centres = {b: sum(edges(b)) / 2 for b in set(chosen.values())}
+    steps = [(centres[a] - centres[b]) / (b - a) for a in centres for b in centres if b > a]
+    step = float(np.mean(steps)) if steps else None
+    for target, band in chosen.items():
+        while True:
+            bottom, top = edges(band)
+            below, above = target - bottom, top - target
+            if min(below, above) < 0:
+                break
+            if step is not None and abs(above - below) <= step - tolerance:
+                break
+            # the neighbour on the short side can have more room only if its far edge clears it
+            neighbour = band + 1 if below < above else band - 1
+            if neighbour not in bands:
+                break
+            if below < above:
+                far = get([(neighbour, top_end())])[0] - target
+            else:
+                far = target - get([(neighbour, 1 - top_end())])[0]
+            if far <= min(below, above):
+                break
+            band = neighbour
+        chosen[target] = band
+    return chosen, measured
+
+
+def band_points(header, netlist, folder, targets, jobs=JOBS):
+    """Chosen band of each target and every point measured, keyed (band, vctrl)."""
     low, high = window(header)
-    controls = np.linspace(low, high, POINTS)
-    tasks = [(band, float(v)) for band in BANDS for v in controls]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
-    return results
+    results = {}
+
+    def frequencies(pairs):
+        tasks = [(band, low + position * (high - low)) for band, position in pairs]
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            found = list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
+        for result in found:
+            results[(result["band"], result["vctrl"])] = result
+        return [r["f_hz"] for r in found]
+
+    chosen, _ = choose_bands(frequencies, targets, START_BAND)
+    return chosen, results
 
 
-def curves_of(results):
-    curves = {}
-    for result in results:
-        curves.setdefault(result["band"], []).append((result["vctrl"], result["f_hz"]))
-    return {band: sorted(points) for band, points in curves.items()}
+def curve(results, band):
+    rows = sorted((r for r in results.values() if r["band"] == band), key=lambda r: r["vctrl"])
+    return np.array([r["vctrl"] for r in rows]), np.array([r["f_hz"] for r in rows])
 
 
-def tuning_curves(header, netlist, folder):
-    """band -> sorted list of (vctrl, f_hz) over the control window."""
-    return curves_of(sweep(header, netlist, folder))
-
-
-def margins(curves, target_hz):
-    """(band, margin_hz, vctrl, kvco_hz_per_v) for the band that holds target_hz with the most room."""
-    arrays = {band: tuple(np.array(points).T) for band, points in curves.items()}
-    return measure.band_margins(arrays, target_hz)
-
-
-def amplitude(header, netlist, folder, band, vctrl):
-    """Tank amplitude, V peak a side, at one band and control voltage."""
-    return point(header, netlist, folder, band, float(vctrl))["amplitude_v"] / 2
-
-
-def at_lock(results, band, vctrl, key):
-    rows = sorted((r["vctrl"], r[key]) for r in results if r["band"] == band)
-    x, y = np.array(rows).T
-    return float(np.interp(vctrl, x, y))
-
-
-# FOR THE LOOP MODEL AND THE SETTLING RUN
-
-def next_bands(ranges, targets, bands=BANDS):
-    """Bands whose window ends are to be measured next, given band -> (lowest, highest frequency)
-    of the bands measured so far: the neighbours of the measured run that may still hold a target.
-    Every band falls in frequency as its code rises; should the measured ones not, every band not
-    yet measured is asked for."""
-    measured = sorted(ranges)
-    ordered = measured == list(range(measured[0], measured[-1] + 1)) and all(
-        ranges[b + 1][0] < ranges[b][0] and ranges[b + 1][1] < ranges[b][1] for b in measured[:-1])
-    if not ordered:
-        return [b for b in bands if b not in ranges]
-    first, last = measured[0], measured[-1]
-    wanted = []
-    if first > min(bands) and any(t >= ranges[first][0] for t in targets):
-        wanted.append(first - 1)
-    if last < max(bands) and any(t <= ranges[last][1] for t in targets):
-        wanted.append(last + 1)
-    return wanted
-
+# FOR THE LOOP MODEL, THE SETTLING RUN AND THE LOCK BENCH
 
 def oscillators(header, netlist, folder, targets, jobs=JOBS):
-    """Tuning curve and tank amplitude of the band that holds each target. Only the bands that may
-    hold a target have their window ends measured, outwards from the middle of the bank, so the
-    band with the most room is the one the ends of all eight would pick; each chosen band is then
-    swept in full once."""
+    """Tuning curve and tank amplitude of the band that holds each target with the most room:
+    both window ends, found by choose_bands, and POINTS - 2 control voltages between them."""
     low, high = window(header)
-
-    def points(tasks):
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            return list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
-
-    ends, wanted = [], FIRST_BANDS
-    while wanted:
-        ends += points([(band, v) for band in wanted for v in (low, high)])
-        curves = {b: tuple(np.array(p).T) for b, p in sorted(curves_of(ends).items())}
-        wanted = next_bands({b: (f.min(), f.max()) for b, (_, f) in curves.items()}, targets)
-    bands = {}
-    for target in targets:
-        band, margin, _, _ = measure.band_margins(curves, target)
-        if margin <= 0:
-            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
-        bands[target] = band
+    chosen, results = band_points(header, netlist, folder, targets, jobs)
     inner = [float(v) for v in np.linspace(low, high, POINTS)[1:-1]]
-    swept = points([(band, v) for band in sorted(set(bands.values())) for v in inner])
+    tasks = [(band, v) for band in sorted(set(chosen.values())) for v in inner
+             if not any(b == band and abs(v - u) < 1e-6 for b, u in results)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for result in pool.map(lambda task: point(header, netlist, folder, *task), tasks):
+            results[(result["band"], result["vctrl"])] = result
     found = {}
-    for target, band in bands.items():
-        results = sorted([r for r in ends + swept if r["band"] == band], key=lambda r: r["vctrl"])
+    for target, band in chosen.items():
+        vctrl, f = curve(results, band)
+        if not f.min() <= target <= f.max():
+            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
+        rows = sorted((r for r in results.values() if r["band"] == band), key=lambda r: r["vctrl"])
         found[target] = {
             "band": band,
-            "vctrl": np.array([r["vctrl"] for r in results]),
-            "frequency": np.array([r["f_hz"] for r in results]),
-            "amplitude": np.array([r["amplitude_v"] / 2 for r in results]),
+            "vctrl": vctrl,
+            "frequency": f,
+            "amplitude": np.array([r["amplitude_v"] / 2 for r in rows]),
             "rtank": TANK_RESISTANCE,
         }
     return found
@@ -276,6 +384,8 @@ def oscillator(header, netlist, folder, target_hz, jobs=JOBS):
     """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench."""
     return oscillators(header, netlist, folder, [target_hz], jobs)[target_hz]
 
+
+# THE BENCH
 
 def write_csv(results, path):
     with open(path, "w", newline="") as out:
@@ -289,27 +399,47 @@ def write_csv(results, path):
 def main():
     header, netlist = spice.corner_files()
     folder = spice.run_folder("vco") if "SIGNOFF_DIR" not in os.environ else Path(os.environ["SIGNOFF_DIR"])
-    results = sweep(header, netlist, folder)
-    write_csv(results, folder / "tuning.csv")
-    curves = curves_of(results)
+    targets = [RATES["7g75"], RATES["7g50"]]
+    chosen, results = band_points(header, netlist, folder, targets)
+
+    # the 7.75 GHz lock point: a point of its band already that close, or one on the line
+    # through the band's ends
+    band = chosen[RATES["7g75"]]
+    vctrl, f = curve(results, band)
+    nearest = int(np.argmin(np.abs(f - RATES["7g75"])))
+    if 0 < nearest < f.size - 1 and abs(f[nearest] - RATES["7g75"]) <= LOCK_NEAR:
+        lock = results[(band, float(vctrl[nearest]))]
+    else:
+        guess = float(vctrl[0] + (RATES["7g75"] - f[0]) * (vctrl[-1] - vctrl[0]) / (f[-1] - f[0]))
+        lock = point(header, netlist, folder, band, guess)
+        results[(band, guess)] = lock
+    write_csv(results.values(), folder / "tuning.csv")
+
     figures = {}
     for name, target in RATES.items():
-        band, margin, vctrl, slope = margins(curves, target)
+        found, margin, at, slope = measure.band_margins({chosen[target]: curve(results, chosen[target])}, target)
         figures[f"margin_{name}_mhz"] = margin / 1e6
-        figures[f"band_{name}"] = band
-        figures[f"kvco_{name}_mhz_per_v"] = slope / 1e6
-        figures[f"vctrl_{name}"] = vctrl
+        figures[f"band_{name}"] = found
+        low, high = curve(results, found)[1][[0, -1]]
+        figures[f"range_{name}_mhz"] = abs(low - high) / 1e6
         if margin <= 0:
             print(f"vco bench: {target / 1e9:.2f} GHz lies in no band", file=sys.stderr)
-    band, _, vctrl, _ = margins(curves, RATES["7g75"])
-    figures["amplitude_mv"] = at_lock(results, band, vctrl, "amplitude_v") * 1e3
-    figures["i_vcc_ma"] = at_lock(results, band, vctrl, "i_vcc_a") * 1e3
-    figures["vce_max_v"] = max(r["vce_max_v"] for r in results)
-    figures["vbc_max_v"] = max(r["vbc_max_v"] for r in results)
-    figures["ib_pin_v"] = max(r["ib_v"] for r in results)
-    figures["step_mhz"] = float(np.mean([curves[b][0][1] - curves[b + 1][0][1] for b in range(7)])) / 1e6
-    figures["range_min_mhz"] = min(points[0][1] - points[-1][1] for points in curves.values()) / 1e6
-    figures["real_loads"] = results[0]["real_loads"]
+    _, _, at, slope = measure.band_margins({band: curve(results, band)}, RATES["7g75"])
+    figures["vctrl_7g75"] = at
+    figures["kvco_7g75_mhz_per_v"] = slope / 1e6
+    centres = {b: float(np.mean(curve(results, b)[1][[0, -1]])) for b in set(chosen.values())}
+    if len(centres) > 1:
+        (a, fa), (b, fb) = sorted(centres.items())[:2]
+        figures["step_mhz"] = (fa - fb) / (b - a) / 1e6
+    figures["amplitude_mv"] = lock["amplitude_v"] * 1e3
+    figures["i_vcc_ma"] = lock["i_vcc_a"] * 1e3
+    figures["tank_resistance_ohm"] = np.pi * lock["amplitude_v"] / (4 * lock["i_vcc_a"])
+    figures["vce_max_v"] = max(r["vce_max_v"] for r in results.values())
+    figures["vbc_max_v"] = max(r["vbc_max_v"] for r in results.values())
+    figures["ib_pin_v"] = max(r["ib_v"] for r in results.values())
+    figures["drift_max_mhz"] = max(abs(r["drift_hz"]) for r in results.values()) / 1e6
+    figures["points"] = len(results)
+    figures["real_loads"] = lock["real_loads"]
     spice.print_figures(figures, "vco")
 
 

@@ -113,6 +113,23 @@ def frequency(t, v, level=0.0, start=None):
     return (times.size - 1) / (times[-1] - times[0])
 
 
+def frequency_between(first, last, crossing_times):
+    """Mean frequency from one edge to a later one, from the interpolated phase at both."""
+    if not (math.isfinite(first) and math.isfinite(last)) or last <= first:
+        raise ValueError(f"edges {first!r} and {last!r} are not finite and increasing")
+    phase = oscillator_phase([first, last], crossing_times)
+    return float((phase[1] - phase[0]) / (last - first))
+
+
+def window_frequency(crossing_times, start, stop):
+    """Mean frequency over the whole cycles between the first and the last crossing in [start, stop]."""
+    times = _increasing(crossing_times, "crossing times", 1)
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < 3:
+        raise ValueError(f"{times.size} crossings in {start:.4g}..{stop:.4g}, at least 3 needed")
+    return float((times.size - 1) / (times[-1] - times[0]))
+
+
 # COUNTS AND OFFSETS AGAINST REFERENCE EDGES
 
 def cycles_between(edges, crossing_times):

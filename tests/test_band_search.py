@@ -1,42 +1,71 @@
+import pytest
+
 from benches import vco
 
-# band -> (lowest, highest frequency) over the window: 115 MHz steps, 225 MHz a band
-BANK = {b: (7.98e9 - 115e6 * b - 225e6, 7.98e9 - 115e6 * b) for b in range(8)}
+# band -> frequency at the window's low and high control voltage: 125 MHz steps, 240 MHz a band
+BANK = {b: (8.10e9 - 125e6 * b, 8.10e9 - 125e6 * b - 240e6) for b in range(8)}
 
 
-def search(targets, ranges=BANK, first=(3, 4)):
-    """The bands whose ends the model measures, and the band each target then gets."""
-    measured = {b: ranges[b] for b in first}
-    wanted = vco.next_bands(measured, targets)
-    while wanted:
-        measured.update({b: ranges[b] for b in wanted})
-        wanted = vco.next_bands(measured, targets)
-    return sorted(measured)
+def frequency(bank, band, position):
+    """A straight line across each band's window."""
+    return bank[band][0] + position * (bank[band][1] - bank[band][0])
 
 
-def best(targets, ranges):
-    """The band with the most room about each target, the lower code on a tie."""
-    def room(t, b):
-        return min(t - ranges[b][0], ranges[b][1] - t), -b
-    return [max((b for b, (lo, hi) in ranges.items() if lo <= t <= hi), key=lambda b: room(t, b))
-            for t in targets]
+def run(targets, bank=BANK, start=vco.START_BAND):
+    asked = []
+
+    def frequencies(pairs):
+        asked.extend(pairs)
+        return [frequency(bank, band, position) for band, position in pairs]
+
+    chosen, measured = vco.choose_bands(frequencies, targets, start)
+    assert len(asked) == len(set(asked)), "an end was measured twice"
+    return chosen, measured
 
 
-def test_search_stops_at_the_bands_that_cannot_hold_a_target():
-    # 7.75 GHz lies in bands 0 to 2 and 7.50 GHz in 3 and 4; band 5 tops out at 7.405 GHz
-    measured = search([7.50e9, 7.75e9])
-    assert measured == [0, 1, 2, 3, 4, 5]
-    assert best([7.50e9, 7.75e9], {b: BANK[b] for b in measured}) == best([7.50e9, 7.75e9], BANK)
+def best(target, bank=BANK):
+    """The band with the most room about target, from every band's ends."""
+    def room(band):
+        low, high = sorted(bank[band])
+        return min(target - low, high - target)
+    return max((b for b in bank if room(b) >= 0), key=room)
 
 
-def test_search_reaches_the_end_of_the_bank():
-    measured = search([7.20e9, 7.30e9])
-    assert measured[-1] == 7 and 2 not in measured
-    assert search([7.95e9])[0] == 0
+@pytest.mark.parametrize("target", [7.50e9, 7.75e9, 7.62e9, 7.31e9, 7.98e9])
+def test_search_finds_the_band_with_the_most_room(target):
+    chosen, _ = run([target, 7.5e9 if target != 7.5e9 else 7.75e9])
+    assert chosen[target] == best(target)
 
 
-def test_bands_out_of_order_ask_for_every_band():
-    swapped = dict(BANK)
-    swapped[3], swapped[4] = BANK[4], BANK[3]
-    assert vco.next_bands({3: swapped[3], 4: swapped[4]}, [7.5e9]) == [0, 1, 2, 5, 6, 7]
-    assert vco.next_bands({2: BANK[2], 4: BANK[4]}, [7.5e9]) == [0, 1, 3, 5, 6, 7]
+def test_search_measures_few_ends_when_the_start_is_right():
+    # 7.75 GHz sits 20 MHz above the centre of band 2, 7.50 GHz 20 MHz above that of band 4
+    chosen, measured = run([7.75e9, 7.50e9])
+    assert chosen == {7.75e9: 2, 7.50e9: 4}
+    assert sorted(measured) == [(2, 0), (2, 0.5), (2, 1), (4, 0), (4, 1)]
+
+
+def test_search_jumps_from_a_wrong_start():
+    # with the bank 375 MHz higher the rates lie in bands 5 and 7
+    high = {b: (f0 + 375e6, f1 + 375e6) for b, (f0, f1) in BANK.items()}
+    chosen, measured = run([7.75e9, 7.50e9], bank=high)
+    assert chosen == {7.75e9: 5, 7.50e9: 7}
+    assert len(measured) <= 6
+
+
+def test_search_checks_the_neighbour_when_the_rooms_are_unequal():
+    # 7.635 GHz lies 25 MHz above the bottom of band 2 and 90 MHz below the top of band 3
+    chosen, measured = run([7.635e9, 7.45e9])
+    assert chosen == {7.635e9: 3, 7.45e9: 4}
+    assert (3, 0) in measured and (3, 1) in measured
+
+
+def test_search_with_a_rising_bank():
+    rising = {b: (f1, f0) for b, (f0, f1) in BANK.items()}
+    chosen, _ = run([7.75e9, 7.50e9], bank=rising)
+    assert chosen == {7.75e9: 2, 7.50e9: 4}
+
+
+def test_target_outside_the_bank_ends_on_the_nearest_band():
+    chosen, _ = run([8.5e9, 7.5e9])
+    assert chosen[8.5e9] == 0
+    assert chosen[7.5e9] == best(7.5e9)

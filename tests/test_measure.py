@@ -130,6 +130,50 @@ def test_frequency_too_few_crossings_fails():
         measure.frequency(t, v, start=8.5e-9)
 
 
+
+def chirp_crossings(f_slow, f_fast, switch, stop):
+    """Rising crossings of an oscillator at f_slow until switch and at f_fast after it."""
+    first = np.arange(0.0, switch, 1 / f_slow)
+    second = first[-1] + 1 / f_slow + np.arange(0.0, stop - switch, 1 / f_fast)
+    return np.concatenate([first, second])
+
+
+def test_frequency_between_edges_counts_partial_cycles():
+    rises = chirp_crossings(7.7e9, 7.8e9, 2e-9, 6e-9)
+    # 1.0 to 5.0 ns: 1 ns at 7.7 GHz, 3 ns at 7.8 GHz, less the switch's own partial cycle
+    expected = (np.interp(5e-9, rises, np.arange(rises.size))
+                - np.interp(1e-9, rises, np.arange(rises.size))) / 4e-9
+    assert measure.frequency_between(1e-9, 5e-9, rises) == pytest.approx(expected, rel=1e-9)
+    assert 7.70e9 < expected < 7.80e9
+    steady = np.arange(0.0, 6e-9, 1 / 7.75e9) + 0.037e-9
+    assert measure.frequency_between(1.013e-9, 5.013e-9, steady) == pytest.approx(7.75e9, rel=1e-9)
+
+
+def test_frequency_between_edges_refuses_bad_edges():
+    steady = np.arange(0.0, 6e-9, 1 / 7.75e9)
+    with pytest.raises(ValueError):
+        measure.frequency_between(5e-9, 1e-9, steady)
+    with pytest.raises(ValueError):
+        measure.frequency_between(1e-9, 7e-9, steady)
+    with pytest.raises(ValueError):
+        measure.frequency_between(float("nan"), 5e-9, steady)
+
+
+def test_window_frequency_reads_each_side_of_a_step():
+    rises = chirp_crossings(7.7e9, 7.8e9, 2e-9, 6e-9)
+    assert measure.window_frequency(rises, 0.5e-9, 1.9e-9) == pytest.approx(7.7e9, rel=1e-9)
+    assert measure.window_frequency(rises, 3e-9, 5.9e-9) == pytest.approx(7.8e9, rel=1e-9)
+    assert measure.window_frequency(rises, 3e-9, 5.9e-9) - measure.window_frequency(rises, 0.5e-9, 1.9e-9) \
+        == pytest.approx(100e6, rel=1e-6)
+
+
+def test_window_frequency_too_few_crossings_fails():
+    rises = np.arange(0.0, 6e-9, 1 / 7.75e9)
+    with pytest.raises(ValueError):
+        measure.window_frequency(rises, 1e-9, 1.2e-9)
+    with pytest.raises(ValueError):
+        measure.window_frequency(rises[::-1], 0.0, 6e-9)
+
 # COUNTS AND OFFSETS
 
 def test_cycles_between_counts_half_open_intervals():

@@ -22,34 +22,40 @@ Ports: TP TN VCTRL B0 B1 B2 EN IB VCC VDD VSS (`cells/vco.sch`). The coil is `ne
   reaches gates only.
 - A 413 fF MIM across the tank is the fixed part of the tank.
 
+## Bench
+
+The oscillator bench (`benches/vco.py`) runs the tank as the product loads it. Its deck is
+`netlists/pipwake.spice` itself, with the blocks that never reach the tank left out (sscp, fll_cp,
+pfd_dz, div4, ref4): sscp and fll_cp leave their bias diodes on the bias cell, the filter gives way to
+the bench's control voltage on VCTRL, and the kit buffers and wire estimates left driving or loading
+nothing go with them. The tank therefore sees exactly what the product puts on it:
+
+- the bias cell's IB_VCO, so the tail follows the beta multiplier at every corner;
+- spd, enabled with the oscillator, tracking and holding on a 250 MHz REF from a kit buffer;
+- presc45 and swallow as `divider.spice` wires them, ASEL high, dividing through the read cycle;
+- cml_buf into 150 fF a side (cml_gate's input);
+- the product's 12 fF wire estimate on each of TP and TN.
+
+A point is one band and one control voltage. The tank starts from 0.1 V a side, the divider's reset
+is released at 0.1 ns, one REF pulse clocks its synchroniser and the next restarts it, so the
+prescaler divides from about 1.6 ns. The frequency is then read over one whole REF cycle, from
+the REF edge at spd at 1.72 ns to the next, as the oscillator's interpolated phase advance between
+the two edges. A point is refused if the frequency between 0.7 and 1.7 ns into the cycle and over
+its last nanosecond differ by more than 1 MHz, or if the prescaler gave fewer than 6 edges in the
+cycle. The sampler's track window shows as one oscillator cycle about 20 MHz fast, 0.45 ns after
+each REF edge, worth about 0.6 MHz on the cycle's mean; the rest of the cycle is flat within
+0.1 MHz, and a run of three REF cycles gave the same mean in each to 0.1 MHz.
+
+The bench measures only the window ends it needs. Each rate's band is found from both ends of one
+band (band 2 first, then a jump by half that band's range), and the second rate's first band is
+placed from the first's. A rate whose room above and below differ by more than the band step
+(measured between the two chosen bands) less 20 MHz has the neighbour on its short side checked.
+One more point at the 7.75 GHz lock point, on the line through its band's ends, gives VCTRL,
+K_vco, the amplitude and the tail current there. The loop model, the pfd bench and the lock bench
+use the same points and search (`oscillators`, `point`), and the model adds three control voltages
+inside each chosen band for its cubic.
+
 ## Figures
-
-From the oscillator bench (`benches/vco.py`) on the schematic, run through `signoff sim`. The real
-cml_buf and presc45 (netlists in build/cells at 21:00) load the tank, and spd is replaced by a 10 fF
-estimate on each side. There are 6 control points per band over 0.25 V to vdd-0.25 V.
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| margin_7g50_mhz | 74.4 | 105.5 | 62.7 |
-| band_7g50 | 5 | 2 | 7 |
-| kvco_7g50_mhz_per_v | -404 | -393 | -414 |
-| vctrl_7g50 (V) | 0.481 | 0.555 | 0.833 |
-| margin_7g75_mhz | 79.0 | 121.7 | 104.8 |
-| band_7g75 | 2 | 0 | 5 |
-| kvco_7g75_mhz_per_v | -482 | -434 | -447 |
-| vctrl_7g75 (V) | 0.761 | 0.618 | 0.749 |
-| amplitude_mv (differential peak) | 585 | 566 | 620 |
-| i_vcc_ma | 4.13 | 3.90 | 4.36 |
-| vce_max_v | 1.378 | 1.406 | 1.405 |
-| vbc_max_v | 0.212 | 0.013 | 0.317 |
-| ib_pin_v | 0.524 | 0.584 | 0.474 |
-| step_mhz (mean) | 127.6 | 125.5 | 129.6 |
-| range_min_mhz | 239.5 | 200.0 | 283.3 |
-
-At typical the bands span 7.112 to 8.245 GHz. The band step falls from 146 MHz (band 0 to 1) to
-106 MHz (band 6 to 7), because a fixed step of capacitance moves the frequency as f^3. Each run takes
-3.8-4.2 CPU minutes. presc45 triples the cost of a point (4.4 s against 1.5 s). Without presc45 a run
-takes 1.5-1.9 CPU minutes.
 
 Stress over the waveform, checked at slow and fast, bands 0 and 7, both window ends:
 - varactor |V_GS| stays at or below 1.22 V;
@@ -79,6 +85,31 @@ Stress over the waveform, checked at slow and fast, bands 0 and 7, both window e
   in, presc45 loaded the tank about 22 fF a side more than its 15 fF share of the estimate, and
   cml_buf about 12 fF less. We moved the pad three times to re-centre the plan between slow and fast.
 
+Failures of the bench itself, in the order met:
+
+- The whole loop ran 29 to 37 MHz below this bench's curve at every corner (lock bench,
+  loop_offset_mhz), so the band rows, the model's K_vco and lock voltage and the settling run's
+  oscillator were all read off the wrong curve. The bench fed the tank an ideal 50 uA, held REF low,
+  read 2.5 ns runs and left out the product's 12 fF wire estimate on TP and TN, which alone is worth
+  about 36 MHz at 60 MHz for each 20 fF a side. The deck is now `pipwake.spice` itself with the blocks
+  off the tank left out.
+- The first such deck failed its operating point (singular matrix at the helper's UP node). The wire
+  estimates on UP and DN stayed behind with pfd_dz and fll_cp gone, on nets with no other device.
+  Kit buffers and capacitors left driving or loading nothing are now dropped with the blocks.
+- A start from 0.25 V a side, to settle sooner, made the tank start about 70 MHz fast and still
+  drift 5 MHz over 3 ns, as the bases' 10 kohm and 200 fF bias recovered from the overdrive. A start
+  from 0.1 V a side, as the lock bench uses, settles to 0.2 MHz of the steady frequency by 1.7 ns.
+- With the divider's reset released at the operating point, presc45 did not run at all in the read
+  cycle: swallow holds it in reset until it retimes the release on a REF edge, and restarts it on the
+  next. Two REF pulses now come before the read cycle, and a point is refused unless the prescaler
+  gives at least 6 edges in it. Held or dividing, the prescaler moved the frequency by under 0.1 MHz.
+- The loaded tank costs 8 to 10 CPU seconds a nanosecond of loop at typical on an idle machine,
+  nearly all of it device evaluation (spd about a third, presc45 and swallow about half), as much as
+  the whole loop a step. Looser tolerances (reltol 2e-3, abstol 1e-10, vntol 1e-5) saved under 10 %.
+  The old sweep of 48 points in runs of three REF cycles would have taken about 40 CPU minutes a
+  corner, so each point now reads one REF cycle (5.9 ns of run) and the band search measures only
+  the points the rows need.
+
 ## Open
 
 - K_vco at the 7.75 GHz lock point is -482 MHz/V at typical, just past the +20 % bound (480). The
@@ -92,7 +123,5 @@ Stress over the waveform, checked at slow and fast, bands 0 and 7, both window e
   V_BC <= 0.4 V while the centre tap sits at VCC.
 - If VCTRL is driven to the VDD rail, segment 1 sees V_GS up to 1.45 V at fast. Inside the window it
   stays at 1.22 V or below.
-- spd is still an estimate. The plan moves about 60 MHz for each 20 fF a side, so it needs
-  re-centring with the pad once spd and the final presc45 are in.
-- The bias block's IB moves by -24 % to +42 % over temperature, and the tail follows it. This bench
-  feeds a fixed 50 uA.
+- The bias block's IB moves by -24 % to +42 % over temperature, and the tail follows it. The bench
+  now takes IB from the bias cell, but it has not been run at the temperature crossings.
