@@ -48,10 +48,13 @@ DRIFT_SPAN = 1.0e-9
 KICK_CLEAR = 0.7e-9         # the sampler's track window and its kick are over this long after E1
 PRESCALER_EDGES = 6         # at least, in the read cycle (about 7 at M = 31)
 
-# the product's blocks that never reach the tank: each leaves only its bias diode on the bias cell,
-# and the filter gives way to the bench's control voltage
+# the product's blocks that never reach the tank: each leaves only its bias diode on the bias cell
 OFF_TANK = {"xsscp": "sscp", "xfll": "fll_cp", "xpfd": None, "xdiv4": None, "xref4": None}
-CONTROL = "xlpf"
+# The bench sets the filter's inner node, so that the varactors still see the product's VCTRL with
+# its ripple. VCTRL starts above it by the dip that the tank's start takes from C2, as the lock
+# bench reads it, so that it does not relax through R1 in the read cycle.
+FILTER = "xlpf"
+DIP = 3e-3
 LOGIC = {"asel": 1, "vco_en": 1, "presc_en": 1, "win_clr": 0, "rstn": 1}
 
 # Tank resistance a side at resonance, for the behavioural oscillator's source resistance:
@@ -113,10 +116,10 @@ def loaded_product(product_text, cells_text):
         else:
             nets = instance_nets(lines[name], subckt_ports(cells_text, cell))
             replacements[name] = [f"* {cell}'s bias diode", *bias_diode(cells_text, cell, nets, name[1:])]
-    if CONTROL not in lines:
-        raise BenchError(f"product netlist has no {CONTROL}")
-    control = instance_nets(lines[CONTROL], subckt_ports(cells_text, "lpf"))
-    replacements[CONTROL] = [f"vcontrol {control['VCTRL']} {control['VSS']} {{control}}"]
+    if FILTER not in lines:
+        raise BenchError(f"product netlist has no {FILTER}")
+    control = instance_nets(lines[FILTER], subckt_ports(cells_text, "lpf"))
+    replacements[FILTER] = [lines[FILTER], f"vcontrol {control['NZ']} {control['VSS']} {{control}}"]
     text = substitute(product_text, replacements)
 
     out, body, ports, inside = [], [], [], False
@@ -129,7 +132,7 @@ def loaded_product(product_text, cells_text):
             kept = prune(body, ports)
             used = {net.lower() for line in kept for net in nets_of(line)}
             out += [".subckt pipwake_tank " + " ".join(ports), *kept, ".ends pipwake_tank"]
-            return "\n".join(out) + "\n", ports, used
+            return "\n".join(out) + "\n", ports, used, control["VCTRL"]
         elif inside and tokens and not tokens[0].startswith("*"):
             body.append(line)
         elif not inside:
@@ -151,7 +154,7 @@ def deck(header, netlist, band, vctrl):
     """One run: band code and control voltage held, the tank kicked at t = 0, trap at a fixed step.
     Returns the deck and the product's blocks that load the tank in it."""
     cells_text = Path(netlist).read_text(errors="replace")
-    tank, ports, used = loaded_product(PRODUCT.read_text(), cells_text)
+    tank, ports, used, vctrl_net = loaded_product(PRODUCT.read_text(), cells_text)
     levels = dict(LOGIC, b0=band & 1, b1=(band >> 1) & 1, b2=(band >> 2) & 1)
     level = {1: "{vdd}", 0: "0"}
     stop = FIRST_EDGE + T_REF + STOP_AFTER
@@ -178,9 +181,10 @@ def deck(header, netlist, band, vctrl):
     lines += ["xpll " + " ".join(pin if pin in used and pin in wired else "0" for pin in pins) + " pipwake_tank",
               "* cml_gate's input, as cml_buf's budget states",
               "coutp outp 0 150f", "coutn outn 0 150f",
-              f".ic v(xpll.tp)={{vcc+{KICK}}} v(xpll.tn)={{vcc-{KICK}}}",
+              f".ic v(xpll.tp)={{vcc+{KICK}}} v(xpll.tn)={{vcc-{KICK}}} v(xpll.{vctrl_net})={vctrl + DIP:.6g}",
               ".save v(xpll.tp) v(xpll.tn) v(ref) v(xpll.xdiv.prescaler_out) l.xpll.xcoil.l1#branch"
-              " l.xpll.xcoil.l2#branch v(xpll.xvco.emitter) v(xpll.xvco.base_p) v(xpll.ib_vco)",
+              " l.xpll.xcoil.l2#branch v(xpll.xvco.emitter) v(xpll.xvco.base_p) v(xpll.ib_vco)"
+              f" v(xpll.{vctrl_net})",
               ".options method=trap klu",
               f".tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}",
               ".control",
@@ -196,7 +200,8 @@ def deck(header, netlist, band, vctrl):
               "let vbc = v(xpll.xvco.base_p) - v(xpll.tp)",
               "let ve = v(xpll.xvco.emitter)",
               "let vib = v(xpll.ib_vco)",
-              "wrdata wave.txt vdiff vref vpre itank vce vbc ve vib",
+              f"let vctrl = v(xpll.{vctrl_net})",
+              "wrdata wave.txt vdiff vref vpre itank vce vbc ve vib vctrl",
               ".endc",
               ".end"]
     loads = sorted(name for name, line in
@@ -228,7 +233,7 @@ def read_cycle(t, vdiff, vref, vpre):
 
 def point(header, netlist, folder, band, vctrl):
     """Frequency over one REF cycle, differential peak, tail current and largest V_CE at one band
-    and control voltage."""
+    and control voltage. The point's vctrl is VCTRL's mean over the cycle, vctrl_set the one asked."""
     folder = Path(folder) / f"b{band}_v{vctrl:.4f}"
     text, loads = deck(header, netlist, band, vctrl)
     spice.run(text, folder, "vco")
@@ -241,8 +246,10 @@ def point(header, netlist, folder, band, vctrl):
     if cycle["prescaler_edges"] < PRESCALER_EDGES:
         raise BenchError(f"{where}: the prescaler gave {cycle['prescaler_edges']} edges in the cycle")
     late = (t >= cycle["first"]) & (t <= cycle["last"])
-    current = float(np.trapezoid(data["itank"][late], t[late]) / (t[late][-1] - t[late][0]))
-    return {"band": band, "vctrl": vctrl, "f_hz": cycle["f_hz"],
+    span = t[late][-1] - t[late][0]
+    current = float(np.trapezoid(data["itank"][late], t[late]) / span)
+    mean = float(np.trapezoid(data["vctrl"][late], t[late]) / span)
+    return {"band": band, "vctrl": mean, "vctrl_set": vctrl, "f_hz": cycle["f_hz"],
             "amplitude_v": 0.5 * float(vdiff[late].max() - vdiff[late].min()),
             "i_vcc_a": current, "vce_max_v": float(data["vce"][late].max()),
             "vbc_max_v": float(data["vbc"][late].max()), "ve_max_v": float(data["ve"][late].max()),
@@ -339,15 +346,19 @@ def band_points(header, netlist, folder, targets, jobs=JOBS):
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             found = list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
         for result in found:
-            results[(result["band"], result["vctrl"])] = result
+            results[(result["band"], result["vctrl_set"])] = result
         return [r["f_hz"] for r in found]
 
     chosen, _ = choose_bands(frequencies, targets, START_BAND)
     return chosen, results
 
 
+def rows_of(results, band):
+    return sorted((r for r in results.values() if r["band"] == band), key=lambda r: r["vctrl"])
+
+
 def curve(results, band):
-    rows = sorted((r for r in results.values() if r["band"] == band), key=lambda r: r["vctrl"])
+    rows = rows_of(results, band)
     return np.array([r["vctrl"] for r in rows]), np.array([r["f_hz"] for r in rows])
 
 
@@ -363,13 +374,13 @@ def oscillators(header, netlist, folder, targets, jobs=JOBS):
              if not any(b == band and abs(v - u) < 1e-6 for b, u in results)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for result in pool.map(lambda task: point(header, netlist, folder, *task), tasks):
-            results[(result["band"], result["vctrl"])] = result
+            results[(result["band"], result["vctrl_set"])] = result
     found = {}
     for target, band in chosen.items():
         vctrl, f = curve(results, band)
         if not f.min() <= target <= f.max():
             raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
-        rows = sorted((r for r in results.values() if r["band"] == band), key=lambda r: r["vctrl"])
+        rows = rows_of(results, band)
         found[target] = {
             "band": band,
             "vctrl": vctrl,
@@ -408,11 +419,11 @@ def main():
     vctrl, f = curve(results, band)
     nearest = int(np.argmin(np.abs(f - RATES["7g75"])))
     if 0 < nearest < f.size - 1 and abs(f[nearest] - RATES["7g75"]) <= LOCK_NEAR:
-        lock = results[(band, float(vctrl[nearest]))]
+        lock = rows_of(results, band)[nearest]
     else:
         guess = float(vctrl[0] + (RATES["7g75"] - f[0]) * (vctrl[-1] - vctrl[0]) / (f[-1] - f[0]))
         lock = point(header, netlist, folder, band, guess)
-        results[(band, guess)] = lock
+        results[(band, lock["vctrl_set"])] = lock
     write_csv(results.values(), folder / "tuning.csv")
 
     figures = {}

@@ -26,17 +26,22 @@ Ports: TP TN VCTRL B0 B1 B2 EN IB VCC VDD VSS (`cells/vco.sch`). The coil is `ne
 
 The oscillator bench (`benches/vco.py`) runs the tank as the product loads it. Its deck is
 `netlists/pipwake.spice` itself, with the blocks that never reach the tank left out (sscp, fll_cp,
-pfd_dz, div4, ref4): sscp and fll_cp leave their bias diodes on the bias cell, the filter gives way to
-the bench's control voltage on VCTRL, and the kit buffers and wire estimates left driving or loading
-nothing go with them. The tank therefore sees exactly what the product puts on it:
+pfd_dz, div4, ref4): sscp and fll_cp leave their bias diodes on the bias cell, and the kit buffers
+and wire estimates left driving or loading nothing go with them. The bench sets the control voltage
+on the filter's inner node NZ, so VCTRL keeps the product's lpf and wire estimate and carries the
+same ripple at the oscillator's harmonics as in the loop. The tank sees what the product puts on it:
 
 - the bias cell's IB_VCO, so the tail follows the beta multiplier at every corner;
 - spd, enabled with the oscillator, tracking and holding on a 250 MHz REF from a kit buffer;
 - presc45 and swallow as `divider.spice` wires them, ASEL high, dividing through the read cycle;
 - cml_buf into 150 fF a side (cml_gate's input);
-- the product's 12 fF wire estimate on each of TP and TN.
+- the product's 12 fF wire estimate on each of TP and TN;
+- the varactors on the product's VCTRL (lpf, 15 fF wire estimate), less the drains of sscp and fll_cp.
 
-A point is one band and one control voltage. The tank starts from 0.1 V a side, the divider's reset
+A point is one band and one control voltage. The tank starts from 0.1 V a side and VCTRL from 3 mV
+above NZ, the dip that the varactors take from C2 as the tank starts (the lock bench reads 2.9 to
+3.1 mV), so VCTRL does not relax through R1 during the read. A point's control voltage is VCTRL's
+mean over the read cycle, within a fraction of a millivolt of the one asked. The divider's reset
 is released at 0.1 ns, one REF pulse clocks its synchroniser and the next restarts it, so the
 prescaler divides from about 1.6 ns. The frequency is then read over one whole REF cycle, from
 the REF edge at spd at 1.72 ns to the next, as the oscillator's interpolated phase advance between
@@ -99,6 +104,12 @@ Failures of the bench itself, in the order met:
 - A start from 0.25 V a side, to settle sooner, made the tank start about 70 MHz fast and still
   drift 5 MHz over 3 ns, as the bases' 10 kohm and 200 fF bias recovered from the overdrive. A start
   from 0.1 V a side, as the lock bench uses, settles to 0.2 MHz of the steady frequency by 1.7 ns.
+- With VCTRL held by an ideal source, as the first cut of the new deck had it, the lock bench found
+  the loop 4.50 MHz below the curve at typical (commit cad0daa). In the loop the varactors' current
+  at the oscillator's harmonics gives VCTRL about 15 mV of ripple peak to peak through C2, and that
+  lowers the mean frequency: at band 2, 0.6 V the product's filter with NZ set gave 7.75786 GHz
+  against 7.76246 GHz with VCTRL held, at the same mean VCTRL. The bench now sets NZ and keeps the
+  product's filter.
 - With the divider's reset released at the operating point, presc45 did not run at all in the read
   cycle: swallow holds it in reset until it retimes the release on a REF edge, and restarts it on the
   next. Two REF pulses now come before the read cycle, and a point is refused unless the prescaler
