@@ -58,9 +58,9 @@ DIP = 3e-3
 LOGIC = {"asel": 1, "vco_en": 1, "presc_en": 1, "win_clr": 0, "rstn": 1}
 
 # Tank resistance a side at resonance, for the behavioural oscillator's source resistance:
-# R_side = pi * A_diff / (4 * I_tail), with A_diff = 0.580 V and I_tail = 3.93 mA through the coil's
-# centre tap at typical in this bench (tank_resistance_ohm).
-TANK_RESISTANCE = 116.0
+# R_side = pi * A_diff / (4 * I_tail), with A_diff = 0.583 V and I_tail = 4.00 mA through the coil's
+# centre tap at the typical 7.75 GHz point of this bench, 114.6 ohm (tank_resistance_ohm).
+TANK_RESISTANCE = 115.0
 
 
 # DECK

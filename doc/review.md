@@ -18,7 +18,7 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R11 divider restart far from the PFD's balance point | bench `settle` (no restart in the hand-over); bench `lock` (FB - REF in the ten cycles) | hand-over without a restart built; the preload, SLIP and relock are pending (standby) |
 | R12 hand-over before the helper settled | `make acquire` (hand-over after HACT and FLAG clear for 64 REF cycles, make before break, helper kept at DZ_f); bench `settle` (make before break, WIN hold and g_m return on transistors); bench `pfd` (HACT thresholds and margin) | HACT now set by UP and DN, so its threshold is the pump's; the acquisition hands over at 2.48 / 2.36 / 2.02 us (typical / slow / fast) with no helper pulse after the g_m return (settling note) |
 | R13 PFD on the prescaler's enable | bench `pfd` (`pulses_before_fb`, release runs) | own enable and release on the first FB built, 0 pulses before the first FB at every corner |
-| R14 tank amplitude follows the bias | vco and sampler benches from the bias cell | pending: corner work |
+| R14 tank amplitude follows the bias | vco and sampler benches from the bias cell | the vco bench takes IB from the bias cell (vco note); the sampler bench does not yet, and neither has run at the temperature crossings |
 | R15 window flag collapses at slow and cold | sampler bench at the slow-cold crossing | pending: corner work |
 | R16 pump offset at one control voltage | sampler bench over the control window | pending: corner work |
 | R17 pulse timed from REF's falling edge | sampler bench at 40 % and 60 % duty | pending: corner work |
@@ -32,3 +32,4 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R25 tail fit across the overshoot | `measure.response` (fit from twice the peak and past the g_m return's disturbance; tau and residual judged); `tests/test_measure.py` | built |
 | R26 budgets that could not hold | the speed note's table from one CI run; pending `ci_wall`, `settle_cpu`, `lock_cpu`, `model_cpu` | recorded |
 | R27 a start at the sampler's rest hides the hand-over; HACT's margin at fast | bench `settle` from the helper's state; bench `pfd` rows `hact_margin_up`, `hact_margin_dn` | built; margins 10.4 / 12.1, 15.2 / 15.6, 6.4 / 8.3 ps (typical, slow, fast; pfd note) |
+| R28 the oscillator bench's curve is not the product's | bench `vco` on `pipwake.spice` less the blocks off the tank (bias cell, spd on a running REF, the divider dividing, cml_buf, the wire estimates, the product's filter on VCTRL), one REF cycle a point; bench `lock`'s `loop_offset_mhz` | R28_STATUS |

@@ -62,6 +62,33 @@ inside each chosen band for its cubic.
 
 ## Figures
 
+From the schematic, `make bench B=vco C=CORNER` (that is, `signoff sim signoff/pipwake.toml vco
+--corner CORNER`) at commit 5f397e8. The machine was running other developers' simulations beside
+these (a load of about 9 on 8 cores), which inflates every CPU figure by an unknown share.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| margin_7g50_mhz | 126.5 | SLOW_M50 | FAST_M50 |
+| band_7g50 | 4 | SLOW_B50 | FAST_B50 |
+| margin_7g75_mhz | 136.3 | SLOW_M75 | FAST_M75 |
+| band_7g75 | 2 | SLOW_B75 | FAST_B75 |
+| range of the 7.50 / 7.75 GHz band (MHz) | 256.5 / 277.6 | SLOW_R | FAST_R |
+| vctrl_7g75 (V) | 0.618 | SLOW_V | FAST_V |
+| kvco_7g75_mhz_per_v | -425 | SLOW_K | FAST_K |
+| step_mhz (between the two chosen bands) | 124.6 | SLOW_S | FAST_S |
+| amplitude_mv (differential peak at the 7.75 GHz point) | 583 | SLOW_A | FAST_A |
+| i_vcc_ma (tail, through the coil's centre tap) | 4.00 | SLOW_I | FAST_I |
+| tank_resistance_ohm | 114.6 | SLOW_T | FAST_T |
+| vce_max_v / vbc_max_v | 1.411 / 0.146 | SLOW_VCE | FAST_VCE |
+| ib_pin_v | 0.522 | SLOW_IB | FAST_IB |
+| drift_max_mhz (in any read cycle) | 0.48 | SLOW_D | FAST_D |
+| points run | 5 | SLOW_P | FAST_P |
+| cpu_s | 241 | SLOW_C | FAST_C |
+
+The lock bench at typical (`make bench B=lock C=typical`, LOCK_COMMIT) puts the whole loop
+LOCK_OFFSET MHz from this curve (loop_offset_mhz), with VCTRL at lock LOCK_V V. At cad0daa, with
+VCTRL held by an ideal source, it read -4.50 MHz and 0.620 V.
+
 Stress over the waveform, checked at slow and fast, bands 0 and 7, both window ends:
 - varactor |V_GS| stays at or below 1.22 V;
 - an off bank switch sees V_GD down to -0.89 V and V_DS up to 0.56 V;
@@ -123,7 +150,8 @@ Failures of the bench itself, in the order met:
 
 ## Open
 
-- K_vco at the 7.75 GHz lock point is -482 MHz/V at typical, just past the +20 % bound (480). The
+- K_vco at the 7.75 GHz lock point read -482 MHz/V at typical on the old bench's curve, just past the
+  +20 % bound (480); the loaded curve gives -425 MHz/V there, read on the line between two points. The
   slope peaks at -480 to -560 MHz/V in bands 0-2 at VCTRL 0.6-0.85 V and drops to -250 to -350
   below 0.37 V, where the first segment cannot be biased below VSS. The fix is a narrower third
   segment or biases spread to about 0, 0.3 and 0.6 V.
@@ -132,6 +160,17 @@ Failures of the bench itself, in the order met:
 - The amplitude is 0.28-0.31 V a side, below the interface's 0.5-0.7 V. With a Q = 10 coil of 0.6 nH
   and 4 mA, the tank gives about 115 ohm a side. More swing would break V_CE <= 1.5 V or
   V_BC <= 0.4 V while the centre tap sits at VCC.
+- The trap's own frequency error at the 2.5 ps step is about -9 MHz at 7.75 GHz. At band 2, 0.6 V
+  (typical, VCTRL held) a 1.25 ps step read 7.76920 GHz against 7.76246 GHz, and the error goes
+  as the step squared (the trap's phase error per step gives -9.6 MHz). The lock bench runs the
+  same step, so loop_offset_mhz does not see it, but the band edges and so the band rows carry it:
+  the bands of the schematic sit about 9 MHz higher than the bench reads.
+- sscp's output gate and fll_cp's drains on VCTRL are left out of the bench with their blocks. They
+  add to C2 and so lower VCTRL's ripple a little.
+- The bench meets its 4 CPU minutes only at typical, where 5 points serve (SLOW_P at slow, FAST_P at
+  fast). A point costs 45 to 60 CPU seconds, as the whole loop costs a step. The loop model, the
+  pfd bench and the lock bench draw on the same points: the model's curves take about 11 points a
+  corner, the pfd bench's K_vco about 7 (one at a time) and the lock bench's curve about 7.
 - If VCTRL is driven to the VDD rail, segment 1 sees V_GS up to 1.45 V at fast. Inside the window it
   stays at 1.22 V or below.
 - The bias block's IB moves by -24 % to +42 % over temperature, and the tail follows it. The bench
