@@ -40,7 +40,7 @@ RESTART_EDGE = 0.6e-9
 FIRST_EDGE = 1.6e-9         # E1 at the source: the amplitude has settled by then
 REF_RISE = 60e-12
 STOP_AFTER = 0.3e-9         # past E2 at the source, which reaches spd about 0.12 ns later
-KICK = 0.1                  # V a side at t = 0, so that the tank starts at once
+KICK = 4e-3                 # A across the tank for 30 ps at t = 0 (about 0.2 V), so that it starts at once
 
 # checks on each run
 DRIFT_LIMIT = 1e6           # Hz between the cycle's second quarter and its last
@@ -103,8 +103,8 @@ def prune(body, ports):
 
 
 def loaded_product(product_text, cells_text):
-    """The product netlist with the blocks off the tank left out, renamed pipwake_tank, and the
-    ports that now reach nothing."""
+    """The product netlist with the blocks off the tank left out, renamed pipwake_tank with the tank's
+    two nodes as its last ports, the nets that it still uses and VCTRL's net."""
     lines = {line.split()[0].lower(): line for line in logical_lines(product_text)
              if line.split() and line.split()[0][0] in "xX"}
     replacements = {}
@@ -119,6 +119,9 @@ def loaded_product(product_text, cells_text):
     if FILTER not in lines:
         raise BenchError(f"product netlist has no {FILTER}")
     control = instance_nets(lines[FILTER], subckt_ports(cells_text, "lpf"))
+    if "xcoil" not in lines:
+        raise BenchError("product netlist has no xcoil")
+    coil = device_nodes(lines["xcoil"])[1]
     replacements[FILTER] = [lines[FILTER], f"vcontrol {control['NZ']} {control['VSS']} {{control}}"]
     text = substitute(product_text, replacements)
 
@@ -131,7 +134,7 @@ def loaded_product(product_text, cells_text):
         elif inside and tokens and tokens[0].lower() == ".ends":
             kept = prune(body, ports)
             used = {net.lower() for line in kept for net in nets_of(line)}
-            out += [".subckt pipwake_tank " + " ".join(ports), *kept, ".ends pipwake_tank"]
+            out += [".subckt pipwake_tank " + " ".join(ports + coil[:2]), *kept, ".ends pipwake_tank"]
             return "\n".join(out) + "\n", ports, used, control["VCTRL"]
         elif inside and tokens and not tokens[0].startswith("*"):
             body.append(line)
@@ -178,11 +181,14 @@ def deck(header, netlist, band, vctrl):
     lines += [f"v{name} {name} 0 {level[value]}" for name, value in levels.items() if name in used]
     wired = {"vcc", "vdd", "ref", "div_rstn", "outp", "outn", "win", *levels}
     # ports left reaching nothing, and VSS, go to ground
-    lines += ["xpll " + " ".join(pin if pin in used and pin in wired else "0" for pin in pins) + " pipwake_tank",
+    lines += ["xpll " + " ".join(pin if pin in used and pin in wired else "0" for pin in pins)
+              + " tank_p tank_n pipwake_tank",
+              "* kick across the tank at t = 0: a start from a preset voltage stopped the fast corner",
+              f"ikick tank_p tank_n pulse(0 {KICK:.4g} 0 10p 10p 30p 1)",
               "* cml_gate's input, as cml_buf's budget states",
               "coutp outp 0 150f", "coutn outn 0 150f",
-              f".ic v(xpll.tp)={{vcc+{KICK}}} v(xpll.tn)={{vcc-{KICK}}} v(xpll.{vctrl_net})={vctrl + DIP:.6g}",
-              ".save v(xpll.tp) v(xpll.tn) v(ref) v(xpll.xdiv.prescaler_out) l.xpll.xcoil.l1#branch"
+              f".ic v(xpll.{vctrl_net})={vctrl + DIP:.6g}",
+              ".save v(tank_p) v(tank_n) v(ref) v(xpll.xdiv.prescaler_out) l.xpll.xcoil.l1#branch"
               " l.xpll.xcoil.l2#branch v(xpll.xvco.emitter) v(xpll.xvco.base_p) v(xpll.ib_vco)"
               f" v(xpll.{vctrl_net})",
               ".options method=trap klu",
@@ -191,13 +197,13 @@ def deck(header, netlist, band, vctrl):
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              "let vdiff = v(xpll.tp) - v(xpll.tn)",
+              "let vdiff = v(tank_p) - v(tank_n)",
               "let vref = v(ref)",
               "let vpre = v(xpll.xdiv.prescaler_out)",
               "* the tail current, through the coil's centre tap",
               "let itank = l.xpll.xcoil.l2#branch - l.xpll.xcoil.l1#branch",
-              "let vce = v(xpll.tp) - v(xpll.xvco.emitter)",
-              "let vbc = v(xpll.xvco.base_p) - v(xpll.tp)",
+              "let vce = v(tank_p) - v(xpll.xvco.emitter)",
+              "let vbc = v(xpll.xvco.base_p) - v(tank_p)",
               "let ve = v(xpll.xvco.emitter)",
               "let vib = v(xpll.ib_vco)",
               f"let vctrl = v(xpll.{vctrl_net})",
