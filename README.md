@@ -28,8 +28,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 
 | figure | limit | value | run | from |
 |---|---|---|---|---|
-| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 76.1 MHz (slow), 98.7 (typical), 86.5 (fast) | bench `vco`, every corner | schematic |
-| 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 109.0 MHz (slow), 107.2 (typical), 130.2 (fast) | bench `vco`, every corner | schematic |
+| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 57.3 MHz (slow), 128.1 (typical), 119.5 (fast) | bench `vco` with the product's loads on the tank, signoff sim at 1480909 (slow at 5f397e8); see `doc/notes/vco.md` | schematic |
+| 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 76.1 MHz (slow), 138.1 (typical), 130.0 (fast) | the same runs | schematic |
 | prescaler divides by 4 at 9 GHz | 4 within 0.001 | 3.99995 | bench `presc`, slow (125 C) | schematic |
 | prescaler divides by 5 at 9 GHz | 5 within 0.001 | 4.99997; 4.99994 worst of 8 mismatch samples | bench `presc`, slow (125 C) | schematic |
 | power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of e8a9199) | schematic |

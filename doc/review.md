@@ -32,4 +32,4 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R25 tail fit across the overshoot | `measure.response` (fit from twice the peak and past the g_m return's disturbance; tau and residual judged); `tests/test_measure.py` | built |
 | R26 budgets that could not hold | the speed note's table from one CI run; pending `ci_wall`, `settle_cpu`, `lock_cpu`, `model_cpu` | recorded |
 | R27 a start at the sampler's rest hides the hand-over; HACT's margin at fast | bench `settle` from the helper's state; bench `pfd` rows `hact_margin_up`, `hact_margin_dn` | built; margins 10.4 / 12.1, 15.2 / 15.6, 6.4 / 8.3 ps (typical, slow, fast; pfd note) |
-| R28 the oscillator bench's curve is not the product's | bench `vco` on `pipwake.spice` less the blocks off the tank (bias cell, spd on a running REF, the divider dividing, cml_buf, the wire estimates, the product's filter on VCTRL), one REF cycle a point; bench `lock`'s `loop_offset_mhz` | R28_STATUS |
+| R28 the oscillator bench's curve is not the product's | bench `vco` on `pipwake.spice` less the blocks off the tank (bias cell, spd on a running REF, the divider dividing, cml_buf, the wire estimates, the product's filter on VCTRL), one REF cycle a point; bench `lock`'s `loop_offset_mhz` | the loop runs 0.20 MHz above the bench's curve at typical (lock bench at 5f397e8, against 35.9 MHz below before); lock not run at slow or fast; band rows met at every corner on the new curve; the bench takes 253 to 418 CPU s a corner against 240 (vco note) |

@@ -38,7 +38,8 @@ same ripple at the oscillator's harmonics as in the loop. The tank sees what the
 - the product's 12 fF wire estimate on each of TP and TN;
 - the varactors on the product's VCTRL (lpf, 15 fF wire estimate), less the drains of sscp and fll_cp.
 
-A point is one band and one control voltage. The tank starts from 0.1 V a side and VCTRL from 3 mV
+A point is one band and one control voltage. A 4 mA, 30 ps current pulse across the tank starts it
+(the bench's copy of the product brings TP and TN out as two extra ports for it), and VCTRL starts 3 mV
 above NZ, the dip that the varactors take from C2 as the tank starts (the lock bench reads 2.9 to
 3.1 mV), so VCTRL does not relax through R1 during the read. A point's control voltage is VCTRL's
 mean over the read cycle, within a fraction of a millivolt of the one asked. The divider's reset
@@ -63,33 +64,40 @@ inside each chosen band for its cubic.
 ## Figures
 
 From the schematic, `make bench B=vco C=CORNER` (that is, `signoff sim signoff/pipwake.toml vco
---corner CORNER`) at commit 5f397e8. The machine was running other developers' simulations beside
-these (a load of about 9 on 8 cores), which inflates every CPU figure by an unknown share.
+--corner CORNER`): typical and fast at commit 1480909 (tank started by a current pulse), slow at
+commit 5f397e8 (tank started from 0.1 V a side, the only difference). The machine was running other
+developers' simulations beside these (a load of about 9 on 8 cores), which inflates every CPU figure
+by an unknown share. Both rows are met at every corner. At slow the loaded curve leaves 7.75 GHz
+76 MHz from the top of band 0, the highest band, and V_CE reaches 1.489 V against the 1.5 V rule.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| margin_7g50_mhz | 126.5 | SLOW_M50 | FAST_M50 |
-| band_7g50 | 4 | SLOW_B50 | FAST_B50 |
-| margin_7g75_mhz | 136.3 | SLOW_M75 | FAST_M75 |
-| band_7g75 | 2 | SLOW_B75 | FAST_B75 |
-| range of the 7.50 / 7.75 GHz band (MHz) | 256.5 / 277.6 | SLOW_R | FAST_R |
-| vctrl_7g75 (V) | 0.618 | SLOW_V | FAST_V |
-| kvco_7g75_mhz_per_v | -425 | SLOW_K | FAST_K |
-| step_mhz (between the two chosen bands) | 124.6 | SLOW_S | FAST_S |
-| amplitude_mv (differential peak at the 7.75 GHz point) | 583 | SLOW_A | FAST_A |
-| i_vcc_ma (tail, through the coil's centre tap) | 4.00 | SLOW_I | FAST_I |
-| tank_resistance_ohm | 114.6 | SLOW_T | FAST_T |
-| vce_max_v / vbc_max_v | 1.411 / 0.146 | SLOW_VCE | FAST_VCE |
-| ib_pin_v | 0.522 | SLOW_IB | FAST_IB |
-| drift_max_mhz (in any read cycle) | 0.48 | SLOW_D | FAST_D |
-| points run | 5 | SLOW_P | FAST_P |
-| cpu_s | 241 | SLOW_C | FAST_C |
+| margin_7g50_mhz | 128.1 | 57.3 | 119.5 |
+| band_7g50 | 4 | 1 | 7 |
+| margin_7g75_mhz | 138.1 | 76.1 | 130.0 |
+| band_7g75 | 2 | 0 | 5 |
+| range of the 7.50 / 7.75 GHz band (MHz) | 257.7 / 278.8 | 241.1 / 253.0 | 277.6 / 295.8 |
+| vctrl_7g75 (V) | 0.621 | 0.478 | 0.597 |
+| kvco_7g75_mhz_per_v | -427 | -429 | -401 |
+| step_mhz (between the two chosen bands) | 124.7 | 136.3 | 106.4 |
+| amplitude_mv (differential peak at the 7.75 GHz point) | 583 | 651 | 605 |
+| i_vcc_ma (tail, through the coil's centre tap) | 4.00 | 4.34 | 4.11 |
+| tank_resistance_ohm | 114.4 | 117.8 | 115.5 |
+| vce_max_v / vbc_max_v | 1.370 / 0.136 | 1.489 / 0.023 | 1.391 / 0.179 |
+| ib_pin_v | 0.522 | 0.611 | 0.470 |
+| drift_max_mhz (in any read cycle) | 0.53 | 0.43 | 0.54 |
+| points run | 5 | 8 | 6 |
+| cpu_s | 253 | 418 | 391 |
 
-The lock bench at typical (`make bench B=lock C=typical`, LOCK_COMMIT) puts the whole loop
-LOCK_OFFSET MHz from this curve (loop_offset_mhz), with VCTRL at lock LOCK_V V. At cad0daa, with
-VCTRL held by an ideal source, it read -4.50 MHz and 0.620 V.
+The lock bench at typical (`make bench B=lock C=typical`, commit 5f397e8, schematic) puts the whole
+loop 0.20 MHz above the curve of that commit (loop_offset_mhz = +0.195), with VCTRL at lock 0.620 V
+against the 0.618 V that the vco bench gave there. The current-pulse start of 1480909 reads 1.3 MHz
+higher at band 2, 0.6 V (design failures, below), so against today's curve the loop should sit about
+1.1 MHz below it; the lock bench was not run again to show it. At cad0daa, with VCTRL held by an
+ideal source, it read -4.50 MHz. Before this bench the loop ran 35.9 MHz below the curve at typical (loop note). The lock bench was
+not run at slow or fast.
 
-Stress over the waveform, checked at slow and fast, bands 0 and 7, both window ends:
+Stress over the waveform, checked on the earlier bench at slow and fast, bands 0 and 7, both window ends:
 - varactor |V_GS| stays at or below 1.22 V;
 - an off bank switch sees V_GD down to -0.89 V and V_DS up to 0.56 V;
 - an on switch sees V_GS of 1.26 V;
@@ -137,6 +145,11 @@ Failures of the bench itself, in the order met:
   lowers the mean frequency: at band 2, 0.6 V the product's filter with NZ set gave 7.75786 GHz
   against 7.76246 GHz with VCTRL held, at the same mean VCTRL. The bench now sets NZ and keeps the
   product's filter.
+- At fast the start from 0.1 V a side, preset on TP and TN as the lock bench does, stopped on a time
+  step too small in cml_buf's input npn 55 ps into the run (band 5, VCTRL 1.01 V), as the old bench's
+  preset start once did. The tank is now started by a current pulse. At typical, band 2, 0.6 V it
+  reads 7.75921 GHz against 7.75786 GHz from the preset start, with 0.43 MHz of drift left in the
+  read cycle against 0.03 MHz: the pulse leaves the tank further from its final amplitude.
 - With the divider's reset released at the operating point, presc45 did not run at all in the read
   cycle: swallow holds it in reset until it retimes the release on a REF edge, and restarts it on the
   next. Two REF pulses now come before the read cycle, and a point is refused unless the prescaler
@@ -167,10 +180,14 @@ Failures of the bench itself, in the order met:
   the bands of the schematic sit about 9 MHz higher than the bench reads.
 - sscp's output gate and fll_cp's drains on VCTRL are left out of the bench with their blocks. They
   add to C2 and so lower VCTRL's ripple a little.
-- The bench meets its 4 CPU minutes only at typical, where 5 points serve (SLOW_P at slow, FAST_P at
-  fast). A point costs 45 to 60 CPU seconds, as the whole loop costs a step. The loop model, the
-  pfd bench and the lock bench draw on the same points: the model's curves take about 11 points a
-  corner, the pfd bench's K_vco about 7 (one at a time) and the lock bench's curve about 7.
+- The bench misses its 4 CPU minutes: 253, 418 and 391 CPU s at typical, slow and fast, with 5, 8
+  and 6 points. A point costs 45 to 60 CPU seconds, as the whole loop costs a step. Three attempts
+  went into it: looser tolerances (under 10 %), one REF cycle a point with a search over window ends
+  only (48 points down to 5 to 8), and placing the first band from one point at the start band's
+  centre, which at typical also serves as the lock point. Fewer points would leave a rate's band
+  unchecked or its lock point unread. The loop model, the pfd bench and the lock bench draw on the
+  same points: the model's curves take about 11 points a corner, the pfd bench's K_vco about 7 (one
+  at a time) and the lock bench's curve 7, where each took about 8 CPU seconds before.
 - If VCTRL is driven to the VDD rail, segment 1 sees V_GS up to 1.45 V at fast. Inside the window it
   stays at 1.22 V or below.
 - The bias block's IB moves by -24 % to +42 % over temperature, and the tail follows it. The bench
