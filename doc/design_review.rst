@@ -301,4 +301,4 @@ Third and fourth reviews
      - The vco bench biases and loads the tank as the product does (bias cell, REF running, the
        prescaler dividing, wire loads), long enough for the amplitude to settle; its curve within
        5 MHz of the whole loop's.
-     - pending (the vco bench as the product loads it)
+     - bench ``vco`` (the product's netlist around the tank); bench ``lock`` (``loop_offset_mhz``)

@@ -185,9 +185,37 @@ start, while the model's helper rests 47 ps from the sampler's rest (its helper_
 sampler bench's rest point and the replica) and settles from there in 0.23 us. At fast it is the
 other way round. The acquisition runs above hand over with the sampler 36 to 50 ps from its rest,
 so the helper in the loop rests some 15 to 20 ps from `replica - latency`, on the side it comes
-from. Starting both sides at the helper's measured rest, and the model's sampler by its
-charge-against-phase curve, are the open fixes; no attempt at the agreement has been made on this
-bench yet.
+from. The attempts below take up both.
+
+### Attempts at the agreement rows
+
+All four read the same transistor record: bench `settle`'s stage run at typical with the code of
+7482a0f (`python3 model/corner.py settle` on signoff's typical header and cells, outside signoff
+after a `signoff sim` of 598858d was stopped by its 60 minutes on a loaded machine). Its transistor
+figures repeat the CI run of e8a9199 to the digit shown: step -67.29 ps, 5 % at 0.638 us, overshoot
+19.4 %, settle_us 0.783, tail tau 0.432 us (accepted), 0 helper pulses; cpu_s 4980 with eight
+other runs on the machine. Each attempt replays the model on that record (the stage's own replay,
+or the same functions run offline on its stored record and parameters).
+
+| attempt | model | model step, to 5 %, overshoot | agree_settle, agree_overshoot |
+|---|---|---|---|
+| before (CI run of e8a9199) | from its own helper's rest, sine sampler, I_fll past DZ_h, C2 with the varactors | -50.3 ps, 0.232 us, 0.4 % | 63.7 %, 97.9 % |
+| 1 (598858d, offline) | from the start that gives it the transistors' step, the same laws (rebuilt from 7482a0f's block runs: K_ss from the curve's first harmonic, 0.672 uA/rad, C2 with the varactors alone) | +59.9 ps, 0.705 us, 20.9 % | 10.4 %, 7.8 % |
+| 2 (offline) | as 1, with the sampler's measured curve | +59.8 ps, 0.639 us, 20.1 % | 0.1 %, 3.5 % |
+| 3 (7482a0f, the stage's own figures) | as 2, with the helper's held charge and flag thresholds and C2 with everything on VCTRL | +41.4 ps, 0.697 us, 115 % | 9.3 %, 494 % |
+| 4 (682ea80, offline) | as 3, with the model's helper balanced at that start | +67.3 ps, 0.620 us, 17.2 % | 2.9 %, 11.4 % |
+
+The model's step is in its own sense (the oscillator's lead), so the transistors' -67.3 ps of
+crossing delay is +67.3 ps there. The start lies within about 3 ps of the sampler's unstable zero
+in both loops, so which rest each falls to, and how slowly it leaves, turns on picoseconds. In
+attempts 1 and 2 the model lands 7 ps short of the transistors' step; in attempt 3 its helper,
+whose own rest lies 20 ps from that start (its helper_offset is -47.2 ps against the 67.3 ps the
+whole loop shows), fires a held pulse of 17 to 19 fC during make-before-break and sends it to the
+other rest. The transistor run starts at its helper's balance by construction, so attempt 4 starts
+the model's helper there too: the model then replays the transistors' start in both its sampler's
+error and its helper's, and meets both rows at typical. Bench `settle` runs attempt 4 (682ea80);
+slow and fast are read in CI. What remains is the model's helper_offset itself, 20 ps off the whole
+loop's at typical, which comes from the sampler bench's rest rather than the loop's.
 
 ## The acquisition run
 
@@ -339,6 +367,17 @@ needs the helper's 2.5 us at about 150 steps a REF cycle, and each step loads ab
 devices. The row stays in the pending list with its best figure (3373 s at typical, CI run of
 2c6d4e9).
 
+
+### Cost of the settling run
+
+The stage run of 7482a0f took 4980 CPU s at typical beside eight other ngspice runs, against 2503 s
+in the CI run of e8a9199. Its transistor run is unchanged (2.1 us of loop, 46.4 k steps a
+microsecond); the block runs grew with the model's measured laws (a sampler sweep of 12 REF delays,
+the held-charge run, the loaded filter) to 1007 CPU s at typical on the same machine, and the vco
+points that follow the product's loading cost about 50 s each against 8. The run's length is set
+by the start: it lies within 3 ps of the sampler's unstable zero at typical, so WIN holds until
+1.3 us. The bench is listed first in the configuration so that CI starts it at once. No attempt
+at its CPU was made on this bench beyond that; the row stays in the pending list (`settle_cpu`).
 
 ## Kept from the step bench
 
