@@ -273,6 +273,24 @@ against the transistors' 2.467 us at typical (10 % late), hands over with a 58.5
 settles to 2 ps at 3.250 us against 2.874 (offline run of `model_acquire` at 7482a0f on the block
 runs of that commit, the transistors' figures from the table above, their g_m return delay of
 0.896 us).
+### Results of `make acquire` with the model beside
+
+`make acquire C=corner` at 7482a0f (pfd_dz of 1a6cd54, the vco bench before it followed the
+product's loading), the three corners side by side with other runs on the machine. The transistor
+figures repeat the table above within a few picoseconds; the model's are from the same block runs.
+
+| corner | helper quiet: transistors / model | settled to 2 ps: transistors / model | step at the hand-over: transistors / model (its own sense) | overshoot | cpu_s |
+|---|---|---|---|---|---|
+| typical | 2.467 / 2.709 us (+9.8 %) | 2.869 / 3.250 us (+13.3 %) | -50.1 / +58.5 ps | 13.7 / 10.1 % | 7784 s |
+| slow | 2.339 / 2.277 us (-2.7 %) | 2.573 / 2.579 us (+0.2 %) | -39.9 / +56.5 ps | 9.1 / 8.4 % | 7391 s |
+| fast | 2.003 / 2.373 us (+18.5 %) | 2.244 / 2.759 us (+23.0 %) | -35.9 / +44.7 ps | 11.2 / 9.3 % | 7902 s |
+
+The model hands over under the product's rule at every corner, and its helper-quiet time lies
+within the 20 % aim at every corner. Its settling time misses the aim at fast by 3 points: the
+model's helper goes quiet 0.37 us late there, and it hands over 9 ps further from the sampler's
+rest (its helper_offset, from the sampler bench's rest, again differs from the whole loop's). The
+miss is in the pending list (`acquire_model_fast`).
+
 ### Earlier acquisition runs
 
 These ran as bench `settle` before it started at the hand-over, and stopped once the phase had held
