@@ -127,6 +127,30 @@ The bench takes 14 to 15 CPU minutes a corner in the CI run of 2f2d004 (856, 861
 minutes each, side by side) and the 26 vco points. The miss is in the pending list (`model_cpu`);
 a sampler sweep of fewer REF delays for the model is the first cut to try.
 
+## Failure: bandwidth above 5 MHz at slow
+
+The CI run of 2da3de8 (`.ci/run` on a fresh clone) read bandwidth 5.49 / 5.14 MHz at slow (7.50 /
+7.75 GHz), peaking 1.09 / 0.89 dB, against the row's 5 MHz, which it had met before (4.36 MHz at
+7.75 GHz). Typical gave 3.58 / 4.29 MHz and fast 3.41 / 3.77 MHz. Two changes of that landing
+move it together:
+
+- K_ss is now the slope of the sampler's measured curve at its rest, which the sine fit read
+  15 to 18 % low.
+- The vco bench now loads the tank as the product does. At slow, 7.50 GHz moved from band 2 at
+  0.485 V to band 1 at 0.745 V, and the tank swings 321 mV a side at 7.75 GHz against 279.
+
+The sampler's run at the higher lock voltage and swing gives K_ss 0.995 / 0.948 uA/rad at slow,
+against 0.789 / 0.824 in the run of ad509fe. The crossover is then 3.40 MHz with 54 degrees of
+margin at 7.50 GHz.
+
+The loop's gain must come down by about 12 % at slow without leaving 2 MHz at fast (3.41 MHz
+there). Two ways to do it:
+
+- a sampler gain that does not rise with the tank's swing at slow;
+- a smaller R1, which costs peaking, 1.09 dB at fast and limit 1.5.
+
+Neither is built yet.
+
 ## Planted fault
 
 `tests/faults/sscp_fixed_leg_ratio.patch`, a `[[fault]]` that signoff plants in a copy of the
