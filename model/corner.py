@@ -147,6 +147,12 @@ def model_controls(moments, shift, vdd=timedomain.VDD):
             "g2": rising(handover) + [(back, vdd), (back + CONTROL_EDGE, 0.0)]}
 
 
+def relative_pct(model, transistors):
+    """|model - transistors| over transistors, in %; NaN (left out, so its row fails as
+    unmeasured) when the transistors' figure is zero, such as a response with no overshoot."""
+    return abs(model - transistors) / transistors * 100 if transistors != 0 else float("nan")
+
+
 def same_step_start(initial, model_step, transistor_step):
     """The model's starting phase (s) that gives it the transistor run's step, from a first run
     that started at initial and stepped by model_step. The two read phase in opposite senses: the
@@ -321,8 +327,7 @@ def settle():
           or not np.isfinite(transistor_settle)
           or not np.isfinite(model_read["settle_5pct"]) else [
             ("agree_settle_pct", abs(model_read["settle_5pct"] - transistor_settle) / transistor_settle * 100),
-            ("agree_overshoot_pct", abs(model_read["overshoot_pct"] - transistors["overshoot_pct"])
-             / transistors["overshoot_pct"] * 100)]),
+            ("agree_overshoot_pct", relative_pct(model_read["overshoot_pct"], transistors["overshoot_pct"]))]),
         ("model_cpu_s", record.cpu_s),
         ("cpu_s", cpu_seconds()),
     ]

@@ -84,3 +84,8 @@ def test_helper_events_read_each_side_at_its_own_threshold():
     rest = -params.helper_offset
     record = type("Record", (), {"error": np.array([rest + 13e-12, rest + 15e-12, rest - 16e-12, rest - 18e-12])})
     assert list(corner.helper_events(params, record)) == [False, True, False, True]
+
+
+def test_relative_pct_is_left_out_against_a_zero():
+    assert corner.relative_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert np.isnan(corner.relative_pct(0.5, 0.0))
