@@ -285,11 +285,18 @@ def settle():
     # rest some 20 ps further apart than the whole loop's, and the rows compare the response to
     # one start, not where each loop rests
     end = series["edges"][-1]
-    rest_read, _, _, _ = model_replay(params, folder / "timedomain_rest", moments, offset_hz, end, tau)
-    initial = same_step_start(-params.helper_offset, rest_read["step"], transistors["step_ps"] * 1e-12)
-    replayed = dataclasses.replace(params, helper_offset=-initial)
-    model_read, model_flags, record, shift = model_replay(replayed, folder / "timedomain", moments, offset_hz,
-                                                          end, tau, initial)
+    ahead = [*m["figures"], *replica, ("helper_rest_ps", helper_rest * 1e12), ("start_offset_mhz", offset_hz / 1e6),
+             ("slow_pole_tau_us", tau * 1e6), *transistors.items()]
+    try:
+        rest_read, _, _, _ = model_replay(params, folder / "timedomain_rest", moments, offset_hz, end, tau)
+        initial = same_step_start(-params.helper_offset, rest_read["step"], transistors["step_ps"] * 1e-12)
+        replayed = dataclasses.replace(params, helper_offset=-initial)
+        model_read, model_flags, record, shift = model_replay(replayed, folder / "timedomain", moments,
+                                                              offset_hz, end, tau, initial)
+    except measure.NotSettled as error:
+        # the transistors' rows stand; the agreement rows are left out and fail as unmeasured
+        sys.stderr.write(f"settle: the model beside the run was not read: {error}\n".replace("=", " is "))
+        return [*ahead, ("model_not_read", 1), ("cpu_s", cpu_seconds())]
 
     # both responses in steps of their own, from the hand-over, for the plot
     after, phase = settling.after_handover(series, moments["handover"])
