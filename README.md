@@ -40,8 +40,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | jitter-transfer peaking, both rates | at most 1.5 dB | 0.88 / 0.80 dB (typical), 0.73 / 0.64 (slow), 1.08 / 1.00 (fast) | bench `model`, every corner, the same runs | linear model, every parameter from the schematic at the corner |
 | settling to 2 ps of the tail-fitted final value, from the state the helper leaves (FB at the helper's rest, the largest frequency error the 64-cycle rule admits) through make-before-break, the WIN hold and the g_m return | at most 5 us | 0.784 us (typical), 1.256 (slow), 0.207 (fast); the helper pump quiet for 200 REF cycles after the g_m return at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of e8a9199 | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
-| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | missed: 63.7 % (typical), 360 % (fast), not printed at slow; the two start at different distances from the sampler's unstable point; pending | bench `settle`, CI run of e8a9199 | schematic with behavioural oscillator and dividers, against the time-domain model |
-| the same, overshoot | at most 20 % apart | missed: 97.9 % (typical: 19.4 % transistors, 0.4 % model), 330 % (fast), not printed at slow; pending | bench `settle`, CI run of e8a9199 | schematic with behavioural oscillator and dividers, against the time-domain model |
+| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 4.7 % at typical (0.686 against 0.655 us); slow and fast stopped in that run and are open; pending | bench `settle`, CI run of 2da3de8 | schematic with behavioural oscillator and dividers, against the time-domain model |
+| the same, overshoot | at most 20 % apart | 5.2 % at typical (17.6 % model, 18.6 % transistors); slow and fast open; pending | bench `settle`, CI run of 2da3de8 | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | one held helper pulse from DZ_h: how far inside HACT's threshold the error lands once the pulse's proportional kick is complete, REF ahead / FB ahead | at least 3 ps | 10.4 / 12.1 ps (typical), 15.2 / 15.6 (slow), 6.3 / 8.3 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz | schematic |
