@@ -333,7 +333,7 @@ def settle():
         *([] if transistors["tail_tau_missed"] or model_read["fit"].tau_missed
           or not np.isfinite(transistor_settle)
           or not np.isfinite(model_read["settle_5pct"]) else [
-            ("agree_settle_pct", abs(model_read["settle_5pct"] - transistor_settle) / transistor_settle * 100),
+            ("agree_settle_pct", relative_pct(model_read["settle_5pct"], transistor_settle)),
             ("agree_overshoot_pct", relative_pct(model_read["overshoot_pct"], transistors["overshoot_pct"]))]),
         ("model_cpu_s", record.cpu_s),
         ("cpu_s", cpu_seconds()),

@@ -56,14 +56,13 @@ class Loop:
         the branches' denominators (1 + s R1 C1) and (1 + s R3 C3)."""
         f = self.filter
         P = np.polynomial.polynomial
-        one = P.polyadd([1.0], [0.0])
-        tau1, tau3 = f.r1 * f.c1, f.r3 * f.c3
-        d1, d3 = [1.0, tau1], ([1.0, tau3] if f.c3 > 0 else one)
-        # s * (s C2 d1 d3 + s C1 d3 + s C3 d1) + K d1 d3
+        d1, d3 = [1.0, f.r1 * f.c1], [1.0, f.r3 * f.c3]
+        # s * (s C2 d1 d3 + s C1 d3 + s C3 d1) + K d1 d3; with no branch C3 = 0 and d3 = 1
         inner = P.polyadd(P.polyadd(P.polymul([0, f.c2], P.polymul(d1, d3)), P.polymul([0, f.c1], d3)),
-                          P.polymul([0, f.c3], d1) if f.c3 > 0 else [0.0])
+                          P.polymul([0, f.c3], d1))
         k = 2 * np.pi * self.kss * self.kvco
         characteristic = P.polyadd(P.polymul([0, 1.0], inner), P.polymul([k], P.polymul(d1, d3)))
+        characteristic = np.trim_zeros(characteristic, "b")
         return P.polyroots(characteristic)
 
     def slow_time_constant(self):
