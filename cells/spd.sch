@@ -312,10 +312,10 @@ C {lab_pin.sym} 2480 2340 0 0 {name=l184 lab=late}
 C {lab_pin.sym} 2520 2370 0 0 {name=l185 lab=starvedsource}
 C {lab_pin.sym} 2520 2340 0 0 {name=l186 lab=VSS}
 T {R_on 2 kohm, small against RP} 2610 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RP w=0.5e-6 l=36.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 2600 0 0 {name=RP w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2570 0 0 {name=l187 lab=starvedsource}
 C {lab_pin.sym} 0 2630 0 0 {name=l188 lab=VSS}
-T {19 kohm: R C sets T_p near 415 ps and follows the sscp degeneration R over the corners, so g_m T_p spreads less} 110 2560 0 0 0.2 0.2 {}
+T {14 kohm: R C sets T_p near 400 ps (0.1 T_ref, the plan's K_ss) and follows the sscp degeneration R over the corners, so g_m T_p spreads less} 110 2560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 2600 0 0 {name=CP w=2.6e-6 l=2.6e-6 model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 500 2570 0 0 {name=l189 lab=starved}
 C {lab_pin.sym} 500 2630 0 0 {name=l190 lab=VSS}

@@ -25,6 +25,7 @@ STEP_SIZE = 10e-12            # REF phase step of the model bench's time-domain 
 SETTLE_MODULUS = 31           # the settling run is at 7.75 GHz
 CONTROL_EDGE = 20e-12         # a control's edge in the model
 MODEL_RESOLUTION = 0.01e-12   # the model's phase, for its tail fit's floor
+MODEL_TAIL = 1e-6             # the model runs on past the transistors' end: at fast it settles later and its tail fit needs the span
 
 
 def measure_model(header, netlist, folder, moduli):
@@ -168,11 +169,11 @@ def model_replay(params, folder, moments, offset_hz, end, tau, initial=None):
     """The model from the settling run's start: at initial (s of oscillator phase; its helper's
     rest when None), VCTRL and the inner node offset_hz off the lock point, through the same
     control events. The transistor run's source edge k is the model's edge k + 1. Returns the
-    model's reading of the response and its FLAG."""
+    model's reading of the response and its FLAG. The model runs MODEL_TAIL past end."""
     s = settling.SETTLE
     t_ref = 1 / params.f_ref
     shift = t_ref - (s["ref_delay"] + s["ref_edge"] / 2)
-    stop = np.ceil((end + shift) / t_ref) * t_ref
+    stop = np.ceil((end + shift + MODEL_TAIL) / t_ref) * t_ref
     vctrl = timedomain.lock_point(params, target=params.modulus * params.f_ref + offset_hz)[0]
     initial = -params.helper_offset if initial is None else initial
     record = timedomain.run(params, folder, stop, initial_phase=initial, vctrl0=vctrl,

@@ -158,5 +158,9 @@ project: the fixed leg of sscp's output mirror (MO0P and MO0N) entered with 17 u
 so code 011 drives 20 output units against the input's 20 rather than 10. It doubles K_ss (1.34 and
 1.40 uA/rad at fast, against 0.68 and 0.71), and bench `model` gives 6.07 and 7.01 MHz at fast
 (row bandwidth_max, at most 5), run by hand on a patched copy with `signoff sim` before the entry
-was added. The sampler bench's row sampler_gain (0.47 to 0.87 uA/rad) would catch the same slip
-at the block; the entry names bandwidth_max, the row of the loop.
+was added (T_p then 491 ps). The entry named bandwidth_max, the row of the loop, until the CI run of
+2da3de8, where it cost three more model runs (about 97 CPU minutes on the loaded machine) and failed
+because the clean design already missed bandwidth_max at slow. It now names the sampler bench's row
+sampler_gain (0.47 to 0.87 uA/rad), which catches the same slip at the block for three sampler runs
+(about 33 CPU minutes): an attempt at CI's CPU (speed note). With T_p at 0.1 T_ref the fault's K_ss
+is about 1.2 uA/rad; the fault run in CI is its first check.

@@ -498,6 +498,17 @@ The settling run from the hand-over:
   the whole bench, which took lock_settle and settle_helper_quiet down with the agreement. settle_us
   is now read at the slow pole's tau when that happens, with `tail_tau_missed` printed, and only
   the agreement rows are withheld.
+- At slow (CI run of 2da3de8) the bench stopped with a division by zero: the transistors' step
+  had no overshoot (0 %), and the overshoot agreement divided by it. Cause: a relative difference
+  taken against a figure that can be zero. Fix (426ec09): a relative difference against zero is
+  not a number, and the row is then not printed, so the run's other figures stand.
+- At fast (same CI run) the model's replay from its own rest did not settle inside its span: its
+  tail past the g_m return was 0.09 us long against the 0.17 us its fit needs, and the bench
+  stopped. Cause: the model's span was cut to the transistors' end, and the model, 23 % slower to
+  settle at fast, ran out of tail. Fix (ad5ce99): a model response that cannot be read leaves the
+  agreement rows out with `model_not_read = 1`, and the transistors' figures are printed; and the
+  model now runs 1 us past the transistors' end (its run costs about a CPU second a microsecond),
+  so its own tail fit has its span. Not yet run at fast in CI.
 
 ## Open
 

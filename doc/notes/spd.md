@@ -286,3 +286,32 @@ Scratch decks (not committed benches), sscp alone, typical unless stated:
   budgeted one. The oscillator's amplitude spread (566 to 620 mV) adds about +-5 % to A_s in the loop.
 - R6 asked for thick-oxide isolation on VCTRL. The thin-oxide steering switches meet the 0.5 nA number
   with the margin above, but the lead should accept the change or the review should be amended.
+
+## Third cut: T_p at 0.1 T_ref
+
+Failure: in the CI run of 2da3de8 the loop model's bandwidth at slow came out at 5.49 and 5.14 MHz
+(7.50 and 7.75 GHz) against the 5 MHz limit, a row met before (model note).
+
+Cause: K_ss is now read as the slope of the measured charge curve at its stable zero, not from a sine
+fit. The curve is flatter at its peaks than a sine, so its slope at the zero is 12 to 25 % above the
+sine's (12 REF delays, fits of three to five harmonics and a periodic spline agree within 4 %). At
+the lock point, with the bias cell's currents and the loaded tank's swing, K_ss came out at 0.688 and
+0.748 uA/rad at typical and 0.995 and 0.948 uA/rad at slow, against the plan's 0.62. g_m T_p itself
+stays flat over the corners (8.3, 8.7 and 8.2 fC/V in the sampler bench at typical, slow and fast);
+the spread is R1 (+14 % at slow), the held swing and the curve's shape. With T_p 491 ps, 0.12 T_ref,
+the whole loop gain sat about 20 % above the plan's.
+
+Fix: RP from 19 to 14 kohm (27 um), which puts T_p at the plan's 0.1 T_ref. Scratch runs of the model's
+sampler deck at 7.50 GHz, the lock point and the bias cell's currents (the model run of 2da3de8's decks
+with only RP changed):
+
+| RP length | T_p typical | K_ss typical | T_p slow | K_ss slow |
+|---|---|---|---|---|
+| 36.6 um (before) | 491 ps | 0.688 uA/rad | 613 ps | 0.995 uA/rad |
+| 30 um | 428 ps | 0.595 uA/rad | 534 ps | 0.867 uA/rad |
+| 26 um | 387 ps | 0.536 uA/rad | 483 ps | 0.784 uA/rad |
+
+T_p moves 10 ps a micrometre, and K_ss follows T_p (K_ss / T_p stays within 1 %). The slow-to-typical
+ratio of T_p stays at 1.25: the gate delays' share does not change it. The loop gain then drops about
+20 % at every corner, which the linear model (the fitted filters of 2da3de8) puts at 4.6 and 4.3 MHz
+at slow, 2.7 and 3.0 MHz at fast with 1.26 dB of peaking.
