@@ -100,6 +100,28 @@ the same per-bench CPU within 10 %, and its settling run at typical stopped at i
 before the tail it needed (settling note).
 
 
+`.ci/run` on a fresh clone of 2da3de8 took 6055 s of wall time and 673.4 CPU minutes on 8 cores,
+and ended SIGNOFF FAIL (bandwidth_max at slow, and with it the planted fault, which must turn a
+passing row into a failing one). It added the model's measured laws and the loaded vco points to
+bench model and bench settle. The lock bench's runs took 2.5 to 4 times their CPU of e8a9199 (its
+sweep 1052 s against 256 s), with 10 to 18 ngspice runs on the 8 cores. A scratch count on the
+sampler's deck (30 ns, one thread each) gave 65 CPU s alone, 68 to 86 s four at once, 72 to 82 s
+eight at once and 73 to 79 s sixteen at once, so time-slicing alone does not explain it; the larger
+loop decks, or the host, do.
+
+### Attempts at CI's budget
+
+1. Bench step went, and its comparison is read on the settling run (issue of the settling run):
+   615.0 CPU minutes and 5632 s of wall (ae846fd) fell to 357.9 minutes and 3307 s (e8a9199).
+2. The two longest benches, settle and lock, are listed first, so they start at once (e8a9199).
+3. The planted sscp fault is judged by the sampler bench's row sampler_gain instead of bench model's
+   bandwidth_max: three sampler runs (475 CPU s at typical by hand on a patched copy, K_ss 1.126
+   uA/rad against the row's 0.87) instead of three model runs (1853 to 2046 CPU s each in the CI of
+   2da3de8), after the spec runs have ended.
+
+The best run so far, e8a9199, missed this landing's aim of 45 minutes and 300 CPU minutes (pending
+`ci_wall`). Every part still to come adds runs.
+
 `.ci/run` on a fresh clone of ae846fd took 5632 s of wall time and 615.0 CPU minutes on 8 cores.
 It added bench `step` (3482 to 3599 s of CPU a corner). The settling run took 3887, 3231 and 3800 s,
 the lock bench 1963, 1998 and 2503 s and bench `model` 833, 817 and 855 s at typical, slow and fast.
