@@ -74,7 +74,8 @@ module handover (
       if (abort) begin
         phase <= IDLE;
       end else if (start_helper) begin
-        phase     <= preset_first ? PRESET : HELPER;
+        if (preset_first) phase <= PRESET;
+        else              phase <= HELPER;
         timer     <= '0;
         fallbacks <= '0;
       end else if (start_hold) begin
