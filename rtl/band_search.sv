@@ -45,12 +45,21 @@ module band_search (
   );
 
   // DECISIONS
-  // Sync latency puts the window's last sample on count when tick reaches WINDOW + 1.
+  // The pin follows div_rst_n one cycle late through the output register, so the window
+  // closes at tick WINDOW + 1, and the synchroniser shows its sample one cycle later.
+  function automatic logic signed [7:0] saturate(input logic [10:0] edges);
+    logic signed [11:0] difference;
+    difference = $signed({1'b0, edges}) - $signed({1'b0, TARGET});
+    if (difference > 12'sd127)  return 8'sd127;
+    if (difference < -12'sd128) return -8'sd128;
+    return difference[7:0];
+  endfunction
+
   logic [10:0] distance, probe_distance;
   logic        above, probe_above, next_exists;
   logic [2:0]  next_band;
 
-  assign last_window    = phase == COUNTING && tick == WINDOW + 8'd1;
+  assign last_window    = phase == COUNTING && tick == WINDOW + 8'd2;
   assign above          = count > TARGET;
   assign distance       = above ? count - TARGET : TARGET - count;
   assign probe_above    = probe_count > TARGET;
@@ -102,11 +111,10 @@ module band_search (
 
         COUNTING: begin
           tick <= tick + 8'd1;
-          if (tick == WINDOW) div_rst_n <= 1'b0;
+          if (tick == WINDOW + 8'd1) div_rst_n <= 1'b0;
 
           if (last_window) begin
-            error <= above ? (distance > 11'd127 ? 8'sd127 : 8'(distance))
-                           : (distance > 11'd128 ? -8'sd128 : -8'(distance));
+            error <= saturate(count);
             phase <= SETTLING;
             tick  <= SETTLE;
             step  <= step + 2'd1;
@@ -141,7 +149,8 @@ module band_search (
                 phase <= IDLE;
                 done  <= 1'b1;
                 if (probe_distance <= distance) begin
-                  band <= probe_band;
+                  band  <= probe_band;
+                  error <= saturate(probe_count);
                   fail <= probe_distance > REACH;
                 end else begin
                   fail <= distance > REACH;

@@ -204,6 +204,13 @@ module pipwake_logic (
     endcase
 
   // OUTPUT REGISTERS
+  // The hand-over starts one cycle after the sequencer's state, so the start pulses carry
+  // the sampler and the preset through that cycle without a break.
+  logic hold_next, preset_next;
+
+  assign hold_next   = wake_sampler | start_hold;
+  assign preset_next = state == SEARCH || ho_preset || start_helper && preset_first;
+
   // The pumps, the sampler, the output gate and the lock flag are also cleared at once
   // by the watchdog, since CLK62 is gone when it acts.
   logic hold_n;
@@ -218,7 +225,7 @@ module pipwake_logic (
       locked <= 1'b0;
     end else begin
       fll_en <= ho_fll_en;
-      ss_en  <= ho_ss_en | wake_sampler;
+      ss_en  <= ho_ss_en | hold_next;
       out_en <= seq_out_en;
       locked <= seq_locked;
     end
@@ -243,13 +250,13 @@ module pipwake_logic (
       band      <= state == SEARCH ? search_band
                  : band_manual     ? manual_band
                  : search_band;
-      gm        <= ho_gm_boost || wake_sampler ? 3'b111 : gm_code;
+      gm        <= ho_gm_boost || hold_next ? 3'b111 : gm_code;
       asel      <= seq_asel;
       vco_en    <= seq_vco_en;
       presc_en  <= seq_presc_en;
       div_rst_n <= state == SEARCH ? search_div_rst_n : seq_div_rst_n;
-      dz_sel    <= ho_dz_sel | wake_sampler;
-      preset    <= state == SEARCH || ho_preset;
+      dz_sel    <= ho_dz_sel | hold_next;
+      preset    <= preset_next;
       flag_clr  <= ho_flag_clr | lock_flag_clr;
       win_clr   <= ho_win_clr;
       lol       <= lock_lol;
