@@ -12,7 +12,7 @@ C ?= typical
 # the main job: the loop at typical and its lock plot
 .DEFAULT_GOAL := all
 
-.PHONY: all setup netlist test pytest signoff bench acquire pending clean
+.PHONY: all setup netlist test pytest signoff bench acquire pending clean logic
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
 setup:
@@ -46,6 +46,18 @@ bench: netlist
 # the helper's own acquisition from the preset: over an hour a corner, so outside CI
 acquire: netlist
 	signoff sim benches/acquire.toml acquire --corner $(C) --out build/signoff/acquire_$(C)
+
+# the control logic: lint, synthesis without latches, reset test and unit testbench, in seconds
+LOGIC_RTL = $(wildcard rtl/*.sv)
+logic:
+	@mkdir -p build/logic
+	verilator --lint-only -Wall -Irtl --top-module pipwake_logic $(LOGIC_RTL)
+	yosys -q -l build/logic/yosys.log -p 'read_slang $(LOGIC_RTL) --top pipwake_logic; synth -top pipwake_logic; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*'
+	iverilog -g2012 -o build/logic/reset.vvp -s logic_reset_tb $(LOGIC_RTL) tests/cases/logic_reset_tb.sv
+	vvp -n build/logic/reset.vvp | grep '^reset_unknowns = 0$$'
+	iverilog -g2012 -o build/logic/bench.vvp -s logic_tb $(LOGIC_RTL) tests/cases/logic_tb.sv
+	vvp -n build/logic/bench.vvp | tee build/logic/bench.log | grep -E '^(case|logic)'
+	@grep -q '^logic.failures = 0$$' build/logic/bench.log
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -148,6 +148,7 @@ module logic_tb;
     dz_time      = 0.0;
     gm_back_time = 0.0;
     win_set_time = 0.0;
+    lock_time    = 0.0;
     ever_locked  = 1'b0;
     ever_failed  = 1'b0;
     searches     = 0;
@@ -190,7 +191,7 @@ module logic_tb;
     run_for(16.0);
     report(name, ever_locked && !ever_failed && band == expected && handover_in_order(),
            $sformatf("band %0d (nearest %0d), lock at %.2f us, COUNT %0d, hand-over in order %b",
-                     band, expected, (lock_time - start_time) / 1000.0, $signed(dut.count_error),
+                     band, expected, ever_locked ? (lock_time - start_time) / 1000.0 : -1.0, $signed(dut.count_error),
                      handover_in_order()));
   endtask
 

@@ -1,0 +1,185 @@
+# Control logic
+
+The logic is synchronous SystemVerilog in `rtl/`, clocked by CLK62 (62.5 MHz, 16 ns), one module a
+file. The sequencer owns the state and hands work to the band search, the hand-over and the lock
+detector. FLAG, HACT, WIN, `sleep` and the watchdog's freeze enter through two-flop synchronisers.
+Every output leaves through a register with an asynchronous reset, so nothing glitches into an
+analog block.
+
+| module | function |
+|---|---|
+| `pipwake_logic` | top: the plan's ports, input synchronisers, output registers |
+| `sequencer` | states, retries, rate change, standby and wake |
+| `band_search` | four counts and the band decision |
+| `fb_count` | FB edges from `fb4` and `fbcnt[1:0]`, read from CLK62 while they run |
+| `handover` | preset, helper, make before break, WIN hold, time-outs |
+| `lock_detect` | FLAG in lock, `lol`, SLIP pulses after a wake |
+| `flag_quiet` | clears a sticky flag and counts the cycles it stays clear |
+| `ref_watchdog` | loss of REF seen from the FB4 domain, asynchronous freeze |
+| `registers` | CTRL, BAND, GM, STATUS, COUNT, LOCKCFG |
+| `sync2` | two-flop synchroniser |
+
+## Counting FB
+
+The divider and div4 are restarted for each window through `div_rst_n`, and the same signal clears
+two 9-bit counters in the logic, clocked by the rising and the falling edge of `fb4`. The rising edge
+comes as div4 wraps to 00 and the falling edge as it enters 11, so while div4 sits in states 1 and 2
+the rise counter is steady, and in states 3 and 0 the fall counter is. Both counters are Gray coded
+and pass with `fbcnt` through one synchroniser, and the count is
+
+| div4 state (S1 S0) | count |
+|---|---|
+| 01, 11 (1, 2) | 4 × rises + state |
+| 10 (3) | 4 × falls − 1 |
+| 00 (0) | 4 × falls |
+
+The window is 128 cycles at the pin. The release reaches the swallow's REF flops on the next REF
+edges and its first FB comes 2.5 ns after the second (divider note), so at the rate's own frequency
+FB = REF and the window holds 510 edges, not 512. The target is the same at both rates and the rate
+only sets the size of a count.
+
+| rate | M | target count | one count | half band step (115 MHz) | reach |
+|---|---|---|---|---|---|
+| 7.50 GHz | 30 | 510 | 14.6 MHz | 4 counts | 6 counts (88 MHz) |
+| 7.75 GHz | 31 | 510 | 15.1 MHz | 4 counts | 6 counts (91 MHz) |
+
+## Band search
+
+Band codes count down in frequency. VCTRL is preset to VMID throughout. Three binary steps probe
+band 3, then 1 or 5, then 0, 2, 4 or 6. Each step compares the count with the midpoint to the next
+slower band, target + 4, and a count above it moves the search to the slower half. The fourth count
+is taken on the neighbour of the last probe on the target's side (the next slower band if the probe
+counted above 510, the next faster one if below), and the band whose count lies nearer 510 is kept.
+If that count is more than 6 counts from the target, no band can hold the rate and the search ends
+in `cal_fail`.
+
+The midpoint is the same for every band. The measured band steps spread from 106 to 136 MHz over
+the corners (vco note), which moves a true midpoint by at most one count, and the neighbour's own
+count absorbs that.
+
+A search takes 538 CLK62 cycles (8.6 µs): 4 cycles for the oscillator to start, four windows of 132
+cycles (128 counting, one for the pin, two for the synchroniser and decision, one for the clear) and
+2 cycles after each band switch.
+
+## States
+
+| STATUS code | state | runs | exit |
+|---|---|---|---|
+| 0 | reset | bias only, all enables low | 64 cycles (1 µs) → band search, or helper with a manual band |
+| 1 | band search | VCO, prescaler, divider restarts; `preset` high; pumps and PFD off | band found → helper; out of reach → failed |
+| 2 | helper | `preset` 4 cycles, then `pfd_en`, `fll_en`, `dz_sel` low | HACT and FLAG clear 16 cycles → hand-over; 6 µs → band search once, then failed |
+| 3 | hand-over | `ss_en` and g_m 111, next cycle `dz_sel` high | WIN and FLAG clear 32 cycles → g_m from GM, locked; FLAG → helper (three times at most); 3 µs → as the helper's time-out |
+| 4 | locked | sampler, helper at DZ_f, `out_en`, `locked` | FLAG → helper, `lol` set; rate change → band search; `sleep` → standby |
+| 5 | standby | bias only; band, g_m code and rate held; divider held in reset | `sleep` low → wake, or band search if the rate changed |
+| 6 | wake | VCO on, sampler at g_m 111, helper pump off, `dz_sel` high; divider and PFD released after 4 cycles | FLAG clear 4 cycles → hand-over; FLAG → one SLIP and clear, up to the slip limit, then helper |
+| 7 | freeze | pumps, sampler, `out_en` and `locked` cleared by the watchdog; codes held | freeze clear 16 cycles → helper (band search if it came during one) |
+| 8 | failed | bias only, `cal_fail` high | CTRL recal or run low |
+
+The helper and hand-over time-outs share one retry: the first sends the loop to a new band search,
+the second ends in `cal_fail`. The retry is cleared once the loop locks. Clearing CTRL run returns to
+reset from any state.
+
+A sticky flag is read by clearing it and then watching it through the synchroniser. The clear leaves
+through the output register and its effect returns through two synchroniser flops, so a reading is
+taken only from the fourth cycle after a clear, and "clear for 16 cycles" ends 20 cycles after the
+clear. A flag seen set restarts the count with a new clear.
+
+The hand-over starts one cycle after the sequencer enters the state, so for that cycle the start
+pulses hold `ss_en`, g_m 111 and `dz_sel` (from a wake) or `preset` (after a search) at the pins.
+
+## Loss of REF
+
+CLK62 stops with REF, so the watchdog runs on `fb4`, which keeps running from the free oscillator. A
+heartbeat (bit 2 of a CLK62 counter, an edge every 4 cycles) is synchronised into the FB4 domain. With
+no heartbeat edge for 16 FB4 cycles (about 0.26 µs), the watchdog asynchronously sets a two-flop
+CLK62 shift register whose output clears the `fll_en`, `ss_en`, `out_en` and `locked` flops and
+drives `lor`. The heartbeat runs at a quarter of CLK62 because a toggle every cycle would alias to DC
+when FB4 sits at exactly 62.5 MHz in lock. When REF returns, the heartbeat clears the FB4 side and the
+shift register releases two CLK62 edges later. By then the sequencer has seen the freeze and holds
+the cleared outputs low itself.
+
+## Registers
+
+The bus is synchronous to CLK62: `reg_addr[2:0]`, `reg_write` and `reg_wdata[7:0]` are sampled on
+the rising edge, and `reg_rdata[7:0]` is registered, valid the cycle after the address.
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 run | rw | 1 | low holds the loop in reset |
+| | | 1 rate | rw | 0 | `asel`: 0 is 7.50 GHz (M = 30), 1 is 7.75 GHz (M = 31) |
+| | | 2 band_manual | rw | 0 | skip band search and use BAND[2:0] |
+| | | 3 recal | w, reads 0 | 0 | write 1: new band search, clears `cal_fail` |
+| 1 | BAND | 2:0 manual | rw | 3 | band code used with band_manual |
+| | | 6:4 found | r | 3 | last band chosen by the search |
+| 2 | GM | 2:0 | rw | 011 | g_m code in lock (×1.0) |
+| 3 | STATUS | 0 locked | r | 0 | |
+| | | 1 lol | r, write 1 clears | 0 | FLAG seen in lock |
+| | | 2 lor | r, write 1 clears | 0 | loss of REF seen |
+| | | 3 cal_fail | r | 0 | |
+| | | 7:4 state | r | 0 | state code, table above |
+| 4 | COUNT | 7:0 | r | 0 | chosen band's count less 510, signed, saturated at ±127 |
+| 5 | LOCKCFG | 1:0 | rw | 01 | helper quiet cycles 8, 16, 32, 64 |
+| | | 3:2 | rw | 01 | WIN hold cycles 16, 32, 64, 128 |
+| | | 5:4 | rw | 11 | slips allowed after a wake |
+
+Unused bits read 0. The `lol` and `lor` pins are the sticky bit and the live freeze respectively.
+
+## Checks
+
+`make logic` and `tests/test_logic.py` run the same four checks, in about 4 s on one core:
+
+| check | tool | result at this commit |
+|---|---|---|
+| lint of `pipwake_logic` | `verilator --lint-only -Wall` | clean |
+| synthesis | Yosys `read_slang`, `synth`, `check -assert` | no latch, 1480 generic cells |
+| reset test (`tests/cases/logic_reset_tb.sv`) | Icarus `-g2012` | `reset_unknowns = 0` |
+| unit testbench (`tests/cases/logic_tb.sv`) | Icarus `-g2012` | `logic.cases = 10`, `logic.failures = 0` |
+
+The reset test applies reset with the clock stopped and then running, from power-up and after seven
+seeds of random bus writes and inputs, and counts unknown bits on every output. Removing the reset of
+`band` gave `reset_unknowns = 6`.
+
+The unit testbench drives the top with a stand-in for the loop: band centres at VMID a fixed step
+apart, FB from the band (or from the target once the helper runs), HACT and FLAG set for 1.5 µs after
+the helper starts and WIN for 0.4 µs after the sampler starts. It is not the logic bench closed around
+the model, which is not built yet.
+
+| case | expects | result |
+|---|---|---|
+| cold_7g50 | band 4, nearest to 7.50 GHz; locked; hand-over in order | pass, COUNT +3 |
+| cold_7g75 | band 2, nearest to 7.75 GHz; locked; hand-over in order | pass, COUNT +2 |
+| step_0p95 | target 0.95 of a step from band 3's centre: band 2 | pass, COUNT −1 |
+| first_midpoint | target 10 MHz inside the first decision's midpoint: band 3 | pass, COUNT +3 |
+| outside_bank | every band above 8.16 GHz: `cal_fail`, never locked | pass, COUNT +45 |
+| helper_timeout | HACT never clears: two searches, then `cal_fail`, never locked | pass |
+| flag_in_lock | FLAG in lock: helper at DZ_h with g_m 011, `lol`, then locked again | pass |
+| rate_change | rate 1 written in lock: second search, band 2, locked | pass |
+| loss_of_ref | REF stopped 1 µs: `lor`, outputs gated, codes held; then locked again | pass |
+| standby_wake | codes held in standby; wake with two slips, no search, locked in 1.11 µs | pass |
+
+"In order" means `ss_en` rose with g_m 111, `dz_sel` rose later with g_m still 111, and g_m returned
+at least 32 cycles after WIN was last set. Three deliberate edits, each on a copy, were caught: the
+first decision's sense reversed (9 cases fail) and the neighbour's choice reversed (7 fail). Moving
+the midpoint from target + 4 to target − 4 was not caught, because the neighbour's count corrects a
+midpoint error of that size.
+
+Not run: the model co-simulation through Verilator, the logic bench around the model, the OpenROAD
+flow and any timing analysis. A wake with a changed rate, the wake's fall-back to the helper and the
+hand-over time-out are in the RTL but have no case yet.
+
+## Design failures
+
+- **The count ran 4 low and chose band 1 for a target next to band 2's centre.** The window counter
+  released and cleared `div_rst_n` inside the logic, but the pin moves one cycle later through the
+  output register, so the divider counted 127 cycles. Fix: the window closes at tick 129 and the count
+  is read at tick 130.
+- **`ss_en` fell for one cycle at the wake's hand-over.** The hand-over starts from a registered pulse
+  one cycle after the sequencer leaves the wake state, so for that cycle neither drove the sampler.
+  The same gap dropped `preset` for a cycle after band search. Fix: the start pulses themselves hold
+  the outputs through that cycle.
+- **The FB counters stayed unknown in the first simulation.** The testbench held `rst_n` at 0 from
+  time zero, so the counters' asynchronous clear saw no falling edge. The testbench now starts with
+  `rst_n` high, and the reset test starts from unknown.
+- **The helper never went quiet in the testbench.** The stand-in's flag conditions were continuous
+  assignments on `$realtime`, which are not re-evaluated as time passes. They are now functions called
+  at each REF edge.
