@@ -57,9 +57,9 @@ The midpoint is the same for every band. The measured band steps spread from 106
 the corners (vco note), which moves a true midpoint by at most one count, and the neighbour's own
 count absorbs that.
 
-A search takes 538 CLK62 cycles (8.6 µs): 4 cycles for the oscillator to start, four windows of 132
-cycles (128 counting, one for the pin, two for the synchroniser and decision, one for the clear) and
-2 cycles after each band switch.
+A search takes 536 CLK62 cycles (8.58 µs, measured in the testbench) from entering the state: 2 of
+latency, 4 for the oscillator to start, four windows of 131 cycles (128 at the pin, one for the output
+register, two for the synchroniser) and 2 after each band switch.
 
 ## States
 
@@ -81,8 +81,8 @@ reset from any state.
 
 A sticky flag is read by clearing it and then watching it through the synchroniser. The clear leaves
 through the output register and its effect returns through two synchroniser flops, so a reading is
-taken only from the fourth cycle after a clear, and "clear for 16 cycles" ends 20 cycles after the
-clear. A flag seen set restarts the count with a new clear.
+taken only from the fourth cycle after a clear, and "clear for 16 cycles" ends about 20 cycles after
+the clear. A flag seen set restarts the count with a new clear.
 
 The hand-over starts one cycle after the sequencer enters the state, so for that cycle the start
 pulses hold `ss_en`, g_m 111 and `dz_sel` (from a wake) or `preset` (after a search) at the pins.
@@ -117,7 +117,7 @@ the rising edge, and `reg_rdata[7:0]` is registered, valid the cycle after the a
 | | | 2 lor | r, write 1 clears | 0 | loss of REF seen |
 | | | 3 cal_fail | r | 0 | |
 | | | 7:4 state | r | 0 | state code, table above |
-| 4 | COUNT | 7:0 | r | 0 | chosen band's count less 510, signed, saturated at ±127 |
+| 4 | COUNT | 7:0 | r | 0 | last count less 510, after a search the chosen band's; signed, saturated |
 | 5 | LOCKCFG | 1:0 | rw | 01 | helper quiet cycles 8, 16, 32, 64 |
 | | | 3:2 | rw | 01 | WIN hold cycles 16, 32, 64, 128 |
 | | | 5:4 | rw | 11 | slips allowed after a wake |
@@ -158,10 +158,10 @@ the model, which is not built yet.
 | standby_wake | codes held in standby; wake with two slips, no search, locked in 1.11 µs | pass |
 
 "In order" means `ss_en` rose with g_m 111, `dz_sel` rose later with g_m still 111, and g_m returned
-at least 32 cycles after WIN was last set. Three deliberate edits, each on a copy, were caught: the
-first decision's sense reversed (9 cases fail) and the neighbour's choice reversed (7 fail). Moving
-the midpoint from target + 4 to target − 4 was not caught, because the neighbour's count corrects a
-midpoint error of that size.
+at least 32 cycles after WIN was last set. We tried three deliberate edits of the band search, each
+on a copy outside the project. Reversing the binary decision's sense failed 9 cases and reversing the
+neighbour's choice failed 7. Moving the midpoint from target + 4 to target − 4 was not caught,
+because the neighbour's count corrects a midpoint error of that size.
 
 Not run: the model co-simulation through Verilator, the logic bench around the model, the OpenROAD
 flow and any timing analysis. A wake with a changed rate, the wake's fall-back to the helper and the
