@@ -68,7 +68,7 @@ part of this repository. `signoff run signoff/pipwake.toml` runs every bench at 
 and fast corners and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 It also needs ngspice, xschem and OpenVAF (which compiles the loop model's Verilog-A at each run),
-all on the build machine's PATH.
+and for the logic Verilator, Yosys and Icarus Verilog, all on the build machine's PATH.
 
 ## Use
 
@@ -82,7 +82,10 @@ Run the tests (netlists from the xschem sources, pytest, the whole sign-off, the
     make test
 
 One bench at one corner while designing: `make bench B=vco C=slow`. The helper's own acquisition
-from the preset, about an hour of CPU a corner and so outside CI: `make acquire C=typical`.
+from the preset, about an hour of CPU a corner and so outside CI: `make acquire C=typical`. The
+control logic's checks in seconds (Verilator lint, Yosys synthesis with no latch, the reset test
+and the unit testbench in Icarus; pytest runs them too): `make logic`. They need Verilator, Yosys
+and Icarus Verilog on the PATH.
 
 ## Layout of the repository
 
@@ -93,6 +96,7 @@ from the preset, about an hour of CPU a corner and so outside CI: `make acquire 
 | `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance); `settle.py` holds the settling and acquisition decks and their reading; `acquire.toml` is the configuration of `make acquire`; `ngspice_cpu.py` prints a deck bench's CPU |
 | `sim/` | the ngspice runner, waveform measurements and netlist reading, imported by benches and model alike |
 | `model/` | the loop model and its fit: `loop.py` (linear), `timedomain.py` with `oscillator.va` and `filter.va` (the time-domain model, compiled by OpenVAF at each run), `fit.py` (parameters from the block runs), `corner.py` (the one script a corner: stages `model`, `settle` and `acquire`), `plots.py` |
+| `rtl/` | the control logic in SystemVerilog, one module a file (`doc/notes/logic.md`) |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, review status, speed of the transistor loop, design notes, plots |
 | `tests/` | pytest tests, their cases and planted faults |
