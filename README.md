@@ -61,6 +61,35 @@ distances from the sampler's unstable point. The settling run misses its CPU bud
 minutes a corner against 35), the lock bench its own at fast, and CI the specification's 30 minutes.
 `signoff/pending` lists each with its reason.
 
+## Control logic
+
+The logic in `rtl/` runs on CLK62 (62.5 MHz) and takes the loop from reset to lock by itself. Its
+design, counting plan and checks are in `doc/notes/logic.md`. Its co-simulation with the loop model
+and the logic bench around the model are not built yet, so the rows cold_start, logic_bench,
+logic_cases and logic_reset are pending; the unit testbench below runs the logic against a simple
+stand-in for the loop.
+
+| state (STATUS 7:4) | what runs | exit |
+|---|---|---|
+| 0 reset | bias only | 1 us → band search |
+| 1 band search | VCO and divider, VCTRL at VMID, pumps off; four counts of 128 cycles | band found → helper; no band → failed |
+| 2 helper | helper pump at DZ_h | HACT and FLAG clear 16 cycles → hand-over; 6 us → band search once, then failed |
+| 3 hand-over | sampler on at g_m 111, then DZSEL high | WIN and FLAG clear 32 cycles → g_m from GM, locked |
+| 4 locked | sampler, helper at DZ_f, output on | FLAG → helper; rate change → band search; sleep → standby |
+| 5 standby | bias only, codes held | wake, or band search if the rate changed |
+| 6 wake | VCO on, sampler at g_m 111, helper off | FLAG clear → hand-over; FLAG → SLIP, up to the slip limit, then helper |
+| 7 freeze | pumps and output off from the FB4-domain watchdog, codes held | REF back 16 cycles → helper |
+| 8 failed | `cal_fail` | recal or run low |
+
+| address | register | contents |
+|---|---|---|
+| 0 | CTRL | run (reset 1), rate (`asel`), band_manual, recal |
+| 1 | BAND | manual band code; the band the last search chose |
+| 2 | GM | g_m code in lock (reset 011) |
+| 3 | STATUS | locked, lol, lor (write 1 clears), cal_fail, state |
+| 4 | COUNT | last count less 510, signed |
+| 5 | LOCKCFG | helper quiet cycles, WIN hold cycles, slips allowed after a wake |
+
 ## Sign-off
 
 The project needs the sign-off tool `signoff`, which is installed on the build machine and is not
