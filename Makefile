@@ -12,7 +12,7 @@ C ?= typical
 # the main job: the loop at typical and its lock plot
 .DEFAULT_GOAL := all
 
-.PHONY: all setup netlist test pytest signoff bench acquire pending clean logic
+.PHONY: all setup netlist test pytest signoff bench acquire pending clean logic cosim
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
 setup:
@@ -58,6 +58,10 @@ logic:
 	iverilog -g2012 -o build/logic/bench.vvp -s logic_tb $(LOGIC_RTL) tests/cases/logic_tb.sv
 	vvp -n build/logic/bench.vvp | tee build/logic/bench.log | grep -E '^(case|logic)'
 	@grep -q '^logic.failures = 0$$' build/logic/bench.log
+
+# the logic and its d_cosim wrapper as a library for the model (ngspice vlnggen, one thread)
+cosim:
+	$(PYTHON) -c 'from model import timedomain; print(timedomain.build_logic())'
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import resource
 import shutil
@@ -13,7 +14,11 @@ from sim import measure, spice
 from sim.spice import BenchError, SpiceError
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 SOURCES = {"oscillator": HERE / "oscillator.va", "filter": HERE / "filter.va"}
+LOGIC_SOURCES = [HERE / "pipwake_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+LOGIC_FOLDER = ROOT / "build" / "cosim"
+LOGIC_LIBRARY = "pipwake_cosim.so"
 VDD = 1.2
 CONTROLS = ("ss_en", "fll_en", "dzsel", "g0", "g1", "g2", "b0", "b1", "b2", "clr", "vco_en")
 OUTPUT_STEPS = 4              # output points a REF cycle, one of them on the edge
@@ -23,6 +28,14 @@ STEP_RISE = 20e-12
 APERTURE = 0.2e-9
 HOLD_C = 1e-12
 SETTLING = 20                 # time constants of a hold in its window
+
+# the logic closed around the model
+CLOCK_DELAY = 0.1e-9          # REF edge to CLK62 through ref4
+LOGIC_DELAY = 0.1e-9          # CLK62 to the logic's outputs
+FLOP_DELAY = 10e-12           # the swallow's restart flops
+FB_LATENCY = 2.5e-9           # second REF edge after the restart to the first FB (divider note)
+RESET_RELEASE = 10e-9         # rst_n rises, and CTRL is written on the next CLK62 edge
+PRESET_OHMS = 1e3             # PRESET ties VCTRL to VMID
 
 
 @dataclass
@@ -36,6 +49,7 @@ class Record:
     hact: np.ndarray          # bool, once that edge has been judged
     flag: np.ndarray
     cpu_s: float
+    logic: dict = None        # with the logic: its outputs half a cycle after each edge
 
 
 # OPERATING POINT
@@ -142,14 +156,16 @@ def _gm_ratio_expression(params, threshold):
 
 
 def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=None, phase_step=None,
-         vdd=VDD, extra=""):
+         vdd=VDD, extra="", logic=None):
     """The model's deck, loading oscillator.osdi and filter.osdi from its own folder.
 
     initial_phase is the oscillator's excess phase at the start (s); VCTRL and the filter's inner
     node start at vctrl0 and inner0 (both default to the start band's lock point). controls maps
     the names in CONTROLS to a level, PWL pairs or None (driven by lines in extra); unnamed ones
     take default_controls. phase_step is (time, size in s) added to the reference's phase, or a
-    list of such steps, each added at its time to those before it."""
+    list of such steps, each added at its time to those before it. logic is the library that
+    build_logic made: the control logic then drives every control from reset, and controls must
+    be left out."""
     t_ref = 1 / params.f_ref
     if not 0 < params.t_p < t_ref - APERTURE:
         raise BenchError(f"T_p {params.t_p:.3g} s does not fit the model's cycle")
@@ -162,6 +178,11 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     inner0 = vctrl0 if inner0 is None else float(inner0)
 
     levels = default_controls(params, vdd)
+    if logic is not None:
+        if controls:
+            raise ValueError("the logic drives every control, so controls must be left out")
+        controls = dict.fromkeys(CONTROLS)
+        extra = _logic_lines(params, logic, vdd) + extra
     for name, value in (controls or {}).items():
         if name not in CONTROLS:
             raise ValueError(f"unknown control {name}; known: {', '.join(CONTROLS)}")
@@ -264,6 +285,9 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     # the run goes a REF cycle past stop, since ngspice's interpolated output can drop the row at
     # its own stop time; read_edges keeps the rows up to stop
     output_step = t_ref / OUTPUT_STEPS
+    saved = "v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag)"
+    if logic is not None:
+        saved += " " + " ".join(f"v({name})" for name in LOGIC_OUTPUTS)
     text = f"""Pipwake time-domain loop model
 
 * OSCILLATOR AND FILTER
@@ -323,11 +347,149 @@ pre_osdi filter.osdi
 tran {output_step:.9g} {stop + t_ref:.9g} 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata model.txt v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag)
+wrdata model.txt {saved}
 .endc
 .end
 """
     return text
+
+
+# LOGIC
+
+# the wrapper's vectors, most significant bit first as d_cosim connects them
+LOGIC_INPUTS = ("clk", "rst_n", "fb4", "fbcnt1", "fbcnt0", "flag", "win", "hact", "sleep",
+                "reg_addr2", "reg_addr1", "reg_addr0", "reg_write") + tuple(f"reg_wdata{b}" for b in range(7, -1, -1))
+LOGIC_PINS = (tuple(f"reg_rdata{b}" for b in range(7, -1, -1)) + ("band2", "band1", "band0", "gm2", "gm1", "gm0")
+              + ("asel", "vco_en", "presc_en", "div_rst_n", "fll_en", "ss_en", "dz_sel", "preset", "flag_clr",
+                 "win_clr", "out_en", "locked", "lol", "lor", "cal_fail", "slip", "pfd_en"))
+# logic pin -> model node
+LOGIC_DRIVES = {"band0": "b0", "band1": "b1", "band2": "b2", "gm0": "g0", "gm1": "g1", "gm2": "g2",
+                "ss_en": "ss_en", "fll_en": "fll_en", "dz_sel": "dzsel", "vco_en": "vco_en", "flag_clr": "clr",
+                "preset": "preset", "div_rst_n": "div_rst_n", "asel": "asel", "locked": "locked",
+                "cal_fail": "cal_fail", "reg_rdata4": "state0", "reg_rdata5": "state1", "reg_rdata6": "state2",
+                "reg_rdata7": "state3"}
+LOGIC_OUTPUTS = ("b0", "b1", "b2", "g0", "g1", "g2", "ss_en", "fll_en", "dzsel", "clr", "preset", "vco_en",
+                 "div_rst_n", "asel", "locked", "cal_fail", "state", "fb_count")
+
+
+def build_logic(folder=LOGIC_FOLDER):
+    """The logic and its d_cosim wrapper through Verilator (ngspice vlnggen), one thread, into
+    FOLDER; returns the shared library. Any failure raises."""
+    for tool in ("ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            raise SpiceError(f"{tool} is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    # vlnggen names its output after the first .v file, and an .sv file leaves the name empty
+    built = folder / ".so"
+    library = folder / LOGIC_LIBRARY
+    for old in (built, library):
+        old.unlink(missing_ok=True)
+    shutil.rmtree(folder / "_obj_dir", ignore_errors=True)
+
+    arguments = ["--top-module", "pipwake_cosim", "--threads", "1", "--build-jobs", "1",
+                 "-I" + str(ROOT / "rtl")] + [str(path) for path in LOGIC_SOURCES]
+    log = folder / "vlnggen.log"
+    # compiler flags from outside stay out, so that no -march=native reaches the build
+    environment = {k: v for k, v in os.environ.items() if k not in ("CFLAGS", "CXXFLAGS", "MAKEFLAGS")}
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "vlnggen", "--", *arguments], cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=out, stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    # vlnggen quits with status 0 whatever Verilator or g++ did, so the log and the library decide
+    bad = [line for line in text.splitlines() if re.match(r"\s*%(Error|Warning)|.*\berror:", line)]
+    if proc.returncode != 0 or bad or not built.is_file():
+        raise SpiceError(f"vlnggen failed, see {log}: " + " | ".join(bad[:3]))
+    built.rename(library)
+    return library
+
+
+def _logic_lines(params, library, vdd):
+    """The logic in d_cosim with its bridges, CLK62, FB4 and div4's bits from the model's phase, and
+    the preset switch. Every control of the model is left to it."""
+    t_ref = 1 / params.f_ref
+    threshold = vdd / 2
+    prst = f"u(v(prst)-{threshold:.6g})"
+    conductance = SETTLING * HOLD_C / APERTURE
+    rate = 1 if params.modulus == 31 else 0
+    if params.modulus not in (30, 31):
+        raise BenchError(f"the logic has no rate for M = {params.modulus}")
+
+    def level(name, value):
+        return f"V{name} {name} 0 {value:.6g}"
+
+    def pulse(name, start, width):
+        return (f"V{name} {name} 0 pwl(0 0 {start:.9g} 0 {start + STEP_RISE:.9g} {vdd:.6g}"
+                + (f" {start + width:.9g} {vdd:.6g} {start + width + STEP_RISE:.9g} 0)" if width else ")"))
+
+    # CTRL (run, rate) is written on the first CLK62 edge after reset, and STATUS is read after it
+    write_start = RESET_RELEASE
+    read_start = RESET_RELEASE + 4 * t_ref
+    bus = {"reg_write": pulse("bus_write", write_start, 4 * t_ref),
+           "reg_addr0": pulse("bus_addr0", read_start, 0), "reg_addr1": pulse("bus_addr1", read_start, 0),
+           "reg_wdata0": level("bus_wdata0", vdd), "reg_wdata1": level("bus_wdata1", vdd * rate)}
+    nodes = {"clk": "clk62", "rst_n": "rst_n", "fb4": "fb4", "fbcnt1": "fbcnt1", "fbcnt0": "fbcnt0",
+             "flag": "flag", "hact": "hact", "reg_write": "bus_write", "reg_addr0": "bus_addr0",
+             "reg_addr1": "bus_addr1", "reg_wdata0": "bus_wdata0", "reg_wdata1": "bus_wdata1"}
+    analog_in = [nodes.get(name, "logic_low") for name in LOGIC_INPUTS]
+    digital_in = [f"d_{name}" for name in LOGIC_INPUTS]
+    digital_out = [f"d_{name}" for name in LOGIC_PINS]
+    driven = list(LOGIC_DRIVES)
+
+    def group(items):
+        return "\n+ ".join(" ".join(items[i:i + 10]) for i in range(0, len(items), 10))
+
+    bits = " + ".join(f"{1 << b}*u(v(state{b})-{threshold:.6g})" for b in range(4))
+    return f"""
+* CONTROL LOGIC
+* CLK62 rises after every fourth REF edge. The bus writes CTRL once after reset and then reads STATUS.
+Vref_clock ref_clock 0 pulse(0 {vdd:.6g} 0 {STEP_RISE:g} {STEP_RISE:g} {t_ref / 2 - STEP_RISE:.9g} {t_ref:.9g})
+Vclk62 clk62 0 pulse(0 {vdd:.6g} {CLOCK_DELAY:.9g} {STEP_RISE:g} {STEP_RISE:g} {2 * t_ref - STEP_RISE:.9g} {4 * t_ref:.9g})
+{pulse("rst_n", RESET_RELEASE, 0)}
+{level("logic_low", 0)}
+{chr(10).join(bus.values())}
+Alogic_in [{group(analog_in)}]
++ [{group(digital_in)}] logic_adc
+Aref_clock [ref_clock] [d_ref] logic_adc
+.model logic_adc adc_bridge in_low={threshold:.6g} in_high={threshold:.6g}
+Alogic [{group(digital_in)}]
++ [{group(digital_out)}] logic
+.model logic d_cosim simulation="{Path(library).resolve()}" delay={LOGIC_DELAY:g}
+Alogic_out [{group([f"d_{name}" for name in driven])}]
++ [{group([LOGIC_DRIVES[name] for name in driven])}] logic_dac
+.model logic_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise={STEP_RISE:g} t_fall={STEP_RISE:g}
+Bstate state 0 V = {bits}
+
+* PRESET
+Vvmid vmid 0 {vdd / 2:.6g}
+Spreset vctrl vmid preset 0 preset_switch
+.model preset_switch sw vt={threshold:.6g} ron={PRESET_OHMS:g} roff=1e12
+
+* DIVIDER RESTART
+* div_rst_n clears the swallow's two REF flops at once, and its release reaches PRSTN on the second
+* REF edge. The oscillator's phase and the REF edge are held there, while PRSTN is low.
+Arestart_1 d_div_rst_n d_ref NULL ~d_div_rst_n d_restart NULL restart_flop
+Arestart_2 d_restart d_ref NULL ~d_div_rst_n d_prst NULL restart_flop
+.model restart_flop d_dff clk_delay={FLOP_DELAY:g} reset_delay={FLOP_DELAY:g}
+Aprst [d_prst] [prst] logic_dac
+Bfb_phase 0 fb_phase I = {conductance:.6g}*v(aperture)*(1-{prst})*(v(phase) - v(fb_phase))
+Cfb_phase fb_phase 0 {HOLD_C:g}
+Rfb_phase fb_phase 0 1e12
+Bfb_edge 0 fb_edge I = {conductance:.6g}*v(aperture)*(1-{prst})*(floor(time*{params.f_ref:.10g}+0.5) - v(fb_edge))
+Cfb_edge fb_edge 0 {HOLD_C:g}
+Rfb_edge fb_edge 0 1e12
+
+* FB AND DIV4
+* FB is the oscillator's phase over M, counted from PRSTN, and its first edge comes FB_LATENCY after it.
+* div4 runs 00, 01, 11, 10 and FB4 = NOT S1.
+Bfb_cycles fb_cycles 0 V = {prst}*(time*{params.f_ref:.10g} - v(fb_edge)
++ + (v(phase) - v(fb_phase))/{2 * math.pi * params.modulus:.12g} + {1 - FB_LATENCY * params.f_ref:.9g})
+Bfb_count fb_count 0 V = max(floor(v(fb_cycles)), 0)
+Bdiv4 div4 0 V = v(fb_count) - 4*floor(v(fb_count)/4)
+Bfb4 fb4 0 V = {vdd:.6g}*u(1.5-v(div4))
+Bfbcnt0 fbcnt0 0 V = {vdd:.6g}*u(v(div4)-0.5)*u(2.5-v(div4))
+Bfbcnt1 fbcnt1 0 V = {vdd:.6g}*u(v(div4)-1.5)
+"""
 
 
 # RUN
@@ -344,15 +506,17 @@ def compile_models(folder):
             raise SpiceError(f"openvaf failed on {source.name}: {(proc.stdout + proc.stderr).strip()[-300:]}")
 
 
-def read_edges(path, params, stop):
+def read_edges(path, params, stop, names=()):
     """Every column at each REF edge from the deck's wrdata file, which holds OUTPUT_STEPS points a
-    cycle. HACT and FLAG are read half a cycle after their edge, once it has been judged. Any
-    missing, extra or unparsed row raises."""
+    cycle. HACT and FLAG are read half a cycle after their edge, once it has been judged, and so
+    are the further NAMES (nodes), returned under "logic". Any missing, extra or unparsed row
+    raises."""
     try:
         columns = measure.read_wrdata(path)
     except ValueError as error:
         raise BenchError(str(error)) from None
     wanted = ("time", "v(phase)", "v(refphase)", "v(vctrl)", "v(freq)", "v(hact)", "v(flag)")
+    wanted += tuple(f"v({name})" for name in names)
     missing = [name for name in wanted if name not in columns]
     if missing:
         raise BenchError(f"{path} lacks {', '.join(missing)}")
@@ -371,10 +535,13 @@ def read_edges(path, params, stop):
 
     to_seconds = 1 / phase_radians(params, 1.0)
     phase = columns["v(phase)"][index] * to_seconds
-    return dict(edges=edges, phase=phase,
-                error=phase - columns["v(refphase)"][index] * to_seconds,
-                vctrl=columns["v(vctrl)"][index], frequency=columns["v(freq)"][index] * 1e9,
-                hact=columns["v(hact)"][judged], flag=columns["v(flag)"][judged])
+    found = dict(edges=edges, phase=phase,
+                 error=phase - columns["v(refphase)"][index] * to_seconds,
+                 vctrl=columns["v(vctrl)"][index], frequency=columns["v(freq)"][index] * 1e9,
+                 hact=columns["v(hact)"][judged], flag=columns["v(flag)"][judged])
+    if names:
+        found["logic"] = {name: columns[f"v({name})"][judged] for name in names}
+    return found
 
 
 def _logic(values, vdd, name):
@@ -386,8 +553,11 @@ def _logic(values, vdd, name):
 
 
 def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=None, phase_step=None,
-        vdd=VDD, extra="", limit_s=600):
-    """Run the model to STOP (s) in FOLDER and return its Record at every REF edge."""
+        vdd=VDD, extra="", limit_s=600, logic=None):
+    """Run the model to STOP (s) in FOLDER and return its Record at every REF edge. With LOGIC
+    (the library from build_logic) the control logic runs the loop from reset, and the Record's
+    logic holds its outputs: the band and g_m codes, the STATUS state code, the FB count, and the
+    other levels as booleans."""
     t_ref = 1 / params.f_ref
     if stop < 2 * t_ref or abs(stop / t_ref - round(stop / t_ref)) > 1e-6:
         raise ValueError(f"stop must be a whole number of REF cycles, at least 2, not {stop}")
@@ -396,7 +566,7 @@ def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, contr
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "model.txt"
     output.unlink(missing_ok=True)
-    text = deck(params, stop, initial_phase, vctrl0, inner0, controls, phase_step, vdd, extra)
+    text = deck(params, stop, initial_phase, vctrl0, inner0, controls, phase_step, vdd, extra, logic)
     compile_models(folder)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -410,9 +580,17 @@ def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, contr
     if warnings:
         raise SpiceError(f"ngspice warned in {folder / 'model.log'}: " + " | ".join(warnings[:3]))
 
-    found = read_edges(output, params, stop)
+    found = read_edges(output, params, stop, LOGIC_OUTPUTS if logic is not None else ())
     found["hact"] = _logic(found["hact"], vdd, "HACT")
     found["flag"] = _logic(found["flag"], vdd, "FLAG")
+    if logic is not None:
+        levels = found["logic"]
+        pins = {name: _logic(values, vdd, name) for name, values in levels.items() if name not in ("state", "fb_count")}
+        pins["band"] = pins["b0"] + 2 * pins["b1"] + 4 * pins["b2"]
+        pins["gm"] = pins["g0"] + 2 * pins["g1"] + 4 * pins["g2"]
+        pins["state"] = np.rint(levels["state"]).astype(int)
+        pins["fb_count"] = np.rint(levels["fb_count"]).astype(int)
+        found["logic"] = pins
     for name in ("phase", "error", "vctrl", "frequency"):
         if not np.all(np.isfinite(found[name])):
             raise BenchError(f"{name} is not finite")
