@@ -1,6 +1,11 @@
 import json
+import math
 import sys
 from pathlib import Path
+
+import numpy as np
+
+from model import timedomain
 
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -12,3 +17,57 @@ def test_deck_without_logic_is_unchanged():
     # the decks as the model wrote them before the logic could close the loop
     stored = json.loads((CASES / "timedomain_decks.json").read_text())["decks"]
     assert timedomain_decks.decks() == stored
+
+
+# COLD START THROUGH BAND SEARCH
+
+T_REF = 4e-9
+TARGET = 7.75e9
+VMID = timedomain.VDD / 2
+# each band at VMID, codes counting down in frequency with uneven steps; band 5 lies 30 MHz above
+# the target and band 6 88 MHz below
+CENTRES = (8.370e9, 8.252e9, 8.130e9, 8.012e9, 7.895e9, 7.780e9, 7.662e9, 7.550e9)
+SLOPES = (-420e6, -410e6, -405e6, -400e6, -395e6, -390e6, -385e6, -380e6)
+
+
+def test_cold_start_finds_the_nearest_band(tmp_path):
+    library = timedomain.build_logic(tmp_path / "cosim")
+    tuning = {band: (VMID, CENTRES[band], SLOPES[band], 0.0, 0.0, 0.25, 0.95) for band in range(8)}
+    params = timedomain_decks.parameters(tuning=tuning)
+    record = timedomain.run(params, tmp_path / "run", 2500 * T_REF, vctrl0=VMID, inner0=VMID, logic=library)
+    logic = record.logic
+    print(f"\n10 us from reset in {record.cpu_s:.1f} CPU s")
+
+    # each window: the band on trial and the FB edges that the model's divider gave, against the
+    # edges of the band's own frequency from PRSTN (two REF edges after the pin) to the pin's fall
+    restart = logic["div_rst_n"]
+    ends = np.nonzero(restart[:-1] & ~restart[1:])[0]
+    # four windows, and the helper's own release of the divider after them
+    starts = np.nonzero(~restart[:-1] & restart[1:])[0] + 1
+    assert ends.size == 4 and starts.size == 5
+    for start, end in zip(starts, ends):
+        band = int(logic["band"][end])
+        span = record.edges[end] + T_REF / 2 - (record.edges[start] + 2 * T_REF + timedomain.FB_LATENCY)
+        edges = span * CENTRES[band] / params.modulus
+        count = int(logic["fb_count"][end])
+        print(f"window of band {band}: {count} FB edges, expected {math.floor(edges) + 1} ({edges:.2f} FB periods)")
+        assert count - 1 - 0.02 <= edges < count + 0.02
+
+    # the band nearest the target, then the helper with the preset released
+    nearest = int(np.argmin(np.abs(np.array(CENTRES) - TARGET)))
+    state = logic["state"]
+    helper = np.nonzero(state == 2)[0]
+    assert helper.size, "the helper never started"
+    first = helper[0]
+    print(f"bands tried {[int(logic['band'][end]) for end in ends]}, kept {int(logic['band'][first])}, "
+          f"nearest {nearest}; helper from {record.edges[first] * 1e6:.3f} us")
+    assert int(logic["band"][first]) == nearest
+    assert np.all(logic["band"][first:] == nearest)
+    assert np.all(logic["asel"][ends[0]:])
+    assert not logic["cal_fail"].any()
+    # STATUS reads 3 for the one CLK62 cycle before the hand-over block starts the helper
+    codes = [int(code) for i, code in enumerate(state) if i == 0 or code != state[i - 1]]
+    print(f"STATUS states {codes}")
+    assert codes == [0, 1, 3, 2]
+    assert np.count_nonzero(state == 3) <= 4
+    assert logic["fll_en"][-1] and not logic["preset"][-1] and not logic["ss_en"][-1]
