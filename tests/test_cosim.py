@@ -33,7 +33,7 @@ SLOPES = (-420e6, -410e6, -405e6, -400e6, -395e6, -390e6, -385e6, -380e6)
 def test_cold_start_finds_the_nearest_band(tmp_path):
     library = timedomain.build_logic(tmp_path / "cosim")
     tuning = {band: (VMID, CENTRES[band], SLOPES[band], 0.0, 0.0, 0.25, 0.95) for band in range(8)}
-    params = timedomain_decks.parameters(tuning=tuning)
+    params = timedomain_decks.parameters(tuning=tuning, q_held=(18e-15, 18e-15))
     record = timedomain.run(params, tmp_path / "run", 2500 * T_REF, vctrl0=VMID, inner0=VMID, logic=library)
     logic = record.logic
     print(f"\n10 us from reset in {record.cpu_s:.1f} CPU s")

@@ -86,6 +86,9 @@ from the preset, about an hour of CPU a corner and so outside CI: `make acquire 
 control logic's checks in seconds (Verilator lint, Yosys synthesis with no latch, the reset test
 and the unit testbench in Icarus; pytest runs them too): `make logic`. They need Verilator, Yosys
 and Icarus Verilog on the PATH.
+The logic as a library for the model's ngspice deck (`d_cosim`, built by `ngspice vlnggen` into
+`build/cosim/`): `make cosim`. pytest builds its own copy and runs a cold start through band search
+with it, in about 30 s.
 
 ## Layout of the repository
 

@@ -163,8 +163,9 @@ on a copy outside the project. Reversing the binary decision's sense failed 9 ca
 neighbour's choice failed 7. Moving the midpoint from target + 4 to target − 4 was not caught,
 because the neighbour's count corrects a midpoint error of that size.
 
-Not run: the model co-simulation through Verilator, the logic bench around the model, the OpenROAD
-flow and any timing analysis. A wake with a changed rate, the wake's fall-back to the helper and the
+The co-simulation with the model through Verilator is described in the note "Control logic in the
+model", which so far covers the cold start through band search. Not run: the logic bench around the
+model, the OpenROAD flow and any timing analysis. A wake with a changed rate, the wake's fall-back to the helper and the
 hand-over time-out are in the RTL but have no case yet.
 
 ## Design failures

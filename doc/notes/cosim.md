@@ -1,0 +1,111 @@
+# Control logic in the model
+
+The time-domain model can run with the control logic in the loop. The RTL is compiled by Verilator
+through `ngspice vlnggen` into a shared library, which an XSPICE `d_cosim` instance loads, and the
+logic then drives every control of the model from reset. `make cosim` builds the library into
+`build/cosim/` with one build job and one Verilator thread, and `timedomain.run(..., logic=library)`
+adds the logic to the deck. Without `logic` the deck is exactly the text it was before, which
+`tests/test_cosim.py` checks against decks stored from the earlier code.
+
+## Wiring
+
+vlnggen reorders a module's ports, so the wrapper `pipwake_cosim` (in `model/`) packs the inputs of
+`pipwake_logic` into one 21-bit vector and its outputs into one 31-bit vector. `d_cosim` connects the
+most significant bit first. Analog levels enter through `adc_bridge` at vdd/2 and the outputs leave
+through `dac_bridge` (0 to vdd, 20 ps edges). The `d_cosim` output delay of 0.1 ns stands for the
+output registers' clock to output.
+
+| logic input | source in the model |
+|---|---|
+| clk (CLK62) | pulse rising 0.1 ns after every fourth REF edge, on the model's own time base |
+| rst_n | low until 10 ns |
+| fb4, fbcnt[1:0] | the divider model below |
+| hact, flag | the model's `hact` and `flag` nodes |
+| win, sleep | tied low |
+| reg bus | CTRL written once after reset (run, and rate 1 when M = 31), then STATUS addressed |
+
+| logic output | model node |
+|---|---|
+| band[2:0] | b0 to b2 |
+| gm[2:0] | g0 to g2 |
+| ss_en, fll_en, dz_sel, vco_en | ss_en, fll_en, dzsel, vco_en |
+| flag_clr | clr |
+| preset | a switch of 1 kohm from VCTRL to VMID (vdd/2) |
+| div_rst_n | the divider model's restart |
+| reg_rdata[7:4] | `state`, the STATUS state code, one cycle late |
+
+`asel`, `locked` and `cal_fail` are saved with the other levels. `presc_en`, `pfd_en`, `win_clr`,
+`out_en`, `slip`, `lol` and `lor` drive nothing in the model. `Record.logic` holds every saved output
+half a REF cycle after each edge.
+
+## Divider model
+
+FB is the oscillator's phase over M. `div_rst_n` clears two XSPICE flip-flops clocked by REF at once,
+as it clears the swallow's restart flops, and its release reaches PRSTN on the second REF edge. While
+PRSTN is low, two holds in the aperture window store the REF edge's index and the oscillator's excess
+phase. The FB count is then
+
+    count = floor(f_ref (t - t_release) + (phi - phi_release) / (2 pi M) + 1 - f_ref t_latency)
+
+with the first FB edge t_latency = 2.5 ns after PRSTN, as in the divider note (design facts). div4's
+state is the count modulo 4 in Gray code (00, 01, 11, 10) and FB4 is NOT S1. With PRSTN low the count,
+and so div4, is held at zero.
+
+The model shows the restart's timing as the logic sees it: the window opens two REF edges after the
+pin, the first FB edge comes a fixed latency later, and a window of 128 CLK62 cycles holds 510 FB
+edges at the target. It cannot show the following:
+
+- The latency is one number. The divider bench measures 2.2 to 2.9 ns over corners and rates.
+- The model has no carrier, so the count starts from the exact phase at the REF edge. The real
+  swallow starts on a tank edge, and with a free oscillator the latency moves by up to one oscillator
+  cycle (divider note, design facts). A count therefore carries no ±1 from the restart.
+- The restart flops are ideal. RSTN released near a REF edge, and any metastability, are not modelled.
+- FB edges are computed by behavioural sources and reach the bridges at the simulator's next time
+  point, and the deck's largest step is 1 ns. A count read at a window's close can miss an edge that
+  falls that close to it.
+- The helper PFD in the model compares the oscillator's phase with the reference's directly and
+  keeps its own wrap count from time zero. It does not restart with the divider, so the first helper
+  pulses after a search differ from the circuit's.
+- WIN is not modelled, so the hand-over's hold ends on FLAG alone.
+
+## Results
+
+`tests/test_cosim.py` builds the library and runs 10 µs from reset with made-up curves for all eight
+bands at M = 31 and an 18 fC held charge (band 5 lies 30 MHz above 7.75 GHz at VMID, band 6 88 MHz below). The logic tries
+bands 3, 5, 4 and 5 and keeps band 5. Every window's FB count on the model equals the count of the
+band's own FB periods from PRSTN to the pin's fall (535, 519, 527 and 519). STATUS reads 0, 1, then 3
+for one CLK62 cycle, then 2, and the helper starts at 9.65 µs with the preset released four cycles
+later.
+
+STATUS reads 3 (hand-over) for the cycle between the sequencer's entry into the helper state and the
+hand-over block's start, because `ho_helper` is still low then. It is harmless to the loop, but a
+register poll can see it. The RTL was left unchanged.
+
+We ran the same start to 20 µs twice more (scratch runs, not in the test suite):
+
+- With no held charge in the helper's law, the helper brought the frequency to
+  7.75 GHz by 10.8 µs but rested on the dead zone's edge with HACT set every cycle. It timed out
+  after 6 µs, and the logic searched again.
+- With a held charge of 18 fC on both sides (inside the pfd bench's 14 to 22 fC), HACT cleared, the
+  hand-over started at 11.44 µs, the phase stayed within ±2 ps of its final value from 11.55 µs, and
+  the logic reported locked at 12.08 µs.
+
+So the model needs the measured minimum held charge for the helper to go quiet, and a cold start
+with the logic should not be judged on parameters without it.
+
+| run | CPU |
+|---|---|
+| `build_logic` (Verilator and g++, one job) | 12 s wall, 11 s CPU |
+| model with the logic, 10 µs from reset | 16.1 s (1.6 s per µs) |
+| model with the logic, 20 µs from reset | 29.1 s, and 25.7 s with the held charge (1.3 to 1.5 s per µs) |
+| model without the logic, 10 µs | 3.1 s (0.31 s per µs) |
+
+The first microsecond is cheaper, since the oscillator is stopped in reset. A cold start to the
+20 µs limit therefore costs about 30 CPU seconds on the model with made-up curves.
+
+## Not yet built
+
+The real cold start (`cold_lock_us` in bench model) also needs the tuning curve of every band at each
+corner. Bench model measures today only the bands that hold the two targets, and the model refuses a
+run whose controls could select a band without a curve, as every run with the logic can. Neither
+`cold_lock_us` nor the logic bench around the model has been run.
