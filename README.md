@@ -36,8 +36,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run) | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run) | schematic |
 | static phase error, REF edge to the sampled crossing, before trim | reported | 53.3 ps | bench `lock`, typical (CI run of e8a9199) | schematic |
-| closed-loop bandwidth, both rates | 2 to 5 MHz | 3.58 / 4.29 MHz (typical, 7.50 / 7.75 GHz), 5.49 / 5.14 (slow: missed, model note), 3.41 / 3.77 (fast) | bench `model`, every corner, CI run of 2da3de8 | linear model, every parameter from the schematic at the corner |
-| jitter-transfer peaking, both rates | at most 1.5 dB | 0.89 / 0.79 dB (typical), 1.09 / 0.89 (slow), 1.08 / 1.05 (fast) | bench `model`, every corner, CI run of 2da3de8 | linear model, every parameter from the schematic at the corner |
+| closed-loop bandwidth, both rates | 2 to 5 MHz | 2.84 / 3.41 MHz (typical, 7.50 / 7.75 GHz), 4.62 / 4.23 (slow), 2.76 / 3.06 (fast) | bench `model`, `make bench B=model C=corner` on the tree of 6f5f0e3 (T_p at 0.1 T_ref), one corner at a time | linear model, every parameter from the schematic at the corner |
+| jitter-transfer peaking, both rates | at most 1.5 dB | 1.03 / 0.92 dB (typical), 0.84 / 0.77 (slow), 1.25 / 1.20 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
 | settling to 2 ps of the tail-fitted final value, from the state the helper leaves (FB at the helper's rest, the largest frequency error the 64-cycle rule admits) through make-before-break, the WIN hold and the g_m return | at most 5 us | 0.784 us (typical), 1.256 (slow), 0.207 (fast); the helper pump quiet for 200 REF cycles after the g_m return at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of e8a9199 | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
 | model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 4.7 % at typical (0.686 against 0.655 us); slow and fast stopped in that run and are open; pending | bench `settle`, CI run of 2da3de8 | schematic with behavioural oscillator and dividers, against the time-domain model |

@@ -155,9 +155,17 @@ from 19 to 14 kohm (spd note, Third cut), which puts T_p near 400 ps and K_ss ab
 lower loop gain also moves the crossover towards the filter's zero-pole centre at slow, where the
 phase margin rises. Bench `model` at slow (`make bench B=model C=slow` on the tree of 6f5f0e3,
 schematic): K_ss 0.805 / 0.753 uA/rad, T_p 496 ps, crossover 2.88 / 2.71 MHz with 57 / 60 degrees,
-bandwidth 4.62 / 4.23 MHz and peaking 0.84 / 0.77 dB, 1530 CPU s. Typical and fast were not run
-on their own; the linear model of 2da3de8's fitted filters with K_ss scaled by 0.8 puts fast at
-2.7 / 3.0 MHz with 1.26 / 1.21 dB, which the next CI run reads.
+bandwidth 4.62 / 4.23 MHz and peaking 0.84 / 0.77 dB, 1530 CPU s. The same bench at the other
+corners, one at a time on the same tree:
+
+| corner | T_p | K_ss 7.50 / 7.75 GHz | crossover | phase margin | bandwidth | peaking | cpu_s |
+|---|---|---|---|---|---|---|---|
+| typical | 397 ps | 0.551 / 0.600 uA/rad | 1.96 / 2.30 MHz | 67.7 / 66.9 deg | 2.84 / 3.41 MHz | 1.03 / 0.92 dB | 1231 |
+| slow | 496 ps | 0.805 / 0.753 | 2.88 / 2.71 | 57.5 / 59.9 | 4.62 / 4.23 | 0.84 / 0.77 | 1530 |
+| fast | 315 ps | 0.624 / 0.637 | 1.92 / 2.07 | 67.3 / 65.4 | 2.76 / 3.06 | 1.25 / 1.20 | 1481 |
+
+The model's 10 ps step at typical now overshoots 9.9 / 9.4 %, the plan's 10 %. The linear model of
+2da3de8's fitted filters with K_ss scaled by 0.8 had put fast at 2.7 / 3.0 MHz with 1.26 / 1.21 dB.
 
 ## Planted fault
 
