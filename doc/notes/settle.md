@@ -217,6 +217,25 @@ error and its helper's, and meets both rows at typical. Bench `settle` runs atte
 slow and fast are read in CI. What remains is the model's helper_offset itself, 20 ps off the whole
 loop's at typical, which comes from the sampler bench's rest rather than the loop's.
 
+### With T_p at 0.1 T_ref
+
+Bench `settle` at typical (`make bench B=settle C=typical` on the tree of 6f5f0e3, one or two other
+runs beside it), after the sampler's pulse was cut to the plan's 0.1 T_ref (spd note, Third cut):
+
+| figure | transistors | model |
+|---|---|---|
+| step at the hand-over | -66.7 ps | +66.7 ps (its own sense) |
+| to 5 % of the step | 0.789 us | 0.798 us |
+| overshoot | 20.6 % | 19.2 % |
+| tail tau (slow pole 0.428 us) | 0.428 us, accepted | accepted |
+| settle_us (row lock_settle) | 0.946 us | |
+| WIN held and g_m return, end | 1.379 us, 2.179 us | |
+| helper pulses after the g_m return | 0 | |
+
+agree_settle is 1.3 % and agree_overshoot 6.5 % (at most 20). The lower loop gain holds WIN 0.13 us
+later than in the CI run of 2da3de8, and the bench took 4116 CPU s against 5010 s there on a
+loaded machine. Slow and fast are read in the next CI run.
+
 ## The acquisition run
 
 `make acquire C=corner` runs `python3 model/corner.py acquire` through `benches/acquire.toml`,
@@ -394,8 +413,17 @@ microsecond); the block runs grew with the model's measured laws (a sampler swee
 the held-charge run, the loaded filter) to 1007 CPU s at typical on the same machine, and the vco
 points that follow the product's loading cost about 50 s each against 8. The run's length is set
 by the start: it lies within 3 ps of the sampler's unstable zero at typical, so WIN holds until
-1.3 us. The bench is listed first in the configuration so that CI starts it at once. No attempt
-at its CPU was made on this bench beyond that; the row stays in the pending list (`settle_cpu`).
+1.3 us. Attempts at its CPU:
+
+1. The bench is listed first in the configuration so that CI starts it at once (wall, not CPU).
+2. A shorter tail after the g_m return, read offline on the two typical records (2da3de8 and the
+   run above) cut short: 0.5 us instead of 0.8 us gives settle_us, the 5 % time and the overshoot
+   within 0.6 % and 0.3 % of the full run's, and would save about 0.3 us of loop (14 % of the
+   transistor run). It was not taken: the tail fit starts twice the g_m return's kick after it
+   (0.28 us at typical) and needs half the slow pole's tau, 0.29 us at slow, so 0.5 us leaves slow
+   without a tail (0.45 us already fails at typical).
+
+The row stays in the pending list (`settle_cpu`) with two attempts.
 
 ## Kept from the step bench
 
