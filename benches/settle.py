@@ -26,7 +26,7 @@ SETTLE = {
     "helper_cycles": 64,      # HACT and FLAG clear this many REF cycles before the hand-over
     "win_cycles": 32,         # CLK62 cycles of WIN and FLAG clear before g_m goes back
     "span": 1.2e-6,           # loop after the hand-over at least
-    "after_gm": 0.8e-6,       # and after the g_m return, for the tail fit past its disturbance
+    "after_gm": 1.0e-6,       # and after the g_m return: the tail fit starts twice the return's kick later and needs half a slow tau
     "count_cycles": 100,      # REF cycles after the g_m return in which helper pulses are counted
 }
 ACQUIRE = dict(SETTLE, stop=6.0e-6, preset_end=60e-9,

@@ -246,7 +246,7 @@ def test_settle_deck_starts_at_the_handover(corner):
     first = lines.index("    if state eq 0")
     branch = [x.strip() for x in lines[first + 1:lines.index("    else", first)]]
     assert "let state = 2" in branch and "alter vlogic_win_clr dc = 1.2" in branch
-    assert "let span = 1.2e-06" in lines and "let counted = 8e-07" in lines
+    assert "let span = 1.2e-06" in lines and "let counted = 1e-06" in lines
     osc = next(x for x in lines if x.startswith("xvco "))
     theta0 = float(re.search(r"theta0=(\S+)", osc).group(1))
     assert count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(4.4e-12, abs=1e-16)

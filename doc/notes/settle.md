@@ -416,7 +416,7 @@ by the start: it lies within 3 ps of the sampler's unstable zero at typical, so 
 1.3 us. Attempts at its CPU:
 
 1. The bench is listed first in the configuration so that CI starts it at once (wall, not CPU).
-2. A shorter tail after the g_m return, read offline on the two typical records (2da3de8 and the
+2. A shorter tail after the g_m return (before the fast corner's stop above made it longer), read offline on the two typical records (2da3de8 and the
    run above) cut short: 0.5 us instead of 0.8 us gives settle_us, the 5 % time and the overshoot
    within 0.6 % and 0.3 % of the full run's, and would save about 0.3 us of loop (14 % of the
    transistor run). It was not taken: the tail fit starts twice the g_m return's kick after it
@@ -537,6 +537,13 @@ The settling run from the hand-over:
   agreement rows out with `model_not_read = 1`, and the transistors' figures are printed; and the
   model now runs 1 us past the transistors' end (its run costs about a CPU second a microsecond),
   so its own tail fit has its span. Not yet run at fast in CI.
+- At fast (CI run of 2a9ccb4, T_p at 0.1 T_ref) the transistors' reading stopped the bench: the
+  tail fit, which starts twice the g_m return's kick after it, began at 1.447 us (the kick 0.32 us
+  after the return at 0.803 us), and the run ended at 1.601 us, so the tail was 0.154 us against
+  the 0.158 us (half the slow pole's tau) the fit needs. The lower loop gain moved the kick later.
+  lock_settle and settle_helper_quiet at fast went unread with it. Fix: the run goes on 1.0 us after
+  the g_m return instead of 0.8 us, which leaves 0.36 us of tail at fast and costs about 0.2 us of
+  loop a corner.
 
 ## Open
 
