@@ -234,7 +234,20 @@ runs beside it), after the sampler's pulse was cut to the plan's 0.1 T_ref (spd 
 
 agree_settle is 1.3 % and agree_overshoot 6.5 % (at most 20). The lower loop gain holds WIN 0.13 us
 later than in the CI run of 2da3de8, and the bench took 4116 CPU s against 5010 s there on a
-loaded machine. Slow and fast are read in the next CI run.
+loaded machine.
+
+The CI run of 0a8dadc (`.ci/run` on a fresh clone, 1.0 us after the g_m return) read the other
+corners:
+
+| figure | slow | fast |
+|---|---|---|
+| settle_us (row lock_settle) | 0.887 us | 0.285 us |
+| transistors: to 5 %, overshoot | 1.907 us, 0 % | 0.260 us, 3.70 % |
+| model: to 5 %, overshoot | 1.686 us, 0 % | 0.257 us, 3.41 % |
+| transistor tail tau | missed the slow pole | accepted |
+| agree_settle, agree_overshoot | not printed (tail missed) | 1.2 %, 7.8 % |
+| helper pulses after the g_m return | 0 | 0 |
+| cpu_s | 5407 | 5150 |
 
 ## The acquisition run
 
@@ -416,12 +429,13 @@ by the start: it lies within 3 ps of the sampler's unstable zero at typical, so 
 1.3 us. Attempts at its CPU:
 
 1. The bench is listed first in the configuration so that CI starts it at once (wall, not CPU).
-2. A shorter tail after the g_m return (before the fast corner's stop above made it longer), read offline on the two typical records (2da3de8 and the
+2. A shorter tail after the g_m return, read offline on the two typical records (2da3de8 and the
    run above) cut short: 0.5 us instead of 0.8 us gives settle_us, the 5 % time and the overshoot
    within 0.6 % and 0.3 % of the full run's, and would save about 0.3 us of loop (14 % of the
    transistor run). It was not taken: the tail fit starts twice the g_m return's kick after it
-   (0.28 us at typical) and needs half the slow pole's tau, 0.29 us at slow, so 0.5 us leaves slow
-   without a tail (0.45 us already fails at typical).
+   (0.28 us at typical, 0.32 us at fast) and needs half the slow pole's tau, so 0.5 us leaves too
+   little tail (0.45 us already fails at typical). The fast corner's stop (Failures below) has
+   since made the tail longer, 1.0 us.
 
 The row stays in the pending list (`settle_cpu`) with two attempts.
 
@@ -536,7 +550,7 @@ The settling run from the hand-over:
   settle at fast, ran out of tail. Fix (ad5ce99): a model response that cannot be read leaves the
   agreement rows out with `model_not_read = 1`, and the transistors' figures are printed; and the
   model now runs 1 us past the transistors' end (its run costs about a CPU second a microsecond),
-  so its own tail fit has its span. Not yet run at fast in CI.
+  so its own tail fit has its span. In the CI run of 0a8dadc the model read through at fast.
 - At fast (CI run of 2a9ccb4, T_p at 0.1 T_ref) the transistors' reading stopped the bench: the
   tail fit, which starts twice the g_m return's kick after it, began at 1.447 us (the kick 0.32 us
   after the return at 0.803 us), and the run ended at 1.601 us, so the tail was 0.154 us against
