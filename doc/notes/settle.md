@@ -436,8 +436,25 @@ by the start: it lies within 3 ps of the sampler's unstable zero at typical, so 
    (0.28 us at typical, 0.32 us at fast) and needs half the slow pole's tau, so 0.5 us leaves too
    little tail (0.45 us already fails at typical). The fast corner's stop (Failures below) has
    since made the tail longer, 1.0 us.
+3. **Solver tolerances.** Copies of the typical deck from the CI run of 0a8dadc, stopped at
+   0.25 us of loop and run side by side, one thread each. Each is compared with the unchanged
+   deck by its 63 FB edges and its VCTRL at the end:
 
-The row stays in the pending list (`settle_cpu`) with two attempts.
+   | change | accepted points | CPU | FB edges moved by | VCTRL at the end | kept |
+   |---|---|---|---|---|---|
+   | none (trap, trtol 3) | 11763 | 440 s | | | |
+   | reltol 2e-3 (from 1e-3) | 9137 | 366 s | up to 7.6 ps | 1.3 mV off | no |
+   | abstol 1e-11, vntol 1e-5 | 11769 | 429 s | up to 0.20 ps | 0.03 mV off | no: 3 % saved, and the edges move by twice the tail fit's floor |
+   | gear, order 2 | 16739 | 600 s | up to 6.7 ps | 1.5 mV off | no |
+   | chgtol 1e-13 (from 1e-14) | | | | | no: time step too small at 10 ns |
+
+   Only the looser relative tolerance saves a sixth, and it moves the edges by more than the
+   2 ps band that settle_us is read in.
+
+These attempts leave the run's length, set by the start at the sampler's unstable zero and the
+hand-over's WIN hold, and about 46 k steps a microsecond over some 690 MOS devices, with no cut that
+keeps the check. The row stays in the pending list (`settle_cpu`) with its best figure and three
+attempts.
 
 ## Kept from the step bench
 
