@@ -9,17 +9,25 @@ NETLISTS = $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 B ?= lock
 C ?= typical
 
-# the main job: the loop at typical and its lock plot
+# the main job: every block measured at typical, the model fitted, and its cold start with the logic
 .DEFAULT_GOAL := all
 
-.PHONY: all setup netlist test pytest signoff bench acquire pending clean logic cosim
+.PHONY: all setup netlist test pytest signoff bench acquire lock pending clean logic cosim
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
 setup:
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 
+MODEL_RUN = build/signoff/pipwake.sim.model/spec/model/typical
+
 all: netlist
+	signoff sim $(CONFIG) model --corner typical
+	$(PYTHON) model/corner.py plot cold $(MODEL_RUN)/cold_7g75.csv doc/plots/cold_start.png \
+	  'cold start at 7.75 GHz, typical: model with the logic (bench model)'
+
+# the whole transistor loop, ten REF cycles either side of its equilibrium, and its plot
+lock: netlist
 	signoff sim $(CONFIG) lock --corner typical
 	$(PYTHON) benches/plots.py lock
 

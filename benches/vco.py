@@ -372,7 +372,8 @@ def curve(results, band):
 
 def oscillators(header, netlist, folder, targets, jobs=JOBS):
     """Tuning curve and tank amplitude of the band that holds each target with the most room:
-    both window ends, found by choose_bands, and POINTS - 2 control voltages between them."""
+    both window ends, found by choose_bands, and POINTS - 2 control voltages between them. Each
+    target's entry also lists every point measured on the way, (band, vctrl, f)."""
     low, high = window(header)
     chosen, results = band_points(header, netlist, folder, targets, jobs)
     inner = [float(v) for v in np.linspace(low, high, POINTS)[1:-1]]
@@ -393,6 +394,7 @@ def oscillators(header, netlist, folder, targets, jobs=JOBS):
             "frequency": f,
             "amplitude": np.array([r["amplitude_v"] / 2 for r in rows]),
             "rtank": TANK_RESISTANCE,
+            "points": [(r["band"], r["vctrl"], r["f_hz"]) for r in results.values()],
         }
     return found
 

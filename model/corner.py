@@ -25,6 +25,8 @@ STEP_SIZE = 10e-12            # REF phase step of the model bench's time-domain 
 SETTLE_MODULUS = 31           # the settling run is at 7.75 GHz
 CONTROL_EDGE = 20e-12         # a control's edge in the model
 MODEL_RESOLUTION = 0.01e-12   # the model's phase, for its tail fit's floor
+COLD_STOP = 26e-6             # reset to the end of the cold start; the search alone takes 9.6 us
+COLD_BAND = 2e-12             # the phase held this close to its final value
 MODEL_TAIL = 1e-6             # the model runs on past the transistors' end: at fast it settles later and its tail fit needs the span
 
 
@@ -46,6 +48,12 @@ def measure_model(header, netlist, folder, moduli):
         samplers = {m: pool.submit(sampler.kss, header, netlist, folder / f"sampler_{rates[m]}", f.f_target,
                                    f.amplitude, f.rtank, f.vctrl_lock) for m, f in fits.items()}
         helper = pool.submit(pfd.helper, header, netlist, folder / "helper", vdd, locks)
+        # with both rates, the bank's law is checked on the next faster band, where there is one: a
+        # slower band's REF cycle holds too few prescaler edges for the vco bench's reading
+        chosen = {f.band for f in fits.values()}
+        check = (pool.submit(vco.point, header, netlist, folder / "vco", min(chosen) - 1,
+                             next(iter(fits.values())).vcentre)
+                 if len(chosen) > 1 and min(chosen) > 0 else None)
         latencies = {m: pool.submit(divider.latency, header, netlist, folder / f"divider_{rates[m]}", m)
                      for m in fits}
         alone = {m: pool.submit(lpf.impedance, header, netlist, folder / f"lpf_{rates[m]}", f.vctrl_lock,
@@ -59,6 +67,10 @@ def measure_model(header, netlist, folder, moduli):
         loaded, alone = {m: job.result() for m, job in loaded.items()}, {m: job.result() for m, job in alone.items()}
         gm = {m: job.result() for m, job in gm.items()}
 
+    points = list(dict.fromkeys(point for found_target in found.values() for point in found_target["points"]))
+    if check is not None:
+        check = check.result()
+        points.append((check["band"], check["vctrl"], check["f_hz"]))
     measured = {}
     for index, (modulus, f) in enumerate(fits.items()):
         rate = rates[modulus]
@@ -106,7 +118,7 @@ def measure_model(header, netlist, folder, moduli):
             (f"phase_margin_{rate}_deg", margin),
         ]
         measured[modulus] = {"rate": rate, "fit": f, "parameters": parameters, "linear": linear,
-                             "figures": figures}
+                             "figures": figures, "points": points}
     return measured, [("replica_ps", helper["replica"] * 1e12)]
 
 
@@ -128,11 +140,54 @@ def model():
             ("peaking_db", loop.peaking(m["linear"])),
         ]
         transfer.append(20 * np.log10(np.abs(m["linear"].closed_loop(loop.GRID))))
+
+    # cold start at each rate, every band's curve from the bank's law
+    tuning, miss = fitting.bank([m["fit"] for m in measured.values()], next(iter(measured.values()))["points"])
+    library = timedomain.build_logic(folder / "cosim")
+    cold = []
+    for modulus, m in measured.items():
+        rate = m["rate"]
+        params = dataclasses.replace(m["parameters"], tuning=tuning)
+        lock_s, band, cpu = cold_start(params, folder / f"cold_{rate}", library, m["linear"].slow_time_constant(),
+                                       folder.parent / f"cold_{rate}.csv")
+        cold.append(lock_s)
+        figures += [(f"cold_lock_{rate}_us", lock_s * 1e6), (f"cold_band_{rate}", band),
+                    (f"cold_model_cpu_{rate}_s", cpu)]
+    figures += [("bank_law_miss_mhz", miss / 1e6), ("cold_lock_us", float(np.max(cold)) * 1e6)]
     np.savetxt(folder.parent / "transfer.csv", np.column_stack(transfer)[::10], delimiter=",",
                header="frequency_hz," + ",".join(f"h_{m['rate']}_db" for m in measured.values()),
                comments="", fmt="%.6g")
     figures.append(("cpu_s", cpu_seconds()))
     return figures
+
+
+def cold_start(params, folder, library, tau, table=None):
+    """From reset through the band search, the helper and the hand-over to lock, with the logic
+    driving every control and VCTRL starting at VMID. Returns the time (s) from rst_n's release to
+    the phase held within COLD_BAND of its tail fit's final value, read from the hand-over with the
+    g_m return as the restart, the band the search kept (NaN and -1 when the loop never locks) and
+    the model's CPU. TABLE, if given, receives the run at every REF edge."""
+    t_ref = 1 / params.f_ref
+    vmid = timedomain.VDD / 2
+    record = timedomain.run(params, folder, round(COLD_STOP / t_ref) * t_ref, vctrl0=vmid, inner0=vmid,
+                            logic=library)
+    state = record.logic["state"]
+    locked = np.nonzero(state == 4)[0]
+    if not locked.size or not record.logic["locked"][-1]:
+        return float("nan"), -1, record.cpu_s
+    # the hand-over that ended in lock starts after the last edge in another state
+    before = np.nonzero(state[:locked[0]] != 3)[0]
+    if not before.size or before[-1] + 1 >= locked[0]:
+        return float("nan"), -1, record.cpu_s
+    start = record.edges[before[-1] + 1]
+    read = measure.response(record.edges, record.error, start, tau, band=COLD_BAND,
+                            resolution=MODEL_RESOLUTION, restart=record.edges[locked[0]], judge_tau=False)
+    if table is not None:
+        columns = np.column_stack([record.edges * 1e6, record.frequency / 1e9, record.vctrl,
+                                   state, record.logic["band"], (record.error - read["fit"].final) * 1e12])
+        np.savetxt(table, columns, delimiter=",", comments="", fmt="%.9g",
+                   header="time_us,frequency_ghz,vctrl_v,state,band,error_ps")
+    return start + read["settle_band"] - timedomain.RESET_RELEASE, int(record.logic["band"][-1]), record.cpu_s
 
 
 def model_controls(moments, shift, vdd=timedomain.VDD):
@@ -357,7 +412,7 @@ def acquire():
 
 
 STAGES = {"settle": settle, "model": model, "acquire": acquire}
-PLOTS = ("acquire", "transfer", "settle")
+PLOTS = ("acquire", "transfer", "settle", "cold")
 
 
 def main(argv):

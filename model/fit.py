@@ -62,6 +62,50 @@ def fit(oscillator, divider, modulus, vcentre):
                kvco=float(slope))
 
 
+
+# THE CAPACITOR BANK
+
+BANKS = range(8)
+BANK_GRID = 9                # control voltages a band's curve is built on, window ends included
+
+
+def bank(fits, points=()):
+    """Every band's tuning curve from the two measured bands' fits, as the bank's law: the tank
+    runs at 1 / (2 pi sqrt(L C)), and a band code adds its capacitance to C, so
+
+        1 / f_b(V)^2 = 1 / f_r(V)^2 + (b - r) k(V),   k(V) = (1 / f_c(V)^2 - 1 / f_a(V)^2) / (c - a)
+
+    with a and c the measured bands and r the one nearer b. k carries the varactor's share
+    through V. Returns band -> (vcentre, c0..c3, vlow, vhigh) and the law's largest miss (Hz)
+    against every other measured point (band, vctrl, f); NaN when there is none."""
+    measured = {f.band: f for f in fits}
+    if len(measured) != 2:
+        raise BenchError(f"the bank's law needs two measured bands, not {sorted(measured)}")
+    (a, fit_a), (c, fit_c) = sorted(measured.items())
+    vlow, vhigh = max(fit_a.vlow, fit_c.vlow), min(fit_a.vhigh, fit_c.vhigh)
+    vcentre = fit_a.vcentre
+    grid = np.linspace(vlow, vhigh, BANK_GRID)
+
+    def inverse_square(band, vctrl):
+        step = (fit_c.frequency(vctrl) ** -2 - fit_a.frequency(vctrl) ** -2) / (c - a)
+        near, fit_near = (a, fit_a) if abs(band - a) <= abs(band - c) else (c, fit_c)
+        return fit_near.frequency(vctrl) ** -2 + (band - near) * step
+
+    tuning = {}
+    for band in BANKS:
+        if band in measured:
+            f = measured[band]
+            tuning[band] = (f.vcentre, *f.coefficients, f.vlow, f.vhigh)
+            continue
+        inverse = inverse_square(band, grid)
+        if np.any(inverse <= 0):
+            raise BenchError(f"the bank's law gives band {band} no frequency")
+        coefficients = np.polynomial.polynomial.polyfit(grid - vcentre, inverse ** -0.5, 3)
+        tuning[band] = (vcentre, *(float(x) for x in coefficients), float(vlow), float(vhigh))
+    misses = [abs(inverse_square(band, vctrl) ** -0.5 - f) for band, vctrl, f in points
+              if band not in measured]
+    return tuning, float(max(misses)) if misses else float("nan")
+
 @dataclass
 class Parameters:
     """The time-domain model at one corner and rate. Times in s, charges in C, currents in A."""

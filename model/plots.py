@@ -42,3 +42,33 @@ def settle(path, png, title):
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(png)
+
+
+STATES = {1: "search", 2: "helper", 3: "hand-over", 4: "locked"}
+
+
+def cold(path, png, title):
+    names, data = table(path)
+    time, frequency, state, error = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    top.plot(time, frequency, lw=1)
+    for code, name in STATES.items():
+        inside = np.nonzero(state == code)[0]
+        if inside.size:
+            top.axvspan(time[inside[0]], time[inside[-1]], alpha=0.12, color=f"C{code}", label=name)
+    top.set_ylabel("oscillator (GHz)")
+    top.legend(fontsize=7, ncol=4, loc="upper right")
+
+    # the phase only from the helper on, since the search runs the divider from restarts
+    helper = np.nonzero(state >= 2)[0]
+    keep = np.arange(helper[0] if helper.size else 0, time.size)
+    bottom.plot(time[keep], np.clip(error[keep], -100, 100), lw=1)
+    bottom.axhspan(-2, 2, color="grey", alpha=0.3)
+    bottom.set_ylim(-100, 100)
+    bottom.set_ylabel("phase from final (ps)")
+    bottom.set_xlabel("time from reset (us)")
+    top.set_title(title, fontsize=9)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)

@@ -1,8 +1,10 @@
 import math
 
+import numpy as np
 import pytest
 
 from model import fit
+from model.fit import bank
 from sim.spice import BenchError
 
 F_OSC = 7.75e9
@@ -105,3 +107,34 @@ def test_parameters_fail_on_a_garbled_measurement(name, value):
 def test_parameters_need_the_divider_latency():
     with pytest.raises(BenchError):
         fit.parameters(made_up_fit(latency=math.nan), made_up_measurements())
+
+
+# THE CAPACITOR BANK
+
+def bank_frequency(band, vctrl):
+    # 1 / f^2 linear in the band code, the varactor's share in VCTRL
+    return (1 / (8.37e9 * (1 - 0.05 * (vctrl - 0.6))) ** 2 + band * (1 / 7.55e9**2 - 1 / 8.37e9**2) / 7) ** -0.5
+
+
+def bank_fit(band, modulus=31):
+    vctrl = np.linspace(0.25, 0.95, 5)
+    return fit.fit({"band": band, "vctrl": vctrl, "frequency": bank_frequency(band, vctrl),
+                "amplitude": np.full(5, 0.3), "rtank": 115.0}, None, modulus, 0.6)
+
+
+def test_bank_law_gives_every_band():
+    points = [(band, v, bank_frequency(band, v)) for band in (0, 3, 6) for v in (0.25, 0.95)]
+    tuning, miss = bank([bank_fit(5), bank_fit(7, 30)], points)
+    assert sorted(tuning) == list(range(8))
+    assert miss < 0.1e6
+    for band in range(8):
+        vcentre, *coefficients, vlow, vhigh = tuning[band]
+        assert (vlow, vhigh) == pytest.approx((0.25, 0.95))
+        for v in (0.3, 0.6, 0.9):
+            value = np.polynomial.polynomial.polyval(v - vcentre, coefficients)
+            assert value == pytest.approx(bank_frequency(band, v), abs=0.5e6)
+
+
+def test_bank_law_needs_two_bands():
+    with pytest.raises(BenchError):
+        bank([bank_fit(5), bank_fit(5, 30)])

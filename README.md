@@ -102,10 +102,15 @@ and for the logic Verilator, Yosys and Icarus Verilog, all on the build machine'
 
 ## Use
 
-Set up once (a Python venv with the packages in `requirements.txt`), then run the main job, the loop
-at typical with its lock transient plot:
+Set up once (a Python venv with the packages in `requirements.txt`), then run the main job, the cold
+start at typical: every block is measured, the loop model is fitted to it, and the control logic
+takes the model from reset through band search, the helper and the hand-over to lock at both rates,
+with the plot `doc/plots/cold_start.png` (about 20 CPU minutes, three ngspice runs side by side):
 
     make setup && make
+
+The whole transistor loop at typical, ten REF cycles either side of its equilibrium, with its plot
+`doc/plots/lock.png`: `make lock`.
 
 Run the tests (netlists from the xschem sources, pytest, the whole sign-off, the pending list):
 

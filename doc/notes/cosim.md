@@ -103,9 +103,37 @@ with the logic should not be judged on parameters without it.
 The first microsecond is cheaper, since the oscillator is stopped in reset. A cold start to the
 20 µs limit therefore costs about 30 CPU seconds on the model with made-up curves.
 
-## Not yet built
+## Cold start in bench model
 
-The real cold start (`cold_lock_us` in bench model) also needs the tuning curve of every band at each
-corner. Bench model measures today only the bands that hold the two targets, and the model refuses a
-run whose controls could select a band without a curve, as every run with the logic can. Neither
-`cold_lock_us` nor the logic bench around the model has been run.
+Bench model measures the tuning curves of only the two bands that hold the targets, and a cold
+start can select any band. The other six are built from the bank's law. The tank runs at
+1/(2π√(LC)) and a band code adds its own capacitance to C, so 1/f² is linear in the code at any
+VCTRL:
+
+    1/f_b(V)² = 1/f_r(V)² + (b − r)·k(V),   k(V) = (1/f_c(V)² − 1/f_a(V)²)/(c − a)
+
+with a and c the measured bands and r the one nearer b. k(V) keeps the varactor's share. Each
+built band gets a cubic on nine points across the control window. With both rates measured, the
+bench also runs one vco point at VMID on the next faster band, where one exists, and prints the
+law's miss there as `bank_law_miss_mhz`. A slower band is not checked because its REF cycle holds
+too few prescaler edges for the vco bench's reading.
+
+At each rate the model then runs 26 µs from reset with the logic, VCTRL starting at VMID, every
+band from the law. `cold_lock_<rate>_us` is the time from rst_n's release to the phase held
+within ±2 ps of its final value. The final value is the tail fit of the hand-over's response,
+with the g_m return as its restart, as in the settling run. `cold_lock_us` is the larger of the two
+and is judged against the cold-start limit of 20 µs. A run that never reaches the locked state
+prints no figure, so its row fails as unmeasured. The run at 7.75 GHz is written to
+`cold_7g75.csv`, and `make` draws it in `doc/plots/cold_start.png`.
+
+Bench model at typical on the working tree after f66b783 (`make bench B=model C=typical`, model
+with the logic, parameters from the schematic's block runs):
+
+| rate | measured band | band kept by the search | cold_lock (µs) | model CPU (s) |
+|---|---|---|---|---|
+| 7.50 GHz | 4 | 4 | 10.34 | 35.7 |
+| 7.75 GHz | 2 | 2 | 13.00 | 43.7 |
+
+The bank's law was checked by hand against two extra vco points at VMID on the same netlists
+(scratch script): it misses band 1 by 0.15 MHz and band 0 by 5.1 MHz. One search count is 15 MHz,
+so the law places every band well within the search's resolution.
