@@ -131,7 +131,9 @@ module handover (
   assign ss_en    = phase == MAKE || phase == HOLD || phase == DONE;
   assign gm_boost = phase == MAKE || phase == HOLD;
   assign dz_sel   = phase == HOLD || phase == DONE;
-  assign done     = phase == DONE;
+  // A restart from lock arrives while the phase still reads DONE, so the start pulses mask
+  // done for that cycle, or the sequencer would go straight back to lock.
+  assign done     = phase == DONE && !start_helper && !start_hold;
   assign flag_clr = helper_clear | hold_clear;
   assign win_clr  = hold_clear;
 

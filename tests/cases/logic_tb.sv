@@ -115,7 +115,7 @@ module logic_tb;
 
   // RECORDS
   real  ss_time, dz_time, gm_back_time, win_set_time, lock_time, start_time;
-  logic gm_at_ss, gm_at_dz, ever_locked, ever_failed;
+  logic gm_at_ss, gm_at_dz, ever_locked, ever_failed, locked_unsampled;
   int   searches;
 
   always @(posedge ss_en) #1 begin ss_time = $realtime; gm_at_ss = gm === 3'b111; end
@@ -125,6 +125,7 @@ module logic_tb;
   always @(posedge win) win_set_time = $realtime;
   always @(posedge locked) begin ever_locked = 1'b1; lock_time = $realtime; end
   always @(posedge cal_fail) ever_failed = 1'b1;
+  always @(posedge clk) if (locked === 1'b1 && ss_en !== 1'b1) locked_unsampled = 1'b1;
   always @(posedge preset) if (pfd_en === 1'b0) searches++;
 
   // HELPERS
@@ -151,6 +152,7 @@ module logic_tb;
     lock_time    = 0.0;
     ever_locked  = 1'b0;
     ever_failed  = 1'b0;
+    locked_unsampled = 1'b0;
     searches     = 0;
     #100 rst_n = 1'b1;
     start_time = $realtime;
@@ -233,9 +235,9 @@ module logic_tb;
       ever_locked = 1'b0;
       run_for(4.0);
       relocked = ever_locked && locked && searches == 1;
-      report("flag_in_lock", was_locked && back_to_helper && relocked,
-             $sformatf("locked before %b, helper after FLAG %b, locked again %b", was_locked,
-                       back_to_helper, relocked));
+      report("flag_in_lock", was_locked && back_to_helper && relocked && !locked_unsampled,
+             $sformatf("locked before %b, helper after FLAG %b, locked again %b, locked with the sampler off %b",
+                       was_locked, back_to_helper, relocked, locked_unsampled));
     end
 
     // rate change while locked: a new search ends on the other rate's band

@@ -170,6 +170,15 @@ hand-over time-out are in the RTL but have no case yet.
 
 ## Design failures
 
+- **After a slip in lock the sequencer went straight back to locked with the sampler off.** FLAG
+  sends the sequencer from lock to the helper with a start pulse, but for that one cycle the
+  hand-over block still sat in its done phase, so the sequencer read `acquire_done` and returned
+  to lock while the hand-over block restarted the helper. `locked` and `out_en` stayed high with
+  `ss_en` low for the whole reacquisition. The case slip of bench logic found it (STATUS read 4, 3,
+  4 within 0.08 µs of the step). The unit testbench's flag_in_lock had passed, because its
+  stand-in sets FLAG again for 0.75 µs once the helper restarts, and the second loss of lock
+  caught the sequencer in the helper state. Fix: the start pulses mask `done` for the cycle they
+  arrive in. flag_in_lock now also fails if `locked` is ever high with `ss_en` low.
 - **The count ran 4 low and chose band 1 for a target next to band 2's centre.** The window counter
   released and cleared `div_rst_n` inside the logic, but the pin moves one cycle later through the
   output register, so the divider counted 127 cycles. Fix: the window closes at tick 129 and the count
