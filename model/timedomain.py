@@ -156,7 +156,7 @@ def _gm_ratio_expression(params, threshold):
 
 
 def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=None, phase_step=None,
-         vdd=VDD, extra="", logic=None):
+         vdd=VDD, extra="", logic=None, writes=()):
     """The model's deck, loading oscillator.osdi and filter.osdi from its own folder.
 
     initial_phase is the oscillator's excess phase at the start (s); VCTRL and the filter's inner
@@ -165,7 +165,8 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     take default_controls. phase_step is (time, size in s) added to the reference's phase, or a
     list of such steps, each added at its time to those before it. logic is the library that
     build_logic made: the control logic then drives every control from reset, and controls must
-    be left out."""
+    be left out. writes are further bus writes (time, address, data) after the one to CTRL at
+    reset, each on the first CLK62 edge at or after its time."""
     t_ref = 1 / params.f_ref
     if not 0 < params.t_p < t_ref - APERTURE:
         raise BenchError(f"T_p {params.t_p:.3g} s does not fit the model's cycle")
@@ -182,7 +183,9 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
         if controls:
             raise ValueError("the logic drives every control, so controls must be left out")
         controls = dict.fromkeys(CONTROLS)
-        extra = _logic_lines(params, logic, vdd) + extra
+        extra = _logic_lines(params, logic, vdd, writes) + extra
+    elif writes:
+        raise ValueError("bus writes need the logic")
     for name, value in (controls or {}).items():
         if name not in CONTROLS:
             raise ValueError(f"unknown control {name}; known: {', '.join(CONTROLS)}")
@@ -259,9 +262,13 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     hact_lead, hact_lag = sides(params.hact_threshold, params.dz_h)
     flag_lead, flag_lag = sides(params.flag_threshold, params.dz_f)
 
+    # with the logic, an oscillator period is 1 / ((30 + ASEL) f_ref), as the divider in _logic_lines
+    to_ns = f"v(error)*{radians_to_ns:.12g}"
+    if logic is not None:
+        to_ns = f"v(error)*{1e9 / (2 * math.pi * params.f_ref):.12g}/(30 + u(v(asel)-{threshold:.6g}))"
     holds = [
         hold("held_charge", held_charge, "aperture", start_charge),
-        hold("held_time", f"v(error)*{radians_to_ns:.12g}", "aperture", initial_phase * 1e9),
+        hold("held_time", to_ns, "aperture", initial_phase * 1e9),
         hold("master_k", f"v(slave_k) + u(v(wrap)-{t_ns:.9g}) - u(-{t_ns:.9g}-v(wrap))", "pump", k0),
         hold("slave_k", "v(master_k)", "aperture", k0),
         hold("master_hact", f"{cleared}*max(v(slave_hact), max(u(v(folded)-{hact_lead:.9g}),"
@@ -366,10 +373,11 @@ LOGIC_PINS = (tuple(f"reg_rdata{b}" for b in range(7, -1, -1)) + ("band2", "band
 LOGIC_DRIVES = {"band0": "b0", "band1": "b1", "band2": "b2", "gm0": "g0", "gm1": "g1", "gm2": "g2",
                 "ss_en": "ss_en", "fll_en": "fll_en", "dz_sel": "dzsel", "vco_en": "vco_en", "flag_clr": "clr",
                 "preset": "preset", "div_rst_n": "div_rst_n", "asel": "asel", "locked": "locked",
-                "cal_fail": "cal_fail", "reg_rdata4": "state0", "reg_rdata5": "state1", "reg_rdata6": "state2",
-                "reg_rdata7": "state3"}
+                "cal_fail": "cal_fail", "lol": "lol", "reg_rdata4": "state0", "reg_rdata5": "state1",
+                "reg_rdata6": "state2", "reg_rdata7": "state3"}
 LOGIC_OUTPUTS = ("b0", "b1", "b2", "g0", "g1", "g2", "ss_en", "fll_en", "dzsel", "clr", "preset", "vco_en",
-                 "div_rst_n", "asel", "locked", "cal_fail", "state", "fb_count")
+                 "div_rst_n", "asel", "locked", "cal_fail", "lol", "state", "fb_count")
+STATUS_ADDRESS = 3
 
 
 def build_logic(folder=LOGIC_FOLDER):
@@ -404,33 +412,77 @@ def build_logic(folder=LOGIC_FOLDER):
     return library
 
 
-def _logic_lines(params, library, vdd):
-    """The logic in d_cosim with its bridges, CLK62, FB4 and div4's bits from the model's phase, and
-    the preset switch. Every control of the model is left to it."""
+def write_edge(params, time):
+    """The CLK62 edge on which a bus write asked for at TIME is made. For one CLK62 cycle after it,
+    reg_rdata and so the Record's state show the written register, not STATUS."""
+    clock = 4 / params.f_ref
+    return CLOCK_DELAY + clock * math.ceil((time - CLOCK_DELAY) / clock - 1e-9)
+
+
+def _bus(params, writes, vdd):
+    """Sources for the bus lines that ever rise: CTRL (run, rate) written on the first CLK62 edge
+    after reset, then each of WRITES on its CLK62 edge, and STATUS addressed in between. Returns
+    {logic input: source line}."""
+    t_ref = 1 / params.f_ref
+    clock = 4 * t_ref
+    rate = 1 if params.modulus == 31 else 0
+    # (start, end, address, data) of each write, the reset's first
+    cycles = [(RESET_RELEASE, RESET_RELEASE + clock, 0, 1 | rate << 1)]
+    for time, address, data in sorted(writes):
+        start = write_edge(params, time) - clock / 2
+        if start < cycles[-1][1] + t_ref:
+            raise ValueError(f"bus write at {time:.9g} s comes too soon after the one before")
+        if not (0 <= address < 8 and 0 <= data < 256):
+            raise ValueError(f"bus write of {data} to {address} is out of range")
+        cycles.append((start, start + clock, address, data))
+
+    def levels(value):
+        """(time, level) changes of one line, from its value in a write and between writes."""
+        changes, now = [], 0
+        for start, end, address, data in cycles:
+            for time, new in ((start, value(address, data, True)), (end, value(None, None, False))):
+                if new != now:
+                    changes.append((time, new))
+                    now = new
+        return changes
+
+    lines = {"reg_write": lambda address, data, writing: int(writing)}
+    for bit in range(3):
+        lines[f"reg_addr{bit}"] = (lambda b: lambda address, data, writing:
+                                   (address if writing else STATUS_ADDRESS) >> b & 1)(bit)
+    for bit in range(8):
+        lines[f"reg_wdata{bit}"] = (lambda b: lambda address, data, writing: data >> b & 1 if writing else 0)(bit)
+
+    sources = {}
+    for name, value in lines.items():
+        changes = levels(value)
+        if not changes:
+            continue
+        points = ["0 0"]
+        for time, new in changes:
+            points.append(f"{time:.9g} {vdd * (1 - new):.6g} {time + STEP_RISE:.9g} {vdd * new:.6g}")
+        sources[name] = f"Vbus_{name} bus_{name} 0 pwl(" + " ".join(points) + ")"
+    return sources
+
+
+def _logic_lines(params, library, vdd, writes=()):
+    """The logic in d_cosim with its bridges, CLK62, FB4 and div4's bits from the model's phase, the
+    preset switch and the bus. Every control of the model is left to it, and the divider's modulus
+    follows ASEL."""
     t_ref = 1 / params.f_ref
     threshold = vdd / 2
     prst = f"u(v(prst)-{threshold:.6g})"
     conductance = SETTLING * HOLD_C / APERTURE
-    rate = 1 if params.modulus == 31 else 0
     if params.modulus not in (30, 31):
         raise BenchError(f"the logic has no rate for M = {params.modulus}")
 
     def level(name, value):
         return f"V{name} {name} 0 {value:.6g}"
 
-    def pulse(name, start, width):
-        return (f"V{name} {name} 0 pwl(0 0 {start:.9g} 0 {start + STEP_RISE:.9g} {vdd:.6g}"
-                + (f" {start + width:.9g} {vdd:.6g} {start + width + STEP_RISE:.9g} 0)" if width else ")"))
-
-    # CTRL (run, rate) is written on the first CLK62 edge after reset, and STATUS is read after it
-    write_start = RESET_RELEASE
-    read_start = RESET_RELEASE + 4 * t_ref
-    bus = {"reg_write": pulse("bus_write", write_start, 4 * t_ref),
-           "reg_addr0": pulse("bus_addr0", read_start, 0), "reg_addr1": pulse("bus_addr1", read_start, 0),
-           "reg_wdata0": level("bus_wdata0", vdd), "reg_wdata1": level("bus_wdata1", vdd * rate)}
+    bus = _bus(params, writes, vdd)
     nodes = {"clk": "clk62", "rst_n": "rst_n", "fb4": "fb4", "fbcnt1": "fbcnt1", "fbcnt0": "fbcnt0",
-             "flag": "flag", "hact": "hact", "reg_write": "bus_write", "reg_addr0": "bus_addr0",
-             "reg_addr1": "bus_addr1", "reg_wdata0": "bus_wdata0", "reg_wdata1": "bus_wdata1"}
+             "flag": "flag", "hact": "hact"}
+    nodes.update((name, f"bus_{name}") for name in bus)
     analog_in = [nodes.get(name, "logic_low") for name in LOGIC_INPUTS]
     digital_in = [f"d_{name}" for name in LOGIC_INPUTS]
     digital_out = [f"d_{name}" for name in LOGIC_PINS]
@@ -440,12 +492,14 @@ def _logic_lines(params, library, vdd):
         return "\n+ ".join(" ".join(items[i:i + 10]) for i in range(0, len(items), 10))
 
     bits = " + ".join(f"{1 << b}*u(v(state{b})-{threshold:.6g})" for b in range(4))
+    modulus = f"(30 + u(v(asel)-{threshold:.6g}))"
     return f"""
 * CONTROL LOGIC
-* CLK62 rises after every fourth REF edge. The bus writes CTRL once after reset and then reads STATUS.
+* CLK62 rises after every fourth REF edge. The bus writes CTRL after reset, then reads STATUS
+* between any further writes.
 Vref_clock ref_clock 0 pulse(0 {vdd:.6g} 0 {STEP_RISE:g} {STEP_RISE:g} {t_ref / 2 - STEP_RISE:.9g} {t_ref:.9g})
 Vclk62 clk62 0 pulse(0 {vdd:.6g} {CLOCK_DELAY:.9g} {STEP_RISE:g} {STEP_RISE:g} {2 * t_ref - STEP_RISE:.9g} {4 * t_ref:.9g})
-{pulse("rst_n", RESET_RELEASE, 0)}
+Vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + STEP_RISE:.9g} {vdd:.6g})
 {level("logic_low", 0)}
 {chr(10).join(bus.values())}
 Alogic_in [{group(analog_in)}]
@@ -465,6 +519,11 @@ Vvmid vmid 0 {vdd / 2:.6g}
 Spreset vctrl vmid preset 0 preset_switch
 .model preset_switch sw vt={threshold:.6g} ron={PRESET_OHMS:g} roff=1e12
 
+* DIVIDER MODULUS
+* ASEL sets M = 30 + ASEL. The oscillator counts its excess phase against the run's own M, so this
+* current makes the phase node the excess against (30 + ASEL) f_ref while the oscillator runs.
+Bmodulus 0 phase I = {-2 * math.pi * params.f_ref:.10g}*({modulus} - {params.modulus})*u(v(vco_en)-{threshold:.6g})
+
 * DIVIDER RESTART
 * div_rst_n clears the swallow's two REF flops at once, and its release reaches PRSTN on the second
 * REF edge. The oscillator's phase and the REF edge are held there, while PRSTN is low.
@@ -483,7 +542,7 @@ Rfb_edge fb_edge 0 1e12
 * FB is the oscillator's phase over M, counted from PRSTN, and its first edge comes FB_LATENCY after it.
 * div4 runs 00, 01, 11, 10 and FB4 = NOT S1.
 Bfb_cycles fb_cycles 0 V = {prst}*(time*{params.f_ref:.10g} - v(fb_edge)
-+ + (v(phase) - v(fb_phase))/{2 * math.pi * params.modulus:.12g} + {1 - FB_LATENCY * params.f_ref:.9g})
++ + (v(phase) - v(fb_phase))/({2 * math.pi:.12g}*{modulus}) + {1 - FB_LATENCY * params.f_ref:.9g})
 Bfb_count fb_count 0 V = max(floor(v(fb_cycles)), 0)
 Bdiv4 div4 0 V = v(fb_count) - 4*floor(v(fb_count)/4)
 Bfb4 fb4 0 V = {vdd:.6g}*u(1.5-v(div4))
@@ -553,11 +612,12 @@ def _logic(values, vdd, name):
 
 
 def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=None, phase_step=None,
-        vdd=VDD, extra="", limit_s=600, logic=None):
+        vdd=VDD, extra="", limit_s=600, logic=None, writes=()):
     """Run the model to STOP (s) in FOLDER and return its Record at every REF edge. With LOGIC
-    (the library from build_logic) the control logic runs the loop from reset, and the Record's
-    logic holds its outputs: the band and g_m codes, the STATUS state code, the FB count, and the
-    other levels as booleans."""
+    (the library from build_logic) the control logic runs the loop from reset, the bus makes
+    WRITES (see deck), and the Record's logic holds its outputs: the band and g_m codes, the STATUS
+    state code, the FB count, and the other levels as booleans. Phase and error are then in
+    seconds of the oscillator period that ASEL selects."""
     t_ref = 1 / params.f_ref
     if stop < 2 * t_ref or abs(stop / t_ref - round(stop / t_ref)) > 1e-6:
         raise ValueError(f"stop must be a whole number of REF cycles, at least 2, not {stop}")
@@ -566,7 +626,7 @@ def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, contr
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / "model.txt"
     output.unlink(missing_ok=True)
-    text = deck(params, stop, initial_phase, vctrl0, inner0, controls, phase_step, vdd, extra, logic)
+    text = deck(params, stop, initial_phase, vctrl0, inner0, controls, phase_step, vdd, extra, logic, writes)
     compile_models(folder)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -591,6 +651,9 @@ def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, contr
         pins["state"] = np.rint(levels["state"]).astype(int)
         pins["fb_count"] = np.rint(levels["fb_count"]).astype(int)
         found["logic"] = pins
+        scale = params.modulus / (30 + pins["asel"])
+        found["phase"] = found["phase"] * scale
+        found["error"] = found["error"] * scale
     for name in ("phase", "error", "vctrl", "frequency"):
         if not np.all(np.isfinite(found[name])):
             raise BenchError(f"{name} is not finite")

@@ -1,9 +1,11 @@
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from model import timedomain
 
@@ -71,3 +73,26 @@ def test_cold_start_finds_the_nearest_band(tmp_path):
     assert codes == [0, 1, 3, 2]
     assert np.count_nonzero(state == 3) <= 4
     assert logic["fll_en"][-1] and not logic["preset"][-1] and not logic["ss_en"][-1]
+
+
+# BUS WRITES AND THE MODULUS
+
+def test_bus_write_straddles_one_clk62_edge():
+    params = timedomain_decks.parameters(modulus=30)
+    text = timedomain.deck(params, 8e-6, vctrl0=VMID, inner0=VMID, logic="pipwake_cosim.so",
+                           writes=[(5e-6, 0, 0x03)])
+    edge = timedomain.write_edge(params, 5e-6)
+    assert edge >= 5e-6 and abs((edge - timedomain.CLOCK_DELAY) / (4 * T_REF) % 1) < 1e-6
+
+    def rises_and_falls(name):
+        line = next(line for line in text.splitlines() if line.startswith(f"Vbus_{name} "))
+        values = [float(v) for v in re.search(r"pwl\((.*)\)", line).group(1).split()]
+        points = list(zip(values[::2], values[1::2]))
+        return [t for (t, v), (_, w) in zip(points, points[1:]) if v != w and t > 1e-6]
+
+    # the reset write is at 10 ns; the further write holds from half a CLK62 cycle before the edge
+    assert rises_and_falls("reg_write") == pytest.approx([edge - 2 * T_REF, edge + 2 * T_REF])
+    assert rises_and_falls("reg_wdata1") == pytest.approx([edge - 2 * T_REF, edge + 2 * T_REF])
+    assert "Bmodulus 0 phase" in text
+    with pytest.raises(ValueError):
+        timedomain.deck(params, 8e-6, writes=[(5e-6, 0, 0x03)])

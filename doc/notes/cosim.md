@@ -22,7 +22,7 @@ output registers' clock to output.
 | fb4, fbcnt[1:0] | the divider model below |
 | hact, flag | the model's `hact` and `flag` nodes |
 | win, sleep | tied low |
-| reg bus | CTRL written once after reset (run, and rate 1 when M = 31), then STATUS addressed |
+| reg bus | CTRL written after reset (run, and rate 1 when M = 31), then the run's own writes, each on one CLK62 edge; STATUS addressed in between |
 
 | logic output | model node |
 |---|---|
@@ -34,9 +34,11 @@ output registers' clock to output.
 | div_rst_n | the divider model's restart |
 | reg_rdata[7:4] | `state`, the STATUS state code, one cycle late |
 
-`asel`, `locked` and `cal_fail` are saved with the other levels. `presc_en`, `pfd_en`, `win_clr`,
-`out_en`, `slip`, `lol` and `lor` drive nothing in the model. `Record.logic` holds every saved output
-half a REF cycle after each edge.
+`asel` sets the divider's modulus (below). `locked`, `cal_fail` and `lol` are saved with the other
+levels. `presc_en`, `pfd_en`, `win_clr`, `out_en`, `slip` and `lor` drive nothing in the model.
+`Record.logic` holds every saved output half a REF cycle after each edge. For the CLK62 cycle after
+a bus write, `reg_rdata` returns the written register, so the state code read there is not STATUS
+(`timedomain.write_edge` gives the edge).
 
 ## Divider model
 
@@ -47,7 +49,8 @@ phase. The FB count is then
 
     count = floor(f_ref (t - t_release) + (phi - phi_release) / (2 pi M) + 1 - f_ref t_latency)
 
-with the first FB edge t_latency = 2.5 ns after PRSTN, as in the divider note (design facts). div4's
+with the first FB edge t_latency = 2.5 ns after PRSTN, as in the divider note (design facts), and
+M = 30 + ASEL. div4's
 state is the count modulo 4 in Gray code (00, 01, 11, 10) and FB4 is NOT S1. With PRSTN low the count,
 and so div4, is held at zero.
 
@@ -67,6 +70,26 @@ edges at the target. It cannot show the following:
   keeps its own wrap count from time zero. It does not restart with the divider, so the first helper
   pulses after a search differ from the circuit's.
 - WIN is not modelled, so the hand-over's hold ends on FLAG alone.
+
+## Rate change
+
+The oscillator's Verilog-A counts its phase as the excess against the run's own M f_ref. With the
+logic, a current into the phase node of 2π f_ref (M - 30 - ASEL) while `vco_en` is high makes it the
+excess against (30 + ASEL) f_ref instead, so a run can start at one rate and lock at the other. The
+divider counts with the same M, the helper's time error divides the phase by 2π (30 + ASEL) f_ref,
+and `Record.phase` and `Record.error` are scaled to that period. A run without the logic has none of
+this, and its deck is unchanged.
+
+The model shows the rate change as the logic sees it: the new modulus from the cycle after the
+write, a new band search with the counts of the new rate, and the helper and sampler locking at the
+new frequency. It cannot show the following:
+
+- The real oscillator has no modulus, and the sampler sees its whole phase modulo one cycle. The
+  model's phase reference changes rate when ASEL crosses, about 0.2 ns after a REF edge, so from then
+  on the sampler's phase differs from the real one by a constant 0.05 of a cycle. The oscillator runs
+  free through the band search that follows, so this only moves the phase it starts the helper from.
+- `initial_phase` and `phase_step` are still given in periods of the run's own M.
+- The helper's wrap count runs on through the change, as it does through a band search.
 
 ## Results
 
