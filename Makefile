@@ -12,7 +12,7 @@ C ?= typical
 # the main job: the loop at typical and its lock plot
 .DEFAULT_GOAL := all
 
-.PHONY: all setup netlist test pytest signoff bench acquire pending clean logic cosim
+.PHONY: all setup netlist test pytest signoff bench acquire pending clean logic cosim logic-bench
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
 setup:
@@ -62,6 +62,10 @@ logic:
 # the logic and its d_cosim wrapper as a library for the model (ngspice vlnggen, one thread)
 cosim:
 	$(PYTHON) -c 'from model import timedomain; print(timedomain.build_logic())'
+
+# the logic closed around the model in seven cases, and the reset test: about 6 CPU minutes
+logic-bench:
+	signoff sim $(CONFIG) logic
 
 pending:
 	@echo "---- signoff/pending ----"
