@@ -134,7 +134,7 @@ def lock_checks(record, params, target, problems, notes):
     if logic["cal_fail"].any():
         problems.append("cal_fail set")
     error = wrapped_error(record)[-HELD_EDGES:]
-    notes.append(f"phase error {np.min(error) * 1e12:+.2f} to {np.max(error) * 1e12:+.2f} ps in the last 0.5 us")
+    notes.append(f"phase error {np.min(error) * 1e12:+.3f} to {np.max(error) * 1e12:+.3f} ps in the last 0.5 us")
     if np.max(np.abs(error)) > LOCK_TOLERANCE:
         problems.append(f"phase error reaches {np.max(np.abs(error)) * 1e12:.2f} ps in the last 0.5 us")
     last = np.nonzero(~logic["locked"])[0]
