@@ -55,8 +55,9 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | bias start-up after a supply ramp | 1 | 1 at every corner | bench `bias` | schematic |
 
 Jitter, reference spur, relock, the gated output's shortest pulse, the noise budget and the logic's
-flow are not built yet. The control logic runs inside the loop model, but the cold start and the
-logic bench on it are not built yet. The model meets the transistors' settling and overshoot through
+flow are not built yet. The control logic runs inside the loop model, and bench `logic` passes its
+seven cases there on made-up tuning curves; the cold start on the measured curves of every band is
+not built yet. The model meets the transistors' settling and overshoot through
 the settling run at typical and fast; slow is still open. The settling run misses its CPU budget
 (about 68 CPU minutes at typical against 35), the lock bench and bench model their own, and CI the
 specification's 30 minutes.
@@ -65,10 +66,12 @@ specification's 30 minutes.
 ## Control logic
 
 The logic in `rtl/` runs on CLK62 (62.5 MHz) and takes the loop from reset to lock by itself. Its
-design, counting plan and checks are in `doc/notes/logic.md`. Its co-simulation with the loop model
-and the logic bench around the model are not built yet, so the rows cold_start, logic_bench,
-logic_cases and logic_reset are pending; the unit testbench below runs the logic against a simple
-stand-in for the loop.
+design, counting plan and checks are in `doc/notes/logic.md`. Bench `logic` closes it around the
+loop model in seven cases (cold starts at both rates, a target 0.95 of a band step from a band's
+centre, a target outside the bank, a rate change, a helper time-out and a slip in lock) and meets
+rows logic_bench, logic_cases and logic_reset (`signoff sim` of ed7774e, 262 CPU s). The row
+cold_start is pending. The unit testbench below runs the logic against a simple stand-in for the
+loop.
 
 | state (STATUS 7:4) | what runs | exit |
 |---|---|---|
@@ -118,7 +121,7 @@ and the unit testbench in Icarus; pytest runs them too): `make logic`. They need
 and Icarus Verilog on the PATH.
 The logic as a library for the model's ngspice deck (`d_cosim`, built by `ngspice vlnggen` into
 `build/cosim/`): `make cosim`. pytest builds its own copy and runs a cold start through band search
-with it, in about 30 s.
+with it, in about 30 s. The logic bench around the model, about 5 CPU minutes: `make logic-bench`.
 
 ## Layout of the repository
 

@@ -130,5 +130,6 @@ The first microsecond is cheaper, since the oscillator is stopped in reset. A co
 
 The real cold start (`cold_lock_us` in bench model) also needs the tuning curve of every band at each
 corner. Bench model measures today only the bands that hold the two targets, and the model refuses a
-run whose controls could select a band without a curve, as every run with the logic can. Neither
-`cold_lock_us` nor the logic bench around the model has been run.
+run whose controls could select a band without a curve, as every run with the logic can. So
+`cold_lock_us` has not been run. Bench logic runs the logic around the model on made-up curves of
+all eight bands (logic note).

@@ -131,7 +131,7 @@ Unused bits read 0. The `lol` and `lor` pins are the sticky bit and the live fre
 | check | tool | result at this commit |
 |---|---|---|
 | lint of `pipwake_logic` | `verilator --lint-only -Wall` | clean |
-| synthesis | Yosys `read_slang`, `synth`, `check -assert` | no latch, 1480 generic cells |
+| synthesis | Yosys `read_slang`, `synth`, `check -assert` | no latch, 1484 generic cells |
 | reset test (`tests/cases/logic_reset_tb.sv`) | Icarus `-g2012` | `reset_unknowns = 0` |
 | unit testbench (`tests/cases/logic_tb.sv`) | Icarus `-g2012` | `logic.cases = 10`, `logic.failures = 0` |
 
@@ -141,8 +141,8 @@ seeds of random bus writes and inputs, and counts unknown bits on every output. 
 
 The unit testbench drives the top with a stand-in for the loop: band centres at VMID a fixed step
 apart, FB from the band (or from the target once the helper runs), HACT and FLAG set for 1.5 µs after
-the helper starts and WIN for 0.4 µs after the sampler starts. It is not the logic bench closed around
-the model, which is not built yet.
+the helper starts and WIN for 0.4 µs after the sampler starts. Bench logic, below, closes the logic
+around the model instead.
 
 | case | expects | result |
 |---|---|---|
@@ -152,7 +152,7 @@ the model, which is not built yet.
 | first_midpoint | target 10 MHz inside the first decision's midpoint: band 3 | pass, COUNT +3 |
 | outside_bank | every band above 8.16 GHz: `cal_fail`, never locked | pass, COUNT +45 |
 | helper_timeout | HACT never clears: two searches, then `cal_fail`, never locked | pass |
-| flag_in_lock | FLAG in lock: helper at DZ_h with g_m 011, `lol`, then locked again | pass |
+| flag_in_lock | FLAG in lock: helper at DZ_h with g_m 011, `lol`, then locked again; `locked` never high with `ss_en` low | pass |
 | rate_change | rate 1 written in lock: second search, band 2, locked | pass |
 | loss_of_ref | REF stopped 1 µs: `lor`, outputs gated, codes held; then locked again | pass |
 | standby_wake | codes held in standby; wake with two slips, no search, locked in 1.11 µs | pass |
@@ -164,9 +164,59 @@ neighbour's choice failed 7. Moving the midpoint from target + 4 to target − 4
 because the neighbour's count corrects a midpoint error of that size.
 
 The co-simulation with the model through Verilator is described in the note "Control logic in the
-model", which so far covers the cold start through band search. Not run: the logic bench around the
-model, the OpenROAD flow and any timing analysis. A wake with a changed rate, the wake's fall-back to the helper and the
-hand-over time-out are in the RTL but have no case yet.
+model". Not run: the OpenROAD flow and any timing analysis. A wake with a changed rate, the wake's
+fall-back to the helper and the hand-over time-out are in the RTL but have no case in either bench.
+
+## Bench logic
+
+Bench `logic` (`benches/logic.py`, `make logic-bench`) builds the RTL with Verilator into its own run
+folder and closes it around the time-domain model in seven cases, three ngspice runs at a time. It
+also runs the reset test above and prints its `reset_unknowns`. Every case starts from reset with
+VCTRL at VMID, made-up linear curves for all eight bands (−380 to −420 MHz/V), and the model tests'
+typical parameter set (R1 9 kΩ, C1 56 pF, C2 1.6 pF, K_ss 0.62 µA/rad, I_fll 75 µA, DZ_h 20 ps, DZ_f
+200 ps) with a held charge of 18 fC each side. The bench writes CTRL over the bus and reads STATUS
+back the rest of the time.
+
+Unless a case says otherwise, the bank has bands 0 to 7 at 8.370, 8.252, 8.130, 8.012, 7.895, 7.780,
+7.662 and 7.550 GHz at VMID, so 7.50 GHz lies 50 MHz below band 7 and 7.75 GHz 30 MHz below band 5.
+
+A case checks the STATUS codes in the order they were held, and passes only if it meets all its
+expectations. Two readings are left out of that order: a single CLK62 cycle of 3 next to a 2, which
+STATUS shows as the helper starts or times out because the hand-over block acts a cycle after the
+sequencer, and the cycle after a bus write, which reads the written register back. "Phase held"
+means that the phase error, wrapped into one oscillator period, stays within ±2 ps of the sampler's
+rest over the last 0.5 µs. With no charge offset in these parameters the rest is at zero error. Every
+case also fails if `locked` is ever high while `ss_en` is low.
+
+| case | M | expects | result |
+|---|---|---|---|
+| cold_7g50 | 30 | bands 3, 5, 6, 7 tried; band 7 kept; states 0 1 2 3 4; locked; phase held | pass; bands 3, 5, 6, 7; locked at 13.28 µs; 27.7 CPU s |
+| cold_7g75 | 31 | band 5 kept; states 0 1 2 3 4; locked; phase held | pass; bands 3, 5, 4, 5; locked at 12.82 µs; 25.8 CPU s |
+| step_0p95 | 31 | 120 MHz steps with 7.75 GHz 0.95 of a step below band 4's centre, so 6 MHz (0.4 count) above band 5's. Band 5 counts below the midpoint, band 4 is the last binary probe at +7.5 counts, and the neighbour's count keeps band 5, the nearer; bands tried 3, 5, 4, 5; locked; phase held | pass; locked at 13.54 µs; 26.5 CPU s |
+| outside_bank | 31 | every band 350 MHz or more above 7.75 GHz (115 MHz steps); band 7 counts beyond the reach; states 0 1 8, `cal_fail`, no pump enabled, never locked | pass; bands 3, 5, 6, 7; 20.5 CPU s |
+| rate_change | 30, then 31 | locked at 7.50 GHz in band 7 before CTRL rate 1 is written at 16 µs; then states 1 2 3 4 again, ASEL high, band 5, locked, phase held | pass; bands 3, 5, 4, 5 after the write; locked again 12.56 µs after it; 50.7 CPU s |
+| helper_timeout | 31 | I_fll and the held charge 1000 times smaller, so the helper cannot pull in; states 0 1 2 1 2 8, the helper running 6 µs each time, `cal_fail`, the sampler never on | pass; bands 3, 5, 4, 5 twice; the helper ran 6.08 µs each time; 57.5 CPU s |
+| slip | 31 | a REF phase step of 300 ps (beyond DZ_f) at 16 µs in lock; states 4 2 3 4 after it, FLAG seen, `lol` set, locked again, phase held | pass; locked again 2.81 µs after the step; 34.5 CPU s |
+
+The results are from `signoff sim signoff/pipwake.toml logic` of ed7774e (model with made-up
+curves). The bench printed `failures = 0`, `cases = 7`, `reset_unknowns = 0` and `cpu_s = 262`, which
+includes the Verilator build and the reset test. The CPU column is each case's ngspice run. The held
+phase error stayed within 2 fs of the rest in every case that locks.
+
+The planted fault `tests/faults/band_search_reach_of_probe.patch` makes the reach check read the
+last probe's distance from the target when the search keeps the neighbour. Applied by hand to a
+copy of the tree of 0422052, it gave `failures = 6` and `cases = 7`. Every case but outside_bank,
+whose search keeps a band beyond the reach anyway, ended in `cal_fail` after its first search. The
+entry in `signoff/pipwake.toml` judges it by row logic_bench.
+
+The bench does not show the following:
+
+- The curves are made up and linear, and the parameters are not fitted at any corner. The cold start
+  on measured curves of every band is bench model's `cold_lock_us`, not built yet.
+- The model has no standby, WIN or loss of REF (`sleep` and `win` are tied low and REF never stops),
+  so the wake, the WIN hold and the freeze are checked by the unit testbench alone.
+- What the model cannot show of the divider's restart and of a rate change is listed in the note
+  "Control logic in the model".
 
 ## Design failures
 
