@@ -37,7 +37,8 @@ First review
      - high
      - Count FB through div4 and its state bits (15 MHz), decide against midpoints, finish with the
        neighbour, time-outs to band search, then cal_fail.
-     - logic bench (pending)
+     - bench ``logic`` (cases step_0p95, outside_bank, helper_timeout; planted fault
+       band_search_reach_of_probe); bench ``model`` (``cold_lock_us`` on every band from the bank's law)
    * - R4
      - At the slow corner the control window needs a mean K_vco of 390 MHz/V while the loop assumed
        300; a single varactor spreads K_vco two to three times.
@@ -164,7 +165,8 @@ runs of the reviewers' own.
      - high
      - Sticky HACT beyond DZ_h; the helper state ends after HACT and FLAG stay clear for 64 REF
        cycles; make before break (sampler with g_m 111, then DZSEL high); helper kept at DZ_f in lock.
-     - bench ``settle`` (the sequence and the moment each condition was met); bench ``pfd`` (HACT)
+     - bench ``settle`` (the sequence and the moment each condition was met); bench ``pfd`` (HACT);
+       bench ``logic`` and bench ``model`` (the hand-over run by the RTL on the model)
    * - R13
      - pfd_dz ran from the prescaler's enable; through a restart UP stayed high 6.3 ns, about 410 fC
        and a 0.59 V kick before any real comparison.

@@ -516,8 +516,8 @@ Bstate state 0 V = {bits}
 
 * PRESET
 Vvmid vmid 0 {vdd / 2:.6g}
-Spreset vctrl vmid preset 0 preset_switch
-.model preset_switch sw vt={threshold:.6g} ron={PRESET_OHMS:g} roff=1e12
+* a conductance that follows PRESET's edge: an ideal switch's step stalled the time step at slow
+Bpreset vctrl vmid I = (v(vctrl) - v(vmid)) * max(min(v(preset) / {vdd:.6g}, 1), 0) / {PRESET_OHMS:g}
 
 * DIVIDER MODULUS
 * ASEL sets M = 30 + ASEL. The oscillator counts its excess phase against the run's own M, so this

@@ -30,7 +30,7 @@ output registers' clock to output.
 | gm[2:0] | g0 to g2 |
 | ss_en, fll_en, dz_sel, vco_en | ss_en, fll_en, dzsel, vco_en |
 | flag_clr | clr |
-| preset | a switch of 1 kohm from VCTRL to VMID (vdd/2) |
+| preset | a conductance of up to 1/(1 kohm) from VCTRL to VMID (vdd/2), in proportion to the pin's level |
 | div_rst_n | the divider model's restart |
 | reg_rdata[7:4] | `state`, the STATUS state code, one cycle late |
 
@@ -160,5 +160,16 @@ with the logic, parameters from the schematic's block runs):
 The bank's law was checked by hand against two extra vco points at VMID on the same netlists
 (scratch script): it misses band 1 by 0.15 MHz and band 0 by 5.1 MHz. One search count is 15 MHz,
 so the law places every band well within the search's resolution.
+
+At fast (`signoff sim ... model --corner fast` on cce9d65, the same netlists) the search kept the
+measured bands, 7 at 7.50 GHz and 5 at 7.75 GHz. The loop locked in 11.53 and 11.84 µs, and the
+law missed the check point on band 4 by 7.5 MHz.
+
+### Failure: the preset switch at slow
+
+At slow the first cold start stopped with a time step too small at 1.057 µs, on the preset switch,
+as the band search raised PRESET and the ideal switch stepped from 1e12 to 1 kohm within one time
+point. PRESET now drives a conductance that follows the pin's level through its 20 ps edge. The
+failed deck ran to its end with that change.
 
 Bench logic runs the logic around the model on made-up curves of all eight bands (logic note).
