@@ -491,7 +491,8 @@ def _logic_lines(params, library, vdd, writes=()):
     def group(items):
         return "\n+ ".join(" ".join(items[i:i + 10]) for i in range(0, len(items), 10))
 
-    bits = " + ".join(f"{1 << b}*u(v(state{b})-{threshold:.6g})" for b in range(4))
+    # the state code follows the bits' own edges: a sum of steps stalled the time step at slow
+    bits = "(" + " + ".join(f"{1 << b}*v(state{b})" for b in range(4)) + f") / {vdd:.6g}"
     modulus = f"(30 + u(v(asel)-{threshold:.6g}))"
     return f"""
 * CONTROL LOGIC

@@ -170,6 +170,9 @@ law missed the check point on band 4 by 7.5 MHz.
 At slow the first cold start stopped with a time step too small at 1.057 µs, on the preset switch,
 as the band search raised PRESET and the ideal switch stepped from 1e12 to 1 kohm within one time
 point. PRESET now drives a conductance that follows the pin's level through its 20 ps edge. The
-failed deck ran to its end with that change.
+failed deck ran to its end with that change. The run at 7.75 GHz then stopped at the same moment
+on the node that sums the STATUS bits, a sum of step functions of the bridges' outputs. It now sums
+the bits' levels, which follow the bridges' 20 ps edges, and that deck also ran to its end. The
+state is read half a REF cycle after each edge, where both forms agree.
 
 Bench logic runs the logic around the model on made-up curves of all eight bands (logic note).
