@@ -163,7 +163,15 @@ so the law places every band well within the search's resolution.
 
 At fast (`signoff sim ... model --corner fast` on cce9d65, the same netlists) the search kept the
 measured bands, 7 at 7.50 GHz and 5 at 7.75 GHz. The loop locked in 11.53 and 11.84 µs, and the
-law missed the check point on band 4 by 7.5 MHz.
+law missed the check point on band 4 by 7.5 MHz. At slow (the same command on 226a74f, after the
+failure below) it kept bands 1 and 0, locked in 13.14 and 10.90 µs, and the law missed a point the
+band choice had measured on another band by 5.2 MHz. Each cold start took 38 to 49 CPU s of model.
+
+| corner | cold_lock 7.50 / 7.75 GHz (µs) | bands kept | bank_law_miss_mhz |
+|---|---|---|---|
+| typical | 10.34 / 13.00 | 4 / 2 | (not printed: only the measured bands) |
+| slow | 13.14 / 10.90 | 1 / 0 | 5.2 |
+| fast | 11.53 / 11.84 | 7 / 5 | 7.5 |
 
 ### Failure: the preset switch at slow
 
