@@ -12,7 +12,7 @@ C ?= typical
 # the main job: every block measured at typical, the model fitted, and its cold start with the logic
 .DEFAULT_GOAL := all
 
-.PHONY: all setup netlist test pytest signoff bench acquire lock pending clean logic cosim logic-bench
+.PHONY: all setup netlist test pytest signoff bench acquire lock pending clean logic cosim logic-bench crossings crossings-summary FORCE
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
 setup:
@@ -74,6 +74,42 @@ cosim:
 # the logic closed around the model in seven cases, and the reset test: about 6 CPU minutes
 logic-bench:
 	signoff sim $(CONFIG) logic
+
+# each block's shortest bench at the crossings of process, supply and temperature beyond the three
+# corners, two runs side by side: about 1.5 CPU hours, so outside CI
+CROSSING_CONFIG  = benches/crossings.toml
+CROSSING_BENCHES = bias cml_buf presc divider sampler pfd
+CROSSING_JOBS   ?= 2
+CROSSINGS        = slow_cold fast_hot_low typical_cold typical_hot fast_wcs slow_bcs
+crossing_slow_cold    = --corner slow --at temp=-40
+crossing_fast_hot_low = --corner fast --at temp=125 --at vdd=1.14 --at vcc=2.375
+crossing_typical_cold = --corner typical --at temp=-40
+crossing_typical_hot  = --corner typical --at temp=125
+crossing_fast_wcs     = --corner fast_wcs
+crossing_slow_bcs     = --corner slow_bcs
+CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).log)) \
+                $(foreach c,$(CROSSINGS),build/crossings/$(c)/vco_serial.log)
+
+crossings: netlist
+	-$(MAKE) -j$(CROSSING_JOBS) -k $(CROSSING_RUNS)
+	@$(MAKE) --no-print-directory crossings-summary
+
+# the rows signoff printed for each run, and every run that ended in an error
+crossings-summary:
+	@echo "---- crossings ----"
+	@for log in $(CROSSING_RUNS); do \
+	  grep -h '^row ' $$log | sed "s|^|$$(basename $$(dirname $$log)) |"; \
+	  grep -q '^exit 0$$' $$log || echo "$$log: the run failed"; \
+	done
+	@! grep -L '^exit 0$$' $(CROSSING_RUNS) | grep -q . && ! grep -qh '^row .*missed' $(CROSSING_RUNS)
+
+# signoff empties each run's --out folder; the log beside it keeps the printed figures and rows
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D)
+	signoff sim $(CROSSING_CONFIG) $(notdir $*) $(crossing_$(notdir $(@D))) --out build/crossings/$* -j 1 \
+	  >$@ 2>&1; echo "exit $$?" >>$@
+
+FORCE:
 
 pending:
 	@echo "---- signoff/pending ----"
