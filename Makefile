@@ -106,7 +106,7 @@ crossings-summary:
 # signoff empties each run's --out folder; the log beside it keeps the printed figures and rows
 build/crossings/%.log: FORCE
 	@mkdir -p $(@D)
-	signoff sim $(CROSSING_CONFIG) $(notdir $*) $(crossing_$(notdir $(@D))) --out build/crossings/$* -j 1 \
+	signoff sim $(CROSSING_CONFIG) $(notdir $*) $(crossing_$(notdir $(@D))) --samples 0 --out build/crossings/$* -j 1 \
 	  >$@ 2>&1; echo "exit $$?" >>$@
 
 FORCE:
