@@ -115,6 +115,9 @@ with the plot `doc/plots/cold_start.png` (about 20 CPU minutes, three ngspice ru
 The whole transistor loop at typical, ten REF cycles either side of its equilibrium, with its plot
 `doc/plots/lock.png`: `make lock`.
 
+Each block's shortest bench at the crossings of process, supply and temperature beyond the three
+corners, recorded in `doc/crossings.md`, outside CI (about 1.5 CPU hours): `make crossings`.
+
 Run the tests (netlists from the xschem sources, pytest, the whole sign-off, the pending list):
 
     make test
