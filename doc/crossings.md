@@ -35,13 +35,40 @@ missed, but only the slow and 125 C case is a requirement.
 
 ## Results
 
-Runs of `make crossings` on the tree of ff23703 (the cells of cce9d65), schematic, on the shared
-machine beside other work. A bold entry is a failure. "not measured" means the bench voided its run
-and printed no figure, which counts as a failure. "not run" means that there was no time for it.
+Runs of the `make crossings` recipe on the tree of ff23703 (the cells of cce9d65), schematic, started
+in three batches of the same targets on the shared machine beside other work, and read back with
+`make crossings-summary`. A bold entry is a failure. "not measured" means the bench voided its run
+and printed no figure, which counts as a failure.
 
 | row | limit | slow_cold | fast_hot_low | typical_cold | typical_hot | fast_wcs | slow_bcs |
 |---|---|---|---|---|---|---|---|
-TABLE
+| bias_startup | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| cml_buf_swing | at least 300 mV | 447.198 | 465.521 | 476.494 | 459.941 | 515.675 | 424.325 |
+| presc_div4_9g | at least 3.999, at most 4.001 | **not measured** | 3.99997 | 4 | 3.99992 | 3.99999 | 3.99993 |
+| presc_div5_9g | at least 4.999, at most 5.001 | **not measured** | 4.99998 | 5 | 4.99995 | 4.99999 | 4.99996 |
+| divider_30 | at least 30, at most 30 | **not measured** | 30 | 30 | 30 | 30 | 30 |
+| divider_31 | at least 31, at most 31 | **not measured** | 31 | 31 | 31 | 31 | 31 |
+| sampler_gain | at least 0.47, at most 0.87 uA/rad | 0.8498 | **0.4678 missed** | 0.6278 | 0.5596 | 0.7511 | 0.5537 |
+| sampler_window_flag | at least 0, at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dead_zone_helper_up | at least 5, at most 40 ps | **not measured** | 15 | **not measured** | 21 | 18 | **not measured** |
+| dead_zone_helper_dn | at least 5, at most 40 ps | **not measured** | 18 | **not measured** | 21 | 18 | **not measured** |
+| dead_zone_flag_up | at least 150, at most 300 ps | **not measured** | 184 | **not measured** | 216 | 192 | **not measured** |
+| dead_zone_flag_dn | at least 150, at most 300 ps | **not measured** | 184 | **not measured** | 216 | 192 | **not measured** |
+| flag_threshold_up | at least 150, at most 300 ps | **not measured** | 168 | **not measured** | 200 | 176 | **not measured** |
+| flag_threshold_dn | at least 150, at most 300 ps | **not measured** | 168 | **not measured** | 200 | 184 | **not measured** |
+| hact_threshold_up | at least 5, at most 40 ps | **not measured** | 15 | **not measured** | 21 | 18 | **not measured** |
+| hact_threshold_dn | at least 5, at most 40 ps | **not measured** | 18 | **not measured** | 21 | 18 | **not measured** |
+| flag_clear | at most 0 | **not measured** | 0 | **not measured** | 0 | 0 | **not measured** |
+| pfd_release | at most 0 | **not measured** | 0 | **not measured** | 0 | 0 | **not measured** |
+| pfd_release_compare | at most 0 | **not measured** | 0 | **not measured** | 0 | 0 | **not measured** |
+| threshold_charge_up | at least 0.25 | **not measured** | 0.7378 | **not measured** | 0.7728 | 0.8139 | **not measured** |
+| threshold_charge_dn | at least 0.25 | **not measured** | 0.7129 | **not measured** | 0.8021 | 0.7707 | **not measured** |
+| hact_margin_up | at least 3 ps | **not measured** | 7.961 | **not measured** | 9.961 | 8.427 | **not measured** |
+| hact_margin_dn | at least 3 ps | **not measured** | 8.516 | **not measured** | 11.34 | 10.9 | **not measured** |
+| preset_error | at most 10 mV | **not measured** | 6.921 | **not measured** | 1.878 | 4.611 | **not measured** |
+| helper_pump_leakage | at most 0.5 nA | **not measured** | 0.2425 | **not measured** | 0.234 | 0.2677 | **not measured** |
+| crossing_band_7g50 | at least 40 MHz | **not measured** | 106.47 | **not measured** | 98.6011 | 128.44 | **not measured** |
+| crossing_band_7g75 | at least 40 MHz | **not measured** | 76.7951 | **not measured** | 107.784 | 166.432 | **not measured** |
 
 What the failures are:
 
@@ -63,7 +90,8 @@ What the failures are:
   261 mV, g_m 20.7 uS, T_p 312 ps). The tank amplitude is lowest with ff and hot, and the pulse is
   shortest with fast devices.
 - **Oscillator at slow_bcs.** The bench voids the run at band 4, VCTRL 0.25 V: the frequency still
-  moves by 1.04 MHz within the read cycle, against its 1 MHz check. The band margins are not measured.
+  moves by 1.04 MHz within the read cycle, against its 1 MHz check. The band margins are not measured,
+  and the pfd bench stops at the same point in its own oscillator run for K_vco.
 
 Each failure is listed in `signoff/pending` under a key `crossing_...`. No cell was changed for them.
 
@@ -95,4 +123,5 @@ second state of the bias cell. The deck now fails at -40 C instead (above).
 
 ## Not run
 
-NOTRUN
+Every bench ran once at every crossing. The bench failures above were not investigated further,
+and no mismatch sample was run at any crossing.
