@@ -78,7 +78,7 @@ logic-bench:
 # each block's shortest bench at the crossings of process, supply and temperature beyond the three
 # corners, two runs side by side: about 1.5 CPU hours, so outside CI
 CROSSING_CONFIG  = benches/crossings.toml
-CROSSING_BENCHES = bias cml_buf presc divider sampler pfd
+CROSSING_BENCHES = bias cml_buf presc divider sampler pfd vco
 CROSSING_JOBS   ?= 2
 CROSSINGS        = slow_cold fast_hot_low typical_cold typical_hot fast_wcs slow_bcs
 crossing_slow_cold    = --corner slow --at temp=-40
@@ -87,8 +87,7 @@ crossing_typical_cold = --corner typical --at temp=-40
 crossing_typical_hot  = --corner typical --at temp=125
 crossing_fast_wcs     = --corner fast_wcs
 crossing_slow_bcs     = --corner slow_bcs
-CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).log)) \
-                $(foreach c,$(CROSSINGS),build/crossings/$(c)/vco_serial.log)
+CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(c)/$(b).log))
 
 crossings: netlist
 	-$(MAKE) -j$(CROSSING_JOBS) -k $(CROSSING_RUNS)

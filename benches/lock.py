@@ -3,7 +3,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +18,6 @@ T_REF = 1 / F_REF
 MODULUS = 31                    # rate 1: 7.75 GHz, ASEL high
 F_TARGET = MODULUS * F_REF
 STEP = 2.5e-12                  # trap step, about 50 an oscillator cycle
-JOBS = 3                        # ngspice runs side by side
 
 # REF stimulus: one early pulse clocks the divider's first synchroniser, so the divider restarts on
 # the first periodic edge (E1). The pumps come on just before E1, E1 to E2 is the enable cycle
@@ -154,7 +152,6 @@ def simulate(header, netlist, folder, name, band, vctrl, dip, delay, count, swee
     run_folder = Path(folder) / name
     log = spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
     cost = run_cost(log)
-    # one write a line: the runs side by side report from their own threads
     sys.stderr.write(f"lock bench: run {name}, {stop * 1e9:.1f} ns, {cost['cpu_s']:.0f} s, {cost['steps']} steps\n")
     return measure.read_wrdata(run_folder / "wave.txt")
 
@@ -170,12 +167,12 @@ def run_cost(log):
 
 # OSCILLATOR BENCH
 
-def oscillator_curve(header, netlist, folder, pool):
+def oscillator_curve(header, netlist, folder):
     """Band with the most room around the target and the oscillator bench's curve near it.
 
     Returns band, margin (Hz) and a quadratic f(vctrl) through three points about the target."""
     low, high = vco.window(header)
-    chosen, results = vco.band_points(header, netlist, folder / "oscillator", [F_TARGET], JOBS)
+    chosen, results = vco.band_points(header, netlist, folder / "oscillator", [F_TARGET])
     band = chosen[F_TARGET]
     v, f = vco.curve(results, band)
     margin = min(F_TARGET - f.min(), f.max() - F_TARGET)
@@ -185,7 +182,7 @@ def oscillator_curve(header, netlist, folder, pool):
     # three points near the target, placed on the line through the band's ends
     slope = (f[-1] - f[0]) / (v[-1] - v[0])
     controls = [float(np.clip(v[0] + (F_TARGET + offset - f[0]) / slope, low, high)) for offset in CURVE_OFFSETS]
-    points = list(pool.map(lambda v: vco.point(header, netlist, folder / "oscillator", band, v), controls))
+    points = [vco.point(header, netlist, folder / "oscillator", band, v) for v in controls]
     v = np.array([p["vctrl"] for p in points])
     f = np.array([p["f_hz"] for p in points])
     return band, margin, np.polyfit(v, f, 2)
@@ -381,59 +378,56 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else spice.run_folder("lock")
     c1, c2 = filter_capacitors(netlist)
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        # band and the curve near the target, from the oscillator bench
-        band, margin, curve = oscillator_curve(header, netlist, folder, pool)
-        v_guess = control_for(curve, F_TARGET, np.mean(vco.window(header)))
-        kvco_sign = int(np.sign(np.polyval(np.polyder(curve), v_guess)))
+    # band and the curve near the target, from the oscillator bench
+    band, margin, curve = oscillator_curve(header, netlist, folder)
+    v_guess = control_for(curve, F_TARGET, np.mean(vco.window(header)))
+    kvco_sign = int(np.sign(np.polyval(np.polyder(curve), v_guess)))
 
-        # one phase sweep on the whole loop, where it should reach the target
-        offset = -LOOP_OFFSET
-        v_sweep = control_for(curve, F_TARGET + offset, v_guess)
-        step = sweep_step(offset)
-        stop = SWEEP_DELAY + (SWEEP_POINTS + 1) * T_REF + SWEEP_POINTS * step + 0.3e-9
-        data = simulate(header, netlist, folder, "sweep", band, v_sweep, 0.0, SWEEP_DELAY,
-                        SWEEP_POINTS + 3, step, stop)
-        slope = float(np.polyval(np.polyder(curve), v_sweep))
-        sweep = sweep_fit(data, v_sweep, slope, c1, c2, kvco_sign)
-        sweep["vctrl"] = v_sweep
-        equilibrium, dip = sweep["equilibrium"], sweep["dip"]
-        period = 1 / F_TARGET
+    # one phase sweep on the whole loop, where it should reach the target
+    offset = -LOOP_OFFSET
+    v_sweep = control_for(curve, F_TARGET + offset, v_guess)
+    step = sweep_step(offset)
+    stop = SWEEP_DELAY + (SWEEP_POINTS + 1) * T_REF + SWEEP_POINTS * step + 0.3e-9
+    data = simulate(header, netlist, folder, "sweep", band, v_sweep, 0.0, SWEEP_DELAY,
+                    SWEEP_POINTS + 3, step, stop)
+    slope = float(np.polyval(np.polyder(curve), v_sweep))
+    sweep = sweep_fit(data, v_sweep, slope, c1, c2, kvco_sign)
+    sweep["vctrl"] = v_sweep
+    equilibrium, dip = sweep["equilibrium"], sweep["dip"]
+    period = 1 / F_TARGET
 
-        # two runs locked either side of that equilibrium, side by side, set the final VCTRL from
-        # their mean frequency and move the equilibrium to the zero of the line through their charge
-        v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
-        jobs = {}
-        for sign, name in ((+1, "calibration_plus"), (-1, "calibration_minus")):
-            aim = sign * START_ERROR
-            delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi) + aim / period)
-            stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
-            jobs[name] = (aim, pool.submit(simulate, header, netlist, folder, name, band, v_first, dip,
-                                           delay, CALIBRATION_CYCLES + 3, 0.0, stop))
-        frequencies, misses, points = [], [], []
-        for aim, job in jobs.values():
-            data = job.result()
-            frequencies.append(calibration_frequency(data, v_first, slope))
-            locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
-            misses.append(float(locked["error"][0]) - aim)
-            points.append(s_curve_point(locked))
-        f_first = float(np.mean(frequencies))
-        vctrl = v_first + (F_TARGET - f_first) / slope
-        placed = float(np.mean(misses))
-        shift = zero_between(points)
-        equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
+    # two runs locked either side of that equilibrium, one after the other, set the final VCTRL from
+    # their mean frequency and move the equilibrium to the zero of the line through their charge
+    v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
+    runs = {}
+    for sign, name in ((+1, "calibration_plus"), (-1, "calibration_minus")):
+        aim = sign * START_ERROR
+        delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi) + aim / period)
+        stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
+        runs[name] = (aim, simulate(header, netlist, folder, name, band, v_first, dip,
+                                    delay, CALIBRATION_CYCLES + 3, 0.0, stop))
+    frequencies, misses, points = [], [], []
+    for aim, data in runs.values():
+        frequencies.append(calibration_frequency(data, v_first, slope))
+        locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
+        misses.append(float(locked["error"][0]) - aim)
+        points.append(s_curve_point(locked))
+    f_first = float(np.mean(frequencies))
+    vctrl = v_first + (F_TARGET - f_first) / slope
+    placed = float(np.mean(misses))
+    shift = zero_between(points)
+    equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
 
-        # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than the
-        # equilibrium. The calibration runs landed placed off their aims, which is taken out of theirs.
-        jobs = {}
-        for sign, name in ((+1, "plus"), (-1, "minus")):
-            target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
-            delay = placement(sweep, curve, vctrl, dip, target)
-            stop = delay + sweep["buffer_delay"] + CYCLES * T_REF + T_REF + 0.3e-9
-            jobs[name] = pool.submit(simulate, header, netlist, folder, name, band, vctrl, dip,
-                                     delay, CYCLES + 3, 0.0, stop)
-        runs = {name: judge_run(job.result(), c1, c2, equilibrium / (2 * np.pi), period)
-                for name, job in jobs.items()}
+    # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than the
+    # equilibrium. The calibration runs landed placed off their aims, which is taken out of theirs.
+    runs = {}
+    for sign, name in ((+1, "plus"), (-1, "minus")):
+        target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
+        delay = placement(sweep, curve, vctrl, dip, target)
+        stop = delay + sweep["buffer_delay"] + CYCLES * T_REF + T_REF + 0.3e-9
+        runs[name] = judge_run(simulate(header, netlist, folder, name, band, vctrl, dip,
+                                        delay, CYCLES + 3, 0.0, stop),
+                               c1, c2, equilibrium / (2 * np.pi), period)
 
     # equilibrium of the runs themselves, then the sign test against it
     points = {name: s_curve_point(run) for name, run in runs.items()}

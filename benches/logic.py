@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,7 +22,6 @@ import timedomain_decks  # noqa: E402
 F_REF = 250e6
 T_REF = 1 / F_REF
 VMID = timedomain.VDD / 2
-JOBS = 3                        # ngspice runs side by side
 HELD_CHARGE = (18e-15, 18e-15)  # inside the pfd bench's 14 to 22 fC; without it the helper never goes quiet
 LOCK_TOLERANCE = 2e-12          # phase error held within this of the sampler's rest
 HELD_EDGES = 125                # the last 0.5 us of a run
@@ -286,8 +284,7 @@ def main(argv):
         print(f"build: {type(error).__name__}: {error}".replace("=", " is "), file=sys.stderr)
         return 1
 
-    with ProcessPoolExecutor(JOBS) as pool:
-        results = list(pool.map(run_case, chosen, [library] * len(chosen), [folder] * len(chosen)))
+    results = [run_case(case, library, folder) for case in chosen]
 
     failures = ended = 0
     crashed = False

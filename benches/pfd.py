@@ -396,7 +396,7 @@ def kvco_at_lock(header, netlist, folder, vdd):
     """K_vco and VCTRL at the 7.75 GHz lock point, as the loop model fits them: the band that holds
     the rate from the vco cell with its next stages, a cubic through its tuning curve."""
     target = fitting.RATES[MODULUS]
-    oscillator = vco.oscillator(header, netlist, Path(folder) / "vco", target, jobs=1)
+    oscillator = vco.oscillator(header, netlist, Path(folder) / "vco", target)
     found = fitting.fit(oscillator, None, MODULUS, vcentre=vdd / 2)
     return found.kvco, found.vctrl_lock, target
 

@@ -4,7 +4,6 @@ import csv
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +24,6 @@ BANDS = range(8)
 POINTS = 5                  # control voltages of a band that holds a rate (the model's fit takes a cubic)
 WINDOW_EDGE = 0.25          # control window: 0.25 V to vdd - 0.25 V
 STEP = 2.5e-12              # trap step, as the lock bench: the trap's own frequency error is then the same
-JOBS = 3                    # ngspice runs side by side, one thread each
 START_BAND = 2              # its window centre places the first rate's band
 BAND_STEP = 125e6           # the plan's band step, for that placing only
 STEP_TOLERANCE = 20e6       # the band step varies this much from band to band
@@ -342,15 +340,13 @@ def choose_bands(frequencies, targets, start, bands=BANDS, tolerance=STEP_TOLERA
     return chosen, measured
 
 
-def band_points(header, netlist, folder, targets, jobs=JOBS):
+def band_points(header, netlist, folder, targets):
     """Chosen band of each target and every point measured, keyed (band, vctrl)."""
     low, high = window(header)
     results = {}
 
     def frequencies(pairs):
-        tasks = [(band, low + position * (high - low)) for band, position in pairs]
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            found = list(pool.map(lambda task: point(header, netlist, folder, *task), tasks))
+        found = [point(header, netlist, folder, band, low + position * (high - low)) for band, position in pairs]
         for result in found:
             results[(result["band"], result["vctrl_set"])] = result
         return [r["f_hz"] for r in found]
@@ -370,18 +366,18 @@ def curve(results, band):
 
 # FOR THE LOOP MODEL, THE SETTLING RUN AND THE LOCK BENCH
 
-def oscillators(header, netlist, folder, targets, jobs=JOBS):
+def oscillators(header, netlist, folder, targets):
     """Tuning curve and tank amplitude of the band that holds each target with the most room:
     both window ends, found by choose_bands, and POINTS - 2 control voltages between them. Each
     target's entry also lists every point measured on the way, (band, vctrl, f)."""
     low, high = window(header)
-    chosen, results = band_points(header, netlist, folder, targets, jobs)
+    chosen, results = band_points(header, netlist, folder, targets)
     inner = [float(v) for v in np.linspace(low, high, POINTS)[1:-1]]
     tasks = [(band, v) for band in sorted(set(chosen.values())) for v in inner
              if not any(b == band and abs(v - u) < 1e-6 for b, u in results)]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for result in pool.map(lambda task: point(header, netlist, folder, *task), tasks):
-            results[(result["band"], result["vctrl_set"])] = result
+    for task in tasks:
+        result = point(header, netlist, folder, *task)
+        results[(result["band"], result["vctrl_set"])] = result
     found = {}
     for target, band in chosen.items():
         vctrl, f = curve(results, band)
@@ -399,9 +395,9 @@ def oscillators(header, netlist, folder, targets, jobs=JOBS):
     return found
 
 
-def oscillator(header, netlist, folder, target_hz, jobs=JOBS):
+def oscillator(header, netlist, folder, target_hz):
     """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench."""
-    return oscillators(header, netlist, folder, [target_hz], jobs)[target_hz]
+    return oscillators(header, netlist, folder, [target_hz])[target_hz]
 
 
 # THE BENCH

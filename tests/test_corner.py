@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model import corner, timedomain
+from benches import corner
+from model import timedomain
 from model.fit import Parameters
 
 VDD = timedomain.VDD

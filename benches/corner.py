@@ -5,7 +5,6 @@ model beside it (stage settle), or the acquisition from the preset (stage acquir
 import dataclasses
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +18,6 @@ from model.fit import RATES  # noqa: E402
 from sim import measure, spice  # noqa: E402
 from sim.spice import BenchError, corner_vdd, cpu_seconds  # noqa: E402
 
-MODEL_JOBS = 3                # ngspice runs side by side in the model's block measurements
 FILTER_FIT_TOLERANCE = 0.05   # fitted R1, C1, C2 against the measured impedance
 STEP_SIZE = 10e-12            # REF phase step of the model bench's time-domain run
 SETTLE_MODULUS = 31           # the settling run is at 7.75 GHz
@@ -38,38 +36,29 @@ def measure_model(header, netlist, folder, moduli):
     pfd_dz's replica delay and dead zones, and fll_cp's current at the lock point."""
     vdd = corner_vdd()
     targets = {modulus: RATES[modulus] for modulus in sorted(moduli)}
-    found = vco.oscillators(header, netlist, folder / "vco", list(targets.values()), MODEL_JOBS)
+    found = vco.oscillators(header, netlist, folder / "vco", list(targets.values()))
     fits = {m: fitting.fit(found[f], None, m, vdd / 2) for m, f in targets.items()}
     rates = {m: f"{f.f_target / 1e9:.2f}".replace(".", "g") for m, f in fits.items()}
     locks = [fits[m].vctrl_lock for m in fits]
 
-    # longest runs first
-    with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
-        samplers = {m: pool.submit(sampler.kss, header, netlist, folder / f"sampler_{rates[m]}", f.f_target,
-                                   f.amplitude, f.rtank, f.vctrl_lock) for m, f in fits.items()}
-        helper = pool.submit(pfd.helper, header, netlist, folder / "helper", vdd, locks)
-        # with both rates, the bank's law is checked on the next faster band, where there is one: a
-        # slower band's REF cycle holds too few prescaler edges for the vco bench's reading
-        chosen = {f.band for f in fits.values()}
-        check = (pool.submit(vco.point, header, netlist, folder / "vco", min(chosen) - 1,
-                             next(iter(fits.values())).vcentre)
-                 if len(chosen) > 1 and min(chosen) > 0 else None)
-        latencies = {m: pool.submit(divider.latency, header, netlist, folder / f"divider_{rates[m]}", m)
-                     for m in fits}
-        alone = {m: pool.submit(lpf.impedance, header, netlist, folder / f"lpf_{rates[m]}", f.vctrl_lock,
-                                varactors=False) for m, f in fits.items()}
-        samplers = {m: job.result() for m, job in samplers.items()}
-        gm = {m: pool.submit(sampler.gm_codes, header, netlist, folder / f"gm_{rates[m]}",
-                             samplers[m]["common_mode_v"], f.vctrl_lock) for m, f in fits.items()}
-        loaded = {m: pool.submit(lpf.impedance, header, netlist, folder / f"filter_{rates[m]}", f.vctrl_lock,
-                                 common_mode=samplers[m]["common_mode_v"]) for m, f in fits.items()}
-        helper, latencies = helper.result(), {m: job.result() for m, job in latencies.items()}
-        loaded, alone = {m: job.result() for m, job in loaded.items()}, {m: job.result() for m, job in alone.items()}
-        gm = {m: job.result() for m, job in gm.items()}
+    samplers = {m: sampler.kss(header, netlist, folder / f"sampler_{rates[m]}", f.f_target, f.amplitude, f.rtank,
+                               f.vctrl_lock) for m, f in fits.items()}
+    helper = pfd.helper(header, netlist, folder / "helper", vdd, locks)
+    # with both rates, the bank's law is checked on the next faster band, where there is one: a
+    # slower band's REF cycle holds too few prescaler edges for the vco bench's reading
+    chosen = {f.band for f in fits.values()}
+    check = (vco.point(header, netlist, folder / "vco", min(chosen) - 1, next(iter(fits.values())).vcentre)
+             if len(chosen) > 1 and min(chosen) > 0 else None)
+    latencies = {m: divider.latency(header, netlist, folder / f"divider_{rates[m]}", m) for m in fits}
+    alone = {m: lpf.impedance(header, netlist, folder / f"lpf_{rates[m]}", f.vctrl_lock, varactors=False)
+             for m, f in fits.items()}
+    gm = {m: sampler.gm_codes(header, netlist, folder / f"gm_{rates[m]}", samplers[m]["common_mode_v"],
+                              f.vctrl_lock) for m, f in fits.items()}
+    loaded = {m: lpf.impedance(header, netlist, folder / f"filter_{rates[m]}", f.vctrl_lock,
+                               common_mode=samplers[m]["common_mode_v"]) for m, f in fits.items()}
 
     points = list(dict.fromkeys(point for found_target in found.values() for point in found_target["points"]))
     if check is not None:
-        check = check.result()
         points.append((check["band"], check["vctrl"], check["f_hz"]))
     measured = {}
     for index, (modulus, f) in enumerate(fits.items()):
@@ -312,11 +301,9 @@ def model_acquire(params, fit, folder, moments, helper_rest, tau):
 
 def settling_blocks(header, netlist, folder):
     """What the settling and acquisition runs need at 7.75 GHz: the model's measurements, pfd_dz's
-    replica and the spd's track window, the window's short run beside the block runs."""
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        track = pool.submit(settling.track_window, header, netlist, folder / "track")
-        measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
-        track = track.result()
+    replica and the spd's track window, the window's short run first."""
+    track = settling.track_window(header, netlist, folder / "track")
+    measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
     return measured[SETTLE_MODULUS], replica, track
 
 

@@ -139,9 +139,9 @@ with it, in about 30 s. The logic bench around the model, about 5 CPU minutes: `
 |---|---|
 | `cells/` | one xschem schematic a block, netlisted into `build/cells/` |
 | `netlists/` | hand-written SPICE above the cells: coil, divider, the loop |
-| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance); `settle.py` holds the settling and acquisition decks and their reading; `acquire.toml` is the configuration of `make acquire`; `ngspice_cpu.py` prints a deck bench's CPU |
+| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance); `settle.py` holds the settling and acquisition decks and their reading; `corner.py` is the one script a corner that measures the blocks for the model and runs it (stages `model`, `settle` and `acquire`); `acquire.toml` is the configuration of `make acquire`; `ngspice_cpu.py` prints a deck bench's CPU; every bench runs its ngspice processes one at a time |
 | `sim/` | the ngspice runner, waveform measurements and netlist reading, imported by benches and model alike |
-| `model/` | the loop model and its fit: `loop.py` (linear), `timedomain.py` with `oscillator.va` and `filter.va` (the time-domain model, compiled by OpenVAF at each run), `fit.py` (parameters from the block runs), `corner.py` (the one script a corner: stages `model`, `settle` and `acquire`), `plots.py` |
+| `model/` | the loop model and its fit: `loop.py` (linear), `timedomain.py` with `oscillator.va` and `filter.va` (the time-domain model, compiled by OpenVAF at each run), `fit.py` (parameters from the block runs), `plots.py`; it imports only `sim/` |
 | `rtl/` | the control logic in SystemVerilog, one module a file (`doc/notes/logic.md`) |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `doc/` | design review table, review status, speed of the transistor loop, design notes, plots |

@@ -26,9 +26,10 @@ The HBTs follow the transistors, and the passive crossings keep the supply and t
 transistors' corner. Every run is the schematic, with `--samples 0` (no mismatch), in its own folder
 `build/crossings/CROSSING/BENCH`, with the printed figures in the log beside it.
 
-Bench `vco` runs three ngspice processes side by side. The crossings use bench `vco_serial`, the same
-script, cells and band rows (`crossing_band_7g50`, `crossing_band_7g75`, the specification's
-40 MHz) with its points one at a time (`benches/serial.py`), so that two crossings can share two cores.
+Every bench runs its ngspice processes one at a time, so two crossings share two cores. The runs
+recorded below on ff23703 used bench `vco_serial`, a copy of bench `vco` with its points one at a
+time and its band rows named `crossing_band_7g50` and `crossing_band_7g75`. Bench `vco` now runs that
+way itself, and `make crossings` runs it under its own name and the rows band_7g50 and band_7g75.
 Signoff judges a row at any corner given to `--corner`, so the prescaler's 9 GHz rows, which the
 specification holds at slow and 125 C only, are printed at every crossing. We report them as met or
 missed, but only the slow and 125 C case is a requirement.

@@ -2,7 +2,7 @@
 
 ## What is built
 
-Bench `model` (`python3 model/corner.py model`) measures, at the corner it is given and at each
+Bench `model` (`python3 benches/corner.py model`) measures, at the corner it is given and at each
 output rate, every parameter of the plan's loop budget, and reads bandwidth and peaking off the
 linear phase model in `model/loop.py`:
 
@@ -49,8 +49,8 @@ linear model (at nominal it settles a 10 ps step in 0.558 us with 8.79 % oversho
 model 0.556 us and 8.78 %), the dead zones, the sticky flags and the wrap.
 
 Every parameter is measured at the corner by bench `model` (and at 7.75 GHz by bench `settle` and
-`make acquire`), one function for all, `measure_model` in `model/corner.py`, and printed. At typical
-and 7.75 GHz (`settling_blocks` of `model/corner.py` at 7482a0f, run by hand on signoff's typical
+`make acquire`), one function for all, `measure_model` in `benches/corner.py`, and printed. At typical
+and 7.75 GHz (`settling_blocks` of `benches/corner.py` at 7482a0f, run by hand on signoff's typical
 header and cells, schematic):
 
 | parameter | value | from |

@@ -2,7 +2,7 @@
 
 ## Design
 
-The settling run (bench `settle`, `python3 model/corner.py settle`) is the product loop of
+The settling run (bench `settle`, `python3 benches/corner.py settle`) is the product loop of
 `netlists/pipwake.spice` at 7.75 GHz (M = 31), started in the state the helper leaves and taken
 through the logic's hand-over into lock. The acquisition run (`make acquire C=corner`) is the same
 deck started from the preset, through the helper's own pull-in. Both read the product netlist and
@@ -38,7 +38,7 @@ is cached, and each run measures again.
 | tank resistance a side | `vco.TANK_RESISTANCE` (115 ohm) | source resistance of each tank node |
 | divider latency and the sense of the crossing that ends a count | `benches/divider.py` (`whole_divider`) | FB delay, count boundary |
 | spd track window after the REF source edge, and the buffered REF delay | a 13 ns run of spd alone, REF loaded as in the product (pfd_dz's input buffer, ref4, 20 fF) | carrier window, first count end |
-| pfd_dz's replica and dead zones, K_ss, R1, C1, C2 and the rest of the model's parameters | `measure_model` in `model/corner.py`, the model bench's measurements at 7.75 GHz | the helper's rest, the start's frequency error, the slow pole, the model beside the run |
+| pfd_dz's replica and dead zones, K_ss, R1, C1, C2 and the rest of the model's parameters | `measure_model` in `benches/corner.py`, the model bench's measurements at 7.75 GHz | the helper's rest, the start's frequency error, the slow pole, the model beside the run |
 
 The oscillator integrates its excess phase against f_nom = 31 x 250 MHz on a 1 F capacitor.
 Each tank node is VCC +- A sin(2 pi f_nom t + theta) behind the tank resistance. The divider makes
@@ -157,7 +157,7 @@ same control events as PWL sources (SS_EN and g_m 111 at the hand-over, DZSEL, g
 return), each in the same place against its REF edges. Its error is read the same way, and
 `agree_settle_pct` and `agree_overshoot_pct` compare settling to 5 % and overshoot.
 `$SIGNOFF_DIR/settle.csv` holds both responses in steps of their own, and `python3
-model/corner.py plot settle TABLE.csv PNG TITLE` draws them.
+benches/corner.py plot settle TABLE.csv PNG TITLE` draws them.
 
 ### Results of bench settle
 
@@ -190,7 +190,7 @@ from. The attempts below take up both.
 ### Attempts at the agreement rows
 
 All four read the same transistor record: bench `settle`'s stage run at typical with the code of
-7482a0f (`python3 model/corner.py settle` on signoff's typical header and cells, outside signoff
+7482a0f (`python3 benches/corner.py settle` on signoff's typical header and cells, outside signoff
 after a `signoff sim` of 598858d was stopped by its 60 minutes on a loaded machine). Its transistor
 figures repeat the CI run of e8a9199 to the digit shown: step -67.29 ps, 5 % at 0.638 us, overshoot
 19.4 %, settle_us 0.783, tail tau 0.432 us (accepted), 0 helper pulses; cpu_s 4980 with eight
@@ -251,7 +251,7 @@ corners:
 
 ## The acquisition run
 
-`make acquire C=corner` runs `python3 model/corner.py acquire` through `benches/acquire.toml`,
+`make acquire C=corner` runs `python3 benches/corner.py acquire` through `benches/acquire.toml`,
 a configuration outside `signoff/` that takes the corners from the locked limits, so CI never runs
 it. The deck starts from the preset: VCTRL at VMID, the oscillator at f(VMID), about 35 MHz above
 the target at typical, and the first count 150 ps after the buffered REF edge, 150 ps off the
@@ -260,7 +260,7 @@ until HACT and FLAG stay clear for 64 REF cycles, and the sequence goes on as in
 The run is read the same way. It also checks that the hand-over followed at least 64 REF edges over
 which HACT and FLAG stayed below vdd/2, and prints `helper_quiet_us` and `preset_error_mv`.
 `$SIGNOFF_DIR/acquire.csv` holds time, phase and VCTRL at each REF edge, and `python3
-model/corner.py plot acquire TABLE.csv PNG TITLE` draws it.
+benches/corner.py plot acquire TABLE.csv PNG TITLE` draws it.
 
 ### Results of `make acquire`
 
