@@ -12,7 +12,7 @@ C ?= typical
 # the main job: every block measured at typical, the model fitted, and its cold start with the logic
 .DEFAULT_GOAL := all
 
-.PHONY: all setup netlist test pytest signoff bench acquire lock pending clean logic cosim logic-bench crossings crossings-summary FORCE
+.PHONY: all model-run setup netlist test pytest signoff bench acquire lock pending clean logic cosim logic-bench crossings crossings-summary FORCE
 
 # the tools (ngspice, xschem, signoff) come with the machine; Python packages go in a venv
 setup:
@@ -20,11 +20,28 @@ setup:
 	$(VENV)/bin/pip install -q -r requirements.txt
 
 MODEL_RUN = build/signoff/pipwake.sim.model/spec/model/typical
+MODEL_LOG = build/signoff/model_typical.log
+# bench model's rows whose figures are not built yet (signoff/pending)
+MODEL_UNBUILT = jitter|jitter_stretch|area
+comma := ,
 
+# signoff exits non-zero for the unbuilt rows, so the run is judged from its log by model-run
 all: netlist
-	signoff sim $(CONFIG) model --corner typical
-	$(PYTHON) model/corner.py plot cold $(MODEL_RUN)/cold_7g75.csv doc/plots/cold_start.png \
+	@mkdir -p build/signoff
+	@echo "bench model at typical: about 30 CPU minutes on one core; signoff prints the figures and rows at the end"
+	signoff sim $(CONFIG) model --corner typical 2>&1 | tee $(MODEL_LOG)
+	@$(MAKE) --no-print-directory model-run
+	$(PYTHON) benches/corner.py plot cold $(MODEL_RUN)/cold_7g75.csv doc/plots/cold_start.png \
 	  'cold start at 7.75 GHz, typical: model with the logic (bench model)'
+
+# the run in MODEL_LOG succeeded: bench model printed its figures, and every row met but those not built
+model-run:
+	@grep -q '^model typical: ' $(MODEL_LOG) || { echo "model-run: no figures from bench model in $(MODEL_LOG)"; exit 1; }
+	@! grep -q 'the command of bench model exited' $(MODEL_LOG) || { echo "model-run: bench model failed, see $(MODEL_LOG)"; exit 1; }
+	@grep '^row ' $(MODEL_LOG) | grep -v -E '^row ($(MODEL_UNBUILT)), ' | grep -E ', (missed|not measured)' \
+	  && { echo "model-run: the rows above failed"; exit 1; } || true
+	@test -s $(MODEL_RUN)/cold_7g75.csv || { echo "model-run: no cold start table in $(MODEL_RUN)"; exit 1; }
+	@echo "model-run: bench model met its rows; not built yet: $(subst |,$(comma) ,$(MODEL_UNBUILT))"
 
 # the whole transistor loop, ten REF cycles either side of its equilibrium, and its plot
 lock: netlist
@@ -55,14 +72,16 @@ bench: netlist
 acquire: netlist
 	signoff sim benches/acquire.toml acquire --corner $(C) --out build/signoff/acquire_$(C)
 
-# the control logic: lint, synthesis without latches, reset test and unit testbench, in seconds
+# the control logic: lint, synthesis without latches, reset test (no unknown output, STATUS 0) and
+# unit testbench, in seconds
 LOGIC_RTL = $(wildcard rtl/*.sv)
 logic:
 	@mkdir -p build/logic
 	verilator --lint-only -Wall -Irtl --top-module pipwake_logic $(LOGIC_RTL)
 	yosys -q -l build/logic/yosys.log -p 'read_slang $(LOGIC_RTL) --top pipwake_logic; synth -top pipwake_logic; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*'
 	iverilog -g2012 -o build/logic/reset.vvp -s logic_reset_tb $(LOGIC_RTL) tests/cases/logic_reset_tb.sv
-	vvp -n build/logic/reset.vvp | grep '^reset_unknowns = 0$$'
+	vvp -n build/logic/reset.vvp | tee build/logic/reset.log | grep -E '^reset_(unknowns|status_errors) = '
+	@grep -q '^reset_unknowns = 0$$' build/logic/reset.log && grep -q '^reset_status_errors = 0$$' build/logic/reset.log
 	iverilog -g2012 -o build/logic/bench.vvp -s logic_tb $(LOGIC_RTL) tests/cases/logic_tb.sv
 	vvp -n build/logic/bench.vvp | tee build/logic/bench.log | grep -E '^(case|logic)'
 	@grep -q '^logic.failures = 0$$' build/logic/bench.log

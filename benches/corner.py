@@ -82,7 +82,7 @@ def measure_model(header, netlist, folder, moduli):
             "c2_loaded": filter_loaded.c2, "r_branch": filter_loaded.r3, "c_branch": filter_loaded.c3,
             "kss": kss, "sampler_curve": s["curve"], "t_p": s["tp_ps"] * 1e-12,
             "q_offset": s["charge_offset_fc"] * 1e-15,
-            "sampler_offset": s["offset_ps"] * 1e-12, "gm": gm[modulus],
+            "sampler_offset": s["offset_ps"] * 1e-12, "gm": gm[modulus], "win_window": s["win_mv"] / s["as_mv"],
             "i_up": helper["i_up"][index], "i_dn": helper["i_dn"][index],
             "dz_h_up": helper["dz_h_up"], "dz_h_dn": helper["dz_h_dn"],
             "dz_f_up": helper["dz_f_up"], "dz_f_dn": helper["dz_f_dn"], "replica": helper["replica"],

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the control logic through Verilator, closed around the time-domain model, in
 self-checking cases on made-up tuning curves of all eight bands; and the Icarus reset test."""
+import dataclasses
 import os
 import re
 import shutil
@@ -25,7 +26,11 @@ VMID = timedomain.VDD / 2
 HELD_CHARGE = (18e-15, 18e-15)  # inside the pfd bench's 14 to 22 fC; without it the helper never goes quiet
 LOCK_TOLERANCE = 2e-12          # phase error held within this of the sampler's rest
 HELD_EDGES = 125                # the last 0.5 us of a run
+WIN_WINDOW = 76.3 / 300.9       # V_w over A_s, bench sampler at typical (spd note)
 CTRL_RUN, CTRL_RATE = 0x01, 0x02
+LOCKCFG, HOLD_128 = 5, 0x3D     # quiet 16, WIN hold 128, slips 3
+CLK62 = 16e-9
+COLD_SPAN = 16e-6               # the cold start read from the head of a longer case
 
 # STATUS codes
 RESET, SEARCH, HELPER, HANDOVER, LOCKED, FAILED = 0, 1, 2, 3, 4, 8
@@ -58,8 +63,21 @@ class Case:
     phase_step: tuple = None
 
 
+@dataclass
+class Head:
+    """A cold start judged on the first COLD_SPAN of another case's run, which starts the same way."""
+    name: str
+    expects: str
+    modulus: int
+    source: str
+    writes: tuple = ()       # the source's, whose read-back cycle STATUS shows at the head's end
+
+
 TARGET_31 = 31 * F_REF
 STEP_0P95 = 120e6
+STEP_115 = 115e6
+# WIN's window shrunk so that the pull-in after the hand-over holds WIN for about 102 CLK62 cycles
+WIN_HOLD_WINDOW = 0.004
 
 CASES = [
     Case("helper_timeout", "helper pump 1000 times weak: the helper times out after 6 us, one more search, "
@@ -71,16 +89,29 @@ CASES = [
     Case("slip", "locked at 7.75 GHz, then a 300 ps REF phase step (beyond DZ_f): FLAG, helper again "
          "with lol set, then locked with the phase held",
          31, CENTRES, 24e-6, phase_step=(16e-6 + T_REF / 2, 300e-12)),
-    Case("cold_7g50", "cold start at 7.50 GHz: band 7, states 0 1 2 3 4, locked, phase held",
-         30, CENTRES, 18e-6),
-    Case("cold_7g75", "cold start at 7.75 GHz: band 5, states 0 1 2 3 4, locked, phase held",
-         31, CENTRES, 18e-6),
     Case("step_0p95", "7.75 GHz 0.95 of a 120 MHz step below band 4's centre, so 6 MHz (0.4 count) above "
          "band 5's: band 4 is the last binary probe at +7.5 counts, and the neighbour's count keeps band 5",
          31, even_bank(TARGET_31 + 0.95 * STEP_0P95 + 4 * STEP_0P95, STEP_0P95), 18e-6),
     Case("outside_bank", "every band 350 MHz or more above 7.75 GHz at VMID: band 7 counts beyond the reach, "
          "cal_fail and state 8, the helper never started, never locked",
          31, even_bank(8.905e9, 115e6), 12e-6),
+    Case("beyond_midpoint_62", "band 3 62 MHz above 7.75 GHz with 115 MHz steps, so it counts exactly on the "
+         "first midpoint, and band 4 53 MHz below: bands tried 3, 5, 4, 3, band 4 kept, locked, phase held",
+         31, even_bank(TARGET_31 + 62e6 + 3 * STEP_115, STEP_115), 18e-6),
+    Case("beyond_midpoint_66", "band 3 66 MHz above 7.75 GHz, band 4 49 MHz below (the review's case): "
+         "bands tried 3, 5, 4, 3, band 4 kept, locked, phase held",
+         31, even_bank(TARGET_31 + 66e6 + 3 * STEP_115, STEP_115), 18e-6),
+    Case("win_hold", "LOCKCFG's WIN hold of 128 cycles and WIN's window shrunk to V_w / A_s = "
+         f"{WIN_HOLD_WINDOW:g}, so that the pull-in holds WIN for at least 100 CLK62 cycles after the sampler "
+         "starts: no hand-over time-out, states 0 1 2 3 4, locked, phase held",
+         31, CENTRES, 20e-6, changes=dict(win_window=WIN_HOLD_WINDOW), writes=((0.2e-6, LOCKCFG, HOLD_128),)),
+]
+
+HEADS = [
+    Head("cold_7g50", "cold start at 7.50 GHz, the first 16 us of rate_change: band 7, states 0 1 2 3 4, "
+         "locked, phase held", 30, "rate_change"),
+    Head("cold_7g75", "cold start at 7.75 GHz, the first 16 us of slip: band 5, states 0 1 2 3 4, locked, "
+         "phase held", 31, "slip"),
 ]
 
 
@@ -94,7 +125,8 @@ def states(record, params, writes=()):
     for time, _, _ in writes:
         edge = timedomain.write_edge(params, time)
         masked = np.nonzero((record.edges + T_REF / 2 > edge) & (record.edges + T_REF / 2 < edge + 4.5 * T_REF))[0]
-        state[masked] = state[masked[0] - 1]
+        if masked.size:
+            state[masked] = state[masked[0] - 1]
     runs = []
     for code in state:
         if runs and runs[-1][0] == code:
@@ -114,6 +146,38 @@ def wrapped_error(record):
     """Phase error at each edge wrapped into one oscillator period about the sampler's rest."""
     period = 1 / ((30 + record.logic["asel"]) * F_REF)
     return (record.error + period / 2) % period - period / 2
+
+
+def head(record, span):
+    """The record up to SPAN from the start."""
+    keep = record.edges <= span + T_REF / 4
+    arrays = {name: getattr(record, name)[keep] for name in ("edges", "phase", "error", "vctrl", "frequency",
+                                                              "hact", "flag")}
+    return dataclasses.replace(record, **arrays, logic={name: values[keep] for name, values in record.logic.items()})
+
+
+def win_span(record, window):
+    """CLK62 cycles from the sampler's last start to its last sample outside WIN's window, as the
+    model decides it (abs(sin x) past V_w / A_s); None if the sampler never ran."""
+    logic = record.logic
+    starts = np.nonzero(logic["ss_en"] & ~np.concatenate(([False], logic["ss_en"][:-1])))[0]
+    if not starts.size:
+        return None
+    period = 1 / ((30 + logic["asel"]) * F_REF)
+    outside = np.abs(np.sin(2 * np.pi * record.error / period)) > window
+    after = np.nonzero(outside & logic["ss_en"] & (np.arange(record.edges.size) >= starts[-1]))[0]
+    last = record.edges[after[-1]] if after.size else record.edges[starts[-1]]
+    return (last - record.edges[starts[-1]]) / CLK62
+
+
+def win_pin_span(record):
+    """CLK62 cycles from the sampler's last start to the last edge at which WIN reached the logic."""
+    logic = record.logic
+    starts = np.nonzero(logic["ss_en"] & ~np.concatenate(([False], logic["ss_en"][:-1])))[0]
+    if not starts.size:
+        return None
+    high = np.nonzero(logic["win"] & (np.arange(record.edges.size) >= starts[-1]))[0]
+    return (record.edges[high[-1]] - record.edges[starts[-1]]) / CLK62 if high.size else 0.0
 
 
 def nearest_band(params, target):
@@ -154,20 +218,32 @@ def judge(case, params, record):
     problems = []
     if np.any(logic["locked"] & ~logic["ss_en"]):
         problems.append("locked claimed with the sampler off")
+    if np.any(logic["out_en"] != logic["locked"]):
+        problems.append(f"OUT_EN differs from LOCKED at {np.count_nonzero(logic['out_en'] != logic['locked'])} edges")
     tried = bands_tried(record)
     notes = [f"states {' '.join(map(str, codes))}", f"bands tried {' '.join(map(str, tried))}"]
     target = (30 + int(logic["asel"][-1])) * F_REF
 
-    if case.name in ("cold_7g50", "cold_7g75", "step_0p95"):
+    if case.name in ("cold_7g50", "cold_7g75", "step_0p95", "beyond_midpoint_62", "beyond_midpoint_66",
+                     "win_hold"):
         if codes != [RESET, SEARCH, HELPER, HANDOVER, LOCKED]:
             problems.append("states out of order")
         if bool(logic["asel"][-1]) != (case.modulus == 31):
             problems.append("ASEL wrong")
         locked_at = lock_checks(record, params, target, problems, notes)
         if locked_at is not None:
-            notes.append(f"locked at {locked_at * 1e6:.2f} us")
+            notes.append(f"locked at {locked_at * 1e6:.2f} us; WIN last high {win_pin_span(record):.0f} CLK62 "
+                         "cycles after the sampler started")
         if case.name == "step_0p95" and tried != [3, 5, 4, 5]:
             problems.append("bands tried are not 3, 5, 4, 5")
+        if case.name.startswith("beyond_midpoint") and tried != [3, 5, 4, 3]:
+            problems.append("bands tried are not 3, 5, 4, 3")
+        if case.name == "win_hold":
+            span = win_span(record, params.win_window)
+            notes.append(f"WIN set by samples for {span:.0f} CLK62 cycles after the sampler started"
+                         if span is not None else "the sampler never ran")
+            if span is None or span < 100:
+                problems.append("WIN held for fewer than 100 cycles")
 
     elif case.name == "outside_bank":
         if codes != [RESET, SEARCH, FAILED]:
@@ -232,44 +308,58 @@ def judge(case, params, record):
 
 
 def run_case(case, library, folder):
-    """One case: (name, ran to its end, problems, notes, ngspice CPU s)."""
+    """One case: (name, ran to its end, problems, notes, ngspice CPU s), and its parameters and
+    record for the cold starts read from it."""
     params = timedomain_decks.parameters(modulus=case.modulus, tuning=curves(case.centres),
-                                         **{"q_held": HELD_CHARGE, **case.changes})
+                                         **{"q_held": HELD_CHARGE, "win_window": WIN_WINDOW, **case.changes})
     try:
         record = timedomain.run(params, folder / case.name, case.stop, vctrl0=VMID, inner0=VMID,
                                 phase_step=case.phase_step, logic=library, writes=case.writes)
     except Exception as error:  # the case fails, and the bench after it
-        return case.name, False, [f"{type(error).__name__}: {error}".replace("=", " is ")], [], 0.0
+        return (case.name, False, [f"{type(error).__name__}: {error}".replace("=", " is ")], [], 0.0), None
     problems, notes = judge(case, params, record)
-    return case.name, True, problems, notes, record.cpu_s
+    return (case.name, True, problems, notes, record.cpu_s), (params, record)
+
+
+def judge_head(cold, ran):
+    """A cold start from the head of its source case's run: (name, judged, problems, notes, CPU s)."""
+    if ran is None:
+        return cold.name, False, [f"{cold.source} did not run"], [], 0.0
+    params, record = ran
+    source = next(case for case in CASES if case.name == cold.source)
+    problems, notes = judge(dataclasses.replace(cold, writes=source.writes), params, head(record, COLD_SPAN))
+    return cold.name, True, problems, notes, 0.0
 
 
 # RESET TEST
 
-def reset_unknowns(folder):
-    """Unknown output bits after reset in the Icarus reset test; None if it could not run."""
+def reset_test(folder):
+    """Unknown output bits after reset in the Icarus reset test, and the resets after which STATUS
+    read other than 0; None for both if it could not run."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"reset test: {tool} is not on PATH", file=sys.stderr)
-            return None
+            return None, None
     image = folder / "reset.vvp"
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     built = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "logic_reset_tb", *sources,
                             str(ROOT / "tests" / "cases" / "logic_reset_tb.sv")], capture_output=True, text=True)
     if built.returncode != 0:
         print(f"reset test: iverilog failed: {built.stderr.strip()[-300:]}", file=sys.stderr)
-        return None
+        return None, None
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / "reset.log").write_text(ran.stdout + ran.stderr)
     found = re.findall(r"^reset_unknowns = (\d+)$", ran.stdout, re.M)
-    if ran.returncode != 0 or len(found) != 1:
-        print("reset test: no single reset_unknowns line in reset.log", file=sys.stderr)
-        return None
-    return int(found[0])
+    status = re.findall(r"^reset_status_errors = (\d+)$", ran.stdout, re.M)
+    if ran.returncode != 0 or len(found) != 1 or len(status) != 1:
+        print("reset test: no single reset_unknowns and reset_status_errors line in reset.log", file=sys.stderr)
+        return None, None
+    return int(found[0]), int(status[0])
 
 
 def main(argv):
     chosen = [case for case in CASES if len(argv) < 2 or case.name in argv[1:]]
+    heads = [cold for cold in HEADS if any(case.name == cold.source for case in chosen)]
     unknown = set(argv[1:]) - {case.name for case in CASES}
     if unknown:
         print(f"unknown case {', '.join(sorted(unknown))}", file=sys.stderr)
@@ -277,22 +367,25 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    unknowns = reset_unknowns(folder)
+    unknowns, status_errors = reset_test(folder)
     try:
         library = timedomain.build_logic(folder / "cosim")
     except Exception as error:
         print(f"build: {type(error).__name__}: {error}".replace("=", " is "), file=sys.stderr)
         return 1
 
-    results = [run_case(case, library, folder) for case in chosen]
+    runs = {case.name: run_case(case, library, folder) for case in chosen}
+    results = [(runs[case.name][0], case) for case in chosen]
+    results += [(judge_head(cold, runs[cold.source][1]), cold) for cold in heads]
 
     failures = ended = 0
     crashed = False
-    for (name, ran, problems, notes, cpu), case in zip(results, chosen):
+    for (name, ran, problems, notes, cpu), case in results:
         print(f"case {name}: expects {case.expects}")
         for note in notes:
             print(f"case {name}: {note}")
-        print(f"case {name}: ngspice {cpu:.1f} CPU s")
+        if isinstance(case, Case):
+            print(f"case {name}: ngspice {cpu:.1f} CPU s")
         if problems:
             failures += 1
             print(f"case {name}: fail ({'; '.join(problems)})")
@@ -301,12 +394,15 @@ def main(argv):
         ended += ran
         crashed |= not ran
 
+    if status_errors:
+        failures += 1
+        print(f"reset test: STATUS read other than 0 after {status_errors} of its resets")
     print(f"failures = {failures}")
     print(f"cases = {ended}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    return 1 if crashed or unknowns is None else 0
+    return 1 if crashed or unknowns is None or status_errors is None else 0
 
 
 if __name__ == "__main__":

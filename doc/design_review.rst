@@ -304,3 +304,53 @@ Third and fourth reviews
        prescaler dividing, wire loads), long enough for the amplitude to settle; its curve within
        5 MHz of the whole loop's.
      - bench ``vco`` (the product's netlist around the tank); bench ``lock`` (``loop_offset_mhz``)
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - At 7.75 GHz with 115 MHz steps, band 3 66 MHz fast and band 4 49 MHz slow: band 3 counts
+       exactly on the midpoint (514), the search goes to the faster half, the neighbour step reaches
+       only band 3 again and band 4 is never counted.
+     - high
+     - A count at or above the midpoint goes to the slower half, which the neighbour step can undo.
+     - unit testbench and bench ``logic`` (cases beyond_midpoint_62 and beyond_midpoint_66; both
+       keep band 3 with the old comparison)
+   * - R30
+     - OUT_EN or PRESC_EN tied low passes both logic benches; in the product there is then no
+       output clock, or every search counts 0 and ends in cal_fail.
+     - high
+     - The unit testbench's stand-in divides only with PRESC_EN high and checks OUT_EN against
+       LOCKED on every CLK62 edge; the model's divider stops with PRESC_EN low, and bench ``logic``
+       fails a case where OUT_EN differs from LOCKED.
+     - ``tests/test_logic.py`` (``tests/faults/out_en_tied_low.patch``,
+       ``presc_en_tied_low.patch``: 11 and 13 of 14 cases fail); bench ``logic``
+   * - R31
+     - The watchdog's freeze lasts two CLK62 edges past reset and is latched into STATUS.lor, so
+       STATUS reads 0000_0100 after every reset.
+     - medium
+     - LOR is latched only outside the reset state.
+     - reset test (``reset_status_errors``, 8 of 8 resets before the fix, 0 after)
+   * - R32
+     - Bench ``logic``'s two cold starts repeat the first 16 µs of its rate-change and slip cases.
+     - low
+     - Both cold starts are judged on the first 16 µs of those cases.
+     - bench ``logic`` (``cpu_s``)
+   * - R39
+     - At the 128-cycle WIN hold the hand-over timed out at 188 cycles, so a pull-in of 0.8 µs
+       left 2 cycles; the model tied WIN low and no bench read it.
+     - high
+     - The time-out is the WIN hold plus 100 cycles of pull-in plus the watcher's 16 cycles of
+       delay; the model raises WIN from its sampled phase against the window of bench
+       ``sampler``.
+     - unit testbench (win_hold_100, handover_timeout); bench ``logic`` (win_hold); bench
+       ``model`` (``cold_lock_us`` with WIN)

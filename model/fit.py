@@ -133,6 +133,7 @@ class Parameters:
     q_held: tuple = ()       # charge of the first pulse past the dead zone, C; () for none
     hact_threshold: tuple = ()   # error beyond the helper's rest that sets HACT, s; () for dz_h
     flag_threshold: tuple = ()   # the same for FLAG; () for dz_f
+    win_window: float = 0.0  # the sampler's WIN window over its held amplitude, V_w / A_s; 0 for no WIN
 
 
 # FILLING THE PARAMETERS
@@ -250,6 +251,7 @@ def parameters(fitted, measured):
         sampler_curve=curve,
         r_branch=finite("r_branch", measured.get("r_branch", 0.0)),
         c_branch=finite("c_branch", measured.get("c_branch", 0.0)),
+        win_window=finite("win_window", measured.get("win_window", 0.0)),
         **law,
     )
 

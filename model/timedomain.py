@@ -278,6 +278,23 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
                             f" u(-v(folded)-{flag_lag:.9g})))", "pump", 0.0),
         hold("slave_flag", "v(master_flag)", "aperture", 0.0),
     ]
+
+    # WIN for the logic: the held voltage is A_s sin x about the rest, outside the window when
+    # abs(sin x) passes V_w / A_s. The flag takes a sample's decision on the next REF edge, and
+    # EN low holds it.
+    win_lines = ""
+    if logic is not None and params.win_window > 0:
+        win_cleared = f"(1-u(v(wclr)-{threshold:.6g}))"
+        win_holds = [
+            hold("held_win", "abs(sin(v(error)))", "aperture", abs(math.sin(theta0))),
+            hold("master_win", f"{win_cleared}*max(v(slave_win), {ss_on}*u(v(held_win)-{params.win_window:.9g}))",
+                 "pump", 0.0),
+            hold("slave_win", "v(master_win)", "aperture", 0.0),
+        ]
+        holds += win_holds
+        win_lines = "\n* SAMPLER WINDOW\n" + "\n".join(h[0] for h in win_holds) + f"\nBwin win 0 V = {vdd:.6g}*v(slave_win)\n"
+    elif logic is not None:
+        win_lines = "\n* no sampler window: WIN stays low\nVwin win 0 0\n"
     starts = {"vctrl": vctrl0, "inner": inner0, "phase": theta0}
     branch = ""
     if params.c_branch > 0:
@@ -334,7 +351,7 @@ Bsampler 0 vctrl I = {ss_on}*v(pump)*{1e-15 / params.t_p:.9g}*({polarity:g}*v(ra
 * frequency offset, and then k moves by one so that the pump keeps its sign, as a tri-state PFD does.
 Bwrap wrap 0 V = v(held_time) - ({rest_ns:.9g}) - {t_ns:.9g}*v(slave_k)
 Bfolded folded 0 V = v(wrap) - {t_ns:.9g}*u(v(wrap)-{t_ns:.9g}) + {t_ns:.9g}*u(-{t_ns:.9g}-v(wrap))
-{chr(10).join(h[0] for h in holds[2:])}
+{chr(10).join(h[0] for h in holds[2:8])}
 
 * HELPER PUMP
 * past the dead zone, the held charge and then I_fll for the error beyond, spread over T_p
@@ -344,7 +361,7 @@ Bhelper 0 vctrl I = {fll_on}*v(pump)*{helper_gain:.9g}*(u(v(folded)-{dead_zone})
 * OUTPUTS
 Bhact hact 0 V = {vdd:.6g}*v(master_hact)
 Bflag flag 0 V = {vdd:.6g}*v(master_flag)
-{extra}
+{win_lines}{extra}
 .ic {initial}
 .options interp method=trap reltol=1e-4
 
@@ -374,9 +391,11 @@ LOGIC_DRIVES = {"band0": "b0", "band1": "b1", "band2": "b2", "gm0": "g0", "gm1":
                 "ss_en": "ss_en", "fll_en": "fll_en", "dz_sel": "dzsel", "vco_en": "vco_en", "flag_clr": "clr",
                 "preset": "preset", "div_rst_n": "div_rst_n", "asel": "asel", "locked": "locked",
                 "cal_fail": "cal_fail", "lol": "lol", "reg_rdata4": "state0", "reg_rdata5": "state1",
-                "reg_rdata6": "state2", "reg_rdata7": "state3"}
+                "reg_rdata6": "state2", "reg_rdata7": "state3", "presc_en": "presc_en", "out_en": "out_en",
+                "win_clr": "wclr"}
 LOGIC_OUTPUTS = ("b0", "b1", "b2", "g0", "g1", "g2", "ss_en", "fll_en", "dzsel", "clr", "preset", "vco_en",
-                 "div_rst_n", "asel", "locked", "cal_fail", "lol", "state", "fb_count")
+                 "div_rst_n", "asel", "locked", "cal_fail", "lol", "state", "fb_count", "presc_en", "out_en",
+                 "win")
 STATUS_ADDRESS = 3
 
 
@@ -481,7 +500,7 @@ def _logic_lines(params, library, vdd, writes=()):
 
     bus = _bus(params, writes, vdd)
     nodes = {"clk": "clk62", "rst_n": "rst_n", "fb4": "fb4", "fbcnt1": "fbcnt1", "fbcnt0": "fbcnt0",
-             "flag": "flag", "hact": "hact"}
+             "flag": "flag", "hact": "hact", "win": "win"}
     nodes.update((name, f"bus_{name}") for name in bus)
     analog_in = [nodes.get(name, "logic_low") for name in LOGIC_INPUTS]
     digital_in = [f"d_{name}" for name in LOGIC_INPUTS]
@@ -541,8 +560,8 @@ Rfb_edge fb_edge 0 1e12
 
 * FB AND DIV4
 * FB is the oscillator's phase over M, counted from PRSTN, and its first edge comes FB_LATENCY after it.
-* div4 runs 00, 01, 11, 10 and FB4 = NOT S1.
-Bfb_cycles fb_cycles 0 V = {prst}*(time*{params.f_ref:.10g} - v(fb_edge)
+* With PRESC_EN low the prescaler stops and FB with it. div4 runs 00, 01, 11, 10 and FB4 = NOT S1.
+Bfb_cycles fb_cycles 0 V = {prst}*u(v(presc_en)-{threshold:.6g})*(time*{params.f_ref:.10g} - v(fb_edge)
 + + (v(phase) - v(fb_phase))/({2 * math.pi:.12g}*{modulus}) + {1 - FB_LATENCY * params.f_ref:.9g})
 Bfb_count fb_count 0 V = max(floor(v(fb_cycles)), 0)
 Bdiv4 div4 0 V = v(fb_count) - 4*floor(v(fb_count)/4)

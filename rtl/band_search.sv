@@ -120,10 +120,12 @@ module band_search (
             step  <= step + 2'd1;
 
             case (step)
-              // binary steps: a count above the midpoint to the next band down means
-              // the target lies in the slower half
+              // binary steps: a count at or above the midpoint to the next band down
+              // moves the search to the slower half. A call on the midpoint itself goes that
+              // way because the neighbour step can still reach back to the faster band, and
+              // never the other way round.
               2'd0, 2'd1: begin
-                if (count > TARGET + HALF_STEP) begin
+                if (count >= TARGET + HALF_STEP) begin
                   low  <= band + 3'd1;
                   band <= 3'((4'(band) + 4'd1 + 4'(high)) >> 1);
                 end else begin

@@ -25,7 +25,11 @@ module handover (
 
   localparam logic [8:0] PRESET_CYCLES  = 9'd4;    // 64 ns for VCTRL to reach VMID
   localparam logic [8:0] HELPER_TIMEOUT = 9'd375;  // 6 us
-  localparam logic [8:0] HOLD_TIMEOUT   = 9'd188;  // 3 us, twice the hand-over budget
+  localparam logic [8:0] PULL_IN        = 9'd100;  // 1.6 us, twice the longest pull-in on record
+  // The hold's time-out also covers the watcher's own delay: the MAKE cycle, WIN's next REF
+  // edge, two synchroniser flops, a read every fifth cycle while WIN keeps returning, and the
+  // flush after the last clear.
+  localparam logic [8:0] WATCH_LATENCY  = 9'd16;
   localparam logic [1:0] MAX_FALLBACKS  = 2'd3;
 
   typedef enum logic [2:0] {IDLE, PRESET, HELPER, MAKE, HOLD, DONE} phase_t;
@@ -115,7 +119,7 @@ module handover (
               end
             end else if (hold_quiet) begin
               phase <= DONE;
-            end else if (timer >= HOLD_TIMEOUT) begin
+            end else if (timer >= hold_length + PULL_IN + WATCH_LATENCY) begin
               phase   <= IDLE;
               timeout <= 1'b1;
             end

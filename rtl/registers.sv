@@ -70,10 +70,12 @@ module registers (
   assign lol_clear = reg_write && reg_addr == STATUS && reg_wdata[1];
   assign lor_clear = reg_write && reg_addr == STATUS && reg_wdata[2];
 
+  // The watchdog holds its freeze for two CLK62 edges after rst_n rises, so LOR is latched
+  // only outside the reset state, or every reset would read as a loss of REF.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)         lor_seen <= 1'b0;
-    else if (lor)       lor_seen <= 1'b1;
-    else if (lor_clear) lor_seen <= 1'b0;
+    if (!rst_n)                      lor_seen <= 1'b0;
+    else if (lor && state != 4'd0)   lor_seen <= 1'b1;
+    else if (lor_clear)              lor_seen <= 1'b0;
 
   // reserved bits
   logic unused_wdata;

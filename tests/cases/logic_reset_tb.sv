@@ -68,8 +68,9 @@ module logic_reset_tb;
     hact = 1'b0;
   endtask
 
-  int total = 0;
+  int total = 0, status_errors = 0;
   int found;
+  logic [7:0] status;
 
   initial begin
     for (int s = 0; s < SEEDS; s++) begin
@@ -95,10 +96,17 @@ module logic_reset_tb;
       repeat (2) @(posedge clk);
       #1 found += unknowns();
 
-      $display("seed %0d: unknown output bits %0d", 1000 + s, found);
+      // STATUS 0.5 us after the release, still in the reset state
+      repeat (29) @(posedge clk);
+      @(negedge clk) reg_addr = 3'd3;
+      @(posedge clk) #1 status = reg_rdata;
+      if (status !== 8'h00) status_errors++;
+
+      $display("seed %0d: unknown output bits %0d, STATUS %b", 1000 + s, found, status);
       total += found;
     end
     $display("reset_unknowns = %0d", total);
+    $display("reset_status_errors = %0d", status_errors);
     $finish;
   end
 

@@ -32,7 +32,7 @@ module logic_tb;
 
   // OSCILLATOR AND DIVIDERS
   // Band centres at VMID fall from band 0 by a fixed step. Once the helper runs the loop is
-  // taken to sit on the target at once.
+  // taken to sit on the target at once. FB runs only with the prescaler enabled.
   real bank_top, bank_step, target;
   logic [1:0] position = 2'd0;
 
@@ -53,10 +53,14 @@ module logic_tb;
     return (asel ? 31.0 : 30.0) / frequency * 1.0e9;
   endfunction
 
+  function automatic logic dividing();
+    return vco_en === 1'b1 && presc_en === 1'b1 && div_rst_n === 1'b1;
+  endfunction
+
   initial forever begin
-    wait (vco_en === 1'b1 && div_rst_n === 1'b1);
+    wait (vco_en === 1'b1 && presc_en === 1'b1 && div_rst_n === 1'b1);
     #10.5;  // two REF edges of the swallow's release, then its latency
-    while (vco_en === 1'b1 && div_rst_n === 1'b1) begin
+    while (dividing()) begin
       position = position + 2'd1;
       fbcnt    = position ^ (position >> 1);
       fb4      = ~fbcnt[1];
@@ -73,7 +77,7 @@ module logic_tb;
   // PFD AND SAMPLER FLAGS
   // HACT and FLAG set for a while after the helper starts, WIN after the sampler starts.
   real helper_start = 0.0, sampler_start = 0.0;
-  real helper_busy, sampler_busy, flag_from, flag_until;
+  real helper_busy, sampler_busy, flag_from, flag_until, win_sample_time;
   int  slips_needed, slips_seen;
   logic hact_forever;
 
@@ -110,12 +114,16 @@ module logic_tb;
     end
 
   always @(posedge ref_clock or posedge win_clr)
-    if (win_clr)       win <= 1'b0;
-    else if (win_cond()) win <= 1'b1;
+    if (win_clr) begin
+      win <= 1'b0;
+    end else if (win_cond()) begin
+      win <= 1'b1;
+      win_sample_time = $realtime;
+    end
 
   // RECORDS
   real  ss_time, dz_time, gm_back_time, win_set_time, lock_time, start_time;
-  logic gm_at_ss, gm_at_dz, ever_locked, ever_failed, locked_unsampled;
+  logic gm_at_ss, gm_at_dz, ever_locked, ever_failed, locked_unsampled, out_en_wrong;
   int   searches;
 
   always @(posedge ss_en) #1 begin ss_time = $realtime; gm_at_ss = gm === 3'b111; end
@@ -126,6 +134,7 @@ module logic_tb;
   always @(posedge locked) begin ever_locked = 1'b1; lock_time = $realtime; end
   always @(posedge cal_fail) ever_failed = 1'b1;
   always @(posedge clk) if (locked === 1'b1 && ss_en !== 1'b1) locked_unsampled = 1'b1;
+  always @(posedge clk) if (out_en !== locked) out_en_wrong = 1'b1;
   always @(posedge preset) if (pfd_en === 1'b0) searches++;
 
   // HELPERS
@@ -149,10 +158,12 @@ module logic_tb;
     dz_time      = 0.0;
     gm_back_time = 0.0;
     win_set_time = 0.0;
+    win_sample_time = 0.0;
     lock_time    = 0.0;
     ever_locked  = 1'b0;
     ever_failed  = 1'b0;
     locked_unsampled = 1'b0;
+    out_en_wrong = 1'b0;
     searches     = 0;
     #100 rst_n = 1'b1;
     start_time = $realtime;
@@ -172,17 +183,19 @@ module logic_tb;
     #(microseconds * 1000.0);
   endtask
 
+  // every case also fails if OUT_EN ever differed from LOCKED on a CLK62 edge
   task automatic report(input string name, input logic pass, input string detail);
     cases++;
-    if (!pass) failures++;
-    $display("case %-16s %s  %s", name, pass ? "pass" : "FAIL", detail);
+    if (!pass || out_en_wrong) failures++;
+    $display("case %-18s %s  %s%s", name, pass && !out_en_wrong ? "pass" : "FAIL", detail,
+             out_en_wrong ? ", OUT_EN differed from LOCKED" : "");
   endtask
 
   // The sampler goes on at g_m 111 before DZSEL rises, and g_m comes back only after WIN
-  // has stayed clear for 32 cycles.
-  function automatic logic handover_in_order();
+  // has stayed clear for the hold.
+  function automatic logic handover_in_order(input int hold = 32);
     return gm_at_ss && gm_at_dz && dz_time > ss_time && gm_back_time > dz_time
-        && gm_back_time - win_set_time >= 32 * T_CLK;
+        && gm_back_time - win_set_time >= hold * T_CLK;
   endfunction
 
   task automatic cold_start(input string name, input real top, input real step,
@@ -208,6 +221,11 @@ module logic_tb;
     cold_start("step_0p95", 7.75e9 - 0.05 * 120e6 + 2 * 120e6, 120e6, 7.75e9, 1'b1);
     cold_start("first_midpoint", 7.80e9 + 3 * 120e6, 120e6, 7.75e9, 1'b1);
 
+    // band 3 62 and 66 MHz fast of 7.75 GHz with 115 MHz steps: it counts exactly on the first
+    // decision's midpoint (514), and band 4 below is nearer
+    cold_start("beyond_midpoint_62", 7.75e9 + 62e6 + 3 * 115e6, 115e6, 7.75e9, 1'b1);
+    cold_start("beyond_midpoint_66", 7.75e9 + 66e6 + 3 * 115e6, 115e6, 7.75e9, 1'b1);
+
     // every band above 8.16 GHz
     start(9.0e9, 120e6, 7.50e9, 1'b0);
     run_for(12.0);
@@ -220,6 +238,28 @@ module logic_tb;
     hact_forever = 1'b1;
     run_for(34.0);
     report("helper_timeout", cal_fail && !ever_locked && searches == 2,
+           $sformatf("cal_fail %b, searches %0d, ever locked %b", cal_fail, searches, ever_locked));
+
+    // WIN set for 100 cycles after the sampler starts, at the longest hold of 128 cycles
+    start(8.02e9, 120e6, 7.50e9, 1'b0);
+    write_register(3'd5, 8'b0011_1101);
+    sampler_busy = 100 * T_CLK;
+    run_for(16.0);
+    begin
+      real win_span;
+      win_span = win_sample_time - ss_time;
+      report("win_hold_100", ever_locked && !ever_failed && searches == 1 && handover_in_order(128)
+                             && win_span >= 99 * T_CLK,
+             $sformatf("WIN last set by a sample %.1f cycles after the sampler started, lock at %.2f us, searches %0d, hand-over in order %b",
+                       win_span / T_CLK, ever_locked ? (lock_time - start_time) / 1000.0 : -1.0, searches,
+                       handover_in_order(128)));
+    end
+
+    // WIN never clears: two hand-over time-outs, one more search between them
+    start(8.02e9, 120e6, 7.50e9, 1'b0);
+    sampler_busy = 1.0e12;
+    run_for(30.0);
+    report("handover_timeout", cal_fail && !ever_locked && searches == 2,
            $sformatf("cal_fail %b, searches %0d, ever locked %b", cal_fail, searches, ever_locked));
 
     // FLAG in lock sends the loop back to the helper, which locks again

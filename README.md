@@ -110,9 +110,17 @@ and for the logic Verilator, Yosys and Icarus Verilog, all on the build machine'
 Set up once (a Python venv with the packages in `requirements.txt`), then run the main job, the cold
 start at typical: every block is measured, the loop model is fitted to it, and the control logic
 takes the model from reset through band search, the helper and the hand-over to lock at both rates,
-with the plot `doc/plots/cold_start.png` (about 20 CPU minutes, three ngspice runs side by side):
+with the plot `doc/plots/cold_start.png`:
 
     make setup && make
+
+It takes about 30 minutes on one core, one ngspice run at a time. make prints one line as bench
+`model` starts and nothing more until signoff prints the figures and the bench's rows at the end
+(also kept in `build/signoff/model_typical.log`). The rows jitter, jitter_stretch and area read "not
+measured", because their figures are not built yet, so signoff exits non-zero. make then judges the
+run itself (`make model-run`, which can be repeated on the same log): it stops if bench `model`
+failed or any other row missed or was not measured, and otherwise prints `model-run: bench model
+met its rows` and draws the plot.
 
 The whole transistor loop at typical, ten REF cycles either side of its equilibrium, with its plot
 `doc/plots/lock.png`: `make lock`.
