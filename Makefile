@@ -90,7 +90,7 @@ logic:
 cosim:
 	$(PYTHON) -c 'from model import timedomain; print(timedomain.build_logic())'
 
-# the logic closed around the model in seven cases, and the reset test: about 6 CPU minutes
+# the logic closed around the model in ten cases (eight runs), and the reset test: about 5.5 CPU minutes
 logic-bench:
 	signoff sim $(CONFIG) logic
 

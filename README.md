@@ -68,9 +68,11 @@ specification's 30 minutes.
 
 The logic in `rtl/` runs on CLK62 (62.5 MHz) and takes the loop from reset to lock by itself. Its
 design, counting plan and checks are in `doc/notes/logic.md`. Bench `logic` closes it around the
-loop model in seven cases (cold starts at both rates, a target 0.95 of a band step from a band's
-centre, a target outside the bank, a rate change, a helper time-out and a slip in lock) and meets
-rows logic_bench, logic_cases and logic_reset (`signoff sim` of ed7774e, 262 CPU s). Bench
+loop model, with WIN from the model's sampled phase, in ten cases (cold starts at both rates, a
+target 0.95 of a band step from a band's centre, two bands counting exactly on the first midpoint,
+a target outside the bank, a 100-cycle WIN at the 128-cycle hold, a rate change, a helper time-out
+and a slip in lock) and meets rows logic_bench, logic_cases and logic_reset (`make logic-bench` on
+d59b0fb, 316 CPU s). Bench
 `model` takes the loop from reset to lock with it at both rates and meets cold_start at every
 corner (results above). The unit testbench below runs the logic against a simple stand-in for the
 loop.
@@ -80,7 +82,7 @@ loop.
 | 0 reset | bias only | 1 us → band search |
 | 1 band search | VCO and divider, VCTRL at VMID, pumps off; four counts of 128 cycles | band found → helper; no band → failed |
 | 2 helper | helper pump at DZ_h | HACT and FLAG clear 16 cycles → hand-over; 6 us → band search once, then failed |
-| 3 hand-over | sampler on at g_m 111, then DZSEL high | WIN and FLAG clear 32 cycles → g_m from GM, locked |
+| 3 hand-over | sampler on at g_m 111, then DZSEL high | WIN and FLAG clear for the WIN hold (32 cycles) → g_m from GM, locked; the hold + 116 cycles → as the helper's time-out |
 | 4 locked | sampler, helper at DZ_f, output on | FLAG → helper; rate change → band search; sleep → standby |
 | 5 standby | bias only, codes held | wake, or band search if the rate changed |
 | 6 wake | VCO on, sampler at g_m 111, helper off | FLAG clear → hand-over; FLAG → SLIP, up to the slip limit, then helper |
@@ -92,7 +94,7 @@ loop.
 | 0 | CTRL | run (reset 1), rate (`asel`), band_manual, recal |
 | 1 | BAND | manual band code; the band the last search chose |
 | 2 | GM | g_m code in lock (reset 011) |
-| 3 | STATUS | locked, lol, lor (write 1 clears), cal_fail, state |
+| 3 | STATUS | locked, lol, lor (write 1 clears; not latched in reset), cal_fail, state |
 | 4 | COUNT | last count less 510, signed |
 | 5 | LOCKCFG | helper quiet cycles, WIN hold cycles, slips allowed after a wake |
 

@@ -21,7 +21,8 @@ output registers' clock to output.
 | rst_n | low until 10 ns |
 | fb4, fbcnt[1:0] | the divider model below |
 | hact, flag | the model's `hact` and `flag` nodes |
-| win, sleep | tied low |
+| win | the model's `win` node (below), or tied low when the parameters give no window |
+| sleep | tied low |
 | reg bus | CTRL written after reset (run, and rate 1 when M = 31), then the run's own writes, each on one CLK62 edge; STATUS addressed in between |
 
 | logic output | model node |
@@ -32,10 +33,12 @@ output registers' clock to output.
 | flag_clr | clr |
 | preset | a conductance of up to 1/(1 kohm) from VCTRL to VMID (vdd/2), in proportion to the pin's level |
 | div_rst_n | the divider model's restart |
+| presc_en | the divider model: FB stops while it is low |
+| win_clr | `wclr`, which clears the model's WIN |
 | reg_rdata[7:4] | `state`, the STATUS state code, one cycle late |
 
-`asel` sets the divider's modulus (below). `locked`, `cal_fail` and `lol` are saved with the other
-levels. `presc_en`, `pfd_en`, `win_clr`, `out_en`, `slip` and `lor` drive nothing in the model.
+`asel` sets the divider's modulus (below). `locked`, `cal_fail`, `lol`, `out_en` and `win` are saved
+with the other levels. `pfd_en`, `slip` and `lor` drive nothing in the model.
 `Record.logic` holds every saved output half a REF cycle after each edge. For the CLK62 cycle after
 a bus write, `reg_rdata` returns the written register, so the state code read there is not STATUS
 (`timedomain.write_edge` gives the edge).
@@ -69,7 +72,22 @@ edges at the target. It cannot show the following:
 - The helper PFD in the model compares the oscillator's phase with the reference's directly and
   keeps its own wrap count from time zero. It does not restart with the divider, so the first helper
   pulses after a search differ from the circuit's.
-- WIN is not modelled, so the hand-over's hold ends on FLAG alone.
+
+## WIN
+
+The sampler's held voltage is A_s sin x about its rest, x being the oscillator's lead in radians,
+and spd sets WIN when a sample's magnitude passes V_w. The model keeps one parameter for it,
+`win_window` = V_w / A_s, which bench model takes from the sampler run at each corner's own tank
+amplitude (`win_mv` over `as_mv` of `sampler.kss`). With the logic and a window above 0, a hold in
+the aperture keeps abs(sin x) of each sample. A master loaded in the pump's pulse sets when that
+passes the window with `ss_en` high and clears while `wclr` is high, and a slave loaded in the next
+aperture drives `win`. So WIN shows a sample on the next REF edge, as the flag flip-flop does, and
+holds while the sampler is off. The held voltage's offset at the charge's zero (−1.7 to +2.8 mV
+against a window of 73 to 82 mV, spd note) is left out. Without the logic the deck carries no WIN.
+
+Bench logic's cases now pass through the WIN hold: with the sampler bench's typical window
+(76.3 / 300.9 mV) the samples after the hand-over left it for 0 to 7 CLK62 cycles, and its win_hold
+case shrinks the window to hold WIN for 102 cycles (logic note).
 
 ## Rate change
 
