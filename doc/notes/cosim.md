@@ -191,6 +191,24 @@ band choice had measured on another band by 5.2 MHz. Each cold start took 38 to 
 | slow | 13.14 / 10.90 | 1 / 0 | 5.2 |
 | fast | 11.53 / 11.84 | 7 / 5 | 7.5 |
 
+### With WIN in the model
+
+The same bench at typical on d59b0fb (`make`, which runs `signoff sim ... model --corner typical`,
+1270.7 CPU s in all) ran both cold starts with WIN from the sampled phase, the window taken from
+that corner's sampler runs (V_w / A_s = 0.242 at 7.75 GHz). The search kept the measured bands again,
+and the rows bandwidth_min, bandwidth_max, peaking and cold_start were met.
+
+| rate | band kept | samples outside the window after the sampler started | g_m back after the sampler started | cold_lock (µs) | model CPU (s) |
+|---|---|---|---|---|---|
+| 7.50 GHz | 4 | 2.3 CLK62 cycles | 39 cycles | 10.34 | 39.2 |
+| 7.75 GHz | 2 | 20.3 cycles (0.32 µs) | 57 cycles | 12.76 | 40.8 |
+
+`cold_lock_us` is 12.76 µs at typical against 13.00 µs without WIN on the tree of 9cb3858. At
+7.75 GHz the hand-over starts 48 ps from the sampler's rest (`helper_offset`), and WIN holds the
+boosted g_m for 20 cycles longer than FLAG alone did. Slow and fast have not been rerun with WIN.
+The hand-over's worst pull-in, from the helper's balance nearest the sampler's unstable zero, is a
+start of `make acquire` (R39) and is not read here.
+
 ### Failure: the preset switch at slow
 
 At slow the first cold start stopped with a time step too small at 1.057 µs, on the preset switch,
