@@ -250,15 +250,21 @@ The held phase error stayed within 2 fs of the rest in every case that locks. Wi
 window the samples left it for 0 to 7 cycles after the hand-over. The win_hold window was chosen
 from a first run of the case at the sampler's window, whose phase error after the hand-over gave
 96 cycles at 0.005 and 110 at 0.003; the trajectory does not depend on the window until g_m
-returns, 128 cycles after the last WIN. Dropping the two separate cold-start runs saved about 53 CPU
+returns, 128 cycles after the last WIN.
+
+With the midpoint comparison put back to `count > 514` on a copy of that tree,
+beyond_midpoint_62 and beyond_midpoint_66 (`python benches/logic.py beyond_midpoint_62
+beyond_midpoint_66`, 71 CPU s) tried bands 3, 1, 2 and 3, kept band 3 and failed. Dropping the two separate cold-start runs saved about 53 CPU
 s, and the three new runs cost about 96.
 
 The planted fault `tests/faults/band_search_reach_of_probe.patch` makes the reach check read the
 last probe's distance from the target when the search keeps the neighbour. Applied by hand to a
 copy of the tree of 0422052, it gave `failures = 6` and `cases = 7`. Every case but outside_bank,
 whose search keeps a band beyond the reach anyway, ended in `cal_fail` after its first search. The
-entry in `signoff/pipwake.toml` judges it by row logic_bench. It has not been rerun against the
-cases of d59b0fb.
+entry in `signoff/pipwake.toml` judges it by row logic_bench. Applied by hand to a copy of
+61d9a6e and run as `python benches/logic.py`, it gave `failures = 7` and `cases = 10` (250.8 CPU s).
+outside_bank and both beyond_midpoint cases passed, because each keeps its last binary probe, whose
+distance the faulty line reads correctly.
 
 The bench does not show the following:
 
