@@ -38,7 +38,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | static phase error, REF edge to the sampled crossing, before trim | reported | 53.3 ps | bench `lock`, typical (CI run of e8a9199) | schematic |
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 2.84 / 3.41 MHz (typical, 7.50 / 7.75 GHz), 4.62 / 4.23 (slow), 2.76 / 3.06 (fast) | bench `model`, `make bench B=model C=corner` on the tree of 6f5f0e3 (T_p at 0.1 T_ref), one corner at a time | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 1.03 / 0.92 dB (typical), 0.84 / 0.77 (slow), 1.25 / 1.20 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
-| cold start from reset (band search, helper, hand-over) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 13.00 us (typical; 10.34 at 7.50 GHz), 13.14 (slow), 11.84 (fast) | bench `model`: typical by `make bench B=model C=typical` on the tree of 9cb3858, fast by `signoff sim` on cce9d65, slow on 226a74f; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
+| cold start from reset (band search, helper, hand-over) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 12.76 us (typical, WIN in the model; 10.34 at 7.50 GHz), 13.14 (slow), 11.84 (fast) without WIN | bench `model`: typical by `make` on d59b0fb, fast by `signoff sim` on cce9d65, slow on 226a74f; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
 | settling to 2 ps of the tail-fitted final value, from the state the helper leaves (FB at the helper's rest, the largest frequency error the 64-cycle rule admits) through make-before-break, the WIN hold and the g_m return | at most 5 us | 0.946 us (typical), 0.887 (slow), 0.285 (fast), with T_p at 0.1 T_ref; the helper pump quiet after the g_m return in every run; see `doc/notes/settle.md` | bench `settle`: typical by `make bench B=settle C=typical` on the tree of 6f5f0e3, slow and fast from the CI run of 0a8dadc | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
 | model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 1.3 % at typical (0.798 against 0.789 us), 1.2 % at fast (0.257 against 0.260 us); not printed at slow, where the transistor tail misses the slow pole; pending | bench `settle`: typical as above, fast from the CI run of 0a8dadc | schematic with behavioural oscillator and dividers, against the time-domain model |
@@ -68,9 +68,11 @@ specification's 30 minutes.
 
 The logic in `rtl/` runs on CLK62 (62.5 MHz) and takes the loop from reset to lock by itself. Its
 design, counting plan and checks are in `doc/notes/logic.md`. Bench `logic` closes it around the
-loop model in seven cases (cold starts at both rates, a target 0.95 of a band step from a band's
-centre, a target outside the bank, a rate change, a helper time-out and a slip in lock) and meets
-rows logic_bench, logic_cases and logic_reset (`signoff sim` of ed7774e, 262 CPU s). Bench
+loop model, with WIN from the model's sampled phase, in ten cases (cold starts at both rates, a
+target 0.95 of a band step from a band's centre, two bands counting exactly on the first midpoint,
+a target outside the bank, a 100-cycle WIN at the 128-cycle hold, a rate change, a helper time-out
+and a slip in lock) and meets rows logic_bench, logic_cases and logic_reset (`make logic-bench` on
+d59b0fb, 316 CPU s). Bench
 `model` takes the loop from reset to lock with it at both rates and meets cold_start at every
 corner (results above). The unit testbench below runs the logic against a simple stand-in for the
 loop.
@@ -80,7 +82,7 @@ loop.
 | 0 reset | bias only | 1 us → band search |
 | 1 band search | VCO and divider, VCTRL at VMID, pumps off; four counts of 128 cycles | band found → helper; no band → failed |
 | 2 helper | helper pump at DZ_h | HACT and FLAG clear 16 cycles → hand-over; 6 us → band search once, then failed |
-| 3 hand-over | sampler on at g_m 111, then DZSEL high | WIN and FLAG clear 32 cycles → g_m from GM, locked |
+| 3 hand-over | sampler on at g_m 111, then DZSEL high | WIN and FLAG clear for the WIN hold (32 cycles) → g_m from GM, locked; the hold + 116 cycles → as the helper's time-out |
 | 4 locked | sampler, helper at DZ_f, output on | FLAG → helper; rate change → band search; sleep → standby |
 | 5 standby | bias only, codes held | wake, or band search if the rate changed |
 | 6 wake | VCO on, sampler at g_m 111, helper off | FLAG clear → hand-over; FLAG → SLIP, up to the slip limit, then helper |
@@ -92,7 +94,7 @@ loop.
 | 0 | CTRL | run (reset 1), rate (`asel`), band_manual, recal |
 | 1 | BAND | manual band code; the band the last search chose |
 | 2 | GM | g_m code in lock (reset 011) |
-| 3 | STATUS | locked, lol, lor (write 1 clears), cal_fail, state |
+| 3 | STATUS | locked, lol, lor (write 1 clears; not latched in reset), cal_fail, state |
 | 4 | COUNT | last count less 510, signed |
 | 5 | LOCKCFG | helper quiet cycles, WIN hold cycles, slips allowed after a wake |
 
@@ -110,9 +112,17 @@ and for the logic Verilator, Yosys and Icarus Verilog, all on the build machine'
 Set up once (a Python venv with the packages in `requirements.txt`), then run the main job, the cold
 start at typical: every block is measured, the loop model is fitted to it, and the control logic
 takes the model from reset through band search, the helper and the hand-over to lock at both rates,
-with the plot `doc/plots/cold_start.png` (about 20 CPU minutes, three ngspice runs side by side):
+with the plot `doc/plots/cold_start.png`:
 
     make setup && make
+
+It takes about 30 minutes on one core, one ngspice run at a time. make prints one line as bench
+`model` starts and nothing more until signoff prints the figures and the bench's rows at the end
+(also kept in `build/signoff/model_typical.log`). The rows jitter, jitter_stretch and area read "not
+measured", because their figures are not built yet, so signoff exits non-zero. make then judges the
+run itself (`make model-run`, which can be repeated on the same log): it stops if bench `model`
+failed or any other row missed or was not measured, and otherwise prints `model-run: bench model
+met its rows` and draws the plot.
 
 The whole transistor loop at typical, ten REF cycles either side of its equilibrium, with its plot
 `doc/plots/lock.png`: `make lock`.
