@@ -35,31 +35,36 @@ def measure_model(header, netlist, folder, moduli):
     everything on VCTRL (varactors, both pumps idle, wire) and from the lpf cell alone; the divider's latency;
     pfd_dz's replica delay and dead zones, and fll_cp's current at the lock point."""
     vdd = corner_vdd()
-    targets = {modulus: RATES[modulus] for modulus in sorted(moduli)}
-    found = vco.oscillators(header, netlist, folder / "vco", list(targets.values()))
-    fits = {m: fitting.fit(found[f], None, m, vdd / 2) for m, f in targets.items()}
+    clock = Stopwatch()
+    # the fastest rate's band carries the curve's shape, the other the bank's law from it
+    targets = {modulus: RATES[modulus] for modulus in sorted(moduli, reverse=True)}
+    found = vco.lock_curves(header, netlist, folder / "vco", list(targets.values()))
+    (first, f_first), *others = targets.items()
+    fits = {first: fitting.fit(found[f_first], None, first, vdd / 2)}
+    for m, f in others:
+        fits[m] = (fitting.fit_by_law(fits[first], found[f], m, vdd / 2) if found[f]["band"] != fits[first].band
+                   else fitting.fit(found[f], None, m, vdd / 2))
+    fits = dict(sorted(fits.items()))
     rates = {m: f"{f.f_target / 1e9:.2f}".replace(".", "g") for m, f in fits.items()}
     locks = [fits[m].vctrl_lock for m in fits]
+    clock.lap("oscillator")
 
     samplers = {m: sampler.kss(header, netlist, folder / f"sampler_{rates[m]}", f.f_target, f.amplitude, f.rtank,
                                f.vctrl_lock) for m, f in fits.items()}
+    clock.lap("sampler")
     helper = pfd.helper(header, netlist, folder / "helper", vdd, locks)
-    # with both rates, the bank's law is checked on the next faster band, where there is one: a
-    # slower band's REF cycle holds too few prescaler edges for the vco bench's reading
-    chosen = {f.band for f in fits.values()}
-    check = (vco.point(header, netlist, folder / "vco", min(chosen) - 1, next(iter(fits.values())).vcentre)
-             if len(chosen) > 1 and min(chosen) > 0 else None)
+    clock.lap("helper")
     latencies = {m: divider.latency(header, netlist, folder / f"divider_{rates[m]}", m) for m in fits}
+    clock.lap("divider")
     alone = {m: lpf.impedance(header, netlist, folder / f"lpf_{rates[m]}", f.vctrl_lock, varactors=False)
              for m, f in fits.items()}
     gm = {m: sampler.gm_codes(header, netlist, folder / f"gm_{rates[m]}", samplers[m]["common_mode_v"],
                               f.vctrl_lock) for m, f in fits.items()}
     loaded = {m: lpf.impedance(header, netlist, folder / f"filter_{rates[m]}", f.vctrl_lock,
                                common_mode=samplers[m]["common_mode_v"]) for m, f in fits.items()}
+    clock.lap("filter")
 
     points = list(dict.fromkeys(point for found_target in found.values() for point in found_target["points"]))
-    if check is not None:
-        points.append((check["band"], check["vctrl"], check["f_hz"]))
     measured = {}
     for index, (modulus, f) in enumerate(fits.items()):
         rate = rates[modulus]
@@ -108,7 +113,24 @@ def measure_model(header, netlist, folder, moduli):
         ]
         measured[modulus] = {"rate": rate, "fit": f, "parameters": parameters, "linear": linear,
                              "figures": figures, "points": points}
+    STAGE_CPU.update(clock.laps)
+    STAGE_CPU["oscillator_points"] = len(points)
     return measured, [("replica_ps", helper["replica"] * 1e12)]
+
+
+STAGE_CPU = {}   # CPU s of each stage of the last measure_model, for bench model's print
+
+
+class Stopwatch:
+    """CPU of this script and its ngspice runs, in laps."""
+
+    def __init__(self):
+        self.laps, self.last = {}, cpu_seconds()
+
+    def lap(self, name):
+        now = cpu_seconds()
+        self.laps[name] = now - self.last
+        self.last = now
 
 
 def model():
@@ -117,6 +139,7 @@ def model():
     header, netlist = spice.corner_files()
     folder = spice.run_folder("model")
     measured, figures = measure_model(header, netlist, folder, RATES)
+    clock = Stopwatch()
     transfer = [loop.GRID]
     for modulus, m in measured.items():
         rate = m["rate"]
@@ -143,6 +166,9 @@ def model():
         figures += [(f"cold_lock_{rate}_us", lock_s * 1e6), (f"cold_band_{rate}", band),
                     (f"cold_model_cpu_{rate}_s", cpu)]
     figures += [("bank_law_miss_mhz", miss / 1e6), ("cold_lock_us", float(np.max(cold)) * 1e6)]
+    clock.lap("model")
+    STAGE_CPU.update(clock.laps)
+    figures += [(f"cpu_{name}_s" if name != "oscillator_points" else name, value) for name, value in STAGE_CPU.items()]
     np.savetxt(folder.parent / "transfer.csv", np.column_stack(transfer)[::10], delimiter=",",
                header="frequency_hz," + ",".join(f"h_{m['rate']}_db" for m in measured.values()),
                comments="", fmt="%.6g")

@@ -9,18 +9,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sim.measure import (crossings, fit_sine_phase, fourier_fit, fourier_shift, fourier_slope,  # noqa: E402
                          fourier_value, read_wrdata, rising_zero)
-from sim.spice import BenchError, bench_main, corner_files, corner_vdd, print_figures, run, run_folder  # noqa: E402
+from sim.spice import (BenchError, bench_main, corner_files, corner_vdd, cpu_seconds, print_figures, run,  # noqa: E402
+                       run_folder)
 
 F_OSC = 7.75e9
 T_REF = 4e-9
 AMPLITUDE = 0.29          # tank peak a side (vco bench: 585 mV differential at 7.75 GHz)
 RTANK = 250.0             # tank source resistance a side
-STEPS = 16                # REF delays over one oscillator period
-TMAX = 2e-12              # largest time step
-MODEL_STEPS = 12          # the model's sweep: the charge curve's three harmonics with five points to spare
+STEPS = 12                # REF delays over one oscillator period
+TMAX = 3e-12              # largest time step
+MODEL_STEPS = 8           # the model's sweep: the charge curve's three harmonics with a point to spare
 MODEL_TMAX = 3e-12          # the model's runs at the lock voltage: 4 ps stopped on a time step too small at fast
 CYCLES = 2                # REF cycles a step: the first shows the memory of the last sample
-START = 4                 # cycles after power-up, before the sweep
+START = 2                 # cycles after power-up, before the sweep
 EDGE = 30e-12             # source edge, before the kit buffer
 IB = 50e-6
 VMID = 0.6                 # the filter's hold voltage in the sampler bench
@@ -188,7 +189,10 @@ def analyse(columns, vdd, f_osc=F_OSC, steps=STEPS):
     swing = fourier_value(curve, np.linspace(0, 2 * np.pi, 720, endpoint=False))
 
     window = window_mean(t, col["v(xspd.sph)"] - col["v(sp)"], START * T_REF, t[-1])
+    # the pump's linear range, and at least four samples: a sweep of 8 delays can leave only the
+    # two near zero inside 0.6 of the swing, too close together for a slope
     inner = np.abs(held) < amplitude * 0.6
+    inner[np.argsort(np.abs(held))[:4]] = True
     q_slope, q_zero = np.polyfit(held[inner], q_cycle[inner], 1)
     gm = q_slope / np.mean(widths)
     guard = 0.015
@@ -338,13 +342,10 @@ def main():
     header, netlist = corner_files()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     folder = run_folder("sampler")
-    started = os.times()
-    run(deck(header, netlist, vdd), folder, "sampler")
-    used = os.times()
-    cpu = (used.children_user - started.children_user) + (used.children_system - started.children_system)
-    figures, table, _ = analyse(read_wrdata(folder / "sampler.dat"), vdd)
+    run(deck(header, netlist, vdd, digits=12), folder, "sampler")
+    figures, table, _ = analyse(read_wrdata(single_times(folder / "sampler.dat")), vdd)
     np.savetxt(folder / "sweep.txt", table, fmt="%.4g", header="lag_ps held_mv charge_fc first_cycle_charge_fc win")
-    figures["cpu_s"] = cpu
+    figures["cpu_s"] = cpu_seconds()
     print_figures(figures, "sampler", 4)
 
 

@@ -27,7 +27,6 @@ STEP = 2.5e-12              # trap step, as the lock bench: the trap's own frequ
 START_BAND = 2              # its window centre places the first rate's band
 BAND_STEP = 125e6           # the plan's band step, for that placing only
 STEP_TOLERANCE = 20e6       # the band step varies this much from band to band
-LOCK_NEAR = 25e6            # a point this close to 7.75 GHz serves as the lock point
 
 # REF and the divider's start: the reset is released, one REF pulse clocks the divider's synchroniser
 # and the next restarts it, so the prescaler is dividing by the time the read cycle starts
@@ -395,6 +394,69 @@ def oscillators(header, netlist, folder, targets):
     return found
 
 
+LOCK_SPAN = 0.15            # V between the two points about the first target's lock point
+LOCK_NEAR = 0.08            # V: an inner point this close to a lock guess serves as a point about it
+END_CLEAR = 0.08            # V: an inner point keeps this far from the window's ends
+
+
+def lock_guess(rows, target):
+    """VCTRL where the band's measured points, joined by straight lines, reach target."""
+    v, f = np.array([r["vctrl"] for r in rows]), np.array([r["f_hz"] for r in rows])
+    order = np.argsort(f)
+    return float(np.interp(target, f[order], v[order]))
+
+
+def lock_points(rows, target, low, high):
+    """Control voltages still to measure about target's lock point in a band whose points are rows,
+    so that two inner points LOCK_SPAN apart straddle the guess; an inner point already near the
+    guess serves as one of them."""
+    guess = lock_guess(rows, target)
+    inner = [r["vctrl_set"] for r in rows if low + 1e-6 < r["vctrl_set"] < high - 1e-6]
+    near = [v for v in inner if abs(v - guess) <= LOCK_NEAR]
+
+    def clip(v):
+        return float(min(max(v, low + END_CLEAR), high - END_CLEAR))
+
+    if near:
+        anchor = min(near, key=lambda v: abs(v - guess))
+        side = 1 if guess >= anchor else -1
+        other = clip(anchor + side * LOCK_SPAN)
+        if abs(other - anchor) < LOCK_SPAN / 2:
+            other = clip(anchor - side * LOCK_SPAN)
+        return [other]
+    first = clip(guess - LOCK_SPAN / 2)
+    return [first, clip(first + LOCK_SPAN)]
+
+
+def lock_curves(header, netlist, folder, targets):
+    """The fewest points that place each target in its band and read its lock point, for the loop
+    model: the band search's window ends, then two inner points about the first target's lock
+    point (a cubic through four). Every other band takes its shape from the first's through the
+    bank's law, so its window ends are enough. Entries as oscillators', with every point measured
+    in "points"."""
+    low, high = window(header)
+    chosen, results = band_points(header, netlist, folder, targets)
+    band = chosen[targets[0]]
+    for v in lock_points(rows_of(results, band), targets[0], low, high):
+        result = point(header, netlist, folder, band, v)
+        results[(result["band"], result["vctrl_set"])] = result
+    found = {}
+    for target, band in chosen.items():
+        vctrl, f = curve(results, band)
+        if not f.min() <= target <= f.max():
+            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
+        rows = rows_of(results, band)
+        found[target] = {
+            "band": band,
+            "vctrl": vctrl,
+            "frequency": f,
+            "amplitude": np.array([r["amplitude_v"] / 2 for r in rows]),
+            "rtank": TANK_RESISTANCE,
+            "points": [(r["band"], r["vctrl"], r["f_hz"]) for r in results.values()],
+        }
+    return found
+
+
 def oscillator(header, netlist, folder, target_hz):
     """Tuning curve of the band that holds target_hz, and the tank amplitude, from the vco bench."""
     return oscillators(header, netlist, folder, [target_hz])[target_hz]
@@ -417,17 +479,11 @@ def main():
     targets = [RATES["7g75"], RATES["7g50"]]
     chosen, results = band_points(header, netlist, folder, targets)
 
-    # the 7.75 GHz lock point: a point of its band already that close, or one on the line
-    # through the band's ends
+    # the tank's figures from the 7.75 GHz band's point nearest that rate: a point of its own at the
+    # lock point would cost a run that no row needs
     band = chosen[RATES["7g75"]]
     vctrl, f = curve(results, band)
-    nearest = int(np.argmin(np.abs(f - RATES["7g75"])))
-    if 0 < nearest < f.size - 1 and abs(f[nearest] - RATES["7g75"]) <= LOCK_NEAR:
-        lock = rows_of(results, band)[nearest]
-    else:
-        guess = float(vctrl[0] + (RATES["7g75"] - f[0]) * (vctrl[-1] - vctrl[0]) / (f[-1] - f[0]))
-        lock = point(header, netlist, folder, band, guess)
-        results[(band, lock["vctrl_set"])] = lock
+    lock = rows_of(results, band)[int(np.argmin(np.abs(f - RATES["7g75"])))]
     write_csv(results.values(), folder / "tuning.csv")
 
     figures = {}
@@ -446,6 +502,7 @@ def main():
     if len(centres) > 1:
         (a, fa), (b, fb) = sorted(centres.items())[:2]
         figures["step_mhz"] = (fa - fb) / (b - a) / 1e6
+    figures["tank_point_vctrl"] = lock["vctrl"]
     figures["amplitude_mv"] = lock["amplitude_v"] * 1e3
     figures["i_vcc_ma"] = lock["i_vcc_a"] * 1e3
     figures["tank_resistance_ohm"] = np.pi * lock["amplitude_v"] / (4 * lock["i_vcc_a"])

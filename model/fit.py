@@ -40,8 +40,8 @@ def fit(oscillator, divider, modulus, vcentre):
     divider (the linear model needs none) its latency is NaN."""
     divider = divider or {"latency": float("nan"), "trigger_rising": True}
     vctrl, f = np.asarray(oscillator["vctrl"], float), np.asarray(oscillator["frequency"], float)
-    if vctrl.size < 5:
-        raise BenchError(f"tuning curve of band {oscillator['band']} has {vctrl.size} points, needs 5")
+    if vctrl.size < 4:
+        raise BenchError(f"tuning curve of band {oscillator['band']} has {vctrl.size} points, needs 4")
     coefficients = np.polynomial.polynomial.polyfit(vctrl - vcentre, f, 3)
     residual = np.max(np.abs(np.polynomial.polynomial.polyval(vctrl - vcentre, coefficients) - f))
     if residual > 10e6:
@@ -61,6 +61,31 @@ def fit(oscillator, divider, modulus, vcentre):
                trigger_rising=bool(divider["trigger_rising"]), vctrl_lock=float(grid[index]),
                kvco=float(slope))
 
+
+
+def fit_by_law(reference, oscillator, modulus, vcentre):
+    """A band measured at a few points (its window ends and its lock point), its shape taken from
+    the reference band's Fit through the bank's law (see bank): k(V) of the two bands through
+    the band's own points, a straight line or a parabola, and the curve
+
+        1 / f(V)^2 = 1 / f_ref(V)^2 + (b - r) k(V)
+
+    on BANK_GRID control voltages, fitted as fit does. The law meets every measured point."""
+    band, other = oscillator["band"], reference.band
+    if band == other:
+        raise BenchError(f"band {band} cannot take its shape from itself")
+    vctrl, f = np.asarray(oscillator["vctrl"], float), np.asarray(oscillator["frequency"], float)
+    if vctrl.size < 2:
+        raise BenchError(f"band {band} has {vctrl.size} points, the bank's law needs 2")
+    step = (f ** -2 - reference.frequency(vctrl) ** -2) / (band - other)
+    law = np.polynomial.polynomial.polyfit(vctrl, step, min(vctrl.size - 1, 2))
+    grid = np.linspace(vctrl.min(), vctrl.max(), BANK_GRID)
+    inverse = reference.frequency(grid) ** -2 + (band - other) * np.polynomial.polynomial.polyval(grid, law)
+    if np.any(inverse <= 0):
+        raise BenchError(f"the bank's law gives band {band} no frequency")
+    shaped = {"band": band, "vctrl": grid, "frequency": inverse ** -0.5, "rtank": oscillator["rtank"],
+              "amplitude": np.interp(grid, vctrl, np.asarray(oscillator["amplitude"], float))}
+    return fit(shaped, None, modulus, vcentre)
 
 
 # THE CAPACITOR BANK

@@ -69,3 +69,44 @@ def test_target_outside_the_bank_ends_on_the_nearest_band():
     chosen, _ = run([8.5e9, 7.5e9])
     assert chosen[8.5e9] == 0
     assert chosen[7.5e9] == best(7.5e9)
+
+
+# THE MODEL'S POINTS ABOUT EACH LOCK POINT
+
+def curved(band, vctrl):
+    return 8.10e9 - 125e6 * band - 240e6 * (0.7 * (vctrl - 0.25) / 0.7 + 0.3 * ((vctrl - 0.25) / 0.7) ** 2)
+
+
+def test_lock_curves_measure_two_points_about_the_first_lock_and_the_ends_elsewhere(monkeypatch):
+    asked = []
+
+    def point(header, netlist, folder, band, vctrl):
+        asked.append((band, round(vctrl, 6)))
+        return {"band": band, "vctrl": vctrl, "vctrl_set": vctrl, "f_hz": curved(band, vctrl), "amplitude_v": 0.6}
+
+    monkeypatch.setattr(vco, "point", point)
+    monkeypatch.setattr(vco, "window", lambda header: (0.25, 0.95))
+    found = vco.lock_curves(None, None, "unused", [7.75e9, 7.50e9])
+    assert len(asked) == len(set(asked))
+    assert found[7.75e9]["band"] == 2 and found[7.50e9]["band"] == 4
+    # band 2: its ends, the search's centre and one more; band 4: its ends
+    assert len(found[7.75e9]["vctrl"]) == 4 and len(found[7.50e9]["vctrl"]) == 2
+    assert len(asked) == 6
+    v, f = found[7.75e9]["vctrl"], found[7.75e9]["frequency"]
+    lock = vco.lock_guess([{"vctrl": x, "f_hz": g} for x, g in zip(v, f)], 7.75e9)
+    inner = v[1:-1]
+    assert inner.min() < lock < inner.max()
+
+
+def test_lock_points_straddle_the_guess_inside_the_window():
+    rows = [{"vctrl": v, "vctrl_set": v, "f_hz": curved(2, v)} for v in (0.25, 0.95)]
+    first, second = vco.lock_points(rows, 7.75e9, 0.25, 0.95)
+    guess = vco.lock_guess(rows, 7.75e9)
+    assert first < guess < second
+    assert second - first == pytest.approx(vco.LOCK_SPAN)
+    # a lock point at the window's end keeps the points off it
+    low, high = vco.lock_points(rows, 7.84e9, 0.25, 0.95)
+    assert low >= 0.25 + vco.END_CLEAR and high <= 0.95 - vco.END_CLEAR
+    # an inner point near the guess is kept, and one more goes on the guess's far side
+    rows.append({"vctrl": guess - 0.02, "vctrl_set": guess - 0.02, "f_hz": curved(2, guess - 0.02)})
+    assert vco.lock_points(rows, 7.75e9, 0.25, 0.95) == [pytest.approx(guess - 0.02 + vco.LOCK_SPAN)]

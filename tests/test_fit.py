@@ -138,3 +138,42 @@ def test_bank_law_gives_every_band():
 def test_bank_law_needs_two_bands():
     with pytest.raises(BenchError):
         bank([bank_fit(5), bank_fit(5, 30)])
+
+
+# A BAND FROM THE LAW
+
+def curved_frequency(band, vctrl):
+    # the varactor's share bends with VCTRL, as the measured bands do
+    share = 1 - 0.05 * (vctrl - 0.6) - 0.04 * (vctrl - 0.6) ** 2
+    return (1 / (8.37e9 * share) ** 2 + band * (1 / 7.55e9**2 - 1 / 8.37e9**2) / 7) ** -0.5
+
+
+def test_four_points_make_a_fit():
+    vctrl = np.array([0.25, 0.55, 0.7, 0.95])
+    found = fit.fit({"band": 2, "vctrl": vctrl, "frequency": curved_frequency(2, vctrl),
+                     "amplitude": np.full(4, 0.3), "rtank": 115.0}, None, 31, 0.6)
+    assert found.frequency(0.6) == pytest.approx(curved_frequency(2, 0.6), abs=1e6)
+
+
+def test_three_points_and_the_law_give_the_band():
+    shape = np.array([0.25, 0.55, 0.7, 0.95])
+    reference = fit.fit({"band": 2, "vctrl": shape, "frequency": curved_frequency(2, shape),
+                         "amplitude": np.full(4, 0.3), "rtank": 115.0}, None, 31, 0.6)
+    vctrl = np.array([0.25, 0.66, 0.95])
+    found = fit.fit_by_law(reference, {"band": 4, "vctrl": vctrl, "frequency": curved_frequency(4, vctrl),
+                                       "amplitude": np.array([0.29, 0.30, 0.31]), "rtank": 115.0}, 30, 0.6)
+    assert found.band == 4 and found.modulus == 30
+    grid = np.linspace(0.25, 0.95, 15)
+    assert np.max(np.abs(found.frequency(grid) - curved_frequency(4, grid))) < 1e6
+    lock = found.vctrl_lock
+    slope = (curved_frequency(4, lock + 1e-4) - curved_frequency(4, lock - 1e-4)) / 2e-4
+    assert found.kvco == pytest.approx(slope, rel=0.02)
+    assert found.amplitude == pytest.approx(np.interp(lock, vctrl, [0.29, 0.30, 0.31]), abs=1e-3)
+
+
+def test_the_law_needs_another_band():
+    vctrl = np.array([0.25, 0.55, 0.7, 0.95])
+    oscillator = {"band": 2, "vctrl": vctrl, "frequency": curved_frequency(2, vctrl),
+                  "amplitude": np.full(4, 0.3), "rtank": 115.0}
+    with pytest.raises(BenchError):
+        fit.fit_by_law(fit.fit(oscillator, None, 31, 0.6), oscillator, 31, 0.6)
