@@ -28,17 +28,17 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 
 | figure | limit | value | run | from |
 |---|---|---|---|---|
-| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 57.3 MHz (slow), 128.1 (typical), 119.5 (fast) | bench `vco` with the product's loads on the tank, signoff sim at 1480909 (slow at 5f397e8); see `doc/notes/vco.md` | schematic |
-| 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 76.1 MHz (slow), 138.1 (typical), 130.0 (fast) | the same runs | schematic |
+| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 56.8 MHz (slow), 128.1 (typical), 119.5 (fast) | bench `vco` with the product's loads on the tank, signoff sim on the tree of 3aa4541; see `doc/notes/vco.md` | schematic |
+| 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 77.7 MHz (slow), 138.1 (typical), 130.0 (fast) | the same runs | schematic |
 | prescaler divides by 4 at 9 GHz | 4 within 0.001 | 3.99995 | bench `presc`, slow (125 C) | schematic |
 | prescaler divides by 5 at 9 GHz | 5 within 0.001 | 4.99997; 4.99994 worst of 8 mismatch samples | bench `presc`, slow (125 C) | schematic |
 | power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of e8a9199) | schematic |
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run) | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run) | schematic |
 | static phase error, REF edge to the sampled crossing, before trim | reported | 53.3 ps | bench `lock`, typical (CI run of e8a9199) | schematic |
-| closed-loop bandwidth, both rates | 2 to 5 MHz | 2.84 / 3.41 MHz (typical, 7.50 / 7.75 GHz), 4.62 / 4.23 (slow), 2.76 / 3.06 (fast) | bench `model`, `make bench B=model C=corner` on the tree of 6f5f0e3 (T_p at 0.1 T_ref), one corner at a time | linear model, every parameter from the schematic at the corner |
-| jitter-transfer peaking, both rates | at most 1.5 dB | 1.03 / 0.92 dB (typical), 0.84 / 0.77 (slow), 1.25 / 1.20 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
-| cold start from reset (band search, helper, hand-over) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 13.00 us (typical; 10.34 at 7.50 GHz), 13.14 (slow), 11.84 (fast) | bench `model`: typical by `make bench B=model C=typical` on the tree of 9cb3858, fast by `signoff sim` on cce9d65, slow on 226a74f; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
+| closed-loop bandwidth, both rates | 2 to 5 MHz | 2.76 / 3.32 MHz (typical, 7.50 / 7.75 GHz), 4.57 / 4.29 (slow), 2.46 / 2.71 (fast) | bench `model`, `signoff sim` on the tree of 3aa4541, one corner at a time; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
+| jitter-transfer peaking, both rates | at most 1.5 dB | 1.05 / 0.93 dB (typical), 0.83 / 0.78 (slow), 1.36 / 1.31 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
+| cold start from reset (band search, helper, hand-over) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 13.19 us (typical; 12.97 at 7.75 GHz), 12.50 (slow), 12.70 (fast) | the same runs; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
 | settling to 2 ps of the tail-fitted final value, from the state the helper leaves (FB at the helper's rest, the largest frequency error the 64-cycle rule admits) through make-before-break, the WIN hold and the g_m return | at most 5 us | 0.946 us (typical), 0.887 (slow), 0.285 (fast), with T_p at 0.1 T_ref; the helper pump quiet after the g_m return in every run; see `doc/notes/settle.md` | bench `settle`: typical by `make bench B=settle C=typical` on the tree of 6f5f0e3, slow and fast from the CI run of 0a8dadc | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
 | model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 1.3 % at typical (0.798 against 0.789 us), 1.2 % at fast (0.257 against 0.260 us); not printed at slow, where the transistor tail misses the slow pole; pending | bench `settle`: typical as above, fast from the CI run of 0a8dadc | schematic with behavioural oscillator and dividers, against the time-domain model |

@@ -136,10 +136,10 @@ VCTRL:
     1/f_b(V)² = 1/f_r(V)² + (b − r)·k(V),   k(V) = (1/f_c(V)² − 1/f_a(V)²)/(c − a)
 
 with a and c the measured bands and r the one nearer b. k(V) keeps the varactor's share. Each
-built band gets a cubic on nine points across the control window. With both rates measured, the
-bench also runs one vco point at VMID on the next faster band, where one exists, and prints the
-law's miss there as `bank_law_miss_mhz`. A slower band is not checked because its REF cycle holds
-too few prescaler edges for the vco bench's reading.
+built band gets a cubic on nine points across the control window. The bench prints the law's
+largest miss against the points the band search measured on other bands as `bank_law_miss_mhz`
+(none at typical). It ran a check point of its own at VMID on the next faster band until bench
+model was cut to what its rows need (model note); the runs below had it.
 
 At each rate the model then runs 26 µs from reset with the logic, VCTRL starting at VMID, every
 band from the law. `cold_lock_<rate>_us` is the time from rst_n's release to the phase held

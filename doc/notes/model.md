@@ -11,8 +11,8 @@ linear phase model in `model/loop.py`:
 
 | parameter | measured by | run |
 |---|---|---|
-| band, K_vco at the lock point, tank amplitude a side | vco bench points: all eight bands at the window's ends, then the bands that hold 7.50 and 7.75 GHz at six control voltages, a cubic through them | `vco/` |
-| K_ss, T_p, g_m, the sampler's curve | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side, the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner, REF stepped through 12 delays over one oscillator period; the charge a cycle against phase is fitted with three harmonics, and K_ss is its slope at the stable zero over T_ref | `sampler_7g50/`, `sampler_7g75/` |
+| band, K_vco at the lock point, tank amplitude a side | vco bench points (`vco.lock_curves`): the band search's window ends, then two inner points 0.15 V apart about the 7.75 GHz lock point, a cubic through that band's four or more points; the 7.50 GHz band from its window ends and the 7.75 GHz band's shape by the bank's law (below) | `vco/` |
+| K_ss, T_p, g_m, the sampler's curve | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side, the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner, REF stepped through 8 delays over one oscillator period, two cycles each after two cycles from power-up; the charge a cycle against phase is fitted with three harmonics, and K_ss is its slope at the stable zero over T_ref | `sampler_7g50/`, `sampler_7g75/` |
 | the helper's law | pfd_dz swept through DZ_h and DZ_f (dead zones, and HACT's and FLAG's own thresholds, each side); pfd_dz into fll_cp and the lpf cell with the error at DZ_h and one 3 ps step beyond on each side, the charge of the first pulse that passes (its REF window, less the idle charge of the two cycles before) | `helper/` |
 | R1, C1, C2 | AC run of VCTRL's impedance with everything that loads it: the lpf cell, the vco cell's six varactors with their coupling caps and bias network, sscp and fll_cp idle (enabled, no pulse, sscp's inputs at the held common mode, both fed by the bias cell) and the product's 15 fF wire estimate, biased at the lock point through a 1 GH choke; a first guess as before (C1 + C2 from 1 kHz, C2 from the top decade, R1 about the zero), then R1, C1 and C2 fitted to log Z from 10 kHz to 100 MHz by least squares; the bench fails if the fit misses the measured impedance by more than 5 % there | `filter_7g50/`, `filter_7g75/` |
 
@@ -122,10 +122,9 @@ The slow corner's higher K_ss (a longer pulse T_p against a lower g_m) and large
 leave the widest bandwidth, 4.42 MHz at 7.75 GHz, 0.58 MHz inside the limit. The fast corner's
 smaller R1 and C1 give the most peaking, 1.12 dB at 7.50 GHz.
 
-The bench takes 14 to 15 CPU minutes a corner in the CI run of 2f2d004 (856, 861 and 891 s; 17 to
-18 with `signoff sim` on a busier machine) against the plan's 10: the two sampler runs (about 6
-minutes each, side by side) and the 26 vco points. The miss is in the pending list (`model_cpu`);
-a sampler sweep of fewer REF delays for the model is the first cut to try.
+The bench took 14 to 15 CPU minutes a corner in the CI run of 2f2d004 (856, 861 and 891 s) and
+32 to 36 since the loaded vco points, the 12-delay sweeps and the cold starts came in. Its cost
+now is in the section below.
 
 ## Failure: bandwidth above 5 MHz at slow
 
@@ -167,16 +166,97 @@ corners, one at a time on the same tree:
 The model's 10 ps step at typical now overshoots 9.9 / 9.4 %, the plan's 10 %. The linear model of
 2da3de8's fitted filters with K_ss scaled by 0.8 had put fast at 2.7 / 3.0 MHz with 1.26 / 1.21 dB.
 
+## Only what the rows need
+
+Bench model's rows are bandwidth and peaking at both rates and the cold start. It now measures:
+
+- the oscillator at the fewest points that fit K_vco, the lock voltage and the bank's law
+  (`vco.lock_curves`): the band search's window ends, and two inner points 0.15 V apart about the
+  7.75 GHz lock point, where the search's centre point serves as one of them when it lies within
+  80 mV of the lock. The 7.75 GHz band gets a cubic through its four or more points. The 7.50 GHz
+  band keeps its two window ends and takes its shape from the 7.75 GHz band by the bank's law
+  (`fit.fit_by_law`): k(V), the step in 1/f^2 a code, is the straight line through the two ends,
+  and the band's curve is 1/f^2 = 1/f_7g75(V)^2 + (b - r) k(V) on nine control voltages;
+- the sampler at 8 REF delays, after two warm-up cycles, three harmonics through the charge;
+- the filter, the g_m codes, the helper's law and the divider's latency, as before.
+
+The check point on the next faster band went. The law is still checked against every point the
+band search measured on a band the model does not fit (`bank_law_miss_mhz`). On the typical run
+below, the law through the 7.50 GHz band's ends alone missed a point that band had at 0.599 V by
+0.84 MHz, and moved the lock voltage by 2 mV and K_vco by 0.15 % against a law through three
+points, so the band's own lock point was dropped.
+
+Runs: `signoff sim signoff/pipwake.toml model --corner C --out ...` on the tree of 3aa4541
+(schematic, two or three other helpers' runs beside each). The 7.75 GHz band is the one measured
+at four points, the 7.50 GHz band the one built by the law.
+
+| figure | typical 7.50 / 7.75 GHz | slow 7.50 / 7.75 | fast 7.50 / 7.75 |
+|---|---|---|---|
+| band, VCTRL at lock (V) | 4, 0.621 / 2, 0.620 | 1, 0.735 / 0, 0.483 | 7, 0.698 / 5, 0.598 |
+| K_vco (MHz/V) | -419.3 / -454.7 | -421.7 / -440.1 | -364.6 / -380.4 |
+| K_ss (uA/rad), T_p (ps) | 0.539 / 0.594, 397 | 0.794 / 0.727, 496 | 0.621 / 0.640, 315 |
+| crossover (MHz), phase margin (deg) | 1.91, 67.8 / 2.24, 67.0 | 2.85, 57.8 / 2.74, 59.7 | 1.73, 67.0 / 1.85, 65.5 |
+| bw_mhz (2 to 5) | 2.76 / 3.32 | 4.57 / 4.29 | 2.46 / 2.71 |
+| peaking_db (at most 1.5) | 1.05 / 0.93 | 0.83 / 0.78 | 1.36 / 1.31 |
+| cold_lock (us), bands kept | 13.19 / 12.97, 4 / 2 | 12.50 / 11.15, 1 / 0 | 12.70 / 11.52, 7 / 5 |
+| bank_law_miss_mhz | not printed (no point off the two bands) | 4.66 | 8.35 |
+| vco points | 6 | 9 | 7 |
+
+Every row is met at every corner. At fast the bandwidth is 0.3 MHz lower and the peaking 0.11 dB
+higher than in the runs of 6f5f0e3 (2.76 / 3.06 MHz, 1.25 / 1.20 dB), because K_vco reads lower:
+the two points about the 7.75 GHz lock give -379.6 MHz/V between them, and the line through band
+5's ends -388, against the cubic of those runs. The figure now comes from points that straddle the
+lock, so we take it as the better one.
+
+The bench's CPU by stage (`cpu_<stage>_s`, the script and its ngspice runs):
+
+| stage | typical | slow | fast |
+|---|---|---|---|
+| oscillator | 274 | 279 | 295 |
+| sampler, both rates | 350 | 281 | 263 |
+| helper (`pfd.helper`) | 241 | 203 | 177 |
+| divider latency, both rates (`divider.latency`) | 232 | 163 | 203 |
+| filter and g_m codes | 8 | 6 | 7 |
+| model: logic build, two steps, two cold starts | 94 | 85 | 86 |
+| cpu_s | 1200 | 1017 | 1031 |
+
+Against the plan's 15 minutes (900 s) the bench still misses, by 2 minutes at slow and fast and 5
+at typical. The figures carry the machine's load: each sampler run of the typical run in the
+table took about 174 s for 19 REF cycles, against 150 s for 21 cycles in the first typical run
+below, about 27 % more CPU a time point. Three attempts are recorded:
+
+1. A sweep of 8 REF delays in place of 12 (7482a0f): 1028 to 505 s then; the sweep later grew back
+   to 12 for the curve's three harmonics.
+2. This landing's cut: the oscillator at two inner points on one band and none on the other, with
+   no check point (11 to 15 points down to 7 to 9), and the sampler at 8 delays. The first run
+   (typical, with the 7.50 GHz band's own lock point and four warm-up cycles in the sampler) took
+   1126 s: oscillator 288 s for 7 points, sampler 302 s.
+3. Two warm-up cycles in the sampler's deck in place of four, and the 7.50 GHz band from its ends
+   alone: the runs in the tables.
+
+What is left is split about evenly: the oscillator (about 40 s a point, 6 to 9 points, most of
+them the band search), the two sampler runs (about 130 s each, 19 REF cycles at a 3 ps step), and
+the helper's and divider's runs (340 to 390 s), which are being cut in their own benches. The
+oscillator's points cannot be read shorter (the read cycle is one whole REF cycle, so that the
+sampler's kick weighs as in the loop), and a sampler at one rate scaled to the other would replace
+a measurement by a scaling.
+
 ## Planted fault
 
 `tests/faults/sscp_fixed_leg_ratio.patch`, a `[[fault]]` that signoff plants in a copy of the
 project: the fixed leg of sscp's output mirror (MO0P and MO0N) entered with 17 units instead of 7,
-so code 011 drives 20 output units against the input's 20 rather than 10. It doubles K_ss (1.34 and
-1.40 uA/rad at fast, against 0.68 and 0.71), and bench `model` gives 6.07 and 7.01 MHz at fast
-(row bandwidth_max, at most 5), run by hand on a patched copy with `signoff sim` before the entry
-was added (T_p then 491 ps). The entry named bandwidth_max, the row of the loop, until the CI run of
-2da3de8, where it cost three more model runs (about 97 CPU minutes on the loaded machine) and failed
-because the clean design already missed bandwidth_max at slow. It now names the sampler bench's row
-sampler_gain (0.47 to 0.87 uA/rad), which catches the same slip at the block for three sampler runs
-(about 33 CPU minutes): an attempt at CI's CPU (speed note). With T_p at 0.1 T_ref the fault's K_ss
-is about 1.2 uA/rad; the fault run in CI is its first check.
+so code 011 drives 20 output units against the input's 20 rather than 10. It roughly doubles K_ss.
+The fault is judged by the project row `bandwidth_max_slow` of `signoff/pipwake.toml`: the locked
+limit of bandwidth_max (at most 5 MHz), on `model.bw_mhz`, at the slow corner alone, so the fault
+phase reruns one model run instead of three. Slow is the corner with the widest clean bandwidth
+(4.57 MHz).
+
+Checked by hand on a patched copy (`cp -a` of this worktree at 3aa4541 to /tmp/model-fault,
+`git apply` of the patch, `make netlist`, `make bench B=model C=slow`, schematic): K_ss 1.533 /
+1.468 uA/rad against 0.794 / 0.727, crossover 4.68 / 4.69 MHz with 47 / 50 degrees of margin,
+bw_mhz 7.52 / 7.47 MHz, so bandwidth_max_slow is missed (peaking 1.99 / 1.65 dB misses too). The
+cold start still locks (12.45 us). The run took 1019 CPU s.
+
+Before, the fault named bandwidth_max at every corner (until the CI run of 2da3de8, where it cost
+three more model runs, about 97 CPU minutes), then the sampler bench's row sampler_gain, which
+catches the slip at the block but moves no row of the model (R35).

@@ -315,3 +315,28 @@ T_p moves 10 ps a micrometre, and K_ss follows T_p (K_ss / T_p stays within 1 %)
 ratio of T_p stays at 1.25: the gate delays' share does not change it. The loop gain then drops about
 20 % at every corner, which the linear model (the fitted filters of 2da3de8) puts at 4.6 and 4.3 MHz
 at slow, 2.7 and 3.0 MHz at fast with 1.26 dB of peaking.
+
+## Cost of the sampler bench
+
+The sampler bench (rows sampler_gain and sampler_window_flag) now steps REF through 12 delays
+instead of 16, after two warm-up cycles from power-up instead of four, at a largest step of 3 ps
+instead of 2 ps, the step the loop model's sampler runs have used at every corner. That is 27 REF
+cycles of run against 37. Its `cpu_s` is the script's own CPU and its ngspice runs.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| kss_ua_per_rad (limits 0.47 to 0.87) | 0.597 | 0.680 | 0.609 |
+| win_errors | 0 | 0 | 0 |
+| as_mv | 300.8 | 317.2 | 327.0 |
+| tp_ps | 397.3 | 497.4 | 312.9 |
+| win_mv | 73.8 | 79.0 | 71.4 |
+| memory_fc | 0.13 | 0.34 | 0.15 |
+| cpu_s | 173 | 200 | 194 |
+
+These are `signoff sim signoff/pipwake.toml sampler --corner C` on the tree of 3aa4541
+(schematic), with two or three other helpers' runs beside them. The same bench with 16 delays
+took 280 to 336 CPU s in the CI run of e8a9199, and with 12 delays but four warm-up cycles and a
+2 ps step 319 s at typical here (K_ss 0.589 uA/rad, so the shorter warm-up and the larger step
+move K_ss by 1.4 %). With 8 delays a sweep can leave only the two samples near zero inside 0.6 of
+the swing, too close together for the g_m slope, so the slope now takes at least the four samples
+nearest zero.

@@ -56,12 +56,33 @@ The bench measures only the window ends it needs. Each rate's band is found from
 band (band 2 first, then a jump by half that band's range), and the second rate's first band is
 placed from the first's. A rate whose room above and below differ by more than the band step
 (measured between the two chosen bands) less 20 MHz has the neighbour on its short side checked.
-One more point at the 7.75 GHz lock point, on the line through its band's ends, gives VCTRL,
-K_vco, the amplitude and the tail current there. The loop model, the pfd bench and the lock bench
-use the same points and search (`oscillators`, `point`), and the model adds three control voltages
-inside each chosen band for its cubic.
+No row needs the 7.75 GHz lock point, so the bench runs no point of its own there: VCTRL and K_vco
+at 7.75 GHz are read on the line through the band's measured points, and the amplitude, tail
+current and tank resistance at the band's point nearest 7.75 GHz (`tank_point_vctrl`). The pfd
+and lock benches use the same points and search (`oscillators`, `band_points`, `point`), and
+add three control voltages inside each chosen band for their cubic. The loop model
+(`lock_curves`) adds only two, 0.15 V apart about the 7.75 GHz lock point (one of them the search's
+centre point when it lies within 80 mV of the lock), and takes the 7.50 GHz band from its window
+ends through the bank's law (model note).
 
 ## Figures
+
+Both rows are met at every corner with the bench as it is now (`signoff sim signoff/pipwake.toml
+vco --corner C` on the tree of 3aa4541, schematic, two or three other helpers' runs beside it):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| margin_7g50_mhz (band) | 128.1 (4) | 56.8 (1) | 119.5 (7) |
+| margin_7g75_mhz (band) | 138.1 (2) | 77.7 (0) | 130.0 (5) |
+| vctrl_7g75 (V), kvco_7g75_mhz_per_v | 0.621, -427 | 0.446, -397 | 0.584, -388 |
+| amplitude_mv at tank_point_vctrl | 583 at 0.600 V | 683 at 0.250 V | 670 at 0.249 V |
+| vce_max_v | 1.370 | 1.450 | 1.391 |
+| points run | 5 | 7 | 5 |
+| cpu_s | 214 | 275 | 220 |
+
+At slow and fast the tank figures now come from a window end, where the swing is larger than at the
+lock point, and K_vco from the line through the band's ends, so they read differently from the
+table below; no row uses them. The runs below are the earlier ones.
 
 From the schematic, `make bench B=vco C=CORNER` (that is, `signoff sim signoff/pipwake.toml vco
 --corner CORNER`): typical and fast at commit 1480909 (tank started by a current pulse), slow at
@@ -180,8 +201,9 @@ Failures of the bench itself, in the order met:
   the bands of the schematic sit about 9 MHz higher than the bench reads.
 - sscp's output gate and fll_cp's drains on VCTRL are left out of the bench with their blocks. They
   add to C2 and so lower VCTRL's ripple a little.
-- The bench misses its 4 CPU minutes: 253, 418 and 391 CPU s at typical, slow and fast, with 5, 8
-  and 6 points. A point costs 45 to 60 CPU seconds, as the whole loop costs a step. Three attempts
+- The bench now meets the plan's 8 CPU minutes (214, 275 and 220 s with 5, 7 and 5 points, table
+  above), since the point at the lock went. It missed the earlier 4 minutes: 253, 418 and 391 CPU s
+  at typical, slow and fast, with 5, 8 and 6 points. A point costs 45 to 60 CPU seconds, as the whole loop costs a step. Three attempts
   went into it: looser tolerances (under 10 %), one REF cycle a point with a search over window ends
   only (48 points down to 5 to 8), and placing the first band from one point at the start band's
   centre, which at typical also serves as the lock point. Fewer points would leave a rate's band
