@@ -345,6 +345,54 @@ Fifth review
      - low
      - Both cold starts are judged on the first 16 µs of those cases.
      - bench ``logic`` (``cpu_s``)
+   * - R33
+     - signoff starts its runs in the order of the locked rows, which put the block and model benches
+       first, so the three settling runs started 9th to 11th; benches ran two or three ngspice side
+       by side, 17 to 20 shared the 8 cores, and the clean-clone CI of deda2f6 took 7927 s against
+       the landing's 7200 s.
+     - high
+     - The locked rows put the settling, lock and model rows first; every bench runs its ngspice
+       runs one after another, so signoff's 8 slots are the 8 cores.
+     - ``.ci/run`` (wall, CPU minutes and the most ngspice at once); ``doc/speed.md``
+   * - R34
+     - The settling run from the hand-over needs 2.4 us of loop at typical (a start near the
+       sampler's unstable zero, the 32-cycle WIN hold, 1 us after the g_m return), and at slow the
+       g_m return's kick leaves a tail whose tau misses the slow pole, so the agreement rows are never
+       printed there.
+     - high
+     - The settling run in CI starts in the locked configuration from preset codes and voltages with
+       a 0.2 T_vco phase error; the model replays the same start. The hand-over on transistors stays
+       in ``make acquire``.
+     - bench ``settle`` at every corner
+   * - R35
+     - No circuit fault moves a model row, and bench model took 32 to 36 CPU minutes a corner, so a
+       fault on it would cost 100.
+     - medium
+     - Bench model measures only what its rows need, one ngspice at a time, within 15 CPU minutes a
+       corner; the sscp fault is judged by a model row at one corner (R37).
+     - the sscp fault in CI; bench model's ``cpu_s``
+   * - R36
+     - A 1.0 us settling run leaves the tail fit 1.1 to 1.4 slow taus, and with the transistor
+       record's wander the free tau misses its bound in about half the trials at slow and fast.
+     - high
+     - The settling run lasts 1.5 us at every corner; the tail fit and its acceptance stay as R25
+       sets them.
+     - bench ``settle`` at every corner
+   * - R37
+     - The planted faults run after every bench run has ended, on 2 cores each, so a fault on a model
+       row at every corner reruns bench model three times after the spec phase.
+     - medium
+     - The model fault is judged on the project row ``bandwidth_max_slow`` (the locked limit, slow
+       alone), so it reruns one model run; the budget is written as the spec phase plus the fault
+       phase.
+     - ``.ci/run``'s printed wall; the sscp fault
+   * - R38
+     - Several budgets sat far below the measured CPU (bench model 26 to 35 CPU minutes against 10,
+       vco 10 to 11.5 against 5, the settling run 32 against 25, the faults 94 against 40).
+     - medium
+     - Budgets restated from the measured figures: settle 40, lock 25, model 15, vco 8, pfd 10,
+       sampler 6, divider 3 CPU minutes a corner; each bench prints ``cpu_s``.
+     - ``doc/speed.md``'s table from one clean-clone CI; ``signoff/pending`` for the budgets missed
    * - R39
      - At the 128-cycle WIN hold the hand-over timed out at 188 cycles, so a pull-in of 0.8 µs
        left 2 cycles; the model tied WIN low and no bench read it.
