@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """One script for every corner: measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-fits the loop model and runs it (stage model), runs the settling run from the hand-over with the
-model beside it (stage settle), or the acquisition from the preset (stage acquire, make acquire)."""
+fits the loop model and runs it (stage model), runs the settling run from preset codes and
+voltages with the model beside it (stage settle), or the acquisition from the preset (stage
+acquire, make acquire)."""
 import dataclasses
 import json
 import sys
@@ -25,7 +26,12 @@ CONTROL_EDGE = 20e-12         # a control's edge in the model
 MODEL_RESOLUTION = 0.01e-12   # the model's phase, for its tail fit's floor
 COLD_STOP = 26e-6             # reset to the end of the cold start; the search alone takes 9.6 us
 COLD_BAND = 2e-12             # the phase held this close to its final value
-MODEL_TAIL = 1e-6             # the model runs on past the transistors' end: at fast it settles later and its tail fit needs the span
+
+# the settling run's oscillator: the band placed from one point at the start band's centre, then
+# two points either side of the lock point in that band
+KVCO_GUESS = -430e6           # Hz/V, the vco bench's K_vco at 7.75 GHz at every corner within 7 %
+LOCK_SPAN = 35e6              # the two points this far either side of the target
+MODEL_HELPER_OFF = {"i_fll": 1e-6, "dz_h": 1.0e-9, "dz_f": 2.0e-9, "helper_offset": 0.0}
 
 
 def measure_model(header, netlist, folder, moduli):
@@ -111,6 +117,124 @@ def measure_model(header, netlist, folder, moduli):
     return measured, [("replica_ps", helper["replica"] * 1e12)]
 
 
+def settle_oscillator(points, target, band, modulus=SETTLE_MODULUS):
+    """The behavioural oscillator of the settling run from the vco points in its band (at most
+    three): a line through two, a parabola through three, both about the middle point. Returns a
+    Fit without the divider's latency; K_vco and the lock voltage are read at the target."""
+    inside = sorted((p for p in points if p["band"] == band), key=lambda p: p["vctrl"])
+    if not 2 <= len(inside) <= 3:
+        raise BenchError(f"{len(inside)} oscillator points in band {band}, the fit takes 2 or 3")
+    v = np.array([p["vctrl"] for p in inside])
+    f = np.array([p["f_hz"] for p in inside])
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f)) and np.all(np.diff(v) > 1e-3)):
+        raise BenchError(f"oscillator points {list(zip(v, f))} do not make a curve")
+    vcentre = float(v[len(v) // 2])
+    coefficients = np.polynomial.polynomial.polyfit(v - vcentre, f, len(v) - 1)
+    coefficients = np.concatenate([coefficients, np.zeros(4 - coefficients.size)])
+    slopes = np.polynomial.polynomial.polyval(v - vcentre, np.polynomial.polynomial.polyder(coefficients))
+    if np.any(slopes >= 0):
+        raise BenchError(f"the oscillator does not fall with VCTRL over {v.min():.3f} to {v.max():.3f} V")
+    vlow, vhigh = float(v.min()), float(v.max())
+    fitted = fitting.Fit(modulus=modulus, f_target=target, band=band, vcentre=vcentre,
+                         coefficients=tuple(float(c) for c in coefficients), vlow=vlow, vhigh=vhigh,
+                         amplitude=float(np.interp(vcentre, v, [p["amplitude_v"] / 2 for p in inside])),
+                         rtank=vco.TANK_RESISTANCE, latency=float("nan"), trigger_rising=True,
+                         vctrl_lock=vcentre, kvco=float("nan"))
+    lock = settling.lock_voltage(fitted)
+    if not vlow - (vhigh - vlow) / 2 <= lock <= vhigh + (vhigh - vlow) / 2:
+        raise BenchError(f"{target / 1e9:.2f} GHz lies at {lock:.3f} V, far outside the points"
+                         f" {vlow:.3f} to {vhigh:.3f} V of band {band}")
+    amplitude = float(np.interp(lock, v, [p["amplitude_v"] / 2 for p in inside]))
+    kvco = float(np.polynomial.polynomial.polyval(np.clip(lock, vlow, vhigh) - vcentre,
+                                                  np.polynomial.polynomial.polyder(coefficients)))
+    return dataclasses.replace(fitted, vctrl_lock=lock, amplitude=amplitude, kvco=kvco)
+
+
+def settle_band(f_centre, target, start=vco.START_BAND, step=vco.BAND_STEP):
+    """The band whose centre runs nearest target, from the start band's frequency at its window
+    centre and the plan's band step (a higher code runs lower), as the logic's search keeps it."""
+    if not (np.isfinite(f_centre) and f_centre > 0):
+        raise BenchError(f"the start band's centre runs at {f_centre!r} Hz")
+    return int(min(max(start + round((f_centre - target) / step), vco.BANDS[0]), vco.BANDS[-1]))
+
+
+def measure_settle(header, netlist, folder):
+    """What the settling run and the model's replay need at 7.75 GHz, one ngspice at a time: the
+    band and K_vco near the lock point from at most three oscillator points, the divider's latency,
+    the sampler's curve on that tank, the filter alone and with its loads, and the spd's track
+    window. Returns the oscillator's fit, the model's parameters, the linear loop, the track window,
+    the sampler's figures and the printed figures."""
+    target = RATES[SETTLE_MODULUS]
+    low, high = vco.window(header)
+    centre = (low + high) / 2
+    first = vco.point(header, netlist, folder / "vco", vco.START_BAND, centre)
+    band = settle_band(first["f_hz"], target)
+    guess = centre + (target - first["f_hz"] + (band - vco.START_BAND) * vco.BAND_STEP) / KVCO_GUESS
+    points = [first] + [vco.point(header, netlist, folder / "vco", band,
+                                  float(np.clip(guess + side * LOCK_SPAN / abs(KVCO_GUESS), low, high)))
+                        for side in (-1, 1)]
+    fit = settle_oscillator(points, target, band)
+    latency = divider.latency(header, netlist, folder / "divider", SETTLE_MODULUS)
+    fit = dataclasses.replace(fit, latency=latency["latency"], trigger_rising=latency["trigger_rising"])
+
+    s = sampler.kss(header, netlist, folder / "sampler", fit.f_target, fit.amplitude, fit.rtank, fit.vctrl_lock)
+    alone = lpf.impedance(header, netlist, folder / "lpf", fit.vctrl_lock, varactors=False)
+    f_z, z = lpf.impedance(header, netlist, folder / "filter", fit.vctrl_lock, common_mode=s["common_mode_v"])
+    track = settling.track_window(header, netlist, folder / "track")
+
+    loaded = loop.fit_filter(f_z, z, branch=True)
+    band_mask = (f_z >= 1e4) & (f_z <= 1e8)
+    misfit = float(np.max(np.abs(loaded.impedance(2j * np.pi * f_z[band_mask]) / z[band_mask] - 1)))
+    if misfit > FILTER_FIT_TOLERANCE:
+        raise BenchError(f"R1, C1, C2 miss the measured filter by {misfit:.1%}")
+    own = loop.fit_filter(*alone)
+    kss = s["kss_ua_per_rad"] * 1e-6
+    linear = loop.Loop(kss=abs(kss), kvco=abs(fit.kvco), filter=loaded)
+    curve = tuple(fitting.finite("sampler curve", c) for c in s["curve"])
+    # The model's helper stays off: the transistors' helper at DZ_f never pumps in this run, which
+    # the bench checks (helper_pulses_run), so the model needs none of its law. The deck still
+    # takes one, so these values only keep it in order; they never reach VCTRL. Only g_m code 011
+    # runs, whose ratio is 1 by definition.
+    params = fitting.Parameters(
+        modulus=fit.modulus, band=fit.band,
+        tuning={fit.band: (fit.vcentre, *fit.coefficients, fit.vlow, fit.vhigh)},
+        c_load=loaded.c2 - own.c2, r1=own.r1, c1=own.c1, c2=own.c2, kss=abs(kss), gm_ratio=(1.0,) * 8,
+        t_p=s["tp_ps"] * 1e-12, q_offset=s["charge_offset_fc"] * 1e-15, sampler_curve=curve,
+        r_branch=loaded.r3, c_branch=loaded.c3, **MODEL_HELPER_OFF)
+    if not params.c_load > 0:
+        raise BenchError(f"C2 with its loads ({loaded.c2:.4g} F) is not above the lpf cell's own ({own.c2:.4g} F)")
+    f_c, margin = loop.crossover(linear)
+    figures = [
+        ("band", fit.band),
+        ("start_band_f_ghz", first["f_hz"] / 1e9),
+        *[(f"vco_point{i}_{name}", value) for i, p in enumerate(points)
+          for name, value in (("band", p["band"]), ("v", p["vctrl"]), ("ghz", p["f_hz"] / 1e9))],
+        ("vctrl_lock_v", fit.vctrl_lock),
+        ("kvco_mhz_per_v", fit.kvco / 1e6),
+        ("amplitude_mv", fit.amplitude * 1e3),
+        ("latency_ps", fit.latency * 1e12),
+        ("count_ends_rising", int(fit.trigger_rising)),
+        ("kss_ua_per_rad", kss * 1e6),
+        ("tp_ps", s["tp_ps"]),
+        ("q_offset_fc", s["charge_offset_fc"]),
+        ("sampler_offset_ps", s["offset_ps"]),
+        ("sample_delay_ps", s["sample_delay_ps"]),
+        ("r1_kohm", loaded.r1 / 1e3),
+        ("c1_pf", loaded.c1 * 1e12),
+        ("c2_pf", loaded.c2 * 1e12),
+        ("r3_kohm", loaded.r3 / 1e3),
+        ("c3_pf", loaded.c3 * 1e12),
+        ("c_load_pf", params.c_load * 1e12),
+        ("filter_misfit_pct", misfit * 100),
+        ("track_open_ps", track[0] * 1e12),
+        ("track_close_ps", track[1] * 1e12),
+        ("ref_buffer_ps", track[2] * 1e12),
+        ("crossover_mhz", f_c / 1e6),
+        ("phase_margin_deg", margin),
+    ]
+    return fit, params, linear, track, s, figures
+
+
 def model():
     """Bandwidth and peaking at each output rate from the fitted model's phase transfer, and the
     time-domain model's 10 ps step, every parameter measured at this corner."""
@@ -180,7 +304,7 @@ def cold_start(params, folder, library, tau, table=None):
 
 
 def model_controls(moments, shift, vdd=timedomain.VDD):
-    """The settling run's control events as the model's PWL controls, each moved by shift into
+    """The acquisition run's control events as the model's PWL controls, each moved by shift into
     the model's time: the sampler on and g_m 111 at the hand-over, DZSEL at its event, g_m back
     to 011 at the g_m return."""
     def rising(t):
@@ -209,26 +333,19 @@ def same_step_start(initial, model_step, transistor_step):
     return initial + model_step + transistor_step
 
 
-def model_replay(params, folder, moments, offset_hz, end, tau, initial=None):
-    """The model from the settling run's start: at initial (s of oscillator phase; its helper's
-    rest when None), VCTRL and the inner node offset_hz off the lock point, through the same
-    control events. The transistor run's source edge k is the model's edge k + 1. Returns the
-    model's reading of the response and its FLAG. The model runs MODEL_TAIL past end."""
-    s = settling.SETTLE
+def model_replay(params, folder, initial, span, tau):
+    """The model in the settling run's locked configuration (sampler on at g_m 011, DZSEL high, its
+    helper off), from initial (s of the oscillator's lead against the sampler's rest) with VCTRL
+    and the inner node at the lock point, for span after its first REF edge. Returns its reading
+    of the response, read as the transistors' is, and the record."""
     t_ref = 1 / params.f_ref
-    shift = t_ref - (s["ref_delay"] + s["ref_edge"] / 2)
-    stop = np.ceil((end + shift + MODEL_TAIL) / t_ref) * t_ref
-    vctrl = timedomain.lock_point(params, target=params.modulus * params.f_ref + offset_hz)[0]
-    initial = -params.helper_offset if initial is None else initial
-    record = timedomain.run(params, folder, stop, initial_phase=initial, vctrl0=vctrl,
-                            inner0=vctrl, controls=model_controls(moments, shift))
-    start = moments["handover"] + shift
-    keep = record.edges > start
-    read = measure.response(record.edges[keep], record.error[keep], record.edges[keep][0], tau,
-                            band=s["band_ps"] * 1e-12, resolution=MODEL_RESOLUTION,
-                            restart=moments["gm_back"] + shift, judge_tau=False)
-    dzsel = moments["dzsel"] + shift
-    return read, int(np.count_nonzero(record.flag[record.edges > dzsel + t_ref])), record, shift
+    stop = (np.ceil(span / t_ref) + 1) * t_ref
+    controls = {"ss_en": timedomain.VDD, "fll_en": 0.0, "dzsel": timedomain.VDD, "clr": 0.0}
+    record = timedomain.run(params, folder, stop, initial_phase=initial, controls=controls)
+    read = measure.response(record.edges, record.error, record.edges[0], tau,
+                            band=settling.SETTLE["band_ps"] * 1e-12, resolution=MODEL_RESOLUTION,
+                            judge_tau=False)
+    return read, record
 
 
 def helper_events(params, record):
@@ -300,84 +417,74 @@ def model_acquire(params, fit, folder, moments, helper_rest, tau):
 
 
 def settling_blocks(header, netlist, folder):
-    """What the settling and acquisition runs need at 7.75 GHz: the model's measurements, pfd_dz's
-    replica and the spd's track window, the window's short run first."""
+    """What the acquisition run needs at 7.75 GHz: the model's measurements, pfd_dz's replica and
+    the spd's track window, the window's short run first."""
     track = settling.track_window(header, netlist, folder / "track")
     measured, replica = measure_model(header, netlist, folder / "blocks", [SETTLE_MODULUS])
     return measured[SETTLE_MODULUS], replica, track
 
 
 def settle():
-    """The settling run at 7.75 GHz from the hand-over, every block in transistors but the
-    oscillator and dividers (behavioural, fitted at this corner), and the time-domain model fitted
-    from this corner's block benches through the same start and control events; settling time
-    and overshoot compared, each read on its own tail fit."""
+    """The settling run at 7.75 GHz from preset codes and voltages in the locked configuration with
+    a phase error of step_periods of a period, every block in transistors but the oscillator and
+    dividers (behavioural, fitted at this corner), and the time-domain model fitted from this
+    corner's block runs from the same state and step; settling time and overshoot compared, each
+    read on its own tail fit."""
     header, netlist = spice.corner_files()
     folder = spice.run_folder("settle")
-    m, replica, track = settling_blocks(header, netlist, folder)
-    fit, params = m["fit"], m["parameters"]
-    tau = m["linear"].slow_time_constant()
+    fit, params, linear, track, s, figures = measure_settle(header, netlist, folder / "blocks")
+    tau = linear.slow_time_constant()
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
-    helper_rest = dict(replica)["replica_ps"] * 1e-12 - fit.latency
-    offset_hz = settling.handover_offset(params.dz_h, params.helper_offset, fit.f_target)
+    rest = settling.sampler_rest(s["offset_ps"] * 1e-12, s["sample_delay_ps"] * 1e-12, track[1], track[2],
+                                 fit.f_target)
+    transistors, series = settling.run_settle(header, netlist, folder / "transistors", fit, track, rest, tau)
+    ahead = [*figures, ("slow_pole_tau_us", tau * 1e6), *transistors.items()]
 
-    transistors, series, moments = settling.run_settle(header, netlist, folder / "transistors", fit, track,
-                                                       helper_rest, offset_hz, tau)
-    # the model from its own helper's rest, then from the start that gives it the transistors'
-    # step, with its helper balanced there as the transistors' is: the model's helper and sampler
-    # rest some 20 ps further apart than the whole loop's, and the rows compare the response to
-    # one start, not where each loop rests
-    end = series["edges"][-1]
-    ahead = [*m["figures"], *replica, ("helper_rest_ps", helper_rest * 1e12), ("start_offset_mhz", offset_hz / 1e6),
-             ("slow_pole_tau_us", tau * 1e6), *transistors.items()]
+    # the model first from the transistors' step read in its own sense (its error is the
+    # oscillator's lead, the transistors' phase a crossing's delay), then from the start that
+    # gives it exactly that step
+    step = transistors["step_ps"] * 1e-12
+    span = series["edges"][-1] - series["edges"][0]
     try:
-        rest_read, _, _, _ = model_replay(params, folder / "timedomain_rest", moments, offset_hz, end, tau)
-        initial = same_step_start(-params.helper_offset, rest_read["step"], transistors["step_ps"] * 1e-12)
-        replayed = dataclasses.replace(params, helper_offset=-initial)
-        model_read, model_flags, record, shift = model_replay(replayed, folder / "timedomain", moments,
-                                                              offset_hz, end, tau, initial)
+        first, _ = model_replay(params, folder / "timedomain_first", step, span, tau)
+        initial = same_step_start(step, first["step"], step)
+        model_read, record = model_replay(params, folder / "timedomain", initial, span, tau)
     except measure.NotSettled as error:
         # the transistors' rows stand; the agreement rows are left out and fail as unmeasured
         sys.stderr.write(f"settle: the model beside the run was not read: {error}\n".replace("=", " is "))
         return [*ahead, ("model_not_read", 1), ("cpu_s", cpu_seconds())]
 
-    # both responses in steps of their own, from the hand-over, for the plot
-    after, phase = settling.after_handover(series, moments["handover"])
-    keep = record.edges > moments["handover"] + shift
-    model_t = record.edges[keep] - shift
-    model_steps = (record.error[keep] - model_read["final"]) / -model_read["step"] + 1
-    transistor_steps = (phase - transistors["final_ps"] * 1e-12) / (-transistors["step_ps"] * 1e-12) + 1
+    # both responses in steps of their own from their first REF edge, for the plot
+    edges, phase = settling.after_handover(series, 0.0)
+    after = edges - edges[0]
+    model_t = record.edges - record.edges[0]
+    model_steps = (record.error - model_read["final"]) / -model_read["step"] + 1
+    transistor_steps = (phase - transistors["final_ps"] * 1e-12) / (-step) + 1
     np.savetxt(folder.parent / "settle.csv",
                np.column_stack([after * 1e6, transistor_steps, np.interp(after, model_t, model_steps)]),
                delimiter=",", header="time_us,transistor_steps,model_steps", comments="", fmt="%.6g")
 
-    # the agreement rows only on a transistor tail fit whose tau was accepted
+    # the agreement rows only on accepted tail fits, and only where the transistors' helper, which
+    # the model leaves off, never pumped
     transistor_settle = transistors["settle_5pct_us"] * 1e-6
+    agree = not (transistors["tail_tau_missed"] or model_read["fit"].tau_missed
+                 or transistors["helper_pulses_run"] or not np.isfinite(transistor_settle)
+                 or not np.isfinite(model_read["settle_5pct"]))
     return [
-        *m["figures"],
-        *replica,
-        ("helper_rest_ps", helper_rest * 1e12),
-        ("start_offset_mhz", offset_hz / 1e6),
-        ("slow_pole_tau_us", tau * 1e6),
-        *transistors.items(),
-        ("model_rest_step_ps", rest_read["step"] * 1e12),
-        ("model_rest_settle_5pct_us", rest_read["settle_5pct"] * 1e6),
-        ("model_rest_overshoot_pct", rest_read["overshoot_pct"]),
+        *ahead,
         ("model_start_ps", initial * 1e12),
-        ("model_helper_offset_ps", params.helper_offset * 1e12),
+        ("model_step_ps", model_read["step"] * 1e12),
         ("model_settle_5pct_us", model_read["settle_5pct"] * 1e6),
         ("model_overshoot_pct", model_read["overshoot_pct"]),
-        ("model_step_ps", model_read["step"] * 1e12),
+        ("model_settle_us", model_read["settle_band"] * 1e6),
         ("model_tail_tau_us", model_read["fit"].tau * 1e6),
+        ("model_tail_free_tau_us", model_read["fit"].free_tau * 1e6),
         ("model_tail_residual_ps", model_read["fit"].residual * 1e12),
         ("model_tail_resolved", int(model_read["fit"].resolved)),
-        ("model_flag_cycles", model_flags),
         ("model_tail_tau_missed", int(model_read["fit"].tau_missed)),
-        *([] if transistors["tail_tau_missed"] or model_read["fit"].tau_missed
-          or not np.isfinite(transistor_settle)
-          or not np.isfinite(model_read["settle_5pct"]) else [
-            ("agree_settle_pct", relative_pct(model_read["settle_5pct"], transistor_settle)),
-            ("agree_overshoot_pct", relative_pct(model_read["overshoot_pct"], transistors["overshoot_pct"]))]),
+        *([("agree_settle_pct", relative_pct(model_read["settle_5pct"], transistor_settle)),
+           ("agree_overshoot_pct", relative_pct(model_read["overshoot_pct"], transistors["overshoot_pct"]))]
+          if agree else []),
         ("model_cpu_s", record.cpu_s),
         ("cpu_s", cpu_seconds()),
     ]

@@ -1,6 +1,6 @@
-"""The product loop with its oscillator and dividers behavioural, driven through the hand-over
-sequence that the logic will run: from the state the helper leaves (the settling run), or from the
-preset through the helper's own acquisition (the acquisition run, make acquire)."""
+"""The product loop with its oscillator and dividers behavioural: the settling run, started in
+lock from preset codes and voltages with a phase error, and the acquisition run (make acquire)
+from the preset through the helper and the hand-over sequence that the logic will run."""
 import json
 import math
 import re
@@ -17,10 +17,20 @@ T_REF = product.T_REF
 
 
 SETTLE = {
-    "stop": 2.6e-6,           # longest run; the sequence ends it once the tail is long enough
+    "loop": 1.5e-6,           # from the first REF edge to the end of the run
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
-    "preset_end": 0.0,        # no preset: the run starts where the helper left the loop
+    "tmax": 200e-12,
+    "trtol": 7,
+    "band_ps": 2.0,
+    "step_periods": 0.2,      # start: the crossings this much of an oscillator period late
+    "count_cycles": 100,      # last REF cycles in which helper pulses are counted
+}
+ACQUIRE = {
+    "stop": 6.0e-6,           # longest run; the sequence ends it once the tail is long enough
+    "ref_delay": SETTLE["ref_delay"],
+    "ref_edge": SETTLE["ref_edge"],
+    "preset_end": 60e-9,
     "tmax": 200e-12,
     "band_ps": 2.0,
     "helper_cycles": 64,      # HACT and FLAG clear this many REF cycles before the hand-over
@@ -28,9 +38,8 @@ SETTLE = {
     "span": 1.2e-6,           # loop after the hand-over at least
     "after_gm": 1.0e-6,       # and after the g_m return: the tail fit starts twice the return's kick later and needs half a slow tau
     "count_cycles": 100,      # REF cycles after the g_m return in which helper pulses are counted
+    "fb_offset": 150e-12,     # first count end after the buffered REF edge (FB off its rest)
 }
-ACQUIRE = dict(SETTLE, stop=6.0e-6, preset_end=60e-9,
-               fb_offset=150e-12)   # first count end after the buffered REF edge (FB off its rest)
 # The settled sampler phase wanders by 0.1 to 0.2 ps over a few hundred ns (VCTRL moves by 10 to
 # 20 uV within the deck's charge tolerance), so the tail fit's floor is no lower than 0.1 ps.
 RESOLUTION = 0.1e-12
@@ -40,6 +49,7 @@ RESOLUTION = 0.1e-12
 # 0.2 ns) remembers the carrier's onset; 0.4 ns of lead lets that fade before the hold instant.
 # What follows the hold instant only has to decay before the next window.
 WINDOW = {"lead": 0.4e-9, "ramp_open": 0.04e-9, "lag": 0.04e-9, "ramp_close": 0.01e-9}
+LOCKED_WINDOW = dict(WINDOW)
 
 CLK62 = 4 * T_REF
 GRID_OFFSET = 2e-9            # checks 2 ns after a REF source edge, between carrier windows
@@ -49,9 +59,10 @@ CLEAR_WIDTH = 1e-9
 LEVELS = {"G0": 1, "G1": 1, "G2": 0, "VCO_EN": 1, "PRESC_EN": 1, "PFD_EN": 1, "DIV_RSTN": 1,
           "SS_EN": 0, "DZ_SEL": 0, "FLAG_CLR": 0, "WIN_CLR": 0, "SLEEP": 0, "RSTN": 1}
 TIMED = ("PRESET", "FLL_EN")
-# the state the helper leaves: helper on at DZ_h, sampler off with g_m 011, no preset
-HANDOVER = dict(LEVELS, PRESET=0, FLL_EN=1)
+# locked: sampler on at g_m 011, helper enabled at DZ_f, no preset
+LOCKED = dict(LEVELS, SS_EN=1, DZ_SEL=1, PRESET=0, FLL_EN=1)
 PFD_EN_RISE = (0.1e-9, 0.2e-9)
+CLEAR_AT = 2e-9               # after the first REF edge: FLAG and WIN cleared once pfd_dz runs
 OUTPUTS = ("CLK62", "FB4", "FBCNT0", "FBCNT1", "FLAG", "HACT", "WIN")
 
 
@@ -61,7 +72,7 @@ def carrier_window(track, window=WINDOW):
             "ramp_open": window["ramp_open"], "ramp_close": window["ramp_close"]}
 
 
-def first_grid(settings=SETTLE):
+def first_grid(settings=ACQUIRE):
     """First check: GRID_OFFSET after the first REF source edge a CLK62 cycle past the preset."""
     ref_mid = settings["ref_delay"] + settings["ref_edge"] / 2
     cycles = max(math.ceil((settings["preset_end"] - ref_mid) / T_REF), 0)
@@ -69,7 +80,7 @@ def first_grid(settings=SETTLE):
     return ref_mid + cycles * T_REF + GRID_OFFSET
 
 
-def bench_lines(ports, fit, vdd, settings=SETTLE, levels=LEVELS, timed=TIMED, reference=None,
+def bench_lines(ports, fit, vdd, settings=ACQUIRE, levels=LEVELS, timed=TIMED, reference=None,
                 sources=None):
     """Sources, REF buffer and loads around the pipwake instance, a net per port. The REF source
     lines can be replaced (they drive net ref_source), and so can a logic source's value, by port."""
@@ -116,16 +127,13 @@ def bench_lines(ports, fit, vdd, settings=SETTLE, levels=LEVELS, timed=TIMED, re
     return lines
 
 
-def control_lines(vdd, hact, settings=SETTLE, start="handover"):
+def control_lines(vdd, hact, settings=ACQUIRE):
     """The sequence the logic will run, as a stop-and-resume loop on the CLK62 grid: each check
     reads the flags over the window since their clear and alters the logic levels. From the
-    preset the helper runs until HACT and FLAG stay clear; from the hand-over the first check
-    clears the flags and the next hands over. The run ends span after the hand-over, and no
-    sooner than after_gm (and count_cycles REF cycles) after the g_m return. Events are echoed as
-    'event NAME TIME'."""
+    preset the helper runs until HACT and FLAG stay clear, then hands over. The run ends span
+    after the hand-over, and no sooner than after_gm (and count_cycles REF cycles) after the g_m
+    return. Events are echoed as 'event NAME TIME'."""
     s = settings
-    if start not in ("preset", "handover"):
-        raise ValueError(f"start is preset or handover, not {start!r}")
 
     def set_level(port, level):
         return f"alter vlogic_{port} dc = {vdd * level:.4g}"
@@ -195,8 +203,8 @@ def control_lines(vdd, hact, settings=SETTLE, start="handover"):
         "  if tnow > tgrid - 1e-12",
         "    let window_from = grid0 + window*clk62 + {:.6g}".format(CLEAR_WIDTH + 0.1e-9),
         "    if state eq 0",
-        *(["      " + x for x in clear("flag_clr")] + ["      let state = 1"] if start == "preset" else
-          ["      " + x for x in clear("flag_clr", "win_clr")] + ["      let state = 2"]),
+        *["      " + x for x in clear("flag_clr")],
+        "      let state = 1",
         "    else",
         "    if state eq 1",
         *["      " + x for x in helper_flags + read("flag_max", "v(flag)", "window_from")],
@@ -306,22 +314,33 @@ def lock_voltage(fit, target=None):
     return v
 
 
-def handover_phase(fit, edge, helper_rest):
-    """theta0 that ends a count helper_rest after the buffered REF edge at edge. FB then reaches
-    pfd_dz together with the replica's REF, where the helper rests."""
+def count_phase(fit, edge, crossing):
+    """theta0 that ends a count crossing after the buffered REF edge at edge."""
     end = 0.0 if fit.trigger_rising else 0.5
-    return 2 * math.pi * ((end - fit.f_target * (edge + helper_rest)) % fit.modulus)
+    return 2 * math.pi * ((end - fit.f_target * (edge + crossing)) % fit.modulus)
 
 
-def handover_offset(dz_h, helper_offset, f_vco, settings=SETTLE):
-    """The largest frequency error (Hz) that leaves HACT clear for helper_cycles REF cycles, the
-    phase moving at most 2 DZ_h in that time. Its sign drives the phase further from the
-    sampler's rest: a positive helper_offset (crossings late at the helper's rest) gets a slow
-    oscillator."""
-    if not dz_h > 0:
-        raise BenchError(f"DZ_h {dz_h!r} must be positive")
-    size = 2 * dz_h * f_vco / (settings["helper_cycles"] * T_REF)
-    return -math.copysign(size, helper_offset)
+def start_phase(fit, edge, phase):
+    """theta0 that puts the rising crossing phase after the REF edge (the sampler phase), with the
+    count ending on the crossing of the divider's sense nearest the edge, so that FB lies within
+    half an oscillator period of pfd_dz's balance plus the replica's own offset, deep inside DZ_f."""
+    period = 1 / fit.f_target
+    rising = (phase + period / 2) % period - period / 2
+    crossing = rising if fit.trigger_rising else (rising + period) % period - period / 2
+    return count_phase(fit, edge, crossing)
+
+
+def sampler_rest(offset, sample_delay, track_close, ref_buffer, f_vco):
+    """The sampler phase (s) at which the loop rests, from the sampler bench: its rest offset
+    moved by the difference between the sampling instants after the buffered REF edge in this
+    deck (the track switch's close less the buffer's delay) and in the sampler bench, which
+    drives REF from a smaller buffer and load. Wrapped into half an oscillator period."""
+    period = 1 / f_vco
+    values = (offset, sample_delay, track_close, ref_buffer)
+    if not all(math.isfinite(v) for v in values):
+        raise BenchError(f"no sampler rest from {values}")
+    rest = offset + (track_close - ref_buffer) - sample_delay
+    return (rest + period / 2) % period - period / 2
 
 
 # DECKS
@@ -331,8 +350,8 @@ SAVED = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.
          "v(xpipwake.dn)", "v(flag)", "v(win)", "v(ss_en)", "v(dz_sel)", "v(g2)"]
 
 
-def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, vctrl=None, title="",
-         sources=None):
+def deck(header, netlist, fit, window, theta0, settings, levels, timed, control, vctrl=None, title="",
+         sources=None, carrier=False, trtol=3):
     ref_mid = settings["ref_delay"] + settings["ref_edge"] / 2
     window = dict(window, edge=ref_mid)
     vdd = corner_vdd()
@@ -344,10 +363,9 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, v
     hact = "HACT" in {p.upper() for p in ports}
     saved = SAVED + (["v(hact)"] if hact else [])
     initial = [] if vctrl is None else [
-        "* filter off the lock voltage by the helper's largest frequency error",
+        "* filter at the lock voltage",
         f".ic v(xpipwake.vctrl)={vctrl:.6g} v(xpipwake.nz)={vctrl:.6g}", ""]
-    # from the hand-over the sampler tracks at once, so the carrier runs from the start
-    carrier = ["alter v.xpipwake.xvco.vgate dc = 1"] if start == "handover" else []
+    gate = ["alter v.xpipwake.xvco.vgate dc = 1"] if carrier else []
     return "\n".join([
         title,
         f".include {header}",
@@ -362,11 +380,11 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, v
         *bench_lines(ports, fit, vdd, settings, levels=levels, timed=timed, sources=sources),
         "",
         *initial,
-        ".option method=trap trtol=3",
+        f".option method=trap trtol={trtol:g}",
         ".control",
         "save " + " ".join(saved),
-        *carrier,
-        *control_lines(vdd, hact, settings, start),
+        *gate,
+        *control(vdd, hact),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -379,22 +397,29 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, start, v
     ])
 
 
-def settle_deck(header, netlist, fit, window, ref_buffer, helper_rest, offset_hz, settings=SETTLE):
-    """The settling run: FB at the helper's rest (a count ending helper_rest after the buffered
-    REF edge), VCTRL and the filter's inner node offset_hz off the lock voltage, then the
-    hand-over."""
-    edge = settings["ref_delay"] + settings["ref_edge"] / 2 + ref_buffer
-    theta0 = handover_phase(fit, edge, helper_rest)
-    vctrl = lock_voltage(fit, fit.f_target + offset_hz)
-    title = (f"* settling run at {fit.f_target / 1e9:.2f} GHz from the hand-over: the product loop,"
-             " its oscillator and dividers behavioural")
-    # pfd_dz's flops come out of the operating point with DN high, which pumped 165 fC before the
-    # first FB edge; its enable therefore rises just after the operating point, and the PFD waits
-    # for the first FB edge as it does at every enable
+def settle_deck(header, netlist, fit, window, ref_buffer, rest, settings=SETTLE):
+    """The settling run: locked at g_m 011 with the helper at DZ_f, VCTRL and the filter's inner
+    node at the lock voltage, and the crossings step_periods of a period late against the
+    sampler's rest (s after the buffered REF edge)."""
+    s = settings
+    edge = s["ref_delay"] + s["ref_edge"] / 2 + ref_buffer
+    theta0 = start_phase(fit, edge, rest + s["step_periods"] / fit.f_target)
+    title = (f"* settling run at {fit.f_target / 1e9:.2f} GHz from preset codes and voltages: the product"
+             " loop, its oscillator and dividers behavioural")
+    # pfd_dz's flops come out of the operating point with DN high, so its enable rises just after
+    # it and the PFD waits for the first FB edge; FLAG and WIN are cleared once it has
     vdd = corner_vdd()
-    enable = {"PFD_EN": f"pwl(0 0 {PFD_EN_RISE[0]:.6g} 0 {PFD_EN_RISE[1]:.6g} {vdd})"}
-    return deck(header, netlist, fit, window, theta0, settings, HANDOVER, (), "handover", vctrl, title,
-                sources=enable)
+    clear = CLEAR_AT + CLEAR_WIDTH
+    sources = {"PFD_EN": f"pwl(0 0 {PFD_EN_RISE[0]:.6g} 0 {PFD_EN_RISE[1]:.6g} {vdd})",
+               **{port: f"pwl(0 0 {CLEAR_AT:.6g} 0 {CLEAR_AT + 50e-12:.6g} {vdd} {clear:.6g} {vdd}"
+                        f" {clear + 50e-12:.6g} 0)" for port in ("FLAG_CLR", "WIN_CLR")}}
+    stop = s["ref_delay"] + s["ref_edge"] / 2 + s["loop"] + 0.5 * T_REF
+
+    def control(vdd, hact):
+        return [f"tran 10p {stop:.6g} 0 {s['tmax']:.6g}"]
+
+    return deck(header, netlist, fit, window, theta0, s, LOCKED, (), control, lock_voltage(fit), title,
+                sources=sources, carrier=True, trtol=s["trtol"])
 
 
 def acquire_deck(header, netlist, fit, window, ref_buffer, settings=ACQUIRE):
@@ -407,7 +432,8 @@ def acquire_deck(header, netlist, fit, window, ref_buffer, settings=ACQUIRE):
     theta0 = -2 * math.pi * ((f_start * count_end_time) % fit.modulus)
     title = (f"* acquisition run at {fit.f_target / 1e9:.2f} GHz from the preset: the product loop,"
              " its oscillator and dividers behavioural")
-    return deck(header, netlist, fit, window, theta0, s, LEVELS, TIMED, "preset", title=title)
+    return deck(header, netlist, fit, window, theta0, s, LEVELS, TIMED,
+                lambda vdd, hact: control_lines(vdd, hact, s), title=title)
 
 
 def events(log):
@@ -436,7 +462,7 @@ def strictly_increasing(data):
     return {name: values[keep] for name, values in data.items()}
 
 
-def settle_series(data, fit, settings=SETTLE):
+def settle_series(data, fit, settings=ACQUIRE):
     """REF edges, sampler phase (s) and VCTRL at each edge.
 
     The buffered REF edge follows its source edge by a fixed delay, but its crossing, interpolated
@@ -494,7 +520,7 @@ def after_handover(series, start):
 REQUIRED = ("handover", "dzsel", "win_held", "gm_back", "end")
 
 
-def settle_figures(series, data, moments, tau, settings=SETTLE):
+def settle_figures(series, data, moments, tau, settings=ACQUIRE):
     """The hand-over's response, read on its tail fit (tau: the linear loop's slow time
     constant), and the helper's pulses after the g_m return."""
     s = settings
@@ -561,6 +587,50 @@ def settle_figures(series, data, moments, tau, settings=SETTLE):
     if "helper_quiet" in moments:
         figures["helper_quiet_us"] = moments["helper_quiet"] * 1e6
     return figures
+
+
+def lock_figures(series, data, tau, settings=SETTLE):
+    """The response to the start's phase error, read on its tail fit (tau: the linear loop's slow
+    time constant), and the helper's pulses: over the last count_cycles REF cycles and over the
+    whole run. FLAG set after its clear means the loop left lock, and fails the run."""
+    s = settings
+    vdd = corner_vdd()
+    t = data["time"]
+    flagged = measure.crossings(t, data["v(flag)"], vdd / 2, "rise")
+    flagged = flagged[flagged > CLEAR_AT + CLEAR_WIDTH]
+    if flagged.size:
+        raise BenchError(f"FLAG set at {flagged[0] * 1e6:.3f} us: the loop left lock")
+    edges, phase = after_handover(series, 0.0)
+    if edges.size < s["count_cycles"] + 3:
+        raise BenchError(f"{edges.size} REF edges in the run, {s['count_cycles']} counted and more needed")
+    read = measure.response(edges, phase, edges[0], tau, band=s["band_ps"] * 1e-12, resolution=RESOLUTION,
+                            judge_tau=False)
+    fit = read["fit"]
+    counted_from = edges[-s["count_cycles"]] - T_REF / 2
+    last, whole = (sum(pulses(t, data[v], vdd / 2, start) for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
+                   for start in (counted_from, PFD_EN_RISE[1]))
+    return {
+        "settle_us": (edges[0] + read["settle_band"]) * 1e6,
+        "settle_5pct_us": read["settle_5pct"] * 1e6,
+        "overshoot_pct": read["overshoot_pct"],
+        "start_ps": float(phase[0]) * 1e12,
+        "step_ps": read["step"] * 1e12,
+        "final_ps": read["final"] * 1e12,
+        "peak_us": read["peak_time"] * 1e6,
+        "tail_tau_us": fit.tau * 1e6,
+        "tail_from_us": (fit.start - edges[0]) * 1e6,
+        "tail_residual_ps": fit.residual * 1e12,
+        "tail_floor_ps": fit.floor * 1e12,
+        "tail_resolved": int(fit.resolved),
+        "tail_free_tau_us": fit.free_tau * 1e6,
+        "tail_tau_missed": int(fit.tau_missed),
+        "helper_pulses": last,
+        "helper_pulses_run": whole,
+        "counted_cycles": int(np.count_nonzero(edges >= counted_from)),
+        "end_us": float(t[-1]) * 1e6,
+        "vctrl_start": float(series["vctrl"][0]),
+        "vctrl_final": float(series["vctrl"][-1]),
+    }
 
 
 def track_window(header, netlist, folder):
@@ -634,12 +704,20 @@ def save_fit(folder, fit, track, **more):
     (folder / "fit.json").write_text(json.dumps(values, indent=1) + "\n")
 
 
-def run_settle(header, netlist, folder, fit, track, helper_rest, offset_hz, tau):
-    """The settling run from the hand-over on a fit of this corner's oscillator and divider."""
+def run_settle(header, netlist, folder, fit, track, rest, tau, settings=SETTLE):
+    """The settling run on a fit of this corner's oscillator and divider: its figures and its
+    series, the phase unwrapped from the first REF edge."""
     folder.mkdir(parents=True, exist_ok=True)
-    save_fit(folder, fit, track, helper_rest=helper_rest, offset_hz=offset_hz, tau=tau)
-    text = settle_deck(header, netlist, fit, carrier_window(track), track[2], helper_rest, offset_hz)
-    return record(text, folder, fit, SETTLE, tau)
+    save_fit(folder, fit, track, rest=rest, tau=tau)
+    text = settle_deck(header, netlist, fit, carrier_window(track, LOCKED_WINDOW), track[2], rest, settings)
+    log = spice.run(text, folder, "settle", limit_s=None)
+    data = strictly_increasing(measure.read_wrdata(folder / "settle_raw.txt"))
+    series = settle_series(data, fit, settings)
+    figures = lock_figures(series, data, tau, settings)
+    points = int(re.search(r"settle_points\s+(\d+)", log).group(1))
+    figures["steps_per_us"] = points / (data["time"][-1] * 1e6)
+    figures["rest_estimate_ps"] = rest * 1e12
+    return figures, series
 
 
 def run_acquire(header, netlist, folder, fit, track, tau):

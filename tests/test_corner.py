@@ -90,3 +90,53 @@ def test_helper_events_read_each_side_at_its_own_threshold():
 def test_relative_pct_is_left_out_against_a_zero():
     assert corner.relative_pct(11.0, 10.0) == pytest.approx(10.0)
     assert np.isnan(corner.relative_pct(0.5, 0.0))
+
+
+# THE SETTLING RUN'S OSCILLATOR
+
+def vco_point(band, v, f0=7.75e9, v0=0.62, k=-430e6, curve=-90e6, amplitude=0.58):
+    return {"band": band, "vctrl": v, "f_hz": f0 + k * (v - v0) + curve * (v - v0) ** 2,
+            "amplitude_v": amplitude}
+
+
+def test_settle_oscillator_reads_kvco_and_the_lock_point_on_a_parabola():
+    points = [vco_point(2, v) for v in (0.54, 0.60, 0.70)]
+    fit = corner.settle_oscillator(points, 7.75e9, 2)
+    assert fit.vctrl_lock == pytest.approx(0.62, abs=1e-6)
+    assert fit.kvco == pytest.approx(-430e6, rel=1e-6)
+    assert fit.amplitude == pytest.approx(0.29)
+    assert float(fit.frequency(0.66)) == pytest.approx(vco_point(2, 0.66)["f_hz"], abs=1.0)
+    # twice the slope reads twice the gain, and the other sign is refused
+    steep = [vco_point(2, v, k=-860e6) for v in (0.54, 0.60, 0.70)]
+    assert corner.settle_oscillator(steep, 7.75e9, 2).kvco == pytest.approx(-860e6, rel=1e-6)
+    with pytest.raises(corner.BenchError):
+        corner.settle_oscillator([vco_point(2, v, k=430e6) for v in (0.54, 0.60, 0.70)], 7.75e9, 2)
+
+
+def test_settle_oscillator_takes_the_line_through_two_points_of_its_band():
+    # the start band's point lies in another band and stays out of the fit
+    points = [vco_point(2, 0.6, f0=8.07e9), vco_point(5, 0.52, curve=0.0), vco_point(5, 0.68, curve=0.0)]
+    fit = corner.settle_oscillator(points, 7.75e9, 5)
+    assert fit.band == 5 and fit.coefficients[2] == 0 and fit.coefficients[3] == 0
+    assert fit.vctrl_lock == pytest.approx(0.62, abs=1e-6) and fit.kvco == pytest.approx(-430e6, rel=1e-6)
+
+
+def test_settle_oscillator_refuses_garbled_points():
+    with pytest.raises(corner.BenchError):
+        corner.settle_oscillator([vco_point(2, 0.6)], 7.75e9, 2)
+    with pytest.raises(corner.BenchError):
+        corner.settle_oscillator([vco_point(2, 0.6), dict(vco_point(2, 0.7), f_hz=float("nan"))], 7.75e9, 2)
+    with pytest.raises(corner.BenchError):
+        corner.settle_oscillator([vco_point(2, 0.6), vco_point(2, 0.6)], 7.75e9, 2)
+    # the target far outside the points: the band is wrong
+    with pytest.raises(corner.BenchError):
+        corner.settle_oscillator([vco_point(2, v, f0=8.2e9) for v in (0.5, 0.6)], 7.75e9, 2)
+
+
+def test_settle_band_from_the_start_band_centre():
+    assert corner.settle_band(7.759e9, 7.75e9) == 2
+    assert corner.settle_band(8.07e9, 7.75e9) == 5        # fast: three steps of about 106 MHz
+    assert corner.settle_band(7.43e9, 7.75e9) == 0        # slow: the highest band, clamped
+    assert corner.settle_band(7.75e9 + 0.6 * 125e6, 7.75e9) == 3
+    with pytest.raises(corner.BenchError):
+        corner.settle_band(float("nan"), 7.75e9)

@@ -162,8 +162,6 @@ def test_first_check_falls_between_ref_edges_after_the_preset():
     assert cycles == pytest.approx(round(cycles)) and round(cycles) % 4 == 0
     assert grid > settle.ACQUIRE["preset_end"]
     assert math.isclose(grid - settle.GRID_OFFSET, ref_mid + 16 * settle.T_REF)
-    # from the hand-over the first check comes on the first REF cycle
-    assert math.isclose(settle.first_grid(settle.SETTLE), ref_mid + settle.GRID_OFFSET)
 
 
 # START STATE
@@ -192,29 +190,45 @@ def test_lock_voltage_gives_exactly_the_target():
     assert slow > v    # K_vco is negative
 
 
-@pytest.mark.parametrize("rest", [-40e-12, 1e-12, 4.3e-12, 61e-12])
+@pytest.mark.parametrize("crossing", [-40e-12, 1e-12, 4.3e-12, 61e-12])
 @pytest.mark.parametrize("rising", [True, False])
-def test_handover_phase_ends_a_count_at_the_helper_rest(rest, rising):
+def test_count_phase_ends_a_count_at_the_crossing(crossing, rising):
     fit = Fit(**dict(vars(FIT), trigger_rising=rising))
     edge = 1.025e-9 + 91.3e-12
-    theta0 = settle.handover_phase(fit, edge, rest)
-    assert count_end(fit, theta0, edge) == pytest.approx(rest, abs=1e-16)
-    # a falling count end puts the rising crossing half a period away
+    theta0 = settle.count_phase(fit, edge, crossing)
+    assert count_end(fit, theta0, edge) == pytest.approx(crossing, abs=1e-16)
+
+
+@pytest.mark.parametrize("phase", [-60e-12, -53e-12 + 25.8e-12, 0.0, 30e-12, 70e-12])
+@pytest.mark.parametrize("rising", [True, False])
+def test_start_phase_puts_the_rising_crossing_there_and_the_count_end_near_the_edge(phase, rising):
+    fit = Fit(**dict(vars(FIT), trigger_rising=rising))
+    period = 1 / fit.f_target
+    edge = 1.025e-9 + 91.3e-12
+    theta0 = settle.start_phase(fit, edge, phase)
     edges = edge + 4e-9 * np.arange(3)
-    phase = settle.sampler_phase(np.array([0.0, 1e-6]), np.full(2, theta0), fit.f_target, edges)
-    shift = 0.0 if rising else 0.5 / fit.f_target
-    wrapped = (rest + shift + 0.5 / fit.f_target) % (1 / fit.f_target) - 0.5 / fit.f_target
-    assert phase == pytest.approx([wrapped] * 3, abs=1e-15)
+    seen = settle.sampler_phase(np.array([0.0, 1e-6]), np.full(2, theta0), fit.f_target, edges)
+    wrapped = (phase + period / 2) % period - period / 2
+    assert seen == pytest.approx([wrapped] * 3, abs=1e-15)
+    # the count ends within half a period of the edge, on the divider's own sense
+    end = count_end(fit, theta0, edge)
+    assert abs(end) <= period / 2 + 1e-15
+    periods = (end - wrapped) / period - (0 if rising else 0.5)
+    assert periods == pytest.approx(round(periods), abs=1e-6)
 
 
-def test_handover_offset_size_and_sign():
-    # 2 DZ_h of phase over 64 REF cycles: 21 ps at 7.75 GHz is 1.27 MHz
-    size = 2 * 21e-12 * 7.75e9 / (64 * 4e-9)
-    assert settle.handover_offset(21e-12, 45e-12, 7.75e9) == pytest.approx(-size, rel=1e-12)
-    assert settle.handover_offset(21e-12, -45e-12, 7.75e9) == pytest.approx(size, rel=1e-12)
-    assert settle.handover_offset(42e-12, 45e-12, 7.75e9) == pytest.approx(-2 * size, rel=1e-12)
+def test_sampler_rest_moves_by_the_sampling_instant_and_wraps():
+    period = 1 / 7.75e9
+    # sampler bench: crossing 431 ps after its REF (3 periods and 43.9 ps), sampling 480 ps after it
+    assert settle.sampler_rest(431e-12, 480e-12, 560e-12, 91e-12, 7.75e9) == pytest.approx(
+        431e-12 - 3 * period - 11e-12, abs=1e-16)
+    # a later sampling instant in the deck moves the rest later by as much; so does a faster buffer
+    base = settle.sampler_rest(431e-12, 480e-12, 571e-12, 91e-12, 7.75e9)
+    assert settle.sampler_rest(431e-12, 480e-12, 581e-12, 91e-12, 7.75e9) - base == pytest.approx(10e-12)
+    assert settle.sampler_rest(431e-12, 480e-12, 571e-12, 81e-12, 7.75e9) - base == pytest.approx(10e-12)
+    assert abs(settle.sampler_rest(500e-12, 0.0, 0.0, 0.0, 7.75e9)) <= period / 2
     with pytest.raises(spice.BenchError):
-        settle.handover_offset(0.0, 45e-12, 7.75e9)
+        settle.sampler_rest(float("nan"), 480e-12, 571e-12, 91e-12, 7.75e9)
 
 
 @pytest.fixture
@@ -227,29 +241,35 @@ def corner(tmp_path, monkeypatch):
     return header, cells
 
 
-def test_settle_deck_starts_at_the_handover(corner):
+def test_settle_deck_starts_locked_with_the_step(corner):
     header, cells = corner
-    text = settle.settle_deck(header, cells, FIT, WINDOW, 91.3e-12, 4.4e-12, -1.27e6)
+    rest = -53e-12
+    text = settle.settle_deck(header, cells, FIT, WINDOW, 91.3e-12, rest)
     lines = text.splitlines()
     levels = {m.group(1): m.group(2) for m in
               (re.match(r"vlogic_(\w+) \w+ 0 (.*)$", x) for x in lines) if m}
     assert levels["pfd_en"] == "pwl(0 0 1e-10 0 2e-10 1.2)"
-    expected = {"g0": "1.2", "g1": "1.2", "g2": "0", "dz_sel": "0", "ss_en": "0",
-                "preset": "0", "fll_en": "1.2", "sleep": "0", "flag_clr": "0", "win_clr": "0"}
+    # code 011, sampler on, helper enabled at DZ_f, no preset, the band and rate preset
+    expected = {"g0": "1.2", "g1": "1.2", "g2": "0", "dz_sel": "1.2", "ss_en": "1.2", "preset": "0",
+                "fll_en": "1.2", "sleep": "0", "asel": "1.2", "b0": "0", "b1": "1.2", "b2": "0"}
     for port, value in expected.items():
         assert levels[port] == value, port
-    v = settle.lock_voltage(FIT, FIT.f_target - 1.27e6)
+    assert levels["flag_clr"].startswith("pwl(0 0 2e-09 0")
+    v = settle.lock_voltage(FIT)
     assert f".ic v(xpipwake.vctrl)={v:.6g} v(xpipwake.nz)={v:.6g}" in lines
-    # carrier on before the transient, and the hand-over sequence from state 0 to 2
+    assert abs(float(FIT.frequency(v)) - FIT.f_target) < 1.0
+    # carrier on before one plain transient of the loop's length, no sequence
     gate = lines.index("alter v.xpipwake.xvco.vgate dc = 1")
-    assert lines.index("let state = 0") > gate
-    first = lines.index("    if state eq 0")
-    branch = [x.strip() for x in lines[first + 1:lines.index("    else", first)]]
-    assert "let state = 2" in branch and "alter vlogic_win_clr dc = 1.2" in branch
-    assert "let span = 1.2e-06" in lines and "let counted = 1e-06" in lines
+    tran = next(i for i, x in enumerate(lines) if x.startswith("tran "))
+    assert gate < tran and float(lines[tran].split()[2]) == pytest.approx(1.025e-9 + 1.5e-6 + 2e-9, rel=1e-5)
+    assert not any("stop when" in x or "resume" in x for x in lines)
+    assert ".option method=trap trtol=7" in lines
+    # the crossings 0.2 of a period late against the rest
     osc = next(x for x in lines if x.startswith("xvco "))
     theta0 = float(re.search(r"theta0=(\S+)", osc).group(1))
-    assert count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(4.4e-12, abs=1e-16)
+    edges = 1.025e-9 + 91.3e-12 + 4e-9 * np.arange(2)
+    seen = settle.sampler_phase(np.array([0.0, 1e-6]), np.full(2, theta0), FIT.f_target, edges)
+    assert seen == pytest.approx([rest + 0.2 / FIT.f_target] * 2, abs=1e-15)
 
 
 def test_acquire_deck_runs_the_helper_from_the_preset(corner):
@@ -262,24 +282,22 @@ def test_acquire_deck_runs_the_helper_from_the_preset(corner):
     branch = [x.strip() for x in lines[first + 1:lines.index("    else", first)]]
     assert "let state = 1" in branch and "alter vlogic_win_clr dc = 1.2" not in branch
     assert any(x.startswith("vlogic_preset preset_source 0 pwl(") for x in lines)
-
-
-def test_control_start_must_be_known():
-    with pytest.raises(ValueError):
-        settle.control_lines(1.2, True, settle.SETTLE, "cold")
+    assert ".option method=trap trtol=3" in lines
+    assert "let span = 1.2e-06" in lines and "let counted = 1e-06" in lines
 
 
 # READING THE RESPONSE
 
-def synthetic(handover=20e-9, gm_back=0.6e-6, end=1.3e-6, pulse_at=None, wrap=False, slow=6e-12):
-    """A settling record: the sampler phase from 46 ps to 5 ps as the linear loop would, and a
-    helper pulse if asked."""
+def synthetic(handover=0.3e-6, gm_back=0.9e-6, end=1.6e-6, pulse_at=None, wrap=False, slow=6e-12,
+              step=35e-12):
+    """An acquisition record from the helper's quiet window on: the sampler phase from 46 ps to
+    5 ps after the hand-over as the linear loop would, and a helper pulse if asked."""
     f = FIT.f_target
     t = np.arange(0, end, 25e-12)
     x = np.clip(t - handover, 0, None)
     tau, wn = 0.44e-6, 2 * np.pi * 4.7e6
-    error = 35e-12 * np.exp(-x * wn) * (1 + wn * x * 0.2) * np.cos(x * wn * 0.4) + slow * np.exp(-x / tau)
-    phase = 5e-12 + np.where(t < handover, 35e-12 + slow, error)
+    error = step * np.exp(-x * wn) * (1 + wn * x * 0.2) * np.cos(x * wn * 0.4) + slow * np.exp(-x / tau)
+    phase = 5e-12 + np.where(t < handover, step + slow, error)
     edges = 1.025e-9 + 91e-12 + 4e-9 * np.arange(int(end / 4e-9))
     theta = -2 * np.pi * f * (np.interp(t, edges, np.interp(edges, t, phase), left=phase[0])) - 2 * np.pi * f * t
     if wrap:
@@ -296,7 +314,7 @@ def synthetic(handover=20e-9, gm_back=0.6e-6, end=1.3e-6, pulse_at=None, wrap=Fa
             "v(xpipwake.dn)": np.zeros_like(t), "v(flag)": np.zeros_like(t), "v(ss_en)": ss,
             "v(hact)": np.zeros_like(t)}
     moments = {"handover": handover, "dzsel": handover + 16e-9, "win_held": gm_back,
-               "gm_back": gm_back, "end": end - 1e-9}
+               "gm_back": gm_back, "end": end - 1e-9, "window_start": 10e-9, "helper_quiet": handover - 16e-9}
     return data, moments
 
 
@@ -307,20 +325,21 @@ def typical(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
 
 
-def test_settle_figures_from_the_tail_fit(typical):
+def test_acquire_figures_from_the_tail_fit(typical):
     data, moments = synthetic()
     series = settle.settle_series(data, FIT)
     figures = settle.settle_figures(series, data, moments, 0.44e-6)
     # from 46 ps to the final 5 ps, less the first edge's share of the decay
     assert figures["final_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["step_ps"] == pytest.approx(-41, abs=1.5)
+    assert figures["helper_quiet_us"] == pytest.approx(0.284)
     assert figures["tail_tau_us"] == pytest.approx(0.44, rel=0.2)
     assert figures["helper_pulses"] == 0 and figures["counted_cycles"] >= 100
     assert 0 < figures["settle_us"] < 1.3
 
 
-def test_settle_figures_count_a_helper_pulse_after_the_gm_return(typical):
-    data, moments = synthetic(pulse_at=0.9e-6)
+def test_acquire_figures_count_a_helper_pulse_after_the_gm_return(typical):
+    data, moments = synthetic(pulse_at=1.2e-6)
     series = settle.settle_series(data, FIT)
     assert settle.settle_figures(series, data, moments, 0.44e-6)["helper_pulses"] == 1
     data, moments = synthetic(pulse_at=0.3e-6)
@@ -328,8 +347,8 @@ def test_settle_figures_count_a_helper_pulse_after_the_gm_return(typical):
     assert settle.settle_figures(series, data, moments, 0.44e-6)["helper_pulses"] == 0
 
 
-def test_settle_figures_fail_on_a_short_count_a_missing_event_or_flag(typical):
-    data, moments = synthetic(gm_back=1.0e-6)
+def test_acquire_figures_fail_on_a_short_count_a_missing_event_or_flag(typical):
+    data, moments = synthetic(gm_back=1.3e-6)
     series = settle.settle_series(data, FIT)
     with pytest.raises(spice.BenchError, match="REF cycles after the g_m return"):
         settle.settle_figures(series, data, moments, 0.44e-6)
@@ -338,13 +357,14 @@ def test_settle_figures_fail_on_a_short_count_a_missing_event_or_flag(typical):
     with pytest.raises(measure.NotSettled):
         settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
     data, moments = synthetic()
-    moments["flag_set"] = [0.8e-6]
+    moments["flag_set"] = [1.1e-6]
     with pytest.raises(spice.BenchError, match="FLAG"):
         settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
-    # a tail that is not the loop's slow pole
-    data, moments = synthetic(slow=20e-12)
-    with pytest.raises(measure.NotSettled):
-        settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.15e-6)
+    # a pulse of HACT inside the quiet window
+    data, moments = synthetic()
+    data["v(hact)"] = np.where((data["time"] > 0.2e-6) & (data["time"] < 0.2004e-6), 1.2, 0.0)
+    with pytest.raises(spice.BenchError, match="before HACT and FLAG"):
+        settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
 
 
 def test_after_handover_unwraps_through_whole_periods(typical):
@@ -354,3 +374,55 @@ def test_after_handover_unwraps_through_whole_periods(typical):
     assert edges[0] > moments["handover"]
     assert abs(phase[-1]) < 0.5 / FIT.f_target
     assert np.max(np.abs(np.diff(phase))) < 10e-12
+
+
+# READING THE SETTLING RUN
+
+def locked(pulse_at=None, step=26e-12, slow=4e-12, end=1.51e-6):
+    data, _ = synthetic(handover=0.0, end=end, pulse_at=pulse_at, step=step, slow=slow)
+    return settle.settle_series(data, FIT, settle.SETTLE), data
+
+
+def test_lock_figures_read_the_step_and_its_tail(typical):
+    series, data = locked()
+    figures = settle.lock_figures(series, data, 0.44e-6)
+    # from 35 ps late to the final 5 ps: a step of -30 ps less the first edge's share of the decay
+    assert figures["final_ps"] == pytest.approx(5.0, abs=0.1)
+    assert figures["start_ps"] == pytest.approx(35.0, abs=0.5)
+    assert figures["step_ps"] == pytest.approx(-30.0, abs=0.6)
+    assert figures["tail_tau_us"] == pytest.approx(0.44, rel=0.2) and not figures["tail_tau_missed"]
+    assert figures["helper_pulses"] == 0 and figures["helper_pulses_run"] == 0
+    assert figures["counted_cycles"] == 100
+    # settled to 2 ps once the slow tail is under it: 4 ps e^(-t / 0.44 us) falls to 2 ps at 0.30 us
+    assert 0.2 < figures["settle_us"] < 0.45
+    assert figures["settle_5pct_us"] * 1e-6 < figures["settle_us"] * 1e-6 + 0.5e-6
+
+
+def test_lock_figures_scale_with_the_step(typical):
+    small = settle.lock_figures(*locked(step=13e-12, slow=2e-12), 0.44e-6)
+    large = settle.lock_figures(*locked(step=26e-12, slow=4e-12), 0.44e-6)
+    assert large["step_ps"] / small["step_ps"] == pytest.approx(2.0, rel=0.02)
+    assert large["overshoot_pct"] == pytest.approx(small["overshoot_pct"], abs=0.5)
+    early = settle.lock_figures(*locked(step=-26e-12, slow=-4e-12), 0.44e-6)
+    assert early["step_ps"] == pytest.approx(-large["step_ps"], rel=0.02)
+
+
+def test_lock_figures_count_helper_pulses_in_the_last_100_cycles(typical):
+    late = settle.lock_figures(*locked(pulse_at=1.3e-6), 0.44e-6)
+    assert late["helper_pulses"] == 1 and late["helper_pulses_run"] == 1
+    early = settle.lock_figures(*locked(pulse_at=0.5e-6), 0.44e-6)
+    assert early["helper_pulses"] == 0 and early["helper_pulses_run"] == 1
+
+
+def test_lock_figures_refuse_a_flag_a_short_run_or_a_record_that_never_settles(typical):
+    series, data = locked()
+    data["v(flag)"] = np.where(data["time"] > 0.7e-6, 1.2, 0.0)
+    with pytest.raises(spice.BenchError, match="FLAG"):
+        settle.lock_figures(series, data, 0.44e-6)
+    with pytest.raises(spice.BenchError, match="REF edges"):
+        settle.lock_figures(*locked(end=0.3e-6), 0.44e-6)
+    # a ramp that is still moving at the end has no final value
+    series, data = locked()
+    series["phase"] = series["phase"] + 20e-12 * series["edges"] / series["edges"][-1]
+    with pytest.raises(measure.NotSettled):
+        settle.lock_figures(series, data, 0.44e-6)
