@@ -49,7 +49,7 @@ RESOLUTION = 0.1e-12
 # 0.2 ns) remembers the carrier's onset; 0.4 ns of lead lets that fade before the hold instant.
 # What follows the hold instant only has to decay before the next window.
 WINDOW = {"lead": 0.4e-9, "ramp_open": 0.04e-9, "lag": 0.04e-9, "ramp_close": 0.01e-9}
-LOCKED_WINDOW = dict(WINDOW)
+LOCKED_WINDOW = dict(WINDOW, lead=0.2e-9)
 
 CLK62 = 4 * T_REF
 GRID_OFFSET = 2e-9            # checks 2 ns after a REF source edge, between carrier windows
@@ -59,8 +59,10 @@ CLEAR_WIDTH = 1e-9
 LEVELS = {"G0": 1, "G1": 1, "G2": 0, "VCO_EN": 1, "PRESC_EN": 1, "PFD_EN": 1, "DIV_RSTN": 1,
           "SS_EN": 0, "DZ_SEL": 0, "FLAG_CLR": 0, "WIN_CLR": 0, "SLEEP": 0, "RSTN": 1}
 TIMED = ("PRESET", "FLL_EN")
-# locked: sampler on at g_m 011, helper enabled at DZ_f, no preset
+# locked: sampler on at g_m 011, helper enabled at DZ_f, no preset; SS_EN and DZ_SEL rise with
+# PFD_EN just after the operating point
 LOCKED = dict(LEVELS, SS_EN=1, DZ_SEL=1, PRESET=0, FLL_EN=1)
+AFTER_OP = ("PFD_EN", "SS_EN", "DZ_SEL")
 PFD_EN_RISE = (0.1e-9, 0.2e-9)
 CLEAR_AT = 2e-9               # after the first REF edge: FLAG and WIN cleared once pfd_dz runs
 OUTPUTS = ("CLK62", "FB4", "FBCNT0", "FBCNT1", "FLAG", "HACT", "WIN")
@@ -397,20 +399,29 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, control,
     ])
 
 
+def settle_start(fit, ref_buffer, rest, settings=SETTLE):
+    """The settling run's start: the oscillator's theta0, with the crossings step_periods of a
+    period late against the sampler's rest (s after the buffered REF edge), and VCTRL."""
+    s = settings
+    edge = s["ref_delay"] + s["ref_edge"] / 2 + ref_buffer
+    return start_phase(fit, edge, rest + s["step_periods"] / fit.f_target), lock_voltage(fit)
+
+
 def settle_deck(header, netlist, fit, window, ref_buffer, rest, settings=SETTLE):
     """The settling run: locked at g_m 011 with the helper at DZ_f, VCTRL and the filter's inner
     node at the lock voltage, and the crossings step_periods of a period late against the
-    sampler's rest (s after the buffered REF edge)."""
+    sampler's rest."""
     s = settings
-    edge = s["ref_delay"] + s["ref_edge"] / 2 + ref_buffer
-    theta0 = start_phase(fit, edge, rest + s["step_periods"] / fit.f_target)
+    theta0, vctrl = settle_start(fit, ref_buffer, rest, s)
     title = (f"* settling run at {fit.f_target / 1e9:.2f} GHz from preset codes and voltages: the product"
              " loop, its oscillator and dividers behavioural")
-    # pfd_dz's flops come out of the operating point with DN high, so its enable rises just after
-    # it and the PFD waits for the first FB edge; FLAG and WIN are cleared once it has
+    # With the sampler pump and DZ_SEL high the operating point failed at typical and ngspice fell
+    # back to a transient one, which kept neither the .ic on VCTRL nor the oscillator's phase. They
+    # rise with PFD_EN just after it instead; pfd_dz's flops come out of it with DN high, so the
+    # PFD then waits for the first FB edge as at every enable. FLAG and WIN are cleared once it has.
     vdd = corner_vdd()
     clear = CLEAR_AT + CLEAR_WIDTH
-    sources = {"PFD_EN": f"pwl(0 0 {PFD_EN_RISE[0]:.6g} 0 {PFD_EN_RISE[1]:.6g} {vdd})",
+    sources = {**{port: f"pwl(0 0 {PFD_EN_RISE[0]:.6g} 0 {PFD_EN_RISE[1]:.6g} {vdd})" for port in AFTER_OP},
                **{port: f"pwl(0 0 {CLEAR_AT:.6g} 0 {CLEAR_AT + 50e-12:.6g} {vdd} {clear:.6g} {vdd}"
                         f" {clear + 50e-12:.6g} 0)" for port in ("FLAG_CLR", "WIN_CLR")}}
     stop = s["ref_delay"] + s["ref_edge"] / 2 + s["loop"] + 0.5 * T_REF
@@ -418,7 +429,7 @@ def settle_deck(header, netlist, fit, window, ref_buffer, rest, settings=SETTLE)
     def control(vdd, hact):
         return [f"tran 10p {stop:.6g} 0 {s['tmax']:.6g}"]
 
-    return deck(header, netlist, fit, window, theta0, s, LOCKED, (), control, lock_voltage(fit), title,
+    return deck(header, netlist, fit, window, theta0, s, LOCKED, (), control, vctrl, title,
                 sources=sources, carrier=True, trtol=s["trtol"])
 
 
@@ -712,6 +723,12 @@ def run_settle(header, netlist, folder, fit, track, rest, tau, settings=SETTLE):
     text = settle_deck(header, netlist, fit, carrier_window(track, LOCKED_WINDOW), track[2], rest, settings)
     log = spice.run(text, folder, "settle", limit_s=None)
     data = strictly_increasing(measure.read_wrdata(folder / "settle_raw.txt"))
+    theta0, vctrl = settle_start(fit, track[2], rest, settings)
+    held = {"VCTRL": (data["v(xpipwake.vctrl)"][0], vctrl, 1e-3), "NZ": (data["v(xpipwake.nz)"][0], vctrl, 1e-3),
+            "the oscillator's phase": (data["v(xpipwake.osc_phase)"][0], theta0, 1e-3)}
+    for name, (value, wanted, tolerance) in held.items():
+        if abs(value - wanted) > tolerance:
+            raise BenchError(f"the operating point left {name} at {value:.6g}, not its preset {wanted:.6g}")
     series = settle_series(data, fit, settings)
     figures = lock_figures(series, data, tau, settings)
     points = int(re.search(r"settle_points\s+(\d+)", log).group(1))

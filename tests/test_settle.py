@@ -248,9 +248,11 @@ def test_settle_deck_starts_locked_with_the_step(corner):
     lines = text.splitlines()
     levels = {m.group(1): m.group(2) for m in
               (re.match(r"vlogic_(\w+) \w+ 0 (.*)$", x) for x in lines) if m}
-    assert levels["pfd_en"] == "pwl(0 0 1e-10 0 2e-10 1.2)"
-    # code 011, sampler on, helper enabled at DZ_f, no preset, the band and rate preset
-    expected = {"g0": "1.2", "g1": "1.2", "g2": "0", "dz_sel": "1.2", "ss_en": "1.2", "preset": "0",
+    # sampler pump and DZ_SEL on with pfd_dz, just after the operating point
+    for port in ("pfd_en", "ss_en", "dz_sel"):
+        assert levels[port] == "pwl(0 0 1e-10 0 2e-10 1.2)", port
+    # code 011, helper enabled, no preset, the band and rate preset
+    expected = {"g0": "1.2", "g1": "1.2", "g2": "0", "preset": "0",
                 "fll_en": "1.2", "sleep": "0", "asel": "1.2", "b0": "0", "b1": "1.2", "b2": "0"}
     for port, value in expected.items():
         assert levels[port] == value, port
