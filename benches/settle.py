@@ -21,7 +21,7 @@ SETTLE = {
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
     "tmax": 200e-12,
-    "trtol": 7,
+    "trtol": 3,
     "band_ps": 2.0,
     "step_periods": 0.2,      # start: the crossings this much of an oscillator period late
     "count_cycles": 100,      # last REF cycles in which helper pulses are counted
