@@ -31,6 +31,7 @@ COLD_BAND = 2e-12             # the phase held this close to its final value
 # two points either side of the lock point in that band
 KVCO_GUESS = -430e6           # Hz/V, the vco bench's K_vco at 7.75 GHz at every corner within 7 %
 LOCK_SPAN = 35e6              # the two points this far either side of the target
+SAMPLER_STEPS = 8             # REF delays: the curve's three harmonics with a point to spare
 MODEL_HELPER_OFF = {"i_fll": 1e-6, "dz_h": 1.0e-9, "dz_f": 2.0e-9, "helper_offset": 0.0}
 
 
@@ -177,7 +178,8 @@ def measure_settle(header, netlist, folder):
     latency = divider.latency(header, netlist, folder / "divider", SETTLE_MODULUS)
     fit = dataclasses.replace(fit, latency=latency["latency"], trigger_rising=latency["trigger_rising"])
 
-    s = sampler.kss(header, netlist, folder / "sampler", fit.f_target, fit.amplitude, fit.rtank, fit.vctrl_lock)
+    s = sampler.kss(header, netlist, folder / "sampler", fit.f_target, fit.amplitude, fit.rtank, fit.vctrl_lock,
+                    steps=SAMPLER_STEPS)
     alone = lpf.impedance(header, netlist, folder / "lpf", fit.vctrl_lock, varactors=False)
     f_z, z = lpf.impedance(header, netlist, folder / "filter", fit.vctrl_lock, common_mode=s["common_mode_v"])
     track = settling.track_window(header, netlist, folder / "track")

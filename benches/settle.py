@@ -49,7 +49,6 @@ RESOLUTION = 0.1e-12
 # 0.2 ns) remembers the carrier's onset; 0.4 ns of lead lets that fade before the hold instant.
 # What follows the hold instant only has to decay before the next window.
 WINDOW = {"lead": 0.4e-9, "ramp_open": 0.04e-9, "lag": 0.04e-9, "ramp_close": 0.01e-9}
-LOCKED_WINDOW = dict(WINDOW, lead=0.2e-9)
 
 CLK62 = 4 * T_REF
 GRID_OFFSET = 2e-9            # checks 2 ns after a REF source edge, between carrier windows
@@ -720,7 +719,7 @@ def run_settle(header, netlist, folder, fit, track, rest, tau, settings=SETTLE):
     series, the phase unwrapped from the first REF edge."""
     folder.mkdir(parents=True, exist_ok=True)
     save_fit(folder, fit, track, rest=rest, tau=tau)
-    text = settle_deck(header, netlist, fit, carrier_window(track, LOCKED_WINDOW), track[2], rest, settings)
+    text = settle_deck(header, netlist, fit, carrier_window(track), track[2], rest, settings)
     log = spice.run(text, folder, "settle", limit_s=None)
     data = strictly_increasing(measure.read_wrdata(folder / "settle_raw.txt"))
     theta0, vctrl = settle_start(fit, track[2], rest, settings)
