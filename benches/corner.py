@@ -451,17 +451,17 @@ def settle():
         first, _ = model_replay(params, folder / "timedomain_first", step, span, tau)
         initial = same_step_start(step, first["step"], step)
         model_read, record = model_replay(params, folder / "timedomain", initial, span, tau)
-    except measure.NotSettled as error:
+    except (measure.NotSettled, BenchError, spice.SpiceError) as error:
         # the transistors' rows stand; the agreement rows are left out and fail as unmeasured
         sys.stderr.write(f"settle: the model beside the run was not read: {error}\n".replace("=", " is "))
         return [*ahead, ("model_not_read", 1), ("cpu_s", cpu_seconds())]
 
-    # both responses in steps of their own from their first REF edge, for the plot
+    # both errors in steps of their own from their first REF edge, for the plot
     edges, phase = settling.after_handover(series, 0.0)
     after = edges - edges[0]
     model_t = record.edges - record.edges[0]
-    model_steps = (record.error - model_read["final"]) / -model_read["step"] + 1
-    transistor_steps = (phase - transistors["final_ps"] * 1e-12) / (-step) + 1
+    model_steps = (record.error - model_read["final"]) / -model_read["step"]
+    transistor_steps = (phase - transistors["final_ps"] * 1e-12) / -step
     np.savetxt(folder.parent / "settle.csv",
                np.column_stack([after * 1e6, transistor_steps, np.interp(after, model_t, model_steps)]),
                delimiter=",", header="time_us,transistor_steps,model_steps", comments="", fmt="%.6g")

@@ -36,7 +36,7 @@ def settle(path, png, title):
     axis.plot(data[:, 0], data[:, 1], ".", markersize=3, label="transistors (behavioural oscillator and dividers)")
     axis.plot(data[:, 0], data[:, 2], "-", lw=1, label="time-domain model")
     axis.set_xlabel("time from the start (us)")
-    axis.set_ylabel("phase, in steps from the hand-over")
+    axis.set_ylabel("phase error, in steps of the start's")
     axis.set_title(title, fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)

@@ -3,11 +3,12 @@
 ## Design
 
 The settling run (bench `settle`, `python3 benches/corner.py settle`) is the product loop of
-`netlists/pipwake.spice` at 7.75 GHz (M = 31), started in the state the helper leaves and taken
-through the logic's hand-over into lock. The acquisition run (`make acquire C=corner`) is the same
-deck started from the preset, through the helper's own pull-in. Both read the product netlist and
-replace exactly five instance lines. It fails if any of them is missing or appears twice, so the deck
-differs from the product only there:
+`netlists/pipwake.spice` at 7.75 GHz (M = 31), started in lock from preset codes and voltages with
+a phase error, as the specification words the settling figure. The acquisition run (`make acquire
+C=corner`) is the same deck started from the preset, through the helper's own pull-in and the
+logic's hand-over. Both read the product netlist and replace exactly five instance lines. The
+bench fails if any of them is missing or appears twice, so the deck differs from the product only
+there:
 
 | instance | in the settling deck |
 |---|---|
@@ -28,22 +29,25 @@ one `sg13g2_buf_1`. OUTP and OUTN, which nothing drives here, go to VCC through 
 
 ### Behavioural parts and the block measurements
 
-The script first measures, at the corner it is given, what the behavioural parts need. Nothing
-is cached, and each run measures again.
+The bench first measures, at the corner it is given, what the behavioural parts and the model's
+replay need, one ngspice run at a time (`measure_settle` in `benches/corner.py`). Nothing is
+cached, and each run measures again.
 
 | quantity | source | use |
 |---|---|---|
-| band holding 7.75 GHz and its tuning curve (7 points over 0.25 V to vdd - 0.25 V) | `benches/vco.py` (`point`), window ends of all 8 bands, then the chosen band in full | cubic f(VCTRL), continued along its end slopes |
-| tank amplitude a side at the lock point | same runs | carrier amplitude |
+| band | one point of band 2 at the window's centre (`vco.point`); the band whose centre runs nearest 7.75 GHz by the plan's 125 MHz step, as the logic's search keeps it | band code |
+| K_vco, lock voltage and tank amplitude near the lock point | two more points of that band, 35 MHz either side of the lock voltage that the first point and a K_vco of -430 MHz/V predict; a parabola through three points when the first lies in the band, a line through two when it does not | the behavioural oscillator's curve, VCTRL's start |
 | tank resistance a side | `vco.TANK_RESISTANCE` (115 ohm) | source resistance of each tank node |
-| divider latency and the sense of the crossing that ends a count | `benches/divider.py` (`whole_divider`) | FB delay, count boundary |
-| spd track window after the REF source edge, and the buffered REF delay | a 13 ns run of spd alone, REF loaded as in the product (pfd_dz's input buffer, ref4, 20 fF) | carrier window, first count end |
-| pfd_dz's replica and dead zones, K_ss, R1, C1, C2 and the rest of the model's parameters | `measure_model` in `benches/corner.py`, the model bench's measurements at 7.75 GHz | the helper's rest, the start's frequency error, the slow pole, the model beside the run |
+| divider latency and the sense of the crossing that ends a count | `divider.latency` | FB delay, count boundary |
+| the sampler's charge curve, K_ss, T_p, the charge offset, its rest offset and sampling instant | `sampler.kss` at 8 REF delays (three harmonics and a point to spare) on a sine tank of that frequency and amplitude, at the lock voltage | the model's sampler, the start's phase |
+| R1, C1, C2 of the lpf cell alone, and with everything on VCTRL (C3 behind R3) | `lpf.impedance` | the model's filter, the linear loop's slow pole |
+| spd track window after the REF source edge, and the buffered REF delay | a 13 ns run of spd alone, REF loaded as in the product (pfd_dz's input buffer, ref4, 20 fF) | carrier window, the start's phase |
 
 The oscillator integrates its excess phase against f_nom = 31 x 250 MHz on a 1 F capacitor.
 Each tank node is VCC +- A sin(2 pi f_nom t + theta) behind the tank resistance. The divider makes
 FB, a 1.2 V edge of 40 ps (10-90 %) behind 200 ohm, once every 31 cycles of the same total phase,
-one measured latency after the crossing that ends the count.
+one measured latency after the crossing that ends the count. The acquisition run measures more
+(pfd_dz's replica and dead zones, the helper's law, the g_m codes), through `measure_model`.
 
 The varactors hang on VCTRL by their gates as in the vco cell, with their source and drain biased
 through the cell's rppd network. Their tank side goes to VCC, the tank's AC ground, and not to TP
@@ -53,40 +57,168 @@ the varactors' real gate capacitance at its bias, without the RF swing.
 
 ### The carrier window
 
-The carrier is present only in a window after each REF edge, from 0.4 ns before the spd's track
+The carrier is present only in a window after each REF edge, from a lead before the spd's track
 switch turns on (40 ps ramp) to 40 ps after it turns off (10 ps ramp). The window is a pulse
 source, so its corners are breakpoints and the step does not have to find them. Between windows
 the tank rests at VCC and the step grows to tmax = 200 ps. A private 0.2 ohm, 10 pF RC follows
 the windowed carrier and another follows the FB edge. Their truncation error sets the step where
-the carrier or the edge is present, because a behavioural source alone sets none.
+the carrier or the edge is present, because a behavioural source alone sets none. The spd's
+coupling high-pass (about 0.2 ns) remembers the carrier's onset, so the lead must let it fade
+before the hold instant. Both runs use a lead of 0.4 ns and trap integration with trtol = 3. A
+shorter lead and a looser trtol were tried on the settling run, where the helper stays quiet, and
+not kept (Tolerances, below).
 
 In the settling run the carrier runs from the start. In the acquisition run it is off while the
 helper runs (its gate source is 0). The spd samples and compares from the start as in the product,
 but nothing reads what it holds: the sscp is disabled until SS_EN, and WIN is not looked at before
 the WIN_CLR that follows the hand-over. The spd therefore holds zero while the helper runs, and we
 save the carrier's steps over the whole helper phase. The sequence raises the gate one CLK62 cycle
-(four REF cycles) before SS_EN, when the helper has gone quiet. The spd's coupling high-pass (about
-0.2 ns) and its hold capacitor forget the quiet tank within one REF cycle, so the first held value
-the pump sees is a real one.
+(four REF cycles) before SS_EN, when the helper has gone quiet. The spd's coupling high-pass and its
+hold capacitor forget the quiet tank within one REF cycle, so the first held value the pump sees is
+a real one.
 
 ## The start
 
-The settling run starts where the helper state ends in the product, as the logic leaves it:
+The settling run starts in the locked configuration, every code and voltage preset:
 
-- band and ASEL preset, PRESET low, the helper pump enabled at DZ_h (DZSEL low), SS_EN low, g_m code
-  011, HACT and FLAG cleared at the first check;
-- FB at the helper's balance: the oscillator's phase ends a count `replica - latency` after the
-  buffered REF edge (pfd_dz's replica and the divider's latency, both measured at the corner), so
-  FB reaches pfd_dz together with the replica's REF;
-- VCTRL and the filter's inner node (`.ic`) at the voltage that puts the oscillator off by the
-  largest frequency error that the 64-cycle rule admits, `2 DZ_h f_vco / (64 T_ref)` (1.45 MHz at
-  typical with DZ_h of the corner), with the sign that drives the phase further from the sampler's
-  rest (a slow oscillator when the helper rests with the crossings late).
+- band (as above) and ASEL high, PRESET low, RSTN high;
+- the sampler pump on (SS_EN high) at the lock g_m code 011;
+- the helper enabled (FLL_EN high) at DZ_f (DZSEL high);
+- VCTRL and the filter's inner node (`.ic`) at the lock voltage of the behavioural oscillator's
+  curve, so the oscillator starts at exactly 7.75 GHz;
+- the oscillator's phase such that at every REF edge its rising crossing lies 0.2 T_vco (25.8 ps)
+  later than the sampler's rest, inside the sampler's rising range (the curve's peak lies about
+  T_vco / 4 from its rest). The divider's count ends on the crossing of its own sense nearest the
+  REF edge, so FB lies within half an oscillator period, plus pfd_dz's replica less the latency,
+  of the helper's balance, deep inside DZ_f.
 
-The phase error at the hand-over is then the helper's balance less the sampler's rest at that
-corner, whatever it is. The run reads it as the step.
+The sampler's rest in this deck is taken from the sampler bench's rest offset (`offset_ps`, the
+tank crossing after its REF at zero charge), moved by the difference between the sampling instants
+after the buffered REF edge here (track switch's close less the buffer's delay, from the track
+run) and in the sampler bench (`sample_delay_ps`), which drives REF from a `sg13g2_buf_1` with a
+smaller load. The run prints this estimate (`rest_estimate_ps`) beside the rest it finds
+(`final_ps`), and reads its step as the difference between its first and final phase, whatever the
+estimate's error.
 
-## Sequence
+pfd_dz's flops come out of the operating point with DN high, so PFD_EN rises at 0.1 ns, just after
+it, and the PFD waits for the first FB edge as at every enable. FLAG_CLR and WIN_CLR pulse for 1 ns
+at 2 ns, once the first FB edge has passed.
+
+## The run
+
+There is no sequence: one transient of 1.5 us of loop from the first REF edge, with no hand-over,
+no WIN hold and no g_m return. FLAG setting after its clear means the loop left lock, and fails the
+bench.
+
+## Reading the response
+
+At each REF edge the sampler phase is the time from the edge to the nearest rising crossing of the
+tank, from the behavioural phase. The edges are the REF source edges plus the mean delay of the
+buffered REF's crossing over the run, because that crossing, interpolated between steps of 10-30 ps,
+scatters by 2-3 ps. From the first edge the phase is unwrapped along the run.
+
+The final value is a fit `a + b exp(-t/tau)` on the tail alone, never a window's mean, which would
+still sit on the loop's slow real pole (0.42 us at typical):
+
+- The response moves from its value at the first edge towards the final one. Its peak is its
+  largest excursion that way; a response with no overshoot takes the time it reaches 1 - 1/e of its
+  travel instead. The fit runs from twice the peak's time to the end of the run.
+- The fit is accepted only with its residual within twice the record's floor. The floor is the
+  record's scatter about straight pieces of 25 REF cycles, or the phase's resolution if that is
+  larger: 0.1 ps for the transistor deck, whose settled phase wanders by that much over a few
+  hundred ns (VCTRL moves by 10 to 20 uV within the deck's charge tolerance), and 0.01 ps for the
+  model.
+- A tail ten floors high or more must show a tau within 30 % of the fitted linear loop's slow pole
+  (code 011, the loaded filter, K_ss and K_vco of this run's block measurements). A smaller tail
+  cannot show its tau, and is fitted at the slow pole's tau, which moves `a` by less than the floor.
+- A tail that stands clear of the floor and still misses the slow pole's tau is read at the slow
+  pole's tau for settle_us, and `tail_tau_missed` (or `model_tail_tau_missed`) says so. The
+  agreement rows are then not printed, so they fail as unmeasured. They are also left out when
+  either side never stays within 5 % of its step.
+
+From that final value:
+
+| figure | meaning |
+|---|---|
+| `settle_us` | from the start of the run until the phase stays within +-2 ps of the final value (rows lock_settle, lock_settle_typical) |
+| `settle_5pct_us` | from the first REF edge until the phase stays within 5 % of the step (left out if it never does) |
+| `overshoot_pct` | the largest excursion past the final value, over the step |
+| `step_ps` | the final value less the phase at the first REF edge |
+| `helper_pulses` | rising edges of pfd_dz's UP and DN over the last 100 REF cycles (row settle_helper_quiet) |
+| `helper_pulses_run` | the same over the whole run, from PFD_EN |
+
+## The model beside the run
+
+The time-domain model (`model/timedomain.py`) is fitted from this run's own block measurements:
+the oscillator's curve, the filter alone and its loads (C_load, R3 and C3), and the sampler's
+measured charge curve, T_p and charge offset. It starts in the same locked configuration (SS_EN
+high, g_m 011, DZSEL high, VCTRL and the inner node at its lock point) and is read on the same span
+and in the same way, at a resolution of 0.01 ps. It first starts from the transistors' step in its
+own sense (its error is the oscillator's lead, the transistors' phase a crossing's delay), and then
+from the start that gives it exactly that step (`same_step_start`).
+
+The model's helper is off (FLL_EN low). In lock the helper at DZ_f acts only on an error beyond
+DZ_f (168 to 296 ps at the three corners, pfd bench) from its own rest, which lies within about
+70 ps of the sampler's, so a 26 ps step never reaches it; the transistors' helper is
+checked to stay quiet over the whole run (`helper_pulses_run`), and the agreement rows are left out
+if it ever pumped. The model's deck still takes a helper law, so its current and dead zones are
+given inert values (`MODEL_HELPER_OFF`) that never reach VCTRL; nothing of the helper is measured
+for this run. Only g_m code 011 runs, whose ratio is 1 by definition.
+
+`agree_settle_pct` and `agree_overshoot_pct` compare the settling time to 5 % and the overshoot.
+`$SIGNOFF_DIR/settle.csv` holds both responses in steps of their own, from their first REF edge,
+and `python3 benches/corner.py plot settle TABLE.csv PNG TITLE` draws them.
+
+## Results
+
+RESULTS_TBD
+
+## History: the settling run from the hand-over
+
+Until this change the settling run started in the state the helper leaves (FB at the helper's
+balance, VCTRL off by the largest frequency error that the 64-cycle rule admits, DZSEL low, the
+sampler off) and ran the logic's hand-over on transistors: make-before-break at g_m 111, the
+32-cycle WIN hold and the g_m return, then 1.0 us of tail. Its last figures (schematic, T_p at
+0.1 T_ref):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| run | `make bench` on the tree of 6f5f0e3 | CI run of 0a8dadc | CI run of 0a8dadc |
+| step at the hand-over | -66.7 ps | | |
+| settle_us | 0.946 us | 0.887 us | 0.285 us |
+| to 5 %, transistors / model | 0.789 / 0.798 us | 1.907 / 1.686 us | 0.260 / 0.257 us |
+| overshoot, transistors / model | 20.6 / 19.2 % | 0 / 0 % | 3.70 / 3.41 % |
+| agree_settle, agree_overshoot | 1.3 %, 6.5 % | not printed: the tail's tau missed the slow pole | 1.2 %, 7.8 % |
+| helper pulses after the g_m return | 0 | 0 | 0 |
+| cpu_s | 4116 | 5407 | 5150 |
+
+Its cost and its slow corner were set by the start. At typical the hand-over lands within 3 ps of
+the sampler's unstable zero, so WIN held until 1.38 us and the run lasted 2.2 to 2.4 us of loop; at
+slow the g_m return's kick left a tail whose tau (0.23 us) missed the slow pole (0.57 us), so the
+agreement rows were never printed there. Four attempts at the agreement rows (the model from the
+start that gives it the transistors' step, the sampler's measured curve, the helper's held charge,
+the model's helper balanced at that start) and three at its CPU (listed first, a shorter tail,
+solver tolerances: reltol 2e-3 saved 17 % and moved FB edges by 7.6 ps, abstol 3 % for 0.2 ps, gear
+slower, chgtol stopped) are in the history of this file. The hand-over on transistors now runs only
+in `make acquire`.
+
+## The acquisition run
+
+`make acquire C=corner` runs `python3 benches/corner.py acquire` through `benches/acquire.toml`,
+a configuration outside `signoff/` that takes the corners from the locked limits, so CI never runs
+it. The deck starts from the preset: VCTRL at VMID, the oscillator at f(VMID), about 35 MHz above
+the target at typical, and the first count 150 ps after the buffered REF edge, 150 ps off the
+helper's rest. FB moves by about 18 ps a cycle during the 60 ns preset. The helper then pulls in
+until HACT and FLAG stay clear for 64 REF cycles, and the sequence below hands over to the
+sampler. The run is read as the settling run from the first edge after the hand-over, with one
+addition: the g_m return steps the loop's gain and the pump's charge offset, so the phase moves
+again by half a picosecond or more, and the tail fit starts no sooner than twice the time of that
+disturbance's own extreme after it. It also checks that the hand-over followed at least 64 REF edges over
+which HACT and FLAG stayed below vdd/2, and prints `helper_quiet_us` and `preset_error_mv`.
+`$SIGNOFF_DIR/acquire.csv` holds time, phase and VCTRL at each REF edge, and `python3
+benches/corner.py plot acquire TABLE.csv PNG TITLE` draws it.
+
+### Sequence
 
 The sequence is the one the logic will run, and the bench reacts to the flags in the run itself.
 The `.control` block stops the transient on a CLK62 grid (every four REF cycles, 2 ns after a REF
@@ -97,170 +229,18 @@ to the log as `event NAME TIME`.
 
 | state | runs | moves on when | action at that moment | recorded |
 |---|---|---|---|---|
-| start (settling run) | the helper's state, as above | first check | FLAG_CLR and WIN_CLR | |
-| preset (acquisition) | PRESET high (VCTRL at VMID), pfd_dz enabled, fll_cp off, code 011 | 60 ns (timed) | PRESET low, FLL_EN high | `preset_error_mv` |
-| helper (acquisition) | fll_cp with DZSEL low (pump beyond DZ_h); FLAG_CLR at the start of the count | HACT and FLAG both clear for 16 CLK62 cycles (64 REF cycles) since the last clear; a set flag clears both and restarts the count | carrier gate on | `helper_quiet_us` |
+| preset | PRESET high (VCTRL at VMID), pfd_dz enabled, fll_cp off, code 011 | 60 ns (timed) | PRESET low, FLL_EN high | `preset_error_mv` |
+| helper | fll_cp with DZSEL low (pump beyond DZ_h); FLAG_CLR at the start of the count | HACT and FLAG both clear for 16 CLK62 cycles (64 REF cycles) since the last clear; a set flag clears both and restarts the count | carrier gate on | `helper_quiet_us` |
 | make | as helper | next CLK62 cycle | SS_EN high, g_m code 111 | `handover_us` |
 | before break | sampler and helper at DZ_h | next CLK62 cycle | DZSEL high; FLAG_CLR and WIN_CLR | `dzsel_us` |
 | hand-over | sampler with code 111, helper enabled at DZ_f | WIN and FLAG clear for 32 CLK62 cycles since the last clear; WIN set clears both and restarts; FLAG set goes back to helper | g_m code 011 | `gm_back_us` |
-| locked | sampler with code 011, helper at DZ_f as a guard | FLAG since the g_m return goes back to helper; the run ends 1.2 us after the hand-over, and no sooner than 0.8 us (and 100 REF cycles) after the g_m return | run ends | `end_us` |
+| locked | sampler with code 011, helper at DZ_f as a guard | FLAG since the g_m return goes back to helper; the run ends 1.2 us after the hand-over, and no sooner than 1.0 us (and 100 REF cycles) after the g_m return | run ends | `end_us` |
 
 The helper stays enabled throughout and the divider is never restarted. Going back to helper
-lowers SS_EN and DZSEL and sets code 011. The bench fails if it ever happens in the run, because
-a slip in a settling run is a failure to settle. The settling run ends at 2.6 us of loop at the
-latest, the acquisition at 6 us (limits by count, not by seconds); signoff's minutes bound the
-bench.
+lowers SS_EN and DZSEL and sets code 011. The bench fails if it ever happens after the hand-over, because
+a slip there is a failure to settle. The acquisition ends at 6 us of loop at the latest (limits by count, not by
+seconds); signoff's minutes bound the bench.
 
-## Reading the response
-
-At each REF edge the sampler phase is the time from the edge to the nearest rising crossing of the
-tank, from the behavioural phase. The edges are the REF source edges plus the mean delay of the
-buffered REF's crossing over the run, because that crossing, interpolated between steps of 10-30 ps,
-scatters by 2-3 ps. From the first edge after the hand-over the phase is unwrapped along the run.
-
-The final value is a fit `a + b exp(-t/tau)` on the tail alone, never a window's mean, which would
-still sit on the loop's slow real pole (about 0.44 us at typical, 0.57 at slow, 0.33 at fast):
-
-- The response moves from its value at the first edge after the hand-over towards the final one.
-  Its peak is its largest excursion that way before the g_m return; a response with no overshoot
-  takes the time it reaches 1 - 1/e of its travel instead. The fit starts at twice the peak's time.
-- The g_m return steps the loop's gain and the pump's charge offset, so the phase moves again by
-  half a picosecond or more. The fit starts no sooner than twice the time of that disturbance's
-  own extreme, sought within the first peak's time after the g_m return, and the run goes on 0.8 us
-  past the g_m return so that this tail is at least half the slow pole's time constant.
-- The fit is accepted only with its residual within twice the record's floor. The floor is the
-  record's scatter about straight pieces of 25 REF cycles, or the phase's resolution if that is
-  larger: 0.1 ps for the transistor deck, whose settled phase wanders by that much over a few
-  hundred ns (VCTRL moves by 10 to 20 uV within the deck's charge tolerance), and 0.01 ps for the
-  model.
-- A tail ten floors high or more must show a tau within 30 % of the linear loop's slow pole, fitted
-  at the corner with code 011. A smaller tail cannot show its tau, and is fitted at the slow pole's
-  tau, which moves `a` by less than the floor.
-- A tail that stands clear of the floor and still misses the slow pole's tau is read at the slow
-  pole's tau for settle_us, and `tail_tau_missed` (or `model_tail_tau_missed`) says so. The
-  agreement rows are then not printed, so they fail as unmeasured. They are also left out when
-  either side never stays within 5 % of its step.
-
-From that final value:
-
-| figure | meaning |
-|---|---|
-| `settle_us` | from the start of the run until the phase stays within +-2 ps of the final value (row lock_settle) |
-| `settle_5pct_us` | from the first edge after the hand-over until the phase stays within 5 % of the step (left out if it never does) |
-| `overshoot_pct` | the largest excursion past the final value, over the step |
-| `step_ps` | the final value less the phase at the first edge after the hand-over |
-| `helper_pulses` | rising edges of pfd_dz's UP and DN from the g_m return to the end, over at least 100 REF cycles (row settle_helper_quiet) |
-
-The time-domain model, fitted by the same `measure_model` at the corner, runs from the same start:
-its helper's rest (`-helper_offset`), VCTRL and the inner node at the same frequency error, and the
-same control events as PWL sources (SS_EN and g_m 111 at the hand-over, DZSEL, g_m 011 at the g_m
-return), each in the same place against its REF edges. Its error is read the same way, and
-`agree_settle_pct` and `agree_overshoot_pct` compare settling to 5 % and overshoot.
-`$SIGNOFF_DIR/settle.csv` holds both responses in steps of their own, and `python3
-benches/corner.py plot settle TABLE.csv PNG TITLE` draws them.
-
-### Results of bench settle
-
-Schematic, behavioural oscillator and divider fitted at the corner, every other block in
-transistors; the model fitted by the same block runs. From the CI run of e8a9199 (`.ci/run` on a
-fresh clone, 8 cores shared by every bench).
-
-| figure | typical | slow | fast |
-|---|---|---|---|
-| helper's rest (replica - latency), start's frequency error | 14.6 ps, +1.45 MHz | 7.7 ps, -2.18 MHz | -5.8 ps, -1.00 MHz |
-| step at the hand-over (transistors / model) | -67.3 / -50.3 ps | -19.3 / +29.8 ps | -51.8 / -67.4 ps |
-| g_m return, end | 1.299, 2.099 us | 1.027, 1.827 us | 0.723, 1.523 us |
-| settle_us (row lock_settle, at most 5) | 0.784 | 1.256 | 0.207 |
-| helper pulses after the g_m return (row settle_helper_quiet) | 0 in 200 cycles | 0 in 200 | 0 in 200 |
-| transistors: to 5 %, overshoot | 0.639 us, 19.4 % | 1.569 us, 0 % | 0.183 us, 3.2 % |
-| model: to 5 %, overshoot | 0.232 us, 0.4 % | 1.317 us, 0 % | 0.840 us, 13.7 % |
-| transistor tail: resolved, free tau against the slow pole | no, 0.34 / 0.44 us | yes, 0.23 / 0.57 us (missed) | no, 0.38 / 0.33 us |
-| agree_settle, agree_overshoot (at most 20 %) | 63.7 %, 97.9 % | not printed (tail missed) | 360 %, 330 % |
-| cpu_s | 2503 s | 2293 s | 2152 s |
-
-The rows lock_settle and settle_helper_quiet hold at every corner. The agreement rows miss, and the
-cause is the start, not the loop's dynamics: at typical the transistor loop starts 67 ps from the
-sampler's rest, 2.8 ps from its unstable point, and falls to the far stable point with a slow
-start, while the model's helper rests 47 ps from the sampler's rest (its helper_offset, from the
-sampler bench's rest point and the replica) and settles from there in 0.23 us. At fast it is the
-other way round. The acquisition runs above hand over with the sampler 36 to 50 ps from its rest,
-so the helper in the loop rests some 15 to 20 ps from `replica - latency`, on the side it comes
-from. The attempts below take up both.
-
-### Attempts at the agreement rows
-
-All four read the same transistor record: bench `settle`'s stage run at typical with the code of
-7482a0f (`python3 benches/corner.py settle` on signoff's typical header and cells, outside signoff
-after a `signoff sim` of 598858d was stopped by its 60 minutes on a loaded machine). Its transistor
-figures repeat the CI run of e8a9199 to the digit shown: step -67.29 ps, 5 % at 0.638 us, overshoot
-19.4 %, settle_us 0.783, tail tau 0.432 us (accepted), 0 helper pulses; cpu_s 4980 with eight
-other runs on the machine. Each attempt replays the model on that record (the stage's own replay,
-or the same functions run offline on its stored record and parameters).
-
-| attempt | model | model step, to 5 %, overshoot | agree_settle, agree_overshoot |
-|---|---|---|---|
-| before (CI run of e8a9199) | from its own helper's rest, sine sampler, I_fll past DZ_h, C2 with the varactors | -50.3 ps, 0.232 us, 0.4 % | 63.7 %, 97.9 % |
-| 1 (598858d, offline) | from the start that gives it the transistors' step, the same laws (rebuilt from 7482a0f's block runs: K_ss from the curve's first harmonic, 0.672 uA/rad, C2 with the varactors alone) | +59.9 ps, 0.705 us, 20.9 % | 10.4 %, 7.8 % |
-| 2 (offline) | as 1, with the sampler's measured curve | +59.8 ps, 0.639 us, 20.1 % | 0.1 %, 3.5 % |
-| 3 (7482a0f, the stage's own figures) | as 2, with the helper's held charge and flag thresholds and C2 with everything on VCTRL | +41.4 ps, 0.697 us, 115 % | 9.3 %, 494 % |
-| 4 (682ea80, offline) | as 3, with the model's helper balanced at that start | +67.3 ps, 0.620 us, 17.2 % | 2.9 %, 11.4 % |
-
-The model's step is in its own sense (the oscillator's lead), so the transistors' -67.3 ps of
-crossing delay is +67.3 ps there. The start lies within about 3 ps of the sampler's unstable zero
-in both loops, so which rest each falls to, and how slowly it leaves, turns on picoseconds. In
-attempts 1 and 2 the model lands 7 ps short of the transistors' step; in attempt 3 its helper,
-whose own rest lies 20 ps from that start (its helper_offset is -47.2 ps against the 67.3 ps the
-whole loop shows), fires a held pulse of 17 to 19 fC during make-before-break and sends it to the
-other rest. The transistor run starts at its helper's balance by construction, so attempt 4 starts
-the model's helper there too: the model then replays the transistors' start in both its sampler's
-error and its helper's, and meets both rows at typical. Bench `settle` runs attempt 4 (682ea80);
-slow and fast are read in CI. What remains is the model's helper_offset itself, 20 ps off the whole
-loop's at typical, which comes from the sampler bench's rest rather than the loop's.
-
-### With T_p at 0.1 T_ref
-
-Bench `settle` at typical (`make bench B=settle C=typical` on the tree of 6f5f0e3, one or two other
-runs beside it), after the sampler's pulse was cut to the plan's 0.1 T_ref (spd note, Third cut):
-
-| figure | transistors | model |
-|---|---|---|
-| step at the hand-over | -66.7 ps | +66.7 ps (its own sense) |
-| to 5 % of the step | 0.789 us | 0.798 us |
-| overshoot | 20.6 % | 19.2 % |
-| tail tau (slow pole 0.428 us) | 0.428 us, accepted | accepted |
-| settle_us (row lock_settle) | 0.946 us | |
-| WIN held and g_m return, end | 1.379 us, 2.179 us | |
-| helper pulses after the g_m return | 0 | |
-
-agree_settle is 1.3 % and agree_overshoot 6.5 % (at most 20). The lower loop gain holds WIN 0.13 us
-later than in the CI run of 2da3de8, and the bench took 4116 CPU s against 5010 s there on a
-loaded machine.
-
-The CI run of 0a8dadc (`.ci/run` on a fresh clone, 1.0 us after the g_m return) read the other
-corners:
-
-| figure | slow | fast |
-|---|---|---|
-| settle_us (row lock_settle) | 0.887 us | 0.285 us |
-| transistors: to 5 %, overshoot | 1.907 us, 0 % | 0.260 us, 3.70 % |
-| model: to 5 %, overshoot | 1.686 us, 0 % | 0.257 us, 3.41 % |
-| transistor tail tau | missed the slow pole | accepted |
-| agree_settle, agree_overshoot | not printed (tail missed) | 1.2 %, 7.8 % |
-| helper pulses after the g_m return | 0 | 0 |
-| cpu_s | 5407 | 5150 |
-
-## The acquisition run
-
-`make acquire C=corner` runs `python3 benches/corner.py acquire` through `benches/acquire.toml`,
-a configuration outside `signoff/` that takes the corners from the locked limits, so CI never runs
-it. The deck starts from the preset: VCTRL at VMID, the oscillator at f(VMID), about 35 MHz above
-the target at typical, and the first count 150 ps after the buffered REF edge, 150 ps off the
-helper's rest. FB moves by about 18 ps a cycle during the 60 ns preset. The helper then pulls in
-until HACT and FLAG stay clear for 64 REF cycles, and the sequence goes on as in the settling run.
-The run is read the same way. It also checks that the hand-over followed at least 64 REF edges over
-which HACT and FLAG stayed below vdd/2, and prints `helper_quiet_us` and `preset_error_mv`.
-`$SIGNOFF_DIR/acquire.csv` holds time, phase and VCTRL at each REF edge, and `python3
-benches/corner.py plot acquire TABLE.csv PNG TITLE` draws it.
 
 ### Results of `make acquire`
 
@@ -417,44 +397,6 @@ needs the helper's 2.5 us at about 150 steps a REF cycle, and each step loads ab
 devices. The row stays in the pending list with its best figure (3373 s at typical, CI run of
 2c6d4e9).
 
-
-### Cost of the settling run
-
-The stage run of 7482a0f took 4980 CPU s at typical beside eight other ngspice runs, against 2503 s
-in the CI run of e8a9199. Its transistor run is unchanged (2.1 us of loop, 46.4 k steps a
-microsecond); the block runs grew with the model's measured laws (a sampler sweep of 12 REF delays,
-the held-charge run, the loaded filter) to 1007 CPU s at typical on the same machine, and the vco
-points that follow the product's loading cost about 50 s each against 8. The run's length is set
-by the start: it lies within 3 ps of the sampler's unstable zero at typical, so WIN holds until
-1.3 us. Attempts at its CPU:
-
-1. The bench is listed first in the configuration so that CI starts it at once (wall, not CPU).
-2. A shorter tail after the g_m return, read offline on the two typical records (2da3de8 and the
-   run above) cut short: 0.5 us instead of 0.8 us gives settle_us, the 5 % time and the overshoot
-   within 0.6 % and 0.3 % of the full run's, and would save about 0.3 us of loop (14 % of the
-   transistor run). It was not taken: the tail fit starts twice the g_m return's kick after it
-   (0.28 us at typical, 0.32 us at fast) and needs half the slow pole's tau, so 0.5 us leaves too
-   little tail (0.45 us already fails at typical). The fast corner's stop (Failures below) has
-   since made the tail longer, 1.0 us.
-3. **Solver tolerances.** Copies of the typical deck from the CI run of 0a8dadc, stopped at
-   0.25 us of loop and run side by side, one thread each. Each is compared with the unchanged
-   deck by its 63 FB edges and its VCTRL at the end:
-
-   | change | accepted points | CPU | FB edges moved by | VCTRL at the end | kept |
-   |---|---|---|---|---|---|
-   | none (trap, trtol 3) | 11763 | 440 s | | | |
-   | reltol 2e-3 (from 1e-3) | 9137 | 366 s | up to 7.6 ps | 1.3 mV off | no |
-   | abstol 1e-11, vntol 1e-5 | 11769 | 429 s | up to 0.20 ps | 0.03 mV off | no: 3 % saved, and the edges move by twice the tail fit's floor |
-   | gear, order 2 | 16739 | 600 s | up to 6.7 ps | 1.5 mV off | no |
-   | chgtol 1e-13 (from 1e-14) | | | | | no: time step too small at 10 ns |
-
-   Only the looser relative tolerance saves a sixth, and it moves the edges by more than the
-   2 ps band that settle_us is read in.
-
-These attempts leave the run's length, set by the start at the sampler's unstable zero and the
-hand-over's WIN hold, and about 46 k steps a microsecond over some 690 MOS devices, with no cut that
-keeps the check. The row stays in the pending list (`settle_cpu`) with its best figure and three
-attempts.
 
 ## Kept from the step bench
 
