@@ -39,10 +39,10 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 2.84 / 3.41 MHz (typical, 7.50 / 7.75 GHz), 4.62 / 4.23 (slow), 2.76 / 3.06 (fast) | bench `model`, `make bench B=model C=corner` on the tree of 6f5f0e3 (T_p at 0.1 T_ref), one corner at a time | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 1.03 / 0.92 dB (typical), 0.84 / 0.77 (slow), 1.25 / 1.20 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
 | cold start from reset (band search, helper, hand-over) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 13.00 us (typical; 10.34 at 7.50 GHz), 13.14 (slow), 11.84 (fast) | bench `model`: typical by `make bench B=model C=typical` on the tree of 9cb3858, fast by `signoff sim` on cce9d65, slow on 226a74f; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
-| settling to 2 ps of the tail-fitted final value, from the state the helper leaves (FB at the helper's rest, the largest frequency error the 64-cycle rule admits) through make-before-break, the WIN hold and the g_m return | at most 5 us | 0.946 us (typical), 0.887 (slow), 0.285 (fast), with T_p at 0.1 T_ref; the helper pump quiet after the g_m return in every run; see `doc/notes/settle.md` | bench `settle`: typical by `make bench B=settle C=typical` on the tree of 6f5f0e3, slow and fast from the CI run of 0a8dadc | schematic with behavioural oscillator and dividers |
+| settling to 2 ps of the tail-fitted final value, from preset codes and voltages in lock (g_m 011, helper at DZ_f) with a 0.2 T_vco phase error | at most 5 us | 0.497 us (typical), 0.389 (slow), 0.454 (fast); the helper pump quiet over the whole run at every corner; see `doc/notes/settle.md` | bench `settle`, `signoff sim signoff/pipwake.toml settle --corner CORNER` at 4b523de, the three corners side by side | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
-| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 1.3 % at typical (0.798 against 0.789 us), 1.2 % at fast (0.257 against 0.260 us); not printed at slow, where the transistor tail misses the slow pole; pending | bench `settle`: typical as above, fast from the CI run of 0a8dadc | schematic with behavioural oscillator and dividers, against the time-domain model |
-| the same, overshoot | at most 20 % apart | 6.5 % at typical (19.2 % model, 20.6 % transistors), 7.8 % at fast (3.41 % against 3.70 %); not printed at slow; pending | the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
+| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 24.0 % at slow (0.492 against 0.648 us); not printed at typical and fast, where the transistor tail's tau misses the slow pole (7.0 % and 27.7 % read at the pole's tau); pending | bench `settle`, the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
+| the same, overshoot | at most 20 % apart | 4.7 % at slow (11.1 % model, 11.6 % transistors); not printed at typical and fast (0.2 % and 24.4 % read at the pole's tau); pending | the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | one held helper pulse from DZ_h: how far inside HACT's threshold the error lands once the pulse's proportional kick is complete, REF ahead / FB ahead | at least 3 ps | 10.4 / 12.1 ps (typical), 15.2 / 15.6 (slow), 6.3 / 8.3 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz | schematic |
@@ -58,10 +58,10 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 Jitter, reference spur, relock, the gated output's shortest pulse, the noise budget and the logic's
 flow are not built yet. The control logic runs inside the loop model, and bench `logic` passes its
 seven cases there on made-up tuning curves, and bench `model` runs the cold start with it on the
-curves measured at each corner. The model meets the transistors' settling and overshoot through
-the settling run at typical and fast; slow is still open. The settling run misses its CPU budget
-(about 68 CPU minutes at typical against 35), the lock bench and bench model their own, and CI the
-specification's 30 minutes.
+curves measured at each corner. The model meets the transistors' overshoot through the settling run at slow and misses its settling
+time there by 4 points; at typical and fast the transistor tail's tau misses the slow pole, so the
+agreement is not read. The settling run takes 45 to 47 CPU minutes a corner against 40, the lock
+bench and bench model miss their own budgets, and CI the specification's 30 minutes.
 `signoff/pending` lists each with its reason.
 
 ## Control logic

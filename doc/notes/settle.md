@@ -171,7 +171,75 @@ and `python3 benches/corner.py plot settle TABLE.csv PNG TITLE` draws them.
 
 ## Results
 
-RESULTS_TBD
+Schematic, behavioural oscillator and divider fitted at the corner, every other block in
+transistors; the model fitted by the same block runs. `signoff sim signoff/pipwake.toml settle
+--corner CORNER` at 4b523de (the CSV's columns changed at 8c708e2), the three corners side by side with two to
+four other runs on the machine.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band, lock voltage, K_vco | 2, 0.622 V, -423 MHz/V | 0, 0.479 V, -400 MHz/V | 5, 0.598 V, -384 MHz/V |
+| slow pole of the fitted linear loop | 0.417 us | 0.569 us | 0.299 us |
+| sampler's rest: estimate / found | -55.0 / -56.5 ps | -1.0 / -3.2 ps | -53.1 / -54.1 ps |
+| step (transistors; the model matched to it) | -26.8 ps | -28.9 ps | -27.0 ps |
+| settle_us (rows lock_settle, lock_settle_typical; at most 5) | 0.497 | 0.389 | 0.454 |
+| helper_pulses, last 100 REF cycles (row settle_helper_quiet) | 0 | 0 | 0 |
+| helper pulses over the whole run | 0 | 0 | 0 |
+| transistors: to 5 %, overshoot | 0.653 us, 11.3 % | 0.648 us, 11.6 % | 0.576 us, 11.6 % |
+| model: to 5 %, overshoot | 0.699 us, 11.3 % | 0.492 us, 11.1 % | 0.736 us, 14.4 % |
+| transistor tail: free tau against the slow pole | 0.565 us, missed (+36 %) | 0.614 us, accepted | 0.478 us, missed (+60 %) |
+| model tail tau | 0.417 us, accepted | 0.594 us, accepted | 0.299 us, accepted |
+| agree_settle, agree_overshoot (at most 20 %) | not printed (tail missed); 7.0 % and 0.2 % at the pole's tau | 24.0 %, 4.7 % | not printed (tail missed); 27.7 % and 24.4 % at the pole's tau |
+| accepted steps a microsecond | 46.0 k | 47.1 k | 47.6 k |
+| cpu_s | 2681 | 2701 | 2835 |
+
+`doc/plots/settle.png` draws the typical run and the model beside it. The start lands where the
+plan puts it: the sampler's rest from the sampler bench, moved by the
+sampling instant, lies within 2.2 ps of the rest the loop finds, and the steps are 0.21 to 0.22
+T_vco. VCTRL ends within 0.05 mV of where it started, and the helper never pumped.
+
+The rows lock_settle and settle_helper_quiet hold at every corner. The agreement rows do not:
+
+- At typical and fast the transistor tail above the floor decays more slowly than the fitted
+  linear loop's slow pole (free tau 0.565 against 0.417 us, 0.478 against 0.299 us), so the rows
+  are withheld. The tail is about 1 ps high and the run's floor 0.1 ps, and a slow wander of VCTRL
+  within the deck's charge tolerance (noted at the acquisition) would read as such a tail; a slower
+  real pole in the transistor loop than in the model would too. Read at the pole's tau, typical
+  agrees within 7 %, fast does not (the model rings more: 14.4 against 11.6 %).
+- At slow both tails are accepted; the model reaches 5 % 24 % sooner, with the same overshoot.
+
+No attempt at the agreement rows was made in this landing: each run costs about 45 CPU minutes a
+corner and the runs above ended at the landing's deadline. The rows stay pending with these
+figures.
+
+### Tolerances
+
+The helper stays quiet in this run, so we tried a shorter carrier lead and a looser trtol, each a
+copy of the typical deck (the block runs of the first typical run of this bench) stopped at 0.25 us
+of loop and run two at a time beside other runs. Each is judged against the unchanged deck by the
+sampled phase and VCTRL at its 63 REF edges:
+
+| change | accepted points | CPU | sampled phase moved by | VCTRL moved by | kept |
+|---|---|---|---|---|---|
+| none (lead 0.4 ns, trtol 3) | 11619 | 325 s | | | yes |
+| lead 0.2 ns | 11213 | 327 s | up to 1.28 ps (1.24 ps at the end, the rest itself) | up to 0.28 mV | no: no gain |
+| lead 0.2 ns, trtol 5 | 8962 | 291 s | up to 1.49 ps (1.49 ps at the end) | up to 0.67 mV | no: 11 % saved for a 1.5 ps shift of the rest |
+| lead 0.2 ns, trtol 7 | 8082 | 243 s | FLAG and a DN pulse of pfd_dz at 36 ns, VCTRL 30 mV off | | no |
+
+A shorter lead leaves the step count nearly as it was, because the carrier adds only a fifth of
+the steps of a REF cycle; the rest go to the FB edge, the pump's pulses, ref4 and the logic's
+buffers. At trtol 7 the helper fired although FB starts well inside DZ_f of the helper's balance,
+which only a misplaced FB or REF edge can do, so the helper's guard cannot be judged there.
+
+### Cost
+
+The three runs above took 2681, 2701 and 2835 CPU s (45 to 47 CPU minutes) against the plan's 40
+a corner, run side by side with two to four other runs on the 8 cores: about 7 minutes of block
+runs (three oscillator points of about 40 s each, the divider's latency, the sampler at 8 REF
+delays, the filter and the track window) and 1.5 us of loop at about 46 k steps a microsecond.
+Alone, a copy of the typical deck ran 0.25 us in 325 CPU s (21.7 CPU minutes a microsecond), so
+the run alone is about 40 minutes. The looser settings above would have saved 11 to 25 % of the
+loop, and none holds the sampled phase. The run stays over its budget (pending `settle_cpu`).
 
 ## History: the settling run from the hand-over
 
@@ -437,7 +505,16 @@ Earlier settling decks (a hand-made loop around the same blocks, the sequence ti
   0.12 us. The sequence now waits for HACT and FLAG to stay clear for 64 REF cycles, and the
   helper stays enabled at DZ_f.
 
-This deck:
+The settling run from preset codes (this deck):
+
+- With SS_EN and DZ_SEL high at the operating point, the DC solution failed at typical (gmin and
+  source stepping) and ngspice fell back to a transient operating point, which kept neither the
+  `.ic` on VCTRL and NZ (0.495 V against 0.622 V) nor the oscillator's phase. The loop started
+  52 MHz off, FLAG set at 6 ns and the helper pumped every cycle. Fix: SS_EN and DZ_SEL rise with
+  PFD_EN at 0.1 to 0.2 ns, and the operating point converges by dynamic gmin stepping at every
+  corner; the bench fails if VCTRL, NZ or the phase at t = 0 differ from their presets.
+
+The acquisition deck:
 
 - At the slow corner (125 C) the operating point failed: source stepping alone did not converge,
   nor did the transient operating point. The deck had skipped gmin stepping because an older
@@ -526,3 +603,9 @@ The settling run from the hand-over:
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
   difference to the helper (helper-only scratch runs with 40 %), but the behavioural divider could
   copy the measured duty.
+- The agreement rows: the transistor tail at typical and fast decays more slowly than the linear
+  loop's slow pole, and the model reaches 5 % 24 % sooner at slow. Whether the long transistor
+  tail is the deck's VCTRL wander or a real slower pole (the loaded filter's fit, K_ss at 8 REF
+  delays) is not yet known; a longer run at one corner, or the filter's branch fitted with the
+  sampler on, would tell.
+- The run takes 45 to 47 CPU minutes a corner against 40.
