@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import vco  # noqa: E402
+from benches import lock_point, vco  # noqa: E402
 from sim import measure, spice  # noqa: E402
 
 F_REF = 250e6
@@ -30,16 +30,17 @@ CYCLES = 10
 START_ERROR = 3e-12             # started this far from the equilibrium, each side
 TAIL_CYCLES = 1                 # judged cycles that still carry the enable's tail
 
-# phase sweep: E1 fixed, REF later each cycle from E3, six samples over a period
+# phase sweep: E1 fixed, REF later each cycle from E3, five samples over a period
 SWEEP_DELAY = 3.0e-9
-SWEEP_POINTS = 6
+SWEEP_POINTS = 5
 DIP_WINDOW = (1.4e-9, 2.5e-9)   # pumps off, tank settled: VCTRL's start-up dip is read here
 
-# the oscillator bench's tank with the product's loads: band from its band search, then the curve
+# the oscillator bench's tank with the product's loads gives the band and a line through two points
 # near the target. The whole loop runs within a few MHz of it.
-CURVE_OFFSETS = (-35e6, 0.0, 35e6)
 LOOP_OFFSET = 0.0               # loop frequency less the oscillator bench's, first guess
-CALIBRATION_CYCLES = 2          # locked cycles from E2 that set the final VCTRL and the equilibrium
+# calibration run: E2 placed 3 ps after the sweep's equilibrium, E3 to E4 read there, then REF
+# 6 ps earlier from E4, and E4 to E5 read 3 ps before it
+CALIBRATION_EDGES = 5
 
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
 NETLISTS = [ROOT / "netlists" / name for name in ("coil.spice", "divider.spice", "pipwake.spice")]
@@ -87,11 +88,18 @@ def ref_edges_at_source(delay, count, sweep_step=0.0):
     return delay + k * T_REF + np.maximum(k - 1, 0) * sweep_step
 
 
-def ref_source(delay, count, sweep_step=0.0):
+def calibration_edges(delay):
+    """E1 to E5 at the source, E4 and E5 earlier by twice the start error."""
+    rises = ref_edges_at_source(delay, CALIBRATION_EDGES)
+    rises[3:] -= 2 * START_ERROR
+    return rises
+
+
+def ref_source(rises):
     """REF stimulus: the early pulse, then 60 ps edges at half duty."""
     points = ["0 0", f"{EARLY_PULSE:.6e} 0", f"{EARLY_PULSE + 60e-12:.6e} {{vdd}}",
               f"{EARLY_PULSE + 0.4e-9:.6e} {{vdd}}", f"{EARLY_PULSE + 0.46e-9:.6e} 0"]
-    for rise in ref_edges_at_source(delay, count, sweep_step):
+    for rise in rises:
         points += [f"{rise:.6e} 0", f"{rise + 60e-12:.6e} {{vdd}}",
                    f"{rise + T_REF / 2:.6e} {{vdd}}", f"{rise + T_REF / 2 + 60e-12:.6e} 0"]
     return "vrefsrc refsrc 0 pwl(" + " ".join(points) + ")"
@@ -106,7 +114,7 @@ def pipwake_ports():
     return [name.lower() for name in header.group(1).replace("+", " ").split()]
 
 
-def deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop):
+def deck(header, netlist, band, vctrl, dip, rises, stop):
     """One run of the whole loop: codes held, the filter preset at t = 0, pumps on just before E1.
 
     VCTRL starts dip above NZ: the varactor takes that much from C2 as the tank starts, so VCTRL
@@ -117,14 +125,14 @@ def deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop):
              "vco_en": 1, "presc_en": 1, "pfd_en": 1, "fll_en": 0, "dz_sel": 0, "preset": 0,
              "flag_clr": 0, "win_clr": 0, "sleep": 0, "rstn": 1}
     ports = pipwake_ports()
-    pump_on = delay - PUMP_LEAD
+    pump_on = rises[0] - PUMP_LEAD
     lines = [f"* pipwake lock run, band {band}, vctrl {vctrl:.5f}",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in NETLISTS]
     lines += ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}",
               "* bench drivers on a supply of their own",
               "vvddb vddb 0 {vdd}",
-              ref_source(delay, count, sweep_step),
+              ref_source(rises),
               "xrefdrv ref refsrc vddb 0 sg13g2_buf_4"]
     lines += [f"v{name} {name} 0 {level[value]}" for name, value in logic.items() if name in ports]
     lines += [f"vdiv_rstn div_rstn 0 pwl(0 0 {DIVIDER_RELEASE:.4e} 0 {DIVIDER_RELEASE + 60e-12:.4e} {{vdd}})",
@@ -148,9 +156,9 @@ def deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop):
     return "\n".join(lines) + "\n"
 
 
-def simulate(header, netlist, folder, name, band, vctrl, dip, delay, count, sweep_step, stop):
+def simulate(header, netlist, folder, name, band, vctrl, dip, rises, stop):
     run_folder = Path(folder) / name
-    log = spice.run(deck(header, netlist, band, vctrl, dip, delay, count, sweep_step, stop), run_folder, "lock")
+    log = spice.run(deck(header, netlist, band, vctrl, dip, rises, stop), run_folder, "lock")
     cost = run_cost(log)
     sys.stderr.write(f"lock bench: run {name}, {stop * 1e9:.1f} ns, {cost['cpu_s']:.0f} s, {cost['steps']} steps\n")
     return measure.read_wrdata(run_folder / "wave.txt")
@@ -167,30 +175,18 @@ def run_cost(log):
 
 # OSCILLATOR BENCH
 
-def oscillator_curve(header, netlist, folder):
-    """Band with the most room around the target and the oscillator bench's curve near it.
-
-    Returns band, margin (Hz) and a quadratic f(vctrl) through three points about the target."""
-    low, high = vco.window(header)
-    chosen, results = vco.band_points(header, netlist, folder / "oscillator", [F_TARGET])
-    band = chosen[F_TARGET]
-    v, f = vco.curve(results, band)
-    margin = min(F_TARGET - f.min(), f.max() - F_TARGET)
-    if margin < 0:
-        raise BenchError(f"{F_TARGET / 1e9:.2f} GHz lies in no band (nearest band {band})")
-
-    # three points near the target, placed on the line through the band's ends
-    slope = (f[-1] - f[0]) / (v[-1] - v[0])
-    controls = [float(np.clip(v[0] + (F_TARGET + offset - f[0]) / slope, low, high)) for offset in CURVE_OFFSETS]
-    points = [vco.point(header, netlist, folder / "oscillator", band, v) for v in controls]
-    v = np.array([p["vctrl"] for p in points])
-    f = np.array([p["f_hz"] for p in points])
-    return band, margin, np.polyfit(v, f, 2)
+def oscillator_line(header, netlist, folder):
+    """Band that holds the target and the line f(vctrl) = slope vctrl + intercept near it, from the
+    oscillator bench's points, with the number of points run."""
+    found = lock_point.lock_point(header, netlist, folder / "oscillator", F_TARGET)
+    return found["band"], np.array([found["kvco"], F_TARGET - found["kvco"] * found["vctrl"]]), len(found["points"])
 
 
 def control_for(curve, f_hz, near):
-    """Control voltage at which the quadratic curve gives f_hz, the root nearest near."""
-    roots = np.roots(curve - np.array([0.0, 0.0, f_hz]))
+    """Control voltage at which the polynomial curve gives f_hz, the root nearest near."""
+    offset = np.zeros(len(curve))
+    offset[-1] = f_hz
+    roots = np.roots(np.asarray(curve, dtype=float) - offset)
     roots = roots[np.isreal(roots)].real
     if roots.size == 0:
         raise BenchError(f"the oscillator's curve does not reach {f_hz / 1e9:.4f} GHz")
@@ -273,7 +269,7 @@ def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
 
 
 def sweep_step(offset):
-    """REF step a cycle that moves the sampling phase by a sixth of a period in the whole loop.
+    """REF step a cycle that moves the sampling phase by 1 / SWEEP_POINTS of a period in the whole loop.
 
     offset is the oscillator's frequency alone less the target at the sweep's VCTRL. The loop's
     own frequency error slides the phase too: 15 MHz is 0.06 of a period a REF cycle."""
@@ -281,19 +277,24 @@ def sweep_step(offset):
     return (1 / SWEEP_POINTS - error * T_REF) / F_TARGET
 
 
-def calibration_frequency(data, vctrl, slope):
-    """Mean frequency over the locked cycles E2 to E(2 + CALIBRATION_CYCLES), referred to vctrl.
+def calibration(data, c1, c2, equilibrium, period, vctrl, slope):
+    """The calibration run's two S-curve points (phase error at E3 and E4, charge over the cycle
+    each starts), E2's phase error, and the mean frequency over E3 to E5 referred to vctrl.
 
     The run sits near the equilibrium with the pumps on and REF periodic, as the judged runs do. The
     sweep's frequency misses that by up to a MHz: the sampler's memory of the previous sample depends
     on the step."""
-    ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)[1:CALIBRATION_CYCLES + 2]
-    if ref.size < CALIBRATION_CYCLES + 1:
-        raise BenchError(f"calibration: {ref.size} REF edges, expected {CALIBRATION_CYCLES + 1}")
-    phase = measure.oscillator_phase(ref, rises(data))
-    measured = (phase[-1] - phase[0]) / (ref[-1] - ref[0])
-    drift = float(np.mean(mean_between(data, "vctrl", ref[:-1], ref[1:])) - vctrl)
-    return float(measured - slope * drift)
+    ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)[:CALIBRATION_EDGES]
+    if ref.size < CALIBRATION_EDGES:
+        raise BenchError(f"calibration: {ref.size} REF edges, expected {CALIBRATION_EDGES}")
+    crossings = rises(data)
+    phase = measure.oscillator_phase(ref, crossings)
+    error = measure.wrap_phase((np.mod(phase, 1.0) - equilibrium) * period, period)
+    q = charge_before(data, c1, c2, ref)
+    points = [(float(error[k]), float(q[k + 1] - q[k])) for k in (2, 3)]
+    measured = (phase[4] - phase[2]) / (ref[4] - ref[2])
+    drift = float(np.mean(mean_between(data, "vctrl", ref[2:4], ref[3:5])) - vctrl)
+    return {"points": points, "placed": float(error[1]), "frequency": float(measured - slope * drift)}
 
 
 # JUDGED RUNS
@@ -379,7 +380,7 @@ def main():
     c1, c2 = filter_capacitors(netlist)
 
     # band and the curve near the target, from the oscillator bench
-    band, margin, curve = oscillator_curve(header, netlist, folder)
+    band, curve, oscillator_points = oscillator_line(header, netlist, folder)
     v_guess = control_for(curve, F_TARGET, np.mean(vco.window(header)))
     kvco_sign = int(np.sign(np.polyval(np.polyder(curve), v_guess)))
 
@@ -388,45 +389,38 @@ def main():
     v_sweep = control_for(curve, F_TARGET + offset, v_guess)
     step = sweep_step(offset)
     stop = SWEEP_DELAY + (SWEEP_POINTS + 1) * T_REF + SWEEP_POINTS * step + 0.3e-9
-    data = simulate(header, netlist, folder, "sweep", band, v_sweep, 0.0, SWEEP_DELAY,
-                    SWEEP_POINTS + 3, step, stop)
+    data = simulate(header, netlist, folder, "sweep", band, v_sweep, 0.0,
+                    ref_edges_at_source(SWEEP_DELAY, SWEEP_POINTS + 3, step), stop)
     slope = float(np.polyval(np.polyder(curve), v_sweep))
     sweep = sweep_fit(data, v_sweep, slope, c1, c2, kvco_sign)
     sweep["vctrl"] = v_sweep
     equilibrium, dip = sweep["equilibrium"], sweep["dip"]
     period = 1 / F_TARGET
 
-    # two runs locked either side of that equilibrium, one after the other, set the final VCTRL from
-    # their mean frequency and move the equilibrium to the zero of the line through their charge
+    # one run locked 3 ps after that equilibrium for a cycle, then 3 ps before it for the next, sets
+    # the final VCTRL from its frequency and moves the equilibrium to the zero of the line through
+    # the two cycles' charge
     v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
-    runs = {}
-    for sign, name in ((+1, "calibration_plus"), (-1, "calibration_minus")):
-        aim = sign * START_ERROR
-        delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi) + aim / period)
-        stop = delay + sweep["buffer_delay"] + (CALIBRATION_CYCLES + 1) * T_REF + 0.3e-9
-        runs[name] = (aim, simulate(header, netlist, folder, name, band, v_first, dip,
-                                    delay, CALIBRATION_CYCLES + 3, 0.0, stop))
-    frequencies, misses, points = [], [], []
-    for aim, data in runs.values():
-        frequencies.append(calibration_frequency(data, v_first, slope))
-        locked = judge_run(data, c1, c2, equilibrium / (2 * np.pi), period, CALIBRATION_CYCLES)
-        misses.append(float(locked["error"][0]) - aim)
-        points.append(s_curve_point(locked))
-    f_first = float(np.mean(frequencies))
+    delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi) + START_ERROR / period)
+    rises = calibration_edges(delay)
+    stop = rises[-1] + sweep["buffer_delay"] + 0.3e-9
+    data = simulate(header, netlist, folder, "calibration", band, v_first, dip, rises, stop)
+    found = calibration(data, c1, c2, equilibrium / (2 * np.pi), period, v_first, slope)
+    f_first = found["frequency"]
     vctrl = v_first + (F_TARGET - f_first) / slope
-    placed = float(np.mean(misses))
-    shift = zero_between(points)
+    placed = found["placed"] - START_ERROR
+    shift = zero_between(found["points"])
     equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
 
     # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than the
-    # equilibrium. The calibration runs landed placed off their aims, which is taken out of theirs.
+    # equilibrium. The calibration run landed placed off its aim, which is taken out of theirs.
     runs = {}
     for sign, name in ((+1, "plus"), (-1, "minus")):
         target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
         delay = placement(sweep, curve, vctrl, dip, target)
         stop = delay + sweep["buffer_delay"] + CYCLES * T_REF + T_REF + 0.3e-9
         runs[name] = judge_run(simulate(header, netlist, folder, name, band, vctrl, dip,
-                                        delay, CYCLES + 3, 0.0, stop),
+                                        ref_edges_at_source(delay, CYCLES + 3), stop),
                                c1, c2, equilibrium / (2 * np.pi), period)
 
     # equilibrium of the runs themselves, then the sign test against it
@@ -458,7 +452,7 @@ def main():
         "fb_ref_minus_ps": float(np.mean(runs["minus"]["fb_ref"])) * 1e12,
         "fb_ref_spread_ps": max(float(np.ptp(run["fb_ref"])) for run in runs.values()) * 1e12,
         "band": band,
-        "band_margin_mhz": margin / 1e6,
+        "oscillator_points": oscillator_points,
         "vctrl_lock": vctrl,
         "vctrl_dip_mv": dip * 1e3,
         "loop_offset_mhz": (sweep["f_equilibrium"] - np.polyval(curve, v_sweep)) / 1e6,

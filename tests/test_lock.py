@@ -126,9 +126,10 @@ def test_interpolated_count_bad_modulus_fails():
         measure.interpolated_count_error(rises[[1, 32]], rises, 31.5)
 
 
-@pytest.mark.parametrize("error, fraction", [(-15e6, 1 / 6 + 0.06), (15e6, 1 / 6 - 0.06)])
-def test_sweep_step_makes_up_for_the_loop_error(error, fraction):
+@pytest.mark.parametrize("error, slide", [(-15e6, 0.06), (15e6, -0.06)])
+def test_sweep_step_makes_up_for_the_loop_error(error, slide):
     # a loop 15 MHz slow slides REF 0.06 of a period later each cycle, so the step is that much longer
+    fraction = 1 / lock.SWEEP_POINTS + slide
     assert lock.sweep_step(error - lock.LOOP_OFFSET) * lock.F_TARGET == pytest.approx(fraction)
 
 
