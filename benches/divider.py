@@ -15,6 +15,14 @@ from sim.measure import crossings, read_wrdata  # noqa: E402
 T_REF = 4e-9          # 250 MHz
 N_PROGRAM = 7
 
+# whole divider: RSTN rises before the first REF edge, swallow releases the prescaler on the second,
+# and FB first rises 2.2 to 3.0 ns after that (restart latency), so three plain counts end by
+# PLAIN_END after the release
+REF_DELAY = 0.6e-9
+RELEASE = 0.1e-9
+PLAIN_COUNTS = 3
+PLAIN_END = PLAIN_COUNTS * T_REF + 4.0e-9
+
 
 def load(folder, name, labels):
     """Time and the wrdata columns of NAME.txt, by the labels given in wrdata's order."""
@@ -28,8 +36,9 @@ def load(folder, name, labels):
 def deck(title, body, header, netlist, extra=()):
     includes = [f".include {header}", f".include {netlist}"] + [f".include {p}" for p in extra]
     # 1 Gohm from every node to ground: the operating point finds the nodes between stacked
-    # transistors that are both off (1 nA: 0.3 aC over a 250 ps hold, against 2 fC stored)
-    options = ".option rshunt=1e9"
+    # transistors that are both off (1 nA: 0.3 aC over a 250 ps hold, against 2 fC stored). KLU
+    # gives the sparse solver's waveforms for less CPU.
+    options = ".option rshunt=1e9 klu"
     return "\n".join([title] + includes + [options, body, ".end", ""])
 
 
@@ -158,27 +167,29 @@ wrdata div4.txt v(fb) v(fb4) v(s0) v(s1) v(ref) v(clk62) i(vsupply)
     return out
 
 
-def whole_divider(header, netlist, folder, vdd, vcc, rate):
+def whole_divider(header, netlist, folder, vdd, vcc, rate, window=True):
     """presc45 + swallow on a differential sine at the tank's DC and swing, 250 ohm a side.
 
-    After a few plain FB periods the input phase is delayed by STEP at every peak and trough, so
+    After three plain FB periods the input phase is delayed by STEP at every peak and trough, so
     the k-th input crossing of that window comes k * STEP late. An FB edge whose count ends inside
     the window moves by k * STEP: k names the crossing that ends the count, and fb_latency is the
-    time from that crossing to the FB rising edge."""
+    time from that crossing to the FB rising edge. Without the window the run ends after the plain
+    periods."""
     m, asel = (31, "{vdd}") if rate == "7g75" else (30, "0")
     f_in = m / T_REF
     t_in = 1 / f_in
     step, width = 5e-12, 10e-12
-    release = 2.2e-9
-    first = round((release + 5 * T_REF) / t_in)       # window opens on this rising crossing
-    steps = int(2.2 * m)                               # 1.1 REF periods of half cycles
+    release = RELEASE
+    first = round((REF_DELAY + T_REF + PLAIN_END) / t_in)     # window opens on this rising crossing
+    steps = int(2.2 * m) if window else 0                    # 1.1 REF periods of half cycles
     points = ["0 0"]
     for j in range(1, steps + 1):
         at = first * t_in + (2 * j - 1) * t_in / 4 + (j - 1) * step
         points += [f"{at - width / 2:.6e} {(j - 1) * step:.4e}", f"{at + width / 2:.6e} {j * step:.4e}"]
     window_open = first * t_in
     window_close = window_open + steps * (t_in / 2 + step)
-    stop = window_close + 2.6 * T_REF
+    # the FB edge after the window whose count ended after it, or the last plain one
+    stop = window_close + T_REF + 0.3e-9 if window else window_open + 0.3e-9
     body = f"""
 vdd vdd 0 {{vdd}}
 vsupply vdd_dut 0 {{vdd}}
@@ -190,7 +201,7 @@ bnegative tank_n 0 v = {{vcc}} - 0.6*sin(2*pi*{f_in}*(time - v(delay)))
 rsource_p tank_p inp 250
 rsource_n tank_n inn 250
 ibias vcc ib 50u
-vref ref_source 0 pulse(0 {{vdd}} 0.5n 50p 50p 1.95n 4n)
+vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY} 50p 50p 1.95n 4n)
 vreset reset_source 0 pwl(0 0 {release} 0 {release + 50e-12} {{vdd}})
 vasel asel_source 0 {asel}
 ven en_source 0 {{vdd}}
@@ -219,7 +230,7 @@ wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply) v(
     fb_fall = crossings(t, s["fb"], half, "fall")
     ref = crossings(t, s["ref"], half)
     released = crossings(t, s["reset"], half)
-    if len(released) != 1 or len(fb) < 5:
+    if len(released) != 1 or len(fb) < PLAIN_COUNTS + 1:
         raise spice.SpiceError(f"divider {rate}: {len(released)} reset releases, {len(fb)} FB edges")
     out = {}
     # input phase in cycles, interpolated between its zero crossings (rising at whole cycles).
@@ -253,6 +264,8 @@ wrdata divider.txt v(inp,inn) v(fb) v(ref) v(xdut.prescaler_reset) i(vsupply) v(
     out["mc_after_ck_ps"] = 1e12 * max(e - ck[ck < e][-1] for e in mc_edges)
     plain_cycle = (t > fb[1]) & (t < fb[1] + T_REF)
     out["divider_vdd_power_uw"] = -1e6 * vdd * np.trapezoid(s["supply"][plain_cycle], t[plain_cycle]) / T_REF
+    if not window:
+        return out
     # FB edges against the grid of the last plain edge: 0 before the window, steps * STEP after it
     plain = fb[fb < window_open][-1]
     later = fb[fb > plain]
@@ -305,8 +318,9 @@ def main():
     if not has_prescaler:
         print("presc45 not in the cell netlist: whole-divider runs skipped", file=sys.stderr)
         return
+    # the latency is read at 7.75 GHz alone: it differs by 0.1 ps at 7.50 GHz (divider note)
     for rate in ("7g75", "7g50"):
-        for name, value in whole_divider(header, netlist, folder, vdd, vcc, rate).items():
+        for name, value in whole_divider(header, netlist, folder, vdd, vcc, rate, rate == "7g75").items():
             print(f"{name} = {value:.6g}")
     print(f"cpu_s = {spice.cpu_seconds():.6g}")
 

@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import vco  # noqa: E402
+from benches import lock_point  # noqa: E402
 from model import fit as fitting  # noqa: E402
 from sim import spice  # noqa: E402
 from sim.measure import crossings, dead_zone, read_wrdata  # noqa: E402
@@ -23,6 +23,7 @@ FB_HIGH = 1.6e-9      # the divider's FB is high 39-40 % of the cycle
 HOT = 125             # standby leakage is judged at 125 C
 MODULUS = 31          # the oscillator's phase per pulse is judged at 7.75 GHz
 SETTLE = 20           # idle cycles after each step of the threshold-charge run, over 5 R1 C2
+INSIDE_IDLE = 3       # after a step 6 ps or more inside the offset sweep's DZ_h: no pulse to decay
 HELD_IDLE = 12        # idle cycles after each step of the model's held-charge run: fll_cp's tail lasts 40 ns
 
 
@@ -30,6 +31,8 @@ def deck(title, body, header, netlist, shunt=True):
     # the supply ramps from zero, so the operating point is trivial and the flops start cleared; the
     # leakage deck has no shunt, since 10 Gohm on the forced node is of the order of what it measures
     options = [".option rshunt=1e10"] if shunt else []
+    # KLU: the same waveforms as the sparse solver for about two thirds of the CPU (speed note)
+    options.append(".option klu")
     return "\n".join([title, f".include {header}", f".include {netlist}", *options, body, ".end", ""])
 
 
@@ -164,10 +167,10 @@ def pfd(header, netlist, folder, vdd):
     balance = balance_offset(header, netlist, folder, vdd)
 
     # DZSEL low: 3 ps steps through DZ_h, then large errors; DZSEL high: 8 ps steps through DZ_f
-    fine = np.arange(-60, 61, 3)
+    fine = np.arange(-48, 49, 3)
     large = np.array([-1500, -400, -200, -100, 100, 200, 400, 1500])
     low = np.sort(np.concatenate([fine, large])) * 1e-12
-    band = np.arange(120, 321, 8)
+    band = np.arange(128, 313, 8)
     high = np.sort(np.concatenate([band, -band, [-60, 0, 60]])) * 1e-12
     x = np.concatenate([low, high])
     t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [0] * low.size + [1] * high.size, "pfd_sweep")
@@ -393,18 +396,17 @@ def hact_margin(dz_h, dz_hact, phase):
 
 
 def kvco_at_lock(header, netlist, folder, vdd):
-    """K_vco and VCTRL at the 7.75 GHz lock point, as the loop model fits them: the band that holds
-    the rate from the vco cell with its next stages, a cubic through its tuning curve."""
+    """K_vco and VCTRL at the 7.75 GHz lock point: the band that holds the rate from the vco cell
+    with its next stages, and the line through the two points of that band either side of it."""
     target = fitting.RATES[MODULUS]
-    oscillator = vco.oscillator(header, netlist, Path(folder) / "vco", target)
-    found = fitting.fit(oscillator, None, MODULUS, vcentre=vdd / 2)
-    return found.kvco, found.vctrl_lock, target
+    found = lock_point.lock_point(header, netlist, Path(folder) / "vco", target)
+    return found["kvco"], found["vctrl"], target
 
 
 def steps_around(dz_h):
-    """Errors of the 3 ps grid from 12 ps inside dz_h to 6 ps beyond it."""
-    grid = np.arange(6, 46, 3) * 1e-12
-    near = grid[(grid >= dz_h - 12.5e-12) & (grid <= dz_h + 6.5e-12)]
+    """Errors of the 3 ps grid from 9 ps inside dz_h to 3 ps beyond it."""
+    grid = np.arange(3, 46, 3) * 1e-12
+    near = grid[(grid >= dz_h - 9.5e-12) & (grid <= dz_h + 3.5e-12)]
     if not np.isfinite(dz_h) or near.size < 2:
         raise ValueError(f"no sweep around a dead zone of {dz_h:.3e} s")
     return near
@@ -458,11 +460,17 @@ def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco, dz_
     the oscillator phase of that pulse's whole proportional kick, with K_vco at the lock point."""
     half = vdd / 2
     # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
-    # first. Each step is followed by SETTLE idle cycles, so that its kick across R1 (R1 C2 of about
-    # 15 ns) has died before the next step; the two cycles before a step are its idle reference.
-    # The steps lie around the offset sweep's DZ_h, since the idle cycles make each one costly.
-    sides = np.concatenate([steps_around(dz_h_up), -steps_around(dz_h_dn)])
-    sweep = [np.concatenate([[e], np.zeros(SETTLE)]) for e in sides]
+    # first. Each step that may pulse is followed by SETTLE idle cycles, so that its kick across R1
+    # (R1 C2 of about 15 ns) has died before the next step; the two cycles before a step are its
+    # idle reference. With fll_cp on UP and DN the first pulse comes up to 3 ps inside the offset
+    # sweep's DZ_h (typical, UP side), so only the steps 6 ps or more inside it are followed by just
+    # that reference; should one pulse after all, the next step falls within its kick and the bench
+    # fails.
+    sweep = []
+    for dz_h, sign in ((dz_h_up, 1), (dz_h_dn, -1)):
+        for error in steps_around(dz_h):
+            idle = INSIDE_IDLE if error < dz_h - 4.5e-12 else SETTLE
+            sweep.append(np.concatenate([[sign * error], np.zeros(idle)]))
     errors = np.concatenate([np.zeros(30), *sweep])
     t, s, refs = pump_run(header, netlist, folder, balance, errors, "pfd_pump")
     charge = cycle_charges(t, s["i"], refs)

@@ -146,10 +146,10 @@ def test_first_pulse_takes_the_smallest_error_that_pulses_in_either_order():
 
 def test_steps_around_span_the_dead_zone_on_the_grid():
     steps = pfd.steps_around(24e-12)
-    assert steps[0] == pytest.approx(12e-12) and steps[-1] == pytest.approx(30e-12)
+    assert steps[0] == pytest.approx(15e-12) and steps[-1] == pytest.approx(27e-12)
     assert np.allclose(np.diff(steps), 3e-12)
     assert pfd.steps_around(15e-12)[0] == pytest.approx(6e-12)
-    assert pfd.steps_around(36e-12)[-1] == pytest.approx(42e-12)
+    assert pfd.steps_around(36e-12)[-1] == pytest.approx(39e-12)
     for bad in (float("nan"), 80e-12):
         with pytest.raises(ValueError):
             pfd.steps_around(bad)
