@@ -39,8 +39,9 @@ DIP_WINDOW = (1.4e-9, 2.5e-9)   # pumps off, tank settled: VCTRL's start-up dip 
 # near the target. The whole loop runs within a few MHz of it.
 LOOP_OFFSET = 0.0               # loop frequency less the oscillator bench's, first guess
 # calibration run: E2 placed 3 ps after the sweep's equilibrium, E3 to E4 read there, then REF
-# 6 ps earlier from E4, and E4 to E5 read 3 ps before it
-CALIBRATION_EDGES = 5
+# 6 ps earlier from E4, and E5 to E6 read 3 ps before it. A cycle's charge carries about a sixth of
+# the previous sample's error, so the cycle from E4 is not read.
+CALIBRATION_EDGES = 6
 
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
 NETLISTS = [ROOT / "netlists" / name for name in ("coil.spice", "divider.spice", "pipwake.spice")]
@@ -89,7 +90,7 @@ def ref_edges_at_source(delay, count, sweep_step=0.0):
 
 
 def calibration_edges(delay):
-    """E1 to E5 at the source, E4 and E5 earlier by twice the start error."""
+    """E1 to E6 at the source, from E4 on earlier by twice the start error."""
     rises = ref_edges_at_source(delay, CALIBRATION_EDGES)
     rises[3:] -= 2 * START_ERROR
     return rises
@@ -278,8 +279,8 @@ def sweep_step(offset):
 
 
 def calibration(data, c1, c2, equilibrium, period, vctrl, slope):
-    """The calibration run's two S-curve points (phase error at E3 and E4, charge over the cycle
-    each starts), E2's phase error, and the mean frequency over E3 to E5 referred to vctrl.
+    """The calibration run's two S-curve points (phase error at E3 and E5, charge over the cycle
+    each starts), E2's phase error, and the mean frequency over those two cycles referred to vctrl.
 
     The run sits near the equilibrium with the pumps on and REF periodic, as the judged runs do. The
     sweep's frequency misses that by up to a MHz: the sampler's memory of the previous sample depends
@@ -291,9 +292,10 @@ def calibration(data, c1, c2, equilibrium, period, vctrl, slope):
     phase = measure.oscillator_phase(ref, crossings)
     error = measure.wrap_phase((np.mod(phase, 1.0) - equilibrium) * period, period)
     q = charge_before(data, c1, c2, ref)
-    points = [(float(error[k]), float(q[k + 1] - q[k])) for k in (2, 3)]
-    measured = (phase[4] - phase[2]) / (ref[4] - ref[2])
-    drift = float(np.mean(mean_between(data, "vctrl", ref[2:4], ref[3:5])) - vctrl)
+    read = np.array([2, 4])
+    points = [(float(error[k]), float(q[k + 1] - q[k])) for k in read]
+    measured = np.mean((phase[read + 1] - phase[read]) / (ref[read + 1] - ref[read]))
+    drift = float(np.mean(mean_between(data, "vctrl", ref[read], ref[read + 1])) - vctrl)
     return {"points": points, "placed": float(error[1]), "frequency": float(measured - slope * drift)}
 
 
@@ -397,7 +399,7 @@ def main():
     equilibrium, dip = sweep["equilibrium"], sweep["dip"]
     period = 1 / F_TARGET
 
-    # one run locked 3 ps after that equilibrium for a cycle, then 3 ps before it for the next, sets
+    # one run locked 3 ps after that equilibrium for a cycle, then 3 ps before it, sets
     # the final VCTRL from its frequency and moves the equilibrium to the zero of the line through
     # the two cycles' charge
     v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope

@@ -24,6 +24,9 @@ HOT = 125             # standby leakage is judged at 125 C
 MODULUS = 31          # the oscillator's phase per pulse is judged at 7.75 GHz
 SETTLE = 20           # idle cycles after each step of the threshold-charge run, over 5 R1 C2
 INSIDE_IDLE = 3       # after a step 6 ps or more inside the offset sweep's DZ_h: no pulse to decay
+# the voltage across R1 still falls by about 8 uV a cycle 90 cycles after power-up, so the first step
+# that can pulse comes no earlier than it did with the whole grid of steps
+POWER_UP_IDLE = 85
 HELD_IDLE = 12        # idle cycles after each step of the model's held-charge run: fll_cp's tail lasts 40 ns
 
 
@@ -459,19 +462,19 @@ def pfd_pump(header, netlist, folder, vdd, balance, i_up, i_dn, kvco, f_vco, dz_
     right sign is positive, that charge over I_fll times the pulse's width at the pump input, and
     the oscillator phase of that pulse's whole proportional kick, with K_vco at the lock point."""
     half = vdd / 2
-    # the pump's idle current takes about 100 ns to settle from power-up, so thirty idle cycles come
-    # first. Each step that may pulse is followed by SETTLE idle cycles, so that its kick across R1
-    # (R1 C2 of about 15 ns) has died before the next step; the two cycles before a step are its
-    # idle reference. With fll_cp on UP and DN the first pulse comes up to 3 ps inside the offset
-    # sweep's DZ_h (typical, UP side), so only the steps 6 ps or more inside it are followed by just
-    # that reference; should one pulse after all, the next step falls within its kick and the bench
-    # fails.
+    # the pump's idle current takes about 100 ns to settle from power-up, and the filter's tail
+    # across R1 much longer, so POWER_UP_IDLE idle cycles come first. Each step that may pulse is
+    # followed by SETTLE idle cycles, so that its kick across R1 (R1 C2 of about 15 ns) has died
+    # before the next step; the two cycles before a step are its idle reference. With fll_cp on UP
+    # and DN the first pulse comes up to 3 ps inside the offset sweep's DZ_h (typical, UP side), so
+    # only the steps 6 ps or more inside it are followed by just that reference; should one pulse
+    # after all, the next step falls within its kick and the bench fails.
     sweep = []
     for dz_h, sign in ((dz_h_up, 1), (dz_h_dn, -1)):
         for error in steps_around(dz_h):
             idle = INSIDE_IDLE if error < dz_h - 4.5e-12 else SETTLE
             sweep.append(np.concatenate([[sign * error], np.zeros(idle)]))
-    errors = np.concatenate([np.zeros(30), *sweep])
+    errors = np.concatenate([np.zeros(POWER_UP_IDLE), *sweep])
     t, s, refs = pump_run(header, netlist, folder, balance, errors, "pfd_pump")
     charge = cycle_charges(t, s["i"], refs)
     up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)

@@ -7,18 +7,22 @@ buffer input.
 
 ## How the bench finds the equilibrium
 
-1. The oscillator alone (the oscillator bench's deck, 2.5 ns runs) gives the band, from the ends of
-   the control window, and a quadratic of f(VCTRL) from three points near 7.75 GHz.
-2. One phase sweep on the whole loop, at the VCTRL where the loop should reach 7.75 GHz (the loop
-   runs about 30 MHz below the oscillator alone). REF moves later by a sixth of a period each cycle,
-   with the step corrected for the expected frequency error. The stable zero of the pump charge
-   against the REF phase is the equilibrium. The pumps stay off until 2.6 ns, so the same run gives
-   the start-up dip of VCTRL and the free oscillator's phase for placing REF.
-3. Two runs locked 3 ps either side of that equilibrium, side by side, two cycles each, measure the
-   frequency as the judged runs will see it; their mean sets the final VCTRL through the
-   oscillator's slope. Each gives one point of the S-curve from its second cycle (the first carries
-   the enable's tail), and the equilibrium moves to the zero of the line through the two.
-4. Two judged runs side by side, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
+1. The oscillator alone (the oscillator bench's deck and `vco.point`, one REF cycle a point) gives
+   the band and a line of f(VCTRL) near 7.75 GHz (`benches/lock_point.py`). One point at the start
+   band's centre places the band by the plan's 125 MHz step, and two points of that band either
+   side of the target give the line. The band must hold the target 0.1 V inside the control
+   window, or the next band is tried; a target outside the pair gets a third point.
+2. One phase sweep on the whole loop, at the VCTRL where the loop should reach 7.75 GHz. REF moves
+   later by a fifth of a period each cycle, with the step corrected for the expected frequency
+   error. The stable zero of the pump charge against the REF phase is the equilibrium. The pumps
+   stay off until 2.6 ns, so the same run gives the start-up dip of VCTRL and the free oscillator's
+   phase for placing REF.
+3. One calibration run places E2 3 ps after that equilibrium, reads the cycle from E3 at +3 ps,
+   then moves REF 6 ps earlier from E4 and reads the cycle from E4 at -3 ps. Its frequency over
+   those two cycles sets the final VCTRL through the oscillator's slope, the zero of the line
+   through the two S-curve points moves the equilibrium, and E2's miss of its aim is taken out of
+   the judged runs' placement. The cycle E2 to E3 carries the enable's tail and is not read.
+4. Two judged runs, one after the other, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
    that equilibrium. Counts come from the oscillator's interpolated phase at each REF and FB edge.
 5. The runs then find their own equilibrium. Each gives one point of the S-curve: the mean phase
    error at the edges that start its last nine cycles, and the mean charge a cycle that those
