@@ -149,6 +149,55 @@ locked 0.132, 0.141 and 0.147 (read again from the recorded sweeps), no better t
 yet run: a sweep of five points (4 ns, about 40 s at fast). The row `lock_cpu` stays in the pending
 list until fast is under.
 
+### One run at a time
+
+Since every bench runs its ngspice runs one after another, the bench's CPU is its wall time. Since
+cad0daa the oscillator's points run the product's tank for a whole REF cycle at 35 to 60 CPU s each,
+and the band search took 6 to 11 of them. The clean-clone CI then took 2565 to 3296 CPU s for the
+bench, on a machine running 17 to 20 runs at once. Three cuts, the rows and their method kept:
+
+- The oscillator gives only the band and a line through two points either side of 7.75 GHz
+  (step 1 above): 2 points at typical, 3 at slow and fast, against 6 to 11.
+- The sweep has five points (27.4 ns against 31.4).
+- One calibration run (22.1 ns) replaces the two locked runs (14.1 ns each). A first cut read the
+  -3 ps cycle right after REF moved (E4 to E5, 18.1 ns, tree of 42259b0). At typical it read
+  +0.073 fC at -0.26 ps from the judged runs' own zero, 0.1 fC above their line, while the cycle
+  before it sat 5.6 ps after the zero: a cycle's charge carries about a sixth of the previous
+  sample's error. The zero moved 1.03 ps early, and the judged runs started at +1.83 and -4.17 ps.
+  The -3 ps cycle is now the one after (E5 to E6).
+
+| run (bench lock, schematic) | typical (42259b0) | slow (8371837) | fast (8371837) |
+|---|---|---|---|
+| oscillator points | 2, 71 s | 3, about 136 s | 3, about 139 s |
+| sweep, 27.4 ns | 355 s, 11164 steps | 376 s, 11127 steps | 392 s, 11157 steps |
+| calibration | 18.1 ns, 260 s, 7413 steps | 22.2 ns, 312 s, 9013 steps | 22.1 ns, 320 s, 9011 steps |
+| judged runs, 46.1 ns each | 562 and 527 s, 18710 and 18724 steps | 574 and 544 s, 18688 and 18685 steps | 821 and 739 s, 18678 and 18698 steps |
+| cpu_s | 1793 | 1942 | 2411 |
+| ms an accepted step (judged runs) | 29.1 | 29.9 | 41.7 |
+
+Every row is met at every corner. The judged runs' own zero lies 1.03 ps from the aim at typical
+with the first calibration cut, and 0.26 ps (slow) and 0.44 ps (fast) with the second, against 0.07
+to 0.38 ps with the two locked runs:
+
+| figure | typical (42259b0) | slow (8371837) | fast (8371837) |
+|---|---|---|---|
+| count_err, sign_ok | 0, 1 | 0, 1 | 0, 1 |
+| power_mw | 28.93 | 29.86 | 30.86 |
+| static_phase_ps | 53.34 | 126.63 | 53.78 |
+| start_plus_ps / start_minus_ps | +1.83 / -4.17 | +2.78 / -3.25 | +2.49 / -3.46 |
+| correction_plus_fc / correction_minus_fc | +1.37 / -3.54 | +2.44 / -2.77 | +2.30 / -3.30 |
+| equilibrium_miss_ps | 1.03 | 0.26 | 0.44 |
+| band, vctrl_lock (V) | 2, 0.620 | 0, 0.478 | 5, 0.597 |
+
+The steps cost 29 ms at typical and slow and 42 ms at fast in these runs, against 19 and 22 to
+24.5 ms in the runs of 58ef814, with five workers' runs on the machine. The bench of 97fdd0d ran
+about 61600 accepted steps on the whole loop (sweep 12790, locked runs about 5700 each, judged runs
+18700 each) and 6 to 11 oscillator points; these run about 57500 steps and 2 or 3 points. The judged
+runs alone take 1090 s at typical and 1560 s at fast at these step costs, so the bench cannot meet
+25 CPU minutes on this machine as it is loaded now. At the 19 ms a step of 58ef814 the same runs
+come to about 1150 s at typical. The typical run was not repeated with the
+second calibration cut.
+
 ## Results
 
 Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`: typical and
