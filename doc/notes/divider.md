@@ -122,6 +122,35 @@ is the smallest margin left.
 - benches/divider.py now takes crossings() and read_wrdata() from sim/measure.py (its decks set
   wr_singlescale and wr_vecnames) and prints mc_after_ck_ps.
 
+## Bench cost
+
+The plan gives the divider bench 3 CPU minutes a corner, and the last clean-clone CI took 170 to
+184 s. On this machine, with the other helpers' runs beside it, the bench took 264.5 s at typical
+on the tree of 97fdd0d: the swallow run 34 s, div4 and ref4 9 s, and the whole divider about 110 s
+at each rate. Three cuts, on the same schematic:
+
+- The whole-divider decks release RSTN at 0.1 ns, before the first REF edge at 0.6 ns, so the
+  prescaler starts about 3.9 ns earlier. Three plain FB counts end before the delay window, and
+  the run stops one REF period after the window, when the FB edge whose count ended after it has
+  moved by the whole window. The 7.75 GHz run is 29.6 ns long against 37.3.
+- The 7.50 GHz run counts its three plain periods and stops (20.9 ns). The latency window runs at
+  7.75 GHz alone, since the two rates read within 0.1 ps of each other; `divider.latency` still
+  runs the window at either rate for the model and the settling run.
+- Every deck runs KLU, as the loop decks do.
+
+| figure (bench divider, schematic, tree of 8371837) | typical | slow | fast |
+|---|---|---|---|
+| ratio31, ratio30 | 31, 30 | 31, 30 | 31, 30 |
+| fb_latency_ps (7.75 GHz) | 491.9 | 686.1 | 374.9 |
+| restart_latency_ps, 7.75 / 7.50 GHz | 2521 / 2478 | 2952 / 2919 | 2288 / 2241 |
+| window_count_slips | 0 | 0 | 0 |
+| cpu_s | 146.9 | 146.9 | 172.1 |
+
+The restart latency moved by 29 ps at typical, because REF now meets the input sine at another
+phase; it moves by up to one input cycle with that phase (above). The swallow run (31 s) is now the
+largest. Fast meets the 3 minutes by 8 s only, on a machine with five workers' runs; the same
+bench of 97fdd0d took 264.5 s at typical under the same load.
+
 ## Open
 
 - The MC timing margin at slow is below about 60 ps of presc45 decision movement. A better fix lies in
