@@ -145,11 +145,12 @@ one from vdd − 0.25 V with EN high. The leakage deck has no shunt on the force
 The loop-drive run repeats the balance probe with REF from a kit `buf_4` behind 50 ohm, loaded by ref4,
 a NAND input for the spd and 20 fF, and FB through 200 ohm with a 40 ps tanh edge and 20 fF, and takes
 the offset between the REF and FB pins. The threshold-charge run drives fll_cp (bench IB, lpf on VCTRL
-at 0.6 V) from pfd_dz with the product's 3 fF on UP and DN. After 30 idle cycles (the pump's idle
-current settles for about 100 ns after power-up) it steps the error on each side in 3 ps steps from 12
-ps inside the offset sweep's DZ_h to 6 ps beyond it, with 20 idle cycles after each step, and
-integrates the current into the filter over each REF cycle, less the two cycles before it. The bench
-fails if the smallest step already pulses. Its resolution is about 0.5 fC, so a runt of a few ps would
+at 0.6 V) from pfd_dz with the product's 3 fF on UP and DN. After 85 idle cycles (the pump's idle
+current settles for about 100 ns after power-up, and the voltage across R1 for longer) it steps the
+error on each side in 3 ps steps from 9 ps inside the offset sweep's DZ_h to 3 ps beyond it, and
+integrates the current into the filter over each REF cycle, less the two cycles before it. The two
+steps 6 ps or more inside DZ_h are followed by 3 idle cycles, the others by 20. The bench fails if
+the smallest step already pulses, or if a pulse falls within the kick of the first. Its resolution is about 0.5 fC, so a runt of a few ps would
 give a ratio without meaning. The 20 idle cycles (80 ns) are more than five times the kick's decay
 across R1, about 15 ns, so no pulse falls within the kick of the one before.
 
@@ -158,10 +159,10 @@ pulse's rising edge over 20 REF cycles we integrate the voltage across R1, VCTRL
 over the two cycles before the pulse, times K_vco, over 7.75 GHz. That is where the error lands once the
 pulse's effect is complete; the charge left on C1 changes the frequency, which the next comparisons
 meet. The bench fails if the mean over the last two cycles is still above 5 % of the kick's peak, or
-if another UP or DN pulse rises within the span. K_vco is the slope of the cubic through the vco cell's
-tuning curve at the 7.75 GHz lock point, as the loop model fits it: the band search of the vco bench,
-one run at a time, with cml_buf, presc45 and spd on the tank (12 to 14 points). The HACT margin is
-dz_hact − (dz_h − pulse phase) on each side.
+if another UP or DN pulse rises within the span. K_vco is the slope at the 7.75 GHz lock point of the
+line through two points of the vco bench's tank (cml_buf, presc45 and spd on it) either side of it,
+in the band that one point at the start band's centre places (`benches/lock_point.py`, the lock
+bench's own search). The HACT margin is dz_hact − (dz_h − pulse phase) on each side.
 
 The integral across R1 is R1 times the charge that reaches C1, so the figure should be
 K_vco·R1·Q·C1/(C1+C2)/f_vco. With q_threshold as Q the bench reads 7 to 32 % more than that:
@@ -186,6 +187,47 @@ the held-pulse cell, three runs side by side (139, 141 and 136 s before it), of 
 and threshold-charge runs take about 40 s. Before them it took 95, 95 and 93 s. With the 328-device
 cell it took about 200 s at typical (measured here with `time make bench B=pfd C=typical`). Of the
 95 s, the sweeps take about 70 s, the start-up run 8 s and the pump part 20 s.
+
+## Bench cost
+
+The plan gives the pfd bench 10 CPU minutes a corner; the last clean-clone CI took 1056 to 1076 s.
+On this machine, beside the other helpers' runs, the bench of 97fdd0d took 828 s at typical: the
+threshold-charge run about 430 s (323 REF cycles), the six oscillator points of K_vco 234 s, the
+offset sweep 113 s and every other run together about 50 s. Three cuts, the rows' method kept:
+
+- K_vco comes from two or three points of the lock bench's search (K_vco above) in place of the
+  band search and the model's cubic (six to fourteen points).
+- The threshold-charge run steps from 9 ps inside DZ_h to 3 ps beyond it, and only the steps that
+  can pulse carry 20 idle cycles: 227 REF cycles at typical. A first cut started the steps after
+  30 idle cycles and failed at typical: the voltage across R1 was still falling by 4 % of the kick's
+  peak a cycle when the first pulse came (cycle 38), so the kick's tail read 7.7 % of its peak
+  against the 5 % check. The steps now start after 85 idle cycles, so that the first step that can
+  pulse comes at cycle 93, as it did with the whole grid.
+- The offset sweep runs ±48 ps through DZ_h (the rows stop at 40) and 128 to 312 ps through DZ_f,
+  90 cycles against 104, and every deck runs KLU, as the loop decks do.
+
+K_vco from the line reads 7 to 13 % below the cubic's slope (−429 against −461 MHz/V at typical,
+−397 against −450 at slow, −385 against −441 at fast), and the pulse phases and HACT margins follow it
+by the same ratio (9.59 / 11.15 ps against 10.31 / 12.06 at typical, 5.54 / 7.26 against 6.35 / 8.30
+at fast). The line is the direct reading near the lock point; the cubic spans the whole band.
+
+| figure (bench pfd, schematic, tree of 8371837) | typical | slow | fast |
+|---|---|---|---|
+| dz_h_up_ps / dz_h_dn_ps | 24 / 24 | 36 / 36 | 18 / 15 |
+| dz_hact_up_ps / dz_hact_dn_ps | 24 / 24 | 36 / 36 | 18 / 15 |
+| dz_f_up_ps / dz_f_dn_ps | 216 / 224 | 288 / 296 | 168 / 168 |
+| dz_flag_up_ps / dz_flag_dn_ps | 200 / 200 | 264 / 272 | 160 / 152 |
+| flags_left_after_clear, pulses_before_fb, first_compare_errors | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| preset_error_mv | 2.52 | 2.76 | 3.85 |
+| leak_125c_na | 0.234 | 0.207 | 0.268 |
+| q_threshold_up_ratio / q_threshold_dn_ratio | 0.649 / 0.750 | 0.591 / 0.694 | 0.794 / 0.757 |
+| kvco_7g75_mhz_per_v / vctrl_7g75_v | −429.0 / 0.621 | −397.4 / 0.479 | −385.2 / 0.598 |
+| hact_margin_up_ps / hact_margin_dn_ps | 9.59 / 11.15 | 13.42 / 13.81 | 5.54 / 7.26 |
+| cpu_s | 462.9 | 540.1 | 535.6 |
+
+At typical the threshold-charge run took 268 s, the offset sweep 79 s, the two oscillator points
+71 s and the rest 43 s; at slow 293, 84 and 116 s (three points). Every row is met at every corner,
+slow and fast on `signoff sim` of the same tree.
 
 ## Failures
 
