@@ -7,18 +7,22 @@ buffer input.
 
 ## How the bench finds the equilibrium
 
-1. The oscillator alone (the oscillator bench's deck, 2.5 ns runs) gives the band, from the ends of
-   the control window, and a quadratic of f(VCTRL) from three points near 7.75 GHz.
-2. One phase sweep on the whole loop, at the VCTRL where the loop should reach 7.75 GHz (the loop
-   runs about 30 MHz below the oscillator alone). REF moves later by a sixth of a period each cycle,
-   with the step corrected for the expected frequency error. The stable zero of the pump charge
-   against the REF phase is the equilibrium. The pumps stay off until 2.6 ns, so the same run gives
-   the start-up dip of VCTRL and the free oscillator's phase for placing REF.
-3. Two runs locked 3 ps either side of that equilibrium, side by side, two cycles each, measure the
-   frequency as the judged runs will see it; their mean sets the final VCTRL through the
-   oscillator's slope. Each gives one point of the S-curve from its second cycle (the first carries
-   the enable's tail), and the equilibrium moves to the zero of the line through the two.
-4. Two judged runs side by side, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
+1. The oscillator alone (the oscillator bench's deck and `vco.point`, one REF cycle a point) gives
+   the band and a line of f(VCTRL) near 7.75 GHz (`benches/lock_point.py`). One point at the start
+   band's centre places the band by the plan's 125 MHz step, and two points of that band either
+   side of the target give the line. The band must hold the target 0.1 V inside the control
+   window, or the next band is tried; a target outside the pair gets a third point.
+2. One phase sweep on the whole loop, at the VCTRL where the loop should reach 7.75 GHz. REF moves
+   later by a fifth of a period each cycle, with the step corrected for the expected frequency
+   error. The stable zero of the pump charge against the REF phase is the equilibrium. The pumps
+   stay off until 2.6 ns, so the same run gives the start-up dip of VCTRL and the free oscillator's
+   phase for placing REF.
+3. One calibration run places E2 3 ps after that equilibrium, reads the cycle from E3 at +3 ps,
+   then moves REF 6 ps earlier from E4 and reads the cycle from E4 at -3 ps. Its frequency over
+   those two cycles sets the final VCTRL through the oscillator's slope, the zero of the line
+   through the two S-curve points moves the equilibrium, and E2's miss of its aim is taken out of
+   the judged runs' placement. The cycle E2 to E3 carries the enable's tail and is not read.
+4. Two judged runs, one after the other, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
    that equilibrium. Counts come from the oscillator's interpolated phase at each REF and FB edge.
 5. The runs then find their own equilibrium. Each gives one point of the S-curve: the mean phase
    error at the edges that start its last nine cycles, and the mean charge a cycle that those
@@ -144,6 +148,55 @@ either side of its zero gives 0.078, 0.093 and 0.092 fC/ps at typical, slow and 
 locked 0.132, 0.141 and 0.147 (read again from the recorded sweeps), no better than the sine. Not
 yet run: a sweep of five points (4 ns, about 40 s at fast). The row `lock_cpu` stays in the pending
 list until fast is under.
+
+### One run at a time
+
+Since every bench runs its ngspice runs one after another, the bench's CPU is its wall time. Since
+cad0daa the oscillator's points run the product's tank for a whole REF cycle at 35 to 60 CPU s each,
+and the band search took 6 to 11 of them. The clean-clone CI then took 2565 to 3296 CPU s for the
+bench, on a machine running 17 to 20 runs at once. Three cuts, the rows and their method kept:
+
+- The oscillator gives only the band and a line through two points either side of 7.75 GHz
+  (step 1 above): 2 points at typical, 3 at slow and fast, against 6 to 11.
+- The sweep has five points (27.4 ns against 31.4).
+- One calibration run (22.1 ns) replaces the two locked runs (14.1 ns each). A first cut read the
+  -3 ps cycle right after REF moved (E4 to E5, 18.1 ns, tree of 42259b0). At typical it read
+  +0.073 fC at -0.26 ps from the judged runs' own zero, 0.1 fC above their line, while the cycle
+  before it sat 5.6 ps after the zero: a cycle's charge carries about a sixth of the previous
+  sample's error. The zero moved 1.03 ps early, and the judged runs started at +1.83 and -4.17 ps.
+  The -3 ps cycle is now the one after (E5 to E6).
+
+| run (bench lock, schematic) | typical (42259b0) | slow (8371837) | fast (8371837) |
+|---|---|---|---|
+| oscillator points | 2, 71 s | 3, about 136 s | 3, about 139 s |
+| sweep, 27.4 ns | 355 s, 11164 steps | 376 s, 11127 steps | 392 s, 11157 steps |
+| calibration | 18.1 ns, 260 s, 7413 steps | 22.2 ns, 312 s, 9013 steps | 22.1 ns, 320 s, 9011 steps |
+| judged runs, 46.1 ns each | 562 and 527 s, 18710 and 18724 steps | 574 and 544 s, 18688 and 18685 steps | 821 and 739 s, 18678 and 18698 steps |
+| cpu_s | 1793 | 1942 | 2411 |
+| ms an accepted step (judged runs) | 29.1 | 29.9 | 41.7 |
+
+Every row is met at every corner. The judged runs' own zero lies 1.03 ps from the aim at typical
+with the first calibration cut, and 0.26 ps (slow) and 0.44 ps (fast) with the second, against 0.07
+to 0.38 ps with the two locked runs:
+
+| figure | typical (42259b0) | slow (8371837) | fast (8371837) |
+|---|---|---|---|
+| count_err, sign_ok | 0, 1 | 0, 1 | 0, 1 |
+| power_mw | 28.93 | 29.86 | 30.86 |
+| static_phase_ps | 53.34 | 126.63 | 53.78 |
+| start_plus_ps / start_minus_ps | +1.83 / -4.17 | +2.78 / -3.25 | +2.49 / -3.46 |
+| correction_plus_fc / correction_minus_fc | +1.37 / -3.54 | +2.44 / -2.77 | +2.30 / -3.30 |
+| equilibrium_miss_ps | 1.03 | 0.26 | 0.44 |
+| band, vctrl_lock (V) | 2, 0.620 | 0, 0.478 | 5, 0.597 |
+
+The steps cost 29 ms at typical and slow and 42 ms at fast in these runs, against 19 and 22 to
+24.5 ms in the runs of 58ef814, with five workers' runs on the machine. The bench of 97fdd0d ran
+about 61600 accepted steps on the whole loop (sweep 12790, locked runs about 5700 each, judged runs
+18700 each) and 6 to 11 oscillator points; these run about 57500 steps and 2 or 3 points. The judged
+runs alone take 1090 s at typical and 1560 s at fast at these step costs, so the bench cannot meet
+25 CPU minutes on this machine as it is loaded now. At the 19 ms a step of 58ef814 the same runs
+come to about 1150 s at typical. The typical run was not repeated with the
+second calibration cut.
 
 ## Results
 
