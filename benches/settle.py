@@ -530,6 +530,26 @@ def after_handover(series, start):
 REQUIRED = ("handover", "dzsel", "win_held", "gm_back", "end")
 
 
+def response_figures(read, origin):
+    """The step response's reading and its tail fit as printed figures, times from origin."""
+    fit = read["fit"]
+    return {
+        "settle_us": (origin + read["settle_band"]) * 1e6,
+        "settle_5pct_us": read["settle_5pct"] * 1e6,
+        "overshoot_pct": read["overshoot_pct"],
+        "step_ps": read["step"] * 1e12,
+        "final_ps": read["final"] * 1e12,
+        "peak_us": read["peak_time"] * 1e6,
+        "tail_tau_us": fit.tau * 1e6,
+        "tail_from_us": (fit.start - origin) * 1e6,
+        "tail_residual_ps": fit.residual * 1e12,
+        "tail_floor_ps": fit.floor * 1e12,
+        "tail_resolved": int(fit.resolved),
+        "tail_free_tau_us": fit.free_tau * 1e6,
+        "tail_tau_missed": int(fit.tau_missed),
+    }
+
+
 def settle_figures(series, data, moments, tau, settings=ACQUIRE):
     """The hand-over's response, read on its tail fit (tau: the linear loop's slow time
     constant), and the helper's pulses after the g_m return."""
@@ -569,23 +589,10 @@ def settle_figures(series, data, moments, tau, settings=ACQUIRE):
     # tail_tau_missed says so; the comparison with the model takes only an accepted fit
     read = measure.response(after, phase, after[0], tau, band=s["band_ps"] * 1e-12,
                             resolution=RESOLUTION, restart=moments["gm_back"], judge_tau=False)
-    fit = read["fit"]
     helper_pulses = sum(pulses(t, data[v], vdd / 2, moments["gm_back"])
                         for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
     figures = {
-        "settle_us": (after[0] + read["settle_band"]) * 1e6,
-        "settle_5pct_us": read["settle_5pct"] * 1e6,
-        "overshoot_pct": read["overshoot_pct"],
-        "step_ps": read["step"] * 1e12,
-        "final_ps": read["final"] * 1e12,
-        "peak_us": read["peak_time"] * 1e6,
-        "tail_tau_us": fit.tau * 1e6,
-        "tail_from_us": (fit.start - after[0]) * 1e6,
-        "tail_residual_ps": fit.residual * 1e12,
-        "tail_floor_ps": fit.floor * 1e12,
-        "tail_resolved": int(fit.resolved),
-        "tail_free_tau_us": fit.free_tau * 1e6,
-        "tail_tau_missed": int(fit.tau_missed),
+        **response_figures(read, after[0]),
         "handover_us": moments["handover"] * 1e6,
         "dzsel_us": moments["dzsel"] * 1e6,
         "gm_back_us": moments["gm_back"] * 1e6,
@@ -615,25 +622,12 @@ def lock_figures(series, data, tau, settings=SETTLE):
         raise BenchError(f"{edges.size} REF edges in the run, {s['count_cycles']} counted and more needed")
     read = measure.response(edges, phase, edges[0], tau, band=s["band_ps"] * 1e-12, resolution=RESOLUTION,
                             judge_tau=False)
-    fit = read["fit"]
     counted_from = edges[-s["count_cycles"]] - T_REF / 2
     last, whole = (sum(pulses(t, data[v], vdd / 2, start) for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
                    for start in (counted_from, PFD_EN_RISE[1]))
     return {
-        "settle_us": (edges[0] + read["settle_band"]) * 1e6,
-        "settle_5pct_us": read["settle_5pct"] * 1e6,
-        "overshoot_pct": read["overshoot_pct"],
+        **response_figures(read, edges[0]),
         "start_ps": float(phase[0]) * 1e12,
-        "step_ps": read["step"] * 1e12,
-        "final_ps": read["final"] * 1e12,
-        "peak_us": read["peak_time"] * 1e6,
-        "tail_tau_us": fit.tau * 1e6,
-        "tail_from_us": (fit.start - edges[0]) * 1e6,
-        "tail_residual_ps": fit.residual * 1e12,
-        "tail_floor_ps": fit.floor * 1e12,
-        "tail_resolved": int(fit.resolved),
-        "tail_free_tau_us": fit.free_tau * 1e6,
-        "tail_tau_missed": int(fit.tau_missed),
         "helper_pulses": last,
         "helper_pulses_run": whole,
         "counted_cycles": int(np.count_nonzero(edges >= counted_from)),

@@ -365,18 +365,8 @@ def curve(results, band):
 
 # FOR THE LOOP MODEL, THE SETTLING RUN AND THE LOCK BENCH
 
-def oscillators(header, netlist, folder, targets):
-    """Tuning curve and tank amplitude of the band that holds each target with the most room:
-    both window ends, found by choose_bands, and POINTS - 2 control voltages between them. Each
-    target's entry also lists every point measured on the way, (band, vctrl, f)."""
-    low, high = window(header)
-    chosen, results = band_points(header, netlist, folder, targets)
-    inner = [float(v) for v in np.linspace(low, high, POINTS)[1:-1]]
-    tasks = [(band, v) for band in sorted(set(chosen.values())) for v in inner
-             if not any(b == band and abs(v - u) < 1e-6 for b, u in results)]
-    for task in tasks:
-        result = point(header, netlist, folder, *task)
-        results[(result["band"], result["vctrl_set"])] = result
+def curves(chosen, results):
+    """Each target's band curve and tank amplitude from the points measured, and every point."""
     found = {}
     for target, band in chosen.items():
         vctrl, f = curve(results, band)
@@ -392,6 +382,21 @@ def oscillators(header, netlist, folder, targets):
             "points": [(r["band"], r["vctrl"], r["f_hz"]) for r in results.values()],
         }
     return found
+
+
+def oscillators(header, netlist, folder, targets):
+    """Tuning curve and tank amplitude of the band that holds each target with the most room:
+    both window ends, found by choose_bands, and POINTS - 2 control voltages between them. Each
+    target's entry also lists every point measured on the way, (band, vctrl, f)."""
+    low, high = window(header)
+    chosen, results = band_points(header, netlist, folder, targets)
+    inner = [float(v) for v in np.linspace(low, high, POINTS)[1:-1]]
+    tasks = [(band, v) for band in sorted(set(chosen.values())) for v in inner
+             if not any(b == band and abs(v - u) < 1e-6 for b, u in results)]
+    for task in tasks:
+        result = point(header, netlist, folder, *task)
+        results[(result["band"], result["vctrl_set"])] = result
+    return curves(chosen, results)
 
 
 LOCK_SPAN = 0.15            # V between the two points about the first target's lock point
@@ -440,21 +445,7 @@ def lock_curves(header, netlist, folder, targets):
     for v in lock_points(rows_of(results, band), targets[0], low, high):
         result = point(header, netlist, folder, band, v)
         results[(result["band"], result["vctrl_set"])] = result
-    found = {}
-    for target, band in chosen.items():
-        vctrl, f = curve(results, band)
-        if not f.min() <= target <= f.max():
-            raise BenchError(f"{target / 1e9:.3f} GHz lies in no band (nearest band {band})")
-        rows = rows_of(results, band)
-        found[target] = {
-            "band": band,
-            "vctrl": vctrl,
-            "frequency": f,
-            "amplitude": np.array([r["amplitude_v"] / 2 for r in rows]),
-            "rtank": TANK_RESISTANCE,
-            "points": [(r["band"], r["vctrl"], r["f_hz"]) for r in results.values()],
-        }
-    return found
+    return curves(chosen, results)
 
 
 def oscillator(header, netlist, folder, target_hz):
