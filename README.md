@@ -57,7 +57,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 
 Jitter, reference spur, relock, the gated output's shortest pulse, the noise budget and the logic's
 flow are not built yet. The control logic runs inside the loop model, and bench `logic` passes its
-seven cases there on made-up tuning curves, and bench `model` runs the cold start with it on the
+ten cases there on made-up tuning curves, and bench `model` runs the cold start with it on the
 curves measured at each corner. The model meets the transistors' overshoot through the settling run at slow and misses its settling
 time there by 4 points; at typical and fast the transistor tail's tau misses the slow pole, so the
 agreement is not read. The settling run takes 45 to 47 CPU minutes a corner against 40, the lock
