@@ -17,7 +17,9 @@ T_REF = product.T_REF
 
 
 SETTLE = {
-    "loop": 1.5e-6,           # from the first REF edge to the end of the run
+    # 1.5 us left the free tail fit only 2.2 slow taus at typical, and its tau missed the pole's
+    # bound at typical and fast; 2.0 us reads it at every corner
+    "loop": 2.0e-6,           # from the first REF edge to the end of the run
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
     "tmax": 200e-12,

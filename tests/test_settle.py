@@ -263,7 +263,7 @@ def test_settle_deck_starts_locked_with_the_step(corner):
     # carrier on before one plain transient of the loop's length, no sequence
     gate = lines.index("alter v.xpipwake.xvco.vgate dc = 1")
     tran = next(i for i, x in enumerate(lines) if x.startswith("tran "))
-    assert gate < tran and float(lines[tran].split()[2]) == pytest.approx(1.025e-9 + 1.5e-6 + 2e-9, rel=1e-5)
+    assert gate < tran and float(lines[tran].split()[2]) == pytest.approx(1.025e-9 + 2.0e-6 + 2e-9, rel=1e-5)
     assert not any("stop when" in x or "resume" in x for x in lines)
     assert ".option method=trap trtol=3" in lines
     # the crossings 0.2 of a period late against the rest
