@@ -106,7 +106,7 @@ at 2 ns, once the first FB edge has passed.
 
 ## The run
 
-There is no sequence: one transient of 1.5 us of loop from the first REF edge, with no hand-over,
+There is no sequence: one transient of 2.0 us of loop from the first REF edge, with no hand-over,
 no WIN hold and no g_m return. FLAG setting after its clear means the loop left lock, and fails the
 bench.
 
@@ -172,45 +172,46 @@ and `python3 benches/corner.py plot settle TABLE.csv PNG TITLE` draws them.
 ## Results
 
 Schematic, behavioural oscillator and divider fitted at the corner, every other block in
-transistors; the model fitted by the same block runs. `signoff sim signoff/pipwake.toml settle
---corner CORNER` at 4b523de (the CSV's columns changed at 8c708e2), the three corners side by side with two to
-four other runs on the machine.
+transistors; the model fitted by the same block runs. The run lasts 2.0 us. `signoff sim
+signoff/pipwake.toml settle --corner CORNER` on the tree of af7eb90 with the run lengthened to
+2.0 us (the change committed as 49d4845), the three corners side by side with one or two other runs
+on the machine.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| band, lock voltage, K_vco | 2, 0.622 V, -423 MHz/V | 0, 0.479 V, -400 MHz/V | 5, 0.598 V, -384 MHz/V |
-| slow pole of the fitted linear loop | 0.417 us | 0.569 us | 0.299 us |
-| sampler's rest: estimate / found | -55.0 / -56.5 ps | -1.0 / -3.2 ps | -53.1 / -54.1 ps |
-| step (transistors; the model matched to it) | -26.8 ps | -28.9 ps | -27.0 ps |
-| settle_us (rows lock_settle, lock_settle_typical; at most 5) | 0.497 | 0.389 | 0.454 |
+| slow pole of the fitted linear loop | 0.419 us | 0.567 us | 0.300 us |
+| settle_us (rows lock_settle, lock_settle_typical; at most 5) | 0.498 | 0.364 | 0.470 |
 | helper_pulses, last 100 REF cycles (row settle_helper_quiet) | 0 | 0 | 0 |
-| helper pulses over the whole run | 0 | 0 | 0 |
-| transistors: to 5 %, overshoot | 0.653 us, 11.3 % | 0.648 us, 11.6 % | 0.576 us, 11.6 % |
-| model: to 5 %, overshoot | 0.699 us, 11.3 % | 0.492 us, 11.1 % | 0.736 us, 14.4 % |
-| transistor tail: free tau against the slow pole | 0.565 us, missed (+36 %) | 0.614 us, accepted | 0.478 us, missed (+60 %) |
-| model tail tau | 0.417 us, accepted | 0.594 us, accepted | 0.299 us, accepted |
-| agree_settle, agree_overshoot (at most 20 %) | not printed (tail missed); 7.0 % and 0.2 % at the pole's tau | 24.0 %, 4.7 % | not printed (tail missed); 27.7 % and 24.4 % at the pole's tau |
-| accepted steps a microsecond | 46.0 k | 47.1 k | 47.6 k |
-| cpu_s | 2681 | 2701 | 2835 |
+| transistors: to 5 %, overshoot | 0.653 us, 11.1 % | 0.562 us, 11.1 % | 0.588 us, 12.2 % |
+| model: to 5 %, overshoot | 0.692 us, 11.1 % | 0.501 us, 11.0 % | 0.734 us, 14.4 % |
+| transistor tail: free tau against the slow pole | 0.421 us, accepted | 0.481 us, accepted | 0.369 us, accepted (+23 %) |
+| agree_settle (at most 20 %) | 6.0 % | 10.9 % | **24.8 %** |
+| agree_overshoot (at most 20 %) | 0.2 % | 0.9 % | 18.1 % |
+| cpu_s | 3235 | 3204 | 3464 |
 
-`doc/plots/settle.png` draws the typical run and the model beside it. The start lands where the
-plan puts it: the sampler's rest from the sampler bench, moved by the
-sampling instant, lies within 2.2 ps of the rest the loop finds, and the steps are 0.21 to 0.22
-T_vco. VCTRL ends within 0.05 mV of where it started, and the helper never pumped.
+The rows lock_settle, settle_helper_quiet and agree_overshoot hold at every corner, and
+agree_settle at typical and slow. At fast the model rings more than the transistors (14.4 against
+12.2 % overshoot) and reaches 5 % 25 % later, so agree_settle misses there (pending). The model's
+slow pole at fast (0.300 us) is also faster than the transistor tail (0.369 us), which points to a
+model loop gain below the transistors' at fast: a lower gain puts the crossover nearer the
+filter's zero, with less phase margin and a faster slow pole. The same sign showed in the
+acquisition at fast (the model settles 23 % late, pending `acquire_model_fast`). The fast corner's
+K_vco from the three oscillator points about the lock and its K_ss at 8 REF delays are the first
+suspects; neither was checked against the whole transistor loop's gain in this landing.
 
-The rows lock_settle and settle_helper_quiet hold at every corner. The agreement rows do not:
+### Attempts at the agreement rows
 
-- At typical and fast the transistor tail above the floor decays more slowly than the fitted
-  linear loop's slow pole (free tau 0.565 against 0.417 us, 0.478 against 0.299 us), so the rows
-  are withheld. The tail is about 1 ps high and the run's floor 0.1 ps, and a slow wander of VCTRL
-  within the deck's charge tolerance (noted at the acquisition) would read as such a tail; a slower
-  real pole in the transistor loop than in the model would too. Read at the pole's tau, typical
-  agrees within 7 %, fast does not (the model rings more: 14.4 against 11.6 %).
-- At slow both tails are accepted; the model reaches 5 % 24 % sooner, with the same overshoot.
+1. The hand-over run (history below): four attempts, met at typical and fast, never read at slow.
+2. The preset step with 1.5 us of loop (signoff sim of each corner at 4b523de): the
+   transistor tail's free tau missed its bound at typical (0.565 against 0.417 us) and fast (0.478
+   against 0.299 us), so the rows were withheld there, and slow missed agree_settle (24.0 %). The
+   tail fit then covered only 2.2 slow taus at typical, and the review's trials (R36) show a free
+   tau that often misses its bound on so short a tail with the record's 0.05 to 0.1 ps wander.
+3. The same step with 2.0 us of loop (above): every tail accepted, both rows met at typical and
+   slow, agree_overshoot met at fast, agree_settle at fast missed by 4.8 points.
 
-No attempt at the agreement rows was made in this landing: each run costs about 45 CPU minutes a
-corner and the runs above ended at the landing's deadline. The rows stay pending with these
-figures.
+The 1.5 us runs gave, at typical / slow / fast: settle_us 0.497 / 0.389 /
+0.454 us, 2681 / 2701 / 2835 CPU s, the helper quiet over the whole run.
 
 ### Tolerances
 
@@ -233,13 +234,13 @@ which only a misplaced FB or REF edge can do, so the helper's guard cannot be ju
 
 ### Cost
 
-The three runs above took 2681, 2701 and 2835 CPU s (45 to 47 CPU minutes) against the plan's 40
-a corner, run side by side with two to four other runs on the 8 cores: about 7 minutes of block
-runs (three oscillator points of about 40 s each, the divider's latency, the sampler at 8 REF
-delays, the filter and the track window) and 1.5 us of loop at about 46 k steps a microsecond.
-Alone, a copy of the typical deck ran 0.25 us in 325 CPU s (21.7 CPU minutes a microsecond), so
-the run alone is about 40 minutes. The looser settings above would have saved 11 to 25 % of the
-loop, and none holds the sampled phase. The run stays over its budget (pending `settle_cpu`).
+The 2.0 us runs took 3235, 3204 and 3464 CPU s (54 to 58 CPU minutes) against the plan's 40 a
+corner: about 8 minutes of block runs (three oscillator points of about 40 s each, the divider's
+latency, the sampler at 8 REF delays, the filter and the track window) and 2.0 us of loop at about
+46 k steps a microsecond. Alone, a copy of the typical deck ran 0.25 us in 325 CPU s (21.7 CPU
+minutes a microsecond). The looser settings above would have saved 11 to 25 % of the loop, and
+none holds the sampled phase. The extra 0.5 us costs about 11 CPU minutes a corner and buys the
+agreement rows at typical and slow. The run stays over its budget (pending `settle_cpu`).
 
 ## History: the settling run from the hand-over
 
@@ -603,9 +604,6 @@ The settling run from the hand-over:
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
   difference to the helper (helper-only scratch runs with 40 %), but the behavioural divider could
   copy the measured duty.
-- The agreement rows: the transistor tail at typical and fast decays more slowly than the linear
-  loop's slow pole, and the model reaches 5 % 24 % sooner at slow. Whether the long transistor
-  tail is the deck's VCTRL wander or a real slower pole (the loaded filter's fit, K_ss at 8 REF
-  delays) is not yet known; a longer run at one corner, or the filter's branch fitted with the
-  sampler on, would tell.
-- The run takes 45 to 47 CPU minutes a corner against 40.
+- The agreement in settling time at fast: the model rings more than the transistors, which
+  points to its loop gain at fast (K_vco from three points, K_ss at 8 REF delays).
+- The run takes 54 to 58 CPU minutes a corner against 40.
