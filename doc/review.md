@@ -33,3 +33,14 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R26 budgets that could not hold | the speed note's table from one CI run; pending `ci_wall`, `settle_cpu`, `lock_cpu`, `model_cpu` | recorded |
 | R27 a start at the sampler's rest hides the hand-over; HACT's margin at fast | bench `settle` from the helper's state; bench `pfd` rows `hact_margin_up`, `hact_margin_dn` | built; margins 10.4 / 12.1, 15.2 / 15.6, 6.4 / 8.3 ps (typical, slow, fast; pfd note) |
 | R28 the oscillator bench's curve is not the product's | bench `vco` on `pipwake.spice` less the blocks off the tank (bias cell, spd on a running REF, the divider dividing, cml_buf, the wire estimates, the product's filter on VCTRL), one REF cycle a point; bench `lock`'s `loop_offset_mhz` | the loop runs 0.20 MHz above the bench's curve at typical (lock bench at 5f397e8, against 35.9 MHz below before); lock not run at slow or fast; band rows met at every corner on the new curve; the bench takes 253 to 418 CPU s a corner against 240 (vco note) |
+| R29 band search keeps a band that is not the nearest | unit testbench and bench `logic` (beyond_midpoint_62, beyond_midpoint_66) | fixed: a count at the midpoint goes to the slower half; both cases keep the nearer band (logic note) |
+| R30 neither logic bench fails on OUT_EN or PRESC_EN | `tests/test_logic.py` with the two planted edits; bench `logic` | fixed: 11 and 13 of 14 unit cases fail with the edits |
+| R31 STATUS.lor reads 1 after reset | reset test (`reset_status_errors`) | fixed: 0 of 8 resets |
+| R32 bench logic runs two cases twice | bench `logic` (`cpu_s`) | fixed: the cold starts are judged on the heads of the rate-change and slip cases |
+| R33 CI's schedule and oversubscription | `.ci/run` (wall, CPU minutes, most ngspice at once); `doc/speed.md` | every bench runs one ngspice at a time; the locked rows start the settling, lock and model runs first |
+| R34 settling run from the hand-over too long, unread at slow | bench `settle` | the run starts from preset codes in lock with a 0.2 T_vco step; the hand-over stays in `make acquire`; the worst hand-over start is not yet run |
+| R35 no circuit fault on a model row | the sscp fault on `bandwidth_max_slow` | built: bw_mhz 7.5 MHz at slow on the patched copy (model note) |
+| R36 settling run too short to read the agreement | bench `settle` | the run lasts 2.0 us, since at 1.5 us the transistor tail's tau missed at typical and fast; rows met at typical and slow, agree_settle missed at fast (pending) |
+| R37 the fault phase reruns bench model at every corner | the sscp fault at slow alone | built |
+| R38 budgets below the measured CPU | each bench's `cpu_s`; `doc/speed.md` | pfd, divider, vco and sampler within budget; settle, lock and model over theirs (pending) |
+| R39 hand-over time-out too short, no WIN in the model | unit testbench (win_hold_100, handover_timeout); bench `logic` (win_hold); bench `model` | fixed: time-out is the WIN hold plus 116 cycles (logic note); WIN in the model; cold start met at every corner with it |

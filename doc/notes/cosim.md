@@ -205,7 +205,12 @@ and the rows bandwidth_min, bandwidth_max, peaking and cold_start were met.
 
 `cold_lock_us` is 12.76 µs at typical against 13.00 µs without WIN on the tree of 9cb3858. At
 7.75 GHz the hand-over starts 48 ps from the sampler's rest (`helper_offset`), and WIN holds the
-boosted g_m for 20 cycles longer than FLAG alone did. Slow and fast have not been rerun with WIN.
+boosted g_m for 20 cycles longer than FLAG alone did.
+
+Slow and fast with WIN, after bench model's cut (`signoff sim signoff/pipwake.toml model --corner
+CORNER` on the tree of 90581ab, the two corners side by side beside other runs): `cold_lock_us` is
+13.06 µs at slow (13.06 at 7.50 GHz, 11.15 at 7.75 GHz) and 12.44 µs at fast (12.44 and 11.35), in
+1087 and 1101 CPU s. Bandwidth and peaking there are those of the model note.
 The hand-over's worst pull-in, from the helper's balance nearest the sampler's unstable zero, is a
 start of `make acquire` (R39) and is not read here.
 
