@@ -111,9 +111,11 @@ loop decks, or the host, do.
 
 ### Attempts at CI's budget
 
-1. Bench step went, and its comparison is read on the settling run (issue of the settling run):
+1. Bench step went, and its comparison is read on the settling run:
    615.0 CPU minutes and 5632 s of wall (ae846fd) fell to 357.9 minutes and 3307 s (e8a9199).
-2. The two longest benches, settle and lock, are listed first, so they start at once (e8a9199).
+2. The two longest benches, settle and lock, were listed first in `signoff/pipwake.toml` (e8a9199).
+   That does not start them first: signoff starts its runs in the order of the locked rows, which
+   since this landing put the settling, lock and model rows first.
 3. The planted sscp fault is judged by the sampler bench's row sampler_gain instead of bench model's
    bandwidth_max: three sampler runs (475 CPU s at typical by hand on a patched copy, K_ss 1.126
    uA/rad against the row's 0.87) instead of three model runs (1853 to 2046 CPU s each in the CI of
