@@ -28,40 +28,41 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 
 | figure | limit | value | run | from |
 |---|---|---|---|---|
-| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 56.8 MHz (slow), 128.1 (typical), 119.5 (fast) | bench `vco` with the product's loads on the tank, signoff sim on the tree of 3aa4541; see `doc/notes/vco.md` | schematic |
+| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 56.8 MHz (slow), 128.1 (typical), 119.5 (fast) | bench `vco` with the product's loads on the tank, CI run of 49d4845; see `doc/notes/vco.md` | schematic |
 | 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 77.7 MHz (slow), 138.1 (typical), 130.0 (fast) | the same runs | schematic |
 | prescaler divides by 4 at 9 GHz | 4 within 0.001 | 3.99995 | bench `presc`, slow (125 C) | schematic |
 | prescaler divides by 5 at 9 GHz | 5 within 0.001 | 4.99997; 4.99994 worst of 8 mismatch samples | bench `presc`, slow (125 C) | schematic |
-| power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of e8a9199) | schematic |
-| oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run) | schematic |
-| correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run) | schematic |
-| static phase error, REF edge to the sampled crossing, before trim | reported | 53.3 ps | bench `lock`, typical (CI run of e8a9199) | schematic |
-| closed-loop bandwidth, both rates | 2 to 5 MHz | 2.76 / 3.32 MHz (typical, 7.50 / 7.75 GHz), 4.57 / 4.29 (slow), 2.46 / 2.71 (fast) | bench `model`, `signoff sim` on the tree of 3aa4541, one corner at a time; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
+| power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of 49d4845) | schematic |
+| oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run of 49d4845) | schematic |
+| correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run of 49d4845) | schematic |
+| static phase error, REF edge to the sampled crossing, before trim | reported | 53.3 ps | bench `lock`, typical (CI run of 49d4845) | schematic |
+| closed-loop bandwidth, both rates | 2 to 5 MHz | 2.76 / 3.32 MHz (typical, 7.50 / 7.75 GHz), 4.57 / 4.29 (slow), 2.46 / 2.71 (fast) | bench `model`, CI run of 49d4845; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 1.05 / 0.93 dB (typical), 0.83 / 0.78 (slow), 1.36 / 1.31 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
-| cold start from reset (band search, helper, hand-over) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 13.19 us (typical; 12.97 at 7.75 GHz), 12.50 (slow), 12.70 (fast), the model without WIN; 12.76 us at typical with WIN in the model (`make` on d59b0fb, before the bench's cut) | the same runs; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
-| settling to 2 ps of the tail-fitted final value, from preset codes and voltages in lock (g_m 011, helper at DZ_f) with a 0.2 T_vco phase error | at most 5 us | 0.497 us (typical), 0.389 (slow), 0.454 (fast); the helper pump quiet over the whole run at every corner; see `doc/notes/settle.md` | bench `settle`, `signoff sim signoff/pipwake.toml settle --corner CORNER` at 4b523de, the three corners side by side | schematic with behavioural oscillator and dividers |
+| cold start from reset (band search, helper, hand-over with WIN) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 12.98 us (typical; 12.72 at 7.75 GHz), 13.06 (slow), 12.44 (fast) | the same runs; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
+| settling to 2 ps of the tail-fitted final value, from preset codes and voltages in lock (g_m 011, helper at DZ_f) with a 0.2 T_vco phase error, 2.0 us of loop | at most 5 us | 0.490 us (typical), 0.387 (slow), 0.464 (fast); the helper pump quiet over the last 100 REF cycles at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of 49d4845 | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
-| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 24.0 % at slow (0.492 against 0.648 us); not printed at typical and fast, where the transistor tail's tau misses the slow pole (7.0 % and 27.7 % read at the pole's tau); pending | bench `settle`, the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
-| the same, overshoot | at most 20 % apart | 4.7 % at slow (11.1 % model, 11.6 % transistors); not printed at typical and fast (0.2 % and 24.4 % read at the pole's tau); pending | the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
+| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 6.6 % at typical (0.692 against 0.649 us), 8.6 % at slow (0.500 against 0.547 us), 23.7 % at fast (0.734 against 0.594 us), pending | bench `settle`, CI run of 49d4845 | schematic with behavioural oscillator and dividers, against the time-domain model |
+| the same, overshoot | at most 20 % apart | 0.6 % at typical (11.1 % model, 11.1 % transistors), 2.6 % at slow (11.0 % against 11.3 %), 19.5 % at fast (14.4 % against 12.0 %) | the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
-| one held helper pulse from DZ_h: how far inside HACT's threshold the error lands once the pulse's proportional kick is complete, REF ahead / FB ahead | at least 3 ps | 10.4 / 12.1 ps (typical), 15.2 / 15.6 (slow), 6.3 / 8.3 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz | schematic |
+| one held helper pulse from DZ_h: how far inside HACT's threshold the error lands once the pulse's proportional kick is complete, REF ahead / FB ahead | at least 3 ps | 9.6 / 11.2 ps (typical), 13.4 / 13.8 (slow), 5.5 / 7.3 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz from two points about the lock (CI run of 49d4845) | schematic |
 | helper dead zone with DZSEL (DZ_f), REF ahead / FB ahead | 150 to 300 ps | 216 / 224 ps (typical), 288 / 296 (slow), 168 / 168 (fast) | bench `pfd` | schematic |
 | FLAG threshold, REF ahead / FB ahead | 150 to 300 ps | 200 / 200 ps (typical), 264 / 272 (slow), 160 / 152 (fast) | bench `pfd` | schematic |
 | helper pulses or flags between pfd_en rising and the first FB edge | 0 | 0 at every corner | bench `pfd` | schematic |
 | VCTRL against VMID with PRESET high (VMID from the bias cell) | at most 10 mV | 2.5 mV (typical), 2.8 (slow), 3.9 (fast) | bench `pfd` | schematic |
 | helper pump leakage onto VCTRL in standby, 125 C, no shunt | at most 0.5 nA | 0.23 nA (typical models), 0.21 (slow), 0.27 (fast) | bench `pfd` | schematic |
-| divider ratio, ASEL low / high | 30 / 31 | 30 / 31 at every corner | bench `divider` | schematic |
+| divider ratio, ASEL low / high | 30 / 31 | 30 / 31 at every corner | bench `divider` (CI run of 49d4845) | schematic |
 | output buffer swing into 150 fF a side | at least 300 mV | 471 mV (typical), 436 (slow), 502 (fast) | bench `cml_buf` | schematic |
 | bias start-up after a supply ramp | 1 | 1 at every corner | bench `bias` | schematic |
 
 Jitter, reference spur, relock, the gated output's shortest pulse, the noise budget and the logic's
 flow are not built yet. The control logic runs inside the loop model, and bench `logic` passes its
 ten cases there on made-up tuning curves, and bench `model` runs the cold start with it on the
-curves measured at each corner. The model meets the transistors' overshoot through the settling run at slow and misses its settling
-time there by 4 points; at typical and fast the transistor tail's tau misses the slow pole, so the
-agreement is not read. The settling run takes 45 to 47 CPU minutes a corner against 40, the lock
-bench and bench model miss their own budgets, and CI the specification's 30 minutes.
+curves measured at each corner. The model meets the transistors' settling and overshoot through
+the settling run at typical and slow; at fast it rings more and reaches 5 % 24 % later (pending).
+The settling run takes 54 to 57 CPU minutes a corner against 40, the lock bench and bench model
+miss their own budgets, and CI took 4486 s of wall and 407 CPU minutes (CI run of 49d4845) against the aims of 70 minutes and 370 CPU minutes
+and the specification's 30 minutes (`doc/speed.md`).
 `signoff/pending` lists each with its reason.
 
 ## Control logic

@@ -66,7 +66,38 @@ loop, about an hour of CPU a corner (3568 s at fast), and stays out of CI; the s
 results. The helper's 2.0 to 2.5 us before it goes quiet is most of that; the settling note gives
 the cause and four attempts at a shorter acquisition.
 
-## CI
+## CI with one ngspice a bench
+
+`.ci/run` on a fresh clone of 49d4845 with an empty HOME, nothing else running on the 8 cores,
+started at 20:32. Every bench runs its ngspice runs one after another, and signoff starts its runs
+in the order of the locked rows, so the three settling runs, then the lock and model runs, start
+first. CI counts the ngspice processes every 10 s: at most 8 ran at once. Each bench's `cpu_s` in
+that run (the script and its ngspice children), against the plan's budget a corner:
+
+| bench | typical | slow | fast | budget |
+|---|---|---|---|---|
+| settle (2.0 us of loop) | 3220 s | 3237 s | 3417 s | 40 min (2400 s) |
+| lock | 1758 s | 1794 s | 2342 s | 25 min (1500 s) |
+| model | 904 s | 975 s | 1157 s | 15 min (900 s) |
+| pfd | 489 s | 535 s | 533 s | 10 min (600 s) |
+| vco | 204 s | 263 s | 250 s | 8 min (480 s) |
+| sampler | 201 s | 199 s | 201 s | 6 min (360 s) |
+| divider | 145 s | 158 s | 160 s | 3 min (180 s) |
+| logic (once) | 283 s | | | 5 min |
+
+The spec phase ended about 62 minutes after the start, when the settling run at fast ended; the
+other benches had ended by about 50 minutes, so for the last 12 minutes 5 of the 8 cores
+stood idle. The fault phase then reran bench model at slow for the sscp fault and bench logic for
+the band-search fault, both caught, in 986 s. The whole run took 4486 s of wall (about 75 minutes)
+and 407.1 CPU minutes, ending SIGNOFF OPEN, against this landing's aims of 70 minutes and 370 CPU
+minutes (pending `ci_wall`).
+
+The settling run sets the wall: at 2.0 us of loop it takes 54 to 57 CPU minutes a corner. At 1.5 us
+(45 to 47 minutes) its tail fit was not accepted at typical and fast (settling note), so the longer
+run buys the agreement rows at the cost of about 11 minutes of wall. The lock and model benches miss
+their budgets too; pfd, vco, sampler and divider meet theirs.
+
+## CI before one ngspice a bench
 
 `.ci/run` on a fresh clone of e8a9199 with an empty HOME took 3307 s of wall time and 357.9 CPU
 minutes on 8 cores, and ended SIGNOFF OPEN. Each bench's `cpu_s` in that run (the script and its
