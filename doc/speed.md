@@ -151,6 +151,9 @@ loop decks, or the host, do.
    bandwidth_max: three sampler runs (475 CPU s at typical by hand on a patched copy, K_ss 1.126
    uA/rad against the row's 0.87) instead of three model runs (1853 to 2046 CPU s each in the CI of
    2da3de8), after the spec runs have ended.
+4. One ngspice a bench, the settling run from a preset phase step, bench model and the block benches
+   cut, the sscp fault on bench model at slow alone (49d4845): 4486 s of wall and 407.1 CPU minutes,
+   against the 7927 s and 813 minutes of the clean-clone CI of deda2f6.
 
 The best run so far, e8a9199, missed this landing's aim of 45 minutes and 300 CPU minutes (pending
 `ci_wall`). Every part still to come adds runs.
