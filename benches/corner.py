@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import divider, lpf, pfd, sampler, settle as settling, vco  # noqa: E402
+from benches import divider, lock_point, lpf, pfd, sampler, settle as settling, vco  # noqa: E402
 from model import fit as fitting, loop, timedomain  # noqa: E402
 from model.fit import RATES  # noqa: E402
 from sim import measure, spice  # noqa: E402
@@ -173,14 +173,6 @@ def settle_oscillator(points, target, band, modulus=SETTLE_MODULUS):
     return dataclasses.replace(fitted, vctrl_lock=lock, amplitude=amplitude, kvco=kvco)
 
 
-def settle_band(f_centre, target, start=vco.START_BAND, step=vco.BAND_STEP):
-    """The band whose centre runs nearest target, from the start band's frequency at its window
-    centre and the plan's band step (a higher code runs lower), as the logic's search keeps it."""
-    if not (np.isfinite(f_centre) and f_centre > 0):
-        raise BenchError(f"the start band's centre runs at {f_centre!r} Hz")
-    return int(min(max(start + round((f_centre - target) / step), vco.BANDS[0]), vco.BANDS[-1]))
-
-
 def measure_settle(header, netlist, folder):
     """What the settling run and the model's replay need at 7.75 GHz, one ngspice at a time: the
     band and K_vco near the lock point from at most three oscillator points, the divider's latency,
@@ -191,7 +183,7 @@ def measure_settle(header, netlist, folder):
     low, high = vco.window(header)
     centre = (low + high) / 2
     first = vco.point(header, netlist, folder / "vco", vco.START_BAND, centre)
-    band = settle_band(first["f_hz"], target)
+    band = lock_point.place_band(first, target)
     guess = centre + (target - first["f_hz"] + (band - vco.START_BAND) * vco.BAND_STEP) / KVCO_GUESS
     points = [first] + [vco.point(header, netlist, folder / "vco", band,
                                   float(np.clip(guess + side * LOCK_SPAN / abs(KVCO_GUESS), low, high)))

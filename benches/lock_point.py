@@ -18,6 +18,8 @@ MAX_POINTS = 7
 
 def place_band(first, target, bands=vco.BANDS):
     """Band whose centre should lie nearest the target, from one point at the start band's centre."""
+    if not (np.isfinite(first["f_hz"]) and first["f_hz"] > 0):
+        raise BenchError(f"the start band's centre runs at {first['f_hz']!r} Hz")
     jump = int(np.floor((first["f_hz"] - target) / vco.BAND_STEP + 0.5))
     return int(min(max(first["band"] + jump, bands[0]), bands[-1]))
 

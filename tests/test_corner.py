@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import corner
+from benches import corner, lock_point
 from model import timedomain
 from model.fit import Parameters
 
@@ -133,10 +133,12 @@ def test_settle_oscillator_refuses_garbled_points():
         corner.settle_oscillator([vco_point(2, v, f0=8.2e9) for v in (0.5, 0.6)], 7.75e9, 2)
 
 
-def test_settle_band_from_the_start_band_centre():
-    assert corner.settle_band(7.759e9, 7.75e9) == 2
-    assert corner.settle_band(8.07e9, 7.75e9) == 5        # fast: three steps of about 106 MHz
-    assert corner.settle_band(7.43e9, 7.75e9) == 0        # slow: the highest band, clamped
-    assert corner.settle_band(7.75e9 + 0.6 * 125e6, 7.75e9) == 3
+def test_band_placed_from_the_start_band_centre():
+    def first(f_hz):
+        return {"band": 2, "f_hz": f_hz}
+    assert lock_point.place_band(first(7.759e9), 7.75e9) == 2
+    assert lock_point.place_band(first(8.07e9), 7.75e9) == 5        # fast: three steps of about 106 MHz
+    assert lock_point.place_band(first(7.43e9), 7.75e9) == 0        # slow: the highest band, clamped
+    assert lock_point.place_band(first(7.75e9 + 0.6 * 125e6), 7.75e9) == 3
     with pytest.raises(corner.BenchError):
-        corner.settle_band(float("nan"), 7.75e9)
+        lock_point.place_band(first(float("nan")), 7.75e9)
