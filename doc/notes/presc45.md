@@ -167,6 +167,19 @@ ran eight mismatch samples, and CPU is the whole signoff run):
   cycle later against OUT. At slow it added 43 ps of MC margin, but at fast a falling MC then had
   only about 80 ps before the decision of the period already running. We kept Q1 bar.
 
+## Planted fault
+
+Signoff plants `tests/faults/presc_mc_steering_swapped.patch` in a copy of the project: the bases of
+the MC steering pair are swapped, so the sink current loads modulus_bar while MC is low. The
+prescaler then divides by 5 with MC low and by 4 with MC high. Applied by hand to a copy of the
+tree at 77566f0, bench presc at slow read ratio4 4.99997 and ratio5 3.99996, and every one of the 8
+mismatch samples divided by 4 with MC high, so rows presc_div4_9g, presc_div5_9g and
+presc_div5_mismatch all missed (about 2.7 minutes of wall with the samples).
+
+We first tried the MC latch (master3) clocked on the slave's phase. That copy still divided by 4
+and 5 at 9 GHz, slow, and only one of the 8 mismatch samples missed (4.9751), so it was not kept as
+the planted fault.
+
 ## Open
 
 - The MC window (175 ps at slow, 9 GHz) must be met by the swallow counter's OUT-to-MC delay,
