@@ -1,14 +1,29 @@
 cml_buf: swing, supply current, input capacitance and edge rate at 7.75 GHz
 
 .param freq=7.75e9
-.param amp=0.6
-.param rsrc=250
+* the smallest tank swing a side of the three corners: the vco bench's lowest point, 504 mV
+* differential peak at typical, band 4, VCTRL 0.95 V (CI run of 49d4845), behind the tank's own
+* resistance a side
+.param amp=0.25
+.param rsrc=115
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vvcc VCC 0 dc {vcc}
 vlogic VLOGIC 0 dc {vdd}
-vibs IBS 0 dc {vcc}
-iib IBS IB dc 50u
+
+* BIAS CELL
+* IBBUF into the buffer; every other output into a diode like its own block's. The cell has a
+* VCC source of its own, so i(vvcc) stays the buffer's.
+vvcc_bias VCC_BIAS 0 dc {vcc}
+vbias_en BIAS_ENIN 0 dc {vdd}
+xbias_en BIAS_EN BIAS_ENIN VLOGIC 0 sg13g2_buf_1
+xbias IBVCO IB IBPRE IBSPD IBSS IBCP VMID BIAS_EN VCC_BIAS VLOGIC 0 bias
+xdiode_vco IBVCO IBVCO 0 0 npn13G2 Nx=1
+xdiode_pre IBPRE IBPRE 0 0 npn13G2 Nx=1
+xdiode_spd IBSPD IBSPD 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xdiode_ss IBSS IBSS 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xdiode_cp IBCP IBCP 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+cw_vmid VMID 0 50f
 
 * ENABLE
 ven ENIN 0 dc {vdd}

@@ -11,8 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from sim import spice  # noqa: E402
 from sim.measure import crossings, read_wrdata  # noqa: E402
+from benches.vco import TANK_RESISTANCE  # noqa: E402
 
 T_REF = 4e-9          # 250 MHz
+# the smallest tank swing a side of the three corners: the vco bench's lowest point, 504 mV
+# differential peak at typical, band 4, VCTRL 0.95 V (CI run of 49d4845)
+TANK_AMPLITUDE = 0.25
 N_PROGRAM = 7
 
 # whole divider: RSTN rises before the first REF edge, swallow releases the prescaler on the second,
@@ -168,7 +172,8 @@ wrdata div4.txt v(fb) v(fb4) v(s0) v(s1) v(ref) v(clk62) i(vsupply)
 
 
 def whole_divider(header, netlist, folder, vdd, vcc, rate, window=True):
-    """presc45 + swallow on a differential sine at the tank's DC and swing, 250 ohm a side.
+    """presc45 + swallow on a differential sine at the tank's DC and smallest swing, behind the
+    tank's resistance a side, biased from the bias cell.
 
     After three plain FB periods the input phase is delayed by STEP at every peak and trough, so
     the k-th input crossing of that window comes k * STEP late. An FB edge whose count ends inside
@@ -195,12 +200,21 @@ vdd vdd 0 {{vdd}}
 vsupply vdd_dut 0 {{vdd}}
 vcc vcc 0 {{vcc}}
 vdelay delay 0 pwl({" ".join(points)})
-* tank: DC at vcc, 0.6 V peak a side, about 250 ohm a side
-bpositive tank_p 0 v = {{vcc}} + 0.6*sin(2*pi*{f_in}*(time - v(delay)))
-bnegative tank_n 0 v = {{vcc}} - 0.6*sin(2*pi*{f_in}*(time - v(delay)))
-rsource_p tank_p inp 250
-rsource_n tank_n inn 250
-ibias vcc ib 50u
+* tank: DC at vcc, at its smallest swing behind its own resistance a side
+bpositive tank_p 0 v = {{vcc}} + {TANK_AMPLITUDE}*sin(2*pi*{f_in}*(time - v(delay)))
+bnegative tank_n 0 v = {{vcc}} - {TANK_AMPLITUDE}*sin(2*pi*{f_in}*(time - v(delay)))
+rsource_p tank_p inp {TANK_RESISTANCE}
+rsource_n tank_n inn {TANK_RESISTANCE}
+* bias cell on supplies of its own: IBPRE into presc45, every other output into a diode
+vcc_bias vcc_bias 0 {{vcc}}
+vdd_bias vdd_bias 0 {{vdd}}
+xbias ib_vco ib_buf ib ib_spd ib_sscp ib_fll vmid vdd_bias vcc_bias vdd_bias 0 bias
+xdiode_vco ib_vco ib_vco 0 0 npn13G2 Nx=1
+xdiode_buf ib_buf ib_buf 0 0 npn13G2 Nx=1
+xdiode_spd ib_spd ib_spd 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xdiode_sscp ib_sscp ib_sscp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xdiode_fll ib_fll ib_fll 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+cw_vmid vmid 0 50f
 vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY} 50p 50p 1.95n 4n)
 vreset reset_source 0 pwl(0 0 {release} 0 {release + 50e-12} {{vdd}})
 vasel asel_source 0 {asel}

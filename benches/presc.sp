@@ -1,20 +1,34 @@
-Pipwake prescaler: presc45 at 9 GHz from a 250 ohm tank source, MC held, RSTN released
+Pipwake prescaler: presc45 at 9 GHz from the tank at its smallest swing, MC held, RSTN released
 .param fin=9e9
-.param amplitude=0.5
+* the smallest tank swing a side of the three corners: the vco bench's lowest point, 504 mV
+* differential peak at typical, band 4, VCTRL 0.95 V (CI run of 49d4845)
+.param amplitude=0.25
 .param modulus=1
 .param release=3.05n
 
 * SUPPLIES AND BIAS
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
-Vbias_supply bias_supply 0 {vcc}
-Ibias bias_supply ib 50u
 
-* TANK: DC at VCC, 250 ohm a side, 0.5 V peak open circuit
+* BIAS CELL
+* IBPRE into the prescaler; every other output into a diode like its own block's. The cell has a
+* VCC source of its own, so i(vcc) stays the prescaler's.
+Vcc_bias vcc_bias 0 {vcc}
+Vbias_enable bias_enable_drive 0 {vdd}
+Xbias_enable bias_enable bias_enable_drive vdd 0 sg13g2_buf_1
+Xbias ib_vco ib_buf ib ib_spd ib_sscp ib_fll vmid bias_enable vcc_bias vdd 0 bias
+Xdiode_vco ib_vco ib_vco 0 0 npn13G2 Nx=1
+Xdiode_buf ib_buf ib_buf 0 0 npn13G2 Nx=1
+Xdiode_spd ib_spd ib_spd 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xdiode_sscp ib_sscp ib_sscp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xdiode_fll ib_fll ib_fll 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Cw_vmid vmid 0 50f
+
+* TANK: DC at VCC, behind the tank's own resistance a side
 Vtank_p tank_p vcc sin(0 {amplitude} {fin} 0 0 0)
 Vtank_n tank_n vcc sin(0 {amplitude} {fin} 0 0 180)
-Rtank_p tank_p inp 250
-Rtank_n tank_n inn 250
+Rtank_p tank_p inp 115
+Rtank_n tank_n inn 115
 
 * LOGIC THROUGH KIT BUFFERS
 Ven enable_drive 0 {vdd}

@@ -30,8 +30,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 |---|---|---|---|---|
 | 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 56.8 MHz (slow), 128.1 (typical), 119.5 (fast) | bench `vco` with the product's loads on the tank, CI run of 49d4845; see `doc/notes/vco.md` | schematic |
 | 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 77.7 MHz (slow), 138.1 (typical), 130.0 (fast) | the same runs | schematic |
-| prescaler divides by 4 at 9 GHz | 4 within 0.001 | 3.99995 | bench `presc`, slow (125 C) | schematic |
-| prescaler divides by 5 at 9 GHz | 5 within 0.001 | 4.99997; 4.99994 worst of 8 mismatch samples | bench `presc`, slow (125 C) | schematic |
+| prescaler divides by 4 at 9 GHz, at the tank's smallest swing (0.25 V a side behind 115 ohm), bias from the bias cell | 4 within 0.001 | 3.99998 | bench `presc`, slow (125 C), tree of 78ddcb3 with this drive | schematic |
+| prescaler divides by 5 at 9 GHz, the same drive | 5 within 0.001 | 4.99998; 4.99998 worst of 8 mismatch samples | the same run | schematic |
 | power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of 49d4845) | schematic |
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run of 49d4845) | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run of 49d4845) | schematic |
@@ -51,8 +51,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | helper pulses or flags between pfd_en rising and the first FB edge | 0 | 0 at every corner | bench `pfd` | schematic |
 | VCTRL against VMID with PRESET high (VMID from the bias cell) | at most 10 mV | 2.5 mV (typical), 2.8 (slow), 3.9 (fast) | bench `pfd` | schematic |
 | helper pump leakage onto VCTRL in standby, 125 C, no shunt | at most 0.5 nA | 0.23 nA (typical models), 0.21 (slow), 0.27 (fast) | bench `pfd` | schematic |
-| divider ratio, ASEL low / high | 30 / 31 | 30 / 31 at every corner | bench `divider` (CI run of 49d4845) | schematic |
-| output buffer swing into 150 fF a side | at least 300 mV | 471 mV (typical), 436 (slow), 502 (fast) | bench `cml_buf` | schematic |
+| divider ratio, ASEL low / high, presc45 at the tank's smallest swing behind 115 ohm, bias from the bias cell | 30 / 31 | 30 / 31 at every corner | bench `divider`, tree of 78ddcb3 with this drive | schematic |
+| output buffer swing into 150 fF a side, driven at the tank's smallest swing behind 115 ohm, bias from the bias cell | at least 300 mV | 387 mV (typical), 430 (slow), 390 (fast) | bench `cml_buf`, tree of 78ddcb3 with this drive | schematic |
 | bias start-up after a supply ramp | 1 | 1 at every corner | bench `bias` | schematic |
 
 Jitter, reference spur, relock, the gated output's shortest pulse, the noise budget and the logic's

@@ -18,11 +18,11 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R11 divider restart far from the PFD's balance point | bench `settle` (no restart in the hand-over); bench `lock` (FB - REF in the ten cycles) | hand-over without a restart built; the preload, SLIP and relock are pending (standby) |
 | R12 hand-over before the helper settled | `make acquire` (hand-over after HACT and FLAG clear for 64 REF cycles, make before break, helper kept at DZ_f); bench `settle` (make before break, WIN hold and g_m return on transistors); bench `pfd` (HACT thresholds and margin) | HACT now set by UP and DN, so its threshold is the pump's; the acquisition hands over at 2.48 / 2.36 / 2.02 us (typical / slow / fast) with no helper pulse after the g_m return (settling note) |
 | R13 PFD on the prescaler's enable | bench `pfd` (`pulses_before_fb`, release runs) | own enable and release on the first FB built, 0 pulses before the first FB at every corner |
-| R14 tank amplitude follows the bias | vco and sampler benches from the bias cell | the vco bench takes IB from the bias cell (vco note); the sampler bench does not yet, and neither has run at the temperature crossings |
+| R14 tank amplitude follows the bias | vco, presc, divider and cml_buf benches from the bias cell | the vco, presc, divider and cml_buf benches take IB from the bias cell; the sampler bench does not yet (pending sampler_bias); the temperature-flat tail reference is not built |
 | R15 window flag collapses at slow and cold | sampler bench at the slow-cold crossing | pending: corner work |
 | R16 pump offset at one control voltage | sampler bench over the control window | pending: corner work |
 | R17 pulse timed from REF's falling edge | sampler bench at 40 % and 60 % duty | pending: corner work |
-| R18 tank loads qualified at twice the swing | presc, divider and cml_buf benches at the tank's swing | pending: corner work |
+| R18 tank loads qualified at twice the swing | presc, divider and cml_buf benches at the tank's smallest swing (0.25 V a side, the vco bench's lowest point of the three corners) behind 115 ohm, bias from the bias cell | built: presc divides by 4 and 5 at 9 GHz, slow, in every mismatch sample; cml_buf swing 387 / 430 / 390 mV; the divider counts 30 and 31 at every corner, its latency at slow 22.5 ps shorter (divider note) |
 | R19 preset short of VMID | bench `pfd` (`preset_error_mv`, VMID from the bias cell); bench `settle` prints it | the preset now works with the pump's enable low: 2.5 / 2.8 / 3.9 mV (typical / slow / fast) |
 | R20 settling run apart from the product, over its CPU | bench `settle` (deck built from `pipwake.spice`), `cpu_s` of every bench, CI's wall time and CPU minutes | deck built from the product; the run in CI now starts at the hand-over (R24); its CPU against the plan's 35 minutes is in the speed note and the pending list |
 | R21 model's helper never goes quiet; sampler too strong | the model's blocks by their measured laws (pending); `make acquire` records the transistor acquisition they must meet | open: the model's helper law, sampler curve and C2 are not built; the acquisition's figures are in the settling note |

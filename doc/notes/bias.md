@@ -64,17 +64,25 @@ diode-connected unit at IB (10 um by 0.5 um): 54 units for the tail and 10 for e
 turns on a pMOS that takes the IB current and drops the gate line to about 0.47 V. In the same state, a
 thick-oxide switch opens the VBB divider.
 
-Results from the cml_buf bench on the schematic. The drive is a 7.75 GHz sine of 0.6 V peak a side on
-VCC through 250 ohm, with 150 fF on each output. The bench measures the last 7 periods of a 15 ns run.
+Results from the cml_buf bench on the schematic. The bias current comes from the bias cell (IBBUF),
+whose other outputs run into diodes like their blocks'. The drive is a 7.75 GHz sine of 0.25 V peak
+a side on VCC through 115 ohm, the tank's smallest swing of the three corners (the vco bench's lowest
+point, 504 mV differential peak at typical) behind its own resistance, with 150 fF on each output. The
+bench measures the last 7 periods of a 15 ns run (`signoff sim signoff/pipwake.toml cml_buf` on the
+tree of 78ddcb3 with this drive).
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| out_mv_pk (differential) | 471 | 436 | 502 |
-| i_vcc_ma | 3.97 | 3.90 | 4.08 |
-| input_ff | 4.6 | 5.4 | 4.0 |
-| rise_ps (20-80 %) | 18.9 | 18.0 | 23.3 |
-| i_vcc_off_ua (EN low) | 3.9 | 18.6 | 1.1 |
-| IB pin voltage (V) | 0.83 | 0.86 | 0.78 |
+| out_mv_pk (differential; row cml_buf_swing, at least 300) | 387 | 430 | 390 |
+| i_vcc_ma | 3.68 | 4.19 | 3.67 |
+| input_ff | 3.9 | 4.7 | 3.3 |
+| rise_ps (20-80 %) | 20.5 | 21.9 | 20.0 |
+| i_vcc_off_ua (EN low) | 3.8 | 22.6 | 1.0 |
+| cpu_s | 21 | 22 | 21 |
+
+The tail current now follows the bias cell: 0.3 mA lower at typical and fast and 0.3 mA higher at
+slow (125 C) than with the ideal 50 uA. With the earlier drive (0.6 V peak through 250 ohm, ideal
+50 uA) the swing was 471, 436 and 502 mV.
 
 Device stress over the same runs: follower forward V_BC is at most 0.25 V, and follower V_CE is at most 1.40 V. Pair
 forward V_BC stays below 0 V. Pair V_CE reaches 1.81 V, which is allowed because the followers drive

@@ -151,6 +151,27 @@ phase; it moves by up to one input cycle with that phase (above). The swallow ru
 largest. Fast meets the 3 minutes by 8 s only, on a machine with five workers' runs; the same
 bench of 97fdd0d took 264.5 s at typical under the same load.
 
+## Drive and bias as in the product
+
+The whole-divider decks now drive presc45 at the tank's smallest swing, 0.25 V peak a side (the vco
+bench's lowest point of the three corners, 504 mV differential peak at typical), behind the tank's
+own resistance (115 ohm a side), and take presc45's bias from the bias cell (IBPRE), whose other
+outputs run into diodes like their blocks'. Before, the drive was 0.6 V through 250 ohm and the
+bias an ideal 50 uA. Bench divider on the tree of 78ddcb3 with this change, schematic:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| ratio31, ratio30 | 31, 30 | 31, 30 | 31, 30 |
+| fb_latency_ps (7.75 GHz) | 490.0 | 663.6 | 375.2 |
+| mc_after_ck_ps | 133 | 188 to 190 | 97 |
+| window_count_slips | 0 | 0 | 0 |
+| cpu_s | 138 | 129 | 167 |
+
+The latency moved by 2 ps at typical and fast and by 22.5 ps at slow, where the bias cell gives
+presc45 more than 50 uA at 125 C. pfd_dz's replica (693 ps at slow in bench model) is now about
+29 ps longer than the latency at slow, against 7 ps before, which moves the helper's balance by as
+much (Open).
+
 ## Open
 
 - The MC timing margin at slow is below about 60 ps of presc45 decision movement. A better fix lies in
@@ -160,3 +181,6 @@ bench of 97fdd0d took 264.5 s at typical under the same load.
   before the previous decision on a falling MC, and the slow corner about 135 to 160 ps after it on a
   rising MC; the corner spread of the OUT and MC delays (CMOS) is what limits both.
 - pfd_dz: fb_latency at slow is now read, 686 ps (7.75 GHz).
+- pfd_dz's replica follows the latency at typical and fast within 3 ps, but at slow the latency with
+  the bias cell (664 ps) is 29 ps shorter than it. The bias cell's temperature slope (R14) sets this;
+  the replica is left until the bias is repaired.

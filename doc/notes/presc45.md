@@ -79,6 +79,14 @@ runs of the same deck, schematic:
   forward V_BC 0.398 V, V_CE 1.34 V, reverse V_BE 0.82 V; largest LV MOS terminal difference 1.31 V.
   The V_BC peaks are clock ripple on the latch outputs, a few picoseconds each cycle.
 
+The bench now drives the prescaler as the product does: 0.25 V peak a side, the tank's smallest
+swing of the three corners (the vco bench's lowest point, 504 mV differential peak at typical),
+behind the tank's own resistance (115 ohm a side), with IB from the bias cell (IBPRE; the cell on a
+VCC source of its own, so i_vcc_ma stays the prescaler's). Bench presc at slow on the tree of
+78ddcb3 with this drive: ratio4 3.99998, ratio5 4.99998, first edge 7 and 7 input cycles, i_vcc_ma
+3.17 (the bias cell gives more than 50 uA at 125 C), 72 to 80 CPU s a run; the eight mismatch
+samples (bias cell and prescaler) all divide by 4 and 5, with i_vcc_ma from 2.99 to 3.51.
+
 VDD draws a further 0.49 mA at typical (bias mirror, amplifier, inverters), so the block takes
 8.3 mW at typical against the 8 mW budget.
 
