@@ -5,8 +5,10 @@
 Ports: TP TN VCTRL B0 B1 B2 EN IB VCC VDD VSS (`cells/vco.sch`). The coil is `netlists/coil.spice`
 (TP TN CT VSS) and sits outside the cell; CT goes to vcc.
 
-- Coil: 0.6 nH differential as two 0.3 nH halves, 1.46 ohm in series with each half (Q = 10 at
-  7.75 GHz), and 20 fF in series with 500 ohm from each end to VSS for the substrate.
+- Coil: 0.6 nH differential as two coupled 0.2 nH halves (k = 0.5, so 2 L (1 + k) = 0.6 nH and a
+  common-mode current sees L (1 - k) a half), 1.46 ohm in series with each half (Q = 10 at
+  7.75 GHz), and 20 fF in series with 500 ohm from each end to VSS for the substrate. k = 0.5 is
+  taken for a symmetric octagonal coil; the drawn coil's extraction will set it.
 - Pair: two npn13G2, Nx=8. Each base is AC-coupled from the other collector through 200 fF and biased
   through 10 kohm from base_bias. base_bias is 0.84 VCC and comes from an rppd chain, so that it follows
   VCC. The chain also gives the cascode gate (0.67 VCC) and carries 52 uA.
@@ -67,8 +69,25 @@ ends through the bank's law (model note).
 
 ## Figures
 
-Both rows are met at every corner with the bench as it is now (`signoff sim signoff/pipwake.toml
-vco --corner C` on the tree of 3aa4541, schematic, two or three other helpers' runs beside it):
+With the coil's halves coupled (k = 0.5, the differential inductance kept), both rows are met at
+every corner (`signoff sim signoff/pipwake.toml vco --corner C` on the tree of 5274c07, schematic,
+seven other runs on the machine):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| margin_7g50_mhz (band) | 106.8 (4) | 69.8 (2) | 90.4 (7) |
+| margin_7g75_mhz (band) | 117.5 (2) | 100.7 (0) | 134.7 (5) |
+| vctrl_7g75 (V), kvco_7g75_mhz_per_v | 0.679, -432 | 0.497, -408 | 0.672, -397 |
+| amplitude_mv at tank_point_vctrl | 591 at 0.600 V | 697 at 0.250 V | 541 at 1.011 V |
+| vce_max_v | 1.375 | 1.457 | 1.393 |
+| points run | 5 | 5 | 5 |
+| cpu_s | 209 | 207 | 258 |
+
+The coupled coil moves every curve by about 20 MHz (band 0 at slow, VCTRL 0.25 V: 7.851 against
+7.828 GHz), although the differential inductance and loss are unchanged: the tank's common-mode
+inductance falls from 0.15 to 0.05 nH, which changes how the tail's second harmonic pulls the
+frequency. At slow 7.50 GHz moves from band 1 to band 2. The runs before the coupling follow
+(tree of 3aa4541, uncoupled halves of 0.3 nH):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
