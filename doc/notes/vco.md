@@ -83,6 +83,27 @@ seven other runs on the machine):
 | points run | 5 | 5 | 5 |
 | cpu_s | 209 | 207 | 258 |
 
+The bench also reads the room at each end of the bank: the fastest band (0) at the window's low end
+above 7.75 GHz (`room_top_mhz`), and 7.50 GHz above the slowest band (7) at its high end
+(`room_bottom_mhz`), one or two more points a corner (tree of 5274c07 with the room points,
+schematic):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| room_top_mhz | 456.9 | 100.7 | 838.5 |
+| room_bottom_mhz | 418.7 | 716.2 | 90.4 |
+| points run, cpu_s | 7, 285 | 6, 234 | 6, 301 |
+
+The bank's worst ends are 100.7 MHz at the top (slow) and 90.4 MHz at the bottom (fast). They lie
+10 MHz apart, with the larger room at the top, where the extracted prescaler's load will take
+some, so the bank's fixed capacitance stays as it is until the prescaler is extracted.
+`doc/plots/vco_tuning.png` (drawn by `benches/plot_vco.py` from these three runs' `tuning.csv`)
+shows the measured points of each corner.
+
+A point's read cycle must hold at least one prescaler edge every five input cycles. It was a fixed
+six edges, which suits 7.75 GHz, and the bank's slow end at typical (band 7, 7.08 GHz, 28 input
+cycles a REF cycle) legitimately gave five.
+
 The coupled coil moves every curve by about 20 MHz (band 0 at slow, VCTRL 0.25 V: 7.851 against
 7.828 GHz), although the differential inductance and loss are unchanged: the tank's common-mode
 inductance falls from 0.15 to 0.05 nH, which changes how the tail's second harmonic pulls the
