@@ -20,32 +20,12 @@ earlier; the same decks now run at 4 to 5.6, so the figures below depend on the 
 same waveforms as the sparse solver (crossings within 1e-18 s over 8 ns) and saves 30 % of the CPU.
 
 The lock bench a corner (bench `lock`, `signoff sim signoff/pipwake.toml lock --corner C`, schematic
-netlists) runs, one after another, the oscillator alone for its band and line (2 or 3 points), one
-phase sweep on the whole loop (27.4 ns) and the two judged runs (+3 ps and -3 ps, ten REF cycles
-each, 46.1 ns). Since 57aaf0b it runs no calibration between the sweep and the judged runs (loop
-note, bench cost). Its CPU (`cpu_s`: the script and all its ngspice children) and wall time on this
-shared 8-core machine, with 6 to 9 ngspice runs of other work and two corners of this bench side by
-side (load average 5 to 10); the analysis time of each run is ngspice's own, from the bench's
-stderr:
-
-| corner | commit | oscillator alone | sweep | judged runs | cpu_s | wall |
-|---|---|---|---|---|---|---|
-| typical | 57aaf0b | 2 points, about 66 s | 320 s | 648 and 626 s | 1667 s (27.8 min) | 27.9 min |
-| slow | 57aaf0b | 3 points, about 128 s | 393 s | 593 and 598 s | 1718 s (28.6 min) | 28.7 min |
-| fast | 57aaf0b | 3 points, about 98 s | 315 s | 656 and 694 s | 1767 s (29.4 min) | 29.5 min |
-
-Beside the fast run and at the same load, the bench of 77566f0 took 308 s for its sweep and 256 s
-for its calibration run. The judged runs cost 32 to 36 ms an accepted step here, against 30 to 39 ms
-in the CI run of 49d4845 and 19 to 22.5 ms in the quieter runs of 58ef814 and aea9c62 below, so this
-load is close to CI's. The judged runs alone then take 1190 to 1350 s, and the bench misses the 25
-CPU minutes at every corner here. That CI run less its calibration runs comes to about 1500, 1550
-and 2000 s at typical, slow and fast. At 19 to 22.5 ms a step the bench would take about 1000 s at
-typical and 1160 s at fast.
-
-At 58ef814 the bench ran the oscillator alone for 7 to 11 runs of 2.5 ns (three side by side), one
-phase sweep, two runs locked 3 ps either side of the sweep's equilibrium (two cycles each, side by
-side), then the two judged runs side by side. Its CPU and wall time then, with four to eight other
-ngspice runs beside it:
+netlists) runs the oscillator alone for its band and curve (7 to 11 runs of 2.5 ns, three side by
+side), one phase sweep on the whole loop, two runs locked 3 ps either side of the sweep's equilibrium
+(two cycles each, side by side), then the two judged runs side by side (+3 ps and -3 ps, ten REF
+cycles each). Its CPU (`cpu_s`: the script and all its ngspice children) and wall time, on this
+shared 8-core machine with four to eight other ngspice runs beside it; the analysis time of each
+run is ngspice's own, from the bench's stderr:
 
 | corner | commit | oscillator alone | sweep | locked runs | judged runs | cpu_s | wall |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +49,7 @@ the locked run 131 s (18.1 ns) and each judged run about 314 s. The CI run of ae
 machine's load here (17.5 to 19.9 ms an accepted step), and CI, with every bench side by side on 8
 cores, ran the bench about 1.45 times slower than this machine at typical; the judged figures do not
 move with it. The loop note (bench cost) gives what was cut and what was tried. The bench's
-`minutes` is 60, since CI runs the three corners side by side.
+`minutes` stays at 45, since CI runs the three corners side by side.
 
 ## The settling and acquisition runs
 

@@ -14,15 +14,17 @@ buffer input.
    window, or the next band is tried; a target outside the pair gets a third point.
 2. One phase sweep on the whole loop, at the VCTRL where the loop should reach 7.75 GHz. REF moves
    later by a fifth of a period each cycle, with the step corrected for the expected frequency
-   error. The line between the two samples either side of the stable zero of the pump charge
-   against the REF phase crosses zero a sixth of a step after the locked loop's equilibrium (the
-   sampler's memory, bench cost below), so the equilibrium is read that much earlier. The sweep's
-   frequency, fitted as a sine of the REF phase and read at the equilibrium, sets the judged runs'
-   VCTRL through the oscillator's slope. The pumps stay off until 2.6 ns, so the same run gives
-   the start-up dip of VCTRL and the free oscillator's phase for placing REF.
-3. Two judged runs, one after the other, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
+   error. The stable zero of the pump charge against the REF phase is the equilibrium. The pumps
+   stay off until 2.6 ns, so the same run gives the start-up dip of VCTRL and the free oscillator's
+   phase for placing REF.
+3. One calibration run places E2 3 ps after that equilibrium, reads the cycle from E3 at +3 ps,
+   then moves REF 6 ps earlier from E4 and reads the cycle from E4 at -3 ps. Its frequency over
+   those two cycles sets the final VCTRL through the oscillator's slope, the zero of the line
+   through the two S-curve points moves the equilibrium, and E2's miss of its aim is taken out of
+   the judged runs' placement. The cycle E2 to E3 carries the enable's tail and is not read.
+4. Two judged runs, one after the other, each ten REF cycles: REF 3 ps later and REF 3 ps earlier than
    that equilibrium. Counts come from the oscillator's interpolated phase at each REF and FB edge.
-4. The runs then find their own equilibrium. Each gives one point of the S-curve: the mean phase
+5. The runs then find their own equilibrium. Each gives one point of the S-curve: the mean phase
    error at the edges that start its last nine cycles, and the mean charge a cycle that those
    cycles move (the first judged cycle still carries the enable's tail). The equilibrium is where the
    line through the two points moves no charge. Phase errors are read from it and wrapped into half
@@ -60,9 +62,7 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   - With the two measurements above, a first cut read the frequency at the equilibrium from the
     phase sweep. The locked run then ran 0.9 MHz fast (hold 3.45 ps, typical): the sweep's
     frequency misses the locked frequency by up to a MHz, since the sampler remembers the previous
-    sample, which the step changes. Short runs locked near the equilibrium then set the final VCTRL.
-    Since the sweep runs at the expected lock VCTRL it misses by 0.15 to 0.38 MHz (CI run of
-    49d4845), and it sets VCTRL again (bench cost, below).
+    sample, which the step changes. Short runs locked near the equilibrium now set the final VCTRL.
 - A sweep at 15 MHz below the target covered only half a period, because the loop's own frequency
   error slid REF against the step, and its zero was 4 ps early. The step now makes up for the
   expected error.
@@ -71,8 +71,8 @@ E2. VCTRL is preset above NZ by the start-up dip, so it sits at NZ once the tank
   after the zero of the locked run's charge (typical). The sampler's memory of the previous sample
   biases a stepped sweep, as it biases its frequency. The sweep now runs at the expected lock VCTRL,
   and the charge of runs locked near it (the first locked cycle carries the enable's tail of
-  -0.4 fC) moved the zero; first by one Newton step on the sweep's S-curve, then by locked runs.
-  The sweep's zero is now read a sixth of its step earlier (bench cost, below).
+  -0.4 fC) moves the zero; first by one Newton step on the sweep's S-curve, now by two locked runs
+  (bench cost, below).
 - At the slow corner (CI run of the first bench) sign_ok and count_err failed with the corrections
   of the right signs (+3.67 fC for +3 ps, -3.63 fC for -3 ps). The equilibrium lies 1.3 ps after a
   rising crossing, and the bench read the REF phase from the preceding rise, in 0 to 2 pi, so the
@@ -198,93 +198,37 @@ runs alone take 1090 s at typical and 1560 s at fast at these step costs, so the
 come to about 1150 s at typical. The typical run was not repeated with the
 second calibration cut.
 
-### Equilibrium from the sweep alone
-
-In the CI run of 49d4845 the calibration run took 254, 246 and 347 s (9011 to 9026 steps), about a
-seventh of the bench. It served two ends: the locked loop's equilibrium, which the sweep's fitted
-sine misses, and its frequency. On the recorded sweeps of that run the sine's stable zero lies 2.22,
-4.57 and 0.32 ps after the judged runs' own zero (typical, slow, fast). The S-curve is no sine: in
-the sweep it is nearly flat well before the stable zero and steep across it. The straight line
-between the two samples either side of the zero crosses it a steady distance late:
-
-| sweep of 49d4845 (CI, schematic) | typical | slow | fast |
-|---|---|---|---|
-| step between samples | 25.53 ps | 25.85 ps | 25.60 ps |
-| line's zero less the judged runs' zero | 4.62 ps | 4.12 ps | 4.05 ps |
-| the same in steps | 0.181 | 0.159 | 0.158 |
-| aim with a sixth of a step taken off, less the judged runs' zero | +0.36 ps | -0.19 ps | -0.22 ps |
-| calibration's aim less the judged runs' zero (equilibrium_miss_ps) | -0.50 ps | -0.26 ps | -0.44 ps |
-
-The lag is of the size that the sampler's memory seen by the first calibration cut gives (a cycle's
-charge carries about a sixth of the previous sample's error, and in the sweep that sample lies a
-step earlier), but the constant is measured, not derived. The bench now reads the equilibrium as the
-line's zero less a sixth of the step (`SWEEP_LAG`), sets VCTRL from the sweep's frequency read
-there, and runs no calibration. It prints the lag used (sweep_lag_ps) and the judged runs' mean
-frequency less 7.75 GHz (frequency_miss_mhz). The lag was measured on this sweep alone, five samples
-a fifth of a period apart. A sweep of three samples (step 42.9 ps, fast, tree of 77566f0, run by
-hand on the CI's oscillator points) put the line's zero only 0.65 ps after the runs' zero, since
-that line spans the flat part as well, so any change to the sweep needs the lag measured again at
-every corner; equilibrium_miss_ps shows it on every run.
-
-Tried on the same sweep at fast and dropped: reltol 2e-3 in place of 1e-3 gave 11097 steps against
-11157 and 417 s against 424 s for the default deck run just before it, and moved the aim by 0.04 ps.
-
-| run (bench lock 57aaf0b, schematic) | typical | slow | fast |
-|---|---|---|---|
-| oscillator points | 2, about 66 s | 3, about 128 s | 3, about 98 s |
-| sweep, 27.4 ns | 320 s, 11164 steps | 393 s, 11127 steps | 315 s, 11157 steps |
-| judged runs, 46.1 ns each | 648 and 626 s, 18714 and 18711 steps | 593 and 598 s, 18686 and 18683 steps | 656 and 694 s, 18680 and 18708 steps |
-| cpu_s | 1667 | 1718 | 1767 |
-| ms an accepted step (judged runs) | 34.0 | 31.9 | 36.1 |
-
-These ran with 6 to 9 ngspice runs of other work on the 8 cores (load average 5 to 10), two corners
-of this bench at a time. Beside the fast run and at the same load, the bench of 77566f0 took 308 s
-for its sweep, 256 s for its calibration run and 606 s for its +3 ps run (stopped there), so the cut
-is the calibration run, about 250 s at fast. The judged runs are now three quarters of the bench. At
-this load they alone take 1274 s at typical and 1350 s at fast, about what CI gave them (1131 and
-1453 s in the CI run of 49d4845). Without the calibration run that CI run's bench comes to about
-1500, 1550 and 2000 s at typical, slow and fast, so the bench still misses the 25 minutes in CI, by
-little at typical and slow and by about 500 s at fast. At the step costs of the quieter runs of
-58ef814 and aea9c62 (19 and 22.5 ms) it would take about 1000 s at typical and 1160 s at fast.
-
-Every row is met at every corner, and the judged figures stay within 0.06 ps (static phase) and
-0.001 mW (power) of the CI run of 49d4845. The aim now lies 0.17 to 0.30 ps from the judged runs'
-own zero, against 0.26 to 0.50 ps with the calibration run, and the judged runs run 0.08 to 0.24 MHz
-off 7.75 GHz (Results).
-
 ## Results
 
-Bench `lock` of 57aaf0b, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C` at
-each corner (the speed note gives the CPU of each run). Phase errors are the REF edge's distance
-from the equilibrium the two judged runs find, wrapped into half an oscillator period; FB - REF is
-the nearest FB edge to each judged REF edge, averaged over a run.
+Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`: typical and
+slow at 58ef814, fast at a53b3f9 and again at aea9c62 with the same figures (the speed note gives
+the CPU of each run). Phase errors are the REF edge's distance from the equilibrium the two judged
+runs find, wrapped into half an oscillator period; FB - REF is the nearest FB edge to each judged REF
+edge, averaged over a run.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | count_err (cycles, REF and FB, from the interpolated phase) | 0 | 0 | 0 |
 | sign_ok | 1 | 1 | 1 |
-| power_mw (mean of the two runs) | 28.93 | 29.86 | 30.86 |
-| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.40 | 126.62 | 53.81 |
-| start_plus_ps / start_minus_ps | +3.59 / -2.39 | +3.20 / -2.83 | +2.99 / -2.95 |
-| correction_plus_fc / correction_minus_fc (last nine cycles) | +3.79 / -1.15 | +2.55 / -2.68 | +3.40 / -2.29 |
-| charge_slope_fc_per_ps (line through the two runs) | 0.107 | 0.114 | 0.121 |
-| equilibrium_miss_ps (runs' zero less the aim) | -0.30 | +0.17 | +0.25 |
-| fb_ref_plus_ps / fb_ref_minus_ps (largest spread in a run) | -1492 / -1486 (5.6) | -999 / -1123 (4.3) | -1738 / -1733 (4.2) |
-| band, oscillator_points | 2, 2 | 0, 3 | 5, 3 |
-| vctrl_lock (V), vctrl_dip_mv | 0.619, 3.05 | 0.478, 2.93 | 0.596, 2.99 |
-| loop_offset_mhz (sweep less the oscillator alone) | -1.17 | -0.22 | -0.71 |
-| frequency_miss_mhz (judged runs less 7.75 GHz) | +0.19 | -0.24 | +0.08 |
-| sweep_lag_ps (a sixth of the sweep's step) | 4.26 | 4.31 | 4.27 |
-| pump_charge_peak_fc / offset (sweep) | 1.81 / +0.02 | 1.51 / +0.04 | 1.93 / -0.10 |
-| cpu_s | 1667 | 1718 | 1767 |
+| power_mw (mean of the two runs) | 28.93 | 29.86 | 30.85 |
+| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.32 | 126.64 | 53.66 |
+| start_plus_ps / start_minus_ps | +2.84 / -3.15 | +2.76 / -3.28 | +2.54 / -3.41 |
+| correction_plus_fc / correction_minus_fc (last nine cycles) | +2.65 / -3.37 | +1.83 / -4.42 | +2.30 / -4.46 |
+| charge_slope_fc_per_ps (line through the two runs) | 0.132 | 0.141 | 0.147 |
+| equilibrium_miss_ps (runs' zero less the aim) | 0.07 | 0.09 | 0.38 |
+| fb_ref_plus_ps / fb_ref_minus_ps (largest spread in a run) | -1490 / -1485 (4.0) | -998 / -1122 (3.8) | -1737 / -1731 (2.8) |
+| band, band_margin_mhz | 2, 107 | 0, 109 | 5, 130 |
+| vctrl_lock (V), vctrl_dip_mv | 0.620, 3.03 | 0.479, 2.92 | 0.597, 3.09 |
+| loop_offset_mhz (loop less the oscillator alone) | -35.9 | -29.5 | -37.5 |
+| sweep_miss_mhz (locked runs' frequency error at the sweep's VCTRL) | +0.22 | +0.34 | +0.04 |
+| equilibrium_shift_ps (locked runs' zero less the sweep's) | -1.62 | -4.03 | +3.29 |
+| pump_charge_peak_fc / offset (sweep) | 2.23 / 0.11 | 1.90 / 0.13 | 2.33 / 0.18 |
+| cpu_s | 1267 | 1317 | 1580 |
 
-The judged runs run at the sweep's frequency error (frequency_miss_mhz), and both drift by it on
-top of their correction, by up to 0.12 ps a cycle. At typical the +3 ps run rises to +4.09 ps in four
-cycles before its correction turns it, and the -3 ps run ends at -0.37 ps; at slow the +3 ps run
-falls to +0.75 ps while the -3 ps run stays between -2.5 and -2.8 ps. The corrections still oppose
-their starts at every corner, and neither run crosses the zero. A sweep that missed by about 0.5 MHz
-would carry one run to the zero within the ten cycles, so the sign test would then judge the
-bench's VCTRL rather than the loop.
+Both runs drift the same way beyond their correction, by -0.05 to -0.1 ps a cycle late in the run
+at slow, where the +3 ps run crosses the zero before its last judged edge; the run at equilibrium of the
+earlier bench drifted in the same direction (0.95 ps in ten cycles at slow). The corrections still
+oppose their starts at every corner.
 
 FB sits 1.49, 1.00 to 1.12 and 1.73 ns ahead of REF in every judged cycle (typical, slow, fast).
 That is the divider's restart offset of the design review's R11: the bench restarts the divider on
