@@ -35,14 +35,13 @@ SWEEP_DELAY = 3.0e-9
 SWEEP_POINTS = 5
 DIP_WINDOW = (1.4e-9, 2.5e-9)   # pumps off, tank settled: VCTRL's start-up dip is read here
 
-# The sweep's charge crosses zero later than the locked loop's, by about a sixth of its step (0.158
-# to 0.181 at the three corners in the CI run of 49d4845): the sampler remembers part of its
-# previous sample, which in the sweep lies a step earlier. The sweep's zero is read that much earlier.
-SWEEP_LAG = 1 / 6
-
 # the oscillator bench's tank with the product's loads gives the band and a line through two points
 # near the target. The whole loop runs within a few MHz of it.
 LOOP_OFFSET = 0.0               # loop frequency less the oscillator bench's, first guess
+# calibration run: E2 placed 3 ps after the sweep's equilibrium, E3 to E4 read there, then REF
+# 6 ps earlier from E4, and E5 to E6 read 3 ps before it. A cycle's charge carries about a sixth of
+# the previous sample's error, so the cycle from E4 is not read.
+CALIBRATION_EDGES = 6
 
 CMIM_F_PER_M2 = 1.5e-3          # cap_cmim, for the filter's charge
 NETLISTS = [ROOT / "netlists" / name for name in ("coil.spice", "divider.spice", "pipwake.spice")]
@@ -88,6 +87,13 @@ def ref_edges_at_source(delay, count, sweep_step=0.0):
     """Rising edges of the periodic REF at the source: E1 = delay, later by sweep_step each cycle from E3."""
     k = np.arange(count)
     return delay + k * T_REF + np.maximum(k - 1, 0) * sweep_step
+
+
+def calibration_edges(delay):
+    """E1 to E6 at the source, from E4 on earlier by twice the start error."""
+    rises = ref_edges_at_source(delay, CALIBRATION_EDGES)
+    rises[3:] -= 2 * START_ERROR
+    return rises
 
 
 def ref_source(rises):
@@ -226,31 +232,13 @@ def mean_between(data, name, starts, stops):
     return np.array(values)
 
 
-def interpolated_zero(angles, charges, slope_sign, near):
-    """Phase (rad) where the line between two neighbouring samples of the S-curve crosses zero with
-    the given slope sign, the crossing nearest near when there are several."""
-    order = np.argsort(np.mod(angles, 2 * np.pi))
-    phase = np.mod(np.asarray(angles, dtype=float)[order], 2 * np.pi)
-    charge = np.asarray(charges, dtype=float)[order]
-    phase = np.append(phase, phase[0] + 2 * np.pi)
-    charge = np.append(charge, charge[0])
-    zeros = [phase[k] + (phase[k + 1] - phase[k]) * charge[k] / (charge[k] - charge[k + 1])
-             for k in range(len(phase) - 1)
-             if slope_sign * charge[k] < 0 <= slope_sign * charge[k + 1]]
-    if not zeros:
-        raise BenchError("the sweep's charge never crosses zero the stable way")
-    return float(np.mod(min(zeros, key=lambda z: abs(measure.wrap_phase(z - near, 2 * np.pi)[0])), 2 * np.pi))
-
-
 def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
     """Equilibrium phase, frequency there and VCTRL's start-up dip from one phase sweep.
 
     Each cycle from E2 gives its REF phase, the pump charge it moved onto the filter, and the
     oscillator's mean frequency over it, which is referred back to the preset VCTRL through the
-    oscillator's slope. The equilibrium is the stable zero of the line between the two samples
-    either side of it, less the lag of the sampler's memory. The frequency depends on the REF phase as well
-    (the sampler loads the tank while it tracks), so it is fitted as a sine of the phase and read at
-    the equilibrium."""
+    oscillator's slope. The frequency depends on the REF phase as well (the sampler loads the tank
+    while it tracks), so it is fitted as a sine of the phase and read at the equilibrium."""
     ref = edges(data, "vref", SWEEP_DELAY - 0.2e-9)
     if ref.size < SWEEP_POINTS + 2:
         raise BenchError(f"sweep: {ref.size} REF edges, expected {SWEEP_POINTS + 2}")
@@ -264,10 +252,7 @@ def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
         raise BenchError(f"pump charge does not follow the REF phase (amplitude {amplitude:.3g} C, "
                          f"offset {offset:.3g} C)")
     # a later REF edge means a leading oscillator, which the charge must slow: dq/dphase = -sign(K_vco)
-    sine_zero = measure.stable_zero(angles, charges, -kvco_sign)
-    step = float(np.mean(np.diff(np.unwrap(angles))))
-    lag = SWEEP_LAG * step
-    equilibrium = float(np.mod(interpolated_zero(angles, charges, -kvco_sign, sine_zero) - lag, 2 * np.pi))
+    equilibrium = measure.stable_zero(angles, charges, -kvco_sign)
 
     cycle_f = np.diff(phase) / np.diff(ref)
     cycle_vctrl = mean_between(data, "vctrl", ref[:-1], ref[1:])
@@ -279,7 +264,7 @@ def sweep_fit(data, vctrl, slope, c1, c2, kvco_sign):
     window = (t >= DIP_WINDOW[0]) & (t <= DIP_WINDOW[1])
     dip = float(np.mean(data["vnz"][window] - data["vctrl"][window]))
     return {"equilibrium": equilibrium, "f_equilibrium": float(f_equilibrium), "dip": dip,
-            "amplitude": amplitude, "offset": offset, "f_ripple": f_amplitude, "lag": lag,
+            "amplitude": amplitude, "offset": offset, "f_ripple": f_amplitude,
             "buffer_delay": float(ref[0] - ref_edges_at_source(SWEEP_DELAY, 2)[1]),
             "data": data}
 
@@ -291,6 +276,27 @@ def sweep_step(offset):
     own frequency error slides the phase too: 15 MHz is 0.06 of a period a REF cycle."""
     error = offset + LOOP_OFFSET
     return (1 / SWEEP_POINTS - error * T_REF) / F_TARGET
+
+
+def calibration(data, c1, c2, equilibrium, period, vctrl, slope):
+    """The calibration run's two S-curve points (phase error at E3 and E5, charge over the cycle
+    each starts), E2's phase error, and the mean frequency over those two cycles referred to vctrl.
+
+    The run sits near the equilibrium with the pumps on and REF periodic, as the judged runs do. The
+    sweep's frequency misses that by up to a MHz: the sampler's memory of the previous sample depends
+    on the step."""
+    ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)[:CALIBRATION_EDGES]
+    if ref.size < CALIBRATION_EDGES:
+        raise BenchError(f"calibration: {ref.size} REF edges, expected {CALIBRATION_EDGES}")
+    crossings = rises(data)
+    phase = measure.oscillator_phase(ref, crossings)
+    error = measure.wrap_phase((np.mod(phase, 1.0) - equilibrium) * period, period)
+    q = charge_before(data, c1, c2, ref)
+    read = np.array([2, 4])
+    points = [(float(error[k]), float(q[k + 1] - q[k])) for k in read]
+    measured = np.mean((phase[read + 1] - phase[read]) / (ref[read + 1] - ref[read]))
+    drift = float(np.mean(mean_between(data, "vctrl", ref[read], ref[read + 1])) - vctrl)
+    return {"points": points, "placed": float(error[1]), "frequency": float(measured - slope * drift)}
 
 
 # JUDGED RUNS
@@ -313,7 +319,7 @@ def placement(sweep, curve, vctrl, dip, phase_target):
 
 
 def judge_run(data, c1, c2, equilibrium, period, cycles=CYCLES):
-    """Phase error, counts, FB - REF, charge, frequency and power over the cycles from E2."""
+    """Phase error, counts, FB - REF, charge and power over the cycles from E2."""
     ref = edges(data, "vref", FIRST_EDGE - 0.2e-9)
     if ref.size < cycles + 2:
         raise BenchError(f"only {ref.size} REF edges in the run")
@@ -324,9 +330,7 @@ def judge_run(data, c1, c2, equilibrium, period, cycles=CYCLES):
         raise BenchError(f"only {fb.size} FB edges in the judged cycles")
     count_err = max(measure.interpolated_count_error(judged, crossings, MODULUS),
                     measure.interpolated_count_error(fb, crossings, MODULUS))
-    cycles_run = measure.oscillator_phase(judged, crossings)
-    frequency = float((cycles_run[-1] - cycles_run[0]) / (judged[-1] - judged[0]))
-    phase = np.mod(cycles_run, 1.0)
+    phase = np.mod(measure.oscillator_phase(judged, crossings), 1.0)
     error = measure.wrap_phase((phase - equilibrium) * period, period)
     q = charge_before(data, c1, c2, judged)
     t = data["time"]
@@ -336,8 +340,7 @@ def judge_run(data, c1, c2, equilibrium, period, cycles=CYCLES):
     mean_power = float(np.trapezoid(power, t[window]) / (t[window][-1] - t[window][0]))
     fb_ref = measure.nearest_offsets(judged, fb)
     return {"count_err": count_err, "error": error, "charge": float(q[-1] - q[0]),
-            "charges": q - q[0], "ref_edges": judged, "power_w": mean_power, "fb_ref": fb_ref,
-            "frequency": frequency}
+            "charges": q - q[0], "ref_edges": judged, "power_w": mean_power, "fb_ref": fb_ref}
 
 
 def s_curve_point(run, skip=TAIL_CYCLES):
@@ -396,12 +399,26 @@ def main():
     equilibrium, dip = sweep["equilibrium"], sweep["dip"]
     period = 1 / F_TARGET
 
-    # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than that
-    # equilibrium, at the VCTRL that the sweep's frequency there gives
-    vctrl = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
+    # one run locked 3 ps after that equilibrium for a cycle, then 3 ps before it, sets
+    # the final VCTRL from its frequency and moves the equilibrium to the zero of the line through
+    # the two cycles' charge
+    v_first = v_sweep + (F_TARGET - sweep["f_equilibrium"]) / slope
+    delay = placement(sweep, curve, v_first, dip, equilibrium / (2 * np.pi) + START_ERROR / period)
+    rises = calibration_edges(delay)
+    stop = rises[-1] + sweep["buffer_delay"] + 0.3e-9
+    data = simulate(header, netlist, folder, "calibration", band, v_first, dip, rises, stop)
+    found = calibration(data, c1, c2, equilibrium / (2 * np.pi), period, v_first, slope)
+    f_first = found["frequency"]
+    vctrl = v_first + (F_TARGET - f_first) / slope
+    placed = found["placed"] - START_ERROR
+    shift = zero_between(found["points"])
+    equilibrium = float(np.mod(equilibrium + 2 * np.pi * shift / period, 2 * np.pi))
+
+    # the judged runs, REF 3 ps later (the oscillator leads) and 3 ps earlier than the
+    # equilibrium. The calibration run landed placed off its aim, which is taken out of theirs.
     runs = {}
     for sign, name in ((+1, "plus"), (-1, "minus")):
-        target = equilibrium / (2 * np.pi) + sign * START_ERROR / period
+        target = equilibrium / (2 * np.pi) + (sign * START_ERROR - placed) / period
         delay = placement(sweep, curve, vctrl, dip, target)
         stop = delay + sweep["buffer_delay"] + CYCLES * T_REF + T_REF + 0.3e-9
         runs[name] = judge_run(simulate(header, netlist, folder, name, band, vctrl, dip,
@@ -441,8 +458,9 @@ def main():
         "vctrl_lock": vctrl,
         "vctrl_dip_mv": dip * 1e3,
         "loop_offset_mhz": (sweep["f_equilibrium"] - np.polyval(curve, v_sweep)) / 1e6,
-        "frequency_miss_mhz": (np.mean([run["frequency"] for run in runs.values()]) - F_TARGET) / 1e6,
-        "sweep_lag_ps": sweep["lag"] / (2 * np.pi) * period * 1e12,
+        "sweep_miss_mhz": (f_first - F_TARGET) / 1e6,
+        "calibration_start_ps": placed * 1e12,
+        "equilibrium_shift_ps": shift * 1e12,
         "pump_charge_peak_fc": sweep["amplitude"] * 1e15,
         "pump_charge_offset_fc": sweep["offset"] * 1e15,
         "sampler_frequency_ripple_mhz": sweep["f_ripple"] / 1e6,

@@ -133,37 +133,6 @@ def test_sweep_step_makes_up_for_the_loop_error(error, slide):
     assert lock.sweep_step(error - lock.LOOP_OFFSET) * lock.F_TARGET == pytest.approx(fraction)
 
 
-def sine_sweep(zero, points=5, start=0.3):
-    """Charges of a sweep over a sine S-curve, REF a fifth of a period later each cycle."""
-    angles = start + 2 * np.pi * np.arange(points) / points
-    return np.mod(angles, 2 * np.pi), np.sin(angles - zero)
-
-
-@pytest.mark.parametrize("zero", [0.4, 2.0, 5.9])
-def test_interpolated_zero_finds_the_crossing(zero):
-    angles, charges = sine_sweep(zero)
-    # a straight line between samples a fifth of a period apart misses a sine's zero by under 0.1 rad
-    found = lock.interpolated_zero(angles, charges, +1, near=zero)
-    assert abs(measure.wrap_phase(found - zero, 2 * np.pi)[0]) < 0.1
-    falling = lock.interpolated_zero(angles, charges, -1, near=zero + np.pi)
-    assert abs(measure.wrap_phase(falling - zero - np.pi, 2 * np.pi)[0]) < 0.1
-
-
-def test_interpolated_zero_takes_the_crossing_near_the_guess():
-    # a glitch adds a second rising crossing; the one nearest the fitted sine's zero is kept
-    angles = np.linspace(0, 2 * np.pi, 8, endpoint=False)
-    charges = np.sin(angles - 1.0)
-    charges[7] = 0.3
-    crossings = [lock.interpolated_zero(angles, charges, +1, near=near) for near in (1.0, 5.0)]
-    assert abs(crossings[0] - 1.0) < 0.1
-    assert abs(crossings[1] - 1.0) > 1.0
-
-
-def test_interpolated_zero_without_a_crossing_fails():
-    with pytest.raises(lock.BenchError):
-        lock.interpolated_zero(np.linspace(0, 5, 5), np.ones(5), +1, near=0.0)
-
-
 # EQUILIBRIUM OF THE JUDGED RUNS
 
 def judged_run(start, slope, zero, tail, cycles=10, decay=0.95):
