@@ -49,7 +49,14 @@ the locked run 131 s (18.1 ns) and each judged run about 314 s. The CI run of ae
 machine's load here (17.5 to 19.9 ms an accepted step), and CI, with every bench side by side on 8
 cores, ran the bench about 1.45 times slower than this machine at typical; the judged figures do not
 move with it. The loop note (bench cost) gives what was cut and what was tried. The bench's
-`minutes` stays at 45, since CI runs the three corners side by side.
+`minutes` is 60, since CI runs the three corners side by side.
+
+On this machine with 6 to 9 ngspice runs of other work beside it (load average 5 to 10), the
+judged runs of the lock bench cost 32 to 36 ms an accepted step (57aaf0b, schematic, all three
+corners), about what CI gave them (30 to 39 ms in the CI run of 49d4845). At that load the two
+judged runs alone take 1190 to 1350 s a corner and the calibration run about 250 s; a bench
+without the calibration run (dropped again, loop note) took 1667, 1718 and 1767 s at typical, slow
+and fast.
 
 ## The settling and acquisition runs
 

@@ -198,6 +198,47 @@ runs alone take 1090 s at typical and 1560 s at fast at these step costs, so the
 come to about 1150 s at typical. The typical run was not repeated with the
 second calibration cut.
 
+### Equilibrium from the sweep alone (tried, dropped)
+
+In the CI run of 49d4845 the calibration run took 254, 246 and 347 s, about a seventh of the bench.
+On the recorded sweeps of that run the straight line between the two samples either side of the
+sweep's stable zero crossed it 4.62, 4.12 and 4.05 ps after the judged runs' own zero (typical,
+slow, fast), 0.158 to 0.181 of the 25.5 to 25.9 ps step, against 2.22, 4.57 and 0.32 ps for the
+fitted sine. A bench that read the equilibrium as that line's zero less a sixth of the step, set
+VCTRL from the sweep's frequency there and ran no calibration (57aaf0b, schematic, two benches at a
+time on this machine with 6 to 9 ngspice runs of other work, load average 5 to 10) met every row:
+
+| figure (bench lock 57aaf0b) | typical | slow | fast |
+|---|---|---|---|
+| count_err, sign_ok | 0, 1 | 0, 1 | 0, 1 |
+| power_mw, static_phase_ps | 28.93, 53.40 | 29.86, 126.62 | 30.86, 53.81 |
+| start_plus_ps / start_minus_ps | +3.59 / -2.39 | +3.20 / -2.83 | +2.99 / -2.95 |
+| equilibrium_miss_ps (runs' zero less the aim) | -0.30 | +0.17 | +0.25 |
+| judged runs' frequency less 7.75 GHz | +0.19 MHz | -0.24 MHz | +0.08 MHz |
+| sweep; judged runs | 320 s; 648 and 626 s | 393 s; 593 and 598 s | 315 s; 656 and 694 s |
+| cpu_s | 1667 | 1718 | 1767 |
+
+The bench of 77566f0 beside the fast run, at the same load, took 308 s for its sweep, 256 s for its
+calibration run and 606 s for its +3 ps run (stopped there), so the cut was about 250 s a corner.
+The method does not hold, though. The sweep's S-curve is steep only within about 15 ps either side
+of its zero, so a line between samples a fifth of a period apart misses it by an amount that depends
+on where the samples fall. The typical sweep started 8.6 and 17.2 ps later (tree of 57aaf0b, by hand
+on the CI's oscillator points) put the aim 2.30 ps after and 0.58 ps before the judged runs' zero
+(53.37 ps, the mean of two typical runs), against 0.33 ps after for the sweep of the bench. A start
+2.3 ps off is no longer 3 ps either side, so the calibration run stays (ae4cb65). The same runs also
+show what the calibration's frequency buys: without it both judged runs drift by up to 0.12 ps a
+cycle, and the -3 ps run at typical ended at -0.37 ps.
+
+Also tried on the fast sweep and dropped: three samples a third of a period apart (19.4 ns, 7928
+steps, 218 s) put the line's zero 0.65 ps after the runs' zero, which fits no common lag; reltol
+2e-3 in place of 1e-3 gave 11097 steps against 11157 and 417 s against 424 s for the default deck
+run just before it, and moved the aim by 0.04 ps.
+
+At the load of these runs the judged runs cost 32 to 36 ms an accepted step, close to the 30 to 39
+ms of the CI run of 49d4845, and they alone take 1190 to 1350 s a corner. The bench cannot meet 25
+CPU minutes in CI at fast with the judged runs as they are: they alone took 1453 of its 1500 s
+there.
+
 ## Results
 
 Bench `lock`, schematic netlists, `signoff sim signoff/pipwake.toml lock --corner C`: typical and
