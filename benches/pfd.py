@@ -710,14 +710,85 @@ MODEL_LOW = np.arange(3, 49, 3)          # ps either side of balance through DZ_
 MODEL_HIGH = np.arange(128, 321, 8)      # through DZ_f, DZSEL high
 
 
+COARSE = 4                               # the first run takes every fourth offset of each grid
+
+
+def sweep_order():
+    """Every offset of the whole sweep (ps) in the order the pfd bench runs it, each with its
+    DZSEL level: MODEL_LOW with DZSEL low, then MODEL_HIGH with it high, each from its most
+    negative offset."""
+    return [(int(sign * g), level) for level, grid in ((0, MODEL_LOW), (1, MODEL_HIGH))
+            for sign, part in ((-1, grid[::-1]), (1, grid)) for g in part]
+
+
+def zone_run(header, netlist, folder, vdd, balance, offsets, name):
+    """pfd_dz one cycle an (offset, DZSEL) pair, offsets in ps from balance. Returns for each the
+    UP and DN widths and whether FLAG and HACT were set."""
+    half = vdd / 2
+    x = np.array([o for o, _ in offsets]) * 1e-12
+    t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [level for _, level in offsets], name)
+    read = {"up": widths(t, s["up"], half, refs), "dn": widths(t, s["dn"], half, refs)}
+    for event in ("flag", "hact"):
+        read[event] = np.array([np.interp(r + CLEAR - 0.1e-9, t, s[event]) > half for r in refs], dtype=float)
+    return read
+
+
+def zones(header, netlist, folder, vdd, balance):
+    """The whole sweep's readings near each threshold, in two runs. The first takes every
+    COARSE-th offset of each grid and its last. On each side, for the correct pump output and for
+    HACT and FLAG, the second takes the offsets between the smallest that fired and the next
+    smaller one that ran. pfd_dz near a threshold depends on the cycle before (at slow DN pulsed at
+    33 ps as a run's first cycle, and not after 36 ps), so each group of the second run starts
+    with the offset that comes before it in the whole sweep, which is not read again. Returns the
+    offsets (ps) read, their DZSEL levels and the readings."""
+    order = sweep_order()
+    coarse = [set(grid[COARSE - 1::COARSE]) | {grid[-1]} for grid in (MODEL_LOW, MODEL_HIGH)]
+    first = [(o, level) for o, level in order if abs(o) in coarse[level]]
+    read = zone_run(header, netlist, folder, vdd, balance, first, "pfd_zones")
+    x = np.array([o for o, _ in first])
+    levels = np.array([level for _, level in first])
+    correct = np.where(x > 0, read["up"], read["dn"])
+    wanted = set()
+    for level, events in ((0, ("hact", "flag")), (1, ("flag",))):
+        ran = np.abs(x[levels == level])
+        for sign in (1, -1):
+            side = (levels == level) & (np.sign(x) == sign)
+            for fired in [correct] + [read[event] for event in events]:
+                hits = np.abs(x[side & (fired > 0)])
+                if hits.size:
+                    below = ran[ran < hits.min()]
+                    floor = below.max() if below.size else 0
+                    wanted |= {(o, l) for o, l in order if l == level and np.sign(o) == sign
+                               and floor < abs(o) < hits.min()}
+    if not wanted:
+        return x, levels, read
+    second, kept = [], []
+    for index, pair in enumerate(order):
+        if pair in wanted:
+            if index > 0 and order[index - 1] not in wanted:
+                second.append(order[index - 1])
+                kept.append(False)
+            second.append(pair)
+            kept.append(True)
+    more = zone_run(header, netlist, folder, vdd, balance, second, "pfd_zones_near")
+    kept = np.array(kept)
+    x = np.concatenate([x, np.array([o for o, _ in second])[kept]])
+    levels = np.concatenate([levels, np.array([level for _, level in second])[kept]])
+    read = {key: np.concatenate([read[key], more[key][kept]]) for key in read}
+    return x, levels, read
+
+
 def held_charge(header, netlist, folder, vdd, balance, dz_h_up, dz_h_dn):
     """The charge of the first pulse past DZ_h on each side, pfd_dz into fll_cp and the filter:
-    the error at the offset sweep's DZ_h and one grid step beyond, each followed by HELD_IDLE idle
-    cycles, the first that pulses read as in the pfd bench. Charges in C, each side's correcting
-    sign positive."""
+    the error at the offset sweep's DZ_h and one grid step beyond, each but the last followed by
+    HELD_IDLE idle cycles, the first that pulses read as in the pfd bench. Charges in C, each
+    side's correcting sign positive."""
     steps = {"up": np.array([dz_h_up, dz_h_up + 3e-12]), "dn": -np.array([dz_h_dn, dz_h_dn + 3e-12])}
     sweep = [np.concatenate([[e], np.zeros(HELD_IDLE)]) for side in ("up", "dn") for e in steps[side]]
-    errors = np.concatenate([np.zeros(30), *sweep])
+    # The run ends with the last step's own cycle, since nothing after it is read. Every step
+    # stays, even where DZ_h alone pulses, because DZ_h is marginal in this deck: at slow, DN at
+    # DZ_h stayed quiet when it came 13 cycles sooner, without UP's second step before it.
+    errors = np.concatenate([np.zeros(30), *sweep])[:-HELD_IDLE]
     t, s, refs = pump_run(header, netlist, folder, balance, errors, "pfd_held")
     charge = cycle_charges(t, s["i"], refs)
     net = charge.copy()
@@ -738,18 +809,11 @@ def helper(header, netlist, folder, vdd, levels):
     own thresholds, the charge of the first pulse past DZ_h, and fll_cp's UP and DN currents with
     VCTRL forced at each of levels. The sweep is the pfd bench's, cut to the offsets near the
     thresholds."""
-    half = vdd / 2
     balance = balance_offset(header, netlist, folder, vdd)
-    low = np.concatenate([-MODEL_LOW[::-1], MODEL_LOW]) * 1e-12
-    high = np.concatenate([-MODEL_HIGH[::-1], MODEL_HIGH]) * 1e-12
-    x = np.concatenate([low, high])
-    t, s, refs = pfd_run(header, netlist, folder, list(balance + x), [0] * low.size + [1] * high.size,
-                         "pfd_zones")
-    up, dn = widths(t, s["up"], half, refs), widths(t, s["dn"], half, refs)
-    flag = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["flag"]) > half for r in refs], dtype=float)
-    hact = np.array([np.interp(r + CLEAR - 0.1e-9, t, s["hact"]) > half for r in refs], dtype=float)
+    x, levels, read = zones(header, netlist, folder, vdd, balance)
+    x, sel_low = x * 1e-12, levels == 0
+    up, dn, flag, hact = read["up"], read["dn"], read["flag"], read["hact"]
     out = {}
-    sel_low = np.arange(x.size) < low.size
     for label, sel in (("h", sel_low), ("f", ~sel_low)):
         xs = x[sel]
         wrong = int(np.sum(up[sel][xs < 0] > 0) + np.sum(dn[sel][xs > 0] > 0))
