@@ -746,13 +746,13 @@ def zones(header, netlist, folder, vdd, balance):
     first = [(o, level) for o, level in order if abs(o) in coarse[level]]
     read = zone_run(header, netlist, folder, vdd, balance, first, "pfd_zones")
     x = np.array([o for o, _ in first])
-    levels = np.array([level for _, level in first])
+    dzsel = np.array([level for _, level in first])
     correct = np.where(x > 0, read["up"], read["dn"])
     wanted = set()
     for level, events in ((0, ("hact", "flag")), (1, ("flag",))):
-        ran = np.abs(x[levels == level])
+        ran = np.abs(x[dzsel == level])
         for sign in (1, -1):
-            side = (levels == level) & (np.sign(x) == sign)
+            side = (dzsel == level) & (np.sign(x) == sign)
             for fired in [correct] + [read[event] for event in events]:
                 hits = np.abs(x[side & (fired > 0)])
                 if hits.size:
@@ -761,7 +761,7 @@ def zones(header, netlist, folder, vdd, balance):
                     wanted |= {(o, l) for o, l in order if l == level and np.sign(o) == sign
                                and floor < abs(o) < hits.min()}
     if not wanted:
-        return x, levels, read
+        return x, dzsel, read
     second, kept = [], []
     for index, pair in enumerate(order):
         if pair in wanted:
@@ -773,9 +773,9 @@ def zones(header, netlist, folder, vdd, balance):
     more = zone_run(header, netlist, folder, vdd, balance, second, "pfd_zones_near")
     kept = np.array(kept)
     x = np.concatenate([x, np.array([o for o, _ in second])[kept]])
-    levels = np.concatenate([levels, np.array([level for _, level in second])[kept]])
+    dzsel = np.concatenate([dzsel, np.array([level for _, level in second])[kept]])
     read = {key: np.concatenate([read[key], more[key][kept]]) for key in read}
-    return x, levels, read
+    return x, dzsel, read
 
 
 def held_charge(header, netlist, folder, vdd, balance, dz_h_up, dz_h_dn):
@@ -810,8 +810,8 @@ def helper(header, netlist, folder, vdd, levels):
     VCTRL forced at each of levels. The sweep is the pfd bench's, cut to the offsets near the
     thresholds."""
     balance = balance_offset(header, netlist, folder, vdd)
-    x, levels, read = zones(header, netlist, folder, vdd, balance)
-    x, sel_low = x * 1e-12, levels == 0
+    x, dzsel, read = zones(header, netlist, folder, vdd, balance)
+    x, sel_low = x * 1e-12, dzsel == 0
     up, dn, flag, hact = read["up"], read["dn"], read["flag"], read["hact"]
     out = {}
     for label, sel in (("h", sel_low), ("f", ~sel_low)):

@@ -153,3 +153,47 @@ def test_steps_around_span_the_dead_zone_on_the_grid():
     for bad in (float("nan"), 80e-12):
         with pytest.raises(ValueError):
             pfd.steps_around(bad)
+
+
+def threshold_cell(up_from, dn_from, hact_from, flag_from):
+    """A stand-in for zone_run: each output fires from its own |offset| (ps) on, by DZSEL level."""
+    runs = []
+
+    def run(header, netlist, folder, vdd, balance, offsets, name):
+        runs.append(list(offsets))
+        x = np.array([o for o, _ in offsets])
+        dzsel = np.array([level for _, level in offsets])
+        limit = np.where(dzsel == 0, up_from[0], up_from[1])
+        up = np.where((x > 0) & (x >= limit), 400e-12, 0.0)
+        limit = np.where(dzsel == 0, dn_from[0], dn_from[1])
+        dn = np.where((x < 0) & (-x >= limit), 400e-12, 0.0)
+        hact = (np.abs(x) >= hact_from).astype(float)
+        flag = (np.abs(x) >= flag_from).astype(float)
+        return {"up": up, "dn": dn, "hact": hact, "flag": flag}
+
+    return run, runs
+
+
+def test_zones_find_the_whole_sweeps_thresholds_in_fewer_cycles(monkeypatch):
+    run, runs = threshold_cell(up_from=(33, 288), dn_from=(36, 296), hact_from=36, flag_from=264)
+    monkeypatch.setattr(pfd, "zone_run", run)
+    x, dzsel, read = pfd.zones(None, None, None, 1.2, 0.0)
+    low = dzsel == 0
+    assert pfd.side_thresholds(x[low], read["up"][low], read["dn"][low]) == (33, 36)
+    assert pfd.side_thresholds(x[~low], read["up"][~low], read["dn"][~low]) == (288, 296)
+    assert pfd.side_thresholds(x[low], read["hact"][low], read["hact"][low]) == (36, 36)
+    assert pfd.side_thresholds(x, read["flag"], read["flag"]) == (264, 264)
+    assert len(runs) == 2 and sum(len(r) for r in runs) < len(pfd.sweep_order()) * 0.6
+
+
+def test_zones_read_each_offset_of_the_second_run_after_its_neighbour_in_the_whole_sweep(monkeypatch):
+    run, runs = threshold_cell(up_from=(24, 216), dn_from=(24, 224), hact_from=24, flag_from=200)
+    monkeypatch.setattr(pfd, "zone_run", run)
+    x, dzsel, _ = pfd.zones(None, None, None, 1.2, 0.0)
+    order = pfd.sweep_order()
+    second = runs[1]
+    read = [(int(o), int(level)) for o, level in zip(x[len(runs[0]):], dzsel[len(runs[0]):])]
+    assert read and len(second) > len(read)
+    for pair in read:
+        at = second.index(pair)
+        assert at > 0 and second[at - 1] == order[order.index(pair) - 1]
