@@ -708,8 +708,6 @@ set num_threads=1
 
 MODEL_LOW = np.arange(3, 49, 3)          # ps either side of balance through DZ_h, DZSEL low
 MODEL_HIGH = np.arange(128, 321, 8)      # through DZ_f, DZSEL high
-
-
 COARSE = 4                               # the first run takes every fourth offset of each grid
 
 

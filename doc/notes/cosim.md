@@ -159,13 +159,13 @@ largest miss against the points the band search measured on other bands as `bank
 (none at typical). It ran a check point of its own at VMID on the next faster band until bench
 model was cut to what its rows need (model note); the runs below had it.
 
-At each rate the model then runs 26 µs from reset with the logic, VCTRL starting at VMID, every
-band from the law. `cold_lock_<rate>_us` is the time from rst_n's release to the phase held
-within ±2 ps of its final value. The final value is the tail fit of the hand-over's response,
-with the g_m return as its restart, as in the settling run. `cold_lock_us` is the larger of the two
-and is judged against the cold-start limit of 20 µs. A run that never reaches the locked state
-prints no figure, so its row fails as unmeasured. The run at 7.75 GHz is written to
-`cold_7g75.csv`, and `make` draws it in `doc/plots/cold_start.png`.
+At each rate the model then runs 22 µs from reset (26 µs in the runs below) with the logic, VCTRL
+starting at VMID, every band from the law. `cold_lock_<rate>_us` is the time from rst_n's release
+to the phase held within ±2 ps of its final value. The final value is the tail fit of the
+hand-over's response, with the g_m return as its restart, as in the settling run. `cold_lock_us` is
+the larger of the two and is judged against the cold-start limit of 20 µs. A run that never
+reaches the locked state prints no figure, so its row fails as unmeasured. The run at 7.75 GHz is
+written to `cold_7g75.csv`, and `make` draws it in `doc/plots/cold_start.png`.
 
 Bench model at typical on the working tree after f66b783 (`make bench B=model C=typical`, model
 with the logic, parameters from the schematic's block runs):

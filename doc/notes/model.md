@@ -13,7 +13,7 @@ linear phase model in `model/loop.py`:
 |---|---|---|
 | band, K_vco at the lock point, tank amplitude a side | vco bench points (`vco.lock_curves`): the band search's window ends, then two inner points 0.15 V apart about the 7.75 GHz lock point, a cubic through that band's four or more points; the 7.50 GHz band from its window ends and the 7.75 GHz band's shape by the bank's law (below) | `vco/` |
 | K_ss, T_p, g_m, the sampler's curve | the sampler bench's deck (spd and sscp, code 011) on a sine tank of the rate's frequency and the amplitude above, behind the tank's 115 ohm a side, the filter at the rate's lock voltage and spd and sscp fed the bias cell's currents at the corner, REF stepped through 8 delays over one oscillator period, two cycles each after two cycles from power-up; the charge a cycle against phase is fitted with three harmonics, and K_ss is its slope at the stable zero over T_ref | `sampler_7g50/`, `sampler_7g75/` |
-| the helper's law | pfd_dz swept through DZ_h and DZ_f (dead zones, and HACT's and FLAG's own thresholds, each side); pfd_dz into fll_cp and the lpf cell with the error at DZ_h and one 3 ps step beyond on each side, the charge of the first pulse that passes (its REF window, less the idle charge of the two cycles before) | `helper/` |
+| the helper's law | pfd_dz swept through DZ_h and DZ_f (dead zones, and HACT's and FLAG's own thresholds, each side), in two runs near the thresholds (Cheaper block runs, below); pfd_dz into fll_cp and the lpf cell with the error at DZ_h and one 3 ps step beyond on each side, the charge of the first pulse that passes (its REF window, less the idle charge of the two cycles before) | `helper/` |
 | R1, C1, C2 | AC run of VCTRL's impedance with everything that loads it: the lpf cell, the vco cell's six varactors with their coupling caps and bias network, sscp and fll_cp idle (enabled, no pulse, sscp's inputs at the held common mode, both fed by the bias cell) and the product's 15 fF wire estimate, biased at the lock point through a 1 GH choke; a first guess as before (C1 + C2 from 1 kHz, C2 from the top decade, R1 about the zero), then R1, C1 and C2 fitted to log Z from 10 kHz to 100 MHz by least squares; the bench fails if the fit misses the measured impedance by more than 5 % there | `filter_7g50/`, `filter_7g75/` |
 
 The model is continuous. Sampling once a REF cycle adds about 2 degrees of lag at a 3 MHz
@@ -178,7 +178,8 @@ Bench model's rows are bandwidth and peaking at both rates and the cold start. I
   (`fit.fit_by_law`): k(V), the step in 1/f^2 a code, is the straight line through the two ends,
   and the band's curve is 1/f^2 = 1/f_7g75(V)^2 + (b - r) k(V) on nine control voltages;
 - the sampler at 8 REF delays, after two warm-up cycles, three harmonics through the charge;
-- the filter, the g_m codes, the helper's law and the divider's latency, as before.
+- the filter, the g_m codes and the helper's law as before, and the divider's latency once, at
+  7.75 GHz (below).
 
 The check point on the next faster band went. The law is still checked against every point the
 band search measured on a band the model does not fit (`bank_law_miss_mhz`). On the typical run
@@ -241,6 +242,85 @@ oscillator's points cannot be read shorter (the read cycle is one whole REF cycl
 sampler's kick weighs as in the loop), and a sampler at one rate scaled to the other would replace
 a measurement by a scaling.
 
+## Cheaper block runs
+
+In the CI run of 49d4845 the bench took 904, 975 and 1157 CPU s (typical, slow, fast), and its
+rerun at slow for the planted fault set 16 minutes of CI's wall. At slow the stages took: the
+oscillator 291 s (9 points), the samplers 253 s, the helper 202 s, the divider 131 s, the filter
+and g_m codes 6 s and the model 91 s (cold starts 37 and 41 s). Four cuts leave every measurement
+in place:
+
+- The divider's latency is read once, at 7.75 GHz, and serves both rates. It enters the model only
+  through helper_offset, so neither bandwidth nor peaking sees it. In that CI run 7.50 GHz read
+  491.8 / 687.0 / 374.9 ps against 491.9 / 686.1 / 374.9 ps at 7.75 GHz (typical / slow / fast),
+  and with the 7.75 GHz figure the cold start at 7.50 GHz locks in 13.033 us at slow against
+  13.062, and in 12.979 us at typical against 12.977.
+- The helper's sweep (82 REF cycles, one offset a cycle) runs in two parts (`pfd.zones`): every
+  fourth offset of each grid and its last (22 cycles), then, on each side, the offsets between the
+  smallest one at which the pump output, HACT or FLAG fired and the next smaller one that ran (20
+  to 24 cycles). pfd_dz near a threshold depends on the cycle before it, so each group of the
+  second run starts with the offset that precedes it in the whole sweep, and that cycle is not
+  read. Without it, DN pulsed at 33 ps at slow as the first cycle of the run (the whole sweep
+  reads 36 ps), and the cold start at 7.50 GHz locked 1.05 us sooner. With it, the dead zones and
+  the HACT and FLAG thresholds match the whole sweep's at every corner. The check for pump pulses
+  of the wrong sign now sees only the offsets that run.
+- The held-charge run ends with the cycle of its last step, 70 REF cycles instead of 82. Its four
+  steps stay: with only the two at DZ_h, DN came 13 cycles sooner and did not pulse at slow.
+- The cold start runs 22 us from reset instead of 26. The CI run's records cut at 22, 20, 18 and
+  16 us read the same cold_lock to 0.1 ns at every corner and rate, and a lock at the row's 20 us
+  limit still leaves 2 us of tail.
+
+Runs: `signoff sim signoff/pipwake.toml model --corner C --out ...` at f401063 (schematic), with
+other helpers' runs on the machine (load average 5 to 8 on its 8 cores). Every figure that a row
+reads is unchanged against the CI run of 49d4845 but for cold_lock at 7.50 GHz:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| bw_mhz, 7.50 / 7.75 GHz | 2.755 / 3.320 | 4.568 / 4.293 | 2.463 / 2.707 |
+| peaking_db | 1.054 / 0.931 | 0.832 / 0.776 | 1.359 / 1.309 |
+| cold_lock (us) | 12.979 / 12.722 | 13.033 / 11.141 | 12.439 / 11.345 |
+| cold_lock in the CI run (us) | 12.977 / 12.722 | 13.062 / 11.141 | 12.439 / 11.345 |
+| vco points | 6 | 9 | 7 |
+| cpu_s | 859 | 957 | 984 |
+| cpu_s in the CI run | 904 | 975 | 1157 |
+
+The CPU figures carry the load. At slow, the bench at 77566f0 ran by hand just before the new one,
+under the same load, for a like-for-like count (CPU s by stage):
+
+| stage | 77566f0 | f401063 |
+|---|---|---|
+| oscillator, 9 points | 373 | 341 |
+| samplers, both rates | 316 | 288 |
+| helper | 218 | 152 |
+| divider | 159 | 81 |
+| filter and g_m codes | 5 | 7 |
+| model: logic build, two steps, two cold starts | 97 | 86 |
+| cpu_s | 1170 | 957 |
+
+The two untouched stages moved by 9 % with the load, while the helper fell by 30 % and the divider
+by 49 %. Applied to the CI run's stages at slow, that is about 140 s less, about 840 s, so the fault
+phase would take about 14 minutes instead of 16. That still misses the 9 minutes that CI's wall
+needs.
+
+Tried and dropped:
+
+- The held-charge run with the two steps at DZ_h alone (56 cycles): at slow, DN did not pulse at
+  DZ_h, so the run had to be repeated with all four steps, 138 cycles in all.
+- KLU in the sampler's deck: 94.2 against 94.5 CPU s for the 7.50 GHz run at slow, no gain.
+- One REF cycle a delay in the sampler: the first cycle after a delay step still carries the last
+  sample, and K_ss from those cycles of the CI run reads 27 % low to 17 % high.
+- Fewer delays: 8 is the fewest that fix the curve's three harmonics with a point to spare, and
+  the fit refuses 7.
+- Ending the sampler's run after its last measured cycle (4.6 % of it): the held common mode, which
+  sets the g_m codes' and the loaded filter's bias, moves by up to 0.3 %.
+
+What is left is the oscillator and the two sampler runs, about 60 % of the bench. The band search
+sets the oscillator's points: at slow it measures band 2 at its centre and both window ends before
+the room check moves 7.50 GHz to band 1, and three of its nine points then serve only
+bank_law_miss_mhz. The sampler needs two cycles at each of its 8 delays. `make acquire` measures
+its blocks through the same function at 7.75 GHz alone, so its helper takes the two runs and the
+shorter held-charge run too; bench settle has blocks of its own and is unchanged.
+
 ## Planted fault
 
 `tests/faults/sscp_fixed_leg_ratio.patch`, a `[[fault]]` that signoff plants in a copy of the
@@ -256,6 +336,12 @@ Checked by hand on a patched copy (`cp -a` of this worktree at 3aa4541 to /tmp/m
 1.468 uA/rad against 0.794 / 0.727, crossover 4.68 / 4.69 MHz with 47 / 50 degrees of margin,
 bw_mhz 7.52 / 7.47 MHz, so bandwidth_max_slow is missed (peaking 1.99 / 1.65 dB misses too). The
 cold start still locks (12.45 us). The run took 1019 CPU s.
+
+The same check after the cheaper block runs (`git archive` of f401063 to /tmp/model-fault, the
+patch applied, `make netlist`, then `signoff sim signoff/pipwake.toml model --corner slow`,
+schematic, beside bench model's clean run at slow and other helpers' runs) reads the same K_ss,
+crossover, margin, bandwidth and peaking, so bandwidth_max_slow is still missed at 7.52 MHz. The
+cold start locks in 12.74 us, and the run took 965 CPU s under that load.
 
 Before, the fault named bandwidth_max at every corner (until the CI run of 2da3de8, where it cost
 three more model runs, about 97 CPU minutes), then the sampler bench's row sampler_gain, which
