@@ -68,9 +68,12 @@ test: netlist pytest signoff pending
 bench: netlist
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-# the helper's own acquisition from the preset: over an hour a corner, so outside CI
+# the helper's own acquisition from the preset (START=preset), or the hand-over from the worst start
+# (START=worst): about an hour a corner each, so outside CI
+START ?= preset
+ACQUIRE_BENCH = $(if $(filter worst,$(START)),acquire_worst,$(if $(filter preset,$(START)),acquire,$(error START is preset or worst, not $(START))))
 acquire: netlist
-	signoff sim benches/acquire.toml acquire --corner $(C) --out build/signoff/acquire_$(C)
+	signoff sim benches/acquire.toml $(ACQUIRE_BENCH) --corner $(C) --out build/signoff/$(ACQUIRE_BENCH)_$(C)
 
 # the control logic: lint, synthesis without latches, reset test (no unknown output, STATUS 0) and
 # unit testbench, in seconds

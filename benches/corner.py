@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """One script for every corner: measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 fits the loop model and runs it (stage model), runs the settling run from preset codes and
-voltages with the model beside it (stage settle), or the acquisition from the preset (stage
-acquire, make acquire)."""
+voltages with the model beside it (stage settle), or the acquisition from the preset or from the
+worst hand-over start (stages acquire and acquire_worst, make acquire)."""
 import dataclasses
 import json
 import sys
@@ -120,6 +120,7 @@ def measure_model(header, netlist, folder, moduli):
         ]
         measured[modulus] = {"rate": rate, "fit": f, "parameters": parameters, "linear": linear,
                              "figures": figures, "points": points}
+        measured[modulus]["sampler"] = s
     STAGE_CPU.update(clock.laps)
     STAGE_CPU["oscillator_points"] = len(points)
     return measured, [("replica_ps", helper["replica"] * 1e12)]
@@ -389,6 +390,19 @@ def quiet_moment(edges, events, start, cycles, grid):
     return float("nan")
 
 
+def win_events(params, record, handover):
+    """At each REF edge, whether the model's sampler sets WIN: on since the hand-over, with its
+    held voltage, A_s sin of the lead from the rest, beyond the window."""
+    lead = timedomain.phase_radians(params, record.error)
+    return (record.edges > handover) & (np.abs(np.sin(lead)) > params.win_window)
+
+
+def last_win(params, record, handover):
+    """The hand-over to the last REF edge at which the model sets WIN (s); 0 if it never does."""
+    sets = record.edges[win_events(params, record, handover)]
+    return float(sets[-1] - handover) if sets.size else 0.0
+
+
 def model_acquire(params, fit, folder, moments, helper_rest, tau):
     """The model from the acquisition run's preset: VCTRL and the inner node at VMID, FB where the
     transistor run starts it, the helper from the preset's end, and the hand-over when its own
@@ -429,11 +443,83 @@ def model_acquire(params, fit, folder, moments, helper_rest, tau):
                             restart=events["gm_back"], judge_tau=False)
     return {"model_helper_quiet_us": (quiet - shift) * 1e6,
             "model_handover_us": (handover - shift) * 1e6,
+            "model_pull_in_us": last_win(params, record, handover) * 1e6,
             "model_settle_us": (record.edges[keep][0] + read["settle_band"] - shift) * 1e6,
             "model_step_ps": read["step"] * 1e12,
             "model_overshoot_pct": read["overshoot_pct"],
             "model_flag_cycles": int(np.count_nonzero(record.flag[record.edges > events["dzsel"] + t_ref])),
             "model_cpu_s": alone.cpu_s + record.cpu_s}
+
+
+def quiet_widths(params):
+    """How far the helper's error can go from its balance on its lead and lag sides before
+    pfd_dz sets HACT or FLAG (s)."""
+    hact = params.hact_threshold or (params.dz_h, params.dz_h)
+    flag = params.flag_threshold or (params.dz_f, params.dz_f)
+    return min(hact[0], flag[0]), min(hact[1], flag[1])
+
+
+def model_worst(params, folder, lead, tau):
+    """The model from the worst hand-over start: VCTRL and the inner node at its lock point, the
+    oscillator lead (s) from its sampler's rest, its helper enabled from the start. It hands over
+    once its HACT and FLAG have stayed clear for helper_cycles REF cycles, and returns g_m once its
+    own WIN has stayed clear for the WIN hold, as the logic would. Times in the transistor run's
+    frame."""
+    s = settling.ACQUIRE_WORST
+    t_ref, grid = 1 / params.f_ref, settling.CLK62
+    shift = t_ref - (s["ref_delay"] + s["ref_edge"] / 2)
+    vlock = timedomain.lock_point(params)[0]
+    stop = np.ceil((s["stop"] + shift) / t_ref) * t_ref
+    helper = {"ss_en": 0.0, "dzsel": 0.0, "fll_en": timedomain.VDD}
+    alone = timedomain.run(params, folder / "helper", stop, initial_phase=lead, vctrl0=vlock, inner0=vlock,
+                           controls=helper)
+    cpu = alone.cpu_s
+    quiet = quiet_moment(alone.edges, helper_events(params, alone), settling.first_grid(s) + shift,
+                         s["helper_cycles"], grid)
+    figures = {"model_start_lead_ps": lead * 1e12, "model_helper_quiet_us": (quiet - shift) * 1e6}
+    if not np.isfinite(quiet):
+        return {**figures, "model_cpu_s": cpu}
+    handover = quiet + grid
+    dzsel = handover + grid
+    # the logic clears FLAG and HACT with DZSEL, as in the transistor run
+    clear = [(0.0, 0.0), (dzsel, 0.0), (dzsel + CONTROL_EDGE, timedomain.VDD),
+             (dzsel + settling.CLEAR_WIDTH, timedomain.VDD),
+             (dzsel + settling.CLEAR_WIDTH + CONTROL_EDGE, 0.0)]
+
+    def hand_over(name, back, end):
+        moments = {"handover": handover, "dzsel": dzsel, "gm_back": back}
+        controls = dict(model_controls(moments, 0.0), fll_en=timedomain.VDD, clr=clear)
+        return timedomain.run(params, folder / name, end, initial_phase=lead, vctrl0=vlock, inner0=vlock,
+                              controls=controls)
+
+    # g_m 111 held to the longest run finds the last WIN, and the WIN hold after it the g_m return
+    held = hand_over("held", stop, stop)
+    cpu += held.cpu_s
+    pull_in = last_win(params, held, handover)
+    back = quiet_moment(held.edges, win_events(params, held, handover), dzsel, s["win_cycles"] * 4, grid)
+    figures.update({"model_handover_us": (handover - shift) * 1e6, "model_pull_in_us": pull_in * 1e6,
+                    "model_hold_cycles": (back - handover) / grid})
+    if not np.isfinite(back):
+        return {**figures, "model_cpu_s": cpu}
+    # the transistor run's end rule
+    end = max(handover + s["span"], back + max(s["after_gm"], s["count_cycles"] * t_ref) + 2 * pull_in)
+    record = hand_over("handover", back, np.ceil(min(end, stop - 2 * grid) / t_ref) * t_ref)
+    cpu += record.cpu_s
+    keep = record.edges > handover
+    try:
+        read = measure.response(record.edges[keep], record.error[keep], record.edges[keep][0], tau,
+                                band=s["band_ps"] * 1e-12, resolution=MODEL_RESOLUTION, restart=back,
+                                judge_tau=False)
+    except measure.NotSettled as error:
+        sys.stderr.write(f"acquire_worst: the model's response was not read: {error}\n".replace("=", " is "))
+        return {**figures, "model_gm_back_us": (back - shift) * 1e6, "model_not_read": 1, "model_cpu_s": cpu}
+    return {**figures,
+            "model_gm_back_us": (back - shift) * 1e6,
+            "model_settle_us": (record.edges[keep][0] + read["settle_band"] - shift) * 1e6,
+            "model_step_ps": read["step"] * 1e12,
+            "model_overshoot_pct": read["overshoot_pct"],
+            "model_flag_cycles": int(np.count_nonzero(record.flag[record.edges > dzsel + t_ref])),
+            "model_cpu_s": cpu}
 
 
 def settling_blocks(header, netlist, folder):
@@ -525,7 +611,46 @@ def acquire():
             ("cpu_s", cpu_seconds())]
 
 
-STAGES = {"settle": settle, "model": model, "acquire": acquire}
+def acquire_worst():
+    """The acquisition at 7.75 GHz from the worst hand-over start (the helper quiet at the lock
+    voltage, FB inside its dead zone where the oscillator lies nearest the sampler's unstable
+    zero): hand-over and lock, read as the acquisition from the preset, with the model from the
+    same start beside it."""
+    header, netlist = spice.corner_files()
+    folder = spice.run_folder("acquire_worst")
+    m, replica, track = settling_blocks(header, netlist, folder)
+    params, fit, s = m["parameters"], m["fit"], m["sampler"]
+    tau = m["linear"].slow_time_constant()
+    margin = settling.ACQUIRE_WORST["margin"]
+    helper_rest = dict(replica)["replica_ps"] * 1e-12 - fit.latency
+    rest = settling.sampler_rest(s["offset_ps"] * 1e-12, s["sample_delay_ps"] * 1e-12, track[1], track[2],
+                                 fit.f_target)
+    unstable = settling.unstable_zero(params.sampler_curve)
+    end, miss, zero = settling.worst_count_end(fit, helper_rest, quiet_widths(params), rest, unstable, margin)
+    start = [("helper_rest_ps", helper_rest * 1e12), ("rest_estimate_ps", rest * 1e12),
+             ("unstable_lead_deg", np.degrees(unstable)), ("unstable_estimate_ps", zero * 1e12),
+             ("count_end_ps", end * 1e12), ("start_miss_ps", miss * 1e12)]
+    figures, series, moments = settling.run_worst(header, netlist, folder / "transistors", fit, track, tau, end)
+    settling.write_table(folder.parent / "acquire_worst.csv", series)
+
+    # the unstable zero about the rest this run found, and how far from it the sampler started
+    period = 1 / fit.f_target
+    found = fitting.wrap((figures["final_ps"] - figures["step_ps"]) * 1e-12
+                         - (figures["final_ps"] * 1e-12 - unstable / (2 * np.pi) * period), period)
+    # The model starts as far from its own unstable zero, on the same side. Placed by the rule in
+    # its own frame it would start exactly on that zero, where its charge is exactly zero and it
+    # would wait for rounding to push it off.
+    lead = unstable / (2 * np.pi) * period - found
+    try:
+        beside = model_worst(params, folder / "timedomain", lead, tau)
+    except (measure.NotSettled, BenchError, spice.SpiceError) as error:
+        sys.stderr.write(f"acquire_worst: the model beside the run was not read: {error}\n".replace("=", " is "))
+        beside = {"model_not_read": 1}
+    return [*m["figures"], *replica, ("slow_pole_tau_us", tau * 1e6), *start, *figures.items(),
+            ("start_from_unstable_ps", found * 1e12), *beside.items(), ("cpu_s", cpu_seconds())]
+
+
+STAGES = {"settle": settle, "model": model, "acquire": acquire, "acquire_worst": acquire_worst}
 PLOTS = ("acquire", "transfer", "settle", "cold")
 
 

@@ -41,7 +41,14 @@ ACQUIRE = {
     "after_gm": 1.0e-6,       # and after the g_m return: the tail fit starts twice the return's kick later and needs half a slow tau
     "count_cycles": 100,      # REF cycles after the g_m return in which helper pulses are counted
     "fb_offset": 150e-12,     # first count end after the buffered REF edge (FB off its rest)
+    "timeout_extra": 116,     # CLK62 cycles past the WIN hold before the logic's hand-over times out
 }
+# The worst hand-over start: the helper already quiet at the lock voltage, FB where its balance
+# puts the oscillator nearest the sampler's unstable zero. HACT's thresholds come from a sweep in
+# 3 ps steps, so FB stays two steps inside them.
+# A start near that zero holds the sampled voltage inside WIN's window too, so the g_m return can
+# come before the phase has left it; the run therefore watches WIN in lock as well.
+ACQUIRE_WORST = dict(ACQUIRE, preset_end=0.0, margin=6e-12, win_in_lock=True)
 # The settled sampler phase wanders by 0.1 to 0.2 ps over a few hundred ns (VCTRL moves by 10 to
 # 20 uV within the deck's charge tolerance), so the tail fit's floor is no lower than 0.1 ps.
 RESOLUTION = 0.1e-12
@@ -64,6 +71,8 @@ TIMED = ("PRESET", "FLL_EN")
 # PFD_EN just after the operating point
 LOCKED = dict(LEVELS, SS_EN=1, DZ_SEL=1, PRESET=0, FLL_EN=1)
 AFTER_OP = ("PFD_EN", "SS_EN", "DZ_SEL")
+# quiet helper: enabled at DZ_h, sampler off, no preset
+QUIET = dict(LEVELS, PRESET=0, FLL_EN=1)
 PFD_EN_RISE = (0.1e-9, 0.2e-9)
 CLEAR_AT = 2e-9               # after the first REF edge: FLAG and WIN cleared once pfd_dz runs
 OUTPUTS = ("CLK62", "FB4", "FBCNT0", "FBCNT1", "FLAG", "HACT", "WIN")
@@ -158,6 +167,17 @@ def control_lines(vdd, hact, settings=ACQUIRE):
                     read("hact_max", "v(hact)", "window_from"))
     back_to_helper = [set_level("ss_en", 0), set_level("dz_sel", 0), set_level("g2", 0),
                       "echo event flag_set $&tnow", *clear("flag_clr"), "let state = 1"]
+    # A slow pull-in puts the response's peak late, and the tail fit starts twice the peak's time
+    # after the g_m return at worst, so the run goes on twice the pull-in past after_gm. It stops
+    # two CLK62 cycles before tstop at the latest, so that a long one is still read.
+    watch = bool(s.get("win_in_lock"))
+    extend = ["let reach = tnow + counted + 2*(tlastwin - thandover)", "if tend < reach",
+              "  let tend = reach", "end", "if tend > tstop - 2*clk62", "  let tend = tstop - 2*clk62",
+              "end"] if watch else []
+    # WIN in lock: the logic no longer reads it, so the bench clears and watches it
+    win_in_lock = [*read("win_max", "v(win)", "window_from"), "if win_max > vhalf",
+                   "  echo event win_in_lock $&tnow", "  let tlastwin = tnow",
+                   *["  " + x for x in clear("win_clr") + extend], "end"] if watch else []
 
     body = [
         f"let vhalf = {vdd / 2:.6g}",
@@ -177,6 +197,7 @@ def control_lines(vdd, hact, settings=ACQUIRE):
         "let tlast = -1",
         "let tlock = 0",
         "let thandover = 0",
+        "let tlastwin = 0",
         "* ngspice prints a vector in $& with six digits, so every stop time is first rounded up",
         "* to six digits: a stop rounded down would come before its target and never move on",
         "let next = tgrid",
@@ -249,7 +270,7 @@ def control_lines(vdd, hact, settings=ACQUIRE):
         *["        " + x for x in back_to_helper],
         "      else",
         "        if win_max > vhalf",
-        *["          " + x for x in clear("flag_clr", "win_clr")],
+        *["          " + x for x in clear("flag_clr", "win_clr") + (["let tlastwin = tnow"] if watch else [])],
         "        else",
         f"          if j - window >= {s['win_cycles']}",
         "            " + set_level("g2", 0),
@@ -260,6 +281,7 @@ def control_lines(vdd, hact, settings=ACQUIRE):
         "            if tend < tnow + counted",
         "              let tend = tnow + counted",
         "            end",
+        *["            " + x for x in extend],
         "            let window = j",
         "            let state = 5",
         "          end",
@@ -270,6 +292,7 @@ def control_lines(vdd, hact, settings=ACQUIRE):
         "      if flag_max > vhalf",
         *["        " + x for x in back_to_helper],
         "      else",
+        *["        " + x for x in win_in_lock],
         "        if tnow > tend - 1e-12",
         "          echo event end $&tnow",
         "          let running = 0",
@@ -344,6 +367,64 @@ def sampler_rest(offset, sample_delay, track_close, ref_buffer, f_vco):
         raise BenchError(f"no sampler rest from {values}")
     rest = offset + (track_close - ref_buffer) - sample_delay
     return (rest + period / 2) % period - period / 2
+
+
+def unstable_zero(curve):
+    """The sampler's unstable zero as the oscillator's lead from its rest (rad, 0 to 2 pi): the
+    zero of the charge curve (c0, a1, b1, ...) whose slope has the other sign than at the rest,
+    nearest pi. The plain sine's is pi."""
+    if not curve:
+        return math.pi
+    x = np.linspace(0.05, 2 * math.pi - 0.05, 2000)
+    charge = measure.fourier_value(curve, x)
+    rest_slope = float(measure.fourier_slope(curve, 0.0))
+    zeros = []
+    for i in np.nonzero(np.sign(charge[1:]) != np.sign(charge[:-1]))[0]:
+        low, high = x[i], x[i + 1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if np.sign(measure.fourier_value(curve, middle)) == np.sign(charge[i]):
+                low = middle
+            else:
+                high = middle
+        zero = (low + high) / 2
+        if np.sign(measure.fourier_slope(curve, zero)) != np.sign(rest_slope):
+            zeros.append(zero)
+    if not zeros:
+        raise BenchError("the sampler's curve has no unstable zero")
+    return float(min(zeros, key=lambda z: abs(z - math.pi)))
+
+
+def nearest_placement(balance, below, above, target, period):
+    """The point of [balance - below, balance + above] whose phase, wrapped into one period, lies
+    nearest target, and its signed miss (s)."""
+    low, high = balance - below, balance + above
+    if not low <= high:
+        raise BenchError(f"no room about the balance: {below:.4g} s below and {above:.4g} s above")
+
+    def miss(x):
+        return (x - target + period / 2) % period - period / 2
+
+    copies = [x for x in target + period * (round((balance - target) / period) + np.arange(-1, 2))
+              if low <= x <= high]
+    if copies:
+        return float(min(copies, key=lambda x: abs(x - balance))), 0.0
+    best = min((low, high), key=lambda x: abs(miss(x)))
+    return float(best), float(miss(best))
+
+
+def worst_count_end(fit, helper_rest, quiet, rest, unstable, margin):
+    """The worst hand-over start as the count's end after the buffered REF edge (s): inside
+    the helper's quiet zone about its balance (helper_rest, quiet as its lead and lag widths),
+    margin within its edges, where the rising crossing lies nearest the sampler's unstable zero
+    (unstable, the lead from its rest in rad; rest, the sampler phase at rest). Returns that end,
+    the sampler phase there less the unstable zero's, and the unstable zero's sampler phase."""
+    period = 1 / fit.f_target
+    zero = (rest - unstable / (2 * math.pi) * period + period / 2) % period - period / 2
+    sense = 0.0 if fit.trigger_rising else period / 2
+    # FB early (a count ending sooner) is the helper's lead side
+    end, miss = nearest_placement(helper_rest, quiet[0] - margin, quiet[1] - margin, zero - sense, period)
+    return end, miss, zero
 
 
 # DECKS
@@ -446,6 +527,22 @@ def acquire_deck(header, netlist, fit, window, ref_buffer, settings=ACQUIRE):
              " its oscillator and dividers behavioural")
     return deck(header, netlist, fit, window, theta0, s, LEVELS, TIMED,
                 lambda vdd, hact: control_lines(vdd, hact, s), title=title)
+
+
+def worst_deck(header, netlist, fit, window, ref_buffer, count_end, settings=ACQUIRE_WORST):
+    """The acquisition run from the worst hand-over start: VCTRL and the filter's inner node at
+    the lock voltage, the helper enabled at DZ_h with the count ending count_end after the
+    buffered REF edge, then the hand-over sequence."""
+    s = settings
+    edge = s["ref_delay"] + s["ref_edge"] / 2 + ref_buffer
+    theta0, vctrl = count_phase(fit, edge, count_end), lock_voltage(fit)
+    title = (f"* acquisition run at {fit.f_target / 1e9:.2f} GHz from the worst hand-over start: the"
+             " product loop, its oscillator and dividers behavioural")
+    # pfd_dz's flops come out of the operating point with DN high, so PFD_EN rises just after it
+    vdd = corner_vdd()
+    sources = {"PFD_EN": f"pwl(0 0 {PFD_EN_RISE[0]:.6g} 0 {PFD_EN_RISE[1]:.6g} {vdd})"}
+    return deck(header, netlist, fit, window, theta0, s, QUIET, (),
+                lambda vdd, hact: control_lines(vdd, hact, s), vctrl, title, sources=sources)
 
 
 def events(log):
@@ -593,11 +690,21 @@ def settle_figures(series, data, moments, tau, settings=ACQUIRE):
                             resolution=RESOLUTION, restart=moments["gm_back"], judge_tau=False)
     helper_pulses = sum(pulses(t, data[v], vdd / 2, moments["gm_back"])
                         for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
+    # pull-in: the hand-over to the last time WIN was set
+    pull_in = {}
+    if "v(win)" in data:
+        sets = measure.crossings(t, data["v(win)"], vdd / 2, "rise")
+        sets = sets[sets > moments["handover"]]
+        pull_in = {"pull_in_us": (sets[-1] - moments["handover"]) * 1e6 if sets.size else 0.0,
+                   "win_sets": int(sets.size), "win_sets_locked": int(np.count_nonzero(sets > moments["gm_back"]))}
     figures = {
         **response_figures(read, after[0]),
         "handover_us": moments["handover"] * 1e6,
         "dzsel_us": moments["dzsel"] * 1e6,
         "gm_back_us": moments["gm_back"] * 1e6,
+        **pull_in,
+        "hold_cycles": (moments["gm_back"] - moments["handover"]) / CLK62,
+        "timeout_cycles": s["win_cycles"] + s["timeout_extra"],
         "end_us": moments["end"] * 1e6,
         "helper_pulses": helper_pulses,
         "counted_cycles": counted,
@@ -743,6 +850,29 @@ def run_acquire(header, netlist, folder, fit, track, tau):
     except (BenchError, measure.NotSettled) as error:
         raise type(error)(f"{error}; preset error {preset_error(folder):.1f} mV") from error
     figures["preset_error_mv"] = preset_error(folder)
+    return figures, series, moments
+
+
+def run_worst(header, netlist, folder, fit, track, tau, count_end, settings=ACQUIRE_WORST):
+    """The acquisition run from the worst hand-over start: its figures, series and events. The
+    bench fails if the operating point left VCTRL, the inner node or the oscillator's phase off
+    their presets."""
+    folder.mkdir(parents=True, exist_ok=True)
+    save_fit(folder, fit, track, tau=tau, count_end=count_end)
+    text = worst_deck(header, netlist, fit, carrier_window(track), track[2], count_end, settings)
+    edge = settings["ref_delay"] + settings["ref_edge"] / 2 + track[2]
+    theta0, vctrl = count_phase(fit, edge, count_end), lock_voltage(fit)
+    try:
+        figures, series, moments = record(text, folder, fit, settings, tau)
+    finally:
+        data = measure.read_wrdata(folder / "settle_raw.txt") if (folder / "settle_raw.txt").is_file() else None
+        if data is not None:
+            held = {"VCTRL": (data["v(xpipwake.vctrl)"][0], vctrl), "NZ": (data["v(xpipwake.nz)"][0], vctrl),
+                    "the oscillator's phase": (data["v(xpipwake.osc_phase)"][0], theta0)}
+            for name, (value, wanted) in held.items():
+                if abs(value - wanted) > 1e-3:
+                    raise BenchError(f"the operating point left {name} at {value:.6g}, not its preset {wanted:.6g}")
+    figures["vctrl_start"] = vctrl
     return figures, series, moments
 
 
