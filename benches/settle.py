@@ -538,11 +538,14 @@ def worst_deck(header, netlist, fit, window, ref_buffer, count_end, settings=ACQ
     theta0, vctrl = count_phase(fit, edge, count_end), lock_voltage(fit)
     title = (f"* acquisition run at {fit.f_target / 1e9:.2f} GHz from the worst hand-over start: the"
              " product loop, its oscillator and dividers behavioural")
-    # pfd_dz's flops come out of the operating point with DN high, so PFD_EN rises just after it
+    # pfd_dz's flops come out of the operating point with DN high, so PFD_EN rises just after it.
+    # With the carrier off until the helper's quiet moment, the fast corner's transient stopped
+    # on a time step too small in the first REF cycle; the carrier runs from the start instead,
+    # as in the settling run, which costs little over the helper's short wait.
     vdd = corner_vdd()
     sources = {"PFD_EN": f"pwl(0 0 {PFD_EN_RISE[0]:.6g} 0 {PFD_EN_RISE[1]:.6g} {vdd})"}
     return deck(header, netlist, fit, window, theta0, s, QUIET, (),
-                lambda vdd, hact: control_lines(vdd, hact, s), vctrl, title, sources=sources)
+                lambda vdd, hact: control_lines(vdd, hact, s), vctrl, title, sources=sources, carrier=True)
 
 
 def events(log):

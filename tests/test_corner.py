@@ -87,6 +87,24 @@ def test_helper_events_read_each_side_at_its_own_threshold():
     assert list(corner.helper_events(params, record)) == [False, True, False, True]
 
 
+def test_quiet_widths_take_the_nearer_flag_on_each_side():
+    params = timedomain_params(hact_threshold=(14e-12, 170e-12), flag_threshold=(150e-12, 160e-12))
+    assert corner.quiet_widths(params) == (14e-12, 160e-12)
+    assert corner.quiet_widths(timedomain_params()) == (20e-12, 20e-12)
+
+
+def test_win_events_only_after_the_hand_over_and_beyond_the_window():
+    params = timedomain_params(win_window=0.3)
+    period = 1 / (31 * 250e6)
+    # near the unstable zero (half a period) the held voltage lies inside the window too
+    lead = np.array([0.2, 0.02, 0.48, 0.2, 0.04, 0.0]) * period
+    edges = np.arange(1, 7) * 4e-9
+    record = type("Record", (), {"edges": edges, "error": lead})
+    assert list(corner.win_events(params, record, 5e-9)) == [False, False, False, True, False, False]
+    assert corner.last_win(params, record, 5e-9) == pytest.approx(16e-9 - 5e-9)
+    assert corner.last_win(params, record, 17e-9) == 0.0
+
+
 def test_relative_pct_is_left_out_against_a_zero():
     assert corner.relative_pct(11.0, 10.0) == pytest.approx(10.0)
     assert np.isnan(corner.relative_pct(0.5, 0.0))

@@ -288,6 +288,109 @@ def test_acquire_deck_runs_the_helper_from_the_preset(corner):
     assert "let span = 1.2e-06" in lines and "let counted = 1e-06" in lines
 
 
+# THE WORST HAND-OVER START
+
+def test_unstable_zero_is_the_other_zero_of_the_curve():
+    assert settle.unstable_zero(()) == pytest.approx(math.pi)
+    assert settle.unstable_zero((0.0, 2.5e-15, 0.0)) == pytest.approx(math.pi, abs=1e-9)
+    # a charge offset and a second harmonic move it off pi, to where the charge is zero again
+    # with the slope's other sign
+    curve = (0.3e-15, 2.5e-15, -0.3e-15, 0.2e-15, 0.1e-15)
+    curve = (curve[0] - float(measure.fourier_value(curve, 0.0)),) + curve[1:]
+    zero = settle.unstable_zero(curve)
+    assert measure.fourier_value(curve, zero) == pytest.approx(0.0, abs=1e-24)
+    assert np.sign(measure.fourier_slope(curve, zero)) == -np.sign(measure.fourier_slope(curve, 0.0))
+    assert 0.5 * math.pi < zero < 1.5 * math.pi and abs(zero - math.pi) > 0.01
+
+
+def test_unstable_zero_refuses_a_curve_with_one_zero():
+    with pytest.raises(spice.BenchError):
+        settle.unstable_zero((3e-15, 2.5e-15, 0.0))
+
+
+def test_nearest_placement_reaches_the_target_inside_the_zone():
+    period = 129e-12
+    # the copy of the target nearest the balance, one period round
+    at, miss = settle.nearest_placement(10e-12, 20e-12, 20e-12, 5e-12 + period, period)
+    assert at == pytest.approx(5e-12) and miss == 0.0
+    at, miss = settle.nearest_placement(10e-12, 20e-12, 20e-12, 25e-12 - 2 * period, period)
+    assert at == pytest.approx(25e-12) and miss == 0.0
+
+
+def test_nearest_placement_stops_at_the_zone_edge_nearest_the_target():
+    period = 129e-12
+    # 40 ps above the balance, the zone 20 ps wide each side: the upper edge, 20 ps short
+    at, miss = settle.nearest_placement(0.0, 20e-12, 20e-12, 40e-12, period)
+    assert at == pytest.approx(20e-12) and miss == pytest.approx(-20e-12)
+    # 60 ps below the balance is 69 ps above it a period round: the lower edge is nearer
+    at, miss = settle.nearest_placement(0.0, 20e-12, 20e-12, -60e-12, period)
+    assert at == pytest.approx(-20e-12) and miss == pytest.approx(40e-12)
+    # an uneven zone
+    at, miss = settle.nearest_placement(0.0, 5e-12, 30e-12, -64e-12, period)
+    assert at == pytest.approx(30e-12) and miss == pytest.approx(-35e-12)
+    with pytest.raises(spice.BenchError):
+        settle.nearest_placement(0.0, -7e-12, 6e-12, 0.0, period)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("helper_rest", [-60e-12, 0.0, 4.3e-12, 50e-12])
+def test_worst_count_end_puts_the_crossing_on_the_unstable_zero_inside_the_dead_zone(rising, helper_rest):
+    fit = Fit(**dict(vars(FIT), trigger_rising=rising))
+    period = 1 / fit.f_target
+    rest, unstable, margin = -57e-12, 0.98 * math.pi, 6e-12
+    end, miss, zero = settle.worst_count_end(fit, helper_rest, (40e-12, 36e-12), rest, unstable, margin)
+    # the unstable zero lies its lead before the rest
+    assert zero == pytest.approx(rest - 0.49 * period + period, abs=1e-16)
+    assert helper_rest - 34e-12 - 1e-16 <= end <= helper_rest + 30e-12 + 1e-16
+    # the rising crossing nearest the REF edge lies at the zero, less the miss
+    edge = 1.025e-9 + 91.3e-12
+    theta0 = settle.count_phase(fit, edge, end)
+    seen = settle.sampler_phase(np.array([0.0, 1e-6]), np.full(2, theta0), fit.f_target, edge + 4e-9 * np.arange(2))
+    wrapped = (zero + miss + period / 2) % period - period / 2
+    assert seen == pytest.approx([wrapped] * 2, abs=1e-15)
+    # a miss only when the zero lies outside the zone, at the edge nearest it
+    if miss:
+        assert min(abs(end - (helper_rest - 34e-12)), abs(end - (helper_rest + 30e-12))) < 1e-16
+        assert abs(miss) <= period / 2
+
+
+def test_worst_count_end_uses_the_lead_width_below_the_balance():
+    # FB early is the helper's lead side: a zone of 40 ps on that side and 10 ps on the other
+    fit = FIT
+    period = 1 / fit.f_target
+    end, miss, zero = settle.worst_count_end(fit, 0.0, (40e-12, 10e-12), period / 2 - 30e-12, math.pi, 0.0)
+    assert zero == pytest.approx(-30e-12, abs=1e-16)
+    assert end == pytest.approx(-30e-12, abs=1e-16) and miss == 0.0
+    end, miss, _ = settle.worst_count_end(fit, 0.0, (10e-12, 40e-12), period / 2 - 30e-12, math.pi, 0.0)
+    assert end == pytest.approx(-10e-12, abs=1e-16) and miss == pytest.approx(20e-12, abs=1e-16)
+
+
+def test_worst_deck_starts_with_the_helper_quiet_at_the_lock_voltage(corner):
+    header, cells = corner
+    end = 12.5e-12
+    lines = settle.worst_deck(header, cells, FIT, WINDOW, 91.3e-12, end).splitlines()
+    levels = {m.group(1): m.group(2) for m in
+              (re.match(r"vlogic_(\w+) \w+ 0 (.*)$", x) for x in lines) if m}
+    assert levels["pfd_en"] == "pwl(0 0 1e-10 0 2e-10 1.2)"
+    expected = {"preset": "0", "fll_en": "1.2", "ss_en": "0", "dz_sel": "0", "g2": "0", "flag_clr": "0"}
+    for port, value in expected.items():
+        assert levels[port] == value, port
+    v = settle.lock_voltage(FIT)
+    assert f".ic v(xpipwake.vctrl)={v:.6g} v(xpipwake.nz)={v:.6g}" in lines
+    # the count ends where it was placed
+    osc = next(x for x in lines if x.startswith("xvco "))
+    theta0 = float(re.search(r"theta0=(\S+)", osc).group(1))
+    assert count_end(FIT, theta0, 1.025e-9 + 91.3e-12) == pytest.approx(end, abs=1e-15)
+    # the sequence from its first check, the carrier on from the start, WIN watched in lock
+    assert "let grid0 = 3.025e-09" in lines
+    gate = lines.index("alter v.xpipwake.xvco.vgate dc = 1")
+    assert gate < next(i for i, x in enumerate(lines) if x.startswith("tran "))
+    stripped = [x.strip() for x in lines]
+    assert "echo event win_in_lock $&tnow" in stripped and "let tlastwin = tnow" in stripped
+    acquire = [x.strip() for x in settle.acquire_deck(header, cells, FIT, WINDOW, 91.3e-12).splitlines()]
+    assert "echo event win_in_lock $&tnow" not in acquire and "let tlastwin = tnow" not in acquire
+
+
 # READING THE RESPONSE
 
 def synthetic(handover=0.3e-6, gm_back=0.9e-6, end=1.6e-6, pulse_at=None, wrap=False, slow=6e-12,
@@ -367,6 +470,23 @@ def test_acquire_figures_fail_on_a_short_count_a_missing_event_or_flag(typical):
     data["v(hact)"] = np.where((data["time"] > 0.2e-6) & (data["time"] < 0.2004e-6), 1.2, 0.0)
     with pytest.raises(spice.BenchError, match="before HACT and FLAG"):
         settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
+
+
+def test_acquire_figures_read_the_pull_in_to_the_last_win(typical):
+    data, moments = synthetic()
+    # WIN set twice after the hand-over, once after the g_m return
+    data["v(win)"] = np.zeros_like(data["time"])
+    for at in (0.29e-6, 0.35e-6, 0.52e-6, 1.0e-6):
+        data["v(win)"] = np.where((data["time"] > at) & (data["time"] < at + 5e-9), 1.2, data["v(win)"])
+    figures = settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
+    assert figures["pull_in_us"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["win_sets"] == 3 and figures["win_sets_locked"] == 1
+    assert figures["hold_cycles"] == pytest.approx(0.6e-6 / 16e-9)
+    assert figures["timeout_cycles"] == 148
+    # no WIN after the hand-over: no pull-in
+    data["v(win)"] = np.zeros_like(data["time"])
+    figures = settle.settle_figures(settle.settle_series(data, FIT), data, moments, 0.44e-6)
+    assert figures["pull_in_us"] == 0.0 and figures["win_sets"] == 0
 
 
 def test_after_handover_unwraps_through_whole_periods(typical):
