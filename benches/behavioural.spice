@@ -14,9 +14,10 @@
 + rampopen=0.04e-9 rampclose=0.01e-9
 
 * tuning curve
+* ngspice's a^b takes the magnitude of a, so the odd power is written as a product.
 Bclamp vclamp VSS V = min(max(v(VCTRL), vlow), vhigh)
 Bfreq FREQ VSS V = (c0 + c1*(v(vclamp) - vcentre) + c2*(v(vclamp) - vcentre)^2
-+ + c3*(v(vclamp) - vcentre)^3
++ + c3*(v(vclamp) - vcentre)*(v(vclamp) - vcentre)^2
 + + (c1 + 2*c2*(v(vclamp) - vcentre) + 3*c3*(v(vclamp) - vcentre)^2)*(v(VCTRL) - v(vclamp)))*1e-9
 Rfreq FREQ VSS 1meg
 

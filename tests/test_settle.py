@@ -288,6 +288,26 @@ def test_acquire_deck_runs_the_helper_from_the_preset(corner):
     assert "let span = 1.2e-06" in lines and "let counted = 1e-06" in lines
 
 
+def test_behavioural_oscillator_follows_the_fit_below_its_centre(tmp_path):
+    # ngspice's a^b takes the magnitude of a: a cubed term below vcentre came out with the wrong
+    # sign, 0.98 MHz off at the slow corner's lock point
+    import subprocess
+    c0, c1, c2, c3 = 7.71e9, -472.7e6, -90.4e6, 738.9e6
+    deck = "\n".join([
+        "* behavioural oscillator's tuning curve",
+        f".include {product.BEHAVIOURAL}",
+        "vvctrl vctrl 0 0.4829",
+        f"xvco tp tn vctrl phase freq vcc 0 osc_behavioural vcentre=0.57 c0={c0} c1={c1} c2={c2} c3={c3}",
+        "vvcc vcc 0 2.5",
+        ".control", "op", "print v(freq)", "alter vvctrl dc = 0.2", "op", "print v(freq)", ".endc", ".end", ""])
+    (tmp_path / "curve.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "curve.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    seen = [float(x) * 1e9 for x in re.findall(r"^v\(freq\) = (\S+)", log, re.M)]
+    fit = Fit(**dict(vars(FIT), vcentre=0.57, coefficients=(c0, c1, c2, c3), vlow=0.25, vhigh=0.95))
+    assert seen == pytest.approx([float(fit.frequency(0.4829)), float(fit.frequency(0.2))], abs=1e3)
+
+
+
 # THE WORST HAND-OVER START
 
 def test_unstable_zero_is_the_other_zero_of_the_curve():
