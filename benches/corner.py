@@ -459,6 +459,13 @@ def quiet_widths(params):
     return min(hact[0], flag[0]), min(hact[1], flag[1])
 
 
+def model_start(params, lead):
+    """The copy of a lead from the sampler's rest (s) whose FB lies nearest the helper's balance:
+    a whole oscillator period moves FB by as much while the sampler sees the same phase."""
+    period = 1 / (params.modulus * params.f_ref)
+    return float(-params.helper_offset + fitting.wrap(lead + params.helper_offset, period))
+
+
 def model_worst(params, folder, lead, tau):
     """The model from the worst hand-over start: VCTRL and the inner node at its lock point, the
     oscillator lead (s) from its sampler's rest, its helper enabled from the start. It hands over
@@ -637,10 +644,10 @@ def acquire_worst():
     period = 1 / fit.f_target
     found = fitting.wrap((figures["final_ps"] - figures["step_ps"]) * 1e-12
                          - (figures["final_ps"] * 1e-12 - unstable / (2 * np.pi) * period), period)
-    # The model starts as far from its own unstable zero, on the same side. Placed by the rule in
-    # its own frame it would start exactly on that zero, where its charge is exactly zero and it
-    # would wait for rounding to push it off.
-    lead = unstable / (2 * np.pi) * period - found
+    # The model starts as far from its own unstable zero, on the same side, with FB in the period
+    # nearest its helper's balance. Placed by the rule in its own frame it would start exactly on
+    # that zero, where its charge is exactly zero and it would wait for rounding to push it off.
+    lead = model_start(params, unstable / (2 * np.pi) * period - found)
     try:
         beside = model_worst(params, folder / "timedomain", lead, tau)
     except (measure.NotSettled, BenchError, spice.SpiceError) as error:

@@ -105,6 +105,15 @@ def test_win_events_only_after_the_hand_over_and_beyond_the_window():
     assert corner.last_win(params, record, 17e-9) == 0.0
 
 
+def test_model_start_puts_fb_in_the_period_nearest_the_helper_balance():
+    params = timedomain_params(helper_offset=22.9e-12)
+    period = 1 / 7.75e9
+    # 122 ps of lead is -7 ps a period round, 16 ps from the balance at -22.9 ps
+    assert corner.model_start(params, 122.2e-12) == pytest.approx(122.2e-12 - period, abs=1e-18)
+    assert corner.model_start(params, -7e-12) == pytest.approx(-7e-12, abs=1e-18)
+    assert corner.model_start(params, -90e-12) == pytest.approx(-90e-12 + period, abs=1e-18)
+
+
 def test_relative_pct_is_left_out_against_a_zero():
     assert corner.relative_pct(11.0, 10.0) == pytest.approx(10.0)
     assert np.isnan(corner.relative_pct(0.5, 0.0))
