@@ -41,6 +41,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | cold start from reset (band search, helper, hand-over with WIN) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 12.98 us (typical; 12.72 at 7.75 GHz), 13.06 (slow), 12.44 (fast) | the same runs; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
 | settling to 2 ps of the tail-fitted final value, from preset codes and voltages in lock (g_m 011, helper at DZ_f) with a 0.2 T_vco phase error, 2.0 us of loop | at most 5 us | 0.490 us (typical), 0.387 (slow), 0.464 (fast); the helper pump quiet over the last 100 REF cycles at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of 49d4845 | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
+| the hand-over from the worst start (helper quiet, FB in its zone nearest the sampler's unstable zero): pull-in (hand-over to the last WIN) and hand-over length against the logic's time-out | not a row; the time-out is the WIN hold plus 116 CLK62 cycles (148) | pull-in 0.498 / 0.067 / 0.466 us, hand-over 64 / 37 / 62 of 148 cycles, settled at 0.904 / 0.491 / 0.773 us (typical / slow / fast); model pull-in 15 to 18 % shorter, settling 26 % late at typical and 22 % at fast (pending) | `make acquire START=worst` at 1cfd4ee / 8f4b413 / 24941e6 | schematic with behavioural oscillator and dividers, and the time-domain model |
 | model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 6.6 % at typical (0.692 against 0.649 us), 8.6 % at slow (0.500 against 0.547 us), 23.7 % at fast (0.734 against 0.594 us), pending | bench `settle`, CI run of 49d4845 | schematic with behavioural oscillator and dividers, against the time-domain model |
 | the same, overshoot | at most 20 % apart | 0.6 % at typical (11.1 % model, 11.1 % transistors), 2.6 % at slow (11.0 % against 11.3 %), 19.5 % at fast (14.4 % against 12.0 %) | the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
@@ -136,7 +137,8 @@ Run the tests (netlists from the xschem sources, pytest, the whole sign-off, the
     make test
 
 One bench at one corner while designing: `make bench B=vco C=slow`. The helper's own acquisition
-from the preset, about an hour of CPU a corner and so outside CI: `make acquire C=typical`. The
+from the preset, about an hour of CPU a corner and so outside CI: `make acquire C=typical`, and the
+hand-over from its worst start: `make acquire C=typical START=worst`. The
 control logic's checks in seconds (Verilator lint, Yosys synthesis with no latch, the reset test
 and the unit testbench in Icarus; pytest runs them too): `make logic`. They need Verilator, Yosys
 and Icarus Verilog on the PATH.
@@ -150,7 +152,7 @@ with it, in about 30 s. The logic bench around the model, about 5 CPU minutes: `
 |---|---|
 | `cells/` | one xschem schematic a block, netlisted into `build/cells/` |
 | `netlists/` | hand-written SPICE above the cells: coil, divider, the loop |
-| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance); `settle.py` holds the settling and acquisition decks and their reading; `corner.py` is the one script a corner that measures the blocks for the model and runs it (stages `model`, `settle` and `acquire`); `acquire.toml` is the configuration of `make acquire`; `ngspice_cpu.py` prints a deck bench's CPU; every bench runs its ngspice processes one at a time |
+| `benches/` | ngspice decks and command benches; each command bench also gives the model its block measurement (oscillator curves, divider latency, sampler gain, filter impedance); `settle.py` holds the settling and acquisition decks and their reading; `corner.py` is the one script a corner that measures the blocks for the model and runs it (stages `model`, `settle`, `acquire` and `acquire_worst`); `acquire.toml` is the configuration of `make acquire`; `ngspice_cpu.py` prints a deck bench's CPU; every bench runs its ngspice processes one at a time |
 | `sim/` | the ngspice runner, waveform measurements and netlist reading, imported by benches and model alike |
 | `model/` | the loop model and its fit: `loop.py` (linear), `timedomain.py` with `oscillator.va` and `filter.va` (the time-domain model, compiled by OpenVAF at each run), `fit.py` (parameters from the block runs), `plots.py`; it imports only `sim/` |
 | `rtl/` | the control logic in SystemVerilog, one module a file (`doc/notes/logic.md`) |

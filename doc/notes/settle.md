@@ -285,7 +285,8 @@ again by half a picosecond or more, and the tail fit starts no sooner than twice
 disturbance's own extreme after it. It also checks that the hand-over followed at least 64 REF edges over
 which HACT and FLAG stayed below vdd/2, and prints `helper_quiet_us` and `preset_error_mv`.
 `$SIGNOFF_DIR/acquire.csv` holds time, phase and VCTRL at each REF edge, and `python3
-benches/corner.py plot acquire TABLE.csv PNG TITLE` draws it.
+benches/corner.py plot acquire TABLE.csv PNG TITLE` draws it. `make acquire C=corner START=worst`
+runs the same deck and sequence from the worst hand-over start instead (below).
 
 ### Sequence
 
@@ -371,6 +372,121 @@ within the 20 % aim at every corner. Its settling time misses the aim at fast by
 model's helper goes quiet 0.37 us late there, and it hands over 9 ps further from the sampler's
 rest (its helper_offset, from the sampler bench's rest, again differs from the whole loop's). The
 miss is in the pending list (`acquire_model_fast`).
+
+### The worst hand-over start
+
+`make acquire C=corner START=worst` (bench `acquire_worst` of `benches/acquire.toml`, stage
+`acquire_worst` of `benches/corner.py`) starts where the helper has gone quiet with the oscillator
+nearest the sampler's unstable zero. There the sampled voltage is zero, so the sampler's pull is
+weakest and it has the most phase to cover. The helper leaves FB anywhere inside its quiet zone
+about its balance, and where that zone lies against the sampler's rest depends on the corner, so
+the start is placed from the run's own block measurements:
+
+- the helper's balance: the count ends `replica - latency` after the buffered REF edge
+  (`helper_rest_ps`; pfd_dz's replica as the loop drives it, the divider's latency);
+- its quiet zone: HACT's or FLAG's nearer threshold on each side, FB early being the lead side,
+  less 6 ps (two steps of the sweep that measured them);
+- the sampler's rest: the settling run's estimate from the sampler bench (`rest_estimate_ps`);
+- its unstable zero: the other zero of the measured charge curve, where the slope has the other
+  sign (`unstable_lead_deg` of lead from the rest, `unstable_estimate_ps` as a sampler phase).
+
+The count ends at the point of the quiet zone whose rising crossing lies nearest that zero
+(`count_end_ps`); `start_miss_ps` is the distance left when the zero lies outside the zone. VCTRL
+and the filter's inner node start at the lock voltage (`.ic`), so the oscillator runs at exactly
+7.75 GHz and the phase holds while the helper waits. The helper is enabled at DZ_h from the
+operating point with the sampler off and no preset; PFD_EN rises just after it, as in the settling
+run, and the bench fails if the operating point moved VCTRL, the inner node or the oscillator's
+phase. From there the sequence is the one above: the flags cleared at the first CLK62 check
+(3 ns), 64 quiet REF cycles, the hand-over, the WIN hold and the g_m return.
+
+Three details differ from the preset's run:
+
+- The carrier runs from the start. With it off until the quiet moment, the fast corner's transient
+  stopped on a time step too small at 1.996 ns (node `xvco_c8.1`), after VCTRL had moved 10 mV
+  across two steps of about 0.4 ns at the first FB edge; a copy run at a 10 ps step shows no such
+  move. A 100 ps tmax also got through; the carrier was kept because the settling run starts the
+  same way and it costs little over the helper's 0.26 us wait.
+- Near the unstable zero the sampled voltage is small, so WIN stays clear there as it does at the
+  rest, and the WIN hold can run out while the phase still sits near the wrong zero. The run
+  therefore clears and watches WIN after the g_m return too (the logic no longer reads it there)
+  and echoes each `win_in_lock`.
+- A slow pull-in puts the response's peak late, and the tail fit then starts as late as twice the
+  peak's time after the g_m return. The run goes on 1.0 us plus twice the hand-over-to-last-WIN
+  time past the g_m return, and past any WIN in lock, but stops two CLK62 cycles before 6 us.
+
+Both starts print the pull-in and the hand-over's length against the logic's time-out:
+
+| figure | meaning |
+|---|---|
+| `pull_in_us` | from the hand-over (SS_EN with g_m 111) to the last rising edge of WIN |
+| `win_sets`, `win_sets_locked` | rising edges of WIN after the hand-over, and after the g_m return |
+| `hold_cycles` | hand-over to g_m return, CLK62 cycles |
+| `timeout_cycles` | the logic's hand-over time-out, the WIN hold plus 116 cycles (148) |
+
+The logic counts its time-out from the hand-over, as `hold_cycles` does. The bench's watcher reads
+WIN at every CLK62 check without the synchroniser, whose latency the time-out's 16 watcher cycles
+cover (logic note), so the pull-in is also held against the other 100 cycles (1.6 us).
+
+The model starts as far from its own unstable zero as the transistors did, on the same side and
+with FB in the period nearest its helper's balance (`start_from_unstable_ps`: the transistors'
+first sampled phase after the hand-over against the unstable zero about the rest that their run
+found). Placed by the rule in its own frame it would start exactly on that zero, where its charge is exactly zero, and only rounding would move it. Its
+helper runs from the start, it hands over under the product's rule, and its g_m returns once its
+own WIN (A_s sin of the lead beyond V_w) has stayed clear for the WIN hold, from a first run with
+g_m held at 111. It prints `model_pull_in_us`, `model_hold_cycles` and its settling beside the
+transistors'. The preset's run now prints `model_pull_in_us` too, read from its model's record.
+
+#### Results from the worst start
+
+Schematic, behavioural oscillator and divider fitted at the corner, every other block in
+transistors, `make acquire C=corner START=worst`, the three corners side by side with four to six
+other ngspice runs on the 8 cores, so the CPU figures are inflated by the load. Typical ran on the
+tree of 1cfd4ee (carrier off until the helper's quiet moment; its lock voltage lies above the
+oscillator fit's centre, so the cubic's sign error did not touch it), fast on 24941e6 (32 mV below
+its centre, where that error is 2.5 kHz) and slow on 8f4b413. The model's figures at fast come from an offline run of `model_worst` at 8f4b413 on that
+run's own block records (the run itself placed the model's FB a period away, failures below).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| helper's balance / sampler rest estimate / unstable zero (sampler phase) | 14.3 / -55.0 / 10.3 ps | 7.3 / -1.1 / 60.4 ps | -6.1 / -53.0 / 12.6 ps |
+| count end, miss | 10.3 ps, 0 | 37.3 ps (the zone's edge), -23.1 ps | 5.9 ps (the zone's edge), -6.7 ps |
+| helper pulses before the hand-over | none (quiet from 4 ns) | HACT once at 6.9 ns, quiet from 20 ns | HACT once at 9.7 ns, quiet from 20 ns |
+| first sample after the hand-over from the unstable zero the run found | 1.0 ps | -44.0 ps | -22.2 ps |
+| step at the hand-over, final rest | 62.7 ps, -56.5 ps | -17.6 ps, -3.5 ps | -43.4 ps, -54.0 ps |
+| pull_in_us (hand-over to the last WIN), WIN sets | 0.498 us, 27 | 0.067 us, 4 | 0.466 us, 28 |
+| hold_cycles against timeout_cycles (148) | 64 | 37 | 62 |
+| WIN after the g_m return | none | none | none |
+| settle_us (to 2 ps, from the start of the run), overshoot | 0.904 us, 8.6 % | 0.491 us, 21.7 % | 0.773 us, 12.5 % |
+| tail (under ten floors) | read at the slow pole's tau | read at the slow pole's tau | read at the slow pole's tau |
+| helper pulses after the g_m return | 0 | 0 | 0 |
+| model: pull-in, hold cycles | 0.424 us (-15 %), 59 | 0.056 us (-16 %), 36 | 0.380 us (-18 %), 56 |
+| model: settled to 2 ps from its hand-over, transistors beside | 0.790 / 0.629 us (+26 %) | 0.194 / 0.200 us (-3 %) | 0.587 / 0.482 us (+22 %) |
+| model: overshoot | 8.7 % | 18.4 % | 11.6 % |
+| cpu_s | 5578 | 3803 | 6240 |
+
+At typical the helper's zone holds the unstable zero, and the run started 1.0 ps from it. The
+phase left it by 5 ps in 0.08 us and by 20 ps in 0.15 us, then moved 63 ps in all to the rest
+through the end of the sampler's range, and WIN kept returning until 0.498 us after the hand-over
+(`doc/plots/acquire_worst.png`). At slow the unstable zero lies 23 ps outside the zone and at fast
+7 ps, so FB was placed at the zone's edge. There the helper pulsed once in the first REF cycles, as
+it does at the edge of its zone, and the hand-over came 44 ps (slow) and 22 ps (fast) from the
+unstable zero. These starts stand as the worst that the helper leaves at those corners.
+
+Every hand-over completed within the logic's time-out: the longest took 64 CLK62 cycles of its
+148 (typical), and the longest pull-in, 0.498 us (31 cycles), used under a third of the 100 cycles
+(1.6 us) that the time-out keeps for it. WIN never set after the g_m return, so the window's blind
+spot at the unstable zero did not show: in these runs the phase left that zero within the WIN
+hold. The preset's run from its own start has pull-ins of 0.03 to 0.29 us on record.
+
+The model's pull-in is 15 to 18 % shorter than the transistors' at every corner. Its settling from
+the worst start is 26 % slow at typical (0.790 against 0.629 us after the hand-over) and 22 % at
+fast, over the 20 % aim, and within 3 % at slow. Near the unstable zero its escape depends on how
+far from the zero it starts, which it takes from the transistor run's own rest.
+
+The preset's run (table above) keeps its record from 7482a0f, but two things it depends on have
+changed since: spd's T_p went to 0.1 T_ref (6f5f0e3), and the behavioural oscillator's cubic term
+had the wrong sign below vcentre (failures below), which moved the slow deck's oscillator by up to
+1 MHz and its slope by 8 % near its lock point. It was not rerun in this change.
 
 ### Earlier acquisition runs
 
@@ -551,6 +667,21 @@ The acquisition deck:
   load under four hash seeds and requires one text. The CI run of 2f2d004, on the deck now
   written, ran through at every corner (table above).
 
+- The worst start at slow (`make acquire C=slow START=worst` at 1cfd4ee) was placed 23 ps short of
+  the unstable zero (its edge of the helper's zone), but its phase drifted by 0.126 ps a REF cycle
+  while the helper waited, and the hand-over came 7 ps from the sampler's rest: a pull-in of 0.019 us
+  from no worst start at all. The behavioural oscillator ran at 7.750976 GHz at the lock voltage of
+  its own cubic. Cause: ngspice's `a^b` in a behavioural source takes the magnitude of a, so the
+  cubic term `c3*(v - vcentre)^3` kept its sign below vcentre (0.49 MHz there, doubled), and the
+  deck's slope differed by 34 MHz/V (8 %) from the fit's. The acquisition decks take the model's
+  cubic; the settling run fits a parabola and was never affected, nor was the model, whose Verilog-A
+  writes the products. Fix (8e968ec): the term is written as a product, and a test compares the
+  deck's frequency below vcentre with the fit's. Runs of `make acquire` at slow before it carry the
+  error (the preset start locks at 0.483 V against a vcentre of 0.57 V; typical locks above its
+  vcentre, fast 32 mV below it with a c3 a twentieth of slow's, 2.5 kHz).
+- The same run started the model a whole oscillator period from its helper's balance (a lead of
+  122 ps where -7 ps gives the same sampled phase), so its helper pumped for 1.2 us before it went
+  quiet. Fix (8f4b413): the model's FB takes the period nearest its helper's balance.
 
 The settling run from the hand-over:
 
