@@ -232,6 +232,23 @@ the steps of a REF cycle; the rest go to the FB edge, the pump's pulses, ref4 an
 buffers. At trtol 7 the helper fired although FB starts well inside DZ_f of the helper's balance,
 which only a misplaced FB or REF edge can do, so the helper's guard cannot be judged there.
 
+CI's wall is set by this run, so trtol 5 (lead 0.4 ns) was tried once more on the whole 2.0 us run,
+beside the unchanged deck, at typical and fast (`signoff sim signoff/pipwake.toml settle` on the
+tree of 5e36456, two copies each way on the machine):
+
+| run | typical, trtol 3 | typical, trtol 5 | fast, trtol 5 |
+|---|---|---|---|
+| steps a microsecond of loop | | 37.3 k | |
+| settle_us | 0.465 | 0.259 | stopped at 1.443 us on a time step too small at node g2 |
+| transistors to 5 %, overshoot | 0.649 us, 12.0 % | 0.410 us, 9.0 % | |
+| model to 5 %, overshoot | 0.616 us, 10.8 % | 0.614 us, 10.9 % | |
+| agree_settle, agree_overshoot | 5.0 %, 9.8 % | 49.5 %, 21.4 % | |
+| cpu_s | 3311 | 2916 | |
+
+At trtol 5 the transistors' response is no longer the loop's: it settles 37 % sooner with a
+quarter less overshoot, while the model, fitted from the same block runs, does not move. The 12 %
+it saves is not worth that, and at fast the run does not finish, so trtol stays at 3.
+
 ### Cost
 
 The 2.0 us runs took 3235, 3204 and 3464 CPU s (54 to 58 CPU minutes) against the plan's 40 a
