@@ -28,8 +28,8 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 
 | figure | limit | value | run | from |
 |---|---|---|---|---|
-| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 69.8 MHz (slow), 106.8 (typical), 90.4 (fast) | bench `vco` with the product's loads on the tank and the coil's halves coupled, tree of 5274c07; see `doc/notes/vco.md` | schematic |
-| 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 100.7 MHz (slow), 117.5 (typical), 134.7 (fast) | the same runs | schematic |
+| 7.50 GHz inside one band, distance to the nearer edge | at least 40 MHz | 56.8 MHz (slow), 128.1 (typical), 119.5 (fast) | bench `vco` with the product's loads on the tank, CI run of 49d4845; see `doc/notes/vco.md` | schematic |
+| 7.75 GHz inside one band, distance to the nearer edge | at least 40 MHz | 77.7 MHz (slow), 138.1 (typical), 130.0 (fast) | the same runs | schematic |
 | prescaler divides by 4 at 9 GHz, at the tank's smallest swing (0.25 V a side behind 115 ohm), bias from the bias cell | 4 within 0.001 | 3.99998 | bench `presc`, slow (125 C), tree of 78ddcb3 with this drive | schematic |
 | prescaler divides by 5 at 9 GHz, the same drive | 5 within 0.001 | 4.99998; 4.99998 worst of 8 mismatch samples | the same run | schematic |
 | power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of 49d4845) | schematic |

@@ -5,10 +5,8 @@
 Ports: TP TN VCTRL B0 B1 B2 EN IB VCC VDD VSS (`cells/vco.sch`). The coil is `netlists/coil.spice`
 (TP TN CT VSS) and sits outside the cell; CT goes to vcc.
 
-- Coil: 0.6 nH differential as two coupled 0.2 nH halves (k = 0.5, so 2 L (1 + k) = 0.6 nH and a
-  common-mode current sees L (1 - k) a half), 1.46 ohm in series with each half (Q = 10 at
-  7.75 GHz), and 20 fF in series with 500 ohm from each end to VSS for the substrate. k = 0.5 is
-  taken for a symmetric octagonal coil; the drawn coil's extraction will set it.
+- Coil: 0.6 nH differential as two 0.3 nH halves, 1.46 ohm in series with each half (Q = 10 at
+  7.75 GHz), and 20 fF in series with 500 ohm from each end to VSS for the substrate.
 - Pair: two npn13G2, Nx=8. Each base is AC-coupled from the other collector through 200 fF and biased
   through 10 kohm from base_bias. base_bias is 0.84 VCC and comes from an rppd chain, so that it follows
   VCC. The chain also gives the cascode gate (0.67 VCC) and carries 52 uA.
@@ -69,8 +67,27 @@ ends through the bank's law (model note).
 
 ## Figures
 
-With the coil's halves coupled (k = 0.5, the differential inductance kept), both rows are met at
-every corner (`signoff sim signoff/pipwake.toml vco --corner C` on the tree of 5274c07, schematic,
+Both rows are met at every corner with the bench as it is now (`signoff sim signoff/pipwake.toml
+vco --corner C` on the tree of 3aa4541, schematic, two or three other helpers' runs beside it):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| margin_7g50_mhz (band) | 128.1 (4) | 56.8 (1) | 119.5 (7) |
+| margin_7g75_mhz (band) | 138.1 (2) | 77.7 (0) | 130.0 (5) |
+| vctrl_7g75 (V), kvco_7g75_mhz_per_v | 0.621, -427 | 0.446, -397 | 0.584, -388 |
+| amplitude_mv at tank_point_vctrl | 583 at 0.600 V | 683 at 0.250 V | 670 at 0.249 V |
+| vce_max_v | 1.370 | 1.450 | 1.391 |
+| points run | 5 | 7 | 5 |
+| cpu_s | 214 | 275 | 220 |
+
+At slow and fast the tank figures now come from a window end, where the swing is larger than at the
+lock point, and K_vco from the line through the band's ends, so they read differently from the
+table below; no row uses them. The earliest runs follow the coupled coil's section.
+
+### Coupled coil halves (tried, not kept)
+
+With the coil's halves coupled (k = 0.5, each half 0.2 nH, the differential inductance kept), both
+rows are met at every corner (`signoff sim signoff/pipwake.toml vco --corner C` on the tree of 5274c07, schematic,
 seven other runs on the machine):
 
 | figure | typical | slow | fast |
@@ -86,7 +103,7 @@ seven other runs on the machine):
 The bench also reads the room at each end of the bank: the fastest band (0) at the window's low end
 above 7.75 GHz (`room_top_mhz`), and 7.50 GHz above the slowest band (7) at its high end
 (`room_bottom_mhz`), one or two more points a corner (tree of 5274c07 with the room points,
-schematic):
+schematic, coupled coil):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -94,11 +111,9 @@ schematic):
 | room_bottom_mhz | 418.7 | 716.2 | 90.4 |
 | points run, cpu_s | 7, 285 | 6, 234 | 6, 301 |
 
-The bank's worst ends are 100.7 MHz at the top (slow) and 90.4 MHz at the bottom (fast). They lie
+With the coupled coil the bank's worst ends are 100.7 MHz at the top (slow) and 90.4 MHz at the bottom (fast). They lie
 10 MHz apart, with the larger room at the top, where the extracted prescaler's load will take
-some, so the bank's fixed capacitance stays as it is until the prescaler is extracted.
-`doc/plots/vco_tuning.png` (drawn by `benches/plot_vco.py` from these three runs' `tuning.csv`)
-shows the measured points of each corner.
+some.
 
 A point's read cycle must hold at least one prescaler edge every five input cycles. It was a fixed
 six edges, which suits 7.75 GHz, and the bank's slow end at typical (band 7, 7.08 GHz, 28 input
@@ -107,22 +122,13 @@ cycles a REF cycle) legitimately gave five.
 The coupled coil moves every curve by about 20 MHz (band 0 at slow, VCTRL 0.25 V: 7.851 against
 7.828 GHz), although the differential inductance and loss are unchanged: the tank's common-mode
 inductance falls from 0.15 to 0.05 nH, which changes how the tail's second harmonic pulls the
-frequency. At slow 7.50 GHz moves from band 1 to band 2. The runs before the coupling follow
-(tree of 3aa4541, uncoupled halves of 0.3 nH):
+frequency. At slow 7.50 GHz moves from band 1 to band 2.
 
-| figure | typical | slow | fast |
-|---|---|---|---|
-| margin_7g50_mhz (band) | 128.1 (4) | 56.8 (1) | 119.5 (7) |
-| margin_7g75_mhz (band) | 138.1 (2) | 77.7 (0) | 130.0 (5) |
-| vctrl_7g75 (V), kvco_7g75_mhz_per_v | 0.621, -427 | 0.446, -397 | 0.584, -388 |
-| amplitude_mv at tank_point_vctrl | 583 at 0.600 V | 683 at 0.250 V | 670 at 0.249 V |
-| vce_max_v | 1.370 | 1.450 | 1.391 |
-| points run | 5 | 7 | 5 |
-| cpu_s | 214 | 275 | 220 |
-
-At slow and fast the tank figures now come from a window end, where the swing is larger than at the
-lock point, and K_vco from the line through the band's ends, so they read differently from the
-table below; no row uses them. The runs below are the earlier ones.
+With the coupled coil the settling run at fast (tree of 5e36456) moved its lock voltage from 0.598
+to 0.668 V and K_vco from -384 to -426 MHz/V, and the model's overshoot then stood 21.7 % from the
+transistors' (13.0 against 10.7 %) against the 20 % of row agree_overshoot, which the uncoupled
+coil meets. The coil stays uncoupled until the model's ringing at fast (settling note) is
+understood, and the room figures of the uncoupled coil are read by every run of this bench.
 
 From the schematic, `make bench B=vco C=CORNER` (that is, `signoff sim signoff/pipwake.toml vco
 --corner CORNER`): typical and fast at commit 1480909 (tank started by a current pulse), slow at
