@@ -1,13 +1,9 @@
 * Centre-tapped differential coil, pi model. The kit has no inductor model; this is the project's only
 * ideal element and it stays outside every drawn block. CT goes to vcc.
 .subckt coil TP TN CT VSS
-* 0.6 nH differential: the largest the band plan allows, for the most tank resistance at 4 mA.
-* The halves share one winding: with coupling k the differential inductance is 2 L (1 + k), so each
-* half is 0.3n / (1 + k), and a common-mode current sees L (1 - k) a half. k = 0.5 is taken for a
-* symmetric octagonal coil until the coil is drawn and extracted.
-L1 TP 1 0.2n
-L2 CT 2 0.2n
-K12 L1 L2 0.5
+* 0.6 nH differential: the largest the band plan allows, for the most tank resistance at 4 mA
+L1 TP 1 0.3n
+L2 CT 2 0.3n
 * Q = 10 at 7.75 GHz: 2*pi*7.75G*0.6n/10 = 2.92 ohm in all, half a side
 R1 1 CT 1.46
 R2 2 TN 1.46
