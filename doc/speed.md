@@ -73,6 +73,31 @@ loop, about an hour of CPU a corner (3568 s at fast), and stays out of CI; the s
 results. The helper's 2.0 to 2.5 us before it goes quiet is most of that; the settling note gives
 the cause and four attempts at a shorter acquisition.
 
+## CI of 3ef1725
+
+`.ci/run` on a fresh clone of 3ef1725 with an empty HOME, nothing else on the 8 cores, started at
+01:53. This tree adds the bench model cuts (the divider's latency once, the helper's sweep in two
+runs, a shorter cold start), the room points of bench vco, the prescaler, divider and output
+buffer driven at the tank's smallest swing from the bias cell, and a third planted fault (presc45).
+It took 4280 s of wall and 407.6 CPU minutes, at most 8 ngspice at once, and ended SIGNOFF FAIL:
+agree_overshoot at fast was not read (settling note). The faults, 3 of 3 caught, took 791 s.
+
+| bench | typical | slow | fast | budget |
+|---|---|---|---|---|
+| settle (2.0 us of loop) | 3201 s | 3108 s | 3405 s | 40 min (2400 s) |
+| lock | 1861 s | 1872 s | 2341 s | 25 min (1500 s) |
+| model | 900 s | 968 s | 973 s | 15 min (900 s) |
+| pfd | 479 s | 522 s | 514 s | 10 min (600 s) |
+| vco (with the room points) | 298 s | 298 s | 273 s | 8 min (480 s) |
+| sampler | 185 s | 186 s | 190 s | 6 min (360 s) |
+| divider | 146 s | 159 s | 164 s | 3 min (180 s) |
+| logic (once) | 275 s | | | 5 min |
+
+The model bench's cuts took 30 % off its helper stage and half off its divider stage alone, but in
+CI it came out within 1 % of 49d4845's; its oscillator and sampler stages ran 10 to 25 % dearer
+beside the other benches. The wall fell by 206 s, mostly in the fault phase. The settling run at
+fast still sets the spec phase (about 57 minutes).
+
 ## CI with one ngspice a bench
 
 `.ci/run` on a fresh clone of 49d4845 with an empty HOME, nothing else running on the 8 cores,
@@ -161,6 +186,9 @@ loop decks, or the host, do.
 4. One ngspice a bench, the settling run from a preset phase step, bench model and the block benches
    cut, the sscp fault on bench model at slow alone (49d4845): 4486 s of wall and 407.1 CPU minutes,
    against the 7927 s and 813 minutes of the clean-clone CI of deda2f6.
+5. Bench model's block runs cut (3ef1725): 4280 s of wall and 407.6 CPU minutes. The lock bench
+   without its calibration run and the settling run at trtol 5 were tried and dropped (loop and
+   settling notes).
 
 The best run so far, e8a9199, missed this landing's aim of 45 minutes and 300 CPU minutes (pending
 `ci_wall`). Every part still to come adds runs.

@@ -199,6 +199,28 @@ acquisition at fast (the model settles 23 % late, pending `acquire_model_fast`).
 K_vco from the three oscillator points about the lock and its K_ss at 8 REF delays are the first
 suspects; neither was checked against the whole transistor loop's gain in this landing.
 
+### CI run of 3ef1725
+
+The same bench in the clean-clone CI of 3ef1725 (the block measurements equal 49d4845's but for
+the divider's latency, now read with presc45 at the tank's smallest swing: 0.3 ps longer at fast):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| settle_us | 0.519 | 0.381 | 0.451 |
+| transistor tail: free tau against the slow pole | 0.296 against 0.419 us, accepted (-29 %) | 0.499 against 0.567 us, accepted | 0.456 against 0.300 us, missed (+52 %) |
+| transistors: to 5 %, overshoot | 0.659 us, 11.4 % | 0.545 us, 11.0 % | 0.600 us, 11.9 % (at the pole's tau) |
+| model: to 5 %, overshoot | 0.692 us, 11.1 % | 0.500 us, 11.0 % | 0.734 us, 14.4 % |
+| agree_settle, agree_overshoot | 5.0 %, 2.3 % | 8.1 %, 0.2 % | not printed |
+| cpu_s | 3201 | 3108 | 3405 |
+
+At fast the transistor tail's free tau missed its bound, so both agreement rows were withheld, and
+agree_overshoot, met in the CI of 49d4845 at 19.5 %, failed as unmeasured: CI ended SIGNOFF FAIL.
+Read at the pole's tau the overshoot agreement would be 20.6 %, over its 20 % too. A 0.3 ps move
+of FB's placement moved the free tau from 0.356 to 0.456 us and the typical tail sits 1 point
+inside its bound, so the tail fit on 2.0 us of loop does not hold its reading from run to run.
+The model's stronger ringing at fast (14.4 against 11.9 to 12.0 % in every run) is the cause to
+mend, and the model's loop gain there the first suspect.
+
 ### Attempts at the agreement rows
 
 1. The hand-over run (history below): four attempts, met at typical and fast, never read at slow.

@@ -84,6 +84,25 @@ At slow and fast the tank figures now come from a window end, where the swing is
 lock point, and K_vco from the line through the band's ends, so they read differently from the
 table below; no row uses them. The earliest runs follow the coupled coil's section.
 
+The bench also reads the room at each end of the bank: the fastest band (0) at the window's low
+end above 7.75 GHz (`room_top_mhz`) and 7.50 GHz above the slowest band (7) at its high end
+(`room_bottom_mhz`), one or two points more a corner. CI run of 3ef1725, schematic:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| room_top_mhz | 423.7 | 77.7 | 799.3 |
+| room_bottom_mhz | 438.8 | 730.2 | 119.5 |
+| cpu_s | 298 | 298 | 273 |
+
+The bank's worst ends are 77.7 MHz at the top (slow) and 119.5 MHz at the bottom (fast), so the
+top, where the extracted prescaler's load will also take room, has 42 MHz less. Re-centring the
+bank (less fixed capacitance) is not done yet. `doc/plots/vco_tuning.png` is drawn by
+`benches/plot_vco.py` from that run's three `tuning.csv` files.
+
+A point's read cycle must hold at least one prescaler edge every five input cycles. It was a fixed
+six edges, which suits 7.75 GHz, and the bank's slow end at typical (band 7, 7.08 GHz, 28 input
+cycles a REF cycle) legitimately gave five.
+
 ### Coupled coil halves (tried, not kept)
 
 With the coil's halves coupled (k = 0.5, each half 0.2 nH, the differential inductance kept), both
@@ -114,10 +133,6 @@ schematic, coupled coil):
 With the coupled coil the bank's worst ends are 100.7 MHz at the top (slow) and 90.4 MHz at the bottom (fast). They lie
 10 MHz apart, with the larger room at the top, where the extracted prescaler's load will take
 some.
-
-A point's read cycle must hold at least one prescaler edge every five input cycles. It was a fixed
-six edges, which suits 7.75 GHz, and the bank's slow end at typical (band 7, 7.08 GHz, 28 input
-cycles a REF cycle) legitimately gave five.
 
 The coupled coil moves every curve by about 20 MHz (band 0 at slow, VCTRL 0.25 V: 7.851 against
 7.828 GHz), although the differential inductance and loss are unchanged: the tank's common-mode
