@@ -38,9 +38,9 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R31 STATUS.lor reads 1 after reset | reset test (`reset_status_errors`) | fixed: 0 of 8 resets |
 | R32 bench logic runs two cases twice | bench `logic` (`cpu_s`) | fixed: the cold starts are judged on the heads of the rate-change and slip cases |
 | R33 CI's schedule and oversubscription | `.ci/run` (wall, CPU minutes, most ngspice at once); `doc/speed.md` | every bench runs one ngspice at a time; the locked rows start the settling, lock and model runs first |
-| R34 settling run from the hand-over too long, unread at slow | bench `settle` | the run starts from preset codes in lock with a 0.2 T_vco step; the hand-over stays in `make acquire`; the worst hand-over start is not yet run |
+| R34 settling run from the hand-over too long, unread at slow | bench `settle`; `make acquire` and `make acquire START=worst` | the run starts from preset codes in lock with a 0.2 T_vco step; the hand-over stays in `make acquire`, whose worst start ran at every corner (pull-in at most 0.498 us, 64 of the time-out's 148 cycles; settling note) |
 | R35 no circuit fault on a model row | the sscp fault on `bandwidth_max_slow` | built: bw_mhz 7.5 MHz at slow on the patched copy (model note) |
-| R36 settling run too short to read the agreement | bench `settle` | the run lasts 2.0 us, since at 1.5 us the transistor tail's tau missed at typical and fast; rows met at typical and slow, agree_settle missed at fast (pending) |
+| R36 settling run too short to read the agreement | bench `settle` | the run lasts 2.0 us; in the CI of 3ef1725 the transistor tail's tau missed its bound at fast, so the agreement was not read there and agree_overshoot failed (settling note); open |
 | R37 the fault phase reruns bench model at every corner | the sscp fault at slow alone | built |
 | R38 budgets below the measured CPU | each bench's `cpu_s`; `doc/speed.md` | pfd, divider, vco and sampler within budget; settle, lock and model over theirs (pending) |
 | R39 hand-over time-out too short, no WIN in the model | unit testbench (win_hold_100, handover_timeout); bench `logic` (win_hold); bench `model` | fixed: time-out is the WIN hold plus 116 cycles (logic note); WIN in the model; cold start met at every corner with it |
