@@ -219,7 +219,12 @@ Read at the pole's tau the overshoot agreement would be 20.6 %, over its 20 % to
 of FB's placement moved the free tau from 0.356 to 0.456 us and the typical tail sits 1 point
 inside its bound, so the tail fit on 2.0 us of loop does not hold its reading from run to run.
 The model's stronger ringing at fast (14.4 against 11.9 to 12.0 % in every run) is the cause to
-mend, and the model's loop gain there the first suspect.
+mend. Its loop gain is not enough to explain it: the linear loop fitted from that run's block
+measurements (the phase error's response to a step, R1, C1, C2, the load branch, K_ss and K_vco)
+overshoots 17.2, 15.6, 14.8, 14.5 and 14.7 % with K_ss K_vco at 0.8, 1.0, 1.2, 1.4 and 1.6 times
+its measured value, never 11.9 %. The transistor loop is better damped than any gain of the fitted
+filter allows, so the filter's load branch at fast (17 kohm, 0.55 pF) or the pump's output, which
+the model does not carry, comes next.
 
 ### Attempts at the agreement rows
 
