@@ -43,9 +43,7 @@ KICK = 4e-3                 # A across the tank for 30 ps at t = 0 (about 0.2 V)
 DRIFT_LIMIT = 1e6           # Hz between the cycle's second quarter and its last
 DRIFT_SPAN = 1.0e-9
 KICK_CLEAR = 0.7e-9         # the sampler's track window and its kick are over this long after E1
-# a dividing prescaler gives at least one rising edge every five input cycles of the read cycle
-# (6 at 7.75 GHz, 5 at the bank's slow end)
-PRESCALER_MODULUS_MAX = 5
+PRESCALER_EDGES = 6         # at least, in the read cycle (about 7 at M = 31)
 
 # the product's blocks that never reach the tank: each leaves only its bias diode on the bias cell
 OFF_TANK = {"xsscp": "sscp", "xfll": "fll_cp", "xpfd": None, "xdiv4": None, "xref4": None}
@@ -248,10 +246,8 @@ def point(header, netlist, folder, band, vctrl):
     where = f"band {band}, vctrl {vctrl:.3f}"
     if abs(cycle["drift_hz"]) > DRIFT_LIMIT:
         raise BenchError(f"{where}: frequency still moving ({cycle['drift_hz'] / 1e6:+.2f} MHz in the cycle)")
-    fewest = int(cycle["f_hz"] * T_REF / PRESCALER_MODULUS_MAX)
-    if cycle["prescaler_edges"] < fewest:
-        raise BenchError(f"{where}: the prescaler gave {cycle['prescaler_edges']} edges in the cycle,"
-                         f" {fewest} at least")
+    if cycle["prescaler_edges"] < PRESCALER_EDGES:
+        raise BenchError(f"{where}: the prescaler gave {cycle['prescaler_edges']} edges in the cycle")
     late = (t >= cycle["first"]) & (t <= cycle["last"])
     span = t[late][-1] - t[late][0]
     current = float(np.trapezoid(data["itank"][late], t[late]) / span)
@@ -479,17 +475,6 @@ def main():
     band = chosen[RATES["7g75"]]
     vctrl, f = curve(results, band)
     lock = rows_of(results, band)[int(np.argmin(np.abs(f - RATES["7g75"])))]
-
-    # room at each end of the bank: the fastest band at the window's low end above 7.75 GHz, and
-    # 7.50 GHz above the slowest band at its high end
-    low, high = window(header)
-    ends = {}
-    for end_band, v in ((min(BANDS), low), (max(BANDS), high)):
-        measured = [r for (b, u), r in results.items() if b == end_band and abs(u - v) < 1e-6]
-        if not measured:
-            measured = [point(header, netlist, folder, end_band, v)]
-            results[(end_band, measured[0]["vctrl_set"])] = measured[0]
-        ends[end_band] = measured[0]["f_hz"]
     write_csv(results.values(), folder / "tuning.csv")
 
     figures = {}
@@ -508,8 +493,6 @@ def main():
     if len(centres) > 1:
         (a, fa), (b, fb) = sorted(centres.items())[:2]
         figures["step_mhz"] = (fa - fb) / (b - a) / 1e6
-    figures["room_top_mhz"] = (ends[min(BANDS)] - RATES["7g75"]) / 1e6
-    figures["room_bottom_mhz"] = (RATES["7g50"] - ends[max(BANDS)]) / 1e6
     figures["tank_point_vctrl"] = lock["vctrl"]
     figures["amplitude_mv"] = lock["amplitude_v"] * 1e3
     figures["i_vcc_ma"] = lock["i_vcc_a"] * 1e3

@@ -340,3 +340,11 @@ took 280 to 336 CPU s in the CI run of e8a9199, and with 12 delays but four warm
 move K_ss by 1.4 %). With 8 delays a sweep can leave only the two samples near zero inside 0.6 of
 the swing, too close together for the g_m slope, so the slope now takes at least the four samples
 nearest zero.
+
+## Sampler bench from the bias cell (tried, not kept)
+
+The sampler bench feeds spd and sscp from current sources. With the bias cell on the bench's
+ramped supplies instead (bench sampler at slow, tree of 5274c07), the cell's currents were still
+rising over the first 50 ns while the sweep reads from 8 ns, so the charge curve crossed zero
+upwards twice a period and the bench stopped. The sweep needs a start after the cell settles, which
+the model's sampler runs, sharing the deck, do not want to pay for (pending sampler_bias).

@@ -84,24 +84,29 @@ At slow and fast the tank figures now come from a window end, where the swing is
 lock point, and K_vco from the line through the band's ends, so they read differently from the
 table below; no row uses them. The earliest runs follow the coupled coil's section.
 
-The bench also reads the room at each end of the bank: the fastest band (0) at the window's low
-end above 7.75 GHz (`room_top_mhz`) and 7.50 GHz above the slowest band (7) at its high end
-(`room_bottom_mhz`), one or two points more a corner. CI run of 3ef1725, schematic:
+### Room at each end of the bank (read once, withdrawn)
+
+For one landing the bench also read the room at each end of the bank: the fastest band (0) at the
+window's low end above 7.75 GHz and 7.50 GHz above the slowest band (7) at its high end. CI run of
+3ef1725, schematic:
 
 | figure | typical | slow | fast |
 |---|---|---|---|
 | room_top_mhz | 423.7 | 77.7 | 799.3 |
 | room_bottom_mhz | 438.8 | 730.2 | 119.5 |
-| cpu_s | 298 | 298 | 273 |
+| cpu_s of the bench | 298 | 298 | 273 |
 
-The bank's worst ends are 77.7 MHz at the top (slow) and 119.5 MHz at the bottom (fast), so the
-top, where the extracted prescaler's load will also take room, has 42 MHz less. Re-centring the
-bank (less fixed capacitance) is not done yet. `doc/plots/vco_tuning.png` is drawn by
-`benches/plot_vco.py` from that run's three `tuning.csv` files.
+The top, where the extracted prescaler's load will also take room, has 42 MHz less than the
+bottom; the bank is not re-centred. `doc/plots/vco_tuning.png` is drawn by `benches/plot_vco.py`
+from that run's three `tuning.csv` files.
 
-A point's read cycle must hold at least one prescaler edge every five input cycles. It was a fixed
-six edges, which suits 7.75 GHz, and the bank's slow end at typical (band 7, 7.08 GHz, 28 input
-cycles a REF cycle) legitimately gave five.
+The reading is withdrawn, with the check it needed. At typical, band 7 at VCTRL 0.95 V (7.08 GHz,
+28.3 input cycles a REF cycle), the prescaler gave 5 rising edges in the read cycle. A count of
+M = 31 (three periods of 5, four of 4) puts at least 6 edges in any 28.3 input cycles, so 5 means
+the divider did not count as the product does at that point. To get the room printed, the check
+was eased to one edge every five input cycles; that hid the miss rather than explaining it, so the
+bench is back to its fixed 6 edges and reads no room point. The anomaly is open (vco bench, band 7,
+VCTRL 0.95 V, typical).
 
 ### Coupled coil halves (tried, not kept)
 
@@ -119,7 +124,7 @@ seven other runs on the machine):
 | points run | 5 | 5 | 5 |
 | cpu_s | 209 | 207 | 258 |
 
-The bench also reads the room at each end of the bank: the fastest band (0) at the window's low end
+The bench also read the room at each end of the bank: the fastest band (0) at the window's low end
 above 7.75 GHz (`room_top_mhz`), and 7.50 GHz above the slowest band (7) at its high end
 (`room_bottom_mhz`), one or two more points a corner (tree of 5274c07 with the room points,
 schematic, coupled coil):
