@@ -10,7 +10,7 @@ import numpy as np
 
 from benches import product
 from sim import measure, spice
-from sim.netlist import subckt_ports
+from sim.netlist import subckt_body, subckt_ports
 from sim.spice import BenchError, corner_vdd
 
 T_REF = product.T_REF
@@ -434,6 +434,32 @@ SAVED = ["v(ref)", "v(xpipwake.osc_phase)", "v(xpipwake.osc_freq)", "v(xpipwake.
          "v(xpipwake.dn)", "v(flag)", "v(win)", "v(ss_en)", "v(dz_sel)", "v(g2)"]
 
 
+# spd's current-starved delays, whose ramps time the pump's pulse PUL: the first from the sample to
+# PUL's rise, the second PUL's width
+STARVED = ("starvedfirst", "starved")
+PACE_WIDTH = 0.03            # V, the band about vdd/2 in which the pacers hold the step short
+
+
+def delay_pacers(cells_text, vdd):
+    """Pacers on spd's starved delay nodes. The pump pulse PUL starts about 1 ns after the carrier
+    window has closed, where the step grows towards tmax. A linear ramp has no truncation error, so
+    the step strode over the inverters' thresholds and PUL's edges fell up to 70 ps off, which
+    raised the pump's charge and damped the loop (settling note). Each RC (2 ps), loading only its
+    own source, follows a steep tanh of its node about vdd/2, so that its truncation error holds the
+    step short where the node crosses the threshold, and nowhere else."""
+    body = " ".join(subckt_body(cells_text, "spd")).split()
+    missing = [node for node in STARVED if node not in body]
+    if missing:
+        raise BenchError(f"spd has no node {', '.join(missing)} for the delay pacers")
+    lines = ["* pacers at spd's starved delay nodes, where they cross vdd/2 (settling note)"]
+    for node in STARVED:
+        lines += [f"bpace_{node} pace_{node}_source 0 V = tanh((v(xpipwake.xspd.{node}) - {vdd / 2:.6g})"
+                  f" / {PACE_WIDTH:g})",
+                  f"rpace_{node} pace_{node}_source pace_{node} 0.2",
+                  f"cpace_{node} pace_{node} 0 10p"]
+    return lines
+
+
 def deck(header, netlist, fit, window, theta0, settings, levels, timed, control, vctrl=None, title="",
          sources=None, carrier=False, trtol=3):
     ref_mid = settings["ref_delay"] + settings["ref_edge"] / 2
@@ -450,6 +476,7 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, control,
         "* filter at the lock voltage",
         f".ic v(xpipwake.vctrl)={vctrl:.6g} v(xpipwake.nz)={vctrl:.6g}", ""]
     gate = ["alter v.xpipwake.xvco.vgate dc = 1"] if carrier else []
+    pacers = delay_pacers(Path(netlist).read_text(), vdd)
     return "\n".join([
         title,
         f".include {header}",
@@ -462,6 +489,8 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, control,
         "vvcc vcc 0 {vcc}",
         "",
         *bench_lines(ports, fit, vdd, settings, levels=levels, timed=timed, sources=sources),
+        "",
+        *pacers,
         "",
         *initial,
         f".option method=trap trtol={trtol:g}",

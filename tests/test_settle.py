@@ -22,6 +22,10 @@ XRdiode emitter_diode VSS VSS rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 .ends presc45
 .subckt div4 CK RSTN Q S0 S1 VDD VSS
 .ends div4
+.subckt spd TP TN REF SP SN PUL WIN WCLR EN IB VCC VDD VSS
+XCQ starvedfirst VSS cap_cmim w=4.3e-6 l=4.3e-6 m=1
+XCP starved VSS cap_cmim w=2.6e-6 l=2.6e-6 m=1
+.ends spd
 """
 
 PRODUCT = """.subckt pipwake REF FB
@@ -266,6 +270,9 @@ def test_settle_deck_starts_locked_with_the_step(corner):
     assert gate < tran and float(lines[tran].split()[2]) == pytest.approx(1.025e-9 + 2.0e-6 + 2e-9, rel=1e-5)
     assert not any("stop when" in x or "resume" in x for x in lines)
     assert ".option method=trap trtol=3" in lines
+    # the pump pulse's delays resolved by pacers at spd's starved nodes
+    for node in ("starvedfirst", "starved"):
+        assert f"bpace_{node} pace_{node}_source 0 V = tanh((v(xpipwake.xspd.{node}) - 0.6) / 0.03)" in lines
     # the crossings 0.2 of a period late against the rest
     osc = next(x for x in lines if x.startswith("xvco "))
     theta0 = float(re.search(r"theta0=(\S+)", osc).group(1))

@@ -77,6 +77,27 @@ save the carrier's steps over the whole helper phase. The sequence raises the ga
 hold capacitor forget the quiet tank within one REF cycle, so the first held value the pump sees is
 a real one.
 
+### The pump pulse's delays
+
+The sampler's pump pulse PUL is timed inside spd by two current-starved delays: a capacitor
+ramped by a mirrored current from the sample to PUL's rise (node `starvedfirst`, about 1 ns), and a
+second one that sets PUL's width (node `starved`, about 315 ps). Both lie after the carrier window
+has closed, where the step grows towards tmax = 200 ps, and a linear ramp has no truncation error
+of its own. The step therefore strode over the inverters' thresholds, and PUL's edges fell where
+the step happened to land. Read in 40 to 80 ns copies of the fast deck with the oscillator's start
+moved to put the held value near 0 or near -200 mV, PUL's rise came up to 70 ps early in about half
+of the cycles and its width scattered from 300 to 383 ps, where the sampler bench (tmax 3 ps) gives
+314.6 ps. With the carrier never windowed, which holds the step at a few ps everywhere, the width
+was 311-314 ps in every cycle, and the charge per cycle over the held value (from C1 v(nz) + C2
+v(VCTRL) at each REF edge) was 5 % lower than in the windowed deck at -200 mV.
+
+The deck now carries a pacer at each of the two starved nodes: a 0.2 ohm, 10 pF RC (2 ps) that
+follows tanh((v - vdd/2) / 30 mV) of the node, so its truncation error holds the step short only
+where the ramp crosses the inverters' threshold (`delay_pacers` in `benches/settle.py`; the bench
+fails if spd has no such node). In the same short copies the charge per cycle over the held value
+came within 1 % of the continuous carrier's. The acquisition and worst-start decks, built by the
+same function, carry the pacers too.
+
 ## The start
 
 The settling run starts in the locked configuration, every code and voltage preset:
@@ -236,9 +257,108 @@ the model does not carry, comes next.
    tau that often misses its bound on so short a tail with the record's 0.05 to 0.1 ps wander.
 3. The same step with 2.0 us of loop (above): every tail accepted, both rows met at typical and
    slow, agree_overshoot met at fast, agree_settle at fast missed by 4.8 points.
+4. The delay pacers on the same 2.0 us step (above): both rows met at slow and fast (10.1 and
+   0.9 %, 12.3 and 9.9 %), withheld at typical, where the tail's free tau missed its bound
+   (0.268 against 0.419 us).
 
 The 1.5 us runs gave, at typical / slow / fast: settle_us 0.497 / 0.389 /
 0.454 us, 2681 / 2701 / 2835 CPU s, the helper quiet over the whole run.
+
+### Deck accuracy at fast: seven decks on one set of block runs
+
+Each deck below is a copy of the fast deck of the CI run of 3ef1725 (its block runs, start and
+step) changed in one way, run by `ngspice -b` on one core with five others beside it, and read
+offline by the bench's own code (`lock_figures`) against that CI's model run (14.37 % overshoot,
+0.734 us to 5 %). Agreements in parentheses are ones the bench would withhold (the tail's free tau
+missed its bound).
+
+| deck | points | CPU | overshoot | to 5 % | tail's free tau (slow pole 0.300 us) | tail residual | agree_overshoot | agree_settle |
+|---|---|---|---|---|---|---|---|---|
+| as in that CI | 95 250 | (in the bench) | 11.92 % | 0.600 us | 0.456 us, missed | 0.139 ps | (20.6 %) | (22.4 %) |
+| RC pacer on PUL | 105 036 | 3317 s | 12.01 % | 0.607 us | 0.479 us, missed | 0.107 ps | (19.7 %) | (21.1 %) |
+| tanh pacers at the starved nodes (kept) | 107 791 | 3261 s | 12.83 % | 0.648 us | 0.313 us | 0.062 ps | 12.0 % | 13.3 % |
+| both | 117 628 | 3629 s | 12.31 % | 0.599 us | 0.479 us, missed | 0.092 ps | (16.7 %) | (22.6 %) |
+| carrier never windowed | 167 974 | 4972 s | 11.18 % | 0.542 us | 0.404 us, missed | 0.052 ps | (28.6 %) | (35.4 %) |
+| RC pacer on PUL, trtol 5 | 84 219 | 2800 s | 8.86 % | 0.414 us | 0.479 us | 0.100 ps | (62.3 %) | (77.4 %) |
+| both pacers, trtol 5 | 93 137 | 3071 s | not read: tail residual 0.33 ps, over twice the floor | | | | | |
+
+What they show:
+
+- Every deck that resolves PUL's edges, and the continuous carrier, takes the first approach alike
+  (0.439 to 0.440 of the step left at 0.1 us, against 0.408 in the deck of that CI): the misplaced
+  edges had raised the pump's charge early in the step.
+- After the peak the decks part by up to 1.7 points of overshoot, and their tails wander by 0.3 to
+  0.5 ps between 0.8 and 1.3 us (VCTRL by +-0.05 mV in 20 ns averages), so the tail's free tau reads
+  0.31 to 0.48 us from decks that differ only numerically. At fast the agreement rows read this
+  scatter as much as the loop.
+- The continuous carrier, nearest the product's tank and the sampler bench the model is fitted on,
+  overshoots 11.2 %, 28.6 % from the model's 14.4 %. The model also runs about 10 % ahead of every
+  deck with resolved edges in the first 0.1 us (0.397 of the step left). Its stronger ringing at fast
+  is still the cause to mend; it is not found (Open).
+- trtol 5 moves the response even with PUL paced, and stays dropped.
+
+The starved-node pacers are kept because they resolve the cause found, the ramps' threshold
+crossings that time both of PUL's edges, at 13 % more points than the deck of that CI. The PUL
+pacer on top costs 9 % more points again, and with it the tail's free tau missed its bound
+(0.479 us), so it is not added. The pass at fast with the kept pacers rests on a tail that other,
+equally resolved decks do not give; the bench's own run below passed at fast again, and withheld
+the rows at typical.
+
+### The bench with the delay pacers
+
+`signoff sim signoff/pipwake.toml settle --corner CORNER` on the tree of cbe76a4 with the pacers
+(the change committed with this note), the three corners side by side. Schematic, behavioural
+oscillator and divider fitted at the corner, every other block in transistors; the block runs are
+those of the CI run of 3ef1725 but for their own scatter.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| slow pole of the fitted linear loop | 0.419 us | 0.567 us | 0.300 us |
+| settle_us (at most 5) | 0.476 | 0.387 | 0.533 |
+| helper pulses over the run | 0 | 0 | 0 |
+| transistors: to 5 %, overshoot | 0.598 us, 10.9 % | 0.556 us, 11.1 % | 0.654 us, 13.1 % |
+| model: to 5 %, overshoot | 0.692 us, 11.1 % | 0.500 us, 11.0 % | 0.735 us, 14.4 % |
+| transistor tail: free tau, residual | 0.268 us (-36 %), missed, 0.070 ps | 0.476 us, accepted, 0.055 ps | 0.353 us, accepted, 0.067 ps |
+| agree_settle, agree_overshoot (at most 20 %) | not printed (would be 15.6 %, 2.3 %) | 10.1 %, 0.9 % | 12.3 %, 9.9 % |
+| steps a microsecond of loop | 50.3 k | 51.8 k | 53.8 k |
+| cpu_s | 3574 | 3579 | 3766 |
+
+The pacers' deck at fast, written by the bench with its own element order, passed again (13.1 %
+overshoot, tail accepted), a second realisation beside the copy above. At typical the tail's free
+tau fell to 0.268 us against the slow pole's 0.419, and the agreement rows were withheld there,
+where the CI runs of 3ef1725 (0.296 us, accepted by one point) and 49d4845 (0.421 us) printed them.
+No gain of the fitted loop gives a slow pole that fast at typical (0.393 us at 0.8 times K_ss
+K_vco, longer above). The typical tail's shortfall is the other open item of the agreement rows.
+The pacers cost 12 to 15 % of the bench's CPU. The same three runs read offline as if the loop had stopped at 1.75 us
+(the transistor record cut there, the model run again on the shorter span, both read by the bench's
+code) keep the same verdicts, with the fast tail's free tau 27 % from the slow pole against 18 % at
+2.0 us, so the loop stays at 2.0 us.
+
+### The sampler's gain inside the loop
+
+The charge the pump delivers in each REF cycle can be read from the transistor record itself:
+C1 v(nz) + (C2 + loads) v(VCTRL) + C3's branch, taken 2 ns after each REF edge, between pulses,
+and differenced. Against the sampled phase of the next edge, by least squares, it gives:
+
+| record (fast, step of 27 ps) | slope within 0.3 rad of the rest | from 0.3 to 1.4 rad |
+|---|---|---|
+| the model's run, the same reading | 2.52 fC/rad (its own curve: 2.54) | |
+| deck of the CI run of 3ef1725 | 3.32 fC/rad | 1.35 fC/rad + 0.56 fC |
+| carrier never windowed | 3.31 fC/rad | 1.30 fC/rad + 0.52 fC |
+| starved-node pacers | 3.00 fC/rad | 1.23 fC/rad + 0.58 fC |
+| PUL pacer; both pacers | 3.13; 3.13 fC/rad | 1.28; 1.26 fC/rad + 0.58 fC |
+
+The reading returns the model's own slope within 1 %, so the transistor loop's sampler has an
+18 to 30 % steeper slope at its rest than the sampler bench's curve (2.54 fC/rad at 8 delays, 2.56
+at 24 delays), while its charge at 1.3 rad (2.2 fC) is within 7 % of the curve's (2.06 fC). A
+sampler at its rest steeper than the model's, with the same charge far from it, damps the first
+overshoot in the model's own sweep (14.3 % falls to 12.9 % with the whole curve 1.25 times), and is
+the best lead for the model's ringing at fast. Two causes were ruled out: the sampler bench with
+the bias cell in place of its two current sources (the sweep started after 25 REF cycles, once the
+cell has settled) gives 0.648 against 0.640 uA/rad, and the sampler's charge moves by 0.3 uS
+equivalent with VCTRL over +-30 mV, far too little to damp the loop. The REF buffer and its
+loads, the deck's held value between slowly moving samples and the comparator's kick are not yet
+compared.
 
 ### Tolerances
 
@@ -658,6 +778,11 @@ Earlier settling decks (a hand-made loop around the same blocks, the sequence ti
   (5.5 mV rms). Narrower windows were worse.
 - The buffered REF crossing scattered by 2-3 ps peak to peak between steps. The phase is taken
   from the source edges plus the mean buffered delay.
+- The pump pulse PUL, timed by spd's two current-starved delays after the carrier window has
+  closed, had its edges up to 70 ps off: a linear ramp has no truncation error, so the step strode
+  over the inverters' thresholds. This raised the pump's charge early in the step (in the first
+  0.1 us it travelled about 6 % further than with the continuous carrier). Pacers at the two starved nodes fix it (The
+  pump pulse's delays).
 - FB's first edge was placed for a PFD without its latency replica, 340 ps off the helper's rest
   point. It is now placed 150 ps off that rest point.
 - The bench handed over at a fixed time while the helper was still pumping (FB 62-69 ps from the
@@ -779,6 +904,12 @@ The settling run from the hand-over:
 - The behavioural FB is high for half its cycle, the transistor divider's for 39-40 %. It made no
   difference to the helper (helper-only scratch runs with 40 %), but the behavioural divider could
   copy the measured duty.
-- The agreement in settling time at fast: the model rings more than the transistors, which
-  points to its loop gain at fast (K_vco from three points, K_ss at 8 REF delays).
-- The run takes 54 to 58 CPU minutes a corner against 40.
+- The agreement at fast: the model rings more than every transistor deck (14.4 % against 11.2 to
+  13.1 %), and the sampler inside the transistor loop is 18 to 30 % steeper at its rest than the
+  sampler bench's curve (The sampler's gain inside the loop); the bias cell and the pump's VCTRL
+  dependence are ruled out, the REF buffer and the held value's dynamics are not yet compared.
+- The transistor tail at typical is faster than any gain of the fitted loop allows (0.27 to 0.30 us
+  in two of three runs against 0.39 us at least), and the tails of numerically equivalent decks
+  wander by 0.3 to 0.5 ps, so the tail's free tau, which gates the agreement rows, scatters from run
+  to run.
+- The run takes 60 to 63 CPU minutes a corner with the delay pacers against 40.
