@@ -356,9 +356,16 @@ overshoot in the model's own sweep (14.3 % falls to 12.9 % with the whole curve 
 the best lead for the model's ringing at fast. Two causes were ruled out: the sampler bench with
 the bias cell in place of its two current sources (the sweep started after 25 REF cycles, once the
 cell has settled) gives 0.648 against 0.640 uA/rad, and the sampler's charge moves by 0.3 uS
-equivalent with VCTRL over +-30 mV, far too little to damp the loop. The REF buffer and its
-loads, the deck's held value between slowly moving samples and the comparator's kick are not yet
-compared.
+equivalent with VCTRL over +-30 mV, far too little to damp the loop. The sampler bench with six REF
+cycles at each delay instead of two (its memory then 0.04 fC against 0.24) gives 0.648 uA/rad, so
+its stepped sweep is not the cause either. The REF buffer and its loads, the WIN flag's clears,
+which the sampler bench pulses before every measured edge and the loop does once, and the
+comparator's kick are not yet compared.
+
+The same reading of the bench's own runs with the pacers, at each corner, against the slope at the
+rest of that corner's fitted curve: typical 2.67 against 2.36 fC/rad (+13 %), slow 2.79 against
+2.88 (-3 %), fast 2.91 against 2.54 (+15 %). Slow, the corner where the model agrees best, is the
+one where the two slopes agree.
 
 ### Tolerances
 
