@@ -73,6 +73,30 @@ loop, about an hour of CPU a corner (3568 s at fast), and stays out of CI; the s
 results. The helper's 2.0 to 2.5 us before it goes quiet is most of that; the settling note gives
 the cause and four attempts at a shorter acquisition.
 
+## CI of fa75eea
+
+`.ci/run` on a fresh clone of fa75eea with an empty HOME, nothing else on the 8 cores, started at
+07:26. This tree adds to 3ef1725 the vco bench without its room points (cbe76a4) and the settling
+deck's delay pacers (settling note). It took 3620 s of wall and 338.8 CPU minutes, at most 8
+ngspice at once, and ended SIGNOFF FAIL: agree_settle and agree_overshoot were not read at typical
+(settling note). The spec phase took 2918 s, the faults, 3 of 3 caught, 639 s.
+
+| bench | typical | slow | fast | budget |
+|---|---|---|---|---|
+| settle (2.0 us of loop, delay pacers) | 2731 s | 2722 s | 2909 s | 40 min (2400 s) |
+| lock | 1578 s | 1593 s | 1937 s | 25 min (1500 s) |
+| model | 733 s | 842 s | 846 s | 15 min (900 s) |
+| pfd | 352 s | 377 s | 382 s | 10 min (600 s) |
+| vco | 174 s | 220 s | 193 s | 8 min (480 s) |
+| sampler | 145 s | 143 s | 143 s | 6 min (360 s) |
+| divider | 120 s | 122 s | 132 s | 3 min (180 s) |
+| logic (once) | 234 s | | | 5 min |
+
+The wall and the CPU are within the CI issue's 70 minutes and 370 CPU minutes. Every bench ran
+cheaper than in the CI of 3ef1725, the settling run too, though its pacers cost 13 % more time
+points at fast (107.8 k against 95.3 k on the same deck): the benches' CPU moves with the load on
+the machine, which this comparison does not separate. Settle and lock stay over their budgets.
+
 ## CI of 3ef1725
 
 `.ci/run` on a fresh clone of 3ef1725 with an empty HOME, nothing else on the 8 cores, started at
