@@ -329,7 +329,9 @@ tau fell to 0.268 us against the slow pole's 0.419, and the agreement rows were 
 where the CI runs of 3ef1725 (0.296 us, accepted by one point) and 49d4845 (0.421 us) printed them.
 No gain of the fitted loop gives a slow pole that fast at typical (0.393 us at 0.8 times K_ss
 K_vco, longer above). The typical tail's shortfall is the other open item of the agreement rows.
-The pacers cost 12 to 15 % of the bench's CPU. The same three runs read offline as if the loop had stopped at 1.75 us
+The clean-clone CI run of fa75eea (this change) printed the same figures to the last digit, at
+2731, 2722 and 2909 CPU s with nothing else on the machine; the table's CPU is from three runs side
+by side with up to six other ngspice. At fast the pacers cost 13 % more time points. The same three runs read offline as if the loop had stopped at 1.75 us
 (the transistor record cut there, the model run again on the shorter span, both read by the bench's
 code) keep the same verdicts, with the fast tail's free tau 27 % from the slow pole against 18 % at
 2.0 us, so the loop stays at 2.0 us.
