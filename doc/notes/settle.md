@@ -921,4 +921,4 @@ The settling run from the hand-over:
   in two of three runs against 0.39 us at least), and the tails of numerically equivalent decks
   wander by 0.3 to 0.5 ps, so the tail's free tau, which gates the agreement rows, scatters from run
   to run.
-- The run takes 60 to 63 CPU minutes a corner with the delay pacers against 40.
+- The run takes 45 to 48 CPU minutes a corner with the delay pacers against 40 (CI run of fa75eea).
