@@ -440,13 +440,15 @@ STARVED = ("starvedfirst", "starved")
 PACE_WIDTH = 0.03            # V, the band about vdd/2 in which the pacers hold the step short
 
 
-def delay_pacers(cells_text, vdd):
+def delay_pacers(product_text, cells_text, vdd):
     """Pacers on spd's starved delay nodes. The pump pulse PUL starts about 1 ns after the carrier
     window has closed, where the step grows towards tmax. A linear ramp has no truncation error, so
     the step strode over the inverters' thresholds and PUL's edges fell up to 70 ps off, which
-    raised the pump's charge and damped the loop (settling note). Each RC (2 ps), loading only its
+    raised the pump's charge early in the step (settling note). Each RC (2 ps), loading only its
     own source, follows a steep tanh of its node about vdd/2, so that its truncation error holds the
     step short where the node crosses the threshold, and nowhere else."""
+    if "xspd" not in product.product_instances(product_text):
+        raise BenchError("product netlist has no xspd for the delay pacers")
     body = " ".join(subckt_body(cells_text, "spd")).split()
     missing = [node for node in STARVED if node not in body]
     if missing:
@@ -466,7 +468,8 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, control,
     window = dict(window, edge=ref_mid)
     vdd = corner_vdd()
     product_text = product.PRODUCT.read_text()
-    loop = product.behavioural_product(product_text, Path(netlist).read_text(),
+    cells_text = Path(netlist).read_text()
+    loop = product.behavioural_product(product_text, cells_text,
                                        product.DIVIDER.read_text(), product.COIL.read_text(),
                                        fit, window, theta0)
     ports = subckt_ports(product_text, "pipwake")
@@ -476,7 +479,7 @@ def deck(header, netlist, fit, window, theta0, settings, levels, timed, control,
         "* filter at the lock voltage",
         f".ic v(xpipwake.vctrl)={vctrl:.6g} v(xpipwake.nz)={vctrl:.6g}", ""]
     gate = ["alter v.xpipwake.xvco.vgate dc = 1"] if carrier else []
-    pacers = delay_pacers(Path(netlist).read_text(), vdd)
+    pacers = delay_pacers(product_text, cells_text, vdd)
     return "\n".join([
         title,
         f".include {header}",
