@@ -366,9 +366,8 @@ def model_replay(params, folder, initial, span, tau):
     stop = (np.ceil(span / t_ref) + 1) * t_ref
     controls = {"ss_en": timedomain.VDD, "fll_en": 0.0, "dzsel": timedomain.VDD, "clr": 0.0}
     record = timedomain.run(params, folder, stop, initial_phase=initial, controls=controls)
-    read = measure.response(record.edges, record.error, record.edges[0], tau,
-                            band=settling.SETTLE["band_ps"] * 1e-12, resolution=MODEL_RESOLUTION,
-                            judge_tau=False)
+    read = settling.read_on_mode(record.edges, record.error, record.edges, record.inner, tau,
+                                 settling.SETTLE["band_ps"] * 1e-12, MODEL_RESOLUTION)
     return read, record
 
 
@@ -583,7 +582,7 @@ def settle():
     # the agreement rows only on accepted tail fits, and only where the transistors' helper, which
     # the model leaves off, never pumped
     transistor_settle = transistors["settle_5pct_us"] * 1e-6
-    agree = not (transistors["tail_tau_missed"] or model_read["fit"].tau_missed
+    agree = not (transistors["tail_tau_missed"] or model_read["mode"].tau_missed
                  or transistors["helper_pulses_run"] or not np.isfinite(transistor_settle)
                  or not np.isfinite(model_read["settle_5pct"]))
     return [
@@ -597,7 +596,8 @@ def settle():
         ("model_tail_free_tau_us", model_read["fit"].free_tau * 1e6),
         ("model_tail_residual_ps", model_read["fit"].residual * 1e12),
         ("model_tail_resolved", int(model_read["fit"].resolved)),
-        ("model_tail_tau_missed", int(model_read["fit"].tau_missed)),
+        ("model_nz_tail_tau_us", model_read["mode"].tau * 1e6),
+        ("model_tail_tau_missed", int(model_read["mode"].tau_missed)),
         *([("agree_settle_pct", relative_pct(model_read["settle_5pct"], transistor_settle)),
            ("agree_overshoot_pct", relative_pct(model_read["overshoot_pct"], transistors["overshoot_pct"]))]
           if agree else []),

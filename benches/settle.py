@@ -17,9 +17,9 @@ T_REF = product.T_REF
 
 
 SETTLE = {
-    # 1.5 us left the free tail fit only 2.2 slow taus at typical, and its tau missed the pole's
-    # bound at typical and fast; 2.0 us reads it at every corner
-    "loop": 2.0e-6,           # from the first REF edge to the end of the run
+    # the slow mode read on NZ shows its tau from 1.5 us of loop at every corner (the phase's own
+    # free tau, which needed 2.0 us and still scattered, no longer judges it; settling note)
+    "loop": 1.5e-6,           # from the first REF edge to the end of the run
     "ref_delay": 1.0e-9,      # first REF source edge (50 % point one ref_edge/2 later)
     "ref_edge": 50e-12,
     "tmax": 200e-12,
@@ -664,9 +664,29 @@ def after_handover(series, start):
 REQUIRED = ("handover", "dzsel", "win_held", "gm_back", "end")
 
 
+def read_on_mode(edges, phase, grid, inner, tau, band, resolution):
+    """The phase's response to its step from the first edge, its tail fitted at the loop's slow
+    mode's tau, which is read on the filter's inner node (values at grid) over the same span:
+    mode_fit against tau, the linear loop's slow pole. A mode whose tau misses is flagged, and
+    the phase is then fitted at tau. Returns the response with the mode's fit under "mode"."""
+    start, _ = measure.tail_start(edges, phase, edges[0])
+    mode = measure.mode_fit(grid, inner, start, tau)
+    read = measure.response(edges, phase, edges[0], tau if mode.tau_missed else mode.tau, band=band,
+                            resolution=resolution, fixed_tau=True)
+    read["mode"] = mode
+    return read
+
+
 def response_figures(read, origin):
-    """The step response's reading and its tail fit as printed figures, times from origin."""
+    """The step response's reading and its tail fit as printed figures, times from origin; with a
+    mode read on the inner node, its fit too, and its miss stands for the tail's."""
     fit = read["fit"]
+    mode = read.get("mode")
+    if mode is not None:
+        inner = {"nz_tail_tau_us": mode.tau * 1e6, "nz_tail_amplitude_uv": mode.amplitude * 1e6,
+                 "nz_tail_residual_uv": mode.residual * 1e6, "tail_tau_missed": int(mode.tau_missed)}
+    else:
+        inner = {"tail_tau_missed": int(fit.tau_missed)}
     return {
         "settle_us": (origin + read["settle_band"]) * 1e6,
         "settle_5pct_us": read["settle_5pct"] * 1e6,
@@ -680,7 +700,7 @@ def response_figures(read, origin):
         "tail_floor_ps": fit.floor * 1e12,
         "tail_resolved": int(fit.resolved),
         "tail_free_tau_us": fit.free_tau * 1e6,
-        "tail_tau_missed": int(fit.tau_missed),
+        **inner,
     }
 
 
@@ -764,8 +784,11 @@ def lock_figures(series, data, tau, settings=SETTLE):
     edges, phase = after_handover(series, 0.0)
     if edges.size < s["count_cycles"] + 3:
         raise BenchError(f"{edges.size} REF edges in the run, {s['count_cycles']} counted and more needed")
-    read = measure.response(edges, phase, edges[0], tau, band=s["band_ps"] * 1e-12, resolution=RESOLUTION,
-                            judge_tau=False)
+    # the slow mode's tau from NZ, sampled between the pump's pulses (settling note, Reading the
+    # response): the phase's own tail is too close to its wander to show it
+    grid = edges[edges + GRID_OFFSET <= t[-1]] + GRID_OFFSET
+    inner = np.interp(grid, t, data["v(xpipwake.nz)"])
+    read = read_on_mode(edges, phase, grid, inner, tau, s["band_ps"] * 1e-12, RESOLUTION)
     counted_from = edges[-s["count_cycles"]] - T_REF / 2
     last, whole = (sum(pulses(t, data[v], vdd / 2, start) for v in ("v(xpipwake.up)", "v(xpipwake.dn)"))
                    for start in (counted_from, PFD_EN_RISE[1]))

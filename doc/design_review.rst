@@ -274,9 +274,11 @@ Third and fourth reviews
        under 1 %).
      - high
      - The fit runs from twice the peak's time to the end and is accepted only with tau within 30 %
-       of the linear loop's slow pole and its residual within twice the record's noise floor.
-     - ``tests/test_measure.py`` (a wrong pole, a ringing tail and a short record refused); bench
-       ``settle``
+       of the linear loop's slow pole and its residual within twice the record's noise floor. In
+       the settling run tau is the slow mode's, read on the filter's integrating node NZ, whose tail
+       stands clear of the wander that scatters the phase tail's own tau (settling note).
+     - ``tests/test_measure.py`` (a wrong pole, a ringing tail and a short record refused; a mode
+       read and flagged); ``tests/test_settle.py``; bench ``settle``
    * - R26
      - The budgets could not hold: the plan's own lines summed over its total, the mismatch rows and
        the fault reruns were left out, and a lock run with the helper at DZ_f would pump 120 fC a

@@ -48,6 +48,7 @@ class Record:
     frequency: np.ndarray     # Hz
     hact: np.ndarray          # bool, once that edge has been judged
     flag: np.ndarray
+    inner: np.ndarray         # the filter's inner node (C1's voltage)
     cpu_s: float
     logic: dict = None        # with the logic: its outputs half a cycle after each edge
 
@@ -309,7 +310,7 @@ def deck(params, stop, initial_phase=0.0, vctrl0=None, inner0=None, controls=Non
     # the run goes a REF cycle past stop, since ngspice's interpolated output can drop the row at
     # its own stop time; read_edges keeps the rows up to stop
     output_step = t_ref / OUTPUT_STEPS
-    saved = "v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag)"
+    saved = "v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag) v(inner)"
     if logic is not None:
         saved += " " + " ".join(f"v({name})" for name in LOGIC_OUTPUTS)
     text = f"""Pipwake time-domain loop model
@@ -594,7 +595,7 @@ def read_edges(path, params, stop, names=()):
         columns = measure.read_wrdata(path)
     except ValueError as error:
         raise BenchError(str(error)) from None
-    wanted = ("time", "v(phase)", "v(refphase)", "v(vctrl)", "v(freq)", "v(hact)", "v(flag)")
+    wanted = ("time", "v(phase)", "v(refphase)", "v(vctrl)", "v(freq)", "v(hact)", "v(flag)", "v(inner)")
     wanted += tuple(f"v({name})" for name in names)
     missing = [name for name in wanted if name not in columns]
     if missing:
@@ -617,6 +618,7 @@ def read_edges(path, params, stop, names=()):
     found = dict(edges=edges, phase=phase,
                  error=phase - columns["v(refphase)"][index] * to_seconds,
                  vctrl=columns["v(vctrl)"][index], frequency=columns["v(freq)"][index] * 1e9,
+                 inner=columns["v(inner)"][index],
                  hact=columns["v(hact)"][judged], flag=columns["v(flag)"][judged])
     if names:
         found["logic"] = {name: columns[f"v({name})"][judged] for name in names}
@@ -674,7 +676,7 @@ def run(params, folder, stop, initial_phase=0.0, vctrl0=None, inner0=None, contr
         scale = params.modulus / (30 + pins["asel"])
         found["phase"] = found["phase"] * scale
         found["error"] = found["error"] * scale
-    for name in ("phase", "error", "vctrl", "frequency"):
+    for name in ("phase", "error", "vctrl", "frequency", "inner"):
         if not np.all(np.isfinite(found[name])):
             raise BenchError(f"{name} is not finite")
     return Record(cpu_s=cpu, **found)

@@ -296,30 +296,16 @@ def noise_floor(values, window=FLOOR_WINDOW):
     return float(np.sqrt(squares / count))
 
 
-def tail_fit(t, v, start, tau_expected, resolution=0.0, judge_tau=True):
-    """a + b exp(-(t - start) / tau) by least squares on t >= start: a and b linear for each tau,
-    tau by a bounded search within twice TAU_TOLERANCE of tau_expected. The floor is the record's
-    own scatter (noise_floor) or its resolution, whichever is larger. A tail RESOLVED floors high
-    must show a tau within TAU_TOLERANCE of tau_expected; a smaller one cannot show its tau, so
-    it is fitted at tau_expected, which moves a by no more than the floor. NotSettled unless the
-    residual lies within FLOOR_FACTOR floors. With judge_tau false a resolved tail whose tau misses
-    is fitted at tau_expected too, and the fit says so (tau_missed)."""
-    t, v = _pair(t, v, 3)
-    tau_expected = float(tau_expected)
-    if not (math.isfinite(tau_expected) and tau_expected > 0):
-        raise ValueError(f"expected tau must be positive, not {tau_expected}")
-    tail = t >= start
-    if np.count_nonzero(tail) < TAIL_POINTS:
-        raise NotSettled(f"{np.count_nonzero(tail)} points after {start:.4g}, the tail fit needs"
-                         f" {TAIL_POINTS}")
-    x, y = t[tail] - start, v[tail]
+def _exponential(x, y, tau_expected):
+    """a + b exp(-x / tau) by least squares, a and b linear for each tau, tau by golden section on
+    log tau over twice TAU_TOLERANCE of tau_expected, so that an edge minimum shows as a miss.
+    Returns (tau, solve), where solve(tau) gives ((a, b), rms residual)."""
 
     def solve(tau):
         basis = np.column_stack([np.ones_like(x), np.exp(-x / tau)])
         coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
         return coefficients, float(np.sqrt(np.mean((basis @ coefficients - y) ** 2)))
 
-    # golden section on log tau over twice the accepted span, so an edge minimum shows as a miss
     low = math.log(tau_expected * (1 - 2 * TAU_TOLERANCE))
     high = math.log(tau_expected * (1 + 2 * TAU_TOLERANCE))
     ratio = (math.sqrt(5) - 1) / 2
@@ -334,16 +320,41 @@ def tail_fit(t, v, start, tau_expected, resolution=0.0, judge_tau=True):
             low, a, fa = a, b, fb
             b = low + ratio * (high - low)
             fb = solve(math.exp(b))[1]
-    tau = math.exp((low + high) / 2)
+    return math.exp((low + high) / 2), solve
+
+
+def _tail(t, v, start, tau_expected):
+    t, v = _pair(t, v, 3)
+    tau_expected = float(tau_expected)
+    if not (math.isfinite(tau_expected) and tau_expected > 0):
+        raise ValueError(f"expected tau must be positive, not {tau_expected}")
+    tail = t >= start
+    if np.count_nonzero(tail) < TAIL_POINTS:
+        raise NotSettled(f"{np.count_nonzero(tail)} points after {start:.4g}, the tail fit needs"
+                         f" {TAIL_POINTS}")
+    return t[tail] - start, v[tail], tau_expected
+
+
+def tail_fit(t, v, start, tau_expected, resolution=0.0, judge_tau=True, fixed_tau=False):
+    """a + b exp(-(t - start) / tau) by least squares on t >= start: a and b linear for each tau,
+    tau by a bounded search within twice TAU_TOLERANCE of tau_expected. The floor is the record's
+    own scatter (noise_floor) or its resolution, whichever is larger. A tail RESOLVED floors high
+    must show a tau within TAU_TOLERANCE of tau_expected; a smaller one cannot show its tau, so
+    it is fitted at tau_expected, which moves a by no more than the floor. NotSettled unless the
+    residual lies within FLOOR_FACTOR floors. With judge_tau false a resolved tail whose tau misses
+    is fitted at tau_expected too, and the fit says so (tau_missed). With fixed_tau the tail is
+    fitted at tau_expected, a tau read elsewhere, and its own free tau is only reported."""
+    x, y, tau_expected = _tail(t, v, start, tau_expected)
+    tau, solve = _exponential(x, y, tau_expected)
     (final, amplitude), residual = solve(tau)
     floor = max(noise_floor(y), float(resolution))
     resolved = abs(amplitude) >= RESOLVED * floor
-    missed = resolved and abs(tau / tau_expected - 1) > TAU_TOLERANCE
+    missed = resolved and abs(tau / tau_expected - 1) > TAU_TOLERANCE and not fixed_tau
     free_tau = tau
     if missed and judge_tau:
         raise NotSettled(f"tail tau {tau:.4g} s lies over {TAU_TOLERANCE:.0%} from the loop's"
                          f" slow pole, {tau_expected:.4g} s")
-    if missed or not resolved:
+    if missed or not resolved or fixed_tau:
         tau = tau_expected
         (final, amplitude), residual = solve(tau)
     fit = TailFit(final=float(final), amplitude=float(amplitude), tau=tau, start=float(start),
@@ -355,16 +366,30 @@ def tail_fit(t, v, start, tau_expected, resolution=0.0, judge_tau=True):
     return fit
 
 
-def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None, judge_tau=True):
-    """A settling record read on its tail fit. The record moves from its value at start toward
-    the fitted final value; the peak is its largest excursion that way, and the fit runs from
-    twice the peak's time after start to the end. A restart (a later moment at which the loop's
-    gain steps, such as the g_m return) disturbs the record again: the fit then starts no sooner
-    than twice the time of that disturbance's own extreme after it, sought within the first
-    peak's time (the loop's fast poles set both). Returns a dict: final, step (final less the value at start), peak_time,
-    overshoot_pct (largest excursion past the final value over the step), settle_5pct (time from
-    start to stay within 5 % of the step), settle_band (the same within band, if given) and the
-    fit."""
+def mode_fit(t, v, start, tau_expected):
+    """The loop's slow mode read on a state variable that stands far clear of its own wander,
+    such as the filter's integrating node: a + b exp(-(t - start) / tau) on t >= start, tau free
+    within twice TAU_TOLERANCE of tau_expected. Its floor is its own fit's residual, and the tail
+    must stand RESOLVED floors high, or NotSettled; a tau over TAU_TOLERANCE from tau_expected is
+    flagged (tau_missed) and kept as fitted."""
+    x, y, tau_expected = _tail(t, v, start, tau_expected)
+    tau, solve = _exponential(x, y, tau_expected)
+    (final, amplitude), residual = solve(tau)
+    if not (abs(amplitude) > 0 and abs(amplitude) >= RESOLVED * residual):
+        raise NotSettled(f"the mode's tail, {abs(amplitude):.3g} high, stands under {RESOLVED:g}"
+                         f" times its fit's residual {residual:.3g}")
+    return TailFit(final=float(final), amplitude=float(amplitude), tau=tau, start=float(start),
+                   residual=residual, floor=residual, resolved=True, free_tau=tau,
+                   tau_missed=abs(tau / tau_expected - 1) > TAU_TOLERANCE)
+
+
+def tail_start(t, v, start, restart=None):
+    """Where a settling record's tail fit starts, and the peak's time (both s): the record moves
+    from its value at start toward its late values; the peak is its largest excursion that way,
+    and the tail starts at twice the peak's time after start. A restart (a later moment at which
+    the loop's gain steps, such as the g_m return) disturbs the record again: the tail then starts
+    no sooner than twice the time of that disturbance's own extreme after it, sought within the
+    first peak's time (the loop's fast poles set both)."""
     t, v = _pair(t, v, 3)
     if not t[0] <= start < t[-1]:
         raise ValueError(f"start {start} lies outside the record {t[0]}..{t[-1]}")
@@ -387,10 +412,27 @@ def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None,
         near = (t >= restart) & (t <= restart + max(peak_time, t[1] - t[0]))
         kick = np.abs(v[near] - _interpolate(t, v, restart))
         fit_start = max(fit_start, restart + 2 * float(t[near][int(np.argmax(kick))] - restart))
+    return fit_start, peak_time
+
+
+def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None, judge_tau=True,
+             fixed_tau=False):
+    """A settling record read on its tail fit, which runs from tail_start to the end (restart as
+    there; judge_tau and fixed_tau as in tail_fit). The record moves from its value at start
+    toward the fitted final value. Returns a dict: final, step (final less the value at start),
+    peak_time, overshoot_pct (largest excursion past the final value over the step), settle_5pct
+    (time from start to stay within 5 % of the step), settle_band (the same within band, if
+    given) and the fit."""
+    fit_start, peak_time = tail_start(t, v, start, restart)
+    t, v = _pair(t, v, 3)
+    initial = _interpolate(t, v, start)
+    after = t >= start
+    late = v[after][-max(TAIL_POINTS, np.count_nonzero(after) // 10):]
+    direction = math.copysign(1.0, float(np.mean(late)) - initial)
     if t[-1] - fit_start < tau_expected / 2:
         raise NotSettled(f"the tail from {fit_start:.4g} to {t[-1]:.4g} is shorter than half the"
                          f" slow pole's time constant, {tau_expected:.4g}")
-    fit = tail_fit(t, v, fit_start, tau_expected, resolution, judge_tau)
+    fit = tail_fit(t, v, fit_start, tau_expected, resolution, judge_tau, fixed_tau)
     step = fit.final - initial
     if step * direction <= 0:
         raise NotSettled(f"the tail's final value {fit.final:.4g} lies behind the start {initial:.4g}")

@@ -16,7 +16,7 @@ import timedomain_decks  # noqa: E402
 
 
 def test_deck_without_logic_is_unchanged():
-    # the decks as the model wrote them before the logic could close the loop
+    # the decks as the model wrote them before the logic could close the loop (and the inner node since)
     stored = json.loads((CASES / "timedomain_decks.json").read_text())["decks"]
     assert timedomain_decks.decks() == stored
 

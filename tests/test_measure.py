@@ -516,6 +516,31 @@ def test_noise_floor_of_white_noise_a_ripple_and_a_smooth_tail():
         measure.noise_floor(values, window=2)
 
 
+def test_mode_fit_reads_the_tau_of_a_clean_tail_and_flags_another():
+    t = np.arange(0, 1.5e-6, 4e-9)
+    wander = 1e-6 * np.sin(2 * np.pi * t / 0.3e-6)
+    mode = measure.mode_fit(t, 0.62 - 450e-6 * np.exp(-t / 0.40e-6) + wander, 0.0, 0.42e-6)
+    assert mode.tau == pytest.approx(0.40e-6, rel=0.02) and not mode.tau_missed
+    assert mode.amplitude == pytest.approx(-450e-6, rel=0.02) and mode.residual < 1e-6
+    other = measure.mode_fit(t, 0.62 - 450e-6 * np.exp(-t / 0.25e-6) + wander, 0.0, 0.42e-6)
+    assert other.tau_missed and other.tau == pytest.approx(0.25e-6, rel=0.02)
+    # a tail under ten times its residual, or no tail at all, shows no mode
+    for flat in (0.62 + wander + 5e-6 * np.exp(-t / 0.4e-6), np.full_like(t, 0.62)):
+        with pytest.raises(measure.NotSettled, match="mode"):
+            measure.mode_fit(t, flat, 0.0, 0.42e-6)
+
+
+def test_fixed_tau_fits_at_the_given_tau_and_reports_its_own():
+    t = np.arange(0, 1.5e-6, 4e-9)
+    tail = 5e-12 + 2e-12 * np.exp(-t / 0.38e-6)
+    fit = measure.tail_fit(t, tail, 0.0, 0.42e-6, 0.1e-12, fixed_tau=True)
+    assert fit.tau == 0.42e-6 and not fit.tau_missed and fit.resolved
+    assert fit.free_tau == pytest.approx(0.38e-6, rel=0.02)
+    # the residual at the given tau is still judged against the floor
+    with pytest.raises(measure.NotSettled, match="residual"):
+        measure.tail_fit(t, 5e-12 + 20e-12 * np.exp(-t / 0.2e-6), 0.0, 0.42e-6, 0.1e-12, fixed_tau=True)
+
+
 def test_small_tail_fitted_at_the_expected_tau():
     # a tail under RESOLVED floors cannot show its tau: it is fitted at the expected one
     t = np.arange(0, 1e-6, 4e-9)

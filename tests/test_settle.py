@@ -267,7 +267,7 @@ def test_settle_deck_starts_locked_with_the_step(corner):
     # carrier on before one plain transient of the loop's length, no sequence
     gate = lines.index("alter v.xpipwake.xvco.vgate dc = 1")
     tran = next(i for i, x in enumerate(lines) if x.startswith("tran "))
-    assert gate < tran and float(lines[tran].split()[2]) == pytest.approx(1.025e-9 + 2.0e-6 + 2e-9, rel=1e-5)
+    assert gate < tran and float(lines[tran].split()[2]) == pytest.approx(1.025e-9 + 1.5e-6 + 2e-9, rel=1e-5)
     assert not any("stop when" in x or "resume" in x for x in lines)
     assert ".option method=trap trtol=3" in lines
     # the pump pulse's delays resolved by pacers at spd's starved nodes
@@ -441,8 +441,11 @@ def synthetic(handover=0.3e-6, gm_back=0.9e-6, end=1.6e-6, pulse_at=None, wrap=F
     if pulse_at is not None:
         up = np.where((t > pulse_at) & (t < pulse_at + 0.4e-9), 1.2, 0.0)
     ss = np.where(t > handover, 1.2, 0.0)
+    # the filter's inner node carries the same slow mode, 80 uV a ps of the phase's tail, with a
+    # wander of 1 uV
+    inner = 0.7 - 80e6 * slow * np.exp(-x / tau) + 1e-6 * np.sin(2 * np.pi * t / 0.3e-6)
     data = {"time": t, "v(ref)": ref, "v(xpipwake.osc_phase)": theta,
-            "v(xpipwake.vctrl)": np.full_like(t, 0.7), "v(xpipwake.up)": up,
+            "v(xpipwake.vctrl)": np.full_like(t, 0.7), "v(xpipwake.nz)": inner, "v(xpipwake.up)": up,
             "v(xpipwake.dn)": np.zeros_like(t), "v(flag)": np.zeros_like(t), "v(ss_en)": ss,
             "v(hact)": np.zeros_like(t)}
     moments = {"handover": handover, "dzsel": handover + 16e-9, "win_held": gm_back,
@@ -545,6 +548,27 @@ def test_lock_figures_read_the_step_and_its_tail(typical):
     # settled to 2 ps once the slow tail is under it: 4 ps e^(-t / 0.44 us) falls to 2 ps at 0.30 us
     assert 0.2 < figures["settle_us"] < 0.45
     assert figures["settle_5pct_us"] * 1e-6 < figures["settle_us"] * 1e-6 + 0.5e-6
+
+
+def test_lock_figures_take_the_slow_mode_from_the_inner_node(typical):
+    series, data = locked()
+    figures = settle.lock_figures(series, data, 0.44e-6)
+    assert figures["nz_tail_tau_us"] == pytest.approx(0.44, rel=0.02)
+    assert figures["tail_tau_us"] == figures["nz_tail_tau_us"] and not figures["tail_tau_missed"]
+    assert figures["nz_tail_amplitude_uv"] < 0 and figures["nz_tail_residual_uv"] < 1.5
+    # a phase tail that wanders off its mode is still fitted at the mode's tau
+    wander = series["phase"] + 0.1e-12 * (1 - np.cos(2 * np.pi * series["edges"] / 0.5e-6))
+    figures = settle.lock_figures(dict(series, phase=wander), data, 0.44e-6)
+    assert figures["tail_tau_us"] == pytest.approx(0.44, rel=0.02) and not figures["tail_tau_missed"]
+    # an inner node whose tail is another pole's is flagged, and the phase read at the slow pole
+    t = data["time"]
+    data = dict(data, **{"v(xpipwake.nz)": 0.7 - 320e-6 * np.exp(-t / 0.2e-6)})
+    figures = settle.lock_figures(series, data, 0.44e-6)
+    assert figures["tail_tau_missed"] == 1 and figures["tail_tau_us"] == pytest.approx(0.44)
+    # an inner node with no tail above its wander cannot show the mode
+    data["v(xpipwake.nz)"] = 0.7 + 1e-6 * np.sin(2 * np.pi * t / 0.3e-6)
+    with pytest.raises(measure.NotSettled, match="mode"):
+        settle.lock_figures(series, data, 0.44e-6)
 
 
 def test_lock_figures_scale_with_the_step(typical):

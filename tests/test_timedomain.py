@@ -169,9 +169,9 @@ def test_missing_openvaf_fails(tmp_path, monkeypatch):
 
 
 def edge_file(path, rows, garble=None):
-    lines = [" time v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag)"]
+    lines = [" time v(phase) v(refphase) v(vctrl) v(freq) v(hact) v(flag) v(inner)"]
     for i in range(rows):
-        lines.append(f" {i * T_REF / timedomain.OUTPUT_STEPS:.9e} 0 0 0.6 7.75 0 0")
+        lines.append(f" {i * T_REF / timedomain.OUTPUT_STEPS:.9e} 0 0 0.6 7.75 0 0 0.6")
     if garble is not None:
         lines[garble] = lines[garble].replace("0.6", "0.6x")
     path.write_text("\n".join(lines) + "\n")

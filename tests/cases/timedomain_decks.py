@@ -1,5 +1,6 @@
 """Writes timedomain_decks.json: the model's deck text for each call in CASES, as the code stood before
-the logic could close the loop. Run from the project root: python tests/cases/timedomain_decks.py"""
+the logic could close the loop but for one later change, the filter's inner node written with the
+other vectors. Run from the project root: python tests/cases/timedomain_decks.py"""
 import json
 import sys
 from pathlib import Path

@@ -127,7 +127,8 @@ at 2 ns, once the first FB edge has passed.
 
 ## The run
 
-There is no sequence: one transient of 2.0 us of loop from the first REF edge, with no hand-over,
+There is no sequence: one transient of 1.5 us of loop from the first REF edge (2.0 us until the slow
+mode was read on NZ, below), with no hand-over,
 no WIN hold and no g_m return. FLAG setting after its clear means the loop left lock, and fails the
 bench.
 
@@ -139,23 +140,28 @@ buffered REF's crossing over the run, because that crossing, interpolated betwee
 scatters by 2-3 ps. From the first edge the phase is unwrapped along the run.
 
 The final value is a fit `a + b exp(-t/tau)` on the tail alone, never a window's mean, which would
-still sit on the loop's slow real pole (0.42 us at typical):
+still sit on the loop's slow real pole (0.42 us at typical). Its tau is the loop's slow mode, read
+on the filter's integrating node NZ, where it stands clear of the record's wander; the phase's own
+tail is too close to its wander to show it (The slow mode read on NZ, below):
 
 - The response moves from its value at the first edge towards the final one. Its peak is its
   largest excursion that way; a response with no overshoot takes the time it reaches 1 - 1/e of its
-  travel instead. The fit runs from twice the peak's time to the end of the run.
-- The fit is accepted only with its residual within twice the record's floor. The floor is the
+  travel instead. The tail runs from twice the peak's time to the end of the run.
+- The slow mode: NZ, sampled 2 ns after each REF edge (between the pump's pulses; the model's inner
+  node at its edges), is fitted by `a + b exp(-t/tau)` over the same tail with tau free within 60 %
+  of the fitted linear loop's slow pole (code 011, the loaded filter, K_ss and K_vco of this run's
+  block measurements). Its tail must stand ten times its fit's residual, or the run is not read;
+  the transistors' stands 90 to 420 times (340 to 470 uV against 0.8 to 3.8 uV).
+- NZ's tau must lie within 30 % of the slow pole. The phase's tail is then fitted at NZ's tau, and
+  the fit is accepted only with its residual within twice the record's floor. The floor is the
   record's scatter about straight pieces of 25 REF cycles, or the phase's resolution if that is
   larger: 0.1 ps for the transistor deck, whose settled phase wanders by that much over a few
   hundred ns (VCTRL moves by 10 to 20 uV within the deck's charge tolerance), and 0.01 ps for the
-  model.
-- A tail ten floors high or more must show a tau within 30 % of the fitted linear loop's slow pole
-  (code 011, the loaded filter, K_ss and K_vco of this run's block measurements). A smaller tail
-  cannot show its tau, and is fitted at the slow pole's tau, which moves `a` by less than the floor.
-- A tail that stands clear of the floor and still misses the slow pole's tau is read at the slow
-  pole's tau for settle_us, and `tail_tau_missed` (or `model_tail_tau_missed`) says so. The
-  agreement rows are then not printed, so they fail as unmeasured. They are also left out when
-  either side never stays within 5 % of its step.
+  model. The phase's own free tau is printed (`tail_free_tau_us`) and judges nothing.
+- An NZ tau that misses the slow pole's bound leaves the phase read at the slow pole's tau for
+  settle_us, and `tail_tau_missed` (or `model_tail_tau_missed`) says so. The agreement rows are
+  then not printed, so they fail as unmeasured. They are also left out when either side never
+  stays within 5 % of its step.
 
 From that final value:
 
@@ -165,6 +171,7 @@ From that final value:
 | `settle_5pct_us` | from the first REF edge until the phase stays within 5 % of the step (left out if it never does) |
 | `overshoot_pct` | the largest excursion past the final value, over the step |
 | `step_ps` | the final value less the phase at the first REF edge |
+| `nz_tail_tau_us`, `nz_tail_amplitude_uv`, `nz_tail_residual_uv` | the slow mode's fit on NZ (model: `model_nz_tail_tau_us`) |
 | `helper_pulses` | rising edges of pfd_dz's UP and DN over the last 100 REF cycles (row settle_helper_quiet) |
 | `helper_pulses_run` | the same over the whole run, from PFD_EN |
 
@@ -260,6 +267,13 @@ the model does not carry, comes next.
 4. The delay pacers on the same 2.0 us step (above): both rows met at slow and fast (10.1 and
    0.9 %, 12.3 and 9.9 %), withheld at typical, where the tail's free tau missed its bound
    (0.268 against 0.419 us).
+5. The slow mode read on NZ, 1.5 us of loop (The slow mode read on NZ): read offline on the
+   records of attempt 4, both rows met at every corner (agree_settle 12.4, 16.4 and 12.0 %,
+   agree_overshoot 0.7, 5.7 and 9.7 % at typical, slow and fast).
+
+Attempts 2 to 4 were judged on the phase tail's own free tau, which scatters by more than its
+30 % bound between numerically equivalent decks; the rows' withholding in them says that, not
+that the model and the transistors part.
 
 The 1.5 us runs gave, at typical / slow / fast: settle_us 0.497 / 0.389 /
 0.454 us, 2681 / 2701 / 2835 CPU s, the helper quiet over the whole run.
@@ -369,6 +383,52 @@ rest of that corner's fitted curve: typical 2.67 against 2.36 fC/rad (+13 %), sl
 2.88 (-3 %), fast 2.91 against 2.54 (+15 %). Slow, the corner where the model agrees best, is the
 one where the two slopes agree.
 
+### The slow mode read on NZ
+
+In the CI run of fa75eea the typical tail's free tau (0.268 us) missed the slow pole's bound and
+withheld both agreement rows, where the CI run of 49d4845 had read 0.421 us and that of 3ef1725
+0.296 us from nearly the same deck. The loop's other state variables carry the same slow mode, and
+the filter's integrating node NZ carries it far clear of the scatter: the sampler's charge in each
+REF cycle scatters by 0.016 fC rms about its law in the typical record of fa75eea (the law read as
+in the section above, from 0.5 us on), and NZ sees that scatter only through C1 (56 pF). Fitted
+by `a + b exp(-t/tau)` from 0.5, 0.6 and 0.8 us to the end, on records already run (read offline,
+2.0 us of loop):
+
+| record | slow pole | phase tail's free tau (the bench's reading) | NZ's tau (fits from 0.5 / 0.6 / 0.8 us) | NZ's tail, fit residual |
+|---|---|---|---|---|
+| typical, CI run of fa75eea (pacers) | 0.419 us | 0.268 us (missed) | 0.414 / 0.421 / 0.426 us | 447 uV, 1.2 uV |
+| typical, CI run of 3ef1725 | 0.419 us | 0.296 us | 0.406 / 0.408 / 0.431 us | 460 uV, 1.3 uV |
+| typical, bench run at 49d4845 | 0.419 us | 0.421 us | 0.428 / 0.428 / 0.422 us | 462 uV, 0.6 uV |
+| slow, CI run of fa75eea | 0.567 us | 0.476 us | 0.550 / 0.546 / 0.527 us | 485 uV, 1.6 uV |
+| fast, CI run of fa75eea | 0.300 us | 0.353 us | 0.324 / 0.328 / 0.331 us | 531 uV, 3.2 uV |
+| fast, CI run of 3ef1725 | 0.300 us | 0.456 us (missed) | 0.346 / 0.342 / 0.292 us | 518 uV, 5.8 uV |
+| fast, the four trtol 3 decks of the seven above | 0.300 us | 0.313 to 0.479 us | 0.322 to 0.386 us | 517 to 531 uV, 1.1 to 3.6 uV |
+| fast, the two trtol 5 decks | 0.300 us | 0.479 us; not read | 0.401 to 0.457 us; 0.475 to 0.716 us | 432 to 458 uV, 4.7 to 9.0 uV |
+
+NZ's tau lies within 9 % of the slow pole at typical, 7 % at slow and 15 % at fast in every
+trtol 3 record, where the phase's free tau ranges from -36 % to +60 % of it; the trtol 5 decks,
+dropped for moving the response, are the ones whose NZ wanders too. The transistor loop's slow
+mode is the fitted linear loop's; what scatters is the phase tail's reading, 1.6 to 1.9 ps high at
+its start against 0.1 to 0.2 ps of wander, where NZ's is 340 to 530 uV against 1 to 4 uV.
+
+The bench now reads the slow mode on NZ and fits the phase's tail at NZ's tau (Reading the
+response); the gate stays where it was, at 30 % of the slow pole, on the better reading. The model
+is read the same way on its filter's inner node (its phase is noiseless, and its two taus agree
+within 1 %). The bench's code read the records of the CI run of fa75eea as if the loop had stopped
+at each length (the transistor record cut there, the model run again on the shorter span):
+
+| loop | typical: NZ tau, agree_settle, agree_overshoot | slow | fast |
+|---|---|---|---|
+| 2.0 us | 0.418 us, 15.8 %, 2.5 % | 0.549 us, 13.7 %, 3.4 % | 0.331 us, 13.1 %, 10.6 % |
+| 1.75 us | 0.412 us, 14.7 %, 1.4 % | 0.560 us, 15.7 %, 5.2 % | 0.334 us, 12.8 %, 10.3 % |
+| 1.5 us | 0.410 us, 12.4 %, 0.7 % | 0.567 us, 16.4 %, 5.7 % | 0.346 us, 12.0 %, 9.7 % |
+
+Read on NZ, 1.5 us of loop shows the slow mode at every corner, and its final value moves by under
+0.1 ps against 2.0 us, so the loop is now 1.5 us long: the 1.5 us runs of attempt 2 missed only on
+the phase's free tau. A shorter transient is the same transient cut short (its steps are set by
+tstep and tmax, not by the stop time), so these figures are what the bench gives on the same block
+runs.
+
 ### Tolerances
 
 The helper stays quiet in this run, so we tried a shorter carrier lead and a looser trtol, each a
@@ -412,8 +472,9 @@ corner: about 8 minutes of block runs (three oscillator points of about 40 s eac
 latency, the sampler at 8 REF delays, the filter and the track window) and 2.0 us of loop at about
 46 k steps a microsecond. Alone, a copy of the typical deck ran 0.25 us in 325 CPU s (21.7 CPU
 minutes a microsecond). The looser settings above would have saved 11 to 25 % of the loop, and
-none holds the sampled phase. The extra 0.5 us costs about 11 CPU minutes a corner and buys the
-agreement rows at typical and slow. The run stays over its budget (pending `settle_cpu`).
+none holds the sampled phase. The extra 0.5 us cost about 11 CPU minutes a corner and bought the
+agreement rows at typical and slow while they were judged on the phase's own tau; with the slow
+mode read on NZ the loop is back at 1.5 us.
 
 ## History: the settling run from the hand-over
 
@@ -905,6 +966,16 @@ The settling run from the hand-over:
   the g_m return instead of 0.8 us, which leaves 0.36 us of tail at fast and costs about 0.2 us of
   loop a corner.
 
+The settling run read beside the model:
+
+- The agreement rows were withheld at typical in the CI run of fa75eea (and at fast in that of
+  3ef1725) because the phase tail's free tau missed its bound, where NZ in the same record shows
+  the slow pole within 1 %. Cause: the phase's tail, 1.6 to 1.9 ps high where its fit starts, wanders
+  by 0.1 to 0.2 ps as the sampler's per-cycle charge scatter (0.016 fC rms) drives the loop, and a
+  free tau on it scatters by more than 30 % between numerically equivalent decks. Fix: the slow mode
+  is read on NZ, whose tail stands 90 to 420 times its residual, with the same 30 % bound, and the
+  phase is fitted at that tau (The slow mode read on NZ).
+
 ## Open
 
 - The fast corner's time-step failure of an earlier acquisition deck came on a deck whose device
@@ -917,8 +988,4 @@ The settling run from the hand-over:
   13.1 %), and the sampler inside the transistor loop is 18 to 30 % steeper at its rest than the
   sampler bench's curve (The sampler's gain inside the loop); the bias cell and the pump's VCTRL
   dependence are ruled out, the REF buffer and the held value's dynamics are not yet compared.
-- The transistor tail at typical is faster than any gain of the fitted loop allows (0.27 to 0.30 us
-  in two of three runs against 0.39 us at least), and the tails of numerically equivalent decks
-  wander by 0.3 to 0.5 ps, so the tail's free tau, which gates the agreement rows, scatters from run
-  to run.
 - The run takes 45 to 48 CPU minutes a corner with the delay pacers against 40 (CI run of fa75eea).
