@@ -39,11 +39,11 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 2.76 / 3.32 MHz (typical, 7.50 / 7.75 GHz), 4.57 / 4.29 (slow), 2.46 / 2.71 (fast) | bench `model`, CI run of 3ef1725; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 1.05 / 0.93 dB (typical), 0.83 / 0.78 (slow), 1.36 / 1.31 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
 | cold start from reset (band search, helper, hand-over with WIN) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 12.99 us (typical), 12.61 (slow), 12.42 (fast) | the same runs; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |
-| settling to 2 ps of the tail-fitted final value, from preset codes and voltages in lock (g_m 011, helper at DZ_f) with a 0.2 T_vco phase error, 2.0 us of loop | at most 5 us | 0.476 us (typical), 0.387 (slow), 0.533 (fast); the helper pump quiet over the last 100 REF cycles at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of fa75eea | schematic with behavioural oscillator and dividers |
+| settling to 2 ps of the tail-fitted final value, from preset codes and voltages in lock (g_m 011, helper at DZ_f) with a 0.2 T_vco phase error, 1.5 us of loop | at most 5 us | 0.493 us (typical), 0.401 (slow), 0.535 (fast); the helper pump quiet over the last 100 REF cycles at every corner; see `doc/notes/settle.md` | bench `settle`, CI run of 2fbb474 | schematic with behavioural oscillator and dividers |
 | acquisition from the preset (VMID, FB 150 ps off), helper quiet and settled to 2 ps; the model from the same preset under the product's hand-over rule beside it | not a row; the model within 20 % is the aim | transistors: helper quiet at 2.467 / 2.339 / 2.003 us, settled at 2.869 / 2.573 / 2.244 us (typical / slow / fast); model: 2.709 / 2.277 / 2.373 us and 3.250 / 2.579 / 2.759 us (settling 23 % late at fast, pending) | `make acquire` at 7482a0f, every corner | schematic with behavioural oscillator and dividers, and the time-domain model |
 | the hand-over from the worst start (helper quiet, FB in its zone nearest the sampler's unstable zero): pull-in (hand-over to the last WIN) and hand-over length against the logic's time-out | not a row; the time-out is the WIN hold plus 116 CLK62 cycles (148) | pull-in 0.498 / 0.067 / 0.466 us, hand-over 64 / 37 / 62 of 148 cycles, settled at 0.904 / 0.491 / 0.773 us (typical / slow / fast); model pull-in 15 to 18 % shorter, settling 26 % late at typical and 22 % at fast (pending) | `make acquire START=worst` at 1cfd4ee / 8f4b413 / 24941e6 | schematic with behavioural oscillator and dividers, and the time-domain model |
-| model against transistors through the settling run, settling time to 5 % | at most 20 % apart | 10.1 % at slow (0.500 against 0.556 us), 12.3 % at fast (0.735 against 0.654 us); **not read at typical**, where the transistor tail's tau missed its bound (pending) | bench `settle`, CI run of fa75eea | schematic with behavioural oscillator and dividers, against the time-domain model |
-| the same, overshoot | at most 20 % apart | 0.9 % at slow (11.0 % model, 11.1 % transistors), 9.9 % at fast (14.4 % against 13.1 %); **not read at typical** (11.1 % against 10.9 % read at the pole's tau, 2.3 % apart), so CI of fa75eea ended SIGNOFF FAIL (settling note) | the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
+| model against transistors through the settling run, settling time to 5 %, each tail fitted at its loop's slow mode read on the filter's integrating node | at most 20 % apart | 12.4 % at typical (model 0.693 against 0.616 us), 16.4 % at slow (0.494 against 0.591 us), 12.0 % at fast (0.735 against 0.656 us); at typical decks with tighter truncation control settle at 0.67 to 0.70 us (settling note) | bench `settle`, CI run of 2fbb474 | schematic with behavioural oscillator and dividers, against the time-domain model |
+| the same, overshoot | at most 20 % apart | 0.7 % at typical (11.1 % model, 11.2 % transistors), 5.7 % at slow (11.0 % against 11.6 %), 9.7 % at fast (14.4 % against 13.1 %) | the same runs | schematic with behavioural oscillator and dividers, against the time-domain model |
 | helper dead zone DZ_h, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | HACT threshold, REF ahead / FB ahead | 5 to 40 ps | 24 / 24 ps (typical), 36 / 36 (slow), 18 / 15 (fast) | bench `pfd` | schematic |
 | one held helper pulse from DZ_h: how far inside HACT's threshold the error lands once the pulse's proportional kick is complete, REF ahead / FB ahead | at least 3 ps | 9.6 / 11.2 ps (typical), 13.4 / 13.8 (slow), 5.5 / 7.3 (fast) | bench `pfd`, with K_vco of the vco cell at 7.75 GHz from two points about the lock (CI run of 49d4845) | schematic |
@@ -60,14 +60,14 @@ Jitter, reference spur, relock, the gated output's shortest pulse, the noise bud
 flow are not built yet. The control logic runs inside the loop model, and bench `logic` passes its
 ten cases there on made-up tuning curves, and bench `model` runs the cold start with it on the
 curves measured at each corner. The model meets the transistors' settling and overshoot through
-the settling run at slow and fast (CI run of fa75eea); at typical the transistor tail's tau missed its
-bound and the rows were not read. At fast the model rings more than every transistor deck tried
+the settling run at every corner (CI run of 2fbb474), each read at its loop's slow mode, which the
+filter's integrating node shows far clear of the phase's wander. At fast the model rings more than every transistor deck tried
 (14.4 against 11.2 to 13.1 % overshoot), and the sampler inside the transistor loop is steeper at
-its rest than the sampler bench's curve (settling note). The settling run takes 45 to 48 CPU
-minutes a corner against 40 and the lock bench misses its budget; CI took 3620 s of wall and 338.8
-CPU minutes (CI run of fa75eea), within the aims of 70 minutes and 370 CPU minutes and over the
-specification's 30 minutes (`doc/speed.md`). That run ended SIGNOFF FAIL on the agreement rows at
-typical, which it could not read.
+its rest than the sampler bench's curve (settling note). The settling run takes 40 to 43 CPU
+minutes a corner against 40 and the lock bench misses its budget; CI took 3375 s of wall and 336.7
+CPU minutes (CI run of 2fbb474), within the aims of 70 minutes and 370 CPU minutes and over the
+specification's 30 minutes (`doc/speed.md`). That run ended SIGNOFF OPEN: every item that failed
+is on the pending list.
 `signoff/pending` lists each with its reason.
 
 ## Control logic

@@ -40,7 +40,7 @@ covers it and where it stands. Figures are from the schematic unless a row says 
 | R33 CI's schedule and oversubscription | `.ci/run` (wall, CPU minutes, most ngspice at once); `doc/speed.md` | every bench runs one ngspice at a time; the locked rows start the settling, lock and model runs first |
 | R34 settling run from the hand-over too long, unread at slow | bench `settle`; `make acquire` and `make acquire START=worst` | the run starts from preset codes in lock with a 0.2 T_vco step; the hand-over stays in `make acquire`, whose worst start ran at every corner (pull-in at most 0.498 us, 64 of the time-out's 148 cycles; settling note) |
 | R35 no circuit fault on a model row | the sscp fault on `bandwidth_max_slow` | built: bw_mhz 7.5 MHz at slow on the patched copy (model note) |
-| R36 settling run too short to read the agreement | bench `settle` | the run lasts 2.0 us; in the CI of 3ef1725 the transistor tail's tau missed its bound at fast, so the agreement was not read there and agree_overshoot failed (settling note); open |
+| R36 settling run too short to read the agreement | bench `settle` | the run lasts 1.5 us and the tail's tau is the slow mode's, read on the filter's integrating node NZ, where it stands clear of the wander that scattered the phase tail's own tau (in the CIs of 3ef1725 and fa75eea it missed its bound at fast and at typical and withheld the rows); both agreement rows met at every corner in the CI run of 2fbb474 (settling note) |
 | R37 the fault phase reruns bench model at every corner | the sscp fault at slow alone | built |
 | R38 budgets below the measured CPU | each bench's `cpu_s`; `doc/speed.md` | pfd, divider, vco and sampler within budget; settle, lock and model over theirs (pending) |
 | R39 hand-over time-out too short, no WIN in the model | unit testbench (win_hold_100, handover_timeout); bench `logic` (win_hold); bench `model` | fixed: time-out is the WIN hold plus 116 cycles (logic note); WIN in the model; cold start met at every corner with it |

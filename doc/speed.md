@@ -73,6 +73,31 @@ loop, about an hour of CPU a corner (3568 s at fast), and stays out of CI; the s
 results. The helper's 2.0 to 2.5 us before it goes quiet is most of that; the settling note gives
 the cause and four attempts at a shorter acquisition.
 
+## CI of 2fbb474
+
+`.ci/run` on a fresh clone of 2fbb474 with an empty HOME, nothing else on the 8 cores, started at
+12:18. This tree adds to fa75eea the settling run's slow mode read on NZ and its loop back at
+1.5 us (settling note). It took 3375 s of wall and 336.7 CPU minutes, at most 8 ngspice at once,
+and ended SIGNOFF OPEN: every failed item is on the pending list, and both agreement rows were read
+and met at every corner. The spec phase took 2586 s, the faults, 3 of 3 caught, 714 s.
+
+| bench | typical | slow | fast | budget |
+|---|---|---|---|---|
+| settle (1.5 us of loop, delay pacers) | 2457 s | 2410 s | 2576 s | 40 min (2400 s) |
+| lock | 1560 s | 1600 s | 2023 s | 25 min (1500 s) |
+| model | 745 s | 836 s | 798 s | 15 min (900 s) |
+| pfd | 438 s | 473 s | 485 s | 10 min (600 s) |
+| vco | 155 s | 214 s | 187 s | 8 min (480 s) |
+| sampler | 175 s | 171 s | 180 s | 6 min (360 s) |
+| divider | 153 s | 170 s | 165 s | 3 min (180 s) |
+| logic (once) | 281 s | | | 5 min |
+
+The wall and the CPU are within the CI issue's 70 minutes and 370 CPU minutes. The settling run's
+0.5 us less loop saved 270 to 330 CPU s a corner against the CI of fa75eea, less than the 11 CPU
+minutes its loop rate promised: pfd, sampler and divider also ran 10 to 25 % dearer on the same
+code, so the load on the machine moved every bench. Settle (by 10 to 176 s) and lock stay over their
+budgets.
+
 ## CI of fa75eea
 
 `.ci/run` on a fresh clone of fa75eea with an empty HOME, nothing else on the 8 cores, started at

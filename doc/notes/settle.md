@@ -219,7 +219,7 @@ on the machine.
 
 The rows lock_settle, settle_helper_quiet and agree_overshoot hold at every corner, and
 agree_settle at typical and slow. At fast the model rings more than the transistors (14.4 against
-12.2 % overshoot) and reaches 5 % 25 % later, so agree_settle misses there (pending). The model's
+12.2 % overshoot) and reaches 5 % 25 % later, so agree_settle missed there (pending until the CI run of 2fbb474). The model's
 slow pole at fast (0.300 us) is also faster than the transistor tail (0.369 us), which points to a
 model loop gain below the transistors' at fast: a lower gain puts the crossover nearer the
 filter's zero, with less phase margin and a faster slow pole. The same sign showed in the
@@ -409,7 +409,8 @@ NZ's tau lies within 9 % of the slow pole at typical, 7 % at slow and 15 % at fa
 trtol 3 record, where the phase's free tau ranges from -36 % to +60 % of it; the trtol 5 decks,
 dropped for moving the response, are the ones whose NZ wanders too. The transistor loop's slow
 mode is the fitted linear loop's; what scatters is the phase tail's reading, 1.6 to 1.9 ps high at
-its start against 0.1 to 0.2 ps of wander, where NZ's is 340 to 530 uV against 1 to 4 uV.
+its start against 0.1 to 0.2 ps of wander, where NZ's is 340 to 530 uV against 1 to 4 uV. (The
+response ahead of the tail moves with the deck's settings as well: Deck accuracy at typical.)
 
 The bench now reads the slow mode on NZ and fits the phase's tail at NZ's tau (Reading the
 response); the gate stays where it was, at 30 % of the slow pole, on the better reading. The model
@@ -427,7 +428,40 @@ Read on NZ, 1.5 us of loop shows the slow mode at every corner, and its final va
 0.1 ps against 2.0 us, so the loop is now 1.5 us long: the 1.5 us runs of attempt 2 missed only on
 the phase's free tau. A shorter transient is the same transient cut short (its steps are set by
 tstep and tmax, not by the stop time), so these figures are what the bench gives on the same block
-runs.
+runs. The bench itself at typical (`signoff sim signoff/pipwake.toml settle --corner typical` on
+the tree of 08cbc18, beside five other ngspice) and the clean-clone CI run of 2fbb474 at every
+corner printed the 1.5 us row to the last digit: NZ's tau 0.410, 0.567 and 0.346 us against the
+slow poles of 0.419, 0.567 and 0.300 us; NZ's tail 390, 473 and 345 uV against fit residuals of
+0.8, 1.2 and 3.8 uV; settle_us 0.493, 0.401 and 0.535 us; the helper quiet over the whole run; at
+2457, 2410 and 2576 CPU s with nothing else on the machine. The phase tails' own free taus in that
+run, 0.292, 0.655 and 0.466 us, would have withheld the rows at typical and fast under the old
+reading.
+
+### Deck accuracy at typical: five decks on one set of block runs
+
+Each deck below is a copy of the typical deck of the CI run of fa75eea (its block runs, start and
+step) changed in one way, run by `ngspice -b` on one core with four to six others beside it, and
+read offline by this change's code as if the loop had stopped at 1.5 and at 2.0 us. The model
+beside them is that run's: 0.693 us to 5 %, 11.15 % overshoot.
+
+| deck | points (2.0 us) | CPU (2.0 us, loaded machine) | to 5 %, overshoot at 1.5 us | the same at 2.0 us | NZ's tau at 1.5 / 2.0 us | phase tail's free tau at 1.5 / 2.0 us |
+|---|---|---|---|---|---|---|
+| as in that CI (trap, trtol 3, tmax 200 ps, chgtol 1e-14) | 100 747 | (in the bench) | 0.616 us, 11.23 % | 0.598 us, 10.87 % | 0.410 / 0.418 us | 0.292 / 0.268 us, missed |
+| trtol 1 | 163 891 | 4604 s | 0.697 us, 11.37 % | 0.699 us, 11.41 % | 0.431 / 0.427 us | 0.418 / 0.435 us |
+| chgtol 1e-15 | 162 479 | 4688 s | 0.671 us, 11.20 % | 0.671 us, 11.21 % | 0.414 / 0.424 us | 0.355 / 0.384 us |
+| tmax 20 ps | 146 496 | 3547 s | 0.565 us, 10.04 % | 0.583 us, 10.28 % | 0.433 / 0.447 us | 0.352 / 0.477 us |
+| gear, order 2 | 152 399 | 4352 s | 0.603 us, 10.40 % | 0.599 us, 10.33 % | 0.394 / 0.425 us | 0.211 / 0.253 us, missed |
+| reltol 1e-4 | | | no operating point | | | |
+| chgtol 1e-16 | | | stopped at 1.35 us to free the machine for CI | | | |
+
+NZ's tau lies within 7 % of the slow pole (0.419 us) in every deck, while the phase tail's free
+tau ranges from -50 % to +14 %. The response itself also moves with the deck: the time to 5 %
+spans 0.565 to 0.699 us and the overshoot 10.0 to 11.4 %. The two decks with the tighter
+truncation control, trtol 1 and chgtol 1e-15, settle at 0.67 to 0.70 us, within 3 % of the model,
+where the deck in CI (0.616 us) lies 12 % from it; at tmax 20 ps the deck settles at 0.565 us, 23 %
+from it. Both tighter decks cost about 1.6 times the points of the deck in CI, which the bench's
+budget cannot carry (pending `settle_cpu`), so the deck in CI stays as it is, and at typical its
+agree_settle carries a numerical spread of about +-10 % of the time to 5 %.
 
 ### Tolerances
 
@@ -988,4 +1022,10 @@ The settling run read beside the model:
   13.1 %), and the sampler inside the transistor loop is 18 to 30 % steeper at its rest than the
   sampler bench's curve (The sampler's gain inside the loop); the bias cell and the pump's VCTRL
   dependence are ruled out, the REF buffer and the held value's dynamics are not yet compared.
-- The run takes 45 to 48 CPU minutes a corner with the delay pacers against 40 (CI run of fa75eea).
+- The run takes 40 to 43 CPU minutes a corner with the delay pacers and 1.5 us of loop against 40
+  (CI run of 2fbb474).
+- At typical the time to 5 % moves by about +-10 % with the deck's truncation settings (Deck
+  accuracy at typical); the decks with tighter control agree with the model within 3 %, at 1.6
+  times the points.
+- The acquisition runs (`make acquire`) still read their tails on the phase's own free tau; they
+  were not rerun with the reading on NZ.
