@@ -63,11 +63,12 @@ curves measured at each corner. The model meets the transistors' settling and ov
 the settling run at every corner (CI run of 2fbb474), each read at its loop's slow mode, which the
 filter's integrating node shows far clear of the phase's wander. At fast the model rings more than every transistor deck tried
 (14.4 against 11.2 to 13.1 % overshoot), and the sampler inside the transistor loop is steeper at
-its rest than the sampler bench's curve (settling note). The settling run takes 40 to 43 CPU
-minutes a corner against 40 and the lock bench misses its budget; CI took 3375 s of wall and 336.7
-CPU minutes (CI run of 2fbb474), within the aims of 70 minutes and 370 CPU minutes and over the
-specification's 30 minutes (`doc/speed.md`). That run ended SIGNOFF OPEN: every item that failed
-is on the pending list.
+its rest than the sampler bench's curve (settling note). The settling run takes 33 to 43 CPU
+minutes a corner against 40 and the lock bench misses its budget (at every corner in one run, at fast in the other); CI took 3375 s of wall
+and 336.7 CPU minutes (CI run of 2fbb474) and 2800 s and 283.6 CPU minutes on the same code (CI
+run of 672ed75), within the aims of 70 minutes and 370 CPU minutes and over the specification's
+30 minutes (`doc/speed.md`). Both ended SIGNOFF OPEN: every item that failed is on the pending
+list.
 `signoff/pending` lists each with its reason.
 
 ## Control logic

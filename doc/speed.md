@@ -73,6 +73,30 @@ loop, about an hour of CPU a corner (3568 s at fast), and stays out of CI; the s
 results. The helper's 2.0 to 2.5 us before it goes quiet is most of that; the settling note gives
 the cause and four attempts at a shorter acquisition.
 
+## CI of 672ed75
+
+`.ci/run` on a fresh clone of 672ed75 (2fbb474 with its notes, README and pending list) with an
+empty HOME, nothing else on the 8 cores, started at 13:19. It took 2800 s of wall and 283.6 CPU
+minutes, at most 8 ngspice at once, and ended SIGNOFF OPEN with the same figures as the CI of
+2fbb474 (both agreement rows to the last digit). The spec phase took 2118 s, the faults, 3 of 3
+caught, 615 s.
+
+| bench | typical | slow | fast | budget |
+|---|---|---|---|---|
+| settle (1.5 us of loop, delay pacers) | 1977 s | 1990 s | 2110 s | 40 min (2400 s) |
+| lock | 1408 s | 1426 s | 1779 s | 25 min (1500 s) |
+| model | 679 s | 745 s | 722 s | 15 min (900 s) |
+| pfd | 324 s | 351 s | 353 s | 10 min (600 s) |
+| vco | 135 s | 189 s | 173 s | 8 min (480 s) |
+| sampler | 132 s | 131 s | 132 s | 6 min (360 s) |
+| divider | 113 s | 113 s | 125 s | 3 min (180 s) |
+| logic (once) | 226 s | | | 5 min |
+
+The same code and decks as the CI of 2fbb474 ran 12 to 25 % cheaper in every bench and 17 % less
+wall, so one run's CPU figures carry that much of the machine's own variation. In this run the
+settling run met its budget at every corner and lock at typical and slow; in the run before, neither
+did.
+
 ## CI of 2fbb474
 
 `.ci/run` on a fresh clone of 2fbb474 with an empty HOME, nothing else on the 8 cores, started at

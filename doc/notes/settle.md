@@ -1023,7 +1023,7 @@ The settling run read beside the model:
   sampler bench's curve (The sampler's gain inside the loop); the bias cell and the pump's VCTRL
   dependence are ruled out, the REF buffer and the held value's dynamics are not yet compared.
 - The run takes 40 to 43 CPU minutes a corner with the delay pacers and 1.5 us of loop against 40
-  (CI run of 2fbb474).
+  in the CI run of 2fbb474, and 33 to 35 in that of 672ed75 on the same decks (speed note).
 - At typical the time to 5 % moves by about +-10 % with the deck's truncation settings (Deck
   accuracy at typical); the decks with tighter control agree with the model within 3 %, at 1.6
   times the points.
