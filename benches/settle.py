@@ -669,10 +669,10 @@ def read_on_mode(edges, phase, grid, inner, tau, band, resolution):
     mode's tau, which is read on the filter's inner node (values at grid) over the same span:
     mode_fit against tau, the linear loop's slow pole. A mode whose tau misses is flagged, and
     the phase is then fitted at tau. Returns the response with the mode's fit under "mode"."""
-    start, _ = measure.tail_start(edges, phase, edges[0])
-    mode = measure.mode_fit(grid, inner, start, tau)
+    tail = measure.tail_start(edges, phase, edges[0])
+    mode = measure.mode_fit(grid, inner, tail[0], tau)
     read = measure.response(edges, phase, edges[0], tau if mode.tau_missed else mode.tau, band=band,
-                            resolution=resolution, fixed_tau=True)
+                            resolution=resolution, fixed_tau=True, tail=tail)
     read["mode"] = mode
     return read
 

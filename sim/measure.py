@@ -383,6 +383,18 @@ def mode_fit(t, v, start, tau_expected):
                    tau_missed=abs(tau / tau_expected - 1) > TAU_TOLERANCE)
 
 
+def _travel(t, v, start):
+    """The record from start on: (t, v, value at start, mask of t >= start, +1 or -1 toward its
+    late values)."""
+    t, v = _pair(t, v, 3)
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start} lies outside the record {t[0]}..{t[-1]}")
+    initial = _interpolate(t, v, start)
+    after = t >= start
+    late = v[after][-max(TAIL_POINTS, np.count_nonzero(after) // 10):]
+    return t, v, initial, after, math.copysign(1.0, float(np.mean(late)) - initial)
+
+
 def tail_start(t, v, start, restart=None):
     """Where a settling record's tail fit starts, and the peak's time (both s): the record moves
     from its value at start toward its late values; the peak is its largest excursion that way,
@@ -390,13 +402,7 @@ def tail_start(t, v, start, restart=None):
     the loop's gain steps, such as the g_m return) disturbs the record again: the tail then starts
     no sooner than twice the time of that disturbance's own extreme after it, sought within the
     first peak's time (the loop's fast poles set both)."""
-    t, v = _pair(t, v, 3)
-    if not t[0] <= start < t[-1]:
-        raise ValueError(f"start {start} lies outside the record {t[0]}..{t[-1]}")
-    initial = _interpolate(t, v, start)
-    after = t >= start
-    late = v[after][-max(TAIL_POINTS, np.count_nonzero(after) // 10):]
-    direction = math.copysign(1.0, float(np.mean(late)) - initial)
+    t, v, initial, after, direction = _travel(t, v, start)
     if restart is not None and not start <= restart < t[-1]:
         raise ValueError(f"restart {restart} lies outside {start}..{t[-1]}")
     # the peak is sought before the restart, whose own disturbance comes later
@@ -416,19 +422,16 @@ def tail_start(t, v, start, restart=None):
 
 
 def response(t, v, start, tau_expected, band=None, resolution=0.0, restart=None, judge_tau=True,
-             fixed_tau=False):
+             fixed_tau=False, tail=None):
     """A settling record read on its tail fit, which runs from tail_start to the end (restart as
     there; judge_tau and fixed_tau as in tail_fit). The record moves from its value at start
     toward the fitted final value. Returns a dict: final, step (final less the value at start),
     peak_time, overshoot_pct (largest excursion past the final value over the step), settle_5pct
     (time from start to stay within 5 % of the step), settle_band (the same within band, if
-    given) and the fit."""
-    fit_start, peak_time = tail_start(t, v, start, restart)
-    t, v = _pair(t, v, 3)
-    initial = _interpolate(t, v, start)
-    after = t >= start
-    late = v[after][-max(TAIL_POINTS, np.count_nonzero(after) // 10):]
-    direction = math.copysign(1.0, float(np.mean(late)) - initial)
+    given) and the fit. tail, if given, is tail_start's answer for the same record, start and
+    restart, already found by the caller."""
+    fit_start, peak_time = tail_start(t, v, start, restart) if tail is None else tail
+    t, v, initial, after, direction = _travel(t, v, start)
     if t[-1] - fit_start < tau_expected / 2:
         raise NotSettled(f"the tail from {fit_start:.4g} to {t[-1]:.4g} is shorter than half the"
                          f" slow pole's time constant, {tau_expected:.4g}")
