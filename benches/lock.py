@@ -442,6 +442,7 @@ def main():
         "count_err": max(run["count_err"] for run in runs.values()),
         "sign_ok": sign_ok,
         "power_mw": float(np.mean([run["power_w"] for run in runs.values()])) * 1e3,
+        # the equilibrium REF edge at the REF pin after the tank's rising crossing: the crossing leads REF by it
         "static_phase_ps": float(np.mod(equilibrium / (2 * np.pi) * period + zero, period)) * 1e12,
         "start_plus_ps": started["plus"] * 1e12,
         "start_minus_ps": started["minus"] * 1e12,

@@ -35,7 +35,7 @@ model or an extracted layout. Limits are the specification's. Rows not met yet a
 | power, both supplies, in lock at 7.75 GHz | at most 45 mW | 28.9 mW | bench `lock`, typical (CI run of 49d4845) | schematic |
 | oscillator cycles between REF edges and between FB edges, from M | 0 | 0 at every corner | bench `lock`, every corner (CI run of 49d4845) | schematic |
 | correction opposes a 3 ps error, both signs | 1 | 1 at every corner | bench `lock`, every corner (CI run of 49d4845) | schematic |
-| static phase error, REF edge to the sampled crossing, before trim | reported | 53.3 ps | bench `lock`, typical (CI run of 49d4845) | schematic |
+| static phase error before trim, the tank's rising differential crossing ahead of the REF edge at the REF pin | reported | 53.3 ps | bench `lock`, typical (CI run of 49d4845) | schematic |
 | closed-loop bandwidth, both rates | 2 to 5 MHz | 2.76 / 3.32 MHz (typical, 7.50 / 7.75 GHz), 4.57 / 4.29 (slow), 2.46 / 2.71 (fast) | bench `model`, CI run of 3ef1725; see `doc/notes/model.md` | linear model, every parameter from the schematic at the corner |
 | jitter-transfer peaking, both rates | at most 1.5 dB | 1.05 / 0.93 dB (typical), 0.83 / 0.78 (slow), 1.36 / 1.31 (fast) | the same runs | linear model, every parameter from the schematic at the corner |
 | cold start from reset (band search, helper, hand-over with WIN) to the phase held within 2 ps, the larger of the two rates | at most 20 us | 12.99 us (typical), 12.61 (slow), 12.42 (fast) | the same runs; see `doc/notes/cosim.md` | time-domain model with the RTL co-simulated, every parameter from the schematic at the corner, the bands not measured from the bank's law |

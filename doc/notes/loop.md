@@ -28,7 +28,8 @@ buffer input.
    error at the edges that start its last nine cycles, and the mean charge a cycle that those
    cycles move (the first judged cycle still carries the enable's tail). The equilibrium is where the
    line through the two points moves no charge. Phase errors are read from it and wrapped into half
-   an oscillator period either side; static_phase_ps is its place after a rising crossing. A run's
+   an oscillator period either side; static_phase_ps is how far the equilibrium REF edge at the REF
+   pin falls after the tank's rising differential crossing, so the crossing leads REF by it. A run's
    correction is the charge of its last nine cycles, which at the equilibrium would be none, and
    sign_ok needs the +3 ps run to start after the equilibrium, the -3 ps run before it, and each
    correction to oppose its start.
@@ -115,8 +116,9 @@ at the 2.5 ps limit. The judged runs were two thirds of it.
   -0.03 to -0.09 fC each, and its S-curve point (-0.10 ps, -0.051 fC a cycle) lies 0.07 ps from the
   line through the points of the two other runs. The two runs find the equilibrium to a tenth of a
   picosecond without it. On the same waveforms, counts, signs, power (28.925 mW; the two runs within
-  2 uW of each other) and FB - REF stay as they were, and static_phase_ps moves from 53.10 to 53.32
-  ps, the runs' own zero in place of the Newton step's. At typical that bench took 1117 s.
+  2 uW of each other) and FB - REF stay as they were, and static_phase_ps (the crossing ahead of
+  REF) moves from 53.10 to 53.32 ps, the runs' own zero in place of the Newton step's. At typical
+  that bench took 1117 s.
 - That bench failed sign_ok at slow, and the fault was the placement's, not the loop's. The runs'
   own zero lay 2.38 ps after the Newton step's aim, so the +3 ps run started 0.49 ps after the zero,
   crossed it, and its nine cycles moved -0.19 fC. The sweep's fitted sine has a slope of 0.092 fC/ps
@@ -183,7 +185,7 @@ to 0.38 ps with the two locked runs:
 |---|---|---|---|
 | count_err, sign_ok | 0, 1 | 0, 1 | 0, 1 |
 | power_mw | 28.93 | 29.86 | 30.86 |
-| static_phase_ps | 53.34 | 126.63 | 53.78 |
+| static_phase_ps (the rising crossing ahead of REF) | 53.34 | 126.63 | 53.78 |
 | start_plus_ps / start_minus_ps | +1.83 / -4.17 | +2.78 / -3.25 | +2.49 / -3.46 |
 | correction_plus_fc / correction_minus_fc | +1.37 / -3.54 | +2.44 / -2.77 | +2.30 / -3.30 |
 | equilibrium_miss_ps | 1.03 | 0.26 | 0.44 |
@@ -211,7 +213,7 @@ time on this machine with 6 to 9 ngspice runs of other work, load average 5 to 1
 | figure (bench lock 57aaf0b) | typical | slow | fast |
 |---|---|---|---|
 | count_err, sign_ok | 0, 1 | 0, 1 | 0, 1 |
-| power_mw, static_phase_ps | 28.93, 53.40 | 29.86, 126.62 | 30.86, 53.81 |
+| power_mw, static_phase_ps (the rising crossing ahead of REF) | 28.93, 53.40 | 29.86, 126.62 | 30.86, 53.81 |
 | start_plus_ps / start_minus_ps | +3.59 / -2.39 | +3.20 / -2.83 | +2.99 / -2.95 |
 | equilibrium_miss_ps (runs' zero less the aim) | -0.30 | +0.17 | +0.25 |
 | judged runs' frequency less 7.75 GHz | +0.19 MHz | -0.24 MHz | +0.08 MHz |
@@ -252,7 +254,7 @@ edge, averaged over a run.
 | count_err (cycles, REF and FB, from the interpolated phase) | 0 | 0 | 0 |
 | sign_ok | 1 | 1 | 1 |
 | power_mw (mean of the two runs) | 28.93 | 29.86 | 30.85 |
-| static_phase_ps (equilibrium REF edge after a rising crossing) | 53.32 | 126.64 | 53.66 |
+| static_phase_ps (the rising crossing ahead of the equilibrium REF edge) | 53.32 | 126.64 | 53.66 |
 | start_plus_ps / start_minus_ps | +2.84 / -3.15 | +2.76 / -3.28 | +2.54 / -3.41 |
 | correction_plus_fc / correction_minus_fc (last nine cycles) | +2.65 / -3.37 | +1.83 / -4.42 | +2.30 / -4.46 |
 | charge_slope_fc_per_ps (line through the two runs) | 0.132 | 0.141 | 0.147 |
